@@ -4,8 +4,9 @@ CORNER ?= tt
 MODE ?= cal
 CONFIG := signoff/jarim.toml
 BUILD := build
-OSDI := $(BUILD)/model/ring.osdi
-COSIM := $(BUILD)/cosim/jarim_cosim.so
+OSDI := $(BUILD)/ring.osdi
+COSIM := $(BUILD)/jarim_cosim.so
+RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all loop model budget layout test cosim osdi check-corner check-mode signoff clean
 
@@ -27,8 +28,14 @@ $(OSDI): model/ring.va
 	openvaf $< -o $@
 
 cosim: $(COSIM)
-$(COSIM): tb/jarim_cosim.sv $(wildcard rtl/*.sv)
-	sh model/build_cosim.sh $@
+# vlnggen names its library after a source ending in .v; with .sv sources it
+# writes ".so" in its working folder.
+$(COSIM): tb/jarim_cosim.sv $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal --top-module jarim_cosim \
+	  $(abspath tb/jarim_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
 
 # ENTRY POINTS
 loop: check-corner check-mode

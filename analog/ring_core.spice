@@ -1,0 +1,100 @@
+.subckt ring_core_mux VDD VSS INJ SEL OSC OUT
+
+* SELECT COMPLEMENT
+XMsn SELB SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsp SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+
+* INPUT NANDS
+* Each input drives one enabled and one disabled NAND whatever SEL is, so its load does not
+* move with SEL. Data sits on the top device, whose source is already low when it switches.
+XMan1 NINJ INJ an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMan2 an SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap1 NINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap2 NINJ SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn1 NOSC OSC bn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn2 bn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbp1 NOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbp2 NOSC SELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DUMMY NANDS
+XMcn1 DINJ INJ cn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn2 cn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp1 DINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp2 DINJ SELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn1 DOSC OSC dn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn2 dn SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp1 DOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp2 DOSC SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT NAND
+* Two stacks in opposite order give NINJ and NOSC the same pull-down delay.
+XMon1 OUT NINJ on1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMon2 on1 NOSC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMon3 OUT NOSC on2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMon4 on2 NINJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMop1 OUT NINJ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMop2 OUT NOSC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* WIRE LOADS
+Cw_ninj NINJ VSS 1f
+Cw_nosc NOSC VSS 1f
+Cw_dinj DINJ VSS 0.5f
+Cw_dosc DOSC VSS 0.5f
+Cw_selb SELB VSS 1.5f
+.ends ring_core_mux
+
+.subckt ring_core_stage VDD VSS IN PG NG B0 B1 B2 B3 B4 OUT
+
+* STARVED INVERTER
+XMps sp PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copies ICTRL 1:1
+XMp OUT IN sp VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong, so the starve devices set the edge
+XMn OUT IN sn VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMns sn NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3/4 of ICTRL
+
+* BAND BANK
+* The switches stop growing at bit 2, so bits 2 to 4 share a 34 ps time constant at tt. Full
+* binary switches would put three times the drain area on the off bank, which slows band 0.
+XC0 OUT c0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=1 ; 3.6 fF unit
+XC1 OUT c1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=2
+XC2 OUT c2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4
+XC3 OUT c3 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8
+XC4 OUT c4 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=16
+XS0 c0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1 c1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2 c2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3 c3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4 c4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOADS
+Cw_out OUT VSS 2f
+Cw_c3 c3 VSS 0.3f
+Cw_c4 c4 VSS 0.5f
+.ends ring_core_stage
+
+.subckt ring_core VDD VSS INJ SEL B0 B1 B2 B3 B4 ICTRL OSC OUT
+
+* STARVE MIRROR
+* ICTRL sits 0.6 to 0.8 V below VDD over the DAC range and corners, inside the DAC's headroom.
+XMpd ICTRL ICTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpm NG ICTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/4 of ICTRL
+XMnd NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MULTIPLEXER AND STAGES
+Xmux VDD VSS INJ SEL OSC OUT ring_core_mux
+Xs1 VDD VSS OUT ICTRL NG B0 B1 B2 B3 B4 S1 ring_core_stage
+Xs2 VDD VSS S1 ICTRL NG B0 B1 B2 B3 B4 S2 ring_core_stage
+Xs3 VDD VSS S2 ICTRL NG B0 B1 B2 B3 B4 OSC ring_core_stage
+
+* WIRE LOADS
+Cw_out OUT VSS 3f
+Cw_osc OSC VSS 3f
+Cw_s1 S1 VSS 1f
+Cw_s2 S2 VSS 1f
+Cw_ng NG VSS 3f
+Cw_ictrl ICTRL VSS 3f
+Cw_b0 B0 VSS 2f
+Cw_b1 B1 VSS 2f
+Cw_b2 B2 VSS 2f
+Cw_b3 B3 VSS 2f
+Cw_b4 B4 VSS 2f
+.ends ring_core

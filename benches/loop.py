@@ -1,0 +1,288 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_deck  # noqa: E402
+from meas import MeasurementError  # noqa: E402
+from meas.edges import rising_edges  # noqa: E402
+from meas.loopfig import measure  # noqa: E402
+from meas.wrdata import Waveform, read_wrdata  # noqa: E402
+
+N = 7
+FREF = loop_deck.FREF
+FULL_SCALE = 1023
+FRACTION_BITS = 6
+SETTLE_CYCLES = 10
+LOCK_CYCLES = 100
+STEP_CYCLES = 11
+FALLBACK_CYCLES = 40
+STEP_PS = 50.0
+COMPARED_CYCLES = 10
+FREE_RUN_NS = 40.0
+FREE_RUN_SKIP_NS = 15.0
+REFINE_SPAN = 16
+REFINE_PASSES = 3
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def figures_in(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# BLOCK BENCHES
+def block_bench(script, folder):
+    """Runs one block bench of this corner in its own folder; returns its printed figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    env = os.environ | {"SIGNOFF_DIR": str(folder)}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    (folder / "bench.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise BenchError(f"{script} failed with code {result.returncode}, see {folder / 'bench.log'}")
+    (folder / "figures.txt").write_text(result.stdout)
+    return figures_in(result.stdout)
+
+
+# MODEL
+def run_model(work, mode, corner):
+    params = work / "params.json"
+    command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
+               "--tuning", str(work / "ring" / "tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
+               "--out", str(params)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise BenchError(f"model fit failed:\n{result.stdout}{result.stderr}")
+
+    folder = work / f"model_{mode}"
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(params),
+               "--run-dir", str(folder), "--build-dir", str(ROOT / "build"), "--no-build",
+               "--n", str(N), "--mode", mode]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise BenchError(f"model run failed, see {folder / 'run.log'}")
+    codes = json.loads((folder / "codes.json").read_text())
+    return json.loads(params.read_text()), codes, figures_in(result.stdout), folder
+
+
+def model_frequency(params, band, code):
+    """Free-running ring frequency of the model at a band and a 16-bit code, in Hz."""
+    low, high = params["band_low_mhz"][band], params["band_high_mhz"][band]
+    return 1e6 * (low + (high - low) * (code / 2 ** FRACTION_BITS) / FULL_SCALE)
+
+
+# TRANSISTOR DECKS
+def prepare(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+    shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
+
+
+def ngspice(folder, deck):
+    with open(folder / "ngspice.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text()
+    if result.returncode or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
+        raise BenchError(f"ngspice failed in {folder}, see {folder / 'ngspice.log'}")
+    return text
+
+
+def free_run_frequency(work, setup, code):
+    """Ring frequency with every block as transistors, the logic held and GATE high."""
+    folder = work / f"free_{code}"
+    prepare(folder)
+    (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
+                                                              FREE_RUN_NS * 1e-9))
+    ngspice(folder, "free.cir")
+    waveform = read_wrdata(folder / "waveform.txt")
+    edges = rising_edges(waveform.time, waveform.column("v(clkout)"), setup["vdd"] / 2, 0.05 * setup["vdd"])
+    edges = edges[edges > FREE_RUN_SKIP_NS * 1e-9]
+    if edges.size < 10:
+        raise BenchError(f"{folder}: the ring gave {edges.size} edges after {FREE_RUN_SKIP_NS} ns")
+    periods = np.diff(edges)
+    return 1.0 / periods.mean()
+
+
+def refine_code(work, setup, params, codes):
+    """Moves the model's code to the transistor ring's code of the same free-running frequency.
+
+    The model draws each band as a straight line through its two ends, which leaves errors of a
+    few percent, far more than the loop absorbs at tracking gain within its lock test. Each pass
+    measures the ring at two codes and interpolates; a result outside the measured span is
+    measured again around itself.
+    """
+    band = codes["band"]
+    target = model_frequency(params, band, codes["code"])
+    guess = codes["code"] / 2 ** FRACTION_BITS
+    for attempt in range(REFINE_PASSES):
+        low = int(max(0, min(FULL_SCALE - REFINE_SPAN, round(guess) - REFINE_SPAN // 2)))
+        high = low + REFINE_SPAN
+        f_low = free_run_frequency(work, setup, low << FRACTION_BITS)
+        f_high = free_run_frequency(work, setup, high << FRACTION_BITS)
+        slope = (f_high - f_low) / REFINE_SPAN
+        if slope <= 0:
+            raise BenchError(f"the ring does not speed up from code {low} to {high}")
+        guess = low + (target - f_low) / slope
+        say(f"band {band}: model {target / 1e6:.4f} MHz, transistors {f_low / 1e6:.4f} MHz at code "
+            f"{low} and {f_high / 1e6:.4f} MHz at {high}, start code {guess:.2f}")
+        if low <= guess <= high:
+            break
+    else:
+        raise BenchError(f"no code in band {band} gives the model's {target / 1e6:.3f} MHz on transistors "
+                         f"after {REFINE_PASSES} passes")
+    return int(round(guess * 2 ** FRACTION_BITS)), guess - codes["code"] / 2 ** FRACTION_BITS
+
+
+def transistor_loop(work, setup):
+    folder = work / f"transistor_{setup['mode']}"
+    prepare(folder)
+    shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
+    (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
+    (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so"))
+    ngspice(folder, "loop.cir")
+    return read_wrdata(folder / "waveform.txt"), folder
+
+
+def replaced_errors(waveform, vdd, first_ref, count):
+    """Replaced-cycle period error (s) of reference cycles first_ref .. first_ref + count - 1."""
+    time = waveform.time
+    refs = rising_edges(time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    outs = rising_edges(time, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
+    errors = []
+    for index in range(first_ref, first_ref + count):
+        if index >= refs.size:
+            raise BenchError(f"the run holds only {refs.size} reference edges")
+        replaced = np.searchsorted(outs, refs[index])
+        if replaced < 1 or replaced + N > outs.size:
+            raise BenchError(f"no complete reference cycle after REF edge {index}")
+        periods = np.diff(outs[replaced - 1:replaced + N])
+        errors.append(periods[0] - periods[1:].mean())
+    return np.array(errors)
+
+
+def model_step_errors(folder):
+    rows = np.genfromtxt(folder / "step.csv", delimiter=",", names=True)
+    after = rows[rows["cycle"] >= 0]
+    before = rows[rows["cycle"] < 0]
+    if after.size < COMPARED_CYCLES or before.size < 3:
+        raise BenchError(f"{folder / 'step.csv'} holds too few cycles around the step")
+    return (after["replaced_error_ps"][:COMPARED_CYCLES] - before["replaced_error_ps"].mean()) * 1e-12
+
+
+def step_error_pct(transistor, model):
+    """Largest difference of the two step responses over the compared cycles, as a share of the model's peak."""
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise BenchError("step responses of unequal length")
+    peak = np.max(np.abs(model))
+    if peak <= 0:
+        raise BenchError("the model shows no step response")
+    return 100.0 * np.max(np.abs(transistor - model)) / peak
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
+    parser.add_argument("--mode", choices=("cal", "fallback"), default="cal")
+    parser.add_argument("--stop-after", choices=("model",))
+    args = parser.parse_args(argv)
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for built in ("jarim_cosim.so", "ring.osdi"):
+        if not (ROOT / "build" / built).is_file():
+            raise BenchError(f"build/{built} is missing; run make all first")
+
+    # BLOCK BENCHES AND MODEL
+    block_bench("ring.py", work / "ring")
+    block_bench("pdmux.py", work / "pdmux")
+    params, codes, model_figures, model_folder = run_model(work, args.mode, corner)
+    for name in ("locked", "spo_ps"):
+        if name in model_figures:
+            print(f"model_{name} = {model_figures[name]:g}")
+    print(f"model_otw = {codes['otw']}")
+    print(f"model_dbt = {codes['dbt']}")
+    if args.stop_after == "model":
+        say("cold_start_us, rj_ps and crossover_mhz are not printed: the band search and the noise "
+            "budget are not built")
+        return 0
+
+    # TRANSISTOR LOOP
+    # The fallback run is shorter: its rows are the offset and the spur, not lock.
+    calibrated = args.mode == "cal"
+    measured = LOCK_CYCLES if calibrated else FALLBACK_CYCLES
+    setup = {"vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3, "band": codes["band"],
+             "code": codes["code"], "otw": codes["otw"] if calibrated else 0,
+             "dbt": codes["dbt"] if calibrated else 0, "cal_state": 2,
+             "cycles": SETTLE_CYCLES + measured + (STEP_CYCLES if calibrated else 0),
+             "step_cycle": SETTLE_CYCLES + measured if calibrated else None, "step_ps": STEP_PS}
+    setup["code"], moved = refine_code(work, setup, params, codes)
+    print(f"start_code_move_lsb = {moved:.2f}")
+    waveform, folder = transistor_loop(work, setup)
+
+    if calibrated:
+        keep = waveform.time < (setup["step_cycle"] + 0.5) / FREF
+        part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before the step")
+    else:
+        part = waveform
+    figures = measure(part, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
+                      supplies=("i(vdd)",))
+    print(f"spo_ps = {figures.spo_ps:.3f}")
+    print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
+    print(f"spur_dbc = {figures.spur_dbc:.2f}")
+    if not calibrated:
+        return 0
+
+    if not figures.locked:
+        say(f"not locked: {figures.reason}")
+    print(f"locked = {int(figures.locked)}")
+    print(f"power_mw = {figures.power_mw:.4f}")
+
+    # STEP RESPONSE
+    before = replaced_errors(waveform, vdd, setup["step_cycle"] - 5, 5)
+    after = replaced_errors(waveform, vdd, setup["step_cycle"], COMPARED_CYCLES)
+    model = model_step_errors(model_folder)
+    transistor = after - before.mean()
+    print(f"step_error_pct = {step_error_pct(transistor, model):.2f}")
+    say("step response, ps (transistors / model): " + ", ".join(
+        f"{t * 1e12:.1f}/{m * 1e12:.1f}" for t, m in zip(transistor, model)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasurementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,202 @@
+import numpy as np
+
+FREF = 100e6
+REF_EDGE = 60e-12
+REF_RESISTANCE = 50
+SPINE_LOAD = "150f"
+T_RESET = 5e-9
+MAX_STEP = 25e-12
+EDGE_STEP = 10e-12
+EDGE_SPAN = 300e-12
+BRIDGE_EDGE = 80e-12
+
+LOGIC_INPUTS = ("clk", "rst_n", "tc_d", "pd_q")
+# Output vector of tb/jarim_cosim.sv, most significant bit first.
+LOGIC_OUTPUTS = (["fallback", "cal_fail", "cal_done", "lock", "cnt_rstb", "n2", "n1", "n0", "gate",
+                  "dtc_sign"] + [f"m{i}" for i in range(6, -1, -1)]
+                 + [f"d{i}" for i in range(9, -1, -1)] + [f"b{i}" for i in range(4, -1, -1)])
+ANALOG_INPUTS = ([f"B{i}" for i in range(5)] + [f"D{i}" for i in range(10)]
+                 + [f"CR{i}" for i in range(7)] + [f"CO{i}" for i in range(7)]
+                 + ["GATE", "N0", "N1", "N2", "RSTB"])
+DIGITAL_SOURCES = ([f"b{i}" for i in range(5)] + [f"d{i}" for i in range(10)]
+                   + [f"cr{i}" for i in range(7)] + [f"co{i}" for i in range(7)]
+                   + ["gate", "n0", "n1", "n2", "cnt_rstb"])
+WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "i(vdd)")
+
+
+def reference_pwl(vdd, cycles, step_cycle=None, step_ps=0.0, delay=0.0):
+    """REF edges as a PWL source, starting high so that the logic clock has no edge at zero.
+
+    From reference cycle step_cycle on, every edge comes step_ps later.
+    """
+    period = 1.0 / FREF
+    points = [(0.0, vdd)]
+    for cycle in range(cycles + 1):
+        shift = step_ps * 1e-12 if step_cycle is not None and cycle >= step_cycle else 0.0
+        fall = cycle * period + period / 2 + delay + shift
+        rise = (cycle + 1) * period + delay + shift
+        if fall > points[-1][0]:
+            points += [(fall, vdd), (fall + REF_EDGE, 0.0)]
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def edge_grid(cycles, step_cycle=None, step_ps=0.0):
+    """A PWL whose corners force time points every EDGE_STEP within EDGE_SPAN of each REF rise."""
+    period = 1.0 / FREF
+    points = []
+    for cycle in range(1, cycles + 1):
+        shift = step_ps * 1e-12 if step_cycle is not None and cycle - 1 >= step_cycle else 0.0
+        centre = cycle * period + shift
+        count = int(round(EDGE_SPAN / EDGE_STEP))
+        for index in range(-count, count + 1):
+            points.append((centre + index * EDGE_STEP, index % 2))
+    return " ".join(f"{t:.7e} {v}m" for t, v in points)
+
+
+def cosim_words(setup):
+    """Configuration words read by tb/jarim_cosim.sv from jarim_cosim.hex."""
+    words = [1, int(setup["mode"] == "cal"), 0, setup["n"], setup["otw_preset"], setup["gain"], 1,
+             setup["band"], setup["code"], setup["otw"], setup["dbt"], setup["cal_state"]]
+    return "".join(f"{word & 0xFFFF:04x}\n" for word in words)
+
+
+def deck(setup, root, cosim):
+    """Closed loop with every analog block as transistors and the logic through d_cosim."""
+    vdd = setup["vdd"]
+    cycles = setup["cycles"]
+    stop = (cycles + 0.5) / FREF
+    half = vdd / 2
+    lines = [
+        "JARIM closed loop on transistors",
+        ".include header.spice",
+        ".include cells.spice",
+        f".include {root}/analog/jarim_analog.spice",
+        "",
+        "* SUPPLIES",
+        f"Vdd vdd 0 {vdd}",
+        f"Vddl vddl 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"Vref ref_src 0 pwl({reference_pwl(vdd, cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
+        f"Rref ref_src ref_in {REF_RESISTANCE}",
+        "",
+        "* TIME GRID",
+        f"* Its corners are breakpoints, so the step stays at {EDGE_STEP * 1e12:.0f} ps around each REF rise.",
+        f"Vgrid grid 0 pwl({edge_grid(cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
+        "Rgrid grid 0 1meg",
+        "",
+        "* ANALOG BLOCKS",
+        "Xjarim vdd 0 vddl ref_in clkout refb pdq tc",
+        "+ " + " ".join(f"l_{name.lower()}" for name in ANALOG_INPUTS),
+        "+ jarim_analog",
+        f"Cspine clkout 0 {SPINE_LOAD}",
+        "",
+        "* LOGIC",
+        f"Vreset rstv 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + 100e-12:.3e} {vdd})",
+        "Ain [refb rstv tc pdq] [refd rst_n tc_d pd_q] to_logic",
+        "Aclk refd clk inverter",
+        f"Alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] logic",
+        "Asign dtc_sign sign_b inverter",
+    ]
+    for bit in range(7):
+        lines.append(f"Aref{bit} [m{bit} sign_b] cr{bit} and2")
+        lines.append(f"Aosc{bit} [m{bit} dtc_sign] co{bit} and2")
+    lines += [
+        f"Aout [{' '.join(DIGITAL_SOURCES)} lock]",
+        f"+ [{' '.join('l_' + name.lower() for name in ANALOG_INPUTS)} vlock] to_analog",
+        f".model to_logic adc_bridge in_low={half:.4g} in_high={half:.4g} rise_delay=1e-12 fall_delay=1e-12",
+        ".model inverter d_inverter rise_delay=1e-12 fall_delay=1e-12",
+        ".model and2 d_and rise_delay=1e-12 fall_delay=1e-12",
+        f'.model logic d_cosim simulation="{cosim}" delay=1e-12',
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e}",
+        "",
+        "* The operating point of a ring is its metastable middle; the ring starts from here.",
+        ".ic v(xjarim.osc)=0",
+        "* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
+        "* so the analog default of 7 serves and halves the run time.",
+        ".options method=trap reltol=1e-3 bypass=1 xtrtol=7",
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata waveform.txt {' '.join(WAVEFORM)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def logic_levels(setup, dac_code):
+    """Held logic outputs for a run without the logic: band, DAC, DTC pair, N, GATE high."""
+    otw = setup["otw"]
+    ref_side, osc_side = min(max(otw, 0), 127), min(max(-otw, 0), 127)
+    bits = {}
+    for k in range(5):
+        bits[f"B{k}"] = (setup["band"] >> k) & 1
+    for k in range(10):
+        bits[f"D{k}"] = (dac_code >> k) & 1
+    for k in range(7):
+        bits[f"CR{k}"] = (ref_side >> k) & 1
+        bits[f"CO{k}"] = (osc_side >> k) & 1
+    for k in range(3):
+        bits[f"N{k}"] = (setup["n"] >> k) & 1
+    bits["GATE"] = 1
+    return bits
+
+
+def free_run_deck(setup, dac_code, root, stop):
+    """The closed-loop deck with the logic held and GATE high, so the ring runs free."""
+    vdd = setup["vdd"]
+    levels = logic_levels(setup, dac_code)
+    lines = [
+        "JARIM ring free-running in the closed-loop deck",
+        ".include header.spice",
+        ".include cells.spice",
+        f".include {root}/analog/jarim_analog.spice",
+        "",
+        "* SUPPLIES",
+        f"Vdd vdd 0 {vdd}",
+        f"Vddl vddl 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"Vref ref_src 0 pwl({reference_pwl(vdd, int(stop * FREF) + 1)})",
+        f"Rref ref_src ref_in {REF_RESISTANCE}",
+        "",
+        "* HELD LOGIC",
+    ]
+    for name in ANALOG_INPUTS:
+        if name == "RSTB":
+            lines.append(f"Vl_rstb l_rstb 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + BRIDGE_EDGE:.3e} {vdd})")
+        else:
+            lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
+    lines += [
+        "",
+        "* ANALOG BLOCKS",
+        "Xjarim vdd 0 vddl ref_in clkout refb pdq tc",
+        "+ " + " ".join(f"l_{name.lower()}" for name in ANALOG_INPUTS),
+        "+ jarim_analog",
+        f"Cspine clkout 0 {SPINE_LOAD}",
+        "",
+        "* The operating point of a ring is its metastable middle; the ring starts from here.",
+        ".ic v(xjarim.osc)=0",
+        ".options method=trap reltol=1e-3 bypass=1",
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata waveform.txt v(clkout)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,187 @@
+Bias, fine-tune DAC and output buffer
+=====================================
+
+Bias
+----
+
+``bias`` is a beta multiplier. The NBIAS diode (nfet_01v8 W=4 L=1) and a source-degenerated
+copy of four times its width share the gate, and a pair of pfet_01v8 W=10 L=1 closes the loop.
+The diode-connected pfet is the PBIAS diode. The degeneration resistor is a
+``sky130_fd_pr__res_high_po_0p69`` with L=8.28, which sets 20 uA in each branch at the typical
+corner. Both diodes therefore meet the shared bias convention directly (NBIAS at 5 uA/um,
+PBIAS at 2 uA/um, both L=1).
+
+The start-up path has three devices. A weak pfet (W=0.42 L=10) pulls node KICK high, and KICK
+turns on an nfet that pulls PBIAS down, so current starts flowing. Once NBIAS rises, an nfet on
+NBIAS pulls KICK to about 25 mV and the start-up nfet leaks less than 25 pA at every corner.
+The pull-up costs about 1 uA.
+
+The current is PTAT-like because the reference operates near weak inversion. The resistor corner
+cancels most of this at the three signoff corners, so the spread there is under 2 %. At the
+corner crossings the spread is much larger (see the table).
+
+Figures from ``benches/bias.sp`` (schematic, plain ngspice, 10 us VDD ramp starting at 1 us, read
+at 16 us). ``vdd_start_v`` is the supply at which the reference reaches 90 % of its final value.
+
+================  ========  =========  =======  =======  ==========  ===========
+corner            iref uA   iref_p uA  NBIAS V  PBIAS V  supply uA   vdd_start V
+================  ========  =========  =======  =======  ==========  ===========
+tt, 27 C, 1.80    19.98     20.10      0.781    0.556    41.2        1.46
+ss, 125 C, 1.71   20.34     20.46      0.777    0.571    41.6        1.39
+ff, -40 C, 1.89   20.23     20.34      0.785    0.578    42.2        1.52
+ss, -40 C, 1.71   13.49     13.63      0.787    0.411    27.9        1.46
+ff, 125 C, 1.71   30.17     30.40      0.793    0.536    61.6        1.45
+================  ========  =========  =======  =======  ==========  ===========
+
+A quasi-static DC sweep of VDD from 0 to 1.71 V (an infinitely slow ramp) also reaches the
+operating point at all five corners. The bench takes under 1 s of CPU.
+
+DAC
+---
+
+``dac`` sinks I = I_MIN + code/1023 * I_FS from ICTRL. It is segmented into 31 unary cells of
+32 LSB for D9 to D5 and five binary cells for D4 to D0.
+
+=========  =========  ==============================================================
+port       direction  use
+=========  =========  ==============================================================
+VDD, VSS   supply     dump current returns to VDD
+NBIAS      in         bias gate voltage, only gates are connected (no DC current)
+D0 to D9   in         code, D9 is the MSB, driven by buf_2 cells
+ICTRL      out        sinks I_MIN + code/1023 * I_FS, meant for 0.9 to 1.5 V
+=========  =========  ==============================================================
+
+- I_MIN is eight copies of the NBIAS diode (nfet W=4 L=1, m=8), so it follows the reference
+  exactly. Its drain reaches ICTRL through an always-on nfet (W=4 L=0.15, gate at VDD),
+  which acts as a cascode when ICTRL is high.
+- The cell sources are built from one unit, nfet W=1 L=10 carrying 8 LSB (about 0.63 uA). A unary
+  cell holds four units, and D4 and D3 hold two and one. Long units keep flicker and mismatch low.
+- The units are biased from their own diode of 31 units. An nfet W=4 L=1 copy of NBIAS feeds it
+  20 uA through a pfet W=10 L=1 mirror. We use 31 rather than 32 units because the feed and mirror
+  lose about 2.5 % to channel-length modulation.
+- D2 to D0 use units at a second gate voltage LOW_BIAS. Two units are mirrored through a pfet
+  W=2 L=8 pair into a diode of sixteen units, so each unit there carries 1 LSB. D2, D1 and D0
+  hold four, two and one of these units.
+- Every cell is a current source with two nfet switches (W=0.42 L=0.15). The ON switch goes
+  to ICTRL and the OFF switch dumps to VDD, so the current drawn from the bias never changes.
+- NBIAS enters through an RC low-pass filter (``res_xhigh_po_0p35`` L=9, about 66 kOhm,
+  and a 5 pF ``cap_mim_m3_1``), which puts the pole near 480 kHz.
+
+The unary cells are decoded in the cells themselves. D9 and D8 give the row thermometer ROW1
+to ROW3, and D7 to D5 give the column thermometer COL1 to COL7. Cell 8r+c is on when ROW(r+1)
+is high, or when ROW(r) and COL(c) are both high. ROW0 and COL0 are tied to VDD and ROW4 to VSS.
+Every cell therefore holds one AOI21 and one inverter, which drive the OFF and ON switches. The
+binary cells use two inverters, so the two groups switch after similar delays.
+
+Figures from ``benches/dac.sp`` (schematic, plain ngspice). The bench uses the ``bias`` block, so
+it measures the whole chain. Codes come from a DC sweep, and every bit passes a kit buf_2. The
+load is the starve mirror input of ``ring_core``, a diode-connected pfet_01v8_lvt of four W=10
+L=0.5 devices. The compliance columns move ICTRL by -0.2 V and +0.4 V with a series source.
+``dnl_max_lsb`` is the worst step error over all 1023 steps, with the LSB taken from the end
+points. The bench writes the transfer to ``dac.csv`` (code, current in uA). The ff corner takes
+longer because the DC sweep needs about 50 Newton iterations a code at -40 C.
+
+================  ========  ========  ======  ========  =========  ============  ============  =======
+corner            I_MIN uA  I_FS uA   DNL     min step  ICTRL V    I_MIN at low  I_MIN at      CPU s
+                                      LSB     LSB       code 0     ICTRL (V)     high ICTRL
+================  ========  ========  ======  ========  =========  ============  ============  =======
+tt, 27 C, 1.80    159.8     80.5      0.067   0.93      1.13       159.5 (0.87)  160.2 (1.53)  44
+ss, 125 C, 1.71   161.5     81.9      0.025   0.98      1.08       161.2 (0.81)  161.8 (1.48)  44
+ff, -40 C, 1.89   163.3     81.9      0.114   0.89      1.21       162.9 (0.96)  163.8 (1.61)  115
+ss, -40 C, 1.71   106.8     52.8      0.059   0.98      0.90       106.3 (0.66)  107.1 (1.30)  56
+ff, 125 C, 1.71   239.9     120.8     0.142   0.98      1.17       239.4 (0.88)  240.6 (1.57)  44
+================  ========  ========  ======  ========  =========  ============  ============  =======
+
+ICTRL at full scale is 1.07, 1.01 and 1.16 V at tt, ss and ff. I_FS moves by less than 0.5 % over
+the compliance range at every corner. The DAC draws 508 uW at tt with the ICTRL current included
+(489 uW at ss and 543 uW at ff), and the bias adds 74 uW. A tt run with the kit mismatch
+models on (seed 1) gives I_MIN = 148.7 uA, I_FS = 77.2 uA, a worst step error of 0.62 LSB and a
+smallest step of 0.85 LSB, so the transfer stays monotonic.
+
+Noise at mid-scale, from ``.noise`` on the current in the load (bias included):
+
+================  ===============  ==============  ===============  ===============  ==========
+corner            10 kHz-50 MHz    1 MHz-50 MHz    at 1 MHz         at 10 MHz        settle us
+================  ===============  ==============  ===============  ===============  ==========
+tt                230 nA rms       80 nA rms       60 pA/rtHz       10.5 pA/rtHz     2.8
+ss, 125 C         198 nA rms       75 nA rms       46 pA/rtHz       10.5 pA/rtHz     3.6
+ff, -40 C         265 nA rms       91 nA rms       80 pA/rtHz       11.1 pA/rtHz     2.1
+ss, -40 C         177 nA rms       61 nA rms       40 pA/rtHz       8.5 pA/rtHz      3.7
+ff, 125 C         289 nA rms       105 nA rms      88 pA/rtHz       12.9 pA/rtHz     2.1
+================  ===============  ==============  ===============  ===============  ==========
+
+Between 1 and 50 MHz at tt, the I_MIN devices contribute about 55 nA and the bias block about
+46 nA (filtered) of the 80 nA total (root sum of squares, from the per-device ``.noise`` output). The next step would be source degeneration of I_MIN with a
+matching local diode.
+
+The filter slows the power-up. The last column is the time from the end of a 100 ns supply
+step until the mid-scale current is within 1 % of its final value. Without the filter this
+takes 0.36 us at tt. The pole is a compromise between noise and settling. In the same bench
+at tt with L=18 (about 240 kHz) the noise drops to 70 nA, but the settling takes 5.1 us. With
+L=4.5 the settling takes 1.7 us, but the noise rises to 100 nA. The sequencer has to allow for
+this time before the band search starts.
+
+Output buffer
+-------------
+
+``outbuf`` contains four inverters with a fanout of about three. The sizes (nfet/pfet W, L=0.15)
+are 0.42/1.05, 1.2/3, 4/10 and 12/30. The pfet is 2.5 times the nfet because the rise edge at the
+slow corner sets the last stage. The first stage adds 1.9 fF to the ring's OUT node.
+
+Figures from ``benches/outbuf.sp`` (schematic). A 700 MHz pulse passes an inverter sized like the
+ring multiplexer output, so IN carries ring-like edges (54 to 74 ps, 10-90 %). IN also sees 8 fF
+for the other ring loads, and OUT drives 150 fF. Edges are 10-90 %. Power is the average
+buffer supply current over five cycles times VDD.
+
+================  ======  ========  ========  ========  ======  =====
+corner            tpd ps  trise ps  tfall ps  power uW  Cin fF  CPU s
+================  ======  ========  ========  ========  ======  =====
+tt, 27 C, 1.80    220     75.8      61.5      645       1.85    2.7
+ss, 125 C, 1.71   285     91.1      81.1      593       1.86    2.5
+ff, -40 C, 1.89   173     62.8      44.8      701       1.86    1.4
+ss, -40 C, 1.71   277     94.0      65.6      573       1.71    2.0
+ff, 125 C, 1.71   216     78.1      70.7      603       1.96    2.4
+================  ======  ========  ========  ========  ======  =====
+
+Design failures
+---------------
+
+- The first LOW_BIAS feed was an nfet copy of NBIAS whose drain went to the LOW_BIAS diode. An
+  nfet can only sink current, so LOW_BIAS stayed at 0 V and D0 to D2 added nothing (the transfer
+  had 7 LSB gaps every 8 codes). We now feed the diode through a pfet mirror.
+- At first the units were mirrored straight from NBIAS. Because the units are L=10 and the
+  reference diode is L=1, I_FS came out at 75.2, 80.5 and 89.3 uA at ss, tt and ff. A local diode
+  made of the same units fixed this (80.5 to 81.9 uA).
+- A first unit feed of nfet W=2 L=1 carried 5.5 % less than half the W=4 reference because of
+  the narrow-width effect. The feed now uses the same W=4 L=1 device as the reference.
+- Without a filter, over 95 % of the DAC output noise from 1 to 50 MHz came from the bias block
+  (449 nA rms at tt). The mirrors multiply that noise by up to eight. The NBIAS RC filter brought
+  it down to 80 nA rms, and the cost is the power-up settling given above.
+- With the kit mismatch models on, the first LOW_BIAS branch (pfet W=1 L=4 mirror, one unit feeding
+  eight) left a worst step error of 0.91 LSB. A pfet W=2 L=8 mirror and a 2-to-16 feed reduced it
+  to 0.70 LSB, or 0.62 LSB in the final circuit. The unit multiplicity is passed as ``mult`` as
+  well as ``m``, so the mismatch model gives an m=4 cell the spread of four averaged units.
+- In the start-up circuit, a pull-up of pfet W=0.42 L=20 stopped the ss run with a BSIM4
+  parameter error (Pclm negative in that size bin). L=10 works at every corner.
+- The first buffer had pfets twice the nfet width and a last stage of 11.3/22.7. It rose in 110 ps
+  at the slow corner. Changing to a 2.5 pfet ratio and a 12/30 last stage brought the rise to 91 ps.
+- A pfet_01v8 W=20 L=0.5 diode load puts ICTRL at 0.42 to 0.49 V at tt, far below the 0.9 to
+  1.5 V range the DAC is meant for. The DAC still works there (worst step error 0.075 LSB), but
+  I_MIN drops to 154.9 uA and I_FS to 77.9 uA. The ring core uses a pfet_01v8_lvt diode,
+  which holds ICTRL at 1.0 to 1.2 V, and the bench uses that device.
+
+Open points
+-----------
+
+- Outside the signoff corners the reference current follows temperature. It is 13.5 uA at
+  ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring coverage at
+  these crossings has to be checked with these currents.
+- We tried adding a Vgs/R core (nfet Vgs across a high_po resistor, with an lvt pfet mirror
+  for headroom) to the sum. With 36 % PTAT and 64 % Vgs/R current, the tt current stays within
+  1 % from -40 to 125 C. However, the Vgs/R current follows process and resistor corner, so the
+  signoff corners would spread from 0.86 (ss, 125 C) to 1.16 (ff, -40 C) of tt instead of
+  within 2 %. The ss, 125 C corner sets the top of the ring range, so we kept the beta
+  multiplier alone. These figures come from scratch runs of the two cores and a weighted sum,
+  not from a built circuit.
+- In the mismatch run, I_MIN comes out 7 % low. Most of this is the offset of the beta
+  multiplier pair, which the band search has to absorb.

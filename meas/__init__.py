@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """Input that a measurement can't be taken from."""

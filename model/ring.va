@@ -1,0 +1,142 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Every time offset node carries picoseconds as volts. The scale factor turns
+// the phase equations into currents of order one so that the solver's
+// absolute tolerances stay meaningful.
+`define PS 1e-12
+
+// REFERENCE
+// Square wave whose rising edges fall at k/fref + V(shift).
+module jarim_ref_model(shift, ref, refb);
+  input shift;
+  output ref, refb;
+  electrical shift, ref, refb;
+
+  parameter real fref = 100e6 from (0:inf);
+  parameter real vdd = 1.8 from (0:inf);
+  parameter real t_edge = 20e-12 from (0:inf);
+
+  real phase, level;
+
+  analog begin
+    phase = fref * ($abstime - V(shift) * `PS);
+    level = 0.5 * (1 + tanh(sin(`M_TWO_PI * phase) / (`M_TWO_PI * fref * t_edge)));
+    V(ref) <+ vdd * level;
+    V(refb) <+ vdd * (1 - level);
+  end
+endmodule
+
+// RING, COUNTER AND INJECTION
+// V(tau) is the ring's time offset: OUT rises where n*fref*(t + tau) is an
+// integer, and the counter's replaced edge where fref*(t + tau) is one. V(free)
+// is the same offset without injection. It follows V(tau) outside the hold
+// window and runs on at the ring's own frequency inside it, so it carries the
+// edge the ring would have made.
+module jarim_ring_model(freq, gate, rstb, shift, tau, free, out, osc, sel, tc);
+  input freq, gate, rstb, shift;
+  inout tau, free;
+  output out, osc, sel, tc;
+  electrical freq, gate, rstb, shift, tau, free, out, osc, sel, tc;
+
+  parameter integer n = 7 from [2:15];
+  parameter real fref = 100e6 from (0:inf);
+  parameter real vdd = 1.8 from (0:inf);
+  parameter real t_mux_inj = 80e-12 from [0:inf);
+  parameter real t_mux_osc = 80e-12 from [0:inf);
+  parameter real t_pull = 10e-12 from (0:inf);
+  parameter real t_track = 10e-12 from (0:inf);
+  parameter real t_edge = 10e-12 from (0:inf);
+
+  real period_ref, frequency, slip, count, width, centre, window, hold, pull;
+  real select, target, turn;
+
+  analog begin
+    period_ref = 1 / fref;
+    frequency = V(freq) * 1e9;
+    slip = (frequency / (n * fref) - 1) / `PS;
+
+    // Counter phase in reference cycles, replaced edge at integers.
+    count = fref * ($abstime + V(tau) * `PS);
+
+    // The pull acts from a tenth of a ring cycle after the OUT falling edge,
+    // so that a retarding pull can't drag OUT back over that edge, up to the
+    // replaced edge. Beyond it the ring must run free, because a pull that
+    // lasted until SEL falls would hold the phase against the ring's own
+    // frequency. The hold window adds a fifth of a ring cycle each side.
+    width = 0.2 / n;
+    centre = -0.2 / n;
+    turn = `M_TWO_PI * sin(`M_TWO_PI * width) * fref * t_edge;
+    window = 0.5 * (1 + tanh((cos(`M_TWO_PI * (count - centre)) - cos(`M_TWO_PI * width)) / turn));
+    hold = 0.5 * (1 + tanh((cos(`M_TWO_PI * (count - centre))
+                            - cos(`M_TWO_PI * (width + 0.2 / n))) / turn));
+    select = window * V(rstb) * (1 - V(gate));
+
+    // Injection pulls the counter phase toward REF plus the INJ path delay. The
+    // pull is periodic in one reference cycle, so it takes the nearest edge.
+    target = -(V(shift) + t_mux_inj / `PS);
+    pull = select * (period_ref / `PS) / (`M_TWO_PI * t_pull)
+           * sin(`M_TWO_PI * (target - V(tau)) * `PS / period_ref);
+
+    I(tau) <+ `PS * ddt(V(tau));
+    I(tau) <+ -`PS * (slip + pull);
+
+    I(free) <+ `PS * ddt(V(free));
+    I(free) <+ -`PS * (slip + (1 - hold) * (V(tau) - V(free)) / t_track);
+
+    // Waveforms. OSC leads the ring's own OUT edge by the OSC path delay.
+    V(out) <+ vdd * 0.5 * (1 + tanh(sin(`M_TWO_PI * n * count) / (`M_TWO_PI * n * fref * t_edge)));
+    V(osc) <+ vdd * 0.5 * (1 + tanh(sin(`M_TWO_PI * n * fref
+                                        * ($abstime + (V(free) + t_mux_osc / `PS) * `PS))
+                                    / (`M_TWO_PI * n * fref * t_edge)));
+    V(sel) <+ vdd * select;
+    V(tc) <+ vdd * V(rstb) * 0.5 * (1 + tanh((cos(`M_TWO_PI * (count - 0.5)) - cos(`M_TWO_PI * width))
+                                             / turn));
+  end
+endmodule
+
+// DETECTOR
+// Compares the ring's own edge, carried by V(free), with the injected edge
+// shifted by the detector-DTC-multiplexer offset and the DTC pair. V(jitter)
+// adds a random timing error in ps. The comparison is sampled in an aperture
+// around each rising REF edge and held. V(error) holds the sampled time error
+// in ps, V(q) the sign (1 = early).
+module jarim_pd_model(freq, free, shift, dtc, jitter, q, error);
+  input freq, free, shift, dtc, jitter;
+  inout q, error;
+  electrical freq, free, shift, dtc, jitter, q, error;
+
+  parameter integer n = 7 from [2:15];
+  parameter real fref = 100e6 from (0:inf);
+  parameter real t_mux_inj = 80e-12 from [0:inf);
+  parameter real offset = 0 from (-inf:inf);
+  parameter real dtc_lsb = 1e-12 from [0:inf);
+  parameter real resolution = 0.05e-12 from (0:inf);
+  parameter real aperture = 100e-12 from (0:inf);
+  parameter real t_edge = 10e-12 from (0:inf);
+  parameter real t_sample = 5e-12 from (0:inf);
+
+  real period_ps, slip, reference, lead, wrapped, sign, sample;
+
+  analog begin
+    period_ps = 1 / (fref * `PS);
+    slip = (V(freq) * 1e9 / (n * fref) - 1) / `PS;
+    reference = fref * ($abstime - V(shift) * `PS);
+
+    // Early means the own edge comes before the injected edge plus offset.
+    // V(free) moves at the slip rate through the aperture, so it is taken
+    // back to the REF edge itself.
+    lead = V(free) - slip * sin(`M_TWO_PI * reference) / (`M_TWO_PI * fref) + V(shift)
+           + (t_mux_inj + offset) / `PS + V(dtc) * dtc_lsb / `PS + V(jitter);
+    wrapped = period_ps / `M_TWO_PI * sin(`M_TWO_PI * lead / period_ps);
+    sign = 0.5 * (1 + tanh(wrapped * `PS / resolution));
+
+    sample = 0.5 * (1 + tanh((cos(`M_TWO_PI * reference) - cos(`M_TWO_PI * fref * aperture))
+                             / (`M_TWO_PI * sin(`M_TWO_PI * fref * aperture) * fref * t_edge)));
+
+    I(q) <+ `PS * ddt(V(q));
+    I(q) <+ -`PS * sample * (sign - V(q)) / t_sample;
+    I(error) <+ `PS * ddt(V(error));
+    I(error) <+ -`PS * sample * (wrapped - V(error)) / t_sample;
+  end
+endmodule

@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+try:
+    from meas import MeasurementError, loopfig
+except ImportError:
+    loopfig = None
+    MeasurementError = ValueError
+
+FULL_SCALE = 1023
+MODES = ("cal", "fallback")
+# REF starts high so that the logic's clock has no edge at time zero. The
+# first clock edge is then the REF falling edge at 2.5 ns.
+REF_DELAY_PS = -2500.0
+T_RESET = 5e-9
+MAX_STEP = 100e-12
+STEP_PS = 50.0
+LOCK_CYCLES = 100
+TRACE_FIELDS = ("cycle", "rst_n", "pd_q", "tc_count", "band", "dac", "dtc_ref", "dtc_osc", "gate", "n",
+                "cnt_rstb", "lock", "cal_done", "cal_fail", "fallback", "otw", "dbt", "code")
+WAVEFORM = ("v(tau)", "v(error)", "v(vlock)")
+
+
+class ModelError(Exception):
+    pass
+
+
+def log(handle, text):
+    print(text, file=handle, flush=True)
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# BUILD
+def build(build_dir, handle):
+    build_dir.mkdir(parents=True, exist_ok=True)
+    osdi = build_dir / "ring.osdi"
+    command = ["openvaf", str(ROOT / "model" / "ring.va"), "-o", str(osdi)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode or not osdi.is_file():
+        raise ModelError(f"OpenVAF failed:\n{result.stdout}{result.stderr}")
+
+    # vlnggen names the library after a source ending in .v. With .sv sources
+    # it writes ".so" into its working directory, which is renamed here.
+    work = build_dir / "cosim"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir()
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "jarim_ctrl.sv" for path in rtl):
+        raise ModelError("rtl/jarim_ctrl.sv is missing")
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "jarim_cosim",
+               str(ROOT / "tb" / "jarim_cosim.sv")] + [str(path) for path in rtl]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (build_dir / "vlnggen.log").write_text(result.stdout + result.stderr)
+    library = work / ".so"
+    if not library.is_file():
+        raise ModelError(f"vlnggen made no library, see {build_dir / 'vlnggen.log'}")
+    library.rename(build_dir / "jarim_cosim.so")
+    log(handle, f"built {osdi} and {build_dir / 'jarim_cosim.so'} from {len(rtl)} RTL files")
+
+
+# PRESETS
+def preset_codes(params, n, otw):
+    """Band and DAC code nearest mid-scale for the ring frequency at lock.
+
+    At lock N ring periods span one reference period plus the effective offset.
+    """
+    offset = (params["offset_ps"] + otw * params["dtc_lsb_ps"]) * 1e-12
+    target = n / (1 / params["fref_hz"] + offset) / 1e6
+    best = None
+    for band, (low, high) in enumerate(zip(params["band_low_mhz"], params["band_high_mhz"])):
+        code = (target - low) / (high - low) * FULL_SCALE
+        if 0 <= code <= FULL_SCALE and (best is None or abs(code - 512) < abs(best[1] - 512)):
+            best = (band, code)
+    if best is None:
+        raise ModelError(f"no band reaches {target:.1f} MHz")
+    return best[0], int(round(best[1]))
+
+
+def tuning_table(values):
+    return ", ".join(f"{band}, {value / 1e3:.9f}" for band, value in enumerate(values))
+
+
+def write_inputs(folder, params, setup):
+    fref = params["fref_hz"]
+    t_inj = params["t_mux_inj_ps"]
+    tau_target = -(REF_DELAY_PS + t_inj)
+    step_time = setup["step_cycle"] / fref if setup["step_cycle"] is not None else 1.0
+    lines = [
+        f".param fref={fref} vdd={params['vdd']} n={setup['n']}",
+        f".param t_mux_inj={t_inj}e-12 t_mux_osc={params['t_mux_osc_ps']}e-12",
+        f".param offset={params['offset_ps']}e-12 dtc_lsb={params['dtc_lsb_ps']}e-12",
+        f".param ref_delay={REF_DELAY_PS} t_step={step_time} step_ps={STEP_PS} t_reset={T_RESET}",
+        f".param tau_start={tau_target + setup['phase_error_ps']}",
+        f".param t_max_step={MAX_STEP} t_stop={(setup['cycles'] + 0.5) / fref}",
+        f".func band_low(x) {{pwl(x, {tuning_table(params['band_low_mhz'])})}}",
+        f".func band_high(x) {{pwl(x, {tuning_table(params['band_high_mhz'])})}}",
+    ]
+    (folder / "params.spice").write_text("\n".join(lines) + "\n")
+
+    words = [1, int(setup["mode"] == "cal"), 0, setup["n"], setup["otw_preset"], setup["gain"], 1,
+             setup["band"], setup["code"], setup["otw"], setup["dbt"], setup["cal_state"]]
+    (folder / "jarim_cosim.hex").write_text("".join(f"{word & 0xFFFF:04x}\n" for word in words))
+
+    # Detector timing error, a new value each reference cycle. It changes
+    # 4.5 ns after the REF edge, away from the detector aperture.
+    rng = np.random.default_rng(setup["seed"])
+    values = rng.normal(0.0, setup["noise_ps"], setup["cycles"] + 2)
+    points = ["0 0"]
+    previous = 0.0
+    for cycle, value in enumerate(values):
+        start = cycle / fref + (REF_DELAY_PS * 1e-12 + 4.5e-9)
+        if start > 0:
+            points.append(f"{start:.6e} {previous:.5f} {start + 100e-12:.6e} {value:.5f}")
+            previous = value
+    lines = ["Vjitter jitter 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
+    (folder / "jitter.spice").write_text("\n".join(lines) + "\n")
+
+
+# SIMULATION
+def simulate(folder, build_dir, params, setup, handle):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "model" / "loop.cir", folder)
+    shutil.copy(build_dir / "ring.osdi", folder)
+    shutil.copy(build_dir / "jarim_cosim.so", folder)
+    write_inputs(folder, params, setup)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode:
+        raise ModelError(f"ngspice failed with code {result.returncode}, see {folder / 'ngspice.log'}")
+
+    trace = read_trace(folder / "ngspice.log")
+    asked = set(trace["n"][trace["rst_n"] == 1].tolist()) - {setup["n"]}
+    if asked:
+        raise ModelError(f"{folder}: the logic asked for N = {sorted(asked)}, the model runs at N = {setup['n']}")
+    time, columns = read_waveform(folder / "waveform.txt")
+    if time[-1] < setup["cycles"] / params["fref_hz"]:
+        raise ModelError(f"{folder}: the run stopped at {time[-1] * 1e6:.3f} us")
+    log(handle, f"{folder.name}: {setup['cycles']} reference cycles, {time.size} time points, "
+                f"{cpu:.1f} s CPU")
+    return trace, time, columns, cpu
+
+
+def read_trace(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "jarim_cosim":
+            if len(fields) != len(TRACE_FIELDS) + 1:
+                raise ModelError(f"{path}: trace line with {len(fields) - 1} fields: {line}")
+            rows.append([int(value) for value in fields[1:]])
+    if not rows:
+        raise ModelError(f"{path}: no trace lines from the logic")
+    table = np.array(rows, dtype=np.int64)
+    return {name: table[:, index] for index, name in enumerate(TRACE_FIELDS)}
+
+
+def read_waveform(path):
+    if not path.is_file():
+        raise ModelError(f"{path}: no waveform written")
+    names = path.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in ("time",) + WAVEFORM if name not in columns]
+    if missing:
+        raise ModelError(f"{path}: no column {', '.join(missing)}")
+    return columns["time"], columns
+
+
+# EDGES
+def out_edges(time, tau, n, fref):
+    """Rising OUT edges where n*fref*(t + tau) passes an integer, the last pass of each integer."""
+    phase = n * fref * (time + tau * 1e-12)
+    whole = np.floor(phase)
+    rising = np.flatnonzero(whole[1:] > whole[:-1])
+    level = whole[rising + 1]
+    fraction = (level - phase[rising]) / (phase[rising + 1] - phase[rising])
+    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
+    last = {}
+    for value, edge in zip(level, edges):
+        last[value] = edge
+    return np.array([last[value] for value in sorted(last)])
+
+
+def ref_edges(end_time, fref, step_time):
+    count = int(end_time * fref) + 1
+    edges = np.arange(1, count + 1) / fref + REF_DELAY_PS * 1e-12
+    edges[edges > step_time] += STEP_PS * 1e-12
+    return edges[edges < end_time]
+
+
+# FIGURES
+def loop_figures(time, columns, n, params, step_time):
+    fref, vdd = params["fref_hz"], params["vdd"]
+    outs = out_edges(time, columns["v(tau)"], n, fref)
+    refs = ref_edges(time[-1], fref, step_time)
+    if loopfig is None:
+        return None, outs, refs
+    cycles = loopfig.reference_cycles(refs, outs, n, 1 / (4 * n * fref), time[-1])
+    window = loopfig.last_cycles(cycles, LOCK_CYCLES)
+    locked, reason = loopfig.lock_verdict(window, n, time, columns["v(vlock)"], vdd)
+    spo = loopfig.static_phase_offset(window)
+    spur, f_out = loopfig.reference_spur(outs, window.start[0], window.stop[-1], fref)
+    return {"locked": locked, "reason": reason, "spo_ps": spo * 1e12, "spur_dbc": spur,
+            "f_out_mhz": f_out / 1e6, "cycles": cycles}, outs, refs
+
+
+def raw_figures(outs, refs, n):
+    """Replaced-cycle error of each reference cycle when the loop measurement is missing."""
+    errors = []
+    for edge in refs:
+        replaced = np.searchsorted(outs, edge, side="right")
+        if 1 <= replaced and replaced + n - 1 < outs.size:
+            periods = np.diff(outs[replaced - 1:replaced + n])
+            errors.append(periods[0] - periods[1:].mean())
+    return np.array(errors)
+
+
+def codes_reached(trace, setup):
+    last = {name: int(values[-1]) for name, values in trace.items()}
+    return {
+        "n": setup["n"],
+        "mode": setup["mode"],
+        "band": last["band"],
+        "code": last["code"],
+        "dac": last["dac"],
+        "otw": last["otw"],
+        "dbt": last["dbt"],
+        "cal_state": 2 if last["cal_done"] else None,
+        "cal_done": last["cal_done"],
+        "cal_fail": last["cal_fail"],
+        "fallback": last["fallback"],
+        "lock": last["lock"],
+        "cycle": last["cycle"],
+    }
+
+
+def step_table(path, time, columns, trace, outs, refs, step_cycle, fref, n):
+    """One row a reference cycle around the step: replaced-cycle error, OUT phase, detector sample."""
+    error = columns["v(error)"]
+    rows = []
+    for index, edge in enumerate(refs):
+        if index < step_cycle - 10:
+            continue
+        replaced = np.searchsorted(outs, edge, side="right")
+        if replaced < 1 or replaced + n - 1 >= outs.size:
+            continue
+        periods = np.diff(outs[replaced - 1:replaced + n])
+        sample = np.interp(edge + 1e-9, time, error)
+        # The logic prints its state at the clock edge 5 ns after each REF edge.
+        dac = trace["dac"][min(index + 1, trace["dac"].size - 1)]
+        rows.append((index - step_cycle, edge * 1e9, (periods[0] - periods[1:].mean()) * 1e12,
+                     (outs[replaced] - edge) * 1e12, sample, dac))
+    with open(path, "w") as handle:
+        handle.write("cycle,time_ns,replaced_error_ps,out_phase_ps,detector_error_ps,dac\n")
+        for row in rows:
+            handle.write("{},{:.4f},{:.4f},{:.4f},{:.4f},{}\n".format(*row))
+    return rows
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 model/run.py",
+                                     description="Behavioural closed loop from preset codes, then a reference step.")
+    parser.add_argument("--params", required=True, help="parameter file written by model/fit.py")
+    parser.add_argument("--run-dir", required=True)
+    parser.add_argument("--build-dir", help="where ring.osdi and jarim_cosim.so are built (default RUN_DIR/build)")
+    parser.add_argument("--no-build", action="store_true", help="use the libraries already in the build folder")
+    parser.add_argument("--n", type=int, default=7, choices=range(4, 8))
+    parser.add_argument("--mode", choices=MODES, default="cal")
+    parser.add_argument("--band", type=int, help="preset band (default: from the tuning lines)")
+    parser.add_argument("--dac", type=int, help="preset DAC code (default: from the tuning lines)")
+    parser.add_argument("--dac-offset", type=int, default=0, help="added to the preset DAC code")
+    parser.add_argument("--otw", type=int, default=0)
+    parser.add_argument("--otw-preset", type=int, default=0)
+    parser.add_argument("--dbt", type=int, default=0)
+    parser.add_argument("--cal-state", type=int, default=0, choices=(0, 1, 2))
+    parser.add_argument("--gain", type=int, default=3)
+    parser.add_argument("--phase-error-ps", type=float, default=100.0, help="ring ahead of its lock phase")
+    parser.add_argument("--cycles", type=int, default=2000, help="reference cycles of the settling run")
+    parser.add_argument("--step-cycles", type=int, default=150, help="reference cycles of the step run")
+    parser.add_argument("--noise-ps", type=float, default=1.0,
+                        help="rms random timing error at the detector, one value a reference cycle")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    run_dir = Path(args.run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    build_dir = Path(args.build_dir).resolve() if args.build_dir else run_dir / "build"
+    handle = open(run_dir / "model.log", "w")
+    try:
+        params = json.loads(Path(args.params).read_text())
+        if not args.no_build:
+            build(build_dir, handle)
+
+        # SETTLING RUN
+        band, dac = preset_codes(params, args.n, args.otw if args.mode == "cal" else args.otw_preset)
+        band = band if args.band is None else args.band
+        dac = (dac if args.dac is None else args.dac) + args.dac_offset
+        setup = {"n": args.n, "mode": args.mode, "band": band, "code": max(0, min(FULL_SCALE, dac)) << 6,
+                 "otw": args.otw, "otw_preset": args.otw_preset, "dbt": args.dbt,
+                 "cal_state": args.cal_state, "gain": args.gain, "phase_error_ps": args.phase_error_ps,
+                 "cycles": args.cycles, "step_cycle": None, "noise_ps": args.noise_ps, "seed": args.seed}
+        log(handle, f"corner {params['corner']}, N = {args.n}, mode {args.mode}, start band {band}, "
+                    f"DAC {dac}, OTW {args.otw}, DBT {args.dbt}, cal state {args.cal_state}, "
+                    f"phase error {args.phase_error_ps:+.0f} ps, detector noise {args.noise_ps} ps rms, "
+                    f"seed {args.seed}")
+        trace, time, columns, cpu_settle = simulate(run_dir / "settle", build_dir, params, setup, handle)
+        figures, outs, refs = loop_figures(time, columns, args.n, params, 1.0)
+        codes = codes_reached(trace, setup)
+        codes["corner"] = params["corner"]
+        (run_dir / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+        log(handle, f"codes reached: {json.dumps(codes)}")
+        if codes["cal_state"] is None and args.mode == "cal":
+            log(handle, "calibration did not finish in the settling run, cal_state is left empty")
+
+        # STEP RUN
+        # It starts from the codes reached, with calibration held, and steps REF
+        # by 50 ps after a third of the run.
+        step_cycle = args.step_cycles // 3
+        step_setup = dict(setup, band=codes["band"], code=codes["code"], otw=codes["otw"],
+                          dbt=codes["dbt"], cal_state=2, phase_error_ps=0.0,
+                          cycles=args.step_cycles, step_cycle=step_cycle)
+        step_trace, step_time_axis, step_columns, cpu_step = simulate(
+            run_dir / "step", build_dir, params, step_setup, handle)
+        step_at = step_cycle / params["fref_hz"]
+        step_outs = out_edges(step_time_axis, step_columns["v(tau)"], args.n, params["fref_hz"])
+        step_refs = ref_edges(step_time_axis[-1], params["fref_hz"], step_at)
+        rows = step_table(run_dir / "step.csv", step_time_axis, step_columns, step_trace, step_outs,
+                          step_refs, step_cycle, params["fref_hz"], args.n)
+        after = [row for row in rows if row[0] == 0]
+        if after:
+            log(handle, f"step: replaced cycle {after[0][2]:+.2f} ps, OUT phase {after[0][3]:.2f} ps "
+                        f"in the first REF cycle after the step")
+
+        # FIGURES
+        cpu = cpu_settle + cpu_step
+        log(handle, f"CPU time of the two runs: {cpu:.1f} s")
+        log(handle, "cold_start_us not given: the logic has no band search yet, so a cold start "
+                    "can't be run; the loop starts from preset codes")
+        log(handle, "rj_ps and crossover_mhz not given: they need the noise budget, which is not built")
+        if figures is None:
+            errors = raw_figures(outs, refs, args.n)
+            log(handle, "meas.loopfig is missing, raw replaced-cycle errors of the last cycles (ps): "
+                        + " ".join(f"{value * 1e12:.2f}" for value in errors[-LOCK_CYCLES:]))
+        else:
+            log(handle, f"lock over the last {LOCK_CYCLES} cycles: {int(figures['locked'])} "
+                        f"{figures['reason']}; offset {figures['spo_ps']:+.3f} ps, "
+                        f"spur {figures['spur_dbc']:.1f} dBc, f_out {figures['f_out_mhz']:.4f} MHz")
+            print(f"locked = {int(figures['locked'])}")
+            print(f"spo_ps = {abs(figures['spo_ps']):.3f}")
+        print(f"cpu_s = {cpu:.1f}")
+    except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
+        log(handle, f"failed: {error}")
+        return 1
+    finally:
+        handle.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+// d_cosim wrapper of jarim_ctrl with one input and one output vector.
+module jarim_cosim (
+  input  logic  [3:0] in,
+  output logic [31:0] out
+);
+
+  // CONFIGURATION
+  // Read once from jarim_cosim.hex in the working directory, so one build
+  // serves every run. Word order: enable, cal_enable, restart, ndiv,
+  // otw_preset, gain, preset_en, band_preset, code_preset, otw_start,
+  // dbt_start, cal_state_preset.
+  logic [15:0] config_word [0:11];
+
+  initial $readmemh("jarim_cosim.hex", config_word);
+
+  logic clk, rst_n, tc, pd_q;
+  assign {clk, rst_n, tc, pd_q} = in;
+
+  logic        [4:0] band;
+  logic        [9:0] dac;
+  logic        [6:0] dtc_ref, dtc_osc;
+  logic              gate, cnt_rstb, lock, cal_done, cal_fail, fallback;
+  logic        [2:0] n;
+  logic signed [7:0] otw, dbt;
+  logic       [15:0] code;
+
+  jarim_ctrl ctrl (
+    .clk, .rst_n, .tc, .pd_q,
+    .enable           (config_word[0][0]),
+    .cal_enable       (config_word[1][0]),
+    .restart          (config_word[2][0]),
+    .ndiv             (config_word[3][2:0]),
+    .otw_preset       (config_word[4][7:0]),
+    .gain             (config_word[5][2:0]),
+    .preset_en        (config_word[6][0]),
+    .band_preset      (config_word[7][4:0]),
+    .code_preset      (config_word[8]),
+    .otw_start        (config_word[9][7:0]),
+    .dbt_start        (config_word[10][7:0]),
+    .cal_state_preset (config_word[11][1:0]),
+    .band, .dac, .dtc_ref, .dtc_osc, .gate, .n, .cnt_rstb,
+    .lock, .cal_done, .cal_fail, .fallback, .otw, .dbt, .code
+  );
+
+  // OUTPUT VECTOR
+  // The shim handles at most 32 bits a vector, so the DTC pair leaves as
+  // sign and magnitude. Only one side is ever nonzero, so the deck rebuilds
+  // dtc_ref = magnitude AND NOT sign and dtc_osc = magnitude AND sign.
+  logic [6:0] dtc_magnitude;
+  logic       dtc_sign;
+
+  assign dtc_magnitude = dtc_ref | dtc_osc;
+  assign dtc_sign = |dtc_osc;
+
+  assign out = {fallback, cal_fail, cal_done, lock, cnt_rstb, n, gate,
+                dtc_sign, dtc_magnitude, dac, band};
+
+  // TRACE
+  // One stdout line a clock with the state before the edge. The shim gives
+  // the model neither SPICE time nor working file handles, so the lines are
+  // numbered by clock cycle and go out through $display.
+  integer cycle = 0, tc_count = 0;
+
+  always @(posedge tc) tc_count <= tc_count + 1;
+
+  always @(posedge clk) begin
+    $display("jarim_cosim %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+             cycle, rst_n, pd_q, tc_count, band, dac, dtc_ref, dtc_osc, gate, n,
+             cnt_rstb, lock, cal_done, cal_fail, fallback, otw, dbt, code);
+    cycle <= cycle + 1;
+  end
+
+endmodule

@@ -1,0 +1,85 @@
+# JARIM
+
+JARIM is an integer-N multiplying DLL in SKY130 that clocks the on-chip network of a switch die.
+It multiplies a 100 MHz reference by N = 4 to 7 (400 to 700 MHz) from a 1.8 V supply (±5 %) over
+−40 to 125 °C. A ring oscillator whose first stage is an edge-replacement multiplexer runs at N times
+the reference, and once every reference cycle the reference edge replaces one ring edge, which
+resets the ring's accumulated jitter. A StrongARM bang-bang detector compares the reference edge with
+the ring edge it replaces and drives a digital integral path that trims the ring through a
+current-steering DAC.
+
+The static phase offset between the detector's decision point and the multiplexer's switching point
+is removed by two-step hybrid calibration. Step one gates injection now and then and steps a signed
+offset tuning word (OTW) on a pair of DTCs at the detector inputs until the offset is inside the
+detector's linear region. Step two adds a digital bias (DBT) to the detector output. If OTW reaches
+either end, the loop falls back to the same circuit with OTW at its preset, DBT at zero and no gating.
+
+```
+ REF ─► refbuf ─┬──────────────────────────────► INJ ┐
+               │                                     │  ring_core
+               └─► dtc (ref side) ─► pd CLK          ├─ mux ─► stage ─► stage ─► stage ─┬─► OUT ─► outbuf ─► CLKOUT (150 fF)
+                                     pd DATA ◄─ dtc (osc side) ◄── OSC (last stage, mux ring input)
+                                       │                 ▲ SEL   ▲ band[4:0]  ▲ ICTRL
+                                       ▼                 │       │            │
+                 jarim_ctrl (SystemVerilog, REF domain)  counter ◄─ OUT, OSC   dac ◄─ bias
+                 sequencer · integral path · offset cal · lock detect
+```
+
+## Results
+
+RESULTS_TABLE
+
+A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Lock
+
+The `locked` figure of a closed-loop run is 1 when, over the last 100 reference cycles before the
+reference phase step, every reference cycle holds exactly N output periods, the logic's lock flag
+stays asserted, and the replaced cycle's period error stays within 30 ps. The replaced cycle is the
+output period that ends on the first output edge after a reference edge, and its error is that
+period less the mean of the other N − 1 periods of the same reference cycle. The definitions of the
+offset, the spur and the power are in `doc/measurements.rst`.
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the machine, which judges every figure
+against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; a
+last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+```sh
+make loop CORNER=tt MODE=cal    # block benches, model and the closed loop on transistors at tt
+make test                       # tests of the measurement code, the logic bench, the commands
+```
+
+| Command | Runs |
+|---|---|
+| `make loop CORNER= MODE=cal\|fallback` | Ring and detector benches, model fit and behavioural loop, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached |
+| `make model CORNER=` | Ring and detector benches, model fit and the behavioural loop |
+| `make budget` | Not built yet (noise budget) |
+| `make layout` | Not built yet (ring core layout) |
+| `make test` | Tests of the measurement code, the logic bench and the commands |
+| `make signoff` | `signoff run signoff/jarim.toml`, every bench at every corner |
+
+CORNER is `tt`, `slow` (ss, 1.71 V, 125 °C) or `fast` (ff, 1.89 V, −40 °C). `make all` builds the
+OpenVAF model and the Verilator co-simulation library into `build/`. `.ci/run` installs what it
+uses, builds everything, runs `signoff run` on each configuration in `signoff/` and the tests, and
+prints the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | One subcircuit a file, and the top level `jarim_analog.spice` |
+| `rtl/` | Control logic in SystemVerilog |
+| `model/` | Verilog-A ring, detector and reference, model deck, fit and run script |
+| `benches/` | Block decks and the command benches `ring`, `pdmux` and `loop` |
+| `tb/` | Logic testbench and the d_cosim wrapper |
+| `meas/` | Closed-loop measurements |
+| `signoff/` | Locked limits copy, `jarim.toml`, `pending` |
+| `doc/` | Design notes, design review table, design failures, plots |
+| `tests/` | Tests run by `make test` |
+
+## Tools
+
+ngspice 45 with XSPICE d_cosim, OpenVAF, Verilator and Icarus Verilog, Yosys, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with NumPy, Matplotlib and pytest, and `signoff`.
