@@ -49,16 +49,19 @@ def figures_in(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            values[match.group(1)] = float(match.group(2))
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"figure line '{line.strip()}' holds no number") from None
     return values
 
 
 # BLOCK BENCHES
-def block_bench(script, folder):
+def block_bench(script, folder, *options):
     """Runs one block bench of this corner in its own folder; returns its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
     env = os.environ | {"SIGNOFF_DIR": str(folder)}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *options], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode:
@@ -189,7 +192,14 @@ def replaced_errors(waveform, vdd, first_ref, count):
 
 
 def model_step_errors(folder):
-    rows = np.genfromtxt(folder / "step.csv", delimiter=",", names=True)
+    path = folder / "step.csv"
+    if not path.is_file() or not path.read_text().strip():
+        raise BenchError(f"{path}: missing or empty")
+    rows = np.atleast_1d(np.genfromtxt(path, delimiter=",", names=True))
+    if rows.dtype.names is None or not {"cycle", "replaced_error_ps"} <= set(rows.dtype.names):
+        raise BenchError(f"{path}: no columns cycle and replaced_error_ps")
+    if not (np.isfinite(rows["cycle"]).all() and np.isfinite(rows["replaced_error_ps"]).all()):
+        raise BenchError(f"{path}: cycle or replaced_error_ps is not a number in every row")
     after = rows[rows["cycle"] >= 0]
     before = rows[rows["cycle"] < 0]
     if after.size < COMPARED_CYCLES or before.size < 3:
@@ -201,6 +211,8 @@ def step_error_pct(transistor, model):
     """Largest difference of the two step responses over the compared cycles, as a share of the model's peak."""
     if transistor.shape != model.shape or transistor.size == 0:
         raise BenchError("step responses of unequal length")
+    if not (np.isfinite(transistor).all() and np.isfinite(model).all()):
+        raise BenchError("step response holds a value that is not a number")
     peak = np.max(np.abs(model))
     if peak <= 0:
         raise BenchError("the model shows no step response")
@@ -225,7 +237,7 @@ def main(argv=None):
             raise BenchError(f"build/{built} is missing; run make all first")
 
     # BLOCK BENCHES AND MODEL
-    block_bench("ring.py", work / "ring")
+    block_bench("ring.py", work / "ring", "--tuning-only")
     block_bench("pdmux.py", work / "pdmux")
     params, codes, model_figures, model_folder = run_model(work, args.mode, corner)
     for name in ("locked", "spo_ps"):

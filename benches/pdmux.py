@@ -160,16 +160,23 @@ def control(vdd):
     return lines
 
 
+def number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        sys.exit(f"pdmux: '{line.strip()}' holds no number")
+
+
 def parse(log):
     balances, paths, resolve = {}, {}, None
     for line in log.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] == "resolve":
-            resolve = float(fields[1])
+            resolve = number(fields[1], line)
         elif len(fields) == 3 and fields[0] == "balance":
-            balances[fields[1]] = float(fields[2])
+            balances[fields[1]] = number(fields[2], line)
         elif len(fields) == 9 and fields[0] == "path":
-            paths[fields[1]] = [float(value) for value in fields[2:]]
+            paths[fields[1]] = [number(value, line) for value in fields[2:]]
     return balances, paths, resolve
 
 

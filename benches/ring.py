@@ -406,7 +406,7 @@ def prepare(folder):
     return (folder / "cells.spice").read_text()
 
 
-def run(top):
+def run(top, tuning_only=False):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = top / "ring_runs"
     blocks = present_blocks(prepare(folder))
@@ -449,6 +449,8 @@ def run(top):
         for band in BANDS:
             for code in CODES:
                 csv.write(f"{band},{code},{table[(band, code)] / 1e6:.3f}\n")
+    if tuning_only:
+        return
 
     slowest = min(table, key=table.get)
     fastest = max(table, key=table.get)
@@ -522,13 +524,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", metavar="DIR", help="plot DIR/tuning.csv instead of simulating")
     parser.add_argument("--output", default="doc/ring_tuning_tt.png")
+    parser.add_argument("--tuning-only", action="store_true", help="stop after writing tuning.csv")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.output)
         return 0
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        run(folder)
+        run(folder, args.tuning_only)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     except (RuntimeError, ValueError, OSError) as error:

@@ -64,10 +64,13 @@ def read_figures(path, names):
     if not path.is_file():
         raise FitError(f"{path}: no such file")
     figures = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         match = FIGURE_LINE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FitError(f"{path}, line {number}: {match.group(1)} = '{match.group(2)}' is not a number") from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise FitError(f"{path}: no figure {', '.join(missing)}")

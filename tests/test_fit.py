@@ -129,8 +129,6 @@ def test_bad_figure_lines(tmp_path, text, message):
         read_figures(write(tmp_path, "figures.txt", text), ("offset_signed_ps", "dtc_lsb_ps"))
 
 
-@pytest.mark.xfail(strict=True, reason="read_figures lets float() raise ValueError on a garbled "
-                                       "number such as 1.2.3 instead of a FitError naming the line")
 def test_garbled_figure_number(tmp_path):
     with pytest.raises(FitError, match="offset_signed_ps"):
         read_figures(write(tmp_path, "figures.txt", "offset_signed_ps = 1.2.3\n"), ("offset_signed_ps",))

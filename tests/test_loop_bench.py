@@ -84,8 +84,6 @@ def test_figure_lines():
     assert np.isnan(values["rj_ps"])
 
 
-@pytest.mark.xfail(strict=True, reason="figures_in lets float() raise ValueError on a garbled number "
-                                       "such as 1.2.3 instead of a BenchError naming the line")
 def test_garbled_figure_line():
     with pytest.raises(BenchError, match="spo_ps"):
         figures_in("locked = 1\nspo_ps = 1.2.3\n")
@@ -184,8 +182,6 @@ def test_step_error_rejects_bad_responses(transistor, model, message):
         step_error_pct(transistor, model)
 
 
-@pytest.mark.xfail(strict=True, reason="step_error_pct returns nan for a response holding nan, "
-                                       "which reaches the figure line as step_error_pct = nan")
 @pytest.mark.parametrize("which", ["transistor", "model"])
 def test_step_error_rejects_nan(which):
     broken = MODEL_STEP.copy()
@@ -227,8 +223,6 @@ def test_model_step_missing_file(tmp_path):
 
 
 @pytest.mark.filterwarnings("ignore:genfromtxt")
-@pytest.mark.xfail(strict=True, reason="model_step_errors reads a garbled number as nan and an empty "
-                                       "file as IndexError instead of raising a BenchError")
 @pytest.mark.parametrize("text", [
     step_rows(range(-5, 12)).replace("\n2,1020.0000,1.0,", "\n2,1020.0000,1.O,"),
     step_rows(range(-5, 12)).replace("\n-3,970.0000,1.0,", "\n-3,970.0000,,"),

@@ -82,8 +82,6 @@ def test_parse_skips_lines_with_empty_values():
     assert resolve is None
 
 
-@pytest.mark.xfail(strict=True, reason="parse lets float() raise ValueError on a garbled number "
-                                       "instead of stopping with a pdmux message naming the line")
 def test_parse_garbled_number():
     with pytest.raises(SystemExit, match="balance"):
         pdmux.parse(log_text().replace("balance ref127 8.270000E-10", "balance ref127 8.27OE-10"))
