@@ -1,0 +1,68 @@
+Closed loop on transistors
+==========================
+
+The ``loop`` bench runs the whole loop with every analog block as transistors and the logic
+co-simulated. ``analog/jarim_analog.spice`` holds the eight blocks, their estimated wire loads and
+one kit ``sky130_fd_sc_hd__buf_2`` on every logic output. The bench deck
+(``benches/loop_deck.py``) adds the supplies, the 150 fF clock-spine load, a reference with 60 ps
+edges behind 50 ohm, and ``jarim_ctrl`` through d_cosim and Verilator with ADC and DAC bridges.
+The buffers sit on a supply of their own, so the analog power excludes them.
+
+Sequence
+--------
+
+The bench runs at one corner, in this order.
+
+#. The ring bench writes the tuning table of every band at both DAC ends, and the detector bench
+   prints the untrimmed offset, the multiplexer path delays and the DTC LSB.
+#. ``model/fit.py`` turns them into the model's parameters and ``model/run.py`` runs the
+   behavioural loop at N = 7 from preset codes through both calibration steps. The codes it
+   reaches (band, integral accumulator, OTW, DBT) start the transistor run.
+#. The model draws each band as a straight line through its two ends, which is off by a few
+   percent in the middle of a band. Before the loop starts, the ring is run free in the same
+   deck (logic held, GATE high) at two DAC codes 16 LSB apart, and the start code is moved to the
+   transistor code of the model's frequency. A result outside the two codes is measured again
+   around itself. The move is printed as ``start_code_move_lsb``.
+#. The closed loop starts from those codes with calibration done (no gating, OTW and DBT held).
+   The ring starts from rest, so the first reference edge lands at an arbitrary ring phase, which
+   the first injections remove. It runs 10 reference cycles to settle and 100 cycles of lock, then
+   the reference steps 50 ps late and the run goes on for 11 cycles.
+#. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 100
+   cycles before the step. The step response is the replaced-cycle error of the 10 cycles after
+   the step, less its mean over the 5 cycles before, and ``step_error_pct`` is the largest
+   difference from the model's response as a share of the model's peak.
+
+The ``fallback`` bench runs the same sequence with the calibration off (OTW at its preset of 0,
+DBT at 0, no gating), 10 cycles to settle and 40 measured cycles, and prints the offset and the
+spur only.
+
+Simulation settings
+-------------------
+
+* Trap integration with a maximum step of 25 ps (57 steps an output cycle at 700 MHz), and a PWL
+  source whose corners force a point every 10 ps within 300 ps of each reference rising edge.
+* ``bypass=1``, which skips the evaluation of devices whose terminals have not moved. It took a
+  quarter off the device load time, because most of the DAC's 31 unary cells sit still.
+* ``xtrtol=7``. XSPICE cuts the truncation tolerance to 1 when bridges are present, which
+  doubled the number of time points. The logic reads the detector and TC 5 ns away from any edge,
+  so the analog default serves.
+
+Design failures
+---------------
+
+The first loop run hit the bench's 60-minute limit.
+  With the XSPICE truncation tolerance of 1 and a 10 ps step everywhere, the loop needed about
+  19 ms a time point and about 45 CPU minutes a microsecond at tt. We set ``xtrtol=7``, keep
+  10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part, which
+  brings a 1.2 us run to the time given below.
+
+The model's start code was 83 LSB off on transistors.
+  The model's straight band line gave 700.0 MHz at code 439.6 in band 4, where the transistor
+  ring ran at 682.7 MHz (tt). An offset that large takes the integral path at tracking gain more
+  than a thousand cycles and trips loss of lock first. The start code is now moved on the
+  transistor ring itself, and the extrapolated first guess (526.3) is measured again around
+  itself (522.7).
+
+The detector bench and the model counted the offset with opposite signs.
+  The bench takes a late replaced edge as positive, the model a late own edge. ``model/fit.py``
+  now negates the bench's figure, and a test holds the conversion.
