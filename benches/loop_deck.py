@@ -9,6 +9,7 @@ MAX_STEP = 25e-12
 EDGE_STEP = 10e-12
 EDGE_SPAN = 300e-12
 BRIDGE_EDGE = 80e-12
+START_HOLD = 2e-9
 
 LOGIC_INPUTS = ("clk", "rst_n", "tc_d", "pd_q")
 # Output vector of tb/jarim_cosim.sv, most significant bit first.
@@ -102,9 +103,19 @@ def deck(setup, root, cosim):
     for bit in range(7):
         lines.append(f"Aref{bit} [m{bit} sign_b] cr{bit} and2")
         lines.append(f"Aosc{bit} [m{bit} dtc_sign] co{bit} and2")
+    # The bridges give 0 at the operating point, and codes that jump just after it kick the DAC's
+    # filtered bias, which takes about a microsecond to recover. Each logic node therefore holds its
+    # start level until the co-simulated logic has driven it.
+    start = logic_levels(setup, setup["code"] >> 6)
+    start["GATE"] = 0
+    start["RSTB"] = 0
+    lines += [f"Vhold hold 0 pwl(0 1 {START_HOLD:.3e} 1 {START_HOLD + BRIDGE_EDGE:.3e} 0)"]
+    for name in ANALOG_INPUTS:
+        node = name.lower()
+        lines.append(f"Bl_{node} l_{node} 0 V = max(v(lb_{node}), {vdd * start[name]:.4g} * v(hold))")
     lines += [
         f"Aout [{' '.join(DIGITAL_SOURCES)} lock]",
-        f"+ [{' '.join('l_' + name.lower() for name in ANALOG_INPUTS)} vlock] to_analog",
+        f"+ [{' '.join('lb_' + name.lower() for name in ANALOG_INPUTS)} vlock] to_analog",
         f".model to_logic adc_bridge in_low={half:.4g} in_high={half:.4g} rise_delay=1e-12 fall_delay=1e-12",
         ".model inverter d_inverter rise_delay=1e-12 fall_delay=1e-12",
         ".model and2 d_and rise_delay=1e-12 fall_delay=1e-12",

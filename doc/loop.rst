@@ -56,6 +56,14 @@ The first loop run hit the bench's 60-minute limit.
   10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part, which
   brings a 1.2 us run to the time given below.
 
+The ring drifted 0.3 % slow during the first lock run.
+  The bridges from the logic give 0 at the operating point, so the run started at band 0 and code
+  0 and the codes jumped just after it. The jump kicked the DAC's filtered bias, which recovered
+  over about a microsecond, and the replaced-cycle error drifted from -10 to -38 ps over 60
+  reference cycles (tt), faster than the integral path tracks, so loss of lock fired at cycle 57.
+  Each logic node now holds its start level through the operating point and the first 2 ns, until
+  the co-simulated logic drives it.
+
 The model's start code was 83 LSB off on transistors.
   The model's straight band line gave 700.0 MHz at code 439.6 in band 4, where the transistor
   ring ran at 682.7 MHz (tt). An offset that large takes the integral path at tracking gain more
