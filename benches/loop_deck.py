@@ -62,14 +62,9 @@ def cosim_words(setup):
     return "".join(f"{word & 0xFFFF:04x}\n" for word in words)
 
 
-def deck(setup, root, cosim):
-    """Closed loop with every analog block as transistors and the logic through d_cosim."""
-    vdd = setup["vdd"]
-    cycles = setup["cycles"]
-    stop = (cycles + 0.5) / FREF
-    half = vdd / 2
-    lines = [
-        "JARIM closed loop on transistors",
+def deck_head(title, vdd, root, reference):
+    return [
+        title,
         ".include header.spice",
         ".include cells.spice",
         f".include {root}/analog/jarim_analog.spice",
@@ -79,20 +74,57 @@ def deck(setup, root, cosim):
         f"Vddl vddl 0 {vdd}",
         "",
         "* REFERENCE",
-        f"Vref ref_src 0 pwl({reference_pwl(vdd, cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
+        f"Vref ref_src 0 pwl({reference})",
         f"Rref ref_src ref_in {REF_RESISTANCE}",
         "",
-        "* TIME GRID",
-        f"* Its corners are breakpoints, so the step stays at {EDGE_STEP * 1e12:.0f} ps around each REF rise.",
-        f"Vgrid grid 0 pwl({edge_grid(cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
-        "Rgrid grid 0 1meg",
-        "",
+    ]
+
+
+def analog_blocks():
+    return [
         "* ANALOG BLOCKS",
         "Xjarim vdd 0 vddl ref_in clkout refb pdq tc",
         "+ " + " ".join(f"l_{name.lower()}" for name in ANALOG_INPUTS),
         "+ jarim_analog",
         f"Cspine clkout 0 {SPINE_LOAD}",
         "",
+    ]
+
+
+def deck_tail(options, stop, columns):
+    return [
+        "* The operating point of a ring is its metastable middle; the ring starts from here.",
+        ".ic v(xjarim.osc)=0",
+        *options,
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata waveform.txt {' '.join(columns)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def deck(setup, root, cosim):
+    """Closed loop with every analog block as transistors and the logic through d_cosim."""
+    vdd = setup["vdd"]
+    cycles = setup["cycles"]
+    stop = (cycles + 0.5) / FREF
+    half = vdd / 2
+    reference = reference_pwl(vdd, cycles, setup.get("step_cycle"), setup.get("step_ps", 0.0))
+    lines = deck_head("JARIM closed loop on transistors", vdd, root, reference) + [
+        "* TIME GRID",
+        f"* Its corners are breakpoints, so the step stays at {EDGE_STEP * 1e12:.0f} ps around each REF rise.",
+        f"Vgrid grid 0 pwl({edge_grid(cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
+        "Rgrid grid 0 1meg",
+        "",
+    ] + analog_blocks() + [
         "* LOGIC",
         f"Vreset rstv 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + 100e-12:.3e} {vdd})",
         "Ain [refb rstv tc pdq] [refd rst_n tc_d pd_q] to_logic",
@@ -122,24 +154,11 @@ def deck(setup, root, cosim):
         f'.model logic d_cosim simulation="{cosim}" delay=1e-12',
         f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e}",
         "",
-        "* The operating point of a ring is its metastable middle; the ring starts from here.",
-        ".ic v(xjarim.osc)=0",
-        "* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
-        "* so the analog default of 7 serves and halves the run time.",
-        ".options method=trap reltol=1e-3 bypass=1 xtrtol=7",
-        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata waveform.txt {' '.join(WAVEFORM)}",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    options = ["* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
+               "* so the analog default of 7 serves and halves the run time.",
+               ".options method=trap reltol=1e-3 bypass=1 xtrtol=7"]
+    lines += deck_tail(options, stop, WAVEFORM)
     return "\n".join(lines) + "\n"
 
 
@@ -165,49 +184,13 @@ def free_run_deck(setup, dac_code, root, stop):
     """The closed-loop deck with the logic held and GATE high, so the ring runs free."""
     vdd = setup["vdd"]
     levels = logic_levels(setup, dac_code)
-    lines = [
-        "JARIM ring free-running in the closed-loop deck",
-        ".include header.spice",
-        ".include cells.spice",
-        f".include {root}/analog/jarim_analog.spice",
-        "",
-        "* SUPPLIES",
-        f"Vdd vdd 0 {vdd}",
-        f"Vddl vddl 0 {vdd}",
-        "",
-        "* REFERENCE",
-        f"Vref ref_src 0 pwl({reference_pwl(vdd, int(stop * FREF) + 1)})",
-        f"Rref ref_src ref_in {REF_RESISTANCE}",
-        "",
-        "* HELD LOGIC",
-    ]
+    lines = deck_head("JARIM ring free-running in the closed-loop deck", vdd, root,
+                      reference_pwl(vdd, int(stop * FREF) + 1)) + ["* HELD LOGIC"]
     for name in ANALOG_INPUTS:
         if name == "RSTB":
             lines.append(f"Vl_rstb l_rstb 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + BRIDGE_EDGE:.3e} {vdd})")
         else:
             lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
-    lines += [
-        "",
-        "* ANALOG BLOCKS",
-        "Xjarim vdd 0 vddl ref_in clkout refb pdq tc",
-        "+ " + " ".join(f"l_{name.lower()}" for name in ANALOG_INPUTS),
-        "+ jarim_analog",
-        f"Cspine clkout 0 {SPINE_LOAD}",
-        "",
-        "* The operating point of a ring is its metastable middle; the ring starts from here.",
-        ".ic v(xjarim.osc)=0",
-        ".options method=trap reltol=1e-3 bypass=1",
-        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "wrdata waveform.txt v(clkout)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += [""] + analog_blocks()
+    lines += deck_tail([".options method=trap reltol=1e-3 bypass=1"], stop, ["v(clkout)"])
     return "\n".join(lines) + "\n"
