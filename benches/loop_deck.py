@@ -91,10 +91,12 @@ def analog_blocks():
     ]
 
 
-def deck_tail(options, stop, columns):
+def deck_tail(vdd, options, stop, columns):
     return [
-        "* The operating point of a ring is its metastable middle; the ring starts from here.",
-        ".ic v(xjarim.osc)=0",
+        "* The operating point of a ring is its metastable middle. Started from there, the ring can",
+        "* come up with several edges in flight, so it starts with one: the stages alternate and OUT",
+        "* disagrees with OSC at the multiplexer.",
+        f".ic v(xjarim.out)=0 v(xjarim.xring.s1)={vdd} v(xjarim.xring.s2)=0 v(xjarim.osc)={vdd}",
         *options,
         f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "",
@@ -158,7 +160,7 @@ def deck(setup, root, cosim):
     options = ["* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
                "* so the analog default of 7 serves and halves the run time.",
                ".options method=trap reltol=1e-3 bypass=1 xtrtol=7"]
-    lines += deck_tail(options, stop, WAVEFORM)
+    lines += deck_tail(vdd, options, stop, WAVEFORM)
     return "\n".join(lines) + "\n"
 
 
@@ -192,5 +194,5 @@ def free_run_deck(setup, dac_code, root, stop):
         else:
             lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
     lines += [""] + analog_blocks()
-    lines += deck_tail([".options method=trap reltol=1e-3 bypass=1"], stop, ["v(clkout)"])
+    lines += deck_tail(vdd, [".options method=trap reltol=1e-3 bypass=1"], stop, ["v(clkout)"])
     return "\n".join(lines) + "\n"

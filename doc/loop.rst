@@ -64,6 +64,13 @@ The ring drifted 0.3 % slow during the first lock run.
   Each logic node now holds its start level through the operating point and the first 2 ns, until
   the co-simulated logic drives it.
 
+The ring came up at twice its frequency at the fast corner.
+  Released from its metastable operating point with only OSC held low, the ring started with
+  several edges in flight and ran near 1.4 GHz in band 6, where one edge gives about 710 MHz, with
+  the period still creeping after 40 ns. Both free-running runs of the start-code search then read
+  the same drift and the search stopped. The ring now starts with one wavefront: the stage
+  outputs alternate and OUT disagrees with OSC at the multiplexer.
+
 The model's start code was 83 LSB off on transistors.
   The model's straight band line gave 700.0 MHz at code 439.6 in band 4, where the transistor
   ring ran at 682.7 MHz (tt). An offset that large takes the integral path at tracking gain more
