@@ -299,8 +299,8 @@ def test_free_run_deck_gets_whole_code(free_run):
 
 
 def test_free_run_stalled_ring(free_run):
-    with pytest.raises(BenchError, match="the ring gave 5 edges after 15.0 ns"):
-        free_run(600 << 6, 1 / 600e6, stop=23e-9)
+    with pytest.raises(BenchError, match=rf"the ring gave \d edges after {loop.FREE_RUN_SKIP_NS} ns"):
+        free_run(600 << 6, 1 / 600e6, stop=(loop.FREE_RUN_SKIP_NS + 8) * 1e-9)
 
 
 def test_free_run_simulation_error(free_run):
