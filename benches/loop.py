@@ -134,6 +134,21 @@ def free_run_frequency(work, setup, code):
     return 1.0 / periods.mean()
 
 
+def settled_bias(work, setup, code):
+    """Mean NBIAS while the ring runs free, the value the DAC's filtered bias settles to."""
+    folder = work / "free_bias"
+    prepare(folder)
+    (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
+                                                              FREE_RUN_NS * 1e-9, ("v(xjarim.nbias)",)))
+    ngspice(folder, "free.cir")
+    waveform = read_wrdata(folder / "waveform.txt")
+    keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
+    time, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
+    if time.size < 2:
+        raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
+    return float(np.trapezoid(nbias, time) / (time[-1] - time[0]))
+
+
 def refine_code(work, setup, params, codes):
     """Moves the model's code to the transistor ring's code of the same free-running frequency.
 
@@ -259,6 +274,8 @@ def main(argv=None):
              "dbt": codes["dbt"] if calibrated else 0, "cal_state": 2,
              "cycles": SETTLE_CYCLES + measured + (STEP_CYCLES if calibrated else 0),
              "step_cycle": SETTLE_CYCLES + measured if calibrated else None, "step_ps": STEP_PS}
+    setup["nbias_quiet"] = settled_bias(work, setup, codes["code"])
+    say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
     setup["code"], moved = refine_code(work, setup, params, codes)
     print(f"start_code_move_lsb = {moved:.2f}")
     waveform, folder = transistor_loop(work, setup)

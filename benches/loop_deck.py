@@ -91,12 +91,21 @@ def analog_blocks():
     ]
 
 
-def deck_tail(vdd, options, stop, columns):
-    return [
+def deck_tail(setup, options, stop, columns):
+    vdd = setup["vdd"]
+    lines = [
         "* The operating point of a ring is its metastable middle. Started from there, the ring can",
         "* come up with several edges in flight, so it starts with one: the stages alternate and OUT",
         "* disagrees with OSC at the multiplexer.",
         f".ic v(xjarim.out)=0 v(xjarim.xring.s1)={vdd} v(xjarim.xring.s2)=0 v(xjarim.osc)={vdd}",
+    ]
+    if setup.get("nbias_quiet") is not None:
+        lines += [
+            "* Switching lifts NBIAS by about a millivolt, and the DAC's filtered copy takes about a",
+            "* microsecond to follow, so it starts at the running value.",
+            f".ic v(xjarim.xdac.nbias_quiet)={setup['nbias_quiet']:.6f}",
+        ]
+    return lines + [
         *options,
         f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "",
@@ -160,7 +169,7 @@ def deck(setup, root, cosim):
     options = ["* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
                "* so the analog default of 7 serves and halves the run time.",
                ".options method=trap reltol=1e-3 bypass=1 xtrtol=7"]
-    lines += deck_tail(vdd, options, stop, WAVEFORM)
+    lines += deck_tail(setup, options, stop, WAVEFORM)
     return "\n".join(lines) + "\n"
 
 
@@ -182,7 +191,7 @@ def logic_levels(setup, dac_code):
     return bits
 
 
-def free_run_deck(setup, dac_code, root, stop):
+def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",)):
     """The closed-loop deck with the logic held and GATE high, so the ring runs free."""
     vdd = setup["vdd"]
     levels = logic_levels(setup, dac_code)
@@ -194,5 +203,5 @@ def free_run_deck(setup, dac_code, root, stop):
         else:
             lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
     lines += [""] + analog_blocks()
-    lines += deck_tail(vdd, [".options method=trap reltol=1e-3 bypass=1"], stop, ["v(clkout)"])
+    lines += deck_tail(setup, [".options method=trap reltol=1e-3 bypass=1"], stop, columns)
     return "\n".join(lines) + "\n"

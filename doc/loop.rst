@@ -18,6 +18,9 @@ The bench runs at one corner, in this order.
 #. ``model/fit.py`` turns them into the model's parameters and ``model/run.py`` runs the
    behavioural loop at N = 7 from preset codes through both calibration steps. The codes it
    reaches (band, integral accumulator, OTW, DBT) start the transistor run.
+#. A free-running probe at the model's code gives the mean NBIAS with the ring and the DTCs
+   switching. The DAC's filtered copy of NBIAS starts at that value in every later run, because
+   it otherwise takes about a microsecond to follow.
 #. The model draws each band as a straight line through its two ends, which is off by a few
    percent in the middle of a band. Before the loop starts, the ring is run free in the same
    deck (logic held, GATE high) at two DAC codes 16 LSB apart, and the start code is moved to the
@@ -63,6 +66,14 @@ The ring drifted 0.3 % slow during the first lock run.
   reference cycles (tt), faster than the integral path tracks, so loss of lock fired at cycle 57.
   Each logic node now holds its start level through the operating point and the first 2 ns, until
   the co-simulated logic drives it.
+
+The ring kept drifting after the start codes were fixed.
+  Switching in the ring and the osc-side DTC lifts NBIAS by about 1 mV (tt), and the DAC's
+  filtered copy (about 66 kOhm into the gate area of its sources) follows it with a time constant
+  near a microsecond. Started from the operating point, the free-running frequency at one code
+  read 710.3 or 711.9 MHz depending on how the ring was started, and the loop would track a drift
+  of that size only at acquisition gain. The filtered node now starts at the running value of
+  NBIAS taken from a probe run, which the specification allows as a preset voltage.
 
 The ring came up at twice its frequency at the fast corner.
   Released from its metastable operating point with only OSC held low, the ring started with

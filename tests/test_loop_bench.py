@@ -368,3 +368,34 @@ def test_refine_rejects_ring(monkeypatch, f_zero, slope, message):
     monkeypatch.setattr(loop, "free_run_frequency", ring_line(f_zero, slope))
     with pytest.raises(BenchError, match=message):
         refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
+
+
+def bias_run(tmp_path, monkeypatch, columns):
+    """settled_bias with ngspice replaced by a writer of the given waveform columns."""
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+    def fake(folder, deck):
+        names = " ".join(columns)
+        rows = np.column_stack([columns[name] for name in columns])
+        np.savetxt(folder / "waveform.txt", rows, header=names, comments="")
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", fake)
+    return loop.settled_bias(tmp_path, SETUP, 512 << 6)
+
+
+def test_settled_bias_is_time_weighted_after_start(tmp_path, monkeypatch):
+    # 0.700 V during start-up, then 0.781 V for 20 ns and 0.783 V for 20 ns on uneven steps.
+    time = np.array([0, 10e-9, 19.9e-9, 20.1e-9, 21e-9, 39.9e-9, 40.1e-9, 41e-9, 45e-9, 60e-9])
+    nbias = np.array([0.7, 0.7, 0.7, 0.781, 0.781, 0.781, 0.783, 0.783, 0.783, 0.783])
+    value = bias_run(tmp_path, monkeypatch, {"time": time, "v(xjarim.nbias)": nbias})
+    assert value == pytest.approx(0.782, abs=2e-5)
+
+
+def test_settled_bias_without_its_column(tmp_path, monkeypatch):
+    time = np.linspace(0, 60e-9, 50)
+    with pytest.raises(MeasurementError, match="xjarim.nbias"):
+        bias_run(tmp_path, monkeypatch, {"time": time, "v(clkout)": np.zeros(time.size)})
