@@ -27,7 +27,34 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff run` on a clean clone (CI script) at commit 8ae63bc, on the schematic
+with estimated wire loads unless a row says model. The analog blocks, the ring, detector and model
+benches are the same in the present tree. The loop deck has changed since that run (one-wavefront
+ring start, the DAC's filtered bias preset to its running value), so the closed-loop rows wait for
+the next full run and are listed in `signoff/pending`.
+
+| Row (limit) | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Lowest frequency, ≤ 380 MHz | 177.9 | 149.1 | 230.7 | schematic, `ring` |
+| Highest frequency, ≥ 735 MHz | 1066.8 | 972.1 | 1208.7 | schematic, `ring` |
+| Band overlap, ≥ 10 % | 60.1 | 49.4 | 69.4 | schematic, `ring` |
+| Select window open margin (ps), ≥ 0 | 375.2 | 339.6 | 359.9 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 476.0 | 390.5 | 525.2 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 0.08 | 4.98 | 0.19 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 11.6 worst | | | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps) | 137.8 | 109.4 | 151.0 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 126.6 least | | | schematic, `pdmux` |
+| Trim over worst offset, ≥ 1.3 | 9.4 | | | schematic, `pdmux` |
+| Calibrated offset in the model (ps) | 0.17 | 0.33 | 0.26 | model, `model` |
+| Fallback offset (ps), ≤ 45 (stretch) | 11.8 | 2.5 | no result | schematic, `fallback`, earlier loop deck |
+| Fallback spur (dBc), ≤ −30 (stretch) | −41.6 | −40.0 | no result | schematic, `fallback`, earlier loop deck |
+| Calibrated offset, spur, power, lock, model agreement | pending | pending | pending | schematic, `loop` |
+| Random jitter, cold start, crossover | not built | not built | not built | model |
+
+The fast-corner closed loop gave no result in that run: its ring started with several edges in
+flight, which the present deck prevents (`doc/loop.rst`). Power of the blocks near 700 MHz from the
+block benches at tt: ring core 0.71 mW, output buffer into 150 fF 0.65 mW, counter 0.15 mW, DAC and
+bias 0.58 mW (schematic, block decks named in the design notes).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
