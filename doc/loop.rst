@@ -28,7 +28,7 @@ The bench runs at one corner, in this order.
    around itself. The move is printed as ``start_code_move_lsb``.
 #. The closed loop starts from those codes with calibration done (no gating, OTW and DBT held).
    The ring starts from rest, so the first reference edge lands at an arbitrary ring phase, which
-   the first injections remove. It runs 10 reference cycles to settle and 100 cycles of lock, then
+   the first injections remove. It runs 8 reference cycles to settle and 100 cycles of lock, then
    the reference steps 50 ps late and the run goes on for 11 cycles.
 #. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 100
    cycles before the step. The step response is the replaced-cycle error of the 10 cycles after
@@ -36,7 +36,7 @@ The bench runs at one corner, in this order.
    difference from the model's response as a share of the model's peak.
 
 The ``fallback`` bench runs the same sequence with the calibration off (OTW at its preset of 0,
-DBT at 0, no gating), 10 cycles to settle and 40 measured cycles, and prints the offset and the
+DBT at 0, no gating), 8 cycles to settle and 30 measured cycles, and prints the offset and the
 spur only.
 
 Simulation settings
@@ -56,8 +56,10 @@ Design failures
 The first loop run hit the bench's 60-minute limit.
   With the XSPICE truncation tolerance of 1 and a 10 ps step everywhere, the loop needed about
   19 ms a time point and about 45 CPU minutes a microsecond at tt. We set ``xtrtol=7``, keep
-  10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part, which
-  brings a 1.2 us run to the time given below.
+  10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part. At tt
+  the loop then takes about 1.6 CPU seconds a nanosecond beside three other runs, and about 3 with
+  a whole sign-off run beside it (a 500 ns fallback run took 26 minutes there), so the ``loop``
+  bench is the longest of the sign-off run.
 
 The ring drifted 0.3 % slow during the first lock run.
   The bridges from the logic give 0 at the operating point, so the run started at band 0 and code
