@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import synthetic
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
@@ -26,15 +28,7 @@ PS = 1e-12
 
 # SYNTHETIC RUN
 def ramps(rises, falls, high=VDD):
-    """Breakpoints of a 0..high square wave with linear edges centred on the given times."""
-    times = np.concatenate([rises, falls])
-    going_up = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
-    order = np.argsort(times)
-    times, going_up = times[order], going_up[order]
-    before = np.where(going_up, 0.0, high)
-    corner_t = np.ravel(np.column_stack([times - RAMP / 2, times + RAMP / 2]))
-    corner_v = np.ravel(np.column_stack([before, high - before]))
-    return np.concatenate(([0.0], corner_t)), np.concatenate(([before[0]], corner_v))
+    return synthetic.ramps(rises, falls, high, RAMP)
 
 
 def loop_run(errors, tail=0.9 * T_REF, seed=5):

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import synthetic
+
 from meas import MeasurementError
 from meas.edges import falling_edges, rising_edges
 from meas.loopfig import measure, reference_spur, time_average
@@ -25,15 +27,7 @@ PS = 1e-12
 
 # SYNTHETIC RUNS
 def ramps(rises, falls, high=VDD, ramp=RAMP):
-    """Breakpoints of a 0..high square wave with linear edges centred on the given times."""
-    times = np.concatenate([rises, falls])
-    going_up = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
-    order = np.argsort(times)
-    times, going_up = times[order], going_up[order]
-    before = np.where(going_up, 0.0, high)
-    corners_t = np.ravel(np.column_stack([times - ramp / 2, times + ramp / 2]))
-    corners_v = np.ravel(np.column_stack([before, high - before]))
-    return np.concatenate(([0.0], corners_t)), np.concatenate(([before[0]], corners_v))
+    return synthetic.ramps(rises, falls, high, ramp)
 
 
 def time_grid(end, corners, seed, dense=None):
