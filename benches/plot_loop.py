@@ -32,6 +32,7 @@ def main():
     parser.add_argument("--n", type=int, default=7)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--title", default="Closed loop on transistors, tt, N = 7")
+    parser.add_argument("--skip", type=int, default=5, help="start-up cycles left out of the plot")
     args = parser.parse_args()
 
     import matplotlib
@@ -44,7 +45,10 @@ def main():
                                            args.vdd, args.n)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
-    top.plot(cycles, errors, ".-", markersize=3)
+    # The first cycles hold the counter reset and the ring's start, hundreds of ps off.
+    shown = cycles >= args.skip
+    top.plot(cycles[shown], errors[shown], ".-", markersize=3)
+    top.set_ylim(-80, 80)
     top.axhline(30, color="grey", linewidth=0.8, linestyle="--")
     top.axhline(-30, color="grey", linewidth=0.8, linestyle="--")
     top.set_ylabel("replaced-cycle error (ps)")

@@ -75,7 +75,10 @@ The ring kept drifting after the start codes were fixed.
   near a microsecond. Started from the operating point, the free-running frequency at one code
   read 710.3 or 711.9 MHz depending on how the ring was started, and the loop would track a drift
   of that size only at acquisition gain. The filtered node now starts at the running value of
-  NBIAS taken from a probe run, which the specification allows as a preset voltage.
+  NBIAS taken from a probe run, which the specification allows as a preset voltage. In the
+  clean-clone sign-off run before this change (tt, ``doc/loop_lock_tt.png``) the lock flag held,
+  but the replaced-cycle error drifted from -5 to -35 ps over 60 cycles and stayed beyond 30 ps in
+  36 of the 100 lock cycles (offset 24.9 ps, spur -34.6 dBc, power 2.16 mW, schematic).
 
 The ring came up at twice its frequency at the fast corner.
   Released from its metastable operating point with only OSC held low, the ring started with

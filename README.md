@@ -48,11 +48,18 @@ the next full run and are listed in `signoff/pending`.
 | Calibrated offset in the model (ps) | 0.17 | 0.33 | 0.26 | model, `model` |
 | Fallback offset (ps), ≤ 45 (stretch) | 11.8 | 2.5 | no result | schematic, `fallback`, earlier loop deck |
 | Fallback spur (dBc), ≤ −30 (stretch) | −41.6 | −40.0 | no result | schematic, `fallback`, earlier loop deck |
-| Calibrated offset, spur, power, lock, model agreement | pending | pending | pending | schematic, `loop` |
+| Closed loop `locked`, ≥ 1 | 0 | no result | no result | schematic, `loop`, earlier loop deck |
+| Calibrated offset (ps), ≤ 10 | 24.9 | no result | no result | schematic, `loop`, earlier loop deck |
+| Calibrated spur (dBc), ≤ −35 | −34.6 | no result | no result | schematic, `loop`, earlier loop deck |
+| Power at 700 MHz (mW), ≤ 6 | 2.16 | | | schematic, `loop`, earlier loop deck |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 46.8 | no result | no result | schematic and model, `loop`, earlier loop deck |
 | Random jitter, cold start, crossover | not built | not built | not built | model |
 
-The fast-corner closed loop gave no result in that run: its ring started with several edges in
-flight, which the present deck prevents (`doc/loop.rst`). Power of the blocks near 700 MHz from the
+In that run the tt loop kept its lock flag, but its replaced-cycle error drifted from −5 to −35 ps
+while the DAC's filtered bias settled (`doc/loop_lock_tt.png`), so it misses the lock test and the
+offset. The slow-corner loop did not finish within the run, and the fast-corner loop gave no result
+because its ring started with several edges in flight. The present deck presets the filtered bias
+and starts the ring with one edge (`doc/loop.rst`). Power of the blocks near 700 MHz from the
 block benches at tt: ring core 0.71 mW, output buffer into 150 fF 0.65 mW, counter 0.15 mW, DAC and
 bias 0.58 mW (schematic, block decks named in the design notes).
 
