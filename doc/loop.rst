@@ -75,7 +75,12 @@ The ring kept drifting after the start codes were fixed.
   near a microsecond. Started from the operating point, the free-running frequency at one code
   read 710.3 or 711.9 MHz depending on how the ring was started, and the loop would track a drift
   of that size only at acquisition gain. The filtered node now starts at the running value of
-  NBIAS taken from a probe run, which the specification allows as a preset voltage. In the
+  NBIAS taken from a probe run, which the specification allows as a preset voltage. A later run
+  with this preset (tt, 70 cycles) walked the same way, and its logic trace shows the cause: the
+  detector reports an early ring while the replaced cycle is short, so the integral path lowers
+  the code until the detector balances near -35 ps. The in-loop detector-DTC-multiplexer offset
+  is therefore about -35 ps, where the detector bench measures +0.08 ps with a 120 ps OSC edge
+  against the ring's real edge of about 425 ps. This is open. In the
   clean-clone sign-off run before this change (tt, ``doc/loop_lock_tt.png``) the lock flag held,
   but the replaced-cycle error drifted from -5 to -35 ps over 60 cycles and stayed beyond 30 ps in
   36 of the 100 lock cycles (offset 24.9 ps, spur -34.6 dBc, power 2.16 mW, schematic).
