@@ -55,9 +55,9 @@ the next full run and are listed in `signoff/pending`.
 | Model against transistors on a 50 ps step (%), ≤ 20 | 46.8 | no result | no result | schematic and model, `loop`, earlier loop deck |
 | Random jitter, cold start, crossover | not built | not built | not built | model |
 
-In that run the tt loop kept its lock flag, but its replaced-cycle error drifted from −5 to −35 ps
-while the DAC's filtered bias settled (`doc/loop_lock_tt.png`), so it misses the lock test and the
-offset. The slow-corner loop did not finish within the run, and the fast-corner loop gave no result
+In that run the tt loop kept its lock flag, but its replaced-cycle error walked from −5 to −35 ps
+(`doc/loop_lock_tt.png`), the detector's in-loop balance point, which the detector bench does not
+reproduce (`doc/loop.rst`), so it misses the lock test and the offset. The slow-corner loop did not finish within the run, and the fast-corner loop gave no result
 because its ring started with several edges in flight. The present deck presets the filtered bias
 and starts the ring with one edge (`doc/loop.rst`). Power of the blocks near 700 MHz from the
 block benches at tt: ring core 0.71 mW, output buffer into 150 fF 0.65 mW, counter 0.15 mW, DAC and
