@@ -27,9 +27,10 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` on a clean clone (CI script) at commit 8ae63bc, on the schematic
-with estimated wire loads unless a row says model. The analog blocks, the ring, detector and model
-benches are the same in the present tree. The loop deck has changed since that run (one-wavefront
+Figures come from the bench logs of `signoff run` on a clean clone (CI script) at commit 8ae63bc,
+which had not reached its verdict when they were read, on the schematic with estimated wire loads
+unless a row says model. The analog blocks and the ring, detector and model benches are unchanged
+since, apart from a comment in the counter and a tuning-only option of the ring bench. The loop deck has changed since that run (one-wavefront
 ring start, the DAC's filtered bias preset to its running value), so the closed-loop rows wait for
 the next full run and are listed in `signoff/pending`.
 
