@@ -7,11 +7,28 @@
 XRf NBIAS nbf VSS sky130_fd_pr__res_high_po_0p35 l=20 ; about 18 kOhm
 XMdec VSS nbf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.9 pF
 
+* INPUT REPLICA OF THE MULTIPLEXER PATH
+* The ring's multiplexer passes OSC or the reference through an enabled NAND and its output
+* NAND. The same two gates, with their other inputs high, start the DTC at the multiplexer's
+* own input threshold, so a slow OSC edge delays the DTC and the multiplexer alike. Fed
+* straight from IN, the starved inverter fired near the NMOS threshold, and the offset grew
+* by 7 ps for every 100 ps of OSC rise time.
+XMan1 na IN an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the multiplexer's input NAND
+XMan2 an VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap1 na IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap2 na VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off, drain load as in the multiplexer
+XMon1 rin na on1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the multiplexer's output NAND
+XMon2 on1 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMon3 rin VDD on2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMon4 on2 na VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMop1 rin na VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMop2 rin VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; off
+
 * STARVED INVERTER
 * The switch sits between the output and the mirror. With the mirror on the output, its channel
 * charge lifted the output by 0.7 V at each rising IN.
-XMpu x IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw x IN s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu x rin VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw x rin s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcs s nbf VSS VSS sky130_fd_pr__nfet_01v8 w=39 l=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 ; 195 uA, about 1 ps per LSB at tt
 
 * LOAD BIT DRIVERS
@@ -51,5 +68,7 @@ XMop OUT x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * WIRE LOADS
 Cw_x x VSS 2f
+Cw_na na VSS 1f
+Cw_rin rin VSS 1f
 Cw_s s VSS 1f
 .ends dtc

@@ -5,12 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-STEPS = 13  # halvings of the search window, 1 ns / 2**13 = 0.12 ps
-WINDOW = (0.2e-9, 1.2e-9)  # REF source delay searched for the detector's balance
-OSC_START = 0.6e-9  # fall of the drive into the OSC stage
-BAND = "0 0 0 0 0"  # first ring stage as load, lowest band
-STOP = 2.3e-9
-DECIDE = 2.2e-9  # Q is read here, well after the latch has resolved
+STEPS = 14  # halvings of the search window, 1.6 ns / 2**14 = 0.1 ps
+WINDOW = (0.2e-9, 1.8e-9)  # REF source delay searched for the detector's balance
+OSC_START = 0.3e-9  # rise of the drive into the last two ring stages
+BAND = "0 0 vdd 0 0"  # band 4 (B0 to B4), which runs 700 MHz at tt
+STOP = 2.9e-9
+DECIDE = 2.8e-9  # Q is read here, well after the latch has resolved
 EDGE = 80e-12
 STEP = "10p"
 CODE_BITS = 7
@@ -42,21 +42,20 @@ def netlist(vdd):
         "Xrefbuf vdd 0 ref refb refbuf",
         "Cw_refb refb 0 4f",
         "",
-        "* RING-LIKE OSC EDGE",
-        # A starved inverter shaped like the last ring stage, sized for a 120 ps edge at tt,
-        # with a MIM capacitor in place of the band bank. The ring's starve mirror is
-        # copied and fed with the DAC's mid-scale current.
+        "* RING OSC EDGE",
+        # The ring's last two stages at the band that runs 700 MHz at tt, with a copy of the
+        # ring's starve mirror at the DAC's mid-scale current, give OSC the ring's own edge.
         "Iictrl ictrl 0 200u",
-        "Xictrl ictrl ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "Xng_mirror ng ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "Xng_diode ng ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"Vosc osc_src 0 pulse({vdd} 0 {OSC_START} {EDGE} {EDGE} 4n 20n)",
+        "Xmirror_pd ictrl ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "Xmirror_pm ng ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "Xmirror_nd ng ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Cw_ng ng 0 3f",
+        "Cw_ictrl ictrl 0 3f",
+        f"Vosc osc_src 0 pulse(0 {vdd} {OSC_START} {EDGE} {EDGE} 4n 20n)",
         "Xosc_drive osc_src 0 0 vdd vdd osc_in sky130_fd_sc_hd__buf_2",
-        "Xosc_ps osc_p ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "Xosc_p osc osc_in osc_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "Xosc_n osc osc_in osc_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Xosc_ns osc_n ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xband osc 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
+        f"Xstage2 vdd 0 osc_in ictrl ng {BAND} s2 ring_core_stage",
+        f"Xstage3 vdd 0 s2 ictrl ng {BAND} osc ring_core_stage",
+        "Cw_s2 s2 0 1f",
         "Cw_osc osc 0 3f",
         "Xcounter_osc counter_osc osc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
@@ -67,7 +66,7 @@ def netlist(vdd):
         "Cw_out out 0 3f",
         "",
         "* MULTIPLEXER LOAD",
-        # The first ring stage itself, the counter's clock inputs lumped into one inverter
+        # The first ring stage itself, at the same band, the counter's clock inputs lumped into one inverter
         # and the output buffer's first inverter.
         f"Xstage1 vdd 0 out ictrl ng {BAND} stage1_out ring_core_stage",
         "Xcounter_clk_n counter_clk out 0 0 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.41 as=0.41 pd=3.42 ps=3.42",

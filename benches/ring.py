@@ -15,6 +15,7 @@ NDIV = 7
 TARGET_MHZ = 735.0
 THRESHOLD = 0.5  # of VDD
 SETTLE_CYCLES = 3
+SETTLING_LONGEST = 3.0  # a run still moving is repeated once, three times as long
 STEPS_PER_CYCLE = 52
 MIN_STEPS_PER_CYCLE = 50
 WINDOW_REF_CYCLES = 4
@@ -26,7 +27,7 @@ RESET = 0.3e-9
 
 # Input load of the osc-side DTC, which this bench does not instantiate: the charge that
 # its IN takes over a full swing at tt, divided by VDD.
-DTC_INPUT_LOAD = "7.3f"
+DTC_INPUT_LOAD = "5.3f"
 
 BLOCKS = ("counter", "dac", "bias", "outbuf")
 
@@ -370,10 +371,11 @@ def measure(folder, runs, vdd, prefix="run"):
     """Frequency and ring power of each run, and the runs to repeat.
 
     A run that ended too early or took too few steps a cycle, because its period was
-    far from the estimate, is returned with a better estimate instead of a figure.
+    far from the estimate, is returned with a better estimate instead of a figure; so is
+    a run whose period still moves, once, to run three times as long.
     """
     table, power, repeat = {}, {}, []
-    for index, (band, code, *_) in enumerate(runs):
+    for index, (band, code, _, longest, _) in enumerate(runs):
         data = load(folder / f"{prefix}{index:02d}.txt", 2)
         time, out = data[:, 0], data[:, 1]
         edges = crossings(time, out, THRESHOLD * vdd)
@@ -381,7 +383,15 @@ def measure(folder, runs, vdd, prefix="run"):
             estimate = np.median(np.diff(edges[1:])) if edges.size > 2 else time[-1]
             repeat.append((band, code, 0.9, 1.3, estimate))
             continue
-        f, start, stop = frequency(time, out, THRESHOLD * vdd)
+        # The last whole counter period of the run is measured, so that a longer run
+        # gives the ring more time to settle.
+        try:
+            f, start, stop = frequency(time, out, THRESHOLD * vdd, skip=edges.size - NDIV - 1)
+        except ValueError as error:
+            if "still moving" not in str(error) or longest >= SETTLING_LONGEST:
+                raise
+            repeat.append((band, code, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
+            continue
         if np.count_nonzero((time > start) & (time <= stop)) < MIN_STEPS_PER_CYCLE * NDIV:
             repeat.append((band, code, 0.9, 1.3, 1 / f))
             continue

@@ -19,8 +19,9 @@ are ``analog/pd.spice``, ``analog/dtc.spice`` and ``analog/refbuf.spice``.
                               |
                               +--> OSC  (ring_core_mux)
 
-    dtc:  IN --> starved inverter --> X --> restoring inverter --> OUT
-                 (switch, mirror from NBIAS)   7 switched MOS loads on X
+    dtc:  IN --> NAND --> NAND --> starved inverter --> X --> restoring inverter --> OUT
+                 (replica of the        (switch, mirror       7 switched MOS
+                  multiplexer path)      from NBIAS)          loads on X
 
     pd:   CLK  --> inv --> inv -------------------> clki (tail, precharge)
           DATA --> inv --> inv --> inv --> inv ---> StrongARM input
@@ -80,10 +81,21 @@ far below any timing noise.
 DTC
 ---
 
-Each DTC is a starved inverter, a node X with seven binary switched MOS loads,
-and a restoring inverter. Two inversions make OUT follow IN. A rising IN turns
-on the switch, and X falls at the rate set by the mirror current and the load.
-A falling IN resets X at once through an unstarved PMOS.
+Each DTC is an input replica of the multiplexer path, a starved inverter, a
+node X with seven binary switched MOS loads, and a restoring inverter. Four
+inversions make OUT follow IN. A rising IN turns on the switch, and X falls at
+the rate set by the mirror current and the load. A falling IN resets X at once
+through an unstarved PMOS.
+
+- The replica is the multiplexer's enabled input NAND and its output NAND, at
+  the same sizes, with their other inputs at VDD. The multiplexer decides when
+  a ring edge or a reference edge reaches OUT at the NAND's input threshold,
+  near mid-rail. The replica makes the DTC start at that same threshold, so an
+  input edge of any slope moves the DTC's output and the multiplexer's output
+  together, and the offset no longer depends on the ring's edge rate. It also
+  gives the starved inverter a sharp edge, so the DTC's delay no longer depends
+  on its input slope. The input load is 5.3 fF (charge over a full swing at
+  tt, divided by VDD), against 7.3 fF before.
 
 - Mirror 39/1 from NBIAS (5 uA per um), 195 uA. The least load step is one
   minimum MOS capacitor, about 0.3 fF, and X swings about 0.8 V to the
@@ -111,9 +123,11 @@ Reference buffer
 ----------------
 
 ``refbuf`` is two inverters, 0.42/0.84 and 1/2. It drives INJ and the
-reference-side DTC with an edge close to the OSC edge, so both DTCs and both
-multiplexer inputs see similar slopes and their slope-dependent delays cancel.
-At tt the REFB edge is 125 ps (10 to 90 %) against 120 ps on OSC.
+reference-side DTC. The architecture sizes it to match the OSC edge, so that
+slope-dependent delays cancel, but the ring's own OSC edge is 470 to 650 ps at
+700 MHz (10 to 90 %) and changes with band, code and corner, which no fixed
+buffer can follow. The DTCs' input replica removes the need: at tt the REFB
+edge is 129 ps against 537 ps on OSC, and the offset stays near 3 ps.
 
 Offset measurement
 ------------------
@@ -123,21 +137,20 @@ three blocks and the multiplexer ``ring_core_mux``:
 
 - REF is a pulse source with 80 ps edges behind a kit ``buf_2``, then
   ``refbuf``. REFB carries ``Cw_refb`` 4 fF as at the top level.
-- OSC comes from a starved inverter shaped like a ring stage, driven by a
-  ``buf_2``, with a copy of the ring's starve mirror at the DAC's mid-scale
-  current (200 uA), a 2 um x 2 um MIM capacitor for the band bank and
-  ``Cw_osc`` 3 fF. It is sized for a 120 ps edge at tt. OSC also drives the
-  multiplexer, the osc-side DTC and an nfet 1/0.15 standing for the counter's
-  OSC input.
-- OUT is loaded by one ``ring_core_stage`` (first ring stage, lowest band),
+- OSC comes from the ring's last two stages (``ring_core_stage``) at band 4,
+  which runs 700 MHz at tt, driven by a ``buf_2``, with a copy of the ring's
+  starve mirror at the DAC's mid-scale current (200 uA) and the ring's wire
+  loads. OSC also drives the multiplexer, the osc-side DTC and an nfet 1/0.15
+  standing for the counter's OSC input.
+- OUT is loaded by one ``ring_core_stage`` (first ring stage, band 4),
   an inverter 1.42/2.34 for the counter's clock inputs, an inverter 1/2 for
   the output buffer and ``Cw_out`` 3 fF.
 - Both DTCs take NBIAS from ``bias``. Every code bit and SEL come through a
   ``buf_2``. Q carries an inverter input and 2 fF.
 
 The offset is the period error of the replaced cycle at the detector's balance
-point, as the closed loop sees it. A binary search of 13 steps over a 1 ns
-window finds the REF delay at which Q flips (resolution 0.12 ps). With REF at
+point, as the closed loop sees it. A binary search of 14 steps over a 1.6 ns
+window finds the REF delay at which Q flips (resolution 0.1 ps). With REF at
 that delay, the bench takes OUT's rising edge once with SEL high (through INJ)
 and once with SEL low (through OSC, from the same OSC edge). The offset is the
 first minus the second, so a positive value means the replaced edge comes
@@ -178,46 +191,60 @@ Results
 -------
 
 Schematic with estimated wire loads, ``signoff sim signoff/jarim.toml pdmux
---corner C --samples 0``. The crossings were run with the same script on
-headers changed only in temperature and supply.
+--corner C --samples 0`` on the DTC with its input replica and the OSC edge
+from two ring stages.
 
-========================  ===========  =============  =============  ========  ==============  ==============
-Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)
-========================  ===========  =============  =============  ========  ==============  ==============
-tt                        +0.08        139.5          137.8          1.09      113.5           112.6
-slow (ss, 1.71 V, 125 C)  -4.98        109.4          109.4          0.86      146.6           144.0
-fast (ff, 1.89 V, -40 C)  +0.19        151.4          151.0          1.19      88.6            89.1
-ss, 1.71 V, -40 C         -12.14       190.7          191.0          1.50
-ff, 1.71 V, 125 C         +3.80        75.3           74.8           0.59
-========================  ===========  =============  =============  ========  ==============  ==============
+========================  ===========  =============  =============  ========  ==============  ==============  ========
+Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise
+========================  ===========  =============  =============  ========  ==============  ==============  ========
+tt                        -3.47        144.8          140.8          1.13      112.8           121.7           537 ps
+slow (ss, 1.71 V, 125 C)  -3.17        113.7          109.8          0.88      145.7           175.6           647 ps
+fast (ff, 1.89 V, -40 C)  -2.95        151.7          152.6          1.20      88.5            79.7            468 ps
+========================  ===========  =============  =============  ========  ==============  ==============  ========
 
 Mismatch at tt, 10 samples (``signoff sim signoff/jarim.toml pdmux --corner
-tt``): offset magnitude 0.99 to 11.6 ps (signed -11.6 to +6.0 ps), trim 126.6
-to 145.3 ps, LSB 1.01 to 1.16 ps. The weakest trim over corners and samples
-(109.4 ps, slow) is 9.4 times the largest untrimmed offset (11.6 ps, mismatch
-sample 1), against the specification's 1.3.
+tt``): offset magnitude 0.01 to 14.3 ps (signed -14.3 to +5.5 ps), trim 122.3
+to 147.1 ps, LSB 0.97 to 1.18 ps. The weakest trim over corners and samples
+(109.8 ps, slow) is 7.7 times the largest untrimmed offset (14.3 ps, mismatch
+sample 2), against the specification's 1.3.
 
-The bench takes 38 to 49 s of CPU at tt (signoff included), 38 s at the slow
-corner and 65 s at the fast corner.
+The crossings of the specification's ranges (ss at -40 C, ff at 1.71 V and
+125 C) were run on the DTC before its input replica: offset -12.1 and +3.8 ps,
+trim 190.7 and 74.8 ps. They have not been run on the present DTC.
 
 The LSB follows the bias current, which the beta multiplier lowers in the cold
-and raises in the heat. It spans 0.59 to 1.50 ps over the crossings, so the
-trim is 75 ps at its smallest (ff, 1.71 V, 125 C), still 6 times the largest
+and raises in the heat. It spanned 0.59 to 1.50 ps over the crossings, so the
+trim was 75 ps at its smallest (ff, 1.71 V, 125 C), still 6 times the largest
 offset.
+
+The bench took 108 s (tt), 102 s (slow) and 166 s (fast) of wall time with
+other runs beside it on the machine.
 
 Open points
 -----------
 
-- The OSC edge is a stand-in. The ring's own stage (``ring_core_stage``) at
-  band 0 and 200 uA gave a 425 ps edge into these loads, far from the 60 to
-  120 ps that the ring is meant to have at 700 MHz. Once the ring is sized, the
-  bench should take its edge from ``ring_core_stage`` at the band that runs
-  700 MHz at each corner.
+- The OSC edge comes from band 4 at every corner, where 700 MHz lies in band 2
+  at the slow corner and band 6 at the fast corner. With the input replica the
+  offset moved by 0.6 ps for OSC edges from 120 to 570 ps (tt, one-off runs of
+  this bench with the stand-in stage's capacitor changed), so the band matters
+  little.
+- The crossings have not been run on the present DTC.
 - Noise of the DTCs, the detector and the reference buffer is not estimated
   here.
 
 Design failures
 ---------------
+
+- **Offset followed the ring's edge rate.** The first closed loop at tt
+  settled with its replaced cycle 35 ps short while this bench gave +0.08 ps.
+  The bench drove OSC with a 120 ps edge; the ring's own OSC edge is about
+  540 ps. The DTC's switch fired near the NMOS threshold and the multiplexer's
+  NAND near mid-rail, so a slow OSC edge reached the detector early against
+  the multiplexer. One-off runs of this bench with a slower stand-in edge gave
+  +0.08, +14.9 and +42.3 ps for OSC edges of 120, 280 and 576 ps. The DTC now
+  starts with a replica of the multiplexer path, which gave -5.8, -5.2 and
+  -5.3 ps on the same three edges, and the bench takes OSC from two real ring
+  stages.
 
 - **DTC output lifted above VDD.** The first DTC had the mirror between X and
   the switch. When IN rose, the mirror's source fell from 0.63 V, its channel

@@ -202,8 +202,11 @@ Ring bench
 
 ``benches/ring.py`` runs every band at both DAC ends, one transient each with trap
 integration and at least 50 steps a cycle, and measures the frequency over one counter
-period (7 cycles) after 3 start-up cycles. The band inputs and the counter's inputs come
-through kit ``buf_2`` cells, OSC carries 7.3 fF for the osc-side DTC input, and the
+period (7 cycles): the last whole counter period of the run, which is at least 3 start-up
+cycles long. A run whose last period differs from the one a counter period before by
+more than 1 % is repeated once, three times as long. The band inputs and the counter's
+inputs come through kit ``buf_2`` cells, OSC carries 5.3 fF for the osc-side DTC input
+(its input replica of the multiplexer path, charge over a full swing at tt), and the
 counter runs with GATE high and N = 7.
 
 The real DAC costs four times the rest of the deck in every time step. The bench therefore
@@ -255,6 +258,13 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   it. The equivalent now carries that capacitance and agrees within 0.3 %.
 - The first ring bench runs put a 2 fF guess on OSC for the osc-side DTC. Its input takes
   7.3 fF (charge over a full swing at tt), which moved band 0 at tt from 1129 to 1067 MHz
-  and at the slow corner from 1025 to 972 MHz. The bench now carries the 7.3 fF.
+  and at the slow corner from 1025 to 972 MHz. The bench carried the 7.3 fF until the DTC
+  gained its input replica of the multiplexer path, whose input takes 5.3 fF.
+- With the planted band-capacitor fault, the slow-corner run of one band still moved by
+  1 % between its first two counter periods (1.412 then 1.427 ns), and the bench stopped
+  with an error instead of a figure, so the fault check saw no row go from pass to fail.
+  The bench now measures the last counter period of each run and repeats a run that is
+  still moving, once, three times as long; the faulted slow corner then gave 22.7 %
+  overlap (``signoff sim`` on a patched copy).
 - The first run of a sweep took its step from a 2 ns guess of the period and had only 29
   steps a cycle, which read band 0 0.9 % low. The guess is now a lower bound (0.6 ns).

@@ -320,6 +320,30 @@ def test_sweep_runs_give_frequency_power_and_repeats(tmp_path):
     assert repeat[1][4] == pytest.approx(1.0 * NS, rel=1e-6)
 
 
+def test_sweep_run_measures_its_last_counter_period(tmp_path):
+    # Settles only after eight periods: the first counter period would still move.
+    periods = np.array([1.7, 1.6, 1.55, 1.5, 1.47, 1.45, 1.42, 1.41] + [1.4] * 10) * NS
+    sweep_file(tmp_path, "run00.txt", periods, 60)
+    table, _, repeat = ring.measure(tmp_path, [(3, 0, 0.8, 1.0, None)], VDD)
+    assert table == {(3, 0): pytest.approx(1 / (1.4 * NS), rel=1e-6)}
+    assert repeat == []
+
+
+@pytest.mark.parametrize("growth", [1.02, 0.98])
+def test_still_moving_run_is_repeated_three_times_as_long(tmp_path, growth):
+    sweep_file(tmp_path, "run00.txt", 1.4 * NS * growth ** np.arange(12), 60)
+    table, _, repeat = ring.measure(tmp_path, [(9, 1023, 1.0, 1.2, None)], VDD)
+    assert table == {}
+    assert [run[:4] for run in repeat] == [(9, 1023, 0.9, 3.0)]
+    assert repeat[0][4] == pytest.approx(1.4 * NS * growth ** 11, rel=1e-6)
+
+
+def test_still_moving_after_the_long_run_fails(tmp_path):
+    sweep_file(tmp_path, "run00.txt", 1.4 * NS * 1.02 ** np.arange(30), 60)
+    with pytest.raises(ValueError, match="period still moving"):
+        ring.measure(tmp_path, [(9, 1023, 0.9, 3.0, 1.4 * NS)], VDD)
+
+
 def test_sweep_run_file_with_wrong_columns(tmp_path):
     np.savetxt(tmp_path / "run00.txt", np.zeros((5, 4)))
     with pytest.raises(ValueError, match="instead of time and 2 columns"):
