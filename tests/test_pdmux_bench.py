@@ -159,12 +159,12 @@ def test_trim_takes_smaller_side(bench, capsys, ref127, osc127):
         (abs(ref127 - 0.7e-9) + abs(osc127 - 0.7e-9)) / 2 / 127 / PS, abs=1e-3)
 
 
-RESOLUTION = 1e-9 / 2**13
+RESOLUTION = 1.6e-9 / 2**14
 
 
 @pytest.mark.parametrize("log, code, message", [
     (log_text(balances={"ref0_osc0": 0.7e-9, "ref127": 0.827e-9}), 0, "no balance point for osc127"),
-    (log_text(balances={**BALANCES, "ref127": 1.2e-9 - RESOLUTION / 2}), 0,
+    (log_text(balances={**BALANCES, "ref127": 1.8e-9 - RESOLUTION / 2}), 0,
      "does not flip inside the search window for ref127"),
     (log_text(balances={**BALANCES, "ref0_osc0": 0.2e-9 + RESOLUTION / 2}), 0,
      "does not flip inside the search window for ref0_osc0"),
