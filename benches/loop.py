@@ -17,7 +17,7 @@ import loop_deck  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
-from meas.wrdata import Waveform, read_wrdata  # noqa: E402
+from meas.wrdata import read_wrdata  # noqa: E402
 
 N = 7
 FREF = loop_deck.FREF
@@ -25,12 +25,13 @@ FULL_SCALE = 1023
 FRACTION_BITS = 6
 SETTLE_CYCLES = 8
 LOCK_CYCLES = 100
+STEP_BEFORE = 5
 STEP_CYCLES = 11
 FALLBACK_CYCLES = 30
 STEP_PS = 50.0
 COMPARED_CYCLES = 10
-FREE_RUN_NS = 60.0
-FREE_RUN_SKIP_NS = 20.0
+FREE_RUN_NS = 40.0
+FREE_RUN_SKIP_NS = 15.0
 REFINE_SPAN = 16
 REFINE_PASSES = 3
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
@@ -108,30 +109,66 @@ def prepare(folder):
     shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
 
 
-def ngspice(folder, deck):
+def start_ngspice(folder, deck):
     with open(folder / "ngspice.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(folder, process):
+    code = process.wait()
     text = (folder / "ngspice.log").read_text()
-    if result.returncode or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
+    if code or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'ngspice.log'}")
     return text
 
 
+def ngspice_all(runs):
+    """Runs each (folder, deck) as its own single-threaded ngspice, side by side; returns the logs.
+
+    If one fails, the others are stopped.
+    """
+    processes = []
+    try:
+        for folder, deck in runs:
+            processes.append((folder, start_ngspice(folder, deck)))
+        return [finish_ngspice(folder, process) for folder, process in processes]
+    finally:
+        for _, process in processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
+def ngspice(folder, deck):
+    return ngspice_all([(folder, deck)])[0]
+
+
+def free_run_frequencies(work, setup, codes):
+    """Ring frequency at each code with every block as transistors, the logic held and GATE high.
+
+    The codes run side by side.
+    """
+    folders = []
+    for code in codes:
+        folder = work / f"free_{code}"
+        prepare(folder)
+        (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
+                                                                  FREE_RUN_NS * 1e-9))
+        folders.append(folder)
+    ngspice_all([(folder, "free.cir") for folder in folders])
+    frequencies = []
+    for folder in folders:
+        waveform = read_wrdata(folder / "waveform.txt")
+        edges = rising_edges(waveform.time, waveform.column("v(clkout)"), setup["vdd"] / 2, 0.05 * setup["vdd"])
+        edges = edges[edges > FREE_RUN_SKIP_NS * 1e-9]
+        if edges.size < 10:
+            raise BenchError(f"{folder}: the ring gave {edges.size} edges after {FREE_RUN_SKIP_NS} ns")
+        frequencies.append(1.0 / np.diff(edges).mean())
+    return frequencies
+
+
 def free_run_frequency(work, setup, code):
-    """Ring frequency with every block as transistors, the logic held and GATE high."""
-    folder = work / f"free_{code}"
-    prepare(folder)
-    (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
-                                                              FREE_RUN_NS * 1e-9))
-    ngspice(folder, "free.cir")
-    waveform = read_wrdata(folder / "waveform.txt")
-    edges = rising_edges(waveform.time, waveform.column("v(clkout)"), setup["vdd"] / 2, 0.05 * setup["vdd"])
-    edges = edges[edges > FREE_RUN_SKIP_NS * 1e-9]
-    if edges.size < 10:
-        raise BenchError(f"{folder}: the ring gave {edges.size} edges after {FREE_RUN_SKIP_NS} ns")
-    periods = np.diff(edges)
-    return 1.0 / periods.mean()
+    return free_run_frequencies(work, setup, [code])[0]
 
 
 def settled_bias(work, setup, code):
@@ -163,8 +200,7 @@ def refine_code(work, setup, params, codes):
     for attempt in range(REFINE_PASSES):
         low = int(max(0, min(FULL_SCALE - REFINE_SPAN, round(guess) - REFINE_SPAN // 2)))
         high = low + REFINE_SPAN
-        f_low = free_run_frequency(work, setup, low << FRACTION_BITS)
-        f_high = free_run_frequency(work, setup, high << FRACTION_BITS)
+        f_low, f_high = free_run_frequencies(work, setup, [low << FRACTION_BITS, high << FRACTION_BITS])
         slope = (f_high - f_low) / REFINE_SPAN
         if slope <= 0:
             raise BenchError(f"the ring does not speed up from code {low} to {high}")
@@ -179,14 +215,18 @@ def refine_code(work, setup, params, codes):
     return int(round(guess * 2 ** FRACTION_BITS)), guess - codes["code"] / 2 ** FRACTION_BITS
 
 
-def transistor_loop(work, setup):
-    folder = work / f"transistor_{setup['mode']}"
-    prepare(folder)
-    shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
-    (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
-    (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so"))
-    ngspice(folder, "loop.cir")
-    return read_wrdata(folder / "waveform.txt"), folder
+def transistor_loops(work, setups):
+    """Closed-loop runs on transistors, side by side; returns their waveforms and folders."""
+    folders = []
+    for setup in setups:
+        folder = work / f"transistor_{setup['name']}"
+        prepare(folder)
+        shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
+        (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
+        (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so"))
+        folders.append(folder)
+    ngspice_all([(folder, "loop.cir") for folder in folders])
+    return [(read_wrdata(folder / "waveform.txt"), folder) for folder in folders]
 
 
 def replaced_errors(waveform, vdd, first_ref, count):
@@ -266,26 +306,27 @@ def main(argv=None):
         return 0
 
     # TRANSISTOR LOOP
-    # The fallback run is shorter: its rows are the offset and the spur, not lock.
+    # The fallback run is shorter: its rows are the offset and the spur, not lock. The step
+    # response of the calibrated loop has a run of its own beside the lock run.
     calibrated = args.mode == "cal"
     measured = LOCK_CYCLES if calibrated else FALLBACK_CYCLES
-    setup = {"vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3, "band": codes["band"],
-             "code": codes["code"], "otw": codes["otw"] if calibrated else 0,
+    setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
+             "band": codes["band"], "code": codes["code"], "otw": codes["otw"] if calibrated else 0,
              "dbt": codes["dbt"] if calibrated else 0, "cal_state": 2,
-             "cycles": SETTLE_CYCLES + measured + (STEP_CYCLES if calibrated else 0),
-             "step_cycle": SETTLE_CYCLES + measured if calibrated else None, "step_ps": STEP_PS}
+             "cycles": SETTLE_CYCLES + measured, "step_cycle": None, "step_ps": STEP_PS}
     setup["nbias_quiet"] = settled_bias(work, setup, codes["code"])
     say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
     setup["code"], moved = refine_code(work, setup, params, codes)
     print(f"start_code_move_lsb = {moved:.2f}")
-    waveform, folder = transistor_loop(work, setup)
-
+    setups = [setup]
     if calibrated:
-        keep = waveform.time < (setup["step_cycle"] + 0.5) / FREF
-        part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before the step")
-    else:
-        part = waveform
-    figures = measure(part, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
+        step_cycle = SETTLE_CYCLES + STEP_BEFORE
+        setups.append(dict(setup, name=f"{args.mode}_step", step_cycle=step_cycle,
+                           cycles=step_cycle + STEP_CYCLES))
+    runs = transistor_loops(work, setups)
+    waveform, folder = runs[0]
+
+    figures = measure(waveform, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
                       supplies=("i(vdd)",))
     print(f"spo_ps = {figures.spo_ps:.3f}")
     print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
@@ -299,8 +340,10 @@ def main(argv=None):
     print(f"power_mw = {figures.power_mw:.4f}")
 
     # STEP RESPONSE
-    before = replaced_errors(waveform, vdd, setup["step_cycle"] - 5, 5)
-    after = replaced_errors(waveform, vdd, setup["step_cycle"], COMPARED_CYCLES)
+    step_waveform, _ = runs[1]
+    step_cycle = setups[1]["step_cycle"]
+    before = replaced_errors(step_waveform, vdd, step_cycle - STEP_BEFORE, STEP_BEFORE)
+    after = replaced_errors(step_waveform, vdd, step_cycle, COMPARED_CYCLES)
     model = model_step_errors(model_folder)
     transistor = after - before.mean()
     print(f"step_error_pct = {step_error_pct(transistor, model):.2f}")

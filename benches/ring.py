@@ -344,15 +344,35 @@ def mux_deck(blocks, vdd):
     return "\n".join(lines) + "\n"
 
 
+def ngspice_all(folder, decks, log):
+    """Runs each (name, text) deck as its own single-threaded ngspice, side by side.
+
+    Returns the outputs in order. If one fails, the others are stopped.
+    """
+    processes = []
+    try:
+        for name, text in decks:
+            (folder / name).write_text(text)
+            processes.append((name, subprocess.Popen(["ngspice", "-b", name], cwd=folder, text=True,
+                                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
+        outputs = []
+        for name, process in processes:
+            output = process.communicate()[0]
+            log.write(f"--- {name}\n{output}")
+            if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses",
+                                                    output, re.MULTILINE):
+                raise RuntimeError(f"ngspice failed on {name}, see ring.log")
+            outputs.append(output)
+        return outputs
+    finally:
+        for _, process in processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
 def ngspice(folder, name, text, log):
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log.write(f"--- {name}\n{output}")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses",
-                                           output, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {name}, see ring.log")
-    return output
+    return ngspice_all(folder, [(name, text)], log)[0]
 
 
 def figures(output):
@@ -383,12 +403,14 @@ def measure(folder, runs, vdd, prefix="run"):
             estimate = np.median(np.diff(edges[1:])) if edges.size > 2 else time[-1]
             repeat.append((band, code, 0.9, 1.3, estimate))
             continue
-        # The last whole counter period of the run is measured, so that a longer run
-        # gives the ring more time to settle.
+        # A run repeated because it was still moving is measured over its last whole
+        # counter period, after the longer settling time.
+        repeated = longest >= SETTLING_LONGEST
         try:
-            f, start, stop = frequency(time, out, THRESHOLD * vdd, skip=edges.size - NDIV - 1)
+            f, start, stop = frequency(time, out, THRESHOLD * vdd,
+                                       skip=edges.size - NDIV - 1 if repeated else SETTLE_CYCLES)
         except ValueError as error:
-            if "still moving" not in str(error) or longest >= SETTLING_LONGEST:
+            if "still moving" not in str(error) or repeated:
                 raise
             repeat.append((band, code, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
             continue
@@ -437,14 +459,18 @@ def run(top, tuning_only=False):
                       f"{currents[code][1] * 1e15:.1f} fF at ICTRL {values[f'vctrl_{code}']:.3f} V\n")
 
     # SWEEP
-    # The fastest band runs 1 to 2.5 times FIRST_PERIOD. Bands slow down by at most 20 % a
-    # step at code 1023, the slowest band loses at most 70 % going to code 0, and bands
-    # speed up coming back.
-    runs = [(band, 1023, 1.0, 2.5 if band == 0 else 1.2, None) for band in BANDS]
-    runs += [(band, 0, 1.0, 1.7, None) if band == BANDS[-1] else (band, 0, 0.8, 1.0, None)
-             for band in reversed(BANDS)]
-    ngspice(folder, "sweep.sp", sweep_deck(blocks, vdd, runs, currents or {}), log)
-    table, power, repeat = measure(folder, runs, vdd)
+    # Two sessions side by side, one for each DAC end, each from the fastest band up. Band 0
+    # runs 1 to 2.5 times FIRST_PERIOD at either end, and bands slow down by at most 20 % a
+    # step.
+    sweeps = {code: [(band, code, 1.0, 2.5 if band == 0 else 1.2, None) for band in BANDS] for code in CODES}
+    ngspice_all(folder, [(f"sweep{code}.sp", sweep_deck(blocks, vdd, runs, currents or {}, f"sweep{code}_"))
+                         for code, runs in sweeps.items()], log)
+    table, power, repeat = {}, {}, []
+    for code, runs in sweeps.items():
+        more, more_power, more_repeat = measure(folder, runs, vdd, f"sweep{code}_")
+        table.update(more)
+        power.update(more_power)
+        repeat += more_repeat
     if repeat:
         log.write(f"repeating {len(repeat)} runs with their own period\n")
         ngspice(folder, "repeat.sp", sweep_deck(blocks, vdd, repeat, currents or {}, "repeat"), log)

@@ -23,15 +23,17 @@ The bench runs at one corner, in this order.
    it otherwise takes about a microsecond to follow.
 #. The model draws each band as a straight line through its two ends, which is off by a few
    percent in the middle of a band. Before the loop starts, the ring is run free in the same
-   deck (logic held, GATE high) at two DAC codes 16 LSB apart, and the start code is moved to the
-   transistor code of the model's frequency. A result outside the two codes is measured again
-   around itself. The move is printed as ``start_code_move_lsb``.
+   deck (logic held, GATE high) for 40 ns at two DAC codes 16 LSB apart, side by side, and its
+   frequency is taken after 15 ns. The start code is moved to the transistor code of the model's
+   frequency. A result outside the two codes is measured again around itself. The move is
+   printed as ``start_code_move_lsb``.
 #. The closed loop starts from those codes with calibration done (no gating, OTW and DBT held).
    The ring starts from rest, so the first reference edge lands at an arbitrary ring phase, which
-   the first injections remove. It runs 8 reference cycles to settle and 100 cycles of lock, then
+   the first injections remove. The lock run has 8 reference cycles to settle and 100 cycles of
+   lock. Beside it, a second run from the same start has 8 cycles to settle and 5 more, then
    the reference steps 50 ps late and the run goes on for 11 cycles.
-#. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 100
-   cycles before the step. The step response is the replaced-cycle error of the 10 cycles after
+#. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the last 100
+   cycles of the lock run. The step response is the replaced-cycle error of the 10 cycles after
    the step, less its mean over the 5 cycles before, and ``step_error_pct`` is the largest
    difference from the model's response as a share of the model's peak.
 
@@ -46,6 +48,9 @@ Simulation settings
   source whose corners force a point every 10 ps within 300 ps of each reference rising edge.
 * ``bypass=1``, which skips the evaluation of devices whose terminals have not moved. It took a
   quarter off the device load time, because most of the DAC's 31 unary cells sit still.
+* Runs that do not wait for each other (the two codes of a start-code pass, the lock run and the
+  step run) go side by side, each as its own single-threaded ngspice, so the bench takes two
+  cores for part of its time.
 * ``xtrtol=7``. XSPICE cuts the truncation tolerance to 1 when bridges are present, which
   doubled the number of time points. The logic reads the detector and TC 5 ns away from any edge,
   so the analog default serves.

@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -231,6 +232,7 @@ def test_model_step_garbled(tmp_path, text):
 # FREE-RUNNING FREQUENCY
 FAKE_NGSPICE = """#!{python}
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -303,6 +305,11 @@ def test_free_run_simulation_error(free_run):
 
 
 # START CODE REFINEMENT
+def per_code(frequency):
+    """free_run_frequencies from a function of one code."""
+    return lambda work, setup, codes: [frequency(work, setup, code) for code in codes]
+
+
 def ring_line(f_zero, slope):
     """A transistor ring linear in the DAC code, recording the codes it was run at."""
     def frequency(work, setup, code):
@@ -320,7 +327,7 @@ def ring_line(f_zero, slope):
 def test_refine_moves_to_same_frequency(monkeypatch, code, spans):
     # A straight ring takes one pass when the answer lies between the two codes, else two.
     ring = ring_line(392e6, 0.106e6)
-    monkeypatch.setattr(loop, "free_run_frequency", ring)
+    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring))
     target = model_frequency(PARAMS, 2, code)
     refined, moved = refine_code(None, {}, PARAMS, {"band": 2, "code": code})
     expected = (target - 392e6) / 0.106e6
@@ -331,7 +338,7 @@ def test_refine_moves_to_same_frequency(monkeypatch, code, spans):
 
 def test_refine_known_answer(monkeypatch):
     # Band 2 at code 512 is 450.0489 MHz, which this ring reaches at code 550.489.
-    monkeypatch.setattr(loop, "free_run_frequency", ring_line(395e6, 0.1e6))
+    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring_line(395e6, 0.1e6)))
     refined, moved = refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
     assert refined / 64 == pytest.approx(550.489, abs=0.01)
     assert moved == pytest.approx(38.489, abs=0.001)
@@ -343,7 +350,7 @@ def test_refine_follows_curved_ring(monkeypatch):
         ring.codes.append(code >> 6)
         return 380e6 + 0.05e6 * (code / 64) + 60 * (code / 64) ** 2
     ring.codes = []
-    monkeypatch.setattr(loop, "free_run_frequency", ring)
+    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring))
     target = model_frequency(PARAMS, 2, 512 << 6)
     root = (-0.05e6 + np.sqrt(0.05e6 ** 2 + 4 * 60 * (target - 380e6))) / (2 * 60)
     refined, _ = refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
@@ -359,7 +366,7 @@ def test_refine_follows_curved_ring(monkeypatch):
     (300e6, 0.1e6, "no code in band 2 gives the model's 450.049 MHz on transistors after 3 passes"),
 ])
 def test_refine_rejects_ring(monkeypatch, f_zero, slope, message):
-    monkeypatch.setattr(loop, "free_run_frequency", ring_line(f_zero, slope))
+    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring_line(f_zero, slope)))
     with pytest.raises(BenchError, match=message):
         refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
 
@@ -382,8 +389,8 @@ def bias_run(tmp_path, monkeypatch, columns):
 
 
 def test_settled_bias_is_time_weighted_after_start(tmp_path, monkeypatch):
-    # 0.700 V during start-up, then 0.781 V for 20 ns and 0.783 V for 20 ns on uneven steps.
-    time = np.array([0, 10e-9, 19.9e-9, 20.1e-9, 21e-9, 39.9e-9, 40.1e-9, 41e-9, 45e-9, 60e-9])
+    # 0.700 V during start-up (15 ns), then 0.781 V and 0.783 V for about 12.4 ns each on uneven steps.
+    time = np.array([0, 10e-9, 14.9e-9, 15.1e-9, 16e-9, 27.4e-9, 27.6e-9, 28e-9, 35e-9, 40e-9])
     nbias = np.array([0.7, 0.7, 0.7, 0.781, 0.781, 0.781, 0.783, 0.783, 0.783, 0.783])
     value = bias_run(tmp_path, monkeypatch, {"time": time, "v(xjarim.nbias)": nbias})
     assert value == pytest.approx(0.782, abs=2e-5)
@@ -393,3 +400,41 @@ def test_settled_bias_without_its_column(tmp_path, monkeypatch):
     time = np.linspace(0, 60e-9, 50)
     with pytest.raises(MeasurementError, match="xjarim.nbias"):
         bias_run(tmp_path, monkeypatch, {"time": time, "v(clkout)": np.zeros(time.size)})
+
+
+# SIDE-BY-SIDE RUNS
+@pytest.fixture
+def stand_in_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that fails where its folder holds 'fail', else waits for 'go' and says so."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\nn=0\nif [ -f fail ]; then\n"
+                      "  while [ ! -f ../pid ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      "  echo 'Error: no such subckt'; exit 1; fi\n"
+                      "echo $$ > ../pid.tmp && mv ../pid.tmp ../pid\n"
+                      "while [ ! -f go ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      "echo \"Initial Transient Solution $(basename $PWD)\"\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    folders = {}
+    for name in ("first", "second"):
+        folders[name] = tmp_path / name
+        folders[name].mkdir()
+    return folders
+
+
+def test_ngspice_all_returns_logs_in_order(stand_in_ngspice):
+    for folder in stand_in_ngspice.values():
+        (folder / "go").write_text("")
+    logs = loop.ngspice_all([(stand_in_ngspice["second"], "a.cir"), (stand_in_ngspice["first"], "b.cir")])
+    assert ["second" in logs[0], "first" in logs[1]] == [True, True]
+
+
+def test_ngspice_all_stops_the_others_when_one_fails(stand_in_ngspice):
+    (stand_in_ngspice["first"] / "fail").write_text("")
+    with pytest.raises(BenchError, match="ngspice failed in .*first"):
+        loop.ngspice_all([(stand_in_ngspice["first"], "a.cir"), (stand_in_ngspice["second"], "b.cir")])
+    # The first run fails once the second runs; the second must then be gone.
+    with pytest.raises(ProcessLookupError):
+        os.kill(int((stand_in_ngspice["second"].parent / "pid").read_text()), 0)

@@ -1,3 +1,5 @@
+import io
+import os
 import sys
 from pathlib import Path
 
@@ -320,11 +322,13 @@ def test_sweep_runs_give_frequency_power_and_repeats(tmp_path):
     assert repeat[1][4] == pytest.approx(1.0 * NS, rel=1e-6)
 
 
-def test_sweep_run_measures_its_last_counter_period(tmp_path):
-    # Settles only after eight periods: the first counter period would still move.
-    periods = np.array([1.7, 1.6, 1.55, 1.5, 1.47, 1.45, 1.42, 1.41] + [1.4] * 10) * NS
+def test_repeated_run_measures_its_last_counter_period(tmp_path):
+    # Settles only after eight periods: the first counter period after start-up still moves.
+    periods = np.array([1.7, 1.6, 1.55, 1.5, 1.47, 1.45, 1.42, 1.41] + [1.4] * 22) * NS
     sweep_file(tmp_path, "run00.txt", periods, 60)
     table, _, repeat = ring.measure(tmp_path, [(3, 0, 0.8, 1.0, None)], VDD)
+    assert table == {} and [run[:4] for run in repeat] == [(3, 0, 0.9, 3.0)]
+    table, _, repeat = ring.measure(tmp_path, [(3, 0, 0.9, 3.0, 1.4 * NS)], VDD)
     assert table == {(3, 0): pytest.approx(1 / (1.4 * NS), rel=1e-6)}
     assert repeat == []
 
@@ -365,3 +369,37 @@ def test_sweep_run_file_missing(tmp_path):
 def test_figure_lines():
     text = "Circuit: dac into ring\nidac_0 = 1.600000e-04\ncdac_1023 = -2.5e-15\nnote = two\n"
     assert ring.figures(text) == {"idac_0": 1.6e-4, "cdac_1023": -2.5e-15}
+
+
+# SIDE-BY-SIDE SESSIONS
+@pytest.fixture
+def stand_in_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that fails on a deck named bad*, else waits for a file 'go' and names its deck."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\nn=0\ncase \"$2\" in bad*)\n"
+                      "  while [ ! -f pid ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      "  echo 'Error: no such subckt'; exit 1;; esac\n"
+                      "echo $$ > pid.$$ && mv pid.$$ pid\n"
+                      "while [ ! -f go ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      "echo \"done $2\"\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    return tmp_path
+
+
+def test_sessions_return_outputs_in_order(stand_in_ngspice):
+    (stand_in_ngspice / "go").write_text("")
+    log = (stand_in_ngspice / "ring.log").open("w")
+    outputs = ring.ngspice_all(stand_in_ngspice, [("b.sp", "* b\n"), ("a.sp", "* a\n")], log)
+    assert [output.strip() for output in outputs] == ["done b.sp", "done a.sp"]
+    assert (stand_in_ngspice / "a.sp").read_text() == "* a\n"
+
+
+def test_failed_session_stops_the_other(stand_in_ngspice):
+    # The bad session fails once the good one runs; the good one must then be gone.
+    with pytest.raises(RuntimeError, match="ngspice failed on bad.sp"):
+        ring.ngspice_all(stand_in_ngspice, [("bad.sp", "* bad\n"), ("good.sp", "* good\n")], io.StringIO())
+    with pytest.raises(ProcessLookupError):
+        os.kill(int((stand_in_ngspice / "pid").read_text()), 0)
