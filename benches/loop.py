@@ -17,7 +17,7 @@ import loop_deck  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
-from meas.wrdata import read_wrdata  # noqa: E402
+from meas.wrdata import Waveform, read_wrdata  # noqa: E402
 
 N = 7
 FREF = loop_deck.FREF
@@ -26,6 +26,9 @@ FRACTION_BITS = 6
 SETTLE_CYCLES = 8
 LOCK_CYCLES = 100
 STEP_BEFORE = 5
+SHORT_LOCK_CYCLES = 10
+FULL_FORM_CORNER = "tt"
+DECISION_DELAY = 0.5 / loop_deck.FREF  # the logic reads Q on the falling reference edge
 STEP_CYCLES = 11
 FALLBACK_CYCLES = 30
 STEP_PS = 50.0
@@ -119,6 +122,9 @@ def finish_ngspice(folder, process):
     text = (folder / "ngspice.log").read_text()
     if code or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'ngspice.log'}")
+    # A stepping method that fails can leave the next one a false operating point.
+    if "stepping failed" in text:
+        raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
     return text
 
 
@@ -246,6 +252,18 @@ def replaced_errors(waveform, vdd, first_ref, count):
     return np.array(errors)
 
 
+def ring_called_early(waveform, vdd, cycle):
+    """Whether the detector's Q, as the logic reads it, says the ring came early in this cycle."""
+    time = waveform.time
+    refs = rising_edges(time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    if cycle >= refs.size:
+        raise BenchError(f"the run holds only {refs.size} reference edges")
+    read = refs[cycle] + DECISION_DELAY
+    if read > time[-1]:
+        raise BenchError(f"the run ends before the detector is read in reference cycle {cycle}")
+    return bool(np.interp(read, time, waveform.column("v(pdq)")) > vdd / 2)
+
+
 def model_step_errors(folder):
     path = folder / "step.csv"
     if not path.is_file() or not path.read_text().strip():
@@ -279,6 +297,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
     parser.add_argument("--mode", choices=("cal", "fallback"), default="cal")
     parser.add_argument("--stop-after", choices=("model",))
+    parser.add_argument("--form", choices=("full", "short"),
+                        help=f"lock run of {LOCK_CYCLES} cycles, or the two-run form "
+                             f"(default: full at {FULL_FORM_CORNER}, short elsewhere)")
     args = parser.parse_args(argv)
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
@@ -306,10 +327,14 @@ def main(argv=None):
         return 0
 
     # TRANSISTOR LOOP
-    # The fallback run is shorter: its rows are the offset and the spur, not lock. The step
-    # response of the calibrated loop has a run of its own beside the lock run.
+    # The fallback run is shorter: its rows are the offset and the spur, not lock. The full
+    # form of the calibrated loop runs the lock run and, beside it, a run for the step
+    # response. The short form is the specification's pair of runs for a loop that takes over
+    # 30 minutes a corner: the model's settling run above, and ten reference cycles on
+    # transistors started in lock, followed by the step.
     calibrated = args.mode == "cal"
-    measured = LOCK_CYCLES if calibrated else FALLBACK_CYCLES
+    form = args.form or ("full" if corner == FULL_FORM_CORNER else "short")
+    measured = (LOCK_CYCLES if form == "full" else SHORT_LOCK_CYCLES) if calibrated else FALLBACK_CYCLES
     setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
              "band": codes["band"], "code": codes["code"], "otw": codes["otw"] if calibrated else 0,
              "dbt": codes["dbt"] if calibrated else 0, "cal_state": 2,
@@ -318,15 +343,24 @@ def main(argv=None):
     say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
     setup["code"], moved = refine_code(work, setup, params, codes)
     print(f"start_code_move_lsb = {moved:.2f}")
-    setups = [setup]
-    if calibrated:
+    if not calibrated:
+        setups = [setup]
+    elif form == "full":
         step_cycle = SETTLE_CYCLES + STEP_BEFORE
-        setups.append(dict(setup, name=f"{args.mode}_step", step_cycle=step_cycle,
-                           cycles=step_cycle + STEP_CYCLES))
+        setups = [setup, dict(setup, name=f"{args.mode}_step", step_cycle=step_cycle,
+                              cycles=step_cycle + STEP_CYCLES)]
+    else:
+        step_cycle = SETTLE_CYCLES + measured
+        setups = [dict(setup, name=f"{args.mode}_short", step_cycle=step_cycle, cycles=step_cycle + STEP_CYCLES)]
     runs = transistor_loops(work, setups)
     waveform, folder = runs[0]
+    if calibrated and form == "short":
+        keep = waveform.time < (step_cycle + 0.5) / FREF
+        lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before the step")
+    else:
+        lock_part = waveform
 
-    figures = measure(waveform, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
+    figures = measure(lock_part, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
                       supplies=("i(vdd)",))
     print(f"spo_ps = {figures.spo_ps:.3f}")
     print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
@@ -334,14 +368,28 @@ def main(argv=None):
     if not calibrated:
         return 0
 
+    # LOCK
+    step_waveform, step_folder = runs[-1]
+    step_cycle = setups[-1]["step_cycle"]
+    early = ring_called_early(step_waveform, vdd, step_cycle)
+    locked = figures.locked
     if not figures.locked:
         say(f"not locked: {figures.reason}")
-    print(f"locked = {int(figures.locked)}")
+    if form == "short":
+        say(f"lock by the two-run form: the model's settling run ({model_folder}) and "
+            f"{measured} reference cycles on transistors started in lock ({folder})")
+        if model_figures.get("locked") != 1:
+            say("not locked: the model's settling run did not lock")
+            locked = False
+        if not early:
+            say(f"not locked: after the {STEP_PS:g} ps late reference step the detector did not "
+                "call the ring early")
+            locked = False
+    print(f"locked = {int(locked)}")
+    print(f"step_decision_early = {int(early)}")
     print(f"power_mw = {figures.power_mw:.4f}")
 
     # STEP RESPONSE
-    step_waveform, _ = runs[1]
-    step_cycle = setups[1]["step_cycle"]
     before = replaced_errors(step_waveform, vdd, step_cycle - STEP_BEFORE, STEP_BEFORE)
     after = replaced_errors(step_waveform, vdd, step_cycle, COMPARED_CYCLES)
     model = model_step_errors(model_folder)

@@ -22,7 +22,13 @@ ANALOG_INPUTS = ([f"B{i}" for i in range(5)] + [f"D{i}" for i in range(10)]
 DIGITAL_SOURCES = ([f"b{i}" for i in range(5)] + [f"d{i}" for i in range(10)]
                    + [f"cr{i}" for i in range(7)] + [f"co{i}" for i in range(7)]
                    + ["gate", "n0", "n1", "n2", "cnt_rstb"])
-WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "i(vdd)")
+WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "v(pdq)", "i(vdd)")
+# At the fast corner, with the ring held at one wavefront, gmin stepping ended on a false
+# operating point (every logic buffer at mid-rail, NBIAS 160 mV high). Source stepping with a
+# 10 GOhm shunt on every node finds the true one; the shunt draws at most 0.2 nA a node.
+OP_OPTIONS = "rshunt=1e10 gminsteps=0"
+OP_OPTIONS_NOTE = ["* Operating point by source stepping, with a 10 GOhm shunt on every node: gmin stepping",
+                   "* ended on a false operating point at the fast corner."]
 
 
 def reference_pwl(vdd, cycles, step_cycle=None, step_ps=0.0, delay=0.0):
@@ -168,7 +174,8 @@ def deck(setup, root, cosim):
     ]
     options = ["* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
                "* so the analog default of 7 serves and halves the run time.",
-               ".options method=trap reltol=1e-3 bypass=1 xtrtol=7"]
+               *OP_OPTIONS_NOTE,
+               f".options method=trap reltol=1e-3 bypass=1 xtrtol=7 {OP_OPTIONS}"]
     lines += deck_tail(setup, options, stop, WAVEFORM)
     return "\n".join(lines) + "\n"
 
@@ -203,5 +210,6 @@ def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",)):
         else:
             lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
     lines += [""] + analog_blocks()
-    lines += deck_tail(setup, [".options method=trap reltol=1e-3 bypass=1"], stop, columns)
+    lines += deck_tail(setup, [*OP_OPTIONS_NOTE, f".options method=trap reltol=1e-3 bypass=1 {OP_OPTIONS}"],
+                       stop, columns)
     return "\n".join(lines) + "\n"

@@ -84,11 +84,28 @@ The ring kept drifting after the start codes were fixed.
   with this preset (tt, 70 cycles) walked the same way, and its logic trace shows the cause: the
   detector reports an early ring while the replaced cycle is short, so the integral path lowers
   the code until the detector balances near -35 ps. The in-loop detector-DTC-multiplexer offset
-  is therefore about -35 ps, where the detector bench measures +0.08 ps with a 120 ps OSC edge
-  against the ring's real edge of about 425 ps. This is open. In the
-  clean-clone sign-off run before this change (tt, ``doc/loop_lock_tt.png``) the lock flag held,
-  but the replaced-cycle error drifted from -5 to -35 ps over 60 cycles and stayed beyond 30 ps in
-  36 of the 100 lock cycles (offset 24.9 ps, spur -34.6 dBc, power 2.16 mW, schematic).
+  was therefore about -35 ps, where the detector bench measured +0.08 ps with a 120 ps OSC edge
+  against the ring's real edge of about 540 ps. In the clean-clone sign-off run before the fix
+  (tt) the lock flag held, but the replaced-cycle error drifted from -5 to -35 ps over 60
+  cycles and stayed beyond 30 ps in 36 of the 100 lock cycles (offset 24.9 ps, spur -34.6 dBc,
+  power 2.16 mW, schematic).
+
+The offset followed the ring's edge rate.
+  The osc-side DTC fired near the NMOS threshold of its switch and the multiplexer near
+  mid-rail, so the ring's slow OSC edge reached the detector early against the multiplexer
+  (detector note, "Offset followed the ring's edge rate"). Each DTC now starts with a replica
+  of the multiplexer path, and the detector bench takes OSC from two real ring stages. The
+  fallback bench at tt (``signoff sim signoff/jarim.toml fallback --corner tt``, schematic),
+  with OTW and DBT at 0, then settled at -2.76 ps against the detector bench's -3.47 ps.
+
+The fast corner found a false operating point.
+  With the ring held at one wavefront, dynamic gmin stepping failed at the fast corner and true
+  gmin stepping ended on a point with every logic buffer at mid-rail, VDD drawing 250 mA and
+  NBIAS at 954 mV instead of 785 mV. The NBIAS probe then read 837 mV while NBIAS was still
+  falling, the preset DAC bias ran the ring near 895 MHz in band 6, and the start-code search
+  saw no change with the code. Both decks now find the operating point by source stepping with
+  a 10 GOhm shunt on every node, which at tt and slow gives the same point within 10 uV, and a
+  log that reports a failed stepping method stops the bench.
 
 The ring came up at twice its frequency at the fast corner.
   Released from its metastable operating point with only OSC held low, the ring started with

@@ -299,6 +299,12 @@ def test_free_run_stalled_ring(free_run):
         free_run(600 << 6, 1 / 600e6, stop=(loop.FREE_RUN_SKIP_NS + 8) * 1e-9)
 
 
+def test_free_run_after_failed_stepping(free_run):
+    log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nInitial Transient Solution"
+    with pytest.raises(BenchError, match="no sure operating point"):
+        free_run(600 << 6, 1 / 600e6, log=log)
+
+
 def test_free_run_simulation_error(free_run):
     with pytest.raises(BenchError, match="ngspice failed"):
         free_run(600 << 6, 1 / 600e6, log="Error: unknown subckt: jarim_analog\nInitial Transient Solution")
@@ -438,3 +444,42 @@ def test_ngspice_all_stops_the_others_when_one_fails(stand_in_ngspice):
     # The first run fails once the second runs; the second must then be gone.
     with pytest.raises(ProcessLookupError):
         os.kill(int((stand_in_ngspice["second"].parent / "pid").read_text()), 0)
+
+
+# DETECTOR DECISION AFTER THE STEP
+def decision_run(q_rises, q_falls, stop=60e-9):
+    """REF rising every 10 ns from 10 ns; Q high between each rise in q_rises and the next fall."""
+    time = np.arange(0.0, stop, 10e-12)
+    ref = np.where((time % 10e-9) < 5e-9, VDD, 0.0)
+    ref[time < 10e-9] = 0.0
+    q = np.zeros(time.size)
+    for rise, fall in zip(q_rises, q_falls):
+        q[(time >= rise) & (time < fall)] = VDD
+    return Waveform.from_columns({"time": time, "v(refb)": ref, "v(pdq)": q})
+
+
+def test_decision_read_on_falling_reference_edge():
+    # Q high from 30.3 to 40.3 ns: reference cycle 2 rises at 30 ns and is read at 35 ns.
+    run = decision_run([30.3e-9], [40.3e-9])
+    assert [loop.ring_called_early(run, VDD, cycle) for cycle in range(4)] == [False, False, True, False]
+
+
+def test_decision_after_the_read_does_not_count():
+    # Q rises 5.5 ns after the edge of cycle 1, after the logic has read it.
+    run = decision_run([25.5e-9], [28e-9])
+    assert loop.ring_called_early(run, VDD, 1) is False
+
+
+def test_decision_past_the_run():
+    run = decision_run([30.3e-9], [40.3e-9], stop=52e-9)
+    with pytest.raises(BenchError, match="ends before the detector is read"):
+        loop.ring_called_early(run, VDD, 4)
+    with pytest.raises(BenchError, match="only 5 reference edges"):
+        loop.ring_called_early(run, VDD, 5)
+
+
+def test_decision_without_q_column():
+    run = decision_run([30.3e-9], [40.3e-9])
+    bare = Waveform(["time", "v(refb)"], run.data[:, :2])
+    with pytest.raises(MeasurementError, match="v\\(pdq\\)"):
+        loop.ring_called_early(bare, VDD, 2)
