@@ -36,6 +36,9 @@ COMPARED_CYCLES = 10
 FREE_RUN_NS = 40.0
 FREE_RUN_SKIP_NS = 15.0
 REFINE_SPAN = 16
+FIRST_SPAN = 64
+INJECTED_SKIP = 5
+INJECTED_CYCLES = 4
 REFINE_PASSES = 3
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
@@ -149,34 +152,6 @@ def ngspice(folder, deck):
     return ngspice_all([(folder, deck)])[0]
 
 
-def free_run_frequencies(work, setup, codes):
-    """Ring frequency at each code with every block as transistors, the logic held and GATE high.
-
-    The codes run side by side.
-    """
-    folders = []
-    for code in codes:
-        folder = work / f"free_{code}"
-        prepare(folder)
-        (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
-                                                                  FREE_RUN_NS * 1e-9))
-        folders.append(folder)
-    ngspice_all([(folder, "free.cir") for folder in folders])
-    frequencies = []
-    for folder in folders:
-        waveform = read_wrdata(folder / "waveform.txt")
-        edges = rising_edges(waveform.time, waveform.column("v(clkout)"), setup["vdd"] / 2, 0.05 * setup["vdd"])
-        edges = edges[edges > FREE_RUN_SKIP_NS * 1e-9]
-        if edges.size < 10:
-            raise BenchError(f"{folder}: the ring gave {edges.size} edges after {FREE_RUN_SKIP_NS} ns")
-        frequencies.append(1.0 / np.diff(edges).mean())
-    return frequencies
-
-
-def free_run_frequency(work, setup, code):
-    return free_run_frequencies(work, setup, [code])[0]
-
-
 def settled_bias(work, setup, code):
     """Mean NBIAS while the ring runs free, the value the DAC's filtered bias settles to."""
     folder = work / "free_bias"
@@ -192,32 +167,48 @@ def settled_bias(work, setup, code):
     return float(np.trapezoid(nbias, time) / (time[-1] - time[0]))
 
 
-def refine_code(work, setup, params, codes):
-    """Moves the model's code to the transistor ring's code of the same free-running frequency.
+def injected_errors(work, setup, codes):
+    """Mean replaced-cycle error at each code with injection on and the logic held, side by side."""
+    folders = []
+    for code in codes:
+        folder = work / f"injected_{code}"
+        prepare(folder)
+        (folder / "free.cir").write_text(loop_deck.free_run_deck(
+            setup, code // 2 ** FRACTION_BITS, ROOT, (INJECTED_SKIP + INJECTED_CYCLES + 1.5) / FREF,
+            ("v(refb)", "v(clkout)"), injected=True))
+        folders.append(folder)
+    ngspice_all([(folder, "free.cir") for folder in folders])
+    return [replaced_errors(read_wrdata(folder / "waveform.txt"), setup["vdd"], INJECTED_SKIP,
+                            INJECTED_CYCLES).mean() for folder in folders]
 
-    The model draws each band as a straight line through its two ends, which leaves errors of a
-    few percent, far more than the loop absorbs at tracking gain within its lock test. Each pass
-    measures the ring at two codes and interpolates; a result outside the measured span is
+
+def lock_code(work, setup, codes, target):
+    """The transistor code whose replaced-cycle error, with injection and the logic held, is target (s).
+
+    The ring's periods after an injected edge differ from its free-running ones, so the code is
+    found with injection on. Each pass runs two codes and interpolates; a result outside them is
     measured again around itself.
     """
-    band = codes["band"]
-    target = model_frequency(params, band, codes["code"])
     guess = codes["code"] / 2 ** FRACTION_BITS
+    span = FIRST_SPAN
     for attempt in range(REFINE_PASSES):
-        low = int(max(0, min(FULL_SCALE - REFINE_SPAN, round(guess) - REFINE_SPAN // 2)))
-        high = low + REFINE_SPAN
-        f_low, f_high = free_run_frequencies(work, setup, [low << FRACTION_BITS, high << FRACTION_BITS])
-        slope = (f_high - f_low) / REFINE_SPAN
-        if slope <= 0:
-            raise BenchError(f"the ring does not speed up from code {low} to {high}")
-        guess = low + (target - f_low) / slope
-        say(f"band {band}: model {target / 1e6:.4f} MHz, transistors {f_low / 1e6:.4f} MHz at code "
-            f"{low} and {f_high / 1e6:.4f} MHz at {high}, start code {guess:.2f}")
+        low = int(max(0, min(FULL_SCALE - span, round(guess) - span // 2)))
+        high = low + span
+        e_low, e_high = injected_errors(work, setup, [low << FRACTION_BITS, high << FRACTION_BITS])
+        slope = (e_high - e_low) / span
+        if slope == 0 or not np.isfinite(slope):
+            raise BenchError(f"the replaced-cycle error does not move from code {low} to {high}")
+        guess = low + (target - e_low) / slope
+        say(f"band {codes['band']}: replaced-cycle error {e_low * 1e12:.2f} ps at code {low} and "
+            f"{e_high * 1e12:.2f} ps at {high}, target {target * 1e12:.2f} ps, start code {guess:.2f}")
+        if not 0 <= guess <= FULL_SCALE:
+            raise BenchError(f"start code {guess:.2f} lies outside the DAC")
         if low <= guess <= high:
             break
+        span = REFINE_SPAN
     else:
-        raise BenchError(f"no code in band {band} gives the model's {target / 1e6:.3f} MHz on transistors "
-                         f"after {REFINE_PASSES} passes")
+        raise BenchError(f"no code in band {codes['band']} gives a replaced-cycle error of "
+                         f"{target * 1e12:.2f} ps after {REFINE_PASSES} passes")
     return int(round(guess * 2 ** FRACTION_BITS)), guess - codes["code"] / 2 ** FRACTION_BITS
 
 
@@ -341,7 +332,10 @@ def main(argv=None):
              "cycles": SETTLE_CYCLES + measured, "step_cycle": None, "step_ps": STEP_PS}
     setup["nbias_quiet"] = settled_bias(work, setup, codes["code"])
     say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
-    setup["code"], moved = refine_code(work, setup, params, codes)
+    # The model settles with this replaced-cycle error, which the transistor run starts at.
+    if "spo_signed_ps" not in model_figures:
+        raise BenchError("the model printed no spo_signed_ps")
+    setup["code"], moved = lock_code(work, setup, codes, model_figures["spo_signed_ps"] * 1e-12)
     print(f"start_code_move_lsb = {moved:.2f}")
     if not calibrated:
         setups = [setup]

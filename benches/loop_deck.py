@@ -198,10 +198,16 @@ def logic_levels(setup, dac_code):
     return bits
 
 
-def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",)):
-    """The closed-loop deck with the logic held and GATE high, so the ring runs free."""
+def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",), injected=False):
+    """The closed-loop deck with the logic held and GATE high, so the ring runs free.
+
+    With injected, GATE is low, so the reference replaces one ring edge in every reference
+    cycle while the codes stay where they are.
+    """
     vdd = setup["vdd"]
     levels = logic_levels(setup, dac_code)
+    if injected:
+        levels["GATE"] = 0
     lines = deck_head("JARIM ring free-running in the closed-loop deck", vdd, root,
                       reference_pwl(vdd, int(stop * FREF) + 1)) + ["* HELD LOGIC"]
     for name in ANALOG_INPUTS:

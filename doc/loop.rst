@@ -22,18 +22,27 @@ The bench runs at one corner, in this order.
    switching. The DAC's filtered copy of NBIAS starts at that value in every later run, because
    it otherwise takes about a microsecond to follow.
 #. The model draws each band as a straight line through its two ends, which is off by a few
-   percent in the middle of a band. Before the loop starts, the ring is run free in the same
-   deck (logic held, GATE high) for 40 ns at two DAC codes 16 LSB apart, side by side, and its
-   frequency is taken after 15 ns. The start code is moved to the transistor code of the model's
-   frequency. A result outside the two codes is measured again around itself. The move is
-   printed as ``start_code_move_lsb``.
+   percent in the middle of a band, and the ring's periods after an injected edge differ from
+   its free-running ones. Before the loop starts, the ring runs in the same deck with the
+   logic held and injection on (GATE low) at two DAC codes side by side, 64 LSB apart around
+   the model's code, for 5 reference cycles to settle and 4 to measure. The start code is the
+   transistor code whose mean replaced-cycle error equals the one the model settled at
+   (``spo_signed_ps`` of the model). A result outside the two codes is measured again around
+   itself, 16 LSB apart. The move is printed as ``start_code_move_lsb``.
 #. The closed loop starts from those codes with calibration done (no gating, OTW and DBT held).
    The ring starts from rest, so the first reference edge lands at an arbitrary ring phase, which
-   the first injections remove. The lock run has 8 reference cycles to settle and 100 cycles of
-   lock. Beside it, a second run from the same start has 8 cycles to settle and 5 more, then
-   the reference steps 50 ps late and the run goes on for 11 cycles.
+   the first injections remove. At tt (the full form) the lock run has 8 reference cycles to
+   settle and 100 cycles of lock. Beside it, a second run from the same start has 8 cycles to
+   settle and 5 more, then the reference steps 50 ps late and the run goes on for 11 cycles.
+   At slow and fast, where the full lock run takes about 50 minutes beside the other sign-off
+   runs, the specification's two runs serve in its place: the model's settling run of step 2,
+   and one run on transistors of 8 settling cycles, 10 cycles in lock, then the step and 11
+   more cycles. ``--form full|short`` chooses either form at any corner.
 #. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the last 100
-   cycles of the lock run. The step response is the replaced-cycle error of the 10 cycles after
+   cycles of the lock run, or the 10 cycles before the step in the short form. In the short
+   form ``locked`` also needs the model's settling run locked and the detector's Q, read on the
+   falling reference edge of the step cycle, calling the ring early
+   (``step_decision_early``). The step response is the replaced-cycle error of the 10 cycles after
    the step, less its mean over the 5 cycles before, and ``step_error_pct`` is the largest
    difference from the model's response as a share of the model's peak.
 
@@ -113,6 +122,17 @@ The ring came up at twice its frequency at the fast corner.
   the period still creeping after 40 ns. Both free-running runs of the start-code search then read
   the same drift and the search stopped. The ring now starts with one wavefront: the stage
   outputs alternate and OUT disagrees with OSC at the multiplexer.
+
+The slow loop lost lock after 47 cycles from a free-running start code.
+  The start code was the transistor code of the model's free-running frequency. At the slow
+  corner (full form, after the DTC fix) the replaced-cycle error started at +10 to +16 ps and
+  fell only to +5 ps in 45 cycles at tracking gain, with the detector giving the same sign in
+  nearly every cycle, so the 64-cycle sign sum passed 48, loss of lock restarted acquisition and
+  the error settled into a limit cycle near -31 ps (offset 12.4 ps, spur -33.4 dBc; lock 0).
+  After an injected edge the ring's next periods are shorter than its free-running ones (8 ps
+  for the first at tt), so the free-running match leaves the loop a few LSB off its lock code.
+  The start code is now found with injection on, at the replaced-cycle error the model settled
+  at.
 
 The model's start code was 83 LSB off on transistors.
   The model's straight band line gave 700.0 MHz at code 439.6 in band 4, where the transistor

@@ -367,6 +367,7 @@ def main(argv=None):
                         f"spur {figures['spur_dbc']:.1f} dBc, f_out {figures['f_out_mhz']:.4f} MHz")
             print(f"locked = {int(figures['locked'])}")
             print(f"spo_ps = {abs(figures['spo_ps']):.3f}")
+            print(f"spo_signed_ps = {figures['spo_ps']:.3f}")
         print(f"cpu_s = {cpu:.1f}")
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         log(handle, f"failed: {error}")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from loop import (BenchError, figures_in, model_frequency, model_step_errors, refine_code,  # noqa: E402
+from loop import (BenchError, figures_in, model_frequency, model_step_errors,  # noqa: E402
                   replaced_errors, step_error_pct)
 from meas import MeasurementError  # noqa: E402
 from meas.wrdata import Waveform  # noqa: E402
@@ -229,152 +229,118 @@ def test_model_step_garbled(tmp_path, text):
         model_step_errors(tmp_path)
 
 
-# FREE-RUNNING FREQUENCY
+# INJECTED RUNS WITH THE LOGIC HELD
 FAKE_NGSPICE = """#!{python}
-import json
-import os
+import shutil
 import sys
 from pathlib import Path
 
-import numpy as np
-
-setting = json.loads(Path({setting!r}).read_text())
 Path("arguments.txt").write_text(" ".join(sys.argv[1:]))
-print(setting["log"])
-rises = np.concatenate([np.arange(1e-9, 15e-9, setting["startup"]),
-                        np.arange(15.2e-9, setting["stop"], setting["period"])])
-time = np.unique(np.concatenate([rises - 25e-12, rises + 25e-12, rises + setting["period"] / 2 - 25e-12,
-                                 rises + setting["period"] / 2 + 25e-12, [0.0, 40e-9]]))
-high = np.zeros(time.size)
-for rise in rises:
-    high[(time >= rise + 25e-12) & (time <= rise + setting["period"] / 2 - 25e-12)] = 1.8
-rows = np.column_stack([time, np.full(time.size, 1.8), high, np.zeros(time.size), np.zeros(time.size)])
-np.savetxt("waveform.txt", rows, header="time v(refb) v(clkout) v(vlock) i(vdd)", comments="")
+print(Path({log!r}).read_text())
+shutil.copy(Path({waves!r}) / (Path.cwd().name + ".txt"), "waveform.txt")
 """
 
 SETUP = {"vdd": VDD, "mode": "cal", "n": N, "otw_preset": 0, "gain": 3, "band": 5, "code": 0, "otw": -3,
          "dbt": 0, "cal_state": 2, "cycles": 10, "step_cycle": 5, "step_ps": 50.0}
 
 
+def write_wrdata(path, waveform):
+    np.savetxt(path, waveform.data, header=" ".join(waveform.names), comments="")
+
+
 @pytest.fixture
-def free_run(tmp_path, monkeypatch):
-    """free_run_frequency with a stand-in ngspice on PATH that writes a chosen clock."""
+def injected(tmp_path, monkeypatch):
+    """injected_errors with a stand-in ngspice that writes a run whose replaced cycles are long by a chosen error."""
     tools = tmp_path / "tools"
+    waves = tmp_path / "waves"
     tools.mkdir()
+    waves.mkdir()
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    setting = tmp_path / "setting.json"
+    log = tmp_path / "log.txt"
     script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE.format(python=sys.executable, setting=str(setting)))
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, log=str(log), waves=str(waves)))
     script.chmod(0o755)
 
-    def run(code, period, startup=2.5e-9, stop=40e-9, log="Initial Transient Solution"):
-        setting.write_text(json.dumps({"period": period, "startup": startup, "stop": stop, "log": log}))
-        frequency = loop.free_run_frequency(tmp_path, SETUP, code)
-        return frequency, tmp_path / f"free_{code}"
+    def run(errors, text="Initial Transient Solution"):
+        """errors maps a 16-bit code to the replaced-cycle error of its run after the start-up cycles."""
+        log.write_text(text)
+        for code, error in errors.items():
+            start = [300 * PS, -200 * PS, 100 * PS, 80 * PS, -50 * PS][:loop.INJECTED_SKIP]
+            assert len(start) == loop.INJECTED_SKIP
+            cycles = start + [error] * (loop.INJECTED_CYCLES + 1)
+            write_wrdata(waves / f"injected_{code}.txt", loop_run(cycles))
+        return loop.injected_errors(tmp_path, SETUP, list(errors))
 
     return run
 
 
-def test_free_run_frequency_after_start(free_run):
-    # 400 MHz until 15 ns, then 600 MHz.
-    frequency, folder = free_run(600 << 6, 1 / 600e6)
-    assert frequency == pytest.approx(600e6, rel=1e-6)
-    assert (folder / "arguments.txt").read_text() == "-b free.cir"
-
-
-def test_free_run_deck_gets_whole_code(free_run):
-    _, folder = free_run((600 << 6) + 40, 1 / 600e6)
-    deck = (folder / "free.cir").read_text()
+def test_injected_errors_known_answer(injected, tmp_path):
+    # The start-up cycles are far off and must be left out.
+    errors = injected({600 << 6: 20 * PS, (616 << 6) + 40: -12 * PS})
+    assert errors == pytest.approx([20 * PS, -12 * PS], abs=0.01 * PS)
+    deck = (tmp_path / "injected_39464" / "free.cir").read_text()
+    assert "Vl_gate l_gate 0 0" in deck
     high = [bit for bit in range(10) if f"Vl_d{bit} l_d{bit} 0 {VDD}" in deck]
-    assert high == [3, 4, 6, 9]
-    assert all(f"Vl_d{bit} l_d{bit} 0 0" in deck for bit in set(range(10)) - set(high))
+    assert high == [3, 5, 6, 9]
+    assert (tmp_path / "injected_38400" / "arguments.txt").read_text() == "-b free.cir"
 
 
-def test_free_run_stalled_ring(free_run):
-    with pytest.raises(BenchError, match=rf"the ring gave \d edges after {loop.FREE_RUN_SKIP_NS} ns"):
-        free_run(600 << 6, 1 / 600e6, stop=(loop.FREE_RUN_SKIP_NS + 8) * 1e-9)
-
-
-def test_free_run_after_failed_stepping(free_run):
-    log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nInitial Transient Solution"
+def test_injected_run_after_failed_stepping(injected):
+    text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nInitial Transient Solution"
     with pytest.raises(BenchError, match="no sure operating point"):
-        free_run(600 << 6, 1 / 600e6, log=log)
+        injected({600 << 6: 0.0}, text)
 
 
-def test_free_run_simulation_error(free_run):
+def test_injected_run_simulation_error(injected):
     with pytest.raises(BenchError, match="ngspice failed"):
-        free_run(600 << 6, 1 / 600e6, log="Error: unknown subckt: jarim_analog\nInitial Transient Solution")
+        injected({600 << 6: 0.0}, "Error: unknown subckt: jarim_analog\nInitial Transient Solution")
 
 
-# START CODE REFINEMENT
-def per_code(frequency):
-    """free_run_frequencies from a function of one code."""
-    return lambda work, setup, codes: [frequency(work, setup, code) for code in codes]
+# START CODE
+def error_line(e_zero, slope):
+    """A ring whose injected replaced-cycle error is linear in the DAC code, recording the codes run."""
+    def errors(work, setup, codes):
+        errors.codes += [code >> 6 for code in codes]
+        return [e_zero + slope * code / 64 for code in codes]
+    errors.codes = []
+    return errors
 
 
-def ring_line(f_zero, slope):
-    """A transistor ring linear in the DAC code, recording the codes it was run at."""
-    def frequency(work, setup, code):
-        frequency.codes.append(code)
-        return f_zero + slope * code / 64
-    frequency.codes = []
-    return frequency
-
-
-@pytest.mark.parametrize("code, spans", [
-    (512 << 6, [504, 540]),
-    ((3 << 6) + 17, [0, 70]),
-    (1020 << 6, [1007]),
+@pytest.mark.parametrize("code, target, e_zero, runs", [
+    (512 << 6, 0.0, 950 * PS, [480, 544]),                  # answer 500, inside the first span
+    (512 << 6, -200 * PS, 950 * PS, [480, 544, 597, 613]),  # answer 605.26, found in a second pass
+    (20 << 6, 0.0, 19 * PS, [0, 64]),                       # answer 10, first span held inside the DAC
 ])
-def test_refine_moves_to_same_frequency(monkeypatch, code, spans):
-    # A straight ring takes one pass when the answer lies between the two codes, else two.
-    ring = ring_line(392e6, 0.106e6)
-    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring))
-    target = model_frequency(PARAMS, 2, code)
-    refined, moved = refine_code(None, {}, PARAMS, {"band": 2, "code": code})
-    expected = (target - 392e6) / 0.106e6
-    assert ring.codes == [whole << 6 for low in spans for whole in (low, low + 16)]
+def test_lock_code_known_answer(monkeypatch, code, target, e_zero, runs):
+    # 1.9 ps less error per LSB.
+    line = error_line(e_zero, -1.9 * PS)
+    monkeypatch.setattr(loop, "injected_errors", line)
+    refined, moved = loop.lock_code(None, SETUP, {"band": 4, "code": code}, target)
+    expected = (target - e_zero) / (-1.9 * PS)
+    assert line.codes == runs
     assert refined == round(expected * 64)
     assert moved == pytest.approx(expected - code / 64, abs=1e-9)
 
 
-def test_refine_known_answer(monkeypatch):
-    # Band 2 at code 512 is 450.0489 MHz, which this ring reaches at code 550.489.
-    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring_line(395e6, 0.1e6)))
-    refined, moved = refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
-    assert refined / 64 == pytest.approx(550.489, abs=0.01)
-    assert moved == pytest.approx(38.489, abs=0.001)
+@pytest.mark.parametrize("slope", [1.9 * PS, -1.9 * PS])
+def test_lock_code_either_slope(monkeypatch, slope):
+    monkeypatch.setattr(loop, "injected_errors", error_line(-slope * 450, slope))
+    refined, _ = loop.lock_code(None, SETUP, {"band": 4, "code": 470 << 6}, 0.0)
+    assert refined / 64 == pytest.approx(450, abs=0.01)
 
 
-def test_refine_follows_curved_ring(monkeypatch):
-    # f = 380 MHz + 50 kHz * c + 60 Hz * c^2 reaches 450.049 MHz at code 741.4, on the third pass.
-    def ring(work, setup, code):
-        ring.codes.append(code >> 6)
-        return 380e6 + 0.05e6 * (code / 64) + 60 * (code / 64) ** 2
-    ring.codes = []
-    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring))
-    target = model_frequency(PARAMS, 2, 512 << 6)
-    root = (-0.05e6 + np.sqrt(0.05e6 ** 2 + 4 * 60 * (target - 380e6))) / (2 * 60)
-    refined, _ = refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
-    assert root == pytest.approx(741.4, abs=0.1)
-    assert refined / 64 == pytest.approx(root, abs=0.05)
-    assert ring.codes == [504, 520, 762, 778, 734, 750]
-
-
-@pytest.mark.parametrize("f_zero, slope, message", [
-    (450e6, 0.0, "does not speed up from code 504 to 520"),
-    (500e6, -0.05e6, "does not speed up"),
-    (460e6, 0.05e6, "no code in band 2 gives the model's 450.049 MHz on transistors after 3 passes"),
-    (300e6, 0.1e6, "no code in band 2 gives the model's 450.049 MHz on transistors after 3 passes"),
+@pytest.mark.parametrize("line, message", [
+    (error_line(5 * PS, 0.0), "does not move"),
+    (error_line(5000 * PS, -1.9 * PS), "lies outside the DAC"),
 ])
-def test_refine_rejects_ring(monkeypatch, f_zero, slope, message):
-    monkeypatch.setattr(loop, "free_run_frequencies", per_code(ring_line(f_zero, slope)))
+def test_lock_code_rejects_ring(monkeypatch, line, message):
+    monkeypatch.setattr(loop, "injected_errors", line)
     with pytest.raises(BenchError, match=message):
-        refine_code(None, {}, PARAMS, {"band": 2, "code": 512 << 6})
+        loop.lock_code(None, SETUP, {"band": 4, "code": 1000 << 6}, 0.0)
 
 
 def bias_run(tmp_path, monkeypatch, columns):

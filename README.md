@@ -68,12 +68,19 @@ A row marked pending is listed, with its reason, in `signoff/pending`, which CI 
 
 ## Lock
 
-The `locked` figure of a closed-loop run is 1 when, over the last 100 reference cycles before the
-reference phase step, every reference cycle holds exactly N output periods, the logic's lock flag
-stays asserted, and the replaced cycle's period error stays within 30 ps. The replaced cycle is the
-output period that ends on the first output edge after a reference edge, and its error is that
-period less the mean of the other N − 1 periods of the same reference cycle. The definitions of the
-offset, the spur and the power are in `doc/measurements.rst`.
+At the typical corner the `locked` figure comes from one closed-loop run on transistors of 8
+settling and 100 lock cycles. It is 1 when, over those 100 reference cycles, every reference cycle
+holds exactly N output periods, the logic's lock flag stays asserted, and the replaced cycle's
+period error stays within 30 ps. The replaced cycle is the output period that ends on the first
+output edge after a reference edge, and its error is that period less the mean of the other N − 1
+periods of the same reference cycle. The step response comes from a second run beside it.
+
+At the slow and fast corners, where that run takes about 50 minutes on this machine, the
+specification's two runs serve in its place: the model's settling run, which must lock, and a run
+on transistors started in lock, which must pass the same three tests over 10 reference cycles, and
+in which the detector must call the ring early after the reference steps 50 ps late (the sign of
+the correction). The bench log names the runs. The definitions of the offset, the spur and the
+power are in `doc/measurements.rst`.
 
 ## Running it
 
