@@ -11,3 +11,19 @@ def ramps(rises, falls, high=1.8, ramp=50e-12):
     corner_t = np.ravel(np.column_stack([times - ramp / 2, times + ramp / 2]))
     corner_v = np.ravel(np.column_stack([before, high - before]))
     return np.concatenate(([0.0], corner_t)), np.concatenate(([before[0]], corner_v))
+
+
+def waiting_ngspice(tools, fails, pid, says):
+    """Writes tools/ngspice, a stand-in that fails when the shell test `fails` holds, once the file
+    `pid` exists, and otherwise writes its process number to `pid`, waits for a file 'go' in its
+    folder (at most 300 polls of 0.1 s) and prints `says`."""
+    tools.mkdir(exist_ok=True)
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\nn=0\nif {fails}; then\n"
+                      f"  while [ ! -f {pid} ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      "  echo 'Error: no such subckt'; exit 1; fi\n"
+                      f"echo $$ > {pid}.$$ && mv {pid}.$$ {pid}\n"
+                      "while [ ! -f go ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
+                      f"echo \"{says}\"\n")
+    script.chmod(0o755)
+    return script

@@ -379,15 +379,7 @@ def test_settled_bias_without_its_column(tmp_path, monkeypatch):
 def stand_in_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that fails where its folder holds 'fail', else waits for 'go' and says so."""
     tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\nn=0\nif [ -f fail ]; then\n"
-                      "  while [ ! -f ../pid ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
-                      "  echo 'Error: no such subckt'; exit 1; fi\n"
-                      "echo $$ > ../pid.tmp && mv ../pid.tmp ../pid\n"
-                      "while [ ! -f go ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
-                      "echo \"Initial Transient Solution $(basename $PWD)\"\n")
-    script.chmod(0o755)
+    synthetic.waiting_ngspice(tools, "[ -f fail ]", "../pid", "Initial Transient Solution $(basename $PWD)")
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     folders = {}
     for name in ("first", "second"):

@@ -376,15 +376,7 @@ def test_figure_lines():
 def stand_in_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that fails on a deck named bad*, else waits for a file 'go' and names its deck."""
     tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\nn=0\ncase \"$2\" in bad*)\n"
-                      "  while [ ! -f pid ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
-                      "  echo 'Error: no such subckt'; exit 1;; esac\n"
-                      "echo $$ > pid.$$ && mv pid.$$ pid\n"
-                      "while [ ! -f go ] && [ $n -lt 300 ]; do sleep 0.1; n=$((n+1)); done\n"
-                      "echo \"done $2\"\n")
-    script.chmod(0o755)
+    synthetic.waiting_ngspice(tools, 'case "$2" in bad*) true;; *) false;; esac', "pid", "done $2")
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     return tmp_path
 
