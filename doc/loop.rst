@@ -50,6 +50,45 @@ The ``fallback`` bench runs the same sequence with the calibration off (OTW at i
 DBT at 0, no gating), 8 cycles to settle and 30 measured cycles, and prints the offset and the
 spur only.
 
+Results
+-------
+
+Clean-clone run of the CI script at commit a831a52 (``signoff run``, schematic with estimated
+wire loads):
+
+==========================  ==============  ================  ================
+Figure                      tt (full form)  slow (two runs)   fast (two runs)
+==========================  ==============  ================  ================
+locked                      1               1                 1
+offset, signed (ps)         +5.90           +1.42             -6.30
+spur (dBc)                  -39.9           -39.8             -31.8
+power (mW)                  2.26            2.06              2.51
+step agreement (%)          13.6            16.8              31.5
+start code move (LSB)       -65.5           -75.2             -58.5
+fallback offset (ps)        -0.90           -1.06             -3.00
+fallback spur (dBc)         -47.4           -38.4             -31.1
+==========================  ==============  ================  ================
+
+At tt the replaced-cycle error starts near 0 ps and rises to +5 to +10 ps over the first 60
+lock cycles (``doc/loop_lock_tt.png``). The loop bench took 74 minutes at tt in that run (about
+20 minutes of block benches, model and start-code search, then the two transistor runs side by
+side), 36 minutes at slow and 45 minutes at fast, each beside up to seven other sign-off runs.
+
+Open points
+-----------
+
+* The transistor runs carry no noise. Step two's digital bias (DBT, 43 of 128 at tt) is set by
+  the model, whose detector has 1 ps rms of noise, so that the bias moves the balance by a
+  fraction of a picosecond. A noiseless detector instead gives the same sign until the integral
+  path has moved the ring far enough to balance the bias, so the bias moves the transistor
+  loop's offset by several picoseconds (+5.9 ps at tt with DBT 43; an earlier tt run with DBT 77
+  from a start 10 LSB lower settled near 0 ps). The noise budget, not built yet, is to set the
+  model's detector noise.
+* At the fast corner the 10 cycles of the short form swing from -16.6 to +3.1 ps, which gives
+  the missed spur (-31.8 dBc) and the step agreement of 31.5 %.
+* The two runs on transistors at tt take about an hour beside the rest of the sign-off run,
+  which keeps the CI run near 90 minutes.
+
 Simulation settings
 -------------------
 

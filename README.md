@@ -27,42 +27,40 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from the bench logs of `signoff run` on a clean clone (CI script) at commit 8ae63bc,
-which had not reached its verdict when they were read, on the schematic with estimated wire loads
-unless a row says model. The analog blocks and the ring, detector and model benches are unchanged
-since, apart from a comment in the counter and a tuning-only option of the ring bench. The loop deck has changed since that run (one-wavefront
-ring start, the DAC's filtered bias preset to its running value), so the closed-loop rows wait for
-the next full run and are listed in `signoff/pending`.
+Figures come from `signoff run` in the CI script on a clean clone at commit a831a52 (the
+clean-clone run), on the schematic with estimated wire loads unless a row says model. Its
+`spec/table.md` holds every figure with its corner.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency, ≤ 380 MHz | 177.9 | 149.1 | 230.7 | schematic, `ring` |
-| Highest frequency, ≥ 735 MHz | 1066.8 | 972.1 | 1208.7 | schematic, `ring` |
-| Band overlap, ≥ 10 % | 60.1 | 49.4 | 69.4 | schematic, `ring` |
-| Select window open margin (ps), ≥ 0 | 375.2 | 339.6 | 359.9 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 476.0 | 390.5 | 525.2 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 0.08 | 4.98 | 0.19 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 11.6 worst | | | schematic, `pdmux` |
-| DTC-pair trim, weaker side (ps) | 137.8 | 109.4 | 151.0 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 126.6 least | | | schematic, `pdmux` |
-| Trim over worst offset, ≥ 1.3 | 9.4 | | | schematic, `pdmux` |
-| Calibrated offset in the model (ps) | 0.17 | 0.33 | 0.26 | model, `model` |
-| Fallback offset (ps), ≤ 45 (stretch) | 11.8 | 2.5 | no result | schematic, `fallback`, earlier loop deck |
-| Fallback spur (dBc), ≤ −30 (stretch) | −41.6 | −40.0 | no result | schematic, `fallback`, earlier loop deck |
-| Closed loop `locked`, ≥ 1 | 0 | no result | no result | schematic, `loop`, earlier loop deck |
-| Calibrated offset (ps), ≤ 10 | 24.9 | no result | no result | schematic, `loop`, earlier loop deck |
-| Calibrated spur (dBc), ≤ −35 | −34.6 | no result | no result | schematic, `loop`, earlier loop deck |
-| Power at 700 MHz (mW), ≤ 6 | 2.16 | | | schematic, `loop`, earlier loop deck |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 46.8 | no result | no result | schematic and model, `loop`, earlier loop deck |
+| Lowest frequency, ≤ 380 MHz | 179.3 | 149.7 | 232.1 | schematic, `ring` |
+| Highest frequency, ≥ 735 MHz | 1089.3 | 991.1 | 1233.2 | schematic, `ring` |
+| Band overlap, ≥ 10 % | 58.7 | 47.2 | 68.0 | schematic, `ring` |
+| Select window open margin (ps), ≥ 0 | 349.6 | 331.0 | 370.4 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 459.9 | 382.3 | 526.3 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | −3.47 | −3.17 | −2.95 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 14.3 worst | | | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps) | 140.8 | 109.8 | 151.7 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 122.3 least | | | schematic, `pdmux` |
+| Trim over worst offset, ≥ 1.3 | 7.7 | | | schematic, `pdmux` |
+| Calibrated offset in the model (ps) | 0.33 | 0.17 | 0.26 | model, `loop` (settling run) |
+| Closed loop `locked`, ≥ 1 | 1 (full form) | 1 (two runs) | 1 (two runs) | schematic and model, `loop` |
+| Calibrated offset (ps), ≤ 10 | 5.90 | 1.42 | 6.30 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −39.9 | −39.8 | −31.8 (pending) | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 2.26 | | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 13.6 | 16.8 | 31.5 (pending) | schematic and model, `loop` |
+| Fallback offset (ps), ≤ 45 (stretch) | 0.90 | 1.06 | 3.00 | schematic, `fallback` |
+| Fallback spur (dBc), ≤ −30 (stretch) | −47.4 | −38.4 | −31.1 | schematic, `fallback` |
 | Random jitter, cold start, crossover | not built | not built | not built | model |
 
-In that run the tt loop kept its lock flag, but its replaced-cycle error walked from −5 to −35 ps
-(`doc/loop_lock_tt.png`), the detector's in-loop balance point, which the detector bench does not
-reproduce (`doc/loop.rst`), so it misses the lock test and the offset. The slow-corner loop did not finish within the run, and the fast-corner loop gave no result
-because its ring started with several edges in flight. The present deck presets the filtered bias
-and starts the ring with one edge (`doc/loop.rst`). Power of the blocks near 700 MHz from the
-block benches at tt: ring core 0.71 mW, output buffer into 150 fF 0.65 mW, counter 0.15 mW, DAC and
-bias 0.58 mW (schematic, block decks named in the design notes).
+The closed loop at tt is the full form (100 lock cycles on transistors, `doc/loop_lock_tt.png`
+from the clean-clone run); slow and fast use the
+specification's two runs (the model's settling run and 10 cycles on transistors started in lock),
+as the `Lock` section says. The offsets above are the mean replaced-cycle error over the measured
+cycles; the fallback rows hold OTW at its preset and DBT at zero.
+Power of the blocks near 700 MHz from the block benches at tt: ring core 0.71 mW, output buffer
+into 150 fF 0.65 mW, counter 0.15 mW, DAC and bias 0.58 mW (schematic, block decks named in the
+design notes).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
