@@ -82,7 +82,7 @@ Open points
   fraction of a picosecond. A noiseless detector instead gives the same sign until the integral
   path has moved the ring far enough to balance the bias, so the bias moves the transistor
   loop's offset by several picoseconds (+5.9 ps at tt with DBT 43; an earlier tt run with DBT 77
-  from a start 10 LSB lower settled near 0 ps). The noise budget, not built yet, is to set the
+  from a start 9 LSB lower settled near 0 ps). The noise budget, not built yet, is to set the
   model's detector noise.
 * At the fast corner the 10 cycles of the short form swing from -16.6 to +3.1 ps, which gives
   the missed spur (-31.8 dBc) and the step agreement of 31.5 %.
