@@ -12,7 +12,7 @@ XMdec VSS nbf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * NAND. The same two gates, with their other inputs high, start the DTC at the multiplexer's
 * own input threshold, so a slow OSC edge delays the DTC and the multiplexer alike. Fed
 * straight from IN, the starved inverter fired near the NMOS threshold, and the offset grew
-* by 7 ps for every 100 ps of OSC rise time.
+* by about 9 ps for every 100 ps of OSC rise time.
 XMan1 na IN an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the multiplexer's input NAND
 XMan2 an VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMap1 na IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -24,7 +24,7 @@ DIGITAL_SOURCES = ([f"b{i}" for i in range(5)] + [f"d{i}" for i in range(10)]
                    + ["gate", "n0", "n1", "n2", "cnt_rstb"])
 WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "v(pdq)", "i(vdd)")
 # At the fast corner, with the ring held at one wavefront, gmin stepping ended on a false
-# operating point (every logic buffer at mid-rail, NBIAS 160 mV high). Source stepping with a
+# operating point (every logic buffer at mid-rail, NBIAS about 170 mV high). Source stepping with a
 # 10 GOhm shunt on every node finds the true one; the shunt draws at most 0.2 nA a node.
 OP_OPTIONS = "rshunt=1e10 gminsteps=0"
 OP_OPTIONS_NOTE = ["* Operating point by source stepping, with a 10 GOhm shunt on every node: gmin stepping",
@@ -208,7 +208,8 @@ def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",), injected=
     levels = logic_levels(setup, dac_code)
     if injected:
         levels["GATE"] = 0
-    lines = deck_head("JARIM ring free-running in the closed-loop deck", vdd, root,
+    title = "JARIM ring injected, logic held" if injected else "JARIM ring free-running in the closed-loop deck"
+    lines = deck_head(title, vdd, root,
                       reference_pwl(vdd, int(stop * FREF) + 1)) + ["* HELD LOGIC"]
     for name in ANALOG_INPUTS:
         if name == "RSTB":

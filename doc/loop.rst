@@ -84,7 +84,7 @@ Open points
   loop's offset by several picoseconds (+5.9 ps at tt with DBT 43; an earlier tt run with DBT 77
   from a start 9 LSB lower settled near 0 ps). The noise budget, not built yet, is to set the
   model's detector noise.
-* At the fast corner the 10 cycles of the short form swing from -16.6 to +3.1 ps, which gives
+* At the fast corner the 10 cycles of the short form swing from -18.6 to +3.1 ps, which gives
   the missed spur (-31.8 dBc) and the step agreement of 31.5 %.
 * The two runs on transistors at tt take about an hour beside the rest of the sign-off run,
   which keeps the CI run near 90 minutes.
