@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
+from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
@@ -115,37 +116,20 @@ def prepare(folder):
     shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
 
 
-def start_ngspice(folder, deck):
-    with open(folder / "ngspice.log", "w") as output:
-        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-
-
-def finish_ngspice(folder, process):
-    code = process.wait()
-    text = (folder / "ngspice.log").read_text()
+def check_ngspice(folder, deck, code, text):
     if code or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'ngspice.log'}")
     # A stepping method that fails can leave the next one a false operating point.
     if "stepping failed" in text:
         raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
-    return text
 
 
 def ngspice_all(runs):
-    """Runs each (folder, deck) as its own single-threaded ngspice, side by side; returns the logs.
+    """Runs each (folder, deck) side by side, logging to folder/ngspice.log; returns the logs.
 
     If one fails, the others are stopped.
     """
-    processes = []
-    try:
-        for folder, deck in runs:
-            processes.append((folder, start_ngspice(folder, deck)))
-        return [finish_ngspice(folder, process) for folder, process in processes]
-    finally:
-        for _, process in processes:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    return run_sessions([(folder, deck, folder / "ngspice.log") for folder, deck in runs], check_ngspice)
 
 
 def ngspice(folder, deck):

@@ -3,11 +3,13 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from side_by_side import run_sessions  # noqa: E402
 
 BANDS = range(32)
 CODES = (0, 1023)
@@ -345,30 +347,18 @@ def mux_deck(blocks, vdd):
 
 
 def ngspice_all(folder, decks, log):
-    """Runs each (name, text) deck as its own single-threaded ngspice, side by side.
+    """Runs each (name, text) deck side by side; returns the outputs in order.
 
-    Returns the outputs in order. If one fails, the others are stopped.
+    Each output also goes to ring.log. If one session fails, the others are stopped.
     """
-    processes = []
-    try:
-        for name, text in decks:
-            (folder / name).write_text(text)
-            processes.append((name, subprocess.Popen(["ngspice", "-b", name], cwd=folder, text=True,
-                                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
-        outputs = []
-        for name, process in processes:
-            output = process.communicate()[0]
-            log.write(f"--- {name}\n{output}")
-            if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses",
-                                                    output, re.MULTILINE):
-                raise RuntimeError(f"ngspice failed on {name}, see ring.log")
-            outputs.append(output)
-        return outputs
-    finally:
-        for _, process in processes:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    def check(_, name, code, output):
+        log.write(f"--- {name}\n{output}")
+        if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", output, re.MULTILINE):
+            raise RuntimeError(f"ngspice failed on {name}, see ring.log")
+
+    for name, text in decks:
+        (folder / name).write_text(text)
+    return run_sessions([(folder, name, folder / f"{name}.log") for name, _ in decks], check)
 
 
 def ngspice(folder, name, text, log):
