@@ -114,6 +114,14 @@ The first loop run hit the bench's 60-minute limit.
   a whole sign-off run beside it (a 500 ns fallback run took 26 minutes there), so the ``loop``
   bench is the longest of the sign-off run.
 
+The tt loop bench hit its 75-minute limit.
+  After the DTC fix, a ``signoff sim`` run of the loop bench at tt, with up to six other runs on
+  the machine, spent about 20 minutes on block benches, model and start-code search and was
+  stopped inside its 119-cycle transistor run (about 2.7 CPU s a simulated ns there). The step
+  response now has a run of its own beside the 108-cycle lock run, the start-code runs go side
+  by side, slow and fast use the two-run form, and the bench limit is 110 minutes; the
+  clean-clone run then took 74 minutes at tt.
+
 The ring drifted 0.3 % slow during the first lock run.
   The bridges from the logic give 0 at the operating point, so the run started at band 0 and code
   0 and the codes jumped just after it. The jump kicked the DAC's filtered bias, which recovered
