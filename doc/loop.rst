@@ -116,7 +116,7 @@ The first loop run hit the bench's 60-minute limit.
 
 The tt loop bench hit its 75-minute limit.
   After the DTC fix, a ``signoff sim`` run of the loop bench at tt, with up to six other runs on
-  the machine, spent about 20 minutes on block benches, model and start-code search and was
+  the machine, spent about 25 minutes on block benches, model and start-code search and was
   stopped inside its 119-cycle transistor run (about 2.7 CPU s a simulated ns there). The step
   response now has a run of its own beside the 108-cycle lock run, the start-code runs go side
   by side, slow and fast use the two-run form, and the bench limit is 110 minutes; the

@@ -190,9 +190,10 @@ time.
 Results
 -------
 
-Schematic with estimated wire loads, ``signoff sim signoff/jarim.toml pdmux
---corner C --samples 0`` on the DTC with its input replica and the OSC edge
-from two ring stages.
+Schematic with estimated wire loads, on the DTC with its input replica and the
+OSC edge from two ring stages: the clean-clone CI run at commit a831a52, which
+gave the same figures as single-corner ``signoff sim signoff/jarim.toml pdmux
+--corner C`` runs of the same files.
 
 ========================  ===========  =============  =============  ========  ==============  ==============  ========
 Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise
@@ -202,8 +203,7 @@ slow (ss, 1.71 V, 125 C)  -3.17        113.7          109.8          0.88      1
 fast (ff, 1.89 V, -40 C)  -2.95        151.7          152.6          1.20      88.5            79.7            468 ps
 ========================  ===========  =============  =============  ========  ==============  ==============  ========
 
-Mismatch at tt, 10 samples (``signoff sim signoff/jarim.toml pdmux --corner
-tt``): offset magnitude 0.01 to 14.3 ps (signed -14.3 to +5.5 ps), trim 122.3
+Mismatch at tt, 10 samples (same run): offset magnitude 0.01 to 14.3 ps (signed -14.3 to +5.5 ps), trim 122.3
 to 147.1 ps, LSB 0.97 to 1.18 ps. The weakest trim over corners and samples
 (109.8 ps, slow) is 7.7 times the largest untrimmed offset (14.3 ps, mismatch
 sample 2), against the specification's 1.3.
@@ -217,7 +217,7 @@ and raises in the heat. It spanned 0.59 to 1.50 ps over the crossings, so the
 trim was 75 ps at its smallest (ff, 1.71 V, 125 C), still 6 times the largest
 offset.
 
-The bench took 108 s (tt), 102 s (slow) and 166 s (fast) of wall time with
+In single-corner runs the bench took 108 s (tt), 102 s (slow) and 166 s (fast) of wall time with
 other runs beside it on the machine.
 
 Open points

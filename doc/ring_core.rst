@@ -124,9 +124,9 @@ the multiplexer's inner nets. The top level adds its own ICTRL and SEL wires.
 Measured figures
 ----------------
 
-All figures are from the ``ring`` bench (``signoff sim signoff/jarim.toml ring --corner
-CORNER``) on the schematic with estimated wire loads, with the real DAC, bias, counter and
-output buffer (150 fF) around the ring core.
+All figures are from the ``ring`` bench in the clean-clone CI run at commit a831a52, on the
+schematic with estimated wire loads, with the real DAC, bias, counter and output buffer
+(150 fF) around the ring core and 5.3 fF on OSC for the osc-side DTC.
 
 .. list-table::
    :header-rows: 1
@@ -137,21 +137,21 @@ output buffer (150 fF) around the ring core.
      - slow
      - fast
    * - Lowest frequency, band 31 at code 0 (MHz)
-     - 177.9
-     - 149.1
-     - 230.7
+     - 179.3
+     - 149.7
+     - 232.1
    * - Highest frequency, band 0 at code 1023 (MHz)
-     - 1066.8
-     - 972.1
-     - 1208.7
+     - 1089.3
+     - 991.1
+     - 1233.2
    * - Least overlap of adjacent bands (%)
-     - 60.1
-     - 49.4
-     - 69.4
+     - 58.7
+     - 47.2
+     - 68.0
    * - Least fine span over the bands (%)
-     - 26.7
-     - 23.3
-     - 28.9
+     - 26.5
+     - 22.9
+     - 28.7
    * - Multiplexer delay INJ to rising OUT (ps)
      - 105.3
      - 135.1
@@ -161,17 +161,17 @@ output buffer (150 fF) around the ring core.
      - 135.0
      - 84.1
    * - Select window open margin, N = 7 (ps)
-     - 375.2
-     - 339.6
-     - 359.9
+     - 349.6
+     - 331.0
+     - 370.4
    * - Select window close margin, N = 7 (ps)
-     - 476.0
-     - 390.5
-     - 525.2
+     - 459.9
+     - 382.3
+     - 526.3
    * - Band and code of the window run
      - 5, 1023
      - 3, 1023
-     - 3, 0
+     - 8, 1023
    * - Ring core supply near 700 MHz, with the ICTRL current (mW)
      - 0.71
      - 0.66
@@ -180,21 +180,21 @@ output buffer (150 fF) around the ring core.
      - 2, 0
      - 1, 0
      - 9, 1023
-   * - Bench CPU time (s)
-     - 413
-     - 355
-     - 659
+   * - Bench CPU time (s), two sessions side by side
+     - 607
+     - 604
+     - 818
 
-The largest band step is 11.2 % (band 0 to 1 at code 0, tt), and the steps shrink to about
+The largest band step is 11.5 % (band 0 to 1 at code 0, tt, same run), and the steps shrink to about
 2.5 % toward band 31. The tuning curves at tt are in ``doc/ring_tuning_tt.png``
 (``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of a tt run). The bench runs
 only the two DAC ends, so each band is drawn as a straight line between them.
 
 .. image:: ring_tuning_tt.png
 
-The schematic reaches 972 MHz at the slow corner, above the 920 MHz that leaves room for a
-drawn ring at 0.8 of the schematic (778 MHz against the 735 MHz row). The bench takes 6 to
-11 minutes of CPU a corner on a shared machine, more than the 3 minutes in the bench table
+The schematic reaches 991 MHz at the slow corner, above the 920 MHz that leaves room for a
+drawn ring at 0.8 of the schematic (793 MHz against the 735 MHz row). The bench takes 10 to
+14 minutes of CPU a corner on a shared machine, more than the 3 minutes in the bench table
 of the architecture note.
 
 Ring bench
