@@ -105,7 +105,7 @@ XME5 armb RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 * SEL is pulled up while CLK is low in the armed cycle and pulled down once CLK and OSC
 * are both high. It opens on the falling edge before the replaced edge and closes after
 * that edge once OSC has risen, so an early reference edge cannot glitch OUT.
-XMS0 s0 armb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 fF of mux gates, sized for ss at -40 C
+XMS0 s0 armb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ multiplexer SEL pin and wire, about 16 fF, sized for ss at -40 C
 XMS1 SEL CLK s0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS2 SEL CLK s1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock nearest the output
 XMS3 s1 OSC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -7,15 +7,17 @@ XR_filter NBIAS NBIAS_QUIET VSS sky130_fd_pr__res_xhigh_po_0p35 l=9 ; about 66 k
 XC_filter NBIAS_QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 ; 5 pF
 
 * MINIMUM CURRENT
-XN_min MIN_TAIL NBIAS_QUIET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight reference diodes, 160 uA
+* The bias falls to two thirds of its typical current at ss and -40 C, so both ends of the
+* range are 25 % above what the ring needs at tt. That keeps band 0 above 735 MHz there.
+XN_min MIN_TAIL NBIAS_QUIET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; ten reference diodes, 200 uA
 XN_min_switch ICTRL VDD MIN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, cascode at high ICTRL
 
 * UNIT BIAS
 * The cell sources are long units, so they get a diode of the same units. A unit at NBIAS
 * would drift by about 10 % against the L = 1 reference over the corners.
 XN_unit_feed UNIT_MIRROR NBIAS_QUIET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA, same width as the reference diode
-XP_unit_diode UNIT_MIRROR UNIT_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2 uA/um
-XP_unit_copy UNIT_BIAS UNIT_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP_unit_diode UNIT_MIRROR UNIT_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2 uA/um
+XP_unit_copy UNIT_BIAS UNIT_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 m=5 mult=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 5:4, 25 uA
 XN_unit UNIT_BIAS UNIT_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 m=31 mult=31 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 31 units, not 32, to make up the feed loss
 
 * LOW BIAS FOR BITS 0 TO 2

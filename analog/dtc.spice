@@ -27,7 +27,7 @@ XMop2 rin VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * STARVED INVERTER
 * The switch sits between the output and the mirror. With the mirror on the output, its channel
 * charge lifted the output by 0.7 V at each rising IN.
-XMpu x rin VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpu x rin VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; x back within 1 mV of VDD at code 127 in the 700 ps low phase of OSC, slow corner
 XMsw x rin s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcs s nbf VSS VSS sky130_fd_pr__nfet_01v8 w=39 l=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 ; 195 uA, about 1 ps per LSB at tt
 
@@ -67,7 +67,7 @@ XMon OUT x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMop OUT x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
-Cw_x x VSS 2f
+Cw_x x VSS 15f ; met1 over 127 gates at 0.5 um pitch (70 um at 0.15 fF/um) and their poly heads
 Cw_na na VSS 1f
 Cw_rin rin VSS 1f
 Cw_s s VSS 1f

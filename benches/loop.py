@@ -2,9 +2,12 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,30 +21,41 @@ from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
+from meas.trace import (CODE_LSB, first_otw_move, late_step_corrected, read_trace,  # noqa: E402
+                        settle_point, step_correction, step_one_verdict)
 from meas.wrdata import Waveform, read_wrdata  # noqa: E402
 
 N = 7
 FREF = loop_deck.FREF
 FULL_SCALE = 1023
 FRACTION_BITS = 6
-SETTLE_CYCLES = 8
-LOCK_CYCLES = 100
-STEP_BEFORE = 5
-SHORT_LOCK_CYCLES = 10
-FULL_FORM_CORNER = "tt"
 DECISION_DELAY = 0.5 / loop_deck.FREF  # the logic reads Q on the falling reference edge
-STEP_CYCLES = 11
-FALLBACK_CYCLES = 30
 STEP_PS = 50.0
 COMPARED_CYCLES = 10
 FREE_RUN_NS = 40.0
 FREE_RUN_SKIP_NS = 15.0
-REFINE_SPAN = 16
-FIRST_SPAN = 64
-INJECTED_SKIP = 5
-INJECTED_CYCLES = 4
-REFINE_PASSES = 3
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+# LOCK RUN COUNTS
+START_SKIP = 4  # trace cycles of reset and ring start before a settle window
+SETTLE_LIMIT = 40  # the settle window must end by this trace cycle
+MEASURED_CYCLES = 20
+STEP_BEFORE = 5
+STEP_CYCLES = 11
+TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
+
+# STEP ONE RUNS
+STEP_ONE_CYCLES = 44
+STEP_ONE_OFFSET = 32  # OTW codes either side of the model's
+
+# LOCAL FIT
+FIT_SPAN = 64
+INJECTED_SKIP = 4
+INJECTED_CYCLES = 4
+FREE_CYCLES = 3
+MEMORY_PERIODS = 3
+
+NOISE_SEED = 11
 
 
 class BenchError(Exception):
@@ -79,7 +93,7 @@ def block_bench(script, folder, *options):
 
 
 # MODEL
-def run_model(work, mode, corner):
+def fit_model(work, corner):
     params = work / "params.json"
     command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
                "--tuning", str(work / "ring" / "tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
@@ -87,24 +101,47 @@ def run_model(work, mode, corner):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise BenchError(f"model fit failed:\n{result.stdout}{result.stderr}")
+    return params
 
+
+def run_model(work, mode, params, *options):
     folder = work / f"model_{mode}"
     command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(params),
                "--run-dir", str(folder), "--build-dir", str(ROOT / "build"), "--no-build",
-               "--n", str(N), "--mode", mode]
+               "--n", str(N), "--mode", mode, *options]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BenchError(f"model run failed, see {folder / 'run.log'}")
     codes = json.loads((folder / "codes.json").read_text())
-    return json.loads(params.read_text()), codes, figures_in(result.stdout), folder
+    return codes, figures_in(result.stdout), folder
 
 
 def model_frequency(params, band, code):
     """Free-running ring frequency of the model at a band and a 16-bit code, in Hz."""
     low, high = params["band_low_mhz"][band], params["band_high_mhz"][band]
     return 1e6 * (low + (high - low) * (code / 2 ** FRACTION_BITS) / FULL_SCALE)
+
+
+def lock_target_mhz(params):
+    """Ring frequency at which N periods fill a reference period plus the offset at OTW 0."""
+    curve = params.get("dtc_curve_ps")
+    offset = curve[len(curve) // 2] if curve else params["offset_ps"]
+    return N / (1 / params["fref_hz"] + offset * 1e-12) / 1e6
+
+
+def preset(params):
+    """Band whose line reaches the lock frequency nearest mid-scale, and the DAC code there."""
+    target = lock_target_mhz(params)
+    best = None
+    for band, (low, high) in enumerate(zip(params["band_low_mhz"], params["band_high_mhz"])):
+        code = (target - low) / (high - low) * FULL_SCALE
+        if 0 <= code <= FULL_SCALE and (best is None or abs(code - 512) < abs(best[1] - 512)):
+            best = (band, code)
+    if best is None:
+        raise BenchError(f"no band reaches {target:.1f} MHz")
+    return best
 
 
 # TRANSISTOR DECKS
@@ -116,9 +153,14 @@ def prepare(folder):
     shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
 
 
+ABORTS = ("Timestep too small", "simulation(s) aborted", "simulation interrupted", "Error")
+
+
 def check_ngspice(folder, deck, code, text):
-    if code or "simulation interrupted" in text or "Error" in text.split("Initial Transient")[0]:
-        raise BenchError(f"ngspice failed in {folder}, see {folder / 'ngspice.log'}")
+    found = [word for word in ABORTS if word in text]
+    if code or found:
+        raise BenchError(f"ngspice failed in {folder} ({', '.join(found) or f'exit code {code}'}), "
+                         f"see {folder / 'ngspice.log'}")
     # A stepping method that fails can leave the next one a false operating point.
     if "stepping failed" in text:
         raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
@@ -136,6 +178,15 @@ def ngspice(folder, deck):
     return ngspice_all([(folder, deck)])[0]
 
 
+def full_waveform(folder, stop):
+    """The run's waveform, which must reach its stop time."""
+    waveform = read_wrdata(folder / "waveform.txt")
+    if waveform.time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{folder}: the waveform ends at {waveform.time[-1] * 1e9:.3f} ns, "
+                         f"before the stop time {stop * 1e9:.3f} ns")
+    return waveform
+
+
 def settled_bias(work, setup, code):
     """Mean NBIAS while the ring runs free, the value the DAC's filtered bias settles to."""
     folder = work / "free_bias"
@@ -143,100 +194,205 @@ def settled_bias(work, setup, code):
     (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
                                                               FREE_RUN_NS * 1e-9, ("v(xjarim.nbias)",)))
     ngspice(folder, "free.cir")
-    waveform = read_wrdata(folder / "waveform.txt")
+    waveform = full_waveform(folder, FREE_RUN_NS * 1e-9)
     keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
-    time, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
-    if time.size < 2:
+    time_axis, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
+    if time_axis.size < 2:
         raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
-    return float(np.trapezoid(nbias, time) / (time[-1] - time[0]))
+    return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
 
 
-def injected_errors(work, setup, codes):
-    """Mean replaced-cycle error at each code with injection on and the logic held, side by side."""
+# DETECTOR NOISE
+def detector_noise(work, vdd):
+    """rms input noise of the detector (V), its DATA and CLK input stages added in power."""
+    folder = work / "detector_noise"
+    prepare(folder)
+    (folder / "noise.cir").write_text(loop_deck.detector_noise_deck(vdd))
+    return noise_figures(ngspice(folder, "noise.cir"), folder)
+
+
+def noise_figures(text, source):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*noise_(data|clock)_v\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{source}: '{line.strip()}' holds no number") from None
+    missing = [name for name in ("data", "clock") if name not in values]
+    if missing:
+        raise BenchError(f"{source}: no noise figure for the {' and '.join(missing)} path")
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise BenchError(f"{source}: detector noise {values} is not a positive number")
+    return float(np.hypot(values["data"], values["clock"])), values
+
+
+# LOCAL FIT WITH INJECTION
+def injected_runs(work, setup, codes):
+    """Injected, then free-running, runs at each DAC code with the logic held, side by side.
+
+    Returns for each code the mean replaced-cycle error (s), the free-running period (s) and
+    the first MEMORY_PERIODS periods after the replaced edge less the free-running period (s).
+    """
+    free_after = (INJECTED_SKIP + INJECTED_CYCLES + 0.5) / FREF
+    stop = (INJECTED_SKIP + INJECTED_CYCLES + FREE_CYCLES + 0.5) / FREF
     folders = []
     for code in codes:
         folder = work / f"injected_{code}"
         prepare(folder)
         (folder / "free.cir").write_text(loop_deck.free_run_deck(
-            setup, code // 2 ** FRACTION_BITS, ROOT, (INJECTED_SKIP + INJECTED_CYCLES + 1.5) / FREF,
-            ("v(refb)", "v(clkout)"), injected=True))
+            setup, code, ROOT, stop, ("v(refb)", "v(clkout)"), injected=True, free_after=free_after))
         folders.append(folder)
     ngspice_all([(folder, "free.cir") for folder in folders])
-    return [replaced_errors(read_wrdata(folder / "waveform.txt"), setup["vdd"], INJECTED_SKIP,
-                            INJECTED_CYCLES).mean() for folder in folders]
+    return [injected_figures(full_waveform(folder, stop), setup["vdd"]) for folder in folders]
 
 
-def lock_code(work, setup, codes, target):
-    """The transistor code whose replaced-cycle error, with injection and the logic held, is target (s).
+def injected_figures(waveform, vdd):
+    errors = replaced_errors(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES)
+    periods = replaced_periods(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES)
+    refs = rising_edges(waveform.time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    outs = rising_edges(waveform.time, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
+    # The ring runs free from the first REF edge that is not injected.
+    first_free = INJECTED_SKIP + INJECTED_CYCLES
+    if refs.size <= first_free:
+        raise BenchError(f"{waveform.source}: no REF edge after the injected cycles")
+    free = outs[outs > refs[first_free]]
+    if free.size < N:
+        raise BenchError(f"{waveform.source}: {free.size} free-running OUT edges, {N} needed")
+    period = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    memory = periods[:, 1:1 + MEMORY_PERIODS].mean(axis=0) - period
+    return float(errors.mean()), period, memory
 
-    The ring's periods after an injected edge differ from its free-running ones, so the code is
-    found with injection on. Each pass runs two codes and interpolates; a result outside them is
-    measured again around itself.
+
+def local_line(codes, periods):
+    """Band line (MHz at code 0 and at full scale) through the free-running frequencies at two codes."""
+    (low_code, high_code), (low_period, high_period) = codes, periods
+    if high_code <= low_code:
+        raise BenchError(f"codes {low_code} and {high_code} are not in rising order")
+    slope = (1 / high_period - 1 / low_period) / (high_code - low_code) / 1e6
+    if not slope > 0:
+        raise BenchError(f"the ring does not speed up from code {low_code} to {high_code}")
+    low = 1 / low_period / 1e6 - slope * low_code
+    return low, low + slope * FULL_SCALE
+
+
+def memory_at_lock(results):
+    """Period memory interpolated to a replaced-cycle error of zero between the two codes."""
+    (low_error, _, low_memory), (high_error, _, high_memory) = results
+    if high_error == low_error:
+        raise BenchError("the replaced-cycle error does not move between the two codes")
+    share = (0.0 - low_error) / (high_error - low_error)
+    return low_memory + share * (high_memory - low_memory)
+
+
+def fit_codes(centre):
+    low = int(max(0, min(FULL_SCALE - FIT_SPAN, round(centre) - FIT_SPAN // 2)))
+    return low, low + FIT_SPAN
+
+
+def zero_error_code(codes, results):
+    """Code at which the injected replaced-cycle error, linear between the two codes, is zero."""
+    (low_code, high_code), (low_error, high_error) = codes, [result[0] for result in results]
+    if high_error == low_error:
+        raise BenchError(f"the replaced-cycle error does not move from code {low_code} to {high_code}")
+    return low_code + (0.0 - low_error) * (high_code - low_code) / (high_error - low_error)
+
+
+def local_fit(work, setup, params_path, band, code):
+    """Band line and period memory near the model's lock code, measured on transistors, into the params.
+
+    The period memory depends on how far the injection moves the edge, so a lock code outside the
+    two codes is measured again with two codes around it.
     """
-    guess = codes["code"] / 2 ** FRACTION_BITS
-    span = FIRST_SPAN
-    for attempt in range(REFINE_PASSES):
-        low = int(max(0, min(FULL_SCALE - span, round(guess) - span // 2)))
-        high = low + span
-        e_low, e_high = injected_errors(work, setup, [low << FRACTION_BITS, high << FRACTION_BITS])
-        slope = (e_high - e_low) / span
-        if slope == 0 or not np.isfinite(slope):
-            raise BenchError(f"the replaced-cycle error does not move from code {low} to {high}")
-        guess = low + (target - e_low) / slope
-        say(f"band {codes['band']}: replaced-cycle error {e_low * 1e12:.2f} ps at code {low} and "
-            f"{e_high * 1e12:.2f} ps at {high}, target {target * 1e12:.2f} ps, start code {guess:.2f}")
-        if not 0 <= guess <= FULL_SCALE:
-            raise BenchError(f"start code {guess:.2f} lies outside the DAC")
-        if low <= guess <= high:
-            break
-        span = REFINE_SPAN
-    else:
-        raise BenchError(f"no code in band {codes['band']} gives a replaced-cycle error of "
-                         f"{target * 1e12:.2f} ps after {REFINE_PASSES} passes")
-    return int(round(guess * 2 ** FRACTION_BITS)), guess - codes["code"] / 2 ** FRACTION_BITS
+    codes = fit_codes(code)
+    results = injected_runs(work, dict(setup, band=band), codes)
+    centre = zero_error_code(codes, results)
+    if not codes[0] <= centre <= codes[1]:
+        say(f"band {band}: zero replaced-cycle error near code {centre:.1f}, outside {codes[0]}..{codes[1]}")
+        codes = fit_codes(centre)
+        results = injected_runs(work, dict(setup, band=band), codes)
+    params = json.loads(params_path.read_text())
+    old = (params["band_low_mhz"][band], params["band_high_mhz"][band])
+    low, high = local_line(codes, [period for _, period, _ in results])
+    params["band_low_mhz"][band] = round(low, 4)
+    params["band_high_mhz"][band] = round(high, 4)
+    memory = memory_at_lock(results)
+    params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
+    params["sources"]["local_fit"] = str(work / "injected_*")
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    for value, (error, period, after) in zip(codes, results):
+        say(f"band {band} code {value}: {1e-6 / period:.3f} MHz free-running, replaced-cycle error "
+            f"{error * 1e12:+.2f} ps injected, periods after the replaced edge "
+            f"{', '.join(f'{step * 1e12:+.2f}' for step in after)} ps off the free-running one")
+    say(f"band {band} line from {old[0]:.2f}..{old[1]:.2f} MHz to {low:.2f}..{high:.2f} MHz; "
+        f"periods after the replaced edge less the free-running one: "
+        f"{', '.join(f'{value * 1e12:+.2f}' for value in memory)} ps")
+    return params
 
 
+# CLOSED LOOP
 def transistor_loops(work, setups):
-    """Closed-loop runs on transistors, side by side; returns their waveforms and folders."""
+    """Closed-loop runs on transistors, side by side; returns their waveforms, logic traces and folders."""
     folders = []
     for setup in setups:
         folder = work / f"transistor_{setup['name']}"
         prepare(folder)
         shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
         (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
+        if setup.get("noise_v") is not None:
+            pwl, _ = loop_deck.noise_pwl(setup["noise_v"], setup["cycles"], setup["seed"])
+            top = (ROOT / "analog" / "jarim_analog.spice").read_text()
+            (folder / loop_deck.NOISY_TOP).write_text(loop_deck.noisy_top(top, pwl))
         (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so"))
         folders.append(folder)
-    ngspice_all([(folder, "loop.cir") for folder in folders])
-    return [(read_wrdata(folder / "waveform.txt"), folder) for folder in folders]
+    logs = ngspice_all([(folder, "loop.cir") for folder in folders])
+    runs = []
+    for setup, folder, log in zip(setups, folders, logs):
+        waveform = full_waveform(folder, (setup["cycles"] + 0.5) / FREF)
+        runs.append((waveform, read_trace(log, folder / "ngspice.log"), folder))
+    return runs
 
 
-def replaced_errors(waveform, vdd, first_ref, count):
-    """Replaced-cycle period error (s) of reference cycles first_ref .. first_ref + count - 1."""
-    time = waveform.time
-    refs = rising_edges(time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
-    outs = rising_edges(time, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
-    errors = []
+def replaced_periods(waveform, vdd, first_ref, count):
+    """The N + 1 OUT periods from the replaced one on, of reference cycles first_ref .. first_ref + count - 1."""
+    time_axis = waveform.time
+    refs = rising_edges(time_axis, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    outs = rising_edges(time_axis, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
+    rows = []
     for index in range(first_ref, first_ref + count):
         if index >= refs.size:
             raise BenchError(f"the run holds only {refs.size} reference edges")
         replaced = np.searchsorted(outs, refs[index])
         if replaced < 1 or replaced + N > outs.size:
             raise BenchError(f"no complete reference cycle after REF edge {index}")
-        periods = np.diff(outs[replaced - 1:replaced + N])
-        errors.append(periods[0] - periods[1:].mean())
-    return np.array(errors)
+        rows.append(np.diff(outs[replaced - 1:replaced + N]))
+    return np.array(rows)
+
+
+def replaced_errors(waveform, vdd, first_ref, count):
+    """Replaced-cycle period error (s) of reference cycles first_ref .. first_ref + count - 1."""
+    periods = replaced_periods(waveform, vdd, first_ref, count)
+    return periods[:, 0] - periods[:, 1:].mean(axis=1)
 
 
 def ring_called_early(waveform, vdd, cycle):
     """Whether the detector's Q, as the logic reads it, says the ring came early in this cycle."""
-    time = waveform.time
-    refs = rising_edges(time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    time_axis = waveform.time
+    refs = rising_edges(time_axis, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
     if cycle >= refs.size:
         raise BenchError(f"the run holds only {refs.size} reference edges")
     read = refs[cycle] + DECISION_DELAY
-    if read > time[-1]:
+    if read > time_axis[-1]:
         raise BenchError(f"the run ends before the detector is read in reference cycle {cycle}")
-    return bool(np.interp(read, time, waveform.column("v(pdq)")) > vdd / 2)
+    return bool(np.interp(read, time_axis, waveform.column("v(pdq)")) > vdd / 2)
+
+
+def check_trace(trace, waveform, vdd, first, last):
+    """The logic's detector samples of trace cycles first..last-1 must match Q in the waveform."""
+    for cycle in range(first, last):
+        if bool(trace["pd_q"][cycle]) != ring_called_early(waveform, vdd, cycle - TRACE_LAG):
+            raise BenchError(f"the logic's trace and the waveform disagree on Q in trace cycle {cycle}")
 
 
 def model_step_errors(folder):
@@ -267,15 +423,18 @@ def step_error_pct(transistor, model):
     return 100.0 * np.max(np.abs(transistor - model)) / peak
 
 
+def cpu_seconds():
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
 # MAIN
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
     parser.add_argument("--mode", choices=("cal", "fallback"), default="cal")
     parser.add_argument("--stop-after", choices=("model",))
-    parser.add_argument("--form", choices=("full", "short"),
-                        help=f"lock run of {LOCK_CYCLES} cycles, or the two-run form "
-                             f"(default: full at {FULL_FORM_CORNER}, short elsewhere)")
     args = parser.parse_args(argv)
+    began = time.monotonic()
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -287,100 +446,162 @@ def main(argv=None):
         if not (ROOT / "build" / built).is_file():
             raise BenchError(f"build/{built} is missing; run make all first")
 
-    # BLOCK BENCHES AND MODEL
-    block_bench("ring.py", work / "ring", "--tuning-only")
-    block_bench("pdmux.py", work / "pdmux")
-    params, codes, model_figures, model_folder = run_model(work, args.mode, corner)
+    # BLOCK BENCHES
+    # Each holds at most two ngspice sessions, so both run at once.
+    with ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(block_bench, "ring.py", work / "ring", "--tuning-only")
+        pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
+        ring.result(), pdmux.result()
+    params_path = fit_model(work, corner)
+    params = json.loads(params_path.read_text())
+
+    if args.stop_after == "model":
+        codes, model_figures, _ = run_model(work, args.mode, params_path)
+        for name in ("locked", "spo_ps"):
+            if name in model_figures:
+                print(f"model_{name} = {model_figures[name]:g}")
+        print(f"model_otw = {codes['otw']}")
+        print(f"model_dbt = {codes['dbt']}")
+        say("cold_start_us, rj_ps and crossover_mhz are not printed: the band search and the noise "
+            "budget are not built")
+        return 0
+
+    # LOCAL FIT
+    # The model's band line is corrected near its lock code from the transistor ring, injected
+    # with the logic held, before the model settles. The model's codes then start the
+    # transistor loop as they are.
+    calibrated = args.mode == "cal"
+    band, code = preset(params)
+    setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
+             "band": band, "code": int(round(code)) << FRACTION_BITS, "otw": 0, "dbt": 0, "cal_state": 2,
+             "step_cycle": None, "step_ps": STEP_PS}
+    with ThreadPoolExecutor(2) as pool:
+        noise = pool.submit(detector_noise, work, vdd)
+        setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
+        noise_v, paths = noise.result()
+    say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
+    say(f"detector input noise {noise_v * 1e6:.1f} uV rms (DATA stage {paths['data'] * 1e6:.1f}, "
+        f"CLK stage {paths['clock'] * 1e6:.1f}), .noise in {work / 'detector_noise'}")
+    print(f"detector_noise_uv = {noise_v * 1e6:.2f}")
+    params = local_fit(work, setup, params_path, band, code)
+    dac = int(round((lock_target_mhz(params) - params["band_low_mhz"][band])
+                    / (params["band_high_mhz"][band] - params["band_low_mhz"][band]) * FULL_SCALE))
+    if not 0 <= dac <= FULL_SCALE:
+        raise BenchError(f"the corrected line of band {band} puts the lock code at {dac}, outside the DAC")
+    codes, model_figures, model_folder = run_model(work, args.mode, params_path, "--band", str(band),
+                                                   "--dac", str(dac))
     for name in ("locked", "spo_ps"):
         if name in model_figures:
             print(f"model_{name} = {model_figures[name]:g}")
     print(f"model_otw = {codes['otw']}")
     print(f"model_dbt = {codes['dbt']}")
-    if args.stop_after == "model":
-        say("cold_start_us, rj_ps and crossover_mhz are not printed: the band search and the noise "
-            "budget are not built")
-        return 0
+    if codes["band"] != band:
+        raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
 
     # TRANSISTOR LOOP
-    # The fallback run is shorter: its rows are the offset and the spur, not lock. The full
-    # form of the calibrated loop runs the lock run and, beside it, a run for the step
-    # response. The short form is the specification's pair of runs for a loop that takes over
-    # 30 minutes a corner: the model's settling run above, and ten reference cycles on
-    # transistors started in lock, followed by the step.
-    calibrated = args.mode == "cal"
-    form = args.form or ("full" if corner == FULL_FORM_CORNER else "short")
-    measured = (LOCK_CYCLES if form == "full" else SHORT_LOCK_CYCLES) if calibrated else FALLBACK_CYCLES
-    setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
-             "band": codes["band"], "code": codes["code"], "otw": codes["otw"] if calibrated else 0,
-             "dbt": codes["dbt"] if calibrated else 0, "cal_state": 2,
-             "cycles": SETTLE_CYCLES + measured, "step_cycle": None, "step_ps": STEP_PS}
-    setup["nbias_quiet"] = settled_bias(work, setup, codes["code"])
-    say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
-    # The model settles with this replaced-cycle error, which the transistor run starts at.
-    if "spo_signed_ps" not in model_figures:
-        raise BenchError("the model printed no spo_signed_ps")
-    setup["code"], moved = lock_code(work, setup, codes, model_figures["spo_signed_ps"] * 1e-12)
-    print(f"start_code_move_lsb = {moved:.2f}")
-    if not calibrated:
-        setups = [setup]
-    elif form == "full":
-        step_cycle = SETTLE_CYCLES + STEP_BEFORE
-        setups = [setup, dict(setup, name=f"{args.mode}_step", step_cycle=step_cycle,
-                              cycles=step_cycle + STEP_CYCLES)]
-    else:
-        step_cycle = SETTLE_CYCLES + measured
-        setups = [dict(setup, name=f"{args.mode}_short", step_cycle=step_cycle, cycles=step_cycle + STEP_CYCLES)]
+    # The lock run settles from the model's codes with calibration done, is measured, then
+    # the reference steps late. Beside it, step one starts on either side of the model's OTW.
+    measured_end = SETTLE_LIMIT + MEASURED_CYCLES
+    setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
+                 dbt=codes["dbt"] if calibrated else 0, noise_v=noise_v, seed=NOISE_SEED)
+    setups = [dict(setup, step_cycle=measured_end if calibrated else None,
+                   cycles=measured_end + (STEP_CYCLES if calibrated else 0))]
+    if calibrated:
+        for name, sign in (("above", 1), ("below", -1)):
+            otw = codes["otw"] + sign * STEP_ONE_OFFSET
+            setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
+                               cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
+    say(f"transistor runs from band {codes['band']}, code {codes['code'] / CODE_LSB:.2f}, OTW {setup['otw']}, "
+        f"DBT {setup['dbt']}: " + ", ".join(f"{run['name']} {run['cycles']} cycles" for run in setups))
     runs = transistor_loops(work, setups)
-    waveform, folder = runs[0]
-    if calibrated and form == "short":
-        keep = waveform.time < (step_cycle + 0.5) / FREF
-        lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before the step")
+    waveform, trace, folder = runs[0]
+
+    # SETTLE TEST
+    if trace["cycle"].size < measured_end:
+        raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
+    check_trace(trace, waveform, vdd, START_SKIP, measured_end)
+    settled = settle_point(trace, START_SKIP, SETTLE_LIMIT)
+    window = slice(SETTLE_LIMIT, measured_end)
+    start_error = (trace["code"][window].mean() - codes["code"]) / CODE_LSB
+    print(f"start_code_error_lsb = {start_error:.2f}")
+    if settled is None:
+        say(f"not settled by trace cycle {SETTLE_LIMIT}: no window of the settle test passed")
     else:
-        lock_part = waveform
+        say(f"settled over trace cycles {settled.start}..{settled.stop - 1}: detector duty {settled.duty:.3f} "
+            f"against {settled.balance:.3f} for DBT, code trend {settled.trend_lsb:+.3f} LSB")
+        print(f"settle_cycle = {settled.stop}")
 
-    figures = measure(lock_part, N, FREF, vdd, measured, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
+    keep = waveform.time < (measured_end + 0.5) / FREF
+    lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before cycle {measured_end}")
+    figures = measure(lock_part, N, FREF, vdd, MEASURED_CYCLES, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
                       supplies=("i(vdd)",))
-    print(f"spo_ps = {figures.spo_ps:.3f}")
-    print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
-    print(f"spur_dbc = {figures.spur_dbc:.2f}")
-    if not calibrated:
-        return 0
+    say(f"measured over trace cycles {SETTLE_LIMIT}..{measured_end - 1}: offset {figures.spo_signed_ps:+.3f} ps, "
+        f"spur {figures.spur_dbc:.2f} dBc")
+    if settled is None:
+        say("spo_ps and spur_dbc are not printed: the run did not settle")
+    else:
+        print(f"spo_ps = {figures.spo_ps:.3f}")
+        print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
+        print(f"spur_dbc = {figures.spur_dbc:.2f}")
 
-    # LOCK
-    step_waveform, step_folder = runs[-1]
-    step_cycle = setups[-1]["step_cycle"]
-    early = ring_called_early(step_waveform, vdd, step_cycle)
-    locked = figures.locked
+    if calibrated:
+        locked = lock_figures(trace, figures, settled, measured_end)
+        print(f"power_mw = {figures.power_mw:.4f}")
+        step_response(waveform, model_folder, measured_end, vdd)
+        step_one(runs[1:])
+        say(f"lock from one run on transistors ({folder}): settle test, {MEASURED_CYCLES} measured cycles, "
+            f"then the step")
+        print(f"locked = {int(locked)}")
+    say(f"wall time {(time.monotonic() - began) / 60:.1f} min")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+def lock_figures(trace, figures, settled, step_cycle):
+    locked = figures.locked and settled is not None
+    if settled is None:
+        say(f"not locked: the settle test did not pass by trace cycle {SETTLE_LIMIT}")
     if not figures.locked:
         say(f"not locked: {figures.reason}")
-    if form == "short":
-        say(f"lock by the two-run form: the model's settling run ({model_folder}) and "
-            f"{measured} reference cycles on transistors started in lock ({folder})")
-        if model_figures.get("locked") != 1:
-            say("not locked: the model's settling run did not lock")
-            locked = False
-        if not early:
-            say(f"not locked: after the {STEP_PS:g} ps late reference step the detector did not "
-                "call the ring early")
-            locked = False
-    print(f"locked = {int(locked)}")
-    print(f"step_decision_early = {int(early)}")
-    print(f"power_mw = {figures.power_mw:.4f}")
+    sample, change = step_correction(trace, step_cycle + TRACE_LAG)
+    right = late_step_corrected(trace, step_cycle + TRACE_LAG)
+    say(f"after the {STEP_PS:g} ps late reference step the detector gave {sample} and the logic moved the "
+        f"code by {change:+d} (1/{CODE_LSB} LSB)")
+    print(f"step_code_right = {int(right)}")
+    if not right:
+        say("not locked: the logic did not lower the code after the late reference step")
+    return locked and right
 
-    # STEP RESPONSE
-    before = replaced_errors(step_waveform, vdd, step_cycle - STEP_BEFORE, STEP_BEFORE)
-    after = replaced_errors(step_waveform, vdd, step_cycle, COMPARED_CYCLES)
+
+def step_response(waveform, model_folder, step_cycle, vdd):
+    before = replaced_errors(waveform, vdd, step_cycle - STEP_BEFORE, STEP_BEFORE)
+    after = replaced_errors(waveform, vdd, step_cycle, COMPARED_CYCLES)
     model = model_step_errors(model_folder)
     transistor = after - before.mean()
     print(f"step_error_pct = {step_error_pct(transistor, model):.2f}")
     say("step response, ps (transistors / model): " + ", ".join(
         f"{t * 1e12:.1f}/{m * 1e12:.1f}" for t, m in zip(transistor, model)))
-    return 0
+
+
+def step_one(runs):
+    moves = {}
+    for (_, trace, folder), name in zip(runs, ("above", "below")):
+        move = first_otw_move(trace)
+        moves[name] = move
+        if move is None:
+            say(f"step one started {name}: OTW {trace['otw'][0]} never moved ({folder})")
+        else:
+            say(f"step one started {name}: post-gate samples {move.samples}, OTW {move.before} to "
+                f"{move.after} in trace cycle {move.cycle}")
+    right, reason = step_one_verdict(moves["above"], moves["below"])
+    if not right:
+        say(f"step one on transistors: {reason}")
+    print(f"step_one_right = {int(right)}")
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError) as error:
+    except (BenchError, MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

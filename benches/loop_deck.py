@@ -23,6 +23,11 @@ DIGITAL_SOURCES = ([f"b{i}" for i in range(5)] + [f"d{i}" for i in range(10)]
                    + [f"cr{i}" for i in range(7)] + [f"co{i}" for i in range(7)]
                    + ["gate", "n0", "n1", "n2", "cnt_rstb"])
 WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "v(pdq)", "i(vdd)")
+PD_LINE = "Xpd VDD VSS PDCLK PDDATA PDQ PDQB pd"
+NOISE_CHANGE = 4.5e-9  # after each REF rise, away from the detector's aperture
+NOISE_EDGE = 100e-12
+NOISE_LOW_HZ = 1e6
+NOISE_HIGH_HZ = 20e9
 # At the fast corner, with the ring held at one wavefront, gmin stepping ended on a false
 # operating point (every logic buffer at mid-rail, NBIAS about 170 mV high). Source stepping with a
 # 10 GOhm shunt on every node finds the true one; the shunt draws at most 0.2 nA a node.
@@ -68,12 +73,12 @@ def cosim_words(setup):
     return "".join(f"{word & 0xFFFF:04x}\n" for word in words)
 
 
-def deck_head(title, vdd, root, reference):
+def deck_head(title, vdd, root, reference, top=None):
     return [
         title,
         ".include header.spice",
         ".include cells.spice",
-        f".include {root}/analog/jarim_analog.spice",
+        f".include {top or f'{root}/analog/jarim_analog.spice'}",
         "",
         "* SUPPLIES",
         f"Vdd vdd 0 {vdd}",
@@ -135,7 +140,8 @@ def deck(setup, root, cosim):
     stop = (cycles + 0.5) / FREF
     half = vdd / 2
     reference = reference_pwl(vdd, cycles, setup.get("step_cycle"), setup.get("step_ps", 0.0))
-    lines = deck_head("JARIM closed loop on transistors", vdd, root, reference) + [
+    top = NOISY_TOP if setup.get("noise_v") is not None else None
+    lines = deck_head("JARIM closed loop on transistors", vdd, root, reference, top) + [
         "* TIME GRID",
         f"* Its corners are breakpoints, so the step stays at {EDGE_STEP * 1e12:.0f} ps around each REF rise.",
         f"Vgrid grid 0 pwl({edge_grid(cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
@@ -175,7 +181,7 @@ def deck(setup, root, cosim):
     options = ["* XSPICE cuts trtol to 1 for its bridges. The logic reads its inputs 5 ns from any edge,",
                "* so the analog default of 7 serves and halves the run time.",
                *OP_OPTIONS_NOTE,
-               f".options method=trap reltol=1e-3 bypass=1 xtrtol=7 {OP_OPTIONS}"]
+               f".options method=trap reltol=1e-3 bypass=1 xtrtol=7 klu {OP_OPTIONS}"]
     lines += deck_tail(setup, options, stop, WAVEFORM)
     return "\n".join(lines) + "\n"
 
@@ -198,11 +204,12 @@ def logic_levels(setup, dac_code):
     return bits
 
 
-def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",), injected=False):
+def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",), injected=False, free_after=None):
     """The closed-loop deck with the logic held and GATE high, so the ring runs free.
 
     With injected, GATE is low, so the reference replaces one ring edge in every reference
-    cycle while the codes stay where they are.
+    cycle while the codes stay where they are. With free_after as well, GATE goes high at that
+    time and the ring runs free from there.
     """
     vdd = setup["vdd"]
     levels = logic_levels(setup, dac_code)
@@ -214,9 +221,91 @@ def free_run_deck(setup, dac_code, root, stop, columns=("v(clkout)",), injected=
     for name in ANALOG_INPUTS:
         if name == "RSTB":
             lines.append(f"Vl_rstb l_rstb 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + BRIDGE_EDGE:.3e} {vdd})")
+        elif name == "GATE" and injected and free_after is not None:
+            lines.append(f"Vl_gate l_gate 0 pwl(0 0 {free_after:.4e} 0 {free_after + BRIDGE_EDGE:.4e} {vdd})")
         else:
             lines.append(f"Vl_{name.lower()} l_{name.lower()} 0 {vdd * levels[name]}")
     lines += [""] + analog_blocks()
-    lines += deck_tail(setup, [*OP_OPTIONS_NOTE, f".options method=trap reltol=1e-3 bypass=1 {OP_OPTIONS}"],
+    lines += deck_tail(setup, [*OP_OPTIONS_NOTE, f".options method=trap reltol=1e-3 bypass=1 klu {OP_OPTIONS}"],
                        stop, columns)
     return "\n".join(lines) + "\n"
+
+
+# DETECTOR NOISE
+NOISY_TOP = "jarim_analog_noisy.spice"
+
+
+def noise_pwl(sigma, cycles, seed):
+    """Seeded input noise of the detector (V), one normal sample a reference cycle.
+
+    Each sample holds from NOISE_CHANGE after one REF rise to NOISE_CHANGE after the next.
+    Returns the PWL text and the samples.
+    """
+    if not sigma > 0:
+        raise ValueError(f"detector noise of {sigma} V, must be positive")
+    values = np.random.default_rng(seed).normal(0.0, sigma, cycles + 2)
+    points = [(0.0, values[0])]
+    for cycle in range(1, cycles + 2):
+        change = cycle / FREF + NOISE_CHANGE
+        points += [(change, values[cycle - 1]), (change + NOISE_EDGE, values[cycle])]
+    return " ".join(f"{t:.6e} {v:.4e}" for t, v in points), values
+
+
+def noisy_top(text, pwl):
+    """The top level with a noise source in series with the detector's DATA input."""
+    if text.count(PD_LINE) != 1:
+        raise ValueError(f"the top level holds '{PD_LINE}' {text.count(PD_LINE)} times, not once")
+    return text.replace(PD_LINE, "\n".join([
+        PD_LINE.replace("PDDATA", "PDDATA_NOISY"),
+        "* Input-referred noise of the detector, which the simulator leaves out of a transient.",
+        "* Its size comes from a .noise run of the detector's input stages; it is no block.",
+        f"Vdetector_noise PDDATA_NOISY PDDATA pwl({pwl})",
+    ]))
+
+
+def detector_noise_deck(vdd):
+    """.noise of the detector's DATA and CLK input stages, each biased at its trip point.
+
+    The other input holds the comparator evaluating (data path) or idle (clock path). Prints the
+    rms input noise of each path from NOISE_LOW_HZ to NOISE_HIGH_HZ as noise_data_v and
+    noise_clock_v.
+    """
+    paths = (("data", "data", "datab"), ("clock", "clk", "clkb"))
+    lines = [
+        "JARIM detector input noise",
+        ".include header.spice",
+        ".include cells.spice",
+        "",
+        f"Vdd vdd 0 {vdd}",
+        "* DATA PATH",
+        f"Vclk_data clk_data 0 {vdd}",
+        f"Vdata_data data_data 0 dc {vdd / 2} ac 1",
+        "Xpd_data vdd 0 clk_data data_data q_data qb_data pd",
+        "Cw_pddata data_data 0 2f",
+        "* CLOCK PATH",
+        f"Vclk_clock clk_clock 0 dc {vdd / 2} ac 1",
+        "Vdata_clock data_clock 0 0",
+        "Xpd_clock vdd 0 clk_clock data_clock q_clock qb_clock pd",
+        "Cw_pdclk clk_clock 0 2f",
+        "",
+        "* Sparse solver: KLU breaks .noise.",
+        ".control",
+        "set num_threads=1",
+    ]
+    plot = 0
+    for name, pin, stage in paths:
+        source = f"v{pin}_{name}"
+        node = f"{pin}_{name}"
+        lines += [
+            f"dc {source} 0 {vdd} 1m",
+            f"meas dc trip_{name} find v({node}) when v(xpd_{name}.{stage})=v({node})",
+            f"alter {source} dc = $&trip_{name}",
+            f"noise v(xpd_{name}.{stage}) {source} dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
+            f"setplot noise{plot + 1}",
+            "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
+            f"setplot noise{plot + 2}",
+            f"let noise_{name}_v = onoise_total / noise{plot + 1}.gain",
+            f"print noise_{name}_v",
+        ]
+        plot += 2
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"

@@ -1,92 +1,408 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-STEPS = 14  # halvings of the search window, 1.6 ns / 2**14 = 0.1 ps
-WINDOW = (0.2e-9, 1.8e-9)  # REF source delay searched for the detector's balance
-OSC_START = 0.3e-9  # rise of the drive into the last two ring stages
-BAND = "0 0 vdd 0 0"  # band 4 (B0 to B4), which runs 700 MHz at tt
-STOP = 2.9e-9
-DECIDE = 2.8e-9  # Q is read here, well after the latch has resolved
-EDGE = 80e-12
-STEP = "10p"
+import numpy as np
+
 CODE_BITS = 7
 TRIM_CODE = 2**CODE_BITS - 1
+CURVE_CODES = (1, 2, 4, 8, 16, 32, 64, 127)
+OTW_POINTS = tuple(-code for code in reversed(CURVE_CODES)) + (0,) + CURVE_CODES
 
-CASES = [("ref0_osc0", 0, 0), ("ref127", TRIM_CODE, 0), ("osc127", 0, TRIM_CODE)]
+# Starting band at each corner. The band is moved once and the DAC code set once from the
+# frequency of the first ring cycles, so that the ring runs near 700 MHz (N = 7). Bands
+# near the target are about 8 % apart, the DAC current rises by half from code 0 to full
+# scale, and the ring's frequency goes as that current to the power 0.7.
+RING_BANDS = {"tt": 6, "slow": 4, "fast": 8}
+RING_TARGET = 700e6
+RING_RANGE = (650e6, 750e6)
+START_CODE = 512
+BAND_STEP = 0.08
+DAC_SPAN = 0.5
+RING_EXPONENT = 0.7
+
+START = 1e-9  # first reference edge, injected, starts the ring
+SEL_FALL = 0.45e-9  # after START, before OSC first falls
+REF_PERIOD = 10e-9
+REF_HIGH = 5e-9
+EDGE = 80e-12
+STEP = "10p"
+STOP_AHEAD = 2.5e-9  # each pause ends this long before the next nominal reference edge
+CODE_AHEAD = 7e-9  # codes change this long before the nominal edge, five ring cycles
+DECIDE = 3e-9  # Q is read this long after the reference source edge
+FIRST_LEAD = -100e-12  # reference source ahead of OSC on the first cycle
+WINDOW = 24e-12  # detector balance searched this far either side of equal pin crossings
+SEL_OPEN = 0.3  # select window around the injected edge, in ring periods
+SEL_CLOSE = 0.35
+
+# Cycle plan, from the third reference edge on. Every cycle injects its reference edge, as
+# in lock. The decisions of the code-0 cycles narrow the detector's balance, and those
+# cycles on either side of each pair of code cycles give the reference for the code steps.
+FIRST_CYCLE = 3  # the first two reference cycles set the band and the DAC code
+PLAN = [("first", 0), ("zero", 0), ("code", 1), ("code", 2), ("zero", 0), ("code", 4), ("code", 8), ("zero", 0),
+        ("code", 16), ("code", 32), ("zero", 0), ("code", 64), ("code", 127), ("inject", 0)]
+
+VECTORS = ("refb", "osc", "out", "pdclk", "pddata", "xpd.clkb", "xpd.datab", "q", "xpd.om", "xpd.op", "sel")
+FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular", re.IGNORECASE)
 
 
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORM MEASUREMENT
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("a waveform needs two equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError("a waveform holds non-finite samples")
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def first_after(edges, start, name):
+    later = edges[edges > start]
+    if not later.size:
+        raise BenchError(f"no {name} edge after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path}: empty waveform file")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time" or len(set(names)) != len(names):
+        raise BenchError(f"{path}: first line is not a vector header")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path}: a sample is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: rows do not match the header")
+    waves = {name: data[:, column] for column, name in enumerate(names)}
+    for name in ("time",) + tuple(f"v({vector})" for vector in VECTORS):
+        if name not in waves:
+            raise BenchError(f"{path}: no column {name}")
+    return waves
+
+
+def predict_edge(edges, target, count=7):
+    """The ring's rising OSC edge nearest target, from the mean period of up to count edges."""
+    if edges.size < 4:
+        raise BenchError(f"only {edges.size} OSC edges before {target * 1e9:.3f} ns, need 4")
+    count = min(count, edges.size - 1)
+    period = (edges[-1] - edges[-1 - count]) / count
+    return edges[-1] + round((target - edges[-1]) / period) * period, period
+
+
+def cycle_times(waves, ref_edge, osc_edge, vdd):
+    """Crossings at mid-rail for one compared edge, and the detector's decision.
+
+    ref_edge is the reference source edge and osc_edge the predicted OSC edge. Each net's
+    edge is its first crossing after the earlier of the two, less 300 ps. The detector's
+    inputs are timed at its first inverters (clkb, datab), ahead of the latch's kickback.
+    """
+    time, half = waves["time"], vdd / 2
+    start = min(ref_edge, osc_edge) - 0.3e-9
+    times = {}
+    for name, vector, rising in (("refb", "refb", True), ("osc", "osc", True), ("out", "out", True),
+                                 ("pdclk", "pdclk", True), ("pddata", "pddata", True),
+                                 ("clkb", "xpd.clkb", False), ("datab", "xpd.datab", False)):
+        times[name] = first_after(crossings(time, waves[f"v({vector})"], half, rising), start, name)
+    decide = ref_edge + DECIDE
+    if decide > time[-1]:
+        raise BenchError(f"the run ends before the decision at {decide * 1e9:.3f} ns")
+    times["q"] = bool(np.interp(decide, time, waves["v(q)"]) > half)
+
+    # The ring's edge before, through the multiplexer with SEL low
+    earlier = crossings(time, waves["v(osc)"], half)
+    earlier = earlier[earlier < times["osc"] - 0.3e-9]
+    if not earlier.size:
+        raise BenchError(f"no OSC edge before {times['osc'] * 1e9:.3f} ns")
+    times["osc_before"] = float(earlier[-1])
+    times["out_before"] = first_after(crossings(time, waves["v(out)"], half), times["osc_before"], "out")
+
+    # Latch decision, from the rising detector clock to the first latch output at mid-rail
+    lower = np.minimum(waves["v(xpd.om)"], waves["v(xpd.op)"])
+    times["resolve"] = first_after(crossings(time, lower, half, rising=False), times["pdclk"], "latch") - times["pdclk"]
+    for name in ("refb", "osc"):
+        low = crossings(time, waves[f"v({name})"], 0.1 * vdd)
+        low = low[low < times[name]]
+        if not low.size:
+            raise BenchError(f"no {name} edge starts before {times[name] * 1e9:.3f} ns")
+        high = first_after(crossings(time, waves[f"v({name})"], 0.9 * vdd), times[name], name)
+        times[f"rise_{name}"] = high - low[-1]
+    times["skew"] = times["datab"] - times["clkb"]
+    return times
+
+
+# BALANCE SEARCH
+class Bisection:
+    """Bracket of the detector's balance, as the skew between its internal clock and data.
+
+    A decision of Q = 1 (data first) at a skew s means the balance lies above s.
+    """
+
+    def __init__(self, low, high):
+        if not low < high:
+            raise BenchError("empty balance window")
+        self.low, self.high = low, high
+        self.window = (low, high)
+
+    def update(self, skew, data_first):
+        if data_first:
+            self.low = max(self.low, skew)
+        else:
+            self.high = min(self.high, skew)
+        if self.low >= self.high:
+            raise BenchError(f"detector decisions contradict each other near {skew * 1e12:.2f} ps")
+
+    def target(self):
+        return (self.low + self.high) / 2
+
+    def balance(self):
+        if self.low == self.window[0] or self.high == self.window[1]:
+            raise BenchError(f"the detector does not flip inside the window of {self.window[0] * 1e12:.1f} "
+                             f"to {self.window[1] * 1e12:.1f} ps")
+        return (self.low + self.high) / 2
+
+
+# FIGURES
+def ref_delay(cycle):
+    return cycle["clkb"] - cycle["refb"]
+
+
+def osc_delay(cycle):
+    return cycle["datab"] - cycle["osc"]
+
+
+def code_shifts(cycles):
+    """Delay step of each code cycle on both sides, against the code-0 cycles around it.
+
+    The code-0 delays are interpolated to the code cycle's place, which removes a slow drift.
+    """
+    zeros = [index for index, cycle in enumerate(cycles) if cycle["code"] == 0]
+    shift_ref, shift_osc = {0: 0.0}, {0: 0.0}
+    for index, cycle in enumerate(cycles):
+        if cycle["code"] == 0:
+            continue
+        before = max((zero for zero in zeros if zero < index), default=None)
+        after = min((zero for zero in zeros if zero > index), default=None)
+        if before is None or after is None:
+            raise BenchError(f"code {cycle['code']} has no code-0 cycle on both sides")
+        weight = (index - before) / (after - before)
+        for shifts, delay in ((shift_ref, ref_delay), (shift_osc, osc_delay)):
+            zero = delay(cycles[before]) + weight * (delay(cycles[after]) - delay(cycles[before]))
+            shifts[cycle["code"]] = delay(cycle) - zero
+    return shift_ref, shift_osc
+
+
+def figures(cycles, balance):
+    """Bench figures from the measured cycles, in the order of PLAN, and the balance skew."""
+    if [(cycle["kind"], cycle["code"]) for cycle in cycles] != PLAN:
+        raise BenchError("cycles do not follow the plan")
+    inject = cycles[-1]
+
+    # Reference edge ahead of OSC at balance, and the replaced edge against the ring's own
+    lead = osc_delay(inject) - ref_delay(inject) - balance
+    t_mux_inj = inject["out"] - inject["refb"]
+    t_mux_osc = inject["out_before"] - inject["osc_before"]
+    offset = lead + t_mux_inj - t_mux_osc
+
+    shift_ref, shift_osc = code_shifts(cycles)
+    curve = {}
+    for otw in OTW_POINTS:
+        curve[otw] = offset - shift_ref[otw] if otw >= 0 else offset + shift_osc[-otw]
+    trim_ref, trim_osc = abs(shift_ref[TRIM_CODE]), abs(shift_osc[TRIM_CODE])
+    values = {
+        "offset_ps": abs(offset),
+        "offset_signed_ps": offset,
+        "trim_ref_ps": trim_ref,
+        "trim_osc_ps": trim_osc,
+        "trim_ps": min(trim_ref, trim_osc),
+        "dtc_lsb_ps": (trim_ref + trim_osc) / 2 / TRIM_CODE,
+        "t_mux_inj_ps": t_mux_inj,
+        "t_mux_osc_ps": t_mux_osc,
+        "t_dtc_ref_ps": inject["pdclk"] - inject["refb"],
+        "t_dtc_osc_ps": inject["pddata"] - inject["osc"],
+        "pd_skew_ps": inject["pddata"] - inject["pdclk"] + balance - inject["skew"],
+        "rise_refb_ps": inject["rise_refb"],
+        "rise_osc_ps": inject["rise_osc"],
+        "pd_resolve_ps": max(cycle["resolve"] for cycle in cycles),
+    }
+    return {name: value * 1e12 for name, value in values.items()}, {otw: value * 1e12 for otw, value in curve.items()}
+
+
+def code_balance(cycles, search):
+    """Least move of the balance at a code cycle that its decision shows, against the bounds
+    from the code-0 cycles. It is 0 when every code cycle agrees with them."""
+    moved = 0.0
+    for cycle in cycles:
+        if cycle["code"]:
+            moved = max(moved, cycle["skew"] - search.high if cycle["q"] else search.low - cycle["skew"])
+    return moved
+
+
+def aim(cycles, code, target):
+    """Reference lead for the next cycle, so that its skew lands on target.
+
+    The last code-0 cycle's lead is moved by its skew error and by the expected difference
+    of the two code steps, scaled from the largest code measured so far.
+    """
+    zero = [cycle for cycle in cycles if cycle["code"] == 0][-1]
+    shift_ref, shift_osc, known = {0: 0.0}, {0: 0.0}, 0
+    for cycle in cycles:
+        if cycle["code"]:
+            shift_ref[cycle["code"]] = ref_delay(cycle) - ref_delay(zero)
+            shift_osc[cycle["code"]] = osc_delay(cycle) - osc_delay(zero)
+            known = max(known, cycle["code"])
+    if code in shift_ref:
+        difference = shift_osc[code] - shift_ref[code]
+    else:
+        difference = (shift_osc[known] - shift_ref[known]) * code / known if known else 0.0
+    return zero["lead"] + zero["skew"] - target + difference
+
+
+def write_curve(path, curve):
+    lines = ["otw,offset_signed_ps"] + [f"{otw},{curve[otw]:.3f}" for otw in OTW_POINTS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# DECK
 def supply_voltage(header_text):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text, re.MULTILINE | re.IGNORECASE)
     if not match:
-        sys.exit("pdmux: no supply voltage in SIGNOFF_VDD or the header")
+        raise BenchError("no supply voltage in SIGNOFF_VDD or the header")
     return float(match.group(1))
 
 
-def netlist(vdd):
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+
+def dac_code(code, frequency, target=RING_TARGET):
+    """DAC code that moves the ring from frequency at code to target."""
+    slope = DAC_SPAN / 1023
+    wanted = round(((1 + slope * code) * (target / frequency) ** (1 / RING_EXPONENT) - 1) / slope)
+    if not 0 <= wanted <= 1023:
+        raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at DAC code {code}, so its band "
+                         f"can't reach {target / 1e6:.0f} MHz")
+    return wanted
+
+
+def band_move(band, frequency, target=RING_TARGET):
+    """Band expected to bring the ring from frequency to target at the same DAC code."""
+    moved = band + round(np.log(frequency / target) / np.log(1 + BAND_STEP))
+    if not 0 <= moved <= 31:
+        raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz in band {band}, so no band reaches "
+                         f"{target / 1e6:.0f} MHz")
+    return moved
+
+
+def nominal(cycle):
+    return START + cycle * REF_PERIOD
+
+
+def ref_points(edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + REF_HIGH, vdd), (edge + REF_HIGH + EDGE, 0.0)]
+    return points
+
+
+def sel_points(vdd, windows=()):
+    """SEL high from the start until the ring runs, then around each injected edge."""
+    points = [(0.0, vdd), (START + SEL_FALL, vdd), (START + SEL_FALL + EDGE, 0.0)]
+    for opening, closing in windows:
+        points += [(opening, 0.0), (opening + EDGE, vdd), (closing, vdd), (closing + EDGE, 0.0)]
+    return points
+
+
+def code_points(side, bit, vdd):
+    """Level of one code bit over the run; both DTCs take the cycle's code."""
+    points, level = [(0.0, 0.0)], 0
+    for cycle, (_, code) in enumerate(PLAN, start=FIRST_CYCLE):
+        new = (code >> bit) & 1
+        if new != level:
+            change = nominal(cycle) - CODE_AHEAD
+            points += [(change, level * vdd), (change + EDGE, new * vdd)]
+            level = new
+    return points
+
+
+def netlist(vdd, band, dac_code):
     lines = [
-        "pdmux detector, DTC pair and multiplexer",
+        "pdmux detector, DTC pair and multiplexer at ring rate",
         ".include header.spice",
         ".include cells.spice",
         "",
-        "VDD vdd 0 {vdd}",
+        f"VDD vdd 0 {vdd}",
+        "",
+        "* BIAS AND FINE TUNING",
+        "Xbias vdd 0 nbias pbias bias",
+        "Xdac vdd 0 nbias " + " ".join(f"d{bit}" for bit in range(10)) + " ictrl dac",
+        "Cw_ictrl ictrl 0 5f",
+    ]
+    for bit, level in enumerate(bits(dac_code, 10)):
+        lines += [f"Vd{bit} ld{bit} 0 {level * vdd}", f"Xbd{bit} ld{bit} 0 0 vdd vdd d{bit} sky130_fd_sc_hd__buf_2"]
+    for bit, level in enumerate(bits(band, 5)):
+        lines += [f"Vb{bit} lb{bit} 0 {level * vdd}", f"Xbb{bit} lb{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2"]
+    lines += [
         "",
         "* REFERENCE",
-        f"Vref ref_src 0 pulse(0 {vdd} {WINDOW[0]} {EDGE} {EDGE} 4n 20n)",
+        f"Vref ref_src 0 pwl({pwl(ref_points([nominal(cycle) for cycle in range(len(PLAN) + FIRST_CYCLE)], vdd))})",
         "Xref_drive ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "Xrefbuf vdd 0 ref refb refbuf",
         "Cw_refb refb 0 4f",
         "",
-        "* RING OSC EDGE",
-        # The ring's last two stages at the band that runs 700 MHz at tt, with a copy of the
-        # ring's starve mirror at the DAC's mid-scale current, give OSC the ring's own edge.
-        "Iictrl ictrl 0 200u",
-        "Xmirror_pd ictrl ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "Xmirror_pm ng ictrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "Xmirror_nd ng ng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Cw_ng ng 0 3f",
-        "Cw_ictrl ictrl 0 3f",
-        f"Vosc osc_src 0 pulse(0 {vdd} {OSC_START} {EDGE} {EDGE} 4n 20n)",
-        "Xosc_drive osc_src 0 0 vdd vdd osc_in sky130_fd_sc_hd__buf_2",
-        f"Xstage2 vdd 0 osc_in ictrl ng {BAND} s2 ring_core_stage",
-        f"Xstage3 vdd 0 s2 ictrl ng {BAND} osc ring_core_stage",
-        "Cw_s2 s2 0 1f",
-        "Cw_osc osc 0 3f",
-        "Xcounter_osc counter_osc osc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "",
-        "* MULTIPLEXER",
-        "Vsel sel_src 0 0",
+        "* RING",
+        f"Vsel sel_src 0 pwl({pwl(sel_points(vdd))})",
         "Xsel_drive sel_src 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
-        "Xmux vdd 0 refb sel osc out ring_core_mux",
-        "Cw_out out 0 3f",
+        "Cw_sel sel 0 3f",
+        "Xring vdd 0 refb sel b0 b1 b2 b3 b4 ictrl osc out ring_core",
         "",
-        "* MULTIPLEXER LOAD",
-        # The first ring stage itself, at the same band, the counter's clock inputs lumped into one inverter
-        # and the output buffer's first inverter.
-        f"Xstage1 vdd 0 out ictrl ng {BAND} stage1_out ring_core_stage",
+        "* RING LOADS",
+        # The counter's OSC input, its clock inputs lumped into one inverter, and the output
+        # buffer's first inverter
+        "Xcounter_osc counter_osc osc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "Xcounter_clk_n counter_clk out 0 0 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.41 as=0.41 pd=3.42 ps=3.42",
         "Xcounter_clk_p counter_clk out vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.68 as=0.68 pd=5.26 ps=5.26",
         "Xoutbuf_n outbuf_in out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "Xoutbuf_p outbuf_in out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
         "* DTC PAIR",
-        "Xbias vdd 0 nbias pbias bias",
         "Xdtc_ref vdd 0 nbias refb " + " ".join(f"cr{bit}" for bit in range(CODE_BITS)) + " pdclk dtc",
         "Xdtc_osc vdd 0 nbias osc " + " ".join(f"co{bit}" for bit in range(CODE_BITS)) + " pddata dtc",
         "Cw_pdclk pdclk 0 2f",
         "Cw_pddata pddata 0 2f",
     ]
-    lines.append("")
-    lines.append("* CODE DRIVERS")
     for side in ("cr", "co"):
         for bit in range(CODE_BITS):
-            lines.append(f"V{side}{bit} l{side}{bit} 0 0")
-            lines.append(f"Xb{side}{bit} l{side}{bit} 0 0 vdd vdd {side}{bit} sky130_fd_sc_hd__buf_2")
+            lines += [f"V{side}{bit} l{side}{bit} 0 pwl({pwl(code_points(side, bit, vdd))})",
+                      f"Xb{side}{bit} l{side}{bit} 0 0 vdd vdd {side}{bit} sky130_fd_sc_hd__buf_2"]
     lines += [
         "",
         "* DETECTOR",
@@ -95,149 +411,169 @@ def netlist(vdd):
         "Xq_p q_load q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
         "Cw_q q 0 2f",
         "Cw_qb qb 0 2f",
+        ".options method=trap klu",
+        ".end",
     ]
     return lines
 
 
-def set_code(side, code, vdd):
-    return [f"alter v{side}{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(CODE_BITS)]
+# NGSPICE SESSION
+class Session:
+    """One interactive ngspice process, paused and resumed between reference cycles."""
+
+    MARK = "@@pdmux"
+
+    def __init__(self, folder, deck, log):
+        self.log = log
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, *commands):
+        for command in commands + (f"echo {self.MARK}",):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        reply = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                raise BenchError("ngspice ended in the middle of the run")
+            if line.strip() == self.MARK:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        failed = [line for line in reply if FAILURES.search(line)]
+        if failed:
+            raise BenchError(f"ngspice: {failed[0].strip()}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.write(self.process.stdout.read() if self.process.stdout else "")
 
 
-def control(vdd):
-    half = vdd / 2
-    lines = [".control", "set num_threads=1", f"let half = {half}", "let resolve = 0"]
-    for name, ref_code, osc_code in CASES:
-        lines += set_code("cr", ref_code, vdd) + set_code("co", osc_code, vdd)
-        lines.append(f"alter vsel dc={vdd}")
-
-        # BINARY SEARCH
-        lines += [
-            f"let low = {WINDOW[0]}",
-            f"let high = {WINDOW[1]}",
-            "let step = 0",
-            f"while step < {STEPS}",
-            "  let td = (low + high) / 2",
-            f"  alter @vref[pulse] = [ 0 {vdd} $&td {EDGE} {EDGE} 4n 20n ]",
-            f"  tran {STEP} {STOP}",
-            f"  meas tran qend find v(q) at={DECIDE}",
-            "  let lower = (v(xpd.om) + v(xpd.op) - abs(v(xpd.om) - v(xpd.op))) / 2",
-            "  meas tran tsplit when lower=half fall=1",
-            "  meas tran tclk when v(pdclk)=half rise=1",
-            "  if tsplit - tclk > resolve",
-            "    let resolve = tsplit - tclk",
-            "  end",
-            "  if qend > half",
-            "    let high = td",
-            "  else",
-            "    let low = td",
-            "  end",
-            "  destroy all",
-            "  let step = step + 1",
-            "end",
-            "let balance = (low + high) / 2",
-            f"echo \"balance {name} $&balance\"",
-        ]
-
-        if name == "ref0_osc0":
-            # MULTIPLEXER PATHS AT BALANCE
-            for sel, label in ((vdd, "inj"), (0, "osc")):
-                lines += [
-                    f"alter vsel dc={sel}",
-                    f"alter @vref[pulse] = [ 0 {vdd} $&balance {EDGE} {EDGE} 4n 20n ]",
-                    f"tran {STEP} {STOP}",
-                    "meas tran tout when v(out)=half rise=1",
-                    "meas tran trefb when v(refb)=half rise=1",
-                    "meas tran tosc when v(osc)=half rise=1",
-                    "meas tran tclk when v(pdclk)=half rise=1",
-                    "meas tran tdata when v(pddata)=half rise=1",
-                    f"meas tran rise_refb trig v(refb) val={0.1 * vdd} rise=1 targ v(refb) val={0.9 * vdd} rise=1",
-                    f"meas tran rise_osc trig v(osc) val={0.1 * vdd} rise=1 targ v(osc) val={0.9 * vdd} rise=1",
-                    f"echo \"path {label} $&tout $&trefb $&tosc $&tclk $&tdata $&rise_refb $&rise_osc\"",
-                    "destroy all",
-                ]
-    lines += ["echo \"resolve $&resolve\"", "echo \"done\"", ".endc", ".end"]
-    return lines
-
-
-def number(text, line):
+def run(folder, vdd, band, log):
+    """The run, paused before each reference edge to aim it; returns the cycles, the balance,
+    the ring's frequency and the DAC code."""
+    deck = folder / "pdmux.spice"
+    deck.write_text("\n".join(netlist(vdd, band, START_CODE)) + "\n")
+    waves_file = folder / "pdmux_waves.txt"
+    last = len(PLAN) + FIRST_CYCLE - 1
+    stop = nominal(last) + DECIDE + 0.5e-9
+    write = f"wrdata {waves_file.name} " + " ".join(f"v({vector})" for vector in VECTORS)
+    session = Session(folder, deck.name, log)
     try:
-        return float(text)
-    except ValueError:
-        sys.exit(f"pdmux: '{line.strip()}' holds no number")
+        session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                     f"stop when time > {nominal(1) - STOP_AHEAD:.6e}", f"tran {STEP} {stop:.6e}")
+
+        # Band, then DAC code, for 700 MHz, each a reference cycle ahead of the next
+        for cycle in (1, 2):
+            session.send(write)
+            waves = read_waves(waves_file)
+            rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
+            _, period = predict_edge(rising[rising > nominal(cycle - 1) + 1e-9], nominal(cycle))
+            if cycle == 1:
+                band = band_move(band, 1 / period)
+                commands = [f"alter vb{bit} dc={level * vdd}" for bit, level in enumerate(bits(band, 5))]
+            else:
+                code_set = dac_code(START_CODE, 1 / period)
+                commands = [f"alter vd{bit} dc={level * vdd}" for bit, level in enumerate(bits(code_set, 10))]
+            session.send(*commands, "delete all", f"stop when time > {nominal(cycle + 1) - STOP_AHEAD:.6e}", "resume")
+        settled = nominal(2) - STOP_AHEAD + 1.5e-9
+
+        ref_edges = [nominal(cycle) for cycle in range(last + 1)]
+        osc_edges, cycles, search, windows = [None] * (last + 1), [], None, []
+        for cycle in range(FIRST_CYCLE, last + 2):
+            session.send(write)
+            waves = read_waves(waves_file)
+            end = min(nominal(cycle) - STOP_AHEAD, stop)
+            if waves["time"][-1] < end * (1 - 1e-6):
+                raise BenchError(f"the run stopped at {waves['time'][-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+
+            # Previous cycle's decision
+            if cycle > FIRST_CYCLE:
+                kind, code = PLAN[cycle - FIRST_CYCLE - 1]
+                times = cycle_times(waves, ref_edges[cycle - 1], osc_edges[cycle - 1], vdd)
+                times.update(kind=kind, code=code, lead=ref_edges[cycle - 1] - osc_edges[cycle - 1])
+                cycles.append(times)
+                if kind == "first":
+                    centre = times["skew"] - (times["pddata"] - times["pdclk"])
+                    search = Bisection(centre - WINDOW, centre + WINDOW)
+                if code == 0:
+                    search.update(times["skew"], times["q"])
+                log.write(f"cycle {len(cycles)} {kind} code {code}: skew {times['skew'] * 1e12:.3f} ps, "
+                          f"Q {int(times['q'])}, ref {ref_delay(times) * 1e12:.3f} ps, "
+                          f"osc {osc_delay(times) * 1e12:.3f} ps, bounds {search.low * 1e12:.3f} "
+                          f"to {search.high * 1e12:.3f} ps\n")
+                settled = ref_edges[cycle - 1] + 0.8e-9
+            if cycle > last:
+                break
+
+            # This cycle's reference edge, aimed at the middle of the bracket
+            kind, code = PLAN[cycle - FIRST_CYCLE]
+            rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
+            osc_edges[cycle], period = predict_edge(rising[rising > settled], nominal(cycle))
+            lead = aim(cycles, code, search.target()) if cycles else FIRST_LEAD
+            ref_edges[cycle] = osc_edges[cycle] + lead
+            commands = [f"alter @vref[pwl] = [ {pwl(ref_points(ref_edges, vdd))} ]"]
+            windows.append((osc_edges[cycle] - SEL_OPEN * period, osc_edges[cycle] + SEL_CLOSE * period))
+            commands.append(f"alter @vsel[pwl] = [ {pwl(sel_points(vdd, windows))} ]")
+            commands.append("delete all")
+            if cycle < last:
+                commands.append(f"stop when time > {nominal(cycle + 1) - STOP_AHEAD:.6e}")
+            commands.append("resume")
+            session.send(*commands)
+
+        rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
+        free = rising[(rising > nominal(2) - STOP_AHEAD + 1.5e-9) & (rising < nominal(FIRST_CYCLE + 1) - 1e-9)]
+        frequency = (free.size - 1) / (free[-1] - free[0]) if free.size > 4 else 0.0
+    finally:
+        session.close()
+    return cycles, search, frequency, band, code_set
 
 
-def parse(log):
-    balances, paths, resolve = {}, {}, None
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == "resolve":
-            resolve = number(fields[1], line)
-        elif len(fields) == 3 and fields[0] == "balance":
-            balances[fields[1]] = number(fields[2], line)
-        elif len(fields) == 9 and fields[0] == "path":
-            paths[fields[1]] = [number(value, line) for value in fields[2:]]
-    return balances, paths, resolve
-
-
+# MAIN
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         cells = Path(os.environ["SIGNOFF_NETLIST"])
         run_dir = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         sys.exit(f"pdmux: {missing} is not set")
+    if corner not in RING_BANDS:
+        sys.exit(f"pdmux: no ring band for corner '{corner}' (known: {', '.join(RING_BANDS)})")
     run_dir.mkdir(parents=True, exist_ok=True)
-    header_text = header.read_text()
-    for source, name in ((header, "header.spice"), (cells, "cells.spice")):
-        if not (run_dir / name).exists() or not (run_dir / name).samefile(source):
-            shutil.copyfile(source, run_dir / name)
-    vdd = supply_voltage(header_text)
-
-    deck = run_dir / "pdmux.spice"
-    deck.write_text("\n".join(netlist(vdd) + [""] + control(vdd)) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "pdmux.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if re.search(r"\berror\b|failed|timestep too small|singular", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed or "done" not in log.split():
-        print("\n".join(failed[:10]), file=sys.stderr)
-        sys.exit(f"pdmux: ngspice failed, see {run_dir / 'pdmux.log'}")
-
-    balances, paths, resolve = parse(log)
-    resolution = (WINDOW[1] - WINDOW[0]) / 2**STEPS
-    for name, _, _ in CASES:
-        if name not in balances:
-            sys.exit(f"pdmux: no balance point for {name}")
-        if not WINDOW[0] + resolution < balances[name] < WINDOW[1] - resolution:
-            sys.exit(f"pdmux: the detector does not flip inside the search window for {name}")
-    if set(paths) != {"inj", "osc"}:
-        sys.exit("pdmux: multiplexer path runs missing")
-    if not resolve:
-        sys.exit("pdmux: no latch decision time")
-
-    out_inj, refb_edge, osc_edge, clk_edge, data_edge, rise_refb, rise_osc = paths["inj"]
-    out_osc, _, osc_edge_low = paths["osc"][:3]
-    offset = out_inj - out_osc
-    trim_ref = abs(balances["ref127"] - balances["ref0_osc0"])
-    trim_osc = abs(balances["osc127"] - balances["ref0_osc0"])
-    figures = {
-        "offset_ps": abs(offset) * 1e12,
-        "offset_signed_ps": offset * 1e12,
-        "trim_ref_ps": trim_ref * 1e12,
-        "trim_osc_ps": trim_osc * 1e12,
-        "trim_ps": min(trim_ref, trim_osc) * 1e12,
-        "dtc_lsb_ps": (trim_ref + trim_osc) / 2 / TRIM_CODE * 1e12,
-        "t_mux_inj_ps": (out_inj - refb_edge) * 1e12,
-        "t_mux_osc_ps": (out_osc - osc_edge_low) * 1e12,
-        "t_dtc_ref_ps": (clk_edge - refb_edge) * 1e12,
-        "t_dtc_osc_ps": (data_edge - osc_edge) * 1e12,
-        "pd_skew_ps": (data_edge - clk_edge) * 1e12,
-        "rise_refb_ps": rise_refb * 1e12,
-        "rise_osc_ps": rise_osc * 1e12,
-        "pd_resolve_ps": resolve * 1e12,
-    }
-    for name, value in figures.items():
+    try:
+        header_text = header.read_text()
+        for source, name in ((header, "header.spice"), (cells, "cells.spice")):
+            if not (run_dir / name).exists() or not (run_dir / name).samefile(source):
+                shutil.copyfile(source, run_dir / name)
+        vdd = supply_voltage(header_text)
+        band = RING_BANDS[corner]
+        with open(run_dir / "pdmux.log", "w") as log:
+            cycles, search, frequency, band, code = run(run_dir, vdd, band, log)
+        if not RING_RANGE[0] <= frequency <= RING_RANGE[1]:
+            raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at band {band}, code {code}, "
+                             f"outside {RING_RANGE[0] / 1e6:.0f} to {RING_RANGE[1] / 1e6:.0f} MHz")
+        values, curve = figures(cycles, search.balance())
+        values["code_balance_ps"] = code_balance(cycles, search) * 1e12
+    except (BenchError, OSError) as error:
+        sys.exit(f"pdmux: {error}")
+    write_curve(run_dir / "dtc_curve.csv", curve)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["f_osc_mhz"] = frequency / 1e6
+    values["ring_band"] = band
+    values["ring_dac_code"] = code
+    values["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in values.items():
         print(f"{name} = {value:.3f}")
 
 

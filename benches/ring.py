@@ -14,6 +14,7 @@ from side_by_side import run_sessions  # noqa: E402
 BANDS = range(32)
 CODES = (0, 1023)
 NDIV = 7
+SWEEP_DIVIDE = 4  # counter modulus in the sweep, so one counter period is four cycles
 TARGET_MHZ = 735.0
 THRESHOLD = 0.5  # of VDD
 SETTLE_CYCLES = 3
@@ -21,17 +22,16 @@ SETTLING_LONGEST = 3.0  # a run still moving is repeated once, three times as lo
 STEPS_PER_CYCLE = 52
 MIN_STEPS_PER_CYCLE = 50
 WINDOW_REF_CYCLES = 4
-EQUIVALENT_TOLERANCE = 5e-3  # 2.5 points of overlap at 20 % fine span
-AC_FREQUENCY = 1e9
 FIRST_PERIOD = 0.6e-9
 EDGE = 80e-12
 RESET = 0.3e-9
+START = 0.5e-9  # first OUT rise from the operating point, at most
+DTC_CODE = 64  # mid-scale; its input replica does not depend on the code
+BAND_SETTLE_CYCLES = 8  # periods after a band step before the measurement
+PLAN_FIRST = 1.0e-9  # planned period of band 0 at tt, code 0
+PLAN_STEP = 0.125e-9  # planned period added by each band
 
-# Input load of the osc-side DTC, which this bench does not instantiate: the charge that
-# its IN takes over a full swing at tt, divided by VDD.
-DTC_INPUT_LOAD = "5.3f"
-
-BLOCKS = ("counter", "dac", "bias", "outbuf")
+BLOCKS = ("ring_core", "counter", "dac", "bias", "outbuf", "dtc")
 
 
 # MEASUREMENT
@@ -137,12 +137,9 @@ def window_margins(time, inj, sel, osc, out, level):
 
 # DECKS
 
-def present_blocks(netlist):
-    found = set()
-    for name in BLOCKS:
-        if re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE):
-            found.add(name)
-    return found
+def missing_blocks(netlist):
+    return [name for name in BLOCKS
+            if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE)]
 
 
 def bits(value, width):
@@ -154,158 +151,142 @@ def driver(name, node, vdd, level=0):
             f"Xdrv_{name} {name}_src 0 0 vddl vddl {node} sky130_fd_sc_hd__buf_2"]
 
 
-def deck_body(blocks, vdd, band, code, gate, inj_period=None, dac_current=None):
-    """Ring core with its real neighbours, or stand-ins for blocks not yet written.
+def tied(value, width):
+    return " ".join(f"TIE_{'HIGH' if bit else 'LOW'}" for bit in bits(value, width))
 
-    With dac_current, (ampere, farad), a sink of that current beside that capacitance
-    stands for the DAC and bias.
+
+def band_driver(k, vdd, steps):
+    """buf_2 on band bit k, its source stepping at each (time, band) of steps."""
+    points = [f"0 {vdd * bits(steps[0][1], 5)[k]}"]
+    for (_, before), (time, band) in zip(steps[:-1], steps[1:]):
+        points += [f"{time:.6g} {vdd * bits(before, 5)[k]}", f"{time + EDGE:.6g} {vdd * bits(band, 5)[k]}"]
+    return [f"Vb{k} b{k}_src 0 pwl({' '.join(points)})",
+            f"Xdrv_b{k} b{k}_src 0 0 vddl vddl B{k} sky130_fd_sc_hd__buf_2"]
+
+
+def deck_body(vdd, band, code, gate, divide, inj_period=None, steps=None):
+    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band.
+
+    steps, a list of (time, band), steps the band bits in time instead of holding band.
     """
     lines = [f"Vring vddr 0 {vdd}", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
 
     # DRIVERS
+    # Bits that hold still for a whole deck share one buf_2 for each level. At DC a buf_2 for
+    # every bit would hold the same rail, and the deck saves 20 cells a time step.
+    lines += driver("high", "TIE_HIGH", vdd, 1) + driver("low", "TIE_LOW", vdd, 0)
     for k, level in enumerate(bits(band, 5)):
-        lines += driver(f"b{k}", f"B{k}", vdd, level)
-    if inj_period is None:
-        lines += driver("inj", "INJ", vdd, 0)
-    else:
+        lines += band_driver(k, vdd, steps) if steps else driver(f"b{k}", f"B{k}", vdd, level)
+    if inj_period is not None:
         high = inj_period / 2 - EDGE
         lines += [f"Vinj inj_src 0 pulse(0 {vdd} {inj_period / 2} {EDGE} {EDGE} {high} {inj_period})",
                   "Xdrv_inj inj_src 0 0 vddl vddl INJ sky130_fd_sc_hd__buf_2"]
+    lines += [f"Vrstb rstb_src 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {vdd})",
+              "Xdrv_rstb rstb_src 0 0 vddl vddl RSTB sky130_fd_sc_hd__buf_2"]
 
-    # RING
-    lines.append("Xring vddr 0 INJ SEL B0 B1 B2 B3 B4 ICTRL OSC OUT ring_core")
-    lines.append(f"Cdtc OSC 0 {DTC_INPUT_LOAD}")
-    lines.append("Cw_ictrl ICTRL 0 5f")
+    # RING AND FINE TUNING
+    lines += [f"Xring vddr 0 {'TIE_LOW' if inj_period is None else 'INJ'} SEL B0 B1 B2 B3 B4 ICTRL OSC OUT ring_core",
+              "Xbias vdda 0 NBIAS PBIAS bias",
+              f"Xdac vdda 0 NBIAS {tied(code, 10)} ICTRL dac",
+              "Cw_ictrl ICTRL 0 5f"]
 
-    # FINE TUNING
-    if dac_current is not None:
-        current, capacitance = dac_current
-        lines += [f"Idac ICTRL 0 {current}", f"Cdac ICTRL 0 {capacitance}"]
-    elif "dac" in blocks:
-        for k, level in enumerate(bits(code, 10)):
-            lines += driver(f"d{k}", f"D{k}", vdd, level)
-        lines += ["Vsense ICTRL ICTRL_DAC 0",
-                  "Xdac vdda 0 NBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 ICTRL_DAC dac"]
-        if "bias" in blocks:
-            lines.append("Xbias vdda 0 NBIAS PBIAS bias")
-        else:
-            lines += ["Ibias vdda NBIAS 20u",
-                      "XMbias NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-                      "ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-    else:
-        lines.append(f"Idac ICTRL 0 {nominal_current(code)}")
+    # OSC-SIDE DTC
+    # The detector's DATA pin is an inverter of 1.5 and 3 um, copied here as the DTC's load.
+    lines += [f"Xdtc vdda 0 NBIAS OSC {tied(DTC_CODE, 7)} PDDATA dtc",
+              "XMpd_n PDDATAB PDDATA 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
+              "XMpd_p PDDATAB PDDATA vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+              "Cw_pddata PDDATA 0 2f"]
 
     # COUNTER
-    if "counter" in blocks:
-        for k, level in enumerate(bits(NDIV, 3)):
-            lines += driver(f"n{k}", f"N{k}", vdd, level)
-        lines += driver("gate", "GATE", vdd, gate)
-        # Reset at the start clears SEL, which the counter's keeper can otherwise hold
-        # high from the operating point while OUT waits for a reference that never comes.
-        lines += [f"Vrstb rstb_src 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {vdd})",
-                  "Xdrv_rstb rstb_src 0 0 vddl vddl RSTB sky130_fd_sc_hd__buf_2",
-                  "Xcounter vdda 0 OUT OSC RSTB N0 N1 N2 GATE SEL TC counter",
-                  "Xtc TC 0 0 vddl vddl TCL sky130_fd_sc_hd__buf_2",
-                  "Cw_sel SEL 0 3f", "Cw_tc TC 0 3f"]
-    else:
-        lines += driver("sel", "SEL", vdd, 0)
-        lines += ["Cclk OUT 0 5f", "Ccnt_osc OSC 0 1.5f"]
+    # Reset at the start clears SEL, which the counter's keeper can otherwise hold high from
+    # the operating point while OUT waits for a reference that never comes.
+    lines += [f"Xcounter vdda 0 OUT OSC RSTB {tied(divide, 3)} "
+              f"{'TIE_HIGH' if gate else 'TIE_LOW'} SEL TC counter",
+              "Xtc TC 0 0 vddl vddl TCL sky130_fd_sc_hd__buf_2",
+              "Cw_sel SEL 0 3f", "Cw_tc TC 0 3f"]
 
     # OUTPUT BUFFER
-    if "outbuf" in blocks:
-        lines += ["Xoutbuf vdda 0 OUT CLKOUT outbuf", "Cspine CLKOUT 0 150f"]
-    else:
-        lines.append("Coutbuf OUT 0 4f")
+    lines += ["Xoutbuf vdda 0 OUT CLKOUT outbuf", "Cspine CLKOUT 0 150f"]
     return lines
 
 
-def nominal_current(code):
-    return 160e-6 + code / 1023 * 80e-6
+def sweep_deck(vdd, code, runs, prefix):
+    """One ngspice session with one transient for each run, all at one DAC code.
 
-
-def dac_deck(blocks, vdd):
-    """The real DAC and bias into the ring core at both codes.
-
-    A second DAC and bias, held at the same ICTRL voltage, give the DAC's output
-    capacitance at the ring's frequency, which the current-source equivalent keeps.
+    runs holds (band, shortest, longest, period): period is the expected period, or None to
+    take the previous run's, and shortest and longest bound the real period relative to it,
+    so that every run gets enough cycles and steps.
     """
-    lines = ["* dac into ring", ".include header.spice", ".include cells.spice"]
-    lines += deck_body(blocks, vdd, 0, 0, gate=1)
-    lines += ["Vhold ICTRL_HOLD 0 1.1 ac 1",
-              "Xdac_copy vdda 0 NBIAS_COPY D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 ICTRL_HOLD dac"]
-    if "bias" in blocks:
-        lines.append("Xbias_copy vdda 0 NBIAS_COPY PBIAS_COPY bias")
-    else:
-        lines += ["Ibias_copy vdda NBIAS_COPY 20u",
-                  "XMbias_copy NBIAS_COPY NBIAS_COPY 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-                  "ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-    lines += [".control"]
-    for code in CODES:
-        for k, level in enumerate(bits(code, 10)):
-            lines.append(f"alter Vd{k} dc={vdd * level}")
-        lines += ["op", f"echo idac_{code} = $&i(Vsense)", f"echo vctrl_{code} = $&v(ICTRL)",
-                  "let hold = v(ICTRL)", "alter Vhold dc = $&hold",
-                  f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}",
-                  f"let cdac = -imag(i(Vhold)) / (2 * pi * {AC_FREQUENCY})",
-                  f"echo cdac_{code} = $&cdac"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sweep_deck(blocks, vdd, runs, currents=None, prefix="run"):
-    """One ngspice session with one transient for each run.
-
-    runs holds (band, code, shortest, longest, period): period is the expected period,
-    or None to take the previous run's, and shortest and longest bound the real period
-    relative to it, so that every run gets enough cycles and steps. With currents
-    (code to ampere and farad) the DAC's equivalent stands for the DAC and bias.
-    """
-    real_dac = currents is None and "dac" in blocks
     lines = ["* ring tuning sweep", ".include header.spice", ".include cells.spice",
-             ".options method=trap"]
-    equivalent = currents[runs[0][1]] if currents else None
-    lines += deck_body(blocks, vdd, 0, runs[0][1], gate=1, dac_current=equivalent)
-    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"let per = {FIRST_PERIOD}"]
-    cycles = SETTLE_CYCLES + NDIV + 1
-    for index, (band, code, shortest, longest, period) in enumerate(runs):
+             ".options method=trap klu"]
+    lines += deck_body(vdd, runs[0][0], code, gate=1, divide=SWEEP_DIVIDE)
+    # The ring starts from its operating point, with every node near mid-rail. Started with one
+    # edge in flight instead, the off band capacitors took several cycles more to reach their
+    # steady offset, and band 0 crept by 2 % over the first six periods.
+    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"let per = {FIRST_PERIOD}", "let growth = 1"]
+    cycles = SETTLE_CYCLES + SWEEP_DIVIDE + 1
+    for index, (band, shortest, longest, period) in enumerate(runs):
         for k, level in enumerate(bits(band, 5)):
             lines.append(f"alter Vb{k} dc={vdd * level}")
-        if real_dac:
-            for k, level in enumerate(bits(code, 10)):
-                lines.append(f"alter Vd{k} dc={vdd * level}")
-        elif currents:
-            lines += [f"alter Idac dc={currents[code][0]}",
-                      f"alter Cdac capacitance={currents[code][1]}"]
+        # Without a period of its own, a run expects the previous run's period grown by the
+        # step between the two runs before it, because the band steps change slowly.
+        if period is None:
+            lines.append("let expect = per * growth")
         else:
-            lines.append(f"alter Idac dc={nominal_current(code)}")
-        if period is not None:
-            lines.append(f"let per = {period}")
-        lines += [f"let tstop = 0.5e-9 + {cycles} * per * {longest}",
-                  f"let tstep = per * {shortest} / {STEPS_PER_CYCLE}",
+            lines.append(f"let expect = {period}")
+        # The estimate for the next run is the last whole period, which exists in any run that
+        # is worth measuring; a run too short for the measurement is repeated from Python.
+        lines += [f"let tstop = {START:.3g} + {cycles} * expect * {longest}",
+                  f"let tstep = expect * {shortest} / {STEPS_PER_CYCLE}",
                   "tran $&tstep $&tstop 0 $&tstep",
-                  f"wrdata {prefix}{index:02d}.txt v(OUT) i(Vring)",
-                  f"meas tran ta when v(OUT)={vdd * THRESHOLD} rise=3",
-                  f"meas tran tb when v(OUT)={vdd * THRESHOLD} rise=6",
-                  "let per = (tb - ta) / 3"]
+                  f"wrdata {prefix}{index:02d}.txt v(OUT) i(Vring) v(ICTRL)",
+                  f"meas tran tb when v(OUT)={vdd * THRESHOLD} rise=LAST",
+                  "let before = tb - 1e-12",
+                  f"meas tran ta when v(OUT)={vdd * THRESHOLD} rise=LAST to=$&before",
+                  f"let growth = {'(tb - ta) / per' if index else 1}",
+                  "let per = tb - ta"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def window_deck(blocks, vdd, band, code, f_ring):
+def band_plan(bands, first, margin):
+    """Band steps (time, band) and the stop time of one stepped run.
+
+    Each band is held for its planned period times margin over the periods it needs, the
+    planned period being first grown by PLAN_STEP / PLAN_FIRST for each band.
+    """
+    need = BAND_SETTLE_CYCLES + SWEEP_DIVIDE + 2
+    time, steps = START, []
+    for band in bands:
+        steps.append((0.0 if not steps else time, band))
+        time += need * margin * first * (1 + band * PLAN_STEP / PLAN_FIRST)
+    return steps, time
+
+
+def stepped_deck(vdd, code, steps, stop, tmax, name):
+    """One transient through every band step at one DAC code, from one operating point."""
+    lines = ["* ring tuning sweep, bands stepped in time", ".include header.spice",
+             ".include cells.spice", ".options method=trap klu bypass=1"]
+    lines += deck_body(vdd, steps[0][1], code, gate=1, divide=SWEEP_DIVIDE, steps=steps)
+    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
+              f"wrdata {name} v(OUT) i(Vring) v(ICTRL)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_deck(vdd, band, code, f_ring):
     """Injected run at N = 7 with the reference at the ring's own frequency / N."""
     period = NDIV / f_ring
     stop = RESET + WINDOW_REF_CYCLES * period
     step = 1 / f_ring / STEPS_PER_CYCLE
     lines = ["* ring select window", ".include header.spice", ".include cells.spice",
-             ".options method=trap"]
-    lines += deck_body(blocks, vdd, band, code, gate=0, inj_period=period)
-    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale",
-              f"tran {step} {stop} 0 {step}",
+             ".options method=trap klu"]
+    lines += deck_body(vdd, band, code, gate=0, divide=NDIV, inj_period=period)
+    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"tran {step} {stop} 0 {step}",
               "wrdata window.txt v(INJ) v(SEL) v(OSC) v(OUT)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def mux_deck(blocks, vdd):
+def mux_deck(vdd):
     """Both multiplexer paths, each driven by a buf_2 and loaded like OUT in the ring.
 
     The next stage runs with its starve devices fully on, which leaves its input load.
@@ -321,17 +302,11 @@ def mux_deck(blocks, vdd):
                   f"Xheld_{path} low 0 0 vddl vddl {held}_{path} sky130_fd_sc_hd__buf_2",
                   f"Xmux_{path} vdda 0 INJ_{path} SEL_{path} OSC_{path} OUT_{path} ring_core_mux",
                   f"Xnext_{path} vdda 0 OUT_{path} 0 vdda 0 0 0 0 0 S1_{path} ring_core_stage",
-                  f"Cw_out_{path} OUT_{path} 0 3f"]
-        if "counter" in blocks:
-            lines.append(f"Xcounter_{path} vdda 0 OUT_{path} low low low low low low "
-                         f"SEL_LOAD_{path} TC_{path} counter")
-        else:
-            lines.append(f"Cclk_{path} OUT_{path} 0 5f")
-        if "outbuf" in blocks:
-            lines += [f"Xoutbuf_{path} vdda 0 OUT_{path} CLKOUT_{path} outbuf",
-                      f"Cspine_{path} CLKOUT_{path} 0 150f"]
-        else:
-            lines.append(f"Coutbuf_{path} OUT_{path} 0 4f")
+                  f"Cw_out_{path} OUT_{path} 0 3f",
+                  f"Xcounter_{path} vdda 0 OUT_{path} low low low low low low "
+                  f"SEL_LOAD_{path} TC_{path} counter",
+                  f"Xoutbuf_{path} vdda 0 OUT_{path} CLKOUT_{path} outbuf",
+                  f"Cspine_{path} CLKOUT_{path} 0 150f"]
     half = THRESHOLD * vdd
     lines += [".control", "tran 2p 3n"]
     for path in ("inj", "osc"):
@@ -353,7 +328,8 @@ def ngspice_all(folder, decks, log):
     """
     def check(_, name, code, output):
         log.write(f"--- {name}\n{output}")
-        if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", output, re.MULTILINE):
+        if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses|Timestep too small",
+                                  output, re.MULTILINE):
             raise RuntimeError(f"ngspice failed on {name}, see ring.log")
 
     for name, text in decks:
@@ -377,154 +353,188 @@ def load(path, columns):
     return data
 
 
-def measure(folder, runs, vdd, prefix="run"):
-    """Frequency and ring power of each run, and the runs to repeat.
+def measure(folder, runs, vdd, prefix="run", divide=SWEEP_DIVIDE):
+    """Frequency, ring power and mean ICTRL of each run, and the runs to repeat.
 
-    A run that ended too early or took too few steps a cycle, because its period was
-    far from the estimate, is returned with a better estimate instead of a figure; so is
-    a run whose period still moves, once, to run three times as long.
+    runs holds (band, shortest, longest, period). A run that ended too early or took too few
+    steps a cycle, because its period was far from the estimate, is returned with a better
+    estimate instead of a figure; so is a run whose period still moves, once, to run three
+    times as long.
     """
-    table, power, repeat = {}, {}, []
-    for index, (band, code, _, longest, _) in enumerate(runs):
-        data = load(folder / f"{prefix}{index:02d}.txt", 2)
+    table, power, ictrl, repeat = {}, {}, {}, []
+    for index, (band, _, longest, _) in enumerate(runs):
+        data = load(folder / f"{prefix}{index:02d}.txt", 3)
         time, out = data[:, 0], data[:, 1]
         edges = crossings(time, out, THRESHOLD * vdd)
-        if edges.size < SETTLE_CYCLES + NDIV + 1:
+        if edges.size < SETTLE_CYCLES + divide + 1:
             estimate = np.median(np.diff(edges[1:])) if edges.size > 2 else time[-1]
-            repeat.append((band, code, 0.9, 1.3, estimate))
+            repeat.append((band, 0.9, 1.3, estimate))
             continue
         # A run repeated because it was still moving is measured over its last whole
         # counter period, after the longer settling time.
         repeated = longest >= SETTLING_LONGEST
         try:
-            f, start, stop = frequency(time, out, THRESHOLD * vdd,
-                                       skip=edges.size - NDIV - 1 if repeated else SETTLE_CYCLES)
+            f, start, stop = frequency(time, out, THRESHOLD * vdd, cycles=divide,
+                                       skip=edges.size - divide - 1 if repeated else SETTLE_CYCLES)
         except ValueError as error:
             if "still moving" not in str(error) or repeated:
                 raise
-            repeat.append((band, code, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
+            repeat.append((band, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
             continue
-        if np.count_nonzero((time > start) & (time <= stop)) < MIN_STEPS_PER_CYCLE * NDIV:
-            repeat.append((band, code, 0.9, 1.3, 1 / f))
+        if np.count_nonzero((time > start) & (time <= stop)) < MIN_STEPS_PER_CYCLE * divide:
+            repeat.append((band, 0.9, 1.3, 1 / f))
             continue
-        table[(band, code)] = f
-        power[(band, code)] = -vdd * average(time, data[:, 2], start, stop)
-    return table, power, repeat
+        table[band] = f
+        power[band] = -vdd * average(time, data[:, 2], start, stop)
+        ictrl[band] = average(time, data[:, 3], start, stop)
+    return table, power, ictrl, repeat
+
+
+def measure_steps(data, steps, stop, vdd, divide=SWEEP_DIVIDE):
+    """Frequency, ring power and mean ICTRL of each band step of a stepped run.
+
+    data holds time, v(OUT), i(Vring) and v(ICTRL). Each band is measured over one counter
+    period after BAND_SETTLE_CYCLES periods of its own step. A band whose step holds too few
+    periods or steps, or whose period still moves, is returned to run on its own instead.
+    """
+    time = data[:, 0]
+    if time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"stepped run ends at {time[-1]:.4e} s before its stop time {stop:.4e} s")
+    table, power, ictrl, repeat = {}, {}, {}, []
+    ends = [begin for begin, _ in steps[1:]] + [stop]
+    for (begin, band), end in zip(steps, ends):
+        pick = (time >= begin) & (time <= end)
+        segment = time[pick]
+        out = data[pick, 1]
+        edges = crossings(segment, out, THRESHOLD * vdd)
+        if edges.size < BAND_SETTLE_CYCLES + divide + 1:
+            estimate = np.median(np.diff(edges)) if edges.size > 2 else end - begin
+            repeat.append((band, 0.9, 1.3, estimate))
+            continue
+        try:
+            f, start, finish = frequency(segment, out, THRESHOLD * vdd, cycles=divide, skip=BAND_SETTLE_CYCLES)
+        except ValueError as error:
+            if "still moving" not in str(error):
+                raise
+            repeat.append((band, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
+            continue
+        if np.count_nonzero((segment > start) & (segment <= finish)) < MIN_STEPS_PER_CYCLE * divide:
+            repeat.append((band, 0.9, 1.3, 1 / f))
+            continue
+        table[band] = f
+        power[band] = -vdd * average(segment, data[pick, 2], start, finish)
+        ictrl[band] = average(segment, data[pick, 3], start, finish)
+    return table, power, ictrl, repeat
+
+
+def write_tuning(path, table):
+    """tuning.csv for the model fit: band, code, MHz, every band at both codes."""
+    missing = [key for key in ((band, code) for band in BANDS for code in CODES) if key not in table]
+    if missing:
+        raise ValueError(f"no frequency for band and code {missing}")
+    with open(path, "w") as csv:
+        csv.write("band,code,mhz\n")
+        for band in BANDS:
+            for code in CODES:
+                csv.write(f"{band},{code},{table[(band, code)] / 1e6:.3f}\n")
 
 
 # BENCH
 
-def prepare(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set; run this bench through signoff")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise RuntimeError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not 1.0 < vdd < 2.5:
+        raise RuntimeError(f"SIGNOFF_VDD = {vdd} V is outside the 1.8 V domain")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), vdd)
+
+
+def prepare(folder, header, netlist):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copyfile(header, folder / "header.spice")
     shutil.copyfile(netlist, folder / "cells.spice")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    return (folder / "cells.spice").read_text()
+    missing = missing_blocks((folder / "cells.spice").read_text())
+    if missing:
+        raise RuntimeError(f"the netlist lacks {', '.join(missing)}; the bench needs every block")
 
 
-def run(top, tuning_only=False):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+def sweep(folder, vdd, log):
+    """Every band at both DAC codes on the real DAC and bias; frequency, power and ICTRL."""
+    # Two sessions side by side, one for each DAC code, each from the fastest band up. Band 0
+    # runs 1 to 2.5 times FIRST_PERIOD at either code, and each later band within 10 % of the
+    # period its neighbours predict.
+    runs = [(band, 1.0, 2.5 if band == 0 else 1.1, None) for band in BANDS]
+    ngspice_all(folder, [(f"sweep{code}.sp", sweep_deck(vdd, code, runs, f"sweep{code}_")) for code in CODES], log)
+    table, power, ictrl, repeats = {}, {}, {}, {}
+    for code in CODES:
+        found, watts, volts, repeats[code] = measure(folder, runs, vdd, f"sweep{code}_")
+        for band in found:
+            table[(band, code)], power[(band, code)], ictrl[(band, code)] = found[band], watts[band], volts[band]
+
+    again = {code: runs for code, runs in repeats.items() if runs}
+    if again:
+        log.write(f"repeating {sum(map(len, again.values()))} runs with their own period\n")
+        ngspice_all(folder, [(f"repeat{code}.sp", sweep_deck(vdd, code, runs, f"repeat{code}_"))
+                             for code, runs in again.items()], log)
+        for code, runs in again.items():
+            found, watts, volts, still = measure(folder, runs, vdd, f"repeat{code}_")
+            if still:
+                raise ValueError(f"bands {[run[0] for run in still]} at code {code} still too short or too coarse")
+            for band in found:
+                table[(band, code)], power[(band, code)], ictrl[(band, code)] = found[band], watts[band], volts[band]
+    return table, power, ictrl
+
+
+def run(top, header, netlist, vdd, tuning_only=False):
     folder = top / "ring_runs"
-    blocks = present_blocks(prepare(folder))
-    log = open(top / "ring.log", "w")
-    for name in BLOCKS:
-        log.write(f"{name}: {'real block' if name in blocks else 'stand-in'}\n")
+    prepare(folder, header, netlist)
+    with open(top / "ring.log", "w") as log:
+        table, power, ictrl = sweep(folder, vdd, log)
+        write_tuning(top / "tuning.csv", table)
+        for key in sorted(table):
+            log.write(f"band {key[0]} code {key[1]}: {table[key] / 1e6:.2f} MHz, "
+                      f"ring {power[key] * 1e3:.3f} mW, ICTRL {ictrl[key]:.3f} V\n")
 
-    # DAC CURRENT
-    # The sweep sinks the real DAC's current from an ideal source, because the DAC's
-    # transistors cost four times the rest of the deck a time step. The two end runs
-    # repeat with the real DAC and bias in the transient and must agree with the sweep.
-    currents = None
-    if "dac" in blocks:
-        values = figures(ngspice(folder, "dac.sp", dac_deck(blocks, vdd), log))
-        currents = {code: (values[f"idac_{code}"], values[f"cdac_{code}"]) for code in CODES}
-        for code in CODES:
-            log.write(f"code {code}: {currents[code][0] * 1e6:.2f} uA and "
-                      f"{currents[code][1] * 1e15:.1f} fF at ICTRL {values[f'vctrl_{code}']:.3f} V\n")
+        slowest = min(table, key=table.get)
+        fastest = max(table, key=table.get)
+        overlap = overlap_pct({band: (table[(band, 0)], table[(band, 1023)]) for band in BANDS})
+        span = min(table[(band, 1023)] / table[(band, 0)] - 1 for band in BANDS)
+        near700 = min(power, key=lambda key: abs(table[key] - 700e6))
+        print(f"fmin_mhz = {table[slowest] / 1e6:.2f}")
+        print(f"fmax_mhz = {table[fastest] / 1e6:.2f}")
+        print(f"overlap_pct = {overlap:.2f}")
+        print(f"fine_span_min_pct = {100 * span:.2f}")
+        print(f"ring_power_mw = {power[near700] * 1e3:.3f}")
+        print(f"ictrl_min_v = {min(ictrl.values()):.3f}")
+        log.write(f"ring power at band {near700[0]} code {near700[1]} "
+                  f"({table[near700] / 1e6:.1f} MHz), ring_core supply with its ICTRL current\n")
+        if tuning_only:
+            return
 
-    # SWEEP
-    # Two sessions side by side, one for each DAC end, each from the fastest band up. Band 0
-    # runs 1 to 2.5 times FIRST_PERIOD at either end, and bands slow down by at most 20 % a
-    # step.
-    sweeps = {code: [(band, code, 1.0, 2.5 if band == 0 else 1.2, None) for band in BANDS] for code in CODES}
-    ngspice_all(folder, [(f"sweep{code}.sp", sweep_deck(blocks, vdd, runs, currents or {}, f"sweep{code}_"))
-                         for code, runs in sweeps.items()], log)
-    table, power, repeat = {}, {}, []
-    for code, runs in sweeps.items():
-        more, more_power, more_repeat = measure(folder, runs, vdd, f"sweep{code}_")
-        table.update(more)
-        power.update(more_power)
-        repeat += more_repeat
-    if repeat:
-        log.write(f"repeating {len(repeat)} runs with their own period\n")
-        ngspice(folder, "repeat.sp", sweep_deck(blocks, vdd, repeat, currents or {}, "repeat"), log)
-        more, more_power, again = measure(folder, repeat, vdd, "repeat")
-        if again:
-            raise ValueError(f"runs {[run[:2] for run in again]} still too short or too coarse")
-        table.update(more)
-        power.update(more_power)
+        # MULTIPLEXER PATHS
+        paths = figures(ngspice(folder, "mux.sp", mux_deck(vdd), log))
+        for path in ("inj", "osc"):
+            print(f"mux_{path}_ps = {paths[f'mux_{path}_rise'] * 1e12:.1f}")
+            log.write(f"{path} path falling edge {paths[f'mux_{path}_fall'] * 1e12:.1f} ps\n")
 
-    with open(top / "tuning.csv", "w") as csv:
-        csv.write("band,code,mhz\n")
-        for band in BANDS:
-            for code in CODES:
-                csv.write(f"{band},{code},{table[(band, code)] / 1e6:.3f}\n")
-    if tuning_only:
-        return
-
-    slowest = min(table, key=table.get)
-    fastest = max(table, key=table.get)
-    ends = {slowest: table[slowest], fastest: table[fastest]}
-
-    # END RUNS ON THE REAL DAC
-    if "dac" in blocks:
-        checks = [(band, code, 0.95, 1.05, 1 / table[(band, code)]) for band, code in ends]
-        ngspice(folder, "ends.sp", sweep_deck(blocks, vdd, checks, prefix="end"), log)
-        real, _, again = measure(folder, checks, vdd, "end")
-        if again:
-            raise ValueError("end runs on the real DAC too short or too coarse")
-        for key in ends:
-            error = real[key] / table[key] - 1
-            log.write(f"band {key[0]} code {key[1]}: {real[key] / 1e6:.2f} MHz on the DAC, "
-                      f"{table[key] / 1e6:.2f} MHz on its current ({100 * error:+.3f} %)\n")
-            if abs(error) > EQUIVALENT_TOLERANCE:
-                raise ValueError(f"DAC current source misses the DAC by {100 * error:.2f} %")
-        ends = real
-
-    overlap = overlap_pct({band: (table[(band, 0)], table[(band, 1023)]) for band in BANDS})
-    span = min(table[(band, 1023)] / table[(band, 0)] - 1 for band in BANDS)
-    near700 = min(power, key=lambda key: abs(table[key] - 700e6))
-    print(f"fmin_mhz = {ends[slowest] / 1e6:.2f}")
-    print(f"fmax_mhz = {ends[fastest] / 1e6:.2f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    print(f"fine_span_min_pct = {100 * span:.2f}")
-    print(f"ring_power_mw = {power[near700] * 1e3:.3f}")
-    log.write(f"ring power at band {near700[0]} code {near700[1]} "
-              f"({table[near700] / 1e6:.1f} MHz), ring_core supply with its ICTRL current\n")
-
-    # MULTIPLEXER PATHS
-    paths = figures(ngspice(folder, "mux.sp", mux_deck(blocks, vdd), log))
-    for path in ("inj", "osc"):
-        print(f"mux_{path}_ps = {paths[f'mux_{path}_rise'] * 1e12:.1f}")
-        log.write(f"{path} path falling edge {paths[f'mux_{path}_fall'] * 1e12:.1f} ps\n")
-
-    # SELECT WINDOW
-    if "counter" not in blocks:
-        log.write("counter: no netlist yet, so no select-window margins\n")
-        return
-    band, code = min(table, key=lambda key: abs(table[key] - TARGET_MHZ * 1e6))
-    log.write(f"window run at band {band} code {code}, {table[(band, code)] / 1e6:.1f} MHz\n")
-    ngspice(folder, "window.sp", window_deck(blocks, vdd, band, code, table[(band, code)]), log)
-    data = load(folder / "window.txt", 4)
-    opened, closed = window_margins(*data.T, THRESHOLD * vdd)
-    print(f"open_margin_ps = {opened * 1e12:.1f}")
-    print(f"close_margin_ps = {closed * 1e12:.1f}")
+        # SELECT WINDOW
+        band, code = min(table, key=lambda key: abs(table[key] - TARGET_MHZ * 1e6))
+        log.write(f"window run at band {band} code {code}, {table[(band, code)] / 1e6:.1f} MHz\n")
+        ngspice(folder, "window.sp", window_deck(vdd, band, code, table[(band, code)]), log)
+        data = load(folder / "window.txt", 4)
+        opened, closed = window_margins(*data.T, THRESHOLD * vdd)
+        print(f"open_margin_ps = {opened * 1e12:.1f}")
+        print(f"close_margin_ps = {closed * 1e12:.1f}")
 
 
 def plot(folder, output):
@@ -550,19 +560,20 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", metavar="DIR", help="plot DIR/tuning.csv instead of simulating")
     parser.add_argument("--output", default="doc/ring_tuning_tt.png")
-    parser.add_argument("--tuning-only", action="store_true", help="stop after writing tuning.csv")
+    parser.add_argument("--tuning-only", action="store_true",
+                        help="stop after the sweep, which writes tuning.csv")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.output)
         return 0
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        run(folder, args.tuning_only)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        run(*environment(), args.tuning_only)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

@@ -48,17 +48,22 @@ port       direction  use
 VDD, VSS   supply     dump current returns to VDD
 NBIAS      in         bias gate voltage, only gates are connected (no DC current)
 D0 to D9   in         code, D9 is the MSB, driven by buf_2 cells
-ICTRL      out        sinks I_MIN + code/1023 * I_FS, meant for 0.9 to 1.5 V
+ICTRL      out        sinks I_MIN + code/1023 * I_FS, meant for 0.8 to 1.5 V
 =========  =========  ==============================================================
 
-- I_MIN is eight copies of the NBIAS diode (nfet W=4 L=1, m=8), so it follows the reference
-  exactly. Its drain reaches ICTRL through an always-on nfet (W=4 L=0.15, gate at VDD),
-  which acts as a cascode when ICTRL is high.
-- The cell sources are built from one unit, nfet W=1 L=10 carrying 8 LSB (about 0.63 uA). A unary
+- I_MIN is ten copies of the NBIAS diode (nfet W=4 L=1, m=10), so it follows the reference
+  exactly (200 uA at tt). Its drain reaches ICTRL through an always-on nfet (W=4 L=0.15, gate
+  at VDD), which acts as a cascode when ICTRL is high.
+- The cell sources are built from one unit, nfet W=1 L=10 carrying 8 LSB (about 0.79 uA). A unary
   cell holds four units, and D4 and D3 hold two and one. Long units keep flicker and mismatch low.
-- The units are biased from their own diode of 31 units. An nfet W=4 L=1 copy of NBIAS feeds it
-  20 uA through a pfet W=10 L=1 mirror. We use 31 rather than 32 units because the feed and mirror
-  lose about 2.5 % to channel-length modulation.
+- The units are biased from their own diode of 31 units. An nfet W=4 L=1 copy of NBIAS feeds
+  20 uA into a pfet mirror of four and five fingers (W=2.5 L=1), so the unit diode carries 25 uA.
+  We use 31 rather than 32 units because the feed and mirror lose about 2.5 % to channel-length
+  modulation.
+
+Both ends of the range are 25 % above what the ring needs at tt. The beta multiplier falls to
+13.5 uA at ss, 1.71 V and -40 C, two thirds of its typical current, and the DAC follows it. With
+the old range (160 to 240 uA at tt) band 0 then topped out at 667.6 MHz (see Design failures).
 - D2 to D0 use units at a second gate voltage LOW_BIAS. Two units are mirrored through a pfet
   W=2 L=8 pair into a diode of sixteen units, so each unit there carries 1 LSB. D2, D1 and D0
   hold four, two and one of these units.
@@ -73,53 +78,59 @@ is high, or when ROW(r) and COL(c) are both high. ROW0 and COL0 are tied to VDD 
 Every cell therefore holds one AOI21 and one inverter, which drive the OFF and ON switches. The
 binary cells use two inverters, so the two groups switch after similar delays.
 
-Figures from ``benches/dac.sp`` (schematic, plain ngspice). The bench uses the ``bias`` block, so
-it measures the whole chain. Codes come from a DC sweep, and every bit passes a kit buf_2. The
-load is the starve mirror input of ``ring_core``, a diode-connected pfet_01v8_lvt of four W=10
-L=0.5 devices. The compliance columns move ICTRL by -0.2 V and +0.4 V with a series source.
-``dnl_max_lsb`` is the worst step error over all 1023 steps, with the LSB taken from the end
-points. The bench writes the transfer to ``dac.csv`` (code, current in uA). The ff corner takes
-longer because the DC sweep needs about 50 Newton iterations a code at -40 C.
+Figures from ``benches/dac.sp`` (schematic, plain ngspice, one run a corner beside that
+corner's signoff header). The bench uses the ``bias`` block, so it measures the whole chain.
+Codes come from a DC sweep, and every bit passes a kit buf_2. The load is the starve mirror
+input of ``ring_core``, a diode-connected pfet_01v8_lvt of four W=10 L=0.5 devices. The
+compliance columns move ICTRL by -0.2 V and +0.4 V with a series source. ``dnl_max_lsb`` is
+the worst step error over all 1023 steps, with the LSB taken from the end points. The bench
+writes the transfer to ``dac.csv`` (code, current in uA). The ff, -40 C run is the slowest,
+because the DC sweep needs gmin stepping at every code there.
 
-================  ========  ========  ======  ========  =========  ============  ============  =======
-corner            I_MIN uA  I_FS uA   DNL     min step  ICTRL V    I_MIN at low  I_MIN at      CPU s
+================  ========  ========  ======  ========  =========  ============  ============
+corner            I_MIN uA  I_FS uA   DNL     min step  ICTRL V    I_MIN at low  I_MIN at
                                       LSB     LSB       code 0     ICTRL (V)     high ICTRL
-================  ========  ========  ======  ========  =========  ============  ============  =======
-tt, 27 C, 1.80    159.8     80.5      0.067   0.93      1.13       159.5 (0.87)  160.2 (1.53)  44
-ss, 125 C, 1.71   161.5     81.9      0.025   0.98      1.08       161.2 (0.81)  161.8 (1.48)  44
-ff, -40 C, 1.89   163.3     81.9      0.114   0.89      1.21       162.9 (0.96)  163.8 (1.61)  115
-ss, -40 C, 1.71   106.8     52.8      0.059   0.98      0.90       106.3 (0.66)  107.1 (1.30)  56
-ff, 125 C, 1.71   239.9     120.8     0.142   0.98      1.17       239.4 (0.88)  240.6 (1.57)  44
-================  ========  ========  ======  ========  =========  ============  ============  =======
+================  ========  ========  ======  ========  =========  ============  ============
+tt, 27 C, 1.80    199.4     100.7     0.030   0.97      1.10       198.8 (0.83)  199.8 (1.50)
+ss, 125 C, 1.71   201.4     102.4     0.125   0.98      1.04       200.9 (0.77)  201.8 (1.44)
+ff, -40 C, 1.89   203.7     102.5     0.083   0.92      1.18       203.1 (0.92)  204.4 (1.58)
+ss, -40 C, 1.71   133.3     66.2      0.090   0.98      0.88       132.6 (0.64)  133.6 (1.28)
+ff, 125 C, 1.71   298.8     151.0     0.580   0.92      1.12       298.0 (0.83)  299.8 (1.52)
+================  ========  ========  ======  ========  =========  ============  ============
 
-ICTRL at full scale is 1.07, 1.01 and 1.16 V at tt, ss and ff. I_FS moves by less than 0.5 % over
-the compliance range at every corner. The DAC draws 508 uW at tt with the ICTRL current included
-(489 uW at ss and 543 uW at ff), and the bias adds 74 uW. A tt run with the kit mismatch
-models on (seed 1) gives I_MIN = 148.7 uA, I_FS = 77.2 uA, a worst step error of 0.62 LSB and a
-smallest step of 0.85 LSB, so the transfer stays monotonic.
+ICTRL at full scale is 1.03, 0.97 and 1.12 V at tt, ss and ff, 0.84 V at ss, -40 C and 1.03 V
+at ff, 125 C. I_FS moves by at most 0.7 % over the compliance range at every corner, and
+I_MIN by at most 0.6 %. The worst step at ff, 125 C (1.58 LSB) is wider than elsewhere, but
+the transfer stays monotonic at every corner. The DAC draws 625 uW at tt with the ICTRL
+current included (602 uW at ss and 669 uW at ff), and the bias adds 74 uW. The mismatch run
+(tt, kit mismatch models, seed 1: I_MIN = 148.7 uA, I_FS = 77.2 uA, worst step error
+0.62 LSB, smallest step 0.85 LSB) was made with the earlier range of 160 to 240 uA and has
+not been repeated with the 25 % higher one.
 
 Noise at mid-scale, from ``.noise`` on the current in the load (bias included):
 
 ================  ===============  ==============  ===============  ===============  ==========
 corner            10 kHz-50 MHz    1 MHz-50 MHz    at 1 MHz         at 10 MHz        settle us
 ================  ===============  ==============  ===============  ===============  ==========
-tt                230 nA rms       80 nA rms       60 pA/rtHz       10.5 pA/rtHz     2.8
-ss, 125 C         198 nA rms       75 nA rms       46 pA/rtHz       10.5 pA/rtHz     3.6
-ff, -40 C         265 nA rms       91 nA rms       80 pA/rtHz       11.1 pA/rtHz     2.1
-ss, -40 C         177 nA rms       61 nA rms       40 pA/rtHz       8.5 pA/rtHz      3.7
-ff, 125 C         289 nA rms       105 nA rms      88 pA/rtHz       12.9 pA/rtHz     2.1
+tt                284 nA rms       93 nA rms       74 pA/rtHz       11.9 pA/rtHz     2.8
+ss, 125 C         243 nA rms       86 nA rms       57 pA/rtHz       11.7 pA/rtHz     3.6
+ff, -40 C         328 nA rms       108 nA rms      98 pA/rtHz       12.7 pA/rtHz     2.2
+ss, -40 C         219 nA rms       70 nA rms       49 pA/rtHz       9.6 pA/rtHz      3.7
+ff, 125 C         355 nA rms       123 nA rms      108 pA/rtHz      14.6 pA/rtHz     2.1
 ================  ===============  ==============  ===============  ===============  ==========
 
-Between 1 and 50 MHz at tt, the I_MIN devices contribute about 55 nA and the bias block about
-46 nA (filtered) of the 80 nA total (root sum of squares, from the per-device ``.noise`` output). The next step would be source degeneration of I_MIN with a
-matching local diode.
+With 160 to 240 uA, the I_MIN devices contributed about 55 nA and the bias block about 46 nA
+(filtered) of the 80 nA total between 1 and 50 MHz at tt (root sum of squares, from the
+per-device ``.noise`` output). The 25 % higher range raises the total to 93 nA, which is
+7 % less in relative terms, because the DAC current grew more than its noise. The next step
+would be source degeneration of I_MIN with a matching local diode.
 
 The filter slows the power-up. The last column is the time from the end of a 100 ns supply
 step until the mid-scale current is within 1 % of its final value. Without the filter this
-takes 0.36 us at tt. The pole is a compromise between noise and settling. In the same bench
-at tt with L=18 (about 240 kHz) the noise drops to 70 nA, but the settling takes 5.1 us. With
-L=4.5 the settling takes 1.7 us, but the noise rises to 100 nA. The sequencer has to allow for
-this time before the band search starts.
+takes 0.36 us at tt. The pole is a compromise between noise and settling. With the earlier
+range, the same bench at tt with L=18 (about 240 kHz) brought the noise down to 70 nA, but the
+settling took 5.1 us. With L=4.5 the settling took 1.7 us, but the noise rose to 100 nA. The
+sequencer has to allow for this time before the band search starts.
 
 Output buffer
 -------------
@@ -165,6 +176,14 @@ Design failures
   parameter error (Pclm negative in that size bin). L=10 works at every corner.
 - The first buffer had pfets twice the nfet width and a last stage of 11.3/22.7. It rose in 110 ps
   at the slow corner. Changing to a 2.5 pfet ratio and a 12/30 last stage brought the rise to 91 ps.
+- **Band top at ss, 1.71 V, -40 C.** The beta multiplier gives 13.5 uA there, so the DAC sank
+  159.7 uA at code 1023, band 0 ran at 667.6 MHz with its real loads, and N = 7 could not lock.
+  With 243.5 uA the same deck ran at 863 MHz, so the current was the cause. We raised both ends
+  of the DAC range by 25 % (ten reference diodes for I_MIN, a 5:4 pfet mirror into the unit
+  diode). The DAC now gives 199.5 uA at code 1023 there, and the ring bench gives 775.2 MHz
+  at band 0 (``signoff sim signoff/jarim.toml ring --corner slow --at temp=-40``, schematic).
+  ICTRL falls to 0.839 V in that run. With ICTRL 0.2 V lower still (0.64 V), I_MIN and I_FS
+  move by less than 0.7 % in the DAC bench at the same corner.
 - A pfet_01v8 W=20 L=0.5 diode load puts ICTRL at 0.42 to 0.49 V at tt, far below the 0.9 to
   1.5 V range the DAC is meant for. The DAC still works there (worst step error 0.075 LSB), but
   I_MIN drops to 154.9 uA and I_FS to 77.9 uA. The ring core uses a pfet_01v8_lvt diode,
@@ -174,14 +193,15 @@ Open points
 -----------
 
 - Outside the signoff corners the reference current follows temperature. It is 13.5 uA at
-  ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring coverage at
-  these crossings has to be checked with these currents.
+  ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring bench checks
+  the band top at ss, 1.71 V, -40 C as a row of its own (``band_high_cold``).
 - We tried adding a Vgs/R core (nfet Vgs across a high_po resistor, with an lvt pfet mirror
   for headroom) to the sum. With 36 % PTAT and 64 % Vgs/R current, the tt current stays within
   1 % from -40 to 125 C. However, the Vgs/R current follows process and resistor corner, so the
   signoff corners would spread from 0.86 (ss, 125 C) to 1.16 (ff, -40 C) of tt instead of
   within 2 %. The ss, 125 C corner sets the top of the ring range, so we kept the beta
   multiplier alone. These figures come from scratch runs of the two cores and a weighted sum,
-  not from a built circuit.
+  not from a built circuit. The DTC pair shares NBIAS, so a new bias core would also move the
+  DTC step at the signoff corners, which a wider DAC range leaves alone.
 - In the mismatch run, I_MIN comes out 7 % low. Most of this is the offset of the beta
   multiplier pair, which the band search has to absorb.

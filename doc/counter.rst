@@ -67,7 +67,7 @@ SEL is made by a single clocked stage::
                     |
      CLK -------o| MS1  3/0.15
                     |
-                    +--------------+-----------> SEL (5 fF of mux gates)
+                    +--------------+-----------> SEL (multiplexer and wire)
                     |              |
      CLK --------| MS2  1.5/0.15   +--- keeper (inverter and 0.42/1 feedback)
                     |              |
@@ -103,10 +103,12 @@ corner and 735 MHz.
 Sizing
 ------
 
-- The select pull-up is 3 µm per device because it drives 5 fF of
-  multiplexer gates, the keeper and 1 fF of wire at ss and -40 °C, where the
-  PMOS is weakest. The pull-down is 1.5 µm, with the CLK device next to SEL so
-  that its internal node is already discharged when OSC leads.
+- The select pull-up is 3 µm per device. It drives the multiplexer's SEL pin
+  (about 12.6 fF), 4 fF of wire and the keeper, and is weakest at ss and
+  -40 °C. There t_set is 193 ps, well inside the 340 ps that the window
+  allows at 735 MHz, so we kept the size. The pull-down is 1.5 µm, with the
+  CLK device next to SEL so that its internal node is already discharged
+  when OSC leads.
 - The first clock inverter is 0.42/0.84 µm. With the two select devices it
   gives CLK an input capacitance of about 5 fF. OSC drives one 1.5 µm NMOS
   (about 1.8 fF).
@@ -118,7 +120,7 @@ Sizing
 - Next-state gates use 0.65 µm NMOS and 1.3 µm PMOS. They have a full cycle
   to settle.
 - Estimated wire loads (``Cw``) are 2 fF on ``clkp``, 1 fF on ``last``, SEL
-  and TC, and 0.5 fF on each state net.
+  and TC, and 0.5 fF on each state net. The top level adds 3 fF on SEL.
 
 Results
 -------
@@ -126,32 +128,44 @@ Results
 All figures come from ``benches/counter.sp`` on the schematic with junction
 areas and estimated wire loads, run with plain ngspice on one thread. CLK and
 OSC come from pulse sources with 80 ps edges through a 1/2 µm inverter with
-6 fF and 5 fF of other load. OSC leads CLK by one eighth of a period, as it
-does in the ring. N0 to N2, GATE and RSTB come through ``buf_2`` cells, SEL
-is loaded with 5 fF and TC with a ``buf_2`` input and 2 fF. The power is that
-of the counter supply alone.
+6 fF and 5.3 fF of other load. OSC leads CLK by one eighth of a period, as it
+does in the ring. N0 to N2, GATE and RSTB come through ``buf_2`` cells. SEL
+drives the ring's own multiplexer (``ring_core_mux``) and 3 fF of top-level
+wire. The multiplexer's ring input is OSC and its reference input follows
+CLK through a ``buf_2``, as at the replaced edge. TC drives a ``buf_2`` input
+and 2 fF. The power is that of the counter supply alone. Each corner is one
+run of ``ngspice -b counter.sp`` beside the corner's signoff header.
 
-===========================================  ======  ======  ======
-Figure                                       tt      slow    fast
-===========================================  ======  ======  ======
-t_set, CLK fall to SEL rise, 735 MHz (ps)    81      95      71
-t_clear, CLK rise to SEL fall, 735 MHz (ps)  56      80      41
-t_set, 1 GHz, N = 4 (ps)                     82      96      71
-t_clear, 1 GHz, N = 4 (ps)                   56      80      41
-SEL rise, 20 to 80 % (ps)                    97      108     87
-SEL fall, 80 to 20 % (ps)                    43      63      32
-armb lead on the falling edge, 735 MHz (ps)  387     297     446
-OSC rise to SEL fall, early reference (ps)   47      66      35
-Highest clock counting right, N = 4 (MHz)    2500    1750    3000
-CLK input capacitance (fF)                   5.1     5.0     5.3
-OSC input capacitance (fF)                   1.8     1.8     1.9
-Power at 700 MHz, N = 7 (µW)                 152     142     164
-CPU time of the testbench (s)                102     74      114
-===========================================  ======  ======  ======
+===========================================  ======  ======  ======  ==========
+Figure                                       tt      slow    fast    ss, -40 °C
+===========================================  ======  ======  ======  ==========
+t_set, CLK fall to SEL rise, 735 MHz (ps)    131     144     119     193
+t_clear, CLK rise to SEL fall, 735 MHz (ps)  80      113     59      90
+t_set, 1 GHz, N = 4 (ps)                     131     145     119     194
+t_clear, 1 GHz, N = 4 (ps)                   79      111     59      87
+SEL rise, 20 to 80 % (ps)                    172     190     154     257
+SEL fall, 80 to 20 % (ps)                    71      106     52      71
+armb lead on the falling edge, 735 MHz (ps)  387     297     446     289
+OSC rise to SEL fall, early reference (ps)   81      113     61      95
+Highest clock counting right, N = 4 (MHz)    2500    1750    3000    1750
+CLK input capacitance (fF)                   5.1     5.0     5.3     5.0
+OSC input capacitance (fF)                   1.8     1.8     1.9     1.8
+Power at 700 MHz, N = 7 (µW)                 156     146     169     134
+CPU time of the testbench (s)                129     129     176     109
+===========================================  ======  ======  ======  ==========
+
+The ss, -40 °C column uses the slow corner's models, resistors and capacitors
+and 1.71 V at -40 °C. It is the worst case for the set, because the PMOS
+threshold rises in the cold. The CPU times were taken on a shared machine
+with about ten other ngspice sessions running.
 
 The sweep of the highest clock stops at 3000 MHz, which the fast corner
-passes. The ring's top frequency is expected near 1 GHz at the slow corner,
-1.41 GHz typical and 2 GHz at the fast corner.
+passes. The ring bench gives a top frequency of 1101 MHz at the slow corner,
+1234 MHz at tt, 1412 MHz at the fast corner and 775 MHz at ss, -40 °C, all
+below the highest clock that counts right. The ring bench's select window,
+with this counter and the real multiplexer, opens 255 to 370 ps before the
+reference edge and closes 344 to 520 ps before OSC falls again (see the note
+*Ring core*, Measured figures).
 
 At every corner the testbench also finds:
 
@@ -167,22 +181,9 @@ At every corner the testbench also finds:
 Crossings
 ---------
 
-We ran the same testbench once with the slow models at -40 °C and with the
-fast models at 125 °C, both at 1.71 V (the corner headers with their
-temperature and supply changed). Every check passed (``errors = 0``).
-The slow and cold case is the worst for the set, because the PMOS threshold
-rises in the cold.
-
-==================================  ==========  ==========
-Figure                              ss, -40 °C  ff, 125 °C
-==================================  ==========  ==========
-t_set, 735 MHz (ps)                 124         70
-t_clear, 735 MHz (ps)               67          60
-SEL rise, 20 to 80 % (ps)           153         86
-armb lead, 735 MHz (ps)             289         400
-Highest clock counting right (MHz)  1750        2750
-Power at 700 MHz (µW)               130         148
-==================================  ==========  ==========
+At ff, 125 °C and 1.71 V the testbench was run only with the earlier 5 fF on
+SEL, where every check passed. That crossing is faster than the slow corner
+for every figure above, and it was not rerun with the multiplexer on SEL.
 
 Design failures
 ---------------
@@ -193,8 +194,15 @@ Design failures
   PMOS threshold leaves the series pair weak against the keeper, and the
   falling CLK couples the clear stack's internal node 0.3 V below ground,
   which partly turns on the clear device. We widened the pull-up to 3 µm per
-  device, which brought t_set to 124 ps there, and widened the pull-down to
-  1.5 µm to match.
+  device, which brought t_set to 124 ps there with 5 fF on SEL, and widened
+  the pull-down to 1.5 µm to match.
+- **SEL judged into a third of its load.** The testbench loaded SEL with 5 fF,
+  while the multiplexer's SEL pin takes 12.6 fF and the top level adds 3 fF.
+  The figures, the sizing reason and the window verdict were therefore too
+  kind: at ss, -40 °C t_set is 193 ps rather than 124 ps and SEL rises in
+  257 ps rather than 153 ps. The testbench now loads SEL with ``ring_core_mux``
+  and its wire. The verdict holds with the real load (193 ps against the
+  340 ps limit), so the select devices keep their size.
 - **armb late at the slow corner.** ``armb`` fell 460 ps after the rising CLK
   edge, only 40 ps before the falling edge at 1 GHz. The ``last`` flop had a
   0.84 µm output stage for about 9 µm of gates. We gave that flop a 2 µm

@@ -1,11 +1,238 @@
 Control logic
 =============
 
-The control logic of JARIM is synthesisable SystemVerilog in ``rtl/``. Every flip-flop is clocked by the
-inverted buffered reference, so the logic acts on the falling reference edge, 5 ns after the detector has
-decided. It samples the detector's latched output (``pd_q``) there, and OTW, GATE, N, the band and the DAC
-code all change on that edge, away from the reference edge and the select window. The reset is
-asynchronous and active low. The only other clock is TC, which drives one Gray counter.
+The control logic of JARIM is synthesisable SystemVerilog in ``rtl/``. Every flip-flop of the reference
+domain is clocked by ``clk``, the inverted buffered reference, so the logic acts on the falling reference
+edge, 5 ns after the detector has decided. OTW, GATE, N, the band and the DAC code all change on that
+edge, away from the reference edge and the select window. The only other clock is TC, which drives the
+Gray counters of the band search and of lock detection.
+
+A cold start runs the band search, acquires at high gain, waits for lock and then calibrates in two steps.
+Loss of lock re-acquires from the present band, and an NDIV change or a restart runs the band search
+again.
+
+Ports
+-----
+
+``jarim_ctrl`` is the top level. Register writes are synchronous to ``clk``, and read data follows
+``reg_address`` without a clock. The register reset values and the preset start are tie-offs. An
+integration ties them to constants, and the testbenches and the model drive them to start the loop from
+given codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Bits
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - Inverted buffered reference, 100 MHz
+   * - ``rst_n``
+     - in
+     - 1
+     - Reset, active low, asserted asynchronously and released through two flip-flops
+   * - ``tc``
+     - in
+     - 1
+     - Counter terminal count, clocks the band search and lock counters in their own domain
+   * - ``pd_q``
+     - in
+     - 1
+     - Detector output, 1 when the ring edge came early
+   * - ``reg_write``
+     - in
+     - 1
+     - Write strobe, ``reg_write_data`` is written to ``reg_address`` on the clock edge
+   * - ``reg_address``
+     - in
+     - 4
+     - Register address
+   * - ``reg_write_data``
+     - in
+     - 16
+     - Write data
+   * - ``reg_read_data``
+     - out
+     - 16
+     - Read data of ``reg_address``
+   * - ``reset_enable``
+     - in
+     - 1
+     - Value of CTRL.enable until CTRL is first written
+   * - ``reset_cal_enable``
+     - in
+     - 1
+     - Value of CTRL.cal_enable until CTRL is first written
+   * - ``reset_ndiv``
+     - in
+     - 3
+     - Value of NDIV until NDIV is first written
+   * - ``reset_otw_preset``
+     - in
+     - 8
+     - Value of OTW_PRESET until OTW_PRESET is first written
+   * - ``reset_gain``
+     - in
+     - 3
+     - Value of GAIN until GAIN is first written
+   * - ``preset_en``
+     - in
+     - 1
+     - Start from the preset codes below instead of a band search, with lock asserted
+   * - ``band_preset``
+     - in
+     - 5
+     - Start band
+   * - ``code_preset``
+     - in
+     - 16
+     - Start CODE (10 DAC bits, 6 fraction bits)
+   * - ``otw_start``
+     - in
+     - 8
+     - Start OTW when calibrating
+   * - ``dbt_start``
+     - in
+     - 8
+     - Start DBT when calibrating
+   * - ``cal_state_preset``
+     - in
+     - 2
+     - Start in step one (0), step two (1) or with calibration done (2 or 3)
+   * - ``band``
+     - out
+     - 5
+     - Band code to the ring core
+   * - ``dac``
+     - out
+     - 10
+     - DAC code
+   * - ``dtc_ref``
+     - out
+     - 7
+     - Reference-side DTC code
+   * - ``dtc_osc``
+     - out
+     - 7
+     - Osc-side DTC code
+   * - ``gate``
+     - out
+     - 1
+     - Holds SEL low, one cycle for a calibration gate, throughout the band search
+   * - ``n``
+     - out
+     - 3
+     - Counter modulus, 4 during the band search
+   * - ``cnt_rstb``
+     - out
+     - 1
+     - Counter reset, active low
+   * - ``lock``
+     - out
+     - 1
+     - STATUS.lock
+   * - ``cal_done``
+     - out
+     - 1
+     - STATUS.cal_done
+   * - ``cal_fail``
+     - out
+     - 1
+     - STATUS.cal_fail
+   * - ``fallback``
+     - out
+     - 1
+     - STATUS.fallback
+   * - ``searching``
+     - out
+     - 1
+     - STATUS.searching, band search running
+   * - ``otw``
+     - out
+     - 8
+     - OTW, signed
+   * - ``dbt``
+     - out
+     - 8
+     - DBT, signed, in 1/128 of a sign
+   * - ``code``
+     - out
+     - 16
+     - CODE of the integral path
+
+With ``preset_en`` low the loop starts with a band search. With ``preset_en`` high it starts in the state
+given by ``cal_state_preset`` (fallback if CTRL.cal_enable is clear) from ``band_preset`` and
+``code_preset``, and from ``otw_start`` and ``dbt_start`` when calibrating. The start codes are on the
+outputs from reset on, before the first clock edge.
+
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Access
+     - Fields
+   * - 0
+     - CTRL
+     - 2:0
+     - read, write
+     - enable (bit 0), cal_enable (bit 1), restart (bit 2). Writing restart as 1 restarts the loop
+       from IDLE once and clears cal_fail. It reads as 0. cal_enable = 0 forces fallback
+   * - 1
+     - NDIV
+     - 2:0
+     - read, write
+     - N from 4 to 7, a value below 4 is taken as 4
+   * - 2
+     - OTW_PRESET
+     - 7:0
+     - read, write
+     - Fallback and starting OTW, signed
+   * - 3
+     - GAIN
+     - 2:0
+     - read, write
+     - Tracking gain 2^-(GAIN+2) LSB a sample
+   * - 4
+     - STATUS
+     - 4:0
+     - read
+     - lock (bit 0), cal_done (bit 1), cal_fail (bit 2), fallback (bit 3), searching (bit 4)
+   * - 5
+     - BAND
+     - 4:0
+     - read
+     - Band code
+   * - 6
+     - OTW
+     - 7:0
+     - read
+     - OTW, signed
+   * - 7
+     - DBT
+     - 7:0
+     - read
+     - DBT, signed
+   * - 8
+     - CODE
+     - 15:0
+     - read
+     - CODE of the integral path
+
+Unused bits and addresses read as 0. A field keeps its ``reset_*`` value until its register is first
+written after reset. The read-only registers are copies taken on every clock, so a read shows them one
+clock late and the read path is only the address multiplexer.
+
+Modules
+-------
 
 .. list-table::
    :header-rows: 1
@@ -13,19 +240,19 @@ asynchronous and active low. The only other clock is TC, which drives one Gray c
    * - Module
      - Function
    * - ``jarim_ctrl``
-     - Top level, start codes, N to the counter, DTC codes from OTW
+     - Top level, reset synchroniser, detector sample register, start codes, N to the counter, DTC codes
+   * - ``registers``
+     - Register block on the synchronous port
    * - ``sequencer``
      - State machine, counter reset release, STATUS flags
+   * - ``band_search``
+     - Successive approximation on the band code from TC counts at modulus 4
    * - ``integral_path``
      - Accumulator, gear shift, delta-sigma onto the DAC LSB, band step on a rail
    * - ``offset_cal``
      - Gate sequence, step one on OTW, step two on DBT, return to the preset OTW, cal_fail
    * - ``lock_detect``
-     - Detector sum and TC count over 64 cycles, lock and loss of lock
-
-There is no register block yet. The fields of CTRL, NDIV, OTW_PRESET and GAIN, and the preset codes used
-by the model and the transistor loop, are plain input ports of ``jarim_ctrl``, and STATUS, BAND, OTW, DBT
-and CODE are plain output ports.
+     - Detector sum, sign run and TC count over 64 cycles, lock and loss of lock
 
 Sign conventions
 ----------------
@@ -59,6 +286,16 @@ Sign conventions
 At lock the loop holds e equal to the effective offset, so the post-gate phase 2e - offset equals the
 offset. A post-gate ``pd_q`` = 1 therefore means the offset is positive, and OTW must go up.
 
+Reset
+-----
+
+``rst_n`` is asserted asynchronously and released through two flip-flops on ``clk``. Every flip-flop of the
+logic, the TC counters included, is reset by the synchronised copy, so all of them leave reset on the same
+edge. The counter reset ``cnt_rstb`` rises on the first clock after that edge. A preset start therefore
+leaves IDLE two clocks later than it would without the synchroniser. Idle is held as the inverse of a
+flip-flop that resets to zero, so a model that starts every flip-flop at zero (Verilator through d_cosim)
+shows the start codes before the first reset edge.
+
 Sequencer
 ---------
 
@@ -70,14 +307,17 @@ Sequencer
      - Leaves for
    * - IDLE
      - Loads the start codes every cycle, clears cal_fail
-     - ACQUIRE, or with ``preset_en`` the state named by ``cal_state_preset`` (FALLBACK if
-       ``cal_enable`` = 0) with lock asserted
+     - SEARCH once the counter is out of reset, or with ``preset_en`` the state named by
+       ``cal_state_preset`` (FALLBACK if cal_enable = 0) with lock asserted
+   * - SEARCH
+     - Band search with GATE high and N at 4, DAC at mid-scale
+     - ACQUIRE with the band found and the DAC at mid-scale
    * - ACQUIRE
      - Integral path at 4 LSB a sample for 256 cycles
      - TRACK
    * - TRACK
      - Tracking gain, waiting for lock
-     - STEP_ONE, or RETURN when calibration is off or has failed
+     - STEP_ONE, or RETURN when calibration is off or has failed, or SEARCH after 4096 cycles
    * - STEP_ONE
      - Gates and steps OTW
      - STEP_TWO when OTW freezes, RETURN on cal_fail
@@ -86,35 +326,50 @@ Sequencer
      - DONE
    * - DONE
      - OTW and DBT held, no gating, cal_done asserted
-     - RETURN when ``cal_enable`` falls
+     - RETURN when cal_enable falls
    * - RETURN
-     - DBT cleared, OTW walks back to ``otw_preset``
+     - DBT cleared, OTW walks back to OTW_PRESET
      - FALLBACK
    * - FALLBACK
      - OTW at its preset, DBT at zero, no gating, fallback asserted
-     - STEP_ONE when ``cal_enable`` is set and cal_fail is clear
+     - STEP_ONE when cal_enable is set and cal_fail is clear
 
-From every state but IDLE, a loss of lock, a band step or a change of NDIV sends the sequencer to ACQUIRE,
-which re-acquires from the present band and code. ``enable`` low or ``restart`` high holds it in IDLE.
+From every state but IDLE, an NDIV change sends the sequencer to SEARCH. From every later state a loss of
+lock or a band step sends it to ACQUIRE, which re-acquires from the present band and code. DBT is held at
+zero in SEARCH, ACQUIRE and TRACK. CTRL.enable low or a restart holds or puts the sequencer in IDLE.
 cal_fail is cleared only in IDLE, so it stays set across every relock, and a relock after a failure goes
-through RETURN to FALLBACK without gating again. ``cnt_rstb`` rises on the third clock after reset.
+through RETURN to FALLBACK without gating again. The state flags are decoded from the next state and
+registered, because most of them fan out widely.
 
 While the sequencer is in IDLE, and so from reset on, the outputs to the analog side show the start codes
 (``band_preset``, mid-scale or ``code_preset``, and the OTW to start from) rather than the reset values of
-the registers. The transistor loop therefore starts from its preset codes before the first clock edge.
+the registers.
 
-We have no band search yet. Without ``preset_en`` the sequencer starts from ``band_preset`` and the DAC at
-mid-scale and goes straight to acquisition. A band that can't reach the target is only left through the
-band step on a rail described below, which is slow and is not a search.
+Band search
+-----------
+
+The search holds GATE high and N at 4, so the counter runs free and TC comes every 4 ring periods. The DAC
+sits at mid-scale. Each step sets a band, counts TC over 64 reference cycles and compares the count with
+16 N, the count of a ring at N times the reference. Five steps of successive approximation on the band
+code, starting at band 16, keep a bit when the trial band counts at least the target, since a higher code
+is slower. A sixth step counts the neighbour of the fifth trial on the other side of the target, and the
+search keeps whichever of the two counts nearer the target (the fifth trial on a tie).
+
+TC clocks a 9-bit binary counter with a registered Gray copy. The count enable is set in the reference
+domain, passes two TC flip-flops, and comes back as an acknowledgement through two reference flip-flops.
+The Gray copy passes two reference flip-flops and three registered steps (to binary, less the start
+count, compared), so a step reads its count only when the acknowledgement has been low for six clocks.
+A step is 74 cycles (two to set the band, 64 counting, eight for the freeze to settle) and holds at its
+first or last cycle while the counter is not frozen, which lengthens it only for TC slower than about
+100 MHz. The whole search takes 447 to 452 cycles in the testbench, the extra cycles being the entry and
+the first freeze check.
 
 Integral path
 -------------
 
-The accumulator holds the 16-bit CODE (10 integer bits to the DAC, 6 fraction bits) and 10 guard bits
-below it, because DBT in 1/128 of a sign at the smallest tracking gain (1/512 LSB) needs 16 fraction
-bits. It saturates at both ends. A first-order delta-sigma modulator adds the carry of the 6 fraction bits
-to the DAC LSB. The DAC output is registered from the next accumulator value, so the sample taken on one
-edge reaches the DAC on that same edge.
+The accumulator holds 10 guard bits, 6 fraction bits and 10 integer bits for the DAC, with two bits above
+that to catch an overrun, because DBT in 1/128 of a sign at the smallest tracking gain (1/512 LSB) needs
+16 fraction bits. CODE is the integer and fraction bits.
 
 .. list-table::
    :header-rows: 1
@@ -127,19 +382,36 @@ edge reaches the DAC on that same edge.
      - 256 cycles after entering ACQUIRE
    * - Hold-off boost
      - move/4, then move/8, move/16, move/32 (move in OTW codes), 3 cycles each
-     - First 12 cycles after an OTW move
+     - 12 cycles after an OTW move reaches the DTCs
    * - Tracking
      - 2^-(GAIN+2), 1/32 at GAIN = 3
      - Otherwise
 
-The post-gate sample never enters the accumulator or the lock sum.
+The DAC changes one clock after the detector sample is registered, which is one clock later than before
+the pipeline, and no clock carries more than a short add.
+
+* ``pd_q`` is registered once in ``jarim_ctrl``, since it settles only half a clock before the edge.
+* Both possible increments (sign +1 or -1, plus DBT, times the gain) are formed two clocks ahead from
+  the gain and DBT, and cut into balanced signed digits for the guard bits, the fraction and the
+  integer part. A gain or DBT change therefore reaches the accumulator three clocks after it is asked
+  for. The digits are cleared a clock ahead of a post-gate sample.
+* The guard bits pass their carry or borrow to the fraction a clock later, which leaves the value short by
+  at most 1/64 LSB for a clock.
+* The fraction digit is picked with the pending guard carry a clock ahead. The fraction and the
+  modulator are then added at once from registers. Their carries (-1 to 1 into the integer bits, -1 to
+  2 into the DAC code) only select one of four precomputed integer sums, each a 12-bit add split in two
+  halves with a carry select.
+* Both results, for either sample, are formed from registers and the registered sample picks one at the
+  flip-flop inputs.
+* A band step or an overrun past a rail reloads the accumulator, the band and the DAC code together a
+  clock after it is seen.
 
 When the accumulator has sat on a rail for 16 cycles, the band steps one code toward that rail (a DAC at
 the top steps the band down to a faster band, a DAC at zero steps it up). The DAC is then loaded with the
-code of equal frequency in the new band, rounded to the faster side, never with the opposite rail. The
-code comes from a table of the nominal band law (f(0)/f(31) = 5.4 with capacitance linear in the band
-code) and a DAC LSB of 0.019 % of frequency. It becomes a measured ratio once the band search counts
-each band.
+code of equal frequency in the new band, rounded to the faster side. The code comes from a table of the
+nominal band law (f(0)/f(31) = 5.4 with capacitance linear in the band code) and a fine span of 24.5 % over
+the DAC range, which lies between the least spans the ring bench measures at the slow and fast corners
+(22.9 and 28.7 %). ``tests/test_logic.py`` recomputes the table from this law and compares it with the RTL.
 
 Offset calibration
 ------------------
@@ -149,42 +421,89 @@ with a fixed seed. Gating stops during a hold-off.
 
 Step one collects 4 post-gate signs and moves OTW toward their majority, by 8 codes at first. A reversal
 of direction, or a tie, halves the step down to one code, and the fourth reversal freezes OTW without a
-move. After every move the integral path runs the 12-cycle boost and 8 cycles at tracking gain before the
-next gate. The boost is scaled to the move and geared down, so it absorbs the move even at half the
-nominal fine gain and ends with a dither well below one code. The sum test of loss of lock is masked
-for the 20 cycles.
+move. A move is decided on one clock, its target formed on the next and tested and applied on the third.
+The hold-off starts a clock before the move reaches the DTCs, because a gain change takes one clock
+longer to reach the accumulator than the move takes to reach a detector sample. It lasts 22 cycles, 2 to
+reach the boost, the 12-cycle boost and 8 cycles at tracking gain. The boost is scaled to the move and
+geared down, so it absorbs the move even at half the nominal fine gain and ends with a dither well below
+one code. The sum test of loss of lock is masked meanwhile.
 
-Step two adds ``(sign + DBT/128) x 4`` codes to DBT on every post-gate sample, with DBT clamped to ±127,
-and ends after 32 samples. Because DBT biases the post-gate sample as it biases every other sample, the
-loop settles where the post-gate and the ordinary samples have equal sign averages. That is e = 0 when
-both see the same noise. With ring jitter dominant the post-gate sample is noisier by about √2, and we
-estimate that the balance then moves to about -0.7 of the residual offset left by step one (at most half
-a code), so step two only trims within the detector's linear region.
+Step two adds ``(sign + DBT/128) x 4`` codes to DBT on every post-gate sample and ends after 32 samples.
+DBT is bounded to ±96, where the locked loop still changes sign about every seventh sample, and is
+cleared on every re-acquisition. The sample, the two halves of the sum and the clamp take a clock each,
+which costs nothing because post-gate samples come at least six clocks apart.
 
 OTW is 8 bits signed and its usable range is ±127. If a step-one move would take OTW to ±127 or beyond,
-OTW stops there and cal_fail is set. The sequencer then walks OTW back to ``otw_preset`` in moves of at
-most 8 codes, each with the same hold-off, clears DBT, and enters FALLBACK.
+OTW stops there and cal_fail is set. The sequencer then walks OTW back to OTW_PRESET in moves of at most
+8 codes, each with the same hold-off, clears DBT, and enters FALLBACK.
 
 Lock detection
 --------------
 
-Over windows of 64 cycles the lock detector sums the sign plus DBT/128, leaving out post-gate
-samples, and counts TC. TC clocks an 8-bit Gray counter, whose value is brought to the reference domain
-through two flip-flops and converted to binary. A single bit changes per TC edge, so a sample taken
-mid-change reads the old or the new count.
+Over windows of 64 cycles the lock detector sums the sign plus DBT/128, leaving out post-gate samples, and
+counts TC through an 8-bit Gray counter and two reference flip-flops. The sample, the running sum and the
+window's TC count are each registered, so a window is judged one clock after it ends.
 
 * Lock is asserted at the end of a window whose sum lies within ±16, whose TC count is 63 to 65, and in
   which the DAC never touched a rail.
-* Lock is lost at once when the running sum passes ±48 (not during a hold-off) or the DAC sits on a rail,
-  and at the end of any window whose TC count is outside 63 to 65.
+* Lock is lost when the running sum passes ±48 (not during a hold-off), when 64 post-gate-free samples in a
+  row carry the same sign (not during a hold-off), when the DAC sits on a rail, or at the end of any
+  window after the first whose TC count is outside 63 to 65.
 
-Synthesis
----------
+The sign run cannot be masked by DBT. With DBT at its bound the locked loop repeats a sign about seven
+times, so a run of 64 means the loop is slewing.
 
-``yosys -p "read_slang rtl/*.sv --top jarim_ctrl; synth -top jarim_ctrl; stat"`` gives 1904 generic cells,
-202 of them flip-flops. Mapped to the sky130_fd_sc_hd typical library with ``dfflibmap`` and ``abc`` (no
-placement or buffering) it is 1653 cells and 13200 um². ``verilator --lint-only -Wall`` and
-``iverilog -g2012`` pass without warnings.
+Timing
+------
+
+The worst setup slack is +0.15 ns at 100 MHz on ``sky130_fd_sc_hd__ss_100C_1v60`` with a 5 % derate, after
+placement and before any timing repair. That library was taken as the slowest at hand at or below the
+specification's 1.71 V, but ``ss_n40C_1v60`` turns out slower for this logic, and there the same run
+gives -2.23 ns. Both were checks ahead of the flow script, made as follows.
+
+* Yosys 0.69 (``read_slang``, ``synth -flatten``) with the carry map and the ABC speed script of the stock
+  OpenROAD flow, mapped on ``tt_025C_1v80`` as the flow maps sky130hd, leaving out the lpflow, probe
+  and delay cells.
+* OpenROAD: floorplan at 40 % utilisation, pins placed, global and detailed placement, ``repair_design``
+  (slew, capacitance and fan-out only), parasitics estimated from the placement.
+* OpenSTA on the slow library: ``clk`` 10 ns, ``tc`` 4.0 ns (modulus 4 of the slow corner's fastest ring,
+  991 MHz), the two clocks asynchronous, ``pd_q`` arriving 5 ns after the clock, the register port 2 ns
+  in and out, the tie-offs and ``rst_n`` false paths, derate 1.05 late and 0.95 early.
+* Then ``repair_timing`` (sizing and buffering) with a 1 ns setup margin, as the flow would run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss_100C_1v60, placed
+     - ss_100C_1v60, repaired
+     - ss_n40C_1v60, placed
+     - ss_n40C_1v60, repaired
+   * - ``clk``
+     - +0.15
+     - +0.99
+     - -2.23
+     - +0.71
+   * - ``tc``
+     - +0.55
+     - +1.02
+     - -0.24
+     - +0.49
+   * - Recovery of the synchronised reset
+     - +6.38
+     - +6.38
+     - -13.50
+     - +1.37
+
+All figures are in ns. The critical path of ``clk`` is the integral path into the DAC code: the fraction
+and modulator sums from registers, then the choice among the precomputed integer sums, the sample and the
+reload. The cold recovery figure before repair comes from the chains of ``buf_1`` that
+``repair_design`` builds on the reset net, which timing repair replaces. Note that the figure before
+timing repair moved between -0.8 and +0.5 ns at ``ss_100C_1v60`` over the last RTL revisions with the
+same critical path, because ABC maps on the typical library and restructures the integral path
+differently each time. The flow must therefore time and repair at both slow libraries. The synthesised
+logic is 4306 cells and 38700 um² on the typical library, 704 of them flip-flops (202 before the
+pipeline).
 
 Testbench
 ---------
@@ -194,17 +513,19 @@ Testbench
 
 * ring frequency from the band (its own band law, 5 % steeper than the logic's table) and the DAC code
   averaged over the cycle, with N x K_T = 1.89 ps of period error per LSB (K_T = 0.27 ps at N = 7, the
-  same fraction of frequency at every N);
+  same fraction of frequency at every N), scaled per case;
 * detector phase from the period error accumulated since the last replaced edge, less the effective
   offset, so a post-gate sample sees 2e - offset;
 * ring jitter of 0.3 ps x √N per reference cycle, accumulated the same way, and 0.4 ps at the detector,
   both from fixed seeds;
-* TC at the reference rate but with a period 10 ps longer, so that its edges walk through every phase of the
-  clock, or at the wrong rate where a case asks for it.
+* TC from the modelled ring (N ring periods apart) while GATE is high, and at the reference rate with a
+  period 10 ps longer while injection holds it, so its edges walk through every phase of the clock, or at
+  a fixed wrong rate where a case asks for it.
 
-It prints ``failures`` and ``reset_unknowns`` and exits non-zero on any failure. Every output is checked
-for unknown bits on every cycle and during reset. The figures below come from this testbench (RTL with the
-behavioural loop model, no corner), and one run takes 5.3 s of CPU.
+It prints ``failures``, ``misses`` and ``reset_unknowns``, and exits non-zero on any failure. A known miss
+of the design is counted apart and named, and ``tests/test_logic.py`` fails if the named misses change.
+Every output is checked for unknown bits on every cycle and during reset. The figures below come from this
+testbench (RTL with the behavioural loop model, no corner), and one run takes 30 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -212,49 +533,83 @@ behavioural loop model, no corner), and one run takes 5.3 s of CPU.
    * - Case
      - Checks
      - Result
-   * - Offsets of ±5, ±20, ±45 ps at N = 4 and 7, plus ±45 ps with a 0.69 ps DTC LSB and two runs at 0.57
-       and 1.5 times the fine gain
+   * - Offsets of ±5, ±20, ±45 ps at N = 4 and 7, plus ±45 ps with a 0.69 ps DTC LSB and runs at 0.57
+       and 1.5 times the fine gain, each from a cold start through the band search
      - Calibration done, OTW within two codes, OTW never at ±127, lock held, residual offset under 1.5 ps
-     - All 17 pass. OTW within one code of the target in every run, residual -0.74 to 0.46 ps, done 936
-       to 1344 cycles after reset
+     - All 17 pass. Residual -0.90 to 0.59 ps, done 1355 to 1839 cycles after reset
    * - ±12 ps offset, step one starting from 4 dither phases
      - OTW within two codes, error left by the hold-off at the first counted post-gate sample under 1 ps
        rms and 2.5 ps peak, lock held
-     - All 8 pass. 0.32 to 0.60 ps rms, 1.40 ps peak, against 0.36 to 0.59 ps rms of the loop's own
+     - All 8 pass. 0.35 to 0.69 ps rms, 1.63 ps peak, against 0.26 to 0.55 ps rms of the loop's own
        wander 40 cycles after a move
+   * - Cold start at N = 4 to 7 with the ring at 0.65, 1 and 1.45 times its typical law, TC at three phases
+     - One search, GATE high and N at 4 throughout, six steps of 74 cycles, band nearest the target at
+       mid-scale within the count resolution, calibration done
+     - All 12 pass. The band kept is the nearest one in 11 runs, and 0.2 % farther in the other (N = 6,
+       typical), within one count. 447 to 452 search cycles
+   * - Locked at N = 7 with DBT +48, -48 and +96, ring steps 1 % away on the side DBT favours
+     - Lock lost within 150 cycles, DBT cleared on re-acquisition, relock
+     - Pass, lock lost after 66, 63 and 47 cycles
+   * - Preset start with the reset released 50 ps before, at and 50 ps after a clock edge
+     - Band 12 and DAC 600 kept, lock kept, no band step for 300 cycles
+     - Pass
    * - Ring 4 % slow with alternating detector signs
      - No lock from reset in 3000 cycles, and a preset lock dropped by the TC count
-     - Pass, the preset lock drops at the first window end
+     - Pass
    * - 170 ps offset, beyond the trim range
      - cal_fail once, OTW back to the preset in moves of at most 8 codes at least 20 cycles apart, locked
        in fallback within 3000 cycles, no gating in fallback, no second calibration after a forced
-       relock, cal_fail cleared by restart
-     - Pass, locked in fallback 1433 cycles after reset
-   * - Band step in service, ring drifting slow and fast
+       relock, cal_fail cleared by a CTRL.restart write
+     - Pass, locked in fallback 2040 cycles after reset
+   * - Band step in service at band 12, ring drifting slow and fast, at 1.3 times the nominal fine gain
+       and at the least spans of the slow, typical and fast corners (1.18, 1.37, 1.48 times)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
-     - Pass, +0.13 % and -0.11 %, relock 321 and 449 cycles after the step
-   * - NDIV from 7 to 6 while locked
+     - 7 of 8 pass (-0.46 to +0.91 %). Listed miss: the step down at 1.48 times lands 0.72 % low
+   * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
-     - Pass, lock drops 3 cycles after the change, relock at 599.94 MHz after band steps
+     - Pass, lock drops 3 cycles after the write, relock at 600.02 MHz after a new search
+   * - Register port
+     - Tie-off values, writes and read-back of every register, NDIV below 4, unused address, enable
+       starts the search
+     - Pass
    * - Reset
      - Start codes on the outputs during reset, counter reset released after it, no unknown output bit
      - Pass
 
-With the planted fault of an inverted post-gate sign in ``offset_cal`` the testbench reports 101 failures
-(step one walks OTW to its end and fails in all 25 offset cases).
+With the planted fault of an inverted post-gate sign in ``offset_cal`` the testbench reports 117 failures.
+
+Co-simulation wrapper
+---------------------
+
+``tb/jarim_cosim.sv`` wraps ``jarim_ctrl`` for d_cosim with one 4-bit input vector {clk, rst_n, tc, pd_q}
+and one 32-bit output vector, both unchanged. It reads the twelve words of ``jarim_cosim.hex`` in the
+order enable, cal_enable, restart, ndiv, otw_preset, gain, preset_en, band_preset, code_preset,
+otw_start, dbt_start, cal_state_preset. The first six drive the register tie-offs (restart holds enable
+low), the rest the preset start, so a run starts from the file's codes before the first clock edge, and
+the register port is left idle. A preset start with calibration done and a cold start through the band
+search (preset_en = 0) both work as before, except that the logic leaves IDLE two clocks later because
+of the reset synchroniser.
+
+Every word is first set to a value no 16-bit word can take. A short file holds the logic in reset and
+replaces the trace line by ``jarim_cosim error: jarim_cosim.hex has no word N``, which no trace reader
+accepts. The trace line itself is unchanged.
 
 Limitations
 -----------
 
-* No band search. The band comes from ``band_preset`` and is changed only by the band step on a rail.
-* No register block. Register fields are input and output ports.
-* The band-step table follows the nominal band law and fine gain, not measured counts.
+* The band-step table follows the nominal band law with one fine span. It cannot land within -0.5 to +1 %
+  for every corner's span at the largest steps, and misses at band 12 with the fast corner's span. The
+  band ratios that the band search counts are not used: a count of 64 to 112 is only good to 1 to 1.6 %,
+  more than the window, and a law fitted over the search's trial bands needs a divider.
 * Step two settles on equal sign averages, so its result depends on the noise of the post-gate sample
-  against the ordinary one.
-* A ring that never reaches lock stays in TRACK. There is no timeout into a band search.
+  against the ordinary one. DBT reached its bound of ±96 in one of the 17 offset runs.
+* The timing figures come from a check ahead of the flow script, with ABC mapping on the typical library.
+  At ``ss_n40C_1v60`` the logic misses 100 MHz by 2.23 ns before timing repair, and meets it with 0.49 ns
+  to spare only after repair.
 
 Design failures
 ---------------
+
 
 Acquisition never ran from reset.
   The integral path gave its load input priority over the start of acquisition, and both came in the
@@ -289,3 +644,35 @@ A preset start dropped its lock at the first window end.
   at cycle 66 in the behavioural loop (tt, N = 7), and the loop re-acquired and calibrated again. The
   first window after the detector starts running can no longer drop lock on its TC count. Taking lock
   still needs a full count in every window.
+
+The integral path missed 100 MHz at the slow corner.
+  The detector output reached the DAC flip-flops half a clock after it settled, through a shift, a 28-bit
+  saturating add, the delta-sigma add and a 10-bit increment. We register ``pd_q``, prepare both
+  increments ahead as balanced digits, split the add into three parts with carry selects, and pick the
+  result with the sample at the flip-flop inputs (see Integral path).
+
+A pipelined integral path degraded step one.
+  With the DAC taken one or two clocks after the accumulator, the hold-off boost overshot and the error
+  left at the first counted post-gate sample grew to 1 to 3 ps rms (limit 1 ps). Splitting the add at the
+  integer bits with the carry into them a clock late made the DAC one LSB short at every crossing, and the
+  loop's own wander doubled. A modulator working on the fraction a clock late did the same. We keep the
+  DAC on the clock after the sample, let only the guard bits carry late, and start the hold-off so that
+  the boost reaches the accumulator with the first sample that sees the move.
+
+A band step moved the band a clock before the DAC code.
+  Once the reload after a band step was registered, the band changed on the step decision and the code a
+  clock later, a 5 % frequency jump for one cycle. The band now changes with the reload.
+
+The preset codes were missing before the first clock edge in the cosimulation.
+  Verilator starts every flip-flop at zero and the reset branch runs only on the first clock, so a
+  registered idle flag that reset to one showed band 0 and DAC 0 until 2.5 ns. Idle is now the inverse of
+  a flag that resets to zero.
+
+A short configuration file hung the cosimulation.
+  ``$fatal`` inside the d_cosim shim left ngspice waiting with no message. The wrapper now holds the logic
+  in reset and prints an error line in place of the trace.
+
+The fallback lock dropped on the TC count in the testbench.
+  With TC derived from the free-running modelled ring, a loop locked 160 ps off in fallback counted 66 TC
+  pulses a window. Injection holds TC at the reference rate, so the testbench now derives TC from the ring
+  only while GATE is high.

@@ -5,89 +5,154 @@ The ``loop`` bench runs the whole loop with every analog block as transistors an
 co-simulated. ``analog/jarim_analog.spice`` holds the eight blocks, their estimated wire loads and
 one kit ``sky130_fd_sc_hd__buf_2`` on every logic output. The bench deck
 (``benches/loop_deck.py``) adds the supplies, the 150 fF clock-spine load, a reference with 60 ps
-edges behind 50 ohm, and ``jarim_ctrl`` through d_cosim and Verilator with ADC and DAC bridges.
-The buffers sit on a supply of their own, so the analog power excludes them.
+edges behind 50 ohm, the detector's input noise, and ``jarim_ctrl`` through d_cosim and Verilator
+with ADC and DAC bridges. The buffers sit on a supply of their own, so the analog power excludes
+them.
 
 Sequence
 --------
 
 The bench runs at one corner, in this order.
 
-#. The ring bench writes the tuning table of every band at both DAC ends, and the detector bench
-   prints the untrimmed offset, the multiplexer path delays and the DTC LSB.
-#. ``model/fit.py`` turns them into the model's parameters and ``model/run.py`` runs the
-   behavioural loop at N = 7 from preset codes through both calibration steps. The codes it
-   reaches (band, integral accumulator, OTW, DBT) start the transistor run.
-#. A free-running probe at the model's code gives the mean NBIAS with the ring and the DTCs
-   switching. The DAC's filtered copy of NBIAS starts at that value in every later run, because
-   it otherwise takes about a microsecond to follow.
-#. The model draws each band as a straight line through its two ends, which is off by a few
-   percent in the middle of a band, and the ring's periods after an injected edge differ from
-   its free-running ones. Before the loop starts, the ring runs in the same deck with the
-   logic held and injection on (GATE low) at two DAC codes side by side, 64 LSB apart around
-   the model's code, for 5 reference cycles to settle and 4 to measure. The start code is the
-   transistor code whose mean replaced-cycle error equals the one the model settled at
-   (``spo_signed_ps`` of the model). A result outside the two codes is measured again around
-   itself, 16 LSB apart. The move is printed as ``start_code_move_lsb``.
-#. The closed loop starts from those codes with calibration done (no gating, OTW and DBT held).
-   The ring starts from rest, so the first reference edge lands at an arbitrary ring phase, which
-   the first injections remove. At tt (the full form) the lock run has 8 reference cycles to
-   settle and 100 cycles of lock. Beside it, a second run from the same start has 8 cycles to
-   settle and 5 more, then the reference steps 50 ps late and the run goes on for 11 cycles.
-   At slow and fast, where the full lock run takes about 50 minutes beside the other sign-off
-   runs, the specification's two runs serve in its place: the model's settling run of step 2,
-   and one run on transistors of 8 settling cycles, 10 cycles in lock, then the step and 11
-   more cycles. ``--form full|short`` chooses either form at any corner.
-#. ``meas.loopfig`` takes ``locked``, ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the last 100
-   cycles of the lock run, or the 10 cycles before the step in the short form. In the short
-   form ``locked`` also needs the model's settling run locked and the detector's Q, read on the
-   falling reference edge of the step cycle, calling the ring early
-   (``step_decision_early``). The step response is the replaced-cycle error of the 10 cycles after
-   the step, less its mean over the 5 cycles before, and ``step_error_pct`` is the largest
-   difference from the model's response as a share of the model's peak.
+#. The ring bench (``--tuning-only``) writes the tuning table of every band at both DAC ends, and
+   the detector bench prints the untrimmed offset, the multiplexer path delays and the DTC LSB. The
+   two run side by side. ``model/fit.py`` turns them into the model's parameters.
+#. The band whose straight line reaches the lock frequency nearest mid-scale, and its code there,
+   start a free-running probe that gives the mean NBIAS with the ring and the DTCs switching. The
+   DAC's filtered copy of NBIAS starts at that value in every later run, because it otherwise takes
+   about a microsecond to follow. The ``.noise`` run of the detector goes beside it.
+#. Local fit. The straight band line is off by a few percent in the middle of a band, and the ring's
+   first periods after an injected edge differ from its free-running ones. In the same deck, with
+   the logic held, the ring runs at two codes 64 LSB apart around the preset code, side by side:
+   8 reference cycles with injection on (GATE low), then 3 free-running. The free-running periods
+   of both runs give the band's line near the lock code, which replaces that band's line in the
+   parameters. The first three periods after the replaced edge, less the free-running period and
+   interpolated to a replaced-cycle error of zero, go into the parameters as
+   ``injected_period_error_ps``. The first of them grows with the distance the injection moves the
+   edge, so when the code of zero injected error lies outside the two codes, the pair is run again
+   around it.
+#. ``model/run.py`` runs the behavioural loop at N = 7 from that band and code through both
+   calibration steps (the fallback bench holds OTW at its preset of 0 and DBT at 0). The codes it
+   settles at (band, integral accumulator, OTW, DBT) start the transistor runs as they are.
+#. The lock run starts from those codes with calibration done (no gating, OTW and DBT held). The
+   ring starts from rest, so the first reference edge lands at an arbitrary ring phase. The run has
+   40 reference cycles in which the settle test must pass, 20 measured cycles, and then the
+   reference steps 50 ps late for 11 more cycles. Beside it, two step-one runs of 44 cycles start
+   with OTW 32 codes above and 32 codes below the model's.
+#. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 20 measured cycles,
+   and ``meas.trace`` reads the logic's trace for the settle test, the correction after the step
+   and step one.
 
-The ``fallback`` bench runs the same sequence with the calibration off (OTW at its preset of 0,
-DBT at 0, no gating), 8 cycles to settle and 30 measured cycles, and prints the offset and the
-spur only.
+The ``fallback`` bench runs steps 1 to 5 with the calibration off and no step: 40 cycles for the
+settle test and 20 measured cycles. It prints the offset and the spur.
+
+Every ngspice log is searched for "Timestep too small", "simulation(s) aborted", "simulation
+interrupted" and "Error", and every waveform must reach its stop time. Either fails the bench.
+
+Settle test
+-----------
+
+The settle test reads the trace line that the logic prints at each clock edge (one a reference
+cycle). It passes on the first window of 16 trace cycles, starting at cycle 4 or later, over which
+
+* the logic is out of reset, the lock flag is asserted, and band and DBT do not change,
+* no cycle is gated,
+* the detector calls the ring early at least once and late at least once,
+* the detector's share of "ring early" samples is within 3/16 of 1/2 + DBT/256, the share at which
+  the integral path's mean step is zero, and
+* the least-squares trend of the integral accumulator is within 1/4 LSB over the window.
+
+A detector stuck on one sign shows no balance, even where a DBT near its end makes that sign
+the balance (DBT 126 puts it at 0.99), so such a window never passes. The window must end by trace
+cycle 40, where the measured cycles begin. A run that has not settled
+by then prints no offset and no spur, and is not locked. The trace and the waveform are checked
+against each other: the detector sample of trace cycle k must equal Q read on the falling
+reference edge after REF rise k − 1.
+
+``start_code_error_lsb`` is the mean accumulator over the measured cycles less the model's code,
+in DAC LSB. It says how well the fitted model predicts the transistor loop's balance.
+
+Lock, step and step one
+-----------------------
+
+``locked`` is 1 when the settle test has passed by cycle 40 and, over the 20 measured cycles,
+every reference cycle holds exactly N output periods, the logic's lock flag stays asserted, and the
+replaced cycle's period error stays within 30 ps, and when the logic corrects the reference step
+with the right sign. The replaced cycle is the output period that ends on the first output edge
+after a reference edge, and its error is that period less the mean of the other N − 1 periods of
+the same reference cycle.
+
+The correction of the step is read from the logic. In the cycle of the first late reference edge
+the detector must call the ring early and the integral path must lower the accumulator
+(``step_code_right``). An integral path of reversed sign raises it, and never passes the settle
+test either, as the tests of ``meas.trace`` show.
+
+``step_error_pct`` compares the replaced-cycle error of the step cycle and the 9 cycles after it,
+less its mean over the 5 cycles before the step, with the model's step run. Both runs are settled
+before the step. The figure is the largest difference as a share of the model's peak.
+
+Step one acts on transistors in the two runs beside the lock run, each started in step one with
+DBT 0 and OTW 32 codes (about 35 ps at tt) off the model's. ``step_one_right`` is 1 when the run
+started above moves OTW down, the run started below moves it up, and each first move follows the
+majority of its four post-gate detector samples. The post-gate sample is the detector's call in the cycle after
+a gated reference edge.
+
+Detector noise
+--------------
+
+ngspice leaves device noise out of a transient, and a noiseless detector keeps its sign until the
+ring has moved far enough to balance DBT. The lock and step-one runs therefore carry the
+detector's input noise as a source in series with its DATA input, which the bench writes into its
+own copy of the top level. It holds one normal sample each reference cycle (fixed seed), changed
+4.5 ns after each reference rise, away from the detector's aperture. No random-jitter figure comes
+from these runs.
+
+Its size comes from a ``.noise`` run of the detector (``detector_noise/noise.cir`` in the bench
+folder). The DATA input stage is biased at its trip point with CLK high, so the comparator
+evaluates, and the CLK input stage at its own trip point. The output noise of each first stage from
+1 MHz to 20 GHz is divided by its low-frequency gain. The two are added in power. The inputs are driven from ideal sources, so the
+DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms and the CLK stage
+174 uV, 371 uV in all (``detector_noise_uv``).
 
 Results
 -------
 
-Clean-clone run of the CI script at commit a831a52 (``signoff run``, schematic with estimated
-wire loads):
+The runs below are ``signoff sim signoff/jarim.toml loop --corner tt`` on the schematic with
+estimated wire loads, with this bench on the blocks, logic and model of commit a35c6fa. The model
+of that commit has no period memory, so in these runs the local fit drew the band line through the
+injected ring's effective frequency, N over the reference period less the injected replaced-cycle
+error, in place of the free-running one. Run A fitted at codes 505 and 569 only, run B added the
+second pair (442 and 506), and run C is run B with the DTC's 8 um reset device and the DAC's 25 %
+higher range.
 
-==========================  ==============  ================  ================
-Figure                      tt (full form)  slow (two runs)   fast (two runs)
-==========================  ==============  ================  ================
-locked                      1               1                 1
-offset, signed (ps)         +5.90           +1.42             -6.30
-spur (dBc)                  -39.9           -39.8             -31.8
-power (mW)                  2.26            2.06              2.51
-step agreement (%)          13.6            16.8              31.5
-start code move (LSB)       -65.5           -75.2             -58.5
-fallback offset (ps)        -0.90           -1.06             -3.00
-fallback spur (dBc)         -47.4           -38.4             -31.1
-==========================  ==============  ================  ================
+=============================  ==========  ==========  ==========
+Figure                         run A       run B       run C
+=============================  ==========  ==========  ==========
+model's start code (LSB)       474.83      466.86      RUNC_CODE
+model OTW, DBT                 -3, 33      -3, 21      RUNC_OTWDBT
+start_code_error_lsb           -0.95       -1.09       RUNC_ERR
+settle test by cycle 40        no          no          RUNC_SETTLE
+offset, signed (ps)            (+15.64)    (+0.99)     RUNC_SPO
+spur (dBc)                     (-34.5)     (-43.0)     RUNC_SPUR
+power_mw                       2.265       2.265       RUNC_POWER
+step_error_pct                 14.43       20.27       RUNC_STEP
+step_code_right                1           1           RUNC_STEPCODE
+step_one_right                 0           0           RUNC_STEPONE
+locked                         0           0           RUNC_LOCKED
+detector_noise_uv              371.5       371.5       371.5
+wall time (min)                35.0        33.9        RUNC_WALL
+cpu_s                          3221        3737        RUNC_CPU
+=============================  ==========  ==========  ==========
 
-At tt the replaced-cycle error starts near 0 ps and rises to +5 to +10 ps over the first 60
-lock cycles (``doc/loop_lock_tt.png``). The loop bench took 74 minutes at tt in that run (about
-20 minutes of block benches, model and start-code search, then the two transistor runs side by
-side), 36 minutes at slow and 45 minutes at fast, each beside up to seven other sign-off runs.
+Offsets and spurs in parentheses come from the bench log: a run that has not settled prints
+neither. The machine ran up to about ten other ngspice sessions beside these runs. The transistor
+part (71 cycles of the lock run beside the two step-one runs of 44) took about 29 minutes of the
+wall time. The ``fallback`` bench and the slow and fast corners have not run in this form.
 
-Open points
------------
-
-* The transistor runs carry no noise. Step two's digital bias (DBT, 43 of 128 at tt) is set by
-  the model, whose detector has 1 ps rms of noise, so that the bias moves the balance by a
-  fraction of a picosecond. A noiseless detector instead gives the same sign until the integral
-  path has moved the ring far enough to balance the bias, so the bias moves the transistor
-  loop's offset by several picoseconds (+5.9 ps at tt with DBT 43; an earlier tt run with DBT 77
-  from a start 9 LSB lower settled near 0 ps). The noise budget, not built yet, is to set the
-  model's detector noise.
-* At the fast corner the 10 cycles of the short form swing from -18.6 to +3.1 ps, which gives
-  the missed spur (-31.8 dBc) and the step agreement of 31.5 %.
-* The two runs on transistors at tt take about an hour beside the rest of the sign-off run,
-  which keeps the CI run near 90 minutes.
+``doc/loop_lock_tt.png`` shows the replaced-cycle error and the lock flag of run B's lock run
+(``python3 benches/plot_loop.py`` on its ``transistor_cal/waveform.txt``). The error stays within
+a few picoseconds of zero while the detector calls the ring early in every cycle, and the late
+reference step shows at cycle 60.
 
 Simulation settings
 -------------------
@@ -96,9 +161,10 @@ Simulation settings
   source whose corners force a point every 10 ps within 300 ps of each reference rising edge.
 * ``bypass=1``, which skips the evaluation of devices whose terminals have not moved. It took a
   quarter off the device load time, because most of the DAC's 31 unary cells sit still.
-* Runs that do not wait for each other (the two codes of a start-code pass, the lock run and the
-  step run) go side by side, each as its own single-threaded ngspice, so the bench takes two
-  cores for part of its time.
+* ``klu`` in every transient. The ``.noise`` run keeps the sparse solver, because KLU breaks it.
+* Runs that do not wait for each other go side by side, each as its own single-threaded ngspice:
+  the ring and detector benches, the NBIAS probe and the ``.noise`` run, the two codes of the local
+  fit, and the lock run with the two step-one runs. The bench never holds more than three.
 * ``xtrtol=7``. XSPICE cuts the truncation tolerance to 1 when bridges are present, which
   doubled the number of time points. The logic reads the detector and TC 5 ns away from any edge,
   so the analog default serves.
@@ -106,21 +172,38 @@ Simulation settings
 Design failures
 ---------------
 
+The transistor loop did not settle from the model's codes.
+  In the first run of this sequence (``signoff sim signoff/jarim.toml loop --corner tt``,
+  schematic) the local fit ran at codes 505 and 569, where the injected replaced-cycle error was
+  +77 and +237 ps, and extrapolated it linearly to zero at code 474. The first period after the
+  replaced edge grows with that error (+29 ps at +103 ps of error, -5 ps at -32 ps, at codes 554
+  and 490 of a scratch run), so the error falls faster than the line near the lock code. The
+  transistor ring started 12 ps fast, the detector called it early in every cycle from cycle 4 on,
+  and the integral path at tracking gain (1.5 code units of 64 a cycle with DBT 33) had moved it
+  1.4 LSB of the 5 needed by cycle 70. The settle test never passed, so the run printed no offset
+  or spur and was not locked. A lock code outside the two codes is now measured again with a pair
+  around it.
+
+The detector called the ring early in every cycle.
+  In runs A and B (Results) the detector's Q stayed high from trace cycle 4 to the end, while the
+  replaced-cycle error of run B stayed between -5 and +6 ps, and OTW 32 codes either side of the
+  model's did not change it. The integral path slewed the ring down at 1.5 code units a cycle, so
+  the settle test never passed. The detector bench, with a single DTC edge, gives -3.5 ps
+  untrimmed, but the osc-side DTC of those blocks recharges its node x only partly in the 700 ps
+  low phase of OSC and loses most of its trim at ring rate (design review, finding 15), so the
+  in-loop balance lay outside what the model predicts. RUNC_NOTE
+
+Step one moved OTW up from both sides.
+  In run A both step-one runs, at OTW 13 and -19 around the model's -3, gave four post-gate
+  samples of 1 and moved OTW up by 8. The post-gate sample carries twice the period error less the
+  offset, and the 12 ps period error of the unsettled ring outweighed 16 codes of OTW. The runs
+  now start 32 codes either side. In run B, at 29 and -35, both still moved up, because the
+  detector called the ring early in every cycle (above).
+
 The first loop run hit the bench's 60-minute limit.
   With the XSPICE truncation tolerance of 1 and a 10 ps step everywhere, the loop needed about
   19 ms a time point and about 45 CPU minutes a microsecond at tt. We set ``xtrtol=7``, keep
-  10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part. At tt
-  the loop then takes about 1.6 CPU seconds a nanosecond beside three other runs, and about 3 with
-  a whole sign-off run beside it (a 500 ns fallback run took 26 minutes there), so the ``loop``
-  bench is the longest of the sign-off run.
-
-The tt loop bench hit its 75-minute limit.
-  After the DTC fix, a ``signoff sim`` run of the loop bench at tt, with up to six other runs on
-  the machine, spent about 25 minutes on block benches, model and start-code search and was
-  stopped inside its 119-cycle transistor run (about 2.7 CPU s a simulated ns there). The step
-  response now has a run of its own beside the 108-cycle lock run, the start-code runs go side
-  by side, slow and fast use the two-run form, and the bench limit is 110 minutes; the
-  clean-clone run then took 74 minutes at tt.
+  10 ps only near the reference edges, turn on ``bypass`` and shorten the settling part.
 
 The ring drifted 0.3 % slow during the first lock run.
   The bridges from the logic give 0 at the operating point, so the run started at band 0 and code
@@ -134,60 +217,48 @@ The ring kept drifting after the start codes were fixed.
   Switching in the ring and the osc-side DTC lifts NBIAS by about 1 mV (tt), and the DAC's
   filtered copy (about 66 kOhm into the gate area of its sources) follows it with a time constant
   near a microsecond. Started from the operating point, the free-running frequency at one code
-  read 710.3 or 711.9 MHz depending on how the ring was started, and the loop would track a drift
-  of that size only at acquisition gain. The filtered node now starts at the running value of
-  NBIAS taken from a probe run, which the specification allows as a preset voltage. A later run
-  with this preset (tt, 70 cycles) walked the same way, and its logic trace shows the cause: the
-  detector reports an early ring while the replaced cycle is short, so the integral path lowers
-  the code until the detector balances near -35 ps. The in-loop detector-DTC-multiplexer offset
-  was therefore about -35 ps, where the detector bench measured +0.08 ps with a 120 ps OSC edge
-  against the ring's real edge of about 540 ps. In the clean-clone sign-off run before the fix
-  (tt) the lock flag held, but the replaced-cycle error drifted from -5 to -35 ps over 60
-  cycles and stayed beyond 30 ps in 36 of the 100 lock cycles (offset 24.9 ps, spur -34.6 dBc,
-  power 2.16 mW, schematic).
+  read 710.3 or 711.9 MHz depending on how the ring was started. The filtered node now starts at
+  the running value of NBIAS taken from a probe run, which the specification allows as a preset
+  voltage.
 
 The offset followed the ring's edge rate.
   The osc-side DTC fired near the NMOS threshold of its switch and the multiplexer near
   mid-rail, so the ring's slow OSC edge reached the detector early against the multiplexer
   (detector note, "Offset followed the ring's edge rate"). Each DTC now starts with a replica
-  of the multiplexer path, and the detector bench takes OSC from two real ring stages. The
-  fallback bench at tt (``signoff sim signoff/jarim.toml fallback --corner tt``, schematic),
-  with OTW and DBT at 0, then settled at -2.76 ps against the detector bench's -3.47 ps.
+  of the multiplexer path, and the detector bench takes OSC from two real ring stages.
 
 The fast corner found a false operating point.
   With the ring held at one wavefront, dynamic gmin stepping failed at the fast corner and true
   gmin stepping ended on a point with every logic buffer at mid-rail, VDD drawing 250 mA and
-  NBIAS at 954 mV instead of 785 mV. The NBIAS probe then read 837 mV while NBIAS was still
-  falling, the preset DAC bias ran the ring near 895 MHz in band 6, and the start-code search
-  saw no change with the code. Both decks now find the operating point by source stepping with
-  a 10 GOhm shunt on every node, which at tt and slow gives the same point within 10 uV, and a
-  log that reports a failed stepping method stops the bench.
+  NBIAS at 954 mV instead of 785 mV. Both decks now find the operating point by source stepping
+  with a 10 GOhm shunt on every node, which at tt and slow gives the same point within 10 uV, and
+  a log that reports a failed stepping method stops the bench.
 
 The ring came up at twice its frequency at the fast corner.
   Released from its metastable operating point with only OSC held low, the ring started with
-  several edges in flight and ran near 1.4 GHz in band 6, where one edge gives about 710 MHz, with
-  the period still creeping after 40 ns. Both free-running runs of the start-code search then read
-  the same drift and the search stopped. The ring now starts with one wavefront: the stage
-  outputs alternate and OUT disagrees with OSC at the multiplexer.
-
-The slow loop lost lock after 47 cycles from a free-running start code.
-  The start code was the transistor code of the model's free-running frequency. At the slow
-  corner (full form, after the DTC fix) the replaced-cycle error started at +10 to +16 ps and
-  fell only to +5 ps in 45 cycles at tracking gain, with the detector giving the same sign in
-  nearly every cycle, so the 64-cycle sign sum passed 48, loss of lock restarted acquisition and
-  the error settled into a limit cycle near -31 ps (offset 12.4 ps, spur -33.4 dBc; lock 0).
-  After an injected edge the ring's next periods are shorter than its free-running ones (8 ps
-  for the first at tt), so the free-running match leaves the loop a few LSB off its lock code.
-  The start code is now found with injection on, at the replaced-cycle error the model settled
-  at.
+  several edges in flight and ran near 1.4 GHz in band 6, where one edge gives about 710 MHz. The
+  ring now starts with one wavefront: the stage outputs alternate and OUT disagrees with OSC at
+  the multiplexer.
 
 The model's start code was 83 LSB off on transistors.
   The model's straight band line gave 700.0 MHz at code 439.6 in band 4, where the transistor
   ring ran at 682.7 MHz (tt). An offset that large takes the integral path at tracking gain more
-  than a thousand cycles and trips loss of lock first. The start code is now moved on the
-  transistor ring itself, and the extrapolated first guess (526.3) is measured again around
-  itself (522.7).
+  than a thousand cycles. The model's band line is now corrected near the lock code from the
+  transistor ring itself (local fit, above).
 
-The detector bench and the model counted the offset with opposite signs.
+The transistor offset was the start-code search's target.
+  An earlier form of this bench moved the start code on the transistor ring until the injected
+  replaced-cycle error equalled the model's settled offset, and the integral path, at most 0.042
+  LSB a cycle, could not move the loop far from there in 18 or 108 cycles. The printed offset was
+  therefore the search's target. The search is gone. The transistor loop starts from the model's
+  codes, finds its own balance, and is measured only after the settle test.
+
+An aborted transient was measured.
+  With a ``.control`` block, ``ngspice -b`` exits 0 after "Timestep too small" and
+  "simulation(s) aborted", and the bench looked for "Error" only before the transient. A lock run
+  that stopped at 1011 ns was measured with its settling cycles in the window. The bench now fails
+  on those messages anywhere in the log and on a waveform that ends before its stop time.
+
+The detector and the model counted the offset with opposite signs.
   The bench takes a late replaced edge as positive, the model a late own edge. ``model/fit.py``
-  now negates the bench's figure, and a test holds the conversion.
+  negates the bench's figure, and a test holds the conversion.

@@ -5,30 +5,35 @@ The model closes the loop around the same RTL that the chip uses. The ring,
 counter, multiplexer and detector are replaced by a phase-domain description in
 Verilog-A (``model/ring.va``, compiled by OpenVAF), and ``jarim_ctrl`` runs in
 ngspice through d_cosim and Verilator. The deck is ``model/loop.cir``. It is
-meant for long runs (calibration, later cold start and the noise budget) and
-for the comparison with the transistor loop on a 50 ps reference step.
+meant for long runs (the cold start from reset, calibration, the settling run
+that starts the transistor loop) and for the comparison with transistors on a
+50 ps reference step.
 
 Ring and counter
 ----------------
 
-The ring's state is its time offset :math:`\tau` in ps, held as a node
-voltage. OUT rises where :math:`\phi = N f_{ref}(t + \tau)` passes an integer,
-and the counter's replaced edge falls where :math:`c = f_{ref}(t + \tau)`
-passes an integer. Between injections the offset integrates the ring's
-frequency error:
+The ring's state is the counter's time offset :math:`\tau` in ps, held as a
+node voltage. The counter's replaced edge falls where
+:math:`c = f_{ref}(t + \tau)` passes an integer, and OUT rises where
+:math:`m\,c` does, :math:`m` being the counter modulus that the logic drives on
+its N outputs (4 during the band search, N otherwise). Between injections the
+offset integrates the ring's frequency error:
 
 .. math::
 
-   \frac{d\tau}{dt} = \frac{f(b, D)}{N f_{ref}} - 1 + S(c)\,
-   \frac{T_{ref}}{2\pi t_{pull}} \sin\frac{2\pi(\tau^* - \tau)}{T_{ref}},
-   \qquad \tau^* = -(d_{ref} + t_{mux,inj})
+   \frac{d\tau}{dt} = \frac{f(b, D)}{m f_{ref}} - 1
+   + S(c)\,\frac{T_{ref}}{2\pi t_{pull}} \sin\frac{2\pi(g - \tau)}{T_{ref}}
+   - I\,m f_{ref} \sum_{k=1}^{3} W_k(c)\,\bigl(e_k + s_k (x - x_0)\bigr)
 
 with :math:`f(b, D) = f_{lo}(b) + (f_{hi}(b) - f_{lo}(b))\,D/1023`, the
 straight line of band :math:`b` against the DAC code :math:`D` after the
-delta-sigma modulator, and :math:`d_{ref}` the reference's own delay (the phase
-step). Keeping :math:`\tau` rather than the total phase as the state keeps the
-node small, so the solver's relative tolerance acts on picoseconds and not on
-thousands of cycles.
+delta-sigma modulator. Keeping :math:`\tau` rather than the total phase as the
+state keeps the node small in lock, so the solver's relative tolerance acts on
+picoseconds. In the band search the counter runs at modulus 4 with the ring at
+up to 1.09 GHz, so :math:`\tau` grows by up to 1.7 ps every ps, to some
+microseconds. Every term is
+periodic in one reference cycle, so this costs no accuracy: a settling run
+started 10 µs away from the lock phase gave the same offset within 0.04 ps.
 
 The select window :math:`S(c)` is a smooth function of the counter phase,
 multiplied by RSTB and by the inverse of GATE. It opens a tenth of a ring cycle
@@ -40,11 +45,45 @@ reference cycle away from the window. GATE does not stop it, RSTB low does.
 Injection
 ---------
 
-Injection is a continuous phase pull during the window. The pull is periodic
-in one reference cycle, so it takes the nearest reference edge, and with
-:math:`t_{pull} = 10` ps it settles within a few tens of picoseconds of the
-window opening. The replaced edge then lies :math:`t_{mux,inj}` after REF,
-less a lag of the frequency error times :math:`t_{pull}` (0.02 ps at 0.2 %).
+Injection is a continuous phase pull during the window toward
+
+.. math::
+
+   g = \tau_f + \beta\,\mathrm{wrap}(\tau^* - \tau_f), \qquad \tau^* = -(d_{ref} + t_{mux,inj})
+
+where :math:`\tau_f` is the ring's own edge (below), :math:`d_{ref}` the
+reference's own delay (the phase step) and :math:`\beta` the injection
+strength, the share of the phase error that one injection removes. The
+multiplexer replaces the edge outright, so :math:`\beta = 1`. It is a run
+setting (``--strength``) for the test that shows the step comparison can tell
+a wrong injection from a right one. With :math:`t_{pull} = 10` ps the pull
+settles within a few tens of picoseconds of the window opening.
+
+Period memory
+-------------
+
+On transistors the periods after an injected edge are not the free-running
+ones. The first is longer by about 9 ps at tt when the edge is not moved, and
+longer still the further the reference moved it later. The model adds the error
+:math:`e_k + s_k (x - x_0)` to the k-th period after the replaced edge,
+:math:`k = 1` to 3, through the windows :math:`W_k(c)`, each one ring period
+long. Here :math:`x` is the move of the last injected edge (ps, later
+positive), held from the end of the window, and :math:`I` holds whether that
+window injected, because GATE may change within the three periods.
+
+The errors come from a block run on transistors, made by the model bench at
+every corner: the analog top level with the logic held at the model's band and
+code for N = 7, the real bias, DAC, counter, multiplexer and loads. The ring
+runs free for three reference cycles, is injected for six, and runs free
+again. The free-running period is interpolated in time between the two free
+spans, because the DAC's filtered bias is still settling. Over the third and
+fourth injected cycles we take the move :math:`x_0` (the replaced period less
+the free period) and the three errors :math:`e_k`. The last injected REF edge
+comes 80 ps early, and the change of the three errors over the change of the
+move gives the slopes :math:`s_k`. The model's code leaves the transistor ring
+about 0.9 % fast at tt, so :math:`x_0` is about 80 ps and the early edge brings
+the move near zero, where the locked loop works. The first two injected cycles
+are left out: the counter realigns there and swallows an edge.
 
 Detector
 --------
@@ -57,24 +96,24 @@ edge the model forms
 
 .. math::
 
-   x = \tau_f + d_{ref} + t_{mux,inj} + \delta + \mathrm{OTW}\,t_{LSB} + n_k
+   x_d = \tau_f + d_{ref} + t_{mux,inj} + \delta(\mathrm{OTW}) + n_k
 
-and Q = 1 (ring early) when :math:`x > 0`. Here :math:`\delta` is the
-detector-DTC-multiplexer offset at OTW = 0, signed so that a positive value
-means the ring's own edge reaches OUT after the injected edge at the detector's
-balance point, and :math:`n_k` is a random timing error drawn once per
-reference cycle (seeded, written by the run script as a PWL source). A loop
-that balances at :math:`x = 0` locks with the replaced cycle short by
-:math:`\delta + \mathrm{OTW}\,t_{LSB}`, which calibration drives to zero.
+and Q = 1 (ring early) when :math:`x_d > 0`. Here :math:`\delta(\mathrm{OTW})`
+is the detector-DTC-multiplexer offset at the present OTW, a table of every
+code from −127 to 127 signed so that a positive value means the ring's own
+edge reaches OUT after the injected edge at the detector's balance point. :math:`n_k` is a random timing
+error drawn once per reference cycle (seeded, written by the run script as a
+PWL source). A loop that balances at :math:`x_d = 0` locks with the replaced
+cycle short by :math:`\delta(\mathrm{OTW})`, which calibration drives to zero.
+Because the whole curve is used, a DTC whose codes are not monotonic misleads
+step one in the model as it would on the chip.
 
-The comparison is a continuous track-and-hold. It tracks :math:`x` in an
+The comparison is a continuous track-and-hold. It tracks :math:`x_d` in an
 aperture of 100 ps around the REF edge and holds it until the next one, both
 as a sign on node ``q`` (read by the logic through an ``adc_bridge`` 5 ns later)
 and as a time on node ``error``. Because :math:`\tau_f` moves at the slip rate
-through the aperture, it is taken back to the REF edge itself. Over 272
-noiseless cycles at N = 7 the held time agreed with the value computed from
-the logged DAC codes within 0.09 ps (0.03 ps rms). The sign has a linear
-region of 0.05 ps, well below the timing noise.
+through the aperture, it is taken back to the REF edge itself. The sign has a
+linear region of 0.05 ps, well below the timing noise.
 
 Logic interface
 ---------------
@@ -125,6 +164,10 @@ of each list is the most significant bit.
    * - 4:0
      - band
 
+The deck turns the N bits back into a voltage, the counter modulus of the ring
+model, so the band search runs the counter at modulus 4 exactly when the logic
+says so.
+
 The shim of ngspice 45 packs each vector with a 32-bit shift, so a vector can't
 be wider than 32 bits. The DTC pair therefore leaves as sign and magnitude. Only
 one side is ever nonzero, so a deck that drives two DTCs rebuilds them with
@@ -148,7 +191,7 @@ Parameters
 ----------
 
 ``model/fit.py`` writes the parameter file of a corner from the block benches
-of that corner.
+of that corner, and the model bench adds the period memory.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +202,44 @@ of that corner.
    * - :math:`f_{lo}(b)`, :math:`f_{hi}(b)`
      - band_low_mhz, band_high_mhz
      - ring bench, ``tuning.csv`` with columns band, code, mhz; least-squares line per band, every band needs two codes or more
-   * - :math:`\delta`
-     - offset_ps
-     - pdmux bench, ``offset_signed_ps``
+   * - :math:`\delta(\mathrm{OTW})`
+     - dtc_curve_ps
+     - pdmux bench, ``dtc_curve.csv`` with columns otw, offset_signed_ps, sign turned; by default beside the pdmux output, else ``--dtc-curve``
    * - :math:`t_{mux,inj}`
      - t_mux_inj_ps
      - pdmux bench
    * - :math:`t_{mux,osc}`
      - t_mux_osc_ps
      - pdmux bench, used only to draw OSC
-   * - :math:`t_{LSB}`
-     - dtc_lsb_ps
-     - pdmux bench
+   * - :math:`e_1, e_2, e_3`
+     - injected_period_error_ps
+     - injected block run of the model bench, ``--injected-period-error-ps``
+   * - :math:`x_0`
+     - injected_moved_ps
+     - the same run, ``--injected-moved-ps``
+   * - :math:`s_1, s_2, s_3`
+     - injected_period_slope
+     - the same run, ``--injected-period-slope``
+   * - :math:`\beta`
+     - ``--strength``
+     - run setting, 1
    * - :math:`\sigma_n`
      - ``--noise-ps``
-     - run setting, 1 ps by default, the design point of the loop budget (JARIM architecture, Budgets) until the noise budget gives the corner's value
+     - run setting, 1 ps by default, the design point of the loop budget (JARIM architecture, Budgets)
 
-The remaining constants (pull and tracking time constants, aperture, edge
-widths) are numerical. With all of them halved, a noiseless 300-cycle run at
-N = 7 gave the same DAC code in every cycle and the same held detector values
+The pdmux bench measures the balance at OTW 0, at each single bit of either
+sign (1, 2, 4 to 64) and at the ends (±127). The fit builds every other code
+by adding the steps of the bits that are set, as the binary-weighted loads
+add, and keeps the measured ends. The measured ends less the sum of the bits
+go to dtc_curve_end_error_ps (3.31 and −1.47 ps at tt). A file with every
+code is taken as it is. The file also keeps offset_ps and dtc_lsb_ps from the
+pdmux figures. A
+parameter file without the memory keys gives a ring without period memory, and
+one with injected_period_error_ps alone a memory that does not change with the
+move. The run log says which. The remaining constants (pull and tracking
+time constants, aperture, edge widths) are numerical. With all of them halved,
+a noiseless 300-cycle run at N = 7 of the model as it was before the period
+memory gave the same DAC code in every cycle and the same held detector values
 within 0.09 ps.
 
 Running
@@ -186,16 +248,20 @@ Running
 Build and run with::
 
    python3 model/fit.py --corner tt --tuning RING_DIR/tuning.csv \
-       --pdmux PDMUX_DIR/pdmux.txt --out build/model/tt/params.json
-   python3 model/run.py --params build/model/tt/params.json \
-       --run-dir build/model/tt --n 7 --mode cal
+       --pdmux PDMUX_DIR/figures.txt --out RUN_DIR/params.json
+   python3 model/run.py --params RUN_DIR/params.json --run-dir RUN_DIR --n 7 --mode cal
+   python3 model/run.py --params RUN_DIR/params.json --run-dir RUN_DIR/cold_7 --n 7 \
+       --cold-start --cycles 2500
 
-``run.py`` compiles the Verilog-A and the wrapper into ``RUN_DIR/build``
-(``openvaf model/ring.va -o RUN_DIR/build/ring.osdi``, then
-``ngspice vlnggen -- -Wno-fatal --top-module jarim_cosim tb/jarim_cosim.sv
-rtl/*.sv`` in ``RUN_DIR/build/cosim``). It picks the band and DAC code nearest
-mid-scale for the lock frequency, starts the ring 100 ps ahead of its lock
-phase with calibration at step one, and runs 2000 reference cycles. It writes:
+``run.py`` compiles ``model/ring.va`` into the run folder on every run, so the
+ring always matches its source, and the logic into ``RUN_DIR/build`` (``ngspice
+vlnggen -- -Wno-fatal --top-module jarim_cosim tb/jarim_cosim.sv rtl/*.sv``)
+unless ``--no-build`` names a folder that holds it.
+
+Without ``--cold-start`` it picks the band and DAC code nearest mid-scale for
+the lock frequency, starts the ring 100 ps ahead of its lock phase with
+calibration at step one, and runs 2000 reference cycles (the settling run). It
+writes:
 
 - ``codes.json``, the band, code, OTW, DBT and calibration state reached, from
   which the transistor loop starts;
@@ -203,97 +269,227 @@ phase with calibration at step one, and runs 2000 reference cycles. It writes:
   50 ps REF step, one row a reference cycle (replaced-cycle error, OUT phase
   after REF, held detector error, DAC code), cycle 0 being the first REF edge
   after the step;
-- ``model.log``, and on standard output ``locked``, ``spo_ps`` and ``cpu_s``.
+- ``model.log``, and on standard output ``locked``, ``spo_ps``,
+  ``spo_signed_ps`` and ``cpu_s``.
 
 The run stops with an error if the logic asks the counter for another N than
-the model runs at.
+the model runs at. Lock, offset and spur are taken by ``meas.loopfig`` over
+the last 100 reference cycles. The OUT edges are computed from :math:`\tau`
+rather than read off the drawn OUT waveform, which the 100 ps step would blur.
 
-Lock, offset and spur are taken by ``meas.loopfig`` over the last 100 reference
-cycles. The OUT edges are computed from :math:`\tau` rather than read off the
-drawn OUT waveform, which the 100 ps step would blur.
+Cold start
+----------
 
-Results
--------
+With ``--cold-start`` the logic starts from reset with ``preset_en`` low, so it
+runs its band search (GATE high, counter at modulus 4, DAC at mid-scale),
+acquisition, lock detection and both calibration steps on the model ring. The
+cold-start time is taken from the release of reset to the clock edge after
+which ``cal_done`` and ``lock`` stay high, and ``cal_fail`` and ``fallback``
+low, to the end of the run. A run that does not end that way fails. The script
+prints ``cold_start_us`` besides the settling run's figures, and logs the band
+moves of the search.
 
-The figures below come from ``python3 model/run.py --n 7 --mode cal`` at tt
-with test parameters written by hand (offset 20 ps, DTC LSB 1 ps,
-t_mux_inj 80 ps, bands falling 5.3 % a band code from 1410 MHz with a 19 % fine
-span). They are model results and show the mechanics only, not a corner of the
-design.
+Model bench
+-----------
+
+``benches/model.py`` is the command of the ``model`` bench. At each corner it
+runs the ring bench (``--tuning-only``) and the pdmux bench, builds the logic
+from ``rtl/``, fits the model, makes the injected block run and fits again
+with the period memory. It then runs the settling run at N = 7 and the cold
+start at N = 4, 5, 6 and 7, two ngspice sessions at a time, and the noise
+budget (``model/budget.py``). It prints:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (model, test parameters, tt)
-     - OTW
-     - DBT
-     - cal_done at cycle
-     - Offset (ps)
-     - Spur (dBc)
-   * - N = 7, cal, 2000 cycles, offset 20 ps, LSB 1 ps
-     - −21
-     - −72
-     - 947
-     - +0.09
-     - −82.7
-   * - N = 7, fallback, 1000 cycles
+   * - Figure
+     - Meaning
+   * - model_locked, model_spo_ps, model_otw, model_dbt
+     - settling run at N = 7
+   * - injected_period_error_1_ps to _3_ps, injected_moved_ps, injected_period_slope_1 to _3
+     - period memory from the injected block run
+   * - cold_start_n4_us to cold_start_n7_us
+     - cold start at each N
+   * - cold_start_us
+     - the slowest of them
+   * - rj_ps, crossover_mhz and the budget's other figures
+     - noise budget
+   * - cpu_s
+     - CPU time of the bench and everything it ran
+
+With ``--record-step CSV`` it also records the step response of the injected
+ring on transistors (logic held, REF 50 ps late from cycle 8), which the model
+tests compare with the model.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/jarim.toml model --corner
+tt`` (model, with the ring, pdmux and injected runs on the schematic), on the
+RTL of this work tree at the time of the run. Slow and fast were not run.
+
+.. list-table:: Period memory, injected run at tt (schematic), band 6, DAC 543, N = 7
+   :header-rows: 1
+
+   * - Period after the replaced edge
+     - 1
+     - 2
+     - 3
+   * - Error at a move of 67.0 ps (ps)
+     - +23.13
+     - −1.18
+     - +0.19
+   * - Change with the move (ps a ps)
+     - +0.208
+     - −0.029
+     - +0.018
+   * - Error at no move (ps)
+     - +9.19
+     - +0.73
+     - −1.01
+
+The free-running period was 1417.3 ps before and 1414.9 ps after injection,
+so the model's code leaves the transistor ring 0.9 % fast.
+
+.. list-table:: Cold start, model at tt, 2500 reference cycles each
+   :header-rows: 1
+
+   * - N
+     - Band found
+     - Search done (µs)
+     - Lock (µs)
+     - Last OTW move (µs)
+     - Calibration done (µs)
+     - Offset after (ps)
+   * - 4
+     - 17
+     - 4.56
+     - 9.06
+     - 12.84
+     - 15.97
+     - −10.00
+   * - 5
+     - 12
+     - 4.54
+     - 9.04
+     - 13.95
+     - 17.03
+     - −7.96
+   * - 6
+     - 9
+     - 4.53
+     - 9.03
+     - 12.81
+     - 15.94
+     - −8.50
+   * - 7
+     - 6
+     - 4.53
+     - 9.67
+     - 13.45
+     - 16.58
+     - −8.69
+
+``cold_start_us`` is 17.03 (N = 5) against the limit of 20. The band search
+takes its six steps of about 75 cycles as planned. Acquisition and lock take
+4.5 to 5.1 µs where the cold-start budget of the JARIM architecture allows 3.2,
+and this eats most of the margin (see the design failures). The offset is the
+mean replaced-cycle error over the last 100 cycles, a long replaced cycle
+positive. It lies 8 to 10 ps short because calibration does not allow for the
+period memory (see the design failures). Each cold start took 52 to 62 s of
+ngspice CPU.
+
+The settling run at N = 7 locked, with calibration done, OTW 11, DBT −36 and
+an offset of −8.81 ps (spur −46.3 dBc). It took 48 s of ngspice CPU and its
+step run 3.3 s. The noise budget in the same run gave rj_ps 3.015 and
+crossover_mhz 0.437 (``doc/budget.rst``).
+
+The whole bench took 2404 s of CPU at tt: 1019 s for the ring bench, 373 s for
+the pdmux bench, 418 s for the noise budget and about 590 s for its own runs
+(the logic build, the injected run and the five model runs). The block benches
+dominate, and the architecture's aim of 10 minutes a corner is not met.
+
+With the DTC load bits reversed (``tests/faults/dtc_bits_reversed.patch``,
+applied by hand to the netlist of that run), the pdmux bench at tt measured
+single-bit steps of −75.2 ps for code 1 and −1.2 ps for code 64, the reverse of
+the design. The cold start then did not end calibrated within 25 µs at N = 4,
+6 and 7 (OTW still moving), and at N = 5 it ended at 18.37 µs with an offset
+of −24.7 ps. The bench therefore fails and so does ``cold_start``. The fault
+was not run through ``signoff run``.
+
+.. figure:: model_cold_tt.png
+
+   Cold start at N = 4 to 7 (model at tt, the ``signoff sim`` run above, drawn
+   from its cold-start runs by the plot of ``benches/model.py --plot``). Band,
+   DAC code and OTW against time after reset.
+
+Step response against transistors
+---------------------------------
+
+``tests/cases/model_step_tt.csv`` holds the replaced-cycle errors of the
+injected ring on transistors at tt (schematic, band 4, DAC 537, logic held,
+REF 50 ps late from cycle 0), written by ``benches/model.py --record-step``.
+The DAC's filtered bias still settles in that run, so the errors drift by about
+3 ps a cycle. The test takes away the straight line through the four cycles
+before the step and compares the next ten cycles with the model's step run
+from ``tests/cases/model_params_tt.json``, by the loop bench's measure: the
+largest difference as a share of the model's peak. Those parameters and the
+recording come from the same earlier tt runs of the block benches and of the
+injected run (band 4, DAC 537, memory +20.82, +0.53 and −0.83 ps at a move of
+78.1 ps), made before the pdmux bench wrote its DTC curve, so the file holds a
+straight line through offset_signed_ps (−3.47 ps) with a slope of dtc_lsb_ps
+(1.125 ps). Its sources say so.
+
+.. list-table:: Replaced-cycle error after a 50 ps REF step (ps), cycles 0 to 3
+   :header-rows: 1
+
+   * - Run
      - 0
-     - 0
+     - 1
+     - 2
+     - 3
+     - Agreement (%)
+   * - Transistors, line taken away
+     - 49.5
+     - −10.6
+     - 0.8
+     - −3.0
      -
-     - −20.24
-     - −36.7
-   * - N = 4, cal, 2000 cycles, offset −25 ps, LSB 0.9 ps
-     - 27
-     - −58
-     - 1102
-     - +0.08
-     - −87.8
+   * - Model, strength 1
+     - 44.1
+     - −14.7
+     - −3.7
+     - −4.4
+     - 12.3
+   * - Model, strength 0.8
+     - 39.6
+     - 3.2
+     - 1.6
+     - 0.6
+     - 34.9
+   * - Model, strength 0.5
+     - 36.6
+     - 21.9
+     - 16.3
+     - 13.9
+     - 88.6
 
-Every run was locked by the measure of ``meas.loopfig`` over its last 100
-cycles (offset there is signed, a long replaced cycle positive). The N = 7
-calibration run took 27.5 s of ngspice CPU for 2000 reference cycles and its
-step run 2.3 s, and the whole script with the Verilator build 48.5 s.
+The cycle after the step is the period memory at work. Without it the model
+gave −1.2 ps there. ``tests/test_model.py`` checks that strength 1 passes the
+20 % bar and strength 0.5 misses it.
 
-On the step run the replaced cycle was 50.66 ps long in the first reference
-cycle after the step and within 1 ps in the next, while the OUT edge stayed
-80.00 ps after REF. An edge-replacement loop passes the reference step to its
-output in one cycle, and the detector sees it once, so the integral path
-hardly moves.
-
-In every run the logic dropped lock at cycle 66, at the end of its first
-64-cycle window after the preset start, although the detector signs were
-balanced. The TC count of that window is short because the counter is held in
-reset by cnt_rstb for the first cycles. The sequencer then reacquires at high
-gain (the code swing from 0.7 µs to 3.3 µs in the calibration figure) and
-calibrates from there. From cycle 16 after the step onward the step run shows
-the same relock.
-
-.. figure:: model_cal.png
-
-   Calibration at N = 7 from preset codes (model, test parameters).
-
-.. figure:: model_window.png
-
-   Two reference cycles around the 50 ps REF step (model, test parameters).
-
-.. figure:: model_step.png
-
-   Replaced-cycle error and detector sample after the step (model, test
-   parameters).
 
 Limitations
 -----------
 
-- N is a parameter of the run. The counter phase is tied to the ring phase, so
-  a change of N inside a run, as the band search at modulus 4 needs, is not
-  modelled, and the cold start can't be run yet.
 - The ring is a straight line per band. DAC nonlinearity, band-switch
   transients and supply dependence are absent.
-- The select window is placed, not timed. Its margins belong to the ring bench.
+- The select window is placed, not timed. Its margins belong to the ring
+  bench. At a change of modulus the counter keeps its phase, so the drawn OUT
+  waveform jumps once; the real counter restarts its count there.
+- The period memory is linear in the edge's move and taken at N = 7 only.
 - The detector has no metastability and no input-dependent delay. The
-  detector noise is a white timing error per reference cycle and stands in
-  for the whole noise budget until that exists.
-- rj_ps and crossover_mhz need the noise budget and are not given.
+  detector noise is a white timing error per reference cycle.
 
 Design failures
 ---------------
@@ -320,3 +516,34 @@ Design failures
 - A preset code chosen for N times the reference frequency was 11 codes above
   the lock point with a 20 ps offset, and the detector sum tripped loss of lock
   in fallback. The preset now allows for the offset.
+- About one trace line in fifteen was lost. ngspice prints its progress
+  without a line end, so the next trace line followed it on the same line
+  and the parser skipped it. The parser now finds the trace anywhere in a
+  line and fails on a gap in the cycle count.
+- The ring was compiled once into a shared build folder, so a run could pair
+  a new ``loop.cir`` with an old ``ring.osdi``. The run script now compiles
+  the ring into its own run folder every time (0.5 s).
+- The first period memory had no effect. Its term was in seconds where the
+  other rates are in ps a second, a factor of 10¹² too small. It showed when
+  the model's step response lacked the −10 ps of the transistor recording in
+  the cycle after the step.
+- The first injected run measured from the second injected cycle, which on
+  transistors holds a swallowed edge while the counter realigns to REF. The
+  bench now leaves out two cycles and fails on any period more than 25 % off
+  the free-running one.
+- Open: acquisition ends wherever its limit cycle of about ±8 codes stands,
+  and tracking at 1/32 LSB a sample then needs up to 3 µs to walk the code
+  back before lock is declared. Acquisition and lock take 4.5 to 5.1 µs in
+  the cold starts above against 3.2 µs in the budget. Ending acquisition with
+  a falling gain, or on the mean code of its last cycles, would recover most
+  of it. The change belongs to the integral path in ``rtl/`` and is not made.
+- Open: with the period memory, calibration settles 8 to 10 ps short in every
+  run above, at the 10 ps limit of the calibrated offset. A post-gate sample
+  follows N free-running periods, while in an injected cycle the first
+  periods carry the memory (8.9 ps in all at tt with no move), so step one
+  balances the detector that far from the injected edge. The calibration
+  would have to allow for the memory, for example by a DBT offset measured on
+  transistors. A settling run of the model without the memory gave −0.8 ps.
+- The bench script ``benches/model.py`` hides the ``model`` package from
+  itself, because Python puts the script's folder first on the path. It loads
+  ``model/run.py`` by its path.

@@ -71,12 +71,12 @@ Offset of the pair is small in time, because the input device sees a full-swing
 buffered edge, where 10 mV is a fraction of a picosecond. The mismatch run below
 includes it together with the mismatch of the buffers.
 
-The longest latch decision seen in a search (CLK pin to one latch output at
-mid-rail, at 0.12 ps from balance) was 194 ps at tt and 295 ps at the slow
-corner. In the tt search the decision took 167 ps at 2 ps from balance and
-176 ps at 0.43 ps, a regeneration time constant near 6 ps. With about 4.8 ns
-left before the logic reads Q, the input window that leaves Q unsettled is
-far below any timing noise.
+The longest latch decision over the cycles of the bench (CLK pin to one latch
+output at mid-rail) is given as ``pd_resolve_ps`` in the results below. On the
+earlier single-edge bench at tt the decision took 167 ps at 2 ps from balance
+and 176 ps at 0.43 ps, a regeneration time constant near 6 ps. With about
+4.8 ns left before the logic reads Q, the input window that leaves Q unsettled
+is far below any timing noise.
 
 DTC
 ---
@@ -84,8 +84,9 @@ DTC
 Each DTC is an input replica of the multiplexer path, a starved inverter, a
 node X with seven binary switched MOS loads, and a restoring inverter. Four
 inversions make OUT follow IN. A rising IN turns on the switch, and X falls at
-the rate set by the mirror current and the load. A falling IN resets X at once
-through an unstarved PMOS.
+the rate set by the mirror current and the load. A falling IN resets X through
+an unstarved PMOS, which must bring X back to VDD within the low phase of OSC
+at ring rate, about 700 ps at 700 MHz.
 
 - The replica is the multiplexer's enabled input NAND and its output NAND, at
   the same sizes, with their other inputs at VDD. The multiplexer decides when
@@ -103,6 +104,15 @@ through an unstarved PMOS.
   power is still only the CV^2f of X.
 - The switch (4/0.15) sits between X and the mirror, with the mirror's source
   at VSS.
+- The reset PMOS is 8/0.15. In a one-off deck (the DTC pair on ``bias``, IN a
+  700 MHz square wave with 450 ps edges, X read just before each rising IN)
+  it brings X back to 1.709 V of 1.71 V at code 127 at the slow corner and to
+  1.89 V at the fast corner. 6 um reached 1.703 V at slow and 1.799 V at tt,
+  the earlier 1 um only 1.14 V at tt.
+- X carries ``Cw_x`` 15 fF. The 127 load gates sit at about 0.5 um pitch, so
+  the metal along them is about 70 um long, 10 fF at 0.15 fF/um, and their
+  poly contact heads add about 5 fF. The fixed capacitance on X sets the
+  code-0 delay, not the LSB.
 - Loads are 127 unit devices (nfet 0.42/0.15, gate on X) in groups of
   1, 2, ..., 64 with C0 the least significant bit. A set bit grounds the
   source and drain of its group, so the channel is inverted over the whole
@@ -111,13 +121,12 @@ through an unstarved PMOS.
 - NBIAS reaches the mirror through a 20 um ``res_high_po_0p35`` (about
   18 kOhm) and a 0.9 pF MOS capacitor. The mirror's gate gets a charge kick
   on every edge, and the filter keeps it off NBIAS, which the other DTC and the
-  DAC share. The kick returns within the same edge, so the mean current is not
-  moved.
+  DAC share. The kick returns within the same edge, but the mean charge of the
+  mirror's channel depends on the rate, so the osc-side current settles slowly
+  once the ring starts (open points).
 
-A one-off code sweep of the reference-side DTC at tt (ngspice deck outside the
-project's benches, DTC driven by ``refbuf`` and loaded by ``pd``) gave 1.05 ps
-per LSB over 133 ps, a monotonic transfer, DNL from -0.45 to +0.12 LSB and an
-INL bow of 4.7 LSB.
+The bench's code steps give the DTC's transfer at ring rate on the osc side
+and at 100 MHz on the reference side (``dtc_curve.csv``, results below).
 
 Reference buffer
 ----------------
@@ -127,108 +136,209 @@ reference-side DTC. The architecture sizes it to match the OSC edge, so that
 slope-dependent delays cancel, but the ring's own OSC edge is 470 to 650 ps at
 700 MHz (10 to 90 %) and changes with band, code and corner, which no fixed
 buffer can follow. The DTCs' input replica removes the need: at tt the REFB
-edge is 129 ps against 537 ps on OSC, and the offset stays near 3 ps.
+edge is 128 ps against 415 ps on OSC (results below).
 
 Offset measurement
 ------------------
 
 ``benches/pdmux.py`` (command bench ``pdmux``) builds the path around the
-three blocks and the multiplexer ``ring_core_mux``:
+three blocks and the real ring core, fed by the real ``bias`` and ``dac``:
 
-- REF is a pulse source with 80 ps edges behind a kit ``buf_2``, then
-  ``refbuf``. REFB carries ``Cw_refb`` 4 fF as at the top level.
-- OSC comes from the ring's last two stages (``ring_core_stage``) at band 4,
-  which runs 700 MHz at tt, driven by a ``buf_2``, with a copy of the ring's
-  starve mirror at the DAC's mid-scale current (200 uA) and the ring's wire
-  loads. OSC also drives the multiplexer, the osc-side DTC and an nfet 1/0.15
-  standing for the counter's OSC input.
-- OUT is loaded by one ``ring_core_stage`` (first ring stage, band 4),
-  an inverter 1.42/2.34 for the counter's clock inputs, an inverter 1/2 for
-  the output buffer and ``Cw_out`` 3 fF.
-- Both DTCs take NBIAS from ``bias``. Every code bit and SEL come through a
-  ``buf_2``. Q carries an inverter input and 2 fF.
+- REF is a piecewise-linear source with 80 ps edges behind a kit ``buf_2``,
+  then ``refbuf``. REFB carries ``Cw_refb`` 4 fF as at the top level. The
+  reference runs at 100 MHz with a 5 ns high phase.
+- OSC comes from ``ring_core`` itself, whose starve current comes from ``dac``
+  and ``bias``. The band and DAC code bits, SEL and every DTC code bit come
+  through a ``buf_2``. OSC also drives the osc-side DTC and an nfet 1/0.15
+  standing for the counter's OSC input. OUT drives the first ring stage inside
+  ``ring_core``, an inverter 1.42/2.34 for the counter's clock inputs and an
+  inverter 1/2 for the output buffer.
+- Both DTCs take NBIAS from ``bias``, which the DAC shares. Q carries an
+  inverter input and 2 fF.
 
-The offset is the period error of the replaced cycle at the detector's balance
-point, as the closed loop sees it. A binary search of 14 steps over a 1.6 ns
-window finds the REF delay at which Q flips (resolution 0.1 ps). With REF at
-that delay, the bench takes OUT's rising edge once with SEL high (through INJ)
-and once with SEL low (through OSC, from the same OSC edge). The offset is the
-first minus the second, so a positive value means the replaced edge comes
-late. The trim on each side is the shift of the balance point from code 0 to
-code 127 on that DTC, with the other at code 0. A reference-side code moves the
-balance, and the replaced edge with it, earlier by about one LSB a code, so a
-positive offset is removed by a positive OTW.
+SEL is high at the operating point, so the first reference edge starts the
+ring through INJ, and SEL falls 450 ps later. The ring then runs free. One
+reference cycle later the bench moves the band by its measured frequency
+(bands are about 8 % apart near 700 MHz), and one cycle after that it sets the
+DAC code, so that the ring runs near 700 MHz (N = 7). The bench measures the
+frequency over the next two reference cycles, which hold the first injected
+edge, fails if it is outside 650 to 750 MHz, and prints the band, the code and
+the frequency.
+
+The compared cycles start with the third reference edge. The transient is one
+ngspice session, paused 2.5 ns before each reference edge. At each pause the
+bench predicts the ring's next rising OSC edge from its last periods, places
+the reference edge against it, and opens a SEL window from 0.3 to 0.35 ring
+periods around it, as the counter does in lock, so every compared edge is
+injected. The DTC codes change 7 ns before each reference edge, so the
+osc-side DTC runs five ring cycles on its new code before the compared edge.
+
+The balance is kept as the skew between the detector's data and clock, timed
+at the outputs of its two first inverters (``datab`` minus ``clkb``, falling).
+Those nodes see the DTC's edge as the latch does but lie ahead of the latch's
+kickback, which moved the latch's own input by up to 13 ps with the reference
+edge's position. Each code-0 cycle's decision bounds the balance (Q = 1 puts
+it above that cycle's skew), and the next edge is aimed at the middle of the
+bounds. The first bounds are 24 ps either side of the skew at which the
+detector's pins cross together. The run fails if two decisions contradict each
+other or if the balance stays at a bound. The code steps take the balance skew
+to be the same at every code. Code cycles are aimed at the same balance but do
+not move the bounds, and ``code_balance_ps`` shows how far their decisions
+disagree with it.
+
+=============  ======  ===========================================
+Cycle          Codes   Use
+=============  ======  ===========================================
+first          0, 0    first bounds
+code           c, c    code step c = 1, 2, 4, 8, 16, 32, 64, 127
+zero           0, 0    reference for the code steps around it
+inject         0, 0    last cycle, offset and path delays
+=============  ======  ===========================================
+
+The cycles run first, zero, 1, 2, zero, 4, 8, zero, 16, 32, zero, 64, 127,
+inject.
+A code cycle sets both DTCs to the same code, and its step on each side is its
+delay (REFB to ``clkb``, OSC to ``datab``) minus the code-0 delay, which is
+interpolated between the code-0 cycles on either side to remove the slow
+drift described under open points.
+
+The offset is the period error of the replaced cycle at the balance, as the
+closed loop sees it. In the inject cycle, the bench takes the reference edge's
+lead on OSC at which the skew would equal the balance, adds REFB to OUT (SEL
+high) and subtracts OSC to OUT on the ring edge before (SEL low). A positive
+value means the replaced edge comes late. A reference-side code delays the
+detector's clock, moves the balance and the replaced edge earlier by about one
+LSB a code, so a positive offset is removed by a positive OTW.
+
+The bench also writes ``dtc_curve.csv`` (``otw,offset_signed_ps``) in its run
+folder, the offset at OTW = 0, ±1, ±2, ±4, ..., ±64 and ±127. A positive OTW
+sets the reference-side code and subtracts its step, a negative OTW sets the
+osc-side code and adds its step. The single-bit codes make a DTC with its load
+bits wired in reverse order stand out.
 
 =================  ======================================================
 Figure             Meaning
 =================  ======================================================
 offset_ps          Magnitude of the untrimmed offset, both codes at 0
 offset_signed_ps   The same with its sign
-trim_ref_ps        Balance shift, reference-side DTC from code 0 to 127
-trim_osc_ps        Balance shift, osc-side DTC from code 0 to 127
+trim_ref_ps        Step of the reference-side DTC from code 0 to 127
+trim_osc_ps        Step of the osc-side DTC from code 0 to 127, at ring rate
 trim_ps            The smaller of the two
 dtc_lsb_ps         Mean of the two trims over 127 codes
 t_mux_inj_ps       REFB to OUT, SEL high, at mid-rail
 t_mux_osc_ps       OSC to OUT, SEL low, at mid-rail
-t_dtc_ref_ps       REFB to PDCLK at balance
-t_dtc_osc_ps       OSC to PDDATA at balance
+t_dtc_ref_ps       REFB to PDCLK in the inject cycle
+t_dtc_osc_ps       OSC to PDDATA in the inject cycle
 pd_skew_ps         PDDATA minus PDCLK crossing at balance
 rise_refb_ps       REFB rise, 10 to 90 %
 rise_osc_ps        OSC rise, 10 to 90 %
-pd_resolve_ps      Longest latch decision time seen in the searches
+pd_resolve_ps      Longest latch decision over the cycles
+code_balance_ps    Least move of the balance that a code cycle's decision
+                   shows against the code-0 bounds, 0 when all agree
+f_osc_mhz          Ring frequency once band and code are set
+ring_band          Band of the run
+ring_dac_code      DAC code of the run
+cpu_s              CPU time of the bench's ngspice session
 =================  ======================================================
 
-Every transient starts from the operating point with one edge on each side.
-A DTC run over four reference cycles at 100 MHz (tt, outside the benches) gave
-the fourth delay within 0.2 ps of the first at code 0 and within 0.9 ps at code
-127, so the bias filter has settled and single edges stand for steady running.
-All runs are one ngspice process, single thread, with the sources altered
-between transients. The transient step is 10 ps. On an earlier sizing at tt, a run at 2 ps moved
-the offset by 0.3 ps and the trims by at most 1.1 ps, at four times the CPU
-time.
+The transient step is 10 ps with trap integration and the KLU solver. A
+maximum step of 25 ps moved the osc-side DTC's delay by 2 to 3 ps, and
+breakpoints spaced 10 ps apart around the compared edges cost more than a
+uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 
 Results
 -------
 
-Schematic with estimated wire loads, on the DTC with its input replica and the
-OSC edge from two ring stages: the clean-clone CI run at commit a831a52, which
-gave the same figures as single-corner ``signoff sim signoff/jarim.toml pdmux
---corner C`` runs of the same files.
+Schematic with estimated wire loads, on the DTC with the 8 um reset and the
+bench described above. The slow and fast corners come from ``signoff sim
+signoff/jarim.toml pdmux --corner slow,fast --samples 0 -j 2``, tt and its 10
+mismatch samples from ``signoff sim signoff/jarim.toml pdmux --corner tt -j 2``,
+both on a machine running ten to twelve other processes on its eight cores.
 
-========================  ===========  =============  =============  ========  ==============  ==============  ========
-Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise
-========================  ===========  =============  =============  ========  ==============  ==============  ========
-tt                        -3.47        144.8          140.8          1.13      112.8           121.7           537 ps
-slow (ss, 1.71 V, 125 C)  -3.17        113.7          109.8          0.88      145.7           175.6           647 ps
-fast (ff, 1.89 V, -40 C)  -2.95        151.7          152.6          1.20      88.5            79.7            468 ps
-========================  ===========  =============  =============  ========  ==============  ==============  ========
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise (ps)  Band, code  Ring (MHz)
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+tt                        +5.35        151.0          162.2          1.23      112.2           122.6           415            6, 511      698.8
+slow (ss, 1.71 V, 125 C)  +4.48        126.5          134.4          1.03      144.7           167.3           444            5, 546      699.5
+fast (ff, 1.89 V, -40 C)  +10.89       158.2          172.0          1.30      88.2            82.7            432            9, 428      696.2
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
 
-Mismatch at tt, 10 samples (same run): offset magnitude 0.01 to 14.3 ps (signed -14.3 to +5.5 ps), trim 122.3
-to 147.1 ps, LSB 0.97 to 1.18 ps. The weakest trim over corners and samples
-(109.8 ps, slow) is 7.7 times the largest untrimmed offset (14.3 ps, mismatch
-sample 2), against the specification's 1.3.
+========================  ============  ===============  =================  ==============  =======
+Run                       pd_skew (ps)  pd_resolve (ps)  code_balance (ps)  REFB rise (ps)  CPU (s)
+========================  ============  ===============  =================  ==============  =======
+tt                        +6.80         185              0.00               128             363
+slow (ss, 1.71 V, 125 C)  +2.97         283              0.00               155             354
+fast (ff, 1.89 V, -40 C)  +4.38         138              0.14               110             362
+========================  ============  ===============  =================  ==============  =======
+
+Mismatch at tt, 10 samples (same tt run): signed offset -7.04 to +15.04 ps,
+trim on the weaker side 140.9 to 175.2 ps, LSB 1.14 to 1.43 ps,
+code_balance_ps 0.00 to 0.93 ps, CPU 332 to 441 s. The weakest trim over
+corners and samples (126.5 ps, slow) is 8.4 times the largest untrimmed offset
+(15.0 ps, mismatch sample 5), against the specification's 1.3.
+
+At the corners the untrimmed offset comes out positive, where the single-edge
+bench on the 1 um reset gave -3.47, -3.17 and -2.95 ps. The osc-side trim is 5
+to 9 % above the reference side over corners and samples, which the open
+points trace to the creep of the osc-side current.
+
+The offset against OTW (dtc_curve.csv of the same runs) moves by one step a
+code on either side, and every single bit sits in its binary place. At tt the
+single bits add up to 149.5 ps against 151.0 ps at code 127 on the reference
+side and to 158.8 against 162.2 ps on the osc side.
+
+====  =======  =========  =========
+OTW   tt (ps)  slow (ps)  fast (ps)
+====  =======  =========  =========
+-127  +167.50  +138.84    +182.89
+-64   +85.92   +69.42     +96.66
+-32   +45.34   +35.83     +53.69
+-16   +24.99   +19.62     +32.30
+-8    +15.15   +11.90     +21.54
+-4    +10.29   +8.39      +16.43
+-2    +7.93    +6.51      +13.76
+-1    +6.65    +5.58      +12.56
+0     +5.35    +4.48      +10.89
++1    +4.19    +3.55      +9.73
++2    +3.00    +2.57      +8.39
++4    +0.56    +0.80      +5.82
++8    -3.79    -2.62      +0.91
++16   -13.30   -10.06     -8.98
++32   -32.24   -25.33     -29.05
++64   -70.52   -57.27     -69.22
++127  -145.66  -121.99    -147.31
+====  =======  =========  =========
 
 The crossings of the specification's ranges (ss at -40 C, ff at 1.71 V and
-125 C) were run on the DTC before its input replica: offset -12.1 and +3.8 ps,
-trim 190.7 and 74.8 ps. They have not been run on the present DTC.
-
-The LSB follows the bias current, which the beta multiplier lowers in the cold
-and raises in the heat. It spanned 0.59 to 1.50 ps over the crossings, so the
-trim was 75 ps at its smallest (ff, 1.71 V, 125 C), still 6 times the largest
-offset.
-
-In single-corner runs the bench took 108 s (tt), 102 s (slow) and 166 s (fast) of wall time with
-other runs beside it on the machine.
+125 C) were run only on the DTC before its input replica, with the
+single-edge bench: offset -12.1 and +3.8 ps, trim 190.7 and 74.8 ps.
 
 Open points
 -----------
 
-- The OSC edge comes from band 4 at every corner, where 700 MHz lies in band 2
-  at the slow corner and band 6 at the fast corner. With the input replica the
-  offset moved by 0.6 ps for OSC edges from 120 to 570 ps (tt, one-off runs of
-  this bench with the stand-in stage's capacitor changed), so the band matters
-  little.
-- The crossings have not been run on the present DTC.
+- **Osc-side current creeps at ring rate.** In the one-off deck of the DTC
+  section (tt), the osc-side trim rose from 142.7 ps on the first edge to
+  158.0 ps after 140 ns at 700 MHz, and its code-0 delay by 3.8 ps, while the
+  cycle means of NBIAS and the mirror's gate still moved by about 0.1 mV every
+  10 ns. Between discharges the mirror sits in triode with its drain at VSS.
+  At ring rate it spends more of each cycle in saturation, the charge of its
+  channel lifts its gate by about 9 mV when the ring starts, and that charge
+  leaves through the 18 kOhm and 0.9 pF filter into NBIAS, which also carries
+  the DAC's 66 kOhm and 5 pF. The bench removes the drift from the code steps
+  by interpolation, but its cycles end 170 ns after the start, so the settled
+  osc-side trim can be a few percent above the bench's figure. The osc-side
+  trim already comes out above the reference side (results).
+- **Balance found to about 2 ps.** Six code-0 decisions leave bounds 1 to
+  3 ps wide, and two runs of the same circuit at slow, which differed only in
+  where the edges landed, gave bounds 3 ps apart and offsets of 1.05 and
+  4.39 ps. The latch decides within a few ps of its clock edge, where the
+  10 ps step leaves its effective balance uncertain at that level.
+- **CPU time.** The bench took 332 to 441 CPU s a run with ten to twelve
+  other processes on the eight cores, against the 3 minutes aimed at. The deck
+  has 4505 equations, of which the DAC brings 2460, and at the 10 ps step the
+  transient costs about 2 CPU s a simulated ns on the loaded machine.
+- The crossings of the specification's ranges have not been run on the
+  present DTC or bench.
 - Noise of the DTCs, the detector and the reference buffer is not estimated
   here.
 
@@ -243,8 +353,25 @@ Design failures
   the multiplexer. One-off runs of this bench with a slower stand-in edge gave
   +0.08, +14.9 and +42.3 ps for OSC edges of 120, 280 and 576 ps. The DTC now
   starts with a replica of the multiplexer path, which gave -5.8, -5.2 and
-  -5.3 ps on the same three edges, and the bench takes OSC from two real ring
-  stages.
+  -5.3 ps on the same three edges, and the bench now takes OSC from the
+  running ring.
+- **Trim lost at ring rate.** The 1 um reset PMOS recharged X to only 1.36 V
+  at code 0 and 1.10 V at code 127 in the 700 ps low phase of OSC (review of
+  the first closed loop, finding 15). In a 700 MHz OSC train the osc-side trim
+  fell from 140.9 to 26.8 ps, while this bench, which then started every
+  transient from the operating point with one edge on each side, still gave
+  140.8 ps. In the one-off deck of the DTC section the 1 um device gave
+  138.4 ps on the first edge and 10.4 ps on every later one (tt). The reset
+  PMOS is now 8 um in both DTCs, X's wire load was raised from 2 to 15 fF, and
+  the bench drives OSC from the real ring for several cycles before each
+  compared edge.
+- **Steered mirror current made the DTC too slow.** To stop the slow creep of
+  the osc-side current (open points), a one-off deck kept the mirror in
+  saturation by steering its current to VDD through source followers between
+  discharges, and stopped the discharge once OUT had risen. With the mirror's
+  drain no longer at VSS when the switch closed, X lost the charge sharing
+  that starts its fall, the code-0 delay grew from 273 to 540 ps at tt, and at
+  code 127 OUT had not risen when IN fell at 700 MHz. We kept the plain switch.
 
 - **DTC output lifted above VDD.** The first DTC had the mirror between X and
   the switch. When IN rose, the mirror's source fell from 0.63 V, its channel
@@ -272,6 +399,7 @@ Design failures
   clear bit's source and drain drooped with X and its load shrank, so the MSB
   step was 5.6 LSB. The pull-ups now grow with the bit, and the largest step
   is 1.12 LSB.
-- **Bench too slow.** A 1 ps maximum step cost 9 s a transient and 7 min a
-  bench run. A 10 ps print step lets the truncation-error control place the
-  points, 0.7 s a transient.
+- **Bench too slow.** On the earlier single-edge bench a 1 ps maximum step
+  cost 9 s a transient and 7 min a bench run, and a 10 ps step 0.7 s a
+  transient. ngspice caps the time step at the print step when no maximum is
+  given, so the 10 ps step is a fixed step.

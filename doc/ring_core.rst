@@ -46,7 +46,7 @@ Ports
      - Band code (B4 MSB), higher code is more capacitance and a lower frequency
    * - ICTRL
      - in
-     - Gate and drain of the starve diode. The DAC sinks 160 to 240 µA from it at tt
+     - Gate and drain of the starve diode. The DAC sinks 200 to 300 µA from it at tt
    * - OSC
      - out
      - Third stage output, ring input of the multiplexer
@@ -90,8 +90,9 @@ feeds an NMOS diode (NG), and each stage's NMOS starve device (3 × 2 µm / 0.3 
 times that diode, so the NMOS side carries 3/4 of the DAC current.
 
 - The diode and starve PMOS are lvt devices to leave the DAC its headroom (see Design
-  failures). ICTRL stays between 1.01 V (slow corner, code 1023) and 1.21 V (fast corner,
-  code 0) in the ring bench's operating points, above the DAC's 0.9 V.
+  failures). The mean ICTRL in the ring bench runs from 0.97 V (slow corner, code 1023) to
+  1.18 V (fast corner, code 0), and falls to 0.84 V at ss, 1.71 V and −40 °C. With ICTRL
+  0.2 V lower still, the DAC's current moves by less than 0.7 %.
 - The starve devices use 0.5 µm (PMOS) and 0.3 µm (NMOS), longer than the minimum, because
   they set the current and so the flicker noise. The switching devices keep the minimum
   length for speed.
@@ -124,114 +125,155 @@ the multiplexer's inner nets. The top level adds its own ICTRL and SEL wires.
 Measured figures
 ----------------
 
-All figures are from the ``ring`` bench in the clean-clone CI run at commit a831a52, on the
-schematic with estimated wire loads, with the real DAC, bias, counter and output buffer
-(150 fF) around the ring core and 5.3 fF on OSC for the osc-side DTC.
+All figures are from the ``ring`` bench on the schematic with estimated wire loads, run as
+``signoff sim signoff/jarim.toml ring --corner tt`` (and ``slow``, ``fast``, and ``slow
+--at temp=-40`` for ss, 1.71 V, −40 °C) with the DAC at 200 to 300 µA at tt. The real bias,
+DAC, counter, osc-side DTC and output buffer (150 fF) sit around the ring core. The runs
+used the DTC with its 1 µm reset pull-up, before that device grew to 8 µm. It sits behind
+the DTC's input replica, so OSC sees the same input either way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 14 14 14
+   :widths: 40 12 12 12 14
 
    * - Figure
      - tt
      - slow
      - fast
+     - slow, −40 °C
    * - Lowest frequency, band 31 at code 0 (MHz)
-     - 179.3
-     - 149.7
-     - 232.1
+     - 213.8
+     - 178.4
+     - 279.4
+     - 102.9
    * - Highest frequency, band 0 at code 1023 (MHz)
-     - 1089.3
-     - 991.1
-     - 1233.2
+     - 1233.9
+     - 1100.8
+     - 1411.8
+     - 775.2
    * - Least overlap of adjacent bands (%)
-     - 58.7
-     - 47.2
-     - 68.0
+     - 58.5
+     - 45.9
+     - 68.3
+     - 51.0
    * - Least fine span over the bands (%)
-     - 26.5
-     - 22.9
-     - 28.7
+     - 25.0
+     - 20.8
+     - 27.4
+     - 29.2
+   * - Largest band step, band 0 to 1 at code 0 (%)
+     - 10.9
+     - 12.2
+     - 9.1
+     - 15.0
+   * - Lowest mean ICTRL, code 1023 (V)
+     - 1.030
+     - 0.967
+     - 1.124
+     - 0.839
    * - Multiplexer delay INJ to rising OUT (ps)
      - 105.3
      - 135.1
      - 84.1
+     - 136.4
    * - Multiplexer delay OSC to rising OUT (ps)
      - 105.3
      - 135.0
      - 84.1
+     - 136.4
    * - Select window open margin, N = 7 (ps)
-     - 349.6
-     - 331.0
-     - 370.4
+     - 356.3
+     - 330.8
+     - 369.8
+     - 254.8
    * - Select window close margin, N = 7 (ps)
-     - 459.9
-     - 382.3
-     - 526.3
+     - 455.4
+     - 382.6
+     - 520.4
+     - 343.5
    * - Band and code of the window run
-     - 5, 1023
-     - 3, 1023
-     - 8, 1023
-   * - Ring core supply near 700 MHz, with the ICTRL current (mW)
-     - 0.71
-     - 0.66
-     - 1.10
-   * - Band and code of the power figure
+     - 7, 1023
      - 2, 0
-     - 1, 0
-     - 9, 1023
-   * - Bench CPU time (s), two sessions side by side
-     - 607
-     - 604
-     - 818
+     - 11, 1023
+     - 0, 1023
+   * - Ring core supply near 700 MHz, with the ICTRL current (mW)
+     - 0.851
+     - 1.094
+     - 1.318
+     - 0.698
+   * - Band and code of the power figure
+     - 4, 0
+     - 6, 1023
+     - 12, 1023
+     - 1, 1023
+   * - Bench CPU time, ``cpu_s`` (s)
+     - 863
+     - 901
+     - 1139
+     - 1152
 
-The largest band step is 11.5 % (band 0 to 1 at code 0, tt, same run), and the steps shrink to about
-2.5 % toward band 31. The tuning curves at tt are in ``doc/ring_tuning_tt.png``
-(``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of a tt run). The bench runs
-only the two DAC ends, so each band is drawn as a straight line between them.
+The band steps shrink to about 2.8 % toward band 31. The tuning curves at tt are in
+``doc/ring_tuning_tt.png`` (``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of
+the tt run above). The bench runs only the two DAC ends, so each band is drawn as a straight
+line between them.
 
 .. image:: ring_tuning_tt.png
 
-The schematic reaches 991 MHz at the slow corner, above the 920 MHz that leaves room for a
-drawn ring at 0.8 of the schematic (793 MHz against the 735 MHz row). The bench takes 10 to
-14 minutes of CPU a corner on a shared machine, more than the 3 minutes in the bench table
-of the architecture note.
+At ss, 1.71 V and −40 °C band 0 reaches 775.2 MHz, 5.5 % above the 735 MHz row
+(``band_high_cold``). The schematic's slow-corner top of 1100.8 MHz leaves room for a drawn
+ring at 0.8 of the schematic, but the cold case does not (620 MHz), so the layout will need
+either more current or less capacitance at band 0 there.
+
+The CPU times were taken on a shared machine with eight to twelve ngspice sessions running,
+and are far above the 6 minutes a corner that the sign-off run aims at. With the real DAC in
+every run the sweep takes about 450 time points a run and 64 runs, and the DAC's 450
+transistors take about two thirds of every time step: a 5.7 ns run at band 0, tt, took 22.8 s
+with the DAC and 8.1 s with an ideal current source in its place. Meeting the aim needs a
+DAC with fewer transistors (332 of them are decode that stands still during the sweep) or
+fewer bands in the sweep.
 
 Ring bench
 ----------
 
-``benches/ring.py`` runs every band at both DAC ends, one transient each with trap
-integration and at least 50 steps a cycle, and measures the frequency over one counter
-period (7 cycles) after 3 start-up cycles. A run whose last period differs from the one a
-counter period before by more than 1 % is repeated once, three times as long, and measured
-over its last counter period. The two DAC ends run as two ngspice sessions side by side,
-each from band 0 up. The band inputs and the counter's
-inputs come through kit ``buf_2`` cells, OSC carries 5.3 fF for the osc-side DTC input
-(its input replica of the multiplexer path, charge over a full swing at tt), and the
-counter runs with GATE high and N = 7.
+``benches/ring.py`` runs the ring core with every real neighbour: the bias and the DAC on
+ICTRL, the counter on OUT and OSC, the output buffer into 150 fF, and the osc-side DTC on OSC
+with a copy of the detector's DATA input inverter on its output. The band bits, the reset and
+(in the window run) the reference come through kit ``buf_2`` cells, as they do from the logic.
+Bits that stay put for a whole session (DAC code, DTC code, N, GATE) share one ``buf_2`` for
+each level. The bench fails when a block is missing from the netlist or when ``SIGNOFF_VDD``,
+``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` or ``SIGNOFF_DIR`` is unset.
 
-The real DAC costs four times the rest of the deck in every time step. The bench therefore
-takes the DAC's output current and output capacitance (at 1 GHz) from operating points of
-the real DAC and bias into the ring core, and sweeps the 64 runs with that equivalent. The
-fastest and slowest runs are repeated with the real DAC and bias in the transient. They give
-``fmin_mhz`` and ``fmax_mhz``, and the bench fails if either differs from the equivalent by
-more than 0.5 %. The window margins come from one run with the real DAC at the band and code
-nearest 735 MHz, with the reference at that frequency divided by 7 through a ``buf_2``, so
-that the reference edge lines up with the ring's own edge. A window counts only when it
-passes one OUT rise and the reference is high at that edge.
+The sweep runs every band at both DAC ends as two ngspice sessions side by side, one for each
+code, each from band 0 up with one transient a band. Each run uses trap integration and at
+least 50 steps a cycle, with the counter counting at N = 4 and GATE high. The frequency is
+taken over one counter period (4 cycles) after 3 start-up cycles. A run whose last period
+differs from the one a counter period before by more than 1 % is repeated once, three times as
+long, and measured over its last counter period. Each run takes its length and step from the
+last period of the run before it, times the ratio of the last two runs' periods. A run that
+ends with too few cycles or too few steps a cycle is repeated with its own period.
 
-Each run takes its length and step from the period of the run before it. A run that ends
-with too few cycles or too few steps a cycle, because its band was further away than
-expected, is repeated with its own period. The bench writes ``tuning.csv`` (band, code,
-MHz) for the model fit and ``ring.log`` with the operating points, the check of the
-equivalent, the repeated runs and every ngspice log.
+The sweep writes ``tuning.csv`` (band, code, MHz) for the model fit, and ``--tuning-only``
+stops there. It prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the
+ring core supply near 700 MHz (``ring_power_mw``) and the lowest mean ICTRL of all runs
+(``ictrl_min_v``). The multiplexer paths come from a small deck of their own. The window
+margins come from one injected run at N = 7 at the band and code nearest 735 MHz, with the
+reference at that frequency divided by 7. A window counts only when it passes one OUT rise
+and the reference is high at that edge. The bench prints its CPU time, all sessions included,
+as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and every ngspice log.
+
+We kept one transient a band rather than one transient that steps through the bands. The
+time step must follow the band's period (at least 50 steps a cycle), and a single transient
+has one largest step, so the slow bands would run at band 0's step, about three times the
+points a band on average.
 
 Planted fault
 -------------
 
 ``tests/faults/band_cap_weight.patch`` gives bit 3 of the bank 16 units instead of 8, so
-band 8 lands below band 15. On a copy with the patch the tt run of the ring bench gives
-``overlap_pct`` = −31.0 % and fails ``band_overlap``, against 60.1 % for the design.
+bands 7 and 8 (7 and 16 units) leave a gap from 524 to 558 MHz at tt. On a copy with the patch,
+``signoff sim signoff/jarim.toml ring --corner tt`` gives ``overlap_pct`` = −22.2 % and
+misses ``band_overlap``, against 58.5 % for the design. Only the tt run was made with the
+patch.
 
 Design failures
 ---------------
@@ -256,11 +298,13 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   The bench now pulses RSTB low for 0.3 ns at the start of every run.
 - A plain current source in place of the DAC ran 1.1 % slow at band 0 against the real DAC.
   The DAC's 36 to 46 fF at ICTRL filters the ripple that the starve devices couple into
-  it. The equivalent now carries that capacitance and agrees within 0.3 %.
+  it. An equivalent with that capacitance agreed within 0.3 %, and the sweep now runs on the
+  real DAC and bias instead.
 - The first ring bench runs put a 2 fF guess on OSC for the osc-side DTC. Its input takes
   7.3 fF (charge over a full swing at tt), which moved band 0 at tt from 1129 to 1067 MHz
   and at the slow corner from 1025 to 972 MHz. The bench carried the 7.3 fF until the DTC
-  gained its input replica of the multiplexer path, whose input takes 5.3 fF.
+  gained its input replica of the multiplexer path, whose input takes 5.3 fF, and now
+  instantiates the DTC itself.
 - With the planted band-capacitor fault, the slow-corner run of one band still moved by
   1 % between its first two counter periods (1.412 then 1.427 ns), and the bench stopped
   with an error instead of a figure, so the fault check saw no row go from pass to fail.
@@ -271,3 +315,17 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   real DAC at tt, so first runs keep their window after 3 start-up cycles.
 - The first run of a sweep took its step from a 2 ns guess of the period and had only 29
   steps a cycle, which read band 0 0.9 % low. The guess is now a lower bound (0.6 ns).
+- With 160 to 240 µA from the DAC, band 0 ran at 667.6 MHz at ss, 1.71 V and −40 °C, because
+  the bias current falls to two thirds there. The DAC range is now 25 % higher (see the note
+  *Bias, fine-tune DAC and output buffer*, Design failures), and band 0 reaches 775.2 MHz
+  there.
+- The first sweep on the real DAC let each run last 7.5 expected periods and took the next
+  estimate from rises 3 and 7. From the operating point the first OUT rise comes up to 0.5 ns
+  late and the first period runs 20 % long, so band 1 at code 0 ended before the last rise
+  that the measurement needs (tt, scratch run). The failed measurement left no estimate, and every later run at
+  that code came out too short. Runs now last 0.5 ns plus 8 expected periods, and the next
+  estimate is the run's last whole period, which even a short run has.
+- Started with one edge in flight (every ring node set), band 0 crept by 2 % over its first
+  six periods at tt, against 0.8 % from the operating point. The plates of the off band
+  capacitors float, and from that start they took longer to reach their steady offset. The
+  sweep starts from the operating point and skips 3 cycles.

@@ -14,9 +14,10 @@ Ain [refb rstv tc q] [clk rst_n tc_d pd_q] to_logic
 Alogic [clk rst_n tc_d pd_q]
 + [fallback cal_fail cal_done lock cnt_rstb n2 n1 n0 gate dtc_sign
 +  m6 m5 m4 m3 m2 m1 m0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 b4 b3 b2 b1 b0] logic
-Aout [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 b0 b1 b2 b3 b4 m0 m1 m2 m3 m4 m5 m6 dtc_sign gate cnt_rstb]
+Aout [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 b0 b1 b2 b3 b4 m0 m1 m2 m3 m4 m5 m6 dtc_sign gate cnt_rstb
++  n0 n1 n2]
 + [vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7 vd8 vd9 vb0 vb1 vb2 vb3 vb4
-+  vm0 vm1 vm2 vm3 vm4 vm5 vm6 vsign gatev rstbv] to_model
++  vm0 vm1 vm2 vm3 vm4 vm5 vm6 vsign gatev rstbv vn0 vn1 vn2] to_model
 Aflags [lock cal_done cal_fail fallback] [vlock vcal_done vcal_fail vfallback] to_flags
 .model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 .model logic d_cosim simulation="./jarim_cosim.so" delay=1p
@@ -29,18 +30,25 @@ Bcode code 0 V = v(vd0) + 2*v(vd1) + 4*v(vd2) + 8*v(vd3) + 16*v(vd4)
 Bband band 0 V = v(vb0) + 2*v(vb1) + 4*v(vb2) + 8*v(vb3) + 16*v(vb4)
 Bdtc dtc 0 V = (1 - 2*v(vsign)) * (v(vm0) + 2*v(vm1) + 4*v(vm2) + 8*v(vm3)
 + + 16*v(vm4) + 32*v(vm5) + 64*v(vm6))
+Bmodulus modulus 0 V = v(vn0) + 2*v(vn1) + 4*v(vn2)
+
+* DTC CURVE
+* dtc_skew comes from params.spice as a pwl table of OTW, in ps.
+Bskew skew 0 V = dtc_skew(v(dtc))
 
 * TUNING
 * band_low and band_high come from params.spice as pwl tables of the band code.
 Bfreq freq 0 V = band_low(v(band)) + (band_high(v(band)) - band_low(v(band))) * v(code) / 1023
 
 * RING, COUNTER AND DETECTOR
-Nring freq gatev rstbv shift tau free out osc sel tc ring
-.model ring jarim_ring_model n={n} fref={fref} vdd={vdd} t_mux_inj={t_mux_inj} t_mux_osc={t_mux_osc}
-Npd freq free shift dtc jitter q error detector
-.model detector jarim_pd_model n={n} fref={fref} t_mux_inj={t_mux_inj} offset={offset} dtc_lsb={dtc_lsb}
+Nring freq modulus gatev rstbv shift tau free injected moved out osc sel tc ring
+.model ring jarim_ring_model fref={fref} vdd={vdd} t_mux_inj={t_mux_inj} t_mux_osc={t_mux_osc}
++ strength={strength} memory1={memory1} memory2={memory2} memory3={memory3}
++ slope1={slope1} slope2={slope2} slope3={slope3} moved_ref={moved_ref}
+Npd freq modulus free shift skew jitter q error detector
+.model detector jarim_pd_model fref={fref} t_mux_inj={t_mux_inj}
 
-.ic v(tau)={tau_start} v(free)={tau_start} v(q)=0 v(error)=0
+.ic v(tau)={tau_start} v(free)={tau_start} v(injected)=0 v(moved)=0 v(q)=0 v(error)=0
 .options method=gear reltol=1e-4
 .tran {t_max_step} {t_stop} 0 {t_max_step} uic
 
@@ -51,7 +59,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waveform.txt v(tau) v(free) v(q) v(error) v(sel) v(code) v(dtc) v(vlock) v(ref) v(out)
+wrdata waveform.txt v(tau) v(free) v(q) v(error) v(sel) v(code) v(dtc) v(vlock) v(ref) v(out) v(modulus)
 quit
 .endc
 .end

@@ -19,6 +19,7 @@ except ImportError:
     MeasurementError = ValueError
 
 FULL_SCALE = 1023
+OTW_VALUES = np.arange(-127, 128)
 MODES = ("cal", "fallback")
 # REF starts high so that the logic's clock has no edge at time zero. The
 # first clock edge is then the REF falling edge at 2.5 ns.
@@ -42,13 +43,20 @@ def log(handle, text):
 
 
 # BUILD
-def build(build_dir, handle):
-    build_dir.mkdir(parents=True, exist_ok=True)
-    osdi = build_dir / "ring.osdi"
+def build_ring(folder, handle):
+    """Compiles model/ring.va into folder, so the ring always matches its source."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "ring.osdi"
     command = ["openvaf", str(ROOT / "model" / "ring.va"), "-o", str(osdi)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode or not osdi.is_file():
         raise ModelError(f"OpenVAF failed:\n{result.stdout}{result.stderr}")
+    log(handle, f"built {osdi}")
+    return osdi
+
+
+def build(build_dir, handle):
+    build_dir.mkdir(parents=True, exist_ok=True)
 
     # vlnggen names the library after a source ending in .v. With .sv sources
     # it writes ".so" into its working directory, which is renamed here.
@@ -67,16 +75,21 @@ def build(build_dir, handle):
     if not library.is_file():
         raise ModelError(f"vlnggen made no library, see {build_dir / 'vlnggen.log'}")
     library.rename(build_dir / "jarim_cosim.so")
-    log(handle, f"built {osdi} and {build_dir / 'jarim_cosim.so'} from {len(rtl)} RTL files")
+    log(handle, f"built {build_dir / 'jarim_cosim.so'} from {len(rtl)} RTL files")
 
 
 # PRESETS
+def skew_ps(params, otw):
+    """Detector-DTC-multiplexer offset at an OTW in the model's sign (a late own edge positive), in ps."""
+    return float(np.interp(otw, OTW_VALUES, params["dtc_curve_ps"]))
+
+
 def preset_codes(params, n, otw):
     """Band and DAC code nearest mid-scale for the ring frequency at lock.
 
     At lock N ring periods span one reference period plus the effective offset.
     """
-    offset = (params["offset_ps"] + otw * params["dtc_lsb_ps"]) * 1e-12
+    offset = skew_ps(params, otw) * 1e-12
     target = n / (1 / params["fref_hz"] + offset) / 1e6
     best = None
     for band, (low, high) in enumerate(zip(params["band_low_mhz"], params["band_high_mhz"])):
@@ -92,25 +105,52 @@ def tuning_table(values):
     return ", ".join(f"{band}, {value / 1e3:.9f}" for band, value in enumerate(values))
 
 
+def memory_ps(params):
+    memory = params.get("injected_period_error_ps")
+    if memory is None:
+        return None
+    if len(memory) != 3 or not all(np.isfinite(value) for value in memory):
+        raise ModelError(f"injected_period_error_ps must hold three numbers, not {memory}")
+    return [float(value) for value in memory]
+
+
+def memory_slope(params):
+    """Change of the period memory with the edge's move, and the move it was measured at (ps)."""
+    slope, moved = params.get("injected_period_slope"), params.get("injected_moved_ps")
+    if slope is None and moved is None:
+        return None
+    if slope is None or moved is None or len(slope) != 3 or not all(np.isfinite(value) for value in slope) \
+            or not np.isfinite(moved):
+        raise ModelError(f"injected_period_slope must hold three numbers and injected_moved_ps one, "
+                         f"not {slope} and {moved}")
+    return [float(value) for value in slope], float(moved)
+
+
 def write_inputs(folder, params, setup):
     fref = params["fref_hz"]
     t_inj = params["t_mux_inj_ps"]
     tau_target = -(REF_DELAY_PS + t_inj)
     step_time = setup["step_cycle"] / fref if setup["step_cycle"] is not None else 1.0
+    memory = memory_ps(params) or [0.0, 0.0, 0.0]
+    slope, moved = memory_slope(params) or ([0.0, 0.0, 0.0], 0.0)
     lines = [
-        f".param fref={fref} vdd={params['vdd']} n={setup['n']}",
+        f".param fref={fref} vdd={params['vdd']}",
         f".param t_mux_inj={t_inj}e-12 t_mux_osc={params['t_mux_osc_ps']}e-12",
-        f".param offset={params['offset_ps']}e-12 dtc_lsb={params['dtc_lsb_ps']}e-12",
+        f".param strength={setup['strength']} memory1={memory[0]}e-12 memory2={memory[1]}e-12 "
+        f"memory3={memory[2]}e-12",
+        f".param slope1={slope[0]} slope2={slope[1]} slope3={slope[2]} moved_ref={moved}e-12",
         f".param ref_delay={REF_DELAY_PS} t_step={step_time} step_ps={STEP_PS} t_reset={T_RESET}",
         f".param tau_start={tau_target + setup['phase_error_ps']}",
-        f".param t_max_step={MAX_STEP} t_stop={(setup['cycles'] + 0.5) / fref}",
+        f".param t_max_step={setup['max_step']} t_stop={(setup['cycles'] + 0.5) / fref}",
         f".func band_low(x) {{pwl(x, {tuning_table(params['band_low_mhz'])})}}",
         f".func band_high(x) {{pwl(x, {tuning_table(params['band_high_mhz'])})}}",
+        ".func dtc_skew(x) {pwl(x, " + ", ".join(f"{otw}, {value:.4f}" for otw, value
+                                            in zip(OTW_VALUES, params["dtc_curve_ps"])) + ")}",
     ]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
 
-    words = [1, int(setup["mode"] == "cal"), 0, setup["n"], setup["otw_preset"], setup["gain"], 1,
-             setup["band"], setup["code"], setup["otw"], setup["dbt"], setup["cal_state"]]
+    words = [1, int(setup["mode"] == "cal"), 0, setup["n"], setup["otw_preset"], setup["gain"],
+             int(setup["preset"]), setup["band"], setup["code"], setup["otw"], setup["dbt"], setup["cal_state"]]
     (folder / "jarim_cosim.hex").write_text("".join(f"{word & 0xFFFF:04x}\n" for word in words))
 
     # Detector timing error, a new value each reference cycle. It changes
@@ -129,12 +169,12 @@ def write_inputs(folder, params, setup):
 
 
 # SIMULATION
-def simulate(folder, build_dir, params, setup, handle):
+def simulate(folder, build_dir, osdi, params, setup, handle):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(ROOT / "model" / "loop.cir", folder)
-    shutil.copy(build_dir / "ring.osdi", folder)
+    shutil.copy(osdi, folder)
     shutil.copy(build_dir / "jarim_cosim.so", folder)
     write_inputs(folder, params, setup)
 
@@ -144,13 +184,19 @@ def simulate(folder, build_dir, params, setup, handle):
                                 stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (folder / "ngspice.log").read_text(errors="replace")
     if result.returncode:
         raise ModelError(f"ngspice failed with code {result.returncode}, see {folder / 'ngspice.log'}")
+    for message in ("Timestep too small", "simulation(s) aborted", "simulation interrupted"):
+        if message in text:
+            raise ModelError(f"{folder}: ngspice says '{message}', see {folder / 'ngspice.log'}")
 
     trace = read_trace(folder / "ngspice.log")
-    asked = set(trace["n"][trace["rst_n"] == 1].tolist()) - {setup["n"]}
-    if asked:
-        raise ModelError(f"{folder}: the logic asked for N = {sorted(asked)}, the model runs at N = {setup['n']}")
+    # A cold start asks for N = 4 during the band search, which the model follows.
+    if setup["preset"]:
+        asked = set(trace["n"][trace["rst_n"] == 1].tolist()) - {setup["n"]}
+        if asked:
+            raise ModelError(f"{folder}: the logic asked for N = {sorted(asked)}, the model runs at N = {setup['n']}")
     time, columns = read_waveform(folder / "waveform.txt")
     if time[-1] < setup["cycles"] / params["fref_hz"]:
         raise ModelError(f"{folder}: the run stopped at {time[-1] * 1e6:.3f} us")
@@ -162,7 +208,10 @@ def simulate(folder, build_dir, params, setup, handle):
 def read_trace(path):
     rows = []
     for line in path.read_text().splitlines():
+        # ngspice's progress output has no line end, so a trace line can follow it on one line.
         fields = line.split()
+        if "jarim_cosim" in line and fields[0] != "jarim_cosim":
+            fields = line[line.index("jarim_cosim"):].split()
         if fields and fields[0] == "jarim_cosim":
             if len(fields) != len(TRACE_FIELDS) + 1:
                 raise ModelError(f"{path}: trace line with {len(fields) - 1} fields: {line}")
@@ -170,6 +219,9 @@ def read_trace(path):
     if not rows:
         raise ModelError(f"{path}: no trace lines from the logic")
     table = np.array(rows, dtype=np.int64)
+    gaps = np.flatnonzero(np.diff(table[:, 0]) != 1)
+    if gaps.size:
+        raise ModelError(f"{path}: the trace jumps from cycle {table[gaps[0], 0]} to {table[gaps[0] + 1, 0]}")
     return {name: table[:, index] for index, name in enumerate(TRACE_FIELDS)}
 
 
@@ -276,16 +328,78 @@ def step_table(path, time, columns, trace, outs, refs, step_cycle, fref, n):
     return rows
 
 
+def cold_start_cycle(trace):
+    """First trace cycle from which the loop stays calibrated and locked to the end, or None."""
+    done = ((trace["cal_done"] == 1) & (trace["lock"] == 1) & (trace["cal_fail"] == 0)
+            & (trace["fallback"] == 0) & (trace["rst_n"] == 1))
+    if done.size == 0 or not done[-1]:
+        return None
+    failing = np.flatnonzero(~done)
+    return int(trace["cycle"][failing[-1] + 1]) if failing.size else int(trace["cycle"][0])
+
+
+def cold_start_time(trace, fref):
+    """Time from the release of reset to calibration done, in s, or None if the run never gets there.
+
+    Trace cycle c holds the state before the clock edge at c/fref plus half a reference
+    cycle after the first REF rise, so a state first seen at cycle c was set one edge earlier.
+    """
+    cycle = cold_start_cycle(trace)
+    if cycle is None:
+        return None
+    first_clock = 0.5 / fref + REF_DELAY_PS * 1e-12
+    return first_clock + (cycle - 1) / fref - T_RESET
+
+
+def cold_start(args, params, build_dir, osdi, handle):
+    setup = {"n": args.n, "mode": "cal", "preset": False, "band": 0, "code": 0, "otw": 0,
+             "otw_preset": args.otw_preset, "dbt": 0, "cal_state": 0, "gain": args.gain,
+             "phase_error_ps": args.phase_error_ps, "cycles": args.cycles, "step_cycle": None,
+             "noise_ps": args.noise_ps, "seed": args.seed, "strength": args.strength,
+             "max_step": args.max_step_ps * 1e-12}
+    log(handle, f"corner {params['corner']}, N = {args.n}, cold start from reset with a band search, "
+                f"{args.cycles} reference cycles, detector noise {args.noise_ps} ps rms, seed {args.seed}")
+    trace, time, columns, cpu = simulate(args.run_dir / "cold", build_dir, osdi, params, setup, handle)
+    codes = codes_reached(trace, setup)
+    codes["corner"] = params["corner"]
+    (args.run_dir / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    log(handle, f"codes reached: {json.dumps(codes)}")
+    searched = trace["cycle"][(trace["n"] == 4) & (trace["rst_n"] == 1)]
+    if args.n != 4 and searched.size:
+        log(handle, f"counter at modulus 4 from cycle {searched[0]} to {searched[-1]}")
+    changes = np.flatnonzero(np.diff(trace["band"]))
+    log(handle, "band moves: " + (", ".join(f"{trace['band'][i]} to {trace['band'][i + 1]} at cycle "
+                                             f"{trace['cycle'][i + 1]}" for i in changes) or "none"))
+    elapsed = cold_start_time(trace, params["fref_hz"])
+    figures, _, _ = loop_figures(time, columns, args.n, params, 1.0)
+    if figures is not None:
+        log(handle, f"lock over the last {LOCK_CYCLES} cycles: {int(figures['locked'])} "
+                    f"{figures['reason']}; offset {figures['spo_ps']:+.3f} ps")
+        print(f"locked = {int(figures['locked'])}")
+        print(f"spo_ps = {abs(figures['spo_ps']):.3f}")
+        print(f"spo_signed_ps = {figures['spo_ps']:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if elapsed is None:
+        raise ModelError(f"the cold start at N = {args.n} did not end calibrated and locked within "
+                         f"{args.cycles} reference cycles (last state: lock {codes['lock']}, cal_done "
+                         f"{codes['cal_done']}, cal_fail {codes['cal_fail']}, fallback {codes['fallback']})")
+    log(handle, f"cold start at N = {args.n}: calibrated and locked {elapsed * 1e6:.2f} us after reset")
+    print(f"cold_start_us = {elapsed * 1e6:.3f}")
+
+
 # MAIN
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 model/run.py",
                                      description="Behavioural closed loop from preset codes, then a reference step.")
     parser.add_argument("--params", required=True, help="parameter file written by model/fit.py")
     parser.add_argument("--run-dir", required=True)
-    parser.add_argument("--build-dir", help="where ring.osdi and jarim_cosim.so are built (default RUN_DIR/build)")
-    parser.add_argument("--no-build", action="store_true", help="use the libraries already in the build folder")
+    parser.add_argument("--build-dir", help="where jarim_cosim.so is built (default RUN_DIR/build); "
+                                            "ring.osdi is always compiled into RUN_DIR")
+    parser.add_argument("--no-build", action="store_true", help="use the logic library already in the build folder")
     parser.add_argument("--n", type=int, default=7, choices=range(4, 8))
     parser.add_argument("--mode", choices=MODES, default="cal")
+    parser.add_argument("--cold-start", action="store_true",
+                        help="start from reset with a band search and report the time to calibration done")
     parser.add_argument("--band", type=int, help="preset band (default: from the tuning lines)")
     parser.add_argument("--dac", type=int, help="preset DAC code (default: from the tuning lines)")
     parser.add_argument("--dac-offset", type=int, default=0, help="added to the preset DAC code")
@@ -300,30 +414,63 @@ def main(argv=None):
     parser.add_argument("--noise-ps", type=float, default=1.0,
                         help="rms random timing error at the detector, one value a reference cycle")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--strength", type=float, default=1.0,
+                        help="share of the phase error that one injection removes")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12, help="largest time step")
     args = parser.parse_args(argv)
+    if not 0 <= args.strength <= 1:
+        parser.error("--strength must lie from 0 to 1")
 
     run_dir = Path(args.run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    args.run_dir = run_dir
     build_dir = Path(args.build_dir).resolve() if args.build_dir else run_dir / "build"
     handle = open(run_dir / "model.log", "w")
     try:
         params = json.loads(Path(args.params).read_text())
+        for key in ("dtc_curve_ps", "band_low_mhz", "band_high_mhz", "t_mux_inj_ps", "t_mux_osc_ps"):
+            if key not in params:
+                raise ModelError(f"{args.params} holds no {key}; write it with model/fit.py")
+        if len(params["dtc_curve_ps"]) != OTW_VALUES.size:
+            raise ModelError(f"{args.params}: dtc_curve_ps holds {len(params['dtc_curve_ps'])} values, "
+                             f"not one for every OTW from -127 to 127")
+        osdi = build_ring(run_dir, handle)
         if not args.no_build:
             build(build_dir, handle)
+        memory = memory_ps(params)
+        if memory is None:
+            log(handle, "the parameter file holds no injected_period_error_ps, so the ring has no period "
+                        "memory after an injected edge")
+        else:
+            log(handle, "period memory after an injected edge: "
+                        + ", ".join(f"{value:+.3f}" for value in memory) + " ps")
+            slope = memory_slope(params)
+            if slope is None:
+                log(handle, "the parameter file holds no injected_period_slope, so the memory does not "
+                            "change with the edge's move")
+            else:
+                log(handle, f"measured at a move of {slope[1]:+.2f} ps, changing by "
+                            + ", ".join(f"{value:+.4f}" for value in slope[0]) + " ps a ps")
+
+        if args.cold_start:
+            cold_start(args, params, build_dir, osdi, handle)
+            return 0
 
         # SETTLING RUN
         band, dac = preset_codes(params, args.n, args.otw if args.mode == "cal" else args.otw_preset)
         band = band if args.band is None else args.band
         dac = (dac if args.dac is None else args.dac) + args.dac_offset
-        setup = {"n": args.n, "mode": args.mode, "band": band, "code": max(0, min(FULL_SCALE, dac)) << 6,
+        setup = {"n": args.n, "mode": args.mode, "preset": True, "band": band,
+                 "code": max(0, min(FULL_SCALE, dac)) << 6,
                  "otw": args.otw, "otw_preset": args.otw_preset, "dbt": args.dbt,
                  "cal_state": args.cal_state, "gain": args.gain, "phase_error_ps": args.phase_error_ps,
-                 "cycles": args.cycles, "step_cycle": None, "noise_ps": args.noise_ps, "seed": args.seed}
+                 "cycles": args.cycles, "step_cycle": None, "noise_ps": args.noise_ps, "seed": args.seed,
+                 "strength": args.strength, "max_step": args.max_step_ps * 1e-12}
         log(handle, f"corner {params['corner']}, N = {args.n}, mode {args.mode}, start band {band}, "
                     f"DAC {dac}, OTW {args.otw}, DBT {args.dbt}, cal state {args.cal_state}, "
                     f"phase error {args.phase_error_ps:+.0f} ps, detector noise {args.noise_ps} ps rms, "
                     f"seed {args.seed}")
-        trace, time, columns, cpu_settle = simulate(run_dir / "settle", build_dir, params, setup, handle)
+        trace, time, columns, cpu_settle = simulate(run_dir / "settle", build_dir, osdi, params, setup, handle)
         figures, outs, refs = loop_figures(time, columns, args.n, params, 1.0)
         codes = codes_reached(trace, setup)
         codes["corner"] = params["corner"]
@@ -340,7 +487,7 @@ def main(argv=None):
                           dbt=codes["dbt"], cal_state=2, phase_error_ps=0.0,
                           cycles=args.step_cycles, step_cycle=step_cycle)
         step_trace, step_time_axis, step_columns, cpu_step = simulate(
-            run_dir / "step", build_dir, params, step_setup, handle)
+            run_dir / "step", build_dir, osdi, params, step_setup, handle)
         step_at = step_cycle / params["fref_hz"]
         step_outs = out_edges(step_time_axis, step_columns["v(tau)"], args.n, params["fref_hz"])
         step_refs = ref_edges(step_time_axis[-1], params["fref_hz"], step_at)
@@ -354,9 +501,6 @@ def main(argv=None):
         # FIGURES
         cpu = cpu_settle + cpu_step
         log(handle, f"CPU time of the two runs: {cpu:.1f} s")
-        log(handle, "cold_start_us not given: the logic has no band search yet, so a cold start "
-                    "can't be run; the loop starts from preset codes")
-        log(handle, "rj_ps and crossover_mhz not given: they need the noise budget, which is not built")
         if figures is None:
             errors = raw_figures(outs, refs, args.n)
             log(handle, "meas.loopfig is missing, raw replaced-cycle errors of the last cycles (ps): "

@@ -9,48 +9,40 @@ module integral_path (
   input  logic              boost,           // hold-off gain after an OTW move
   input  logic [3:0]        boost_shift,
   input  logic [2:0]        gain,
-  input  logic              pd_q,
-  input  logic              skip,            // post-gate sample
-  input  logic signed [7:0] dbt,
+  input  logic              pd_q,            // registered detector sample
+  input  logic              skip_next,       // next sample is a post-gate sample
   output logic [15:0]       code,
   output logic [9:0]        dac,
-  output logic [4:0]        band,
+  output logic [4:0]        band_out,        // changes with the DAC code
   output logic              acquiring,
   output logic              on_rail,
   output logic              band_step
 );
 
-  // Ten guard bits below the code keep DBT (1/128 of a sign) and the
-  // smallest tracking gain (1/512 LSB) from being truncated.
-  localparam int GUARD = 10;
-  localparam int WIDTH = 16 + GUARD;
+  // The accumulator has 10 guard bits for the smallest tracking gain
+  // (1/512 LSB a sample) and the last boost stages, 6 fraction bits to
+  // the modulator, 10 integer bits to the DAC and two bits above that catch
+  // an overrun past either rail.
+  localparam int WIDTH = 28;
   localparam logic [3:0] ACQUIRE_SHIFT = 4'd11;   // 4 LSB a sample
 
-  logic [WIDTH-1:0] accumulator;
-  logic [8:0]       acquire_count;
-  logic [5:0]       sigma_delta;
-  logic [3:0]       rail_count;
+  logic [8:0] acquire_count;
+  logic [3:0] rail_count;
+  logic [4:0] band;
 
-  assign code      = accumulator[WIDTH-1:GUARD];
   assign acquiring = |acquire_count;
 
-  // RAILS
-  logic [9:0] integer_code;
-  logic       rail_high, rail_low;
-
-  assign integer_code = accumulator[WIDTH-1 -: 10];
-  assign rail_high    = &integer_code;
-  assign rail_low     = ~|integer_code;
-  assign on_rail      = rail_high | rail_low;
-
   // SAMPLE AND GAIN
-  logic signed [9:0]       sample;
+  // Both possible increments are prepared ahead of the sample, and a gain
+  // change reaches the accumulator three clocks after it is asked for.
+  logic signed [9:0]       sample_early;
+  logic signed [9:0]       sample_late;
   logic [3:0]              shift;
-  logic signed [WIDTH+1:0] increment;
-  logic signed [WIDTH+1:0] sum;
-  logic [WIDTH-1:0]        accumulated;
+  logic signed [WIDTH-1:0] increment_early;
+  logic signed [WIDTH-1:0] increment_late;
 
-  assign sample = (pd_q ? -10'sd128 : 10'sd128) + {{2{dbt[7]}}, dbt};
+  assign sample_early = 10'sd128;    // ring slow, code up
+  assign sample_late  = -10'sd128;   // ring fast, code down
 
   always_comb begin
     if (acquiring)
@@ -61,142 +53,352 @@ module integral_path (
       shift = 4'd7 - {1'b0, gain};
   end
 
-  assign increment = skip ? '0 : ({{(WIDTH-8){sample[9]}}, sample} <<< shift);
-  assign sum       = $signed({2'b00, accumulator}) + increment;
+  // BALANCED DIGITS
+  // The increment is cut into signed digits for the guard bits, the fraction
+  // and the integer part, each within half its range, so a small increment of
+  // either sign touches only the low parts. The other digits are also kept
+  // less one and plus one (and two), so no carry needs a second adder.
+  typedef struct packed {
+    logic signed [9:0]  guard;
+    logic signed [6:0]  fraction_less;
+    logic signed [6:0]  fraction;
+    logic signed [6:0]  fraction_more;
+    logic signed [11:0] whole_less;
+    logic signed [11:0] whole;
+    logic signed [11:0] whole_more;
+    logic signed [11:0] whole_more_two;
+  } digits_t;
 
-  logic [WIDTH-1:0] sum_low;
+  function automatic digits_t split(input logic signed [WIDTH-1:0] value);
+    logic signed [WIDTH-11:0] rest_fraction;
+    logic signed [WIDTH-17:0] rest_whole;
+    rest_fraction        = value[WIDTH-1:10] + {{(WIDTH-11){1'b0}}, value[9]};
+    rest_whole           = rest_fraction[WIDTH-11:6] + {{(WIDTH-17){1'b0}}, rest_fraction[5]};
+    split.guard          = value[9:0];
+    split.fraction_less  = {rest_fraction[5], rest_fraction[5:0]} - 7'sd1;
+    split.fraction       = {rest_fraction[5], rest_fraction[5:0]};
+    split.fraction_more  = {rest_fraction[5], rest_fraction[5:0]} + 7'sd1;
+    split.whole_less     = rest_whole - 12'sd1;
+    split.whole          = rest_whole;
+    split.whole_more     = rest_whole + 12'sd1;
+    split.whole_more_two = rest_whole + 12'sd2;
+  endfunction
 
-  assign sum_low     = sum[WIDTH-1:0];
-  assign accumulated = (sum < 0) ? '0 : (sum > $signed({2'b00, {WIDTH{1'b1}}})) ? '1 : sum_low;
+  // A post-gate sample must not move the accumulator, so its digits are
+  // cleared a clock ahead.
+  digits_t digits_ring_slow;
+  digits_t digits_ring_fast;
+  digits_t digits_slow_next;
+  digits_t digits_fast_next;
+  logic signed [6:0] fraction_digit_slow;          // with the pending guard carry
+  logic signed [6:0] fraction_digit_fast;
+
+  assign digits_slow_next = skip_next ? split(28'sd0) : split(increment_early);
+  assign digits_fast_next = skip_next ? split(28'sd0) : split(increment_late);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      increment_early  <= '0;
+      increment_late   <= '0;
+      digits_ring_slow <= '0;
+      digits_ring_fast <= '0;
+    end else begin
+      increment_early  <= WIDTH'(sample_early) <<< shift;
+      increment_late   <= WIDTH'(sample_late) <<< shift;
+      digits_ring_slow <= digits_slow_next;
+      digits_ring_fast <= digits_fast_next;
+    end
+  end
+
+  // ACCUMULATOR
+  // The guard bits pass their carry or borrow to the fraction a clock later,
+  // which leaves the value short by at most 1/64 LSB for a clock. The
+  // fraction, the modulator and the integer part are added at once, the
+  // integer part as a choice of precomputed sums, so the DAC follows the
+  // sample on the same clock.
+  logic [9:0]        guard;
+  logic [5:0]        fraction;
+  logic [11:0]       whole;
+  logic [5:0]        sigma_delta;
+
+  // RAILS
+  logic       over, under;
+  logic [9:0] integer_code;
+  logic [5:0] fraction_code;
+  logic       rail_high, rail_low;
+
+  assign under         = whole[11];
+  assign over          = !whole[11] && whole[10];
+  assign integer_code  = under ? 10'd0 : over ? 10'd1023 : whole[9:0];
+  assign fraction_code = under ? 6'd0 : over ? 6'd63 : fraction;
+  assign rail_high     = &integer_code;
+  assign rail_low      = ~|integer_code;
+  assign on_rail       = rail_high | rail_low;
+  assign code          = {integer_code, fraction_code};
+
+  // NEXT VALUE FOR EITHER SAMPLE
+  // Both results are formed from registers and the sample picks one at the
+  // flip-flop inputs.
+  typedef struct packed {
+    logic [9:0]        guard;
+    logic signed [1:0] guard_carry;
+    logic [5:0]        fraction;
+    logic [11:0]       whole;
+    logic [5:0]        sigma_delta;
+    logic [9:0]        dac;
+  } next_t;
+
+  // Twelve-bit add as two six-bit halves, the upper half formed for both
+  // carries, so the carry chain is six bits long.
+  function automatic logic [11:0] add_whole(input logic [11:0] a, input logic [11:0] b);
+    logic [6:0] low_sum;
+    logic [5:0] high_sum;
+    logic [5:0] high_sum_carry;
+    low_sum        = {1'b0, a[5:0]} + {1'b0, b[5:0]};
+    high_sum       = a[11:6] + b[11:6];
+    high_sum_carry = a[11:6] + b[11:6] + 6'd1;
+    add_whole      = {low_sum[6] ? high_sum_carry : high_sum, low_sum[5:0]};
+  endfunction
+
+  function automatic logic [9:0] dac_clamp(input logic [11:0] sum);
+    dac_clamp = sum[11] ? 10'd0 : sum[10] ? 10'd1023 : sum[9:0];
+  endfunction
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic next_t advance(input digits_t step, input logic signed [6:0] fraction_digit,
+                                    input logic [9:0] guard_now, input logic [5:0] fraction_now,
+                                    input logic [11:0] whole_now, input logic [5:0] sigma_delta_now);
+    logic signed [11:0] guard_sum;
+    logic signed [7:0]  fraction_sum;   // fraction and its carry
+    logic signed [8:0]  modulator_sum;  // modulator state plus the new fraction, and both carries
+    logic [11:0]        whole_less;
+    logic [11:0]        whole_same;
+    logic [11:0]        whole_more;
+    logic [11:0]        whole_more_two;
+    logic [11:0]        whole_sum;
+
+    guard_sum      = $signed({2'b00, guard_now}) + {{2{step.guard[9]}}, step.guard};
+    fraction_sum   = $signed({2'b00, fraction_now}) + {fraction_digit[6], fraction_digit};
+    modulator_sum  = $signed({3'b000, sigma_delta_now}) + $signed({3'b000, fraction_now})
+                     + {{2{fraction_digit[6]}}, fraction_digit};
+
+    // The fraction carries -1 to 1 into the integer part, the fraction and the
+    // modulator together -1 to 2 into the DAC code. The carries only select.
+    whole_less     = add_whole(whole_now, step.whole_less);
+    whole_same     = add_whole(whole_now, step.whole);
+    whole_more     = add_whole(whole_now, step.whole_more);
+    whole_more_two = add_whole(whole_now, step.whole_more_two);
+    case (fraction_sum[7:6])
+      2'b11:   whole_sum = whole_less;
+      2'b01:   whole_sum = whole_more;
+      default: whole_sum = whole_same;
+    endcase
+    case (modulator_sum[8:6])
+      3'b111:  advance.dac = dac_clamp(whole_less);
+      3'b001:  advance.dac = dac_clamp(whole_more);
+      3'b010:  advance.dac = dac_clamp(whole_more_two);
+      default: advance.dac = dac_clamp(whole_same);
+    endcase
+
+    advance.guard       = guard_sum[9:0];
+    advance.guard_carry = guard_sum[11:10];
+    advance.fraction    = fraction_sum[5:0];
+    advance.whole       = whole_sum;
+    advance.sigma_delta = modulator_sum[5:0];
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  next_t next_ring_slow;
+  next_t next_ring_fast;
+  next_t next_value;
+
+  assign next_ring_slow = advance(digits_ring_slow, fraction_digit_slow, guard, fraction, whole, sigma_delta);
+  assign next_ring_fast = advance(digits_ring_fast, fraction_digit_fast, guard, fraction, whole, sigma_delta);
+
+  // FRACTION DIGIT WITH THE GUARD CARRY
+  // The guard carry that the next clock's fraction takes is known on this
+  // clock, so the fraction digit is picked with it a clock ahead.
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic signed [6:0] with_carry(input digits_t step, input logic signed [1:0] carry);
+    with_carry = (carry < 0) ? step.fraction_less : (carry == 2'sd1) ? step.fraction_more : step.fraction;
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign next_value = pd_q ? next_ring_fast : next_ring_slow;
 
   // BAND STEP
   // The new band starts at the code of equal frequency, rounded to the
   // faster side, from the nominal band law (f(0)/f(31) = 5.4, capacitance
-  // linear in the code) and a DAC LSB of 0.019 % of frequency.
+  // linear in the code) and a fine span of 24.5 % over the DAC range, which
+  // lies between the least spans the ring bench measures at the slow and
+  // fast corners.
   function automatic logic [9:0] code_after_step_down(input logic [4:0] from_band);
     case (from_band)
-      5'd1:  return 10'd306;
-      5'd2:  return 10'd385;
-      5'd3:  return 10'd449;
-      5'd4:  return 10'd501;
-      5'd5:  return 10'd544;
-      5'd6:  return 10'd581;
-      5'd7:  return 10'd612;
-      5'd8:  return 10'd640;
-      5'd9:  return 10'd664;
-      5'd10: return 10'd685;
-      5'd11: return 10'd704;
-      5'd12: return 10'd720;
-      5'd13: return 10'd735;
-      5'd14: return 10'd749;
-      5'd15: return 10'd762;
-      5'd16: return 10'd773;
-      5'd17: return 10'd783;
-      5'd18: return 10'd793;
-      5'd19: return 10'd802;
-      5'd20: return 10'd810;
-      5'd21: return 10'd818;
-      5'd22: return 10'd825;
-      5'd23: return 10'd831;
-      5'd24: return 10'd838;
-      5'd25: return 10'd843;
-      5'd26: return 10'd849;
-      5'd27: return 10'd854;
-      5'd28: return 10'd859;
-      5'd29: return 10'd863;
-      5'd30: return 10'd868;
-      5'd31: return 10'd872;
+      5'd1:  return 10'd441;
+      5'd2:  return 10'd505;
+      5'd3:  return 10'd557;
+      5'd4:  return 10'd599;
+      5'd5:  return 10'd634;
+      5'd6:  return 10'd664;
+      5'd7:  return 10'd690;
+      5'd8:  return 10'd712;
+      5'd9:  return 10'd731;
+      5'd10: return 10'd749;
+      5'd11: return 10'd764;
+      5'd12: return 10'd777;
+      5'd13: return 10'd790;
+      5'd14: return 10'd801;
+      5'd15: return 10'd811;
+      5'd16: return 10'd820;
+      5'd17: return 10'd829;
+      5'd18: return 10'd836;
+      5'd19: return 10'd844;
+      5'd20: return 10'd850;
+      5'd21: return 10'd856;
+      5'd22: return 10'd862;
+      5'd23: return 10'd868;
+      5'd24: return 10'd873;
+      5'd25: return 10'd877;
+      5'd26: return 10'd882;
+      5'd27: return 10'd886;
+      5'd28: return 10'd890;
+      5'd29: return 10'd893;
+      5'd30: return 10'd897;
+      5'd31: return 10'd900;
       default: return 10'd1023;
     endcase
   endfunction
 
   function automatic logic [9:0] code_after_step_up(input logic [4:0] from_band);
     case (from_band)
-      5'd0:  return 10'd675;
-      5'd1:  return 10'd591;
-      5'd2:  return 10'd526;
-      5'd3:  return 10'd473;
-      5'd4:  return 10'd431;
-      5'd5:  return 10'd395;
-      5'd6:  return 10'd365;
-      5'd7:  return 10'd339;
-      5'd8:  return 10'd316;
-      5'd9:  return 10'd297;
-      5'd10: return 10'd279;
-      5'd11: return 10'd264;
-      5'd12: return 10'd250;
-      5'd13: return 10'd238;
-      5'd14: return 10'd226;
-      5'd15: return 10'd216;
-      5'd16: return 10'd207;
-      5'd17: return 10'd198;
-      5'd18: return 10'd190;
-      5'd19: return 10'd183;
-      5'd20: return 10'd176;
-      5'd21: return 10'd170;
-      5'd22: return 10'd164;
-      5'd23: return 10'd159;
-      5'd24: return 10'd154;
-      5'd25: return 10'd149;
-      5'd26: return 10'd144;
-      5'd27: return 10'd140;
-      5'd28: return 10'd136;
-      5'd29: return 10'd132;
-      5'd30: return 10'd129;
+      5'd0:  return 10'd520;
+      5'd1:  return 10'd456;
+      5'd2:  return 10'd406;
+      5'd3:  return 10'd365;
+      5'd4:  return 10'd332;
+      5'd5:  return 10'd305;
+      5'd6:  return 10'd281;
+      5'd7:  return 10'd261;
+      5'd8:  return 10'd244;
+      5'd9:  return 10'd229;
+      5'd10: return 10'd215;
+      5'd11: return 10'd204;
+      5'd12: return 10'd193;
+      5'd13: return 10'd183;
+      5'd14: return 10'd175;
+      5'd15: return 10'd167;
+      5'd16: return 10'd159;
+      5'd17: return 10'd153;
+      5'd18: return 10'd147;
+      5'd19: return 10'd141;
+      5'd20: return 10'd136;
+      5'd21: return 10'd131;
+      5'd22: return 10'd127;
+      5'd23: return 10'd122;
+      5'd24: return 10'd119;
+      5'd25: return 10'd115;
+      5'd26: return 10'd111;
+      5'd27: return 10'd108;
+      5'd28: return 10'd105;
+      5'd29: return 10'd102;
+      5'd30: return 10'd99;
       default: return 10'd0;
     endcase
   endfunction
 
-  logic             step_down, step_up;
-  logic [WIDTH-1:0] accumulator_next;
-  logic [4:0]       band_next;
+  logic step_down, step_up;
 
   assign step_down = (rail_count == 4'd15) && rail_high && (band != 5'd0);
   assign step_up   = (rail_count == 4'd15) && rail_low && (band != 5'd31);
 
-  always_comb begin
-    accumulator_next = accumulated;
-    band_next        = band;
-    if (step_down) begin
-      accumulator_next = {code_after_step_down(band), 16'd0};
-      band_next        = band - 5'd1;
-    end else if (step_up) begin
-      accumulator_next = {code_after_step_up(band), 16'd0};
-      band_next        = band + 5'd1;
-    end
-  end
+  logic [4:0] band_next;
 
-  // DELTA-SIGMA ONTO THE DAC LSB
-  logic [6:0] sigma_delta_sum;
-  logic [9:0] integer_next;
+  assign band_next = step_down ? band - 5'd1 : step_up ? band + 5'd1 : band;
 
-  assign sigma_delta_sum = {1'b0, sigma_delta} + {1'b0, accumulator_next[GUARD +: 6]};
-  assign integer_next    = accumulator_next[WIDTH-1 -: 10];
+  // RELOAD
+  // A band step or an overrun past a rail reloads the accumulator a clock
+  // after it is seen, which keeps the rail test out of the adder paths. The
+  // two bits above the code take the overrun meanwhile. The codes of equal
+  // frequency are looked up a clock ahead, since the band changes only on a
+  // step.
+  logic       reload;
+  logic [4:0] reload_band;
+  logic [9:0] reload_code;
+  logic [5:0] reload_fraction;
+  logic [9:0] code_down;
+  logic [9:0] code_up;
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator   <= '0;
-      band          <= '0;
-      dac           <= '0;
-      sigma_delta   <= '0;
-      rail_count    <= '0;
-      acquire_count <= '0;
-      band_step     <= 1'b0;
+      guard               <= '0;
+      fraction            <= '0;
+      whole               <= '0;
+      sigma_delta         <= '0;
+      band                <= '0;
+      band_out            <= '0;
+      dac                 <= '0;
+      rail_count          <= '0;
+      acquire_count       <= '0;
+      band_step           <= 1'b0;
+      code_down           <= '0;
+      code_up             <= '0;
+      reload              <= 1'b0;
+      reload_band         <= '0;
+      reload_code         <= '0;
+      reload_fraction     <= '0;
+      fraction_digit_slow <= '0;
+      fraction_digit_fast <= '0;
     end else if (load) begin
-      accumulator   <= {code_load, {GUARD{1'b0}}};
-      band          <= band_load;
-      dac           <= code_load[15:6];
-      sigma_delta   <= '0;
-      rail_count    <= '0;
-      acquire_count <= acquire_start ? 9'd256 : 9'd0;
-      band_step     <= 1'b0;
+      guard               <= '0;
+      fraction            <= code_load[5:0];
+      whole               <= {2'b00, code_load[15:6]};
+      sigma_delta         <= '0;
+      band                <= band_load;
+      band_out            <= band_load;
+      dac                 <= code_load[15:6];
+      rail_count          <= '0;
+      acquire_count       <= acquire_start ? 9'd256 : 9'd0;
+      band_step           <= 1'b0;
+      code_down           <= code_after_step_down(band_load);
+      code_up             <= code_after_step_up(band_load);
+      reload              <= 1'b0;
+      reload_band         <= band_load;
+      reload_code         <= '0;
+      reload_fraction     <= '0;
+      fraction_digit_slow <= digits_slow_next.fraction;
+      fraction_digit_fast <= digits_fast_next.fraction;
     end else begin
-      accumulator <= accumulator_next;
-      band        <= band_next;
-      sigma_delta <= sigma_delta_sum[5:0];
-      dac         <= (&integer_next) ? integer_next : integer_next + {9'd0, sigma_delta_sum[6]};
-      band_step   <= step_down | step_up;
+      code_down <= code_after_step_down(band);
+      code_up   <= code_after_step_up(band);
+
+      reload          <= !reload && (step_down || step_up || over || under);
+      reload_band     <= band_next;
+      reload_code     <= step_down ? code_down : step_up ? code_up : over ? 10'd1023 : 10'd0;
+      reload_fraction <= (!step_down && !step_up && over) ? 6'd63 : 6'd0;
+
+      if (reload) begin
+        guard               <= '0;
+        fraction            <= reload_fraction;
+        whole               <= {2'b00, reload_code};
+        dac                 <= reload_code;
+        fraction_digit_slow <= digits_slow_next.fraction;
+        fraction_digit_fast <= digits_fast_next.fraction;
+      end else begin
+        guard               <= next_value.guard;
+        fraction            <= next_value.fraction;
+        whole               <= next_value.whole;
+        dac                 <= next_value.dac;
+        fraction_digit_slow <= with_carry(digits_slow_next, next_value.guard_carry);
+        fraction_digit_fast <= with_carry(digits_fast_next, next_value.guard_carry);
+      end
+      sigma_delta <= next_value.sigma_delta;
+
+      if (reload) begin
+        band     <= reload_band;
+        band_out <= reload_band;
+      end
+      band_step <= step_down | step_up;
 
       if (!on_rail || step_down || step_up)
         rail_count <= '0;

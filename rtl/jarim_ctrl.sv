@@ -4,18 +4,25 @@ module jarim_ctrl (
   input  logic              rst_n,
   input  logic              tc,
   input  logic              pd_q,
-  input  logic              enable,
-  input  logic              cal_enable,
-  input  logic              restart,
-  input  logic [2:0]        ndiv,
-  input  logic signed [7:0] otw_preset,
-  input  logic [2:0]        gain,
+
+  input  logic              reg_write,
+  input  logic [3:0]        reg_address,
+  input  logic [15:0]       reg_write_data,
+  output logic [15:0]       reg_read_data,
+
+  input  logic              reset_enable,
+  input  logic              reset_cal_enable,
+  input  logic [2:0]        reset_ndiv,
+  input  logic signed [7:0] reset_otw_preset,
+  input  logic [2:0]        reset_gain,
+
   input  logic              preset_en,
   input  logic [4:0]        band_preset,
   input  logic [15:0]       code_preset,
   input  logic signed [7:0] otw_start,
   input  logic signed [7:0] dbt_start,
   input  logic [1:0]        cal_state_preset,
+
   output logic [4:0]        band,
   output logic [9:0]        dac,
   output logic [6:0]        dtc_ref,
@@ -27,10 +34,76 @@ module jarim_ctrl (
   output logic              cal_done,
   output logic              cal_fail,
   output logic              fallback,
+  output logic              searching,
   output logic signed [7:0] otw,
   output logic signed [7:0] dbt,
   output logic [15:0]       code
 );
+
+  // RESET SYNCHRONISER
+  logic reset_meta;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // REGISTERS
+  logic              enable;
+  logic              cal_enable;
+  logic              restart;
+  logic [2:0]        ndiv;
+  logic signed [7:0] otw_preset;
+  logic [2:0]        gain;
+
+  registers registers (
+    .clk,
+    .rst_n          (reset_n),
+    .reg_write,
+    .reg_address,
+    .reg_write_data,
+    .reg_read_data,
+    .reset_enable,
+    .reset_cal_enable,
+    .reset_ndiv,
+    .reset_otw_preset,
+    .reset_gain,
+    .lock,
+    .cal_done,
+    .cal_fail,
+    .fallback,
+    .searching,
+    .band,
+    .otw,
+    .dbt,
+    .code,
+    .enable,
+    .cal_enable,
+    .restart,
+    .ndiv,
+    .otw_preset,
+    .gain
+  );
+
+  // DETECTOR SAMPLE
+  // pd_q settles after the reference rises, half a clock before it is used,
+  // so it is registered once before any logic.
+  logic pd_sample;
+  logic post_gate;
+  logic gate_before;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      pd_sample <= 1'b0;
+    else
+      pd_sample <= pd_q;
+  end
 
   // START CODES
   logic [15:0]       code_load;
@@ -44,15 +117,15 @@ module jarim_ctrl (
   assign dbt_load   = preset_cal ? dbt_start : 8'sd0;
 
   // N TO THE COUNTER
-  // A change is found between two registered copies, so that one landing
-  // on a clock edge is still seen.
+  // A change is found between two registered copies, so that one landing on
+  // a clock edge is still seen.
   logic [2:0] n_held;
   logic [2:0] n_before;
   logic       ndiv_change;
   logic       idle;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       n_held   <= 3'd4;
       n_before <= 3'd4;
     end else begin
@@ -64,8 +137,13 @@ module jarim_ctrl (
   assign ndiv_change = !idle && (n_held != n_before);
 
   // BLOCKS
+  logic              search_start;
+  logic              search_done;
+  logic [4:0]        search_band;
+  logic [9:0]        search_code;
   logic              acquire_start;
   logic              acquiring;
+  logic              reacquire;
   logic              on_rail;
   logic              band_step;
   logic              lock_run;
@@ -74,7 +152,6 @@ module jarim_ctrl (
   logic              step_two;
   logic              returning;
   logic              gate_held;
-  logic              post_gate;
   logic              holdoff;
   logic              boost;
   logic [3:0]        boost_shift;
@@ -89,13 +166,14 @@ module jarim_ctrl (
 
   sequencer sequencer (
     .clk,
-    .rst_n,
+    .rst_n       (reset_n),
     .enable,
     .restart,
     .cal_enable,
     .preset_en,
     .cal_state_preset,
     .ndiv_change,
+    .search_done,
     .lock,
     .acquiring,
     .band_step,
@@ -104,7 +182,10 @@ module jarim_ctrl (
     .returned,
     .cal_fail,
     .idle,
+    .searching,
+    .search_start,
     .acquire_start,
+    .reacquire,
     .lock_run,
     .lock_preset,
     .step_one,
@@ -115,22 +196,33 @@ module jarim_ctrl (
     .cnt_rstb
   );
 
+  band_search band_search (
+    .clk,
+    .rst_n       (reset_n),
+    .tc,
+    .start       (search_start),
+    .run         (searching),
+    .ndiv        (n_held),
+    .band        (search_band),
+    .code        (search_code),
+    .done        (search_done)
+  );
+
   integral_path integral_path (
     .clk,
-    .rst_n,
-    .load        (idle),
-    .code_load,
-    .band_load   (band_preset),
+    .rst_n       (reset_n),
+    .load        (idle || searching),
+    .code_load   (idle ? code_load : {search_code, 6'd0}),
+    .band_load   (idle ? band_preset : search_band),
     .acquire_start,
     .boost,
     .boost_shift,
     .gain,
-    .pd_q,
-    .skip        (post_gate),
-    .dbt         (dbt_held),
+    .pd_q        (pd_sample),
+    .skip_next   (gate_before),
     .code        (code_held),
     .dac         (dac_held),
-    .band        (band_held),
+    .band_out    (band_held),
     .acquiring,
     .on_rail,
     .band_step
@@ -138,17 +230,19 @@ module jarim_ctrl (
 
   offset_cal offset_cal (
     .clk,
-    .rst_n,
+    .rst_n       (reset_n),
     .load        (idle),
     .otw_load,
     .dbt_load,
     .otw_preset,
+    .clear_dbt   (reacquire),
     .step_one,
     .step_two,
     .returning,
-    .pd_q,
+    .pd_q        (pd_sample),
     .gate        (gate_held),
     .post_gate,
+    .gate_before,
     .otw         (otw_held),
     .dbt         (dbt_held),
     .holdoff,
@@ -162,14 +256,13 @@ module jarim_ctrl (
 
   lock_detect lock_detect (
     .clk,
-    .rst_n,
+    .rst_n       (reset_n),
     .tc,
     .run         (lock_run),
     .lock_preset,
-    .pd_q,
+    .pd_q        (pd_sample),
     .skip        (post_gate),
     .mask        (holdoff),
-    .dbt         (dbt_held),
     .on_rail,
     .lock
   );
@@ -177,15 +270,34 @@ module jarim_ctrl (
   // OUTPUTS
   // While idle, and so from reset on, the analog side sees the start codes
   // rather than the reset values of the registers.
-  assign band = idle ? band_preset : band_held;
-  assign dac  = idle ? code_load[15:6] : dac_held;
-  assign code = idle ? code_load : code_held;
+  assign band = idle ? band_preset : searching ? search_band : band_held;
+  assign dac  = idle ? code_load[15:6] : searching ? 10'd512 : dac_held;
+  assign code = idle ? code_load : searching ? 16'h8000 : code_held;
   assign otw  = idle ? otw_load : otw_held;
   assign dbt  = idle ? dbt_load : dbt_held;
-  assign n    = idle ? ndiv : n_held;
-  assign gate = gate_held;
+  assign n    = idle ? ndiv : searching ? 3'd4 : n_held;
+  assign gate = gate_held || searching;
 
-  assign dtc_ref = (otw > 8'sd0) ? otw[6:0] : 7'd0;
-  assign dtc_osc = (otw == -8'sd128) ? 7'd127 : (otw < 8'sd0) ? 7'(-otw) : 7'd0;
+  // DTC CODES
+  // DBT is a fraction of an OTW code in 1/32 steps, applied as a first-order
+  // dither of the DTC code on every clock.
+  logic [4:0]        dither;
+  logic [5:0]        dither_sum;
+  logic signed [9:0] otw_applied;
+  logic signed [9:0] otw_clamped;
+
+  assign dither_sum  = {1'b0, dither} + {1'b0, dbt[4:0]};
+  assign otw_applied = {{2{otw[7]}}, otw} + {{7{dbt[7]}}, dbt[7:5]} + {9'd0, dither_sum[5]};
+  assign otw_clamped = (otw_applied > 10'sd127) ? 10'sd127 : (otw_applied < -10'sd127) ? -10'sd127 : otw_applied;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      dither <= '0;
+    else
+      dither <= dither_sum[4:0];
+  end
+
+  assign dtc_ref = (otw_clamped > 10'sd0) ? otw_clamped[6:0] : 7'd0;
+  assign dtc_osc = (otw_clamped < 10'sd0) ? 7'(-otw_clamped) : 7'd0;
 
 endmodule

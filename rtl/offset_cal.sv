@@ -6,12 +6,14 @@ module offset_cal (
   input  logic signed [7:0] otw_load,
   input  logic signed [7:0] dbt_load,
   input  logic signed [7:0] otw_preset,
+  input  logic              clear_dbt,
   input  logic              step_one,
   input  logic              step_two,
   input  logic              returning,
-  input  logic              pd_q,
+  input  logic              pd_q,            // registered detector sample
   output logic              gate,
-  output logic              post_gate,
+  output logic              post_gate,       // pd_q is a post-gate sample
+  output logic              gate_before,     // post_gate a clock ahead
   output logic signed [7:0] otw,
   output logic signed [7:0] dbt,
   output logic              holdoff,
@@ -24,13 +26,16 @@ module offset_cal (
 );
 
   localparam logic [7:0]         LFSR_SEED        = 8'hB5;
-  localparam logic [4:0]         HOLDOFF          = 5'd20;       // 12 boosted, 8 at tracking gain
-  localparam logic [4:0]         HOLDOFF_TRACK    = 5'd8;
+  localparam logic [4:0]         HOLDOFF          = 5'd22;       // 2 to reach the gain, 12 boosted, 8 at tracking gain
+  localparam logic [4:0]         HOLDOFF_FINE     = 5'd14;       // step two, 1 to reach the gain, 3 boosted, 10 at tracking gain
+  localparam logic [4:0]         HOLDOFF_TRACK    = 5'd10;
   localparam logic signed [8:0]  OTW_END          = 9'sd127;     // usable end, either sign
-  localparam logic [5:0]         STEP_TWO_SAMPLES = 6'd32;
-  localparam logic signed [15:0] DBT_END          = 16'sd16256;  // 127 with 7 fraction bits
+  localparam logic [3:0]         STEP_TWO_VOTES   = 4'd12;
+  localparam logic signed [8:0]  DBT_END          = 9'sd96;      // three OTW codes
 
   logic [7:0]        lfsr;
+  logic              move_pending;   // move decided
+  logic              move_apply;     // target formed, applied next clock
   logic [3:0]        interval;
   logic [4:0]        holdoff_count;
   logic signed [3:0] votes;
@@ -39,10 +44,9 @@ module offset_cal (
   logic [1:0]        reversals;
   logic              last_up;
   logic              have_direction;
-  logic [5:0]        step_two_count;
-  logic signed [14:0] dbt_accumulator; // 7 fraction bits
+  logic [3:0]        step_two_count;
+  logic              step_two_before;
 
-  assign dbt      = dbt_accumulator[14:7];
   assign returned = returning && !holdoff && (otw == otw_preset);
 
   // HOLD-OFF GAIN
@@ -52,11 +56,11 @@ module offset_cal (
   logic [3:0] boost_start;
   logic [1:0] boost_stage;
 
-  assign holdoff     = |holdoff_count;
+  assign holdoff     = (|holdoff_count) || move_pending || move_apply;
   assign boost       = holdoff_count > HOLDOFF_TRACK;
-  assign boost_stage = (holdoff_count > 5'd17) ? 2'd0 :
-                       (holdoff_count > 5'd14) ? 2'd1 :
-                       (holdoff_count > 5'd11) ? 2'd2 : 2'd3;
+  assign boost_stage = (holdoff_count > 5'd19) ? 2'd0 :
+                       (holdoff_count > 5'd16) ? 2'd1 :
+                       (holdoff_count > 5'd13) ? 2'd2 : 2'd3;
   assign boost_shift = boost_start - {2'b00, boost_stage};
 
   // GATE SEQUENCE
@@ -65,7 +69,12 @@ module offset_cal (
   logic       lfsr_feedback;
   logic [3:0] next_interval;
 
-  assign gating        = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
+  logic voting;
+  logic step_two_start;
+
+  assign voting         = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
+  assign step_two_start = step_two && !step_two_before;
+  assign gating         = voting;
   assign gate_now      = gating && !holdoff && (interval == 4'd0);
   assign lfsr_feedback = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3];
   assign next_interval = 4'd5 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 6 to 10 cycles apart
@@ -73,7 +82,8 @@ module offset_cal (
   // POST-GATE SAMPLE
   // The post-gate sample carries twice the period error less the offset,
   // so at lock pd_q = 1 there means the effective offset is positive and
-  // the reference side needs more delay (OTW up).
+  // the reference side needs more delay (OTW or DBT up). Step two repeats
+  // the search of step one on DBT, in 1/32 of an OTW code.
   logic              sample_valid;
   logic signed [3:0] votes_next;
   logic              decide;
@@ -84,103 +94,139 @@ module offset_cal (
 
   assign sample_valid = post_gate && !holdoff;
   assign votes_next   = votes + (pd_q ? 4'sd1 : -4'sd1);
-  assign decide       = step_one && !step_one_finished && !cal_fail && sample_valid && (vote_count == 2'd3);
+  assign decide       = voting && sample_valid && (vote_count == 2'd3);
   assign tie          = (votes_next == 4'sd0);
   assign up           = (votes_next > 4'sd0);
   assign reversal     = tie || (have_direction && (up != last_up));
   assign freeze       = decide && reversal && (reversals == 2'd3);
 
   // OTW MOVES
-  logic signed [8:0] otw_wide;
+  // A move is decided on one clock, its target is formed on the next and
+  // tested and applied on the third, which keeps the vote, the add and the
+  // end test in separate paths.
+  logic signed [8:0] move_pending_size;
+  logic              move_pending_return;
+  logic [3:0]        move_pending_shift;
+  logic              move_apply_return;
+  logic signed [8:0] return_distance;
   logic [1:0]        move_log;
   logic [3:0]        move_size;
-  logic signed [8:0] otw_target;
-  logic signed [8:0] return_distance;
   logic [3:0]        return_size;
+  logic [4:0]        fine_size;
   logic              step_one_move;
+  logic              fine_move;
   logic              return_move;
 
-  assign otw_wide      = {otw[7], otw};
   assign move_log      = (reversal && step_log != 2'd0) ? step_log - 2'd1 : step_log;
   assign move_size     = 4'd1 << move_log;
-  assign step_one_move = decide && !freeze && !tie;
+  assign fine_size     = 5'd2 << move_log;                // 1/2 to 1/16 of a code
+  assign step_one_move = decide && step_one && !freeze && !tie;
+  assign fine_move     = decide && step_two && !freeze && !tie;
 
-  assign return_distance = {otw_preset[7], otw_preset} - otw_wide;
-  assign return_size     = (return_distance > 9'sd8)  ? 4'd8 :
-                           (return_distance < -9'sd8) ? 4'd8 :
-                           (return_distance < 0) ? 4'(-return_distance) : 4'(return_distance);
-  assign return_move     = returning && !holdoff && (return_distance != 9'sd0);
+  assign return_size = (return_distance > 9'sd8)  ? 4'd8 :
+                       (return_distance < -9'sd8) ? 4'd8 :
+                       (return_distance < 0) ? 4'(-return_distance) : 4'(return_distance);
+  assign return_move = returning && !holdoff && (return_distance != 9'sd0);
 
   logic signed [8:0] move;
 
-  assign move       = return_move ? ((return_distance < 0) ? -$signed({5'd0, return_size}) : $signed({5'd0, return_size}))
-                                  : (up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size}));
-  assign otw_target = otw_wide + move;
+  always_comb begin
+    if (return_move)
+      move = (return_distance < 0) ? -$signed({5'd0, return_size}) : $signed({5'd0, return_size});
+    else if (step_two)
+      move = up ? $signed({4'd0, fine_size}) : -$signed({4'd0, fine_size});
+    else
+      move = up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size});
+  end
 
   logic [3:0] hold_size;
   logic [3:0] hold_shift;
 
   assign hold_size  = return_move ? return_size : move_size;
-  assign hold_shift = (hold_size > 4'd4) ? 4'd10 :
+  // A DBT move of 1/2 to 1/16 code gets a shorter boost scaled the same way
+  assign hold_shift = (!return_move && step_two) ? 4'd6 + {2'b00, move_log} :
+                      (hold_size > 4'd4) ? 4'd10 :
                       (hold_size > 4'd2) ? 4'd9 :
                       (hold_size > 4'd1) ? 4'd8 : 4'd7;
 
-  logic otw_at_end;
+  logic signed [8:0] otw_target;
+  logic signed [8:0] dbt_target;
+  logic              otw_at_end;
+  logic              move_pending_fine;
+  logic              move_apply_fine;
 
   assign otw_at_end = (otw_target >= OTW_END) || (otw_target <= -OTW_END);
-
-  // STEP TWO
-  logic signed [9:0]  dbt_sample;
-  logic signed [15:0] dbt_sum;
-  logic               dbt_update;
-
-  assign dbt_sample = (pd_q ? -10'sd128 : 10'sd128) + {{2{dbt[7]}}, dbt};
-  assign dbt_update = step_two && !step_two_finished && sample_valid;
-  assign dbt_sum    = {dbt_accumulator[14], dbt_accumulator} + {{4{dbt_sample[9]}}, dbt_sample, 2'b00};
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lfsr              <= LFSR_SEED;
-      interval          <= 4'd5;
-      gate              <= 1'b0;
-      post_gate         <= 1'b0;
-      otw               <= '0;
-      dbt_accumulator   <= '0;
-      holdoff_count     <= '0;
-      boost_start       <= 4'd10;
-      votes             <= '0;
-      vote_count        <= '0;
-      step_log          <= 2'd3;
-      reversals         <= '0;
-      last_up           <= 1'b0;
-      have_direction    <= 1'b0;
-      step_one_finished <= 1'b0;
-      step_two_count    <= '0;
-      step_two_finished <= 1'b0;
-      cal_fail          <= 1'b0;
+      lfsr                <= LFSR_SEED;
+      interval            <= 4'd5;
+      gate                <= 1'b0;
+      gate_before         <= 1'b0;
+      post_gate           <= 1'b0;
+      otw                 <= '0;
+      dbt                 <= '0;
+      dbt_target          <= '0;
+      move_pending_fine   <= 1'b0;
+      move_apply_fine     <= 1'b0;
+      step_two_before     <= 1'b0;
+      holdoff_count       <= '0;
+      boost_start         <= 4'd10;
+      move_pending        <= 1'b0;
+      move_pending_size   <= '0;
+      move_pending_return <= 1'b0;
+      move_pending_shift  <= '0;
+      move_apply          <= 1'b0;
+      move_apply_return   <= 1'b0;
+      otw_target          <= '0;
+      return_distance     <= '0;
+      votes               <= '0;
+      vote_count          <= '0;
+      step_log            <= 2'd3;
+      reversals           <= '0;
+      last_up             <= 1'b0;
+      have_direction      <= 1'b0;
+      step_one_finished   <= 1'b0;
+      step_two_count      <= '0;
+      step_two_finished   <= 1'b0;
+      cal_fail            <= 1'b0;
     end else if (load) begin
-      lfsr              <= LFSR_SEED;
-      interval          <= 4'd5;
-      gate              <= 1'b0;
-      post_gate         <= 1'b0;
-      otw               <= otw_load;
-      dbt_accumulator   <= {dbt_load, 7'd0};
-      holdoff_count     <= '0;
-      boost_start       <= 4'd10;
-      votes             <= '0;
-      vote_count        <= '0;
-      step_log          <= 2'd3;
-      reversals         <= '0;
-      last_up           <= 1'b0;
-      have_direction    <= 1'b0;
-      step_one_finished <= 1'b0;
-      step_two_count    <= '0;
-      step_two_finished <= 1'b0;
-      cal_fail          <= 1'b0;
+      lfsr                <= LFSR_SEED;
+      interval            <= 4'd5;
+      gate                <= 1'b0;
+      gate_before         <= 1'b0;
+      post_gate           <= 1'b0;
+      otw                 <= otw_load;
+      dbt                 <= dbt_load;
+      dbt_target          <= '0;
+      move_pending_fine   <= 1'b0;
+      move_apply_fine     <= 1'b0;
+      step_two_before     <= 1'b0;
+      holdoff_count       <= '0;
+      boost_start         <= 4'd10;
+      move_pending        <= 1'b0;
+      move_pending_size   <= '0;
+      move_pending_return <= 1'b0;
+      move_pending_shift  <= '0;
+      move_apply          <= 1'b0;
+      move_apply_return   <= 1'b0;
+      otw_target          <= '0;
+      return_distance     <= '0;
+      votes               <= '0;
+      vote_count          <= '0;
+      step_log            <= 2'd3;
+      reversals           <= '0;
+      last_up             <= 1'b0;
+      have_direction      <= 1'b0;
+      step_one_finished   <= 1'b0;
+      step_two_count      <= '0;
+      step_two_finished   <= 1'b0;
+      cal_fail            <= 1'b0;
     end else begin
-      gate      <= gate_now;
-      post_gate <= gate;
+      gate        <= gate_now;
+      gate_before <= gate;
+      post_gate   <= gate_before;
 
       if (gate_now) begin
         interval <= next_interval;
@@ -189,18 +235,21 @@ module offset_cal (
         interval <= interval - 4'd1;
       end
 
-      if (holdoff)
+      if (|holdoff_count)
         holdoff_count <= holdoff_count - 5'd1;
 
-      // Step one search
-      if (!step_one) begin
-        votes             <= '0;
-        vote_count        <= '0;
-        step_log          <= 2'd3;
-        reversals         <= '0;
-        have_direction    <= 1'b0;
+      // Search of either step
+      step_two_before <= step_two;
+      if (!step_one)
         step_one_finished <= 1'b0;
-      end else if (!step_one_finished && !cal_fail && sample_valid) begin
+
+      if ((!step_one && !step_two) || step_two_start) begin
+        votes          <= '0;
+        vote_count     <= '0;
+        step_log       <= 2'd3;
+        reversals      <= '0;
+        have_direction <= 1'b0;
+      end else if (voting && sample_valid) begin
         if (vote_count != 2'd3) begin
           votes      <= votes_next;
           vote_count <= vote_count + 2'd1;
@@ -208,7 +257,8 @@ module offset_cal (
           votes      <= '0;
           vote_count <= '0;
           if (freeze) begin
-            step_one_finished <= 1'b1;
+            if (step_one)
+              step_one_finished <= 1'b1;
           end else begin
             if (reversal) begin
               reversals <= reversals + 2'd1;
@@ -222,10 +272,35 @@ module offset_cal (
         end
       end
 
-      if (step_one_move || return_move) begin
-        holdoff_count <= HOLDOFF;
-        boost_start   <= hold_shift;
-        if (otw_at_end && !return_move) begin
+      return_distance     <= {otw_preset[7], otw_preset} - {otw[7], otw};
+      move_pending        <= step_one_move || fine_move || return_move;
+      move_pending_fine   <= fine_move && !return_move;
+      move_apply_fine     <= move_pending_fine;
+      dbt_target          <= {dbt[7], dbt} + move_pending_size;
+      move_pending_size   <= move;
+      move_pending_return <= return_move;
+      move_pending_shift  <= hold_shift;
+      move_apply          <= move_pending;
+      move_apply_return   <= move_pending_return;
+      otw_target          <= {otw[7], otw} + move_pending_size;
+
+      // The hold-off starts a clock before the move reaches the DTCs, because
+      // the integral path takes a gain change three clocks after it is asked
+      // for and the first sample that sees the move two clocks after it.
+      if (move_pending) begin
+        holdoff_count <= move_pending_fine ? HOLDOFF_FINE : HOLDOFF;
+        boost_start   <= move_pending_shift;
+      end
+
+      if (move_apply && move_apply_fine) begin
+        if (dbt_target > DBT_END)
+          dbt <= DBT_END[7:0];
+        else if (dbt_target < -DBT_END)
+          dbt <= -DBT_END[7:0];
+        else
+          dbt <= dbt_target[7:0];
+      end else if (move_apply) begin
+        if (otw_at_end && !move_apply_return) begin
           otw      <= (otw_target > 0) ? OTW_END[7:0] : -OTW_END[7:0];
           cal_fail <= 1'b1;
         end else begin
@@ -233,24 +308,18 @@ module offset_cal (
         end
       end
 
-      // Step two loop
+      // Step two ends at the fourth reversal or after its last vote
       if (!step_two) begin
         step_two_count    <= '0;
         step_two_finished <= 1'b0;
-      end else if (dbt_update) begin
-        step_two_count <= step_two_count + 6'd1;
-        if (step_two_count == STEP_TWO_SAMPLES - 6'd1)
+      end else if (decide) begin
+        step_two_count <= step_two_count + 4'd1;
+        if (freeze || step_two_count == STEP_TWO_VOTES - 4'd1)
           step_two_finished <= 1'b1;
-        if (dbt_sum > DBT_END)
-          dbt_accumulator <= DBT_END[14:0];
-        else if (dbt_sum < -DBT_END)
-          dbt_accumulator <= -DBT_END[14:0];
-        else
-          dbt_accumulator <= dbt_sum[14:0];
       end
 
-      if (returning)
-        dbt_accumulator <= '0;
+      if (returning || clear_dbt)
+        dbt <= '0;
     end
   end
 

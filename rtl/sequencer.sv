@@ -8,6 +8,7 @@ module sequencer (
   input  logic       preset_en,
   input  logic [1:0] cal_state_preset,
   input  logic       ndiv_change,
+  input  logic       search_done,
   input  logic       lock,
   input  logic       acquiring,
   input  logic       band_step,
@@ -16,7 +17,10 @@ module sequencer (
   input  logic       returned,
   input  logic       cal_fail,
   output logic       idle,
+  output logic       searching,
+  output logic       search_start,
   output logic       acquire_start,
+  output logic       reacquire,       // DBT held at zero
   output logic       lock_run,
   output logic       lock_preset,
   output logic       step_one,
@@ -27,8 +31,11 @@ module sequencer (
   output logic       cnt_rstb
 );
 
-  typedef enum logic [2:0] {
+  localparam logic [11:0] TRACK_LIMIT = 12'd4095;
+
+  typedef enum logic [3:0] {
     IDLE,
+    SEARCH,
     ACQUIRE,
     TRACK,
     STEP_ONE,
@@ -38,24 +45,25 @@ module sequencer (
     FALLBACK
   } state_t;
 
-  state_t     state;
-  state_t     state_next;
-  logic [1:0] release_count;
+  state_t      state;
+  state_t      state_next;
+  logic [11:0] track_count;
+  logic        running;
 
-  assign idle      = (state == IDLE);
-  assign lock_run  = (state != IDLE) && (state != ACQUIRE);
-  assign step_one  = (state == STEP_ONE);
-  assign step_two  = (state == STEP_TWO);
-  assign returning = (state == RETURN);
-  assign cal_done  = (state == DONE);
+  // Idle is kept as its inverse, so a flip-flop that starts at zero before
+  // the first reset edge (as in the cosimulation) shows the start codes.
+  assign idle = !running;
+
 
   // NEXT STATE
   logic calibrate;
   logic in_lock;
+  logic track_timeout;
 
-  assign calibrate = cal_enable && !cal_fail;
-  assign in_lock   = (state == STEP_ONE) || (state == STEP_TWO) || (state == DONE) ||
-                     (state == RETURN) || (state == FALLBACK);
+  assign calibrate     = cal_enable && !cal_fail;
+  assign in_lock       = (state == STEP_ONE) || (state == STEP_TWO) || (state == DONE) ||
+                         (state == RETURN) || (state == FALLBACK);
+  assign track_timeout = (state == TRACK) && (track_count == TRACK_LIMIT);
 
   always_comb begin
     state_next = state;
@@ -63,17 +71,24 @@ module sequencer (
     if (!enable || restart) begin
       state_next = IDLE;
     end else if (state == IDLE) begin
-      if (!preset_en)
-        state_next = ACQUIRE;
-      else if (!cal_enable)
+      if (!preset_en) begin
+        if (cnt_rstb)
+          state_next = SEARCH;
+      end else if (!cal_enable) begin
         state_next = FALLBACK;
-      else if (cal_state_preset == 2'd0)
+      end else if (cal_state_preset == 2'd0) begin
         state_next = STEP_ONE;
-      else if (cal_state_preset == 2'd1)
+      end else if (cal_state_preset == 2'd1) begin
         state_next = STEP_TWO;
-      else
+      end else begin
         state_next = DONE;
-    end else if (ndiv_change || band_step || (in_lock && !lock)) begin
+      end
+    end else if (ndiv_change || track_timeout) begin
+      state_next = SEARCH;
+    end else if (state == SEARCH) begin
+      if (search_done)
+        state_next = ACQUIRE;
+    end else if (band_step || (in_lock && !lock)) begin
       state_next = ACQUIRE;
     end else begin
       case (state)
@@ -92,27 +107,54 @@ module sequencer (
     end
   end
 
-  assign acquire_start = (state_next == ACQUIRE) && (state != ACQUIRE || band_step || ndiv_change);
+  assign acquire_start = (state_next == ACQUIRE) && (state != ACQUIRE || band_step);
   assign lock_preset   = (state == IDLE) && (state_next != IDLE) && preset_en;
 
   // STATE
+  // The state flags are decoded from the next state and registered, since
+  // most of them fan out widely. The counter leaves reset on the first clock
+  // after the reset release.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= IDLE;
-      fallback      <= 1'b0;
-      release_count <= '0;
-      cnt_rstb      <= 1'b0;
+      state        <= IDLE;
+      running      <= 1'b0;
+      searching    <= 1'b0;
+      search_start <= 1'b0;
+      reacquire    <= 1'b0;
+      lock_run     <= 1'b0;
+      step_one     <= 1'b0;
+      step_two     <= 1'b0;
+      returning    <= 1'b0;
+      cal_done     <= 1'b0;
+      fallback     <= 1'b0;
+      cnt_rstb     <= 1'b0;
+      track_count  <= '0;
     end else begin
-      state <= state_next;
+      state     <= state_next;
+      running   <= (state_next != IDLE);
+      searching <= (state_next == SEARCH);
+
+      // The search also restarts from its own idle state on entry, so this
+      // registered pulse only matters for an NDIV change during a search.
+      search_start <= (state_next == SEARCH) && (state != SEARCH || ndiv_change);
+
+      reacquire <= (state_next == SEARCH) || (state_next == ACQUIRE) || (state_next == TRACK);
+      lock_run  <= (state_next != IDLE) && (state_next != SEARCH) && (state_next != ACQUIRE);
+      step_one  <= (state_next == STEP_ONE);
+      step_two  <= (state_next == STEP_TWO);
+      returning <= (state_next == RETURN);
+      cal_done  <= (state_next == DONE);
+      cnt_rstb  <= 1'b1;
 
       if (state_next == FALLBACK)
         fallback <= 1'b1;
       else if (state_next == IDLE || state_next == STEP_ONE)
         fallback <= 1'b0;
 
-      if (release_count != 2'd2)
-        release_count <= release_count + 2'd1;
-      cnt_rstb <= (release_count == 2'd2);
+      if (state != TRACK)
+        track_count <= '0;
+      else
+        track_count <= track_count + 12'd1;
     end
   end
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+import loop_deck  # noqa: E402
 from loop import (BenchError, figures_in, model_frequency, model_step_errors,  # noqa: E402
                   replaced_errors, step_error_pct)
 from meas import MeasurementError  # noqa: E402
@@ -242,15 +243,48 @@ shutil.copy(Path({waves!r}) / (Path.cwd().name + ".txt"), "waveform.txt")
 
 SETUP = {"vdd": VDD, "mode": "cal", "n": N, "otw_preset": 0, "gain": 3, "band": 5, "code": 0, "otw": -3,
          "dbt": 0, "cal_state": 2, "cycles": 10, "step_cycle": 5, "step_ps": 50.0}
+INJECTED = loop.INJECTED_SKIP + loop.INJECTED_CYCLES
 
 
 def write_wrdata(path, waveform):
     np.savetxt(path, waveform.data, header=" ".join(waveform.names), comments="")
 
 
+def injected_run(period, memory, free_cycles=loop.FREE_CYCLES):
+    """A ring injected in the first INJECTED reference cycles, then free at `period`.
+
+    The first periods after each replaced edge are longer than `period` by `memory`.
+    """
+    after = period + np.concatenate([memory, np.zeros(N - 1 - len(memory))])
+    refs = T_REF * (1 + np.arange(INJECTED + free_cycles))
+    outs = [refs[0] + MUX_DELAY - 2 * period, refs[0] + MUX_DELAY - period]
+    for k in range(INJECTED):
+        replaced = refs[k] + MUX_DELAY
+        outs += list(replaced + np.concatenate([[0.0], np.cumsum(after)]))
+    while outs[-1] < refs[-1] + T_REF / 2:
+        outs.append(outs[-1] + period)
+    outs = np.array(outs)
+    end = refs[-1] + T_REF / 2
+    out_falls = np.append((outs[:-1] + outs[1:]) / 2, outs[-1] + period / 2)
+    ref_pwl = ramps(refs, refs + T_REF / 2)
+    out_pwl = ramps(outs, out_falls)
+    grid = np.arange(0.0, end, 20 * PS)
+    time = np.unique(np.concatenate([[end], grid, *(c[c < end] for c in (ref_pwl[0], out_pwl[0]))]))
+    columns = {"time": time, "v(refb)": np.interp(time, *ref_pwl), "v(clkout)": np.interp(time, *out_pwl)}
+    return Waveform.from_columns(columns, "synthetic injected run")
+
+
+MEMORY = np.array([8.0, -3.0, 1.0]) * PS
+
+
+def expected_error(period, memory):
+    after = 6 * period + memory.sum()
+    return (T_REF - after) - after / 6
+
+
 @pytest.fixture
 def injected(tmp_path, monkeypatch):
-    """injected_errors with a stand-in ngspice that writes a run whose replaced cycles are long by a chosen error."""
+    """injected_runs with a stand-in ngspice that writes a run at a chosen free-running period."""
     tools = tmp_path / "tools"
     waves = tmp_path / "waves"
     tools.mkdir()
@@ -265,82 +299,149 @@ def injected(tmp_path, monkeypatch):
     script.write_text(FAKE_NGSPICE.format(python=sys.executable, log=str(log), waves=str(waves)))
     script.chmod(0o755)
 
-    def run(errors, text="Initial Transient Solution"):
-        """errors maps a 16-bit code to the replaced-cycle error of its run after the start-up cycles."""
+    def run(periods, text="Initial Transient Solution", free_cycles=loop.FREE_CYCLES):
+        """periods maps a DAC code to the free-running period of its run."""
         log.write_text(text)
-        for code, error in errors.items():
-            start = [300 * PS, -200 * PS, 100 * PS, 80 * PS, -50 * PS][:loop.INJECTED_SKIP]
-            assert len(start) == loop.INJECTED_SKIP
-            cycles = start + [error] * (loop.INJECTED_CYCLES + 1)
-            write_wrdata(waves / f"injected_{code}.txt", loop_run(cycles))
-        return loop.injected_errors(tmp_path, SETUP, list(errors))
+        for code, period in periods.items():
+            write_wrdata(waves / f"injected_{code}.txt", injected_run(period, MEMORY, free_cycles))
+        return loop.injected_runs(tmp_path, SETUP, list(periods))
 
     return run
 
 
-def test_injected_errors_known_answer(injected, tmp_path):
-    # The start-up cycles are far off and must be left out.
-    errors = injected({600 << 6: 20 * PS, (616 << 6) + 40: -12 * PS})
-    assert errors == pytest.approx([20 * PS, -12 * PS], abs=0.01 * PS)
-    deck = (tmp_path / "injected_39464" / "free.cir").read_text()
-    assert "Vl_gate l_gate 0 0" in deck
+def test_injected_runs_known_answer(injected, tmp_path):
+    slow, fast = 1 / 700e6, 1 / 712e6
+    results = injected({600: slow, 664: fast})
+    for (error, period, memory), expected in zip(results, (slow, fast)):
+        assert period == pytest.approx(expected, abs=0.01 * PS)
+        assert memory == pytest.approx(MEMORY, abs=0.02 * PS)
+        assert error == pytest.approx(expected_error(expected, MEMORY), abs=0.02 * PS)
+    deck = (tmp_path / "injected_664" / "free.cir").read_text()
+    free_after = (INJECTED + 0.5) * T_REF
+    assert f"Vl_gate l_gate 0 pwl(0 0 {free_after:.4e} 0" in deck
     high = [bit for bit in range(10) if f"Vl_d{bit} l_d{bit} 0 {VDD}" in deck]
-    assert high == [3, 5, 6, 9]
-    assert (tmp_path / "injected_38400" / "arguments.txt").read_text() == "-b free.cir"
+    assert high == [3, 4, 7, 9]
+    assert (tmp_path / "injected_600" / "arguments.txt").read_text() == "-b free.cir"
+
+
+def test_injected_run_ends_early(injected):
+    with pytest.raises(BenchError, match="before the stop time"):
+        injected({600: 1 / 700e6}, free_cycles=loop.FREE_CYCLES - 1)
 
 
 def test_injected_run_after_failed_stepping(injected):
     text = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nInitial Transient Solution"
     with pytest.raises(BenchError, match="no sure operating point"):
-        injected({600 << 6: 0.0}, text)
+        injected({600: 1 / 700e6}, text)
 
 
-def test_injected_run_simulation_error(injected):
+@pytest.mark.parametrize("text", [
+    "Error: unknown subckt: jarim_analog\nInitial Transient Solution",
+    "Initial Transient Solution\nError: the logic stopped",
+    "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+    "Initial Transient Solution\nngspice.c: simulation(s) aborted",
+])
+def test_injected_run_aborted(injected, text):
     with pytest.raises(BenchError, match="ngspice failed"):
-        injected({600 << 6: 0.0}, "Error: unknown subckt: jarim_analog\nInitial Transient Solution")
+        injected({600: 1 / 700e6}, text)
 
 
-# START CODE
-def error_line(e_zero, slope):
-    """A ring whose injected replaced-cycle error is linear in the DAC code, recording the codes run."""
-    def errors(work, setup, codes):
-        errors.codes += [code >> 6 for code in codes]
-        return [e_zero + slope * code / 64 for code in codes]
-    errors.codes = []
-    return errors
+# LOCAL BAND LINE
+def test_local_line_known_answer():
+    low, high = loop.local_line((100, 164), (1 / 700e6, 1 / 710e6))
+    assert low == pytest.approx(700 - 100 * 10 / 64)
+    assert high == pytest.approx(low + 1023 * 10 / 64)
 
 
-@pytest.mark.parametrize("code, target, e_zero, runs", [
-    (512 << 6, 0.0, 950 * PS, [480, 544]),                  # answer 500, inside the first span
-    (512 << 6, -200 * PS, 950 * PS, [480, 544, 597, 613]),  # answer 605.26, found in a second pass
-    (20 << 6, 0.0, 19 * PS, [0, 64]),                       # answer 10, first span held inside the DAC
+@pytest.mark.parametrize("codes, periods, message", [
+    ((164, 100), (1 / 700e6, 1 / 710e6), "rising order"),
+    ((100, 164), (1 / 710e6, 1 / 700e6), "does not speed up"),
+    ((100, 164), (1 / 700e6, 1 / 700e6), "does not speed up"),
 ])
-def test_lock_code_known_answer(monkeypatch, code, target, e_zero, runs):
-    # 1.9 ps less error per LSB.
-    line = error_line(e_zero, -1.9 * PS)
-    monkeypatch.setattr(loop, "injected_errors", line)
-    refined, moved = loop.lock_code(None, SETUP, {"band": 4, "code": code}, target)
-    expected = (target - e_zero) / (-1.9 * PS)
-    assert line.codes == runs
-    assert refined == round(expected * 64)
-    assert moved == pytest.approx(expected - code / 64, abs=1e-9)
-
-
-@pytest.mark.parametrize("slope", [1.9 * PS, -1.9 * PS])
-def test_lock_code_either_slope(monkeypatch, slope):
-    monkeypatch.setattr(loop, "injected_errors", error_line(-slope * 450, slope))
-    refined, _ = loop.lock_code(None, SETUP, {"band": 4, "code": 470 << 6}, 0.0)
-    assert refined / 64 == pytest.approx(450, abs=0.01)
-
-
-@pytest.mark.parametrize("line, message", [
-    (error_line(5 * PS, 0.0), "does not move"),
-    (error_line(5000 * PS, -1.9 * PS), "lies outside the DAC"),
-])
-def test_lock_code_rejects_ring(monkeypatch, line, message):
-    monkeypatch.setattr(loop, "injected_errors", line)
+def test_local_line_rejects(codes, periods, message):
     with pytest.raises(BenchError, match=message):
-        loop.lock_code(None, SETUP, {"band": 4, "code": 1000 << 6}, 0.0)
+        loop.local_line(codes, periods)
+
+
+@pytest.mark.parametrize("errors, code", [((-40 * PS, 120 * PS), 516.0), ((120 * PS, -40 * PS), 548.0),
+                                          ((10 * PS, 170 * PS), 496.0)])
+def test_zero_error_code(errors, code):
+    results = [(error, 1.4e-9, MEMORY) for error in errors]
+    assert loop.zero_error_code((500, 564), results) == pytest.approx(code)
+
+
+def test_zero_error_code_flat():
+    with pytest.raises(BenchError, match="does not move"):
+        loop.zero_error_code((500, 564), [(5 * PS, 1.4e-9, MEMORY)] * 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_memory_at_lock(order):
+    results = [(-20 * PS, 1.4e-9, np.array([-4.0, 2.0, 1.0]) * PS),
+               (60 * PS, 1.4e-9, np.array([28.0, 2.0, 3.0]) * PS)][::order]
+    assert loop.memory_at_lock(results) == pytest.approx(np.array([4.0, 2.0, 1.5]) * PS)
+
+
+def test_fit_codes_inside_the_dac():
+    assert loop.fit_codes(537.4) == (505, 569)
+    assert loop.fit_codes(10) == (0, 64)
+    assert loop.fit_codes(1020) == (959, 1023)
+
+
+# DETECTOR NOISE
+def test_noise_figures_known_answer():
+    text = "trip_data = 8.6e-01\nnoise_data_v = 3.0e-04\nnoise_clock_v = 4.0e-04\n"
+    total, paths = loop.noise_figures(text, "log")
+    assert total == pytest.approx(5.0e-4)
+    assert paths == {"data": 3.0e-4, "clock": 4.0e-4}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("noise_data_v = 3.0e-04\n", "clock path"),
+    ("", "data and clock"),
+    ("noise_data_v = 3.0e-04\nnoise_clock_v = x\n", "holds no number"),
+    ("noise_data_v = 3.0e-04\nnoise_clock_v = -1e-4\n", "not a positive number"),
+    ("noise_data_v = nan\nnoise_clock_v = 1e-4\n", "not a positive number"),
+])
+def test_noise_figures_garbled(text, message):
+    with pytest.raises(BenchError, match=message):
+        loop.noise_figures(text, "log")
+
+
+def test_noise_source_size_and_seed():
+    _, values = loop_deck.noise_pwl(3e-4, 20000, 11)
+    assert values.std() == pytest.approx(3e-4, rel=0.03)
+    assert abs(values.mean()) < 1e-5
+    assert np.array_equal(loop_deck.noise_pwl(3e-4, 50, 11)[1], loop_deck.noise_pwl(3e-4, 50, 11)[1])
+    assert not np.array_equal(loop_deck.noise_pwl(3e-4, 50, 11)[1], loop_deck.noise_pwl(3e-4, 50, 12)[1])
+
+
+def test_noise_source_changes_away_from_the_edges():
+    pwl, values = loop_deck.noise_pwl(1e-3, 6, 2)
+    numbers = np.array(pwl.split(), dtype=float).reshape(-1, 2)
+    time, volts = numbers.T
+    assert np.all(np.diff(time) > 0)
+    # Sample k holds over the REF rise at (k + 1) T, where the detector decides.
+    for cycle in range(7):
+        decision = (cycle + 1) * T_REF + 300 * PS
+        assert np.interp(decision, time, volts) == pytest.approx(values[cycle], abs=1e-7)
+    assert np.interp(T_REF + 4.5e-9 - PS, time, volts) == pytest.approx(values[0], abs=1e-7)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1e-4, float("nan")])
+def test_noise_source_rejects_size(sigma):
+    with pytest.raises(ValueError, match="must be positive"):
+        loop_deck.noise_pwl(sigma, 10, 1)
+
+
+def test_noisy_top():
+    text = "* DETECTOR\nXpd VDD VSS PDCLK PDDATA PDQ PDQB pd\nCw_pddata PDDATA VSS 2f\n"
+    noisy = loop_deck.noisy_top(text, "0 0 1e-9 1e-4")
+    assert "Xpd VDD VSS PDCLK PDDATA_NOISY PDQ PDQB pd" in noisy
+    assert "Vdetector_noise PDDATA_NOISY PDDATA pwl(0 0 1e-9 1e-4)" in noisy
+    assert "Cw_pddata PDDATA VSS 2f" in noisy
+    with pytest.raises(ValueError, match="0 times"):
+        loop_deck.noisy_top(text.replace("PDQB", "QB"), "0 0")
 
 
 def bias_run(tmp_path, monkeypatch, columns):
@@ -441,3 +542,80 @@ def test_decision_without_q_column():
     bare = Waveform(["time", "v(refb)"], run.data[:, :2])
     with pytest.raises(MeasurementError, match="v\\(pdq\\)"):
         loop.ring_called_early(bare, VDD, 2)
+
+
+# LOCK VERDICT
+def lock_trace(change):
+    """A trace whose logic sees the late step in cycle 11 and moves the code by `change`."""
+    fields = ["0"] * 17
+    lines = []
+    for cycle in range(14):
+        code = 32000 + (change if cycle > 11 else 0)
+        pd_q = 1 if cycle == 11 else cycle % 2
+        lines.append(f"jarim_cosim {cycle} 1 {pd_q} " + " ".join(fields[:13]) + f" 0 {code}")
+    return loop.read_trace("\n".join(lines))
+
+
+class Figures:
+    def __init__(self, locked):
+        self.locked = locked
+        self.reason = "" if locked else "lock flag low"
+
+
+@pytest.mark.parametrize("locked, settled, change, expected", [
+    (True, True, -2, True),
+    (True, True, 3, False),    # a reversed integral path raises the code after a late step
+    (True, False, -2, False),
+    (False, True, -2, False),
+])
+def test_lock_verdict(capsys, locked, settled, change, expected):
+    verdict = loop.lock_figures(lock_trace(change), Figures(locked), object() if settled else None, 10)
+    assert verdict == expected
+    assert f"step_code_right = {int(change < 0)}" in capsys.readouterr().out
+
+
+# LOCAL FIT
+def linear_ring(centre):
+    """injected_runs of a ring at 600 MHz + 0.2 MHz a code whose replaced cycle is 2.5 ps long a code above centre."""
+    def runs(work, setup, codes):
+        runs.codes.append(tuple(codes))
+        return [(2.5 * PS * (code - centre), 1 / (600e6 + 0.2e6 * code), MEMORY) for code in codes]
+    runs.codes = []
+    return runs
+
+
+@pytest.mark.parametrize("centre, pairs", [(520, [(505, 569)]), (470, [(505, 569), (438, 502)])])
+def test_local_fit(tmp_path, monkeypatch, centre, pairs):
+    params = {"band_low_mhz": [500.0] * 6, "band_high_mhz": [900.0] * 6, "sources": {}}
+    path = write(tmp_path, "params.json", json.dumps(params))
+    ring = linear_ring(centre)
+    monkeypatch.setattr(loop, "injected_runs", ring)
+    fitted = loop.local_fit(tmp_path, SETUP, path, 4, 537.4)
+    assert ring.codes == pairs
+    assert fitted["band_low_mhz"][4] == pytest.approx(600.0, abs=1e-3)
+    assert fitted["band_high_mhz"][4] == pytest.approx(600.0 + 0.2 * 1023, abs=1e-3)
+    assert fitted["band_low_mhz"][3] == 500.0
+    assert fitted["injected_period_error_ps"] == pytest.approx([8.0, -3.0, 1.0])
+    assert json.loads(path.read_text()) == fitted
+
+
+# MODEL BENCH
+def test_stop_after_model(tmp_path, monkeypatch, capsys):
+    build = tmp_path / "root"
+    (build / "build").mkdir(parents=True)
+    for name in ("jarim_cosim.so", "ring.osdi"):
+        (build / "build" / name).write_text("")
+    monkeypatch.setattr(loop, "ROOT", build)
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    benches = []
+    monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: benches.append(script) or {})
+    monkeypatch.setattr(loop, "fit_model", lambda work, corner: write(work, "params.json", "{}"))
+    monkeypatch.setattr(loop, "run_model", lambda work, mode, params, *options: (
+        {"otw": -3, "dbt": 33}, {"locked": 1.0, "spo_ps": 0.088}, work))
+    monkeypatch.setattr(loop, "transistor_loops", None)
+    assert loop.main(["--stop-after", "model"]) == 0
+    assert sorted(benches) == ["pdmux.py", "ring.py"]
+    assert figures_in(capsys.readouterr().out) == {"model_locked": 1, "model_spo_ps": 0.088, "model_otw": -3,
+                                                   "model_dbt": 33}

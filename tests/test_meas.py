@@ -11,6 +11,8 @@ import synthetic
 from meas import MeasurementError
 from meas.edges import falling_edges, rising_edges
 from meas.loopfig import measure, reference_spur, time_average
+from meas.trace import (CODE_LSB, FIELDS, balance_duty, first_otw_move, late_step_corrected, read_trace,
+                        settle_point, step_correction, step_one_verdict)
 from meas.wrdata import Waveform, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -455,3 +457,202 @@ def test_command_fails_on_bad_input(run_file, arguments, message):
     done = run_command(*arguments)
     assert done.returncode != 0
     assert message in done.stderr
+
+
+# LOGIC TRACE
+def trace_text(columns, cycles):
+    """Trace lines of the co-simulated logic, each field from columns or 0."""
+    lines = ["Circuit: JARIM closed loop"]
+    for cycle in range(cycles):
+        values = [cycle if name == "cycle" else columns.get(name, [0] * cycles)[cycle] for name in FIELDS]
+        # ngspice's progress output runs into the trace lines, as in a real log.
+        lines.append(f" Reference value :  {cycle:.5e}jarim_cosim " + " ".join(str(int(value)) for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def steady_trace(pd_q, code, dbt=0, **more):
+    cycles = len(pd_q)
+    columns = {"rst_n": [1] * cycles, "lock": [1] * cycles, "band": [4] * cycles, "dbt": [dbt] * cycles,
+               "pd_q": pd_q, "code": code, **more}
+    return read_trace(trace_text(columns, cycles))
+
+
+def toy_loop(cycles, start_units, reversed_path=False, dbt=0, step_cycle=None, seed=3):
+    """Logic trace of a toy loop: the ring comes early (pd_q = 1) when the code is above balance.
+
+    The code moves by (128 -+ 128 + dbt) / 64 units a cycle, as the integral path at gain 3,
+    with 4 units of detector noise. A reference step late by 30 units from step_cycle on
+    calls the ring early once.
+    """
+    rng = np.random.default_rng(seed)
+    balance = 32000
+    code = balance + start_units
+    pd_q, codes = [], []
+    for cycle in range(cycles):
+        error = code - balance + rng.normal(0, 4)
+        if step_cycle is not None and cycle == step_cycle:
+            error += 30
+        sample = int(error > 0)
+        pd_q.append(sample)
+        codes.append(int(code))
+        move = ((-128 if sample else 128) + dbt) / 64
+        code += -move if reversed_path else move
+    return steady_trace(pd_q, codes, dbt)
+
+
+def test_trace_known_answer():
+    text = trace_text({"pd_q": [1, 0, 1], "code": [33000, 32998, 33001], "otw": [-5, -5, 3],
+                       "dbt": [43, 43, 43], "rst_n": [0, 1, 1]}, 3)
+    trace = read_trace(text)
+    assert list(trace["code"]) == [33000, 32998, 33001]
+    assert list(trace["otw"]) == [-5, -5, 3]
+    assert list(trace["pd_q"]) == [1, 0, 1]
+    assert list(trace["cycle"]) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Circuit: nothing\n", "no trace lines"),
+    ("jarim_cosim 0 1 0\n", "3 fields"),
+    ("jarim_cosim " + " ".join(["0"] * 17) + " x\n", "not an integer"),
+    ("".join(f"jarim_cosim {c} " + " ".join(["0"] * 17) + "\n" for c in (0, 1, 3)), "do not count up"),
+    ("".join(f"jarim_cosim {c} " + " ".join(["0"] * 17) + "\n" for c in (1, 2)), "do not count up"),
+])
+def test_trace_garbled(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_trace(text)
+
+
+@pytest.mark.parametrize("dbt, balance", [(0, 0.5), (64, 0.75), (-64, 0.25), (43, 0.5 + 43 / 256)])
+def test_balance_duty(dbt, balance):
+    assert balance_duty(dbt) == pytest.approx(balance)
+
+
+def test_settle_on_balanced_duty():
+    trace = steady_trace([1, 0] * 12, [32000] * 24)
+    settled = settle_point(trace, 2, 24)
+    assert (settled.start, settled.stop) == (2, 18)
+    assert settled.duty == pytest.approx(0.5)
+    assert settled.trend_lsb == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("pattern, dbt, settles", [
+    ([1, 1, 1, 0], 64, True),    # duty 0.75 balances DBT 64
+    ([1, 0], 64, False),         # duty 0.5 is a quarter off
+    ([1, 0, 0, 0], 64, False),   # the opposite sign's duty
+    ([1, 0, 0, 0], -64, True),
+])
+def test_settle_duty_against_dbt(pattern, dbt, settles):
+    trace = steady_trace((pattern * 16)[:32], [32000] * 32, dbt)
+    assert (settle_point(trace, 0, 32) is not None) == settles
+
+
+@pytest.mark.parametrize("pattern, dbt, settles", [
+    ([1] * 16, 127, False),            # a stuck detector shows no balance, even where DBT hides it
+    ([0] * 16, -127, False),
+    ([1] * 15 + [0], 120, True),
+])
+def test_settle_needs_both_calls(pattern, dbt, settles):
+    trace = steady_trace(pattern, [32000] * 16, dbt)
+    assert (settle_point(trace, 0, 16) is not None) == settles
+
+
+@pytest.mark.parametrize("lsb, settles", [(0.1, True), (-0.1, True), (0.5, False), (-0.5, False)])
+def test_settle_code_trend(lsb, settles):
+    # The code ramps by lsb over each 16 cycles.
+    code = [int(round(32000 + CODE_LSB * lsb * k / 15)) for k in range(16)]
+    trace = steady_trace([1, 0] * 8, code)
+    assert (settle_point(trace, 0, 16) is not None) == settles
+
+
+@pytest.mark.parametrize("field, value", [("lock", 0), ("rst_n", 0), ("gate", 1)])
+def test_settle_skips_unsteady_cycles(field, value):
+    flags = [1] * 40 if field != "gate" else [0] * 40
+    flags[10] = value
+    trace = steady_trace([1, 0] * 20, [32000] * 40, **{field: flags})
+    settled = settle_point(trace, 0, 40)
+    assert settled.start == 11
+    assert settle_point(trace, 0, 26) is None
+
+
+def test_settle_window_outside_trace():
+    trace = steady_trace([1, 0] * 8, [32000] * 16)
+    with pytest.raises(MeasurementError, match="does not fit"):
+        settle_point(trace, 0, 20)
+
+
+def test_toy_loop_settles():
+    trace = toy_loop(60, 40)
+    settled = settle_point(trace, 0, 60)
+    # It takes about 20 cycles to slew 40 units at 2 units a cycle, so the window must end after that.
+    assert settled is not None and 20 <= settled.stop <= 40
+
+
+def test_reversed_integral_path_fails_lock_test():
+    right = toy_loop(60, 4, step_cycle=50)
+    wrong = toy_loop(60, 4, reversed_path=True, step_cycle=50)
+    assert settle_point(right, 0, 50) is not None
+    assert late_step_corrected(right, 50)
+    assert settle_point(wrong, 0, 50) is None
+    assert not late_step_corrected(wrong, 50)
+
+
+@pytest.mark.parametrize("sample, change, right", [(1, -2, True), (1, 3, False), (0, 3, False), (0, -2, False)])
+def test_late_step_correction(sample, change, right):
+    trace = steady_trace([0, sample, 0], [32000, 32000, 32000 + change])
+    assert step_correction(trace, 1) == (sample, change)
+    assert late_step_corrected(trace, 1) == right
+
+
+def test_step_correction_past_trace():
+    trace = steady_trace([0, 1], [32000, 31998])
+    with pytest.raises(MeasurementError, match="ends before"):
+        step_correction(trace, 1)
+
+
+# STEP ONE
+def step_one_trace(samples, move, cycles=40, gates=(5, 13, 22, 31)):
+    """Gated REF edges at the given cycles, their post-gate samples, and OTW moving by `move` after the last."""
+    gate = [0] * cycles
+    pd_q = [0] * cycles
+    for cycle, sample in zip(gates, samples):
+        gate[cycle] = 1
+        pd_q[cycle + 1] = sample
+    decided = gates[len(samples) - 1] + 1
+    otw = [10] * (decided + 1) + [10 + move] * (cycles - decided - 1)
+    return read_trace(trace_text({"gate": gate, "pd_q": pd_q, "otw": otw}, cycles))
+
+
+def test_first_otw_move():
+    move = first_otw_move(step_one_trace([1, 1, 0, 1], 8))
+    assert (move.cycle, move.before, move.after) == (32, 10, 18)
+    assert move.samples == [1, 1, 0, 1]
+    assert move.up and move.votes_up
+
+
+def test_no_otw_move():
+    trace = read_trace(trace_text({"otw": [10] * 20, "gate": [0, 1] * 10}, 20))
+    assert first_otw_move(trace) is None
+
+
+@pytest.mark.parametrize("above, below, right, message", [
+    (([0, 0, 1, 0], -8), ([1, 1, 0, 1], 8), True, ""),
+    (([1, 1, 0, 1], 8), ([0, 0, 1, 0], -8), False, "started above: OTW moved up"),
+    (([0, 0, 1, 0], -8), ([0, 0, 1, 0], -8), False, "started below: OTW moved down"),
+    (([0, 0, 1, 0], 8), ([1, 1, 0, 1], 8), False, "disagrees with the post-gate samples"),
+    (([0, 0, 1], -8), ([1, 1, 0, 1], 8), False, "after 3 post-gate samples"),
+])
+def test_step_one_verdict(above, below, right, message):
+    moves = [first_otw_move(step_one_trace(*case)) for case in (above, below)]
+    verdict, reason = step_one_verdict(*moves)
+    assert verdict == right
+    assert message in reason
+
+
+@pytest.mark.parametrize("missing", ["above", "below"])
+def test_step_one_without_move(missing):
+    move = first_otw_move(step_one_trace([0, 0, 1, 0], -8))
+    other = first_otw_move(step_one_trace([1, 1, 0, 1], 8))
+    moves = (None, other) if missing == "above" else (move, None)
+    verdict, reason = step_one_verdict(*moves)
+    assert not verdict
+    assert f"started {missing}: OTW never moved" in reason

@@ -1,189 +1,385 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import pdmux  # noqa: E402
+from synthetic import ramps  # noqa: E402
 
-PS = 1e-12
-
-# Balance points and multiplexer-path times as the deck echoes them, in seconds:
-# path NAME tout trefb tosc tclk tdata rise_refb rise_osc
-BALANCES = {"ref0_osc0": 0.7e-9, "ref127": 0.827e-9, "osc127": 0.585e-9}
-INJ_PATH = [1.100e-9, 0.950e-9, 0.930e-9, 1.030e-9, 1.020e-9, 60e-12, 70e-12]
-OSC_PATH = [1.088e-9, 0.950e-9, 0.960e-9, 1.030e-9, 1.050e-9, 60e-12, 72e-12]
+PS, NS = 1e-12, 1e-9
+VDD = 1.8
+GRID = np.arange(0, 14 * NS, 1 * PS)
 
 
-def log_text(balances=BALANCES, inj=INJ_PATH, osc=OSC_PATH, resolve=35e-12, extra=""):
-    lines = ["Circuit: pdmux detector, DTC pair and multiplexer", "Doing analysis at TEMP = 27.000000"]
-    for name, value in balances.items():
-        lines.append(f"balance {name} {value:.6E}")
-        if name == "ref0_osc0":
-            for label, values in (("inj", inj), ("osc", osc)):
-                if values is not None:
-                    lines.append(f"path {label} " + " ".join(f"{v:.6E}" for v in values))
-    if resolve is not None:
-        lines.append(f"resolve {resolve:.6E}")
-    lines += [extra, "done"]
-    return "\n".join(lines) + "\n"
+def wave(rises=(), falls=(), ramp=50 * PS, start_high=False):
+    if not rises and not falls:
+        return np.full(GRID.size, VDD if start_high else 0.0)
+    times, levels = ramps(np.array(rises, float), np.array(falls, float), VDD, ramp)
+    return np.interp(GRID, times, levels)
 
 
-# SUPPLY VOLTAGE
-def test_supply_from_environment(monkeypatch):
+# One compared edge with known crossings at mid-rail
+EDGES = {"refb": 10.00, "osc": 10.05, "out": 10.15, "pdclk": 10.40, "pddata": 10.47,
+         "xpd.clkb": 10.45, "xpd.datab": 10.50}
+FALLING = ("xpd.clkb", "xpd.datab")
+
+
+def cycle_waves(edges=EDGES, q_high=True, om_fall=10.60):
+    waves = {"time": GRID}
+    for name, edge in edges.items():
+        ramp = 500 * PS if name == "osc" else 50 * PS
+        up, down = [edge * NS - 1.43 * NS, edge * NS], [edge * NS - 0.7 * NS]
+        waves[f"v({name})"] = wave(down, up, ramp) if name in FALLING else wave(up, down, ramp)
+    # OUT follows the earlier OSC edge 110 ps later
+    waves["v(out)"] = wave([(EDGES["osc"] - 1.43 + 0.11) * NS, edges["out"] * NS], [(edges["out"] - 0.7) * NS])
+    waves["v(q)"] = wave([10.7 * NS]) if q_high else wave()
+    waves["v(xpd.om)"] = wave([10.0 * NS], [om_fall * NS], start_high=False)
+    waves["v(xpd.op)"] = wave([10.0 * NS])
+    waves["v(sel)"] = wave()
+    return waves
+
+
+# CROSSINGS
+def test_crossings_known_answer():
+    values = wave([2 * NS, 6 * NS], [4 * NS])
+    assert pdmux.crossings(GRID, values, VDD / 2) == pytest.approx([2 * NS, 6 * NS], abs=0.01 * PS)
+    assert pdmux.crossings(GRID, values, VDD / 2, rising=False) == pytest.approx([4 * NS], abs=0.01 * PS)
+    assert pdmux.crossings(GRID, values, 0.1 * VDD)[0] == pytest.approx(2 * NS - 20 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("time, value", [([0.0], [0.0]), ([0.0, 1.0], [0.0]), ([0.0, 1.0], [0.0, np.nan])])
+def test_crossings_bad_waveform(time, value):
+    with pytest.raises(pdmux.BenchError):
+        pdmux.crossings(time, value, 0.9)
+
+
+# ONE CYCLE
+def test_cycle_times_known_answer():
+    times = pdmux.cycle_times(cycle_waves(), 9.9 * NS, 10.05 * NS, VDD)
+    for name, key in (("refb", "refb"), ("osc", "osc"), ("out", "out"), ("pdclk", "pdclk"),
+                      ("pddata", "pddata"), ("xpd.clkb", "clkb"), ("xpd.datab", "datab")):
+        assert times[key] == pytest.approx(EDGES[name] * NS, abs=0.05 * PS)
+    assert times["osc_before"] == pytest.approx((EDGES["osc"] - 1.43) * NS, abs=0.05 * PS)
+    assert times["out_before"] - times["osc_before"] == pytest.approx(110 * PS, abs=0.05 * PS)
+    assert times["skew"] == pytest.approx(50 * PS, abs=0.05 * PS)
+    assert times["q"] is True
+    assert times["resolve"] == pytest.approx(200 * PS, abs=0.05 * PS)
+    assert times["rise_refb"] == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert times["rise_osc"] == pytest.approx(400 * PS, abs=0.05 * PS)
+
+
+def test_cycle_times_data_after_clock():
+    edges = dict(EDGES, **{"xpd.clkb": 10.56, "xpd.datab": 10.50})
+    times = pdmux.cycle_times(cycle_waves(edges, q_high=False), 9.9 * NS, 10.05 * NS, VDD)
+    assert times["skew"] == pytest.approx(-60 * PS, abs=0.05 * PS)
+    assert times["q"] is False
+
+
+def test_cycle_times_run_too_short():
+    keep = GRID < 12.5 * NS
+    waves = {name: values[keep] for name, values in cycle_waves().items()}
+    with pytest.raises(pdmux.BenchError, match="ends before the decision"):
+        pdmux.cycle_times(waves, 9.9 * NS, 10.05 * NS, VDD)
+
+
+def test_cycle_times_missing_edge():
+    waves = cycle_waves()
+    waves["v(pddata)"] = wave()
+    with pytest.raises(pdmux.BenchError, match="no pddata edge"):
+        pdmux.cycle_times(waves, 9.9 * NS, 10.05 * NS, VDD)
+
+
+# RING EDGE AND DAC CODE
+def test_predict_edge_known_answer():
+    edges = 1 * NS + 1.4 * NS * np.arange(8)
+    predicted, period = pdmux.predict_edge(edges, 16.9 * NS)
+    assert period == pytest.approx(1.4 * NS)
+    assert predicted == pytest.approx(1 * NS + 1.4 * NS * 11)
+
+
+def test_predict_edge_too_few():
+    with pytest.raises(pdmux.BenchError, match="need 4"):
+        pdmux.predict_edge(np.array([1, 2, 3]) * NS, 10 * NS)
+
+
+def test_dac_code_known_answer():
+    # 733 MHz at code 512: the current must fall by (700/733) ** (1/0.7).
+    assert pdmux.dac_code(512, 733e6) == pytest.approx(1023 * (1.25 * (700 / 733) ** (1 / 0.7) - 1) / 0.5, abs=1)
+    assert pdmux.dac_code(512, 650e6) == pytest.approx(1023 * (1.25 * (700 / 650) ** (1 / 0.7) - 1) / 0.5, abs=1)
+    assert pdmux.dac_code(0, 700e6) == 0
+
+
+@pytest.mark.parametrize("frequency", [850e6, 450e6])
+def test_dac_code_out_of_reach(frequency):
+    with pytest.raises(pdmux.BenchError, match="can't reach"):
+        pdmux.dac_code(512, frequency)
+
+
+@pytest.mark.parametrize("frequency, band", [(700e6, 6), (820e6, 8), (600e6, 4), (730e6, 7), (650e6, 5)])
+def test_band_move(frequency, band):
+    assert pdmux.band_move(6, frequency) == band
+
+
+@pytest.mark.parametrize("start, frequency", [(30, 800e6), (1, 500e6)])
+def test_band_move_out_of_range(start, frequency):
+    with pytest.raises(pdmux.BenchError, match="no band reaches"):
+        pdmux.band_move(start, frequency)
+
+
+# BALANCE SEARCH
+def test_bisection_narrows_from_both_sides():
+    search = pdmux.Bisection(-40 * PS, 40 * PS)
+    search.update(10 * PS, True)
+    search.update(20 * PS, False)
+    assert (search.low, search.high) == (10 * PS, 20 * PS)
+    search.update(30 * PS, False)
+    search.update(5 * PS, True)
+    assert (search.low, search.high) == (10 * PS, 20 * PS)
+    assert search.balance() == pytest.approx(15 * PS)
+
+
+def test_bisection_contradiction():
+    search = pdmux.Bisection(-40 * PS, 40 * PS)
+    search.update(10 * PS, False)
+    with pytest.raises(pdmux.BenchError, match="contradict"):
+        search.update(12 * PS, True)
+
+
+@pytest.mark.parametrize("data_first", [True, False])
+def test_bisection_balance_outside_window(data_first):
+    search = pdmux.Bisection(-40 * PS, 40 * PS)
+    search.update(0, data_first)
+    with pytest.raises(pdmux.BenchError, match="does not flip"):
+        search.balance()
+
+
+# FIGURES
+def plan_cycles(ref_step=1.0 * PS, osc_step=1.1 * PS, drift=0.0):
+    """Cycles that follow the plan: ref and osc delays grow linearly with the code, and
+    both code-0 delays drift by `drift` a cycle."""
+    cycles = []
+    for index, (kind, code) in enumerate(pdmux.PLAN):
+        refb, osc = 100 * NS * index, 100 * NS * index + 30 * PS
+        clkb = refb + 400 * PS + code * ref_step + index * drift
+        datab = osc + 420 * PS + code * osc_step + index * drift
+        cycles.append({"kind": kind, "code": code, "refb": refb, "osc": osc, "clkb": clkb, "datab": datab,
+                       "out": refb + 120 * PS, "osc_before": osc - 1.4 * NS, "out_before": osc - 1.4 * NS + 110 * PS,
+                       "pdclk": refb + 300 * PS, "pddata": osc + 310 * PS, "skew": datab - clkb,
+                       "rise_refb": 60 * PS, "rise_osc": 500 * PS, "resolve": (150 + index) * PS,
+                       "q": True, "lead": refb - osc})
+    return cycles
+
+
+def test_figures_known_answer():
+    values, curve = pdmux.figures(plan_cycles(), balance=5 * PS)
+    # Lead at balance 420 - 400 - 5 = 15 ps, then the replaced edge 120 - 110 ps later.
+    assert values["offset_signed_ps"] == pytest.approx(25.0, abs=1e-6)
+    assert values["offset_ps"] == pytest.approx(25.0, abs=1e-6)
+    assert values["trim_ref_ps"] == pytest.approx(127.0, abs=1e-6)
+    assert values["trim_osc_ps"] == pytest.approx(139.7, abs=1e-6)
+    assert values["trim_ps"] == pytest.approx(127.0, abs=1e-6)
+    assert values["dtc_lsb_ps"] == pytest.approx(1.05, abs=1e-6)
+    assert values["t_mux_inj_ps"] == pytest.approx(120.0, abs=1e-6)
+    assert values["t_mux_osc_ps"] == pytest.approx(110.0, abs=1e-6)
+    assert values["t_dtc_ref_ps"] == pytest.approx(300.0, abs=1e-6)
+    assert values["t_dtc_osc_ps"] == pytest.approx(310.0, abs=1e-6)
+    # Pin skew 40 ps at an inner skew of 50 ps, moved to the balance at 5 ps
+    assert values["pd_skew_ps"] == pytest.approx(-5.0, abs=1e-6)
+    assert values["pd_resolve_ps"] == pytest.approx(150.0 + len(pdmux.PLAN) - 1, abs=1e-6)
+    assert values["rise_osc_ps"] == pytest.approx(500.0, abs=1e-6)
+    # A positive OTW delays the reference side and lowers the offset
+    assert curve[127] == pytest.approx(25.0 - 127.0, abs=1e-6)
+    assert curve[-127] == pytest.approx(25.0 + 139.7, abs=1e-6)
+    assert curve[4] == pytest.approx(21.0, abs=1e-6)
+    assert curve[-1] == pytest.approx(26.1, abs=1e-6)
+    assert list(curve) == list(pdmux.OTW_POINTS)
+
+
+@pytest.mark.parametrize("ref_step, osc_step", [(1.0 * PS, 1.2 * PS), (1.2 * PS, 1.0 * PS)])
+def test_trim_takes_weaker_side(ref_step, osc_step):
+    values, _ = pdmux.figures(plan_cycles(ref_step, osc_step), balance=0)
+    assert values["trim_ps"] == pytest.approx(127 * min(ref_step, osc_step) / PS, abs=1e-6)
+
+
+def test_code_steps_ignore_drift():
+    _, steady = pdmux.figures(plan_cycles(), balance=0)
+    _, drifting = pdmux.figures(plan_cycles(drift=0.7 * PS), balance=0)
+    for otw in pdmux.OTW_POINTS:
+        if otw:
+            assert drifting[otw] - drifting[0] == pytest.approx(steady[otw] - steady[0], abs=1e-6)
+
+
+def test_reversed_bits_show_in_curve():
+    cycles = plan_cycles()
+    for cycle in cycles:
+        if cycle["code"] in (1, 64):
+            reversed_code = 64 if cycle["code"] == 1 else 1
+            cycle["clkb"] += (reversed_code - cycle["code"]) * PS
+            cycle["skew"] = cycle["datab"] - cycle["clkb"]
+    _, curve = pdmux.figures(cycles, balance=0)
+    assert curve[0] - curve[1] == pytest.approx(64.0, abs=1e-6)
+    assert curve[0] - curve[64] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_figures_wrong_plan():
+    cycles = plan_cycles()
+    cycles[3]["code"] = 8
+    with pytest.raises(pdmux.BenchError, match="plan"):
+        pdmux.figures(cycles, balance=0)
+
+
+def test_aim_moves_by_skew_error_and_code_step():
+    cycles = plan_cycles()[:4]
+    # Last code-0 cycle: lead -30 ps at a skew of 50 ps. Code 2 measured 0.2 ps more on the
+    # osc side, so code 4 is expected at 0.4 ps, and code 0 at none.
+    assert pdmux.aim(cycles, 4, target=10 * PS) == pytest.approx(10.4 * PS, abs=1e-16)
+    assert pdmux.aim(cycles, 2, target=10 * PS) == pytest.approx(10.2 * PS, abs=1e-16)
+    assert pdmux.aim(cycles, 0, target=60 * PS) == pytest.approx(-40 * PS, abs=1e-16)
+
+
+def test_write_curve(tmp_path):
+    curve = {otw: otw / 2 for otw in pdmux.OTW_POINTS}
+    pdmux.write_curve(tmp_path / "dtc_curve.csv", curve)
+    lines = (tmp_path / "dtc_curve.csv").read_text().splitlines()
+    assert lines[0] == "otw,offset_signed_ps"
+    assert lines[1] == "-127,-63.500"
+    assert lines[9] == "0,0.000"
+    assert len(lines) == 18
+
+
+# WAVEFORM FILE
+def write_waves(path, header=None, rows=None):
+    names = ["time"] + [f"v({vector})" for vector in pdmux.VECTORS]
+    header = header if header is not None else " ".join(names)
+    rows = rows if rows is not None else [" ".join(["0"] * len(names)), " ".join(["1e-9"] * len(names))]
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_read_waves(tmp_path):
+    waves = pdmux.read_waves(write_waves(tmp_path / "w.txt"))
+    assert waves["time"].tolist() == [0.0, 1e-9]
+    assert waves["v(xpd.datab)"].tolist() == [0.0, 1e-9]
+
+
+@pytest.mark.parametrize("header, rows, message", [
+    ("", [], "empty"),
+    ("v(a) time", ["0 0", "1 1"], "header"),
+    ("time v(refb)", ["0 0", "1 1"], "no column"),
+    (None, ["0 " * 12, "1e-9 x" + " 1" * 10], "not a number"),
+    (None, ["0 0"], "rows do not match"),
+])
+def test_read_waves_garbled(tmp_path, header, rows, message):
+    path = tmp_path / "w.txt"
+    if header == "" and not rows:
+        path.write_text("")
+    else:
+        write_waves(path, header, rows)
+    with pytest.raises(pdmux.BenchError, match=message):
+        pdmux.read_waves(path)
+
+
+def test_read_waves_missing(tmp_path):
+    with pytest.raises(pdmux.BenchError, match="no waveform file"):
+        pdmux.read_waves(tmp_path / "none.txt")
+
+
+# SESSION
+def fake_ngspice(tools, reply):
+    """A stand-in for ngspice -p that answers each echo and prints reply after a resume."""
+    tools.mkdir(exist_ok=True)
+    script = tools / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport sys\nfor line in sys.stdin:\n"
+                      "    line = line.strip()\n"
+                      "    if line == 'quit':\n        break\n"
+                      f"    if line == 'resume':\n        print({reply!r}, flush=True)\n"
+                      "        if 'exit' in " + repr(reply) + ":\n            sys.exit(1)\n"
+                      "    if line.startswith('echo '):\n        print(line[5:], flush=True)\n")
+    script.chmod(0o755)
+
+
+@pytest.mark.parametrize("reply, message", [
+    ("doAnalyses: TRAN:  Timestep too small", "Timestep too small"),
+    ("Error: no such vector", "no such vector"),
+    ("simulation(s) aborted", "aborted"),
+    ("exit", "ended in the middle"),
+])
+def test_session_stops_on_failure(tmp_path, monkeypatch, reply, message):
+    fake_ngspice(tmp_path / "tools", reply)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'tools'}:/usr/bin:/bin")
+    with open(tmp_path / "log.txt", "w") as log:
+        session = pdmux.Session(tmp_path, "deck.spice", log)
+        assert session.send("echo hello").strip() == "hello"
+        with pytest.raises(pdmux.BenchError, match=message):
+            session.send("resume")
+        session.close()
+
+
+# ENVIRONMENT
+def test_supply_from_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert pdmux.supply_voltage(".temp 27\n  .PARAM VDD = 1.89\n") == 1.89
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     assert pdmux.supply_voltage(".param vdd=1.89\n") == 1.71
 
 
-@pytest.mark.parametrize("header, vdd", [
-    (".lib models tt\n.temp 27\n.param vdd=1.8\n", 1.8),
-    (".temp -40\n  .PARAM VDD = 1.89\n", 1.89),
-    (".param vddl=1.2\n.param vdd=1.71\n", 1.71),
-])
-def test_supply_from_header(monkeypatch, header, vdd):
+def test_no_supply(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert pdmux.supply_voltage(header) == vdd
-
-
-@pytest.mark.parametrize("header", [".temp 27\n", "* .param vdd=1.8\n", ".param vdd={supply}\n"])
-def test_no_supply(monkeypatch, header):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(SystemExit, match="no supply voltage"):
-        pdmux.supply_voltage(header)
-
-
-# CODE DRIVERS
-def test_code_bits_least_significant_first():
-    assert pdmux.set_code("cr", 5, 1.8) == [
-        "alter vcr0 dc=1.8", "alter vcr1 dc=0", "alter vcr2 dc=1.8", "alter vcr3 dc=0",
-        "alter vcr4 dc=0", "alter vcr5 dc=0", "alter vcr6 dc=0"]
-    assert pdmux.set_code("co", 64, 1.71)[6] == "alter vco6 dc=1.71"
-    assert pdmux.set_code("co", 64, 1.71)[:6] == [f"alter vco{bit} dc=0" for bit in range(6)]
-
-
-# LOG PARSING
-def test_parse_known_log():
-    balances, paths, resolve = pdmux.parse(log_text())
-    assert balances == pytest.approx(BALANCES, rel=1e-6)
-    assert paths["inj"] == pytest.approx(INJ_PATH, rel=1e-6)
-    assert paths["osc"] == pytest.approx(OSC_PATH, rel=1e-6)
-    assert resolve == pytest.approx(35e-12, rel=1e-6)
-
-
-def test_parse_skips_lines_with_empty_values():
-    # ngspice echoes an undefined vector as nothing, so a failed measurement drops a field.
-    text = log_text().replace("path osc 1.088000E-09", "path osc ").replace("resolve 3.500000E-11", "resolve ")
-    text = text.replace("balance osc127 5.850000E-10", "balance osc127 ")
-    balances, paths, resolve = pdmux.parse(text)
-    assert set(balances) == {"ref0_osc0", "ref127"}
-    assert set(paths) == {"inj"}
-    assert resolve is None
-
-
-def test_parse_garbled_number():
-    with pytest.raises(SystemExit, match="balance"):
-        pdmux.parse(log_text().replace("balance ref127 8.270000E-10", "balance ref127 8.27OE-10"))
-
-
-# FIGURES FROM A CANNED RUN
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    """Runs pdmux.main with a stand-in ngspice on PATH that prints a given log."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-
-    def run(log, code=0):
-        (tmp_path / "log.txt").write_text(log)
-        script = tools / "ngspice"
-        script.write_text(f"#!/bin/sh\necho \"$@\" > {tmp_path / 'arguments.txt'}\n"
-                          f"cat {tmp_path / 'log.txt'}\nexit {code}\n")
-        script.chmod(0o755)
-        pdmux.main()
-        assert (tmp_path / "arguments.txt").read_text().split() == ["-b", "pdmux.spice"]
-
-    return run
-
-
-def printed(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
-def test_figures_known_answer(bench, capsys):
-    bench(log_text())
-    figures = printed(capsys)
-    assert figures["offset_signed_ps"] == pytest.approx(12.0, abs=1e-3)
-    assert figures["offset_ps"] == pytest.approx(12.0, abs=1e-3)
-    assert figures["trim_ref_ps"] == pytest.approx(127.0, abs=1e-3)
-    assert figures["trim_osc_ps"] == pytest.approx(115.0, abs=1e-3)
-    assert figures["trim_ps"] == pytest.approx(115.0, abs=1e-3)
-    assert figures["dtc_lsb_ps"] == pytest.approx(121.0 / 127, abs=1e-3)
-    assert figures["t_mux_inj_ps"] == pytest.approx(150.0, abs=1e-3)
-    assert figures["t_mux_osc_ps"] == pytest.approx(128.0, abs=1e-3)
-    assert figures["t_dtc_ref_ps"] == pytest.approx(80.0, abs=1e-3)
-    assert figures["t_dtc_osc_ps"] == pytest.approx(90.0, abs=1e-3)
-    assert figures["pd_skew_ps"] == pytest.approx(-10.0, abs=1e-3)
-    assert figures["rise_refb_ps"] == pytest.approx(60.0, abs=1e-3)
-    assert figures["rise_osc_ps"] == pytest.approx(70.0, abs=1e-3)
-    assert figures["pd_resolve_ps"] == pytest.approx(35.0, abs=1e-3)
-
-
-def test_late_own_edge_is_negative_offset(bench, capsys):
-    # The OSC path now leaves the multiplexer 7 ps after the INJ path.
-    osc = list(OSC_PATH)
-    osc[0] = INJ_PATH[0] + 7 * PS
-    bench(log_text(osc=osc))
-    figures = printed(capsys)
-    assert figures["offset_signed_ps"] == pytest.approx(-7.0, abs=1e-3)
-    assert figures["offset_ps"] == pytest.approx(7.0, abs=1e-3)
-    assert figures["t_mux_osc_ps"] == pytest.approx(147.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("ref127, osc127", [(0.827e-9, 0.585e-9), (0.590e-9, 0.825e-9)])
-def test_trim_takes_smaller_side(bench, capsys, ref127, osc127):
-    # Either side may come out smaller, and either balance may move either way.
-    bench(log_text(balances={"ref0_osc0": 0.7e-9, "ref127": ref127, "osc127": osc127}))
-    figures = printed(capsys)
-    smaller = min(abs(ref127 - 0.7e-9), abs(osc127 - 0.7e-9)) / PS
-    assert figures["trim_ps"] == pytest.approx(smaller, abs=1e-3)
-    assert figures["dtc_lsb_ps"] == pytest.approx(
-        (abs(ref127 - 0.7e-9) + abs(osc127 - 0.7e-9)) / 2 / 127 / PS, abs=1e-3)
-
-
-RESOLUTION = 1.6e-9 / 2**14
-
-
-@pytest.mark.parametrize("log, code, message", [
-    (log_text(balances={"ref0_osc0": 0.7e-9, "ref127": 0.827e-9}), 0, "no balance point for osc127"),
-    (log_text(balances={**BALANCES, "ref127": 1.8e-9 - RESOLUTION / 2}), 0,
-     "does not flip inside the search window for ref127"),
-    (log_text(balances={**BALANCES, "ref0_osc0": 0.2e-9 + RESOLUTION / 2}), 0,
-     "does not flip inside the search window for ref0_osc0"),
-    (log_text(osc=None), 0, "multiplexer path runs missing"),
-    (log_text(inj=INJ_PATH[:6]), 0, "multiplexer path runs missing"),
-    (log_text(resolve=None), 0, "no latch decision time"),
-    (log_text(resolve=0.0), 0, "no latch decision time"),
-    (log_text(extra="Error: no such vector tsplit"), 0, "ngspice failed"),
-    (log_text(extra="doAnalyses: TRAN:  Timestep too small"), 0, "ngspice failed"),
-    (log_text().replace("done", ""), 0, "ngspice failed"),
-    (log_text(), 1, "ngspice failed"),
-])
-def test_bad_run_stops(bench, capsys, log, code, message):
-    with pytest.raises(SystemExit, match=message):
-        bench(log, code)
-    assert capsys.readouterr().out == ""
+    with pytest.raises(pdmux.BenchError, match="no supply voltage"):
+        pdmux.supply_voltage(".param vddl=1.2\n")
 
 
 def test_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_HEADER.* is not set"):
         pdmux.main()
+
+
+def test_unknown_corner(tmp_path, monkeypatch):
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_hot")
+    with pytest.raises(SystemExit, match="no ring band for corner 'nokit_hot'"):
+        pdmux.main()
+
+
+def test_code_schedule_sets_each_cycle():
+    for side in ("cr", "co"):
+        for bit in range(pdmux.CODE_BITS):
+            points = pdmux.code_points(side, bit, VDD)
+            for cycle, (_, code) in enumerate(pdmux.PLAN, start=pdmux.FIRST_CYCLE):
+                at = pdmux.nominal(cycle) - 1e-9
+                level = np.interp(at, [p[0] for p in points], [p[1] for p in points])
+                assert level == pytest.approx(VDD * ((code >> bit) & 1))
+
+
+# CODE-CYCLE DECISIONS
+@pytest.mark.parametrize("skew, data_first, moved", [
+    (12 * PS, True, 2 * PS), (12 * PS, False, 0.0), (3 * PS, False, 2 * PS), (3 * PS, True, 0.0), (7 * PS, True, 0.0)])
+def test_code_balance(skew, data_first, moved):
+    search = pdmux.Bisection(5 * PS, 10 * PS)
+    cycles = [{"code": 0, "skew": 0.0, "q": True}, {"code": 64, "skew": skew, "q": data_first}]
+    assert pdmux.code_balance(cycles, search) == pytest.approx(moved, abs=1e-18)
+
+
+def test_code_balance_takes_largest():
+    search = pdmux.Bisection(5 * PS, 10 * PS)
+    for order in (1, -1):
+        cycles = [{"code": 8, "skew": 11 * PS, "q": True}, {"code": 127, "skew": 1 * PS, "q": False}][::order]
+        assert pdmux.code_balance(cycles, search) == pytest.approx(4 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_latch_decision(order):
+    cycles = plan_cycles()
+    resolves = [(150 + index * order % 7) * PS for index in range(len(cycles))]
+    for cycle, resolve in zip(cycles, resolves):
+        cycle["resolve"] = resolve
+    values, _ = pdmux.figures(cycles, balance=0)
+    assert values["pd_resolve_ps"] == pytest.approx(max(resolves) / PS, abs=1e-6)

@@ -1,5 +1,6 @@
 import io
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -83,7 +84,7 @@ def test_frequency_of_steady_clock():
     # Two slow start-up periods, then 1.4 ns.
     periods = np.array([2.0, 1.7] + [1.4] * 10) * NS
     time, value, rises = clock(periods)
-    f, start, stop = frequency(time, value, LEVEL)
+    f, start, stop = frequency(time, value, LEVEL, cycles=7, skip=3)
     assert f == pytest.approx(1 / (1.4 * NS), rel=1e-9)
     assert start == pytest.approx(rises[3], abs=1e-6 * PS)
     assert stop == pytest.approx(rises[10], abs=1e-6 * PS)
@@ -94,7 +95,7 @@ def test_frequency_over_one_counter_period():
     pattern = [1.40, 1.42, 1.39, 1.41, 1.40, 1.43, 1.38]
     periods = np.array([1.6, 1.5] + pattern * 2) * NS
     time, value, _ = clock(periods)
-    f, _, _ = frequency(time, value, LEVEL)
+    f, _, _ = frequency(time, value, LEVEL, cycles=7, skip=3)
     assert f == pytest.approx(7 / (sum(pattern) * NS), rel=1e-9)
     assert f == pytest.approx(712.1e6, rel=1e-4)
 
@@ -112,13 +113,13 @@ def test_settling_compares_one_counter_period_apart():
     periods = np.array([2.0, 1.7, 1.5] + [1.4] * 9) * NS
     time, value, _ = clock(periods)
     with pytest.raises(ValueError, match="period still moving"):
-        frequency(time, value, LEVEL)
+        frequency(time, value, LEVEL, cycles=7, skip=3)
 
 
 def test_too_few_edges():
     time, value, _ = clock(np.array([1.4] * 8) * NS)
     with pytest.raises(ValueError, match="only 9 rising edges, need 11"):
-        frequency(time, value, LEVEL)
+        frequency(time, value, LEVEL, cycles=7, skip=3)
 
 
 @pytest.mark.parametrize("growth", [1.02, 0.98])
@@ -132,7 +133,7 @@ def test_still_moving_period(growth):
 def test_slowly_moving_period_is_settled():
     periods = 1.4 * NS * 1.001 ** np.arange(12)
     time, value, rises = clock(periods)
-    f, _, _ = frequency(time, value, LEVEL)
+    f, _, _ = frequency(time, value, LEVEL, cycles=7, skip=3)
     assert f == pytest.approx(7 / (rises[10] - rises[3]), rel=1e-9)
 
 
@@ -297,72 +298,182 @@ def test_no_window_at_all():
 
 
 # SWEEP RUNS
-def sweep_file(folder, name, periods, steps_per_period, current=-1e-3):
-    """A wrdata file of one sweep run (time, v(OUT), i(Vring)) with even steps."""
+def sweep_file(folder, name, periods, steps_per_period, current=-1e-3, ictrl=1.0):
+    """A wrdata file of one sweep run (time, v(OUT), i(Vring), v(ICTRL)) with even steps.
+
+    The supply current and ICTRL carry a sine over one counter period of the last period.
+    """
     rises = 0.5 * NS + np.concatenate(([0.0], np.cumsum(periods)))
     falls = rises + np.append(periods, periods[-1]) / 2
     pwl = ramps(rises, falls)
     end = falls[-1] + 0.1 * NS
     time = np.arange(0.0, end, np.min(periods) / steps_per_period)
-    supply = current * (1 + 0.5 * np.sin(2 * np.pi * time / (7 * periods[-1])))
-    np.savetxt(folder / name, np.column_stack([time, np.interp(time, *pwl), supply]), fmt="%.10e")
+    wobble = np.sin(2 * np.pi * time / (ring.SWEEP_DIVIDE * periods[-1]))
+    columns = [time, np.interp(time, *pwl), current * (1 + 0.5 * wobble), ictrl + 0.1 * wobble]
+    np.savetxt(folder / name, np.column_stack(columns), fmt="%.10e")
 
 
-def test_sweep_runs_give_frequency_power_and_repeats(tmp_path):
-    sweep_file(tmp_path, "run00.txt", np.array([1.7] + [1.4] * 11) * NS, 60)
+def test_sweep_runs_give_frequency_power_ictrl_and_repeats(tmp_path):
+    sweep_file(tmp_path, "run00.txt", np.array([1.7] + [1.4] * 9) * NS, 60, ictrl=0.95)
     sweep_file(tmp_path, "run01.txt", np.array([2.1, 2.0, 2.0, 2.0]) * NS, 60)
-    sweep_file(tmp_path, "run02.txt", np.array([1.0] * 12) * NS, 40, current=-2e-3)
-    runs = [(4, 1023, 1.0, 1.2, None), (5, 1023, 1.0, 1.2, None), (6, 1023, 1.0, 1.2, None)]
-    table, power, repeat = ring.measure(tmp_path, runs, VDD)
-    assert table == {(4, 1023): pytest.approx(1 / (1.4 * NS), rel=1e-6)}
-    # The sine in the supply spans exactly one counter period, so only the mean is left.
-    assert power == {(4, 1023): pytest.approx(VDD * 1e-3, rel=1e-4)}
-    assert [run[:4] for run in repeat] == [(5, 1023, 0.9, 1.3), (6, 1023, 0.9, 1.3)]
-    assert repeat[0][4] == pytest.approx(2.0 * NS, rel=1e-6)
-    assert repeat[1][4] == pytest.approx(1.0 * NS, rel=1e-6)
+    sweep_file(tmp_path, "run02.txt", np.array([1.0] * 10) * NS, 40, current=-2e-3)
+    runs = [(4, 1.0, 1.2, None), (5, 1.0, 1.2, None), (6, 1.0, 1.2, None)]
+    table, power, ictrl, repeat = ring.measure(tmp_path, runs, VDD)
+    assert table == {4: pytest.approx(1 / (1.4 * NS), rel=1e-6)}
+    # The sine spans exactly one counter period, so only the mean is left.
+    assert power == {4: pytest.approx(VDD * 1e-3, rel=1e-4)}
+    assert ictrl == {4: pytest.approx(0.95, abs=1e-4)}
+    assert [run[:3] for run in repeat] == [(5, 0.9, 1.3), (6, 0.9, 1.3)]
+    assert repeat[0][3] == pytest.approx(2.0 * NS, rel=1e-6)
+    assert repeat[1][3] == pytest.approx(1.0 * NS, rel=1e-6)
+
+
+def test_sweep_measures_one_counter_period_after_start_up(tmp_path):
+    # Three start-up periods, then a pattern of four; the tenth period lies outside the window.
+    pattern = [1.40, 1.44, 1.38, 1.42]
+    sweep_file(tmp_path, "run00.txt", np.array([2.0, 1.6, 1.42] + pattern + [1.30, 1.40, 1.44]) * NS, 60)
+    table, *_ = ring.measure(tmp_path, [(0, 1.0, 1.2, None)], VDD)
+    assert table[0] == pytest.approx(4 / (sum(pattern) * NS), rel=1e-6)
+    # One period later the window would take in the 1.30 ns period.
+    assert table[0] != pytest.approx(4 / (5.54 * NS), rel=1e-3)
 
 
 def test_repeated_run_measures_its_last_counter_period(tmp_path):
     # Settles only after eight periods: the first counter period after start-up still moves.
     periods = np.array([1.7, 1.6, 1.55, 1.5, 1.47, 1.45, 1.42, 1.41] + [1.4] * 22) * NS
     sweep_file(tmp_path, "run00.txt", periods, 60)
-    table, _, repeat = ring.measure(tmp_path, [(3, 0, 0.8, 1.0, None)], VDD)
-    assert table == {} and [run[:4] for run in repeat] == [(3, 0, 0.9, 3.0)]
-    table, _, repeat = ring.measure(tmp_path, [(3, 0, 0.9, 3.0, 1.4 * NS)], VDD)
-    assert table == {(3, 0): pytest.approx(1 / (1.4 * NS), rel=1e-6)}
+    table, _, _, repeat = ring.measure(tmp_path, [(3, 0.8, 1.0, None)], VDD)
+    assert table == {} and [run[:3] for run in repeat] == [(3, 0.9, 3.0)]
+    table, _, _, repeat = ring.measure(tmp_path, [(3, 0.9, 3.0, 1.4 * NS)], VDD)
+    assert table == {3: pytest.approx(1 / (1.4 * NS), rel=1e-6)}
     assert repeat == []
 
 
 @pytest.mark.parametrize("growth", [1.02, 0.98])
 def test_still_moving_run_is_repeated_three_times_as_long(tmp_path, growth):
-    sweep_file(tmp_path, "run00.txt", 1.4 * NS * growth ** np.arange(12), 60)
-    table, _, repeat = ring.measure(tmp_path, [(9, 1023, 1.0, 1.2, None)], VDD)
+    sweep_file(tmp_path, "run00.txt", 1.4 * NS * growth ** np.arange(10), 60)
+    table, _, _, repeat = ring.measure(tmp_path, [(9, 1.0, 1.2, None)], VDD)
     assert table == {}
-    assert [run[:4] for run in repeat] == [(9, 1023, 0.9, 3.0)]
-    assert repeat[0][4] == pytest.approx(1.4 * NS * growth ** 11, rel=1e-6)
+    assert [run[:3] for run in repeat] == [(9, 0.9, 3.0)]
+    assert repeat[0][3] == pytest.approx(1.4 * NS * growth ** 9, rel=1e-6)
 
 
 def test_still_moving_after_the_long_run_fails(tmp_path):
     sweep_file(tmp_path, "run00.txt", 1.4 * NS * 1.02 ** np.arange(30), 60)
     with pytest.raises(ValueError, match="period still moving"):
-        ring.measure(tmp_path, [(9, 1023, 0.9, 3.0, 1.4 * NS)], VDD)
+        ring.measure(tmp_path, [(9, 0.9, 3.0, 1.4 * NS)], VDD)
 
 
 def test_sweep_run_file_with_wrong_columns(tmp_path):
-    np.savetxt(tmp_path / "run00.txt", np.zeros((5, 4)))
-    with pytest.raises(ValueError, match="instead of time and 2 columns"):
-        ring.measure(tmp_path, [(0, 0, 1.0, 1.2, None)], VDD)
+    np.savetxt(tmp_path / "run00.txt", np.zeros((5, 3)))
+    with pytest.raises(ValueError, match="instead of time and 3 columns"):
+        ring.measure(tmp_path, [(0, 1.0, 1.2, None)], VDD)
 
 
 def test_sweep_run_file_garbled(tmp_path):
-    (tmp_path / "run00.txt").write_text("0.0 0.0 -1e-3\n1e-12 0.1 x\n")
+    (tmp_path / "run00.txt").write_text("0.0 0.0 -1e-3 1.0\n1e-12 0.1 x 1.0\n")
     with pytest.raises(ValueError):
-        ring.measure(tmp_path, [(0, 0, 1.0, 1.2, None)], VDD)
+        ring.measure(tmp_path, [(0, 1.0, 1.2, None)], VDD)
 
 
 def test_sweep_run_file_missing(tmp_path):
     with pytest.raises(OSError, match="run00.txt"):
-        ring.measure(tmp_path, [(0, 0, 1.0, 1.2, None)], VDD)
+        ring.measure(tmp_path, [(0, 1.0, 1.2, None)], VDD)
+
+
+# TUNING TABLE
+def full_table():
+    return {(band, code): (600 - 10 * band + code / 10.23) * 1e6 for band in ring.BANDS for code in ring.CODES}
+
+
+def test_tuning_csv_format(tmp_path):
+    ring.write_tuning(tmp_path / "tuning.csv", full_table())
+    lines = (tmp_path / "tuning.csv").read_text().splitlines()
+    assert lines[0] == "band,code,mhz"
+    assert lines[1:4] == ["0,0,600.000", "0,1023,700.000", "1,0,590.000"]
+    assert lines[-1] == "31,1023,390.000"
+    assert len(lines) == 65
+
+
+def test_tuning_csv_needs_every_band(tmp_path):
+    table = full_table()
+    del table[(17, 1023)]
+    with pytest.raises(ValueError, match=r"\(17, 1023\)"):
+        ring.write_tuning(tmp_path / "tuning.csv", table)
+    assert not (tmp_path / "tuning.csv").exists()
+
+
+# ENVIRONMENT AND BLOCKS
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "1.71")):
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("".join(f".subckt {name} A B\n.ends\n" for name in ring.BLOCKS))
+    return tmp_path
+
+
+def test_environment_reads_supply(signoff_env):
+    folder, header, netlist, vdd = ring.environment()
+    assert vdd == 1.71 and folder == signoff_env / "run" and netlist.name == "cells.spice"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_environment_without_variable_fails(signoff_env, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(RuntimeError, match=name):
+        ring.environment()
+
+
+@pytest.mark.parametrize("value, message", [("1,8", "not a number"), ("18", "outside")])
+def test_environment_with_garbled_supply_fails(signoff_env, monkeypatch, value, message):
+    monkeypatch.setenv("SIGNOFF_VDD", value)
+    with pytest.raises(RuntimeError, match=message):
+        ring.environment()
+
+
+def test_prepare_copies_netlist(signoff_env):
+    ring.prepare(signoff_env / "runs", signoff_env / "header.spice", signoff_env / "cells.spice")
+    assert "set num_threads=1" in (signoff_env / "runs" / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("block", ["dac", "dtc", "bias"])
+def test_missing_block_fails(signoff_env, block):
+    cells = signoff_env / "cells.spice"
+    cells.write_text(cells.read_text().replace(f".subckt {block} ", f".subckt {block}_old "))
+    with pytest.raises(RuntimeError, match=f"lacks {block}"):
+        ring.prepare(signoff_env / "runs", signoff_env / "header.spice", cells)
+
+
+def test_main_without_supply_fails_and_prints_cpu(signoff_env, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.setattr(sys, "argv", ["ring.py", "--tuning-only"])
+    assert ring.main() == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_VDD" in captured.err
+    assert re.search(r"^cpu_s = [0-9.]+$", captured.out, re.MULTILINE)
+
+
+# DECKS
+def test_sweep_deck_uses_real_blocks():
+    deck = ring.sweep_deck(1.71, 1023, [(0, 1.0, 2.5, None), (1, 1.0, 1.2, None)], "sweep1023_")
+    assert re.search(r"^Xdac vdda 0 NBIAS( TIE_HIGH){10} ICTRL dac$", deck, re.MULTILINE)
+    assert re.search(r"^Xbias vdda 0 NBIAS PBIAS bias$", deck, re.MULTILINE)
+    assert re.search(r"^Xdtc vdda 0 NBIAS OSC .* PDDATA dtc$", deck, re.MULTILINE)
+    assert not re.search(r"^[IC]dac|^Cdtc|^Idac", deck, re.MULTILINE | re.IGNORECASE)
+    # N = 4 on N0 N1 N2, GATE high
+    assert "RSTB TIE_LOW TIE_LOW TIE_HIGH TIE_HIGH SEL TC counter" in deck
+    assert "alter Vb0 dc=1.71" in deck and "Vb0 b0_src 0 0.0" in deck
+    assert deck.count("\ntran ") == 2
+
+
+def test_window_deck_drives_band_and_reference():
+    deck = ring.window_deck(1.8, 5, 0, 735e6)
+    assert re.search(r"^Xdac vdda 0 NBIAS( TIE_LOW){10} ICTRL dac$", deck, re.MULTILINE)
+    assert "Vb0 b0_src 0 1.8" in deck and "Vb1 b1_src 0 0.0" in deck and "Vb2 b2_src 0 1.8" in deck
+    assert "RSTB TIE_HIGH TIE_HIGH TIE_HIGH TIE_LOW SEL TC counter" in deck
+    assert "Xring vddr 0 INJ SEL" in deck
 
 
 # FIGURE LINES

@@ -1,0 +1,403 @@
+import argparse
+import importlib.util
+import json
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_deck  # noqa: E402
+from loop import block_bench, figures_in  # noqa: E402
+from meas.edges import rising_edges  # noqa: E402
+from meas.wrdata import read_wrdata  # noqa: E402
+
+# This file's own name hides the model package, so the run script is loaded by its path.
+_spec = importlib.util.spec_from_file_location("model_run", ROOT / "model" / "run.py")
+model_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_run)
+ModelError, build, preset_codes = model_run.ModelError, model_run.build, model_run.preset_codes
+
+N = 7
+COLD_N = (4, 5, 6, 7)
+COLD_CYCLES = 2500
+FREF = loop_deck.FREF
+STEP_PS = 50.0
+
+# INJECTED RUN
+# The ring runs free, then injected, then free again, so that the free-running period
+# can be taken at the time of the injected cycles even while the DAC's filtered bias
+# still drifts after start-up. The last injected REF edge comes 80 ps early, which gives
+# the memory's change with the edge's move. The model's code leaves the transistor ring
+# about 0.9 % fast at tt, so the steady cycles move their edge by about 80 ps, and the
+# early edge brings the move near zero, where the locked loop works.
+FREE_BEFORE = (1, 3)  # REF edges bounding the first free span
+INJECTED = (4, 9)  # first and last injected REF edge
+STEADY = (7, 9)  # injected cycles measured, after three to settle
+STEP_EDGE = 9  # the early REF edge
+STEP_EDGE_PS = -80.0
+FREE_AFTER = (11, 13)  # REF edges bounding the second free span
+RUN_CYCLES = 14
+MEMORY_PERIODS = 3
+
+# RECORDED STEP
+# Injected throughout with the logic held, REF 50 ps late from STEP_CYCLE on.
+STEP_CYCLE = 8
+STEP_BEFORE = 4
+STEP_AFTER = 10
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# TRANSISTOR DECK
+def gate_pwl(vdd, first, last):
+    """GATE low from half a cycle before REF edge first to half a cycle after REF edge last.
+
+    REF edge k rises at (k + 1)/FREF, and GATE moves on the falling REF edges as in the logic.
+    """
+    edge = loop_deck.BRIDGE_EDGE
+    low, high = (first + 0.5) / FREF, (last + 1.5) / FREF
+    return f"0 {vdd} {low:.6e} {vdd} {low + edge:.6e} 0 {high:.6e} 0 {high + edge:.6e} {vdd}"
+
+
+def injected_deck(setup, dac_code, cycles, injected, step_cycle=None, step_ps=STEP_PS):
+    """The analog top level with the logic held at one band and code, injected from REF edge
+    injected[0] to injected[1]."""
+    vdd = setup["vdd"]
+    levels = loop_deck.logic_levels(setup, dac_code)
+    reference = loop_deck.reference_pwl(vdd, cycles, step_cycle, step_ps)
+    lines = loop_deck.deck_head("JARIM ring injected in spans, logic held", vdd, ROOT, reference)
+    lines += ["* HELD LOGIC"]
+    for name in loop_deck.ANALOG_INPUTS:
+        node = name.lower()
+        if name == "RSTB":
+            rise = loop_deck.T_RESET + loop_deck.BRIDGE_EDGE
+            lines.append(f"Vl_rstb l_rstb 0 pwl(0 0 {loop_deck.T_RESET:.3e} 0 {rise:.3e} {vdd})")
+        elif name == "GATE":
+            lines.append(f"Vl_gate l_gate 0 pwl({gate_pwl(vdd, *injected)})")
+        else:
+            lines.append(f"Vl_{node} l_{node} 0 {vdd * levels[name]}")
+    lines += [""] + loop_deck.analog_blocks()
+    options = [*loop_deck.OP_OPTIONS_NOTE,
+               f".options method=trap reltol=1e-3 bypass=1 {loop_deck.OP_OPTIONS}"]
+    lines += loop_deck.deck_tail(setup, options, (cycles + 0.5) / FREF, ("v(refb)", "v(clkout)"))
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+    shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
+
+
+def run_deck(folder, text):
+    (folder / "deck.cir").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    for message in ("Timestep too small", "simulation(s) aborted", "simulation interrupted"):
+        if message in log_text:
+            raise ModelBenchError(f"{folder}: ngspice says '{message}'")
+    if code or "Error" in log_text.split("Initial Transient")[0]:
+        raise ModelBenchError(f"{folder}: ngspice failed, see {folder / 'ngspice.log'}")
+
+
+# MEASUREMENTS
+def edges_of(waveform, vdd, stop):
+    if waveform.time[-1] < stop:
+        raise ModelBenchError(f"the run ends at {waveform.time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    refs = rising_edges(waveform.time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
+    outs = rising_edges(waveform.time, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
+    return refs, outs
+
+
+def free_period(outs, start, stop):
+    """Mean OUT period over the edges from start to stop, and the middle of that span (s)."""
+    inside = outs[(outs >= start) & (outs <= stop)]
+    if inside.size < 3:
+        raise ModelBenchError(f"fewer than three OUT edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (inside[-1] - inside[0]) / (inside.size - 1), 0.5 * (inside[0] + inside[-1])
+
+
+def injection_response(refs, outs, cycles, free_before, free_after):
+    """The replaced edge's move and the next MEMORY_PERIODS periods less the free-running period (s),
+    one row a reference cycle in range(*cycles).
+
+    The replaced edge is the first OUT edge after a REF edge, and its move is the replaced
+    period less the free-running period. The free-running period is interpolated in time
+    between the two free spans, given as (period, mid-time) pairs.
+    """
+    moves, errors = [], []
+    for index in range(*cycles):
+        if index + 1 >= refs.size:
+            raise ModelBenchError(f"the run holds only {refs.size} reference edges")
+        replaced = np.searchsorted(outs, refs[index])
+        if replaced < 1 or replaced + MEMORY_PERIODS >= outs.size:
+            raise ModelBenchError(f"no complete reference cycle after REF edge {index}")
+        free = np.interp(outs[replaced], [free_before[1], free_after[1]], [free_before[0], free_after[0]])
+        periods = np.diff(outs[replaced - 1:replaced + MEMORY_PERIODS + 1])
+        # A swallowed or doubled edge, as where injection starts, shows as a period far off.
+        if np.any(np.abs(periods - free) > 0.25 * free):
+            raise ModelBenchError(f"reference cycle {index} holds an OUT period of "
+                                  f"{periods[np.argmax(np.abs(periods - free))] * 1e12:.1f} ps, "
+                                  f"free-running {free * 1e12:.1f} ps")
+        moves.append(periods[0] - free)
+        errors.append(periods[1:] - free)
+    return np.array(moves), np.array(errors)
+
+
+def period_memory(refs, outs, free_before, free_after):
+    """Memory at the steady move, the steady move, and the memory's change with the move."""
+    moves, errors = injection_response(refs, outs, STEADY, free_before, free_after)
+    step_move, step_errors = injection_response(refs, outs, (STEP_EDGE, STEP_EDGE + 1), free_before, free_after)
+    memory, moved = errors.mean(axis=0), moves.mean()
+    if abs(step_move[0] - moved) < 10e-12:
+        raise ModelBenchError(f"the shifted REF edge moved the replaced edge only "
+                              f"{(step_move[0] - moved) * 1e12:+.2f} ps away from the steady cycles")
+    slope = (step_errors[0] - memory) / (step_move[0] - moved)
+    return memory, moved, slope
+
+
+def replaced_errors(refs, outs, n, first, count):
+    """Replaced-cycle error (s) of reference cycles first .. first + count - 1."""
+    errors = []
+    for index in range(first, first + count):
+        if index >= refs.size:
+            raise ModelBenchError(f"the run holds only {refs.size} reference edges")
+        replaced = np.searchsorted(outs, refs[index])
+        if replaced < 1 or replaced + n > outs.size:
+            raise ModelBenchError(f"no complete reference cycle after REF edge {index}")
+        periods = np.diff(outs[replaced - 1:replaced + n])
+        errors.append(periods[0] - periods[1:].mean())
+    return np.array(errors)
+
+
+def injected_memory(work, params, vdd):
+    """Period memory after an injected edge, from a transistor run at the model's band and code for N."""
+    band, dac = preset_codes(params, N, 0)
+    setup = {"vdd": vdd, "band": band, "otw": 0, "n": N}
+    folder = work / "injected"
+    prepare(folder)
+    say(f"injected run at band {band}, DAC {dac}, N = {N}")
+    run_deck(folder, injected_deck(setup, dac, RUN_CYCLES, INJECTED, STEP_EDGE, STEP_EDGE_PS))
+    refs, outs = edges_of(read_wrdata(folder / "waveform.txt"), vdd, RUN_CYCLES / FREF)
+    if refs.size <= FREE_AFTER[1]:
+        raise ModelBenchError(f"the injected run holds only {refs.size} reference edges")
+    before = free_period(outs, refs[FREE_BEFORE[0]], refs[FREE_BEFORE[1]])
+    after = free_period(outs, refs[FREE_AFTER[0]], refs[FREE_AFTER[1]])
+    say(f"free-running period {before[0] * 1e12:.2f} ps before and {after[0] * 1e12:.2f} ps after injection")
+    memory, moved, slope = period_memory(refs, outs, before, after)
+    return [float(value * 1e12) for value in memory], float(moved * 1e12), [float(value) for value in slope]
+
+
+def record_step(work, params, vdd, path):
+    """Transistor step response with injection and the logic held, written as CSV for the model tests."""
+    band, dac = preset_codes(params, N, 0)
+    setup = {"vdd": vdd, "band": band, "otw": 0, "n": N}
+    folder = work / "injected_step"
+    prepare(folder)
+    cycles = STEP_CYCLE + STEP_AFTER + 1
+    run_deck(folder, injected_deck(setup, dac, cycles, (0, cycles), STEP_CYCLE))
+    refs, outs = edges_of(read_wrdata(folder / "waveform.txt"), vdd, cycles / FREF)
+    before = replaced_errors(refs, outs, N, STEP_CYCLE - STEP_BEFORE, STEP_BEFORE)
+    after = replaced_errors(refs, outs, N, STEP_CYCLE, STEP_AFTER)
+    corner = os.environ["SIGNOFF_CORNER"]
+    with open(path, "w") as handle:
+        handle.write(f"# Written by python3 benches/model.py --record-step at {corner}, schematic: N = {N}, "
+                     f"band {band}, DAC {dac}, logic held, injection on from reset, REF {STEP_PS:g} ps late "
+                     f"from cycle 0\n")
+        handle.write("cycle,replaced_error_ps\n")
+        for index, value in enumerate(np.concatenate([before, after])):
+            handle.write(f"{index - STEP_BEFORE},{value * 1e12:.3f}\n")
+    say(f"step response written to {path}")
+
+
+# MODEL RUNS
+def fit(work, corner, injection=None):
+    params = work / "params.json"
+    command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
+               "--tuning", str(work / "ring" / "tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
+               "--out", str(params)]
+    if injection is not None:
+        memory, moved, slope = injection
+        command += ["--injected-period-error-ps", *(f"{value:.4f}" for value in memory),
+                    "--injected-moved-ps", f"{moved:.4f}",
+                    "--injected-period-slope", *(f"{value:.5f}" for value in slope)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise ModelBenchError(f"model fit failed:\n{result.stdout}{result.stderr}")
+    return params
+
+
+def model_runs(work, params, runs):
+    """Runs model/run.py for each (name, options), two at a time; returns their printed figures."""
+    pending = list(runs)
+    active, figures = [], {}
+    while pending or active:
+        while pending and len(active) < 2:
+            name, options = pending.pop(0)
+            folder = work / name
+            folder.mkdir(parents=True, exist_ok=True)
+            command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(params),
+                       "--run-dir", str(folder), "--build-dir", str(work / "build"), "--no-build", *options]
+            log = open(folder / "run.log", "w")
+            active.append((name, folder, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=log), log))
+        name, folder, process, log = active.pop(0)
+        code = process.wait()
+        log.close()
+        text = (folder / "run.log").read_text()
+        figures[name] = figures_in(text)
+        if code:
+            say(f"{name} failed, see {folder / 'run.log'}")
+            figures[name]["failed"] = 1
+    return figures
+
+
+def build_logic(work):
+    """Builds the logic library once for every model run, from rtl/ as it stands."""
+    with open(work / "build.log", "w") as handle:
+        try:
+            build(work / "build", handle)
+        except ModelError as error:
+            raise ModelBenchError(str(error)) from None
+
+
+def plot_cold_starts(work, times, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    settled = []
+    for n in COLD_N:
+        trace = model_run.read_trace(work / f"cold_{n}" / "cold" / "ngspice.log")
+        time = (trace["cycle"] / FREF + 0.5 / FREF + model_run.REF_DELAY_PS * 1e-12 - model_run.T_RESET) * 1e6
+        for axis, name in zip(axes, ("band", "dac", "otw")):
+            line, = axis.step(time, trace[name], where="post", linewidth=0.8, label=f"N = {n}")
+            axis.axvline(times[n], linewidth=0.6, linestyle=":", color=line.get_color())
+        settled.append(trace["dac"][time > 2.0])
+
+    # The DAC starts from zero in reset, which would flatten its panel.
+    low, high = min(values.min() for values in settled), max(values.max() for values in settled)
+    axes[1].set_ylim(low - 5, high + 5)
+    for axis, label in zip(axes, ("band", "DAC code", "OTW")):
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, ncol=4)
+    axes[-1].set_xlabel("time after reset (us), dotted: calibration done")
+    axes[0].set_title(f"Cold start, model at {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def worst_cold_start(figures):
+    """The largest cold-start time over N; fails if a run gave none."""
+    times = {}
+    for n in COLD_N:
+        values = figures.get(f"cold_{n}", {})
+        if values.get("failed") or "cold_start_us" not in values:
+            raise ModelBenchError(f"the cold start at N = {n} did not end calibrated and locked, "
+                                  f"see cold_{n}/model.log")
+        times[n] = values["cold_start_us"]
+    worst = max(times, key=times.get)
+    return times, worst
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/model.py")
+    parser.add_argument("--record-step", metavar="CSV",
+                        help="also record the transistor step response with injection on and the logic held")
+    parser.add_argument("--plot", metavar="PNG", help="draw the cold starts")
+    args = parser.parse_args(argv)
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise ModelBenchError(f"{name} is not set; run this bench through signoff")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # BLOCK BENCHES
+    block_bench("ring.py", work / "ring", "--tuning-only")
+    block_bench("pdmux.py", work / "pdmux")
+    build_logic(work)
+
+    # PERIOD MEMORY
+    params = json.loads(fit(work, corner).read_text())
+    memory, moved, slope = injected_memory(work, params, vdd)
+    for index, value in enumerate(memory, start=1):
+        print(f"injected_period_error_{index}_ps = {value:.3f}")
+    print(f"injected_moved_ps = {moved:.3f}")
+    for index, value in enumerate(slope, start=1):
+        print(f"injected_period_slope_{index} = {value:.4f}")
+    if args.record_step:
+        record_step(work, params, vdd, Path(args.record_step).resolve())
+    params_path = fit(work, corner, (memory, moved, slope))
+
+    # SETTLING RUN AND COLD STARTS
+    runs = [("settle", ["--n", str(N), "--mode", "cal"])]
+    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
+    figures = model_runs(work, params_path, runs)
+    settle = figures["settle"]
+    if settle.get("failed"):
+        raise ModelBenchError(f"the settling run failed, see {work / 'settle' / 'run.log'}")
+    for name in ("locked", "spo_ps"):
+        if name not in settle:
+            raise ModelBenchError(f"the settling run printed no {name}")
+        print(f"model_{name} = {settle[name]:g}")
+    codes = json.loads((work / "settle" / "codes.json").read_text())
+    print(f"model_otw = {codes['otw']}")
+    print(f"model_dbt = {codes['dbt']}")
+    times, worst = worst_cold_start(figures)
+    for n, value in times.items():
+        print(f"cold_start_n{n}_us = {value:.3f}")
+    say(f"slowest cold start at N = {worst}")
+    print(f"cold_start_us = {times[worst]:.3f}")
+    if args.plot:
+        plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
+
+    # NOISE BUDGET
+    budget = ROOT / "model" / "budget.py"
+    if budget.is_file():
+        result = subprocess.run([sys.executable, str(budget), "--params", str(params_path),
+                                 "--work", str(work / "budget")], cwd=ROOT, capture_output=True, text=True)
+        (work / "budget.log").write_text(result.stdout + result.stderr)
+        if result.returncode:
+            raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
+        for name, value in figures_in(result.stdout).items():
+            if name != "cpu_s":
+                print(f"{name} = {value:g}")
+    else:
+        say("model/budget.py is missing, so rj_ps and crossover_mhz are not given")
+    print(f"cpu_s = {cpu_of_children():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # every failure must end the bench with a message and a non-zero code
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,273 @@
+Logic testbench
+===============
+
+The logic testbench runs ``jarim_ctrl`` with its loops closed around a behavioural ring, counter and
+detector taken from the model's equations and fitted to the tt block benches. The RTL is the same file
+set that is synthesised. The testbench is ``tb/logic_bench.sv`` (module ``logic_bench``, with the reset
+test ``logic_reset`` in the same file) and the loop model is ``tb/loop_model.sv``. Both run in Icarus
+Verilog (``iverilog -g2012``). The command bench ``benches/logic.py`` builds and runs them and prints
+``failures``, ``reset_unknowns`` and ``cpu_s``, which the ``logic_bench`` and ``logic_reset`` rows of the
+specification judge at tt. Every case has fixed seeds and every limit is a count of reference cycles.
+
+Loop model
+----------
+
+The model is event driven, with times in ns at a resolution of 1 fs. REF rises every 10 ns and the logic
+clock is its inverse, so the logic acts 5 ns after each REF rising edge, as on the chip.
+
+Ring
+  A phase integrator. The next rising edge of OUT is scheduled one period after the last, plus a
+  Gaussian period jitter. When the logic changes the band or the DAC code, on its clock edge, the time
+  left to the pending edges is rescaled to the new period. The frequency of band ``b`` at DAC code ``D``
+  is the straight line of the ring bench, :math:`f = m_b + k\,s_b\,(D/1023 - 1/2)`, where :math:`m_b` is
+  the band's mid-scale frequency, :math:`s_b` its measured span and :math:`k` the fine-gain factor of
+  the case (1 unless stated). A case can also scale the whole ring (ring speed), let it drift, or pin
+  it to one frequency.
+
+Counter and multiplexer
+  The counter of ``analog/counter.spice`` in behaviour. It counts OUT rising edges down from N to 1,
+  TC is high for the last count, RSTB low sets the state to 7 and holds TC and SEL low, and the modulus
+  is the logic's ``n`` taken at each reload. SEL opens at the OUT falling edge of the last count unless
+  GATE is high. While SEL is high, OUT follows REF delayed by the injection path, so the replaced edge
+  comes at the next REF rising edge plus :math:`t_{mux,inj}`, or at once if that delayed REF is already
+  high. The ring then runs on from the replaced edge. SEL closes once OSC has risen. TC is therefore
+  made by the modelled ring and is never tied to the reference.
+
+Detector and DTC pair
+  The StrongARM latch samples OSC at the reference edge. Referred to OUT, the sample is taken at
+  REF + :math:`t_{mux,inj}` + :math:`t_{LSB}` (``dtc_ref`` − ``dtc_osc``) − :math:`\delta` + noise,
+  where :math:`\delta` is the detector-DTC-multiplexer offset, and ``pd_q`` is the OSC level there,
+  held until the next decision. The post-gate sample then sees twice the period error less the offset
+  without any special handling. The noise is a seeded Gaussian timing error at each decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Band lines, 32 bands
+     - 179.3 to 1090.9 MHz, least span 26.5 %
+     - ring bench at tt, ``tuning.csv``
+   * - Offset :math:`\delta` at OTW = 0
+     - −3.47 ps
+     - pdmux bench at tt, ``offset_signed_ps`` (the fit file holds it with the model's sign, +3.47 ps)
+   * - Injection path :math:`t_{mux,inj}`
+     - 112.8 ps
+     - pdmux bench at tt
+   * - DTC LSB :math:`t_{LSB}`
+     - 1.125 ps
+     - pdmux bench at tt
+   * - Ring period jitter
+     - 0.3 ps rms a period
+     - bench setting
+   * - Detector timing noise
+     - 0.7 ps rms a decision
+     - bench setting
+
+The parameters come from ``tests/cases/logic_model_tt.json``, written by ``model/fit.py`` from the
+outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``... pdmux --corner tt`` (schematic
+with estimated wire loads), which are kept beside it. ``tests/cases/logic_model_tt.txt`` gives the
+command and the run. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and
+the model stops with an error if any key is missing. The two noise settings add up to about 1 ps rms at
+the detector at N = 7, the design point of the loop budget (JARIM architecture, Budgets).
+
+Cases
+-----
+
+Each case is a named group of checks. A failed check prints ``FAIL case: check`` and adds one to
+``failures``. The cold start, sweep, offset, fallback and reset-phase cases also fail on any cycle with
+an unknown output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - Checks
+   * - Cold start, N = 4 to 7, fitted offset
+     - One band search with GATE high and no injection throughout. The band kept is the one whose
+       mid-scale frequency is nearest N x 100 MHz, within two counts. Locked and calibrated within
+       2000 reference cycles (20 us) of the reset release and still so 300 cycles later, lock never
+       lost after it was first taken, OTW within two codes of the offset, never at ±127
+   * - Ring speed 0.65 to 1.45 of tt, in steps of 0.05 at N = 7 and 0.1 at N = 4 to 6 (44 runs)
+     - As the cold start
+   * - TC asynchronous, 12 runs at ring speeds from 0.83 to 1.18 and starting phases 0.03 to 1.02 of a
+       ring period, N = 4 to 7
+     - Search ends within six steps, GATE high throughout, nearest band kept within two counts
+   * - Offset beyond the trim (1.3 x 127 LSB, 185.7 ps), N = 7, OTW_PRESET = 10
+     - cal_fail set once and held, locked in fallback within 6000 cycles at OTW_PRESET with DBT = 0,
+       OTW back in moves of at most 8 codes at least 20 cycles apart, lock never lost in fallback over
+       2000 cycles, no gate and no band search in fallback, restart through CTRL clears cal_fail
+   * - Offsets of ±5, ±20 and ±45 ps, N = 4 and 7
+     - As the cold start, OTW within two codes of the offset
+   * - Step two from OTW two codes off (both signs), N = 7, 20 ps offset
+     - A run without step two shows the two-code error (more than 1.5 ps). With step two, DBT moves,
+       step two ends, lock is held and the mean replaced-cycle error over 1500 cycles is under 1.05 ps
+   * - Band step in service, down and up, at 1 and 1.3 times the fitted fine gain
+     - The ring drifts by 1 ppm a cycle until the DAC rails. One band step toward the rail, band and
+       DAC code on the same clock edge, relock within 1000 cycles with no band search. At the fitted
+       gain the frequency after the step lies within −0.5 to +1 % of the one before it
+   * - NDIV from 7 to 6 in lock (register write)
+     - Lock dropped within 130 cycles, one band search with GATE high, locked and calibrated at N = 6
+       within 2000 cycles, ring at 600 MHz ±0.5 %
+   * - 1 % frequency step in lock with DBT = +48, and −1 % with DBT = −48
+     - Lock falls within 200 cycles, and is taken again
+   * - Ring stuck 10 % slow with the detector alternating, from reset and from a preset lock
+     - Lock never taken in 4000 cycles, the preset lock dropped and not taken again
+   * - Reset released at 40 phases of the reference (0 to 9.75 ns after REF rises), preset lock
+     - Start codes on the outputs in the first four cycles, lock held 300 cycles at the preset band,
+       no band step or search
+   * - Registers
+     - STATUS and BAND read back the status and band outputs
+
+The ring stuck 10 % slow is beyond the pull of the injection at N = 7, which only holds a ring slow by
+less than half a period over N periods (7.1 %). A ring nearer the target is pulled to exactly N edges a
+reference cycle, so its TC count is right and only the detector sum can tell.
+
+Reset test
+----------
+
+``logic_reset`` drives the logic with a free-running TC, a pseudo-random ``pd_q`` and known inputs. It
+asserts reset in mid-run and releases it at 20 phases of the clock, 0.5 ns apart with the edge itself
+included, alternating the preset start and stopping TC in every third run. Every output, the read data
+included, is checked 0.3 ns after the assertion, on three clocks in reset, and on both clock edges for
+400 cycles after the release. ``reset_unknowns`` counts the outputs found with an X or Z bit.
+
+Running
+-------
+
+``signoff sim signoff/jarim.toml logic`` runs the bench. By hand, ``python3 benches/logic.py --work
+DIR`` keeps the build and the logs (``logic_bench.log`` has one ``case`` line per run with its figures).
+The bench fails on a build error, a simulator exit other than 0, a missing end line, a garbled or
+repeated figure line, or a count of ``FAIL`` lines that differs from ``failures``.
+
+``tests/test_logic_bench.py`` checks that parsing on good, garbled and missing lines and on bad parameter
+files. It also runs the model alone on known answers (``tests/cases/loop_model_check.sv``, noiseless):
+750 MHz at modulus 4 gives 187 TC edges in 1 us, a ring 1 % fast or slow under injection gives exactly
+100 TC edges and a replaced-cycle error of +99.01 or −101.01 ps with the detector early or late in every
+cycle, and a 20 ps offset reads late until 30 codes of reference-side DTC turn it early. The reset test
+is run on a stand-in of ``jarim_ctrl`` (``tests/cases/logic_reset_stub.sv``), which must give 0, and
+with one output made unknown one clock in 256, which must give 80.
+
+Results
+-------
+
+We ran ``signoff sim signoff/jarim.toml logic`` on a copy of the tree with the RTL as it stood at the
+end of this work (behavioural loop, tt fit, no transistor corner). It reported ``failures = 9``,
+``reset_unknowns = 0`` and ``cpu_s = 58.3``. Two runs on the same RTL give identical logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Case
+     - Runs failed
+     - Result
+   * - Cold start, N = 4 to 7
+     - 0 of 4
+     - Calibrated 1476 to 1733 cycles after the reset release (14.8 to 17.3 us)
+   * - Ring speed sweep
+     - 1 of 44
+     - 0.65 at N = 7 never locks (see Findings). The others calibrate within 1733 cycles
+   * - TC asynchronous
+     - 0 of 12
+     - Nearest band kept in every run, search over after 452 to 457 cycles
+   * - Offset beyond the trim
+     - 0 of 1
+     - cal_fail once, locked in fallback 2170 cycles after release, OTW back in moves of 8 codes at
+       least 24 cycles apart
+   * - Offsets ±5, ±20, ±45 ps
+     - 0 of 12
+     - OTW within two codes in every run
+   * - Step two, OTW two codes off
+     - 1 of 2
+     - −2.51 ps without step two and −1.25 ps with it (DBT 93) for +2 codes, 2.07 and 0.98 ps
+       (DBT −76) for −2 codes
+   * - Band step, fitted fine gain
+     - 2 of 2
+     - Down −4.80 %, up +1.85 %, both relock (448 and 512 cycles)
+   * - Band step, 1.3 times the fine gain
+     - 1 of 2
+     - Down −7.67 %, no relock, band search after the TRACK time-out. Up +5.34 %, relock in 384 cycles
+   * - NDIV change
+     - 0 of 1
+     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1524 cycles
+       after the write
+   * - Frequency step, DBT set
+     - 0 of 2
+     - Lock falls 63 and 65 cycles after the step, relock after 514 cycles
+   * - Wrong frequency, alternating detector
+     - 0 of 2
+     - No lock from reset, preset lock dropped at its second window end
+   * - Reset release phases
+     - 0 of 40
+     - Start codes and preset lock kept at every phase
+   * - Reset test
+     - 0
+     - No unknown output in 16081 samples
+
+Planted fault
+-------------
+
+``tests/faults/post_gate_sign.patch`` counts the post-gate sample of step one with the wrong sign, so
+step one moves OTW away from the offset. On a copy of the tree with the patch applied,
+``signoff sim signoff/jarim.toml logic`` gave ``failures = 250`` against 9 without it. OTW walks to its
+end in every case that calibrates, and all 4 cold starts, all 44 sweep runs, all 12 offset runs and the
+NDIV change fail, against one sweep run without the patch. The row fails in both runs, because the
+present RTL fails some of its own cases, so the fault check of ``signoff run`` can't pass until they do.
+
+Findings
+--------
+
+Band step lands outside the measured overlap (open).
+  This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` follows
+  a nominal band law with a 24.5 % span. On the tt band lines the step down from band 4 at the top rail
+  lands 4.8 % slow and the step up from band 4 at code 0 lands 1.9 % fast, against −0.5 to +1 %. At 1.3
+  times the fine gain the step down lands 7.7 % slow. That is beyond the 7.1 % that injection pulls at
+  N = 7 (half a ring period in seven), so the loop reads a slipping edge and never relocks, and the TRACK
+  time-out reruns the band search. A fast landing always relocks, because a fast ring waits for REF and
+  reads early every cycle. A table of equal-frequency codes from the ring bench's band lines, rounded to
+  the faster side, gives 811 for the step down from band 4 (the RTL has 599) and 217 for the step up
+  (332).
+
+Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (open).
+  At 0.65 of the tt ring speed, N = 7, band 0 is the fastest band and runs 634.9 MHz at mid-scale, 9.3 %
+  under 700 MHz. The search rightly keeps it, and the band reaches 700 MHz at code 960, but acquisition
+  starts at mid-scale. The injected ring then slips, the detector gives no consistent sign, and the DAC
+  walked down from 508 to 408. The TC count keeps lock from being taken, as it should, and the
+  time-out's new search picks band 0 again. Starting acquisition from the code that the last search
+  counts predict, or acquiring on the TC count before the phase loop, would remove it. The fine span
+  alone can't, since the limit is the pull of the injection, not the reach.
+
+Step two leaves more than 1.05 ps (open).
+  This is the case of finding 25 of the Review of the first closed loop. From OTW two codes above its
+  balance, step two ends with DBT at 93 and the replaced cycle 1.25 ps short. The loop balances where
+  the post-gate and the ordinary samples have equal sign averages, and the post-gate sample carries
+  about 1.4 times the ring jitter of an ordinary one, so that balance lies off zero error.
+
+Bench failures met on the way:
+
+- The first case made no ring edge at all, so its band search counted no TC. The ring started at
+  time 0, before reset had reached the codes, and took an infinite period from an unknown DAC code. The
+  ring now starts at the first code update after a restart, and an unusable frequency stops the run.
+- The first band-step cases drifted the ring by 5 ppm a cycle. Tracking at 1/32 LSB a sample (about
+  7 ppm of frequency in band 4) then needed signs 70 % one-sided, and the sum test dropped lock before
+  the DAC reached the rail. The drift is now 1 ppm a cycle.
+- The band-step jump was first taken on the step's own clock edge. While the RTL moved the DAC one
+  edge after the band, that read the old code in the new band. The jump is now taken three cycles later,
+  and a separate check asks for both on one edge.
+
+Limitations
+-----------
+
+- The ring is a straight line per band between the two DAC ends that the ring bench measures. DAC
+  nonlinearity and supply or temperature drift are absent.
+- Only tt is fitted. The ring speed sweep stands in for the other corners.
+- The parameter file comes from the ring and detector benches at commit a35c6fa. The ring's DAC
+  current and the DTC have changed since, so the file must be written again from the new bench
+  outputs once they are committed.
+- The DTC pair is linear at the fitted mean LSB. The per-code curve of the detector bench is not used.
+- Reset release is checked in zero-delay RTL simulation. A release inside a flip-flop's recovery window
+  can't split the flops here, so the synchroniser's benefit shows only as known outputs and start codes.
+- The detector has no metastability and its noise is white.

@@ -1,0 +1,197 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+BENCH_LOG = """model: offset -3.47 ps, DTC LSB 1.130 ps
+case cold start N4: N=4 offset -3.5 ps speed 1.00: search ends 449 band 12
+FAIL step two: error under 1.05 ps after step two
+case band step up: band 3 to 4, steps 1
+FAIL band step up: frequency kept within -0.5 to +1 % across the step
+checks = 554
+failures = 2
+logic_bench end
+"""
+
+RESET_LOG = """samples = 16081
+reset_unknowns = 3
+logic_reset end
+"""
+
+
+# TESTBENCH OUTPUT
+def test_good_bench_output():
+    failures, failed = logic.bench_figures(BENCH_LOG)
+    assert failures == 2
+    assert failed == ["FAIL step two: error under 1.05 ps after step two",
+                      "FAIL band step up: frequency kept within -0.5 to +1 % across the step"]
+
+
+def test_good_reset_output():
+    assert logic.reset_figures(RESET_LOG) == 3
+
+
+def test_passing_bench_output():
+    text = BENCH_LOG.replace("FAIL", "case").replace("failures = 2", "failures = 0")
+    assert logic.bench_figures(text) == (0, [])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("failures = 2", "failures = two"),
+    ("failures = 2", "failures = -2"),
+    ("failures = 2", "failures = 2.0"),
+    ("failures = 2", "failures =2 x"),
+    ("checks = 554", "checks = "),
+])
+def test_garbled_bench_line(old, new):
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace(old, new))
+
+
+@pytest.mark.parametrize("line", ["failures = 2\n", "checks = 554\n", "logic_bench end\n"])
+def test_missing_bench_line(line):
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace(line, ""))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace("failures = 2\n", "failures = 2\nfailures = 0\n"))
+
+
+@pytest.mark.parametrize("count", ["1", "3", "0"])
+def test_fail_lines_must_match_the_count(count):
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace("failures = 2", f"failures = {count}"))
+
+
+def test_no_checks_fails():
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace("checks = 554", "checks = 0"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("reset_unknowns = 3\n", ""),
+    ("logic_reset end\n", ""),
+    ("reset_unknowns = 3", "reset_unknowns = x"),
+    ("samples = 16081", "samples = 0"),
+])
+def test_bad_reset_output(old, new):
+    with pytest.raises(logic.BenchError):
+        logic.reset_figures(RESET_LOG.replace(old, new))
+
+
+# MODEL PARAMETERS
+def parameter_file(tmp_path, **changes):
+    params = {
+        "corner": "tt",
+        "band_low_mhz": [800.0 - 20 * band for band in range(32)],
+        "band_high_mhz": [1000.0 - 25 * band for band in range(32)],
+        "offset_ps": 3.47,
+        "t_mux_inj_ps": 112.8,
+        "dtc_lsb_ps": 1.13,
+    }
+    params.update(changes)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_parameters_written_for_the_model(tmp_path):
+    lines = logic.model_parameters(parameter_file(tmp_path)).splitlines()
+    values = dict(line.split() for line in lines)
+    assert len(lines) == 67
+    assert float(values["band_low_mhz_0"]) == 800.0
+    assert float(values["band_high_mhz_31"]) == 225.0
+    assert float(values["offset_ps"]) == 3.47
+    assert float(values["dtc_lsb_ps"]) == 1.13
+
+
+@pytest.mark.parametrize("changes", [
+    {"offset_ps": None},
+    {"dtc_lsb_ps": "1.1"},
+    {"band_low_mhz": [800.0] * 31},
+    {"band_high_mhz": [1000.0] * 31 + [float("nan")]},
+    {"band_high_mhz": [700.0] * 32},
+])
+def test_bad_parameters_fail(tmp_path, changes):
+    with pytest.raises(logic.BenchError):
+        logic.model_parameters(parameter_file(tmp_path, **changes))
+
+
+def test_missing_key_fails(tmp_path):
+    path = parameter_file(tmp_path)
+    params = json.loads(path.read_text())
+    del params["t_mux_inj_ps"]
+    path.write_text(json.dumps(params))
+    with pytest.raises(logic.BenchError):
+        logic.model_parameters(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.model_parameters(tmp_path / "none.json")
+
+
+def test_committed_parameters_read():
+    assert logic.model_parameters(logic.PARAMETERS).count("\n") == 67
+
+
+# RESET TEST ON A STAND-IN
+def reset_test_output(tmp_path, define):
+    sources = [str(path) for path in logic.TESTBENCH] + [str(ROOT / "tests" / "cases" / "logic_reset_stub.sv")]
+    defines = [f"-D{define}"] if define else []
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "reset"), "-s", "logic_reset"] + defines + sources,
+                   check=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "reset")], check=True, capture_output=True, text=True).stdout
+
+
+def test_reset_test_passes_known_outputs(tmp_path):
+    assert logic.reset_figures(reset_test_output(tmp_path, None)) == 0
+
+
+def test_reset_test_counts_an_unknown_output(tmp_path):
+    output = reset_test_output(tmp_path, "UNKNOWN_DBT")
+    # dbt is unknown for one clock in 256, twice in each of the 20 runs of 400 clocks, sampled on both edges
+    assert logic.reset_figures(output) == 80
+    assert "unknown dbt" in output
+
+
+# LOOP MODEL KNOWN ANSWERS
+# Every band runs 600 MHz at code 0 and 800 MHz at code 1023, so code 767 gives 750 MHz. The DTC LSB is
+# 1 ps and the injection path 100 ps.
+def model_check_output(tmp_path):
+    params = {"band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
+              "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "dtc_lsb_ps": 1.0}
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    (tmp_path / "params.txt").write_text(logic.model_parameters(tmp_path / "params.json"))
+    sources = [str(logic.TESTBENCH[0]), str(ROOT / "tests" / "cases" / "loop_model_check.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "check"), "-s", "loop_model_check"] + sources,
+                   check=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "check"), f"+params={tmp_path / 'params.txt'}"],
+                            check=True, capture_output=True, text=True).stdout
+    assert "loop_model_check end" in output
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_loop_model_known_answers(tmp_path):
+    figures = model_check_output(tmp_path)
+    # Free run: 750 MHz / 4 over 1 us
+    assert abs(figures["free_tc"] - 187.5) <= 1
+    assert figures["free_error_ps"] == 0.0
+    # Injection holds TC at the reference rate; a fast ring makes a long replaced cycle and reads early
+    assert figures["fast_tc"] == 100 and figures["slow_tc"] == 100
+    assert figures["fast_error_ps"] == pytest.approx(10000 - 7e6 / 707, abs=0.01)
+    assert figures["slow_error_ps"] == pytest.approx(10000 - 7e6 / 693, abs=0.01)
+    assert figures["fast_early"] == 100 and figures["slow_early"] == 0
+    # A positive offset reads late until the reference-side DTC delays the sample past it
+    assert figures["offset_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["offset_early"] == 0 and figures["trimmed_early"] == 100

@@ -1,0 +1,326 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+def load(name, path):
+    # benches/model.py and the model package share a name, so both are loaded by path.
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+run = load("model_run_under_test", ROOT / "model" / "run.py")
+bench = load("model_bench_under_test", ROOT / "benches" / "model.py")
+
+FREF = 100e6
+T_REF = 1 / FREF
+N = 7
+PS = 1e-12
+
+
+# COLD START FROM THE TRACE
+def trace(cal_done, lock=None, cal_fail=None):
+    cal_done = np.array(cal_done)
+    size = cal_done.size
+    return {
+        "cycle": np.arange(size),
+        "rst_n": np.ones(size, dtype=int),
+        "cal_done": cal_done,
+        "lock": np.ones(size, dtype=int) if lock is None else np.array(lock),
+        "cal_fail": np.zeros(size, dtype=int) if cal_fail is None else np.array(cal_fail),
+        "fallback": np.zeros(size, dtype=int),
+    }
+
+
+def test_cold_start_known_time():
+    # cal_done first seen in trace cycle 1001 was set on the clock edge of cycle 1000, at
+    # 2.5 ns + 1000 reference cycles, 5 ns after the reset it is 9.9975 us.
+    done = [0] * 1001 + [1] * 200
+    assert run.cold_start_cycle(trace(done)) == 1001
+    assert run.cold_start_time(trace(done), FREF) == pytest.approx(9.9975e-6, abs=1e-12)
+
+
+def test_cold_start_takes_the_last_entry():
+    # Calibration done, lost, and done again: the second entry counts, whichever comes first.
+    early_loss = [0] * 300 + [1] * 100 + [0] * 200 + [1] * 400
+    late_loss = [0] * 300 + [1] * 400 + [0] * 100 + [1] * 200
+    assert run.cold_start_cycle(trace(early_loss)) == 600
+    assert run.cold_start_cycle(trace(late_loss)) == 800
+
+
+def test_cold_start_needs_lock_and_no_failure():
+    done = [0] * 100 + [1] * 100
+    lock = [1] * 150 + [0] * 10 + [1] * 40
+    assert run.cold_start_cycle(trace(done, lock=lock)) == 160
+    failed = [0] * 120 + [1] * 80
+    assert run.cold_start_cycle(trace(done, cal_fail=failed)) is None
+
+
+def test_cold_start_never_done():
+    assert run.cold_start_cycle(trace([0] * 500)) is None
+    assert run.cold_start_time(trace([0] * 500), FREF) is None
+    assert run.cold_start_cycle(trace([1] * 300 + [0])) is None
+
+
+# DTC CURVE
+def test_skew_from_curve():
+    params = {"dtc_curve_ps": [3.0 + 0.5 * otw for otw in range(-127, 128)]}
+    assert run.skew_ps(params, 0) == pytest.approx(3.0)
+    assert run.skew_ps(params, 20) == pytest.approx(13.0)
+    assert run.skew_ps(params, -127) == pytest.approx(-60.5)
+
+
+def test_curve_table_in_deck(tmp_path):
+    params = {"fref_hz": FREF, "vdd": 1.8, "t_mux_inj_ps": 110.0, "t_mux_osc_ps": 120.0,
+              "band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
+              "dtc_curve_ps": [float(otw) for otw in range(-127, 128)],
+              "injected_period_error_ps": [-2.5, 1.0, 0.25], "injected_period_slope": [-0.2, 0.0, 0.125],
+              "injected_moved_ps": 70.5}
+    setup = {"n": 7, "mode": "cal", "preset": False, "band": 0, "code": 0, "otw": 0, "otw_preset": 0,
+             "dbt": 0, "cal_state": 0, "gain": 3, "phase_error_ps": 0.0, "cycles": 10, "step_cycle": None,
+             "noise_ps": 1.0, "seed": 1, "strength": 0.5, "max_step": 100e-12}
+    run.write_inputs(tmp_path, params, setup)
+    text = (tmp_path / "params.spice").read_text()
+    assert ".func dtc_skew(x) {pwl(x, -127, -127.0000, -126, -126.0000," in text
+    assert "127, 127.0000)}" in text
+    assert "strength=0.5 memory1=-2.5e-12 memory2=1.0e-12 memory3=0.25e-12" in text
+    assert "slope1=-0.2 slope2=0.0 slope3=0.125 moved_ref=70.5e-12" in text
+    words = (tmp_path / "jarim_cosim.hex").read_text().split()
+    assert len(words) == 12 and words[6] == "0000"
+
+
+@pytest.mark.parametrize("memory", [[1.0, 2.0], [1.0, float("nan"), 0.0]])
+def test_bad_memory(memory):
+    with pytest.raises(run.ModelError, match="three numbers"):
+        run.memory_ps({"injected_period_error_ps": memory})
+
+
+@pytest.mark.parametrize("params", [{"injected_period_slope": [0.1, 0.0, 0.0]}, {"injected_moved_ps": 3.0},
+                                    {"injected_period_slope": [0.1, 0.0], "injected_moved_ps": 3.0}])
+def test_bad_memory_slope(params):
+    with pytest.raises(run.ModelError, match="injected_period_slope"):
+        run.memory_slope(params)
+
+
+# PERIOD MEMORY ON TRANSISTORS
+def ring_edges(period, cycles, memory, injected, step_edge=None, drift=0.0, first_ref=10e-9):
+    """REF and OUT edges of a ring at N = 7.
+
+    REF edge k comes at first_ref + k T_REF, shifted by the bench's step from step_edge on. In injected cycles
+    the replaced edge sits 100 ps after REF, and the next three periods are off by
+    memory(move), move being the replaced period less the free period. The free period grows
+    by drift a second.
+    """
+    refs = first_ref + T_REF * np.arange(cycles)
+    if step_edge is not None:
+        refs[step_edge:] += bench.STEP_EDGE_PS * PS
+    outs = [first_ref - 3 * period]
+    for index in range(cycles):
+        if index in injected:
+            while outs[-1] + period * (1 + drift * outs[-1]) < refs[index]:
+                outs.append(outs[-1] + period * (1 + drift * outs[-1]))
+            free = period * (1 + drift * outs[-1])
+            move = refs[index] + 100 * PS - outs[-1] - free
+            outs.append(refs[index] + 100 * PS)
+            for error in memory(move):
+                outs.append(outs[-1] + period * (1 + drift * outs[-1]) + error)
+        stop = refs[index] + T_REF if index + 1 < cycles else refs[index] + 0.9 * T_REF
+        while outs[-1] + period * (1 + drift * outs[-1]) < stop:
+            outs.append(outs[-1] + period * (1 + drift * outs[-1]))
+    return refs, np.array(outs)
+
+
+def linear_memory(move):
+    # 21 ps after a 70 ps move, less 0.2 ps for every ps more; the second and third periods fixed.
+    return [21 * PS - 0.2 * (move - 70 * PS), -1.0 * PS, 0.5 * PS]
+
+
+def spans(refs, outs):
+    before = bench.free_period(outs, refs[bench.FREE_BEFORE[0]], refs[bench.FREE_BEFORE[1]])
+    after = bench.free_period(outs, refs[bench.FREE_AFTER[0]], refs[bench.FREE_AFTER[1]])
+    return before, after
+
+
+@pytest.mark.parametrize("fast", [0.5, 0.7])
+def test_period_memory_known_answer(fast):
+    # Rings fast by 0.5 and 0.7 %, whose edges move by different amounts.
+    period = T_REF / N * (1 - fast / 100)
+    refs, outs = ring_edges(period, bench.RUN_CYCLES, linear_memory,
+                            range(bench.INJECTED[0], bench.INJECTED[1] + 1), bench.STEP_EDGE)
+    before, after = spans(refs, outs)
+    assert before[0] == pytest.approx(period, abs=1e-16)
+    memory, moved, slope = bench.period_memory(refs, outs, before, after)
+    assert moved > 0
+    assert memory == pytest.approx(linear_memory(moved), abs=0.01 * PS)
+    assert slope == pytest.approx([-0.2, 0.0, 0.0], abs=1e-3)
+
+
+def test_period_memory_interpolates_drift():
+    # The free period moves by 2 ps over the run; interpolation keeps the memory within 0.1 ps.
+    period = T_REF / N * 0.995
+    refs, outs = ring_edges(period, bench.RUN_CYCLES, linear_memory,
+                            range(bench.INJECTED[0], bench.INJECTED[1] + 1), bench.STEP_EDGE,
+                            drift=2 * PS / period / 140e-9)
+    before, after = spans(refs, outs)
+    assert after[0] - before[0] > 1 * PS
+    memory, moved, slope = bench.period_memory(refs, outs, before, after)
+    assert memory == pytest.approx(linear_memory(moved), abs=0.1 * PS)
+    assert slope[0] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_period_memory_without_step_fails():
+    period = T_REF / N * 0.995
+    refs, outs = ring_edges(period, bench.RUN_CYCLES, lambda move: [21 * PS, -1.0 * PS, 0.5 * PS],
+                            range(bench.INJECTED[0], bench.INJECTED[1] + 1))
+    with pytest.raises(bench.ModelBenchError, match="moved the replaced edge only"):
+        bench.period_memory(refs, outs, *spans(refs, outs))
+
+
+def test_swallowed_edge_fails():
+    period = T_REF / N * 0.995
+    refs, outs = ring_edges(period, bench.RUN_CYCLES, linear_memory,
+                            range(bench.INJECTED[0], bench.INJECTED[1] + 1), bench.STEP_EDGE)
+    before, after = spans(refs, outs)
+    replaced = np.searchsorted(outs, refs[bench.STEADY[0]])
+    outs = np.delete(outs, replaced + 2)
+    with pytest.raises(bench.ModelBenchError, match="OUT period of"):
+        bench.period_memory(refs, outs, before, after)
+
+
+def test_period_memory_short_run_fails():
+    period = T_REF / N * 0.995
+    refs, outs = ring_edges(period, 8, linear_memory, range(4, 8))
+    with pytest.raises(bench.ModelBenchError, match="reference edges"):
+        bench.period_memory(refs, outs, (period, 0.0), (period, 1.0))
+
+
+def test_free_period_needs_edges():
+    with pytest.raises(bench.ModelBenchError, match="fewer than three"):
+        bench.free_period(np.array([1e-9, 2e-9]), 0.0, 3e-9)
+
+
+def test_gate_low_between_edges():
+    text = bench.gate_pwl(1.8, 5, 9).split()
+    times, values = np.array(text[0::2], float), np.array(text[1::2], float)
+    assert np.interp(5.4e-8, times, values) == 1.8
+    assert np.interp(6.0e-8, times, values) == 0.0
+    assert np.interp(1.0e-7, times, values) == 0.0
+    assert np.interp(1.06e-7, times, values) == 1.8
+
+
+# WORST COLD START
+@pytest.mark.parametrize("times, worst", [((12.0, 14.5, 13.0, 16.25), 7), ((16.25, 13.0, 14.5, 12.0), 4)])
+def test_worst_cold_start_both_orders(times, worst):
+    figures = {f"cold_{n}": {"cold_start_us": value} for n, value in zip(bench.COLD_N, times)}
+    found, slowest = bench.worst_cold_start(figures)
+    assert slowest == worst and found[worst] == 16.25
+
+
+@pytest.mark.parametrize("broken", [{"failed": 1, "cold_start_us": 3.0}, {"locked": 1}])
+def test_worst_cold_start_fails_on_a_missing_run(broken):
+    figures = {f"cold_{n}": {"cold_start_us": 10.0} for n in bench.COLD_N}
+    figures["cold_5"] = broken
+    with pytest.raises(bench.ModelBenchError, match="N = 5"):
+        bench.worst_cold_start(figures)
+
+
+# STEP AGREEMENT AGAINST TRANSISTORS
+def recorded_step(path):
+    """Replaced-cycle errors (ps) after a 50 ps REF step, from a transistor recording.
+
+    The DAC's filtered bias still settles in the recording, so the errors drift by about 3 ps a
+    cycle. The straight line through the cycles before the step, carried on, is subtracted.
+    """
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0] != "cycle,replaced_error_ps":
+        raise ValueError(f"{path}: no columns cycle, replaced_error_ps")
+    rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    if rows.ndim != 2 or rows.shape[1] != 2 or not np.isfinite(rows).all():
+        raise ValueError(f"{path}: a row is not two numbers")
+    before, after = rows[rows[:, 0] < 0], rows[rows[:, 0] >= 0]
+    if before.shape[0] < 2 or after.shape[0] < 1:
+        raise ValueError(f"{path}: too few cycles around the step")
+    slope, intercept = np.polyfit(before[:, 0], before[:, 1], 1)
+    return after[:, 1] - (slope * after[:, 0] + intercept)
+
+
+def agreement_pct(transistor, model):
+    """The loop bench's step measure: largest difference as a share of the model's peak."""
+    return 100.0 * np.max(np.abs(transistor - model)) / np.max(np.abs(model))
+
+
+def test_recorded_step_reader(tmp_path):
+    path = tmp_path / "step.csv"
+    # The line through the cycles before the step rises 2 ps a cycle.
+    path.write_text("# note\ncycle,replaced_error_ps\n-2,1.0\n-1,3.0\n0,55.0\n1,7.0\n")
+    assert recorded_step(path) == pytest.approx([50.0, 0.0])
+    for text in ("cycle,replaced_error_ps\n-2,0.0\n-1,1.0\n0,x\n", "cycle,error_ps\n-2,0.0\n-1,1.0\n0,2.0\n",
+                 "cycle,replaced_error_ps\n-2,0.0\n-1,1.0\n0,nan\n", "cycle,replaced_error_ps\n-1,1.0\n0,2.0\n",
+                 ""):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            recorded_step(path)
+
+
+@pytest.fixture(scope="module")
+def logic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    with open(folder / "build.log", "w") as handle:
+        run.build(folder, handle)
+    return folder
+
+
+def model_step(folder, logic, strength):
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(CASES / "model_params_tt.json"),
+               "--run-dir", str(folder), "--build-dir", str(logic), "--no-build", "--n", "7",
+               "--cycles", "300", "--step-cycles", "45", "--strength", str(strength)]
+    result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stderr
+    rows = np.genfromtxt(folder / "step.csv", delimiter=",", names=True)
+    before = rows["replaced_error_ps"][rows["cycle"] < 0]
+    after = rows["replaced_error_ps"][rows["cycle"] >= 0]
+    return after - before.mean()
+
+
+def test_wrong_injection_strength_misses_the_bar(tmp_path, logic):
+    # The recording and the parameters come from the same block runs at tt (see their first lines).
+    transistor = recorded_step(CASES / "model_step_tt.csv")
+    right = model_step(tmp_path / "right", logic, 1.0)[:transistor.size]
+    weak = model_step(tmp_path / "weak", logic, 0.5)[:transistor.size]
+    assert agreement_pct(transistor, right) < 20
+    assert agreement_pct(transistor, weak) > 20
+
+
+# TRACE
+def trace_line(cycle):
+    return "jarim_cosim " + " ".join([str(cycle)] + ["1"] * (len(run.TRACE_FIELDS) - 1))
+
+
+def test_trace_after_progress_output(tmp_path):
+    # ngspice prints its progress without a line end, so a trace line may follow it.
+    text = "\n".join([trace_line(0), " Reference value :  2.01740e-06" + trace_line(1), trace_line(2)])
+    (tmp_path / "ngspice.log").write_text(text + "\n")
+    assert list(run.read_trace(tmp_path / "ngspice.log")["cycle"]) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([trace_line(0), trace_line(2)], "jumps from cycle 0 to 2"),
+    ([trace_line(0), trace_line(1)[:-2]], "trace line with 17 fields"),
+    (["no trace here"], "no trace lines"),
+])
+def test_bad_trace(tmp_path, lines, message):
+    (tmp_path / "ngspice.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(run.ModelError, match=message):
+        run.read_trace(tmp_path / "ngspice.log")
