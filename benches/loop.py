@@ -104,8 +104,8 @@ def fit_model(work, corner):
     return params
 
 
-def run_model(work, mode, params, *options):
-    folder = work / f"model_{mode}"
+def run_model(work, mode, params, *options, name=None):
+    folder = work / f"model_{name or mode}"
     command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(params),
                "--run-dir", str(folder), "--build-dir", str(ROOT / "build"), "--no-build",
                "--n", str(N), "--mode", mode, *options]
@@ -433,6 +433,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
     parser.add_argument("--mode", choices=("cal", "fallback"), default="cal")
     parser.add_argument("--stop-after", choices=("model",))
+    parser.add_argument("--corners", help="comma-separated corners at which the transistor loop runs; "
+                                          "elsewhere the bench stops with an error (default: every corner)")
     args = parser.parse_args(argv)
     began = time.monotonic()
 
@@ -442,6 +444,9 @@ def main(argv=None):
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if args.corners is not None and corner not in args.corners.split(","):
+        raise BenchError(f"the transistor loop is not run at corner {corner}: this bench runs it at "
+                         f"{args.corners} only (--corners)")
     for built in ("jarim_cosim.so", "ring.osdi"):
         if not (ROOT / "build" / built).is_file():
             raise BenchError(f"build/{built} is missing; run make all first")
@@ -507,9 +512,22 @@ def main(argv=None):
     setups = [dict(setup, step_cycle=measured_end if calibrated else None,
                    cycles=measured_end + (STEP_CYCLES if calibrated else 0))]
     if calibrated:
+        # Step one decides once the integral path has absorbed the OTW it starts from, so each
+        # run starts from the code at which the model, with that OTW held, settles.
+        held = {}
+        with ThreadPoolExecutor(2) as pool:
+            for name, sign in (("above", 1), ("below", -1)):
+                otw = codes["otw"] + sign * STEP_ONE_OFFSET
+                held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
+                                               "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
+                                               name=f"held_{name}"))
         for name, sign in (("above", 1), ("below", -1)):
-            otw = codes["otw"] + sign * STEP_ONE_OFFSET
-            setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
+            otw, future = held[name]
+            start = future.result()[0]
+            if start["band"] != codes["band"]:
+                raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
+                                 f"not {codes['band']}")
+            setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0, code=start["code"],
                                cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
     say(f"transistor runs from band {codes['band']}, code {codes['code'] / CODE_LSB:.2f}, OTW {setup['otw']}, "
         f"DBT {setup['dbt']}: " + ", ".join(f"{run['name']} {run['cycles']} cycles" for run in setups))

@@ -27,9 +27,6 @@ EDGE = 80e-12
 RESET = 0.3e-9
 START = 0.5e-9  # first OUT rise from the operating point, at most
 DTC_CODE = 64  # mid-scale; its input replica does not depend on the code
-BAND_SETTLE_CYCLES = 8  # periods after a band step before the measurement
-PLAN_FIRST = 1.0e-9  # planned period of band 0 at tt, code 0
-PLAN_STEP = 0.125e-9  # planned period added by each band
 
 BLOCKS = ("ring_core", "counter", "dac", "bias", "outbuf", "dtc")
 
@@ -155,20 +152,8 @@ def tied(value, width):
     return " ".join(f"TIE_{'HIGH' if bit else 'LOW'}" for bit in bits(value, width))
 
 
-def band_driver(k, vdd, steps):
-    """buf_2 on band bit k, its source stepping at each (time, band) of steps."""
-    points = [f"0 {vdd * bits(steps[0][1], 5)[k]}"]
-    for (_, before), (time, band) in zip(steps[:-1], steps[1:]):
-        points += [f"{time:.6g} {vdd * bits(before, 5)[k]}", f"{time + EDGE:.6g} {vdd * bits(band, 5)[k]}"]
-    return [f"Vb{k} b{k}_src 0 pwl({' '.join(points)})",
-            f"Xdrv_b{k} b{k}_src 0 0 vddl vddl B{k} sky130_fd_sc_hd__buf_2"]
-
-
-def deck_body(vdd, band, code, gate, divide, inj_period=None, steps=None):
-    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band.
-
-    steps, a list of (time, band), steps the band bits in time instead of holding band.
-    """
+def deck_body(vdd, band, code, gate, divide, inj_period=None):
+    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band."""
     lines = [f"Vring vddr 0 {vdd}", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
 
     # DRIVERS
@@ -176,7 +161,7 @@ def deck_body(vdd, band, code, gate, divide, inj_period=None, steps=None):
     # every bit would hold the same rail, and the deck saves 20 cells a time step.
     lines += driver("high", "TIE_HIGH", vdd, 1) + driver("low", "TIE_LOW", vdd, 0)
     for k, level in enumerate(bits(band, 5)):
-        lines += band_driver(k, vdd, steps) if steps else driver(f"b{k}", f"B{k}", vdd, level)
+        lines += driver(f"b{k}", f"B{k}", vdd, level)
     if inj_period is not None:
         high = inj_period / 2 - EDGE
         lines += [f"Vinj inj_src 0 pulse(0 {vdd} {inj_period / 2} {EDGE} {EDGE} {high} {inj_period})",
@@ -246,30 +231,6 @@ def sweep_deck(vdd, code, runs, prefix):
                   f"let growth = {'(tb - ta) / per' if index else 1}",
                   "let per = tb - ta"]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def band_plan(bands, first, margin):
-    """Band steps (time, band) and the stop time of one stepped run.
-
-    Each band is held for its planned period times margin over the periods it needs, the
-    planned period being first grown by PLAN_STEP / PLAN_FIRST for each band.
-    """
-    need = BAND_SETTLE_CYCLES + SWEEP_DIVIDE + 2
-    time, steps = START, []
-    for band in bands:
-        steps.append((0.0 if not steps else time, band))
-        time += need * margin * first * (1 + band * PLAN_STEP / PLAN_FIRST)
-    return steps, time
-
-
-def stepped_deck(vdd, code, steps, stop, tmax, name):
-    """One transient through every band step at one DAC code, from one operating point."""
-    lines = ["* ring tuning sweep, bands stepped in time", ".include header.spice",
-             ".include cells.spice", ".options method=trap klu bypass=1"]
-    lines += deck_body(vdd, steps[0][1], code, gate=1, divide=SWEEP_DIVIDE, steps=steps)
-    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
-              f"wrdata {name} v(OUT) i(Vring) v(ICTRL)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -387,43 +348,6 @@ def measure(folder, runs, vdd, prefix="run", divide=SWEEP_DIVIDE):
         table[band] = f
         power[band] = -vdd * average(time, data[:, 2], start, stop)
         ictrl[band] = average(time, data[:, 3], start, stop)
-    return table, power, ictrl, repeat
-
-
-def measure_steps(data, steps, stop, vdd, divide=SWEEP_DIVIDE):
-    """Frequency, ring power and mean ICTRL of each band step of a stepped run.
-
-    data holds time, v(OUT), i(Vring) and v(ICTRL). Each band is measured over one counter
-    period after BAND_SETTLE_CYCLES periods of its own step. A band whose step holds too few
-    periods or steps, or whose period still moves, is returned to run on its own instead.
-    """
-    time = data[:, 0]
-    if time[-1] < stop * (1 - 1e-9):
-        raise ValueError(f"stepped run ends at {time[-1]:.4e} s before its stop time {stop:.4e} s")
-    table, power, ictrl, repeat = {}, {}, {}, []
-    ends = [begin for begin, _ in steps[1:]] + [stop]
-    for (begin, band), end in zip(steps, ends):
-        pick = (time >= begin) & (time <= end)
-        segment = time[pick]
-        out = data[pick, 1]
-        edges = crossings(segment, out, THRESHOLD * vdd)
-        if edges.size < BAND_SETTLE_CYCLES + divide + 1:
-            estimate = np.median(np.diff(edges)) if edges.size > 2 else end - begin
-            repeat.append((band, 0.9, 1.3, estimate))
-            continue
-        try:
-            f, start, finish = frequency(segment, out, THRESHOLD * vdd, cycles=divide, skip=BAND_SETTLE_CYCLES)
-        except ValueError as error:
-            if "still moving" not in str(error):
-                raise
-            repeat.append((band, 0.9, SETTLING_LONGEST, edges[-1] - edges[-2]))
-            continue
-        if np.count_nonzero((segment > start) & (segment <= finish)) < MIN_STEPS_PER_CYCLE * divide:
-            repeat.append((band, 0.9, 1.3, 1 / f))
-            continue
-        table[band] = f
-        power[band] = -vdd * average(segment, data[pick, 2], start, finish)
-        ictrl[band] = average(segment, data[pick, 3], start, finish)
     return table, power, ictrl, repeat
 
 

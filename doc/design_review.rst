@@ -110,3 +110,117 @@ column names the test or run that covers the case in this build, or its entry in
        the band search.
      - Logic bench case of NDIV going from 7 to 6 in lock (``tb/ctrl_tb.sv``). The band-search
        part is pending (``band_search``).
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop on transistors was read in the same way: netlists, benches, model, logic
+and the records of the clean-clone run. Cases 14 to 29 continue the numbering above. Where a
+cover is still missing, its entry in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At ss, 1.71 V, -40 C the bias gives 13.5 uA, the DAC sinks 159.7 uA at full scale and
+       band 0 tops out at 667.6 MHz, so N = 7 cannot lock.
+     - Blocker
+     - Both ends of the DAC range raised by 25 % (ten reference diodes for the minimum current, a 5:4 feed of the unit diode), so code 1023 sinks about 200 uA at ss, 1.71 V, -40 C.
+     - ``band_high_cold`` of ``signoff/jarim.toml``: ``ring.fmax_mhz`` at least 735 MHz at ss, 1.71 V, -40 C on the ``ring`` bench with the real bias and DAC.
+   * - 15
+     - The osc-side DTC's reset device recharges its node only to 1.36 V in the 700 ps low
+       phase of OSC, so the osc-side trim falls from 135 ps to 5.4 ps at ring rate and reverses
+       at the slow corner.
+     - Blocker
+     - Reset device of both DTCs raised from 1 to 8 um, node x wire load re-estimated at 15 fF, and the ``pdmux`` bench drives OSC from the real ring at about 700 MHz with every compared edge injected through a select window.
+     - ``trim_range``, ``trim_range_mismatch``, ``offset_untrimmed``, ``offset_untrimmed_mismatch`` and the goal ``trim_over_offset`` from the ring-rate ``pdmux`` bench at every corner and over 10 mismatch samples.
+   * - 16
+     - The counter bench loads SEL with 5 fF where the multiplexer and its wire take 15.6 fF,
+       so its timing figures and sizing reason are a third too fast.
+     - Major
+     - ``benches/counter.sp`` loads SEL with ``ring_core_mux`` and 3 fF of wire, and the counter note gives the figures of that load.
+     - Counter bench at tt, slow, fast and ss, 1.71 V, -40 C (``doc/counter.rst``); window margins of the ``ring`` bench.
+   * - 17
+     - The loop bench picks the start code at which the transistor ring shows the model's
+       offset, so the printed offset is the search's target, not the loop's balance.
+     - Blocker
+     - No start-code search. The transistor loop starts from the model's codes, the model is fitted to a short injected run of the ring near its band, and the offset, spur and lock are taken only after a settle test by count has passed.
+     - ``loop`` bench: ``start_code_error_lsb`` printed at every corner, and ``offset``, ``spur`` and ``lock`` after the settle test (``doc/loop.rst``).
+   * - 18
+     - In the short form the lock flag cannot fall within 18 cycles and the step check reads
+       the detector, not the logic, so a reversed integral path still passes.
+     - Blocker
+     - The correction of the right sign is read from the logic's code after the step, not from the detector.
+     - ``loop`` bench at every corner, and a test in ``tests/test_loop_bench.py`` that a reversed correction fails the lock verdict.
+   * - 19
+     - The step agreement compares the injected step itself with wander of unsettled runs, and
+       the model lacks the ring's period memory after an injected edge.
+     - Major
+     - The step agreement compares settled runs over the step cycle and the cycles after it, and the model carries the ring's period after an injected edge, measured on transistors.
+     - ``agreement`` from the ``loop`` bench at every corner; ``tests/test_model.py`` shows that a model with injection strength 0.8 or 0.5 misses the 20 % bar against a recorded transistor step response.
+   * - 20
+     - ngspice exits 0 after an aborted transient, and the bench measured a lock run that
+       stopped at 1011 ns.
+     - Major
+     - The benches fail on "Timestep too small", "simulation(s) aborted" and a waveform that ends before its stop time.
+     - Tests of the log and waveform checks in ``tests/test_loop_bench.py`` and ``tests/test_model.py``.
+   * - 21
+     - Pending rows that were not true, and benches that fall back to built-in currents and
+       supplies when a block or variable is missing.
+     - Major
+     - ``benches/ring.py`` fails on a missing block or variable, its sweep uses the real DAC and bias and the real osc-side DTC, and the ``pdmux`` bench runs the ring from the real bias and DAC. The pending reasons were rewritten.
+     - Tests in ``tests/test_ring_bench.py`` and ``tests/test_pdmux_bench.py``. The noise budget's ring transients still stand the DAC in as its measured current (``bench_dac_stand_ins``).
+   * - 22
+     - The integral path misses 100 MHz (-1.38 ns at tt, down to -8.9 ns at ss_100C_1v60 in
+       unplaced timing).
+     - Blocker
+     - pd_q registered, the increments prepared ahead of the sample, the accumulator, modulator and DAC code pipelined.
+     - Placement-level timing in ``doc/logic.rst``. The ss, 1.60 V, -40 C library still misses before repair; pending until the flow's ``setup_slack`` row.
+   * - 23
+     - With abs(DBT) of 32 or more the detector sum can never pass the loss threshold, so a
+       1 % frequency step in lock goes unseen.
+     - Major
+     - Lock is also lost on 64 equal bare signs in a row, and DBT is bounded to 96 and cleared on every re-acquisition.
+     - Logic bench case of a 1 % frequency step in lock with DBT at -48 and +48 (``doc/logic_bench.rst``), and ``tb/ctrl_tb.sv``.
+   * - 24
+     - Reset is released without a synchroniser; a release in the recovery window loaded band 0
+       and DAC 0 with lock asserted.
+     - Major
+     - Two-flop reset synchroniser, asynchronous assert and synchronous release, on every flip-flop.
+     - Logic bench case of reset released at 40 phases of the reference; the Icarus reset test (``logic_reset``).
+   * - 25
+     - The logic bench checks neither step two nor the TC count in service, and its TC is a
+       free-running clock.
+     - Major
+     - The logic bench closes its loops around the model's ring, counter and detector, with TC made by the modelled ring, and has a case that starts in step two with OTW two codes off.
+     - ``logic_bench``. The step-two case still fails from +2 codes (-1.25 ps), listed in ``signoff/pending``.
+   * - 26
+     - The band-step table assumes a 21.5 % fine span where the ring bench measures 26.5 % or
+       more, so a step lands 1 % off.
+     - Major
+     - The band-step table was recomputed for a 24.5 % span. It still follows a nominal band law, which the measured band ratios do not fit.
+     - Logic bench band-step cases at the fitted and 1.3 times the fine gain; they fail and are listed in ``signoff/pending`` (``logic_bench``).
+   * - 27
+     - Step one never acts on transistors, so a post-gate sign or DTC direction error on
+       transistors cannot be seen.
+     - Major
+     - A short transistor run at every corner gates injection at OTW offsets of both signs and checks the post-gate decision and the OTW move.
+     - ``step_one_transistors`` of ``signoff/jarim.toml`` (``loop.step_one_right``).
+   * - 28
+     - The noiseless transistor detector meets the DBT that the model set for a noisy one, and
+       the bias moves the offset by several ps.
+     - Major
+     - The transistor loop carries the detector's own input noise as a seeded random source sized from ``.noise`` of the detector at its bias.
+     - ``loop`` bench (the deck states the source and its size, ``doc/loop.rst``).
+   * - 29
+     - CI takes 88 minutes against the 30 aimed at, mostly repeated ring sweeps and the
+       start-code search.
+     - Major
+     - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions.
+     - The CI time of the clean-clone run, in the closing record of the run. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).

@@ -246,6 +246,14 @@ Step two leaves more than 1.05 ps (open).
   the post-gate and the ordinary samples have equal sign averages, and the post-gate sample carries
   about 1.4 times the ring jitter of an ordinary one, so that balance lies off zero error.
 
+Two repairs were tried and not kept.
+  A step two that added DBT to the DTC codes as a first-order dither, in 1/32 steps of an OTW code,
+  ended the two-codes-off case at -0.41 and -0.14 ps, but it is no longer a digital bias on the
+  detector output, which is the specification's step two, so it was dropped. Starting acquisition from
+  the code that the search's count predicts (512 + (16N - count)·261/N) locked the 0.65 case, but it
+  failed the check "lag after hold-off under 1 ps rms" in one hold-off case of ``tb/ctrl_tb.sv``, so it
+  was dropped as well. Both faults above stay open.
+
 Bench failures met on the way:
 
 - The first case made no ring edge at all, so its band search counted no TC. The ring started at

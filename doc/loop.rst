@@ -128,25 +128,25 @@ higher range.
 =============================  ==========  ==========  ==========
 Figure                         run A       run B       run C
 =============================  ==========  ==========  ==========
-model's start code (LSB)       474.83      466.86      RUNC_CODE
-model OTW, DBT                 -3, 33      -3, 21      RUNC_OTWDBT
-start_code_error_lsb           -0.95       -1.09       RUNC_ERR
-settle test by cycle 40        no          no          RUNC_SETTLE
-offset, signed (ps)            (+15.64)    (+0.99)     RUNC_SPO
-spur (dBc)                     (-34.5)     (-43.0)     RUNC_SPUR
-power_mw                       2.265       2.265       RUNC_POWER
-step_error_pct                 14.43       20.27       RUNC_STEP
-step_code_right                1           1           RUNC_STEPCODE
-step_one_right                 0           0           RUNC_STEPONE
-locked                         0           0           RUNC_LOCKED
+model's start code (LSB)       474.83      466.86      472.84
+model OTW, DBT                 -3, 33      -3, 21      -3, 126
+start_code_error_lsb           -0.95       -1.09       +16.33
+settle test by cycle 40        no          no          no
+offset, signed (ps)            (+15.64)    (+0.99)     (+21.89)
+spur (dBc)                     (-34.5)     (-43.0)     (-31.7)
+power_mw                       2.265       2.265       2.538
+step_error_pct                 14.43       20.27       38.08
+step_code_right                1           1           1
+step_one_right                 0           0           0
+locked                         0           0           0
 detector_noise_uv              371.5       371.5       371.5
-wall time (min)                35.0        33.9        RUNC_WALL
-cpu_s                          3221        3737        RUNC_CPU
+wall time (min)                35.0        33.9        26.6
+cpu_s                          3221        3737        3414
 =============================  ==========  ==========  ==========
 
 Offsets and spurs in parentheses come from the bench log: a run that has not settled prints
 neither. The machine ran up to about ten other ngspice sessions beside these runs. The transistor
-part (71 cycles of the lock run beside the two step-one runs of 44) took about 29 minutes of the
+part (71 cycles of the lock run beside the two step-one runs of 44) took 17 to 29 minutes of the
 wall time. The ``fallback`` bench and the slow and fast corners have not run in this form.
 
 ``doc/loop_lock_tt.png`` shows the replaced-cycle error and the lock flag of run B's lock run
@@ -191,7 +191,8 @@ The detector called the ring early in every cycle.
   the settle test never passed. The detector bench, with a single DTC edge, gives -3.5 ps
   untrimmed, but the osc-side DTC of those blocks recharges its node x only partly in the 700 ps
   low phase of OSC and loses most of its trim at ring rate (design review, finding 15), so the
-  in-loop balance lay outside what the model predicts. RUNC_NOTE
+  in-loop balance lay outside what the model predicts. In run C, with the DTC's 8 um reset device, the detector
+  follows OTW (below).
 
 Step one moved OTW up from both sides.
   In run A both step-one runs, at OTW 13 and -19 around the model's -3, gave four post-gate
@@ -199,6 +200,15 @@ Step one moved OTW up from both sides.
   offset, and the 12 ps period error of the unsettled ring outweighed 16 codes of OTW. The runs
   now start 32 codes either side. In run B, at 29 and -35, both still moved up, because the
   detector called the ring early in every cycle (above).
+
+Step one moved OTW away from balance on transistors (open).
+  In run C the run started 32 codes above the model's OTW gave four post-gate samples of 1 and
+  moved OTW from 29 to 37, and the run started 32 codes below gave four samples of 0 and moved it
+  from -35 to -43. The detector called both runs the same way in every cycle, so the DTC pair now
+  moves the balance, but the logic steps OTW the way that moves the detector further off. Either
+  the post-gate sign of the logic or the DTC side that OTW drives is reversed against the
+  transistors. This is not resolved. In the same run the model's step two had ended at DBT 126,
+  the lock run lost lock at cycle 39 and its accumulator settled 16 LSB above the model's.
 
 The first loop run hit the bench's 60-minute limit.
   With the XSPICE truncation tolerance of 1 and a 10 ps step everywhere, the loop needed about

@@ -264,7 +264,47 @@ as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and ever
 We kept one transient a band rather than one transient that steps through the bands. The
 time step must follow the band's period (at least 50 steps a cycle), and a single transient
 has one largest step, so the slow bands would run at band 0's step, about three times the
-points a band on average.
+points a band on average. The sweep's CPU time goes into time steps rather than operating
+points (the operating point of the stepped deck below took 4.3 s, and a per-band run takes
+about 13 s), so a stepped transient would save little even with a step that follows the band.
+
+We tried the stepped sweep at tt on the schematic, with the netlist and header of the tt run
+in the table above. One ngspice session at code 0 stepped the band bits through their
+``buf_2`` drivers from PWL sources with 80 ps edges, from band 0 to band 31, holding each band
+for 16.8 periods of a planned period (1 ns plus 0.125 ns a band), with trap, KLU and
+``bypass=1``. Each band was measured over one counter period after 8 periods of its own step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Time points
+     - CPU (s)
+     - Result
+   * - 19.2 ps (band 0 at 52 steps a cycle)
+     - 83011
+     - 1127
+     - settled to 0.05 % two periods after each step, 0.3 to 0.9 % above the per-band runs
+       from band 3 up
+   * - 100 ps (step left to the trap error control)
+     - 22852
+     - 472
+     - periods jump by up to 1 % from cycle to cycle, 25 bands under 50 steps a cycle
+
+Both cost more than the per-band sweep, which takes about 430 s a code. Most of the offset
+comes from the per-band runs. Band 31 at code 0 run on its own with 250 steps a cycle gives
+214.67 MHz and still drifts by 0.05 % over six periods, against 213.84 MHz in the bench and
+215.73 MHz in the stepped run. Run on its own three times as long at the bench's 52 steps a
+cycle, its period jumps between 4.645 and 4.685 ns from cycle to cycle, so a figure averaged
+over one counter period is repeatable to about 0.4 % (both single-band runs had ``bypass=1``).
+``bypass=1`` alone in the per-band sweep shows the same spread. Rerun at tt on the same
+netlist, all 64 figures stayed within 0.38 % of the run without it (band 29 at code 0 moved by
+−0.38 %, and the mean moved by +0.05 %), and the bench took 808 s against 863 s. That run was
+``python3 benches/ring.py`` with ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` set to the header
+and netlist of the tt run, while the machine ran eight to twelve ngspice sessions, as for
+the table. The bench therefore keeps its per-band runs without ``bypass``. A faster sweep first
+needs a settled and step-converged reference to compare against, with more steps a cycle and
+more start-up cycles than the bench uses now.
 
 Planted fault
 -------------

@@ -7,7 +7,6 @@ module band_search (
   input  logic       run,
   input  logic [2:0] ndiv,
   output logic [4:0] band,
-  output logic [9:0] code,          // DAC code to acquire from
   output logic       done
 );
 
@@ -43,32 +42,6 @@ module band_search (
     end
   end
 
-  // START CODE FROM THE COUNT
-  // A band can run up to half a band step off the target at mid-scale,
-  // beyond the pull of injection at N = 7, so acquisition starts from the
-  // code that the count predicts. The slope is the nominal fine span of
-  // 24.5 % over the DAC range, 261/N codes per count at 16 N counts.
-  function automatic logic [9:0] code_from_count(input logic [8:0] counted, input logic [8:0] wanted,
-                                                 input logic [2:0] divide);
-    logic signed [9:0]  difference;
-    logic signed [6:0]  per_count;
-    logic signed [17:0] predicted;
-    difference = $signed({1'b0, wanted}) - $signed({1'b0, counted});
-    case (divide)
-      3'd4:    per_count = 7'sd65;
-      3'd5:    per_count = 7'sd52;
-      3'd6:    per_count = 7'sd44;
-      default: per_count = 7'sd37;
-    endcase
-    predicted = 18'sd512 + difference * per_count;
-    if (predicted < 18'sd16)
-      code_from_count = 10'd16;
-    else if (predicted > 18'sd1007)
-      code_from_count = 10'd1007;
-    else
-      code_from_count = predicted[9:0];
-  endfunction
-
   // FREEZE ACKNOWLEDGE
   // The count is read only after the TC side has shown it stopped on six
   // successive clocks. By then the Gray code has passed the synchroniser
@@ -85,7 +58,6 @@ module band_search (
   logic       fast;
   logic [8:0] distance;
   logic       frozen;
-  logic [9:0] count_code;
 
   assign target = {2'b00, ndiv, 4'd0};                  // 16 N counts of TC at modulus 4
   assign frozen = !count_enable && !ack && (ack_history == 5'd0);
@@ -110,9 +82,8 @@ module band_search (
       for (int i = 0; i < 9; i++)
         count_binary[i] <= ^(gray_sync >> i);
       count    <= count_binary - count_start;
-      fast       <= (count >= target);
-      distance   <= (count >= target) ? count - target : target - count;
-      count_code <= code_from_count(count, target, ndiv);
+      fast     <= (count >= target);
+      distance <= (count >= target) ? count - target : target - count;
     end
   end
 
@@ -123,7 +94,6 @@ module band_search (
   logic [4:0] trial;
   logic [4:0] fifth_band;
   logic [8:0] fifth_distance;
-  logic [9:0] fifth_code;
   logic       hold;
 
   assign trial = result | (5'd16 >> step);
@@ -146,8 +116,6 @@ module band_search (
       count_start    <= '0;
       fifth_distance <= '0;
       fifth_band     <= '0;
-      fifth_code     <= 10'd512;
-      code           <= 10'd512;
       done           <= 1'b0;
     end else if (start || !run) begin
       step         <= '0;
@@ -157,7 +125,6 @@ module band_search (
       count_enable <= 1'b0;
       at_first     <= 1'b1;
       at_last      <= 1'b0;
-      code         <= 10'd512;
       done         <= 1'b0;
     end else if (!done && !hold) begin
       cycle    <= at_last ? 7'd0 : cycle + 7'd1;
@@ -180,18 +147,13 @@ module band_search (
           if (step == 3'd4) begin
             fifth_distance <= distance;
             fifth_band     <= trial;
-            fifth_code     <= count_code;
             band           <= fast ? ((trial == 5'd31) ? 5'd30 : trial + 5'd1) : trial - 5'd1;
           end else begin
             band <= (fast ? trial : result) | (5'd8 >> step);
           end
         end else begin
-          if (distance >= fifth_distance) begin
+          if (distance >= fifth_distance)
             band <= fifth_band;
-            code <= fifth_code;
-          end else begin
-            code <= count_code;
-          end
           done <= 1'b1;
         end
       end

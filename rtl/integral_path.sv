@@ -11,6 +11,7 @@ module integral_path (
   input  logic [2:0]        gain,
   input  logic              pd_q,            // registered detector sample
   input  logic              skip_next,       // next sample is a post-gate sample
+  input  logic signed [7:0] dbt,
   output logic [15:0]       code,
   output logic [9:0]        dac,
   output logic [4:0]        band_out,        // changes with the DAC code
@@ -19,8 +20,8 @@ module integral_path (
   output logic              band_step
 );
 
-  // The accumulator has 10 guard bits for the smallest tracking gain
-  // (1/512 LSB a sample) and the last boost stages, 6 fraction bits to
+  // The accumulator has 10 guard bits, so DBT (1/128 of a sign) at the
+  // smallest tracking gain (1/512 LSB) is not truncated, 6 fraction bits to
   // the modulator, 10 integer bits to the DAC and two bits above that catch
   // an overrun past either rail.
   localparam int WIDTH = 28;
@@ -33,16 +34,16 @@ module integral_path (
   assign acquiring = |acquire_count;
 
   // SAMPLE AND GAIN
-  // Both possible increments are prepared ahead of the sample, and a gain
-  // change reaches the accumulator three clocks after it is asked for.
+  // Both possible increments are prepared ahead of the sample, and a gain or
+  // DBT change reaches the accumulator three clocks after it is asked for.
   logic signed [9:0]       sample_early;
   logic signed [9:0]       sample_late;
   logic [3:0]              shift;
   logic signed [WIDTH-1:0] increment_early;
   logic signed [WIDTH-1:0] increment_late;
 
-  assign sample_early = 10'sd128;    // ring slow, code up
-  assign sample_late  = -10'sd128;   // ring fast, code down
+  assign sample_early = 10'sd128 + {{2{dbt[7]}}, dbt};    // ring slow, code up
+  assign sample_late  = -10'sd128 + {{2{dbt[7]}}, dbt};   // ring fast, code down
 
   always_comb begin
     if (acquiring)

@@ -140,7 +140,6 @@ module jarim_ctrl (
   logic              search_start;
   logic              search_done;
   logic [4:0]        search_band;
-  logic [9:0]        search_code;
   logic              acquire_start;
   logic              acquiring;
   logic              reacquire;
@@ -204,7 +203,6 @@ module jarim_ctrl (
     .run         (searching),
     .ndiv        (n_held),
     .band        (search_band),
-    .code        (search_code),
     .done        (search_done)
   );
 
@@ -212,7 +210,7 @@ module jarim_ctrl (
     .clk,
     .rst_n       (reset_n),
     .load        (idle || searching),
-    .code_load   (idle ? code_load : {search_code, 6'd0}),
+    .code_load   (idle ? code_load : 16'h8000),
     .band_load   (idle ? band_preset : search_band),
     .acquire_start,
     .boost,
@@ -220,6 +218,7 @@ module jarim_ctrl (
     .gain,
     .pd_q        (pd_sample),
     .skip_next   (gate_before),
+    .dbt         (dbt_held),
     .code        (code_held),
     .dac         (dac_held),
     .band_out    (band_held),
@@ -263,6 +262,7 @@ module jarim_ctrl (
     .pd_q        (pd_sample),
     .skip        (post_gate),
     .mask        (holdoff),
+    .dbt         (dbt_held),
     .on_rail,
     .lock
   );
@@ -278,26 +278,7 @@ module jarim_ctrl (
   assign n    = idle ? ndiv : searching ? 3'd4 : n_held;
   assign gate = gate_held || searching;
 
-  // DTC CODES
-  // DBT is a fraction of an OTW code in 1/32 steps, applied as a first-order
-  // dither of the DTC code on every clock.
-  logic [4:0]        dither;
-  logic [5:0]        dither_sum;
-  logic signed [9:0] otw_applied;
-  logic signed [9:0] otw_clamped;
-
-  assign dither_sum  = {1'b0, dither} + {1'b0, dbt[4:0]};
-  assign otw_applied = {{2{otw[7]}}, otw} + {{7{dbt[7]}}, dbt[7:5]} + {9'd0, dither_sum[5]};
-  assign otw_clamped = (otw_applied > 10'sd127) ? 10'sd127 : (otw_applied < -10'sd127) ? -10'sd127 : otw_applied;
-
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      dither <= '0;
-    else
-      dither <= dither_sum[4:0];
-  end
-
-  assign dtc_ref = (otw_clamped > 10'sd0) ? otw_clamped[6:0] : 7'd0;
-  assign dtc_osc = (otw_clamped < 10'sd0) ? 7'(-otw_clamped) : 7'd0;
+  assign dtc_ref = (otw > 8'sd0) ? otw[6:0] : 7'd0;
+  assign dtc_osc = (otw == -8'sd128) ? 7'd127 : (otw < 8'sd0) ? 7'(-otw) : 7'd0;
 
 endmodule

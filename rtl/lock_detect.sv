@@ -8,6 +8,7 @@ module lock_detect (
   input  logic              pd_q,            // registered detector sample
   input  logic              skip,            // post-gate sample
   input  logic              mask,            // OTW moving
+  input  logic signed [7:0] dbt,
   input  logic              on_rail,
   output logic              lock
 );
@@ -57,8 +58,9 @@ module lock_detect (
   end
 
   // SIGN RUN
-  // A loop slewing slowly one way can keep the window sum inside its limit
-  // for a long time, so a long run of equal signs also ends lock.
+  // DBT can bias the window sum toward a stuck sign, so loss of lock also
+  // looks at the bare sign. DBT is bounded to 3/4 of a sign, where the
+  // locked loop repeats a sign about 7 times in a row.
   logic [6:0] run_length;
   logic       run_sign;
   logic       run_long;
@@ -122,7 +124,7 @@ module lock_detect (
       lock            <= 1'b0;
     end else begin
       tc_binary_sync <= tc_count;
-      sample         <= skip ? 10'sd0 : (pd_q ? -10'sd128 : 10'sd128);
+      sample         <= skip ? 10'sd0 : (pd_q ? -10'sd128 : 10'sd128) + {{2{dbt[7]}}, dbt};
 
       if (!run) begin
         window_count    <= '0;

@@ -27,11 +27,10 @@ module offset_cal (
 
   localparam logic [7:0]         LFSR_SEED        = 8'hB5;
   localparam logic [4:0]         HOLDOFF          = 5'd22;       // 2 to reach the gain, 12 boosted, 8 at tracking gain
-  localparam logic [4:0]         HOLDOFF_FINE     = 5'd14;       // step two, 1 to reach the gain, 3 boosted, 10 at tracking gain
   localparam logic [4:0]         HOLDOFF_TRACK    = 5'd10;
   localparam logic signed [8:0]  OTW_END          = 9'sd127;     // usable end, either sign
-  localparam logic [3:0]         STEP_TWO_VOTES   = 4'd12;
-  localparam logic signed [8:0]  DBT_END          = 9'sd96;      // three OTW codes
+  localparam logic [5:0]         STEP_TWO_SAMPLES = 6'd32;
+  localparam logic signed [15:0] DBT_END          = 16'sd12288;  // 96 with 7 fraction bits
 
   logic [7:0]        lfsr;
   logic              move_pending;   // move decided
@@ -44,9 +43,10 @@ module offset_cal (
   logic [1:0]        reversals;
   logic              last_up;
   logic              have_direction;
-  logic [3:0]        step_two_count;
-  logic              step_two_before;
+  logic [5:0]        step_two_count;
+  logic signed [14:0] dbt_accumulator; // 7 fraction bits
 
+  assign dbt      = dbt_accumulator[14:7];
   assign returned = returning && !holdoff && (otw == otw_preset);
 
   // HOLD-OFF GAIN
@@ -69,12 +69,7 @@ module offset_cal (
   logic       lfsr_feedback;
   logic [3:0] next_interval;
 
-  logic voting;
-  logic step_two_start;
-
-  assign voting         = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
-  assign step_two_start = step_two && !step_two_before;
-  assign gating         = voting;
+  assign gating        = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
   assign gate_now      = gating && !holdoff && (interval == 4'd0);
   assign lfsr_feedback = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3];
   assign next_interval = 4'd5 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 6 to 10 cycles apart
@@ -82,8 +77,7 @@ module offset_cal (
   // POST-GATE SAMPLE
   // The post-gate sample carries twice the period error less the offset,
   // so at lock pd_q = 1 there means the effective offset is positive and
-  // the reference side needs more delay (OTW or DBT up). Step two repeats
-  // the search of step one on DBT, in 1/32 of an OTW code.
+  // the reference side needs more delay (OTW up).
   logic              sample_valid;
   logic signed [3:0] votes_next;
   logic              decide;
@@ -94,7 +88,7 @@ module offset_cal (
 
   assign sample_valid = post_gate && !holdoff;
   assign votes_next   = votes + (pd_q ? 4'sd1 : -4'sd1);
-  assign decide       = voting && sample_valid && (vote_count == 2'd3);
+  assign decide       = step_one && !step_one_finished && !cal_fail && sample_valid && (vote_count == 2'd3);
   assign tie          = (votes_next == 4'sd0);
   assign up           = (votes_next > 4'sd0);
   assign reversal     = tie || (have_direction && (up != last_up));
@@ -112,16 +106,12 @@ module offset_cal (
   logic [1:0]        move_log;
   logic [3:0]        move_size;
   logic [3:0]        return_size;
-  logic [4:0]        fine_size;
   logic              step_one_move;
-  logic              fine_move;
   logic              return_move;
 
   assign move_log      = (reversal && step_log != 2'd0) ? step_log - 2'd1 : step_log;
   assign move_size     = 4'd1 << move_log;
-  assign fine_size     = 5'd2 << move_log;                // 1/2 to 1/16 of a code
-  assign step_one_move = decide && step_one && !freeze && !tie;
-  assign fine_move     = decide && step_two && !freeze && !tie;
+  assign step_one_move = decide && !freeze && !tie;
 
   assign return_size = (return_distance > 9'sd8)  ? 4'd8 :
                        (return_distance < -9'sd8) ? 4'd8 :
@@ -130,32 +120,35 @@ module offset_cal (
 
   logic signed [8:0] move;
 
-  always_comb begin
-    if (return_move)
-      move = (return_distance < 0) ? -$signed({5'd0, return_size}) : $signed({5'd0, return_size});
-    else if (step_two)
-      move = up ? $signed({4'd0, fine_size}) : -$signed({4'd0, fine_size});
-    else
-      move = up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size});
-  end
+  assign move = return_move ? ((return_distance < 0) ? -$signed({5'd0, return_size}) : $signed({5'd0, return_size}))
+                            : (up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size}));
 
   logic [3:0] hold_size;
   logic [3:0] hold_shift;
 
   assign hold_size  = return_move ? return_size : move_size;
-  // A DBT move of 1/2 to 1/16 code gets a shorter boost scaled the same way
-  assign hold_shift = (!return_move && step_two) ? 4'd6 + {2'b00, move_log} :
-                      (hold_size > 4'd4) ? 4'd10 :
+  assign hold_shift = (hold_size > 4'd4) ? 4'd10 :
                       (hold_size > 4'd2) ? 4'd9 :
                       (hold_size > 4'd1) ? 4'd8 : 4'd7;
 
   logic signed [8:0] otw_target;
-  logic signed [8:0] dbt_target;
   logic              otw_at_end;
-  logic              move_pending_fine;
-  logic              move_apply_fine;
 
   assign otw_at_end = (otw_target >= OTW_END) || (otw_target <= -OTW_END);
+
+  // STEP TWO
+  // The sample, the two halves of the sum and the clamp take a clock each.
+  // Post-gate samples come at least six clocks apart, so this costs nothing.
+  logic signed [9:0]  dbt_sample;
+  logic               dbt_sampled;
+  logic signed [15:0] dbt_sum;
+  logic [8:0]         dbt_sum_low;
+  logic signed [6:0]  dbt_high_step;
+  logic               dbt_update;
+  logic               dbt_added;
+  logic               dbt_pending;
+
+  assign dbt_update = step_two && !step_two_finished && sample_valid;
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -166,11 +159,7 @@ module offset_cal (
       gate_before         <= 1'b0;
       post_gate           <= 1'b0;
       otw                 <= '0;
-      dbt                 <= '0;
-      dbt_target          <= '0;
-      move_pending_fine   <= 1'b0;
-      move_apply_fine     <= 1'b0;
-      step_two_before     <= 1'b0;
+      dbt_accumulator     <= '0;
       holdoff_count       <= '0;
       boost_start         <= 4'd10;
       move_pending        <= 1'b0;
@@ -191,6 +180,13 @@ module offset_cal (
       step_two_count      <= '0;
       step_two_finished   <= 1'b0;
       cal_fail            <= 1'b0;
+      dbt_sample          <= '0;
+      dbt_sampled         <= 1'b0;
+      dbt_sum             <= '0;
+      dbt_sum_low         <= '0;
+      dbt_high_step       <= '0;
+      dbt_added           <= 1'b0;
+      dbt_pending         <= 1'b0;
     end else if (load) begin
       lfsr                <= LFSR_SEED;
       interval            <= 4'd5;
@@ -198,11 +194,7 @@ module offset_cal (
       gate_before         <= 1'b0;
       post_gate           <= 1'b0;
       otw                 <= otw_load;
-      dbt                 <= dbt_load;
-      dbt_target          <= '0;
-      move_pending_fine   <= 1'b0;
-      move_apply_fine     <= 1'b0;
-      step_two_before     <= 1'b0;
+      dbt_accumulator     <= {dbt_load, 7'd0};
       holdoff_count       <= '0;
       boost_start         <= 4'd10;
       move_pending        <= 1'b0;
@@ -223,6 +215,13 @@ module offset_cal (
       step_two_count      <= '0;
       step_two_finished   <= 1'b0;
       cal_fail            <= 1'b0;
+      dbt_sample          <= '0;
+      dbt_sampled         <= 1'b0;
+      dbt_sum             <= '0;
+      dbt_sum_low         <= '0;
+      dbt_high_step       <= '0;
+      dbt_added           <= 1'b0;
+      dbt_pending         <= 1'b0;
     end else begin
       gate        <= gate_now;
       gate_before <= gate;
@@ -238,18 +237,15 @@ module offset_cal (
       if (|holdoff_count)
         holdoff_count <= holdoff_count - 5'd1;
 
-      // Search of either step
-      step_two_before <= step_two;
-      if (!step_one)
+      // Step one search
+      if (!step_one) begin
+        votes             <= '0;
+        vote_count        <= '0;
+        step_log          <= 2'd3;
+        reversals         <= '0;
+        have_direction    <= 1'b0;
         step_one_finished <= 1'b0;
-
-      if ((!step_one && !step_two) || step_two_start) begin
-        votes          <= '0;
-        vote_count     <= '0;
-        step_log       <= 2'd3;
-        reversals      <= '0;
-        have_direction <= 1'b0;
-      end else if (voting && sample_valid) begin
+      end else if (!step_one_finished && !cal_fail && sample_valid) begin
         if (vote_count != 2'd3) begin
           votes      <= votes_next;
           vote_count <= vote_count + 2'd1;
@@ -257,8 +253,7 @@ module offset_cal (
           votes      <= '0;
           vote_count <= '0;
           if (freeze) begin
-            if (step_one)
-              step_one_finished <= 1'b1;
+            step_one_finished <= 1'b1;
           end else begin
             if (reversal) begin
               reversals <= reversals + 2'd1;
@@ -273,10 +268,7 @@ module offset_cal (
       end
 
       return_distance     <= {otw_preset[7], otw_preset} - {otw[7], otw};
-      move_pending        <= step_one_move || fine_move || return_move;
-      move_pending_fine   <= fine_move && !return_move;
-      move_apply_fine     <= move_pending_fine;
-      dbt_target          <= {dbt[7], dbt} + move_pending_size;
+      move_pending        <= step_one_move || return_move;
       move_pending_size   <= move;
       move_pending_return <= return_move;
       move_pending_shift  <= hold_shift;
@@ -288,18 +280,11 @@ module offset_cal (
       // the integral path takes a gain change three clocks after it is asked
       // for and the first sample that sees the move two clocks after it.
       if (move_pending) begin
-        holdoff_count <= move_pending_fine ? HOLDOFF_FINE : HOLDOFF;
+        holdoff_count <= HOLDOFF;
         boost_start   <= move_pending_shift;
       end
 
-      if (move_apply && move_apply_fine) begin
-        if (dbt_target > DBT_END)
-          dbt <= DBT_END[7:0];
-        else if (dbt_target < -DBT_END)
-          dbt <= -DBT_END[7:0];
-        else
-          dbt <= dbt_target[7:0];
-      end else if (move_apply) begin
+      if (move_apply) begin
         if (otw_at_end && !move_apply_return) begin
           otw      <= (otw_target > 0) ? OTW_END[7:0] : -OTW_END[7:0];
           cal_fail <= 1'b1;
@@ -308,18 +293,36 @@ module offset_cal (
         end
       end
 
-      // Step two ends at the fourth reversal or after its last vote
+      // Step two loop
       if (!step_two) begin
         step_two_count    <= '0;
         step_two_finished <= 1'b0;
-      end else if (decide) begin
-        step_two_count <= step_two_count + 4'd1;
-        if (freeze || step_two_count == STEP_TWO_VOTES - 4'd1)
+      end else if (dbt_update) begin
+        step_two_count <= step_two_count + 6'd1;
+        if (step_two_count == STEP_TWO_SAMPLES - 6'd1)
           step_two_finished <= 1'b1;
       end
 
+      dbt_sample    <= (pd_q ? -10'sd128 : 10'sd128) + {{2{dbt[7]}}, dbt};
+      dbt_sampled   <= dbt_update;
+      dbt_sum_low   <= {1'b0, dbt_accumulator[7:0]} + {1'b0, dbt_sample[5:0], 2'b00};
+      dbt_high_step <= {{3{dbt_sample[9]}}, dbt_sample[9:6]};
+      dbt_added     <= dbt_sampled;
+      dbt_sum       <= {{dbt_accumulator[14], dbt_accumulator[14:8]} + {dbt_high_step[6], dbt_high_step}
+                        + {7'd0, dbt_sum_low[8]}, dbt_sum_low[7:0]};
+      dbt_pending   <= dbt_added && step_two;
+
+      if (dbt_pending) begin
+        if (dbt_sum > DBT_END)
+          dbt_accumulator <= DBT_END[14:0];
+        else if (dbt_sum < -DBT_END)
+          dbt_accumulator <= -DBT_END[14:0];
+        else
+          dbt_accumulator <= dbt_sum[14:0];
+      end
+
       if (returning || clear_dbt)
-        dbt <= '0;
+        dbt_accumulator <= '0;
     end
   end
 

@@ -19,6 +19,7 @@ def snapshot():
 @pytest.mark.parametrize("args, message", [
     (["loop", "CORNER=nokit", "MODE=cal"], "unknown corner 'nokit'"),
     (["model", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["budget", "CORNER=nokit"], "unknown corner 'nokit'"),
     (["loop", "CORNER=tt", "MODE=open"], "unknown mode 'open'"),
     (["loop", "CORNER=", "MODE=cal"], "unknown corner ''"),
 ])
@@ -31,7 +32,7 @@ def test_bad_argument_stops_and_writes_nothing(args, message):
     assert snapshot() == before
 
 
-@pytest.mark.parametrize("target", ["budget", "layout"])
+@pytest.mark.parametrize("target", ["layout"])
 def test_unbuilt_target_fails_plainly(target):
     result = subprocess.run(["make", "--no-print-directory", target], cwd=ROOT,
                             capture_output=True, text=True)

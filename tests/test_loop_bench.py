@@ -619,3 +619,25 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     assert sorted(benches) == ["pdmux.py", "ring.py"]
     assert figures_in(capsys.readouterr().out) == {"model_locked": 1, "model_spo_ps": 0.088, "model_otw": -3,
                                                    "model_dbt": 33}
+
+
+# CORNERS
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_corner_left_out_fails_before_any_run(tmp_path, monkeypatch, corner):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    benches = []
+    monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: benches.append(script) or {})
+    with pytest.raises(loop.BenchError, match=f"not run at corner {corner}"):
+        loop.main(["--mode", "cal", "--corners", "tt"])
+    assert benches == []
+
+
+def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError, match="build/jarim_cosim.so is missing"):
+        loop.main(["--mode", "cal", "--corners", "slow,tt"])

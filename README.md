@@ -66,19 +66,26 @@ A row marked pending is listed, with its reason, in `signoff/pending`, which CI 
 
 ## Lock
 
-At the typical corner the `locked` figure comes from one closed-loop run on transistors of 8
-settling and 100 lock cycles. It is 1 when, over those 100 reference cycles, every reference cycle
-holds exactly N output periods, the logic's lock flag stays asserted, and the replaced cycle's
-period error stays within 30 ps. The replaced cycle is the output period that ends on the first
-output edge after a reference edge, and its error is that period less the mean of the other N − 1
-periods of the same reference cycle. The step response comes from a second run beside it.
+The `locked` figure comes from one closed-loop run on transistors that starts from the codes of the
+model's settling run (band, DAC code, OTW, DBT) with the ring at rest, so the first reference edge
+lands at an arbitrary ring phase. No search on the transistor deck chooses the start. The run
+carries the detector's own input noise as a seeded random source sized from `.noise` of the
+detector at its bias. It is 1 when all of these hold:
 
-At the slow and fast corners, where that run takes about 50 minutes on this machine, the
-specification's two runs serve in its place: the model's settling run, which must lock, and a run
-on transistors started in lock, which must pass the same three tests over 10 reference cycles, and
-in which the detector must call the ring early after the reference steps 50 ps late (the sign of
-the correction). The bench log names the runs. The definitions of the offset, the spur and the
-power are in `doc/measurements.rst`.
+- the settle test passes by reference cycle 40: 16 reference cycles in which the detector calls
+  both ways, its share of "ring early" calls lies within 3/16 of the share that balances DBT, and
+  the trend of the integral accumulator is within 1/4 LSB;
+- over the 20 reference cycles after that, every reference cycle holds exactly N output periods,
+  the logic's lock flag stays asserted, and the replaced cycle's period error stays within 30 ps;
+- after the reference then steps 50 ps late, the detector calls the ring early and the logic
+  lowers its integral accumulator.
+
+The replaced cycle is the output period that ends on the first output edge after a reference
+edge, and its error is that period less the mean of the other N − 1 periods of the same reference
+cycle. The measured window is 20 cycles, not the 100 of the first closed loop, because each
+transistor cycle costs about 25 CPU seconds. The offset, the spur and the power are taken over the
+same window, and only from a run that has passed the settle test. Their definitions are in
+`doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
 
 ## Running it
 
@@ -93,12 +100,15 @@ make test                       # tests of the measurement code, the logic bench
 
 | Command | Runs |
 |---|---|
-| `make loop CORNER= MODE=cal\|fallback` | Ring and detector benches, model fit and behavioural loop, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached |
-| `make model CORNER=` | Ring and detector benches, model fit and the behavioural loop |
-| `make budget` | Not built yet (noise budget) |
+| `make loop CORNER= MODE=cal\|fallback` | Ring and detector benches, a short injected run of the ring that fits the model near its band, the model's settling run, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached |
+| `make model CORNER=` | Ring and detector benches, an injected ring run, model fit, the settling run, the cold start at N = 4 to 7 through band search and both calibration steps, and the noise budget |
+| `make budget CORNER=` | The same bench as `make model`, whose last step is the noise budget (`model/budget.py`) |
 | `make layout` | Not built yet (ring core layout) |
-| `make test` | Tests of the measurement code, the logic bench and the commands |
+| `make test` | Tests of the measurement code, the logic testbenches and the commands |
 | `make signoff` | `signoff run signoff/jarim.toml`, every bench at every corner |
+
+The `logic` bench of the sign-off run (`benches/logic.py`) is the self-checking logic testbench
+with its loops closed around the model, and the Icarus reset test.
 
 CORNER is `tt`, `slow` (ss, 1.71 V, 125 °C) or `fast` (ff, 1.89 V, −40 °C). `make all` builds the
 OpenVAF model and the Verilator co-simulation library into `build/`. `.ci/run` installs what it
@@ -111,9 +121,9 @@ prints the pending list.
 |---|---|
 | `analog/` | One subcircuit a file, and the top level `jarim_analog.spice` |
 | `rtl/` | Control logic in SystemVerilog |
-| `model/` | Verilog-A ring, detector and reference, model deck, fit and run script |
-| `benches/` | Block decks and the command benches `ring`, `pdmux` and `loop` |
-| `tb/` | Logic testbench and the d_cosim wrapper |
+| `model/` | Verilog-A ring, detector and reference, model deck, fit, run script and noise budget |
+| `benches/` | Block decks and the command benches `ring`, `pdmux`, `model`, `loop` and `logic` |
+| `tb/` | Logic testbenches, the behavioural loop around the logic, and the d_cosim wrapper |
 | `meas/` | Closed-loop measurements |
 | `signoff/` | Locked limits copy, `jarim.toml`, `pending` |
 | `doc/` | Design notes, design review table, design failures, plots |
