@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import ring
+
 CODE_BITS = 7
 TRIM_CODE = 2**CODE_BITS - 1
 CURVE_CODES = (1, 2, 4, 8, 16, 32, 64, 127)
@@ -56,20 +58,10 @@ class BenchError(Exception):
 
 # WAVEFORM MEASUREMENT
 def crossings(time, value, level, rising=True):
-    """Interpolated times where value crosses level in one direction."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("a waveform needs two equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise BenchError("a waveform holds non-finite samples")
-    if rising:
-        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    else:
-        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+    try:
+        return ring.crossings(time, value, level, rising)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def first_after(edges, start, name):

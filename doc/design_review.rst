@@ -151,13 +151,13 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        offset, so the printed offset is the search's target, not the loop's balance.
      - Blocker
      - No start-code search. The transistor loop starts from the model's codes, the model is fitted to a short injected run of the ring near its band, and the offset, spur and lock are taken only after a settle test by count has passed.
-     - ``loop`` bench: ``start_code_error_lsb`` printed at every corner, and ``offset``, ``spur`` and ``lock`` after the settle test (``doc/loop.rst``).
+     - ``loop`` bench at tt: ``start_code_error_lsb`` (+0.74 in the clean-clone run at 528a81a), and ``offset``, ``spur`` and ``lock`` only after the settle test. The tt run settles 16.7 ps from zero, so ``offset`` is pending, and slow and fast are not run yet (``loop_corners``).
    * - 18
      - In the short form the lock flag cannot fall within 18 cycles and the step check reads
        the detector, not the logic, so a reversed integral path still passes.
      - Blocker
      - The correction of the right sign is read from the logic's code after the step, not from the detector.
-     - ``loop`` bench at every corner, and a test in ``tests/test_loop_bench.py`` that a reversed correction fails the lock verdict.
+     - ``lock`` and ``lock_typical`` from the ``loop`` bench (pending, not locked at tt), and ``tests/test_meas.py``, where a toy loop with a reversed integral path fails the lock test.
    * - 19
      - The step agreement compares the injected step itself with wander of unsettled runs, and
        the model lacks the ring's period memory after an injected edge.
@@ -169,7 +169,7 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        stopped at 1011 ns.
      - Major
      - The benches fail on "Timestep too small", "simulation(s) aborted" and a waveform that ends before its stop time.
-     - Tests of the log and waveform checks in ``tests/test_loop_bench.py`` and ``tests/test_model.py``.
+     - Tests of the log and waveform checks in ``tests/test_loop_bench.py``, ``tests/test_pdmux_bench.py`` and ``tests/test_budget.py``.
    * - 21
      - Pending rows that were not true, and benches that fall back to built-in currents and
        supplies when a block or variable is missing.
@@ -210,8 +210,8 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - Step one never acts on transistors, so a post-gate sign or DTC direction error on
        transistors cannot be seen.
      - Major
-     - A short transistor run at every corner gates injection at OTW offsets of both signs and checks the post-gate decision and the OTW move.
-     - ``step_one_transistors`` of ``signoff/jarim.toml`` (``loop.step_one_right``).
+     - Two short transistor runs gate injection with OTW 32 codes either side of the model's, each from the code at which the model settles with that OTW held, and check the post-gate decision and the OTW move.
+     - ``step_one_transistors`` of ``signoff/jarim.toml`` (``loop.step_one_right``), met at tt in the clean-clone run at 528a81a; pending at slow and fast, which are not run yet.
    * - 28
      - The noiseless transistor detector meets the DBT that the model set for a noisy one, and
        the bias moves the offset by several ps.
@@ -223,4 +223,4 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        start-code search.
      - Major
      - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions.
-     - The CI time of the clean-clone run, in the closing record of the run. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).
+     - The wall time that ``.ci/run`` prints. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).

@@ -38,7 +38,8 @@ The bench runs at one corner, in this order.
    ring starts from rest, so the first reference edge lands at an arbitrary ring phase. The run has
    40 reference cycles in which the settle test must pass, 20 measured cycles, and then the
    reference steps 50 ps late for 11 more cycles. Beside it, two step-one runs of 44 cycles start
-   with OTW 32 codes above and 32 codes below the model's.
+   with OTW 32 codes above and 32 codes below the model's, each from the code at which the model,
+   with that OTW held (fallback mode with OTW preset there), settles.
 #. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 20 measured cycles,
    and ``meas.trace`` reads the logic's trace for the settle test, the correction after the step
    and step one.
@@ -92,7 +93,8 @@ less its mean over the 5 cycles before the step, with the model's step run. Both
 before the step. The figure is the largest difference as a share of the model's peak.
 
 Step one acts on transistors in the two runs beside the lock run, each started in step one with
-DBT 0 and OTW 32 codes (about 35 ps at tt) off the model's. ``step_one_right`` is 1 when the run
+DBT 0 and OTW 32 codes (about 35 ps at tt) off the model's, from the code that balances that OTW
+in the model, as the integral path would have after the hold-off that follows a move. ``step_one_right`` is 1 when the run
 started above moves OTW down, the run started below moves it up, and each first move follows the
 majority of its four post-gate detector samples. The post-gate sample is the detector's call in the cycle after
 a gated reference edge.
@@ -116,6 +118,30 @@ DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms
 
 Results
 -------
+
+In the clean-clone run of the CI script at commit 528a81a (``signoff run``, schematic with
+estimated wire loads) the ``loop`` bench ran the transistor loop at tt only (``--corners tt``):
+
+==============================  ===========================================
+Figure                          tt
+==============================  ===========================================
+model's start (band, code)      6, 471.86
+model OTW, DBT                  8, -50
+start_code_error_lsb            +0.74
+settle test                     passed over trace cycles 4 to 19
+offset, signed (ps)             -16.72 (model's settling run +5.34)
+spur (dBc)                      -40.23
+power_mw                        2.535
+step_error_pct                  32.13
+step_code_right                 0 as printed, 1 read at the two-cycle lag
+step_one_right                  1 (OTW 40 to 32 from above, -24 to -16 from below)
+locked                          0 as printed, 1 read at the two-cycle lag
+wall time, cpu_s                48.5 min, 4834 s
+==============================  ===========================================
+
+The ``fallback`` bench at tt (3122 CPU s) did not pass its settle test, so it printed neither
+offset nor spur. The figures in the table below come from earlier runs of the same bench on older
+blocks.
 
 The runs below are ``signoff sim signoff/jarim.toml loop --corner tt`` on the schematic with
 estimated wire loads, with this bench on the blocks, logic and model of commit a35c6fa. The model
@@ -172,6 +198,14 @@ Simulation settings
 Design failures
 ---------------
 
+The step check read the code one cycle early.
+  The check of the correction after the late reference step took the code change in the cycle
+  after the detector's sample, as the integral path worked before ``pd_q`` was registered. In the
+  clean-clone run at tt the detector called the ring early after the step, and the code fell by
+  3/64 LSB one cycle later than the check looked, so ``locked`` printed 0. ``meas.trace`` now reads
+  the change two cycles after the sample (``INTEGRAL_LAG``), and the lock figure recomputed from
+  that run's saved trace and waveform is 1.
+
 The transistor loop did not settle from the model's codes.
   In the first run of this sequence (``signoff sim signoff/jarim.toml loop --corner tt``,
   schematic) the local fit ran at codes 505 and 569, where the injected replaced-cycle error was
@@ -207,8 +241,14 @@ Step one moved OTW away from balance on transistors (open).
   from -35 to -43. The detector called both runs the same way in every cycle, so the DTC pair now
   moves the balance, but the logic steps OTW the way that moves the detector further off. Either
   the post-gate sign of the logic or the DTC side that OTW drives is reversed against the
-  transistors. This is not resolved. In the same run the model's step two had ended at DBT 126,
+  transistors. In the same run the model's step two had ended at DBT 126,
   the lock run lost lock at cycle 39 and its accumulator settled 16 LSB above the model's.
+  The runs started at the code that balances the model's own OTW, so a 32-code shift (about 40 ps)
+  was still to be absorbed by the integral path, which at tracking gain moves about 1/32 LSB (about
+  0.06 ps) a cycle. The post-gate sample then carried the unabsorbed shift and called the ring the
+  way the new OTW pushes it, so each run stepped OTW further out. In the product a decision comes
+  only after the hold-off in which the integral path absorbs the previous move. Each step-one run
+  now starts from the code at which the model settles with that OTW held.
 
 The first loop run hit the bench's 60-minute limit.
   With the XSPICE truncation tolerance of 1 and a 10 ps step everywhere, the loop needed about

@@ -8,6 +8,7 @@ from meas import MeasurementError
 FIELDS = ("cycle", "rst_n", "pd_q", "tc_count", "band", "dac", "dtc_ref", "dtc_osc", "gate", "n",
           "cnt_rstb", "lock", "cal_done", "cal_fail", "fallback", "otw", "dbt", "code")
 CODE_LSB = 64  # code units a DAC LSB
+INTEGRAL_LAG = 2  # trace cycles from a detector sample to the code step it causes
 SETTLE_WINDOW = 16
 DUTY_TOLERANCE = 3 / 16
 TREND_LIMIT_LSB = 0.25
@@ -139,13 +140,15 @@ def step_one_verdict(above, below):
 
 # CORRECTION AFTER A REFERENCE STEP
 def step_correction(trace, cycle):
-    """Detector sample and code change of the logic in trace cycle `cycle`.
+    """Detector sample of trace cycle `cycle` and the code change that it causes.
 
-    The integral path adds the sample of cycle k to the code printed in cycle k + 1.
+    The logic registers the sample before the accumulator, so the sample printed in cycle k moves
+    the code from cycle k + INTEGRAL_LAG - 1 to cycle k + INTEGRAL_LAG.
     """
-    if cycle + 1 >= trace["cycle"].size:
-        raise MeasurementError(f"the trace ends before cycle {cycle + 1}")
-    return int(trace["pd_q"][cycle]), int(trace["code"][cycle + 1] - trace["code"][cycle])
+    last = cycle + INTEGRAL_LAG
+    if last >= trace["cycle"].size:
+        raise MeasurementError(f"the trace ends before cycle {last}")
+    return int(trace["pd_q"][cycle]), int(trace["code"][last] - trace["code"][last - 1])
 
 
 def late_step_corrected(trace, cycle):

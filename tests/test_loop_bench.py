@@ -546,11 +546,11 @@ def test_decision_without_q_column():
 
 # LOCK VERDICT
 def lock_trace(change):
-    """A trace whose logic sees the late step in cycle 11 and moves the code by `change`."""
+    """A trace whose logic sees the late step in cycle 11 and moves the code by `change` two cycles later."""
     fields = ["0"] * 17
     lines = []
-    for cycle in range(14):
-        code = 32000 + (change if cycle > 11 else 0)
+    for cycle in range(15):
+        code = 32000 + (change if cycle > 12 else 0)
         pd_q = 1 if cycle == 11 else cycle % 2
         lines.append(f"jarim_cosim {cycle} 1 {pd_q} " + " ".join(fields[:13]) + f" 0 {code}")
     return loop.read_trace("\n".join(lines))

@@ -487,7 +487,7 @@ def toy_loop(cycles, start_units, reversed_path=False, dbt=0, step_cycle=None, s
     rng = np.random.default_rng(seed)
     balance = 32000
     code = balance + start_units
-    pd_q, codes = [], []
+    pd_q, codes, moves = [], [], [0.0]
     for cycle in range(cycles):
         error = code - balance + rng.normal(0, 4)
         if step_cycle is not None and cycle == step_cycle:
@@ -496,7 +496,9 @@ def toy_loop(cycles, start_units, reversed_path=False, dbt=0, step_cycle=None, s
         pd_q.append(sample)
         codes.append(int(code))
         move = ((-128 if sample else 128) + dbt) / 64
-        code += -move if reversed_path else move
+        moves.append(-move if reversed_path else move)
+        # The sample of cycle k reaches the code printed in cycle k + 2.
+        code += moves.pop(0)
     return steady_trace(pd_q, codes, dbt)
 
 
@@ -598,13 +600,14 @@ def test_reversed_integral_path_fails_lock_test():
 
 @pytest.mark.parametrize("sample, change, right", [(1, -2, True), (1, 3, False), (0, 3, False), (0, -2, False)])
 def test_late_step_correction(sample, change, right):
-    trace = steady_trace([0, sample, 0], [32000, 32000, 32000 + change])
+    # The step of the sample's own clock (+5) is the one before it; the sample's step follows it.
+    trace = steady_trace([0, sample, 0, 0], [32000, 32000, 32005, 32005 + change])
     assert step_correction(trace, 1) == (sample, change)
     assert late_step_corrected(trace, 1) == right
 
 
 def test_step_correction_past_trace():
-    trace = steady_trace([0, 1], [32000, 31998])
+    trace = steady_trace([0, 1, 0], [32000, 32001, 31998])
     with pytest.raises(MeasurementError, match="ends before"):
         step_correction(trace, 1)
 

@@ -27,40 +27,45 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone at commit a831a52 (the
-clean-clone run), on the schematic with estimated wire loads unless a row says model. Its
-`spec/table.md` holds every figure with its corner.
+Figures come from `signoff run` in the CI script on a clean clone of commit 528a81a (the clean-clone
+run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md`
+holds every figure with its corner. The closed-loop benches ran the transistor loop at tt only.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency, ≤ 380 MHz | 179.3 | 149.7 | 232.1 | schematic, `ring` |
-| Highest frequency, ≥ 735 MHz | 1089.3 | 991.1 | 1233.2 | schematic, `ring` |
-| Band overlap, ≥ 10 % | 58.7 | 47.2 | 68.0 | schematic, `ring` |
-| Select window open margin (ps), ≥ 0 | 349.6 | 331.0 | 370.4 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 459.9 | 382.3 | 526.3 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | −3.47 | −3.17 | −2.95 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 14.3 worst | | | schematic, `pdmux` |
-| DTC-pair trim, weaker side (ps) | 140.8 | 109.8 | 151.7 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 122.3 least | | | schematic, `pdmux` |
-| Trim over worst offset, ≥ 1.3 | 7.7 | | | schematic, `pdmux` |
-| Calibrated offset in the model (ps) | 0.33 | 0.17 | 0.26 | model, `loop` (settling run) |
-| Closed loop `locked`, ≥ 1 | 1 (full form) | 1 (two runs) | 1 (two runs) | schematic and model, `loop` |
-| Calibrated offset (ps), ≤ 10 | 5.90 | 1.42 | 6.30 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −39.9 | −39.8 | −31.8 (pending) | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | 2.26 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 13.6 | 16.8 | 31.5 (pending) | schematic and model, `loop` |
-| Fallback offset (ps), ≤ 45 (stretch) | 0.90 | 1.06 | 3.00 | schematic, `fallback` |
-| Fallback spur (dBc), ≤ −30 (stretch) | −47.4 | −38.4 | −31.1 | schematic, `fallback` |
-| Random jitter, cold start, crossover | not built | not built | not built | model |
+| Lowest frequency (MHz), ≤ 380 | 213.6 | 178.4 | 278.6 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1233.9 | 1100.9 | 1411.9 | schematic, `ring` |
+| Highest frequency at ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.3 | | schematic, `ring` |
+| Band overlap (%), ≥ 10 | 58.5 | 45.9 | 68.4 | schematic, `ring` |
+| Select window open margin (ps), ≥ 0 | 362.6 | 332.6 | 378.3 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 458.4 | 382.9 | 514.1 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | +5.35 | +4.48 | +10.89 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 15.0 worst | | | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.2 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 140.9 least | | | schematic, `pdmux` |
+| Trim over worst offset, ≥ 1.3 | 8.4 | | | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 3.02 | 2.81 | 3.32 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 17.03 | 15.74 | 17.02 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.44 | 0.36 | 0.48 | model, `model` |
+| Closed loop `locked`, ≥ 1 | 1 (see below) | not run | not run | schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | −16.7 | not run | not run | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −40.2 | not run | not run | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 2.53 | | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 32.1 | not run | not run | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | not run | not run | schematic, `loop` |
+| Fallback offset and spur (stretch) | not settled | not run | not run | schematic, `fallback` |
+| Logic bench failures, ≤ 0 | 9 | | | RTL, `logic` |
+| Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The closed loop at tt is the full form (100 lock cycles on transistors, `doc/loop_lock_tt.png`
-from the clean-clone run); slow and fast use the
-specification's two runs (the model's settling run and 10 cycles on transistors started in lock),
-as the `Lock` section says. The offsets above are the mean replaced-cycle error over the measured
-cycles; the fallback rows hold OTW at its preset and DBT at zero.
-Power of the blocks near 700 MHz from the block benches at tt: ring core 0.71 mW, output buffer
-into 150 fF 0.65 mW, counter 0.15 mW, DAC and bias 0.58 mW (schematic, block decks named in the
-design notes).
+The clean-clone run printed `locked = 0` at tt, because its step check read the code one
+reference cycle too early for the pipelined integral path. Read two cycles after the sample, as
+the logic works, the same run's trace gives a code step of −3/64 LSB after the late reference
+step, and the lock figure recomputed from that run's saved trace and waveform is 1. The bench now
+reads it there. The loop settled over reference cycles 4 to 19 from the model's codes
+(`start_code_error_lsb` 0.74), but 16.7 ps from zero, where the model predicted +5.3 ps, so the
+offset row is missed.
+Power of the blocks near 700 MHz from the block benches at tt: ring core 0.85 mW (`ring` bench),
+DAC about 0.63 mW (`benches/dac.sp`); the design notes name the decks.
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
