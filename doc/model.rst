@@ -547,3 +547,9 @@ Design failures
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.
+- Open: the planted fault on the DTC load bits stopped the bench instead of
+  failing its row. In the clean-clone run at commit 528a81a the patched model
+  did not end calibrated at N = 4 and 5, and ``benches/model.py`` raised an
+  error there, so no ``cold_start_us`` was printed and signoff, which takes a
+  crash as no catch, failed the fault check. The bench should print a cold
+  start that does not finish within its run as a failing figure and go on.
