@@ -74,7 +74,8 @@ Cw_c4 c4 VSS 0.5f
 .subckt ring_core VDD VSS INJ SEL B0 B1 B2 B3 B4 ICTRL OSC OUT
 
 * STARVE MIRROR
-* ICTRL sits 0.6 to 0.8 V below VDD over the DAC range and corners, inside the DAC's headroom.
+* ICTRL sits 0.6 to 0.9 V below VDD over the DAC range and corners (0.87 V at ss, 1.71 V, -40 C),
+* inside the DAC's headroom.
 XMpd ICTRL ICTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpm NG ICTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/4 of ICTRL
 XMnd NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

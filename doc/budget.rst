@@ -131,6 +131,11 @@ file was written from the band lines of the ring bench's ``tuning.csv`` and the 
 bench's figures, both run at the same corner from commit a35c6fa. Every figure is an
 estimate.
 
+The ``model`` bench of the clean-clone CI run at commit 528a81a, with the DAC's wider range and
+the ring-rate DTC, ran the same budget and printed ``rj_ps`` 3.02, 2.81 and 3.32 ps (tt, slow,
+fast) and ``crossover_mhz`` 0.44, 0.36 and 0.48 MHz, with ``dac_ps`` 2.69 ps the largest term at
+tt. The table below is from the earlier runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20

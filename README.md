@@ -64,8 +64,9 @@ step, and the lock figure recomputed from that run's saved trace and waveform is
 reads it there. The loop settled over reference cycles 4 to 19 from the model's codes
 (`start_code_error_lsb` 0.74), but 16.7 ps from zero, where the model predicted +5.3 ps, so the
 offset row is missed.
-Power of the blocks near 700 MHz from the block benches at tt: ring core 0.85 mW (`ring` bench),
-DAC about 0.63 mW (`benches/dac.sp`); the design notes name the decks.
+Power of the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run,
+schematic) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
+`doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
