@@ -8,7 +8,7 @@ OSDI := $(BUILD)/ring.osdi
 COSIM := $(BUILD)/jarim_cosim.so
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all loop model budget layout test cosim osdi check-corner check-mode signoff clean
+.PHONY: all loop model budget layout crossings test cosim osdi check-corner check-mode signoff clean
 
 all: osdi cosim
 
@@ -53,6 +53,10 @@ budget: check-corner
 
 layout:
 	@echo "error: the ring core layout is not drawn yet (signoff/pending: layout)" >&2; exit 2
+
+# Crossed corners, outside sign-off
+crossings:
+	python3 benches/crossings.py
 
 test:
 	python3 -m pytest -q tests

@@ -22,7 +22,7 @@ from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
 from meas.trace import (CODE_LSB, first_otw_move, late_step_corrected, read_trace,  # noqa: E402
-                        settle_point, step_correction, step_one_verdict)
+                        step_correction, step_one_verdict, window_state)
 from meas.wrdata import Waveform, read_wrdata  # noqa: E402
 
 N = 7
@@ -37,9 +37,17 @@ FREE_RUN_SKIP_NS = 15.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 # LOCK RUN COUNTS
-START_SKIP = 4  # trace cycles of reset and ring start before a settle window
-SETTLE_LIMIT = 40  # the settle window must end by this trace cycle
-MEASURED_CYCLES = 20
+# The full form, a transistor run from the model's codes until a settle test passes, took
+# 81 CPU minutes and 48.5 minutes of wall time at tt, and its integral path moves the code
+# by about one LSB in 32 cycles, so it does not settle from a start one LSB off in the
+# cycles it can afford. The specification's two runs serve in its place: the model's
+# settling run at this corner, fitted to the block benches, and ten reference cycles on
+# transistors started from the codes the model settled at, which show the right count and,
+# after a late reference step, a correction of the right sign.
+# The ring starts from rest, and its replaced cycle is hundreds of ps off for the first four
+# reference cycles after reset (up to REF edge 4 at tt), so the measured cycles start later.
+START_SKIP = 8  # trace cycles of reset and ring start before the measured cycles
+MEASURED_CYCLES = 10
 STEP_BEFORE = 5
 STEP_CYCLES = 11
 TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
@@ -166,6 +174,31 @@ def check_ngspice(folder, deck, code, text):
         raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
 
 
+def check_noise_ngspice(folder, deck, code, text):
+    """check_ngspice for the detector's .noise deck, where a failed stepping method may be
+    followed by one that completes.
+
+    The detector's latch is bistable at DC, so at ff and -40 C dynamic gmin stepping fails at
+    some points of the trip-point sweep and true gmin stepping then converges, to either latch
+    state. Only the input stages' bias matters there, which the latch's state does not move, so
+    a point counts as sure when a later method completed. A failure that no method follows up
+    still fails the deck."""
+    found = [word for word in ABORTS if word in text]
+    if code or found:
+        raise BenchError(f"ngspice failed in {folder} ({', '.join(found) or f'exit code {code}'}), "
+                         f"see {folder / 'ngspice.log'}")
+    pending = False
+    for line in text.splitlines():
+        if "stepping failed" in line:
+            pending = True
+        elif "stepping completed" in line:
+            pending = False
+        elif pending and ("Starting dynamic gmin" in line or "Data Rows" in line):
+            raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
+    if pending:
+        raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
+
+
 def ngspice_all(runs):
     """Runs each (folder, deck) side by side, logging to folder/ngspice.log; returns the logs.
 
@@ -208,7 +241,8 @@ def detector_noise(work, vdd):
     folder = work / "detector_noise"
     prepare(folder)
     (folder / "noise.cir").write_text(loop_deck.detector_noise_deck(vdd))
-    return noise_figures(ngspice(folder, "noise.cir"), folder)
+    log = run_sessions([(folder, "noise.cir", folder / "ngspice.log")], check_noise_ngspice)[0]
+    return noise_figures(log, folder)
 
 
 def noise_figures(text, source):
@@ -506,7 +540,7 @@ def main(argv=None):
     # TRANSISTOR LOOP
     # The lock run settles from the model's codes with calibration done, is measured, then
     # the reference steps late. Beside it, step one starts on either side of the model's OTW.
-    measured_end = SETTLE_LIMIT + MEASURED_CYCLES
+    measured_end = START_SKIP + MEASURED_CYCLES
     setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
                  dbt=codes["dbt"] if calibrated else 0, noise_v=noise_v, seed=NOISE_SEED)
     setups = [dict(setup, step_cycle=measured_end if calibrated else None,
@@ -532,53 +566,55 @@ def main(argv=None):
     say(f"transistor runs from band {codes['band']}, code {codes['code'] / CODE_LSB:.2f}, OTW {setup['otw']}, "
         f"DBT {setup['dbt']}: " + ", ".join(f"{run['name']} {run['cycles']} cycles" for run in setups))
     runs = transistor_loops(work, setups)
-    waveform, trace, folder = runs[0]
-
-    # SETTLE TEST
-    if trace["cycle"].size < measured_end:
-        raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
-    check_trace(trace, waveform, vdd, START_SKIP, measured_end)
-    settled = settle_point(trace, START_SKIP, SETTLE_LIMIT)
-    window = slice(SETTLE_LIMIT, measured_end)
-    start_error = (trace["code"][window].mean() - codes["code"]) / CODE_LSB
-    print(f"start_code_error_lsb = {start_error:.2f}")
-    if settled is None:
-        say(f"not settled by trace cycle {SETTLE_LIMIT}: no window of the settle test passed")
-    else:
-        say(f"settled over trace cycles {settled.start}..{settled.stop - 1}: detector duty {settled.duty:.3f} "
-            f"against {settled.balance:.3f} for DBT, code trend {settled.trend_lsb:+.3f} LSB")
-        print(f"settle_cycle = {settled.stop}")
-
-    keep = waveform.time < (measured_end + 0.5) / FREF
-    lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before cycle {measured_end}")
-    figures = measure(lock_part, N, FREF, vdd, MEASURED_CYCLES, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
-                      supplies=("i(vdd)",))
-    say(f"measured over trace cycles {SETTLE_LIMIT}..{measured_end - 1}: offset {figures.spo_signed_ps:+.3f} ps, "
-        f"spur {figures.spur_dbc:.2f} dBc")
-    if settled is None:
-        say("spo_ps and spur_dbc are not printed: the run did not settle")
-    else:
-        print(f"spo_ps = {figures.spo_ps:.3f}")
-        print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
-        print(f"spur_dbc = {figures.spur_dbc:.2f}")
-
-    if calibrated:
-        locked = lock_figures(trace, figures, settled, measured_end)
-        print(f"power_mw = {figures.power_mw:.4f}")
-        step_response(waveform, model_folder, measured_end, vdd)
-        step_one(runs[1:])
-        say(f"lock from one run on transistors ({folder}): settle test, {MEASURED_CYCLES} measured cycles, "
-            f"then the step")
-        print(f"locked = {int(locked)}")
+    judge(runs, codes, model_figures, model_folder, calibrated, vdd)
     say(f"wall time {(time.monotonic() - began) / 60:.1f} min")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
-def lock_figures(trace, figures, settled, step_cycle):
-    locked = figures.locked and settled is not None
-    if settled is None:
-        say(f"not locked: the settle test did not pass by trace cycle {SETTLE_LIMIT}")
+def judge(runs, codes, model_figures, model_folder, calibrated, vdd):
+    """Prints the figures of the transistor runs: the lock run first, then the step-one runs."""
+    measured_end = START_SKIP + MEASURED_CYCLES
+    waveform, trace, folder = runs[0]
+
+    # MEASURED CYCLES
+    if trace["cycle"].size < measured_end:
+        raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
+    check_trace(trace, waveform, vdd, START_SKIP, measured_end)
+    window = slice(START_SKIP, measured_end)
+    start_error = (trace["code"][window].mean() - codes["code"]) / CODE_LSB
+    print(f"start_code_error_lsb = {start_error:.2f}")
+    duty, balance, trend = window_state(trace, START_SKIP, measured_end)
+    say(f"transistor cycles {START_SKIP}..{measured_end - 1}: detector duty {duty:.3f} against "
+        f"{balance:.3f} for DBT, code trend {trend:+.3f} LSB")
+
+    keep = waveform.time < (measured_end + 0.5) / FREF
+    lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before cycle {measured_end}")
+    figures = measure(lock_part, N, FREF, vdd, MEASURED_CYCLES, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
+                      supplies=("i(vdd)",))
+    say(f"offset {figures.spo_signed_ps:+.3f} ps and spur {figures.spur_dbc:.2f} dBc over transistor cycles "
+        f"{START_SKIP}..{measured_end - 1} of {folder}, started from the codes of the model's settling run "
+        f"{model_folder}")
+    print(f"spo_ps = {figures.spo_ps:.3f}")
+    print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
+    print(f"spur_dbc = {figures.spur_dbc:.2f}")
+
+    if calibrated:
+        locked = lock_figures(trace, figures, model_figures.get("locked") == 1, measured_end)
+        print(f"power_mw = {figures.power_mw:.4f}")
+        step_response(waveform, model_folder, measured_end, vdd)
+        step_one(runs[1:])
+        say(f"lock from two runs: the model's settling run ({model_folder}) and {MEASURED_CYCLES} cycles on "
+            f"transistors ({folder}), then the step")
+        print(f"locked = {int(locked)}")
+
+
+def lock_figures(trace, figures, model_locked, step_cycle):
+    """Lock from the two runs: the model's settling run locked, the transistor cycles held the
+    right count, and the logic lowered the code after the late reference step."""
+    locked = figures.locked and model_locked
+    if not model_locked:
+        say("not locked: the model's settling run did not end locked")
     if not figures.locked:
         say(f"not locked: {figures.reason}")
     sample, change = step_correction(trace, step_cycle + TRACE_LAG)

@@ -292,20 +292,26 @@ def detector_noise_deck(vdd):
         ".control",
         "set num_threads=1",
     ]
-    plot = 0
     for name, pin, stage in paths:
         source = f"v{pin}_{name}"
         node = f"{pin}_{name}"
+        # A coarse sweep, then a fine one around its trip point: at ff and -40 C nearly every
+        # point of the latch's DC sweep needs gmin stepping, and one 1 mV sweep took 12 minutes.
         lines += [
-            f"dc {source} 0 {vdd} 1m",
+            f"dc {source} 0 {vdd} 10m",
+            f"meas dc coarse_{name} find v({node}) when v(xpd_{name}.{stage})=v({node})",
+            f"let low_{name} = coarse_{name} - 20m",
+            f"let high_{name} = coarse_{name} + 20m",
+            f"dc {source} $&low_{name} $&high_{name} 0.5m",
             f"meas dc trip_{name} find v({node}) when v(xpd_{name}.{stage})=v({node})",
             f"alter {source} dc = $&trip_{name}",
             f"noise v(xpd_{name}.{stage}) {source} dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
-            f"setplot noise{plot + 1}",
+            "set total_plot = $curplot",
+            "setplot previous",
             "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
-            f"setplot noise{plot + 2}",
-            f"let noise_{name}_v = onoise_total / noise{plot + 1}.gain",
+            "set gain_value = $&gain",
+            "setplot $total_plot",
+            f"let noise_{name}_v = onoise_total / $gain_value",
             f"print noise_{name}_v",
         ]
-        plot += 2
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"

@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,7 @@ ModelError, build, preset_codes = model_run.ModelError, model_run.build, model_r
 N = 7
 COLD_N = (4, 5, 6, 7)
 COLD_CYCLES = 2500
+COLD_START_LIMIT_US = 20.0  # specification, cold start; an unfinished run must outlast it
 FREF = loop_deck.FREF
 STEP_PS = 50.0
 
@@ -312,16 +314,30 @@ def plot_cold_starts(work, times, path, corner):
 
 
 def worst_cold_start(figures):
-    """The largest cold-start time over N; fails if a run gave none."""
-    times = {}
+    """The largest cold-start time over N, and the N whose cold start had not ended.
+
+    A cold start that had not ended calibrated and locked when its run ended counts as the
+    run's length, a lower bound longer than the specification's cold-start time, so that N
+    fails the row. A run that failed, or that printed neither outcome, fails the bench."""
+    times, unfinished = {}, []
     for n in COLD_N:
         values = figures.get(f"cold_{n}", {})
-        if values.get("failed") or "cold_start_us" not in values:
-            raise ModelBenchError(f"the cold start at N = {n} did not end calibrated and locked, "
-                                  f"see cold_{n}/model.log")
-        times[n] = values["cold_start_us"]
+        if values.get("failed"):
+            raise ModelBenchError(f"the cold-start run at N = {n} failed, see cold_{n}/run.log")
+        done = values.get("cold_start_done")
+        if done == 1 and "cold_start_us" in values:
+            times[n] = values["cold_start_us"]
+        elif done == 0 and "cold_start_longer_than_us" in values:
+            if values["cold_start_longer_than_us"] <= COLD_START_LIMIT_US:
+                raise ModelBenchError(f"the cold-start run at N = {n} lasted "
+                                      f"{values['cold_start_longer_than_us']:.2f} us, too short to fail "
+                                      f"the {COLD_START_LIMIT_US:g} us row when it has not ended")
+            times[n] = values["cold_start_longer_than_us"]
+            unfinished.append(n)
+        else:
+            raise ModelBenchError(f"the cold-start run at N = {n} printed no outcome, see cold_{n}/run.log")
     worst = max(times, key=times.get)
-    return times, worst
+    return times, worst, unfinished
 
 
 # MAIN
@@ -340,8 +356,11 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # BLOCK BENCHES
-    block_bench("ring.py", work / "ring", "--tuning-only")
-    block_bench("pdmux.py", work / "pdmux")
+    # The ring sweep holds two ngspice sessions and the detector run one, so they run at once.
+    with ThreadPoolExecutor(2) as pool:
+        ring = pool.submit(block_bench, "ring.py", work / "ring", "--tuning-only")
+        pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
+        ring.result(), pdmux.result()
     build_logic(work)
 
     # PERIOD MEMORY
@@ -356,41 +375,51 @@ def main(argv=None):
         record_step(work, params, vdd, Path(args.record_step).resolve())
     params_path = fit(work, corner, (memory, moved, slope))
 
-    # SETTLING RUN AND COLD STARTS
-    runs = [("settle", ["--n", str(N), "--mode", "cal"])]
-    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
-    figures = model_runs(work, params_path, runs)
-    settle = figures["settle"]
-    if settle.get("failed"):
-        raise ModelBenchError(f"the settling run failed, see {work / 'settle' / 'run.log'}")
-    for name in ("locked", "spo_ps"):
-        if name not in settle:
-            raise ModelBenchError(f"the settling run printed no {name}")
-        print(f"model_{name} = {settle[name]:g}")
-    codes = json.loads((work / "settle" / "codes.json").read_text())
-    print(f"model_otw = {codes['otw']}")
-    print(f"model_dbt = {codes['dbt']}")
-    times, worst = worst_cold_start(figures)
-    for n, value in times.items():
-        print(f"cold_start_n{n}_us = {value:.3f}")
-    say(f"slowest cold start at N = {worst}")
-    print(f"cold_start_us = {times[worst]:.3f}")
-    if args.plot:
-        plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
-
     # NOISE BUDGET
-    budget = ROOT / "model" / "budget.py"
-    if budget.is_file():
-        result = subprocess.run([sys.executable, str(budget), "--params", str(params_path),
-                                 "--work", str(work / "budget")], cwd=ROOT, capture_output=True, text=True)
-        (work / "budget.log").write_text(result.stdout + result.stderr)
-        if result.returncode:
-            raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
-        for name, value in figures_in(result.stdout).items():
-            if name != "cpu_s":
-                print(f"{name} = {value:g}")
-    else:
-        say("model/budget.py is missing, so rj_ps and crossover_mhz are not given")
+    # It needs only the fitted parameters, so it runs beside the settling run and cold starts.
+    budget_log = open(work / "budget.log", "w")
+    budget = subprocess.Popen([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(params_path),
+                               "--work", str(work / "budget")], cwd=ROOT, stdout=subprocess.PIPE,
+                              stderr=budget_log, text=True)
+
+    try:
+        # SETTLING RUN AND COLD STARTS
+        runs = [("settle", ["--n", str(N), "--mode", "cal"])]
+        runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
+        figures = model_runs(work, params_path, runs)
+        settle = figures["settle"]
+        if settle.get("failed"):
+            raise ModelBenchError(f"the settling run failed, see {work / 'settle' / 'run.log'}")
+        for name in ("locked", "spo_ps"):
+            if name not in settle:
+                raise ModelBenchError(f"the settling run printed no {name}")
+            print(f"model_{name} = {settle[name]:g}")
+        codes = json.loads((work / "settle" / "codes.json").read_text())
+        print(f"model_otw = {codes['otw']}")
+        print(f"model_dbt = {codes['dbt']}")
+        times, worst, unfinished = worst_cold_start(figures)
+        for n, value in times.items():
+            print(f"cold_start_n{n}_us = {value:.3f}")
+        for n in unfinished:
+            say(f"the cold start at N = {n} had not ended calibrated and locked when its run ended, "
+                f"{times[n]:.2f} us after reset; that length stands as its time (see cold_{n}/run.log)")
+        print(f"cold_start_unfinished = {len(unfinished)}")
+        say(f"slowest cold start at N = {worst}")
+        print(f"cold_start_us = {times[worst]:.3f}")
+        if args.plot:
+            plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
+    except BaseException:
+        budget.kill()
+        budget.wait()
+        raise
+    budget_out, _ = budget.communicate()
+    budget_log.write(budget_out)
+    budget_log.close()
+    if budget.returncode:
+        raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
+    for name, value in figures_in(budget_out).items():
+        if name != "cpu_s":
+            print(f"{name} = {value:g}")
     print(f"cpu_s = {cpu_of_children():.1f}")
     return 0
 

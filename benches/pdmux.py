@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import ring
+import shared_results
 
 CODE_BITS = 7
 TRIM_CODE = 2**CODE_BITS - 1
@@ -531,6 +532,18 @@ def run(folder, vdd, band, log):
     return cycles, search, frequency, band, code_set
 
 
+def measure(run_dir, vdd, band):
+    """The run and its figures: values, DTC curve, ring frequency, band and DAC code."""
+    with open(run_dir / "pdmux.log", "w") as log:
+        cycles, search, frequency, band, code = run(run_dir, vdd, band, log)
+    if not RING_RANGE[0] <= frequency <= RING_RANGE[1]:
+        raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at band {band}, code {code}, "
+                         f"outside {RING_RANGE[0] / 1e6:.0f} to {RING_RANGE[1] / 1e6:.0f} MHz")
+    values, curve = figures(cycles, search.balance())
+    values["code_balance_ps"] = code_balance(cycles, search) * 1e12
+    return values, curve, frequency, band, code
+
+
 # MAIN
 def main():
     try:
@@ -550,14 +563,21 @@ def main():
                 shutil.copyfile(source, run_dir / name)
         vdd = supply_voltage(header_text)
         band = RING_BANDS[corner]
-        with open(run_dir / "pdmux.log", "w") as log:
-            cycles, search, frequency, band, code = run(run_dir, vdd, band, log)
-        if not RING_RANGE[0] <= frequency <= RING_RANGE[1]:
-            raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at band {band}, code {code}, "
-                             f"outside {RING_RANGE[0] / 1e6:.0f} to {RING_RANGE[1] / 1e6:.0f} MHz")
-        values, curve = figures(cycles, search.balance())
-        values["code_balance_ps"] = code_balance(cycles, search) * 1e12
-    except (BenchError, OSError) as error:
+        # Within one sign-off run the detector run of a corner is made once, and the model,
+        # loop and fallback benches read it (benches/shared_results.py).
+        digest = shared_results.key("pdmux", header_text, (run_dir / "cells.spice").read_text(),
+                                    ["\n".join(netlist(vdd, band, START_CODE))])
+        with shared_results.entry(run_dir, "pdmux", digest) as (stored, save):
+            if stored is None:
+                values, curve, frequency, band, code = measure(run_dir, vdd, band)
+                save({"values": values, "curve": [[otw, curve[otw]] for otw in OTW_POINTS],
+                      "frequency": frequency, "band": band, "code": code})
+            else:
+                values, frequency, band, code = (stored[name] for name in ("values", "frequency", "band", "code"))
+                curve = {int(otw): value for otw, value in stored["curve"]}
+                (run_dir / "pdmux.log").write_text(f"read from the run made in {stored['made_in']} on the same "
+                                                   f"cells, header and deck (key {digest})\n")
+    except (BenchError, OSError, shared_results.SharedError) as error:
         sys.exit(f"pdmux: {error}")
     write_curve(run_dir / "dtc_curve.csv", curve)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

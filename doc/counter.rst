@@ -181,9 +181,10 @@ At every corner the testbench also finds:
 Crossings
 ---------
 
-At ff, 125 °C and 1.71 V the testbench was run only with the earlier 5 fF on
-SEL, where every check passed. That crossing is faster than the slow corner
-for every figure above, and it was not rerun with the multiplexer on SEL.
+With the multiplexer on SEL, ``make crossings`` ran the testbench in the four
+crossed cases of ``doc/corners.rst``, and every check passed. The slowest
+t_set at 735 MHz was 193.2 ps at ss, 1.71 V and -40 °C, and 114.5 ps at ff,
+1.71 V and 125 °C.
 
 Design failures
 ---------------

@@ -311,9 +311,9 @@ Sequencer
        ``cal_state_preset`` (FALLBACK if cal_enable = 0) with lock asserted
    * - SEARCH
      - Band search with GATE high and N at 4, DAC at mid-scale
-     - ACQUIRE with the band found and the DAC at mid-scale
+     - ACQUIRE with the band found and the DAC at the code that its count predicts
    * - ACQUIRE
-     - Integral path at 4 LSB a sample for 256 cycles
+     - Integral path at 4, 1 and 1/4 LSB a sample, 256 cycles in all
      - TRACK
    * - TRACK
      - Tracking gain, waiting for lock
@@ -364,6 +364,39 @@ first or last cycle while the counter is not frozen, which lengthens it only for
 100 MHz. The whole search takes 447 to 452 cycles in the testbench, the extra cycles being the entry and
 the first freeze check.
 
+The search also gives the code that acquisition starts from. The count error of the band kept (its count
+less 16 N, clamped to 15) is turned into DAC codes, at 1/(16 N) of the frequency a count, and added to
+mid-scale. A ring that starts slow by more than half a period in N periods (7.1 % at N = 7) slips under
+injection and gives the detector no steady sign, while a ring that starts fast waits for the reference
+edge and reads early every cycle, so it always pulls in. We therefore convert a slow count with the least
+fine span that the ring bench measures (20.8 %, band 0 at the slow corner) and a fast count with the
+largest (38 %), which puts the start on the fast side of the target for every span in between, or at
+most one count slow where the count itself is rounded down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Codes a count, slow band
+     - Codes a count, fast band
+   * - 4
+     - 77
+     - 42
+   * - 5
+     - 62
+     - 33
+   * - 6
+     - 52
+     - 28
+   * - 7
+     - 44
+     - 24
+
+We chose this over a frequency-locked stage on the TC count ahead of the phase loop. The count is already
+there at the end of the search, its error of one count (0.9 % at N = 7) is well inside the pull range,
+and a frequency loop would add at least two 74-cycle counts to every cold start. Each product and its
+clamp are registered from the count, so the start code is ready on the clock that ends the search.
+
 Integral path
 -------------
 
@@ -378,7 +411,7 @@ that to catch an overrun, because DBT in 1/128 of a sign at the smallest trackin
      - Gain (LSB a sample)
      - When
    * - Acquisition
-     - 4
+     - 4 for the first 128 cycles, 1 for the next 64 and 1/4 for the last 64
      - 256 cycles after entering ACQUIRE
    * - Hold-off boost
      - move/4, then move/8, move/16, move/32 (move in OTW codes), 3 cycles each
@@ -407,11 +440,52 @@ the pipeline, and no clock carries more than a short add.
   clock after it is seen.
 
 When the accumulator has sat on a rail for 16 cycles, the band steps one code toward that rail (a DAC at
-the top steps the band down to a faster band, a DAC at zero steps it up). The DAC is then loaded with the
-code of equal frequency in the new band, rounded to the faster side. The code comes from a table of the
-nominal band law (f(0)/f(31) = 5.4 with capacitance linear in the band code) and a fine span of 24.5 % over
-the DAC range, which lies between the least spans the ring bench measures at the slow and fast corners
-(22.9 and 28.7 %). ``tests/test_logic.py`` recomputes the table from this law and compares it with the RTL.
+the top steps the band down to a faster band, a DAC at zero steps it up). The DAC is then loaded from a
+table with the code that lands nearest the frequency left behind. The table is built from the band lines
+of the ring bench at tt, slow and fast (schematic with estimated wire loads). For each step it takes the
+code that keeps the new frequency within -0.5 to +1 % of the old one at every corner, aiming at +0.25 %.
+Where no code does that, it takes the code with the least worst excursion. A corner whose new band can't
+reach the frequency at any code is left out. ``tests/test_logic.py`` holds those lines, rebuilds the
+table and compares it with the RTL.
+
+No single band law fits the three corners. The bits 2 to 4 of the bank are lighter than binary by a
+switch time constant that grows at the slow corner, so the steps into bands 4, 8, 12 and 16 differ from
+their neighbours and move between corners (at the slow corner band 4 at the top code is even faster than
+band 3). At one code, the landings of the three corners differ by up to 5.5 % of frequency (the step up
+from band 3).
+The band ratios that the search counts can't resolve this either, because a count over 64 cycles at
+modulus 4 is good to one count in 16 N (0.9 % at N = 7, 1.6 % at N = 4), and a ratio of two counts to
+twice that, more than the whole window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ring bench lines)
+     - tt
+     - slow
+     - fast
+   * - Down from band 4
+     - -0.33 %
+     - no landing (band 3 slower)
+     - +0.84 %
+   * - Up from band 4
+     - +0.72 %
+     - -1.91 %
+     - +2.39 %
+   * - Down from band 12
+     - +1.10 %
+     - -0.62 %
+     - +0.94 %
+   * - Up from band 12
+     - +0.33 %
+     - -0.61 %
+     - +1.12 %
+
+Of the 186 landings (62 steps at three corners) 56 miss the window, all of them from band 17 down, and
+they lie within -2.5 to +3.0 % apart from the step down from band 4 at the slow corner. That is well
+inside the 7.1 % that injection pulls at N = 7, so the loop relocks without a band search. At the slow
+corner the step down from band 4 lands in band 3 at its top code, still slower, and the loop steps
+once more to band 2.
 
 Offset calibration
 ------------------
@@ -423,8 +497,8 @@ Step one collects 4 post-gate signs and moves OTW toward their majority, by 8 co
 of direction, or a tie, halves the step down to one code, and the fourth reversal freezes OTW without a
 move. A move is decided on one clock, its target formed on the next and tested and applied on the third.
 The hold-off starts a clock before the move reaches the DTCs, because a gain change takes one clock
-longer to reach the accumulator than the move takes to reach a detector sample. It lasts 22 cycles, 2 to
-reach the boost, the 12-cycle boost and 8 cycles at tracking gain. The boost is scaled to the move and
+longer to reach the accumulator than the move takes to reach a detector sample. It lasts 26 cycles, 2 to
+reach the boost, the 12-cycle boost and 12 cycles at tracking gain. The boost is scaled to the move and
 geared down, so it absorbs the move even at half the nominal fine gain and ends with a dither well below
 one code. The sum test of loss of lock is masked meanwhile.
 
@@ -456,10 +530,10 @@ times, so a run of 64 means the loop is slewing.
 Timing
 ------
 
-The worst setup slack is +0.15 ns at 100 MHz on ``sky130_fd_sc_hd__ss_100C_1v60`` with a 5 % derate, after
+The worst setup slack is +0.51 ns at 100 MHz on ``sky130_fd_sc_hd__ss_100C_1v60`` with a 5 % derate, after
 placement and before any timing repair. That library was taken as the slowest at hand at or below the
 specification's 1.71 V, but ``ss_n40C_1v60`` turns out slower for this logic, and there the same run
-gives -2.23 ns. Both were checks ahead of the flow script, made as follows.
+gives -3.33 ns. Both were checks ahead of the flow script, made as follows.
 
 * Yosys 0.69 (``read_slang``, ``synth -flatten``) with the carry map and the ABC speed script of the stock
   OpenROAD flow, mapped on ``tt_025C_1v80`` as the flow maps sky130hd, leaving out the lpflow, probe
@@ -480,20 +554,20 @@ gives -2.23 ns. Both were checks ahead of the flow script, made as follows.
      - ss_n40C_1v60, placed
      - ss_n40C_1v60, repaired
    * - ``clk``
-     - +0.15
-     - +0.99
-     - -2.23
-     - +0.71
+     - +0.51
+     - +1.03
+     - -3.33
+     - +0.89
    * - ``tc``
-     - +0.55
+     - +0.39
      - +1.02
-     - -0.24
-     - +0.49
+     - -0.53
+     - +0.64
    * - Recovery of the synchronised reset
-     - +6.38
-     - +6.38
-     - -13.50
-     - +1.37
+     - +6.35
+     - +6.35
+     - -16.44
+     - +0.93
 
 All figures are in ns. The critical path of ``clk`` is the integral path into the DAC code: the fraction
 and modulator sums from registers, then the choice among the precomputed integer sums, the sample and the
@@ -502,8 +576,10 @@ reload. The cold recovery figure before repair comes from the chains of ``buf_1`
 timing repair moved between -0.8 and +0.5 ns at ``ss_100C_1v60`` over the last RTL revisions with the
 same critical path, because ABC maps on the typical library and restructures the integral path
 differently each time. The flow must therefore time and repair at both slow libraries. The synthesised
-logic is 4306 cells and 38700 um² on the typical library, 704 of them flip-flops (202 before the
-pipeline).
+logic is 4734 cells and 42300 um² on the typical library, 741 of them flip-flops. The start code from
+the search count and the band-step table from the corner lines added 428 cells and 37 flip-flops to the
+4306 cells of the RTL before them, whose figures in the same runs were +0.15, +0.99, -2.23 and +0.71 ns
+for ``clk``.
 
 Testbench
 ---------
@@ -511,9 +587,10 @@ Testbench
 ``tb/run_ctrl_tb.sh`` runs ``tb/ctrl_tb.sv`` in Icarus. The testbench closes the loop around
 ``jarim_ctrl`` with a behavioural ring and detector:
 
-* ring frequency from the band (its own band law, 5 % steeper than the logic's table) and the DAC code
-  averaged over the cycle, with N x K_T = 1.89 ps of period error per LSB (K_T = 0.27 ps at N = 7, the
-  same fraction of frequency at every N), scaled per case;
+* ring frequency from the band (a nominal band law, f(0)/f(31) = 5.6) and the DAC code averaged over the
+  cycle, with N x K_T = 1.89 ps of period error per LSB (K_T = 0.27 ps at N = 7, the same fraction of
+  frequency at every N), scaled per case, or in the band-step cases from the band lines of the ring bench
+  at tt, slow or fast, scaled to 700 MHz near the rail;
 * detector phase from the period error accumulated since the last replaced edge, less the effective
   offset, so a post-gate sample sees 2e - offset;
 * ring jitter of 0.3 ps x √N per reference cycle, accumulated the same way, and 0.4 ps at the detector,
@@ -536,17 +613,17 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
    * - Offsets of ±5, ±20, ±45 ps at N = 4 and 7, plus ±45 ps with a 0.69 ps DTC LSB and runs at 0.57
        and 1.5 times the fine gain, each from a cold start through the band search
      - Calibration done, OTW within two codes, OTW never at ±127, lock held, residual offset under 1.5 ps
-     - All 17 pass. Residual -0.90 to 0.59 ps, done 1355 to 1839 cycles after reset
+     - All 17 pass. Residual -0.48 to 0.45 ps, lock 772 to 843 and done 1260 to 1838 cycles after reset
    * - ±12 ps offset, step one starting from 4 dither phases
      - OTW within two codes, error left by the hold-off at the first counted post-gate sample under 1 ps
        rms and 2.5 ps peak, lock held
-     - All 8 pass. 0.35 to 0.69 ps rms, 1.63 ps peak, against 0.26 to 0.55 ps rms of the loop's own
+     - All 8 pass. 0.34 to 0.59 ps rms, 1.07 ps peak, against 0.25 to 0.45 ps rms of the loop's own
        wander 40 cycles after a move
    * - Cold start at N = 4 to 7 with the ring at 0.65, 1 and 1.45 times its typical law, TC at three phases
      - One search, GATE high and N at 4 throughout, six steps of 74 cycles, band nearest the target at
        mid-scale within the count resolution, calibration done
      - All 12 pass. The band kept is the nearest one in 11 runs, and 0.2 % farther in the other (N = 6,
-       typical), within one count. 447 to 452 search cycles
+       typical), within one count. 448 to 453 search cycles, done 1309 to 1854 cycles after reset
    * - Locked at N = 7 with DBT +48, -48 and +96, ring steps 1 % away on the side DBT favours
      - Lock lost within 150 cycles, DBT cleared on re-acquisition, relock
      - Pass, lock lost after 66, 63 and 47 cycles
@@ -560,14 +637,17 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
      - cal_fail once, OTW back to the preset in moves of at most 8 codes at least 20 cycles apart, locked
        in fallback within 3000 cycles, no gating in fallback, no second calibration after a forced
        relock, cal_fail cleared by a CTRL.restart write
-     - Pass, locked in fallback 2040 cycles after reset
-   * - Band step in service at band 12, ring drifting slow and fast, at 1.3 times the nominal fine gain
-       and at the least spans of the slow, typical and fast corners (1.18, 1.37, 1.48 times)
+     - Pass, locked in fallback 2097 cycles after reset
+   * - Band step in service from bands 4 and 12, ring drifting slow and fast, on the ring bench's lines
+       at tt, slow and fast (12 runs)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
-     - 7 of 8 pass (-0.46 to +0.91 %). Listed miss: the step down at 1.48 times lands 0.72 % low
+     - All relock within 706 cycles. The landings are those of the table in Integral path. Listed misses:
+       seven landings outside the window (step down from band 12 at tt, all four at slow, the steps up
+       at fast) and the second band step after the step down from band 4 at slow
    * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
-     - Pass, lock drops 3 cycles after the write, relock at 600.02 MHz after a new search
+     - Pass, lock drops 3 cycles after the write, relock at 599.97 MHz 768 cycles later after a new
+       search
    * - Register port
      - Tie-off values, writes and read-back of every register, NDIV below 4, unused address, enable
        starts the search
@@ -576,7 +656,7 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
      - Start codes on the outputs during reset, counter reset released after it, no unknown output bit
      - Pass
 
-With the planted fault of an inverted post-gate sign in ``offset_cal`` the testbench reports 117 failures.
+With the planted fault of an inverted post-gate sign in ``offset_cal`` the testbench reports 115 failures.
 
 Co-simulation wrapper
 ---------------------
@@ -597,18 +677,40 @@ accepts. The trace line itself is unchanged.
 Limitations
 -----------
 
-* The band-step table follows the nominal band law with one fine span. It cannot land within -0.5 to +1 %
-  for every corner's span at the largest steps, and misses at band 12 with the fast corner's span. The
-  band ratios that the band search counts are not used: a count of 64 to 112 is only good to 1 to 1.6 %,
-  more than the window, and a law fitted over the search's trial bands needs a divider.
-* Step two settles on equal sign averages, so its result depends on the noise of the post-gate sample
-  against the ordinary one. DBT reached its bound of ±96 in one of the 17 offset runs.
+* The band-step table lands within -0.5 to +1 % at every corner only from band 18 up. Below that, 56 of
+  the corner landings miss it by up to 2 %, because the band steps move between corners by more than the
+  window and the search counts are too coarse to tell them apart (see Integral path). The table is
+  built from the ring bench's schematic lines and must be built again from the extracted ring.
+* Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.2 times the rms
+  timing noise at the detector. It settles on equal sign averages of the post-gate and the ordinary
+  samples, so its result also depends on the noise of one against the other. DBT reached its bound in
+  one of the 17 offset runs.
 * The timing figures come from a check ahead of the flow script, with ABC mapping on the typical library.
-  At ``ss_n40C_1v60`` the logic misses 100 MHz by 2.23 ns before timing repair, and meets it with 0.49 ns
+  At ``ss_n40C_1v60`` the logic misses 100 MHz by 3.33 ns before timing repair, and meets it with 0.64 ns
   to spare only after repair.
 
 Design failures
 ---------------
+
+Acquisition from mid-scale slipped on a ring more than 1/(2N) slow.
+  At 0.65 of the typical ring speed and N = 7, band 0 runs 9.3 % slow at mid-scale. Injection holds a ring
+  only while it is slow by less than half a period in N periods (7.1 %), so the detector gave no steady
+  sign and the DAC walked away from the target. Acquisition now starts from the code that the search's
+  count predicts, on the fast side of the target (see Band search).
+
+Lock came one to five windows after acquisition.
+  Acquisition ended at 4 LSB a sample, so tracking started with up to 4 LSB of frequency error (7.6 ps of
+  period error a cycle at N = 7), which the tracking gain of 1/32 LSB took 100 samples and more to
+  remove. With the start code from the count, the +45 ps offset case at N = 7 then locked at cycle 1032
+  and missed calibration within 2000 cycles. The gain now steps down to 1 and 1/4 LSB over the last 128
+  cycles of acquisition, and lock comes at the first or second window (772 to 843 cycles after reset in
+  both testbenches, against 773 to 1099 in the logic testbench before).
+
+The hold-off lag of step one sat at its limit.
+  After the two changes above, the error left by the hold-off at the first counted sample was 1.00 ps rms
+  in one of the eight hold-off runs (limit under 1 ps), with one sample at 2.31 ps. The boost left the
+  loop still settling when gating resumed. The tracking part of the hold-off is now 12 cycles instead of
+  8, which brings the eight runs to 0.34 to 0.59 ps rms and costs 4 cycles a move.
 
 
 Acquisition never ran from reset.

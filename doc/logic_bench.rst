@@ -153,9 +153,9 @@ with one output made unknown one clock in 256, which must give 80.
 Results
 -------
 
-We ran ``signoff sim signoff/jarim.toml logic`` on a copy of the tree with the RTL as it stood at the
-end of this work (behavioural loop, tt fit, no transistor corner). It reported ``failures = 9``,
-``reset_unknowns = 0`` and ``cpu_s = 58.3``. Two runs on the same RTL give identical logs.
+We ran ``signoff sim signoff/jarim.toml logic`` on the tree with the RTL as it stands (behavioural loop,
+tt fit, no transistor corner). It reported ``failures = 1``, ``reset_unknowns = 0`` and ``cpu_s = 64.4``.
+Two runs on the same RTL give identical logs.
 
 .. list-table::
    :header-rows: 1
@@ -166,37 +166,38 @@ end of this work (behavioural loop, tt fit, no transistor corner). It reported `
      - Result
    * - Cold start, N = 4 to 7
      - 0 of 4
-     - Calibrated 1476 to 1733 cycles after the reset release (14.8 to 17.3 us)
+     - Locked 775 to 778 and calibrated 1435 to 1438 cycles after the reset release (14.4 us)
    * - Ring speed sweep
-     - 1 of 44
-     - 0.65 at N = 7 never locks (see Findings). The others calibrate within 1733 cycles
+     - 0 of 44
+     - Locked 772 to 843 and calibrated 1282 to 1667 cycles after the release. At 0.65 and N = 7 band 0
+       starts from code 952 and calibrates at cycle 1562
    * - TC asynchronous
      - 0 of 12
      - Nearest band kept in every run, search over after 452 to 457 cycles
    * - Offset beyond the trim
      - 0 of 1
-     - cal_fail once, locked in fallback 2170 cycles after release, OTW back in moves of 8 codes at
-       least 24 cycles apart
+     - cal_fail once, locked in fallback 2098 cycles after release, OTW back in moves of 8 codes at
+       least 28 cycles apart
    * - Offsets ±5, ±20, ±45 ps
      - 0 of 12
-     - OTW within two codes in every run
+     - OTW within two codes in every run, calibrated 1257 to 1898 cycles after the release
    * - Step two, OTW two codes off
      - 1 of 2
      - −2.51 ps without step two and −1.25 ps with it (DBT 93) for +2 codes, 2.07 and 0.98 ps
        (DBT −76) for −2 codes
    * - Band step, fitted fine gain
-     - 2 of 2
-     - Down −4.80 %, up +1.85 %, both relock (448 and 512 cycles)
+     - 0 of 2
+     - Down +0.44 %, up +0.86 % (+0.98 % on the step's own cycle), both relock in 320 cycles
    * - Band step, 1.3 times the fine gain
-     - 1 of 2
-     - Down −7.67 %, no relock, band search after the TRACK time-out. Up +5.34 %, relock in 384 cycles
+     - 0 of 2
+     - Down −0.37 %, up +3.99 %, both relock in 320 cycles
    * - NDIV change
      - 0 of 1
-     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1524 cycles
+     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1346 cycles
        after the write
    * - Frequency step, DBT set
      - 0 of 2
-     - Lock falls 63 and 65 cycles after the step, relock after 514 cycles
+     - Lock falls 63 and 65 cycles after the step, relock after 322 and 386 cycles
    * - Wrong frequency, alternating detector
      - 0 of 2
      - No lock from reset, preset lock dropped at its second window end
@@ -212,47 +213,75 @@ Planted fault
 
 ``tests/faults/post_gate_sign.patch`` counts the post-gate sample of step one with the wrong sign, so
 step one moves OTW away from the offset. On a copy of the tree with the patch applied,
-``signoff sim signoff/jarim.toml logic`` gave ``failures = 250`` against 9 without it. OTW walks to its
-end in every case that calibrates, and all 4 cold starts, all 44 sweep runs, all 12 offset runs and the
-NDIV change fail, against one sweep run without the patch. The row fails in both runs, because the
-present RTL fails some of its own cases, so the fault check of ``signoff run`` can't pass until they do.
+``python3 benches/logic.py`` gave ``failures = 246`` against 1 without it. OTW walks to its end in every
+case that calibrates, and all 4 cold starts, all 44 sweep runs, all 12 offset runs and the NDIV change
+fail. The row still fails without the patch, because the step-two case fails (see Findings), so the
+fault check of ``signoff run`` can't pass until it does.
 
 Findings
 --------
 
-Band step lands outside the measured overlap (open).
-  This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` follows
-  a nominal band law with a 24.5 % span. On the tt band lines the step down from band 4 at the top rail
-  lands 4.8 % slow and the step up from band 4 at code 0 lands 1.9 % fast, against −0.5 to +1 %. At 1.3
-  times the fine gain the step down lands 7.7 % slow. That is beyond the 7.1 % that injection pulls at
-  N = 7 (half a ring period in seven), so the loop reads a slipping edge and never relocks, and the TRACK
-  time-out reruns the band search. A fast landing always relocks, because a fast ring waits for REF and
-  reads early every cycle. A table of equal-frequency codes from the ring bench's band lines, rounded to
-  the faster side, gives 811 for the step down from band 4 (the RTL has 599) and 217 for the step up
-  (332).
+Band step lands outside the measured overlap (closed at the tt fit, open at the corners).
+  This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` followed
+  a nominal band law with a 24.5 % span, and on the tt band lines the step down from band 4 landed 4.8 %
+  slow and the step up 1.9 % fast. At 1.3 times the fine gain the step down landed 7.7 % slow, beyond the
+  7.1 % that injection pulls at N = 7, and never relocked. The table is now built from the ring bench's
+  band lines at tt, slow and fast (Control logic, Integral path), and both steps land inside the window at
+  the fitted gain and relock at 1.3 times it. At the corners the window is not met everywhere. The band
+  steps move between corners by more than the window, so no single table meets it below band 18, and the
+  search counts resolve only 0.9 to 1.6 % of frequency, too coarse to pick the right landing. Apart from
+  the step down from band 4 at the slow corner, where band 3 is the slower band and the loop steps once
+  more, the worst landing is within 3 % of the frequency, well inside the pull range.
 
-Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (open).
+Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
   At 0.65 of the tt ring speed, N = 7, band 0 is the fastest band and runs 634.9 MHz at mid-scale, 9.3 %
-  under 700 MHz. The search rightly keeps it, and the band reaches 700 MHz at code 960, but acquisition
-  starts at mid-scale. The injected ring then slips, the detector gives no consistent sign, and the DAC
-  walked down from 508 to 408. The TC count keeps lock from being taken, as it should, and the
-  time-out's new search picks band 0 again. Starting acquisition from the code that the last search
-  counts predict, or acquiring on the TC count before the phase loop, would remove it. The fine span
-  alone can't, since the limit is the pull of the injection, not the reach.
+  under 700 MHz. The search rightly kept it, but acquisition started at mid-scale, the injected ring
+  slipped, and the DAC walked down from 508 to 408. Acquisition now starts from the code that the count
+  of the band kept predicts, converted on the fast side (Control logic, Band search). Here the count is
+  102 against 112 and the start code 952 against 960 for 700 MHz, 0.2 % slow from the rounding of the
+  count and well inside the pull range. The case calibrates at cycle 1562.
 
 Step two leaves more than 1.05 ps (open).
   This is the case of finding 25 of the Review of the first closed loop. From OTW two codes above its
-  balance, step two ends with DBT at 93 and the replaced cycle 1.25 ps short. The loop balances where
-  the post-gate and the ordinary samples have equal sign averages, and the post-gate sample carries
-  about 1.4 times the ring jitter of an ordinary one, so that balance lies off zero error.
+  balance, step two ends with DBT at 93 and the replaced cycle 1.25 ps short. The case needs the lock
+  point moved by 2.51 ps less 1.05 ps, at least 1.46 ps. A bias on the detector output moves the lock
+  point to where the sign average equals −DBT/128, which for Gaussian timing noise of rms σ is
+  σ·√2·erfinv(DBT/128). With the bench's 1.06 ps at N = 7 (0.3 ps a ring period over seven periods and
+  0.7 ps at the detector) and DBT at its bound of 96, that is 1.22 ps. The bound keeps a locked loop
+  changing sign about every seventh sample, which the loss-of-lock test needs (finding 23 of the same
+  review). The −2 codes case needs only 1.02 ps and passes. We recorded four attempts that keep DBT a
+  bias on the detector output. Each was a copy of the present RTL with the one change, built in Icarus
+  with ``tb/logic_bench.sv`` cut down to its two step-two cases, with their own seeds.
 
-Two repairs were tried and not kept.
-  A step two that added DBT to the DTC codes as a first-order dither, in 1/32 steps of an OTW code,
-  ended the two-codes-off case at -0.41 and -0.14 ps, but it is no longer a digital bias on the
-  detector output, which is the specification's step two, so it was dropped. Starting acquisition from
-  the code that the search's count predicts (512 + (16N - count)·261/N) locked the 0.65 case, but it
-  failed the check "lag after hold-off under 1 ps rms" in one hold-off case of ``tb/ctrl_tb.sv``, so it
-  was dropped as well. Both faults above stay open.
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - +2 codes (ps)
+       - −2 codes (ps)
+       - Result
+     * - 63 step-two samples instead of 32
+       - −1.17 (DBT 96)
+       - 0.63 (DBT −93)
+       - DBT held at its bound, 246 more cycles of step two
+     * - DBT bound 120 instead of 96
+       - −1.12 (DBT 99)
+       - 0.98 (DBT −76)
+       - DBT below the new bound after 32 samples
+     * - Step two balanced at a post-gate sign average of 1.25 DBT/128, the ratio of post-gate to
+         ordinary noise at N = 7
+       - −1.21 (DBT 95)
+       - 0.69 (DBT −93)
+       - DBT held at its bound
+     * - 63 samples and bound 120 together
+       - −0.69 (DBT 96)
+       - 0.08 (DBT −77)
+       - Lock lost during step two in both runs
+
+  The one attempt that meets 1.05 ps raises the bound that loss of lock needs, loses lock, and adds 246
+  cycles to the cold start. A DBT-on-DTC dither that reached −0.41 and −0.14 ps was tried earlier and
+  dropped, because it is no longer a digital bias on the detector output, which is the specification's
+  step two. The case stays in and fails.
 
 Bench failures met on the way:
 

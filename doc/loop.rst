@@ -35,62 +35,62 @@ The bench runs at one corner, in this order.
    calibration steps (the fallback bench holds OTW at its preset of 0 and DBT at 0). The codes it
    settles at (band, integral accumulator, OTW, DBT) start the transistor runs as they are.
 #. The lock run starts from those codes with calibration done (no gating, OTW and DBT held). The
-   ring starts from rest, so the first reference edge lands at an arbitrary ring phase. The run has
-   40 reference cycles in which the settle test must pass, 20 measured cycles, and then the
-   reference steps 50 ps late for 11 more cycles. Beside it, two step-one runs of 44 cycles start
-   with OTW 32 codes above and 32 codes below the model's, each from the code at which the model,
-   with that OTW held (fallback mode with OTW preset there), settles.
-#. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 20 measured cycles,
-   and ``meas.trace`` reads the logic's trace for the settle test, the correction after the step
-   and step one.
+   ring starts from rest, so the first reference edge lands at an arbitrary ring phase. After 8
+   reference cycles of reset and ring start come 10 measured cycles, and then the reference steps
+   50 ps late for 11 more cycles. Beside it, two step-one runs of 44 cycles start with OTW 32
+   codes above and 32 codes below the model's, each from the code at which the model, with that
+   OTW held (fallback mode with OTW preset there), settles.
+#. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured cycles,
+   and ``meas.trace`` reads the logic's trace for the correction after the step and step one.
 
-The ``fallback`` bench runs steps 1 to 5 with the calibration off and no step: 40 cycles for the
-settle test and 20 measured cycles. It prints the offset and the spur.
+The ``fallback`` bench runs steps 1 to 5 with the calibration off and no step: 8 cycles of start
+and 10 measured cycles. It prints the offset and the spur.
 
 Every ngspice log is searched for "Timestep too small", "simulation(s) aborted", "simulation
 interrupted" and "Error", and every waveform must reach its stop time. Either fails the bench.
 
-Settle test
------------
+Two runs in place of one
+------------------------
 
-The settle test reads the trace line that the logic prints at each clock edge (one a reference
-cycle). It passes on the first window of 16 trace cycles, starting at cycle 4 or later, over which
-
-* the logic is out of reset, the lock flag is asserted, and band and DBT do not change,
-* no cycle is gated,
-* the detector calls the ring early at least once and late at least once,
-* the detector's share of "ring early" samples is within 3/16 of 1/2 + DBT/256, the share at which
-  the integral path's mean step is zero, and
-* the least-squares trend of the integral accumulator is within 1/4 LSB over the window.
-
-A detector stuck on one sign shows no balance, even where a DBT near its end makes that sign
-the balance (DBT 126 puts it at 0.99), so such a window never passes. The window must end by trace
-cycle 40, where the measured cycles begin. A run that has not settled
-by then prints no offset and no spur, and is not locked. The trace and the waveform are checked
-against each other: the detector sample of trace cycle k must equal Q read on the falling
-reference edge after REF rise k − 1.
+The specification asks for the closed loop on transistors to run from preset codes with a phase
+error until it has settled, and, where that takes over 30 minutes a corner, lets two runs serve:
+the settling run with the behavioural oscillator and dividers fitted to their benches at that
+corner, and ten reference cycles on transistors alone, started in lock, which show the right count
+and a correction of the right sign. The bench used the first form until the clean-clone run at
+528a81a, where one corner took 81 CPU minutes and 48.5 minutes of wall time (40 cycles for a settle
+test, 20 measured, 11 after the step). At the tracking gain the integral path moves the code by
+at most 1/32 LSB a cycle, so a start 0.74 LSB off needs more cycles than that to come to its
+balance (an earlier ``signoff sim`` run of the bench at tt, from the model's codes of that time,
+OTW 9 and DBT -8, shows the detector calling one way from cycle 6 to 60 and the code ramping by
+2/64 LSB a cycle). The
+bench now takes the second form. The settling run is the model's run of step 4, and its figures are printed as
+``model_locked`` and ``model_spo_ps``. The transistor run starts from the codes that run settled
+at, and its 10 measured cycles give the offset, the spur and the power; each is printed with the
+run it comes from. The settle test of ``meas.trace`` stays in the project with its tests, for the
+full form at a corner where it fits in the time.
 
 ``start_code_error_lsb`` is the mean accumulator over the measured cycles less the model's code,
-in DAC LSB. It says how well the fitted model predicts the transistor loop's balance.
+in DAC LSB. It says how well the fitted model predicts the transistor loop's balance, and over 10
+cycles it mostly shows where the transistor loop starts to move.
 
 Lock, step and step one
 -----------------------
 
-``locked`` is 1 when the settle test has passed by cycle 40 and, over the 20 measured cycles,
-every reference cycle holds exactly N output periods, the logic's lock flag stays asserted, and the
-replaced cycle's period error stays within 30 ps, and when the logic corrects the reference step
-with the right sign. The replaced cycle is the output period that ends on the first output edge
-after a reference edge, and its error is that period less the mean of the other N − 1 periods of
-the same reference cycle.
+``locked`` is 1 when the model's settling run ended locked, and, over the 10 measured transistor
+cycles, every reference cycle holds exactly N output periods, the logic's lock flag stays
+asserted, and the replaced cycle's period error stays within 30 ps, and when the logic corrects the
+reference step with the right sign. The replaced cycle is the output period that ends on the first
+output edge after a reference edge, and its error is that period less the mean of the other N − 1
+periods of the same reference cycle.
 
 The correction of the step is read from the logic. In the cycle of the first late reference edge
-the detector must call the ring early and the integral path must lower the accumulator
-(``step_code_right``). An integral path of reversed sign raises it, and never passes the settle
-test either, as the tests of ``meas.trace`` show.
+the detector must call the ring early and the integral path must lower the accumulator two trace
+cycles later, the pipelined integral path's lag (``step_code_right``). An integral path of
+reversed sign raises it, as the tests of ``meas.trace`` show.
 
 ``step_error_pct`` compares the replaced-cycle error of the step cycle and the 9 cycles after it,
-less its mean over the 5 cycles before the step, with the model's step run. Both runs are settled
-before the step. The figure is the largest difference as a share of the model's peak.
+less its mean over the 5 cycles before the step, with the model's step run. The figure is the
+largest difference as a share of the model's peak.
 
 Step one acts on transistors in the two runs beside the lock run, each started in step one with
 DBT 0 and OTW 32 codes (about 35 ps at tt) off the model's, from the code that balances that OTW
@@ -119,29 +119,51 @@ DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms
 Results
 -------
 
-In the clean-clone run of the CI script at commit 528a81a (``signoff run``, schematic with
-estimated wire loads) the ``loop`` bench ran the transistor loop at tt only (``--corners tt``):
+The two-run form ran as ``signoff sim signoff/jarim.toml loop --corner tt``, ``--corner slow``
+and ``--corner fast`` (and ``fallback --corner tt``) on the schematic with estimated wire loads,
+on the blocks and logic of this revision, with the machine running other benches beside them.
+Figures of the clean-clone CI run are in README.
 
-==============================  ===========================================
-Figure                          tt
-==============================  ===========================================
-model's start (band, code)      6, 471.86
-model OTW, DBT                  8, -50
-start_code_error_lsb            +0.74
-settle test                     passed over trace cycles 4 to 19
-offset, signed (ps)             -16.72 (model's settling run +5.34)
-spur (dBc)                      -40.23
-power_mw                        2.535
-step_error_pct                  32.13
-step_code_right                 0 as printed, 1 read at the two-cycle lag
-step_one_right                  1 (OTW 40 to 32 from above, -24 to -16 from below)
-locked                          0 as printed, 1 read at the two-cycle lag
-wall time, cpu_s                48.5 min, 4834 s
-==============================  ===========================================
+==============================  ==================  ==================  ==================
+Figure                          tt                  slow                fast
+==============================  ==================  ==================  ==================
+model's start (band, code)      6, 471.67           5, 509.25           9, 388.94
+model OTW, DBT                  9, 2                -6, -8              28, 74
+model's settling run offset     +5.64 ps            +11.88 ps           +26.70 ps
+start_code_error_lsb            +0.11               +0.06               +0.25
+detector duty, cycles 8 to 17   0.10 (0.51 at DBT)  0.00 (0.47 at DBT)  0.30 (0.79 at DBT)
+offset, signed (ps)             -3.66               +3.95               -27.81
+spur (dBc)                      -46.09              -51.93              -35.73
+power_mw                        2.540               2.360               2.816
+step_error_pct                  18.15               31.60               19.48
+step_code_right                 1                   1                   1
+step_one_right                  1 (41 to 33,        1 (26 to 18,        1 (60 to 52,
+                                -23 to -15)         -38 to -30)         -4 to 4)
+locked                          1                   1                   0
+wall time, cpu_s                27.2 min, 4039 s    29.2 min, 4312 s    40.9 min, 5539 s
+==============================  ==================  ==================  ==================
 
-The ``fallback`` bench at tt (3122 CPU s) did not pass its settle test, so it printed neither
-offset nor spur. The figures in the table below come from earlier runs of the same bench on older
-blocks.
+In every run the detector calls mostly one way in the measured cycles and the integral path
+moves the code by 1/4 to 2/5 LSB over the 10 cycles, so the transistor loop is still moving from
+the model's codes toward its own balance. The offset is the mean replaced-cycle error over those
+cycles. At slow the cycle after the step reads -14.8 ps on transistors against +1.0 ps in the
+model, which misses the 20 % bar of the step agreement. At fast the model's own calibration ends
++26.7 ps off with DBT at 74, the transistor cycles from its codes measure -27.8 ps, and the
+replaced cycle of 3 of the 10 cycles is off by more than 30 ps, so the lock test fails. The
+detector bench measures +10.9 ps of untrimmed offset at fast, so the trim covers it; why the
+model's calibration ends so far off at fast has not been found yet.
+
+The ``fallback`` bench at tt gave an offset of +2.88 ps and a spur of -39.85 dBc over its 10
+cycles (detector duty 0.00 against 0.50), from the model's fallback codes (band 6, code 475.59,
+model offset +4.75 ps), in 19.7 minutes and 2354 CPU s. It runs at tt only.
+
+The CPU times above include the ring sweep and the detector run (about 1100 s), which a whole
+sign-off run makes once a corner and shares between benches (``benches/shared_results.py``).
+
+In the clean-clone run at commit 528a81a the bench still used the full form: 40 cycles for the
+settle test, 20 measured cycles and 11 after the step, at tt only. It settled over trace cycles 4
+to 19 by its test, measured -16.72 ps and -40.23 dBc, a step agreement of 32.13 %, took 48.5
+minutes of wall time and 4834 CPU s, and the fallback bench did not settle in 3122 CPU s.
 
 The runs below are ``signoff sim signoff/jarim.toml loop --corner tt`` on the schematic with
 estimated wire loads, with this bench on the blocks, logic and model of commit a35c6fa. The model
@@ -173,7 +195,7 @@ cpu_s                          3221        3737        3414
 Offsets and spurs in parentheses come from the bench log: a run that has not settled prints
 neither. The machine ran up to about ten other ngspice sessions beside these runs. The transistor
 part (71 cycles of the lock run beside the two step-one runs of 44) took 17 to 29 minutes of the
-wall time. The ``fallback`` bench and the slow and fast corners have not run in this form.
+wall time. The ``fallback`` bench and the slow and fast corners did not run in that form.
 
 ``doc/loop_lock_tt.png`` shows the replaced-cycle error and the lock flag of run B's lock run
 (``python3 benches/plot_loop.py`` on its ``transistor_cal/waveform.txt``). The error stays within

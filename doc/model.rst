@@ -415,7 +415,11 @@ single-bit steps of −75.2 ps for code 1 and −1.2 ps for code 64, the reverse
 the design. The cold start then did not end calibrated within 25 µs at N = 4,
 6 and 7 (OTW still moving), and at N = 5 it ended at 18.37 µs with an offset
 of −24.7 ps. The bench therefore fails and so does ``cold_start``. The fault
-was not run through ``signoff run``.
+was not run through ``signoff run`` then. Later, ``signoff sim signoff/jarim.toml
+model --corner tt`` on a copy of the tree with the patch applied (the RTL of
+commit 040116f) gave ``cold_start_us`` = 25.0 with N = 4 and 5 unfinished
+(``cold_start_unfinished`` = 2) and N = 6 and 7 at 18.35 and 16.55 µs, so both
+cold-start rows missed, against 15.50 µs for the design on this revision's RTL.
 
 .. figure:: model_cold_tt.png
 
@@ -547,9 +551,13 @@ Design failures
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.
-- Open: the planted fault on the DTC load bits stopped the bench instead of
+- The planted fault on the DTC load bits stopped the bench instead of
   failing its row. In the clean-clone run at commit 528a81a the patched model
   did not end calibrated at N = 4 and 5, and ``benches/model.py`` raised an
   error there, so no ``cold_start_us`` was printed and signoff, which takes a
-  crash as no catch, failed the fault check. The bench should print a cold
-  start that does not finish within its run as a failing figure and go on.
+  crash as no catch, failed the fault check. ``model/run.py`` now tells a
+  cold start that has not ended by the end of its run (``cold_start_done = 0``
+  and the run's length as ``cold_start_longer_than_us``) from a run that
+  failed, and the bench counts such an N at the run's length, 25.0 us, which
+  is longer than the 20 us of the row, and prints ``cold_start_unfinished``.
+  A failed run, or one that prints neither outcome, still fails the bench.

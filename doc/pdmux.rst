@@ -309,9 +309,10 @@ OTW   tt (ps)  slow (ps)  fast (ps)
 +127  -145.66  -121.99    -147.31
 ====  =======  =========  =========
 
-The crossings of the specification's ranges (ss at -40 C, ff at 1.71 V and
-125 C) were run only on the DTC before its input replica, with the
-single-edge bench: offset -12.1 and +3.8 ps, trim 190.7 and 74.8 ps.
+The crossings of the specification's ranges ran through ``make crossings``
+(``doc/corners.rst``) with this bench's measurement on the present DTC: the
+trim stays between 81.5 and 227.8 ps and the untrimmed offset between 1.1 and
+28.4 ps in the four crossed cases, so trim over offset stays above 2.9.
 
 Open points
 -----------
@@ -337,8 +338,10 @@ Open points
   other processes on the eight cores, against the 3 minutes aimed at. The deck
   has 4505 equations, of which the DAC brings 2460, and at the 10 ps step the
   transient costs about 2 CPU s a simulated ns on the loaded machine.
-- The crossings of the specification's ranges have not been run on the
-  present DTC or bench.
+- The bench starts from a fixed band at each of its three corners. Outside
+  them (the crossed cases of ``doc/corners.rst``) the first band must be
+  given from outside, because at ss, 1.71 V and -40 C band 4 runs near
+  450 MHz and the bench sees too few OSC edges.
 - Noise of the DTCs, the detector and the reference buffer is not estimated
   here.
 

@@ -380,10 +380,17 @@ def cold_start(args, params, build_dir, osdi, handle):
         print(f"spo_signed_ps = {figures['spo_ps']:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     if elapsed is None:
-        raise ModelError(f"the cold start at N = {args.n} did not end calibrated and locked within "
-                         f"{args.cycles} reference cycles (last state: lock {codes['lock']}, cal_done "
-                         f"{codes['cal_done']}, cal_fail {codes['cal_fail']}, fallback {codes['fallback']})")
+        # The run itself ended well, so this is the design's result rather than a failed run:
+        # the cold start takes longer than the run, whose length is printed as its lower bound.
+        run_us = (time[-1] - T_RESET) * 1e6
+        log(handle, f"cold start at N = {args.n}: not calibrated and locked within {args.cycles} reference "
+                    f"cycles, {run_us:.2f} us after reset (last state: lock {codes['lock']}, cal_done "
+                    f"{codes['cal_done']}, cal_fail {codes['cal_fail']}, fallback {codes['fallback']})")
+        print("cold_start_done = 0")
+        print(f"cold_start_longer_than_us = {run_us:.3f}")
+        return
     log(handle, f"cold start at N = {args.n}: calibrated and locked {elapsed * 1e6:.2f} us after reset")
+    print("cold_start_done = 1")
     print(f"cold_start_us = {elapsed * 1e6:.3f}")
 
 

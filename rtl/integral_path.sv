@@ -45,9 +45,15 @@ module integral_path (
   assign sample_early = 10'sd128 + {{2{dbt[7]}}, dbt};    // ring slow, code up
   assign sample_late  = -10'sd128 + {{2{dbt[7]}}, dbt};   // ring fast, code down
 
+  // The acquisition gain steps down to 1 and 1/4 LSB for its last 128
+  // cycles, so tracking starts without the slew that 4 LSB leaves.
   always_comb begin
-    if (acquiring)
+    if (acquire_count > 9'd128)
       shift = ACQUIRE_SHIFT;
+    else if (acquire_count > 9'd64)
+      shift = ACQUIRE_SHIFT - 4'd2;
+    else if (acquiring)
+      shift = ACQUIRE_SHIFT - 4'd4;
     else if (boost)
       shift = boost_shift;
     else
@@ -228,81 +234,83 @@ module integral_path (
   assign next_value = pd_q ? next_ring_fast : next_ring_slow;
 
   // BAND STEP
-  // The new band starts at the code of equal frequency, rounded to the
-  // faster side, from the nominal band law (f(0)/f(31) = 5.4, capacitance
-  // linear in the code) and a fine span of 24.5 % over the DAC range, which
-  // lies between the least spans the ring bench measures at the slow and
-  // fast corners.
+  // The new band starts at a code taken from the ring bench's band lines at
+  // the tt, slow and fast corners, the code that keeps the frequency within
+  // -0.5 to +1 % of the one before the step at every corner where that can
+  // be done, and otherwise comes nearest to it. The band ratios move too much
+  // between corners for one band law, and a ratio of two search counts is
+  // good only to 2/(16 N) of the frequency, more than that window.
+  // tests/test_logic.py builds the table from those lines.
   function automatic logic [9:0] code_after_step_down(input logic [4:0] from_band);
     case (from_band)
-      5'd1:  return 10'd441;
-      5'd2:  return 10'd505;
-      5'd3:  return 10'd557;
-      5'd4:  return 10'd599;
-      5'd5:  return 10'd634;
-      5'd6:  return 10'd664;
-      5'd7:  return 10'd690;
-      5'd8:  return 10'd712;
-      5'd9:  return 10'd731;
-      5'd10: return 10'd749;
-      5'd11: return 10'd764;
-      5'd12: return 10'd777;
-      5'd13: return 10'd790;
-      5'd14: return 10'd801;
-      5'd15: return 10'd811;
-      5'd16: return 10'd820;
-      5'd17: return 10'd829;
-      5'd18: return 10'd836;
-      5'd19: return 10'd844;
-      5'd20: return 10'd850;
-      5'd21: return 10'd856;
-      5'd22: return 10'd862;
-      5'd23: return 10'd868;
-      5'd24: return 10'd873;
-      5'd25: return 10'd877;
-      5'd26: return 10'd882;
-      5'd27: return 10'd886;
-      5'd28: return 10'd890;
-      5'd29: return 10'd893;
-      5'd30: return 10'd897;
-      5'd31: return 10'd900;
+      5'd1:  return 10'd585;
+      5'd2:  return 10'd678;
+      5'd3:  return 10'd662;
+      5'd4:  return 10'd833;
+      5'd5:  return 10'd693;
+      5'd6:  return 10'd742;
+      5'd7:  return 10'd747;
+      5'd8:  return 10'd931;
+      5'd9:  return 10'd773;
+      5'd10: return 10'd798;
+      5'd11: return 10'd809;
+      5'd12: return 10'd890;
+      5'd13: return 10'd832;
+      5'd14: return 10'd838;
+      5'd15: return 10'd856;
+      5'd16: return 10'd904;
+      5'd17: return 10'd875;
+      5'd18: return 10'd874;
+      5'd19: return 10'd883;
+      5'd20: return 10'd905;
+      5'd21: return 10'd897;
+      5'd22: return 10'd894;
+      5'd23: return 10'd909;
+      5'd24: return 10'd926;
+      5'd25: return 10'd911;
+      5'd26: return 10'd910;
+      5'd27: return 10'd928;
+      5'd28: return 10'd927;
+      5'd29: return 10'd930;
+      5'd30: return 10'd927;
+      5'd31: return 10'd937;
       default: return 10'd1023;
     endcase
   endfunction
 
   function automatic logic [9:0] code_after_step_up(input logic [4:0] from_band);
     case (from_band)
-      5'd0:  return 10'd520;
-      5'd1:  return 10'd456;
-      5'd2:  return 10'd406;
-      5'd3:  return 10'd365;
-      5'd4:  return 10'd332;
-      5'd5:  return 10'd305;
-      5'd6:  return 10'd281;
-      5'd7:  return 10'd261;
-      5'd8:  return 10'd244;
-      5'd9:  return 10'd229;
-      5'd10: return 10'd215;
-      5'd11: return 10'd204;
-      5'd12: return 10'd193;
-      5'd13: return 10'd183;
-      5'd14: return 10'd175;
-      5'd15: return 10'd167;
-      5'd16: return 10'd159;
-      5'd17: return 10'd153;
-      5'd18: return 10'd147;
-      5'd19: return 10'd141;
-      5'd20: return 10'd136;
-      5'd21: return 10'd131;
-      5'd22: return 10'd127;
-      5'd23: return 10'd122;
-      5'd24: return 10'd119;
-      5'd25: return 10'd115;
-      5'd26: return 10'd111;
-      5'd27: return 10'd108;
-      5'd28: return 10'd105;
-      5'd29: return 10'd102;
-      5'd30: return 10'd99;
+      5'd0:  return 10'd434;
+      5'd1:  return 10'd350;
+      5'd2:  return 10'd343;
+      5'd3:  return 10'd135;
+      5'd4:  return 10'd299;
+      5'd5:  return 10'd260;
+      5'd6:  return 10'd239;
+      5'd7:  return 10'd134;
+      5'd8:  return 10'd211;
+      5'd9:  return 10'd197;
+      5'd10: return 10'd179;
+      5'd11: return 10'd143;
+      5'd12: return 10'd159;
+      5'd13: return 10'd158;
+      5'd14: return 10'd138;
+      5'd15: return 10'd118;
+      5'd16: return 10'd131;
+      5'd17: return 10'd129;
+      5'd18: return 10'd114;
+      5'd19: return 10'd113;
+      5'd20: return 10'd106;
+      5'd21: return 10'd112;
+      5'd22: return 10'd108;
+      5'd23: return 10'd82;
+      5'd24: return 10'd94;
+      5'd25: return 10'd99;
+      5'd26: return 10'd86;
+      5'd27: return 10'd90;
+      5'd28: return 10'd85;
+      5'd29: return 10'd85;
+      5'd30: return 10'd79;
       default: return 10'd0;
     endcase
   endfunction

@@ -140,6 +140,7 @@ module jarim_ctrl (
   logic              search_start;
   logic              search_done;
   logic [4:0]        search_band;
+  logic [9:0]        search_code;
   logic              acquire_start;
   logic              acquiring;
   logic              reacquire;
@@ -203,6 +204,7 @@ module jarim_ctrl (
     .run         (searching),
     .ndiv        (n_held),
     .band        (search_band),
+    .start_code  (search_code),
     .done        (search_done)
   );
 
@@ -210,7 +212,7 @@ module jarim_ctrl (
     .clk,
     .rst_n       (reset_n),
     .load        (idle || searching),
-    .code_load   (idle ? code_load : 16'h8000),
+    .code_load   (idle ? code_load : {search_code, 6'd0}),
     .band_load   (idle ? band_preset : search_band),
     .acquire_start,
     .boost,

@@ -26,8 +26,8 @@ module offset_cal (
 );
 
   localparam logic [7:0]         LFSR_SEED        = 8'hB5;
-  localparam logic [4:0]         HOLDOFF          = 5'd22;       // 2 to reach the gain, 12 boosted, 8 at tracking gain
-  localparam logic [4:0]         HOLDOFF_TRACK    = 5'd10;
+  localparam logic [4:0]         HOLDOFF          = 5'd26;       // 2 to reach the gain, 12 boosted, 12 at tracking gain
+  localparam logic [4:0]         HOLDOFF_TRACK    = 5'd14;
   localparam logic signed [8:0]  OTW_END          = 9'sd127;     // usable end, either sign
   localparam logic [5:0]         STEP_TWO_SAMPLES = 6'd32;
   localparam logic signed [15:0] DBT_END          = 16'sd12288;  // 96 with 7 fraction bits
@@ -58,9 +58,9 @@ module offset_cal (
 
   assign holdoff     = (|holdoff_count) || move_pending || move_apply;
   assign boost       = holdoff_count > HOLDOFF_TRACK;
-  assign boost_stage = (holdoff_count > 5'd19) ? 2'd0 :
-                       (holdoff_count > 5'd16) ? 2'd1 :
-                       (holdoff_count > 5'd13) ? 2'd2 : 2'd3;
+  assign boost_stage = (holdoff_count > 5'd23) ? 2'd0 :
+                       (holdoff_count > 5'd20) ? 2'd1 :
+                       (holdoff_count > 5'd17) ? 2'd2 : 2'd3;
   assign boost_shift = boost_start - {2'b00, boost_stage};
 
   // GATE SEQUENCE

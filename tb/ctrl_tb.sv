@@ -5,7 +5,7 @@ module ctrl_tb;
   // LOOP MODEL CONSTANTS
   localparam real PERIOD_PS   = 10000.0;
   localparam real FINE_GAIN   = 0.27 * 7.0 / PERIOD_PS;   // frequency per DAC LSB, K_T = 0.27 ps at N = 7
-  localparam real BAND_SLOPE  = 0.149;                     // 5 % steeper than the logic's band table
+  localparam real BAND_SLOPE  = 0.149;                     // nominal band law, f(0)/f(31) = 5.6
   localparam real RING_JITTER = 0.3;                       // ps per reference cycle and sqrt(N)
   localparam real PD_NOISE    = 0.4;                       // ps rms at the detector
 
@@ -141,11 +141,40 @@ module ctrl_tb;
   logic   force_level;
   logic   force_value;
 
+  // Ring bench band lines (MHz at DAC codes 0 and 1023) at tt, slow and fast,
+  // schematic with estimated wire loads, clean-clone run at commit 528a81a
+  real    line_low [0:95];    // tt, slow and fast, 32 bands each
+  real    line_high [0:95];
+  integer line_corner;        // ring on those lines when 0 to 2, else on the nominal law
+
+  initial begin
+    line_low = '{987.5, 890.1, 810.8, 742.1, 700.2, 645.3, 597.3, 557.7, 530.0, 497.6, 468.1, 443.1,
+                421.9, 401.1, 382.1, 365.3, 350.8, 336.4, 323.0, 311.1, 299.7, 290.1, 278.5, 269.5, 262.1,
+                254.3, 246.4, 238.8, 231.9, 225.9, 219.7, 213.6, 911.4, 812.2, 742.2, 670.1, 663.9, 597.9,
+                547.4, 502.5, 486.9, 449.3, 418.4, 391.7, 374.9, 352.9, 333.5, 316.6, 305.2, 290.9, 277.4,
+                266.1, 256.3, 246.3, 237.0, 228.1, 221.4, 214.3, 207.1, 200.6, 194.7, 188.8, 183.2, 178.4,
+                1108.2, 1016.4, 935.4, 869.2, 813.0, 759.5, 711.3, 672.3, 637.7, 604.5, 572.6, 546.1,
+                521.1, 499.1, 476.4, 458.9, 440.9, 424.2, 408.5, 395.3, 380.7, 369.6, 357.1, 345.1, 337.0,
+                327.3, 317.2, 309.6, 300.5, 292.9, 285.5, 278.6};
+    line_high = '{1233.9, 1124.8, 1037.2, 956.0, 919.3, 850.4, 791.5, 740.0, 711.4, 668.2, 629.5, 597.2,
+                 570.9, 544.0, 517.5, 495.4, 477.7, 458.4, 440.1, 424.4, 409.4, 395.1, 382.0, 370.0, 358.7,
+                 348.4, 337.6, 328.5, 318.8, 310.3, 302.4, 293.6, 1100.9, 995.8, 926.1, 843.6, 862.8,
+                 780.4, 720.7, 662.0, 658.1, 605.2, 563.8, 525.9, 511.6, 479.8, 452.6, 428.6, 415.8, 395.6,
+                 377.4, 360.4, 349.4, 335.4, 322.0, 310.3, 302.5, 291.6, 281.9, 273.0, 266.0, 257.7, 250.0,
+                 243.0, 1411.9, 1306.5, 1213.0, 1133.1, 1075.1, 1009.1, 948.6, 896.1, 858.1, 815.2, 774.7,
+                 739.4, 707.6, 678.3, 648.9, 624.2, 601.6, 581.5, 560.2, 541.8, 523.4, 507.0, 490.4, 476.7,
+                 463.9, 450.9, 436.9, 426.7, 415.2, 405.5, 394.2, 385.6};
+  end
+
   function automatic real gauss();
     return $itor($dist_normal(seed, 0, 1000)) / 1000.0;
   endfunction
 
   function automatic real ring_frequency(input integer band_code, input real dac_code);
+    if (line_corner >= 0 && line_corner <= 2)
+      return (line_low[32 * line_corner + band_code]
+              + (line_high[32 * line_corner + band_code] - line_low[32 * line_corner + band_code]) * dac_code / 1023.0)
+             * drift;
     return anchor_frequency / (1.0 + BAND_SLOPE * band_code) * (1.0 + fine_scale * FINE_GAIN * (dac_code - 512.0)) * drift;
   endfunction
 
@@ -384,6 +413,7 @@ module ctrl_tb;
     offset_ps = offset;
     dtc_ps = 1.0;
     fine_scale = 1.0;
+    line_corner = -1;
     seed = case_seed;
     drift = 1.0;
     drift_rate = 0.0;
@@ -517,17 +547,30 @@ module ctrl_tb;
   endtask
 
   // BAND STEP IN SERVICE
-  task automatic band_step_case(input logic slowing, input real fine);
+  // The ring runs on one corner's band lines, scaled so that it starts at
+  // 700 MHz near the rail. The landing is a ratio, so the scale leaves it as
+  // on the chip.
+  task automatic band_step_case(input logic slowing, input integer corner, input integer band_code, input logic listed);
     integer relock_cycle;
     integer i;
-    start(7, 0.0, slowing ? 1101 : 1102);
-    fine_scale = fine;
+    string  lines;
+    string  direction;
+    logic   reversed;
+    start(7, 0.0, 1100 + 10 * corner + band_code + (slowing ? 0 : 5));
+    line_corner = corner;
+    lines = (corner == 0) ? "tt" : (corner == 1) ? "slow" : "fast";
+    direction = slowing ? "down" : "up";
     preset_en = 1'b1;
     cal_state_preset = 2'd2;
-    band_preset = 5'd12;
+    band_preset = 5'(band_code);
     code_preset = slowing ? 16'(1000 * 64) : 16'(24 * 64);
-    anchor_frequency = anchor_for(7, 12, slowing ? 1000.0 : 24.0);
+    drift = 700.0 / ring_frequency(band_code, slowing ? 1000.0 : 24.0);
     drift_rate = slowing ? -2.0e-6 : 2.0e-6;
+
+    // A neighbour that can't reach the frequency at its rail takes a second step
+    reversed = slowing ? (ring_frequency(band_code - 1, 1023.0) < ring_frequency(band_code, 1023.0))
+                       : (ring_frequency(band_code + 1, 0.0) > ring_frequency(band_code, 0.0));
+
     release_reset();
     for (i = 0; i < 6000 && band_steps == 0; i++)
       @(posedge clk);
@@ -537,12 +580,17 @@ module ctrl_tb;
       if (lock)
         relock_cycle = i;
     end
-    $display("band step %s fine x%4.2f: band %0d, steps %0d, code after step %0d, frequency jump %6.3f %%, relock after %0d cycles",
-             slowing ? "down" : "up", fine, band, band_steps, band_step_code, 100.0 * band_step_jump, relock_cycle);
-    check(band_steps == 1 && band == (slowing ? 5'd11 : 5'd13), "one band step toward the rail");
-    if (slowing && fine > 1.45)
+    $display("band step %s from band %0d, %s lines: band %0d, steps %0d, code after step %0d, frequency jump %6.3f %%, relock after %0d cycles",
+             direction, band_code, lines, band, band_steps, band_step_code, 100.0 * band_step_jump, relock_cycle);
+    if (reversed)
+      check_listed(band_steps == 1 && band == (slowing ? band_code - 1 : band_code + 1),
+                   $sformatf("one band step %s from band %0d on the %s lines", direction, band_code, lines));
+    else
+      check(band_steps == 1 && band == (slowing ? band_code - 1 : band_code + 1), "one band step toward the rail");
+    if (listed)
       check_listed(band_step_jump > -0.005 && band_step_jump < 0.01,
-                   "frequency kept across the band step down at the fast corner's fine span");
+                   $sformatf("frequency kept across the band step %s from band %0d on the %s lines", direction,
+                             band_code, lines));
     else
       check(band_step_jump > -0.005 && band_step_jump < 0.01, "frequency kept across the band step");
     check(relock_cycle >= 0, "relock after the band step");
@@ -790,17 +838,21 @@ module ctrl_tb;
     false_lock_case();
     beyond_range_case();
 
-    // Band steps at the review's 1.3 times the nominal fine gain, and at the
-    // least spans the ring bench measures at the slow, typical and fast
-    // corners (22.9, 26.5 and 28.7 % against 19.3 % nominal)
-    band_step_case(1'b1, 1.3);
-    band_step_case(1'b0, 1.3);
-    band_step_case(1'b1, 1.18);
-    band_step_case(1'b0, 1.18);
-    band_step_case(1'b1, 1.37);
-    band_step_case(1'b0, 1.37);
-    band_step_case(1'b1, 1.48);
-    band_step_case(1'b0, 1.48);
+    // Band steps at band 4 (N = 7 at tt) and band 12 (N = 4) on the ring
+    // bench's lines. The landing table can't meet the window at every corner,
+    // and the steps it misses are listed.
+    band_step_case(1'b1, 0, 4, 1'b0);
+    band_step_case(1'b0, 0, 4, 1'b0);
+    band_step_case(1'b1, 0, 12, 1'b1);
+    band_step_case(1'b0, 0, 12, 1'b0);
+    band_step_case(1'b1, 1, 4, 1'b1);
+    band_step_case(1'b0, 1, 4, 1'b1);
+    band_step_case(1'b1, 1, 12, 1'b1);
+    band_step_case(1'b0, 1, 12, 1'b1);
+    band_step_case(1'b1, 2, 4, 1'b0);
+    band_step_case(1'b0, 2, 4, 1'b1);
+    band_step_case(1'b1, 2, 12, 1'b0);
+    band_step_case(1'b0, 2, 12, 1'b1);
     ndiv_case();
 
     for (divide = 4; divide <= 7; divide++) begin

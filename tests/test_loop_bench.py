@@ -562,14 +562,14 @@ class Figures:
         self.reason = "" if locked else "lock flag low"
 
 
-@pytest.mark.parametrize("locked, settled, change, expected", [
+@pytest.mark.parametrize("locked, model_locked, change, expected", [
     (True, True, -2, True),
     (True, True, 3, False),    # a reversed integral path raises the code after a late step
-    (True, False, -2, False),
+    (True, False, -2, False),  # the model's settling run did not end locked
     (False, True, -2, False),
 ])
-def test_lock_verdict(capsys, locked, settled, change, expected):
-    verdict = loop.lock_figures(lock_trace(change), Figures(locked), object() if settled else None, 10)
+def test_lock_verdict(capsys, locked, model_locked, change, expected):
+    verdict = loop.lock_figures(lock_trace(change), Figures(locked), model_locked, 10)
     assert verdict == expected
     assert f"step_code_right = {int(change < 0)}" in capsys.readouterr().out
 
@@ -641,3 +641,29 @@ def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(loop.BenchError, match="build/jarim_cosim.so is missing"):
         loop.main(["--mode", "cal", "--corners", "slow,tt"])
+
+
+# DETECTOR NOISE DECK CHECK
+@pytest.mark.parametrize("text", [
+    "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n",
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+    "Note: True gmin stepping completed\nNo. of Data Rows : 190\n",
+])
+def test_noise_deck_takes_a_completed_method(tmp_path, text):
+    loop.check_noise_ngspice(tmp_path, "noise.cir", 0, text)
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNo. of Data Rows : 190\n",
+    "Warning: Dynamic gmin stepping failed\nNote: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: True gmin stepping completed\nWarning: source stepping failed\n",
+])
+def test_noise_deck_fails_without_a_completed_method(tmp_path, text):
+    with pytest.raises(BenchError, match="no sure operating point"):
+        loop.check_noise_ngspice(tmp_path, "noise.cir", 0, text)
+
+
+def test_noise_deck_fails_on_an_abort(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        loop.check_noise_ngspice(tmp_path, "noise.cir", 0, "Error: no such vector onoise_total\n")

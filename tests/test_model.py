@@ -221,19 +221,43 @@ def test_gate_low_between_edges():
 
 
 # WORST COLD START
+def done(value):
+    return {"cold_start_done": 1, "cold_start_us": value}
+
+
 @pytest.mark.parametrize("times, worst", [((12.0, 14.5, 13.0, 16.25), 7), ((16.25, 13.0, 14.5, 12.0), 4)])
 def test_worst_cold_start_both_orders(times, worst):
-    figures = {f"cold_{n}": {"cold_start_us": value} for n, value in zip(bench.COLD_N, times)}
-    found, slowest = bench.worst_cold_start(figures)
-    assert slowest == worst and found[worst] == 16.25
+    figures = {f"cold_{n}": done(value) for n, value in zip(bench.COLD_N, times)}
+    found, slowest, unfinished = bench.worst_cold_start(figures)
+    assert slowest == worst and found[worst] == 16.25 and unfinished == []
 
 
-@pytest.mark.parametrize("broken", [{"failed": 1, "cold_start_us": 3.0}, {"locked": 1}])
+def test_unfinished_cold_start_counts_as_its_run_length():
+    figures = {f"cold_{n}": done(14.0) for n in bench.COLD_N}
+    figures["cold_5"] = {"cold_start_done": 0, "cold_start_longer_than_us": 24.97}
+    found, slowest, unfinished = bench.worst_cold_start(figures)
+    assert slowest == 5 and found[5] == 24.97 and unfinished == [5]
+
+
+def test_unfinished_cold_start_in_a_short_run_fails():
+    figures = {f"cold_{n}": done(14.0) for n in bench.COLD_N}
+    figures["cold_6"] = {"cold_start_done": 0, "cold_start_longer_than_us": 15.0}
+    with pytest.raises(bench.ModelBenchError, match="too short"):
+        bench.worst_cold_start(figures)
+
+
+@pytest.mark.parametrize("broken", [{"failed": 1, "cold_start_done": 1, "cold_start_us": 3.0}, {"locked": 1},
+                                    {"cold_start_done": 1}, {"cold_start_done": 0, "cold_start_us": 3.0},
+                                    {"cold_start_us": 3.0}])
 def test_worst_cold_start_fails_on_a_missing_run(broken):
-    figures = {f"cold_{n}": {"cold_start_us": 10.0} for n in bench.COLD_N}
+    figures = {f"cold_{n}": done(10.0) for n in bench.COLD_N}
     figures["cold_5"] = broken
     with pytest.raises(bench.ModelBenchError, match="N = 5"):
         bench.worst_cold_start(figures)
+
+
+def test_cold_run_is_longer_than_the_row():
+    assert bench.COLD_CYCLES / bench.FREF * 1e6 > bench.COLD_START_LIMIT_US + 1
 
 
 # STEP AGREEMENT AGAINST TRANSISTORS

@@ -72,26 +72,27 @@ A row marked pending is listed, with its reason, in `signoff/pending`, which CI 
 
 ## Lock
 
-The `locked` figure comes from one closed-loop run on transistors that starts from the codes of the
-model's settling run (band, DAC code, OTW, DBT) with the ring at rest, so the first reference edge
-lands at an arbitrary ring phase. No search on the transistor deck chooses the start. The run
-carries the detector's own input noise as a seeded random source sized from `.noise` of the
-detector at its bias. It is 1 when all of these hold:
+A transistor run of the whole loop from preset codes until a settle test passes took 81 CPU
+minutes and 48.5 minutes of wall time at tt, over the 30 minutes a corner in which the
+specification asks for that form, so the `loop` bench uses the specification's two runs. The
+first is the model's settling run at the corner, with the behavioural ring and dividers fitted to
+the block benches of that corner. The second is a run of the whole loop on transistors that starts
+from the codes the model settled at (band, DAC code, OTW, DBT), with the ring at rest, so the first
+reference edge lands at an arbitrary ring phase. No search on the transistor deck chooses the
+start. The run carries the detector's own input noise as a seeded random source sized from
+`.noise` of the detector at its bias. `locked` is 1 when all of these hold:
 
-- the settle test passes by reference cycle 40: 16 reference cycles in which the detector calls
-  both ways, its share of "ring early" calls lies within 3/16 of the share that balances DBT, and
-  the trend of the integral accumulator is within 1/4 LSB;
-- over the 20 reference cycles after that, every reference cycle holds exactly N output periods,
-  the logic's lock flag stays asserted, and the replaced cycle's period error stays within 30 ps;
+- the model's settling run ended locked;
+- over 10 reference cycles on transistors after 8 cycles of start, every reference cycle holds
+  exactly N output periods, the logic's lock flag stays asserted, and the replaced cycle's period
+  error stays within 30 ps;
 - after the reference then steps 50 ps late, the detector calls the ring early and the logic
-  lowers its integral accumulator.
+  lowers its integral accumulator two cycles later, the pipelined integral path's lag.
 
 The replaced cycle is the output period that ends on the first output edge after a reference
 edge, and its error is that period less the mean of the other N − 1 periods of the same reference
-cycle. The measured window is 20 cycles, not the 100 of the first closed loop, because each
-transistor cycle costs about 25 CPU seconds. The offset, the spur and the power are taken over the
-same window, and only from a run that has passed the settle test. Their definitions are in
-`doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
+cycle. The offset, the spur and the power are taken over the same 10 transistor cycles. Their
+definitions are in `doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
 
 ## Running it
 
@@ -109,6 +110,7 @@ make test                       # tests of the measurement code, the logic bench
 | `make loop CORNER= MODE=cal\|fallback` | Ring and detector benches, a short injected run of the ring that fits the model near its band, the model's settling run, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached |
 | `make model CORNER=` | Ring and detector benches, an injected ring run, model fit, the settling run, the cold start at N = 4 to 7 through band search and both calibration steps, and the noise budget |
 | `make budget CORNER=` | The same bench as `make model`, whose last step is the noise budget (`model/budget.py`) |
+| `make crossings` | Each analog block's shortest bench at ss, 1.71 V, −40 °C; ff, 1.71 V, 125 °C; and with the passives crossed against the transistors, outside sign-off (`doc/corners.rst`) |
 | `make layout` | Not built yet (ring core layout) |
 | `make test` | Tests of the measurement code, the logic testbenches and the commands |
 | `make signoff` | `signoff run signoff/jarim.toml`, every bench at every corner |
