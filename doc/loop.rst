@@ -122,7 +122,15 @@ Results
 The two-run form ran as ``signoff sim signoff/jarim.toml loop --corner tt``, ``--corner slow``
 and ``--corner fast`` (and ``fallback --corner tt``) on the schematic with estimated wire loads,
 on the blocks and logic of this revision, with the machine running other benches beside them.
-Figures of the clean-clone CI run are in README.
+The tt and slow runs used the detector's .noise deck with a single 1 mV sweep, which gives the
+same input noise to five digits at tt but did not converge at fast. In the clean-clone CI run at
+727f919, with the coarse and fine sweep, the same bench gave offsets of 3.96, 3.94 and 27.81 ps,
+spurs of -46.70, -51.75 and -35.73 dBc, step agreements of 23.42, 35.19 and 19.48 % and lock 1, 1
+and 0 at tt, slow and fast, in 2969, 2852 and 3815 CPU s with the ring sweep and the detector run
+shared. The figures at tt and slow moved from the ``signoff sim`` runs. Those runs differ from
+the CI run in the last digits of the detector noise, which scales the seeded noise samples, and
+in the ring sweep, which the CI run took from the ring bench's own netlist, and a single detector
+call more or less in 10 cycles moves these figures. README gives the clean-clone figures.
 
 ==============================  ==================  ==================  ==================
 Figure                          tt                  slow                fast
@@ -155,7 +163,8 @@ model's calibration ends so far off at fast has not been found yet.
 
 The ``fallback`` bench at tt gave an offset of +2.88 ps and a spur of -39.85 dBc over its 10
 cycles (detector duty 0.00 against 0.50), from the model's fallback codes (band 6, code 475.59,
-model offset +4.75 ps), in 19.7 minutes and 2354 CPU s. It runs at tt only.
+model offset +4.75 ps), in 19.7 minutes and 2354 CPU s. It runs at tt only. In the clean-clone
+CI run at 727f919 it gave +2.71 ps and -39.83 dBc in 1005 CPU s with the shared results.
 
 The CPU times above include the ring sweep and the detector run (about 1100 s), which a whole
 sign-off run makes once a corner and shares between benches (``benches/shared_results.py``).

@@ -548,6 +548,12 @@ Design failures
   balances the detector that far from the injected edge. The calibration
   would have to allow for the memory, for example by a DBT offset measured on
   transistors. A settling run of the model without the memory gave −0.8 ps.
+- Open: at fast the settling run ends far from zero. In the clean-clone CI run
+  at 727f919 the model bench's settling run at fast ended unlocked with an
+  offset of 30.6 ps (OTW 29, DBT -81), and the loop bench's settling run,
+  from its locally fitted band line, ended locked at +26.7 ps with DBT 74,
+  while every cold start at fast ended calibrated and locked (14.7 to
+  16.8 us). The cause has not been found.
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.

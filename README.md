@@ -27,9 +27,9 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit 528a81a (the clean-clone
-run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md`
-holds every figure with its corner. The closed-loop benches ran the transistor loop at tt only.
+Figures come from `signoff run` in the CI script on a clean clone of commit 727f919 (the clean-clone
+run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
+`spec/values.csv` hold every figure with its corner. The `fallback` bench runs at tt only.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
@@ -39,31 +39,29 @@ holds every figure with its corner. The closed-loop benches ran the transistor l
 | Band overlap (%), ≥ 10 | 58.5 | 45.9 | 68.4 | schematic, `ring` |
 | Select window open margin (ps), ≥ 0 | 362.6 | 332.6 | 378.3 | schematic, `ring` |
 | Select window close margin (ps), ≥ 0 | 458.4 | 382.9 | 514.1 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | +5.35 | +4.48 | +10.89 | schematic, `pdmux` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 5.35 | 4.48 | 10.89 | schematic, `pdmux` |
 | Untrimmed offset over 10 mismatch samples at tt (ps) | 15.0 worst | | | schematic, `pdmux` |
 | DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.2 | schematic, `pdmux` |
 | DTC-pair trim over 10 mismatch samples at tt (ps) | 140.9 least | | | schematic, `pdmux` |
 | Trim over worst offset, ≥ 1.3 | 8.4 | | | schematic, `pdmux` |
 | Random jitter, estimate (ps rms), ≤ 8 | 3.02 | 2.81 | 3.32 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 17.03 | 15.74 | 17.02 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 15.50 | 15.85 | 16.77 | model, `model` |
 | Crossover (MHz), ≤ 2 | 0.44 | 0.36 | 0.48 | model, `model` |
-| Closed loop `locked`, ≥ 1 | 1 (see below) | not run | not run | schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | −16.7 | not run | not run | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −40.2 | not run | not run | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | 2.53 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 32.1 | not run | not run | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | not run | not run | schematic, `loop` |
-| Fallback offset and spur (stretch) | not settled | not run | not run | schematic, `fallback` |
-| Logic bench failures, ≤ 0 | 9 | | | RTL, `logic` |
+| Closed loop `locked`, ≥ 1 | 1 | 1 | 0 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 3.96 | 3.94 | 27.81 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −46.7 | −51.8 | −35.7 | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 2.54 | | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 23.4 | 35.2 | 19.5 | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
+| Fallback offset (ps), ≤ 45, and spur (dBc), ≤ −30 (stretch) | 2.71, −39.8 | not run | not run | schematic, `fallback` |
+| Logic bench failures, ≤ 0 | 1 | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The clean-clone run printed `locked = 0` at tt, because its step check read the code one
-reference cycle too early for the pipelined integral path. Read two cycles after the sample, as
-the logic works, the same run's trace gives a code step of −3/64 LSB after the late reference
-step, and the lock figure recomputed from that run's saved trace and waveform is 1. The bench now
-reads it there. The loop settled over reference cycles 4 to 19 from the model's codes
-(`start_code_error_lsb` 0.74), but 16.7 ps from zero, where the model predicted +5.3 ps, so the
-offset row is missed.
+The loop's offset, spur and power come from 10 transistor cycles that start from the codes of the
+model's settling run (see Lock). At fast the model's own calibration ends about 27 ps off with DBT
+at 74, and the transistor cycles from there miss the offset and the lock test. The step agreement
+misses at tt and slow in the cycle after the step, where the transistors show a longer dip than
+the model. The logic bench's one failure is step two from OTW two codes off (`doc/logic_bench.rst`).
 Power of the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run,
 schematic) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
 `doc/bias_dac_outbuf.rst`).
