@@ -84,14 +84,14 @@ def reached_text(netlist_text, decks):
 
     A cell that the netlist does not define (a kit device) is left to the header."""
     blocks, outside = subcircuits(netlist_text)
-    todo = [instance_cell(line) for deck in decks for line in logical_lines(deck) if line[0] in "xX"]
+    pending = [instance_cell(line) for deck in decks for line in logical_lines(deck) if line[0] in "xX"]
     reached = set()
-    while todo:
-        cell = todo.pop()
+    while pending:
+        cell = pending.pop()
         if cell in reached or cell not in blocks:
             continue
         reached.add(cell)
-        todo += [instance_cell(line) for line in blocks[cell][1:-1] if line[0] in "xX"]
+        pending += [instance_cell(line) for line in blocks[cell][1:-1] if line[0] in "xX"]
     return "\n".join(outside + [line for cell in sorted(reached) for line in blocks[cell]])
 
 
