@@ -164,11 +164,15 @@ def prepare(folder):
 ABORTS = ("Timestep too small", "simulation(s) aborted", "simulation interrupted", "Error")
 
 
-def check_ngspice(folder, deck, code, text):
+def check_aborts(folder, code, text):
     found = [word for word in ABORTS if word in text]
     if code or found:
         raise BenchError(f"ngspice failed in {folder} ({', '.join(found) or f'exit code {code}'}), "
                          f"see {folder / 'ngspice.log'}")
+
+
+def check_ngspice(folder, deck, code, text):
+    check_aborts(folder, code, text)
     # A stepping method that fails can leave the next one a false operating point.
     if "stepping failed" in text:
         raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
@@ -178,15 +182,11 @@ def check_noise_ngspice(folder, deck, code, text):
     """check_ngspice for the detector's .noise deck, where a failed stepping method may be
     followed by one that completes.
 
-    The detector's latch is bistable at DC, so at ff and -40 C dynamic gmin stepping fails at
-    some points of the trip-point sweep and true gmin stepping then converges, to either latch
-    state. Only the input stages' bias matters there, which the latch's state does not move, so
-    a point counts as sure when a later method completed. A failure that no method follows up
-    still fails the deck."""
-    found = [word for word in ABORTS if word in text]
-    if code or found:
-        raise BenchError(f"ngspice failed in {folder} ({', '.join(found) or f'exit code {code}'}), "
-                         f"see {folder / 'ngspice.log'}")
+    At ff and -40 C dynamic gmin stepping fails at some points of the trip-point sweeps and true
+    gmin stepping then completes. The deck reads only the input stages' trip point and their
+    noise there, and the input stages drive the latch's gates alone, so a point counts as sure
+    when a later method completed. A failure that no method follows up still fails the deck."""
+    check_aborts(folder, code, text)
     pending = False
     for line in text.splitlines():
         if "stepping failed" in line:
@@ -538,7 +538,7 @@ def main(argv=None):
         raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
 
     # TRANSISTOR LOOP
-    # The lock run settles from the model's codes with calibration done, is measured, then
+    # The lock run starts from the model's codes with calibration done, is measured, then
     # the reference steps late. Beside it, step one starts on either side of the model's OTW.
     measured_end = START_SKIP + MEASURED_CYCLES
     setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,

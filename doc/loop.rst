@@ -229,6 +229,25 @@ Simulation settings
 Design failures
 ---------------
 
+The measured cycles began inside the ring's start.
+  The first fallback run of the two-run form measured from trace cycle 4 and printed an offset of
+  +582 ps and a spur of -18.9 dBc: the replaced cycle was off by -712, +4404 and +1417 ps at REF
+  edges 2 to 4 while the ring, started from rest, pulled in, and REF cycle 3 held 6 output periods.
+  From REF edge 5 on it stayed within 10 ps. The measured cycles now start at trace cycle 8.
+
+The bench's judging step failed on its first real run.
+  ``meas.trace.window_state`` returns a tuple, and the new judging code read it as an object, so
+  the lock and fallback runs at tt ended with an error after their transistor runs. No test ran
+  that code. The judging now sits in ``judge``, which ``tests/test_loop_bench.py`` runs on a
+  synthetic trace.
+
+The detector's .noise deck stalled and then failed at fast.
+  Its trip-point sweep in 1 mV steps over the whole supply needed gmin stepping at nearly every
+  point at ff, 1.89 V and -40 C, took 12 minutes for one input, and its failed dynamic gmin steps
+  failed the bench's operating-point check. The deck now sweeps in 10 mV steps and then in 0.5 mV
+  steps within 20 mV of the coarse trip point (trip point and noise at tt agree with the old sweep
+  to five digits, 7 s at fast), and accepts a failed method that a later one completes.
+
 The step check read the code one cycle early.
   The check of the correction after the late reference step took the code change in the cycle
   after the detector's sample, as the integral path worked before ``pd_q`` was registered. In the

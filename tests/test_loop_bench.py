@@ -667,3 +667,45 @@ def test_noise_deck_fails_without_a_completed_method(tmp_path, text):
 def test_noise_deck_fails_on_an_abort(tmp_path):
     with pytest.raises(BenchError, match="ngspice failed"):
         loop.check_noise_ngspice(tmp_path, "noise.cir", 0, "Error: no such vector onoise_total\n")
+
+
+# JUDGING THE TRANSISTOR RUNS
+class LoopFigures:
+    locked, reason = True, ""
+    spo_ps, spo_signed_ps, spur_dbc, power_mw = 3.5, -3.5, -45.0, 2.5
+
+
+def judged_trace():
+    """A trace of START_SKIP + MEASURED_CYCLES + 3 cycles whose detector calls alternate."""
+    fields = ["0"] * 13
+    cycles = loop.START_SKIP + loop.MEASURED_CYCLES + 3
+    return loop.read_trace("\n".join(f"jarim_cosim {cycle} 1 {cycle % 2} " + " ".join(fields) + f" 0 {32000 + cycle}"
+                                     for cycle in range(cycles)))
+
+
+@pytest.mark.parametrize("calibrated", [True, False])
+def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated):
+    calls = []
+    monkeypatch.setattr(loop, "check_trace", lambda *args: None)
+    monkeypatch.setattr(loop, "measure", lambda waveform, n, fref, vdd, cycles, **_: calls.append(cycles) or LoopFigures())
+    monkeypatch.setattr(loop, "lock_figures", lambda trace, figures, model_locked, step: model_locked)
+    monkeypatch.setattr(loop, "step_response", lambda *args: print("step_error_pct = 5.00"))
+    monkeypatch.setattr(loop, "step_one", lambda runs: print("step_one_right = 1"))
+    waveform = Waveform(["time"], np.linspace(0, 40e-8, 50)[:, None])
+    runs = [(waveform, judged_trace(), tmp_path)] * 3
+    codes = {"code": 32000 + loop.START_SKIP}
+    loop.judge(runs, codes, {"locked": 1}, tmp_path, calibrated, VDD)
+    out = capsys.readouterr().out
+    assert calls == [loop.MEASURED_CYCLES]
+    assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out
+    # the measured cycles' mean code, START_SKIP + 4.5 on average, less the start code, in LSB
+    assert f"start_code_error_lsb = {4.5 / loop.CODE_LSB:.2f}" in out
+    assert ("locked = 1" in out) == calibrated and ("step_one_right = 1" in out) == calibrated
+
+
+def test_judge_fails_on_a_short_trace(tmp_path):
+    fields = " ".join(["0"] * 13)
+    short = loop.read_trace("\n".join(f"jarim_cosim {cycle} 1 0 {fields} 0 32000" for cycle in range(loop.START_SKIP + 2)))
+    waveform = Waveform(["time"], np.linspace(0, 1e-7, 20)[:, None])
+    with pytest.raises(BenchError, match="needed"):
+        loop.judge([(waveform, short, tmp_path)], {"code": 32000}, {"locked": 1}, tmp_path, False, VDD)
