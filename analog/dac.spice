@@ -52,38 +52,39 @@ Xcol7n COL7B D7 D6 D5 VDD VSS dac_nand3
 Xcol7 COL7 COL7B VDD VSS dac_inv
 
 * UNARY CELLS
-* Cell 8r+c is on when ROW(r+1) or ROW(r) and COL(c). ROW0 and COL0 are VDD, ROW4 is VSS.
-Xu1 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL1 dac_unary
-Xu2 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL2 dac_unary
-Xu3 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL3 dac_unary
-Xu4 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL4 dac_unary
-Xu5 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL5 dac_unary
-Xu6 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL6 dac_unary
-Xu7 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL7 dac_unary
-Xu8 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 VDD dac_unary
-Xu9 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL1 dac_unary
-Xu10 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL2 dac_unary
-Xu11 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL3 dac_unary
-Xu12 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL4 dac_unary
-Xu13 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL5 dac_unary
-Xu14 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL6 dac_unary
-Xu15 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL7 dac_unary
-Xu16 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 VDD dac_unary
-Xu17 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL1 dac_unary
-Xu18 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL2 dac_unary
-Xu19 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL3 dac_unary
-Xu20 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL4 dac_unary
-Xu21 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL5 dac_unary
-Xu22 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL6 dac_unary
-Xu23 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL7 dac_unary
-Xu24 VDD VSS UNIT_BIAS ICTRL VSS ROW3 VDD dac_unary
-Xu25 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL1 dac_unary
-Xu26 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL2 dac_unary
-Xu27 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL3 dac_unary
-Xu28 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL4 dac_unary
-Xu29 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL5 dac_unary
-Xu30 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL6 dac_unary
-Xu31 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL7 dac_unary
+* Cell 8r+c is on when ROW(r+1) or ROW(r) and COL(c). ROW0 and COL0 are VDD, ROW4 is VSS,
+* and each cell also takes the three complements for its dump path.
+Xu1 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL1 ROW1B VSS COL1B dac_unary
+Xu2 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL2 ROW1B VSS COL2B dac_unary
+Xu3 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL3 ROW1B VSS COL3B dac_unary
+Xu4 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL4 ROW1B VSS COL4B dac_unary
+Xu5 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL5 ROW1B VSS COL5B dac_unary
+Xu6 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL6 ROW1B VSS COL6B dac_unary
+Xu7 VDD VSS UNIT_BIAS ICTRL ROW1 VDD COL7 ROW1B VSS COL7B dac_unary
+Xu8 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 VDD ROW2B ROW1B VSS dac_unary
+Xu9 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL1 ROW2B ROW1B COL1B dac_unary
+Xu10 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL2 ROW2B ROW1B COL2B dac_unary
+Xu11 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL3 ROW2B ROW1B COL3B dac_unary
+Xu12 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL4 ROW2B ROW1B COL4B dac_unary
+Xu13 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL5 ROW2B ROW1B COL5B dac_unary
+Xu14 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL6 ROW2B ROW1B COL6B dac_unary
+Xu15 VDD VSS UNIT_BIAS ICTRL ROW2 ROW1 COL7 ROW2B ROW1B COL7B dac_unary
+Xu16 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 VDD ROW3B ROW2B VSS dac_unary
+Xu17 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL1 ROW3B ROW2B COL1B dac_unary
+Xu18 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL2 ROW3B ROW2B COL2B dac_unary
+Xu19 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL3 ROW3B ROW2B COL3B dac_unary
+Xu20 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL4 ROW3B ROW2B COL4B dac_unary
+Xu21 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL5 ROW3B ROW2B COL5B dac_unary
+Xu22 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL6 ROW3B ROW2B COL6B dac_unary
+Xu23 VDD VSS UNIT_BIAS ICTRL ROW3 ROW2 COL7 ROW3B ROW2B COL7B dac_unary
+Xu24 VDD VSS UNIT_BIAS ICTRL VSS ROW3 VDD VDD ROW3B VSS dac_unary
+Xu25 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL1 VDD ROW3B COL1B dac_unary
+Xu26 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL2 VDD ROW3B COL2B dac_unary
+Xu27 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL3 VDD ROW3B COL3B dac_unary
+Xu28 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL4 VDD ROW3B COL4B dac_unary
+Xu29 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL5 VDD ROW3B COL5B dac_unary
+Xu30 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL6 VDD ROW3B COL6B dac_unary
+Xu31 VDD VSS UNIT_BIAS ICTRL VSS ROW3 COL7 VDD ROW3B COL7B dac_unary
 
 * BINARY CELLS
 Xb4 VDD VSS UNIT_BIAS ICTRL D4 dac_binary units=2
@@ -98,12 +99,18 @@ Cw_low LOW_BIAS VSS 5f
 .ends dac
 
 * UNARY CELL, 32 LSB
-.subckt dac_unary VDD VSS BIAS ICTRL HIGH LOW COLUMN
-Xdecode OFF HIGH LOW COLUMN VDD VSS dac_aoi21
-Xdrive ON OFF VDD VSS dac_inv
+* The steering switches decode the cell, so it holds no gates. As HIGH implies LOW, the cell
+* is on for LOW and (HIGH or COLUMN). LOW is the one switch in saturation, so the source sees the
+* same drain voltage whichever switches below it conduct, and those are wide to keep their drop
+* small. The dump path conducts for the complement, HIGHB and (LOWB or COLUMNB).
+.subckt dac_unary VDD VSS BIAS ICTRL HIGH LOW COLUMN HIGHB LOWB COLUMNB
 XN_source TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four 8 LSB units
-XN_out ICTRL ON TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN_dump VDD OFF TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN_low ICTRL LOW OUT_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the binary cells' switch
+XN_high OUT_MID HIGH TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN_column OUT_MID COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN_dump_high DUMP_MID HIGHB TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN_dump_low VDD LOWB DUMP_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN_dump_column VDD COLUMNB DUMP_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends dac_unary
 
 * BINARY CELL

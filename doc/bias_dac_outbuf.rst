@@ -67,19 +67,31 @@ the old range (160 to 240 uA at tt) band 0 then topped out at 667.6 MHz (see Des
 - D2 to D0 use units at a second gate voltage LOW_BIAS. Two units are mirrored through a pfet
   W=2 L=8 pair into a diode of sixteen units, so each unit there carries 1 LSB. D2, D1 and D0
   hold four, two and one of these units.
-- Every cell is a current source with two nfet switches (W=0.42 L=0.15). The ON switch goes
-  to ICTRL and the OFF switch dumps to VDD, so the current drawn from the bias never changes.
+- Every cell steers its source either to ICTRL or to a dump path into VDD, so the current
+  drawn from the bias never changes. A binary cell has one nfet switch (W=0.42 L=0.15) each way.
 - NBIAS enters through an RC low-pass filter (``res_xhigh_po_0p35`` L=9, about 66 kOhm,
   and a 5 pF ``cap_mim_m3_1``), which puts the pole near 480 kHz.
 
-The unary cells are decoded in the cells themselves. D9 and D8 give the row thermometer ROW1
-to ROW3, and D7 to D5 give the column thermometer COL1 to COL7. Cell 8r+c is on when ROW(r+1)
-is high, or when ROW(r) and COL(c) are both high. ROW0 and COL0 are tied to VDD and ROW4 to VSS.
-Every cell therefore holds one AOI21 and one inverter, which drive the OFF and ON switches. The
-binary cells use two inverters, so the two groups switch after similar delays.
+D9 and D8 give the row thermometer ROW1 to ROW3, and D7 to D5 give the column thermometer COL1
+to COL7, each line with its complement. Cell 8r+c is on when ROW(r+1) is high, or when ROW(r)
+and COL(c) are both high. ROW0 and COL0 are tied to VDD and ROW4 to VSS. The unary cells hold no
+gates, because their steering switches do the decoding. A row above implies the row below, so a
+cell is on for LOW and (HIGH or COLUMN), with LOW = ROW(r) and HIGH = ROW(r+1):
+
+- The output path is the LOW switch (W=0.42 L=0.15) over HIGH and COLUMN in parallel
+  (W=1.68 each). LOW is the only switch in saturation, so the source sees the same drain
+  voltage whichever switch below conducts, and the wide pair keeps its drop to a few mV.
+- The dump path is HIGHB over LOWB and COLUMNB in parallel (W=0.84 each), the complement.
+
+A unary cell has seven transistors instead of the eleven of a cell with its own AOI21 and
+inverter, and the DAC 326 instead of 450. The ring sweep deck of bands 0 and 1 at tt took 28.2
+CPU s against 35.9 with the earlier cells, and 38.8 against 46.2 without ``bypass`` (runs side by
+side on one machine), with the same periods to 0.01 %. The binary cells keep two inverters,
+because the delta-sigma modulator toggles them every reference cycle.
 
 Figures from ``benches/dac.sp`` (schematic, plain ngspice, one run a corner beside that
-corner's signoff header). The bench uses the ``bias`` block, so it measures the whole chain.
+corner's signoff header, on the unary cells described above; the headers of the crossed corners
+come from ``benches/crossings.py``). The bench uses the ``bias`` block, so it measures the whole chain.
 Codes come from a DC sweep, and every bit passes a kit buf_2. The load is the starve mirror
 input of ``ring_core``, a diode-connected pfet_01v8_lvt of four W=10 L=0.5 devices. The
 compliance columns move ICTRL by -0.2 V and +0.4 V with a series source. ``dnl_max_lsb`` is
@@ -91,9 +103,9 @@ because the DC sweep needs gmin stepping at every code there.
 corner            I_MIN uA  I_FS uA   DNL     min step  ICTRL V    I_MIN at low  I_MIN at
                                       LSB     LSB       code 0     ICTRL (V)     high ICTRL
 ================  ========  ========  ======  ========  =========  ============  ============
-tt, 27 C, 1.80    199.4     100.7     0.030   0.97      1.10       198.8 (0.83)  199.8 (1.50)
+tt, 27 C, 1.80    199.4     100.7     0.080   0.92      1.10       198.9 (0.83)  199.8 (1.50)
 ss, 125 C, 1.71   201.4     102.4     0.125   0.98      1.04       200.9 (0.77)  201.8 (1.44)
-ff, -40 C, 1.89   203.7     102.5     0.083   0.92      1.18       203.1 (0.92)  204.4 (1.58)
+ff, -40 C, 1.89   203.7     102.4     0.136   0.86      1.18       203.1 (0.92)  204.4 (1.58)
 ss, -40 C, 1.71   133.3     66.2      0.090   0.98      0.88       132.6 (0.64)  133.6 (1.28)
 ff, 125 C, 1.71   298.8     151.0     0.580   0.92      1.12       298.0 (0.83)  299.8 (1.52)
 ================  ========  ========  ======  ========  =========  ============  ============
@@ -104,8 +116,8 @@ I_MIN by at most 0.6 %. The worst step at ff, 125 C (1.58 LSB) is wider than els
 the transfer stays monotonic at every corner. The DAC draws 625 uW at tt with the ICTRL
 current included (602 uW at ss and 669 uW at ff), and the bias adds 74 uW. The mismatch run
 (tt, kit mismatch models, seed 1: I_MIN = 148.7 uA, I_FS = 77.2 uA, worst step error
-0.62 LSB, smallest step 0.85 LSB) was made with the earlier range of 160 to 240 uA and has
-not been repeated with the 25 % higher one.
+0.62 LSB, smallest step 0.85 LSB) was made with the earlier range of 160 to 240 uA and the
+earlier unary cells, and has not been repeated since.
 
 Noise at mid-scale, from ``.noise`` on the current in the load (bias included):
 
@@ -168,6 +180,12 @@ Design failures
 - Without a filter, over 95 % of the DAC output noise from 1 to 50 MHz came from the bias block
   (449 nA rms at tt). The mirrors multiply that noise by up to eight. The NBIAS RC filter brought
   it down to 80 nA rms, and the cost is the power-up settling given above.
+- The first unary cell without gates put a single HIGH switch (W=0.42) beside a series LOW and
+  COLUMN pair (W=0.84 each). The worst step error rose from 0.03 to 0.51 LSB at tt, at the row
+  boundaries 256, 512 and 768. The conducting switch runs in saturation as a cascode, so the
+  source's drain sat about 25 mV higher on the pair than on the single switch, and at a row
+  boundary every cell of the row below moves from one path to the other. With LOW alone in
+  saturation over a wide HIGH and COLUMN pair the error is 0.08 LSB.
 - With the kit mismatch models on, the first LOW_BIAS branch (pfet W=1 L=4 mirror, one unit feeding
   eight) left a worst step error of 0.91 LSB. A pfet W=2 L=8 mirror and a 2-to-16 feed reduced it
   to 0.70 LSB, or 0.62 LSB in the final circuit. The unit multiplicity is passed as ``mult`` as
