@@ -541,19 +541,54 @@ Design failures
   the cold starts above against 3.2 µs in the budget. Ending acquisition with
   a falling gain, or on the mean code of its last cycles, would recover most
   of it. The change belongs to the integral path in ``rtl/`` and is not made.
-- Open: with the period memory, calibration settles 8 to 10 ps short in every
+- With the period memory, calibration settled 8 to 10 ps short in every
   run above, at the 10 ps limit of the calibrated offset. A post-gate sample
   follows N free-running periods, while in an injected cycle the first
   periods carry the memory (8.9 ps in all at tt with no move), so step one
   balances the detector that far from the injected edge. The calibration
   would have to allow for the memory, for example by a DBT offset measured on
   transistors. A settling run of the model without the memory gave −0.8 ps.
-- Open: at fast the settling run ends far from zero. In the clean-clone CI run
-  at 727f919 the model bench's settling run at fast ended unlocked with an
-  offset of 30.6 ps (OTW 29, DBT -81), and the loop bench's settling run,
-  from its locally fitted band line, ended locked at +26.7 ps with DBT 74,
-  while every cold start at fast ended calibrated and locked (14.7 to
-  16.8 us). The cause has not been found.
+  Most of that memory came from a hazard in the multiplexer, and the next
+  item gives the cause and the fix.
+- At fast, calibration settled about 30 ps short, and the cause lay in the
+  ring core's multiplexer rather than in the model or the logic. In
+  ``signoff sim signoff/jarim.toml model --corner fast`` at e15ce3d (model,
+  block runs on the schematic) the settling run ended at OTW 30 and DBT −8
+  with an offset of −30.7 ps and failed the 30 ps lock bound. The four cold
+  starts did no better. The logic reported lock and calibration done in each,
+  but they ended at OTW 29 to 31 with offsets of −30.3 to −34.6 ps, so the
+  preset start of the settling run is not the cause. The injected run of the
+  same bench gave a period memory of +32.3 ps at a move of 68.7 ps and a
+  slope of only 0.02, about +31 ps at no move against +9.2 ps at tt. A
+  settling run with the memory taken out of the parameters ended locked at
+  OTW 9 and −0.2 ps.
+
+  We ran the injected deck again with the multiplexer nodes saved. SEL falls
+  about 60 ps after the injected OUT edge. The INJ NAND takes SEL directly,
+  so NINJ rises at once, while NOSC falls only after the SELB inverter. For
+  that moment both NAND outputs are high and OUT dips to 0.78 to 0.87 V at
+  fast (0.87 to 0.95 V at tt). The first ring stage stalls during the dip, and
+  the next edge comes about 30 ps late whatever the move. A gated cycle has no
+  SEL pulse and so no dip, and the post-gate sample therefore balances the
+  free-running ring. Step one ends with the effective offset at minus the
+  memory, as described for tt in the item above. The logic cannot separate
+  the memory from the offset, because every sample it can take after a gate
+  carries both in the same sum, and the memory changes from corner to corner.
+
+  Enabling the INJ NAND (and the OSC dummy) from a second inverter after
+  SELB lets the OSC side take OUT over before the INJ side lets go. In hand
+  runs of the injected deck (schematic, band 9 and DAC 467 at fast, band 6
+  and DAC 543 at tt) this removed the dip and brought the memory at no move
+  from +27.1 to +7.7 ps at fast and from +9.4 to +0.4 ps at tt. The model
+  bench at fast, run on a copy of this tree with the change, measured +11.6 ps
+  at a move of 92.7 ps and a slope of 0.11, about +1 ps at no move. Its
+  settling run ended locked at OTW 11 and DBT 65 with −1.5 ps, and its cold
+  starts ended locked at OTW 9 to 11 with −0.5 to −1.9 ps. A settling run at
+  tt with the memory of the hand run and the parameters of the tt bench run at
+  e15ce3d ended locked at OTW 7 and DBT 33 with −3.2 ps, against −8.8 ps with
+  the earlier memory. The ring core now has that second inverter (SELD in
+  ``analog/ring_core.spice``), and the sign-off figures with it are in the
+  README.
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.
