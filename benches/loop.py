@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
+import shared_results  # noqa: E402
 from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
@@ -53,11 +54,18 @@ STEP_CYCLES = 11
 TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
 
 # STEP ONE RUNS
-STEP_ONE_CYCLES = 44
+# The logic's fixed LFSR seed gates REF edges 9, 17, 26 and 35 of the trace, so the decision on
+# the fourth post-gate sample moves OTW from trace cycle 39 to 40; a tie of the samples moves
+# nothing until four more, far beyond any run of this bench.
+STEP_ONE_CYCLES = 42
 STEP_ONE_OFFSET = 32  # OTW codes either side of the model's
 
 # LOCAL FIT
 FIT_SPAN = 64
+# The replaced-cycle error and the period memory are straight lines of the code over the
+# +-100 ps that a span moves the injected edge, so a lock code up to half a span outside
+# the two codes is read off them; one further out is measured again around it.
+FIT_REACH = FIT_SPAN // 2
 INJECTED_SKIP = 4
 INJECTED_CYCLES = 4
 FREE_CYCLES = 3
@@ -220,29 +228,60 @@ def full_waveform(folder, stop):
     return waveform
 
 
+def shared_run(work, kind, decks, make):
+    """make() once in a sign-off run for these decks on this corner's cells and header.
+
+    The cal and fallback benches of a corner start from the same band and code, so their free
+    and injected runs with the logic held, and the detector's .noise run, are the same decks.
+    The top level goes into the key beside the decks, so the blocks it reaches count too."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    top = (ROOT / "analog" / "jarim_analog.spice").read_text()
+    digest = shared_results.key(kind, header, cells, [*decks, top])
+    with shared_results.entry(work, kind, digest) as (stored, save):
+        if stored is not None:
+            say(f"{kind} read from the run made in {stored['made_in']} on the same cells, header and decks "
+                f"(key {digest})")
+            return stored["result"]
+        result = make()
+        save({"result": result})
+        return result
+
+
 def settled_bias(work, setup, code):
     """Mean NBIAS while the ring runs free, the value the DAC's filtered bias settles to."""
     folder = work / "free_bias"
-    prepare(folder)
-    (folder / "free.cir").write_text(loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT,
-                                                              FREE_RUN_NS * 1e-9, ("v(xjarim.nbias)",)))
-    ngspice(folder, "free.cir")
-    waveform = full_waveform(folder, FREE_RUN_NS * 1e-9)
-    keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
-    time_axis, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
-    if time_axis.size < 2:
-        raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
-    return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
+    deck = loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT, FREE_RUN_NS * 1e-9,
+                                   ("v(xjarim.nbias)",))
+
+    def make():
+        prepare(folder)
+        (folder / "free.cir").write_text(deck)
+        ngspice(folder, "free.cir")
+        waveform = full_waveform(folder, FREE_RUN_NS * 1e-9)
+        keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
+        time_axis, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
+        if time_axis.size < 2:
+            raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
+        return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
+
+    return shared_run(work, "free_bias", [deck], make)
 
 
 # DETECTOR NOISE
 def detector_noise(work, vdd):
     """rms input noise of the detector (V), its DATA and CLK input stages added in power."""
     folder = work / "detector_noise"
-    prepare(folder)
-    (folder / "noise.cir").write_text(loop_deck.detector_noise_deck(vdd))
-    log = run_sessions([(folder, "noise.cir", folder / "ngspice.log")], check_noise_ngspice)[0]
-    return noise_figures(log, folder)
+    deck = loop_deck.detector_noise_deck(vdd)
+
+    def make():
+        prepare(folder)
+        (folder / "noise.cir").write_text(deck)
+        log = run_sessions([(folder, "noise.cir", folder / "ngspice.log")], check_noise_ngspice)[0]
+        return noise_figures(log, folder)
+
+    total, paths = shared_run(work, "detector_noise", [deck], make)
+    return float(total), {name: float(value) for name, value in paths.items()}
 
 
 def noise_figures(text, source):
@@ -271,15 +310,22 @@ def injected_runs(work, setup, codes):
     """
     free_after = (INJECTED_SKIP + INJECTED_CYCLES + 0.5) / FREF
     stop = (INJECTED_SKIP + INJECTED_CYCLES + FREE_CYCLES + 0.5) / FREF
-    folders = []
-    for code in codes:
-        folder = work / f"injected_{code}"
-        prepare(folder)
-        (folder / "free.cir").write_text(loop_deck.free_run_deck(
-            setup, code, ROOT, stop, ("v(refb)", "v(clkout)"), injected=True, free_after=free_after))
-        folders.append(folder)
-    ngspice_all([(folder, "free.cir") for folder in folders])
-    return [injected_figures(full_waveform(folder, stop), setup["vdd"]) for folder in folders]
+    folders = [work / f"injected_{code}" for code in codes]
+    decks = [loop_deck.free_run_deck(setup, code, ROOT, stop, ("v(refb)", "v(clkout)"), injected=True,
+                                     free_after=free_after) for code in codes]
+
+    def make():
+        for folder, deck in zip(folders, decks):
+            prepare(folder)
+            (folder / "free.cir").write_text(deck)
+        ngspice_all([(folder, "free.cir") for folder in folders])
+        figures = [injected_figures(full_waveform(folder, stop), setup["vdd"]) for folder in folders]
+        return [(error, period, [float(value) for value in memory], moved)
+                for error, period, memory, moved in figures]
+
+    results = shared_run(work, "injected", decks, make)
+    return [(float(error), float(period), np.asarray(memory, dtype=float), float(moved))
+            for error, period, memory, moved in results]
 
 
 def injected_figures(waveform, vdd):
@@ -296,7 +342,8 @@ def injected_figures(waveform, vdd):
         raise BenchError(f"{waveform.source}: {free.size} free-running OUT edges, {N} needed")
     period = float(np.polyfit(np.arange(free.size), free, 1)[0])
     memory = periods[:, 1:1 + MEMORY_PERIODS].mean(axis=0) - period
-    return float(errors.mean()), period, memory
+    moved = float(periods[:, 0].mean()) - period
+    return float(errors.mean()), period, memory, moved
 
 
 def local_line(codes, periods):
@@ -312,17 +359,30 @@ def local_line(codes, periods):
 
 
 def memory_at_lock(results):
-    """Period memory interpolated to a replaced-cycle error of zero between the two codes."""
-    (low_error, _, low_memory), (high_error, _, high_memory) = results
+    """Period memory and the replaced edge's move, both taken to a replaced-cycle error of zero
+    along the line through the two codes, and the memory's change with the move (ps a ps).
+
+    The model adds the slope times any further move, so a late reference step lengthens the
+    periods after the replaced edge as it does on transistors."""
+    (low_error, _, low_memory, low_moved), (high_error, _, high_memory, high_moved) = results
     if high_error == low_error:
         raise BenchError("the replaced-cycle error does not move between the two codes")
+    if high_moved == low_moved:
+        raise BenchError("the replaced edge's move is the same at the two codes")
     share = (0.0 - low_error) / (high_error - low_error)
-    return low_memory + share * (high_memory - low_memory)
+    memory = low_memory + share * (high_memory - low_memory)
+    moved = low_moved + share * (high_moved - low_moved)
+    return memory, moved, (high_memory - low_memory) / (high_moved - low_moved)
 
 
 def fit_codes(centre):
     low = int(max(0, min(FULL_SCALE - FIT_SPAN, round(centre) - FIT_SPAN // 2)))
     return low, low + FIT_SPAN
+
+
+def needs_refit(codes, centre):
+    """Whether the lock code lies too far outside the two measured codes to read it off them."""
+    return not codes[0] - FIT_REACH <= centre <= codes[1] + FIT_REACH
 
 
 def zero_error_code(codes, results):
@@ -336,32 +396,36 @@ def zero_error_code(codes, results):
 def local_fit(work, setup, params_path, band, code):
     """Band line and period memory near the model's lock code, measured on transistors, into the params.
 
-    The period memory depends on how far the injection moves the edge, so a lock code outside the
-    two codes is measured again with two codes around it.
+    The period memory depends on how far the injection moves the edge, so a lock code far outside
+    the two codes is measured again with two codes around it.
     """
     codes = fit_codes(code)
     results = injected_runs(work, dict(setup, band=band), codes)
     centre = zero_error_code(codes, results)
-    if not codes[0] <= centre <= codes[1]:
-        say(f"band {band}: zero replaced-cycle error near code {centre:.1f}, outside {codes[0]}..{codes[1]}")
+    if needs_refit(codes, centre):
+        say(f"band {band}: zero replaced-cycle error near code {centre:.1f}, more than {FIT_REACH} codes "
+            f"outside {codes[0]}..{codes[1]}")
         codes = fit_codes(centre)
         results = injected_runs(work, dict(setup, band=band), codes)
     params = json.loads(params_path.read_text())
     old = (params["band_low_mhz"][band], params["band_high_mhz"][band])
-    low, high = local_line(codes, [period for _, period, _ in results])
+    low, high = local_line(codes, [result[1] for result in results])
     params["band_low_mhz"][band] = round(low, 4)
     params["band_high_mhz"][band] = round(high, 4)
-    memory = memory_at_lock(results)
+    memory, moved, slope = memory_at_lock(results)
     params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
+    params["injected_moved_ps"] = round(moved * 1e12, 3)
+    params["injected_period_slope"] = [round(float(value), 5) for value in slope]
     params["sources"]["local_fit"] = str(work / "injected_*")
     params_path.write_text(json.dumps(params, indent=1) + "\n")
-    for value, (error, period, after) in zip(codes, results):
+    for value, (error, period, after, move) in zip(codes, results):
         say(f"band {band} code {value}: {1e-6 / period:.3f} MHz free-running, replaced-cycle error "
-            f"{error * 1e12:+.2f} ps injected, periods after the replaced edge "
+            f"{error * 1e12:+.2f} ps injected, replaced edge moved {move * 1e12:+.2f} ps, periods after it "
             f"{', '.join(f'{step * 1e12:+.2f}' for step in after)} ps off the free-running one")
     say(f"band {band} line from {old[0]:.2f}..{old[1]:.2f} MHz to {low:.2f}..{high:.2f} MHz; "
         f"periods after the replaced edge less the free-running one: "
-        f"{', '.join(f'{value * 1e12:+.2f}' for value in memory)} ps")
+        f"{', '.join(f'{value * 1e12:+.2f}' for value in memory)} ps at a move of {moved * 1e12:+.2f} ps, "
+        f"changing by {', '.join(f'{value:+.4f}' for value in slope)} ps a ps")
     return params
 
 
@@ -656,6 +720,6 @@ def step_one(runs):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError, ValueError) as error:
+    except (BenchError, MeasurementError, ValueError, shared_results.SharedError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -253,11 +253,14 @@ def fit(work, corner, injection=None):
 
 
 def model_runs(work, params, runs):
-    """Runs model/run.py for each (name, options), two at a time; returns their printed figures."""
+    """Runs model/run.py for each (name, options), all at once; returns their printed figures.
+
+    Each run is one single-threaded ngspice, and the cold start with the planted DTC fault runs
+    its whole length, so side by side the bench waits for one run instead of three rounds."""
     pending = list(runs)
     active, figures = [], {}
     while pending or active:
-        while pending and len(active) < 2:
+        while pending:
             name, options = pending.pop(0)
             folder = work / name
             folder.mkdir(parents=True, exist_ok=True)

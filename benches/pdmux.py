@@ -49,6 +49,11 @@ FIRST_CYCLE = 3  # the first two reference cycles set the band and the DAC code
 PLAN = [("first", 0), ("zero", 0), ("code", 1), ("code", 2), ("zero", 0), ("code", 4), ("code", 8), ("zero", 0),
         ("code", 16), ("code", 32), ("zero", 0), ("code", 64), ("code", 127), ("inject", 0)]
 
+# Mismatch samples are judged on offset_ps and trim_ps alone, so they skip the curve's codes and
+# end after 8 reference cycles instead of 16. Four code-0 decisions can still narrow the bounds
+# (five in the full plan), and the inject cycle follows code 127 in both.
+SAMPLE_PLAN = [("first", 0), ("zero", 0), ("zero", 0), ("zero", 0), ("code", 127), ("inject", 0)]
+
 VECTORS = ("refb", "osc", "out", "pdclk", "pddata", "xpd.clkb", "xpd.datab", "q", "xpd.om", "xpd.op", "sel")
 FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular", re.IGNORECASE)
 
@@ -207,9 +212,11 @@ def code_shifts(cycles):
     return shift_ref, shift_osc
 
 
-def figures(cycles, balance):
-    """Bench figures from the measured cycles, in the order of PLAN, and the balance skew."""
-    if [(cycle["kind"], cycle["code"]) for cycle in cycles] != PLAN:
+def figures(cycles, balance, plan=PLAN):
+    """Bench figures from the cycles measured in the order of plan, and the balance skew.
+
+    The curve holds the OTW points whose code the plan measures."""
+    if [(cycle["kind"], cycle["code"]) for cycle in cycles] != plan:
         raise BenchError("cycles do not follow the plan")
     inject = cycles[-1]
 
@@ -221,7 +228,7 @@ def figures(cycles, balance):
 
     shift_ref, shift_osc = code_shifts(cycles)
     curve = {}
-    for otw in OTW_POINTS:
+    for otw in (otw for otw in OTW_POINTS if abs(otw) in shift_ref):
         curve[otw] = offset - shift_ref[otw] if otw >= 0 else offset + shift_osc[-otw]
     trim_ref, trim_osc = abs(shift_ref[TRIM_CODE]), abs(shift_osc[TRIM_CODE])
     values = {
@@ -334,10 +341,10 @@ def sel_points(vdd, windows=()):
     return points
 
 
-def code_points(side, bit, vdd):
+def code_points(side, bit, vdd, plan=PLAN):
     """Level of one code bit over the run; both DTCs take the cycle's code."""
     points, level = [(0.0, 0.0)], 0
-    for cycle, (_, code) in enumerate(PLAN, start=FIRST_CYCLE):
+    for cycle, (_, code) in enumerate(plan, start=FIRST_CYCLE):
         new = (code >> bit) & 1
         if new != level:
             change = nominal(cycle) - CODE_AHEAD
@@ -346,7 +353,7 @@ def code_points(side, bit, vdd):
     return points
 
 
-def netlist(vdd, band, dac_code):
+def netlist(vdd, band, dac_code, plan=PLAN):
     lines = [
         "pdmux detector, DTC pair and multiplexer at ring rate",
         ".include header.spice",
@@ -366,7 +373,7 @@ def netlist(vdd, band, dac_code):
     lines += [
         "",
         "* REFERENCE",
-        f"Vref ref_src 0 pwl({pwl(ref_points([nominal(cycle) for cycle in range(len(PLAN) + FIRST_CYCLE)], vdd))})",
+        f"Vref ref_src 0 pwl({pwl(ref_points([nominal(cycle) for cycle in range(len(plan) + FIRST_CYCLE)], vdd))})",
         "Xref_drive ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "Xrefbuf vdd 0 ref refb refbuf",
         "Cw_refb refb 0 4f",
@@ -394,7 +401,7 @@ def netlist(vdd, band, dac_code):
     ]
     for side in ("cr", "co"):
         for bit in range(CODE_BITS):
-            lines += [f"V{side}{bit} l{side}{bit} 0 pwl({pwl(code_points(side, bit, vdd))})",
+            lines += [f"V{side}{bit} l{side}{bit} 0 pwl({pwl(code_points(side, bit, vdd, plan))})",
                       f"Xb{side}{bit} l{side}{bit} 0 0 vdd vdd {side}{bit} sky130_fd_sc_hd__buf_2"]
     lines += [
         "",
@@ -452,13 +459,13 @@ class Session:
         self.log.write(self.process.stdout.read() if self.process.stdout else "")
 
 
-def run(folder, vdd, band, log):
+def run(folder, vdd, band, log, plan=PLAN):
     """The run, paused before each reference edge to aim it; returns the cycles, the balance,
     the ring's frequency and the DAC code."""
     deck = folder / "pdmux.spice"
-    deck.write_text("\n".join(netlist(vdd, band, START_CODE)) + "\n")
+    deck.write_text("\n".join(netlist(vdd, band, START_CODE, plan)) + "\n")
     waves_file = folder / "pdmux_waves.txt"
-    last = len(PLAN) + FIRST_CYCLE - 1
+    last = len(plan) + FIRST_CYCLE - 1
     stop = nominal(last) + DECIDE + 0.5e-9
     write = f"wrdata {waves_file.name} " + " ".join(f"v({vector})" for vector in VECTORS)
     session = Session(folder, deck.name, log)
@@ -492,7 +499,7 @@ def run(folder, vdd, band, log):
 
             # Previous cycle's decision
             if cycle > FIRST_CYCLE:
-                kind, code = PLAN[cycle - FIRST_CYCLE - 1]
+                kind, code = plan[cycle - FIRST_CYCLE - 1]
                 times = cycle_times(waves, ref_edges[cycle - 1], osc_edges[cycle - 1], vdd)
                 times.update(kind=kind, code=code, lead=ref_edges[cycle - 1] - osc_edges[cycle - 1])
                 cycles.append(times)
@@ -510,7 +517,7 @@ def run(folder, vdd, band, log):
                 break
 
             # This cycle's reference edge, aimed at the middle of the bracket
-            kind, code = PLAN[cycle - FIRST_CYCLE]
+            kind, code = plan[cycle - FIRST_CYCLE]
             rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
             osc_edges[cycle], period = predict_edge(rising[rising > settled], nominal(cycle))
             lead = aim(cycles, code, search.target()) if cycles else FIRST_LEAD
@@ -532,19 +539,28 @@ def run(folder, vdd, band, log):
     return cycles, search, frequency, band, code_set
 
 
-def measure(run_dir, vdd, band):
+def measure(run_dir, vdd, band, plan=PLAN):
     """The run and its figures: values, DTC curve, ring frequency, band and DAC code."""
     with open(run_dir / "pdmux.log", "w") as log:
-        cycles, search, frequency, band, code = run(run_dir, vdd, band, log)
+        cycles, search, frequency, band, code = run(run_dir, vdd, band, log, plan)
     if not RING_RANGE[0] <= frequency <= RING_RANGE[1]:
         raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at band {band}, code {code}, "
                          f"outside {RING_RANGE[0] / 1e6:.0f} to {RING_RANGE[1] / 1e6:.0f} MHz")
-    values, curve = figures(cycles, search.balance())
+    values, curve = figures(cycles, search.balance(), plan)
     values["code_balance_ps"] = code_balance(cycles, search) * 1e12
     return values, curve, frequency, band, code
 
 
 # MAIN
+def plan_for(seed):
+    """The full plan for a corner run (no seed), the short one for a mismatch sample."""
+    if seed == "":
+        return PLAN
+    if not re.fullmatch(r"[0-9]+", seed) or int(seed) < 1:
+        raise BenchError(f"SIGNOFF_SEED is '{seed}', not a sample number")
+    return SAMPLE_PLAN
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -563,23 +579,29 @@ def main():
                 shutil.copyfile(source, run_dir / name)
         vdd = supply_voltage(header_text)
         band = RING_BANDS[corner]
-        # Within one sign-off run the detector run of a corner is made once, and the model,
-        # loop and fallback benches read it (benches/shared_results.py).
-        digest = shared_results.key("pdmux", header_text, (run_dir / "cells.spice").read_text(),
-                                    ["\n".join(netlist(vdd, band, START_CODE))])
-        with shared_results.entry(run_dir, "pdmux", digest) as (stored, save):
-            if stored is None:
-                values, curve, frequency, band, code = measure(run_dir, vdd, band)
-                save({"values": values, "curve": [[otw, curve[otw]] for otw in OTW_POINTS],
-                      "frequency": frequency, "band": band, "code": code})
-            else:
-                values, frequency, band, code = (stored[name] for name in ("values", "frequency", "band", "code"))
-                curve = {int(otw): value for otw, value in stored["curve"]}
-                (run_dir / "pdmux.log").write_text(f"read from the run made in {stored['made_in']} on the same "
-                                                   f"cells, header and deck (key {digest})\n")
+        plan = plan_for(os.environ.get("SIGNOFF_SEED", ""))
+        if plan is SAMPLE_PLAN:
+            values, curve, frequency, band, code = measure(run_dir, vdd, band, plan)
+        else:
+            # Within one sign-off run the detector run of a corner is made once, and the model,
+            # loop and fallback benches read it (benches/shared_results.py). A sample has its
+            # own seed, so nothing else reads its run.
+            digest = shared_results.key("pdmux", header_text, (run_dir / "cells.spice").read_text(),
+                                        ["\n".join(netlist(vdd, band, START_CODE))])
+            with shared_results.entry(run_dir, "pdmux", digest) as (stored, save):
+                if stored is None:
+                    values, curve, frequency, band, code = measure(run_dir, vdd, band)
+                    save({"values": values, "curve": [[otw, curve[otw]] for otw in OTW_POINTS],
+                          "frequency": frequency, "band": band, "code": code})
+                else:
+                    values, frequency, band, code = (stored[name] for name in ("values", "frequency", "band", "code"))
+                    curve = {int(otw): value for otw, value in stored["curve"]}
+                    (run_dir / "pdmux.log").write_text(f"read from the run made in {stored['made_in']} on the "
+                                                       f"same cells, header and deck (key {digest})\n")
     except (BenchError, OSError, shared_results.SharedError) as error:
         sys.exit(f"pdmux: {error}")
-    write_curve(run_dir / "dtc_curve.csv", curve)
+    if plan is PLAN:
+        write_curve(run_dir / "dtc_curve.csv", curve)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["f_osc_mhz"] = frequency / 1e6
     values["ring_band"] = band

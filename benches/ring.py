@@ -203,8 +203,10 @@ def sweep_deck(vdd, code, runs, prefix):
     take the previous run's, and shortest and longest bound the real period relative to it,
     so that every run gets enough cycles and steps.
     """
+    # Bypass skips the devices that stand still, the DAC's decode and the band switches. It
+    # moves a figure by less than the 0.4 % that one counter period repeats to.
     lines = ["* ring tuning sweep", ".include header.spice", ".include cells.spice",
-             ".options method=trap klu"]
+             ".options method=trap klu bypass=1"]
     lines += deck_body(vdd, runs[0][0], code, gate=1, divide=SWEEP_DIVIDE)
     # The ring starts from its operating point, with every node near mid-rail. Started with one
     # edge in flight instead, the off band capacitors took several cycles more to reach their

@@ -162,7 +162,7 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - The step agreement compares the injected step itself with wander of unsettled runs, and
        the model lacks the ring's period memory after an injected edge.
      - Major
-     - The step agreement compares settled runs over the step cycle and the cycles after it, and the model carries the ring's period after an injected edge, measured on transistors.
+     - The step agreement compares settled runs over the step cycle and the cycles after it, and the model carries the ring's period after an injected edge and its change with the edge's move, both measured on transistors by the loop bench's local fit.
      - ``agreement`` from the ``loop`` bench at every corner; ``tests/test_model.py`` shows that a model with injection strength 0.8 or 0.5 misses the 20 % bar against a recorded transistor step response.
    * - 20
      - ngspice exits 0 after an aborted transient, and the bench measured a lock run that
@@ -222,5 +222,5 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - CI takes 88 minutes against the 30 aimed at, mostly repeated ring sweeps and the
        start-code search.
      - Major
-     - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run.
+     - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run. Then a DAC whose unary cells decode in their steering switches (326 transistors in place of 450), ``bypass`` in the ring sweep, the injected, free-running and ``.noise`` runs of a corner shared by the loop and fallback benches, the band capacitor fault aimed at the tt copy of the overlap row, and the model bench's five runs side by side.
      - The wall time that ``.ci/run`` prints. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).

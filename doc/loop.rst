@@ -37,7 +37,7 @@ The bench runs at one corner, in this order.
 #. The lock run starts from those codes with calibration done (no gating, OTW and DBT held). The
    ring starts from rest, so the first reference edge lands at an arbitrary ring phase. After 8
    reference cycles of reset and ring start come 10 measured cycles, and then the reference steps
-   50 ps late for 11 more cycles. Beside it, two step-one runs of 44 cycles start with OTW 32
+   50 ps late for 11 more cycles. Beside it, two step-one runs of 42 cycles start with OTW 32
    codes above and 32 codes below the model's, each from the code at which the model, with that
    OTW held (fallback mode with OTW preset there), settles.
 #. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured cycles,
@@ -362,3 +362,23 @@ An aborted transient was measured.
 The detector and the model counted the offset with opposite signs.
   The bench takes a late replaced edge as positive, the model a late own edge. ``model/fit.py``
   negates the bench's figure, and a test holds the conversion.
+
+The model's step response had no dip after the step.
+  The local fit handed the model the three periods after the replaced edge at the lock code, but
+  not how they change with the edge's move, so the model's memory stayed the same in the step
+  cycle. On transistors a later replaced edge lengthens the next period by about a quarter of the
+  move (+0.252 ps a ps at tt, codes 446 and 510 of the run below), so the 6 ring periods after the
+  step are longer and the next replaced cycle comes short. In a tt run of this bench on commit
+  e15ce3d (``signoff sim``, schematic) the cycle after the step read -9.8 ps on transistors against
+  -1.1 ps in the model. The local fit now also takes the move at the lock code and the slope of
+  each period with the move from its two codes, as the model bench does from its own injected
+  run. The model rerun from that run's parameters with the slope gave -10.3 ps in that cycle.
+  The step agreement moved only from 20.04 to 20.28 % on that run, because from the fourth
+  cycle after the step the transistor cycles stay 4 to 10 ps below their mean before the step
+  while the model's return to it, and the detector called the ring late in every one of them.
+  That slow part is not in the model yet. It is not the ring's own: the same deck with the logic
+  held at that run's codes (band 6, DAC 472, OTW 9) and injection on, stepped at cycle 8, read
+  -18.6 ps in the cycle after the step and then -4.3 to -7.0 ps in the next ten, against -7.5 to
+  -11.6 ps in the four cycles before it, while the ring was still settling from its start. The
+  drift therefore comes with the closed loop, where the code rose by 0.4 LSB over those cycles,
+  which alone would lengthen the replaced cycle.

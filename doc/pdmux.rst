@@ -216,6 +216,18 @@ sets the reference-side code and subtracts its step, a negative OTW sets the
 osc-side code and adds its step. The single-bit codes make a DTC with its load
 bits wired in reverse order stand out.
 
+A mismatch sample runs a short plan, because the sample rows judge only
+``offset_ps`` and ``trim_ps``. When signoff sets ``SIGNOFF_SEED`` (the sample
+number, 1 or more), the cycles run first, zero, zero, zero, 127, inject, and
+the run ends after 8 reference cycles instead of 16. The ring setup, the cycle
+timing, the balance search and the code-127 step on both sides are those of
+the full plan, and the inject cycle still follows code 127. The first cycle's
+decision never narrows the bounds, so the short plan has four useful code-0
+decisions against five. A sample writes no ``dtc_curve.csv`` and prints the
+other figures from its own cycles. A corner run has no seed and always runs
+the full plan, and a seed that is not a whole number of 1 or more stops the
+bench.
+
 =================  ======================================================
 Figure             Meaning
 =================  ======================================================
@@ -277,6 +289,34 @@ code_balance_ps 0.00 to 0.93 ps, CPU 332 to 441 s. The weakest trim over
 corners and samples (126.5 ps, slow) is 8.4 times the largest untrimmed offset
 (15.0 ps, mismatch sample 5), against the specification's 1.3.
 
+Those samples ran the full plan. The short plan was checked against it on the
+first two samples at tt, on the DAC now in ``analog/dac.spice`` (schematic,
+``signoff sim signoff/jarim.toml pdmux --corner tt --samples 2 -j 3``, run
+pl_base with the full plan and run pl_short with the short one). The nominal
+tt run of both gave the same figures, and so did fast, run once with each
+version of the bench (runs pl_fast_old and pl_fast).
+
+====  =====  ===========  =============  =============  ============  =======
+Seed  Plan   Offset (ps)  Trim ref (ps)  Trim osc (ps)  Bounds (ps)   CPU (s)
+====  =====  ===========  =============  =============  ============  =======
+1     full   +1.08        154.92         166.10         2.9           321
+1     short  +2.94        153.86         163.38         1.7           242
+2     full   +8.24        163.61         177.07         4.2           319
+2     short  +5.60        162.66         173.67         6.2           234
+====  =====  ===========  =============  =============  ============  =======
+
+The trim on the weaker side moved by about 1 ps and the offset by 1.9 and
+2.6 ps. The short plan reads its inject cycle 80 ns earlier, where the osc-side
+code-0 delay less the reference side's is 1.1 and 1.6 ps smaller than in the
+full plan because of the creep (open points). The same creep puts the osc-side
+trim about 3 ps lower. The rest of the offset change comes from the balance
+bounds. At seed 2 the inject cycle landed outside the bounds after code 127
+and did not narrow them. Against the 45 ps limit and the goal's factor of 1.3
+these differences are small. The CPU column comes from runs at different
+machine loads. Run side by side on sample 1 (bench started alone on that
+sample's header, runs pair_old_s1 and pair_new_s1), the full plan took 398 s
+and the short plan 213 s.
+
 At the corners the untrimmed offset comes out positive, where the single-edge
 bench on the 1 um reset gave -3.47, -3.17 and -2.95 ps. The osc-side trim is 5
 to 9 % above the reference side over corners and samples, which the open
@@ -329,15 +369,20 @@ Open points
   by interpolation, but its cycles end 170 ns after the start, so the settled
   osc-side trim can be a few percent above the bench's figure. The osc-side
   trim already comes out above the reference side (results).
-- **Balance found to about 2 ps.** Six code-0 decisions leave bounds 1 to
-  3 ps wide, and two runs of the same circuit at slow, which differed only in
-  where the edges landed, gave bounds 3 ps apart and offsets of 1.05 and
-  4.39 ps. The latch decides within a few ps of its clock edge, where the
-  10 ps step leaves its effective balance uncertain at that level.
+- **Balance found to about 2 ps.** Six code-0 decisions leave bounds 1 to 3 ps
+  wide, and two runs of the same circuit at slow, which differed only in where
+  the edges landed, gave bounds 3 ps apart and offsets of 1.05 and 4.39 ps. At
+  tt, sample 1, the full and short plans left bounds of -41.97 to -39.03 ps
+  and -44.36 to -42.64 ps, which do not overlap. The latch decides within a
+  few ps of its clock edge, where the 10 ps step leaves its effective balance
+  uncertain at that level.
 - **CPU time.** The bench took 332 to 441 CPU s a run with ten to twelve
   other processes on the eight cores, against the 3 minutes aimed at. The deck
   has 4505 equations, of which the DAC brings 2460, and at the 10 ps step the
-  transient costs about 2 CPU s a simulated ns on the loaded machine.
+  transient costs about 2 CPU s a simulated ns on the loaded machine. The
+  first 38 ns, with the band and code steps, cost about 110 CPU s (run
+  pl_base), so the short plan of a mismatch sample takes a little over half
+  the time of the full plan.
 - The bench starts from a fixed band at each of its three corners. Outside
   them (the crossed cases of ``doc/corners.rst``) the first band must be
   given from outside, because at ss, 1.71 V and -40 C band 4 runs near

@@ -66,7 +66,11 @@ Calibration and Two-Step Hybrid Phase Offset Calibration* (Section VI-B). A plai
 multiplexer loads INJ and OSC differently depending on SEL, because the gate capacitance of
 the data input depends on whether the other input of its NAND is high. Each input therefore
 drives one enabled NAND and one dummy NAND with the opposite select, so either input sees one
-enabled and one disabled gate in both states of SEL. SELB is made inside the cell.
+enabled and one disabled gate in both states of SEL. SELB is made inside the cell, and SELD,
+one inverter after SELB, enables the INJ NAND and the OSC dummy. When SEL falls after the
+injected edge, the OSC side therefore takes OUT over before the INJ side lets go, and OUT stays
+high. Where SEL rises, OUT has just fallen, so the moment in which neither side is enabled
+leaves OUT where it is.
 
 - The NMOS are ``nfet_01v8_lvt`` for speed. The PMOS are ``pfet_01v8`` because the lvt PMOS
   needs 0.35 µm length.
@@ -228,9 +232,10 @@ The CPU times were taken on a shared machine with eight to twelve ngspice sessio
 and are far above the 6 minutes a corner that the sign-off run aims at. With the real DAC in
 every run the sweep takes about 450 time points a run and 64 runs, and the DAC's 450
 transistors take about two thirds of every time step: a 5.7 ns run at band 0, tt, took 22.8 s
-with the DAC and 8.1 s with an ideal current source in its place. Meeting the aim needs a
-DAC with fewer transistors (332 of them are decode that stands still during the sweep) or
-fewer bands in the sweep.
+with the DAC and 8.1 s with an ideal current source in its place. The DAC's unary cells now
+decode in their steering switches (326 transistors in all, see the DAC notes), and the sweep
+runs with ``bypass``, which skips the devices that stand still. Together they took the deck of
+bands 0 and 1 at tt from 46.2 to 28.2 CPU s (side by side on one machine).
 
 Ring bench
 ----------
@@ -302,9 +307,12 @@ netlist, all 64 figures stayed within 0.38 % of the run without it (band 29 at c
 −0.38 %, and the mean moved by +0.05 %), and the bench took 808 s against 863 s. That run was
 ``python3 benches/ring.py`` with ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` set to the header
 and netlist of the tt run, while the machine ran eight to twelve ngspice sessions, as for
-the table. The bench therefore keeps its per-band runs without ``bypass``. A faster sweep first
-needs a settled and step-converged reference to compare against, with more steps a cycle and
-more start-up cycles than the bench uses now.
+the table. With the DAC's decode now in its steering switches, ``bypass`` took the deck of
+bands 0 and 1 at tt from 38.8 to 28.2 CPU s (side by side on one machine), because the DAC's
+static decode no longer dominates every time point, so the sweep runs with it. Its effect stays
+within the 0.4 % repeatability of a figure averaged over one counter period. A sweep with
+tighter figures first needs a settled and step-converged reference to compare against, with
+more steps a cycle and more start-up cycles than the bench uses now.
 
 Planted fault
 -------------
@@ -313,7 +321,9 @@ Planted fault
 bands 7 and 8 (7 and 16 units) leave a gap from 524 to 558 MHz at tt. On a copy with the patch,
 ``signoff sim signoff/jarim.toml ring --corner tt`` gives ``overlap_pct`` = −22.2 % and
 misses ``band_overlap``, against 58.5 % for the design. Only the tt run was made with the
-patch.
+patch. The sign-off run aims the fault at ``band_overlap_typical``, the same bound at tt alone,
+because a fault reruns its row at each of the row's corners and the sweep is the costliest
+part of the ring bench.
 
 Design failures
 ---------------
@@ -333,6 +343,15 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   scratch run and 22.8 % in the ring bench.
 - A ``pfet_01v8`` diode of 16 µm / 0.3 µm needed 1.2 V of gate drive at 160 µA, which put
   ICTRL at 0.6 V, under the DAC's 0.9 V. The diode and starve PMOS are now lvt devices.
+- The first multiplexer took SEL straight into the INJ NAND. When SEL fell after the injected
+  edge, NINJ rose at once while NOSC fell only after the SELB inverter, so for that moment
+  both NAND outputs were high and OUT dipped to 0.78 to 0.87 V at fast (0.87 to 0.95 V at tt).
+  The first stage stalled in the dip, and the next edge came about 30 ps late at fast and 9 ps
+  late at tt whatever the reference did. A gated cycle has no select pulse, so step one
+  balanced the free-running ring and left the injected loop that far off (model notes, design
+  failures). SELD, a second inverter after SELB, now enables the INJ side. In hand runs of the
+  loop's injected deck the period after the injected edge came 7.7 ps late at fast and 0.4 ps
+  at tt with no move, against 27.1 and 9.4 ps before.
 - The first sweep found OUT stuck low. The counter's keeper held SEL high from the
   operating point, so the multiplexer waited for a reference that the bench did not send.
   The bench now pulses RSTB low for 0.3 ns at the start of every run.

@@ -312,10 +312,11 @@ def injected(tmp_path, monkeypatch):
 def test_injected_runs_known_answer(injected, tmp_path):
     slow, fast = 1 / 700e6, 1 / 712e6
     results = injected({600: slow, 664: fast})
-    for (error, period, memory), expected in zip(results, (slow, fast)):
+    for (error, period, memory, moved), expected in zip(results, (slow, fast)):
         assert period == pytest.approx(expected, abs=0.01 * PS)
         assert memory == pytest.approx(MEMORY, abs=0.02 * PS)
         assert error == pytest.approx(expected_error(expected, MEMORY), abs=0.02 * PS)
+        assert moved == pytest.approx(T_REF - 7 * expected - MEMORY.sum(), abs=0.05 * PS)
     deck = (tmp_path / "injected_664" / "free.cir").read_text()
     free_after = (INJECTED + 0.5) * T_REF
     assert f"Vl_gate l_gate 0 pwl(0 0 {free_after:.4e} 0" in deck
@@ -377,9 +378,18 @@ def test_zero_error_code_flat():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_memory_at_lock(order):
-    results = [(-20 * PS, 1.4e-9, np.array([-4.0, 2.0, 1.0]) * PS),
-               (60 * PS, 1.4e-9, np.array([28.0, 2.0, 3.0]) * PS)][::order]
-    assert loop.memory_at_lock(results) == pytest.approx(np.array([4.0, 2.0, 1.5]) * PS)
+    results = [(-20 * PS, 1.4e-9, np.array([-4.0, 2.0, 1.0]) * PS, -18 * PS),
+               (60 * PS, 1.4e-9, np.array([28.0, 2.0, 3.0]) * PS, 66 * PS)][::order]
+    memory, moved, slope = loop.memory_at_lock(results)
+    assert memory == pytest.approx(np.array([4.0, 2.0, 1.5]) * PS)
+    assert moved == pytest.approx(3 * PS)
+    assert slope == pytest.approx(np.array([32.0, 0.0, 2.0]) / 84)
+
+
+def test_memory_at_lock_needs_two_moves():
+    results = [(-20 * PS, 1.4e-9, np.zeros(3), 5 * PS), (60 * PS, 1.4e-9, np.ones(3) * PS, 5 * PS)]
+    with pytest.raises(BenchError, match="move is the same"):
+        loop.memory_at_lock(results)
 
 
 def test_fit_codes_inside_the_dac():
@@ -579,7 +589,8 @@ def linear_ring(centre):
     """injected_runs of a ring at 600 MHz + 0.2 MHz a code whose replaced cycle is 2.5 ps long a code above centre."""
     def runs(work, setup, codes):
         runs.codes.append(tuple(codes))
-        return [(2.5 * PS * (code - centre), 1 / (600e6 + 0.2e6 * code), MEMORY) for code in codes]
+        return [(2.5 * PS * (code - centre), 1 / (600e6 + 0.2e6 * code), MEMORY + 0.1 * PS * code * np.ones(3),
+                 2.0 * PS * (code - centre) + 1.5 * PS) for code in codes]
     runs.codes = []
     return runs
 
@@ -595,7 +606,9 @@ def test_local_fit(tmp_path, monkeypatch, centre, pairs):
     assert fitted["band_low_mhz"][4] == pytest.approx(600.0, abs=1e-3)
     assert fitted["band_high_mhz"][4] == pytest.approx(600.0 + 0.2 * 1023, abs=1e-3)
     assert fitted["band_low_mhz"][3] == 500.0
-    assert fitted["injected_period_error_ps"] == pytest.approx([8.0, -3.0, 1.0])
+    assert fitted["injected_period_error_ps"] == pytest.approx(list(MEMORY / PS + 0.1 * centre), abs=1e-3)
+    assert fitted["injected_moved_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert fitted["injected_period_slope"] == pytest.approx([0.05] * 3)
     assert json.loads(path.read_text()) == fitted
 
 
@@ -709,3 +722,52 @@ def test_judge_fails_on_a_short_trace(tmp_path):
     waveform = Waveform(["time"], np.linspace(0, 1e-7, 20)[:, None])
     with pytest.raises(BenchError, match="needed"):
         loop.judge([(waveform, short, tmp_path)], {"code": 32000}, {"locked": 1}, tmp_path, False, VDD)
+
+
+# SHARED RUNS
+def shared_setup(tmp_path, monkeypatch):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    cells.write_text(".subckt dac A B\nR1 A B 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return tmp_path / "run" / "spec" / "loop" / "tt"
+
+
+def test_shared_run_makes_a_result_once_for_equal_decks(tmp_path, monkeypatch):
+    work = shared_setup(tmp_path, monkeypatch)
+    made = []
+
+    def make(value):
+        made.append(value)
+        return value
+
+    assert loop.shared_run(work, "injected", ["deck a"], lambda: make([1.5, 2.5])) == [1.5, 2.5]
+    assert loop.shared_run(work.parent / "fast", "injected", ["deck a"], lambda: make([9.0])) == [1.5, 2.5]
+    assert loop.shared_run(work, "injected", ["deck b"], lambda: make([3.0])) == [3.0]
+    assert loop.shared_run(work, "free_bias", ["deck a"], lambda: make(0.7)) == 0.7
+    assert made == [[1.5, 2.5], [3.0], 0.7]
+
+
+def test_shared_run_outside_a_signoff_run_always_makes(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch)
+    made = []
+    for _ in range(2):
+        loop.shared_run(tmp_path / "alone", "injected", ["deck a"], lambda: made.append(1) or 1)
+    assert made == [1, 1]
+
+
+def test_shared_run_rereads_a_garbled_store_as_an_error(tmp_path, monkeypatch):
+    work = shared_setup(tmp_path, monkeypatch)
+    loop.shared_run(work, "injected", ["deck a"], lambda: 1.0)
+    stored = next((tmp_path / "run" / "shared_results").glob("injected-*.json"))
+    stored.write_text("{not json")
+    with pytest.raises(loop.shared_results.SharedError):
+        loop.shared_run(work, "injected", ["deck a"], lambda: 2.0)
+
+
+# LOCAL FIT REACH
+@pytest.mark.parametrize("centre, again", [(543.0, False), (511.0, False), (479.0, False), (478.9, True),
+                                           (607.0, False), (607.1, True), (200.0, True)])
+def test_refit_only_for_a_lock_code_far_outside(centre, again):
+    assert loop.needs_refit((511, 575), centre) is again

@@ -159,11 +159,11 @@ def test_bisection_balance_outside_window(data_first):
 
 
 # FIGURES
-def plan_cycles(ref_step=1.0 * PS, osc_step=1.1 * PS, drift=0.0):
+def plan_cycles(ref_step=1.0 * PS, osc_step=1.1 * PS, drift=0.0, plan=pdmux.PLAN):
     """Cycles that follow the plan: ref and osc delays grow linearly with the code, and
     both code-0 delays drift by `drift` a cycle."""
     cycles = []
-    for index, (kind, code) in enumerate(pdmux.PLAN):
+    for index, (kind, code) in enumerate(plan):
         refb, osc = 100 * NS * index, 100 * NS * index + 30 * PS
         clkb = refb + 400 * PS + code * ref_step + index * drift
         datab = osc + 420 * PS + code * osc_step + index * drift
@@ -231,6 +231,18 @@ def test_figures_wrong_plan():
     cycles[3]["code"] = 8
     with pytest.raises(pdmux.BenchError, match="plan"):
         pdmux.figures(cycles, balance=0)
+    with pytest.raises(pdmux.BenchError, match="plan"):
+        pdmux.figures(plan_cycles(plan=pdmux.SAMPLE_PLAN), balance=0)
+
+
+def test_sample_plan_figures():
+    full, _ = pdmux.figures(plan_cycles(), balance=5 * PS)
+    short, curve = pdmux.figures(plan_cycles(plan=pdmux.SAMPLE_PLAN), balance=5 * PS, plan=pdmux.SAMPLE_PLAN)
+    for name in ("offset_signed_ps", "trim_ref_ps", "trim_osc_ps", "trim_ps", "t_mux_inj_ps", "pd_skew_ps"):
+        assert short[name] == pytest.approx(full[name], abs=1e-6)
+    assert list(curve) == [-127, 0, 127]
+    _, drifting = pdmux.figures(plan_cycles(drift=0.7 * PS, plan=pdmux.SAMPLE_PLAN), balance=0, plan=pdmux.SAMPLE_PLAN)
+    assert drifting[0] - drifting[127] == pytest.approx(127.0, abs=1e-6)
 
 
 def test_aim_moves_by_skew_error_and_code_step():
@@ -349,11 +361,12 @@ def test_unknown_corner(tmp_path, monkeypatch):
         pdmux.main()
 
 
-def test_code_schedule_sets_each_cycle():
+@pytest.mark.parametrize("plan", [pdmux.PLAN, pdmux.SAMPLE_PLAN])
+def test_code_schedule_sets_each_cycle(plan):
     for side in ("cr", "co"):
         for bit in range(pdmux.CODE_BITS):
-            points = pdmux.code_points(side, bit, VDD)
-            for cycle, (_, code) in enumerate(pdmux.PLAN, start=pdmux.FIRST_CYCLE):
+            points = pdmux.code_points(side, bit, VDD, plan)
+            for cycle, (_, code) in enumerate(plan, start=pdmux.FIRST_CYCLE):
                 at = pdmux.nominal(cycle) - 1e-9
                 level = np.interp(at, [p[0] for p in points], [p[1] for p in points])
                 assert level == pytest.approx(VDD * ((code >> bit) & 1))
@@ -383,3 +396,53 @@ def test_longest_latch_decision(order):
         cycle["resolve"] = resolve
     values, _ = pdmux.figures(cycles, balance=0)
     assert values["pd_resolve_ps"] == pytest.approx(max(resolves) / PS, abs=1e-6)
+
+
+# PLAN CHOICE
+def test_plan_for_seed():
+    assert pdmux.plan_for("") is pdmux.PLAN
+    assert pdmux.plan_for("1") is pdmux.SAMPLE_PLAN
+    assert pdmux.plan_for("10007") is pdmux.SAMPLE_PLAN
+
+
+@pytest.mark.parametrize("seed", ["0", "-2", "1.5", "seven", " 3", "3\n"])
+def test_plan_for_garbled_seed(seed):
+    with pytest.raises(pdmux.BenchError, match="not a sample number"):
+        pdmux.plan_for(seed)
+
+
+def bench_environment(tmp_path, monkeypatch, seed):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    cells.write_text(".subckt dtc a b\n.ends\n")
+    for name, value in (("HEADER", header), ("NETLIST", cells), ("DIR", tmp_path / "run"), ("CORNER", "tt"),
+                        ("SEED", seed)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    return tmp_path / "run"
+
+
+@pytest.mark.parametrize("seed, plan", [("", pdmux.PLAN), ("4", pdmux.SAMPLE_PLAN)])
+def test_main_runs_the_plan_of_its_seed(tmp_path, monkeypatch, capsys, seed, plan):
+    run_dir = bench_environment(tmp_path, monkeypatch, seed)
+    taken = []
+
+    def measure(folder, vdd, band, plan=pdmux.PLAN):
+        taken.append(plan)
+        values, curve = pdmux.figures(plan_cycles(plan=plan), balance=0, plan=plan)
+        return values, curve, 7e8, band, 480
+    monkeypatch.setattr(pdmux, "measure", measure)
+    pdmux.main()
+    assert taken == [plan]
+    assert "trim_ps = 127.000" in capsys.readouterr().out
+    assert (run_dir / "dtc_curve.csv").is_file() == (plan is pdmux.PLAN)
+
+
+def test_main_garbled_seed(tmp_path, monkeypatch):
+    bench_environment(tmp_path, monkeypatch, "x1")
+
+    def measure(*_):
+        raise AssertionError("the bench ran on a garbled seed")
+    monkeypatch.setattr(pdmux, "measure", measure)
+    with pytest.raises(SystemExit, match="SIGNOFF_SEED is 'x1'"):
+        pdmux.main()

@@ -138,6 +138,8 @@ def test_ring_sweep_reads_a_shared_result(tmp_path, monkeypatch):
 def test_pdmux_reads_a_shared_result(tmp_path, monkeypatch, capsys):
     import pdmux
 
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(HEADER)
     cells.write_text(CELLS)
