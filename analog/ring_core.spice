@@ -4,20 +4,13 @@
 XMsn SELB SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMsp SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
-* DELAYED SELECT
-* The INJ side is enabled from SELD, a stage behind SELB, so that the OSC side takes OUT over
-* before the INJ side lets go when SEL falls. With SEL on the INJ NAND, both NAND outputs were
-* high for a moment and OUT dipped to half the supply after every injected edge.
-XMtn SELD SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMtp SELD SELB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-
 * INPUT NANDS
 * Each input drives one enabled and one disabled NAND whatever SEL is, so its load does not
 * move with SEL. Data sits on the top device, whose source is already low when it switches.
 XMan1 NINJ INJ an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMan2 an SELD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMan2 an SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMap1 NINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMap2 NINJ SELD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap2 NINJ SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn1 NOSC OSC bn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 bn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbp1 NOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,9 +22,9 @@ XMcn2 cn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMcp1 DINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcp2 DINJ SELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdn1 DOSC OSC dn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn2 dn SELD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn2 dn SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp1 DOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp2 DOSC SELD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp2 DOSC SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT NAND
 * Two stacks in opposite order give NINJ and NOSC the same pull-down delay.
@@ -48,7 +41,6 @@ Cw_nosc NOSC VSS 1f
 Cw_dinj DINJ VSS 0.5f
 Cw_dosc DOSC VSS 0.5f
 Cw_selb SELB VSS 1.5f
-Cw_seld SELD VSS 1.5f
 .ends ring_core_mux
 
 .subckt ring_core_stage VDD VSS IN PG NG B0 B1 B2 B3 B4 OUT

@@ -412,10 +412,10 @@ def local_fit(work, setup, params_path, band, code):
     low, high = local_line(codes, [result[1] for result in results])
     params["band_low_mhz"][band] = round(low, 4)
     params["band_high_mhz"][band] = round(high, 4)
+    # The slope is printed but not given to the model yet: with it the model's cycle after the
+    # step matched the transistors at tt, but it has not run through the loop at every corner.
     memory, moved, slope = memory_at_lock(results)
     params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
-    params["injected_moved_ps"] = round(moved * 1e12, 3)
-    params["injected_period_slope"] = [round(float(value), 5) for value in slope]
     params["sources"]["local_fit"] = str(work / "injected_*")
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     for value, (error, period, after, move) in zip(codes, results):

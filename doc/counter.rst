@@ -136,11 +136,6 @@ CLK through a ``buf_2``, as at the replaced edge. TC drives a ``buf_2`` input
 and 2 fF. The power is that of the counter supply alone. Each corner is one
 run of ``ngspice -b counter.sp`` beside the corner's signoff header.
 
-These runs were made before the multiplexer gained SELD, when SEL also drove
-the INJ NAND and the OSC dummy. SEL now drives only the SELB inverter, so the
-SEL figures below are those of a heavier load and were not run again. The
-ring bench's window margins come from the present multiplexer.
-
 ===========================================  ======  ======  ======  ==========
 Figure                                       tt      slow    fast    ss, -40 °C
 ===========================================  ======  ======  ======  ==========

@@ -162,7 +162,7 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - The step agreement compares the injected step itself with wander of unsettled runs, and
        the model lacks the ring's period memory after an injected edge.
      - Major
-     - The step agreement compares settled runs over the step cycle and the cycles after it, and the model carries the ring's period after an injected edge and its change with the edge's move, both measured on transistors by the loop bench's local fit.
+     - The step agreement compares settled runs over the step cycle and the cycles after it, and the model carries the ring's period after an injected edge, measured on transistors by the loop bench's local fit. The fit also prints the period's change with the edge's move, which the model does not take yet (``doc/loop.rst``).
      - ``agreement`` from the ``loop`` bench at every corner; ``tests/test_model.py`` shows that a model with injection strength 0.8 or 0.5 misses the 20 % bar against a recorded transistor step response.
    * - 20
      - ngspice exits 0 after an aborted transient, and the bench measured a lock run that

@@ -372,7 +372,10 @@ The model's step response had no dip after the step.
   e15ce3d (``signoff sim``, schematic) the cycle after the step read -9.8 ps on transistors against
   -1.1 ps in the model. The local fit now also takes the move at the lock code and the slope of
   each period with the move from its two codes, as the model bench does from its own injected
-  run. The model rerun from that run's parameters with the slope gave -10.3 ps in that cycle.
+  run, and prints them. The model rerun from that run's parameters with the slope gave -10.3 ps
+  in that cycle. With the multiplexer change of the ring core notes (open, design failures) and
+  the slope, the bench gave 13.0 % at tt and 9.4 % at fast. The slope is not handed to the
+  model yet, because the loop has not run with it at every corner on the present multiplexer.
   The step agreement moved only from 20.04 to 20.28 % on that run, because from the fourth
   cycle after the step the transistor cycles stay 4 to 10 ps below their mean before the step
   while the model's return to it, and the detector called the ring late in every one of them.

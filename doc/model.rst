@@ -541,17 +541,17 @@ Design failures
   the cold starts above against 3.2 µs in the budget. Ending acquisition with
   a falling gain, or on the mean code of its last cycles, would recover most
   of it. The change belongs to the integral path in ``rtl/`` and is not made.
-- With the period memory, calibration settled 8 to 10 ps short in every
+- Open: with the period memory, calibration settles 8 to 10 ps short in every
   run above, at the 10 ps limit of the calibrated offset. A post-gate sample
   follows N free-running periods, while in an injected cycle the first
   periods carry the memory (8.9 ps in all at tt with no move), so step one
   balances the detector that far from the injected edge. The calibration
   would have to allow for the memory, for example by a DBT offset measured on
   transistors. A settling run of the model without the memory gave −0.8 ps.
-  Most of that memory came from a hazard in the multiplexer, and the next
-  item gives the cause and the fix.
-- At fast, calibration settled about 30 ps short, and the cause lay in the
-  ring core's multiplexer rather than in the model or the logic. In
+  Most of that memory comes from a hazard in the multiplexer, and the next
+  item gives the cause and a fix that still fails at slow.
+- Open: at fast, calibration settles about 30 ps short, and the cause lies in
+  the ring core's multiplexer rather than in the model or the logic. In
   ``signoff sim signoff/jarim.toml model --corner fast`` at e15ce3d (model,
   block runs on the schematic) the settling run ended at OTW 30 and DBT −8
   with an offset of −30.7 ps and failed the 30 ps lock bound. The four cold
@@ -586,9 +586,8 @@ Design failures
   starts ended locked at OTW 9 to 11 with −0.5 to −1.9 ps. A settling run at
   tt with the memory of the hand run and the parameters of the tt bench run at
   e15ce3d ended locked at OTW 7 and DBT 33 with −3.2 ps, against −8.8 ps with
-  the earlier memory. The ring core now has that second inverter (SELD in
-  ``analog/ring_core.spice``), and the sign-off figures with it are in the
-  README.
+  the earlier memory. With that inverter the loop at slow stopped injecting
+  (ring core notes, design failures), so it is not in the ring core yet.
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.

@@ -66,11 +66,7 @@ Calibration and Two-Step Hybrid Phase Offset Calibration* (Section VI-B). A plai
 multiplexer loads INJ and OSC differently depending on SEL, because the gate capacitance of
 the data input depends on whether the other input of its NAND is high. Each input therefore
 drives one enabled NAND and one dummy NAND with the opposite select, so either input sees one
-enabled and one disabled gate in both states of SEL. SELB is made inside the cell, and SELD,
-one inverter after SELB, enables the INJ NAND and the OSC dummy. When SEL falls after the
-injected edge, the OSC side therefore takes OUT over before the INJ side lets go, and OUT stays
-high. Where SEL rises, OUT has just fallen, so the moment in which neither side is enabled
-leaves OUT where it is.
+enabled and one disabled gate in both states of SEL. SELB is made inside the cell.
 
 - The NMOS are ``nfet_01v8_lvt`` for speed. The PMOS are ``pfet_01v8`` because the lvt PMOS
   needs 0.35 µm length.
@@ -343,15 +339,22 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   scratch run and 22.8 % in the ring bench.
 - A ``pfet_01v8`` diode of 16 µm / 0.3 µm needed 1.2 V of gate drive at 160 µA, which put
   ICTRL at 0.6 V, under the DAC's 0.9 V. The diode and starve PMOS are now lvt devices.
-- The first multiplexer took SEL straight into the INJ NAND. When SEL fell after the injected
-  edge, NINJ rose at once while NOSC fell only after the SELB inverter, so for that moment
-  both NAND outputs were high and OUT dipped to 0.78 to 0.87 V at fast (0.87 to 0.95 V at tt).
-  The first stage stalled in the dip, and the next edge came about 30 ps late at fast and 9 ps
-  late at tt whatever the reference did. A gated cycle has no select pulse, so step one
-  balanced the free-running ring and left the injected loop that far off (model notes, design
-  failures). SELD, a second inverter after SELB, now enables the INJ side. In hand runs of the
-  loop's injected deck the period after the injected edge came 7.7 ps late at fast and 0.4 ps
-  at tt with no move, against 27.1 and 9.4 ps before.
+- Open: the multiplexer takes SEL straight into the INJ NAND. When SEL falls after the
+  injected edge, NINJ rises at once while NOSC falls only after the SELB inverter, so for that
+  moment both NAND outputs are high and OUT dips to 0.78 to 0.87 V at fast (0.87 to 0.95 V at
+  tt). The first stage stalls in the dip, and the next edge comes about 30 ps late at fast and
+  9 ps late at tt whatever the reference does. A gated cycle has no select pulse, so step one
+  balances the free-running ring and leaves the injected loop that far off (model notes, design
+  failures), which is why the loop misses its offset and lock rows at fast. A second inverter
+  after SELB (SELD) that enables the INJ NAND and the OSC dummy took the period after the
+  injected edge from 27.1 to 7.7 ps at fast and from 9.4 to 0.4 ps at tt with no move, in hand
+  runs of the loop's injected deck. With it, ``signoff sim signoff/jarim.toml loop`` gave
+  0.09 ps, -71.0 dBc, a step agreement of 13.0 % and lock at tt, and 0.31 ps, -49.1 dBc,
+  9.4 % and lock at fast (schematic, commit b5c1bc1). At slow the same change stopped
+  injection altogether: in the loop bench's injected runs the OUT edges drifted through the
+  reference cycle at the free-running period, 149 to 1191 ps after the REF edge. The cause at
+  slow has not been found, so the change is not in the ring core. The select window at slow
+  (ring bench, window deck with the multiplexer nodes saved) is the next run to make.
 - The first sweep found OUT stuck low. The counter's keeper held SEL high from the
   operating point, so the multiplexer waited for a reference that the bench did not send.
   The bench now pulses RSTB low for 0.3 ns at the start of every run.
