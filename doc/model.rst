@@ -586,8 +586,9 @@ Design failures
   starts ended locked at OTW 9 to 11 with −0.5 to −1.9 ps. A settling run at
   tt with the memory of the hand run and the parameters of the tt bench run at
   e15ce3d ended locked at OTW 7 and DBT 33 with −3.2 ps, against −8.8 ps with
-  the earlier memory. With that inverter the loop at slow stopped injecting
-  (ring core notes, design failures), so it is not in the ring core yet.
+  the earlier memory. With that inverter the loop bench's injected runs at
+  slow never locked, because their first select window opened while REF was
+  high (ring core notes, design failures), so it is not in the ring core yet.
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.

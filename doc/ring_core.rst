@@ -350,11 +350,18 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   injected edge from 27.1 to 7.7 ps at fast and from 9.4 to 0.4 ps at tt with no move, in hand
   runs of the loop's injected deck. With it, ``signoff sim signoff/jarim.toml loop`` gave
   0.09 ps, -71.0 dBc, a step agreement of 13.0 % and lock at tt, and 0.31 ps, -49.1 dBc,
-  9.4 % and lock at fast (schematic, commit b5c1bc1). At slow the same change stopped
-  injection altogether: in the loop bench's injected runs the OUT edges drifted through the
-  reference cycle at the free-running period, 149 to 1191 ps after the REF edge. The cause at
-  slow has not been found, so the change is not in the ring core. The select window at slow
-  (ring bench, window deck with the multiplexer nodes saved) is the next run to make.
+  9.4 % and lock at fast (schematic, commit b5c1bc1). At slow the loop bench's injected runs
+  on that commit never locked: the OUT edges drifted through the reference cycle at the
+  free-running period, 149 to 1191 ps after the REF edge, so the change is not in the ring core.
+  A rerun of one of them (code 467) with the multiplexer nodes saved shows why. The first
+  select window after reset opened at 14.31 ns, while REF was still high from its edge at
+  10.17 ns, so the INJ NAND passed REF's level as soon as SELD rose and OUT rose at once, and
+  every later window, 7 free-running periods on, opened inside REF's high phase again. The
+  multiplexer injects REF's level, not its edge, so a window that opens while REF is high
+  re-times the ring to the window. The earlier multiplexer has the same hazard, and the ring
+  bench's window deck at slow with SELD (band 5, code 470) aligned at its second window and
+  gave margins of 385 and 468 ps. A window that can open only while REF is low, or an
+  injected pulse made from REF's rising edge, would close the hazard. Neither is built yet.
 - The first sweep found OUT stuck low. The counter's keeper held SEL high from the
   operating point, so the multiplexer waited for a reference that the bench did not send.
   The bench now pulses RSTB low for 0.3 ns at the start of every run.
