@@ -223,4 +223,4 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        start-code search.
      - Major
      - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run. Then a DAC whose unary cells decode in their steering switches (326 transistors in place of 450), ``bypass`` in the ring sweep, the injected, free-running and ``.noise`` runs of a corner shared by the loop and fallback benches, the band capacitor fault aimed at the tt copy of the overlap row, and the model bench's five runs side by side.
-     - The wall time that ``.ci/run`` prints. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).
+     - The wall time that ``.ci/run`` prints: 3560 s to the end of ``signoff run`` in the clean-clone run at eb8e25d, against 4724 s at 727f919. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).

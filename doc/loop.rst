@@ -119,6 +119,14 @@ DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms
 Results
 -------
 
+In the clean-clone CI run at eb8e25d, with the DAC's unary cells decoding in their switches and
+the injected, free-running and detector runs shared with the fallback bench, the bench gave
+offsets of 6.11, 6.27 and 26.32 ps, spurs of -46.44, -52.86 and -36.20 dBc, step agreements of
+26.02, 31.82 and 32.60 %, lock 1, 1 and 0 and step one 1, 1 and 0 at tt, slow and fast, in 2305,
+2329 and 3582 CPU s. The model's settling run ended at +19.7, +4.2 and +24.2 ps. At fast the
+step-one run started above balance (OTW 58) got post-gate samples of 0, 0, 1, 1, a tie, and did
+not move OTW. The fallback bench at tt gave +12.53 ps and -35.41 dBc in 378 CPU s.
+
 The two-run form ran as ``signoff sim signoff/jarim.toml loop --corner tt``, ``--corner slow``
 and ``--corner fast`` (and ``fallback --corner tt``) on the schematic with estimated wire loads,
 on the blocks and logic of this revision, with the machine running other benches beside them.

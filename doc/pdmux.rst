@@ -261,6 +261,14 @@ uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 Results
 -------
 
+In the clean-clone CI run at eb8e25d, on the DAC whose unary cells decode in
+their steering switches, the corners gave untrimmed offsets of 6.90, 1.10 and
+12.34 ps and trims on the weaker side of 151.0, 126.4 and 158.2 ps at tt, slow
+and fast. The 10 mismatch samples at tt ran the short plan below and gave
+offsets of 0.66 to 15.15 ps and trims of 143.3 to 172.5 ps in 171 to 197 CPU
+s each, so the weakest trim (126.4 ps, slow) is 8.3 times the largest offset
+(15.15 ps, sample 8). The tables below come from the earlier DAC cells.
+
 Schematic with estimated wire loads, on the DTC with the 8 um reset and the
 bench described above. The slow and fast corners come from ``signoff sim
 signoff/jarim.toml pdmux --corner slow,fast --samples 0 -j 2``, tt and its 10
