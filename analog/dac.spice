@@ -106,9 +106,9 @@ Cw_low LOW_BIAS VSS 5f
 .subckt dac_unary VDD VSS BIAS ICTRL HIGH LOW COLUMN HIGHB LOWB COLUMNB
 XN_source TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four 8 LSB units
 XN_low ICTRL LOW OUT_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the binary cells' switch
-XN_high OUT_MID HIGH TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XN_column OUT_MID COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XN_dump_high DUMP_MID HIGHB TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN_high OUT_MID HIGH TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; four times LOW, a few mV of drop
+XN_column OUT_MID COLUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; as HIGH, so either path drops the same
+XN_dump_high DUMP_MID HIGHB TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, twice the binary switch
 XN_dump_low VDD LOWB DUMP_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XN_dump_column VDD COLUMNB DUMP_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends dac_unary

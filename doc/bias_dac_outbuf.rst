@@ -85,13 +85,14 @@ cell is on for LOW and (HIGH or COLUMN), with LOW = ROW(r) and HIGH = ROW(r+1):
 
 A unary cell has seven transistors instead of the eleven of a cell with its own AOI21 and
 inverter, and the DAC 326 instead of 450. The ring sweep deck of bands 0 and 1 at tt took 28.2
-CPU s against 35.9 with the earlier cells, and 38.8 against 46.2 without ``bypass`` (runs side by
-side on one machine), with the same periods to 0.01 %. The binary cells keep two inverters,
+CPU s against 35.9 with the earlier cells, and 38.8 against 46.2 without ``bypass`` (schematic,
+scratch runs of that deck on 2026-12-21, side by side on one machine), with the same periods to
+0.01 %. The binary cells keep two inverters,
 because the delta-sigma modulator toggles them every reference cycle.
 
 Figures from ``benches/dac.sp`` (schematic, plain ngspice, one run a corner beside that
-corner's signoff header, on the unary cells described above; the headers of the crossed corners
-come from ``benches/crossings.py``). The bench uses the ``bias`` block, so it measures the whole chain.
+corner's signoff header, on the unary cells of commit efb7c70, run on 2026-12-21; the headers
+of the crossed corners come from ``benches/crossings.py``). The bench uses the ``bias`` block, so it measures the whole chain.
 Codes come from a DC sweep, and every bit passes a kit buf_2. The load is the starve mirror
 input of ``ring_core``, a diode-connected pfet_01v8_lvt of four W=10 L=0.5 devices. The
 compliance columns move ICTRL by -0.2 V and +0.4 V with a series source. ``dnl_max_lsb`` is

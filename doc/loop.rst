@@ -387,7 +387,7 @@ The model's step response had no dip after the step.
   The step agreement moved only from 20.04 to 20.28 % on that run, because from the fourth
   cycle after the step the transistor cycles stay 4 to 10 ps below their mean before the step
   while the model's return to it, and the detector called the ring late in every one of them.
-  That slow part is not in the model yet. It is not the ring's own: the same deck with the logic
+  That slow part is not in the model yet. It is not the ring's own: a scratch run (schematic, the header and cells of that tt run) of the deck with the logic
   held at that run's codes (band 6, DAC 472, OTW 9) and injection on, stepped at cycle 8, read
   -18.6 ps in the cycle after the step and then -4.3 to -7.0 ps in the next ten, against -7.5 to
   -11.6 ps in the four cycles before it, while the ring was still settling from its start. The

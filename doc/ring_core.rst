@@ -231,7 +231,8 @@ transistors take about two thirds of every time step: a 5.7 ns run at band 0, tt
 with the DAC and 8.1 s with an ideal current source in its place. The DAC's unary cells now
 decode in their steering switches (326 transistors in all, see the DAC notes), and the sweep
 runs with ``bypass``, which skips the devices that stand still. Together they took the deck of
-bands 0 and 1 at tt from 46.2 to 28.2 CPU s (side by side on one machine).
+bands 0 and 1 at tt from 46.2 to 28.2 CPU s (schematic, scratch runs on 2026-12-21, side by side
+on one machine).
 
 Ring bench
 ----------
@@ -304,9 +305,11 @@ netlist, all 64 figures stayed within 0.38 % of the run without it (band 29 at c
 ``python3 benches/ring.py`` with ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` set to the header
 and netlist of the tt run, while the machine ran eight to twelve ngspice sessions, as for
 the table. With the DAC's decode now in its steering switches, ``bypass`` took the deck of
-bands 0 and 1 at tt from 38.8 to 28.2 CPU s (side by side on one machine), because the DAC's
-static decode no longer dominates every time point, so the sweep runs with it. Its effect stays
-within the 0.4 % repeatability of a figure averaged over one counter period. A sweep with
+bands 0 and 1 at tt from 38.8 to 28.2 CPU s (schematic, scratch runs on 2026-12-21, side by side
+on one machine), because the DAC's static decode no longer dominates every time point, so the
+sweep runs with it. In the full-sweep comparison above its effect stayed within the 0.4 %
+repeatability of a figure averaged over one counter period, and the two-band runs moved the
+periods by 0.01 %; the full sweep was not compared again on the present DAC. A sweep with
 tighter figures first needs a settled and step-converged reference to compare against, with
 more steps a cycle and more start-up cycles than the bench uses now.
 
