@@ -4,23 +4,39 @@
 XMsn SELB SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMsp SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
+* INJECTION ARM
+* The INJ side is enabled from ARM, not SEL. ARM rises only while INJ is low inside the window,
+* so a window that opens while the reference is still high holds OUT low until the next
+* reference edge instead of passing REF's level at once; and ARM falls two gates after SEL,
+* one gate after the OSC side has taken OUT over, so OUT does not dip when the window closes.
+* ARMB = not (SEL and (DINJ or ARM)), an OAI21 with ARM fed back; DINJ is not INJ while ARM is low.
+XMrn1 ARMB SEL rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series with the SEL device, as strong as the SELB inverter
+XMrn2 rn DINJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMrn3 rn ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMrp1 ARMB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; the close path: one device, as fast as the SELB inverter's rise
+XMrp2 ARMB DINJ rp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; held state only, kept small
+XMrp3 rp ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the INJ NAND as SELB drives the OSC NAND
+XMip ARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+
 * INPUT NANDS
 * Each input drives one enabled and one disabled NAND whatever SEL is, so its load does not
 * move with SEL. Data sits on the top device, whose source is already low when it switches.
 XMan1 NINJ INJ an VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMan2 an SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMan2 an ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMap1 NINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMap2 NINJ SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMap2 NINJ ARM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn1 NOSC OSC bn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbn2 bn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbp1 NOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbp2 NOSC SELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DUMMY NANDS
+* The INJ dummy, enabled from ARMB, also gives the arm its inverted reference.
 XMcn1 DINJ INJ cn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcn2 cn SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcn2 cn ARMB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcp1 DINJ INJ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcp2 DINJ SELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcp2 DINJ ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdn1 DOSC OSC dn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdn2 dn SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp1 DOSC OSC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,6 +57,8 @@ Cw_nosc NOSC VSS 1f
 Cw_dinj DINJ VSS 0.5f
 Cw_dosc DOSC VSS 0.5f
 Cw_selb SELB VSS 1.5f
+Cw_arm ARM VSS 1.5f
+Cw_armb ARMB VSS 1f
 .ends ring_core_mux
 
 .subckt ring_core_stage VDD VSS IN PG NG B0 B1 B2 B3 B4 OUT

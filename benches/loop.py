@@ -412,10 +412,10 @@ def local_fit(work, setup, params_path, band, code):
     low, high = local_line(codes, [result[1] for result in results])
     params["band_low_mhz"][band] = round(low, 4)
     params["band_high_mhz"][band] = round(high, 4)
-    # The slope is printed but not given to the model yet: with it the model's cycle after the
-    # step matched the transistors at tt, but it has not run through the loop at every corner.
     memory, moved, slope = memory_at_lock(results)
     params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
+    params["injected_moved_ps"] = round(moved * 1e12, 3)
+    params["injected_period_slope"] = [round(float(value), 5) for value in slope]
     params["sources"]["local_fit"] = str(work / "injected_*")
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     for value, (error, period, after, move) in zip(codes, results):
@@ -578,15 +578,17 @@ def main(argv=None):
     setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
              "band": band, "code": int(round(code)) << FRACTION_BITS, "otw": 0, "dbt": 0, "cal_state": 2,
              "step_cycle": None, "step_ps": STEP_PS}
-    with ThreadPoolExecutor(2) as pool:
+    # The detector's .noise run is needed only by the transistor loop, so it runs beside the
+    # free-running and injected runs.
+    with ThreadPoolExecutor(1) as pool:
         noise = pool.submit(detector_noise, work, vdd)
         setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
+        say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
+        params = local_fit(work, setup, params_path, band, code)
         noise_v, paths = noise.result()
-    say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
     say(f"detector input noise {noise_v * 1e6:.1f} uV rms (DATA stage {paths['data'] * 1e6:.1f}, "
         f"CLK stage {paths['clock'] * 1e6:.1f}), .noise in {work / 'detector_noise'}")
     print(f"detector_noise_uv = {noise_v * 1e6:.2f}")
-    params = local_fit(work, setup, params_path, band, code)
     dac = int(round((lock_target_mhz(params) - params["band_low_mhz"][band])
                     / (params["band_high_mhz"][band] - params["band_low_mhz"][band]) * FULL_SCALE))
     if not 0 <= dac <= FULL_SCALE:

@@ -366,8 +366,38 @@ def main(argv=None):
         ring.result(), pdmux.result()
     build_logic(work)
 
+    # NOISE BUDGET
+    # It reads only the band lines of the fit, which the period memory does not change, so it
+    # runs from its own copy of the first fit beside the injected run and the model runs.
+    first_fit = fit(work, corner)
+    params = json.loads(first_fit.read_text())
+    budget_params = work / "budget_params.json"
+    shutil.copyfile(first_fit, budget_params)
+    budget_log = open(work / "budget.log", "w")
+    budget = subprocess.Popen([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(budget_params),
+                               "--work", str(work / "budget")], cwd=ROOT, stdout=subprocess.PIPE,
+                              stderr=budget_log, text=True)
+
+    try:
+        budget_out = memory_and_model_runs(args, work, corner, params, vdd, budget)
+    except BaseException:
+        budget.kill()
+        budget.wait()
+        raise
+    budget_log.write(budget_out)
+    budget_log.close()
+    if budget.returncode:
+        raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
+    for name, value in figures_in(budget_out).items():
+        if name != "cpu_s":
+            print(f"{name} = {value:g}")
+    print(f"cpu_s = {cpu_of_children():.1f}")
+    return 0
+
+
+def memory_and_model_runs(args, work, corner, params, vdd, budget):
+    """Period memory, then the settling run and cold starts, printed; returns the budget's output."""
     # PERIOD MEMORY
-    params = json.loads(fit(work, corner).read_text())
     memory, moved, slope = injected_memory(work, params, vdd)
     for index, value in enumerate(memory, start=1):
         print(f"injected_period_error_{index}_ps = {value:.3f}")
@@ -378,53 +408,33 @@ def main(argv=None):
         record_step(work, params, vdd, Path(args.record_step).resolve())
     params_path = fit(work, corner, (memory, moved, slope))
 
-    # NOISE BUDGET
-    # It needs only the fitted parameters, so it runs beside the settling run and cold starts.
-    budget_log = open(work / "budget.log", "w")
-    budget = subprocess.Popen([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(params_path),
-                               "--work", str(work / "budget")], cwd=ROOT, stdout=subprocess.PIPE,
-                              stderr=budget_log, text=True)
-
-    try:
-        # SETTLING RUN AND COLD STARTS
-        runs = [("settle", ["--n", str(N), "--mode", "cal"])]
-        runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
-        figures = model_runs(work, params_path, runs)
-        settle = figures["settle"]
-        if settle.get("failed"):
-            raise ModelBenchError(f"the settling run failed, see {work / 'settle' / 'run.log'}")
-        for name in ("locked", "spo_ps"):
-            if name not in settle:
-                raise ModelBenchError(f"the settling run printed no {name}")
-            print(f"model_{name} = {settle[name]:g}")
-        codes = json.loads((work / "settle" / "codes.json").read_text())
-        print(f"model_otw = {codes['otw']}")
-        print(f"model_dbt = {codes['dbt']}")
-        times, worst, unfinished = worst_cold_start(figures)
-        for n, value in times.items():
-            print(f"cold_start_n{n}_us = {value:.3f}")
-        for n in unfinished:
-            say(f"the cold start at N = {n} had not ended calibrated and locked when its run ended, "
-                f"{times[n]:.2f} us after reset; that length stands as its time (see cold_{n}/run.log)")
-        print(f"cold_start_unfinished = {len(unfinished)}")
-        say(f"slowest cold start at N = {worst}")
-        print(f"cold_start_us = {times[worst]:.3f}")
-        if args.plot:
-            plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
-    except BaseException:
-        budget.kill()
-        budget.wait()
-        raise
+    # SETTLING RUN AND COLD STARTS
+    runs = [("settle", ["--n", str(N), "--mode", "cal"])]
+    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
+    figures = model_runs(work, params_path, runs)
+    settle = figures["settle"]
+    if settle.get("failed"):
+        raise ModelBenchError(f"the settling run failed, see {work / 'settle' / 'run.log'}")
+    for name in ("locked", "spo_ps"):
+        if name not in settle:
+            raise ModelBenchError(f"the settling run printed no {name}")
+        print(f"model_{name} = {settle[name]:g}")
+    codes = json.loads((work / "settle" / "codes.json").read_text())
+    print(f"model_otw = {codes['otw']}")
+    print(f"model_dbt = {codes['dbt']}")
+    times, worst, unfinished = worst_cold_start(figures)
+    for n, value in times.items():
+        print(f"cold_start_n{n}_us = {value:.3f}")
+    for n in unfinished:
+        say(f"the cold start at N = {n} had not ended calibrated and locked when its run ended, "
+            f"{times[n]:.2f} us after reset; that length stands as its time (see cold_{n}/run.log)")
+    print(f"cold_start_unfinished = {len(unfinished)}")
+    say(f"slowest cold start at N = {worst}")
+    print(f"cold_start_us = {times[worst]:.3f}")
+    if args.plot:
+        plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
     budget_out, _ = budget.communicate()
-    budget_log.write(budget_out)
-    budget_log.close()
-    if budget.returncode:
-        raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
-    for name, value in figures_in(budget_out).items():
-        if name != "cpu_s":
-            print(f"{name} = {value:g}")
-    print(f"cpu_s = {cpu_of_children():.1f}")
-    return 0
+    return budget_out
 
 
 if __name__ == "__main__":

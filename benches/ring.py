@@ -441,9 +441,31 @@ def sweep_runs(folder, vdd, log, runs, decks):
     return table, power, ictrl
 
 
-def run(top, header, netlist, vdd, tuning_only=False):
+def fastest_setting(folder, vdd, log):
+    """Band 0 at full DAC code alone, in one session, as the sweep's first run makes it."""
+    runs = [(0, 1.0, 2.5, None)]
+    ngspice_all(folder, [("top.sp", sweep_deck(vdd, CODES[-1], runs, "top_"))], log)
+    found, watts, volts, repeat = measure(folder, runs, vdd, "top_")
+    if repeat:
+        log.write("repeating band 0 with its own period\n")
+        ngspice_all(folder, [("top_again.sp", sweep_deck(vdd, CODES[-1], repeat, "top_again_"))], log)
+        found, watts, volts, still = measure(folder, repeat, vdd, "top_again_")
+        if still:
+            raise ValueError("band 0 at full code still too short or too coarse")
+    return found[0], watts[0], volts[0]
+
+
+def run(top, header, netlist, vdd, tuning_only=False, top_only=False):
     folder = top / "ring_runs"
     prepare(folder, header, netlist)
+    if top_only:
+        # Band 0 has every bank capacitor off and full code the most starve current, so it is
+        # the fastest setting at any corner; every sweep so far has agreed.
+        with open(top / "ring.log", "w") as log:
+            f, watts, volts = fastest_setting(folder, vdd, log)
+            log.write(f"band 0 code {CODES[-1]}: {f / 1e6:.2f} MHz, ring {watts * 1e3:.3f} mW, ICTRL {volts:.3f} V\n")
+        print(f"fmax_mhz = {f / 1e6:.2f}")
+        return
     with open(top / "ring.log", "w") as log:
         table, power, ictrl = sweep(folder, vdd, log)
         write_tuning(top / "tuning.csv", table)
@@ -508,12 +530,14 @@ def main():
     parser.add_argument("--output", default="doc/ring_tuning_tt.png")
     parser.add_argument("--tuning-only", action="store_true",
                         help="stop after the sweep, which writes tuning.csv")
+    parser.add_argument("--top-only", action="store_true",
+                        help="band 0 at full DAC code alone, for fmax_mhz")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.output)
         return 0
     try:
-        run(*environment(), args.tuning_only)
+        run(*environment(), args.tuning_only, args.top_only)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -16,9 +16,10 @@ starve current for fine tuning.
    SEL --->        (non-inverting)                 each stage: starved inverter + band bank
 
    stage:                           multiplexer:
-     VDD -- Mps (ICTRL mirror)        NINJ = NAND(INJ, SEL)     dummy NAND(INJ, SELB)
+     VDD -- Mps (ICTRL mirror)        NINJ = NAND(INJ, ARM)     dummy NAND(INJ, ARMB)
               |                       NOSC = NAND(OSC, SELB)    dummy NAND(OSC, SEL)
      IN --- Mp / Mn --- OUT           OUT  = NAND(NINJ, NOSC), two stacks in opposite order
+                                      ARM  = SEL and (INJ low or ARM), a latch
               |            |
      VSS -- Mns (NG mirror)  +-- MIM (1, 2, 4, 8, 16 units) -- nfet switch -- VSS
 
@@ -67,6 +68,20 @@ multiplexer loads INJ and OSC differently depending on SEL, because the gate cap
 the data input depends on whether the other input of its NAND is high. Each input therefore
 drives one enabled NAND and one dummy NAND with the opposite select, so either input sees one
 enabled and one disabled gate in both states of SEL. SELB is made inside the cell.
+
+The INJ side is enabled from ARM rather than from SEL. ARM is a latch inside the cell that sets
+once SEL is high and INJ is low, and clears with SEL. It does two things.
+
+- A window that opens while the reference is still high holds OUT low until the next rising
+  reference edge. A NAND enabled from SEL would pass REF's level at once and re-time the ring
+  to the window, and a loop started in that phase would stay there, because the next window
+  opens N periods later at the same place in the reference cycle.
+- When SEL falls, ARM falls two gates later, one gate after the OSC side has taken OUT over.
+  With SEL on the INJ NAND, both NAND outputs were high for a moment and OUT dipped after
+  every injected edge.
+
+The INJ dummy NAND is enabled from ARMB, so while ARM is low its output is INJ inverted,
+which the latch uses as its set input. INJ therefore carries no extra load.
 
 - The NMOS are ``nfet_01v8_lvt`` for speed. The PMOS are ``pfet_01v8`` because the lvt PMOS
   needs 0.35 µm length.

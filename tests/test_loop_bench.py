@@ -607,7 +607,9 @@ def test_local_fit(tmp_path, monkeypatch, centre, pairs):
     assert fitted["band_high_mhz"][4] == pytest.approx(600.0 + 0.2 * 1023, abs=1e-3)
     assert fitted["band_low_mhz"][3] == 500.0
     assert fitted["injected_period_error_ps"] == pytest.approx(list(MEMORY / PS + 0.1 * centre), abs=1e-3)
-    assert "injected_period_slope" not in fitted
+    # The memory grows 0.1 ps a code and the move 2 ps a code, so 0.05 ps a ps at a move of 1.5 ps.
+    assert fitted["injected_moved_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert fitted["injected_period_slope"] == pytest.approx([0.05] * 3, abs=1e-5)
     assert json.loads(path.read_text()) == fitted
 
 

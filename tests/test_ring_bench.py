@@ -506,3 +506,48 @@ def test_failed_session_stops_the_other(stand_in_ngspice):
         ring.ngspice_all(stand_in_ngspice, [("bad.sp", "* bad\n"), ("good.sp", "* good\n")], io.StringIO())
     with pytest.raises(ProcessLookupError):
         os.kill(int((stand_in_ngspice / "pid").read_text()), 0)
+
+
+# FASTEST SETTING
+def test_fastest_setting_reads_band_0(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_ngspice(folder, runs, log):
+        decks.extend(name for name, _ in runs)
+        sweep_file(folder, "top_00.txt", np.array([1.6] + [1.3] * 9) * NS, 60, current=-2e-3, ictrl=0.9)
+
+    monkeypatch.setattr(ring, "ngspice_all", fake_ngspice)
+    f, watts, volts = ring.fastest_setting(tmp_path, VDD, open(tmp_path / "log", "w"))
+    assert decks == ["top.sp"]
+    assert f == pytest.approx(1 / (1.3 * NS), rel=1e-6)
+    assert watts == pytest.approx(VDD * 2e-3, rel=1e-4) and volts == pytest.approx(0.9, abs=1e-4)
+
+
+def test_fastest_setting_repeats_a_short_run_once(tmp_path, monkeypatch):
+    def fake_ngspice(folder, runs, log):
+        name = runs[0][0]
+        if name == "top.sp":
+            sweep_file(folder, "top_00.txt", np.array([2.6, 2.6, 2.6]) * NS, 60)
+        else:
+            assert name == "top_again.sp"
+            sweep_file(folder, "top_again_00.txt", np.array([2.6] * 10) * NS, 60)
+
+    monkeypatch.setattr(ring, "ngspice_all", fake_ngspice)
+    f, _, _ = ring.fastest_setting(tmp_path, VDD, open(tmp_path / "log", "w"))
+    assert f == pytest.approx(1 / (2.6 * NS), rel=1e-6)
+
+
+def test_fastest_setting_fails_when_the_repeat_is_short_too(tmp_path, monkeypatch):
+    def fake_ngspice(folder, runs, log):
+        prefix = "top_" if runs[0][0] == "top.sp" else "top_again_"
+        sweep_file(folder, f"{prefix}00.txt", np.array([2.6, 2.6, 2.6]) * NS, 60)
+
+    monkeypatch.setattr(ring, "ngspice_all", fake_ngspice)
+    with pytest.raises(ValueError, match="still too short"):
+        ring.fastest_setting(tmp_path, VDD, open(tmp_path / "log", "w"))
+
+
+def test_fastest_setting_without_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "ngspice_all", lambda folder, runs, log: None)
+    with pytest.raises(OSError, match="top_00.txt"):
+        ring.fastest_setting(tmp_path, VDD, open(tmp_path / "log", "w"))
