@@ -380,16 +380,16 @@ The model's step response had no dip after the step.
   e15ce3d (``signoff sim``, schematic) the cycle after the step read -9.8 ps on transistors against
   -1.1 ps in the model. The local fit now also takes the move at the lock code and the slope of
   each period with the move from its two codes, as the model bench does from its own injected
-  run, and prints them. The model rerun from that run's parameters with the slope gave -10.3 ps
-  in that cycle. With the multiplexer change of the ring core notes (open, design failures) and
-  the slope, the bench gave 13.0 % at tt and 9.4 % at fast. The slope is not handed to the
-  model yet, because the loop has not run with it at every corner on the present multiplexer.
-  The step agreement moved only from 20.04 to 20.28 % on that run, because from the fourth
-  cycle after the step the transistor cycles stay 4 to 10 ps below their mean before the step
-  while the model's return to it, and the detector called the ring late in every one of them.
-  That slow part is not in the model yet. It is not the ring's own: a scratch run (schematic, the header and cells of that tt run) of the deck with the logic
-  held at that run's codes (band 6, DAC 472, OTW 9) and injection on, stepped at cycle 8, read
-  -18.6 ps in the cycle after the step and then -4.3 to -7.0 ps in the next ten, against -7.5 to
-  -11.6 ps in the four cycles before it, while the ring was still settling from its start. The
+  run, and hands them to the model. The model rerun from that run's parameters with the slope gave
+  -10.3 ps in that cycle. With the arm latch in the multiplexer (ring core notes, design failures)
+  and the slope, ``signoff sim signoff/jarim.toml loop`` at 28d7a42 (schematic and model) gave 8.60
+  % at tt, 8.60 % at slow and 19.20 % at fast, against 11.76, 22.47 and 18.98 % in the same runs of
+  100b2ac with the latch added and without the slope. From the fourth cycle after the step the
+  transistor cycles at fast stay 2 to 9 ps above their mean before the step while the model's return
+  to it, which is most of what is left at fast. That slow part is not in the model yet. It is not
+  the ring's own: a scratch run (schematic, the header and cells of that tt run) of the deck with
+  the logic held at that run's codes (band 6, DAC 472, OTW 9) and injection on, stepped at cycle 8,
+  read -18.6 ps in the cycle after the step and then -4.3 to -7.0 ps in the next ten, against -7.5
+  to -11.6 ps in the four cycles before it, while the ring was still settling from its start. The
   drift therefore comes with the closed loop, where the code rose by 0.4 LSB over those cycles,
   which alone would lengthen the replaced cycle.

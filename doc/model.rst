@@ -549,8 +549,8 @@ Design failures
   would have to allow for the memory, for example by a DBT offset measured on
   transistors. A settling run of the model without the memory gave −0.8 ps.
   Most of that memory comes from a hazard in the multiplexer, and the next
-  item gives the cause and a fix that still fails at slow.
-- Open: at fast, calibration settles about 30 ps short, and the cause lies in
+  item gives the cause and the fix.
+- At fast, calibration settled about 30 ps short, and the cause lay in
   the ring core's multiplexer rather than in the model or the logic. In
   ``signoff sim signoff/jarim.toml model --corner fast`` at e15ce3d (model,
   block runs on the schematic) the settling run ended at OTW 30 and DBT −8
@@ -588,7 +588,12 @@ Design failures
   e15ce3d ended locked at OTW 7 and DBT 33 with −3.2 ps, against −8.8 ps with
   the earlier memory. With that inverter the loop bench's injected runs at
   slow never locked, because their first select window opened while REF was
-  high (ring core notes, design failures), so it is not in the ring core yet.
+  high (ring core notes, design failures). The ring core now enables the INJ
+  side from an arm latch, which lets go one gate after the OSC side takes over
+  and sets only while INJ is low, so it closes both hazards. At 28d7a42
+  ``signoff sim signoff/jarim.toml loop`` (model and schematic) settled the
+  model at 5.9, 7.4 and 4.3 ps at tt, slow and fast, and the model bench at tt
+  at 2.0 ps.
 - The bench script ``benches/model.py`` hides the ``model`` package from
   itself, because Python puts the script's folder first on the path. It loads
   ``model/run.py`` by its path.

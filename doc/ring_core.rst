@@ -357,29 +357,26 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   scratch run and 22.8 % in the ring bench.
 - A ``pfet_01v8`` diode of 16 µm / 0.3 µm needed 1.2 V of gate drive at 160 µA, which put
   ICTRL at 0.6 V, under the DAC's 0.9 V. The diode and starve PMOS are now lvt devices.
-- Open: the multiplexer takes SEL straight into the INJ NAND. When SEL falls after the
-  injected edge, NINJ rises at once while NOSC falls only after the SELB inverter, so for that
-  moment both NAND outputs are high and OUT dips to 0.78 to 0.87 V at fast (0.87 to 0.95 V at
-  tt). The first stage stalls in the dip, and the next edge comes about 30 ps late at fast and
-  9 ps late at tt whatever the reference does. A gated cycle has no select pulse, so step one
-  balances the free-running ring and leaves the injected loop that far off (model notes, design
-  failures), which is why the loop misses its offset and lock rows at fast. A second inverter
-  after SELB (SELD) that enables the INJ NAND and the OSC dummy took the period after the
-  injected edge from 27.1 to 7.7 ps at fast and from 9.4 to 0.4 ps at tt with no move, in hand
-  runs of the loop's injected deck. With it, ``signoff sim signoff/jarim.toml loop`` gave
-  0.09 ps, -71.0 dBc, a step agreement of 13.0 % and lock at tt, and 0.31 ps, -49.1 dBc,
-  9.4 % and lock at fast (schematic, commit b5c1bc1). At slow the loop bench's injected runs
-  on that commit never locked: the OUT edges drifted through the reference cycle at the
-  free-running period, 149 to 1191 ps after the REF edge, so the change is not in the ring core.
-  A rerun of one of them (code 467) with the multiplexer nodes saved shows why. The first
-  select window after reset opened at 14.31 ns, while REF was still high from its edge at
-  10.17 ns, so the INJ NAND passed REF's level as soon as SELD rose and OUT rose at once, and
-  every later window, 7 free-running periods on, opened inside REF's high phase again. The
-  multiplexer injects REF's level, not its edge, so a window that opens while REF is high
-  re-times the ring to the window. The earlier multiplexer has the same hazard, and the ring
-  bench's window deck at slow with SELD (band 5, code 470) aligned at its second window and
-  gave margins of 385 and 468 ps. A window that can open only while REF is low, or an
-  injected pulse made from REF's rising edge, would close the hazard. Neither is built yet.
+- The multiplexer first took SEL straight into the INJ NAND. When SEL fell after the injected
+  edge, NINJ rose at once while NOSC fell only after the SELB inverter, so for that moment both
+  NAND outputs were high and OUT dipped to 0.78 to 0.87 V at fast (0.87 to 0.95 V at tt). The
+  first stage stalled in the dip, and the next edge came about 30 ps late at fast and 9 ps late
+  at tt whatever the reference did. A gated cycle has no select pulse, so step one balanced the
+  free-running ring and left the injected loop that far off, and the loop missed its offset and
+  lock rows at fast (26.3 ps, 30.7 ps replaced-cycle error, clean-clone run at eb8e25d,
+  schematic). A second inverter after SELB (SELD) for the INJ NAND removed the dip and met those
+  rows at tt and fast in ``signoff sim`` runs at b5c1bc1, but at slow the loop bench's injected
+  runs never locked. A rerun with the multiplexer nodes saved showed the second hazard. The
+  first select window after reset opened at 14.31 ns, while REF was still high from its edge at
+  10.17 ns, so the INJ NAND passed REF's level as soon as SELD rose, OUT rose at once, and every
+  later window, 7 free-running periods on, opened inside REF's high phase again. The earlier
+  multiplexer had the same hazard and escaped it at slow only by the phase it started in. The
+  fix is the arm latch described under Multiplexer. In the ring bench's window deck at slow (ss,
+  1.71 V, 125 C, band 2, code 0), with REF shifted so that the first window opens 1.7 ns into
+  REF's high phase, the earlier multiplexer made OUT rise 0.16 ns after SEL, an edge that no
+  reference made, then fall with REF and rise again at the next REF edge, while the latch held
+  OUT low until that edge. OUT's lowest level after the window closed went from 0.93 to 1.04 V
+  to 1.49 to 1.60 V at 1.71 V supply (hand runs of that deck, schematic).
 - The first sweep found OUT stuck low. The counter's keeper held SEL high from the
   operating point, so the multiplexer waited for a reference that the bench did not send.
   The bench now pulses RSTB low for 0.3 ns at the start of every run.
