@@ -23,16 +23,16 @@ the slope of that band gives K_T, the period change of one DAC LSB. Three kinds 
 ngspice run follow.
 
 - A DAC run: bias and DAC at the operating code into the ring's starve mirror give the
-  operating current and ICTRL. A copy with ICTRL pinned gives the DAC's output
-  capacitance, the LSB current from the codes 32 either side, and the DAC's noise
-  current. A third copy pins the mirror diode alone for its own noise current, and gives
-  the noise voltage on NG.
-- Two ring runs of 103 ring cycles at 150 steps a cycle, one quiet and one with 50
-  charge kicks of 0.5 fC (10 ps triangles). The ring core runs free at its band and code,
-  with the counter at N = 7 (GATE high), the output buffer into 150 fF, and the reference
-  buffer, DTC pair and detector on INJ and OSC with a 100 MHz reference. The DAC stands as
-  the current and capacitance of the DAC run, because its decode costs more than the rest
-  of the deck a time step.
+  operating current and ICTRL. A copy with ICTRL pinned gives the LSB current from the
+  codes 32 either side and the DAC's noise current. A third copy pins the mirror diode
+  alone for its own noise current, and gives the noise voltage on NG.
+- Two ring runs of 93 ring cycles at 150 steps a cycle, one quiet and one with 50
+  charge kicks of 0.5 fC (10 ps triangles) from the tenth cycle on. The ring core runs
+  free at its band and code, fed by the bias and the DAC at the operating code, with the
+  counter at N = 7 (GATE high), the output buffer into 150 fF, and the reference buffer,
+  DTC pair and detector on INJ and OSC with a 100 MHz reference. The code bits hang on
+  two buf_2 cells, one driven high and one low, as in the ring bench. The runs use KLU and
+  no ``bypass``.
 - One ``.noise`` run at every bias point (sparse solver, because KLU breaks ``.noise``).
   The nodes that carry edges are pinned at their voltages of the quiet run at that instant,
   and a current-controlled source turns the current of the sensed node into the noise
@@ -43,6 +43,29 @@ ngspice run follow.
 The kicks stay in the linear range. At tt a kicked run at 0.25 fC, its shifts doubled,
 gave an rms sensitivity within 1 % of the 0.5 fC run and the single kicks within 9 % rms,
 which is the numerical floor of about 0.1 ps on one kick.
+
+The DAC doubles the transistor count of a ring run. With the DAC in place of the ideal
+current source and capacitor that stood for it before, the budget took 901 CPU s at tt
+against 532 s, nearly all of the increase in the two ring runs (scratch run of
+``model/budget.py`` on the header, netlist and parameter file of the tt bench run below).
+Two cuts keep the measured content, and with them the budget took 746 s:
+
+- The runs end at 93 cycles in place of 103. The kick plan takes about 1.5 ring cycles
+  a kick at tt and slow (the last kick near cycle 84.5), and the last kick needs two
+  cycles after it, so the last ten cycles measured nothing. The waveforms up to the stop
+  are those of the longer run. The terms moved by less than 2·10⁻⁵ of their value,
+  because the ring's median period is taken over fewer cycles.
+- KLU in place of the sparse solver. At tt its quiet run put every OUT edge within
+  3·10⁻⁷ ps of the sparse solver's, and its single kicks within 2·10⁻⁷ ps.
+
+Two others were tried and are not used. ``bypass=1``, which the ring sweep uses, moved the
+ring by +0.23 % and single kicks by 1.05 ps rms (3.0 ps at most), ten times the numerical
+floor. A shift is the difference of two runs, and with ``bypass`` the two skip different
+device evaluations. Fewer settling cycles would save at most 5 %, and the quiet run shows
+no earlier settled point. The ring's start-up is over within 1 ps by the fourth cycle, but
+its period then still falls by about 2 ps over the run while the bias point creeps (ICTRL
+falls by 0.25 mV). That drift is the same in the kicked run, so it drops out of the
+shifts, and we keep the ten settling cycles.
 
 Terms
 -----
@@ -122,7 +145,53 @@ crossover and the crossover of the architecture's example (0.75 MHz at σ = 1 ps
 Results
 -------
 
-The figures below come from
+The ``model`` bench at tt (``signoff sim signoff/jarim.toml model --corner tt``, schematic,
+commit 100b2ac with the real DAC in the ring runs) printed the figures below, next to the
+same bench at 100b2ac with the ideal current source and capacitor in place of the DAC. Every
+figure is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure at tt
+     - Ideal source
+     - Real DAC
+   * - Ring, white device noise, ``ring_white_ps``
+     - 1.1811
+     - 1.1631
+   * - Ring, flicker, ``ring_flicker_ps``
+     - 0.5503
+     - 0.5358
+   * - DAC and starve mirror current, ``dac_ps``
+     - 2.6995
+     - 2.6937
+   * - Total, ``rj_ps``
+     - 3.029
+     - 3.014
+   * - Crossover, ``crossover_mhz``
+     - 0.430
+     - 0.437
+   * - Random timing error at the detector, σ of K_bb (ps)
+     - 2.5005
+     - 2.4613
+   * - Quiet ring frequency (MHz)
+     - 706.20
+     - 707.13
+   * - Budget CPU time (s)
+     - 532.4
+     - 746.0
+   * - Bench ``cpu_s``
+     - 2350.1
+     - 2590.1
+
+The real DAC lowers the ring terms by 1.5 % and 2.6 % and ``rj_ps`` by 0.5 %. Its rms kick
+sensitivity is 1.8 % below that with the ideal source, with single kicks 0.14 ps rms apart,
+close to the numerical floor. Both bench runs computed their own ring sweep (827 and 797 CPU
+s) and detector run (417 and 403 s), which a full sign-off run shares with the loop bench,
+and ran on two cores beside other sign-off runs.
+
+The older figures below come from
 ``python3 model/budget.py --params RUN/params.json --work RUN/budget`` with the header,
 netlist and variables that a signoff command bench gets at each corner (tt at 1.8 V and
 27 °C, slow at ss, 1.71 V and 125 °C, fast at ff, 1.89 V and −40 °C), on the schematic

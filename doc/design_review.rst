@@ -175,7 +175,7 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        supplies when a block or variable is missing.
      - Major
      - ``benches/ring.py`` fails on a missing block or variable, its sweep uses the real DAC and bias and the real osc-side DTC, and the ``pdmux`` bench runs the ring from the real bias and DAC. The pending reasons were rewritten.
-     - Tests in ``tests/test_ring_bench.py`` and ``tests/test_pdmux_bench.py``. The noise budget's ring transients still stand the DAC in as its measured current (``bench_dac_stand_ins``).
+     - Tests in ``tests/test_ring_bench.py``, ``tests/test_pdmux_bench.py`` and ``tests/test_budget.py``, which holds the noise budget's ring deck to the real bias and DAC.
    * - 22
      - The integral path misses 100 MHz (-1.38 ns at tt, down to -8.9 ns at ss_100C_1v60 in
        unplaced timing).

@@ -41,12 +41,13 @@ KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 10e-12
 KICK_GAP = 1.2  # ring cycles from a kick to the earliest next one
 SETTLED = 0.6  # ring cycles from a kick to the edge that measures it
-STOP_CYCLES_PER_KICK = 1.8
+# The kick plan takes 1.5 ring cycles a kick at tt and slow, and the last kick needs two
+# cycles after it, so 1.6 leaves about six cycles to spare.
+STOP_CYCLES_PER_KICK = 1.6
 SETTLE_CYCLES = 10
 STEPS_PER_CYCLE = 150
 RESET = 0.3e-9
 EDGE = 80e-12
-AC_FREQUENCY = 1e9
 
 # DETECTOR PATH
 # Nodes that carry the compared edges, in the order they switch, with the transition that
@@ -410,16 +411,17 @@ def driver(name, node, vdd, level):
             f"Xdrv_{name} {name}_src 0 0 vddl vddl {node} sky130_fd_sc_hd__buf_2"]
 
 
-def ring_deck(netlist, vdd, band, dac, stop, period, kicks, charge):
+def ring_deck(netlist, vdd, band, code, stop, period, kicks, charge):
     """Ring core at its operating point with every neighbour the loop gives it.
 
-    The bias and the DAC's current set ICTRL, the counter runs at N with GATE high, the
+    The bias and the DAC at its code set ICTRL, the counter runs at N with GATE high, the
     output buffer drives the clock spine, and the reference path (buffer, DTC pair,
     detector) hangs on INJ and OSC with a 100 MHz reference, so the same run gives the
     detector's bias points. kicks holds (node, time) pairs.
     """
+    # The ring sweep runs with bypass, but here it moved single kicks by about 1 ps.
     lines = [f"* ring phase sensitivity, {len(kicks)} kicks", ".include header.spice",
-             ".include cells.spice", ".options method=trap",
+             ".include cells.spice", ".options method=trap klu",
              f"Vring vddr 0 {vdd}", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
 
     # CODES
@@ -428,7 +430,7 @@ def ring_deck(netlist, vdd, band, dac, stop, period, kicks, charge):
     for k, level in enumerate(bits(N, 3)):
         lines += driver(f"n{k}", f"N{k}", vdd, level)
     lines += driver("gate", "GATE", vdd, 1)
-    lines += driver("low", "LOW", vdd, 0)
+    lines += driver("high", "HIGH", vdd, 1) + driver("low", "LOW", vdd, 0)
     lines += [f"Vrstb rstb_src 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {vdd})",
               "Xdrv_rstb rstb_src 0 0 vddl vddl RSTB sky130_fd_sc_hd__buf_2"]
 
@@ -439,10 +441,9 @@ def ring_deck(netlist, vdd, band, dac, stop, period, kicks, charge):
     lines += flatten(netlist, "refbuf", ["vdda", "0", "REF", "REFB"], "REFB_")
 
     # BIAS, DAC AND RING
-    # The DAC's decode costs more than the rest of the deck a time step, so the DAC stands
-    # here as the current and capacitance that the real DAC and bias gave at this code.
-    current, capacitance = dac
-    lines += ["Xbias vdda 0 NBIAS PBIAS bias", f"Idac ICTRL 0 {current:.6e}", f"Cdac ICTRL 0 {capacitance:.6e}"]
+    # The code bits hold still, so they share the buffers of HIGH and LOW.
+    code_pins = " ".join("HIGH" if level else "LOW" for level in bits(code, 10))
+    lines += ["Xbias vdda 0 NBIAS PBIAS bias", f"Xdac vdda 0 NBIAS {code_pins} ICTRL dac"]
     lines += ring_core_lines(netlist)
 
     # LOADS
@@ -584,10 +585,10 @@ def dac_deck(netlist, vdd, band, code):
     """Bias and DAC at the operating code, three ways.
 
     A drives the ring's starve mirror as on the chip and gives the operating current and
-    ICTRL. B pins the DAC's output at that ICTRL and gives its capacitance, the LSB current
-    from two codes either side, and its noise current. C pins the ring's mirror diode
-    alone for its own noise current, which reaches the ring as a DAC current would, and
-    gives the noise voltage on NG with the gm/I of its diode.
+    ICTRL. B pins the DAC's output at that ICTRL and gives the LSB current from two codes
+    either side, and its noise current. C pins the ring's mirror diode alone for its own
+    noise current, which reaches the ring as a DAC current would, and gives the noise
+    voltage on NG with the gm/I of its diode.
     """
     lines = ["* DAC current and noise at ICTRL", ".include header.spice", ".include cells.spice",
              f"Vana vdda 0 {vdd}", f"Vring vddr 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
@@ -601,22 +602,19 @@ def dac_deck(netlist, vdd, band, code):
     lines += ["Xbias_a vdda 0 NBIAS_A PBIAS_A bias", f"Xdac_a vdda 0 NBIAS_A {dac_pins} DAC_A dac",
               "Vsense_a DAC_A ICTRL_A 0", "Xring_a vddr 0 INJ SEL B0 B1 B2 B3 B4 ICTRL_A OSC_A OUT_A ring_core",
               "Xbias_b vdda 0 NBIAS_B PBIAS_B bias", f"Xdac_b vdda 0 NBIAS_B {dac_pins} ICTRL_B dac",
-              f"Vpin_b ICTRL_B 0 dc {vdd / 2} ac 1", "Hs_b sense_b 0 Vpin_b 1",
+              f"Vpin_b ICTRL_B 0 dc {vdd / 2}", "Hs_b sense_b 0 Vpin_b 1",
               "Xring_c vddr 0 INJ SEL B0 B1 B2 B3 B4 ICTRL_C OSC_C OUT_C ring_core",
               f"Vpin_c ICTRL_C 0 dc {vdd / 2}", "Hs_c sense_c 0 Vpin_c 1",
               "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1", ".control",
               "op", "let current = i(Vsense_a)", "let ictrl = v(ICTRL_A)",
               "echo dac_0 = $&current", "echo dac_1 = $&ictrl",
-              "alter Vpin_b dc = $&ictrl", "alter Vpin_c dc = $&ictrl",
-              f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}",
-              f"let capacitance = abs(imag(i(Vpin_b))) / (2 * pi * {AC_FREQUENCY})",
-              "echo dac_2 = $&capacitance"]
-    for index, value in ((3, code - DAC_STEP), (4, code + DAC_STEP)):
+              "alter Vpin_b dc = $&ictrl", "alter Vpin_c dc = $&ictrl"]
+    for index, value in ((2, code - DAC_STEP), (3, code + DAC_STEP)):
         lines += [f"alter Vd{k} dc={vdd * level}" for k, level in enumerate(bits(value, 10))]
         lines += ["op", "let current = i(Vpin_b)", f"echo dac_{index} = $&current"]
     lines += [f"alter Vd{k} dc={vdd * level}" for k, level in enumerate(bits(code, 10))]
-    lines += ["op", f"let gm = {NG_DIODE}[gm]", f"let id = {NG_DIODE}[id]", "echo dac_5 = $&gm",
-              "echo dac_6 = $&id",
+    lines += ["op", f"let gm = {NG_DIODE}[gm]", f"let id = {NG_DIODE}[id]", "echo dac_4 = $&gm",
+              "echo dac_5 = $&id",
               f"noise v(sense_b) Vnin dec 5 {NOISE_START:g} {NOISE_STOP:g}",
               "setplot previous", "wrdata dac_noise.txt onoise_spectrum",
               f"noise v(sense_c) Vnin dec 5 {NOISE_START:g} {NOISE_STOP:g}",
@@ -711,28 +709,27 @@ def measure(params, work, header, netlist_path, vdd):
     # DAC
     output = run_decks(work, [("dac", dac_deck(netlist, vdd, band, code))])["dac"]
     dac = echoed(output, "dac")
-    if sorted(dac) != [0, 1, 2, 3, 4, 5, 6]:
+    if sorted(dac) != [0, 1, 2, 3, 4, 5]:
         raise BudgetError("DAC deck printed too few values")
-    lsb = abs(dac[4] - dac[3]) / (2 * DAC_STEP)
-    if lsb <= 0 or dac[2] <= 0:
-        raise BudgetError("DAC current does not move with its code, or it has no capacitance")
+    lsb = abs(dac[3] - dac[2]) / (2 * DAC_STEP)
+    if lsb <= 0:
+        raise BudgetError("DAC current does not move with its code")
     freqs, dac_spectrum = read_spectrum(work / "dac" / "dac_noise.txt")
     mirror_freqs, mirror_spectrum = read_spectrum(work / "dac" / "mirror_noise.txt")
     ng_freqs, ng_spectrum = read_spectrum(work / "dac" / "ng_noise.txt")
     if not (np.allclose(freqs, mirror_freqs) and np.allclose(freqs, ng_freqs)):
         raise BudgetError("DAC and mirror spectra are on different frequencies")
-    if not (dac[5] > 0 and dac[6] != 0):
+    if not (dac[4] > 0 and dac[5] != 0):
         raise BudgetError("the NG diode has no gm or no current")
     # NG starves the pull-downs only, so a relative change of their current moves about
     # half the edges and half the period.
-    ng_fractional = (0.5 * dac[5] / abs(dac[6])) ** 2 * ng_spectrum
-    log.write(f"DAC {abs(dac[0]) * 1e6:.2f} uA at ICTRL {dac[1]:.4f} V, {dac[2] * 1e15:.1f} fF, "
-              f"LSB {lsb * 1e9:.2f} nA\n")
+    ng_fractional = (0.5 * dac[4] / abs(dac[5])) ** 2 * ng_spectrum
+    log.write(f"DAC {abs(dac[0]) * 1e6:.2f} uA at ICTRL {dac[1]:.4f} V, LSB {lsb * 1e9:.2f} nA\n")
 
     # QUIET RING RUN
     stop = (SETTLE_CYCLES + STOP_CYCLES_PER_KICK * KICKS + 3) * period
     start = SETTLE_CYCLES * period
-    quiet_deck = ring_deck(netlist, vdd, band, (abs(dac[0]), dac[2]), stop, period, [], 0.0)
+    quiet_deck = ring_deck(netlist, vdd, band, code, stop, period, [], 0.0)
     run_decks(work, [("quiet", quiet_deck)])
     time, waves = ring_run(work, "quiet")
     if time[-1] < stop - period / STEPS_PER_CYCLE:
@@ -748,7 +745,7 @@ def measure(params, work, header, netlist_path, vdd):
     plan = kick_plan(time, waves, vdd, ring_period, start)
     if plan[-1][2] > stop - 2 * ring_period:
         raise BudgetError("the kicks do not fit in the run")
-    kicked_deck = ring_deck(netlist, vdd, band, (abs(dac[0]), dac[2]), stop, period,
+    kicked_deck = ring_deck(netlist, vdd, band, code, stop, period,
                             [(node, t) for node, _, t in plan], KICK_CHARGE)
     at = lambda node, t: float(np.interp(t, time, waves[node]))  # noqa: E731
     held = list(dict.fromkeys([*RING_NODES, "REF", "SEL", "ICTRL", "ring_NG",

@@ -1,12 +1,14 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
 
 import budget  # noqa: E402
 from budget import BudgetError  # noqa: E402
@@ -219,6 +221,18 @@ def test_flatten_fails_on_what_it_does_not_know():
         budget.flatten(NETLIST, "broken", ["a"], "x_")
     with pytest.raises(BudgetError):
         budget.flatten(NETLIST, "outer", ["in", "out"], "x_")
+
+
+def test_ring_runs_on_the_real_dac():
+    netlist = "".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.spice")))
+    deck = budget.ring_deck(netlist, 1.8, 4, 538, 150e-9, 1 / 700e6, [("OUT", 20e-9)], budget.KICK_CHARGE)
+    # 538 is 10 0001 1010, LSB first on D0 to D9
+    assert re.search(r"^Xdac vdda 0 NBIAS LOW HIGH LOW HIGH HIGH LOW LOW LOW LOW HIGH ICTRL dac$", deck, re.MULTILINE)
+    assert re.search(r"^Xbias vdda 0 NBIAS PBIAS bias$", deck, re.MULTILINE)
+    for level in ("high", "low"):
+        assert f"Xdrv_{level} {level}_src 0 0 vddl vddl {level.upper()} sky130_fd_sc_hd__buf_2" in deck
+    assert re.findall(r"^I\S*", deck, re.MULTILINE) == ["Ikick_OUT"]
+    assert all(name.startswith("Cw_") for name in re.findall(r"^(C\S*) ICTRL ", deck, re.MULTILINE))
 
 
 # INPUTS
