@@ -222,5 +222,5 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - CI takes 88 minutes against the 30 aimed at, mostly repeated ring sweeps and the
        start-code search.
      - Major
-     - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run. Then a DAC whose unary cells decode in their steering switches (326 transistors in place of 450), ``bypass`` in the ring sweep, the injected, free-running and ``.noise`` runs of a corner shared by the loop and fallback benches, the band capacitor fault aimed at the tt copy of the overlap row, and the model bench's five runs side by side.
-     - The wall time that ``.ci/run`` prints: 3560 s to the end of ``signoff run`` in the clean-clone run at eb8e25d, against 4724 s at 727f919. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).
+     - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run. Then a DAC whose unary cells decode in their steering switches (326 transistors in place of 450), ``bypass`` in the ring sweep, the injected, free-running and ``.noise`` runs of a corner shared by the loop and fallback benches, the band capacitor fault aimed at the tt copy of the overlap row, and the model bench's five runs side by side. Then the band top at ss, 1.71 V, −40 °C from band 0 at full code alone (the ``ring_top`` bench), and the detector's ``.noise`` run and the noise budget beside the injected runs.
+     - The wall time that ``.ci/run`` prints: 3823 s to the end of ``signoff run`` in the clean-clone run at d8464f0 (3560 s at eb8e25d, 4724 s at 727f919), after the noise budget's ring runs took the real DAC. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).

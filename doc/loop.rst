@@ -119,13 +119,19 @@ DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms
 Results
 -------
 
-In the clean-clone CI run at eb8e25d, with the DAC's unary cells decoding in their switches and
-the injected, free-running and detector runs shared with the fallback bench, the bench gave
-offsets of 6.11, 6.27 and 26.32 ps, spurs of -46.44, -52.86 and -36.20 dBc, step agreements of
-26.02, 31.82 and 32.60 %, lock 1, 1 and 0 and step one 1, 1 and 0 at tt, slow and fast, in 2305,
-2329 and 3582 CPU s. The model's settling run ended at +19.7, +4.2 and +24.2 ps. At fast the
-step-one run started above balance (OTW 58) got post-gate samples of 0, 0, 1, 1, a tie, and did
-not move OTW. The fallback bench at tt gave +12.53 ps and -35.41 dBc in 378 CPU s.
+In the clean-clone CI run at d8464f0, with the arm latch in the multiplexer and the period
+memory's slope in the model, the bench gave offsets of 2.36, 2.08 and 9.51 ps, spurs of -54.05,
+-46.50 and -38.69 dBc, step agreements of 8.60, 8.60 and 19.20 %, and lock 1 and step one 1 at tt,
+slow and fast, in 2854, 2485 and 3726 CPU s. The model's settling run ended at 5.9, 7.4 and 4.3
+ps. Both step-one runs moved OTW by 8 codes toward balance at every corner, from post-gate samples
+of 0, 0, 0, 0 (0, 0, 0, 1 at fast) above balance and 1, 1, 1, 1 (1, 1, 1, 0 at slow) below. The
+fallback bench at tt gave +1.48 ps and -54.88 dBc in 400 CPU s. The same figures came from
+``signoff sim signoff/jarim.toml loop`` at each corner at 28d7a42, which has the same benches and
+blocks.
+
+In the clean-clone CI run at eb8e25d, before the latch, the bench gave offsets of 6.11, 6.27 and
+26.32 ps, step agreements of 26.02, 31.82 and 32.60 %, and lock and step one 1, 1 and 0, and the
+model's settling run ended at +19.7, +4.2 and +24.2 ps.
 
 The two-run form ran as ``signoff sim signoff/jarim.toml loop --corner tt``, ``--corner slow``
 and ``--corner fast`` (and ``fallback --corner tt``) on the schematic with estimated wire loads,
@@ -385,8 +391,8 @@ The model's step response had no dip after the step.
   and the slope, ``signoff sim signoff/jarim.toml loop`` at 28d7a42 (schematic and model) gave 8.60
   % at tt, 8.60 % at slow and 19.20 % at fast, against 11.76, 22.47 and 18.98 % in the same runs of
   100b2ac with the latch added and without the slope. From the fourth cycle after the step the
-  transistor cycles at fast stay 2 to 9 ps above their mean before the step while the model's return
-  to it, which is most of what is left at fast. That slow part is not in the model yet. It is not
+  transistor cycles at fast stay 2 to 9 ps above their mean before the step while the model's cycles
+  return to it, which is most of what is left at fast. That slow part is not in the model yet. It is not
   the ring's own: a scratch run (schematic, the header and cells of that tt run) of the deck with
   the logic held at that run's codes (band 6, DAC 472, OTW 9) and injection on, stepped at cycle 8,
   read -18.6 ps in the cycle after the step and then -4.3 to -7.0 ps in the next ten, against -7.5

@@ -261,13 +261,15 @@ uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 Results
 -------
 
-In the clean-clone CI run at eb8e25d, on the DAC whose unary cells decode in
-their steering switches, the corners gave untrimmed offsets of 6.90, 1.10 and
-12.34 ps and trims on the weaker side of 151.0, 126.4 and 158.2 ps at tt, slow
-and fast. The 10 mismatch samples at tt ran the short plan below and gave
-offsets of 0.66 to 15.15 ps and trims of 143.3 to 172.5 ps in 171 to 197 CPU
-s each, so the weakest trim (126.4 ps, slow) is 8.3 times the largest offset
-(15.15 ps, sample 8). The tables below come from the earlier DAC cells.
+In the clean-clone CI run at d8464f0, with the arm latch in the ring core's
+multiplexer, the corners gave untrimmed offsets of 5.44, 2.77 and 12.23 ps and
+trims on the weaker side of 151.0, 126.5 and 158.3 ps at tt, slow and fast.
+The 10 mismatch samples at tt ran the short plan below and gave offsets of
+1.42 to 19.11 ps and trims of 141.1 to 173.0 ps in 194 to 212 CPU s each, so
+the weakest trim (126.5 ps, slow) is 6.6 times the largest offset (19.11 ps,
+sample 6). In the clean-clone run at eb8e25d, before the latch, the corners
+gave 6.90, 1.10 and 12.34 ps and the samples 0.66 to 15.15 ps. The tables
+below come from the earlier DAC cells.
 
 Schematic with estimated wire loads, on the DTC with the 8 um reset and the
 bench described above. The slow and fast corners come from ``signoff sim

@@ -270,7 +270,10 @@ last period of the run before it, times the ratio of the last two runs' periods.
 ends with too few cycles or too few steps a cycle is repeated with its own period.
 
 The sweep writes ``tuning.csv`` (band, code, MHz) for the model fit, and ``--tuning-only``
-stops there. It prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the
+stops there. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is
+all that the ``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. It gave
+775.66 MHz there in 23.5 CPU s against 775.67 MHz from the whole sweep in 892 s (scratch
+``signoff sim`` run at 28d7a42, and the clean-clone run at eb8e25d). The sweep prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the
 ring core supply near 700 MHz (``ring_power_mw``) and the lowest mean ICTRL of all runs
 (``ictrl_min_v``). The multiplexer paths come from a small deck of their own. The window
 margins come from one injected run at N = 7 at the band and code nearest 735 MHz, with the

@@ -27,50 +27,48 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit eb8e25d (the clean-clone
+Figures come from `signoff run` in the CI script on a clean clone of commit d8464f0 (the clean-clone
 run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
 `spec/values.csv` hold every figure with its corner. The `fallback` bench runs at tt only.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 213.9 | 178.1 | 279.0 | schematic, `ring` |
-| Highest frequency (MHz), ≥ 735 | 1234.5 | 1101.6 | 1412.6 | schematic, `ring` |
-| Highest frequency at ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.7 | | schematic, `ring` |
-| Band overlap (%), ≥ 10 | 58.4 | 45.6 | 68.4 | schematic, `ring` |
-| Select window open margin (ps), ≥ 0 | 350.5 | 325.8 | 376.8 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 453.2 | 381.3 | 514.0 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 6.90 | 1.10 | 12.34 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 15.15 worst | | | schematic, `pdmux` (short plan) |
-| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.4 | 158.2 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 143.3 least | | | schematic, `pdmux` (short plan) |
-| Trim over worst offset, ≥ 1.3 | 8.3 | | | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 3.03 | 2.82 | 3.36 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 16.08 | 14.36 | 16.66 | model, `model` |
-| Crossover (MHz), ≤ 2 | 0.43 | 0.36 | 0.46 | model, `model` |
-| Closed loop `locked`, ≥ 1 | 1 | 1 | 0 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 6.11 | 6.27 | 26.32 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −46.4 | −52.9 | −36.2 | schematic, `loop` |
+| Lowest frequency (MHz), ≤ 380 | 213.7 | 178.0 | 279.1 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1234.5 | 1101.6 | 1412.5 | schematic, `ring` |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.7 | | schematic, `ring_top` |
+| Band overlap (%), ≥ 10 | 58.5 | 45.7 | 68.5 | schematic, `ring` |
+| Select window open margin (ps), ≥ 0 | 384.0 | 327.8 | 412.6 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 460.7 | 397.3 | 506.1 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 5.44 | 2.77 | 12.23 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 19.11 worst | | | schematic, `pdmux` (short plan) |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.3 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 141.1 least | | | schematic, `pdmux` (short plan) |
+| Trim over worst offset, ≥ 1.3 | 6.6 | | | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 3.01 | 2.82 | 3.31 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 14.35 | 15.22 | 16.74 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.44 | 0.36 | 0.48 | model, `model` |
+| Closed loop `locked`, ≥ 1 | 1 | 1 | 1 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 2.36 | 2.08 | 9.51 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −54.1 | −46.5 | −38.7 | schematic, `loop` |
 | Power at 700 MHz (mW), ≤ 6 | 2.54 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 26.0 | 31.8 | 32.6 | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 0 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45, and spur (dBc), ≤ −30 (stretch) | 12.53, −35.4 | not run | not run | schematic, `fallback` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 8.6 | 8.6 | 19.2 | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
+| Fallback offset (ps), ≤ 45, and spur (dBc), ≤ −30 (stretch) | 1.48, −54.9 | not run | not run | schematic, `fallback` |
 | Logic bench failures, ≤ 0 | 1 | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
 The loop's offset, spur and power come from 10 transistor cycles that start from the codes of the
-model's settling run (see Lock). At fast the model's calibration ends about 24 ps off, because the
-multiplexer lets OUT dip when the select window closes, so the next ring edge comes about 30 ps
-late in every injected cycle and step one balances the free-running ring instead
-(`doc/ring_core.rst`, design failures). The transistor cycles from those codes miss the offset and
-the lock test, and the step-one run started above balance gets a tie of its post-gate samples. A
-second select inverter removed the dip and gave 0.09 and 0.31 ps with lock at tt and fast in
-scratch runs, but its injected runs at slow never locked, so it is not in the ring core. The step
-agreement misses in the cycle after the step, where the transistors show a dip that the model
-gets only with the period memory's change with the edge's move, which the local fit now prints
-but does not yet hand to the model. The logic bench's one failure is step two from OTW two codes
-off (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 0.85 mW (`ring`
-bench of the clean-clone run, schematic) and DAC 0.63 mW (plain ngspice run of
-`benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
+model's settling run (see Lock). The ring core's multiplexer enables its INJ side from an arm latch
+that sets only while INJ is low and lets go one gate after the OSC side takes over. Before it, OUT
+dipped when the select window closed, the next ring edge came about 30 ps late at fast, and the loop
+missed its offset (26.3 ps) and lock there (`doc/ring_core.rst`, design failures). The local fit now
+also hands the model the period memory's change with the edge's move, which brought the step
+agreement from 26 to 33 % down to 8.6 to 19.2 %. The offset at fast, 9.51 ps, and the agreement
+there, 19.2 %, are close to their limits, because the transistor cycles there drift 2 to 9 ps from
+their mean after the step while the model's cycles return to it (`doc/loop.rst`, design failures).
+The logic bench's one failure is step two from OTW two codes off (`doc/logic_bench.rst`). Power of
+the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run, schematic)
+and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
