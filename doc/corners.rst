@@ -74,26 +74,28 @@ run takes the nearest of all measured runs, which was within 1 % of 735 MHz in e
 Results
 -------
 
-All figures are from one ``make crossings`` run on the schematic with estimated wire loads,
-on a machine shared with other ngspice work (54 minutes of wall time, 88 CPU minutes). The
-complete table is ``build/crossings/table.md`` of that run.
+All figures are from one ``make crossings`` run at commit 5aff151 (arm latch in the
+multiplexer, DAC cells that decode in their switches) on the schematic with estimated wire
+loads, on a machine running two other benches (40 minutes of wall time, 69 CPU minutes). The
+complete table is ``build/crossings/table.md`` of that run. An earlier run at 727f919, on the
+older multiplexer and DAC cells, gave the same findings.
 
 The rows below are those of the specification that the ring and detector benches carry.
 
 ===================  =======  =======  ==========  =========  ==========
 Figure               Limit    ss_cold  ff_hot_low  ss_rc_low  ff_rc_high
 ===================  =======  =======  ==========  =========  ==========
-fmin_mhz             <= 380   102.8    415.5       363.6      130.3
-fmax_mhz             >= 735   775.4    1648.0      1292.0     1105.0
-open_margin_ps       >= 0     256.9    350.4       324.7      371.7
-close_margin_ps      >= 0     343.6    443.7       375.5      542.4
-trim_ps (stretch)    >= 58.5  197.6    87.8        81.5       227.8
-offset_ps (stretch)  <= 45    18.5     3.0         1.1        28.4
+fmin_mhz             <= 380   102.9    415.9       363.9      130.4
+fmax_mhz             >= 735   775.9    1649.0      1293.0     1106.0
+open_margin_ps       >= 0     250.2    418.2       357.1      393.2
+close_margin_ps      >= 0     362.9    468.0       390.2      510.4
+trim_ps (stretch)    >= 58.5  198.0    87.8        81.4       227.7
+offset_ps (stretch)  <= 45    18.4     2.4         2.2        27.4
 ===================  =======  =======  ==========  =========  ==========
 
 Every row holds except the band bottom at ``ff_hot_low`` (see Findings). The goal on the trim
-range also holds across the crossings, because the weakest trim (81.5 ps at ``ss_rc_low``) is
-2.9 times the largest untrimmed offset (28.4 ps at ``ff_rc_high``), against the 1.3 that the
+range also holds across the crossings, because the weakest trim (81.4 ps at ``ss_rc_low``) is
+3.0 times the largest untrimmed offset (27.4 ps at ``ff_rc_high``), against the 1.3 that the
 specification asks for.
 
 Ring core
@@ -102,22 +104,22 @@ Ring core
 ======================================  =======  ==========  =========  ==========
 Figure                                  ss_cold  ff_hot_low  ss_rc_low  ff_rc_high
 ======================================  =======  ==========  =========  ==========
-Band 31 at code 0 (MHz)                 102.8    415.5       363.6      130.3
-Band 0 at code 1023 (MHz)               775.4    1648.0      1292.0     1105.0
-Overlap of bands 0 and 1 (%)            51.2     63.2        60.3       46.8
-Fine span at band 0 (%)                 29.1     18.0        14.9       29.8
-Fine span at band 31 (%)                39.2     31.1        26.6       41.5
-Select window open margin, N = 7 (ps)   256.9    350.4       324.7      371.7
-Select window close margin, N = 7 (ps)  343.6    443.7       375.5      542.4
+Band 31 at code 0 (MHz)                 102.9    415.9       363.9      130.4
+Band 0 at code 1023 (MHz)               775.9    1649.0      1293.0     1106.0
+Overlap of bands 0 and 1 (%)            51.0     63.1        60.1       46.6
+Fine span at band 0 (%)                 29.0     18.0        14.9       29.7
+Fine span at band 31 (%)                39.2     31.1        26.6       41.4
+Select window open margin, N = 7 (ps)   250.2    418.2       357.1      393.2
+Select window close margin, N = 7 (ps)  362.9    468.0       390.2      510.4
 Band and code of the window run         0, 1023  20, 1023    14, 1023   1, 0
-Frequency of the window run (MHz)       775.4    733.5       742.2      727.9
-Lowest mean ICTRL (V)                   0.840    1.028       0.862      1.181
-CPU (s)                                 315      462         442        412
+Frequency of the window run (MHz)       775.9    734.2       742.8      729.2
+Lowest mean ICTRL (V)                   0.839    1.028       0.862      1.181
+CPU (s)                                 225      343         300        299
 ======================================  =======  ==========  =========  ==========
 
-At ``ss_cold`` band 0 tops out at 775.4 MHz, so the window run is at that frequency rather
-than at 735 MHz. The figures there agree with the ring bench's own ``band_high_cold`` run
-(775.2 MHz, margins 254.8 and 343.5 ps). The fine span shrinks where the bias current is high
+At ``ss_cold`` band 0 tops out at 775.9 MHz, so the window run is at that frequency rather
+than at 735 MHz. The ``ring_top`` bench gave 775.66 MHz there in the clean-clone run at
+d8464f0. The fine span shrinks where the bias current is high
 (14.9 % at band 0 at ``ss_rc_low``), but bands 0 and 1 still overlap by 60 % there.
 
 Detector, DTC pair and reference buffer
@@ -126,24 +128,24 @@ Detector, DTC pair and reference buffer
 =============================  =========  ==========  =========  ==========
 Figure                         ss_cold    ff_hot_low  ss_rc_low  ff_rc_high
 =============================  =========  ==========  =========  ==========
-Untrimmed offset, signed (ps)  +18.48     +3.02       +1.10      +28.40
-Trim, reference side (ps)      197.6      87.8        81.5       227.8
-Trim, osc side (ps)            223.9      90.3        83.5       260.0
+Untrimmed offset, signed (ps)  +18.40     +2.43       +2.16      +27.42
+Trim, reference side (ps)      198.0      87.8        81.4       227.7
+Trim, osc side (ps)            222.9      90.3        83.6       259.7
 DTC LSB (ps)                   1.66       0.70        0.65       1.92
-t_mux INJ / OSC (ps)           146 / 165  108 / 116   145 / 168  88 / 82
-DTC delay, REFB / OSC (ps)     505 / 556  251 / 262   319 / 345  371 / 401
-Detector skew at balance (ps)  13.8       0.5         1.7        6.9
-Longest latch decision (ps)    290        167         253        141
+t_mux INJ / OSC (ps)           147 / 165  108 / 116   146 / 168  88 / 82
+DTC delay, REFB / OSC (ps)     505 / 555  251 / 262   319 / 345  371 / 400
+Detector skew at balance (ps)  13.8       1.0         1.5        7.5
+Longest latch decision (ps)    268        166         251        143
 code_balance_ps                0.00       0.00        0.00       0.00
-Band and DAC code of the run   0, 560     18, 524     14, 636    3, 719
-Ring frequency (MHz)           702.4      696.0       695.6      697.9
-CPU (s)                        401        410         381        382
+Band and DAC code of the run   0, 560     18, 524     14, 637    3, 719
+Ring frequency (MHz)           695.9      694.9       687.6      695.8
+CPU (s)                        358        364         342        328
 =============================  =========  ==========  =========  ==========
 
 The DTC step follows the bias current, so the trim range and the LSB shrink to 55 to 60 % of
 their typical size where the current is high (``ff_hot_low``, ``ss_rc_low``) and grow by a third
 to a half where it is low. The offset stays positive in every case. At ``ff_rc_high`` it
-reaches 28.4 ps, 15 codes of OTW, inside the 45 ps of the untrimmed-offset row.
+reaches 27.4 ps, 15 codes of OTW, inside the 45 ps of the untrimmed-offset row.
 
 Counter, DAC, bias and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,37 +153,39 @@ Counter, DAC, bias and output buffer
 ==========================================  ===========  ===========  ===========  ===========
 Figure                                      ss_cold      ff_hot_low   ss_rc_low    ff_rc_high
 ==========================================  ===========  ===========  ===========  ===========
-Counter t_set, 735 MHz (ps)                 193.2        114.5        144.3        118.5
-Counter t_clear, 735 MHz (ps)               89.9         87.4         112.7        59.3
-SEL rise, 20 to 80 % (ps)                   257.0        156.0        189.8        153.8
+Counter t_set, 735 MHz (ps)                 177.5        103.4        133.2        107.0
+Counter t_clear, 735 MHz (ps)               83.0         79.8         103.3        53.7
+SEL rise, 20 to 80 % (ps)                   225.2        134.9        164.8        132.9
 armb lead on the falling edge (ps)          289.2        400.4        297.4        446.5
 Highest clock counting right, N = 4 (MHz)   1750         2750         1750         3000
 Counter check failures                      0            0            0            0
 DAC I_MIN (uA)                              133.3        298.8        319.0        134.9
 DAC I_FS (uA)                               66.2         151.0        160.5        68.1
-DAC worst step error (LSB)                  0.09         0.58         1.14         0.13
-DAC smallest step (LSB)                     0.98         0.92         0.84         0.87
+DAC worst step error (LSB)                  0.09         0.58         1.14         0.19
+DAC smallest step (LSB)                     0.98         0.92         0.84         0.81
 ICTRL at code 0 / 1023 (V)                  0.88 / 0.84  1.12 / 1.03  0.96 / 0.86  1.23 / 1.18
 DAC settling to 1 % (us)                    3.7          2.1          2.2          3.6
 Bias reference current (uA)                 13.5         30.2         32.7         13.3
 Supply at which the bias reaches 90 % (V)   1.46         1.45         1.49         1.48
 Output buffer delay (ps)                    277.5        215.6        285.5        171.9
 Output buffer rise / fall, 10 to 90 % (ps)  94 / 66      78 / 71      91 / 81      63 / 45
-CPU, counter / DAC (s)                      98 / 203     141 / 163    117 / 162    125 / 1061
+CPU, counter / DAC (s)                      145 / 173    228 / 147    132 / 130    180 / 449
 CPU, bias / buffer (s)                      1 / 2        1 / 2        1 / 2        1 / 2
 ==========================================  ===========  ===========  ===========  ===========
 
-The counter passes every one of its checks in each case. Its slowest set (193 ps at
-``ss_cold``) leaves 147 ps to the 340 ps that the select window allows at 735 MHz. The DAC
+The counter passes every one of its checks in each case. Its slowest set (178 ps at
+``ss_cold``) leaves 162 ps to the 340 ps that the select window allows at 735 MHz. The SEL
+edges are faster than in the earlier run, because the arm latch's SEL devices are smaller than
+the INJ NAND's that SEL drove before. The DAC
 stays monotonic everywhere. Its worst step error reaches 1.14 LSB at ``ss_rc_low``, where the
 units carry 1.6 times their typical current. The bias starts from the supply ramp in every
 case. The CPU times of each bench are in the tables. The DAC takes longest at ``ff_rc_high``
-(1061 s), because the DC sweep steps gmin at every code there.
+(449 s), because the DC sweep steps gmin at every code there.
 
 Findings
 --------
 
-**The ring can't reach 400 MHz at ff, 1.71 V, 125 C.** Band 31 at code 0 runs at 415.5 MHz,
+**The ring can't reach 400 MHz at ff, 1.71 V, 125 C.** Band 31 at code 0 runs at 415.9 MHz,
 above the 380 MHz of the band-low row and above the 400 MHz that N = 4 needs, so N = 4 can't
 lock there. The beta multiplier gives 30.2 uA in this case, 1.5 times its typical current,
 because its PTAT rise with temperature is no longer cancelled by a high resistor. The DAC

@@ -104,9 +104,9 @@ Sizing
 ------
 
 - The select pull-up is 3 µm per device. It drives the multiplexer's SEL pin
-  (about 12.6 fF), 4 fF of wire and the keeper, and is weakest at ss and
-  -40 °C. There t_set is 193 ps, well inside the 340 ps that the window
-  allows at 735 MHz, so we kept the size. The pull-down is 1.5 µm, with the
+  (about 12.6 fF before the arm latch, less with it), 4 fF of wire and the
+  keeper, and is weakest at ss and -40 °C. There t_set is 178 ps, well inside
+  the 340 ps that the window allows at 735 MHz, so we kept the size. The pull-down is 1.5 µm, with the
   CLK device next to SEL so that its internal node is already discharged
   when OSC leads.
 - The first clock inverter is 0.42/0.84 µm. With the two select devices it
@@ -134,38 +134,43 @@ drives the ring's own multiplexer (``ring_core_mux``) and 3 fF of top-level
 wire. The multiplexer's ring input is OSC and its reference input follows
 CLK through a ``buf_2``, as at the replaced edge. TC drives a ``buf_2`` input
 and 2 fF. The power is that of the counter supply alone. Each corner is one
-run of ``ngspice -b counter.sp`` beside the corner's signoff header.
+run of ``ngspice -b counter.sp`` beside the header and cells of the corner's ``ring`` bench in
+the clean-clone run at d8464f0, which carry the multiplexer's arm latch. The ss, -40 °C column
+comes from the ``make crossings`` run at 5aff151 (``doc/corners.rst``), except the two input
+capacitances, which that run does not print and which come from the run before the latch.
 
 ===========================================  ======  ======  ======  ==========
 Figure                                       tt      slow    fast    ss, -40 °C
 ===========================================  ======  ======  ======  ==========
-t_set, CLK fall to SEL rise, 735 MHz (ps)    131     144     119     193
-t_clear, CLK rise to SEL fall, 735 MHz (ps)  80      113     59      90
-t_set, 1 GHz, N = 4 (ps)                     131     145     119     194
-t_clear, 1 GHz, N = 4 (ps)                   79      111     59      87
-SEL rise, 20 to 80 % (ps)                    172     190     154     257
-SEL fall, 80 to 20 % (ps)                    71      106     52      71
+t_set, CLK fall to SEL rise, 735 MHz (ps)    119     133     107     178
+t_clear, CLK rise to SEL fall, 735 MHz (ps)  73      103     54      83
+t_set, 1 GHz, N = 4 (ps)                     119     134     107     178
+t_clear, 1 GHz, N = 4 (ps)                   73      103     54      82
+SEL rise, 20 to 80 % (ps)                    149     165     133     225
+SEL fall, 80 to 20 % (ps)                    63      93      46      64
 armb lead on the falling edge, 735 MHz (ps)  387     297     446     289
-OSC rise to SEL fall, early reference (ps)   81      113     61      95
+OSC rise to SEL fall, early reference (ps)   71      99      54      85
 Highest clock counting right, N = 4 (MHz)    2500    1750    3000    1750
 CLK input capacitance (fF)                   5.1     5.0     5.3     5.0
 OSC input capacitance (fF)                   1.8     1.8     1.9     1.8
-Power at 700 MHz, N = 7 (µW)                 156     146     169     134
-CPU time of the testbench (s)                129     129     176     109
+Power at 700 MHz, N = 7 (µW)                 155     145     168     133
+CPU time of the testbench (s)                149     112     163     145
 ===========================================  ======  ======  ======  ==========
 
 The ss, -40 °C column uses the slow corner's models, resistors and capacitors
 and 1.71 V at -40 °C. It is the worst case for the set, because the PMOS
-threshold rises in the cold. The CPU times were taken on a shared machine
-with about ten other ngspice sessions running.
+threshold rises in the cold. The arm latch's SEL devices load SEL less than
+the INJ NAND did, so every set and SEL edge is 10 to 30 ps faster than with the
+earlier multiplexer, where t_set was 131, 144, 119 and 193 ps.
 
 The sweep of the highest clock stops at 3000 MHz, which the fast corner
 passes. The ring bench gives a top frequency of 1101 MHz at the slow corner,
 1234 MHz at tt, 1412 MHz at the fast corner and 775 MHz at ss, -40 °C, all
 below the highest clock that counts right. The ring bench's select window,
-with this counter and the real multiplexer, opens 255 to 370 ps before the
-reference edge and closes 344 to 520 ps before OSC falls again (see the note
-*Ring core*, Measured figures).
+with this counter and the real multiplexer, opens 328 to 413 ps before the
+reference edge and closes 397 to 506 ps before OSC falls again at tt, slow and
+fast (clean-clone run at d8464f0), and 250 and 363 ps at ss, -40 °C (crossings
+run at 5aff151).
 
 At every corner the testbench also finds:
 
@@ -183,8 +188,8 @@ Crossings
 
 With the multiplexer on SEL, ``make crossings`` ran the testbench in the four
 crossed cases of ``doc/corners.rst``, and every check passed. The slowest
-t_set at 735 MHz was 193.2 ps at ss, 1.71 V and -40 °C, and 114.5 ps at ff,
-1.71 V and 125 °C.
+t_set at 735 MHz was 177.5 ps at ss, 1.71 V and -40 °C, and 103.4 ps at ff,
+1.71 V and 125 °C (run at 5aff151).
 
 Design failures
 ---------------

@@ -125,9 +125,11 @@ memory's slope in the model, the bench gave offsets of 2.36, 2.08 and 9.51 ps, s
 slow and fast, in 2854, 2485 and 3726 CPU s. The model's settling run ended at 5.9, 7.4 and 4.3
 ps. Both step-one runs moved OTW by 8 codes toward balance at every corner, from post-gate samples
 of 0, 0, 0, 0 (0, 0, 0, 1 at fast) above balance and 1, 1, 1, 1 (1, 1, 1, 0 at slow) below. The
-fallback bench at tt gave +1.48 ps and -54.88 dBc in 400 CPU s. The same figures came from
-``signoff sim signoff/jarim.toml loop`` at each corner at 28d7a42, which has the same benches and
-blocks.
+same figures came from ``signoff sim signoff/jarim.toml loop`` at each corner at 28d7a42, which
+has the same benches and blocks. The fallback bench at tt gave +1.48 ps and -54.88 dBc in 400 CPU
+s. Run without ``--corners`` in scratch ``signoff sim signoff/jarim.toml fallback`` runs at
+5aff151, the fallback bench gave +14.54 ps and -47.02 dBc at slow and +12.28 ps and -37.06 dBc at
+fast, in 1652 and 2502 CPU s with its own ring sweep and detector runs.
 
 In the clean-clone CI run at eb8e25d, before the latch, the bench gave offsets of 6.11, 6.27 and
 26.32 ps, step agreements of 26.02, 31.82 and 32.60 %, and lock and step one 1, 1 and 0, and the

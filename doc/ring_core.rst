@@ -140,12 +140,13 @@ the multiplexer's inner nets. The top level adds its own ICTRL and SEL wires.
 Measured figures
 ----------------
 
-All figures are from the ``ring`` bench on the schematic with estimated wire loads, run as
-``signoff sim signoff/jarim.toml ring --corner tt`` (and ``slow``, ``fast``, and ``slow
---at temp=-40`` for ss, 1.71 V, −40 °C) with the DAC at 200 to 300 µA at tt. The real bias,
-DAC, counter, osc-side DTC and output buffer (150 fF) sit around the ring core. The runs
-used the DTC with its 1 µm reset pull-up, before that device grew to 8 µm. It sits behind
-the DTC's input replica, so OSC sees the same input either way.
+The tt, slow and fast figures are from the ``ring`` bench in the clean-clone run at d8464f0,
+on the schematic with estimated wire loads, with the DAC at 200 to 300 µA at tt. The real
+bias, DAC, counter, osc-side DTC and output buffer (150 fF) sit around the ring core. The ss,
+1.71 V, −40 °C column comes from an earlier run of the same bench (``signoff sim
+signoff/jarim.toml ring --corner slow --at temp=-40``), before the multiplexer's arm latch
+and the present DAC cells, because sign-off now runs only the fastest setting there
+(``ring_top``, 775.66 MHz at d8464f0).
 
 .. list-table::
    :header-rows: 1
@@ -157,54 +158,54 @@ the DTC's input replica, so OSC sees the same input either way.
      - fast
      - slow, −40 °C
    * - Lowest frequency, band 31 at code 0 (MHz)
-     - 213.8
-     - 178.4
-     - 279.4
+     - 213.7
+     - 178.0
+     - 279.1
      - 102.9
    * - Highest frequency, band 0 at code 1023 (MHz)
-     - 1233.9
-     - 1100.8
-     - 1411.8
+     - 1234.5
+     - 1101.6
+     - 1412.5
      - 775.2
    * - Least overlap of adjacent bands (%)
      - 58.5
-     - 45.9
-     - 68.3
+     - 45.7
+     - 68.5
      - 51.0
    * - Least fine span over the bands (%)
-     - 25.0
-     - 20.8
+     - 24.9
+     - 20.7
      - 27.4
      - 29.2
    * - Largest band step, band 0 to 1 at code 0 (%)
      - 10.9
-     - 12.2
-     - 9.1
+     - 12.3
+     - 9.0
      - 15.0
    * - Lowest mean ICTRL, code 1023 (V)
      - 1.030
-     - 0.967
+     - 0.966
      - 1.124
      - 0.839
    * - Multiplexer delay INJ to rising OUT (ps)
      - 105.3
-     - 135.1
+     - 135.0
      - 84.1
      - 136.4
    * - Multiplexer delay OSC to rising OUT (ps)
      - 105.3
-     - 135.0
+     - 135.1
      - 84.1
      - 136.4
    * - Select window open margin, N = 7 (ps)
-     - 356.3
-     - 330.8
-     - 369.8
+     - 384.0
+     - 327.8
+     - 412.6
      - 254.8
    * - Select window close margin, N = 7 (ps)
-     - 455.4
-     - 382.6
-     - 520.4
+     - 460.7
+     - 397.3
+     - 506.1
      - 343.5
    * - Band and code of the window run
      - 7, 1023
@@ -212,9 +213,9 @@ the DTC's input replica, so OSC sees the same input either way.
      - 11, 1023
      - 0, 1023
    * - Ring core supply near 700 MHz, with the ICTRL current (mW)
-     - 0.851
-     - 1.094
-     - 1.318
+     - 0.852
+     - 1.095
+     - 1.319
      - 0.698
    * - Band and code of the power figure
      - 4, 0
@@ -222,9 +223,9 @@ the DTC's input replica, so OSC sees the same input either way.
      - 12, 1023
      - 1, 1023
    * - Bench CPU time, ``cpu_s`` (s)
-     - 863
-     - 901
-     - 1139
+     - 877
+     - 893
+     - 1159
      - 1152
 
 The band steps shrink to about 2.8 % toward band 31. The tuning curves at tt are in
@@ -234,8 +235,8 @@ line between them.
 
 .. image:: ring_tuning_tt.png
 
-At ss, 1.71 V and −40 °C band 0 reaches 775.2 MHz, 5.5 % above the 735 MHz row
-(``band_high_cold``). The schematic's slow-corner top of 1100.8 MHz leaves room for a drawn
+At ss, 1.71 V and −40 °C band 0 reaches 775.7 MHz, 5.5 % above the 735 MHz row
+(``band_high_cold``). The schematic's slow-corner top of 1101.6 MHz leaves room for a drawn
 ring at 0.8 of the schematic, but the cold case does not (620 MHz), so the layout will need
 either more current or less capacitance at band 0 there.
 
