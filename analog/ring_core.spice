@@ -10,7 +10,7 @@ XMsp SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd
 * reference edge instead of passing REF's level at once; and ARM falls two gates after SEL,
 * one gate after the OSC side has taken OUT over, so OUT does not dip when the window closes.
 * ARMB = not (SEL and (DINJ or ARM)), an OAI21 with ARM fed back; DINJ is not INJ while ARM is low.
-XMrn1 ARMB SEL rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series with the SEL device, as strong as the SELB inverter
+XMrn1 ARMB SEL rn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; a two-high stack, slower than SELB, which only has to be up before the reference edge
 XMrn2 rn DINJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMrn3 rn ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMrp1 ARMB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; the close path: one device, as fast as the SELB inverter's rise

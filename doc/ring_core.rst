@@ -270,17 +270,18 @@ long, and measured over its last counter period. Each run takes its length and s
 last period of the run before it, times the ratio of the last two runs' periods. A run that
 ends with too few cycles or too few steps a cycle is repeated with its own period.
 
-The sweep writes ``tuning.csv`` (band, code, MHz) for the model fit, and ``--tuning-only``
-stops there. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is
-all that the ``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. It gave
-775.66 MHz there in 23.5 CPU s against 775.67 MHz from the whole sweep in 892 s (scratch
-``signoff sim`` run at 28d7a42, and the clean-clone run at eb8e25d). The sweep prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the
-ring core supply near 700 MHz (``ring_power_mw``) and the lowest mean ICTRL of all runs
-(``ictrl_min_v``). The multiplexer paths come from a small deck of their own. The window
-margins come from one injected run at N = 7 at the band and code nearest 735 MHz, with the
-reference at that frequency divided by 7. A window counts only when it passes one OUT rise
-and the reference is high at that edge. The bench prints its CPU time, all sessions included,
-as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and every ngspice log.
+The sweep writes ``tuning.csv`` (band, code, MHz) for the model fit, and ``--tuning-only`` stops
+there. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is all that the
+``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. In the clean-clone run
+at d8464f0 it gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892
+s in the clean-clone run at eb8e25d (schematic). The sweep prints ``fmin_mhz``, ``fmax_mhz``,
+``overlap_pct``, ``fine_span_min_pct``, the ring core supply near 700 MHz (``ring_power_mw``)
+and the lowest mean ICTRL of all runs (``ictrl_min_v``). The multiplexer paths come from a small
+deck of their own. The window margins come from one injected run at N = 7 at the band and code
+nearest 735 MHz, with the reference at that frequency divided by 7. A window counts only when it
+passes one OUT rise and the reference is high at that edge. The bench prints its CPU time, all
+sessions included, as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and
+every ngspice log.
 
 We kept one transient a band rather than one transient that steps through the bands. The
 time step must follow the band's period (at least 50 steps a cycle), and a single transient
