@@ -379,11 +379,12 @@ def main(argv=None):
                               stderr=budget_log, text=True)
 
     try:
-        budget_out = memory_and_model_runs(args, work, corner, params, vdd, budget)
+        memory_and_model_runs(args, work, corner, params, vdd)
     except BaseException:
         budget.kill()
         budget.wait()
         raise
+    budget_out, _ = budget.communicate()
     budget_log.write(budget_out)
     budget_log.close()
     if budget.returncode:
@@ -395,8 +396,8 @@ def main(argv=None):
     return 0
 
 
-def memory_and_model_runs(args, work, corner, params, vdd, budget):
-    """Period memory, then the settling run and cold starts, printed; returns the budget's output."""
+def memory_and_model_runs(args, work, corner, params, vdd):
+    """Period memory, then the settling run and cold starts, printed."""
     # PERIOD MEMORY
     memory, moved, slope = injected_memory(work, params, vdd)
     for index, value in enumerate(memory, start=1):
@@ -433,8 +434,6 @@ def memory_and_model_runs(args, work, corner, params, vdd, budget):
     print(f"cold_start_us = {times[worst]:.3f}")
     if args.plot:
         plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
-    budget_out, _ = budget.communicate()
-    return budget_out
 
 
 if __name__ == "__main__":
