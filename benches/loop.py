@@ -17,13 +17,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
-import shared_results  # noqa: E402
+from session import Session, SessionError  # noqa: E402
 from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
-from meas.trace import (CODE_LSB, first_otw_move, late_step_corrected, read_trace,  # noqa: E402
-                        step_correction, step_one_verdict, window_state)
+from meas.trace import (CODE_LSB, SETTLE_WINDOW, Settle, first_otw_move, late_step_corrected, read_trace,  # noqa: E402
+                        settle_point, step_correction, step_one_verdict, window_state)
 from meas.wrdata import Waveform, read_wrdata  # noqa: E402
 
 N = 7
@@ -33,25 +33,39 @@ FRACTION_BITS = 6
 DECISION_DELAY = 0.5 / loop_deck.FREF  # the logic reads Q on the falling reference edge
 STEP_PS = 50.0
 COMPARED_CYCLES = 10
-FREE_RUN_NS = 40.0
-FREE_RUN_SKIP_NS = 15.0
+# NBIAS, lifted by switching in the ring and the DTCs, takes about 200 ns to settle from the
+# operating point (tt), so the probe averages it over the last 100 ns of 300.
+FREE_RUN_NS = 300.0
+FREE_RUN_SKIP_NS = 200.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 # LOCK RUN COUNTS
-# The full form, a transistor run from the model's codes until a settle test passes, took
-# 81 CPU minutes and 48.5 minutes of wall time at tt, and its integral path moves the code
-# by about one LSB in 32 cycles, so it does not settle from a start one LSB off in the
-# cycles it can afford. The specification's two runs serve in its place: the model's
-# settling run at this corner, fitted to the block benches, and ten reference cycles on
-# transistors started from the codes the model settled at, which show the right count and,
-# after a late reference step, a correction of the right sign.
-# The ring starts from rest, and its replaced cycle is hundreds of ps off for the first four
-# reference cycles after reset (up to REF edge 4 at tt), so the measured cycles start later.
-START_SKIP = 8  # trace cycles of reset and ring start before the measured cycles
+# The lock run starts from the model's codes and goes on, a few reference cycles at a time,
+# until the settle test of meas.trace passes over SETTLE_WINDOW trace cycles. The ring starts
+# from rest, and its replaced cycle is hundreds of ps off for the first four reference cycles
+# after reset, so the search starts at START_SKIP. The measured cycles follow the settle
+# window, and the 50 ps step follows them.
+START_SKIP = 8  # trace cycles of reset and ring start before the settle search
+SETTLE_LIMIT = 56  # trace cycle by which the settle window must have closed
+CHUNK = 4  # reference cycles between looks at the trace
 MEASURED_CYCLES = 10
 STEP_BEFORE = 5
 STEP_CYCLES = 11
 TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
+BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl)")
+
+# BIAS OF THE RUNNING LOOP
+# The switching of the running loop, the delta-sigma LSB of the DAC above all, pumps the DAC's
+# filtered bias about 0.5 mV above the NBIAS of the held-logic probe within about 300 ns (tt).
+# At about 40 ps of replaced-cycle error a millivolt, that leaves the model's codes, fitted to
+# held-logic runs, 15 to 20 ps off on transistors, and the integral path follows about 0.08 ps a
+# cycle. A short closed-loop run from the model's codes gives the filtered bias and the
+# replaced-cycle error of the running loop; the band's line is corrected by the error's
+# difference from the model's, the model settles again, and the lock and step-one runs start from
+# its codes with the filtered bias at that value.
+BIAS_CYCLES = 40
+BIAS_AVERAGED = 10  # last cycles of the bias run averaged
+TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
 
 # STEP ONE RUNS
 # The logic's fixed LFSR seed gates REF edges 9, 17, 26 and 35 of the trace, so the decision on
@@ -62,10 +76,10 @@ STEP_ONE_OFFSET = 32  # OTW codes either side of the model's
 
 # LOCAL FIT
 FIT_SPAN = 64
-# The replaced-cycle error and the period memory are straight lines of the code over the
-# +-100 ps that a span moves the injected edge, so a lock code up to half a span outside
-# the two codes is read off them; one further out is measured again around it.
-FIT_REACH = FIT_SPAN // 2
+# The replaced-cycle error bends over the 150 ps that a span moves the injected edge (2.29 ps a
+# code from code 438 to 502 and 2.52 ps a code from 489 to 553 in band 6 at tt), so a lock code
+# more than FIT_REACH codes outside the two codes is measured again with two codes around it.
+FIT_REACH = FIT_SPAN // 8
 INJECTED_SKIP = 4
 INJECTED_CYCLES = 4
 FREE_CYCLES = 3
@@ -112,7 +126,7 @@ def block_bench(script, folder, *options):
 def fit_model(work, corner):
     params = work / "params.json"
     command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
-               "--tuning", str(work / "ring" / "tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
+               "--tuning", str(work / "ring" / "lean_tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
                "--out", str(params)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
@@ -160,6 +174,15 @@ def preset(params):
     return best
 
 
+def lock_code(params, band):
+    """DAC code at which the band's line reaches the lock frequency."""
+    dac = int(round((lock_target_mhz(params) - params["band_low_mhz"][band])
+                    / (params["band_high_mhz"][band] - params["band_low_mhz"][band]) * FULL_SCALE))
+    if not 0 <= dac <= FULL_SCALE:
+        raise BenchError(f"the corrected line of band {band} puts the lock code at {dac}, outside the DAC")
+    return dac
+
+
 # TRANSISTOR DECKS
 def prepare(folder):
     if folder.exists():
@@ -186,27 +209,6 @@ def check_ngspice(folder, deck, code, text):
         raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
 
 
-def check_noise_ngspice(folder, deck, code, text):
-    """check_ngspice for the detector's .noise deck, where a failed stepping method may be
-    followed by one that completes.
-
-    At ff and -40 C dynamic gmin stepping fails at some points of the trip-point sweeps and true
-    gmin stepping then completes. The deck reads only the input stages' trip point and their
-    noise there, and the input stages drive the latch's gates alone, so a point counts as sure
-    when a later method completed. A failure that no method follows up still fails the deck."""
-    check_aborts(folder, code, text)
-    pending = False
-    for line in text.splitlines():
-        if "stepping failed" in line:
-            pending = True
-        elif "stepping completed" in line:
-            pending = False
-        elif pending and ("Starting dynamic gmin" in line or "Data Rows" in line):
-            raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
-    if pending:
-        raise BenchError(f"no sure operating point in {folder}, see {folder / 'ngspice.log'}")
-
-
 def ngspice_all(runs):
     """Runs each (folder, deck) side by side, logging to folder/ngspice.log; returns the logs.
 
@@ -228,77 +230,92 @@ def full_waveform(folder, stop):
     return waveform
 
 
-def shared_run(work, kind, decks, make):
-    """make() once in a sign-off run for these decks on this corner's cells and header.
-
-    The cal and fallback benches of a corner start from the same band and code, so their free
-    and injected runs with the logic held, and the detector's .noise run, are the same decks.
-    The top level goes into the key beside the decks, so the blocks it reaches count too."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    top = (ROOT / "analog" / "jarim_analog.spice").read_text()
-    digest = shared_results.key(kind, header, cells, [*decks, top])
-    with shared_results.entry(work, kind, digest) as (stored, save):
-        if stored is not None:
-            say(f"{kind} read from the run made in {stored['made_in']} on the same cells, header and decks "
-                f"(key {digest})")
-            return stored["result"]
-        result = make()
-        save({"result": result})
-        return result
-
-
 def settled_bias(work, setup, code):
-    """Mean NBIAS while the ring runs free, the value the DAC's filtered bias settles to."""
+    """Mean NBIAS with the ring injected at a code, the value the DAC's filtered bias settles to."""
     folder = work / "free_bias"
     deck = loop_deck.free_run_deck(setup, code // 2 ** FRACTION_BITS, ROOT, FREE_RUN_NS * 1e-9,
-                                   ("v(xjarim.nbias)",))
-
-    def make():
-        prepare(folder)
-        (folder / "free.cir").write_text(deck)
-        ngspice(folder, "free.cir")
-        waveform = full_waveform(folder, FREE_RUN_NS * 1e-9)
-        keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
-        time_axis, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
-        if time_axis.size < 2:
-            raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
-        return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
-
-    return shared_run(work, "free_bias", [deck], make)
+                                   ("v(xjarim.nbias)",), injected=True)
+    prepare(folder)
+    (folder / "free.cir").write_text(deck)
+    ngspice(folder, "free.cir")
+    waveform = full_waveform(folder, FREE_RUN_NS * 1e-9)
+    keep = waveform.time > FREE_RUN_SKIP_NS * 1e-9
+    time_axis, nbias = waveform.time[keep], waveform.column("v(xjarim.nbias)")[keep]
+    if time_axis.size < 2:
+        raise BenchError(f"{folder}: no NBIAS samples after {FREE_RUN_SKIP_NS} ns")
+    return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
 
 
-# DETECTOR NOISE
-def detector_noise(work, vdd):
-    """rms input noise of the detector (V), its DATA and CLK input stages added in power."""
-    folder = work / "detector_noise"
-    deck = loop_deck.detector_noise_deck(vdd)
+def loop_bias(work, setup):
+    """The running loop's filtered bias (V), replaced-cycle error (s) and code (1/64 LSB), each the
+    mean of the last BIAS_AVERAGED cycles of a short closed-loop run from the setup's codes."""
+    setup = dict(setup, name="bias", cycles=BIAS_CYCLES, step_cycle=None)
+    folder = work / "transistor_bias"
+    write_loop_run(folder, setup, ("v(refb)", "v(clkout)") + BIAS_COLUMNS)
+    log = ngspice(folder, "loop.cir")
+    waveform = full_waveform(folder, (BIAS_CYCLES + 0.5) / FREF)
+    keep = waveform.time > (BIAS_CYCLES - BIAS_AVERAGED + 0.5) / FREF
+    time_axis, quiet = waveform.time[keep], waveform.column("v(xjarim.xdac.nbias_quiet)")[keep]
+    if time_axis.size < 2:
+        raise BenchError(f"{folder}: no samples of the filtered bias in the last {BIAS_AVERAGED} cycles")
+    quiet = float(np.trapezoid(quiet, time_axis) / (time_axis[-1] - time_axis[0]))
+    error = float(replaced_errors(waveform, setup["vdd"], BIAS_CYCLES - 1 - BIAS_AVERAGED, BIAS_AVERAGED).mean())
+    trace = read_trace(log, folder / "ngspice.log")
+    if trace["cycle"].size < BIAS_CYCLES:
+        raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {BIAS_CYCLES} needed")
+    return quiet, error, float(trace["code"][BIAS_CYCLES - BIAS_AVERAGED:BIAS_CYCLES].mean())
 
-    def make():
-        prepare(folder)
-        (folder / "noise.cir").write_text(deck)
-        log = run_sessions([(folder, "noise.cir", folder / "ngspice.log")], check_noise_ngspice)[0]
-        return noise_figures(log, folder)
 
-    total, paths = shared_run(work, "detector_noise", [deck], make)
-    return float(total), {name: float(value) for name, value in paths.items()}
+def running_line(params, band, measured, model):
+    """The band's line scaled so that the model's replaced-cycle error moves to the running loop's.
+
+    measured is the loop's replaced-cycle error (s) at its code, model the model's error (s)
+    carried to that code along slope. A replaced cycle longer by d comes from a ring faster by
+    d times the reference frequency, as a share."""
+    scale = 1 + (measured - model) * FREF
+    return params["band_low_mhz"][band] * scale, params["band_high_mhz"][band] * scale
 
 
-def noise_figures(text, source):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*noise_(data|clock)_v\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{source}: '{line.strip()}' holds no number") from None
-    missing = [name for name in ("data", "clock") if name not in values]
+def write_loop_run(folder, setup, columns=loop_deck.WAVEFORM, batch=True):
+    """The folder of one closed-loop run on transistors: cells, logic, noisy top level and deck."""
+    prepare(folder)
+    shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
+    (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
+    pwl, _ = loop_deck.noise_pwl(setup["noise_v"], setup["cycles"], setup["seed"])
+    top = (ROOT / "analog" / "jarim_analog.spice").read_text()
+    (folder / loop_deck.NOISY_TOP).write_text(loop_deck.noisy_top(top, pwl))
+    (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so", batch, columns))
+
+
+# DETECTOR TIMING NOISE
+BUDGET_FIGURES = ("detector_total_sigma_ps", "slew_pddata_mv_per_ps")
+
+
+def detector_timing(work, params_path):
+    """The noise budget's rms timing error at the detector (s) and the DATA edge's slew (V/s).
+
+    The budget adds the detector's own noise, the reference buffer's and the ring's jitter over
+    N cycles; the model runs with that error, and the transistor runs carry it as a voltage at
+    the detector's DATA input, scaled by the slew."""
+    folder = work / "budget"
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(params_path),
+                             "--work", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "budget_run.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise BenchError(f"the noise budget failed, see {folder / 'budget_run.log'}")
+    return budget_noise(result.stdout, folder / "budget_run.log")
+
+
+def budget_noise(text, source):
+    values = figures_in(text)
+    missing = [name for name in BUDGET_FIGURES if name not in values]
     if missing:
-        raise BenchError(f"{source}: no noise figure for the {' and '.join(missing)} path")
-    if not all(np.isfinite(value) and value > 0 for value in values.values()):
-        raise BenchError(f"{source}: detector noise {values} is not a positive number")
-    return float(np.hypot(values["data"], values["clock"])), values
+        raise BenchError(f"{source}: the budget printed no {' and '.join(missing)}")
+    sigma, slew = values["detector_total_sigma_ps"] * 1e-12, values["slew_pddata_mv_per_ps"] * 1e9
+    if not (np.isfinite(sigma) and sigma > 0 and np.isfinite(slew) and slew > 0):
+        raise BenchError(f"{source}: timing error {sigma} s or slew {slew} V/s is not a positive number")
+    return sigma, slew
 
 
 # LOCAL FIT WITH INJECTION
@@ -314,18 +331,11 @@ def injected_runs(work, setup, codes):
     decks = [loop_deck.free_run_deck(setup, code, ROOT, stop, ("v(refb)", "v(clkout)"), injected=True,
                                      free_after=free_after) for code in codes]
 
-    def make():
-        for folder, deck in zip(folders, decks):
-            prepare(folder)
-            (folder / "free.cir").write_text(deck)
-        ngspice_all([(folder, "free.cir") for folder in folders])
-        figures = [injected_figures(full_waveform(folder, stop), setup["vdd"]) for folder in folders]
-        return [(error, period, [float(value) for value in memory], moved)
-                for error, period, memory, moved in figures]
-
-    results = shared_run(work, "injected", decks, make)
-    return [(float(error), float(period), np.asarray(memory, dtype=float), float(moved))
-            for error, period, memory, moved in results]
+    for folder, deck in zip(folders, decks):
+        prepare(folder)
+        (folder / "free.cir").write_text(deck)
+    ngspice_all([(folder, "free.cir") for folder in folders])
+    return [injected_figures(full_waveform(folder, stop), setup["vdd"]) for folder in folders]
 
 
 def injected_figures(waveform, vdd):
@@ -416,6 +426,7 @@ def local_fit(work, setup, params_path, band, code):
     params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
     params["injected_moved_ps"] = round(moved * 1e12, 3)
     params["injected_period_slope"] = [round(float(value), 5) for value in slope]
+    params["injected_error_slope_ps"] = round((results[1][0] - results[0][0]) / (codes[1] - codes[0]) * 1e12, 4)
     params["sources"]["local_fit"] = str(work / "injected_*")
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     for value, (error, period, after, move) in zip(codes, results):
@@ -435,14 +446,7 @@ def transistor_loops(work, setups):
     folders = []
     for setup in setups:
         folder = work / f"transistor_{setup['name']}"
-        prepare(folder)
-        shutil.copy(ROOT / "build" / "jarim_cosim.so", folder)
-        (folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(setup))
-        if setup.get("noise_v") is not None:
-            pwl, _ = loop_deck.noise_pwl(setup["noise_v"], setup["cycles"], setup["seed"])
-            top = (ROOT / "analog" / "jarim_analog.spice").read_text()
-            (folder / loop_deck.NOISY_TOP).write_text(loop_deck.noisy_top(top, pwl))
-        (folder / "loop.cir").write_text(loop_deck.deck(setup, ROOT, "./jarim_cosim.so"))
+        write_loop_run(folder, setup)
         folders.append(folder)
     logs = ngspice_all([(folder, "loop.cir") for folder in folders])
     runs = []
@@ -526,6 +530,67 @@ def cpu_seconds():
                for field in ("ru_utime", "ru_stime"))
 
 
+# SETTLED LOCK RUN
+class LockRun:
+    """The lock run's waveform and trace, its settle window (None if it never settled) and the
+    trace cycle after its measured cycles, where the step comes in a calibrated run."""
+
+    def __init__(self, waveform, trace, folder, settle, measured_end, start_code):
+        self.waveform, self.trace, self.folder = waveform, trace, folder
+        self.settle, self.measured_end, self.start_code = settle, measured_end, start_code
+
+
+def trace_time(cycle):
+    """Time by which the logic has printed trace cycle `cycle`."""
+    return (cycle + 0.5) / FREF + TRACE_DELAY
+
+
+def lock_run(work, setup, step):
+    """The lock run on transistors, driven in an interactive session until the settle test passes.
+
+    It runs to trace cycle START_SKIP + SETTLE_WINDOW - 1, then CHUNK cycles at a time until a
+    window inside START_SKIP..SETTLE_LIMIT - 1 passes the settle test. The MEASURED_CYCLES after
+    the window are measured; with step, the reference then steps STEP_PS late for STEP_CYCLES.
+    """
+    limit = SETTLE_LIMIT + MEASURED_CYCLES + (STEP_CYCLES if step else 0)
+    setup = dict(setup, cycles=limit, step_cycle=None)
+    folder = work / f"transistor_{setup['name']}"
+    write_loop_run(folder, setup, batch=False)
+
+    with open(folder / "ngspice.log", "w") as log:
+        session = Session(folder, "loop.cir", log, BenchError)
+        try:
+            looked = START_SKIP + SETTLE_WINDOW - 1
+            text = session.send("set num_threads=1", f"stop when time > {trace_time(looked):.6e}", "run")
+            while True:
+                trace = read_trace(text, folder / "ngspice.log")
+                if trace["cycle"].size <= looked:
+                    raise BenchError(f"{folder}: the trace stops at cycle {trace['cycle'].size - 1}, "
+                                     f"before cycle {looked}")
+                settle = settle_point(trace, START_SKIP, looked + 1)
+                if settle is not None or looked >= SETTLE_LIMIT - 1:
+                    break
+                looked = min(looked + CHUNK, SETTLE_LIMIT - 1)
+                text += session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+
+            measured_end = (settle.stop if settle else looked + 1) + MEASURED_CYCLES
+            end = measured_end + (STEP_CYCLES if step and settle else 0)
+            commands = ["delete all"]
+            if step and settle:
+                reference = loop_deck.reference_pwl(setup["vdd"], limit, measured_end, STEP_PS)
+                commands.append(f"alter @vref[pwl] = [ {reference} ]")
+            if settle:
+                text += session.send(*commands, f"stop when time > {(end + 0.5) / FREF:.6e}", "resume")
+            session.send("set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                         f"wrdata waveform.txt {' '.join(loop_deck.WAVEFORM + BIAS_COLUMNS)}")
+        finally:
+            session.close()
+    check_aborts(folder, 0, (folder / "ngspice.log").read_text(errors="replace").replace("simulation interrupted", ""))
+    stop = (end + 0.5) / FREF if settle else trace_time(looked)
+    return LockRun(full_waveform(folder, stop), read_trace(text, folder / "ngspice.log"), folder, settle,
+                   measured_end, setup["code"])
+
+
 # MAIN
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
@@ -533,6 +598,9 @@ def main(argv=None):
     parser.add_argument("--stop-after", choices=("model",))
     parser.add_argument("--corners", help="comma-separated corners at which the transistor loop runs; "
                                           "elsewhere the bench stops with an error (default: every corner)")
+    parser.add_argument("--start-offset-lsb", type=float, default=0.0,
+                        help="start the lock run this many DAC LSB above the model's code, to show that "
+                             "its balance does not hang on where it starts")
     args = parser.parse_args(argv)
     began = time.monotonic()
 
@@ -549,52 +617,76 @@ def main(argv=None):
         if not (ROOT / "build" / built).is_file():
             raise BenchError(f"build/{built} is missing; run make all first")
 
-    # BLOCK BENCHES
-    # Each holds at most two ngspice sessions, so both run at once.
+    # BLOCK RUNS
+    # The lean band law and the detector run, each at most two ngspice sessions, side by side.
     with ThreadPoolExecutor(2) as pool:
-        ring = pool.submit(block_bench, "ring.py", work / "ring", "--tuning-only")
+        ring = pool.submit(block_bench, "lean_ring.py", work / "ring")
         pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
         ring.result(), pdmux.result()
     params_path = fit_model(work, corner)
     params = json.loads(params_path.read_text())
-
-    if args.stop_after == "model":
-        codes, model_figures, _ = run_model(work, args.mode, params_path)
-        for name in ("locked", "spo_ps"):
-            if name in model_figures:
-                print(f"model_{name} = {model_figures[name]:g}")
-        print(f"model_otw = {codes['otw']}")
-        print(f"model_dbt = {codes['dbt']}")
-        say("cold_start_us, rj_ps and crossover_mhz are not printed: the band search and the noise "
-            "budget are not built")
-        return 0
-
-    # LOCAL FIT
-    # The model's band line is corrected near its lock code from the transistor ring, injected
-    # with the logic held, before the model settles. The model's codes then start the
-    # transistor loop as they are.
     calibrated = args.mode == "cal"
     band, code = preset(params)
     setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
              "band": band, "code": int(round(code)) << FRACTION_BITS, "otw": 0, "dbt": 0, "cal_state": 2,
              "step_cycle": None, "step_ps": STEP_PS}
-    # The detector's .noise run is needed only by the transistor loop, so it runs beside the
-    # free-running and injected runs.
+
+    # NOISE BUDGET AND LOCAL FIT
+    # The budget reads the band lines near 700 MHz from its own copy of the first fit, and runs
+    # beside the free-running probe and the injected runs, which correct the band's line.
+    budget_params = work / "budget_params.json"
+    shutil.copyfile(params_path, budget_params)
     with ThreadPoolExecutor(1) as pool:
-        noise = pool.submit(detector_noise, work, vdd)
-        setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
-        say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
-        params = local_fit(work, setup, params_path, band, code)
-        noise_v, paths = noise.result()
-    say(f"detector input noise {noise_v * 1e6:.1f} uV rms (DATA stage {paths['data'] * 1e6:.1f}, "
-        f"CLK stage {paths['clock'] * 1e6:.1f}), .noise in {work / 'detector_noise'}")
-    print(f"detector_noise_uv = {noise_v * 1e6:.2f}")
-    dac = int(round((lock_target_mhz(params) - params["band_low_mhz"][band])
-                    / (params["band_high_mhz"][band] - params["band_low_mhz"][band]) * FULL_SCALE))
-    if not 0 <= dac <= FULL_SCALE:
-        raise BenchError(f"the corrected line of band {band} puts the lock code at {dac}, outside the DAC")
+        noise = pool.submit(detector_timing, work, budget_params)
+        if args.stop_after != "model":
+            setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
+            say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
+            params = local_fit(work, setup, params_path, band, code)
+        sigma, slew = noise.result()
+    noise_ps = f"{sigma * 1e12:.4f}"
+    say(f"detector timing error {sigma * 1e12:.3f} ps rms from the noise budget ({work / 'budget'}), "
+        f"{sigma * slew * 1e3:.2f} mV at DATA's slew of {slew * 1e-9:.3f} mV/ps")
+    print(f"detector_sigma_ps = {sigma * 1e12:.4f}")
+    print(f"detector_noise_mv = {sigma * slew * 1e3:.3f}")
+
+    if args.stop_after == "model":
+        codes, model_figures, _ = run_model(work, args.mode, params_path, "--noise-ps", noise_ps)
+        for name in ("locked", "spo_ps"):
+            if name in model_figures:
+                print(f"model_{name} = {model_figures[name]:g}")
+        print(f"model_otw = {codes['otw']}")
+        print(f"model_dbt = {codes['dbt']}")
+        return 0
+
+    dac = lock_code(params, band)
+    codes, model_figures, _ = run_model(work, args.mode, params_path, "--band", str(band), "--dac", str(dac),
+                                        "--noise-ps", noise_ps)
+    if codes["band"] != band:
+        raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
+
+    # BIAS OF THE RUNNING LOOP
+    setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
+                 dbt=codes["dbt"] if calibrated else 0, noise_v=sigma * slew, seed=NOISE_SEED)
+    if "spo_signed_ps" not in model_figures:
+        raise BenchError("the model's settling run printed no spo_signed_ps")
+    quiet, measured, running_code = loop_bias(work, setup)
+    model_error = (model_figures["spo_signed_ps"] * 1e-12
+                   + params["injected_error_slope_ps"] * 1e-12 * (running_code - codes["code"]) / CODE_LSB)
+    low, high = running_line(params, band, measured, model_error)
+    say(f"running loop from the model's codes ({work / 'transistor_bias'}): filtered bias {quiet * 1e3:.3f} mV "
+        f"against {setup['nbias_quiet'] * 1e3:.3f} mV of NBIAS in the held-logic probe, replaced-cycle error "
+        f"{measured * 1e12:+.2f} ps at code {running_code / CODE_LSB:.2f} against {model_error * 1e12:+.2f} ps in "
+        f"the model; band {band} line from {params['band_low_mhz'][band]:.2f}..{params['band_high_mhz'][band]:.2f} "
+        f"to {low:.2f}..{high:.2f} MHz")
+    print(f"loop_bias_mv = {quiet * 1e3:.3f}")
+    print(f"running_error_ps = {measured * 1e12:.2f}")
+    params["band_low_mhz"][band], params["band_high_mhz"][band] = round(low, 4), round(high, 4)
+    params["sources"]["running_line"] = str(work / "transistor_bias")
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    setup["nbias_quiet"] = quiet
+    dac = lock_code(params, band)
     codes, model_figures, model_folder = run_model(work, args.mode, params_path, "--band", str(band),
-                                                   "--dac", str(dac))
+                                                   "--dac", str(dac), "--noise-ps", noise_ps, name=f"{args.mode}_running")
     for name in ("locked", "spo_ps"):
         if name in model_figures:
             print(f"model_{name} = {model_figures[name]:g}")
@@ -603,64 +695,88 @@ def main(argv=None):
     if codes["band"] != band:
         raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
 
-    # TRANSISTOR LOOP
-    # The lock run starts from the model's codes with calibration done, is measured, then
-    # the reference steps late. Beside it, step one starts on either side of the model's OTW.
-    measured_end = START_SKIP + MEASURED_CYCLES
-    setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
-                 dbt=codes["dbt"] if calibrated else 0, noise_v=noise_v, seed=NOISE_SEED)
-    setups = [dict(setup, step_cycle=measured_end if calibrated else None,
-                   cycles=measured_end + (STEP_CYCLES if calibrated else 0))]
+    # TRANSISTOR RUNS
+    # The lock run starts from the model's codes with calibration done and settles; step one
+    # starts on either side of the model's OTW beside it.
+    offset = int(round(args.start_offset_lsb * CODE_LSB))
+    setup.update(code=codes["code"] + offset, otw=codes["otw"] if calibrated else 0,
+                 dbt=codes["dbt"] if calibrated else 0)
+    step_setups = []
+    held = {}
     if calibrated:
         # Step one decides once the integral path has absorbed the OTW it starts from, so each
         # run starts from the code at which the model, with that OTW held, settles.
-        held = {}
         with ThreadPoolExecutor(2) as pool:
             for name, sign in (("above", 1), ("below", -1)):
                 otw = codes["otw"] + sign * STEP_ONE_OFFSET
                 held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
                                                "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
-                                               name=f"held_{name}"))
+                                               "--noise-ps", noise_ps, name=f"held_{name}"))
+    if calibrated:
         for name, sign in (("above", 1), ("below", -1)):
             otw, future = held[name]
             start = future.result()[0]
             if start["band"] != codes["band"]:
                 raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
                                  f"not {codes['band']}")
-            setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0, code=start["code"],
-                               cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
-    say(f"transistor runs from band {codes['band']}, code {codes['code'] / CODE_LSB:.2f}, OTW {setup['otw']}, "
-        f"DBT {setup['dbt']}: " + ", ".join(f"{run['name']} {run['cycles']} cycles" for run in setups))
-    runs = transistor_loops(work, setups)
-    judge(runs, codes, model_figures, model_folder, calibrated, vdd)
+            step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
+                                    code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
+    say(f"lock run from band {setup['band']}, code {setup['code'] / CODE_LSB:.2f} "
+        f"({args.start_offset_lsb:+g} LSB from the model's), OTW {setup['otw']}, DBT {setup['dbt']}, "
+        f"settled by trace cycle {SETTLE_LIMIT} at the latest"
+        + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
+    with ThreadPoolExecutor(2) as pool:
+        lock = pool.submit(lock_run, work, setup, calibrated)
+        steps = pool.submit(transistor_loops, work, step_setups) if step_setups else None
+        lock = lock.result()
+        step_runs = steps.result() if steps else []
+    judge(lock, step_runs, model_figures, model_folder, calibrated, vdd)
     say(f"wall time {(time.monotonic() - began) / 60:.1f} min")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
-def judge(runs, codes, model_figures, model_folder, calibrated, vdd):
+def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
     """Prints the figures of the transistor runs: the lock run first, then the step-one runs."""
-    measured_end = START_SKIP + MEASURED_CYCLES
-    waveform, trace, folder = runs[0]
+    trace, folder, settle = lock.trace, lock.folder, lock.settle
+    if settle is None:
+        last = trace["cycle"].size
+        duty, balance, trend = window_state(trace, last - SETTLE_WINDOW, last)
+        say(f"not settled by trace cycle {last - 1} of {folder}: over the last {SETTLE_WINDOW} cycles the "
+            f"detector duty was {duty:.3f} against {balance:.3f} for DBT and the code moved {trend:+.3f} LSB; "
+            f"no offset, spur or power is taken from it")
+        print("settled = 0")
+        print(f"settle_cycles = {last}")
+        print(f"unsettled_duty_error = {duty - balance:.3f}")
+        print(f"unsettled_trend_lsb = {trend:.3f}")
+        if calibrated:
+            step_one(step_runs)
+            print("locked = 0")
+        return
 
-    # MEASURED CYCLES
+    measured_end = lock.measured_end
+    say(f"settled over trace cycles {settle.start}..{settle.stop - 1}: detector duty {settle.duty:.3f} "
+        f"against {settle.balance:.3f} for DBT, code trend {settle.trend_lsb:+.3f} LSB")
+    print("settled = 1")
+    print(f"settle_cycles = {settle.stop}")
     if trace["cycle"].size < measured_end:
         raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
-    check_trace(trace, waveform, vdd, START_SKIP, measured_end)
-    window = slice(START_SKIP, measured_end)
-    start_error = (trace["code"][window].mean() - codes["code"]) / CODE_LSB
+    check_trace(trace, lock.waveform, vdd, settle.stop, measured_end)
+    window = slice(settle.stop, measured_end)
+    start_error = (trace["code"][window].mean() - lock.start_code) / CODE_LSB
     print(f"start_code_error_lsb = {start_error:.2f}")
-    duty, balance, trend = window_state(trace, START_SKIP, measured_end)
-    say(f"transistor cycles {START_SKIP}..{measured_end - 1}: detector duty {duty:.3f} against "
-        f"{balance:.3f} for DBT, code trend {trend:+.3f} LSB")
+    duty, balance, trend = window_state(trace, settle.stop, measured_end)
+    say(f"measured cycles {settle.stop}..{measured_end - 1}: detector duty {duty:.3f} against {balance:.3f} "
+        f"for DBT, code trend {trend:+.3f} LSB")
 
-    keep = waveform.time < (measured_end + 0.5) / FREF
-    lock_part = Waveform(waveform.names, waveform.data[keep], f"{folder}/waveform.txt before cycle {measured_end}")
+    keep = lock.waveform.time < (measured_end + 0.5) / FREF
+    lock_part = Waveform(lock.waveform.names, lock.waveform.data[keep],
+                         f"{folder}/waveform.txt before cycle {measured_end}")
     figures = measure(lock_part, N, FREF, vdd, MEASURED_CYCLES, ref="v(refb)", out="v(clkout)", lock="v(vlock)",
                       supplies=("i(vdd)",))
-    say(f"offset {figures.spo_signed_ps:+.3f} ps and spur {figures.spur_dbc:.2f} dBc over transistor cycles "
-        f"{START_SKIP}..{measured_end - 1} of {folder}, started from the codes of the model's settling run "
-        f"{model_folder}")
+    say(f"offset {figures.spo_signed_ps:+.3f} ps and spur {figures.spur_dbc:.2f} dBc over settled transistor "
+        f"cycles {settle.stop}..{measured_end - 1} of {folder}, started from the codes of the model's settling "
+        f"run {model_folder}")
     print(f"spo_ps = {figures.spo_ps:.3f}")
     print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
     print(f"spur_dbc = {figures.spur_dbc:.2f}")
@@ -668,10 +784,8 @@ def judge(runs, codes, model_figures, model_folder, calibrated, vdd):
     if calibrated:
         locked = lock_figures(trace, figures, model_figures.get("locked") == 1, measured_end)
         print(f"power_mw = {figures.power_mw:.4f}")
-        step_response(waveform, model_folder, measured_end, vdd)
-        step_one(runs[1:])
-        say(f"lock from two runs: the model's settling run ({model_folder}) and {MEASURED_CYCLES} cycles on "
-            f"transistors ({folder}), then the step")
+        step_response(lock.waveform, model_folder, measured_end, vdd)
+        step_one(step_runs)
         print(f"locked = {int(locked)}")
 
 
@@ -722,6 +836,6 @@ def step_one(runs):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError, ValueError, shared_results.SharedError) as error:
+    except (BenchError, MeasurementError, SessionError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

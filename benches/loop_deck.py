@@ -26,8 +26,6 @@ WAVEFORM = ("v(refb)", "v(clkout)", "v(vlock)", "v(pdq)", "i(vdd)")
 PD_LINE = "Xpd VDD VSS PDCLK PDDATA PDQ PDQB pd"
 NOISE_CHANGE = 4.5e-9  # after each REF rise, away from the detector's aperture
 NOISE_EDGE = 100e-12
-NOISE_LOW_HZ = 1e6
-NOISE_HIGH_HZ = 20e9
 # At the fast corner, with the ring held at one wavefront, gmin stepping ended on a false
 # operating point (every logic buffer at mid-rail, NBIAS about 170 mV high). Source stepping with a
 # 10 GOhm shunt on every node finds the true one; the shunt draws at most 0.2 nA a node.
@@ -102,7 +100,9 @@ def analog_blocks():
     ]
 
 
-def deck_tail(setup, options, stop, columns):
+def deck_tail(setup, options, stop, columns, batch=True):
+    """Start conditions, options and the transient; with batch, the control block that runs it
+    and writes the columns. Without it a bench drives the run through an interactive session."""
     vdd = setup["vdd"]
     lines = [
         "* The operating point of a ring is its metastable middle. Started from there, the ring can",
@@ -116,10 +116,10 @@ def deck_tail(setup, options, stop, columns):
             "* microsecond to follow, so it starts at the running value.",
             f".ic v(xjarim.xdac.nbias_quiet)={setup['nbias_quiet']:.6f}",
         ]
+    lines += [*options, f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", ""]
+    if not batch:
+        return lines + [".end"]
     return lines + [
-        *options,
-        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "",
         ".control",
         "set num_threads=1",
         "run",
@@ -133,7 +133,7 @@ def deck_tail(setup, options, stop, columns):
     ]
 
 
-def deck(setup, root, cosim):
+def deck(setup, root, cosim, batch=True, columns=WAVEFORM):
     """Closed loop with every analog block as transistors and the logic through d_cosim."""
     vdd = setup["vdd"]
     cycles = setup["cycles"]
@@ -182,7 +182,7 @@ def deck(setup, root, cosim):
                "* so the analog default of 7 serves and halves the run time.",
                *OP_OPTIONS_NOTE,
                f".options method=trap reltol=1e-3 bypass=1 xtrtol=7 klu {OP_OPTIONS}"]
-    lines += deck_tail(setup, options, stop, WAVEFORM)
+    lines += deck_tail(setup, options, stop, columns, batch)
     return "\n".join(lines) + "\n"
 
 
@@ -257,61 +257,7 @@ def noisy_top(text, pwl):
         raise ValueError(f"the top level holds '{PD_LINE}' {text.count(PD_LINE)} times, not once")
     return text.replace(PD_LINE, "\n".join([
         PD_LINE.replace("PDDATA", "PDDATA_NOISY"),
-        "* Input-referred noise of the detector, which the simulator leaves out of a transient.",
-        "* Its size comes from a .noise run of the detector's input stages; it is no block.",
+        "* Timing noise at the detector, which the simulator leaves out of a transient, as a voltage",
+        "* at the DATA input: the noise budget's rms timing error times the DATA edge's slew. It is no block.",
         f"Vdetector_noise PDDATA_NOISY PDDATA pwl({pwl})",
     ]))
-
-
-def detector_noise_deck(vdd):
-    """.noise of the detector's DATA and CLK input stages, each biased at its trip point.
-
-    The other input holds the comparator evaluating (data path) or idle (clock path). Prints the
-    rms input noise of each path from NOISE_LOW_HZ to NOISE_HIGH_HZ as noise_data_v and
-    noise_clock_v.
-    """
-    paths = (("data", "data", "datab"), ("clock", "clk", "clkb"))
-    lines = [
-        "JARIM detector input noise",
-        ".include header.spice",
-        ".include cells.spice",
-        "",
-        f"Vdd vdd 0 {vdd}",
-        "* DATA PATH",
-        f"Vclk_data clk_data 0 {vdd}",
-        f"Vdata_data data_data 0 dc {vdd / 2} ac 1",
-        "Xpd_data vdd 0 clk_data data_data q_data qb_data pd",
-        "Cw_pddata data_data 0 2f",
-        "* CLOCK PATH",
-        f"Vclk_clock clk_clock 0 dc {vdd / 2} ac 1",
-        "Vdata_clock data_clock 0 0",
-        "Xpd_clock vdd 0 clk_clock data_clock q_clock qb_clock pd",
-        "Cw_pdclk clk_clock 0 2f",
-        "",
-        "* Sparse solver: KLU breaks .noise.",
-        ".control",
-        "set num_threads=1",
-    ]
-    for name, pin, stage in paths:
-        source = f"v{pin}_{name}"
-        node = f"{pin}_{name}"
-        # A coarse sweep, then a fine one around its trip point: at ff and -40 C nearly every
-        # point of the latch's DC sweep needs gmin stepping, and one 1 mV sweep took 12 minutes.
-        lines += [
-            f"dc {source} 0 {vdd} 10m",
-            f"meas dc coarse_{name} find v({node}) when v(xpd_{name}.{stage})=v({node})",
-            f"let low_{name} = coarse_{name} - 20m",
-            f"let high_{name} = coarse_{name} + 20m",
-            f"dc {source} $&low_{name} $&high_{name} 0.5m",
-            f"meas dc trip_{name} find v({node}) when v(xpd_{name}.{stage})=v({node})",
-            f"alter {source} dc = $&trip_{name}",
-            f"noise v(xpd_{name}.{stage}) {source} dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
-            "set total_plot = $curplot",
-            "setplot previous",
-            "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
-            "set gain_value = $&gain",
-            "setplot $total_plot",
-            f"let noise_{name}_v = onoise_total / $gain_value",
-            f"print noise_{name}_v",
-        ]
-    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
-from loop import block_bench, figures_in  # noqa: E402
+from loop import block_bench, budget_noise, figures_in  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.wrdata import read_wrdata  # noqa: E402
 
@@ -239,7 +239,7 @@ def record_step(work, params, vdd, path):
 def fit(work, corner, injection=None):
     params = work / "params.json"
     command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
-               "--tuning", str(work / "ring" / "tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
+               "--tuning", str(work / "ring" / "lean_tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
                "--out", str(params)]
     if injection is not None:
         memory, moved, slope = injection
@@ -358,17 +358,18 @@ def main(argv=None):
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # BLOCK BENCHES
-    # The ring sweep holds two ngspice sessions and the detector run one, so they run at once.
+    # BLOCK RUNS
+    # The lean band law and the detector run, each at most two ngspice sessions, side by side.
     with ThreadPoolExecutor(2) as pool:
-        ring = pool.submit(block_bench, "ring.py", work / "ring", "--tuning-only")
+        ring = pool.submit(block_bench, "lean_ring.py", work / "ring")
         pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
         ring.result(), pdmux.result()
     build_logic(work)
 
     # NOISE BUDGET
     # It reads only the band lines of the fit, which the period memory does not change, so it
-    # runs from its own copy of the first fit beside the injected run and the model runs.
+    # runs from its own copy of the first fit beside the injected run. Its rms timing error at
+    # the detector is the noise of every model run that follows.
     first_fit = fit(work, corner)
     params = json.loads(first_fit.read_text())
     budget_params = work / "budget_params.json"
@@ -377,9 +378,8 @@ def main(argv=None):
     budget = subprocess.Popen([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(budget_params),
                                "--work", str(work / "budget")], cwd=ROOT, stdout=subprocess.PIPE,
                               stderr=budget_log, text=True)
-
     try:
-        memory_and_model_runs(args, work, corner, params, vdd)
+        injection = injected_memory(work, params, vdd)
     except BaseException:
         budget.kill()
         budget.wait()
@@ -389,17 +389,21 @@ def main(argv=None):
     budget_log.close()
     if budget.returncode:
         raise ModelBenchError(f"the noise budget failed, see {work / 'budget.log'}")
+    sigma, _ = budget_noise(budget_out, work / "budget.log")
     for name, value in figures_in(budget_out).items():
         if name != "cpu_s":
             print(f"{name} = {value:g}")
+
+    memory_and_model_runs(args, work, corner, params, vdd, injection, sigma)
     print(f"cpu_s = {cpu_of_children():.1f}")
     return 0
 
 
-def memory_and_model_runs(args, work, corner, params, vdd):
-    """Period memory, then the settling run and cold starts, printed."""
+def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma):
+    """The period memory into the fit, then the settling run and cold starts at the detector's
+    timing error sigma (s), printed."""
     # PERIOD MEMORY
-    memory, moved, slope = injected_memory(work, params, vdd)
+    memory, moved, slope = injection
     for index, value in enumerate(memory, start=1):
         print(f"injected_period_error_{index}_ps = {value:.3f}")
     print(f"injected_moved_ps = {moved:.3f}")
@@ -410,8 +414,9 @@ def memory_and_model_runs(args, work, corner, params, vdd):
     params_path = fit(work, corner, (memory, moved, slope))
 
     # SETTLING RUN AND COLD STARTS
-    runs = [("settle", ["--n", str(N), "--mode", "cal"])]
-    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES)]) for n in COLD_N]
+    noise = ["--noise-ps", f"{sigma * 1e12:.4f}"]
+    runs = [("settle", ["--n", str(N), "--mode", "cal", *noise])]
+    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES), *noise]) for n in COLD_N]
     figures = model_runs(work, params_path, runs)
     settle = figures["settle"]
     if settle.get("failed"):

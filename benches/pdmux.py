@@ -2,14 +2,13 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import ring
-import shared_results
+from session import Session  # noqa: F401
 
 CODE_BITS = 7
 TRIM_CODE = 2**CODE_BITS - 1
@@ -55,7 +54,6 @@ PLAN = [("first", 0), ("zero", 0), ("code", 1), ("code", 2), ("zero", 0), ("code
 SAMPLE_PLAN = [("first", 0), ("zero", 0), ("zero", 0), ("zero", 0), ("code", 127), ("inject", 0)]
 
 VECTORS = ("refb", "osc", "out", "pdclk", "pddata", "xpd.clkb", "xpd.datab", "q", "xpd.om", "xpd.op", "sel")
-FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -417,48 +415,6 @@ def netlist(vdd, band, dac_code, plan=PLAN):
     return lines
 
 
-# NGSPICE SESSION
-class Session:
-    """One interactive ngspice process, paused and resumed between reference cycles."""
-
-    MARK = "@@pdmux"
-
-    def __init__(self, folder, deck, log):
-        self.log = log
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def send(self, *commands):
-        for command in commands + (f"echo {self.MARK}",):
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        reply = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(reply))
-                raise BenchError("ngspice ended in the middle of the run")
-            if line.strip() == self.MARK:
-                break
-            reply.append(line)
-        text = "".join(reply)
-        self.log.write(text)
-        self.log.flush()
-        failed = [line for line in reply if FAILURES.search(line)]
-        if failed:
-            raise BenchError(f"ngspice: {failed[0].strip()}")
-        return text
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        self.log.write(self.process.stdout.read() if self.process.stdout else "")
-
-
 def run(folder, vdd, band, log, plan=PLAN):
     """The run, paused before each reference edge to aim it; returns the cycles, the balance,
     the ring's frequency and the DAC code."""
@@ -468,7 +424,7 @@ def run(folder, vdd, band, log, plan=PLAN):
     last = len(plan) + FIRST_CYCLE - 1
     stop = nominal(last) + DECIDE + 0.5e-9
     write = f"wrdata {waves_file.name} " + " ".join(f"v({vector})" for vector in VECTORS)
-    session = Session(folder, deck.name, log)
+    session = Session(folder, deck.name, log, BenchError)
     try:
         session.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                      f"stop when time > {nominal(1) - STOP_AHEAD:.6e}", f"tran {STEP} {stop:.6e}")
@@ -580,25 +536,8 @@ def main():
         vdd = supply_voltage(header_text)
         band = RING_BANDS[corner]
         plan = plan_for(os.environ.get("SIGNOFF_SEED", ""))
-        if plan is SAMPLE_PLAN:
-            values, curve, frequency, band, code = measure(run_dir, vdd, band, plan)
-        else:
-            # Within one sign-off run the detector run of a corner is made once, and the model,
-            # loop and fallback benches read it (benches/shared_results.py). A sample has its
-            # own seed, so nothing else reads its run.
-            digest = shared_results.key("pdmux", header_text, (run_dir / "cells.spice").read_text(),
-                                        ["\n".join(netlist(vdd, band, START_CODE))])
-            with shared_results.entry(run_dir, "pdmux", digest) as (stored, save):
-                if stored is None:
-                    values, curve, frequency, band, code = measure(run_dir, vdd, band)
-                    save({"values": values, "curve": [[otw, curve[otw]] for otw in OTW_POINTS],
-                          "frequency": frequency, "band": band, "code": code})
-                else:
-                    values, frequency, band, code = (stored[name] for name in ("values", "frequency", "band", "code"))
-                    curve = {int(otw): value for otw, value in stored["curve"]}
-                    (run_dir / "pdmux.log").write_text(f"read from the run made in {stored['made_in']} on the "
-                                                       f"same cells, header and deck (key {digest})\n")
-    except (BenchError, OSError, shared_results.SharedError) as error:
+        values, curve, frequency, band, code = measure(run_dir, vdd, band, plan)
+    except (BenchError, OSError) as error:
         sys.exit(f"pdmux: {error}")
     if plan is PLAN:
         write_curve(run_dir / "dtc_curve.csv", curve)

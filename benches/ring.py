@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import shared_results  # noqa: E402
 from side_by_side import run_sessions  # noqa: E402
 
 BANDS = range(32)
@@ -396,27 +395,13 @@ def prepare(folder, header, netlist):
 
 
 def sweep(folder, vdd, log):
-    """Every band at both DAC codes on the real DAC and bias; frequency, power and ICTRL.
-
-    Within one sign-off run the sweep of a corner is made once and read by the other benches
-    that need it (benches/shared_results.py)."""
+    """Every band at both DAC codes on the real DAC and bias; frequency, power and ICTRL."""
     # Two sessions side by side, one for each DAC code, each from the fastest band up. Band 0
     # runs 1 to 2.5 times FIRST_PERIOD at either code, and each later band within 10 % of the
     # period its neighbours predict.
     runs = [(band, 1.0, 2.5 if band == 0 else 1.1, None) for band in BANDS]
     decks = [(f"sweep{code}.sp", sweep_deck(vdd, code, runs, f"sweep{code}_")) for code in CODES]
-    digest = shared_results.key("ring_sweep", (folder / "header.spice").read_text(),
-                                (folder / "cells.spice").read_text(), [text for _, text in decks])
-    with shared_results.entry(folder, "ring_sweep", digest) as (stored, save):
-        if stored is not None:
-            log.write(f"sweep read from the run made in {stored['made_in']} on the same cells, header "
-                      f"and decks (key {digest})\n")
-            return tuple({(int(band), int(code)): value for band, code, value in stored[name]}
-                         for name in ("table", "power", "ictrl"))
-        result = sweep_runs(folder, vdd, log, runs, decks)
-        save({name: [[band, code, value] for (band, code), value in part.items()]
-              for name, part in zip(("table", "power", "ictrl"), result)})
-        return result
+    return sweep_runs(folder, vdd, log, runs, decks)
 
 
 def sweep_runs(folder, vdd, log, runs, decks):

@@ -224,3 +224,112 @@ cover is still missing, its entry in ``signoff/pending`` is named.
      - Major
      - No start-code search, a lean injected fit in the closed-loop benches, one real-DAC sweep session for each DAC end, side-by-side sessions, the specification's two runs in place of the long transistor run, and one ring sweep and detector run a corner shared by the benches of a sign-off run. Then a DAC whose unary cells decode in their steering switches (326 transistors in place of 450), ``bypass`` in the ring sweep, the injected, free-running and ``.noise`` runs of a corner shared by the loop and fallback benches, the band capacitor fault aimed at the tt copy of the overlap row, and the model bench's five runs side by side. Then the band top at ss, 1.71 V, −40 °C from band 0 at full code alone (the ``ring_top`` bench), and the detector's ``.noise`` run and the noise budget beside the injected runs.
      - The wall time that ``.ci/run`` prints: 3823 s to the end of ``signoff run`` in the clean-clone run at d8464f0 (3560 s at eb8e25d, 4724 s at 727f919), after the noise budget's ring runs took the real DAC. The 40-minute bar is not met yet (``ci_time`` in ``signoff/pending``).
+
+Review of the corners
+---------------------
+
+The corners landing was read in the same way, with short runs of one block at one corner where a
+case needed one. Cases 30 to 40 continue the numbering. The fixes of cases 30 to 35 and 38 belong
+to the ring core, logic and calibration work that follows, and each names its entry in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - A select window that opens after REF has risen holds OUT low until the next REF edge,
+       because ARM sets only while INJ is low. At the slow corner, band 2, with REF 2.5 % fast,
+       OUT loses every other reference cycle and the loop never locks.
+     - Blocker
+     - A late window leaves that cycle to the OSC side, and band steps land on the fast side of
+       the target.
+     - Pending (``missing_edges``): a ring-bench window run with REF 2 to 5 % early and late at
+       every corner that counts missing OUT edges, and a logic-bench band step at 0.7 times
+       the fine gain.
+   * - 31
+     - ARM sets 259 ps after SEL at ss, 1.71 V, -40 C, so at 725 MHz it comes up to 20 ps after
+       REF, and the ring bench times the open margin from SEL.
+     - Major
+     - Time the open margin from ARM (or its successor) and size it for extracted wiring.
+     - Pending (``window_arm_margin``): REF less ARM and REF to OUT at every corner and at ss,
+       1.71 V, -40 C, at least 50 ps on the schematic.
+   * - 32
+     - The band bank's 1.2 um MIM unit is below the 2.00 um minimum of the kit's Magic device
+       procedure, so the bank can't be drawn as simulated.
+     - Blocker
+     - Rebuild the bank on generator-legal units and re-plan the range.
+     - Pending (``band_bank_generator``).
+   * - 33
+     - No extraction factor meets both ends of the range: band 31 at code 0 runs at 415.9 MHz
+       at ff, 1.71 V, 125 C, and band 0 at full code 5.5 % over 735 MHz at ss, 1.71 V, -40 C.
+     - Blocker
+     - Widen the range across conditions with margin at both ends for extraction.
+     - Pending (``corner_crossings``), with both crossings as rows of the project's
+       configuration once the bank is rebuilt.
+   * - 34
+     - With DBT at its bound of 96, one sign comes 87.5 % of the time at balance and 64 equal
+       signs drop a calibrated lock every few hundred thousand cycles.
+     - Major
+     - For the sign that DBT favours, count the run as sign plus DBT.
+     - Pending (``lock_hold_dbt``): a logic-bench hold of 10^6 cycles at DBT +96 and -96 at the
+       budget's detector noise.
+   * - 35
+     - The cold start begins while the DAC's filtered bias is still settling, so the first band
+       search steps count a ring 10 to 60 % slow.
+     - Major
+     - A bias-ready condition or a wait sized from the DAC's settling before the band search,
+       and a model cold start from a supply ramp.
+     - Pending (``cold_start_bias_wait``).
+   * - 36
+     - Benches read results that another bench made, and the loop's offset changed from one
+       machine to the next (2.36 against 1.95 ps at tt on the same commit) because ten unsettled
+       transistor cycles magnified the last digits of the model's fit.
+     - Blocker
+     - Every bench makes its own runs from its own header and netlist. The model and loop
+       benches fit the band law from a lean set of ring runs (``benches/lean_ring.py``) and
+       take the detector run of their own corner. Every loop figure comes from a settled run.
+     - ``tests/test_lean_ring.py`` (the lean fit against a recorded full sweep at tt, within
+       1 %), the loop bench's ``--start-offset-lsb`` runs at fast (``doc/loop.rst``), and no
+       ``shared_results`` module.
+   * - 37
+     - The calibrated offset and spur were taken over ten transistor cycles that had not
+       settled (detector duty 0.000 against 0.535 for DBT at tt).
+     - Blocker
+     - The lock run goes on from the model's codes until the settle test of ``meas.trace``
+       passes over 16 cycles (duty within 3/16 of the balance of DBT, each half within 3/8,
+       code trend within 0.25 LSB), then measures 10 cycles and steps the reference. A run that
+       has not settled by trace cycle 56 prints ``settled = 0`` and no offset, spur or power.
+     - ``settled`` and ``settle_cycles`` of the ``loop`` and ``fallback`` benches, the settle
+       tests in ``tests/test_meas.py`` and the lock run's session in
+       ``tests/test_loop_bench.py``.
+   * - 38
+     - Step one on transistors at fast does not decide: started 32 codes above balance the
+       loop holds one detector sign for 35 cycles and the post-gate samples tie.
+     - Major
+     - Find why on transistors at fast and let step one decide only on a loop that has settled
+       after its last move.
+     - Pending (``step_one_fast_settle``).
+   * - 39
+     - The model, the logic bench and the transistor loop used three different detector noises,
+       a third to a half of the noise budget's.
+     - Major
+     - One rms timing error at the detector for each corner, the noise budget's
+       ``detector_total_sigma_ps``: the model runs with it, the transistor runs carry it as a
+       voltage at the detector's DATA input (times the DATA edge's slew), and the logic bench
+       uses the tt figure.
+     - ``detector_sigma_ps`` and ``detector_noise_mv`` of the ``loop`` bench, the model runs'
+       ``--noise-ps``, and ``tests/test_logic_bench.py``.
+   * - 40
+     - The sign-off run took 254 CPU minutes on 8 cores and 137 on 2, with little room for the
+       settled loop, the layout and the flow.
+     - Major
+     - Runs made once in each bench, lean fits, and ``.ci/run`` printing its own CPU minutes
+       beside its wall time.
+     - The CPU and wall time that ``.ci/run`` prints, and ``ci_time`` in ``signoff/pending``
+       while over 200 CPU minutes or 40 minutes.

@@ -681,10 +681,13 @@ Limitations
   the corner landings miss it by up to 2 %, because the band steps move between corners by more than the
   window and the search counts are too coarse to tell them apart (see Integral path). The table is
   built from the ring bench's schematic lines and must be built again from the extracted ring.
-* Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.2 times the rms
-  timing noise at the detector. It settles on equal sign averages of the post-gate and the ordinary
-  samples, so its result also depends on the noise of one against the other. DBT reached its bound in
-  one of the 17 offset runs.
+* Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.15 times the rms
+  timing noise at the detector (2.98 ps at the noise budget's 2.59 ps at tt). It settles on equal sign
+  averages of the post-gate and the ordinary samples, so its result also depends on the noise of one
+  against the other. DBT reached its bound in one of the 17 offset runs.
+* The testbench's timing noise at the detector, 0.89 ps rms at N = 7, is well below the noise budget's
+  2.59 ps at tt. The logic testbench carries the budget's figure (Logic testbench, Loop model), and
+  there step one leaves OTW up to four codes from the offset (Logic testbench, Findings).
 * The timing figures come from a check ahead of the flow script, with ABC mapping on the typical library.
   At ``ss_n40C_1v60`` the logic misses 100 MHz by 3.33 ns before timing repair, and meets it with 0.64 ns
   to spare only after repair.

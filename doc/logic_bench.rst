@@ -17,12 +17,12 @@ clock is its inverse, so the logic acts 5 ns after each REF rising edge, as on t
 
 Ring
   A phase integrator. The next rising edge of OUT is scheduled one period after the last, plus a
-  Gaussian period jitter. When the logic changes the band or the DAC code, on its clock edge, the time
-  left to the pending edges is rescaled to the new period. The frequency of band ``b`` at DAC code ``D``
-  is the straight line of the ring bench, :math:`f = m_b + k\,s_b\,(D/1023 - 1/2)`, where :math:`m_b` is
-  the band's mid-scale frequency, :math:`s_b` its measured span and :math:`k` the fine-gain factor of
-  the case (1 unless stated). A case can also scale the whole ring (ring speed), let it drift, or pin
-  it to one frequency.
+  Gaussian period jitter, which the bench sets to zero (see the noise below). When the logic changes the
+  band or the DAC code, on its clock edge, the time left to the pending edges is rescaled to the new
+  period. The frequency of band ``b`` at DAC code ``D`` is the straight line of the ring bench,
+  :math:`f = m_b + k\,s_b\,(D/1023 - 1/2)`, where :math:`m_b` is the band's mid-scale frequency,
+  :math:`s_b` its measured span and :math:`k` the fine-gain factor of the case (1 unless stated). A case
+  can also scale the whole ring (ring speed), let it drift, or pin it to one frequency.
 
 Counter and multiplexer
   The counter of ``analog/counter.spice`` in behaviour. It counts OUT rising edges down from N to 1,
@@ -38,7 +38,7 @@ Detector and DTC pair
   REF + :math:`t_{mux,inj}` + :math:`t_{LSB}` (``dtc_ref`` − ``dtc_osc``) − :math:`\delta` + noise,
   where :math:`\delta` is the detector-DTC-multiplexer offset, and ``pd_q`` is the OSC level there,
   held until the next decision. The post-gate sample then sees twice the period error less the offset
-  without any special handling. The noise is a seeded Gaussian timing error at each decision.
+  without any special handling. The noise is a seeded Gaussian timing error, drawn once a decision.
 
 .. list-table::
    :header-rows: 1
@@ -58,19 +58,33 @@ Detector and DTC pair
    * - DTC LSB :math:`t_{LSB}`
      - 1.125 ps
      - pdmux bench at tt
-   * - Ring period jitter
-     - 0.3 ps rms a period
-     - bench setting
    * - Detector timing noise
-     - 0.7 ps rms a decision
-     - bench setting
+     - 2.5922 ps rms a decision
+     - noise budget at tt, ``detector_total_sigma_ps`` of the model bench
+   * - Ring period jitter
+     - 0
+     - held in the detector timing noise
 
 The parameters come from ``tests/cases/logic_model_tt.json``, written by ``model/fit.py`` from the
 outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``... pdmux --corner tt`` (schematic
 with estimated wire loads), which are kept beside it. ``tests/cases/logic_model_tt.txt`` gives the
 command and the run. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and
-the model stops with an error if any key is missing. The two noise settings add up to about 1 ps rms at
-the detector at N = 7, the design point of the loop budget (JARIM architecture, Budgets).
+the model stops with an error if any key is missing.
+
+The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
+model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
+``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full sweep, the
+same figure was 2.4564 ps. The budget adds the detector's own noise, the reference buffer's twice and the
+ring's jitter over N = 7 periods in power. The ring's share is already in it, so the bench draws the whole
+figure at the detector and the ring runs without jitter of its own. Two simplifications follow:
+
+- The figure holds seven ring periods and is used at every N, which overstates the ring's share at N = 4
+  to 6.
+- A post-gate sample gets the same noise as an ordinary one. On the chip its ring edge has run 2N periods
+  since the last replacement and carries twice the ring's share.
+
+The bench's earlier setting, 0.3 ps a ring period and 0.7 ps at the detector (1.06 ps at N = 7), was about
+0.41 of the budget's figure.
 
 Cases
 -----
@@ -153,9 +167,10 @@ with one output made unknown one clock in 256, which must give 80.
 Results
 -------
 
-We ran ``signoff sim signoff/jarim.toml logic`` on the tree with the RTL as it stands (behavioural loop,
-tt fit, no transistor corner). It reported ``failures = 1``, ``reset_unknowns = 0`` and ``cpu_s = 64.4``.
-Two runs on the same RTL give identical logs.
+We ran ``signoff sim signoff/jarim.toml logic`` on the working tree with the model fitted to the lean band
+law and the noise of Loop model in ``tb/logic_bench.sv`` (RTL with the behavioural loop, tt fit, no
+transistor corner). It reported ``failures = 1``, ``reset_unknowns = 0`` and ``cpu_s = 26.3``. A second
+run through ``python3 benches/logic.py`` on a copy of the same tree gave an identical log.
 
 .. list-table::
    :header-rows: 1
@@ -166,11 +181,12 @@ Two runs on the same RTL give identical logs.
      - Result
    * - Cold start, N = 4 to 7
      - 0 of 4
-     - Locked 775 to 778 and calibrated 1435 to 1438 cycles after the reset release (14.4 us)
+     - Locked 775 to 778 and calibrated 1409 to 1613 cycles after the reset release (16.1 us)
    * - Ring speed sweep
-     - 0 of 44
-     - Locked 772 to 843 and calibrated 1282 to 1667 cycles after the release. At 0.65 and N = 7 band 0
-       starts from code 952 and calibrates at cycle 1562
+     - 1 of 44
+     - Locked 773 to 843 and calibrated 1257 to 1617 cycles after the release. At 1.35 and N = 5 OTW ends
+       at −7 against −3 codes of offset, with DBT at −93. The other 43 end within two codes. At 0.65 and
+       N = 7 band 0 calibrates at cycle 1617
    * - TC asynchronous
      - 0 of 12
      - Nearest band kept in every run, search over after 452 to 457 cycles
@@ -180,27 +196,28 @@ Two runs on the same RTL give identical logs.
        least 28 cycles apart
    * - Offsets ±5, ±20, ±45 ps
      - 0 of 12
-     - OTW within two codes in every run, calibrated 1257 to 1898 cycles after the release
+     - OTW within two codes in every run, at 40 against 40 codes for +45 ps at N = 7. Calibrated 1322 to
+       1707 cycles after the release
    * - Step two, OTW two codes off
-     - 1 of 2
-     - −2.51 ps without step two and −1.25 ps with it (DBT 93) for +2 codes, 2.07 and 0.98 ps
-       (DBT −76) for −2 codes
+     - 0 of 2
+     - −2.43 ps without step two and 0.14 ps with it (DBT 84) for +2 codes, 2.12 and −0.17 ps
+       (DBT −78) for −2 codes
    * - Band step, fitted fine gain
      - 0 of 2
      - Down +0.44 %, up +0.86 % (+0.98 % on the step's own cycle), both relock in 320 cycles
    * - Band step, 1.3 times the fine gain
      - 0 of 2
-     - Down −0.37 %, up +3.99 %, both relock in 320 cycles
+     - Down −0.64 %, up +4.03 %, relock in 384 and 320 cycles
    * - NDIV change
      - 0 of 1
-     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1346 cycles
+     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1319 cycles
        after the write
    * - Frequency step, DBT set
      - 0 of 2
-     - Lock falls 63 and 65 cycles after the step, relock after 322 and 386 cycles
+     - Lock falls 66 and 65 cycles after the step, relock after 386 cycles
    * - Wrong frequency, alternating detector
      - 0 of 2
-     - No lock from reset, preset lock dropped at its second window end
+     - No lock from reset, preset lock dropped and not taken again
    * - Reset release phases
      - 0 of 40
      - Start codes and preset lock kept at every phase
@@ -208,15 +225,26 @@ Two runs on the same RTL give identical logs.
      - 0
      - No unknown output in 16081 samples
 
+The same RTL also failed one check at the earlier noise figures:
+
+- At the budget's 2.4564 ps (``signoff sim signoff/jarim.toml logic`` at commit 1cae924 with that noise in
+  the working tree's testbench), the miss was the +45 ps offset at N = 7, where OTW ended at 37 against
+  40. Every sweep run ended within two codes, and the +45 ps case at N = 4 calibrated at cycle 1999 with
+  DBT at its bound of 96.
+- At the bench's earlier 1.06 ps at N = 7 (a scratch run of the testbench at 1cae924), the miss was the
+  step-two case from +2 codes, which ended at −1.25 ps, and every run that calibrates ended with OTW
+  within two codes.
+
 Planted fault
 -------------
 
 ``tests/faults/post_gate_sign.patch`` counts the post-gate sample of step one with the wrong sign, so
-step one moves OTW away from the offset. On a copy of the tree with the patch applied,
-``python3 benches/logic.py`` gave ``failures = 246`` against 1 without it. OTW walks to its end in every
-case that calibrates, and all 4 cold starts, all 44 sweep runs, all 12 offset runs and the NDIV change
-fail. The row still fails without the patch, because the step-two case fails (see Findings), so the
-fault check of ``signoff run`` can't pass until it does.
+step one moves OTW away from the offset. On a copy of the tree of the Results run with the patch applied,
+``python3 benches/logic.py`` gave ``failures = 240`` against 1 on an unpatched copy. None of the 61 runs
+that calibrate (4 cold starts, 44 sweep runs, 12 offset runs and the NDIV change) ends locked and
+calibrated, and OTW reaches its end in 56 of them. The row still fails without the patch, because the
+sweep run at 1.35 times the ring speed and N = 5 fails (see Findings), so the fault check of ``signoff
+run`` can't pass until it does.
 
 Findings
 --------
@@ -239,19 +267,40 @@ Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
   slipped, and the DAC walked down from 508 to 408. Acquisition now starts from the code that the count
   of the band kept predicts, converted on the fast side (Control logic, Band search). Here the count is
   102 against 112 and the start code 952 against 960 for 700 MHz, 0.2 % slow from the rounding of the
-  count and well inside the pull range. The case calibrates at cycle 1562.
+  count and well inside the pull range. The case calibrates at cycle 1617 in the Results run.
 
-Step two leaves more than 1.05 ps (open).
-  This is the case of finding 25 of the Review of the first closed loop. From OTW two codes above its
-  balance, step two ends with DBT at 93 and the replaced cycle 1.25 ps short. The case needs the lock
-  point moved by 2.51 ps less 1.05 ps, at least 1.46 ps. A bias on the detector output moves the lock
-  point to where the sign average equals −DBT/128, which for Gaussian timing noise of rms σ is
-  σ·√2·erfinv(DBT/128). With the bench's 1.06 ps at N = 7 (0.3 ps a ring period over seven periods and
-  0.7 ps at the detector) and DBT at its bound of 96, that is 1.22 ps. The bound keeps a locked loop
-  changing sign about every seventh sample, which the loss-of-lock test needs (finding 23 of the same
-  review). The −2 codes case needs only 1.02 ps and passes. We recorded four attempts that keep DBT a
-  bias on the detector output. Each was a copy of the present RTL with the one change, built in Icarus
-  with ``tb/logic_bench.sv`` cut down to its two step-two cases, with their own seeds.
+Step one ends four codes from the offset in one sweep run (open).
+  At 1.35 times the ring speed and N = 5, step one freezes OTW at −7 against the −3 codes of the offset,
+  and the run fails its two-code check. Step one moves OTW on the majority of 4 post-gate signs. At the
+  budget's 2.59 ps a sign is wrong with a probability of 0.19 at two codes (2.25 ps) from the balance and
+  0.33 at one code, so near the balance the majority often points the wrong way before the fourth reversal
+  freezes OTW. Over the 61 runs that calibrate, OTW ends four codes off once, two codes off 12 times and
+  within one code in the rest. At 2.4564 ps the miss was three codes at +45 ps and N = 7, with 16 runs at
+  two codes, and at the bench's earlier 1.06 ps every run ended within two codes, six of them at two.
+  The seeds are fixed and the draws scale with the figure, so a new figure flips other signs near the
+  balance and moves the miss to another run.
+
+  Step two takes up part of the remainder. A scratch run of the 61 runs that calibrate (a copy of
+  ``tb/logic_bench.sv`` that also takes the mean replaced-cycle error over the 1500 cycles after each cold
+  start's checks, same seeds and tree as the Results run, the same cold-start lines) gave 1.53 ps for the
+  failing run, with DBT at −93 against its bound of 96. Over all 61 runs it gave −1.75 to 1.53 ps.
+  Two runs that pass their two-code check also end beyond the 1.05 ps of the step-two case, at −1.68 ps
+  (0.95 times the ring speed, N = 4) and −1.75 ps (1.35 times, N = 4). The cold-start checks hold OTW to
+  two codes and do not judge this error. The check stays at two codes and the run fails.
+
+Step two left more than 1.05 ps at the bench's earlier noise (closed at the budget's noise).
+  This is the case of finding 25 of the Review of the first closed loop. At 1.06 ps rms at N = 7 (0.3 ps a
+  ring period over seven periods and 0.7 ps at the detector), step two from OTW two codes above its
+  balance ended with DBT at 93 and the replaced cycle 1.25 ps short. The case needed the lock point moved
+  by 2.51 ps less 1.05 ps, at least 1.46 ps. A bias on the detector output moves the lock point to where
+  the sign average equals −DBT/128, which for Gaussian timing noise of rms σ is σ·√2·erfinv(DBT/128).
+  With DBT at its bound of 96 that is 1.22 ps at 1.06 ps and 2.98 ps at the budget's 2.59 ps. The bound
+  keeps a locked loop changing sign about every seventh sample, which the loss-of-lock test needs
+  (finding 23 of the same review). At the budget's noise the unchanged RTL ends 0.14 ps from zero
+  (DBT 84) from +2 codes and −0.17 ps (DBT −78) from −2 codes, and the case passes. At the earlier noise
+  we recorded four attempts that keep DBT a bias on the detector output. Each was a copy of the RTL with
+  the one change, built in Icarus with ``tb/logic_bench.sv`` cut down to its two step-two cases, with
+  their own seeds.
 
   .. list-table::
      :header-rows: 1
@@ -281,7 +330,7 @@ Step two leaves more than 1.05 ps (open).
   The one attempt that meets 1.05 ps raises the bound that loss of lock needs, loses lock, and adds 246
   cycles to the cold start. A DBT-on-DTC dither that reached −0.41 and −0.14 ps was tried earlier and
   dropped, because it is no longer a digital bias on the detector output, which is the specification's
-  step two. The case stays in and fails.
+  step two. None of these changes is in the RTL.
 
 Bench failures met on the way:
 

@@ -12,72 +12,83 @@ them.
 Sequence
 --------
 
-The bench runs at one corner, in this order.
+The bench runs at one corner, in this order. Every run is its own, made from the corner's header
+and netlist that signoff hands the bench; nothing is read from another bench.
 
-#. The ring bench (``--tuning-only``) writes the tuning table of every band at both DAC ends, and
-   the detector bench prints the untrimmed offset, the multiplexer path delays and the DTC LSB. The
-   two run side by side. ``model/fit.py`` turns them into the model's parameters.
-#. The band whose straight line reaches the lock frequency nearest mid-scale, and its code there,
-   start a free-running probe that gives the mean NBIAS with the ring and the DTCs switching. The
-   DAC's filtered copy of NBIAS starts at that value in every later run, because it otherwise takes
-   about a microsecond to follow. The ``.noise`` run of the detector goes beside it.
-#. Local fit. The straight band line is off by a few percent in the middle of a band, and the ring's
-   first periods after an injected edge differ from its free-running ones. In the same deck, with
-   the logic held, the ring runs at two codes 64 LSB apart around the preset code, side by side:
-   8 reference cycles with injection on (GATE low), then 3 free-running. The free-running periods
-   of both runs give the band's line near the lock code, which replaces that band's line in the
-   parameters. The first three periods after the replaced edge, less the free-running period and
-   interpolated to a replaced-cycle error of zero, go into the parameters as
-   ``injected_period_error_ps``. The first of them grows with the distance the injection moves the
-   edge, so when the code of zero injected error lies outside the two codes, the pair is run again
-   around it.
+#. The lean band law (``benches/lean_ring.py``, 16 ring runs) and the detector bench run side by
+   side. ``model/fit.py`` turns them into the model's parameters.
+#. The band whose line reaches the lock frequency nearest mid-scale, and its code there, start
+   three runs side by side: the noise budget (``model/budget.py``), a 300 ns probe of the ring
+   injected at that code, whose mean NBIAS over its last 100 ns starts the DAC's filtered bias in
+   the local fit, and the local fit.
+#. Local fit. In the closed-loop deck with the logic held, the ring runs at two codes 64 LSB
+   apart around the preset code, side by side: 8 reference cycles with injection on (GATE low),
+   then 3 free-running. The free-running periods give the band's line near the lock code, which
+   replaces that band's line in the parameters. The first three periods after the replaced edge,
+   less the free-running period and interpolated to a replaced-cycle error of zero, go into the
+   parameters as ``injected_period_error_ps``, with their change with the edge's move. When the
+   code of zero injected error lies more than 8 codes outside the pair, the pair is run again
+   around it, because the error bends over the 150 ps that a pair spans.
 #. ``model/run.py`` runs the behavioural loop at N = 7 from that band and code through both
-   calibration steps (the fallback bench holds OTW at its preset of 0 and DBT at 0). The codes it
-   settles at (band, integral accumulator, OTW, DBT) start the transistor runs as they are.
-#. The lock run starts from those codes with calibration done (no gating, OTW and DBT held). The
-   ring starts from rest, so the first reference edge lands at an arbitrary ring phase. After 8
-   reference cycles of reset and ring start come 10 measured cycles, and then the reference steps
-   50 ps late for 11 more cycles. Beside it, two step-one runs of 42 cycles start with OTW 32
-   codes above and 32 codes below the model's, each from the code at which the model, with that
-   OTW held (fallback mode with OTW preset there), settles.
-#. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured cycles,
-   and ``meas.trace`` reads the logic's trace for the correction after the step and step one.
+   calibration steps at the budget's detector timing noise (the fallback bench holds OTW at its
+   preset of 0 and DBT at 0). The codes it settles at (band, integral accumulator, OTW, DBT)
+   start the transistor runs as they are.
+#. A 30-cycle closed-loop run on transistors from those codes gives the value that the DAC's
+   filtered bias settles at in the running loop (``loop_bias_mv``), and the model runs with OTW
+   held for step one go beside it.
+#. The lock run starts from the model's codes with calibration done (no gating, OTW and DBT
+   held) and the filtered bias at that value. It runs until it has settled (below), measures 10
+   cycles and then steps the reference 50 ps late for 11 more cycles. Beside it, two step-one
+   runs of 42 cycles start with OTW 32 codes above and 32 codes below the model's, each from the
+   code at which the model, with that OTW held, settles.
+#. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured
+   cycles, and ``meas.trace`` reads the logic's trace for the correction after the step and step
+   one.
 
-The ``fallback`` bench runs steps 1 to 5 with the calibration off and no step: 8 cycles of start
-and 10 measured cycles. It prints the offset and the spur.
+The ``fallback`` bench runs the same steps with the calibration off and no step at every corner,
+and prints the offset and the spur of its settled lock run.
 
-Every ngspice log is searched for "Timestep too small", "simulation(s) aborted", "simulation
-interrupted" and "Error", and every waveform must reach its stop time. Either fails the bench.
+Every ngspice log is searched for "Timestep too small", "simulation(s) aborted" and "Error", and
+every waveform must reach its stop time. Either fails the bench.
 
-Two runs in place of one
-------------------------
+Settled lock run
+----------------
 
 The specification asks for the closed loop on transistors to run from preset codes with a phase
-error until it has settled, and, where that takes over 30 minutes a corner, lets two runs serve:
-the settling run with the behavioural oscillator and dividers fitted to their benches at that
-corner, and ten reference cycles on transistors alone, started in lock, which show the right count
-and a correction of the right sign. The bench used the first form until the clean-clone run at
-528a81a, where one corner took 81 CPU minutes and 48.5 minutes of wall time (40 cycles for a settle
-test, 20 measured, 11 after the step). At the tracking gain the integral path moves the code by
-at most 1/32 LSB a cycle, so a start 0.74 LSB off needs more cycles than that to come to its
-balance (an earlier ``signoff sim`` run of the bench at tt, from the model's codes of that time,
-OTW 9 and DBT -8, shows the detector calling one way from cycle 6 to 60 and the code ramping by
-2/64 LSB a cycle). The
-bench now takes the second form. The settling run is the model's run of step 4, and its figures are printed as
-``model_locked`` and ``model_spo_ps``. The transistor run starts from the codes that run settled
-at, and its 10 measured cycles give the offset, the spur and the power; each is printed with the
-run it comes from. The settle test of ``meas.trace`` stays in the project with its tests, for the
-full form at a corner where it fits in the time.
+error until it has settled. The lock run starts from the codes of the model's settling run at the
+corner, with the ring at rest, so the first reference edge lands at an arbitrary ring phase. No
+search on the transistor deck chooses the start.
 
-``start_code_error_lsb`` is the mean accumulator over the measured cycles less the model's code,
-in DAC LSB. It says how well the fitted model predicts the transistor loop's balance, and over 10
-cycles it mostly shows where the transistor loop starts to move.
+The bench drives the run through an interactive ngspice session. It runs to trace cycle 23, then
+4 cycles at a time, and after each stretch applies the settle test of ``meas.trace`` to every
+16-cycle window from trace cycle 8 on:
+
+* out of reset, lock asserted, one band, one DBT, no gated cycle and detector calls of both signs;
+* the detector's duty within 3/16 of the duty that balances DBT, 0.5 + DBT/256;
+* the duty of each half of the window within 3/8 of that balance, so that a drift the integral
+  path can't follow, which carries the duty from one side to the other, fails;
+* the code's trend over the window within 0.25 LSB.
+
+The 10 cycles after the first window that passes are measured, and the reference then steps 50 ps
+late for 11 cycles, by a new reference waveform given to the session. A run whose window has not
+closed by trace cycle 56 prints ``settled = 0``, the cycles it ran and how far its last window
+was from balance (``unsettled_duty_error``, ``unsettled_trend_lsb``), and no offset, spur or
+power, so those rows fail. ``start_code_error_lsb`` is the mean code over the measured cycles
+less the code the run started from, in DAC LSB.
+
+The settle limit keeps the run inside the loss-of-lock test. At the tracking gain the integral
+path moves the code by about 1/32 LSB a cycle, and a start far enough from the balance holds one
+detector sign until the sum of signs trips loss of lock, after which the loop re-acquires at 4 LSB
+a sample for 256 cycles, far beyond what a transistor run can afford.
+
+``--start-offset-lsb`` starts the lock run that many LSB above the model's code. It is a bench
+option for showing that the settled balance does not hang on where the run starts.
 
 Lock, step and step one
 -----------------------
 
-``locked`` is 1 when the model's settling run ended locked, and, over the 10 measured transistor
-cycles, every reference cycle holds exactly N output periods, the logic's lock flag stays
+``locked`` is 1 when the model's settling run ended locked, the lock run settled, and, over the
+10 measured transistor cycles, every reference cycle holds exactly N output periods, the logic's lock flag stays
 asserted, and the replaced cycle's period error stays within 30 ps, and when the logic corrects the
 reference step with the right sign. The replaced cycle is the output period that ends on the first
 output edge after a reference edge, and its error is that period less the mean of the other N − 1
@@ -103,18 +114,15 @@ Detector noise
 --------------
 
 ngspice leaves device noise out of a transient, and a noiseless detector keeps its sign until the
-ring has moved far enough to balance DBT. The lock and step-one runs therefore carry the
-detector's input noise as a source in series with its DATA input, which the bench writes into its
-own copy of the top level. It holds one normal sample each reference cycle (fixed seed), changed
-4.5 ns after each reference rise, away from the detector's aperture. No random-jitter figure comes
-from these runs.
-
-Its size comes from a ``.noise`` run of the detector (``detector_noise/noise.cir`` in the bench
-folder). The DATA input stage is biased at its trip point with CLK high, so the comparator
-evaluates, and the CLK input stage at its own trip point. The output noise of each first stage from
-1 MHz to 20 GHz is divided by its low-frequency gain. The two are added in power. The inputs are driven from ideal sources, so the
-DTCs' own noise is not part of the figure. At tt the DATA stage gives 328 uV rms and the CLK stage
-174 uV, 371 uV in all (``detector_noise_uv``).
+ring has moved far enough to balance DBT. The transistor runs therefore carry the loop's random
+timing error at the detector as a source in series with its DATA input, which the bench writes
+into its own copy of the top level. Its size is the noise budget's ``detector_total_sigma_ps`` at
+the corner (the detector's own noise, the reference buffer's twice, and the ring's jitter over N
+periods, added in power) times the slew of the DATA edge that the budget measures, so that one
+figure serves the model's runs, the transistor runs and the logic bench. It holds one normal
+sample each reference cycle (fixed seed), changed 4.5 ns after each reference rise, away from the
+detector's aperture. No random-jitter figure comes from these runs. At tt the budget gives
+2.592 ps and 9.11 mV/ps, 23.6 mV rms at DATA (``detector_sigma_ps``, ``detector_noise_mv``).
 
 Results
 -------

@@ -333,6 +333,58 @@ periods by 0.01 %; the full sweep was not compared again on the present DAC. A s
 tighter figures first needs a settled and step-converged reference to compare against, with
 more steps a cycle and more start-up cycles than the bench uses now.
 
+Lean band law
+-------------
+
+The ``model`` and ``loop`` benches need the line of every band but not the whole sweep.
+``benches/lean_ring.py`` runs band 0, the single-bit bands 1, 2, 4, 8 and 16, band 28 and
+band 31 at DAC codes 0 and 1023. That is 16 transients in two sessions side by side, one for
+each code, on the ring bench's deck and measurement. It writes the measured points to
+``lean_runs.csv`` and every band at both codes, predicted, to ``lean_tuning.csv``, which
+``model/fit.py --tuning`` reads like ``tuning.csv``.
+
+At each code the period P of a band is the period of band 0 plus one increment for each bit
+that the band sets. Bit k adds w\ :sub:`k` (1 − s\ :sub:`k` θ / P), where s\ :sub:`k` is the
+bit's units over its switch fingers (1, 2, 4, 4 and 4 for bits 0 to 4). A bit's capacitor
+charges through its switch, so it adds less than its full weight while the edges are fast.
+The single-bit runs give the weights w\ :sub:`k` for a given θ, band 28 (bits 2 to 4, which
+share one time constant) sets θ, and band 31 is left as the check (``lean_band31_error_pct``,
+the code where it is worse). P is then the larger root of a quadratic. Plain sums of the
+single-bit steps came out 4.4 % (code 0) and 6.3 % (code 1023) fast at band 31, which would
+hide a bit weight off by a factor of 2, since halving bit 0 moves band 1 by only 5.2 %.
+
+Both runs below were made at tt on the schematic with estimated wire loads, at 1cae924 with
+the ring bench's result sharing removed. The whole sweep is ``signoff sim signoff/jarim.toml
+ring --corner tt`` (185 CPU s with the multiplexer and window runs). The lean runs are a
+``signoff sim`` of a bench that runs ``python3 benches/lean_ring.py`` (46.9 CPU s, 24 s of
+wall time, no run repeated). Both are kept in ``tests/cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Figure
+     - code 0
+     - code 1023
+   * - θ (ps)
+     - 57.0
+     - 60.1
+   * - Ratio of each bit's weight to the one below
+     - 2.01 to 2.08
+     - 2.02 to 2.08
+   * - Band 31, law against its lean run (%)
+     - −0.33
+     - −0.26
+   * - Worst band, law against the whole sweep (%)
+     - 0.69 (band 14)
+     - 0.93 (band 12)
+
+The lean run's own band 31 sits 0.40 % and 0.22 % above the whole sweep's, inside the 0.4 %
+to which a figure averaged over one counter period repeats. The tests hold the lean law
+within 1.0 % of the whole sweep at every band and code, and a single-bit run with its step
+doubled or halved, or two adjacent single-bit runs swapped, gives 5.2 % or more somewhere
+or leaves band 28 out of the law's reach.
+
 Planted fault
 -------------
 

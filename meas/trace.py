@@ -12,6 +12,10 @@ INTEGRAL_LAG = 2  # trace cycles from a detector sample to the code step it caus
 SETTLE_WINDOW = 16
 DUTY_TOLERANCE = 3 / 16
 TREND_LIMIT_LSB = 0.25
+# A drift that the integral path can't follow carries the detector's duty from one side of its
+# balance to the other within a window. Each half of the window must lie within this of the
+# balance too; eight calls at a duty of one half stay within it with a probability of 0.99.
+HALF_DUTY_TOLERANCE = 3 / 8
 
 
 def read_trace(text, source="log"):
@@ -62,12 +66,13 @@ def window_state(trace, start, stop):
 
 
 def settle_point(trace, first, last, window=SETTLE_WINDOW, duty_tolerance=DUTY_TOLERANCE,
-                 trend_limit=TREND_LIMIT_LSB):
+                 trend_limit=TREND_LIMIT_LSB, half_tolerance=HALF_DUTY_TOLERANCE):
     """First window of trace cycles, inside first..last-1, over which the loop has settled, or None.
 
     Settled means out of reset, lock asserted, one band, one DBT, no gated cycle, detector calls
-    of both signs, the detector's duty within duty_tolerance of the duty that balances DBT, and a
-    code trend within trend_limit LSB over the window.
+    of both signs, the detector's duty within duty_tolerance of the duty that balances DBT and
+    that of each half of the window within half_tolerance, and a code trend within trend_limit
+    LSB over the window.
     """
     size = trace["cycle"].size
     if window < 4 or first < 0 or last > size:
@@ -82,7 +87,9 @@ def settle_point(trace, first, last, window=SETTLE_WINDOW, duty_tolerance=DUTY_T
         if not steady:
             continue
         duty, balance, trend = window_state(trace, start, stop)
-        if abs(duty - balance) <= duty_tolerance and abs(trend) <= trend_limit:
+        halves = (trace["pd_q"][start:start + window // 2].mean(), trace["pd_q"][start + window // 2:stop].mean())
+        if (abs(duty - balance) <= duty_tolerance and abs(trend) <= trend_limit
+                and all(abs(half - balance) <= half_tolerance for half in halves)):
             return Settle(start, stop, duty, balance, trend)
     return None
 

@@ -22,7 +22,8 @@ class FitError(Exception):
 
 
 def read_tuning(path):
-    """Per-band straight line of frequency against DAC code from the ring bench's tuning.csv."""
+    """Per-band straight line of frequency against DAC code from tuning.csv of the ring bench
+    or lean_tuning.csv of the lean ring bench."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no such file")
@@ -32,7 +33,7 @@ def read_tuning(path):
         raise FitError(f"{path}: no rows")
     for column in ("band", "code", "mhz"):
         if column not in rows[0]:
-            raise FitError(f"{path}: no column '{column}' (columns: {', '.join(rows[0])})")
+            raise FitError(f"{path}: no column '{column}' (columns: {', '.join(filter(None, rows[0]))})")
 
     points = {}
     for number, row in enumerate(rows, start=2):
@@ -175,7 +176,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 model/fit.py",
                                      description="Model parameters from the ring and pdmux bench results.")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--tuning", required=True, help="tuning.csv written by the ring bench")
+    parser.add_argument("--tuning", required=True, help="tuning.csv of the ring bench or lean_tuning.csv of the lean ring bench")
     parser.add_argument("--pdmux", required=True, help="saved output of the pdmux bench")
     parser.add_argument("--dtc-curve", help="dtc_curve.csv written by the pdmux bench "
                                              "(default: beside the pdmux output)")

@@ -418,7 +418,7 @@ def main(argv=None):
     parser.add_argument("--phase-error-ps", type=float, default=100.0, help="ring ahead of its lock phase")
     parser.add_argument("--cycles", type=int, default=2000, help="reference cycles of the settling run")
     parser.add_argument("--step-cycles", type=int, default=150, help="reference cycles of the step run")
-    parser.add_argument("--noise-ps", type=float, default=1.0,
+    parser.add_argument("--noise-ps", type=float, required=True,
                         help="rms random timing error at the detector, one value a reference cycle")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--strength", type=float, default=1.0,

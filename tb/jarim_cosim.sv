@@ -97,6 +97,8 @@ module jarim_cosim (
       $display("jarim_cosim %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                cycle, rst_n, pd_q, tc_count, band, dac, dtc_ref, dtc_osc, gate, n,
                cnt_rstb, lock, cal_done, cal_fail, fallback, otw, dbt, code);
+    // A bench that drives ngspice through a pipe reads each line as it comes.
+    $fflush();
     cycle <= cycle + 1;
   end
 

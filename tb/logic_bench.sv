@@ -4,8 +4,13 @@
 module logic_bench;
 
   localparam integer COLD_START_CYCLES = 2000;   // 20 us of reference
-  localparam real    RING_JITTER_PS    = 0.3;
-  localparam real    PD_NOISE_PS       = 0.7;
+
+  // Timing noise at the detector, one draw a decision: detector_total_sigma_ps of
+  // `signoff sim signoff/jarim.toml model --corner tt` (schematic, model fitted on
+  // the lean band law of benches/lean_ring.py). That figure already holds the ring's
+  // jitter over N periods, so the ring runs without jitter of its own.
+  localparam real    PD_NOISE_PS       = 2.5922;
+  localparam real    RING_JITTER_PS    = 0.0;
 
   // DUT
   logic              clk;

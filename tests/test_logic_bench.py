@@ -1,4 +1,6 @@
 import json
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -142,6 +144,28 @@ def test_missing_file_fails(tmp_path):
 
 def test_committed_parameters_read():
     assert logic.model_parameters(logic.PARAMETERS).count("\n") == 67
+
+
+# BENCH NOISE
+def bench_constant(text, name):
+    match = re.search(rf"localparam real\s+{name}\s*=\s*(\d+(?:\.\d+)?);", text)
+    if match is None:
+        raise ValueError(f"no real localparam {name} with a value")
+    return float(match.group(1))
+
+
+def test_bench_noise_is_the_budget_figure():
+    text = logic.TESTBENCH[1].read_text()
+    detector = bench_constant(text, "PD_NOISE_PS")
+    ring = bench_constant(text, "RING_JITTER_PS")
+    # The noise budget's detector_total_sigma_ps at tt already holds the ring over N = 7 periods
+    assert math.hypot(detector, math.sqrt(7) * ring) == pytest.approx(2.5922, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", ["localparam real PD_NOISE_PS = ;", "localparam real RING_JITTER_PS = 0.3;", ""])
+def test_bench_constant_reader_rejects_a_missing_value(text):
+    with pytest.raises(ValueError):
+        bench_constant(text, "PD_NOISE_PS")
 
 
 # RESET TEST ON A STAND-IN

@@ -398,24 +398,28 @@ def test_fit_codes_inside_the_dac():
     assert loop.fit_codes(1020) == (959, 1023)
 
 
-# DETECTOR NOISE
-def test_noise_figures_known_answer():
-    text = "trip_data = 8.6e-01\nnoise_data_v = 3.0e-04\nnoise_clock_v = 4.0e-04\n"
-    total, paths = loop.noise_figures(text, "log")
-    assert total == pytest.approx(5.0e-4)
-    assert paths == {"data": 3.0e-4, "clock": 4.0e-4}
+# DETECTOR TIMING NOISE
+def test_budget_noise_known_answer():
+    text = "rj_ps = 3.012\ndetector_total_sigma_ps = 2.5\nslew_pddata_mv_per_ps = 9.0\ncpu_s = 164.0\n"
+    sigma, slew = loop.budget_noise(text, "budget.log")
+    assert sigma == pytest.approx(2.5e-12)
+    assert slew == pytest.approx(9.0e9)
+    # 2.5 ps at 9 mV/ps is 22.5 mV at the DATA input
+    assert sigma * slew == pytest.approx(22.5e-3)
 
 
 @pytest.mark.parametrize("text, message", [
-    ("noise_data_v = 3.0e-04\n", "clock path"),
-    ("", "data and clock"),
-    ("noise_data_v = 3.0e-04\nnoise_clock_v = x\n", "holds no number"),
-    ("noise_data_v = 3.0e-04\nnoise_clock_v = -1e-4\n", "not a positive number"),
-    ("noise_data_v = nan\nnoise_clock_v = 1e-4\n", "not a positive number"),
+    ("slew_pddata_mv_per_ps = 9.0\n", "detector_total_sigma_ps"),
+    ("detector_total_sigma_ps = 2.5\n", "slew_pddata_mv_per_ps"),
+    ("", "detector_total_sigma_ps and slew_pddata_mv_per_ps"),
+    ("detector_total_sigma_ps = 2.5\nslew_pddata_mv_per_ps = x\n", "printed no slew_pddata_mv_per_ps"),
+    ("detector_total_sigma_ps = -2.5\nslew_pddata_mv_per_ps = 9.0\n", "not a positive number"),
+    ("detector_total_sigma_ps = 2.5\nslew_pddata_mv_per_ps = nan\n", "not a positive number"),
+    ("detector_total_sigma_ps = 0\nslew_pddata_mv_per_ps = 9.0\n", "not a positive number"),
 ])
-def test_noise_figures_garbled(text, message):
+def test_budget_noise_garbled(text, message):
     with pytest.raises(BenchError, match=message):
-        loop.noise_figures(text, "log")
+        loop.budget_noise(text, "budget.log")
 
 
 def test_noise_source_size_and_seed():
@@ -472,15 +476,15 @@ def bias_run(tmp_path, monkeypatch, columns):
 
 
 def test_settled_bias_is_time_weighted_after_start(tmp_path, monkeypatch):
-    # 0.700 V during start-up (15 ns), then 0.781 V and 0.783 V for about 12.4 ns each on uneven steps.
-    time = np.array([0, 10e-9, 14.9e-9, 15.1e-9, 16e-9, 27.4e-9, 27.6e-9, 28e-9, 35e-9, 40e-9])
+    # 0.700 V during start-up (200 ns), then 0.781 V and 0.783 V for about 50 ns each on uneven steps.
+    time = np.array([0, 100e-9, 199.9e-9, 200.1e-9, 210e-9, 249.9e-9, 250.1e-9, 260e-9, 280e-9, 300e-9])
     nbias = np.array([0.7, 0.7, 0.7, 0.781, 0.781, 0.781, 0.783, 0.783, 0.783, 0.783])
     value = bias_run(tmp_path, monkeypatch, {"time": time, "v(xjarim.nbias)": nbias})
     assert value == pytest.approx(0.782, abs=2e-5)
 
 
 def test_settled_bias_without_its_column(tmp_path, monkeypatch):
-    time = np.linspace(0, 60e-9, 50)
+    time = np.linspace(0, 300e-9, 50)
     with pytest.raises(MeasurementError, match="xjarim.nbias"):
         bias_run(tmp_path, monkeypatch, {"time": time, "v(clkout)": np.zeros(time.size)})
 
@@ -610,7 +614,16 @@ def test_local_fit(tmp_path, monkeypatch, centre, pairs):
     # The memory grows 0.1 ps a code and the move 2 ps a code, so 0.05 ps a ps at a move of 1.5 ps.
     assert fitted["injected_moved_ps"] == pytest.approx(1.5, abs=1e-3)
     assert fitted["injected_period_slope"] == pytest.approx([0.05] * 3, abs=1e-5)
+    assert fitted["injected_error_slope_ps"] == pytest.approx(2.5, abs=1e-4)
     assert json.loads(path.read_text()) == fitted
+
+
+@pytest.mark.parametrize("measured, model, scale", [(5.0, 2.0, 1.0003), (2.0, 5.0, 0.9997), (3.0, 3.0, 1.0)])
+def test_running_line(measured, model, scale):
+    # A replaced cycle 3 ps longer than the model's comes from a ring 3 ps / 10 ns faster.
+    params = {"band_low_mhz": [500.0, 600.0], "band_high_mhz": [700.0, 800.0]}
+    low, high = loop.running_line(params, 1, measured * PS, model * PS)
+    assert (low, high) == pytest.approx((600.0 * scale, 800.0 * scale), rel=1e-9)
 
 
 # MODEL BENCH
@@ -626,12 +639,19 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     benches = []
     monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: benches.append(script) or {})
     monkeypatch.setattr(loop, "fit_model", lambda work, corner: write(work, "params.json", "{}"))
-    monkeypatch.setattr(loop, "run_model", lambda work, mode, params, *options: (
+    monkeypatch.setattr(loop, "preset", lambda params: (4, 512.0))
+    monkeypatch.setattr(loop, "detector_timing", lambda work, params: (2.5e-12, 9e9))
+    options = []
+    monkeypatch.setattr(loop, "run_model", lambda work, mode, params, *more: options.append(more) or (
         {"otw": -3, "dbt": 33}, {"locked": 1.0, "spo_ps": 0.088}, work))
     monkeypatch.setattr(loop, "transistor_loops", None)
+    monkeypatch.setattr(loop, "lock_run", None)
     assert loop.main(["--stop-after", "model"]) == 0
-    assert sorted(benches) == ["pdmux.py", "ring.py"]
-    assert figures_in(capsys.readouterr().out) == {"model_locked": 1, "model_spo_ps": 0.088, "model_otw": -3,
+    assert sorted(benches) == ["lean_ring.py", "pdmux.py"]
+    # the model runs at the budget's timing error
+    assert options == [("--noise-ps", "2.5000")]
+    assert figures_in(capsys.readouterr().out) == {"detector_sigma_ps": 2.5, "detector_noise_mv": 22.5,
+                                                   "model_locked": 1, "model_spo_ps": 0.088, "model_otw": -3,
                                                    "model_dbt": 33}
 
 
@@ -657,118 +677,167 @@ def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
         loop.main(["--mode", "cal", "--corners", "slow,tt"])
 
 
-# DETECTOR NOISE DECK CHECK
-@pytest.mark.parametrize("text", [
-    "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 81\n",
-    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
-    "Note: True gmin stepping completed\nNo. of Data Rows : 190\n",
-])
-def test_noise_deck_takes_a_completed_method(tmp_path, text):
-    loop.check_noise_ngspice(tmp_path, "noise.cir", 0, text)
-
-
-@pytest.mark.parametrize("text", [
-    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNo. of Data Rows : 190\n",
-    "Warning: Dynamic gmin stepping failed\nNote: Starting dynamic gmin stepping\n"
-    "Note: Dynamic gmin stepping completed\n",
-    "Note: True gmin stepping completed\nWarning: source stepping failed\n",
-])
-def test_noise_deck_fails_without_a_completed_method(tmp_path, text):
-    with pytest.raises(BenchError, match="no sure operating point"):
-        loop.check_noise_ngspice(tmp_path, "noise.cir", 0, text)
-
-
-def test_noise_deck_fails_on_an_abort(tmp_path):
-    with pytest.raises(BenchError, match="ngspice failed"):
-        loop.check_noise_ngspice(tmp_path, "noise.cir", 0, "Error: no such vector onoise_total\n")
-
-
 # JUDGING THE TRANSISTOR RUNS
 class LoopFigures:
     locked, reason = True, ""
     spo_ps, spo_signed_ps, spur_dbc, power_mw = 3.5, -3.5, -45.0, 2.5
 
 
-def judged_trace():
-    """A trace of START_SKIP + MEASURED_CYCLES + 3 cycles whose detector calls alternate."""
+def judged_trace(cycles):
+    """A trace whose detector calls alternate and whose code rises one unit a cycle."""
     fields = ["0"] * 13
-    cycles = loop.START_SKIP + loop.MEASURED_CYCLES + 3
     return loop.read_trace("\n".join(f"jarim_cosim {cycle} 1 {cycle % 2} " + " ".join(fields) + f" 0 {32000 + cycle}"
                                      for cycle in range(cycles)))
+
+
+SETTLED = loop.Settle(start=8, stop=8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5, trend_lsb=0.0)
 
 
 @pytest.mark.parametrize("calibrated", [True, False])
 def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated):
     calls = []
-    monkeypatch.setattr(loop, "check_trace", lambda *args: None)
+    monkeypatch.setattr(loop, "check_trace", lambda *args: calls.append(args[-2:]))
     monkeypatch.setattr(loop, "measure", lambda waveform, n, fref, vdd, cycles, **_: calls.append(cycles) or LoopFigures())
-    monkeypatch.setattr(loop, "lock_figures", lambda trace, figures, model_locked, step: model_locked)
+    monkeypatch.setattr(loop, "lock_figures", lambda trace, figures, model_locked, step: calls.append(step) or model_locked)
     monkeypatch.setattr(loop, "step_response", lambda *args: print("step_error_pct = 5.00"))
     monkeypatch.setattr(loop, "step_one", lambda runs: print("step_one_right = 1"))
-    waveform = Waveform(["time"], np.linspace(0, 40e-8, 50)[:, None])
-    runs = [(waveform, judged_trace(), tmp_path)] * 3
-    codes = {"code": 32000 + loop.START_SKIP}
-    loop.judge(runs, codes, {"locked": 1}, tmp_path, calibrated, VDD)
+    measured_end = SETTLED.stop + loop.MEASURED_CYCLES
+    waveform = Waveform(["time"], np.linspace(0, 50e-8, 60)[:, None])
+    lock = loop.LockRun(waveform, judged_trace(measured_end + 3), tmp_path, SETTLED, measured_end, 32000 + 20)
+    loop.judge(lock, [], {"locked": 1}, tmp_path, calibrated, VDD)
     out = capsys.readouterr().out
-    assert calls == [loop.MEASURED_CYCLES]
+    # the measured cycles follow the settle window, and the step follows them
+    assert calls[:2] == [(SETTLED.stop, measured_end), loop.MEASURED_CYCLES]
+    assert calls[2:] == ([measured_end] if calibrated else [])
+    assert "settled = 1" in out and f"settle_cycles = {SETTLED.stop}" in out
     assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out
-    # the measured cycles' mean code, START_SKIP + 4.5 on average, less the start code, in LSB
-    assert f"start_code_error_lsb = {4.5 / loop.CODE_LSB:.2f}" in out
+    # the measured cycles' mean code, 32000 + 28.5, less the start code, 32000 + 20, in LSB
+    assert f"start_code_error_lsb = {8.5 / loop.CODE_LSB:.2f}" in out
     assert ("locked = 1" in out) == calibrated and ("step_one_right = 1" in out) == calibrated
 
 
+@pytest.mark.parametrize("calibrated", [True, False])
+def test_judge_of_an_unsettled_run_prints_no_offset(monkeypatch, capsys, tmp_path, calibrated):
+    monkeypatch.setattr(loop, "measure", None)
+    monkeypatch.setattr(loop, "step_one", lambda runs: print("step_one_right = 1"))
+    waveform = Waveform(["time"], np.linspace(0, 50e-8, 60)[:, None])
+    lock = loop.LockRun(waveform, judged_trace(loop.SETTLE_LIMIT), tmp_path, None, 0, 32000)
+    loop.judge(lock, [], {"locked": 1}, tmp_path, calibrated, VDD)
+    out = figures_in(capsys.readouterr().out)
+    assert out["settled"] == 0 and out["settle_cycles"] == loop.SETTLE_LIMIT
+    # the code rose one unit a cycle over the last window
+    assert out["unsettled_trend_lsb"] == pytest.approx(loop.SETTLE_WINDOW / loop.CODE_LSB, abs=1e-3)
+    assert "spo_ps" not in out and "spur_dbc" not in out and "power_mw" not in out
+    assert ("locked" in out) == calibrated and out.get("locked", 0) == 0
+
+
 def test_judge_fails_on_a_short_trace(tmp_path):
-    fields = " ".join(["0"] * 13)
-    short = loop.read_trace("\n".join(f"jarim_cosim {cycle} 1 0 {fields} 0 32000" for cycle in range(loop.START_SKIP + 2)))
+    short = judged_trace(SETTLED.stop + 2)
     waveform = Waveform(["time"], np.linspace(0, 1e-7, 20)[:, None])
+    lock = loop.LockRun(waveform, short, tmp_path, SETTLED, SETTLED.stop + loop.MEASURED_CYCLES, 32000)
     with pytest.raises(BenchError, match="needed"):
-        loop.judge([(waveform, short, tmp_path)], {"code": 32000}, {"locked": 1}, tmp_path, False, VDD)
+        loop.judge(lock, [], {"locked": 1}, tmp_path, False, VDD)
 
 
-# SHARED RUNS
-def shared_setup(tmp_path, monkeypatch):
-    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    cells.write_text(".subckt dac A B\nR1 A B 1k\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    return tmp_path / "run" / "spec" / "loop" / "tt"
-
-
-def test_shared_run_makes_a_result_once_for_equal_decks(tmp_path, monkeypatch):
-    work = shared_setup(tmp_path, monkeypatch)
-    made = []
-
-    def make(value):
-        made.append(value)
-        return value
-
-    assert loop.shared_run(work, "injected", ["deck a"], lambda: make([1.5, 2.5])) == [1.5, 2.5]
-    assert loop.shared_run(work.parent / "fast", "injected", ["deck a"], lambda: make([9.0])) == [1.5, 2.5]
-    assert loop.shared_run(work, "injected", ["deck b"], lambda: make([3.0])) == [3.0]
-    assert loop.shared_run(work, "free_bias", ["deck a"], lambda: make(0.7)) == 0.7
-    assert made == [[1.5, 2.5], [3.0], 0.7]
-
-
-def test_shared_run_outside_a_signoff_run_always_makes(tmp_path, monkeypatch):
-    shared_setup(tmp_path, monkeypatch)
-    made = []
-    for _ in range(2):
-        loop.shared_run(tmp_path / "alone", "injected", ["deck a"], lambda: made.append(1) or 1)
-    assert made == [1, 1]
-
-
-def test_shared_run_rereads_a_garbled_store_as_an_error(tmp_path, monkeypatch):
-    work = shared_setup(tmp_path, monkeypatch)
-    loop.shared_run(work, "injected", ["deck a"], lambda: 1.0)
-    stored = next((tmp_path / "run" / "shared_results").glob("injected-*.json"))
-    stored.write_text("{not json")
-    with pytest.raises(loop.shared_results.SharedError):
-        loop.shared_run(work, "injected", ["deck a"], lambda: 2.0)
-
-
-# LOCAL FIT REACH
-@pytest.mark.parametrize("centre, again", [(543.0, False), (511.0, False), (479.0, False), (478.9, True),
-                                           (607.0, False), (607.1, True), (200.0, True)])
+@pytest.mark.parametrize("centre, again", [(543.0, False), (511.0, False), (503.0, False), (502.9, True),
+                                           (583.0, False), (583.1, True), (200.0, True)])
 def test_refit_only_for_a_lock_code_far_outside(centre, again):
     assert loop.needs_refit((511, 575), centre) is again
+
+
+# SETTLED LOCK RUN
+STAND_IN_SESSION = '''#!{python}
+import re, sys
+# A stand-in for ngspice -p: it prints one trace line a reference cycle up to each stop time,
+# with the detector's calls from calls.txt, logs every command, and writes a waveform on wrdata.
+calls = open("calls.txt").read().strip()
+period, printed, stop, clock = 10e-9, 0, None, 0.0
+commands = open("commands.txt", "w")
+for line in sys.stdin:
+    line = line.strip()
+    commands.write(line + "\\n")
+    commands.flush()
+    if line == "quit":
+        break
+    match = re.match(r"stop when time > (\\S+)", line)
+    if match:
+        stop = float(match.group(1))
+    if line in ("run", "resume"):
+        while (printed + 0.5) * period + 1e-9 <= stop:
+            fields = ["1", calls[printed] if printed < len(calls) else calls[-1]] + ["0"] * 8 + ["1"] + ["0"] * 5
+            print("jarim_cosim", printed, " ".join(fields), 32000, flush=True)
+            printed += 1
+        clock = stop + 1e-12
+        print("simulation interrupted", flush=True)
+    if line.startswith("wrdata"):
+        with open("waveform.txt", "w") as out:
+            out.write("time v(refb) v(clkout) v(vlock) v(pdq) i(vdd)\\n")
+            for k in range(int(clock / 1e-10) + 2):
+                out.write(f"{{k * 1e-10:.6e}} 0 0 0 0 0\\n")
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+'''
+
+
+@pytest.fixture
+def session_ngspice(tmp_path, monkeypatch):
+    """lock_run against the stand-in session, in a root that holds the built logic and the top level."""
+    tools, root = tmp_path / "tools", tmp_path / "root"
+    tools.mkdir()
+    (root / "build").mkdir(parents=True)
+    (root / "analog").mkdir()
+    (root / "build" / "jarim_cosim.so").write_text("")
+    (root / "analog" / "jarim_analog.spice").write_text(loop_deck.PD_LINE + "\n")
+    script = tools / "ngspice"
+    script.write_text(STAND_IN_SESSION.format(python=sys.executable))
+    script.chmod(0o755)
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(loop, "ROOT", root)
+    monkeypatch.setattr(loop, "prepare", lambda folder: (folder.mkdir(parents=True, exist_ok=True),
+                                                          (folder / "calls.txt").write_text(calls.text)))
+
+    class calls:
+        text = ""
+
+    def run(text, step):
+        calls.text = text
+        setup = dict(SETUP, name="cal", noise_v=0.02, seed=11, code=32000)
+        lock = loop.lock_run(tmp_path / "work", setup, step)
+        commands = (tmp_path / "work" / "transistor_cal" / "commands.txt").read_text().splitlines()
+        return lock, commands
+    return run
+
+
+@pytest.mark.parametrize("step", [True, False])
+def test_lock_run_measures_after_the_settle_window(session_ngspice, step):
+    # One sign until cycle 19, then alternate calls. The first window within 3/16 of a duty of one
+    # half is 14..29, with six ones of the run and five of the alternation, which the look at
+    # cycle 31 finds.
+    lock, commands = session_ngspice("1" * 20 + "10" * 60, step)
+    assert (lock.settle.start, lock.settle.stop) == (14, 30)
+    assert lock.measured_end == 30 + loop.MEASURED_CYCLES
+    stops = [float(line.split()[-1]) for line in commands if line.startswith("stop when")]
+    # the trace is read every CHUNK cycles from cycle 23 on, and the run ends after the step's cycles
+    end = lock.measured_end + (loop.STEP_CYCLES if step else 0)
+    assert stops[:-1] == pytest.approx([loop.trace_time(cycle) for cycle in (23, 27, 31)])
+    assert stops[-1] == pytest.approx((end + 0.5) / loop.FREF)
+    altered = [line for line in commands if line.startswith("alter @vref[pwl]")]
+    if step:
+        # the step comes at the first cycle after the measured ones, 50 ps late
+        reference = loop_deck.reference_pwl(VDD, loop.SETTLE_LIMIT + loop.MEASURED_CYCLES + loop.STEP_CYCLES,
+                                            lock.measured_end, loop.STEP_PS)
+        assert altered == [f"alter @vref[pwl] = [ {reference} ]"]
+    else:
+        assert altered == []
+    assert lock.trace["cycle"].size >= lock.measured_end
+
+
+def test_lock_run_that_never_settles(session_ngspice):
+    lock, commands = session_ngspice("1" * 200, True)
+    assert lock.settle is None
+    assert lock.trace["cycle"].size == loop.SETTLE_LIMIT
+    assert not any(line.startswith("alter") for line in commands)

@@ -558,6 +558,17 @@ def test_settle_needs_both_calls(pattern, dbt, settles):
     assert (settle_point(trace, 0, 16) is not None) == settles
 
 
+@pytest.mark.parametrize("pattern, settles", [
+    ([0] * 8 + [1] * 8, False),            # a drift that carries the duty from one side to the other
+    ([1] * 8 + [0] * 8, False),
+    ([0, 0, 1, 0] * 2 + [1, 1, 0, 1] * 2, True),  # halves a quarter off either way
+    ([0] * 7 + [1] + [1] * 7 + [0], True),  # halves 3/8 off, at the bound
+])
+def test_settle_needs_each_half_near_balance(pattern, settles):
+    trace = steady_trace(pattern, [32000] * 16)
+    assert (settle_point(trace, 0, 16) is not None) == settles
+
+
 @pytest.mark.parametrize("lsb, settles", [(0.1, True), (-0.1, True), (0.5, False), (-0.5, False)])
 def test_settle_code_trend(lsb, settles):
     # The code ramps by lsb over each 16 cycles.

@@ -309,7 +309,7 @@ def logic(tmp_path_factory):
 def model_step(folder, logic, strength):
     command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(CASES / "model_params_tt.json"),
                "--run-dir", str(folder), "--build-dir", str(logic), "--no-build", "--n", "7",
-               "--cycles", "300", "--step-cycles", "45", "--strength", str(strength)]
+               "--cycles", "300", "--step-cycles", "45", "--strength", str(strength), "--noise-ps", "1.0"]
     result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stderr
     rows = np.genfromtxt(folder / "step.csv", delimiter=",", names=True)

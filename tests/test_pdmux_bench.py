@@ -325,7 +325,7 @@ def test_session_stops_on_failure(tmp_path, monkeypatch, reply, message):
     fake_ngspice(tmp_path / "tools", reply)
     monkeypatch.setenv("PATH", f"{tmp_path / 'tools'}:/usr/bin:/bin")
     with open(tmp_path / "log.txt", "w") as log:
-        session = pdmux.Session(tmp_path, "deck.spice", log)
+        session = pdmux.Session(tmp_path, "deck.spice", log, pdmux.BenchError)
         assert session.send("echo hello").strip() == "hello"
         with pytest.raises(pdmux.BenchError, match=message):
             session.send("resume")
