@@ -55,15 +55,15 @@ TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
 BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl)")
 
 # BIAS OF THE RUNNING LOOP
-# The switching of the running loop, the delta-sigma LSB of the DAC above all, pumps the DAC's
-# filtered bias about 0.5 mV above the NBIAS of the held-logic probe within about 300 ns (tt).
-# At about 40 ps of replaced-cycle error a millivolt, that leaves the model's codes, fitted to
-# held-logic runs, 15 to 20 ps off on transistors, and the integral path follows about 0.08 ps a
-# cycle. A short closed-loop run from the model's codes gives the filtered bias and the
-# replaced-cycle error of the running loop; the band's line is corrected by the error's
-# difference from the model's, the model settles again, and the lock and step-one runs start from
-# its codes with the filtered bias at that value.
-BIAS_CYCLES = 40
+# The switching of the running loop pumps the DAC's filtered bias 0.5 to 0.7 mV above the NBIAS of
+# the held-logic probe over several hundred ns (tt). At about 40 ps of replaced-cycle error a
+# millivolt, that leaves the model's codes, fitted to held-logic runs, 10 to 20 ps off on
+# transistors, and the integral path follows about 0.08 ps a cycle. A closed-loop run from the
+# model's codes gives the filtered bias and the replaced-cycle error of the running loop over its
+# last cycles. The band's line is corrected by that error's difference from the model's, the
+# model settles again, and the lock and step-one runs start from its codes with the filtered bias
+# at that value.
+BIAS_CYCLES = 60
 BIAS_AVERAGED = 10  # last cycles of the bias run averaged
 TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
 
@@ -248,7 +248,7 @@ def settled_bias(work, setup, code):
 
 def loop_bias(work, setup):
     """The running loop's filtered bias (V), replaced-cycle error (s) and code (1/64 LSB), each the
-    mean of the last BIAS_AVERAGED cycles of a short closed-loop run from the setup's codes."""
+    mean of the last BIAS_AVERAGED cycles of a closed-loop run from the setup's codes."""
     setup = dict(setup, name="bias", cycles=BIAS_CYCLES, step_cycle=None)
     folder = work / "transistor_bias"
     write_loop_run(folder, setup, ("v(refb)", "v(clkout)") + BIAS_COLUMNS)
@@ -596,8 +596,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/loop.py")
     parser.add_argument("--mode", choices=("cal", "fallback"), default="cal")
     parser.add_argument("--stop-after", choices=("model",))
-    parser.add_argument("--corners", help="comma-separated corners at which the transistor loop runs; "
-                                          "elsewhere the bench stops with an error (default: every corner)")
+    parser.add_argument("--transistor-corners", help="comma-separated corners at which the transistor loop "
+                                                     "runs; elsewhere the bench prints the model's settled offset "
+                                                     "and spur (default: every corner)")
     parser.add_argument("--start-offset-lsb", type=float, default=0.0,
                         help="start the lock run this many DAC LSB above the model's code, to show that "
                              "its balance does not hang on where it starts")
@@ -610,9 +611,7 @@ def main(argv=None):
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if args.corners is not None and corner not in args.corners.split(","):
-        raise BenchError(f"the transistor loop is not run at corner {corner}: this bench runs it at "
-                         f"{args.corners} only (--corners)")
+    transistors = args.transistor_corners is None or corner in args.transistor_corners.split(",")
     for built in ("jarim_cosim.so", "ring.osdi"):
         if not (ROOT / "build" / built).is_file():
             raise BenchError(f"build/{built} is missing; run make all first")
@@ -663,6 +662,10 @@ def main(argv=None):
                                         "--noise-ps", noise_ps)
     if codes["band"] != band:
         raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
+    if not transistors:
+        model_only(model_figures, corner, args.transistor_corners)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 0
 
     # BIAS OF THE RUNNING LOOP
     setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
@@ -734,6 +737,18 @@ def main(argv=None):
     say(f"wall time {(time.monotonic() - began) / 60:.1f} min")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
+
+
+def model_only(figures, corner, corners):
+    """The model's settled offset and spur as the bench's own, where no transistor loop runs."""
+    missing = [name for name in ("spo_ps", "spur_dbc", "locked") if name not in figures]
+    if missing:
+        raise BenchError(f"the model's settling run printed no {', '.join(missing)}")
+    say(f"no transistor loop at {corner} (it runs at {corners}): spo_ps and spur_dbc below are the model's, "
+        f"over the last 100 cycles of its settling run, locked {int(figures['locked'])}")
+    print("model_figures = 1")
+    print(f"spo_ps = {figures['spo_ps']:.3f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.2f}")
 
 
 def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):

@@ -199,7 +199,7 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        free-running clock.
      - Major
      - The logic bench closes its loops around the model's ring, counter and detector, with TC made by the modelled ring, and has a case that starts in step two with OTW two codes off.
-     - ``logic_bench``. The step-two case still fails from +2 codes (-1.25 ps against 1.05 ps), the bench's one failure, listed in ``signoff/pending`` with four attempts recorded in ``doc/logic_bench.rst``.
+     - ``logic_bench``. At the noise budget's detector noise (2.59 ps at tt, case 39) the step-two case passes from two codes either side (0.14 and -0.17 ps). The bench's one failure is now step one at 1.35 times the ring speed and N = 5, listed in ``signoff/pending`` (``doc/logic_bench.rst``, Findings).
    * - 26
      - The band-step table assumes a 21.5 % fine span where the ring bench measures 26.5 % or
        more, so a step lands 1 % off.

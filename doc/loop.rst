@@ -33,9 +33,12 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    calibration steps at the budget's detector timing noise (the fallback bench holds OTW at its
    preset of 0 and DBT at 0). The codes it settles at (band, integral accumulator, OTW, DBT)
    start the transistor runs as they are.
-#. A 30-cycle closed-loop run on transistors from those codes gives the value that the DAC's
-   filtered bias settles at in the running loop (``loop_bias_mv``), and the model runs with OTW
-   held for step one go beside it.
+#. A 60-cycle closed-loop run on transistors from those codes gives, over its last 10 cycles,
+   the DAC's filtered bias in the running loop (``loop_bias_mv``) and the replaced-cycle error at
+   the code it runs at (``running_error_ps``). The band's line is scaled so that the model's error
+   at that code moves to the transistors' (a replaced cycle longer by d comes from a ring faster
+   by d times the reference frequency, as a share), and the model settles again from it. The
+   model runs with OTW held for step one follow.
 #. The lock run starts from the model's codes with calibration done (no gating, OTW and DBT
    held) and the filtered bias at that value. It runs until it has settled (below), measures 10
    cycles and then steps the reference 50 ps late for 11 more cycles. Beside it, two step-one
@@ -252,6 +255,32 @@ Simulation settings
 
 Design failures
 ---------------
+
+The DAC's filtered bias drifted through the settled lock run.
+  The first settled runs started the DAC's filtered bias (``nbias_quiet``) at the mean NBIAS of
+  a 40 ns free-running probe, 782.80 mV at tt. NBIAS itself takes about 200 ns to settle from the
+  operating point, to about 782.1 mV with the ring injected, and in the running loop the filtered
+  bias is pumped above NBIAS by the loop's own switching (to about 782.3 mV at code 483 and OTW 9).
+  At about 40 ps of replaced-cycle error a millivolt (two held-logic runs 0.2 mV apart), the
+  replaced cycle drifted by 10 to 25 ps over 25 to 45 cycles, far faster than the integral path
+  follows, and the detector held one sign until loss of lock. The local fit, run with the same
+  start, left the model's codes 10 to 20 ps off. The probe now runs 300 ns injected, and a 60-cycle
+  closed-loop run from the model's codes gives the running loop's filtered bias and error, which
+  correct the band's line and start the lock run (Sequence). The pumping is a property of the DAC
+  (the ring's ripple on ICTRL reaches the 5 pF filter through the minimum-current device), which
+  also makes the DAC's mean current depend on the delta-sigma activity; it is not mended yet.
+
+A settle window straddled a drift.
+  In the first settled run at tt the settle test passed over cycles 9 to 24 with a duty of 0.375
+  against 0.289, made of six early calls and ten late ones, while the replaced cycle drifted from
+  +3 to -10 ps, and the 10 measured cycles then read a duty of 0.000. Each half of the window must
+  now lie within 3/8 of the balance as well.
+
+The session's mark was taken from ngspice's echo of the command.
+  The interactive session first accepted any line that ended in its mark, which matched the
+  prompt line echoing the command, so the next command read the mark that was still on its way
+  and returned before the run had moved. The mark must now stand alone on its line, as in the
+  detector bench's session.
 
 The measured cycles began inside the ring's start.
   The first fallback run of the two-run form measured from trace cycle 4 and printed an offset of

@@ -378,6 +378,7 @@ def cold_start(args, params, build_dir, osdi, handle):
         print(f"locked = {int(figures['locked'])}")
         print(f"spo_ps = {abs(figures['spo_ps']):.3f}")
         print(f"spo_signed_ps = {figures['spo_ps']:.3f}")
+        print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     if elapsed is None:
         # The run itself ended well, so this is the design's result rather than a failed run:
@@ -519,6 +520,7 @@ def main(argv=None):
             print(f"locked = {int(figures['locked'])}")
             print(f"spo_ps = {abs(figures['spo_ps']):.3f}")
             print(f"spo_signed_ps = {figures['spo_ps']:.3f}")
+            print(f"spur_dbc = {figures['spur_dbc']:.2f}")
         print(f"cpu_s = {cpu:.1f}")
     except (ModelError, MeasurementError, OSError, KeyError, ValueError) as error:
         log(handle, f"failed: {error}")

@@ -656,16 +656,17 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
 
 
 # CORNERS
-@pytest.mark.parametrize("corner", ["slow", "fast"])
-def test_corner_left_out_fails_before_any_run(tmp_path, monkeypatch, corner):
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                        "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(name, str(value))
-    benches = []
-    monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: benches.append(script) or {})
-    with pytest.raises(loop.BenchError, match=f"not run at corner {corner}"):
-        loop.main(["--mode", "cal", "--corners", "tt"])
-    assert benches == []
+def test_model_figures_where_no_transistor_loop_runs(capsys):
+    loop.model_only({"locked": 1.0, "spo_ps": 4.5, "spur_dbc": -46.2}, "fast", "tt")
+    assert figures_in(capsys.readouterr().out) == {"model_figures": 1, "spo_ps": 4.5, "spur_dbc": -46.2}
+
+
+@pytest.mark.parametrize("missing", ["spo_ps", "spur_dbc", "locked"])
+def test_model_figures_must_all_be_there(missing):
+    figures = {"locked": 1.0, "spo_ps": 4.5, "spur_dbc": -46.2}
+    del figures[missing]
+    with pytest.raises(BenchError, match=missing):
+        loop.model_only(figures, "fast", "tt")
 
 
 def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
@@ -674,7 +675,7 @@ def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
         monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(loop.BenchError, match="build/jarim_cosim.so is missing"):
-        loop.main(["--mode", "cal", "--corners", "slow,tt"])
+        loop.main(["--mode", "cal", "--transistor-corners", "slow,tt"])
 
 
 # JUDGING THE TRANSISTOR RUNS

@@ -66,7 +66,7 @@ also hands the model the period memory's change with the edge's move, which brou
 agreement from 26 to 33 % down to 8.6 to 19.2 %. The offset at fast, 9.51 ps, and the agreement
 there, 19.2 %, are close to their limits, because the transistor cycles there drift 2 to 9 ps from
 their mean after the step while the model's cycles return to it (`doc/loop.rst`, design failures).
-The logic bench's one failure is step two from OTW two codes off (`doc/logic_bench.rst`). Power of
+The logic bench's one failure, at the noise budget's detector noise, is step one at 1.35 times the ring speed and N = 5, which ends four codes off (`doc/logic_bench.rst`). Power of
 the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run, schematic)
 and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
 
@@ -74,26 +74,29 @@ A row marked pending is listed, with its reason, in `signoff/pending`, which CI 
 
 ## Lock
 
-A transistor run of the whole loop from preset codes until a settle test passes took 81 CPU
-minutes and 48.5 minutes of wall time at tt, over the 30 minutes a corner in which the
-specification asks for that form, so the `loop` bench uses the specification's two runs. The
-first is the model's settling run at the corner, with the behavioural ring and dividers fitted to
-the block benches of that corner. The second is a run of the whole loop on transistors that starts
-from the codes the model settled at (band, DAC code, OTW, DBT), with the ring at rest, so the first
-reference edge lands at an arbitrary ring phase. No search on the transistor deck chooses the
-start. The run carries the detector's own input noise as a seeded random source sized from
-`.noise` of the detector at its bias. `locked` is 1 when all of these hold:
+The `loop` bench runs the whole loop on transistors from the codes of the model's settling run at
+the corner (band, DAC code, OTW, DBT), with the ring at rest, so the first reference edge lands at
+an arbitrary ring phase. No search on the transistor deck chooses the start. The model is fitted
+to the corner's own block runs: a lean set of ring runs for the band law, the detector bench, two
+injected ring runs near the lock code, and a 40-cycle closed-loop run from the model's codes that
+gives the running loop's DAC bias and replaced-cycle error. Every transistor run carries the noise
+budget's random timing error at the detector as a seeded source at its DATA input.
 
-- the model's settling run ended locked;
-- over 10 reference cycles on transistors after 8 cycles of start, every reference cycle holds
-  exactly N output periods, the logic's lock flag stays asserted, and the replaced cycle's period
-  error stays within 30 ps;
-- after the reference then steps 50 ps late, the detector calls the ring early and the logic
-  lowers its integral accumulator two cycles later, the pipelined integral path's lag.
+The lock run goes on until a settle test by count has passed: over 16 reference cycles the
+detector's duty lies within 3/16 of the duty that DBT asks for (each half within 3/8) and the
+code moves by less than 0.25 LSB. The 10 cycles after that window are measured, and the reference
+then steps 50 ps late. A run that has not settled by trace cycle 56 prints `settled = 0` and no
+offset, spur or power. `locked` is 1 when all of these hold:
+
+- the model's settling run ended locked and the lock run settled;
+- over the 10 measured cycles every reference cycle holds exactly N output periods, the logic's
+  lock flag stays asserted, and the replaced cycle's period error stays within 30 ps;
+- after the late reference step the detector calls the ring early and the logic lowers its
+  integral accumulator two cycles later, the pipelined integral path's lag.
 
 The replaced cycle is the output period that ends on the first output edge after a reference
 edge, and its error is that period less the mean of the other N − 1 periods of the same reference
-cycle. The offset, the spur and the power are taken over the same 10 transistor cycles. Their
+cycle. The offset, the spur and the power are taken over the 10 measured cycles. Their
 definitions are in `doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
 
 ## Running it
