@@ -327,15 +327,19 @@ Inside a signoff command bench::
    python3 model/budget.py --params WORK/params.json --work WORK/budget --plot WORK/phase_noise.png
 
 It prints one line a source, ``rj_ps``, ``crossover_mhz``, ``detector_sigma_ps`` (the
-white rms timing noise of the DTC pair and detector at their own inputs, for the seeded
-detector noise of the transistor loop), ``detector_total_sigma_ps`` (the σ of K_bb), the
-slew of PDDATA and of the latch's data input at the compared edge (to turn the timing
-noise into a voltage at either node) and ``cpu_s``. It writes ``budget.csv``,
+white rms timing noise of the DTC pair and detector at their own inputs),
+``detector_total_sigma_ps`` (the σ of K_bb), the slew of PDDATA and of the latch's data
+input at the compared edge (to turn the timing noise into a voltage at either node) and
+``cpu_s``. ``detector_total_sigma_ps`` is the one detector noise of the corner: the model
+and loop benches run the budget themselves and pass it to every model run, the loop bench
+turns it into a voltage at PDDATA for its transistor runs, and the logic bench uses the tt
+figure. It writes ``budget.csv``,
 ``terms.json`` and ``budget.log`` into the work folder. ``detector_sigma_ps()`` returns
 the detector figure to a bench that imports it. The script fails when a bench variable
 is missing, when the parameter file is missing or garbled, and on any ngspice error,
 abort or short run. With ``--terms`` it shapes and plots the terms of a finished run
-again without simulating. ``make budget`` does not run it yet.
+again without simulating. ``make budget`` runs the ``model`` bench, whose last step before
+the model runs is the budget.
 
 Design failures
 ---------------

@@ -130,7 +130,64 @@ detector's aperture. No random-jitter figure comes from these runs. At tt the bu
 Results
 -------
 
-In the clean-clone CI run at d8464f0, with the arm latch in the multiplexer and the period
+In the clean-clone CI run at 374aabb (schematic, model where named) the lock run settled at slow
+only. There the model's trim (OTW 2, DBT 85) left the transistor detector's balance at +13.4 ps,
+and after the late step the detector called the ring early while the code moved by 0, because DBT
+85 nearly cancels a single sign at the tracking gain, so ``locked`` read 0.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  slow                fast
+==============================  ==================  ==================  ==================
+detector_sigma_ps (model)       2.592               2.806               2.525
+loop_bias_mv                    782.15              776.42              786.86
+running_error_ps (model)        +16.78 (-3.17)      +6.78 (+4.96)       +32.35 (-0.39)
+model OTW, DBT                  6, -72              2, 85               8, -12
+settled, settle_cycles          0, 56               1, 24               0, 56
+start_code_error_lsb                                +0.02
+spo_ps, spur_dbc                                    13.44, -39.41
+power_mw                                            2.35
+step_error_pct                                      43.85
+step_code_right                                     0
+step_one_right                  1                   1                   0
+locked                          0                   0                   0
+cpu_s                           1624                1559                1885
+==============================  ==================  ==================  ==================
+
+The ``fallback`` bench's lock run at tt settled over cycles 15 to 30 and gave +14.25 ps and
+-39.96 dBc in 1120 CPU s. At slow and fast it printed the model's settled fallback figures,
+2.79 ps and -54.64 dBc, and 12.04 ps and -43.74 dBc, in 608 and 815 CPU s.
+
+The settled form also ran as ``signoff sim signoff/jarim.toml loop`` at tt and fast (schematic, the
+working tree that became commit 374aabb), and at fast once more with ``--start-offset-lsb 0.25``
+(a scratch copy of the configuration with that option on the ``loop`` bench). No lock run settled
+by trace cycle 56, so none printed an offset, a spur, a power or a step agreement.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  fast                fast, +0.25 LSB
+==============================  ==================  ==================  ==================
+detector_sigma_ps               2.592               2.525               2.525
+detector_noise_mv               23.63               26.12               26.12
+loop_bias_mv                    782.15              786.86              786.86
+running_error_ps (model)        +16.78 (-3.17)      +32.35 (-0.39)      +32.35 (-0.39)
+lock run start code, OTW, DBT   480.81, 6, -72      390.47, 8, -12      390.72, 8, -12
+settled                         0                   0                   0
+duty error, last 16 cycles      +0.469              +0.547              +0.547
+code trend, last 16 cycles      -0.41 LSB           -0.55 LSB           -0.55 LSB
+step_one_right                  1                   0 (40 to 48 above)  0 (40 to 48 above)
+locked                          0                   0                   0
+cpu_s                           1334                1548                1578
+==============================  ==================  ==================  ==================
+
+The two fast runs agree in every verdict. In every lock run the detector called the ring early in
+nearly every cycle from cycle 11 at tt and cycle 4 at fast, while the replaced cycle drifted up by
+16 ps at tt (-7 to +9 ps over cycles 4 to 43) and 17 ps at fast (+9 to +26 ps) at a code that the
+integral path moved by about half an LSB the other way, with the DAC's filtered bias still rising,
+by 0.12 mV at tt and 0.39 mV at fast, above the value that the 60-cycle run had left it at
+(design failures, the DAC's filtered bias). The same runs at tt with the filtered bias started from the held-logic
+probe, and without the line's correction, drifted by 24 ps over 42 cycles. At fast step one
+started 32 codes above the model's OTW moved OTW up, as case 38 of the design review describes.
+
+Before the settled form, in the clean-clone CI run at d8464f0, with the arm latch in the multiplexer and the period
 memory's slope in the model, the bench gave offsets of 2.36, 2.08 and 9.51 ps, spurs of -54.05,
 -46.50 and -38.69 dBc, step agreements of 8.60, 8.60 and 19.20 %, and lock 1 and step one 1 at tt,
 slow and fast, in 2854, 2485 and 3726 CPU s. The model's settling run ended at 5.9, 7.4 and 4.3
@@ -194,7 +251,8 @@ model offset +4.75 ps), in 19.7 minutes and 2354 CPU s. It runs at tt only. In t
 CI run at 727f919 it gave +2.71 ps and -39.83 dBc in 1005 CPU s with the shared results.
 
 The CPU times above include the ring sweep and the detector run (about 1100 s), which a whole
-sign-off run makes once a corner and shares between benches (``benches/shared_results.py``).
+sign-off run of that time made once a corner and shared between benches. Benches now share no
+results.
 
 In the clean-clone run at commit 528a81a the bench still used the full form: 40 cycles for the
 settle test, 20 measured cycles and 11 after the step, at tt only. It settled over trace cycles 4
@@ -245,10 +303,14 @@ Simulation settings
   source whose corners force a point every 10 ps within 300 ps of each reference rising edge.
 * ``bypass=1``, which skips the evaluation of devices whose terminals have not moved. It took a
   quarter off the device load time, because most of the DAC's 31 unary cells sit still.
-* ``klu`` in every transient. The ``.noise`` run keeps the sparse solver, because KLU breaks it.
+* ``klu`` in every transient.
 * Runs that do not wait for each other go side by side, each as its own single-threaded ngspice:
-  the ring and detector benches, the NBIAS probe and the ``.noise`` run, the two codes of the local
-  fit, and the lock run with the two step-one runs. The bench never holds more than three.
+  the lean ring runs and the detector bench, the noise budget beside the NBIAS probe and the two
+  codes of the local fit, and the lock run with the two step-one runs. The bench holds at most
+  four.
+* The lock run is an interactive session (``ngspice -p``), stopped at each look at the trace by
+  ``stop when time``, and given its step as a new reference waveform (``alter @vref[pwl]``). The
+  co-simulated logic flushes each trace line, so the bench reads it before the session moves on.
 * ``xtrtol=7``. XSPICE cuts the truncation tolerance to 1 when bridges are present, which
   doubled the number of time points. The logic reads the detector and TC 5 ns away from any edge,
   so the analog default serves.

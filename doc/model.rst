@@ -201,7 +201,7 @@ of that corner, and the model bench adds the period memory.
      - Source
    * - :math:`f_{lo}(b)`, :math:`f_{hi}(b)`
      - band_low_mhz, band_high_mhz
-     - ring bench, ``tuning.csv`` with columns band, code, mhz; least-squares line per band, every band needs two codes or more
+     - lean band law of the bench's own ring runs (``benches/lean_ring.py``), ``lean_tuning.csv`` with columns band, code, mhz; least-squares line per band, every band needs two codes or more
    * - :math:`\delta(\mathrm{OTW})`
      - dtc_curve_ps
      - pdmux bench, ``dtc_curve.csv`` with columns otw, offset_signed_ps, sign turned; by default beside the pdmux output, else ``--dtc-curve``
@@ -225,7 +225,7 @@ of that corner, and the model bench adds the period memory.
      - run setting, 1
    * - :math:`\sigma_n`
      - ``--noise-ps``
-     - run setting, 1 ps by default, the design point of the loop budget (JARIM architecture, Budgets)
+     - the noise budget's ``detector_total_sigma_ps`` at the corner, which the bench passes to every run; no default
 
 The pdmux bench measures the balance at OTW 0, at each single bit of either
 sign (1, 2, 4 to 64) and at the ends (±127). The fit builds every other code
@@ -293,11 +293,12 @@ Model bench
 -----------
 
 ``benches/model.py`` is the command of the ``model`` bench. At each corner it
-runs the ring bench (``--tuning-only``) and the pdmux bench, builds the logic
-from ``rtl/``, fits the model, makes the injected block run and fits again
-with the period memory. It then runs the settling run at N = 7 and the cold
-start at N = 4, 5, 6 and 7, two ngspice sessions at a time, and the noise
-budget (``model/budget.py``). It prints:
+makes its own lean ring runs (``benches/lean_ring.py``) and the pdmux bench's
+detector run, builds the logic from ``rtl/``, fits the model, and runs the
+noise budget (``model/budget.py``) beside the injected block run. It fits
+again with the period memory and then runs the settling run at N = 7 and the
+cold start at N = 4, 5, 6 and 7, side by side, each at the budget's rms
+timing error at the detector. It prints:
 
 .. list-table::
    :header-rows: 1

@@ -270,8 +270,8 @@ long, and measured over its last counter period. Each run takes its length and s
 last period of the run before it, times the ratio of the last two runs' periods. A run that
 ends with too few cycles or too few steps a cycle is repeated with its own period.
 
-The sweep writes ``tuning.csv`` (band, code, MHz) for the model fit, and ``--tuning-only`` stops
-there. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is all that the
+The sweep writes ``tuning.csv`` (band, code, MHz), and ``--tuning-only`` stops there. The model
+and loop benches do not read it; they fit the lean band law below from runs of their own. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is all that the
 ``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. In the clean-clone run
 at d8464f0 it gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892
 s in the clean-clone run at eb8e25d (schematic). The sweep prints ``fmin_mhz``, ``fmax_mhz``,

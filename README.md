@@ -27,9 +27,10 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit d8464f0 (the clean-clone
+Figures come from `signoff run` in the CI script on a clean clone of commit 374aabb (the clean-clone
 run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
-`spec/values.csv` hold every figure with its corner. The `fallback` bench runs at tt only.
+`spec/values.csv` hold every figure with its corner. A blank loop figure is one that the bench
+does not take, because its lock run did not settle (see Lock).
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
@@ -44,31 +45,36 @@ run), on the schematic with estimated wire loads unless a row says model. Its `s
 | DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.3 | schematic, `pdmux` |
 | DTC-pair trim over 10 mismatch samples at tt (ps) | 141.1 least | | | schematic, `pdmux` (short plan) |
 | Trim over worst offset, ≥ 1.3 | 6.6 | | | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 3.01 | 2.82 | 3.31 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 14.35 | 15.22 | 16.74 | model, `model` |
-| Crossover (MHz), ≤ 2 | 0.44 | 0.36 | 0.48 | model, `model` |
-| Closed loop `locked`, ≥ 1 | 1 | 1 | 1 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 2.36 | 2.08 | 9.51 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −54.1 | −46.5 | −38.7 | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | 2.54 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 8.6 | 8.6 | 19.2 | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45, and spur (dBc), ≤ −30 (stretch) | 1.48, −54.9 | not run | not run | schematic, `fallback` |
+| Random jitter, estimate (ps rms), ≤ 8 | 3.07 | 2.81 | 3.35 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 13.83 | 15.24 | 15.55 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.42 | 0.36 | 0.46 | model, `model` |
+| Detector timing noise from the budget (ps rms) | 2.59 | 2.81 | 2.52 | model, `loop` and `model` |
+| Lock run settled by trace cycle 56 | no | yes | no | schematic, `loop` |
+| Closed loop `locked`, ≥ 1 | 0 | 0 | 0 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | | 13.44 | | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | | −39.41 | | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | | (2.35) | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | | 43.85 | | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 0 | schematic, `loop` |
+| Fallback offset (ps), ≤ 45 (stretch) | 14.25 | 2.79 | 12.04 | schematic at tt, model at slow and fast, `fallback` |
+| Fallback spur (dBc), ≤ −30 (stretch) | −39.96 | −54.64 | −43.74 | schematic at tt, model at slow and fast, `fallback` |
 | Logic bench failures, ≤ 0 | 1 | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The loop's offset, spur and power come from 10 transistor cycles that start from the codes of the
-model's settling run (see Lock). The ring core's multiplexer enables its INJ side from an arm latch
-that sets only while INJ is low and lets go one gate after the OSC side takes over. Before it, OUT
-dipped when the select window closed, the next ring edge came about 30 ps late at fast, and the loop
-missed its offset (26.3 ps) and lock there (`doc/ring_core.rst`, design failures). The local fit now
-also hands the model the period memory's change with the edge's move, which brought the step
-agreement from 26 to 33 % down to 8.6 to 19.2 %. The offset at fast, 9.51 ps, and the agreement
-there, 19.2 %, are close to their limits, because the transistor cycles there drift 2 to 9 ps from
-their mean after the step while the model's cycles return to it (`doc/loop.rst`, design failures).
-The logic bench's one failure, at the noise budget's detector noise, is step one at 1.35 times the ring speed and N = 5, which ends four codes off (`doc/logic_bench.rst`). Power of
-the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run, schematic)
-and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
+The power row is judged at tt alone, so the slow figure is given for reference. The clean-clone run
+took 1849 s of wall time and 197.0 CPU minutes on 8 cores, as `.ci/run` prints them.
+
+Every loop figure now comes from a lock run that has passed a settle test, and every bench makes
+its own runs. Started from the model's codes, the transistor loop settled only at slow, where the
+model's trim leaves its detector 13.4 ps from balance. At tt and fast the DAC's filtered bias,
+which the running loop pumps above the bias generator's NBIAS, was still drifting and moved the
+replaced cycle by 16 to 17 ps over 40 cycles, faster than the integral path follows
+(`doc/loop.rst`, design failures). The figures of earlier revisions came from ten cycles that had
+not settled. The logic bench's one failure, at the noise budget's detector noise, is step one at
+1.35 times the ring speed and N = 5, which ends four codes off (`doc/logic_bench.rst`). Power of
+the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run,
+schematic) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
+`doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -112,9 +118,9 @@ make test                       # tests of the measurement code, the logic bench
 
 | Command | Runs |
 |---|---|
-| `make loop CORNER= MODE=cal\|fallback` | Ring and detector benches, a short injected run of the ring that fits the model near its band, the model's settling run, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached |
-| `make model CORNER=` | Ring and detector benches, an injected ring run, model fit, the settling run, the cold start at N = 4 to 7 through band search and both calibration steps, and the noise budget |
-| `make budget CORNER=` | The same bench as `make model`, whose last step is the noise budget (`model/budget.py`) |
+| `make loop CORNER= MODE=cal\|fallback` | Lean ring runs and the detector bench, the noise budget, a short injected run of the ring that fits the model near its band, the model's settling run, a short closed-loop run that corrects the fit to the running loop, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached, until it has settled |
+| `make model CORNER=` | Lean ring runs and the detector bench, model fit, the noise budget beside an injected ring run, the settling run and the cold start at N = 4 to 7 through band search and both calibration steps, at the budget's detector noise |
+| `make budget CORNER=` | The same bench as `make model`, which runs the noise budget (`model/budget.py`) before its model runs |
 | `make crossings` | Each analog block's shortest bench at ss, 1.71 V, −40 °C; ff, 1.71 V, 125 °C; and with the passives crossed against the transistors, outside sign-off (`doc/corners.rst`) |
 | `make layout` | Not built yet (ring core layout) |
 | `make test` | Tests of the measurement code, the logic testbenches and the commands |
