@@ -328,9 +328,10 @@ The DAC's filtered bias drifted through the settled lock run.
   follows, and the detector held one sign until loss of lock. The local fit, run with the same
   start, left the model's codes 10 to 20 ps off. The probe now runs 300 ns injected, and a 60-cycle
   closed-loop run from the model's codes gives the running loop's filtered bias and error, which
-  correct the band's line and start the lock run (Sequence). The pumping is a property of the DAC
-  (the ring's ripple on ICTRL reaches the 5 pF filter through the minimum-current device), which
-  also makes the DAC's mean current depend on the delta-sigma activity; it is not mended yet.
+  correct the band's line and start the lock run (Sequence). The pumping is a property of the DAC: in a
+  1 us held-logic run with the minimum-current device's gate driven from an ideal copy of the
+  filtered bias (a diagnosis), the filtered bias stayed at NBIAS and the replaced cycle moved by
+  4 ps instead of 30 ps (bias, DAC and output buffer note, open points). It is not mended yet.
 
 A settle window straddled a drift.
   In the first settled run at tt the settle test passed over cycles 9 to 24 with a duty of 0.375

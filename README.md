@@ -62,7 +62,9 @@ does not take, because its lock run did not settle (see Lock).
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
 The power row is judged at tt alone, so the slow figure is given for reference. The clean-clone run
-took 1849 s of wall time and 197.0 CPU minutes on 8 cores, as `.ci/run` prints them.
+took 1849 s of wall time and 197.0 CPU minutes on 8 cores, as `.ci/run` prints them. A second
+clean-clone run, of commit 948b88c, which changes only text, gave every figure to the digit in
+1681 s and 177.5 CPU minutes.
 
 Every loop figure now comes from a lock run that has passed a settle test, and every bench makes
 its own runs. Started from the model's codes, the transistor loop settled only at slow, where the
