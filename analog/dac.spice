@@ -11,6 +11,9 @@ XC_filter NBIAS_QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 ; 5 pF
 * range are 25 % above what the ring needs at tt. That keeps band 0 above 735 MHz there.
 XN_min MIN_TAIL NBIAS_QUIET VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; ten reference diodes, 200 uA
 XN_min_switch ICTRL VDD MIN_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, cascode at high ICTRL
+* The ring's ripple on ICTRL reaches MIN_TAIL under the cascode, and XN_min's gate rectifies it
+* into NBIAS_QUIET, about 0.4 mV over a microsecond at tt. The cap shunts the ripple.
+XC_tail MIN_TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 ; 1.6 pF, tail ripple 1.7 to 0.17 mV
 
 * UNIT BIAS
 * The cell sources are long units, so they get a diode of the same units. A unit at NBIAS

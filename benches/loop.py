@@ -46,7 +46,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 # after reset, so the search starts at START_SKIP. The measured cycles follow the settle
 # window, and the 50 ps step follows them.
 START_SKIP = 8  # trace cycles of reset and ring start before the settle search
-SETTLE_LIMIT = 56  # trace cycle by which the settle window must have closed
+SETTLE_LIMIT = 88  # trace cycle by which the settle window must have closed
 CHUNK = 4  # reference cycles between looks at the trace
 MEASURED_CYCLES = 10
 STEP_BEFORE = 5

@@ -208,21 +208,21 @@ Design failures
   I_MIN drops to 154.9 uA and I_FS to 77.9 uA. The ring core uses a pfet_01v8_lvt diode,
   which holds ICTRL at 1.0 to 1.2 V, and the bench uses that device.
 
-Open points
------------
-
-- The ring's switching pumps NBIAS_QUIET above NBIAS through the minimum-current device. In a
-  1 us held-logic run of the loop deck at tt (band 6, code 483, OTW 6, injection on, filtered
-  bias started at 781.90 mV, schematic, plain ngspice on the header and cells of the loop bench
-  in the clean-clone run at 374aabb), NBIAS_QUIET rose 0.43 mV above NBIAS and the replaced
-  cycle drifted from -1.8 to +28.6 ps. MIN_TAIL carries 1.7 mV of ripple at ring rate under its
+- **Filtered bias pumped by the ring.** In a 1 us held-logic run of the loop deck at tt (band 6, code 483, OTW 6, injection on,
+  filtered bias started at 781.90 mV, schematic, plain ngspice on the header and cells of the
+  loop bench in the clean-clone run at 374aabb), NBIAS_QUIET rose 0.43 mV above NBIAS and the
+  replaced cycle drifted from -1.8 to +28.6 ps, which kept the transistor loop from settling
+  (closed-loop note, design failures). MIN_TAIL carried 1.7 mV of ripple at ring rate under its
   cascode. With XN_min's gate driven from an ideal copy of NBIAS_QUIET, a diagnosis and not a
   design, NBIAS_QUIET stayed within 0.02 mV of NBIAS and the replaced cycle moved from -5.8 to
-  -2.0 ps. The same copy on the unit feed changed nothing. The pumped value depends on the code
-  and on the loop's switching, and with the filter's slow settling it keeps the transistor loop
-  from settling in an affordable run (closed-loop note, design failures). The minimum-current
-  device needs its gate kept off the ripple, for example by a stronger cascode or a gate of its
-  own behind the filter; it is not mended yet.
+  -2.0 ps, and the same copy on the unit feed changed nothing. A cascode four times as wide cut
+  the ripple only to 1.25 mV and left the pumping. A 1.6 pF MIM capacitor from MIN_TAIL to VSS
+  (``XC_tail``, two 20 x 20 um units) cuts the ripple to 0.17 mV, and in the same run NBIAS_QUIET
+  stays within 0.08 mV of NBIAS and the replaced cycle moves from -7.9 to -2.1 ps. It changes no
+  DC current.
+
+Open points
+-----------
 
 - Outside the signoff corners the reference current follows temperature. It is 13.5 uA at
   ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring bench checks

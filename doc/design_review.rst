@@ -304,7 +304,7 @@ to the ring core, logic and calibration work that follows, and each names its en
      - The lock run goes on from the model's codes until the settle test of ``meas.trace``
        passes over 16 cycles (duty within 3/16 of the balance of DBT, each half within 3/8,
        code trend within 0.25 LSB), then measures 10 cycles and steps the reference. A run that
-       has not settled by trace cycle 56 prints ``settled = 0`` and no offset, spur or power.
+       has not settled by trace cycle 88 prints ``settled = 0`` and no offset, spur or power.
      - ``settled`` and ``settle_cycles`` of the ``loop`` and ``fallback`` benches, the settle
        tests in ``tests/test_meas.py`` and the lock run's session in
        ``tests/test_loop_bench.py``.

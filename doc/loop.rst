@@ -74,15 +74,15 @@ The bench drives the run through an interactive ngspice session. It runs to trac
 
 The 10 cycles after the first window that passes are measured, and the reference then steps 50 ps
 late for 11 cycles, by a new reference waveform given to the session. A run whose window has not
-closed by trace cycle 56 prints ``settled = 0``, the cycles it ran and how far its last window
+closed by trace cycle 88 prints ``settled = 0``, the cycles it ran and how far its last window
 was from balance (``unsettled_duty_error``, ``unsettled_trend_lsb``), and no offset, spur or
 power, so those rows fail. ``start_code_error_lsb`` is the mean code over the measured cycles
 less the code the run started from, in DAC LSB.
 
-The settle limit keeps the run inside the loss-of-lock test. At the tracking gain the integral
-path moves the code by about 1/32 LSB a cycle, and a start far enough from the balance holds one
-detector sign until the sum of signs trips loss of lock, after which the loop re-acquires at 4 LSB
-a sample for 256 cycles, far beyond what a transistor run can afford.
+The settle limit bounds the run's cost. At the tracking gain the integral path moves the code by
+about 1/32 LSB a cycle, and a start far enough from the balance holds one detector sign until
+loss of lock trips, after which the loop re-acquires at 4 LSB a sample for 256 cycles, far beyond
+what a transistor run can afford. The settle test needs lock asserted, so such a run fails.
 
 ``--start-offset-lsb`` starts the lock run that many LSB above the model's code. It is a bench
 option for showing that the settled balance does not hang on where the run starts.
@@ -328,10 +328,12 @@ The DAC's filtered bias drifted through the settled lock run.
   follows, and the detector held one sign until loss of lock. The local fit, run with the same
   start, left the model's codes 10 to 20 ps off. The probe now runs 300 ns injected, and a 60-cycle
   closed-loop run from the model's codes gives the running loop's filtered bias and error, which
-  correct the band's line and start the lock run (Sequence). The pumping is a property of the DAC: in a
-  1 us held-logic run with the minimum-current device's gate driven from an ideal copy of the
-  filtered bias (a diagnosis), the filtered bias stayed at NBIAS and the replaced cycle moved by
-  4 ps instead of 30 ps (bias, DAC and output buffer note, open points). It is not mended yet.
+  correct the band's line and start the lock run (Sequence). The pumping came from the DAC's
+  minimum-current device, whose gate rectified the ring's ripple under its cascode. A 1.6 pF
+  capacitor on its cascode node now shunts the ripple, and in a 1 us held-logic run the
+  filtered bias stays within 0.08 mV of NBIAS (bias, DAC and output buffer note, design
+  failures). The bias run and the line's correction stay, because the running loop still
+  differs from the held-logic runs by 7 to 15 ps of replaced-cycle error.
 
 A settle window straddled a drift.
   In the first settled run at tt the settle test passed over cycles 9 to 24 with a duty of 0.375

@@ -93,7 +93,7 @@ budget's random timing error at the detector as a seeded source at its DATA inpu
 The lock run goes on until a settle test by count has passed: over 16 reference cycles the
 detector's duty lies within 3/16 of the duty that DBT asks for (each half within 3/8) and the
 code moves by less than 0.25 LSB. The 10 cycles after that window are measured, and the reference
-then steps 50 ps late. A run that has not settled by trace cycle 56 prints `settled = 0` and no
+then steps 50 ps late. A run that has not settled by trace cycle 88 prints `settled = 0` and no
 offset, spur or power. `locked` is 1 when all of these hold:
 
 - the model's settling run ended locked and the lock run settled;
