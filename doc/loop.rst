@@ -130,7 +130,36 @@ detector's aperture. No random-jitter figure comes from these runs. At tt the bu
 Results
 -------
 
-In the clean-clone CI run at 374aabb (schematic, model where named) the lock run settled at slow
+With the capacitor on the DAC's minimum-current cascode node (bias, DAC and output buffer note,
+design failures) and the settle limit at trace cycle 88, the clean-clone CI run at f344312
+(schematic, model where named) settled and locked at tt and slow.
+
+==============================  ==================  ==================  ==================
+Figure                          tt                  slow                fast
+==============================  ==================  ==================  ==================
+detector_sigma_ps (model)       2.577               2.823               2.432
+loop_bias_mv                    781.78              776.36              786.38
+running_error_ps (model)        +7.24 (-2.36)       +6.85 (+5.34)       +14.27 (-0.59)
+model OTW, DBT                  7, 76               1, 35               9, 30
+settled, settle_cycles          1, 24               1, 24               0, 88
+start_code_error_lsb            +0.24               +0.21
+spo_ps, spur_dbc                1.35, -59.03        8.72, -45.18
+power_mw                        2.53                2.35
+step_error_pct                  7.85                6.18
+step_code_right                 1                   1
+step_one_right                  1                   1                   0
+locked                          1                   1                   0
+cpu_s                           1712                1622                2143
+==============================  ==================  ==================  ==================
+
+At fast the detector called the ring early in 82 of the 84 cycles from cycle 4, while the replaced
+cycle stayed between +3 and +8 ps with the filtered bias steady within 0.05 mV, so the model's
+trim (OTW 9, DBT 30) leaves the transistor detector's balance several ps below the model's, more
+than the integral path crosses in 88 cycles. The ``fallback`` bench's lock run at tt settled over
+cycles 25 to 40 and gave +9.55 ps and -45.33 dBc; at slow and fast it printed the model's figures,
+2.70 ps and -53.16 dBc, and 11.32 ps and -44.64 dBc.
+
+Before the capacitor, in the clean-clone CI run at 374aabb (schematic, model where named) the lock run settled at slow
 only. There the model's trim (OTW 2, DBT 85) left the transistor detector's balance at +13.4 ps,
 and after the late step the detector called the ring early while the code moved by 0, because DBT
 85 nearly cancels a single sign at the tracking gain, so ``locked`` read 0.

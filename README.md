@@ -27,56 +27,54 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit 374aabb (the clean-clone
+Figures come from `signoff run` in the CI script on a clean clone of commit f344312 (the clean-clone
 run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
 `spec/values.csv` hold every figure with its corner. A blank loop figure is one that the bench
 does not take, because its lock run did not settle (see Lock).
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 213.7 | 178.0 | 279.1 | schematic, `ring` |
-| Highest frequency (MHz), ≥ 735 | 1234.5 | 1101.6 | 1412.5 | schematic, `ring` |
-| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.7 | | schematic, `ring_top` |
-| Band overlap (%), ≥ 10 | 58.5 | 45.7 | 68.5 | schematic, `ring` |
-| Select window open margin (ps), ≥ 0 | 384.0 | 327.8 | 412.6 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 460.7 | 397.3 | 506.1 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 5.44 | 2.77 | 12.23 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 19.11 worst | | | schematic, `pdmux` (short plan) |
-| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.3 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 141.1 least | | | schematic, `pdmux` (short plan) |
-| Trim over worst offset, ≥ 1.3 | 6.6 | | | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 3.07 | 2.81 | 3.35 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 13.83 | 15.24 | 15.55 | model, `model` |
-| Crossover (MHz), ≤ 2 | 0.42 | 0.36 | 0.46 | model, `model` |
-| Detector timing noise from the budget (ps rms) | 2.59 | 2.81 | 2.52 | model, `loop` and `model` |
-| Lock run settled by trace cycle 56 | no | yes | no | schematic, `loop` |
-| Closed loop `locked`, ≥ 1 | 0 | 0 | 0 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | | 13.44 | | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | | −39.41 | | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | | (2.35) | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | | 43.85 | | schematic and model, `loop` |
+| Lowest frequency (MHz), ≤ 380 | 214.1 | 178.6 | 279.0 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1234.4 | 1101.6 | 1412.5 | schematic, `ring` |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.6 | | schematic, `ring_top` |
+| Band overlap (%), ≥ 10 | 58.4 | 45.6 | 68.5 | schematic, `ring` |
+| Select window open margin (ps), ≥ 0 | 387.3 | 330.3 | 416.8 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 461.6 | 398.4 | 507.3 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 4.01 | 2.56 | 11.59 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 11.52 worst | | | schematic, `pdmux` (short plan) |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.2 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 141.7 least | | | schematic, `pdmux` (short plan) |
+| Trim over worst offset, ≥ 1.3 | 10.9 | | | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 3.06 | 2.82 | 3.32 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 14.72 | 13.83 | 14.97 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.42 | 0.36 | 0.48 | model, `model` |
+| Detector timing noise from the budget (ps rms) | 2.58 | 2.82 | 2.43 | model, `loop` and `model` |
+| Lock run settled by trace cycle 88 | yes (8–23) | yes (8–23) | no | schematic, `loop` |
+| Closed loop `locked`, ≥ 1 | 1 | 1 | 0 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 1.35 | 8.72 | | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −59.03 | −45.18 | | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 2.53 | | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 7.85 | 6.18 | | schematic and model, `loop` |
 | Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 0 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45 (stretch) | 14.25 | 2.79 | 12.04 | schematic at tt, model at slow and fast, `fallback` |
-| Fallback spur (dBc), ≤ −30 (stretch) | −39.96 | −54.64 | −43.74 | schematic at tt, model at slow and fast, `fallback` |
+| Fallback offset (ps), ≤ 45 (stretch) | 9.55 | 2.70 | 11.32 | schematic at tt, model at slow and fast, `fallback` |
+| Fallback spur (dBc), ≤ −30 (stretch) | −45.33 | −53.16 | −44.64 | schematic at tt, model at slow and fast, `fallback` |
 | Logic bench failures, ≤ 0 | 1 | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The power row is judged at tt alone, so the slow figure is given for reference. The clean-clone run
-took 1849 s of wall time and 197.0 CPU minutes on 8 cores, as `.ci/run` prints them. A second
-clean-clone run, of commit 948b88c, which changes only text, gave every figure to the digit in
-1681 s and 177.5 CPU minutes.
+The clean-clone run took 1975 s of wall time and 207.2 CPU minutes on 8 cores, as `.ci/run`
+prints them, over the 200 CPU minutes aimed at (`ci_time` in `signoff/pending`).
 
-Every loop figure now comes from a lock run that has passed a settle test, and every bench makes
-its own runs. Started from the model's codes, the transistor loop settled only at slow, where the
-model's trim leaves its detector 13.4 ps from balance. At tt and fast the DAC's filtered bias,
-which the running loop pumps above the bias generator's NBIAS, was still drifting and moved the
-replaced cycle by 16 to 17 ps over 40 cycles, faster than the integral path follows
-(`doc/loop.rst`, design failures). The figures of earlier revisions came from ten cycles that had
-not settled. The logic bench's one failure, at the noise budget's detector noise, is step one at
-1.35 times the ring speed and N = 5, which ends four codes off (`doc/logic_bench.rst`). Power of
-the blocks near 700 MHz at tt: ring core 0.85 mW (`ring` bench of the clean-clone run,
-schematic) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
-`doc/bias_dac_outbuf.rst`).
+Every loop figure comes from a lock run that has passed a settle test, and every bench makes its
+own runs. The running loop had pumped the DAC's filtered bias above the bias generator's NBIAS
+through the minimum-current device, which drifted the replaced cycle by 16 to 30 ps over a few
+hundred ns and kept the loop from settling; a capacitor on that device's cascode node stops it
+(`doc/bias_dac_outbuf.rst`, design failures). At fast the model's trim still leaves the transistor
+detector's balance several ps away, and the loop did not settle within 88 cycles. The figures of
+earlier revisions came from ten cycles that had not settled. The logic bench's one failure, at the
+noise budget's detector noise, is step one at 1.35 times the ring speed and N = 5, which ends four
+codes off (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 0.85 mW
+(`ring` bench of the clean-clone run, schematic) and DAC 0.63 mW (plain ngspice run of
+`benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
