@@ -74,7 +74,9 @@ the model stops with an error if any key is missing.
 The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
 model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
 ``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full sweep, the
-same figure was 2.4564 ps. The budget adds the detector's own noise, the reference buffer's twice and the
+same figure was 2.4564 ps. With the capacitor on the DAC's minimum-current cascode node, the
+clean-clone run at f344312 gives 2.5766 ps at tt, 0.6 % below the bench's figure, which the bench
+does not follow yet. The budget adds the detector's own noise, the reference buffer's twice and the
 ring's jitter over N = 7 periods in power. The ring's share is already in it, so the bench draws the whole
 figure at the detector and the ring runs without jitter of its own. Two simplifications follow:
 
