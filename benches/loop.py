@@ -55,14 +55,12 @@ TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
 BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl)")
 
 # BIAS OF THE RUNNING LOOP
-# The switching of the running loop pumps the DAC's filtered bias 0.5 to 0.7 mV above the NBIAS of
-# the held-logic probe over several hundred ns (tt). At about 40 ps of replaced-cycle error a
-# millivolt, that leaves the model's codes, fitted to held-logic runs, 10 to 20 ps off on
-# transistors, and the integral path follows about 0.08 ps a cycle. A closed-loop run from the
-# model's codes gives the filtered bias and the replaced-cycle error of the running loop over its
-# last cycles. The band's line is corrected by that error's difference from the model's, the
-# model settles again, and the lock and step-one runs start from its codes with the filtered bias
-# at that value.
+# The running loop's filtered DAC bias sits 0.1 to 0.4 mV above the NBIAS of the held-logic probe,
+# and its replaced cycle 2 to 15 ps off the model fitted to held-logic runs, while the integral
+# path follows about 0.08 ps a cycle. A closed-loop run from the model's codes gives the filtered
+# bias and the replaced-cycle error of the running loop over its last cycles. The band's line is
+# corrected by that error's difference from the model's, the model settles again, and the lock
+# and step-one runs start from its codes with the filtered bias at that value.
 BIAS_CYCLES = 60
 BIAS_AVERAGED = 10  # last cycles of the bias run averaged
 TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
@@ -585,6 +583,7 @@ def lock_run(work, setup, step):
                          f"wrdata waveform.txt {' '.join(loop_deck.WAVEFORM + BIAS_COLUMNS)}")
         finally:
             session.close()
+    # Each pause at a look prints "simulation interrupted", which is no abort here.
     check_aborts(folder, 0, (folder / "ngspice.log").read_text(errors="replace").replace("simulation interrupted", ""))
     stop = (end + 0.5) / FREF if settle else trace_time(looked)
     return LockRun(full_waveform(folder, stop), read_trace(text, folder / "ngspice.log"), folder, settle,

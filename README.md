@@ -84,7 +84,7 @@ The `loop` bench runs the whole loop on transistors from the codes of the model'
 the corner (band, DAC code, OTW, DBT), with the ring at rest, so the first reference edge lands at
 an arbitrary ring phase. No search on the transistor deck chooses the start. The model is fitted
 to the corner's own block runs: a lean set of ring runs for the band law, the detector bench, two
-injected ring runs near the lock code, and a 40-cycle closed-loop run from the model's codes that
+injected ring runs near the lock code, and a 60-cycle closed-loop run from the model's codes that
 gives the running loop's DAC bias and replaced-cycle error. Every transistor run carries the noise
 budget's random timing error at the detector as a seeded source at its DATA input.
 
