@@ -22,8 +22,9 @@ from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
-from meas.trace import (CODE_LSB, SETTLE_WINDOW, Settle, first_otw_move, late_step_corrected, read_trace,  # noqa: E402
-                        settle_point, step_correction, step_one_verdict, window_state)
+from meas.trace import (CODE_LSB, SETTLE_WINDOW, Settle, balance_error, detector_balance, first_otw_move,  # noqa: E402
+                        late_step_corrected, read_trace, settle_point, step_correction, step_one_verdict,
+                        window_state)
 from meas.wrdata import Waveform, read_wrdata  # noqa: E402
 
 N = 7
@@ -40,13 +41,16 @@ FREE_RUN_SKIP_NS = 200.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 # LOCK RUN COUNTS
-# The lock run starts from the model's codes and goes on, a few reference cycles at a time,
-# until the settle test of meas.trace passes over SETTLE_WINDOW trace cycles. The ring starts
-# from rest, and its replaced cycle is hundreds of ps off for the first four reference cycles
-# after reset, so the search starts at START_SKIP. The measured cycles follow the settle
-# window, and the 50 ps step follows them.
+# The lock run is one interactive session. Its first BIAS_CYCLES, the bias run, run from the
+# model's codes (BIAS OF THE RUNNING LOOP below). While it is paused, the logic is given the code
+# at which the transistor detector balances DBT, which it reads when reset is asserted again just
+# before reference cycle RESTART; the analog blocks run on, warm, through the restart. From then
+# the loop goes on, a few reference cycles at a time, until the settle test of meas.trace passes
+# over SETTLE_WINDOW trace cycles. The ring's counter restarts with the logic, so the search
+# starts START_SKIP cycles after the restart. The measured cycles follow the settle window, and
+# the 50 ps step follows them.
 START_SKIP = 8  # trace cycles of reset and ring start before the settle search
-SETTLE_LIMIT = 88  # trace cycle by which the settle window must have closed
+SETTLE_SPAN = 56  # trace cycles after the restart by which the settle window must have closed
 CHUNK = 4  # reference cycles between looks at the trace
 MEASURED_CYCLES = 10
 STEP_BEFORE = 5
@@ -55,14 +59,27 @@ TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
 BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl)")
 
 # BIAS OF THE RUNNING LOOP
-# The running loop's filtered DAC bias sits 0.1 to 0.4 mV above the NBIAS of the held-logic probe,
-# and its replaced cycle 2 to 15 ps off the model fitted to held-logic runs, while the integral
-# path follows about 0.08 ps a cycle. A closed-loop run from the model's codes gives the filtered
-# bias and the replaced-cycle error of the running loop over its last cycles. The band's line is
-# corrected by that error's difference from the model's, the model settles again, and the lock
-# and step-one runs start from its codes with the filtered bias at that value.
-BIAS_CYCLES = 60
-BIAS_AVERAGED = 10  # last cycles of the bias run averaged
+# The running loop's filtered DAC bias sits 0.1 to 0.4 mV above the NBIAS of the held-logic probe
+# and moves with the code over about 300 ns, the band bank's floating plates pump themselves for
+# microseconds, and the transistor detector's balance is not the model's by up to several ps,
+# while the integral path follows about 0.08 ps a cycle. The lock run's first BIAS_CYCLES are the
+# bias run, in two parts. The first runs from the model's codes; at its end the logic restarts at
+# RECENTRE from the code that puts the error where the first part's calls balance DBT (the
+# model's settled offset if they all have one sign), so that the second part runs near the
+# balance and a code jump there has its cycles to die away. The second part gives the filtered
+# bias, code and replaced-cycle error of the running loop at its end and, from the calls of both
+# parts against their errors, the error at which the detector balances DBT. The lock run restarts
+# at RESTART from the code that puts the error there, found along the injected runs' slope, with
+# the model's band, OTW and DBT. The band's line is scaled so that the model, which settled at
+# its first code, settles at that code, for the step-one runs, which start from the model with the
+# filtered bias at its value at the end of the bias run.
+BIAS_CYCLES = 48
+RECENTRE = 25  # first reference cycle of the bias run's second part
+RESTART = BIAS_CYCLES + 1  # first reference cycle of the lock run's settling
+SETTLE_LIMIT = RESTART + SETTLE_SPAN  # trace cycle by which the settle window must have closed
+BIAS_END_CYCLES = 2  # last cycles of a part over which the filtered bias is averaged
+BIAS_TREND_CYCLES = 16  # last cycles of a part whose error trend gives the error at its end
+BALANCE_SKIP = 5  # reference cycles after a start or restart before errors and calls are used
 TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
 
 # STEP ONE RUNS
@@ -84,6 +101,7 @@ FREE_CYCLES = 3
 MEMORY_PERIODS = 3
 
 NOISE_SEED = 11
+TRACKING_GAIN = 3  # the gain register's value in every transistor run
 
 
 class BenchError(Exception):
@@ -244,33 +262,88 @@ def settled_bias(work, setup, code):
     return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
 
 
-def loop_bias(work, setup):
-    """The running loop's filtered bias (V), replaced-cycle error (s) and code (1/64 LSB), each the
-    mean of the last BIAS_AVERAGED cycles of a closed-loop run from the setup's codes."""
-    setup = dict(setup, name="bias", cycles=BIAS_CYCLES, step_cycle=None)
-    folder = work / "transistor_bias"
-    write_loop_run(folder, setup, ("v(refb)", "v(clkout)") + BIAS_COLUMNS)
-    log = ngspice(folder, "loop.cir")
-    waveform = full_waveform(folder, (BIAS_CYCLES + 0.5) / FREF)
-    keep = waveform.time > (BIAS_CYCLES - BIAS_AVERAGED + 0.5) / FREF
+class RunningLoop:
+    """The end of the bias run: filtered bias (V), code (1/64 LSB), replaced-cycle error (s),
+    the detector's balance (s) and DBT."""
+
+    def __init__(self, quiet, code, error, balance, dbt):
+        self.quiet, self.code, self.error, self.balance, self.dbt = quiet, code, error, balance, dbt
+
+
+def part_cycles(trace, first, end, source):
+    """Reference cycles of a part of the bias run that started (or restarted) at reference cycle
+    first and paused at trace cycle end, whose errors and calls the bench uses."""
+    if trace["cycle"].size <= end:
+        raise BenchError(f"{source}: the trace holds {trace['cycle'].size} cycles, {end + 1} needed")
+    # the last reference cycle with a whole replaced cycle before the pause is end - 2
+    return range(first + BALANCE_SKIP, end - 1)
+
+
+def running_state(waveform, trace, vdd, slope, first, end, source):
+    """Filtered bias (V), code (1/64 LSB), replaced-cycle error (s) and DBT at the end of a part of
+    the bias run (part_cycles). The error is the trend of its last BIAS_TREND_CYCLES, each carried
+    to the last code along slope (s a DAC LSB)."""
+    stop = (end - 0.5) / FREF
+    if waveform.time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{source}: the waveform ends at {waveform.time[-1] * 1e9:.3f} ns, before "
+                         f"{stop * 1e9:.3f} ns")
+    keep = (waveform.time > (end - BIAS_END_CYCLES - 0.5) / FREF) & (waveform.time <= stop)
     time_axis, quiet = waveform.time[keep], waveform.column("v(xjarim.xdac.nbias_quiet)")[keep]
     if time_axis.size < 2:
-        raise BenchError(f"{folder}: no samples of the filtered bias in the last {BIAS_AVERAGED} cycles")
+        raise BenchError(f"{source}: no samples of the filtered bias in the last {BIAS_END_CYCLES} cycles")
     quiet = float(np.trapezoid(quiet, time_axis) / (time_axis[-1] - time_axis[0]))
-    error = float(replaced_errors(waveform, setup["vdd"], BIAS_CYCLES - 1 - BIAS_AVERAGED, BIAS_AVERAGED).mean())
-    trace = read_trace(log, folder / "ngspice.log")
-    if trace["cycle"].size < BIAS_CYCLES:
-        raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {BIAS_CYCLES} needed")
-    return quiet, error, float(trace["code"][BIAS_CYCLES - BIAS_AVERAGED:BIAS_CYCLES].mean())
+    cycles = part_cycles(trace, first, end, source)
+    errors = replaced_errors(waveform, vdd, cycles.start, len(cycles))
+    codes = trace["code"][cycles.start:cycles.stop].astype(float)
+    dbt = trace["dbt"][cycles.start:cycles.stop + TRACE_LAG]
+    if np.any(dbt != dbt[0]):
+        raise BenchError(f"{source}: DBT changed during the bias run")
+    carried = (errors - slope * (codes - codes[-1]) / CODE_LSB)[-BIAS_TREND_CYCLES:]
+    index = np.arange(carried.size)
+    trend = np.polyfit(index, carried, 1)
+    return quiet, float(codes[-1]), float(np.polyval(trend, index[-1])), int(dbt[0])
 
 
-def running_line(params, band, measured, model):
-    """The band's line scaled so that the model's replaced-cycle error moves to the running loop's.
+def running_balance(waveform, trace, vdd, sigma, parts, source):
+    """The error (s) at which the detector calls the ring early half the time, from the errors and
+    calls of the parts (first, end) of the bias run (part_cycles), with timing noise sigma (s) at
+    its input. OTW and DBT are the same in every part, and so is the detector's balance."""
+    errors, calls = [], []
+    for first, end in parts:
+        cycles = part_cycles(trace, first, end, source)
+        errors.append(replaced_errors(waveform, vdd, cycles.start, len(cycles)))
+        calls.append(trace["pd_q"][cycles.start + TRACE_LAG:cycles.stop + TRACE_LAG])
+    try:
+        return detector_balance(np.concatenate(errors), np.concatenate(calls), sigma)
+    except MeasurementError as error:
+        raise BenchError(f"{source}: no detector balance from the bias run: {error}") from None
 
-    measured is the loop's replaced-cycle error (s) at its code, model the model's error (s)
-    carried to that code along slope. A replaced cycle longer by d comes from a ring faster by
-    d times the reference frequency, as a share."""
-    scale = 1 + (measured - model) * FREF
+
+def running_loop(waveform, trace, vdd, sigma, slope, source):
+    """The running loop at the end of the bias run's second part, and the detector's balance over
+    both parts."""
+    quiet, code, error, dbt = running_state(waveform, trace, vdd, slope, RECENTRE, BIAS_CYCLES, source)
+    balance = running_balance(waveform, trace, vdd, sigma, ((0, RECENTRE - 1), (RECENTRE, BIAS_CYCLES)), source)
+    return RunningLoop(quiet, code, error, balance, dbt)
+
+
+def recentre_aim(trace, waveform, vdd, sigma, aim, source):
+    """The error (s) that the bias run's second part aims at: where the first part's calls balance
+    DBT, or aim (the model's settled offset) if they all have one sign."""
+    cycles = part_cycles(trace, 0, RECENTRE - 1, source)
+    calls = trace["pd_q"][cycles.start + TRACE_LAG:cycles.stop + TRACE_LAG]
+    if calls.all() or not calls.any():
+        return aim, None
+    balance = running_balance(waveform, trace, vdd, sigma, ((0, RECENTRE - 1),), source)
+    return balance_error(balance, sigma, int(trace["dbt"][cycles.start])), balance
+
+
+def running_line(params, band, model_code, target_code):
+    """The band's line scaled so that the model, which settled at model_code, settles at target_code.
+
+    The model settles where its ring runs at the frequency its balance needs, so the line is
+    scaled to give at target_code the frequency it gave at model_code (codes in 1/64 LSB)."""
+    scale = model_frequency(params, band, model_code) / model_frequency(params, band, target_code)
     return params["band_low_mhz"][band] * scale, params["band_high_mhz"][band] * scale
 
 
@@ -543,51 +616,94 @@ def trace_time(cycle):
     return (cycle + 0.5) / FREF + TRACE_DELAY
 
 
-def lock_run(work, setup, step):
-    """The lock run on transistors, driven in an interactive session until the settle test passes.
+class LockSession:
+    """The lock run on transistors, driven in an interactive session: the bias run first, then,
+    after a restart from new codes, until the settle test passes."""
 
-    It runs to trace cycle START_SKIP + SETTLE_WINDOW - 1, then CHUNK cycles at a time until a
-    window inside START_SKIP..SETTLE_LIMIT - 1 passes the settle test. The MEASURED_CYCLES after
-    the window are measured; with step, the reference then steps STEP_PS late for STEP_CYCLES.
-    """
-    limit = SETTLE_LIMIT + MEASURED_CYCLES + (STEP_CYCLES if step else 0)
-    setup = dict(setup, cycles=limit, step_cycle=None)
-    folder = work / f"transistor_{setup['name']}"
-    write_loop_run(folder, setup, batch=False)
+    def __init__(self, work, setup, step):
+        self.step = step
+        self.limit = SETTLE_LIMIT + MEASURED_CYCLES + (STEP_CYCLES if step else 0)
+        self.setup = dict(setup, cycles=self.limit, step_cycle=None, restarts=(RECENTRE, RESTART))
+        self.folder = work / f"transistor_{setup['name']}"
+        write_loop_run(self.folder, self.setup, batch=False)
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.session = Session(self.folder, "loop.cir", self.log, BenchError)
+        self.text = ""
 
-    with open(folder / "ngspice.log", "w") as log:
-        session = Session(folder, "loop.cir", log, BenchError)
-        try:
-            looked = START_SKIP + SETTLE_WINDOW - 1
-            text = session.send("set num_threads=1", f"stop when time > {trace_time(looked):.6e}", "run")
-            while True:
-                trace = read_trace(text, folder / "ngspice.log")
-                if trace["cycle"].size <= looked:
-                    raise BenchError(f"{folder}: the trace stops at cycle {trace['cycle'].size - 1}, "
-                                     f"before cycle {looked}")
-                settle = settle_point(trace, START_SKIP, looked + 1)
-                if settle is not None or looked >= SETTLE_LIMIT - 1:
-                    break
-                looked = min(looked + CHUNK, SETTLE_LIMIT - 1)
-                text += session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+    def close(self):
+        self.session.close()
+        self.log.close()
 
-            measured_end = (settle.stop if settle else looked + 1) + MEASURED_CYCLES
-            end = measured_end + (STEP_CYCLES if step and settle else 0)
-            commands = ["delete all"]
-            if step and settle:
-                reference = loop_deck.reference_pwl(setup["vdd"], limit, measured_end, STEP_PS)
-                commands.append(f"alter @vref[pwl] = [ {reference} ]")
-            if settle:
-                text += session.send(*commands, f"stop when time > {(end + 0.5) / FREF:.6e}", "resume")
-            session.send("set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                         f"wrdata waveform.txt {' '.join(loop_deck.WAVEFORM + BIAS_COLUMNS)}")
-        finally:
-            session.close()
-    # Each pause at a look prints "simulation interrupted", which is no abort here.
-    check_aborts(folder, 0, (folder / "ngspice.log").read_text(errors="replace").replace("simulation interrupted", ""))
-    stop = (end + 0.5) / FREF if settle else trace_time(looked)
-    return LockRun(full_waveform(folder, stop), read_trace(text, folder / "ngspice.log"), folder, settle,
-                   measured_end, setup["code"])
+    def trace(self):
+        return read_trace(self.text, self.folder / "ngspice.log")
+
+    def waveform(self, name, columns):
+        self.session.send("set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                          f"wrdata {name} {' '.join(columns)}")
+        return read_wrdata(self.folder / name)
+
+    def bias(self, sigma, slope, aim):
+        """Runs the bias run: its first part from the setup's codes, then, from RECENTRE, its
+        second part from the code that puts the first part's end error at recentre_aim, and pauses
+        before the restart. Returns the running loop and the first part's end, balance and code
+        for the second part."""
+        self.text += self.session.send("set num_threads=1", f"stop when time > {trace_time(RECENTRE - 1):.6e}",
+                                       "run")
+        columns = ("v(refb)", "v(clkout)") + BIAS_COLUMNS
+        source = self.folder / "bias_first.txt"
+        waveform = self.waveform(source.name, columns)
+        trace, vdd = self.trace(), self.setup["vdd"]
+        _, code, error, _ = running_state(waveform, trace, vdd, slope, 0, RECENTRE - 1, source)
+        target, balance = recentre_aim(trace, waveform, vdd, sigma, aim, source)
+        recentred = int(round(code + (target - error) / slope * CODE_LSB))
+        (self.folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(dict(self.setup, code=recentred)))
+        self.text += self.session.send("delete all", f"stop when time > {trace_time(BIAS_CYCLES):.6e}", "resume")
+        waveform = self.waveform("bias.txt", columns)
+        running = running_loop(waveform, self.trace(), vdd, sigma, slope, self.folder / "bias.txt")
+        return running, (code, error, balance, target, recentred)
+
+    def settle(self, codes):
+        """Restarts the logic from codes (a setup's band, code, OTW, DBT) and runs until the settle
+        test passes inside RESTART + START_SKIP .. SETTLE_LIMIT - 1, looking every CHUNK cycles. The
+        MEASURED_CYCLES after the window are measured; with step, the reference then steps STEP_PS
+        late for STEP_CYCLES, as reference_pwl with its step at the first cycle after them."""
+        restarted = dict(self.setup, **codes)
+        (self.folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(restarted))
+        first = RESTART + START_SKIP
+        looked = first + SETTLE_WINDOW - 1
+        self.text += self.session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+        while True:
+            trace = self.trace()
+            if trace["cycle"].size <= looked:
+                raise BenchError(f"{self.folder}: the trace stops at cycle {trace['cycle'].size - 1}, "
+                                 f"before cycle {looked}")
+            settle = settle_point(trace, first, looked + 1)
+            if settle is not None or looked >= SETTLE_LIMIT - 1:
+                break
+            looked = min(looked + CHUNK, SETTLE_LIMIT - 1)
+            self.text += self.session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+
+        measured_end = (settle.stop if settle else looked + 1) + MEASURED_CYCLES
+        end = measured_end + (STEP_CYCLES if self.step and settle else 0)
+        if self.step and settle:
+            # While REF is high in reference cycle measured_end, the PULSE source's delay grows by
+            # STEP_PS, so that cycle's fall and every edge after it come STEP_PS late.
+            self.text += self.session.send("delete all", f"stop when time > {(measured_end + 0.25) / FREF:.6e}",
+                                           "resume")
+            self.text += self.session.send(
+                "delete all", f"alter @vref[pulse] = [ {loop_deck.reference_pulse(self.setup['vdd'], STEP_PS)} ]",
+                f"stop when time > {(end + 0.5) / FREF:.6e}", "resume")
+        elif settle:
+            self.text += self.session.send("delete all", f"stop when time > {(end + 0.5) / FREF:.6e}", "resume")
+        self.waveform("waveform.txt", loop_deck.WAVEFORM + BIAS_COLUMNS)
+        stop = (end + 0.5) / FREF if settle else trace_time(looked)
+        return LockRun(full_waveform(self.folder, stop), self.trace(), self.folder, settle, measured_end,
+                       restarted["code"])
+
+    def check(self):
+        # Each pause at a look prints "simulation interrupted", which is no abort here.
+        check_aborts(self.folder, 0, (self.folder / "ngspice.log").read_text(errors="replace")
+                     .replace("simulation interrupted", ""))
 
 
 # MAIN
@@ -625,18 +741,20 @@ def main(argv=None):
     params = json.loads(params_path.read_text())
     calibrated = args.mode == "cal"
     band, code = preset(params)
-    setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": 3,
+    setup = {"name": args.mode, "vdd": vdd, "mode": args.mode, "n": N, "otw_preset": 0, "gain": TRACKING_GAIN,
              "band": band, "code": int(round(code)) << FRACTION_BITS, "otw": 0, "dbt": 0, "cal_state": 2,
              "step_cycle": None, "step_ps": STEP_PS}
 
     # NOISE BUDGET AND LOCAL FIT
     # The budget reads the band lines near 700 MHz from its own copy of the first fit, and runs
-    # beside the free-running probe and the injected runs, which correct the band's line.
+    # beside the free-running probe and the injected runs, which correct the band's line. Where
+    # no transistor loop runs, the model settles on the lean fit's line, without the probe and
+    # the injected runs.
     budget_params = work / "budget_params.json"
     shutil.copyfile(params_path, budget_params)
     with ThreadPoolExecutor(1) as pool:
         noise = pool.submit(detector_timing, work, budget_params)
-        if args.stop_after != "model":
+        if args.stop_after != "model" and transistors:
             setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
             say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
             params = local_fit(work, setup, params_path, band, code)
@@ -657,10 +775,15 @@ def main(argv=None):
         return 0
 
     dac = lock_code(params, band)
-    codes, model_figures, _ = run_model(work, args.mode, params_path, "--band", str(band), "--dac", str(dac),
-                                        "--noise-ps", noise_ps)
+    codes, model_figures, model_folder = run_model(work, args.mode, params_path, "--band", str(band), "--dac",
+                                                   str(dac), "--noise-ps", noise_ps)
     if codes["band"] != band:
         raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
+    for name in ("locked", "spo_ps"):
+        if name in model_figures:
+            print(f"model_{name} = {model_figures[name]:g}")
+    print(f"model_otw = {codes['otw']}")
+    print(f"model_dbt = {codes['dbt']}")
     if not transistors:
         model_only(model_figures, corner, args.transistor_corners)
         print(f"cpu_s = {cpu_seconds():.0f}")
@@ -671,67 +794,74 @@ def main(argv=None):
                  dbt=codes["dbt"] if calibrated else 0, noise_v=sigma * slew, seed=NOISE_SEED)
     if "spo_signed_ps" not in model_figures:
         raise BenchError("the model's settling run printed no spo_signed_ps")
-    quiet, measured, running_code = loop_bias(work, setup)
-    model_error = (model_figures["spo_signed_ps"] * 1e-12
-                   + params["injected_error_slope_ps"] * 1e-12 * (running_code - codes["code"]) / CODE_LSB)
-    low, high = running_line(params, band, measured, model_error)
-    say(f"running loop from the model's codes ({work / 'transistor_bias'}): filtered bias {quiet * 1e3:.3f} mV "
-        f"against {setup['nbias_quiet'] * 1e3:.3f} mV of NBIAS in the held-logic probe, replaced-cycle error "
-        f"{measured * 1e12:+.2f} ps at code {running_code / CODE_LSB:.2f} against {model_error * 1e12:+.2f} ps in "
-        f"the model; band {band} line from {params['band_low_mhz'][band]:.2f}..{params['band_high_mhz'][band]:.2f} "
-        f"to {low:.2f}..{high:.2f} MHz")
-    print(f"loop_bias_mv = {quiet * 1e3:.3f}")
-    print(f"running_error_ps = {measured * 1e12:.2f}")
-    params["band_low_mhz"][band], params["band_high_mhz"][band] = round(low, 4), round(high, 4)
-    params["sources"]["running_line"] = str(work / "transistor_bias")
-    params_path.write_text(json.dumps(params, indent=1) + "\n")
-    setup["nbias_quiet"] = quiet
-    dac = lock_code(params, band)
-    codes, model_figures, model_folder = run_model(work, args.mode, params_path, "--band", str(band),
-                                                   "--dac", str(dac), "--noise-ps", noise_ps, name=f"{args.mode}_running")
-    for name in ("locked", "spo_ps"):
-        if name in model_figures:
-            print(f"model_{name} = {model_figures[name]:g}")
-    print(f"model_otw = {codes['otw']}")
-    print(f"model_dbt = {codes['dbt']}")
-    if codes["band"] != band:
-        raise BenchError(f"the model settled in band {codes['band']}, the local fit measured band {band}")
+    slope = params["injected_error_slope_ps"] * 1e-12
+    session = LockSession(work, setup, calibrated)
+    try:
+        running, (first_code, first_error, first_balance, aim, recentred) = session.bias(
+            sigma, slope, model_figures["spo_signed_ps"] * 1e-12)
+        say(f"bias run from the model's codes ({session.folder}): replaced-cycle error {first_error * 1e12:+.2f} ps "
+            f"at code {first_code / CODE_LSB:.2f} by reference cycle {RECENTRE - 1}, "
+            + (f"where the calls balance DBT at {aim * 1e12:+.2f} ps" if first_balance is not None else
+               f"calls of one sign, so aimed at the model's offset of {aim * 1e12:+.2f} ps")
+            + f"; from cycle {RECENTRE} at code {recentred / CODE_LSB:.2f}")
+        target_error = balance_error(running.balance, sigma, running.dbt)
+        target_code = running.code + (target_error - running.error) / slope * CODE_LSB
+        low, high = running_line(params, band, codes["code"], target_code)
+        say(f"running loop over reference cycles {RECENTRE}..{BIAS_CYCLES - 1} of {session.folder}: "
+            f"filtered bias {running.quiet * 1e3:.3f} mV at the end against {setup['nbias_quiet'] * 1e3:.3f} mV of "
+            f"NBIAS in the held-logic probe, replaced-cycle error {running.error * 1e12:+.2f} ps at code "
+            f"{running.code / CODE_LSB:.2f}; the detector calls the ring early half the time at "
+            f"{running.balance * 1e12:+.2f} ps and balances DBT {running.dbt} at {target_error * 1e12:+.2f} ps, at "
+            f"code {target_code / CODE_LSB:.2f} along {slope * 1e12:.3f} ps a code; the model settled at "
+            f"{codes['code'] / CODE_LSB:.2f} with its offset at {model_figures['spo_signed_ps']:+.2f} ps; band "
+            f"{band} line from {params['band_low_mhz'][band]:.2f}..{params['band_high_mhz'][band]:.2f} to "
+            f"{low:.2f}..{high:.2f} MHz for the step-one runs")
+        print(f"loop_bias_mv = {running.quiet * 1e3:.3f}")
+        print(f"running_error_ps = {running.error * 1e12:.2f}")
+        print(f"detector_balance_ps = {running.balance * 1e12:.2f}")
+        print(f"balance_error_ps = {target_error * 1e12:.2f}")
+        params["band_low_mhz"][band], params["band_high_mhz"][band] = round(low, 4), round(high, 4)
+        params["sources"]["running_line"] = str(session.folder / "bias.txt")
+        params_path.write_text(json.dumps(params, indent=1) + "\n")
+        setup["nbias_quiet"] = running.quiet
+        dac = lock_code(params, band)
 
-    # TRANSISTOR RUNS
-    # The lock run starts from the model's codes with calibration done and settles; step one
-    # starts on either side of the model's OTW beside it.
-    offset = int(round(args.start_offset_lsb * CODE_LSB))
-    setup.update(code=codes["code"] + offset, otw=codes["otw"] if calibrated else 0,
-                 dbt=codes["dbt"] if calibrated else 0)
-    step_setups = []
-    held = {}
-    if calibrated:
-        # Step one decides once the integral path has absorbed the OTW it starts from, so each
-        # run starts from the code at which the model, with that OTW held, settles.
-        with ThreadPoolExecutor(2) as pool:
+        # TRANSISTOR RUNS
+        # The lock run restarts from the model's band, OTW and DBT at the code where the detector
+        # balances DBT, with calibration done, and settles; step one starts on either side of the
+        # model's OTW beside it, in runs of its own.
+        offset = int(round(args.start_offset_lsb * CODE_LSB))
+        restart = dict(code=int(round(target_code)) + offset)
+        step_setups = []
+        if calibrated:
+            # Step one decides once the integral path has absorbed the OTW it starts from, so each
+            # run starts from the code at which the model, with that OTW held, settles.
+            held = {}
+            with ThreadPoolExecutor(2) as pool:
+                for name, sign in (("above", 1), ("below", -1)):
+                    otw = codes["otw"] + sign * STEP_ONE_OFFSET
+                    held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
+                                                   "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
+                                                   "--noise-ps", noise_ps, name=f"held_{name}"))
             for name, sign in (("above", 1), ("below", -1)):
-                otw = codes["otw"] + sign * STEP_ONE_OFFSET
-                held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
-                                               "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
-                                               "--noise-ps", noise_ps, name=f"held_{name}"))
-    if calibrated:
-        for name, sign in (("above", 1), ("below", -1)):
-            otw, future = held[name]
-            start = future.result()[0]
-            if start["band"] != codes["band"]:
-                raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
-                                 f"not {codes['band']}")
-            step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
-                                    code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
-    say(f"lock run from band {setup['band']}, code {setup['code'] / CODE_LSB:.2f} "
-        f"({args.start_offset_lsb:+g} LSB from the model's), OTW {setup['otw']}, DBT {setup['dbt']}, "
-        f"settled by trace cycle {SETTLE_LIMIT} at the latest"
-        + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
-    with ThreadPoolExecutor(2) as pool:
-        lock = pool.submit(lock_run, work, setup, calibrated)
-        steps = pool.submit(transistor_loops, work, step_setups) if step_setups else None
-        lock = lock.result()
-        step_runs = steps.result() if steps else []
+                otw, future = held[name]
+                start = future.result()[0]
+                if start["band"] != codes["band"]:
+                    raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
+                                     f"not {codes['band']}")
+                step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
+                                        code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
+        say(f"lock run restarts at reference cycle {RESTART} from band {setup['band']}, code "
+            f"{restart['code'] / CODE_LSB:.2f} ({args.start_offset_lsb:+g} LSB from the balance's), OTW {setup['otw']}, "
+            f"DBT {setup['dbt']}, settled by trace cycle {SETTLE_LIMIT} at the latest"
+            + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
+        with ThreadPoolExecutor(1) as pool:
+            steps = pool.submit(transistor_loops, work, step_setups) if step_setups else None
+            lock = session.settle(restart)
+            step_runs = steps.result() if steps else []
+    finally:
+        session.close()
+    session.check()
     judge(lock, step_runs, model_figures, model_folder, calibrated, vdd)
     say(f"wall time {(time.monotonic() - began) / 60:.1f} min")
     print(f"cpu_s = {cpu_seconds():.0f}")
@@ -744,7 +874,7 @@ def model_only(figures, corner, corners):
     if missing:
         raise BenchError(f"the model's settling run printed no {', '.join(missing)}")
     say(f"no transistor loop at {corner} (it runs at {corners}): spo_ps and spur_dbc below are the model's, "
-        f"over the last 100 cycles of its settling run, locked {int(figures['locked'])}")
+        f"on the lean fit's band line, over the last 100 cycles of its settling run, locked {int(figures['locked'])}")
     print("model_figures = 1")
     print(f"spo_ps = {figures['spo_ps']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
@@ -760,7 +890,7 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
             f"detector duty was {duty:.3f} against {balance:.3f} for DBT and the code moved {trend:+.3f} LSB; "
             f"no offset, spur or power is taken from it")
         print("settled = 0")
-        print(f"settle_cycles = {last}")
+        print(f"settle_cycles = {last - RESTART}")
         print(f"unsettled_duty_error = {duty - balance:.3f}")
         print(f"unsettled_trend_lsb = {trend:.3f}")
         if calibrated:
@@ -772,7 +902,7 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
     say(f"settled over trace cycles {settle.start}..{settle.stop - 1}: detector duty {settle.duty:.3f} "
         f"against {settle.balance:.3f} for DBT, code trend {settle.trend_lsb:+.3f} LSB")
     print("settled = 1")
-    print(f"settle_cycles = {settle.stop}")
+    print(f"settle_cycles = {settle.stop - RESTART}")
     if trace["cycle"].size < measured_end:
         raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
     check_trace(trace, lock.waveform, vdd, settle.stop, measured_end)
@@ -812,7 +942,7 @@ def lock_figures(trace, figures, model_locked, step_cycle):
     if not figures.locked:
         say(f"not locked: {figures.reason}")
     sample, change = step_correction(trace, step_cycle + TRACE_LAG)
-    right = late_step_corrected(trace, step_cycle + TRACE_LAG)
+    right = late_step_corrected(trace, step_cycle + TRACE_LAG, TRACKING_GAIN)
     say(f"after the {STEP_PS:g} ps late reference step the detector gave {sample} and the logic moved the "
         f"code by {change:+d} (1/{CODE_LSB} LSB)")
     print(f"step_code_right = {int(right)}")

@@ -5,6 +5,7 @@ REF_EDGE = 60e-12
 REF_RESISTANCE = 50
 SPINE_LOAD = "150f"
 T_RESET = 5e-9
+RESTART_LEAD = 2e-9  # reset asserted this long before the restart cycle's REF rise
 MAX_STEP = 25e-12
 EDGE_STEP = 10e-12
 EDGE_SPAN = 300e-12
@@ -51,6 +52,18 @@ def reference_pwl(vdd, cycles, step_cycle=None, step_ps=0.0, delay=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+def reset_pwl(vdd, restarts=()):
+    """rst_n of the logic: released T_RESET after the start and, for each restart, asserted again
+    RESTART_LEAD before that reference cycle and released T_RESET into it. The logic reads its
+    configuration again when reset is asserted."""
+    points = [(0.0, 0.0), (T_RESET, 0.0), (T_RESET + 100e-12, vdd)]
+    for restart in restarts:
+        fall = restart / FREF - RESTART_LEAD
+        rise = restart / FREF + T_RESET
+        points += [(fall, vdd), (fall + 100e-12, 0.0), (rise, 0.0), (rise + 100e-12, vdd)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
 def edge_grid(cycles, step_cycle=None, step_ps=0.0):
     """A PWL whose corners force time points every EDGE_STEP within EDGE_SPAN of each REF rise."""
     period = 1.0 / FREF
@@ -71,7 +84,16 @@ def cosim_words(setup):
     return "".join(f"{word & 0xFFFF:04x}\n" for word in words)
 
 
-def deck_head(title, vdd, root, reference, top=None):
+def reference_pulse(vdd, step_ps=0.0):
+    """The REF edges of reference_pwl without a step, as a PULSE source's parameters: high at the
+    start, falling at half a period. A later delay (TD) steps every edge after the change."""
+    period = 1.0 / FREF
+    delay = period / 2 + step_ps * 1e-12
+    return (f"{vdd:.4g} 0 {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {period / 2 - REF_EDGE:.6e} "
+            f"{period:.6e}")
+
+
+def deck_head(title, vdd, root, reference, top=None, pulse=False):
     return [
         title,
         ".include header.spice",
@@ -83,7 +105,7 @@ def deck_head(title, vdd, root, reference, top=None):
         f"Vddl vddl 0 {vdd}",
         "",
         "* REFERENCE",
-        f"Vref ref_src 0 pwl({reference})",
+        f"Vref ref_src 0 pulse({reference})" if pulse else f"Vref ref_src 0 pwl({reference})",
         f"Rref ref_src ref_in {REF_RESISTANCE}",
         "",
     ]
@@ -139,9 +161,14 @@ def deck(setup, root, cosim, batch=True, columns=WAVEFORM):
     cycles = setup["cycles"]
     stop = (cycles + 0.5) / FREF
     half = vdd / 2
-    reference = reference_pwl(vdd, cycles, setup.get("step_cycle"), setup.get("step_ps", 0.0))
+    # An interactive run steps the reference by a change of the PULSE source's delay, which one
+    # short command can make; a batch run has its step in the PWL.
+    if batch:
+        reference = reference_pwl(vdd, cycles, setup.get("step_cycle"), setup.get("step_ps", 0.0))
+    else:
+        reference = reference_pulse(vdd)
     top = NOISY_TOP if setup.get("noise_v") is not None else None
-    lines = deck_head("JARIM closed loop on transistors", vdd, root, reference, top) + [
+    lines = deck_head("JARIM closed loop on transistors", vdd, root, reference, top, pulse=not batch) + [
         "* TIME GRID",
         f"* Its corners are breakpoints, so the step stays at {EDGE_STEP * 1e12:.0f} ps around each REF rise.",
         f"Vgrid grid 0 pwl({edge_grid(cycles, setup.get('step_cycle'), setup.get('step_ps', 0.0))})",
@@ -149,7 +176,7 @@ def deck(setup, root, cosim, batch=True, columns=WAVEFORM):
         "",
     ] + analog_blocks() + [
         "* LOGIC",
-        f"Vreset rstv 0 pwl(0 0 {T_RESET:.3e} 0 {T_RESET + 100e-12:.3e} {vdd})",
+        f"Vreset rstv 0 pwl({reset_pwl(vdd, setup.get('restarts', ()))})",
         "Ain [refb rstv tc pdq] [refd rst_n tc_d pd_q] to_logic",
         "Aclk refd clk inverter",
         f"Alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] logic",

@@ -59,7 +59,7 @@ Detector and DTC pair
      - 1.125 ps
      - pdmux bench at tt
    * - Detector timing noise
-     - 2.5922 ps rms a decision
+     - 2.5766 ps rms a decision
      - noise budget at tt, ``detector_total_sigma_ps`` of the model bench
    * - Ring period jitter
      - 0
@@ -74,9 +74,8 @@ the model stops with an error if any key is missing.
 The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
 model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
 ``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full sweep, the
-same figure was 2.4564 ps. With the capacitor on the DAC's minimum-current cascode node, the
-clean-clone run at f344312 gives 2.5766 ps at tt, 0.6 % below the bench's figure, which the bench
-does not follow yet. The budget adds the detector's own noise, the reference buffer's twice and the
+same figure was 2.4564 ps and, before the capacitor on the DAC's minimum-current cascode node,
+2.5922 ps. The bench holds 2.5766 ps, the figure of the clean-clone run at f344312. The budget adds the detector's own noise, the reference buffer's twice and the
 ring's jitter over N = 7 periods in power. The ring's share is already in it, so the bench draws the whole
 figure at the detector and the ring runs without jitter of its own. Two simplifications follow:
 
@@ -168,6 +167,14 @@ with one output made unknown one clock in 256, which must give 80.
 
 Results
 -------
+
+With the detector noise at 2.5766 ps, ``signoff sim signoff/jarim.toml logic --corner tt`` on the
+working tree (RTL with the behavioural loop, tt fit) reported ``failures = 2``, ``reset_unknowns = 0``
+and ``cpu_s = 30.6``. Both misses are sweep runs in which step one freezes OTW outside the two-code
+check: at 1.15 times the ring speed and N = 4 at −6 against −3 (DBT −62), and at 1.35 times and N = 5
+at −7 against −3 (DBT −93), as in Findings. The offset runs end within two codes (+45 ps at N = 7 at 40
+against 40), and step two from two codes off ends 0.57 ps (DBT 92) and −0.13 ps (DBT −78) from zero.
+The rest of this section is the run at 2.5922 ps.
 
 We ran ``signoff sim signoff/jarim.toml logic`` on the working tree with the model fitted to the lean band
 law and the noise of Loop model in ``tb/logic_bench.sv`` (RTL with the behavioural loop, tt fit, no
@@ -271,7 +278,7 @@ Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
   102 against 112 and the start code 952 against 960 for 700 MHz, 0.2 % slow from the rounding of the
   count and well inside the pull range. The case calibrates at cycle 1617 in the Results run.
 
-Step one ends four codes from the offset in one sweep run (open).
+Step one ends three or four codes from the offset in sweep runs (open).
   At 1.35 times the ring speed and N = 5, step one freezes OTW at −7 against the −3 codes of the offset,
   and the run fails its two-code check. Step one moves OTW on the majority of 4 post-gate signs. At the
   budget's 2.59 ps a sign is wrong with a probability of 0.19 at two codes (2.25 ps) from the balance and
@@ -281,6 +288,7 @@ Step one ends four codes from the offset in one sweep run (open).
   two codes, and at the bench's earlier 1.06 ps every run ended within two codes, six of them at two.
   The seeds are fixed and the draws scale with the figure, so a new figure flips other signs near the
   balance and moves the miss to another run.
+  At 2.5766 ps a second sweep run misses too: at 1.15 times and N = 4 OTW ends at −6 against −3.
 
   Step two takes up part of the remainder. A scratch run of the 61 runs that calibrate (a copy of
   ``tb/logic_bench.sv`` that also takes the mean replaced-cycle error over the 1500 cycles after each cold

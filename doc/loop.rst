@@ -33,17 +33,31 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    calibration steps at the budget's detector timing noise (the fallback bench holds OTW at its
    preset of 0 and DBT at 0). The codes it settles at (band, integral accumulator, OTW, DBT)
    start the transistor runs as they are.
-#. A 60-cycle closed-loop run on transistors from those codes gives, over its last 10 cycles,
-   the DAC's filtered bias in the running loop (``loop_bias_mv``) and the replaced-cycle error at
-   the code it runs at (``running_error_ps``). The band's line is scaled so that the model's error
-   at that code moves to the transistors' (a replaced cycle longer by d comes from a ring faster
-   by d times the reference frequency, as a share), and the model settles again from it. The
-   model runs with OTW held for step one follow.
-#. The lock run starts from the model's codes with calibration done (no gating, OTW and DBT
-   held) and the filtered bias at that value. It runs until it has settled (below), measures 10
-   cycles and then steps the reference 50 ps late for 11 more cycles. Beside it, two step-one
-   runs of 42 cycles start with OTW 32 codes above and 32 codes below the model's, each from the
-   code at which the model, with that OTW held, settles.
+#. The lock run starts on transistors from those codes, with the filtered bias at the probe's
+   NBIAS, as one interactive ngspice session. Its first 48 reference cycles are the bias run, in
+   two parts. The first 24 cycles give the replaced-cycle error at their end, the trend of their
+   last 16 cycles each carried to the last code along the injected runs' slope, and, from their
+   pairs of replaced-cycle error and detector call from cycle 5 on, the error at which the
+   transistor detector's calls balance DBT (below). While the session waits, the logic is given
+   the code that puts the error there (the model's settled offset if the calls all have one
+   sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
+   into it). The analog blocks run on through every restart, so the filtered bias and the band
+   bank's floating plates keep the state that the running loop gave them (design failures). The
+   second part, near the detector's balance, gives the running loop's state at its end: the DAC's
+   filtered bias over its last 2 cycles (``loop_bias_mv``), the code, and the error there
+   (``running_error_ps``). From the pairs of both parts comes the most likely error at which the
+   transistor detector calls the ring early half the time, with the budget's timing noise at its
+   input (``detector_balance_ps``), and from it the error at which the calls balance DBT
+   (``balance_error_ps``). The code that puts the error there follows along the injected runs'
+   slope.
+#. While the session waits again, that code is written for the logic, with the model's band, OTW
+   and DBT, and the logic restarts from it at reference cycle 49, calibration done (no gating,
+   OTW and DBT held). The run goes on until it has settled (below), measures 10 cycles and then
+   steps the reference 50 ps late for 11 more cycles.
+#. Beside it, two step-one runs of 42 cycles start with OTW 32 codes above and 32 codes below
+   the model's, each from the code at which the model, with that OTW held, settles on the band's
+   line scaled so that the model, which settled at its first code, would settle at the lock
+   run's restart code, and with the filtered bias at its value at the end of the bias run.
 #. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured
    cycles, and ``meas.trace`` reads the logic's trace for the correction after the step and step
    one.
@@ -58,13 +72,15 @@ Settled lock run
 ----------------
 
 The specification asks for the closed loop on transistors to run from preset codes with a phase
-error until it has settled. The lock run starts from the codes of the model's settling run at the
-corner, with the ring at rest, so the first reference edge lands at an arbitrary ring phase. No
-search on the transistor deck chooses the start.
+error until it has settled. The lock run restarts from the model's band, OTW and DBT and the code
+at which the bias run's detector balances DBT, with the ring running from the bias run, so the
+first reference edge after the restart lands at whatever ring phase the run has reached. No search
+on the transistor deck chooses the start: the start code follows from the bias run's measured
+state, once.
 
-The bench drives the run through an interactive ngspice session. It runs to trace cycle 23, then
-4 cycles at a time, and after each stretch applies the settle test of ``meas.trace`` to every
-16-cycle window from trace cycle 8 on:
+The bench drives the run through an interactive ngspice session. After the restart at reference
+cycle 49 it runs to trace cycle 72, then 4 cycles at a time, and after each stretch applies the
+settle test of ``meas.trace`` to every 16-cycle window from trace cycle 57 on:
 
 * out of reset, lock asserted, one band, one DBT, no gated cycle and detector calls of both signs;
 * the detector's duty within 3/16 of the duty that balances DBT, 0.5 + DBT/256;
@@ -72,19 +88,23 @@ The bench drives the run through an interactive ngspice session. It runs to trac
   path can't follow, which carries the duty from one side to the other, fails;
 * the code's trend over the window within 0.25 LSB.
 
-The 10 cycles after the first window that passes are measured, and the reference then steps 50 ps
-late for 11 cycles, by a new reference waveform given to the session. A run whose window has not
-closed by trace cycle 88 prints ``settled = 0``, the cycles it ran and how far its last window
-was from balance (``unsettled_duty_error``, ``unsettled_trend_lsb``), and no offset, spur or
-power, so those rows fail. ``start_code_error_lsb`` is the mean code over the measured cycles
-less the code the run started from, in DAC LSB.
+The 10 cycles after the first window that passes are measured. The reference is a PULSE source,
+and a quarter into the next cycle the session lengthens its delay by 50 ps, so every later edge
+comes 50 ps late for 11 cycles, as the step of the batch decks' PWL reference does. A run whose
+window has not closed by trace cycle 105 (56 cycles after the restart) prints ``settled = 0``,
+the cycles it ran after the restart (``settle_cycles``) and how far its last window was from
+balance (``unsettled_duty_error``, ``unsettled_trend_lsb``), and no offset, spur or power, so
+those rows fail. A settled run prints ``settle_cycles`` as the trace cycles from the restart to
+the end of its window. ``start_code_error_lsb`` is the mean code over the measured cycles less
+the code the run restarted from, in DAC LSB.
 
 The settle limit bounds the run's cost. At the tracking gain the integral path moves the code by
 about 1/32 LSB a cycle, and a start far enough from the balance holds one detector sign until
 loss of lock trips, after which the loop re-acquires at 4 LSB a sample for 256 cycles, far beyond
 what a transistor run can afford. The settle test needs lock asserted, so such a run fails.
 
-``--start-offset-lsb`` starts the lock run that many LSB above the model's code. It is a bench
+``--start-offset-lsb`` restarts the lock run that many LSB above the code of the detector's
+balance. It is a bench
 option for showing that the settled balance does not hang on where the run starts.
 
 Lock, step and step one

@@ -470,3 +470,18 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   six periods at tt, against 0.8 % from the operating point. The plates of the off band
   capacitors float, and from that start they took longer to reach their steady offset. The
   sweep starts from the operating point and skips 3 cycles.
+- The floating plates of the off band capacitors pump themselves for microseconds (open). In a
+  1 us run at tt of the loop's deck with the logic held at band 6 and the ring injected (a
+  scratch copy of the loop bench's probe, the reference as a pulse source), the plate of stage
+  1's off bit 4 swung from −0.47 to +1.34 V in its first 20 ns and from −0.41 to +1.41 V at
+  1 us: every cycle its low swing forward-biases the switch's drain junction, which pumps the
+  plate up by nanoamps. Its mean rose from 423 to 495 mV over the microsecond, still 3 mV every
+  80 ns at the end, and the replaced-cycle error of that held run rose from +21 to +63 ps, 1 ps
+  every 8 cycles at the end. On the chip each band change would leave a drift of tens of
+  microseconds that the integral path has to follow; in the loop bench it is the start of
+  every transistor run. The plate needs a DC path that holds it inside the rails, for example a
+  high-resistance path to its own stage output, sized against the unit's reactance; that comes
+  with the bank rebuilt on the kit generator's units (``band_bank_generator``, and
+  ``band_bank_plate_bias`` in ``signoff/pending``). Until then the loop bench restarts its lock
+  run inside the bias run (*Closed loop on transistors*, Sequence), so the plates are as the
+  running loop has left them.

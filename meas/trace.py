@@ -1,4 +1,6 @@
+import math
 from dataclasses import dataclass
+from statistics import NormalDist
 
 import numpy as np
 
@@ -44,6 +46,97 @@ def read_trace(text, source="log"):
 def balance_duty(dbt):
     """Share of detector ones at which the integral path's mean step is zero with this DBT."""
     return 0.5 + dbt / 256
+
+
+# DETECTOR BALANCE
+BALANCE_CALLS = 8  # least pairs of error and call for a balance
+BALANCE_SEARCH_SIGMAS = 10  # the balance is sought this many sigma beyond the errors
+
+
+def _mills(z):
+    """phi(z) / Phi(z), also far into the lower tail."""
+    if z < -30:
+        return -z - 1 / z
+    return math.exp(-z * z / 2) / math.sqrt(2 * math.pi) / (0.5 * math.erfc(-z / math.sqrt(2)))
+
+
+def _score(balance, errors, calls, sigma, sign):
+    """Derivative in balance of the log-likelihood that a call is 1 with probability
+    Phi(sign * (error - balance) / sigma); it falls as balance rises."""
+    total = 0.0
+    for error, call in zip(errors, calls):
+        z = sign * (error - balance) / sigma
+        if call:
+            total -= sign * _mills(z)
+        else:
+            total += sign * _mills(-z)
+    return total / sigma
+
+
+def _log_likelihood(balance, errors, calls, sigma, sign):
+    total = 0.0
+    for error, call in zip(errors, calls):
+        z = sign * (error - balance) / sigma
+        p = 0.5 * math.erfc(-z / math.sqrt(2)) if call else 0.5 * math.erfc(z / math.sqrt(2))
+        total += math.log(p) if p > 0 else -0.5 * z * z - math.log(abs(z) * math.sqrt(2 * math.pi))
+    return total
+
+
+def _most_likely(errors, calls, sigma, sign):
+    low = float(errors.min()) - BALANCE_SEARCH_SIGMAS * sigma
+    high = float(errors.max()) + BALANCE_SEARCH_SIGMAS * sigma
+    if _score(low, errors, calls, sigma, sign) < 0 or _score(high, errors, calls, sigma, sign) > 0:
+        return None
+    for _ in range(200):
+        middle = (low + high) / 2
+        if _score(middle, errors, calls, sigma, sign) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def detector_balance(errors, calls, sigma):
+    """Replaced-cycle error (s) at which the detector calls the ring early half the time.
+
+    errors are the replaced-cycle errors of a run's reference cycles and calls the detector's
+    samples on the same cycles (1: ring early). With timing noise of rms sigma at the detector,
+    a call is 1 with probability Phi((error - balance) / sigma); this is the most likely balance.
+    The calls must rise with the error: a run whose calls fit the other sign better fails, and so
+    does one whose balance lies outside its errors."""
+    errors = np.asarray(errors, dtype=float)
+    calls = np.asarray(calls)
+    if errors.shape != calls.shape or errors.ndim != 1:
+        raise MeasurementError(f"{errors.size} errors against {calls.size} calls")
+    if errors.size < BALANCE_CALLS:
+        raise MeasurementError(f"{errors.size} pairs of error and call, at least {BALANCE_CALLS} needed")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("an error is not a finite number")
+    if not np.all((calls == 0) | (calls == 1)):
+        raise MeasurementError("a call is neither 0 nor 1")
+    if not (np.isfinite(sigma) and sigma > 0):
+        raise MeasurementError(f"timing noise {sigma} is not a positive number")
+    if calls.all() or not calls.any():
+        raise MeasurementError(f"every call is {int(calls[0])}, so the errors do not reach the balance")
+    balance = _most_likely(errors, calls, sigma, 1)
+    mirrored = _most_likely(errors, calls, sigma, -1)
+    if balance is None:
+        raise MeasurementError("no balance within the search range")
+    if mirrored is not None and (_log_likelihood(mirrored, errors, calls, sigma, -1)
+                                 > _log_likelihood(balance, errors, calls, sigma, 1)):
+        raise MeasurementError("the calls fall as the error rises: the call or the error has the wrong sign")
+    if not errors.min() <= balance <= errors.max():
+        raise MeasurementError(f"the balance {balance * 1e12:+.2f} ps lies outside the errors, "
+                               f"{errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps")
+    return balance
+
+
+def balance_error(balance, sigma, dbt):
+    """Replaced-cycle error (s) at which the calls reach the duty that balances DBT."""
+    duty = balance_duty(dbt)
+    if not 0 < duty < 1:
+        raise MeasurementError(f"DBT {dbt} asks for a duty of {duty}")
+    return balance + sigma * NormalDist().inv_cdf(duty)
 
 
 # SETTLE TEST
@@ -158,7 +251,20 @@ def step_correction(trace, cycle):
     return int(trace["pd_q"][cycle]), int(trace["code"][last] - trace["code"][last - 1])
 
 
-def late_step_corrected(trace, cycle):
-    """A reference that stepped late in this cycle must be called early and lower the code."""
+def sample_step(dbt, early, gain):
+    """Code change (1/CODE_LSB LSB) that one detector sample makes at the tracking gain: the
+    integral path adds (128 + DBT) for a sample that calls the ring slow and (DBT - 128) for one
+    that calls it early, both shifted by 7 - gain, to a code that drops 10 guard bits."""
+    if not 0 <= gain <= 7:
+        raise MeasurementError(f"tracking gain {gain} outside 0..7")
+    return ((-128 if early else 128) + dbt) * 2.0 ** (7 - gain) / 2 ** 10
+
+
+def late_step_corrected(trace, cycle, gain):
+    """A reference that stepped late in this cycle must be called early, and the code must move by
+    the step of an early call rather than that of the other sign. With DBT near its bound one
+    early call moves the code by half a unit or less, which the printed code may round to none."""
     sample, change = step_correction(trace, cycle)
-    return sample == 1 and change < 0
+    dbt = int(trace["dbt"][cycle])
+    right, wrong = sample_step(dbt, True, gain), sample_step(dbt, False, gain)
+    return sample == 1 and abs(change - right) < abs(change - wrong)

@@ -5,8 +5,10 @@ module jarim_cosim (
 );
 
   // CONFIGURATION
-  // Read once from jarim_cosim.hex in the working directory, so one build
-  // serves every run. Word order: enable, cal_enable, restart, ndiv,
+  // Read from jarim_cosim.hex in the working directory, so one build serves
+  // every run: at the start, and again each time reset is asserted, so a
+  // bench can restart the loop from new codes with the analog blocks
+  // running. Word order: enable, cal_enable, restart, ndiv,
   // otw_preset, gain, preset_en, band_preset, code_preset, otw_start,
   // dbt_start, cal_state_preset. Every word is first set to a value no
   // 16-bit word can take. A short file then holds the logic in reset and
@@ -19,7 +21,7 @@ module jarim_cosim (
   logic        config_ok;
   integer      config_missing;
 
-  initial begin
+  task automatic read_config();
     for (int i = 0; i < WORDS; i++)
       config_word[i] = MISSING;
     $readmemh("jarim_cosim.hex", config_word);
@@ -31,10 +33,13 @@ module jarim_cosim (
         config_missing = i;
       end
     end
-  end
+  endtask
 
   logic clk, rst_n, tc, pd_q, rst_n_logic;
   assign {clk, rst_n, tc, pd_q} = in;
+
+  initial read_config();
+  always @(negedge rst_n) read_config();
   assign rst_n_logic = rst_n && config_ok;
 
   logic        [4:0] band;

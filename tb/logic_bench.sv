@@ -9,7 +9,7 @@ module logic_bench;
   // `signoff sim signoff/jarim.toml model --corner tt` (schematic, model fitted on
   // the lean band law of benches/lean_ring.py). That figure already holds the ring's
   // jitter over N periods, so the ring runs without jitter of its own.
-  localparam real    PD_NOISE_PS       = 2.5922;
+  localparam real    PD_NOISE_PS       = 2.5766;
   localparam real    RING_JITTER_PS    = 0.0;
 
   // DUT

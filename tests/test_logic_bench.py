@@ -159,7 +159,7 @@ def test_bench_noise_is_the_budget_figure():
     detector = bench_constant(text, "PD_NOISE_PS")
     ring = bench_constant(text, "RING_JITTER_PS")
     # The noise budget's detector_total_sigma_ps at tt already holds the ring over N = 7 periods
-    assert math.hypot(detector, math.sqrt(7) * ring) == pytest.approx(2.5922, abs=1e-4)
+    assert math.hypot(detector, math.sqrt(7) * ring) == pytest.approx(2.5766, abs=1e-4)
 
 
 @pytest.mark.parametrize("text", ["localparam real PD_NOISE_PS = ;", "localparam real RING_JITTER_PS = 0.3;", ""])

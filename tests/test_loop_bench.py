@@ -618,12 +618,20 @@ def test_local_fit(tmp_path, monkeypatch, centre, pairs):
     assert json.loads(path.read_text()) == fitted
 
 
-@pytest.mark.parametrize("measured, model, scale", [(5.0, 2.0, 1.0003), (2.0, 5.0, 0.9997), (3.0, 3.0, 1.0)])
-def test_running_line(measured, model, scale):
-    # A replaced cycle 3 ps longer than the model's comes from a ring 3 ps / 10 ns faster.
+@pytest.mark.parametrize("model_code, target_code", [(511.5, 409.2), (409.2, 511.5), (300.0, 300.0)])
+def test_running_line(model_code, target_code):
+    # The scaled line gives at the target code the frequency the old one gave at the model's code
     params = {"band_low_mhz": [500.0, 600.0], "band_high_mhz": [700.0, 800.0]}
-    low, high = loop.running_line(params, 1, measured * PS, model * PS)
-    assert (low, high) == pytest.approx((600.0 * scale, 800.0 * scale), rel=1e-9)
+    old = loop.model_frequency(params, 1, model_code * 64)
+    low, high = loop.running_line(params, 1, model_code * 64, target_code * 64)
+    scaled = {"band_low_mhz": [500.0, low], "band_high_mhz": [700.0, high]}
+    assert loop.model_frequency(scaled, 1, target_code * 64) == pytest.approx(old, rel=1e-12)
+    assert high / low == pytest.approx(800.0 / 600.0, rel=1e-12)
+    # A target below the model's code needs a faster line
+    assert (low > 600.0) == (target_code < model_code)
+    if model_code == 511.5:
+        # 700 MHz at 511.5 LSB, 680 MHz at 409.2 LSB
+        assert low == pytest.approx(600.0 * 700.0 / 680.0, rel=1e-4)
 
 
 # MODEL BENCH
@@ -645,7 +653,7 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(loop, "run_model", lambda work, mode, params, *more: options.append(more) or (
         {"otw": -3, "dbt": 33}, {"locked": 1.0, "spo_ps": 0.088}, work))
     monkeypatch.setattr(loop, "transistor_loops", None)
-    monkeypatch.setattr(loop, "lock_run", None)
+    monkeypatch.setattr(loop, "LockSession", None)
     assert loop.main(["--stop-after", "model"]) == 0
     assert sorted(benches) == ["lean_ring.py", "pdmux.py"]
     # the model runs at the budget's timing error
@@ -691,7 +699,8 @@ def judged_trace(cycles):
                                      for cycle in range(cycles)))
 
 
-SETTLED = loop.Settle(start=8, stop=8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5, trend_lsb=0.0)
+SETTLED = loop.Settle(start=loop.RESTART + 8, stop=loop.RESTART + 8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5,
+                      trend_lsb=0.0)
 
 
 @pytest.mark.parametrize("calibrated", [True, False])
@@ -703,16 +712,18 @@ def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated)
     monkeypatch.setattr(loop, "step_response", lambda *args: print("step_error_pct = 5.00"))
     monkeypatch.setattr(loop, "step_one", lambda runs: print("step_one_right = 1"))
     measured_end = SETTLED.stop + loop.MEASURED_CYCLES
-    waveform = Waveform(["time"], np.linspace(0, 50e-8, 60)[:, None])
-    lock = loop.LockRun(waveform, judged_trace(measured_end + 3), tmp_path, SETTLED, measured_end, 32000 + 20)
+    waveform = Waveform(["time"], np.linspace(0, 120e-8, 140)[:, None])
+    lock = loop.LockRun(waveform, judged_trace(measured_end + 3), tmp_path, SETTLED, measured_end,
+                        32000 + SETTLED.stop - 4)
     loop.judge(lock, [], {"locked": 1}, tmp_path, calibrated, VDD)
     out = capsys.readouterr().out
     # the measured cycles follow the settle window, and the step follows them
     assert calls[:2] == [(SETTLED.stop, measured_end), loop.MEASURED_CYCLES]
     assert calls[2:] == ([measured_end] if calibrated else [])
-    assert "settled = 1" in out and f"settle_cycles = {SETTLED.stop}" in out
+    # settle_cycles counts from the restart
+    assert "settled = 1" in out and f"settle_cycles = {8 + loop.SETTLE_WINDOW}" in out
     assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out
-    # the measured cycles' mean code, 32000 + 28.5, less the start code, 32000 + 20, in LSB
+    # the measured cycles' mean code, 4.5 units above the window's end, less the start code, 4 below it, in LSB
     assert f"start_code_error_lsb = {8.5 / loop.CODE_LSB:.2f}" in out
     assert ("locked = 1" in out) == calibrated and ("step_one_right = 1" in out) == calibrated
 
@@ -725,7 +736,7 @@ def test_judge_of_an_unsettled_run_prints_no_offset(monkeypatch, capsys, tmp_pat
     lock = loop.LockRun(waveform, judged_trace(loop.SETTLE_LIMIT), tmp_path, None, 0, 32000)
     loop.judge(lock, [], {"locked": 1}, tmp_path, calibrated, VDD)
     out = figures_in(capsys.readouterr().out)
-    assert out["settled"] == 0 and out["settle_cycles"] == loop.SETTLE_LIMIT
+    assert out["settled"] == 0 and out["settle_cycles"] == loop.SETTLE_SPAN
     # the code rose one unit a cycle over the last window
     assert out["unsettled_trend_lsb"] == pytest.approx(loop.SETTLE_WINDOW / loop.CODE_LSB, abs=1e-3)
     assert "spo_ps" not in out and "spur_dbc" not in out and "power_mw" not in out
@@ -750,7 +761,8 @@ def test_refit_only_for_a_lock_code_far_outside(centre, again):
 STAND_IN_SESSION = '''#!{python}
 import re, sys
 # A stand-in for ngspice -p: it prints one trace line a reference cycle up to each stop time,
-# with the detector's calls from calls.txt, logs every command, and writes a waveform on wrdata.
+# with the detector's calls from calls.txt, logs every command and the configuration words at each
+# resume, and writes a waveform on wrdata.
 calls = open("calls.txt").read().strip()
 period, printed, stop, clock = 10e-9, 0, None, 0.0
 commands = open("commands.txt", "w")
@@ -763,6 +775,8 @@ for line in sys.stdin:
     match = re.match(r"stop when time > (\\S+)", line)
     if match:
         stop = float(match.group(1))
+    if line == "resume":
+        commands.write("hex " + " ".join(open("jarim_cosim.hex").read().split()) + "\\n")
     if line in ("run", "resume"):
         while (printed + 0.5) * period + 1e-9 <= stop:
             fields = ["1", calls[printed] if printed < len(calls) else calls[-1]] + ["0"] * 8 + ["1"] + ["0"] * 5
@@ -771,7 +785,7 @@ for line in sys.stdin:
         clock = stop + 1e-12
         print("simulation interrupted", flush=True)
     if line.startswith("wrdata"):
-        with open("waveform.txt", "w") as out:
+        with open(line.split()[1], "w") as out:
             out.write("time v(refb) v(clkout) v(vlock) v(pdq) i(vdd)\\n")
             for k in range(int(clock / 1e-10) + 2):
                 out.write(f"{{k * 1e-10:.6e}} 0 0 0 0 0\\n")
@@ -782,7 +796,7 @@ for line in sys.stdin:
 
 @pytest.fixture
 def session_ngspice(tmp_path, monkeypatch):
-    """lock_run against the stand-in session, in a root that holds the built logic and the top level."""
+    """LockSession against the stand-in session, in a root that holds the built logic and the top level."""
     tools, root = tmp_path / "tools", tmp_path / "root"
     tools.mkdir()
     (root / "build").mkdir(parents=True)
@@ -800,6 +814,12 @@ def session_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "ROOT", root)
     monkeypatch.setattr(loop, "prepare", lambda folder: (folder.mkdir(parents=True, exist_ok=True),
                                                           (folder / "calls.txt").write_text(calls.text)))
+    running = loop.RunningLoop(0.78, 32000.0, 5e-12, 1e-12, 0)
+    monkeypatch.setattr(loop, "running_loop", lambda waveform, trace, vdd, sigma, slope, source: running)
+    # the first part ends 2.3 ps, one LSB at the slope below, above where its calls balance DBT
+    monkeypatch.setattr(loop, "running_state", lambda waveform, trace, vdd, slope, first, end, source:
+                        (0.78, 32000.0, 5e-12, 0))
+    monkeypatch.setattr(loop, "recentre_aim", lambda trace, waveform, vdd, sigma, aim, source: (2.7e-12, 2e-12))
 
     class calls:
         text = ""
@@ -807,38 +827,175 @@ def session_ngspice(tmp_path, monkeypatch):
     def run(text, step):
         calls.text = text
         setup = dict(SETUP, name="cal", noise_v=0.02, seed=11, code=32000)
-        lock = loop.lock_run(tmp_path / "work", setup, step)
-        commands = (tmp_path / "work" / "transistor_cal" / "commands.txt").read_text().splitlines()
-        return lock, commands
+        session = loop.LockSession(tmp_path / "work", setup, step)
+        try:
+            assert session.bias(2.5e-12, 2.3e-12, 1e-12) == (running, (32000.0, 5e-12, 2e-12, 2.7e-12, 32000 - 64))
+            lock = session.settle({"code": 31800, "otw": 4, "dbt": -20})
+        finally:
+            session.close()
+        folder = tmp_path / "work" / "transistor_cal"
+        commands = (folder / "commands.txt").read_text().splitlines()
+        deck = (folder / "loop.cir").read_text()
+        return lock, commands, deck
     return run
 
 
 @pytest.mark.parametrize("step", [True, False])
-def test_lock_run_measures_after_the_settle_window(session_ngspice, step):
-    # One sign until cycle 19, then alternate calls. The first window within 3/16 of a duty of one
-    # half is 14..29, with six ones of the run and five of the alternation, which the look at
-    # cycle 31 finds.
-    lock, commands = session_ngspice("1" * 20 + "10" * 60, step)
-    assert (lock.settle.start, lock.settle.stop) == (14, 30)
-    assert lock.measured_end == 30 + loop.MEASURED_CYCLES
+def test_lock_session_measures_after_the_settle_window(session_ngspice, step):
+    # One sign until cycle RESTART + 19, then alternate calls. The first window within 3/16 of a
+    # duty of one half is RESTART + 14..29, with six ones of the run and five of the alternation,
+    # which the look at RESTART + 31 finds.
+    restart = loop.RESTART
+    lock, commands, deck = session_ngspice("1" * (restart + 20) + "10" * 60, step)
+    assert (lock.settle.start, lock.settle.stop) == (restart + 14, restart + 30)
+    assert lock.measured_end == restart + 30 + loop.MEASURED_CYCLES
+    assert lock.start_code == 31800
     stops = [float(line.split()[-1]) for line in commands if line.startswith("stop when")]
-    # the trace is read every CHUNK cycles from cycle 23 on, and the run ends after the step's cycles
+    # the bias run pauses at its last trace cycle, the trace is then read every CHUNK cycles from
+    # RESTART + 23 on, a step pauses a quarter into the first cycle after the measured ones, and the
+    # run ends after the step's cycles
     end = lock.measured_end + (loop.STEP_CYCLES if step else 0)
-    assert stops[:-1] == pytest.approx([loop.trace_time(cycle) for cycle in (23, 27, 31)])
+    looks = [loop.trace_time(restart + cycle) for cycle in (23, 27, 31)]
+    assert stops[:2] == pytest.approx([loop.trace_time(loop.RECENTRE - 1), loop.trace_time(loop.BIAS_CYCLES)])
+    assert stops[2:5] == pytest.approx(looks)
+    assert stops[5:-1] == pytest.approx([(lock.measured_end + 0.25) / loop.FREF] if step else [])
     assert stops[-1] == pytest.approx((end + 0.5) / loop.FREF)
-    altered = [line for line in commands if line.startswith("alter @vref[pwl]")]
+    # reset comes again after each part of the bias run, and the logic's words hold the next codes
+    # by the resume after it: the first part's end code less one LSB, then the restart's code
+    reset = [line for line in deck.splitlines() if line.startswith("Vreset")]
+    assert reset == [f"Vreset rstv 0 pwl({loop_deck.reset_pwl(VDD, (loop.RECENTRE, restart))})"]
+    assert stops[0] < loop.RECENTRE / loop.FREF - loop_deck.RESTART_LEAD
+    assert stops[1] < restart / loop.FREF - loop_deck.RESTART_LEAD
+    base = dict(SETUP, name="cal", noise_v=0.02, seed=11)
+    hexes = [line for line in commands if line.startswith("hex ")]
+    resumes = [index for index, line in enumerate(commands) if line == "resume"]
+    assert [commands[index + 1] for index in resumes[:2]] == hexes[:2]
+    assert hexes[0] == "hex " + " ".join(loop_deck.cosim_words(dict(base, code=32000 - 64)).split())
+    assert hexes[1] == "hex " + " ".join(loop_deck.cosim_words(dict(base, code=31800, otw=4, dbt=-20)).split())
+    # the reference is a PULSE source, whose delay grows by 50 ps for the step
+    assert [line for line in deck.splitlines() if line.startswith("Vref")] == [
+        f"Vref ref_src 0 pulse({loop_deck.reference_pulse(VDD)})"]
+    altered = [line for line in commands if line.startswith("alter")]
     if step:
-        # the step comes at the first cycle after the measured ones, 50 ps late
-        reference = loop_deck.reference_pwl(VDD, loop.SETTLE_LIMIT + loop.MEASURED_CYCLES + loop.STEP_CYCLES,
-                                            lock.measured_end, loop.STEP_PS)
-        assert altered == [f"alter @vref[pwl] = [ {reference} ]"]
+        assert altered == [f"alter @vref[pulse] = [ {loop_deck.reference_pulse(VDD, loop.STEP_PS)} ]"]
+        assert commands.index(altered[0]) > commands.index(f"stop when time > {stops[4]:.6e}")
     else:
         assert altered == []
     assert lock.trace["cycle"].size >= lock.measured_end
 
 
-def test_lock_run_that_never_settles(session_ngspice):
-    lock, commands = session_ngspice("1" * 200, True)
+def test_lock_session_that_never_settles(session_ngspice):
+    lock, commands, _ = session_ngspice("1" * 300, True)
     assert lock.settle is None
     assert lock.trace["cycle"].size == loop.SETTLE_LIMIT
     assert not any(line.startswith("alter") for line in commands)
+
+
+def test_reset_pulse():
+    # released 5 ns in, asserted 2 ns before the restart cycle's REF rise and released 5 ns into it
+    points = [float(value) for value in loop_deck.reset_pwl(1.8, (31, 61)).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == [0, 0, 1.8] + [1.8, 0, 0, 1.8] * 2
+    assert times == pytest.approx([0, 5e-9, 5.1e-9, 308e-9, 308.1e-9, 315e-9, 315.1e-9,
+                                   608e-9, 608.1e-9, 615e-9, 615.1e-9], abs=1e-15)
+    assert loop_deck.reset_pwl(1.8, (31,)).count(" ") == 13
+    assert loop_deck.reset_pwl(1.8) == "0.000000e+00 0 5.000000e-09 0 5.100000e-09 1.8"
+
+
+# BIAS RUN
+def bias_trace(calls, codes, dbt=30):
+    """Trace text of a closed-loop run whose call on REF rise k sits in trace cycle k + 1."""
+    lines = []
+    for cycle in range(len(codes)):
+        pd_q = calls[cycle - 1] if 0 < cycle <= len(calls) else 0
+        values = [cycle, 1, pd_q] + [0] * 13 + [dbt, int(codes[cycle])]
+        lines.append("jarim_cosim " + " ".join(str(value) for value in values))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ramp", [0.1, -0.1])
+def test_running_loop_end_state(ramp):
+    cycles = loop.BIAS_CYCLES
+    slope = 4.0 * PS
+    # The code holds until ten cycles before the end and then falls 1/4 LSB a cycle, and the ring
+    # drifts by ramp ps a cycle beside it, so the error carried to the code of the last whole cycle
+    # rises by ramp ps a cycle, while the error itself bends where the code starts to fall.
+    codes = 25600 - 16 * np.clip(np.arange(cycles + 1) - (cycles - 12), 0, None)
+    errors = (2.0 + ramp * np.arange(cycles + 1)) * PS + slope * (codes - codes[cycles - 2]) / 64
+    # The detector calls the ring early above the middle of the run's errors, whatever the noise says
+    threshold = np.median(errors[loop.BALANCE_SKIP:cycles - 2])
+    calls = (errors > threshold).astype(int)
+    waveform = loop_run(errors, tail=0.95 * T_REF)
+    # The filtered bias steps up 1 mV two and a half cycles before the pause, where its average starts
+    quiet = np.where(waveform.time > (cycles - 2.5) * T_REF, 0.781, 0.780)
+    columns = {name: waveform.column(name) for name in ("v(refb)", "v(clkout)")}
+    columns["v(xjarim.xdac.nbias_quiet)"] = quiet
+    waveform = Waveform.from_columns({"time": waveform.time, **columns}, "synthetic")
+    trace = loop.read_trace(bias_trace(calls, codes))
+    running = loop.running_loop(waveform, trace, VDD, 0.5 * PS, slope, "synthetic")
+    last = cycles - 2
+    assert running.code == codes[last]
+    assert running.error == pytest.approx((2.0 + ramp * last) * PS, abs=0.2 * PS)
+    assert running.dbt == 30
+    assert running.quiet == pytest.approx(0.781, abs=1e-9)
+    assert running.balance == pytest.approx(threshold, abs=0.5 * PS)
+
+
+def test_running_loop_rejects_calls_on_one_side():
+    cycles = loop.BIAS_CYCLES
+    codes = np.full(cycles + 1, 25600)
+    errors = np.full(cycles + 1, 2.0 * PS)
+    waveform = loop_run(errors, tail=0.95 * T_REF)
+    columns = {name: waveform.column(name) for name in ("v(refb)", "v(clkout)")}
+    columns["v(xjarim.xdac.nbias_quiet)"] = np.full(waveform.time.size, 0.78)
+    waveform = Waveform.from_columns({"time": waveform.time, **columns}, "synthetic")
+    trace = loop.read_trace(bias_trace([1] * cycles, codes))
+    with pytest.raises(loop.BenchError, match="every call is 1"):
+        loop.running_loop(waveform, trace, VDD, 0.5 * PS, 2.0 * PS, "synthetic")
+
+
+# REFERENCE SOURCES
+def pulse_value(parameters, time):
+    """A SPICE PULSE source at the given times."""
+    high, low, delay, rise, fall, width, period = (float(value) for value in parameters.split())
+    phase = np.where(time < delay, -1.0, np.mod(time - delay, period))
+    value = np.full(time.shape, high)
+    falling = (phase >= 0) & (phase < rise)
+    value[falling] = high + (low - high) * phase[falling] / rise
+    value[(phase >= rise) & (phase < rise + width)] = low
+    rising = (phase >= rise + width) & (phase < rise + width + fall)
+    value[rising] = low + (high - low) * (phase[rising] - rise - width) / fall
+    return value
+
+
+@pytest.mark.parametrize("step_cycle", [3, 7])
+def test_reference_pulse_steps_as_the_pwl(step_cycle):
+    # Unchanged before the delay grows a quarter into the step cycle, 50 ps late after it
+    time = np.linspace(0, 12 * T_REF, 240001)
+    points = np.array(loop_deck.reference_pwl(VDD, 12, step_cycle, 50.0).split(), dtype=float)
+    pwl = np.interp(time, points[0::2], points[1::2])
+    change = (step_cycle + 0.25) * T_REF
+    pulse = np.where(time < change, pulse_value(loop_deck.reference_pulse(VDD), time),
+                     pulse_value(loop_deck.reference_pulse(VDD, 50.0), time))
+    assert np.max(np.abs(pulse - pwl)) < 1e-6
+    # and the PWL's step is there: 50 ps moves an edge by most of the swing within its 60 ps
+    unstepped = np.array(loop_deck.reference_pwl(VDD, 12).split(), dtype=float)
+    assert np.max(np.abs(pulse - np.interp(time, unstepped[0::2], unstepped[1::2]))) > 0.5 * VDD
+
+
+@pytest.mark.parametrize("calls, balanced", [("mixed", True), ("ones", False), ("zeros", False)])
+def test_recentre_aim(calls, balanced):
+    # Errors spread over -10..+10 ps in the first part; with calls of both signs the aim is where
+    # they balance DBT 30, 0.298 sigma above their balance at +2 ps, and with one sign the model's
+    cycles = loop.RECENTRE
+    errors = np.linspace(-10.0, 10.0, cycles + 1) * PS
+    decided = {"mixed": (errors > 2.0 * PS).astype(int), "ones": np.ones(cycles + 1, dtype=int),
+               "zeros": np.zeros(cycles + 1, dtype=int)}[calls]
+    waveform = loop_run(errors, tail=0.95 * T_REF)
+    trace = loop.read_trace(bias_trace(decided, np.full(cycles + 1, 25600)))
+    aim, balance = loop.recentre_aim(trace, waveform, VDD, 0.5 * PS, 1.5 * PS, "synthetic")
+    if balanced:
+        assert balance == pytest.approx(2.0 * PS, abs=0.5 * PS)
+        assert aim == pytest.approx(balance + 0.5 * PS * 0.29810, abs=1e-15)
+    else:
+        assert (aim, balance) == (1.5 * PS, None)

@@ -11,7 +11,7 @@ import synthetic
 from meas import MeasurementError
 from meas.edges import falling_edges, rising_edges
 from meas.loopfig import measure, reference_spur, time_average
-from meas.trace import (CODE_LSB, FIELDS, balance_duty, first_otw_move, late_step_corrected, read_trace,
+from meas.trace import (CODE_LSB, FIELDS, balance_duty, balance_error, detector_balance, first_otw_move, late_step_corrected, read_trace, sample_step,
                         settle_point, step_correction, step_one_verdict)
 from meas.wrdata import Waveform, read_wrdata
 
@@ -604,17 +604,34 @@ def test_reversed_integral_path_fails_lock_test():
     right = toy_loop(60, 4, step_cycle=50)
     wrong = toy_loop(60, 4, reversed_path=True, step_cycle=50)
     assert settle_point(right, 0, 50) is not None
-    assert late_step_corrected(right, 50)
+    assert late_step_corrected(right, 50, 3)
     assert settle_point(wrong, 0, 50) is None
-    assert not late_step_corrected(wrong, 50)
+    assert not late_step_corrected(wrong, 50, 3)
 
 
-@pytest.mark.parametrize("sample, change, right", [(1, -2, True), (1, 3, False), (0, 3, False), (0, -2, False)])
-def test_late_step_correction(sample, change, right):
+@pytest.mark.parametrize("sample, change, dbt, right", [
+    (1, -2, 0, True), (1, 2, 0, False), (1, 3, 0, False), (0, 3, 0, False), (0, -2, 0, False),
+    # At DBT 95 an early call moves the code by -0.52 units and a slow one by +3.48
+    (1, 0, 95, True), (1, -1, 95, True), (1, 3, 95, False), (1, 2, 95, False),
+    # At DBT -95 an early call moves it by -3.48 units and a slow one by -0.52
+    (1, -3, -95, True), (1, -4, -95, True), (1, 0, -95, False), (1, -1, -95, False),
+])
+def test_late_step_correction(sample, change, dbt, right):
     # The step of the sample's own clock (+5) is the one before it; the sample's step follows it.
-    trace = steady_trace([0, sample, 0, 0], [32000, 32000, 32005, 32005 + change])
+    trace = steady_trace([0, sample, 0, 0], [32000, 32000, 32005, 32005 + change], dbt=dbt)
     assert step_correction(trace, 1) == (sample, change)
-    assert late_step_corrected(trace, 1) == right
+    assert late_step_corrected(trace, 1, 3) == right
+
+
+@pytest.mark.parametrize("dbt, early, gain, units", [(0, True, 3, -2.0), (0, False, 3, 2.0), (64, True, 3, -1.0),
+                                                     (64, False, 3, 3.0), (0, True, 5, -0.5), (-32, True, 2, -5.0)])
+def test_sample_step(dbt, early, gain, units):
+    assert sample_step(dbt, early, gain) == pytest.approx(units)
+
+
+def test_sample_step_rejects_a_gain_outside_the_register():
+    with pytest.raises(MeasurementError):
+        sample_step(0, True, 8)
 
 
 def test_step_correction_past_trace():
@@ -670,3 +687,79 @@ def test_step_one_without_move(missing):
     verdict, reason = step_one_verdict(*moves)
     assert not verdict
     assert f"started {missing}: OTW never moved" in reason
+
+
+# DETECTOR BALANCE
+def noisy_calls(balance_ps, sigma_ps, count=400, seed=3, low=-10.0, high=10.0):
+    """Errors spread over low..high ps and the calls of a detector with that balance and noise."""
+    rng = np.random.default_rng(seed)
+    errors = rng.uniform(low, high, count) * PS
+    calls = (errors + sigma_ps * PS * rng.standard_normal(count) > balance_ps * PS).astype(int)
+    return errors, calls
+
+
+@pytest.mark.parametrize("balance", [2.0, -2.0, 4.0])
+def test_detector_balance_known_answer(balance):
+    errors, calls = noisy_calls(balance, 2.5)
+    assert detector_balance(errors, calls, 2.5 * PS) == pytest.approx(balance * PS, abs=0.5 * PS)
+
+
+def test_detector_balance_from_one_sided_run():
+    # Most calls far above the balance, as in a run that starts off it, and a few near it
+    errors, calls = noisy_calls(1.0, 2.5, count=60, low=-2.0, high=16.0)
+    assert detector_balance(errors, calls, 2.5 * PS) == pytest.approx(1.0 * PS, abs=1.5 * PS)
+
+
+@pytest.mark.parametrize("flip", ["calls", "errors"])
+def test_detector_balance_rejects_a_swapped_sign(flip):
+    errors, calls = noisy_calls(2.0, 2.5)
+    if flip == "calls":
+        calls = 1 - calls
+    else:
+        errors = -errors
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        detector_balance(errors, calls, 2.5 * PS)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short", "at least"), ("nan", "finite"), ("lengths", "against"), ("call", "neither"),
+    ("all ones", "every call"), ("sigma", "positive"),
+])
+def test_detector_balance_rejects_bad_input(case, message):
+    errors, calls = noisy_calls(2.0, 2.5, count=40)
+    sigma = 2.5 * PS
+    if case == "short":
+        errors, calls = errors[:5], calls[:5]
+    elif case == "nan":
+        errors[3] = np.nan
+    elif case == "lengths":
+        calls = calls[:-1]
+    elif case == "call":
+        calls = calls * 2
+    elif case == "all ones":
+        calls = np.ones_like(calls)
+    elif case == "sigma":
+        sigma = 0.0
+    with pytest.raises(MeasurementError, match=message):
+        detector_balance(errors, calls, sigma)
+
+
+def test_detector_balance_outside_the_errors():
+    # Calls that are nearly all ones over errors far above a balance leave it beyond them
+    errors = np.linspace(20.0, 30.0, 20) * PS
+    calls = np.ones(20, dtype=int)
+    calls[0] = 0
+    with pytest.raises(MeasurementError, match="outside the errors"):
+        detector_balance(errors, calls, 1.0 * PS)
+
+
+@pytest.mark.parametrize("dbt, shift", [(0, 0.0), (30, 0.29810), (-30, -0.29810), (64, 0.67449)])
+def test_balance_error(dbt, shift):
+    # The duty of ones that balances DBT is 1/2 + DBT/256, reached shift sigma above the balance
+    assert balance_error(1.0 * PS, 2.0 * PS, dbt) == pytest.approx((1.0 + 2.0 * shift) * PS, abs=1e-5 * PS)
+
+
+@pytest.mark.parametrize("dbt", [128, -128])
+def test_balance_error_rejects_a_duty_at_the_end(dbt):
+    with pytest.raises(MeasurementError):
+        balance_error(0.0, 1.0 * PS, dbt)
