@@ -301,20 +301,26 @@ to the ring core, logic and calibration work that follows, and each names its en
      - The calibrated offset and spur were taken over ten transistor cycles that had not
        settled (detector duty 0.000 against 0.535 for DBT at tt).
      - Blocker
-     - The lock run goes on from the model's codes until the settle test of ``meas.trace``
-       passes over 16 cycles (duty within 3/16 of the balance of DBT, each half within 3/8,
-       code trend within 0.25 LSB), then measures 10 cycles and steps the reference. A run that
-       has not settled by trace cycle 88 prints ``settled = 0`` and no offset, spur or power.
+     - The lock run restarts inside its own bias run, with the analog blocks warm, from the
+       model's band, OTW and DBT and the code at which the bias run's detector calls balance
+       DBT, and goes on until the settle test of ``meas.trace`` passes over 16 cycles (duty
+       within 3/16 of the balance of DBT, each half within 3/8, code trend within 0.25 LSB),
+       then measures 10 cycles and steps the reference. A run that has not settled 56 cycles
+       after the restart prints ``settled = 0`` and no offset, spur or power.
      - ``settled`` and ``settle_cycles`` of the ``loop`` and ``fallback`` benches, the settle
-       tests in ``tests/test_meas.py`` and the lock run's session in
-       ``tests/test_loop_bench.py``.
+       and detector-balance tests in ``tests/test_meas.py`` and the lock run's session and bias
+       run in ``tests/test_loop_bench.py``. The slow corner's run does not settle yet (listed
+       in ``signoff/pending``).
    * - 38
      - Step one on transistors at fast does not decide: started 32 codes above balance the
        loop holds one detector sign for 35 cycles and the post-gate samples tie.
      - Major
      - Find why on transistors at fast and let step one decide only on a loop that has settled
        after its last move.
-     - Pending (``step_one_fast_settle``).
+     - Pending (``step_one_fast_settle``). Started from the model on a line corrected by the
+       bias run, both step-one runs moved OTW toward balance at every corner in the
+       ``signoff sim`` runs at 1467686 (``doc/loop.rst``), which does not show the logic's
+       settle condition.
    * - 39
      - The model, the logic bench and the transistor loop used three different detector noises,
        a third to a half of the noise budget's.

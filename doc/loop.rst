@@ -118,9 +118,12 @@ output edge after a reference edge, and its error is that period less the mean o
 periods of the same reference cycle.
 
 The correction of the step is read from the logic. In the cycle of the first late reference edge
-the detector must call the ring early and the integral path must lower the accumulator two trace
-cycles later, the pipelined integral path's lag (``step_code_right``). An integral path of
-reversed sign raises it, as the tests of ``meas.trace`` show.
+the detector must call the ring early, and two trace cycles later, the pipelined integral path's
+lag, the printed code must have moved nearer to the step of an early call than to that of a call
+of the other sign (``step_code_right``). At the tracking gain an early call moves the code by
+(DBT - 128)/64 units of 1/64 LSB and the other call by (DBT + 128)/64, so at DBT 95 the right move
+is -0.52 units, which the printed code may show as none, and the wrong one +3.48. An integral path
+of reversed sign makes the wrong move, as the tests of ``meas.trace`` show.
 
 ``step_error_pct`` compares the replaced-cycle error of the step cycle and the 9 cycles after it,
 less its mean over the 5 cycles before the step, with the model's step run. The figure is the
@@ -149,6 +152,62 @@ detector's aperture. No random-jitter figure comes from these runs. At tt the bu
 
 Results
 -------
+
+The lock run that restarts inside its bias run ran as ``signoff sim signoff/jarim.toml loop`` at
+tt, slow and fast on the working tree that became commit 1467686 (schematic, model where named),
+and at fast once more with ``--start-offset-lsb 0.25`` (a scratch copy of the configuration with
+that option on the ``loop`` bench). Four runs shared the 8 cores, so their ``cpu_s`` is above a
+run alone.
+
+==============================  ==============  ==============  ==============  ==============
+Figure                          tt              slow            fast            fast, +0.25 LSB
+==============================  ==============  ==============  ==============  ==============
+detector_sigma_ps (model)       2.577           2.823           2.432           2.432
+model OTW, DBT                  7, 70           2, 85           9, 31           9, 31
+code at cycle 25 (LSB)          493.83          542.61          400.75          400.75
+loop_bias_mv                    781.72          776.48          786.34          786.34
+running_error_ps                +3.54           +4.81           +4.25           +4.25
+detector_balance_ps             -1.45           +6.28           -2.98           -2.98
+balance_error_ps                +0.49           +9.00           -2.23           -2.23
+restart code (LSB)              492.25          545.19          397.70          397.95
+settled, settle_cycles          1, 29           0, 56           1, 29           1, 31
+start_code_error_lsb            -0.01                           +0.51           +0.55
+spo_signed_ps                   +2.352                          -1.204          +1.695
+spur_dbc                        -59.26                          -59.36          -51.76
+power_mw                        2.532                           2.809           2.809
+step_error_pct                  10.17                           20.05           14.49
+step_code_right                 1                               1               1
+step_one_right                  1               1               1               1
+locked                          1               0               1               1
+cpu_s                           1401            1334            1636            1651
+==============================  ==============  ==============  ==============  ==============
+
+At slow the detector called the ring slow in 34 of the 41 cycles after the restart while the
+code rose from 545.19 to 546.70 LSB, and the logic dropped lock at trace cycle 91 and
+re-acquired. With DBT at 85 the integral path raises the code by 0.052 LSB a cycle and lowers it
+by 0.011, and a calibrated lock at large DBT drops itself on a run of the favoured sign (design
+review, case 34), so a restart code about 2 LSB below the balance is more than the 56 cycles
+after the restart can take up. The two fast runs agree in every verdict of the rows but the step
+agreement, 20.05 % against 14.49 % at a limit of 20 %, and their offsets differ by 2.9 ps, not
+within the 0.5 ps asked for: the replaced-cycle error of a settled cycle scatters by about 2 ps
+rms under the detector noise and the DAC modulator's pattern, so the mean of 10 cycles moves by
+about 1 ps between two runs whose noise draws fall on other cycles, and the step agreement takes
+its largest difference over 10 cycles of the same scatter.
+
+The clean-clone CI run at 1467686 gave the same loop figures to the digit. Its ``fallback`` bench
+settled at tt 25 cycles after the restart and gave +11.30 ps and -42.46 dBc on transistors in 1319
+CPU s; at slow and fast it printed the model's figures on the lean fit's band line, 2.47 ps and
+-54.94 dBc, and 11.58 ps and -41.49 dBc.
+
+Earlier forms of the restart, each a set of ``signoff sim`` runs on the working tree (schematic),
+did no better at every corner. A single restart at cycle 31 from a 30-cycle bias run settled at
+tt and fast but not at slow, where the restart moved the code by 2.7 LSB and the run dropped lock
+at cycle 79, nor at fast from 0.25 LSB higher. A 60-cycle bias run with its second half aimed at
+the model's offset and the model settled again on the scaled line settled at slow and at both fast
+starts (offsets +5.52 and +4.30 ps) but not at tt, where the model's second run changed OTW and
+DBT from 7 and 70 to 5 and 31 and the restart moved the code by 2.6 LSB. A code jump of a few LSB
+at a restart sets off a slow transient of the filtered bias (0.1 mV over about 500 ns at tt, after
+a jump of 2.6 LSB), which the integral path can't follow (design failures).
 
 With the capacitor on the DAC's minimum-current cascode node (bias, DAC and output buffer note,
 design failures) and the settle limit at trace cycle 88, the clean-clone CI run at f344312
@@ -366,6 +425,26 @@ Simulation settings
 
 Design failures
 ---------------
+
+Every transistor run drifted away from its start for microseconds (open).
+  A run that starts from the operating point, or that jumps the DAC code, drifts by several ps
+  of replaced-cycle error over hundreds of ns, faster than the integral path's 0.04 to 0.08 ps a
+  cycle. Two causes were found. The plates of the off band capacitors float and pump themselves
+  through the switches' drain junctions for microseconds (ring core note, design failures; in a
+  1 us held run at tt the replaced-cycle error rose from +21 to +63 ps, 1 ps every 8 cycles at the
+  end). The DAC's filtered bias follows the code: in the 60-cycle form at tt it rose by 0.1 mV over
+  the 50 cycles after a restart that raised the code by 2.6 LSB. Separate bias and lock runs each
+  started cold, so the lock run drifted through its settle window; the lock run now restarts
+  inside its bias run with the blocks warm. The band bank's plates need a DC path
+  (``band_bank_plate_bias`` in ``signoff/pending``).
+
+The transistor detector's balance is not the model's.
+  In the runs of Results the bias runs' calls balance the model's DBT at replaced-cycle errors of
+  +0.49, +9.00 and -2.23 ps at tt, slow and fast, where the model, calibrated on the detector
+  bench's offset curve, settled at -2.67, +3.53 and +1.25 ps. The model's codes alone left the lock
+  run 3 to 6 ps from the transistor balance, which at the tracking gain takes 40 to 120 cycles. The restart code now comes from the bias run's own calls.
+  Why the detector in the loop differs from the detector bench by up to 6 ps has not been found
+  yet.
 
 The DAC's filtered bias drifted through the settled lock run.
   The first settled runs started the DAC's filtered bias (``nbias_quiet``) at the mean NBIAS of

@@ -27,7 +27,7 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit f344312 (the clean-clone
+Figures come from `signoff run` in the CI script on a clean clone of commit 1467686 (the clean-clone
 run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
 `spec/values.csv` hold every figure with its corner. A blank loop figure is one that the bench
 does not take, because its lock run did not settle (see Lock).
@@ -49,56 +49,65 @@ does not take, because its lock run did not settle (see Lock).
 | Cold start, worst N (µs), ≤ 20 | 14.72 | 13.83 | 14.97 | model, `model` |
 | Crossover (MHz), ≤ 2 | 0.42 | 0.36 | 0.48 | model, `model` |
 | Detector timing noise from the budget (ps rms) | 2.58 | 2.82 | 2.43 | model, `loop` and `model` |
-| Lock run settled by trace cycle 88 | yes (8–23) | yes (8–23) | no | schematic, `loop` |
-| Closed loop `locked`, ≥ 1 | 1 | 1 | 0 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 1.35 | 8.72 | | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −59.03 | −45.18 | | schematic, `loop` |
+| Lock run settled within 56 cycles of its restart | yes (29) | no | yes (29) | schematic, `loop` |
+| Closed loop `locked`, ≥ 1 | 1 | 0 | 1 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 2.35 | | 1.20 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −59.26 | | −59.36 | schematic, `loop` |
 | Power at 700 MHz (mW), ≤ 6 | 2.53 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 7.85 | 6.18 | | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 0 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45 (stretch) | 9.55 | 2.70 | 11.32 | schematic at tt, model at slow and fast, `fallback` |
-| Fallback spur (dBc), ≤ −30 (stretch) | −45.33 | −53.16 | −44.64 | schematic at tt, model at slow and fast, `fallback` |
-| Logic bench failures, ≤ 0 | 1 | | | RTL, `logic` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 10.17 | | 20.05 | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
+| Fallback offset (ps), ≤ 45 (stretch) | 11.30 | 2.47 | 11.58 | schematic at tt, model at slow and fast, `fallback` |
+| Fallback spur (dBc), ≤ −30 (stretch) | −42.46 | −54.94 | −41.49 | schematic at tt, model at slow and fast, `fallback` |
+| Logic bench failures, ≤ 0 | 2 | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The clean-clone run took 1975 s of wall time and 207.2 CPU minutes on 8 cores, as `.ci/run`
+The clean-clone run took 2239 s of wall time and 249.3 CPU minutes on 8 cores, as `.ci/run`
 prints them, over the 200 CPU minutes aimed at (`ci_time` in `signoff/pending`).
 
 Every loop figure comes from a lock run that has passed a settle test, and every bench makes its
-own runs. The running loop had pumped the DAC's filtered bias above the bias generator's NBIAS
-through the minimum-current device, which drifted the replaced cycle by 16 to 30 ps over a few
-hundred ns and kept the loop from settling; a capacitor on that device's cascode node stops it
-(`doc/bias_dac_outbuf.rst`, design failures). At fast the model's trim still leaves the transistor
-detector's balance several ps away, and the loop did not settle within 88 cycles. The figures of
-earlier revisions came from ten cycles that had not settled. The logic bench's one failure, at the
-noise budget's detector noise, is step one at 1.35 times the ring speed and N = 5, which ends four
-codes off (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 0.85 mW
-(`ring` bench of the clean-clone run, schematic) and DAC 0.63 mW (plain ngspice run of
-`benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
+own runs. The lock run restarts inside its own bias run, with the analog blocks warm, from the
+code at which the bias run's detector calls balance DBT: the band bank's floating plates pump
+themselves for microseconds and the DAC's filtered bias follows the code, so a cold or separate
+run drifted through its settle window (`doc/loop.rst`, design failures), and the transistor
+detector balances 3 to 6 ps from the model's. At slow, with the model's DBT at 85, the restart
+code was about 2 LSB below the balance and the logic dropped lock before the run settled; the
+slow rows are listed in `signoff/pending`. At fast the step agreement is 20.05 % against 20 %.
+The logic bench's two failures, at the noise budget's detector noise, are sweep runs in which
+step one ends three or four codes off (`doc/logic_bench.rst`). Power of the blocks near 700 MHz
+at tt: ring core 0.85 mW (`ring` bench of the clean-clone run at f344312, schematic) and DAC
+0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Lock
 
 The `loop` bench runs the whole loop on transistors from the codes of the model's settling run at
-the corner (band, DAC code, OTW, DBT), with the ring at rest, so the first reference edge lands at
-an arbitrary ring phase. No search on the transistor deck chooses the start. The model is fitted
-to the corner's own block runs: a lean set of ring runs for the band law, the detector bench, two
-injected ring runs near the lock code, and a 60-cycle closed-loop run from the model's codes that
-gives the running loop's DAC bias and replaced-cycle error. Every transistor run carries the noise
-budget's random timing error at the detector as a seeded source at its DATA input.
+the corner (band, DAC code, OTW, DBT), with the ring at rest. The model is fitted to the corner's
+own block runs: a lean set of ring runs for the band law, the detector bench, and two injected
+ring runs near the lock code. Every transistor run carries the noise budget's random timing error
+at the detector as a seeded source at its DATA input.
 
-The lock run goes on until a settle test by count has passed: over 16 reference cycles the
-detector's duty lies within 3/16 of the duty that DBT asks for (each half within 3/8) and the
-code moves by less than 0.25 LSB. The 10 cycles after that window are measured, and the reference
-then steps 50 ps late. A run that has not settled by trace cycle 88 prints `settled = 0` and no
-offset, spur or power. `locked` is 1 when all of these hold:
+The lock run is one interactive ngspice session. Its first 48 reference cycles are a bias run: the
+running loop's DAC bias, code and replaced-cycle error at their end, and, from the detector's calls
+against the replaced-cycle errors, the error at which the transistor detector balances DBT. The
+logic restarts twice inside the run with the analog blocks warm: at cycle 25, near the balance that
+the first 24 cycles' calls give, and at cycle 49 from the code at which the whole bias run's calls
+balance DBT, with the model's band, OTW and DBT. No search on the transistor deck chooses the
+start, and the restart code is found once.
+
+From the restart the run goes on until a settle test by count has passed: over 16 reference
+cycles the detector's duty lies within 3/16 of the duty that DBT asks for (each half within 3/8)
+and the code moves by less than 0.25 LSB. The 10 cycles after that window are measured, and the
+reference then steps 50 ps late. A run that has not settled 56 cycles after the restart prints
+`settled = 0` and no offset, spur or power. `locked` is 1 when all of these hold:
 
 - the model's settling run ended locked and the lock run settled;
 - over the 10 measured cycles every reference cycle holds exactly N output periods, the logic's
   lock flag stays asserted, and the replaced cycle's period error stays within 30 ps;
-- after the late reference step the detector calls the ring early and the logic lowers its
-  integral accumulator two cycles later, the pipelined integral path's lag.
+- after the late reference step the detector calls the ring early and the logic's integral
+  accumulator moves two cycles later, the pipelined integral path's lag, by the step of an early
+  call rather than that of the other sign (with DBT near its bound an early call moves the printed
+  code by half a unit or less).
 
 The replaced cycle is the output period that ends on the first output edge after a reference
 edge, and its error is that period less the mean of the other N − 1 periods of the same reference
@@ -118,7 +127,7 @@ make test                       # tests of the measurement code, the logic bench
 
 | Command | Runs |
 |---|---|
-| `make loop CORNER= MODE=cal\|fallback` | Lean ring runs and the detector bench, the noise budget, a short injected run of the ring that fits the model near its band, the model's settling run, a short closed-loop run that corrects the fit to the running loop, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached, until it has settled |
+| `make loop CORNER= MODE=cal\|fallback` | Lean ring runs and the detector bench, the noise budget, a short injected run of the ring that fits the model near its band, the model's settling run, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, from the codes the model reached: a 48-cycle bias run and a restart from the code where the detector balances DBT, until it has settled |
 | `make model CORNER=` | Lean ring runs and the detector bench, model fit, the noise budget beside an injected ring run, the settling run and the cold start at N = 4 to 7 through band search and both calibration steps, at the budget's detector noise |
 | `make budget CORNER=` | The same bench as `make model`, which runs the noise budget (`model/budget.py`) before its model runs |
 | `make crossings` | Each analog block's shortest bench at ss, 1.71 V, −40 °C; ff, 1.71 V, 125 °C; and with the passives crossed against the transistors, outside sign-off (`doc/corners.rst`) |
