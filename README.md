@@ -62,7 +62,9 @@ does not take, because its lock run did not settle (see Lock).
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
 The clean-clone run took 2239 s of wall time and 249.3 CPU minutes on 8 cores, as `.ci/run`
-prints them, over the 200 CPU minutes aimed at (`ci_time` in `signoff/pending`).
+prints them, and a second clean-clone run at d046e94 (notes only changed) gave the same figures to
+the digit in 1949 s and 211.7 CPU minutes, both over the 200 CPU minutes aimed at (`ci_time` in
+`signoff/pending`).
 
 Every loop figure comes from a lock run that has passed a settle test, and every bench makes its
 own runs. The lock run restarts inside its own bias run, with the analog blocks warm, from the
