@@ -454,9 +454,8 @@ The DAC's filtered bias drifted through the settled lock run.
   At about 40 ps of replaced-cycle error a millivolt (two held-logic runs 0.2 mV apart), the
   replaced cycle drifted by 10 to 25 ps over 25 to 45 cycles, far faster than the integral path
   follows, and the detector held one sign until loss of lock. The local fit, run with the same
-  start, left the model's codes 10 to 20 ps off. The probe now runs 300 ns injected, and a 60-cycle
-  closed-loop run from the model's codes gives the running loop's filtered bias and error, which
-  correct the band's line and start the lock run (Sequence). The pumping came from the DAC's
+  start, left the model's codes 10 to 20 ps off. The probe now runs 300 ns injected, and the lock run
+  restarts inside its own 48-cycle bias run (Sequence). The pumping came from the DAC's
   minimum-current device, whose gate rectified the ring's ripple under its cascode. A 1.6 pF
   capacitor on its cascode node now shunts the ripple, and in a 1 us held-logic run the
   filtered bias stays within 0.08 mV of NBIAS (bias, DAC and output buffer note, design
