@@ -486,8 +486,10 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   run inside the bias run (*Closed loop on transistors*, Sequence), so the plates are as the
   running loop has left them.
   A first plate keeper was tried and not kept: a minimum ``pfet_01v8`` (0.42 µm / 0.15 µm) from
-  each plate to the stage output, gated by its band bit, so that an off unit's plate follows OUT.
-  Its two diffusions on every bit slowed band 0 at ss, 1.71 V, −40 °C from 775.59 to 695.04 MHz
-  (``signoff sim signoff/jarim.toml ring_top --corner slow`` on a scratch copy of commit
-  afc86ef with the keepers added, schematic), under the 735 MHz of ``band_high_cold``. The
-  keeper's load has to come out of the re-planned bank.
+  each plate to the stage output, gated by its band bit, meant to tie an off unit's plate to OUT.
+  With the keepers band 0 at ss, 1.71 V, −40 °C ran at 695.04 MHz (``signoff sim
+  signoff/jarim.toml ring_top --corner slow`` on a scratch copy of commit afc86ef with the keepers
+  added, schematic), against 775.59 MHz without them (``ring_top`` at slow in the clean-clone CI
+  run at 4035192, schematic), under the 735 MHz of ``band_high_cold``. That run printed only
+  the band top; the plates' swing with the keepers was not looked at. The keepers' load has to
+  come out of the re-planned bank.
