@@ -28,8 +28,8 @@ XMgp2 G OSC g1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 * RING EDGE TIME-OUT
 * While armed, DOSC is OSC inverted. When the ring's own edge has risen and the reference has
 * not come within about 0.2 ns, KEEP falls and the OSC side takes OUT, so OUT never waits for
-* a reference edge. In lock the reference comes with the ring's edge and the counter closes
-* the window first.
+* a reference edge. In lock the reference has raised OUT by then, so the hand-over, which
+* comes before the counter closes the window, leaves OUT high.
 XMk1n k1 DOSC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMk1p k1 DOSC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMk2n KEEP k1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -2,22 +2,22 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ring import BANDS, CODES, environment, prepare, sweep_deck, sweep_runs  # noqa: E402
 
-BITS = 5
-SINGLE_BITS = [1 << bit for bit in range(BITS)]
-FIT_BAND = 28  # bits 2 to 4, which share one switch time constant
-CHECK_BAND = 31
-SWITCH_LAG = (1, 2, 4, 4, 4)  # units over switch fingers of bits 0 to 4
-ITERATIONS = 200
-
+# The lean bands are the fewest that hold the law within 1 % of the whole sweeps at tt, slow
+# and fast with margin. With seven the worst band came within 0.56 %. The best sets of six came
+# within 0.75 and 0.90 % at slow, and no set of five came within 1 % of the sweeps themselves.
+#
 # A run without a period of its own expects the last period grown by the step between the two
-# runs before it. The bounds cover that estimate's miss at tt with margin. Band 31 follows the
-# large step from 16 to 28 and comes in near 0.72 of its estimate. A miss is repeated.
-RUNS = [(0, 1.0, 2.5, None), (1, 1.0, 1.2, None), (2, 0.95, 1.1, None), (4, 1.0, 1.15, None),
-        (8, 1.0, 1.25, None), (16, 1.0, 1.25, None), (FIT_BAND, 0.9, 1.15, None),
-        (CHECK_BAND, 0.6, 0.9, None)]
+# runs before it. Each shortest and longest bound that estimate's miss in the whole sweeps at
+# tt, slow and fast. The shortest is the least miss, so that a run takes about as many steps a
+# period as the whole sweep does and repeats its figure. A miss is repeated.
+RUNS = [(0, 1.0, 2.5, None), (1, 1.0, 1.2, None), (4, 1.05, 1.4, None), (8, 1.0, 1.25, None),
+        (12, 0.9, 1.15, None), (19, 1.05, 1.25, None), (31, 1.05, 1.4, None)]
+LEAN_BANDS = tuple(band for band, _, _, _ in RUNS)
 
 
 # BAND LAW
@@ -49,69 +49,91 @@ def read_points(path):
     return points
 
 
-def fit_law(points):
-    """Band law at each DAC code from band 0, the single bits and FIT_BAND, all in MHz.
+def monotone_slopes(x, y):
+    """Slopes at the knots of a monotone piecewise cubic through (x, y).
 
-    A bit's capacitor charges through its switch, so it adds less than its full weight
-    while the edges are fast. Bit k adds weight[k] * (1 - SWITCH_LAG[k] * lag / P) to the
-    period P of any band that sets it, and lag is found from FIT_BAND.
+    Inside, the slope is the harmonic mean of the two secants weighted by the interval widths,
+    or zero where the data turn, which keeps every piece within the Fritsch-Carlson bounds.
+    Each end takes the three-point slope, set to zero where it would turn against its secant and
+    held to three times that secant where the data turn next to it.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("interpolation needs two equal 1-D arrays of two or more knots")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)) or np.any(np.diff(x) <= 0):
+        raise ValueError("interpolation needs finite values at knots in rising order")
+    width = np.diff(x)
+    secant = np.diff(y) / width
+    if x.size == 2:
+        return np.full(2, secant[0])
+
+    slopes = np.zeros_like(y)
+    for k in range(1, x.size - 1):
+        if secant[k - 1] * secant[k] > 0:
+            before, after = 2 * width[k] + width[k - 1], width[k] + 2 * width[k - 1]
+            slopes[k] = (before + after) / (before / secant[k - 1] + after / secant[k])
+
+    for end, near, far in ((0, 0, 1), (-1, -1, -2)):
+        slope = ((2 * width[near] + width[far]) * secant[near] - width[near] * secant[far]) \
+            / (width[near] + width[far])
+        if np.sign(slope) != np.sign(secant[near]):
+            slope = 0.0
+        elif np.sign(secant[near]) != np.sign(secant[far]) and abs(slope) > 3 * abs(secant[near]):
+            slope = 3 * secant[near]
+        slopes[end] = slope
+    return slopes
+
+
+def interpolate(x, y, slopes, at):
+    """Cubic Hermite pieces through (x, y) with the given knot slopes, at the points `at`."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < x[0]) or np.any(at > x[-1]):
+        raise ValueError(f"interpolation from {x[0]:g} to {x[-1]:g} asked outside its knots")
+    piece = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    width = x[piece + 1] - x[piece]
+    t = (at - x[piece]) / width
+    return ((2 * t**3 - 3 * t**2 + 1) * y[piece] + (t**3 - 2 * t**2 + t) * width * slopes[piece]
+            + (3 * t**2 - 2 * t**3) * y[piece + 1] + (t**3 - t**2) * width * slopes[piece + 1])
+
+
+def fit_law(points):
+    """Band law at each DAC code: the lean bands' periods in ns and the slopes there.
+
+    Band code n switches on n identical bank units in each stage, so at one DAC code the period
+    is P(n), a function of n alone. P grows faster than n, because slower edges charge each
+    unit more fully through its switch, and no fixed weight a unit fits it. Between two lean
+    bands P is the cubic through both with the slopes of monotone_slopes, which follows that
+    growth and cannot turn back. The period must rise from each lean band to the next.
     """
     law = {}
     for code in CODES:
-        missing = [band for band in [0] + SINGLE_BITS + [FIT_BAND] if (band, code) not in points]
+        missing = [band for band in LEAN_BANDS if (band, code) not in points]
         if missing:
             raise ValueError(f"no run of band {', '.join(map(str, missing))} at code {code}")
-        period = {band: 1e3 / points[(band, code)] for band in [0] + SINGLE_BITS + [FIT_BAND]}
-        steps = [period[band] - period[0] for band in SINGLE_BITS]
-        if min(steps) <= 0:
-            raise ValueError(f"a single bit at code {code} does not slow the ring: "
-                             f"steps {', '.join(f'{step:.4f}' for step in steps)} ns")
-
-        def weights(lag):
-            return [step / (1 - shift * lag / period[band])
-                    for step, shift, band in zip(steps, SWITCH_LAG, SINGLE_BITS)]
-
-        # The fitted band's period grows with lag, so the root is bracketed by the lags that
-        # leave a bit no weight at all.
-        bound = 0.999 * min(period[band] / shift for band, shift in zip(SINGLE_BITS, SWITCH_LAG))
-        low, high = -bound, bound
-
-        def error(lag):
-            return predict_period(period[0], weights(lag), lag, FIT_BAND) - period[FIT_BAND]
-
-        if error(low) > 0 or error(high) < 0:
-            raise ValueError(f"band {FIT_BAND} at code {code} ({points[(FIT_BAND, code)]} MHz) "
-                             f"is out of reach of the band law")
-        for _ in range(ITERATIONS):
-            middle = (low + high) / 2
-            low, high = (middle, high) if error(middle) < 0 else (low, middle)
-        lag = (low + high) / 2
-        law[code] = (period[0], weights(lag), lag)
+        period = np.array([1e3 / points[(band, code)] for band in LEAN_BANDS])
+        for low, high, p_low, p_high in zip(LEAN_BANDS, LEAN_BANDS[1:], period, period[1:]):
+            if p_high <= p_low:
+                raise ValueError(f"band {high} at code {code} ({points[(high, code)]} MHz) is not slower "
+                                 f"than band {low} ({points[(low, code)]} MHz)")
+        law[code] = (period, monotone_slopes(LEAN_BANDS, period))
     return law
 
 
-def predict_period(base, weights, lag, band):
-    """Period in ns of one band: P = base + sum of weight * (1 - shift * lag / P)."""
-    added = sum(weight for bit, weight in enumerate(weights) if band >> bit & 1)
-    lagged = sum(weight * shift * lag for bit, (weight, shift) in enumerate(zip(weights, SWITCH_LAG))
-                 if band >> bit & 1)
-    total = base + added
-    if total * total < 4 * lagged:
-        raise ValueError(f"band {band} has no period under the band law (lag {lag * 1e3:.1f} ps)")
-    return (total + (total * total - 4 * lagged) ** 0.5) / 2
-
-
 def predict(law):
-    return {(band, code): 1e3 / predict_period(*law[code], band) for band in BANDS for code in CODES}
+    table = {}
+    for code in CODES:
+        period, slopes = law[code]
+        for band, value in zip(BANDS, interpolate(LEAN_BANDS, period, slopes, list(BANDS))):
+            table[(band, code)] = 1e3 / value
+    return table
 
 
-def check_error_pct(points, table):
-    """Prediction against the measured CHECK_BAND, in %, at the code where it is worse."""
-    missing = [code for code in CODES if (CHECK_BAND, code) not in points]
-    if missing:
-        raise ValueError(f"no run of band {CHECK_BAND} at code {', '.join(map(str, missing))}")
-    errors = [100 * (table[(CHECK_BAND, code)] / points[(CHECK_BAND, code)] - 1) for code in CODES]
-    return max(errors, key=abs)
+def unit_ps(points, band, code):
+    """Period that band adds to band 0, per unit switched on, in ps."""
+    return 1e6 * (1 / points[(band, code)] - 1 / points[(0, code)]) / band
 
 
 def write_points(path, table):
@@ -133,11 +155,10 @@ def run(top, header, netlist, vdd):
 
     points = read_points(top / "lean_runs.csv")
     law = fit_law(points)
-    table = predict(law)
-    write_points(top / "lean_tuning.csv", table)
-    print(f"lean_band31_error_pct = {check_error_pct(points, table):.3f}")
+    write_points(top / "lean_tuning.csv", predict(law))
     for code in CODES:
-        print(f"lean_lag_code{code}_ps = {law[code][2] * 1e3:.2f}")
+        for band in (LEAN_BANDS[1], LEAN_BANDS[-1]):
+            print(f"lean_unit_band{band}_code{code}_ps = {unit_ps(points, band, code):.1f}")
 
 
 def main():

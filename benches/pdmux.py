@@ -15,20 +15,22 @@ TRIM_CODE = 2**CODE_BITS - 1
 CURVE_CODES = (1, 2, 4, 8, 16, 32, 64, 127)
 OTW_POINTS = tuple(-code for code in reversed(CURVE_CODES)) + (0,) + CURVE_CODES
 
-# Starting band at each corner. The band is moved once and the DAC code set once from the
-# frequency of the first ring cycles, so that the ring runs near 700 MHz (N = 7). Bands
-# near the target are about 8 % apart, the DAC current rises by half from code 0 to full
-# scale, and the ring's frequency goes as that current to the power 0.7.
-RING_BANDS = {"tt": 6, "slow": 4, "fast": 8}
+# Starting band at each corner, the band nearest 700 MHz at DAC code 512, and the step to the
+# next band there. The band is moved once and the DAC code set once from the frequency of the
+# first ring cycles, so that the ring runs near 700 MHz (N = 7). The DAC current rises by half
+# from code 0 to full scale, and the ring's frequency goes as that current to the power 0.7.
+RING_BANDS = {"tt": (6, 0.085), "slow": (9, 0.055), "fast": (7, 0.09)}
+BAND_STEP = 0.085  # for a first band given from outside the three corners
 RING_TARGET = 700e6
 RING_RANGE = (650e6, 750e6)
 START_CODE = 512
-BAND_STEP = 0.08
 DAC_SPAN = 0.5
 RING_EXPONENT = 0.7
 
-START = 1e-9  # first reference edge, injected, starts the ring
-SEL_FALL = 0.45e-9  # after START, before OSC first falls
+# The multiplexer's window holds the ring still only while INJ is high, so REF is high at the
+# operating point and its fall at START starts the ring through INJ.
+START = 1e-9
+SEL_FALL = 0.45e-9  # after START, after OUT falls and before OSC first rises
 REF_PERIOD = 10e-9
 REF_HIGH = 5e-9
 EDGE = 80e-12
@@ -36,14 +38,18 @@ STEP = "10p"
 STOP_AHEAD = 2.5e-9  # each pause ends this long before the next nominal reference edge
 CODE_AHEAD = 7e-9  # codes change this long before the nominal edge, five ring cycles
 DECIDE = 3e-9  # Q is read this long after the reference source edge
-FIRST_LEAD = -100e-12  # reference source ahead of OSC on the first cycle
 WINDOW = 24e-12  # detector balance searched this far either side of equal pin crossings
-SEL_OPEN = 0.3  # select window around the injected edge, in ring periods
-SEL_CLOSE = 0.35
+
+# Select window around the injected edge, in ring periods. The window arms only once S1 has
+# risen, about 0.27 periods ahead of OSC, and ARM then needs up to 0.2 ns after SEL to set
+# before REFB rises. The time-out hands OUT back to OSC before SEL closes.
+SEL_OPEN = 0.32
+SEL_CLOSE = 0.2
 
 # Cycle plan, from the third reference edge on. Every cycle injects its reference edge, as
-# in lock. The decisions of the code-0 cycles narrow the detector's balance, and those
-# cycles on either side of each pair of code cycles give the reference for the code steps.
+# in lock. The first cycle sets the bounds of the detector's balance, the decisions of the
+# later code-0 cycles narrow them, and those cycles on either side of each pair of code
+# cycles give the reference for the code steps.
 FIRST_CYCLE = 3  # the first two reference cycles set the band and the DAC code
 PLAN = [("first", 0), ("zero", 0), ("code", 1), ("code", 2), ("zero", 0), ("code", 4), ("code", 8), ("zero", 0),
         ("code", 16), ("code", 32), ("zero", 0), ("code", 64), ("code", 127), ("inject", 0)]
@@ -53,7 +59,8 @@ PLAN = [("first", 0), ("zero", 0), ("code", 1), ("code", 2), ("zero", 0), ("code
 # (five in the full plan), and the inject cycle follows code 127 in both.
 SAMPLE_PLAN = [("first", 0), ("zero", 0), ("zero", 0), ("zero", 0), ("code", 127), ("inject", 0)]
 
-VECTORS = ("refb", "osc", "out", "pdclk", "pddata", "xpd.clkb", "xpd.datab", "q", "xpd.om", "xpd.op", "sel")
+VECTORS = ("refb", "osc", "out", "pdclk", "pddata", "xpd.clkb", "xpd.datab", "q", "xpd.om", "xpd.op", "sel",
+           "xring.s1", "xring.xmux.arm")
 
 
 class BenchError(Exception):
@@ -139,14 +146,88 @@ def cycle_times(waves, ref_edge, osc_edge, vdd):
     lower = np.minimum(waves["v(xpd.om)"], waves["v(xpd.op)"])
     times["resolve"] = first_after(crossings(time, lower, half, rising=False), times["pdclk"], "latch") - times["pdclk"]
     for name in ("refb", "osc"):
-        low = crossings(time, waves[f"v({name})"], 0.1 * vdd)
-        low = low[low < times[name]]
-        if not low.size:
-            raise BenchError(f"no {name} edge starts before {times[name] * 1e9:.3f} ns")
-        high = first_after(crossings(time, waves[f"v({name})"], 0.9 * vdd), times[name], name)
-        times[f"rise_{name}"] = high - low[-1]
+        times[f"rise_{name}"] = rise_time(time, waves[f"v({name})"], times[name], half, name)
     times["skew"] = times["datab"] - times["clkb"]
     return times
+
+
+def rise_time(time, value, edge, half, name):
+    """10 to 90 % rise of the edge that crosses half at edge, over the edge's own swing.
+
+    The swing runs from the lowest level since the fall before the edge to the highest level
+    until the next fall or the end of the run. At the slow corner OSC does not reach the rails.
+    """
+    falls = crossings(time, value, half, rising=False)
+    before, after = falls[falls < edge], falls[falls > edge]
+    if not before.size:
+        raise BenchError(f"no {name} fall before its edge at {edge * 1e9:.3f} ns")
+    end = after[0] if after.size else time[-1]
+    low = value[(time >= before[-1]) & (time <= edge)].min()
+    high = value[(time >= edge) & (time <= end)].max()
+    start = crossings(time, value, low + 0.1 * (high - low))
+    start = start[(start > before[-1]) & (start <= edge)]
+    stop = crossings(time, value, low + 0.9 * (high - low))
+    stop = stop[(stop >= edge) & (stop <= end)]
+    if not start.size or not stop.size:
+        raise BenchError(f"the {name} edge at {edge * 1e9:.3f} ns has no 10 and 90 % crossings")
+    return float(stop[0] - start[-1])
+
+
+def check_start(waves, vdd):
+    """The ring holds OUT high until the falling reference edge reaches it, then runs."""
+    time, half = waves["time"], vdd / 2
+    if waves["v(out)"][0] < half:
+        raise BenchError("OUT is not high at the operating point, so the window does not hold the ring")
+    refb = first_after(crossings(time, waves["v(refb)"], half, rising=False), START, "falling refb")
+    out = crossings(time, waves["v(out)"], half, rising=False)
+    if not out.size or out[0] < refb:
+        raise BenchError("the ring moved before the reference started it")
+    first_after(crossings(time, waves["v(osc)"], half), out[0], "OSC")
+
+
+def first_lead(waves, ref_edge, vdd):
+    """Reference source lead on OSC at which the detector's pins would cross together.
+
+    The reference path is timed on the free reference edge at ref_edge, the ring's path on the
+    last OSC edge at least 1 ns before it; both DTCs are at code 0.
+    """
+    time, half = waves["time"], vdd / 2
+    refb = first_after(crossings(time, waves["v(refb)"], half), ref_edge, "refb")
+    pdclk = first_after(crossings(time, waves["v(pdclk)"], half), refb, "pdclk")
+    rises = crossings(time, waves["v(osc)"], half)
+    earlier = rises[rises < ref_edge - 1e-9]
+    if not earlier.size:
+        raise BenchError(f"no OSC edge before {(ref_edge - 1e-9) * 1e9:.3f} ns")
+    osc = earlier[-1]
+    pddata = first_after(crossings(time, waves["v(pddata)"], half), osc, "pddata")
+    if pddata > first_after(rises, osc, "OSC"):
+        raise BenchError(f"the osc-side DTC did not answer the OSC edge at {osc * 1e9:.3f} ns within a period")
+    return (pddata - osc) - (pdclk - refb) - (refb - ref_edge)
+
+
+def arm_times(waves, opening, ref_edge, vdd):
+    """Select window of one injected cycle: SEL, S1 and ARM rises, and the REFB rise.
+
+    opening is where the SEL source rises, ref_edge the reference source edge. ARM must rise
+    once between SEL and REFB and stay high until REFB, so that the reference edge takes OUT.
+    """
+    time, half = waves["time"], vdd / 2
+    sel = first_after(crossings(time, waves["v(sel)"], half), opening, "SEL")
+    refb = first_after(crossings(time, waves["v(refb)"], half), ref_edge, "refb")
+    rises = crossings(time, waves["v(xring.xmux.arm)"], half)
+    falls = crossings(time, waves["v(xring.xmux.arm)"], half, rising=False)
+    armed = rises[(rises > sel) & (rises < refb)]
+    if armed.size != 1:
+        raise BenchError(f"the window opened at {sel * 1e9:.3f} ns armed {armed.size} times before the "
+                         f"reference edge at {refb * 1e9:.3f} ns")
+    if np.any((falls > armed[0]) & (falls < refb)):
+        raise BenchError(f"the window armed at {armed[0] * 1e9:.3f} ns gave OUT back to OSC before the "
+                         f"reference edge at {refb * 1e9:.3f} ns")
+    s1 = crossings(time, waves["v(xring.s1)"], half)
+    s1 = s1[s1 < armed[0]]
+    if not s1.size:
+        raise BenchError(f"no S1 edge before ARM rose at {armed[0] * 1e9:.3f} ns")
+    return {"sel_open": sel, "s1_rise": float(s1[-1]), "arm": float(armed[0])}
 
 
 # BALANCE SEARCH
@@ -258,6 +339,13 @@ def code_balance(cycles, search):
     return moved
 
 
+def least_gap(cycles, later, earlier):
+    """Least time from the earlier event to the later one over the cycles."""
+    if not cycles:
+        raise BenchError("no injected cycle")
+    return min(cycle[later] - cycle[earlier] for cycle in cycles)
+
+
 def aim(cycles, code, target):
     """Reference lead for the next cycle, so that its skew lands on target.
 
@@ -311,9 +399,10 @@ def dac_code(code, frequency, target=RING_TARGET):
     return wanted
 
 
-def band_move(band, frequency, target=RING_TARGET):
-    """Band expected to bring the ring from frequency to target at the same DAC code."""
-    moved = band + round(np.log(frequency / target) / np.log(1 + BAND_STEP))
+def band_move(band, frequency, step=BAND_STEP, target=RING_TARGET):
+    """Band expected to bring the ring from frequency to target at the same DAC code, with
+    bands step apart."""
+    moved = band + round(np.log(frequency / target) / np.log(1 + step))
     if not 0 <= moved <= 31:
         raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz in band {band}, so no band reaches "
                          f"{target / 1e6:.0f} MHz")
@@ -325,14 +414,15 @@ def nominal(cycle):
 
 
 def ref_points(edges, vdd):
-    points = [(0.0, 0.0)]
+    """REF high from the operating point until it falls at START, then a pulse at each edge."""
+    points = [(0.0, vdd), (START, vdd), (START + EDGE, 0.0)]
     for edge in edges:
         points += [(edge, 0.0), (edge + EDGE, vdd), (edge + REF_HIGH, vdd), (edge + REF_HIGH + EDGE, 0.0)]
     return points
 
 
 def sel_points(vdd, windows=()):
-    """SEL high from the start until the ring runs, then around each injected edge."""
+    """SEL high from the operating point until the ring runs, then around each injected edge."""
     points = [(0.0, vdd), (START + SEL_FALL, vdd), (START + SEL_FALL + EDGE, 0.0)]
     for opening, closing in windows:
         points += [(opening, 0.0), (opening + EDGE, vdd), (closing, vdd), (closing + EDGE, 0.0)]
@@ -371,7 +461,7 @@ def netlist(vdd, band, dac_code, plan=PLAN):
     lines += [
         "",
         "* REFERENCE",
-        f"Vref ref_src 0 pwl({pwl(ref_points([nominal(cycle) for cycle in range(len(plan) + FIRST_CYCLE)], vdd))})",
+        f"Vref ref_src 0 pwl({pwl(ref_points([nominal(cycle) for cycle in range(1, len(plan) + FIRST_CYCLE)], vdd))})",
         "Xref_drive ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "Xrefbuf vdd 0 ref refb refbuf",
         "Cw_refb refb 0 4f",
@@ -415,7 +505,7 @@ def netlist(vdd, band, dac_code, plan=PLAN):
     return lines
 
 
-def run(folder, vdd, band, log, plan=PLAN):
+def run(folder, vdd, band, step, log, plan=PLAN):
     """The run, paused before each reference edge to aim it; returns the cycles, the balance,
     the ring's frequency and the DAC code."""
     deck = folder / "pdmux.spice"
@@ -433,10 +523,12 @@ def run(folder, vdd, band, log, plan=PLAN):
         for cycle in (1, 2):
             session.send(write)
             waves = read_waves(waves_file)
+            if cycle == 1:
+                check_start(waves, vdd)
             rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
             _, period = predict_edge(rising[rising > nominal(cycle - 1) + 1e-9], nominal(cycle))
             if cycle == 1:
-                band = band_move(band, 1 / period)
+                band = band_move(band, 1 / period, step)
                 commands = [f"alter vb{bit} dc={level * vdd}" for bit, level in enumerate(bits(band, 5))]
             else:
                 code_set = dac_code(START_CODE, 1 / period)
@@ -458,16 +550,19 @@ def run(folder, vdd, band, log, plan=PLAN):
                 kind, code = plan[cycle - FIRST_CYCLE - 1]
                 times = cycle_times(waves, ref_edges[cycle - 1], osc_edges[cycle - 1], vdd)
                 times.update(kind=kind, code=code, lead=ref_edges[cycle - 1] - osc_edges[cycle - 1])
+                times.update(arm_times(waves, windows[-1][0], ref_edges[cycle - 1], vdd))
                 cycles.append(times)
                 if kind == "first":
                     centre = times["skew"] - (times["pddata"] - times["pdclk"])
                     search = Bisection(centre - WINDOW, centre + WINDOW)
-                if code == 0:
+                elif code == 0:
                     search.update(times["skew"], times["q"])
+                window = ", ".join(f"{label} {(times[name] - times['osc']) * 1e12:.1f}" for label, name in
+                                   (("S1", "s1_rise"), ("SEL", "sel_open"), ("ARM", "arm"), ("REFB", "refb")))
                 log.write(f"cycle {len(cycles)} {kind} code {code}: skew {times['skew'] * 1e12:.3f} ps, "
                           f"Q {int(times['q'])}, ref {ref_delay(times) * 1e12:.3f} ps, "
                           f"osc {osc_delay(times) * 1e12:.3f} ps, bounds {search.low * 1e12:.3f} "
-                          f"to {search.high * 1e12:.3f} ps\n")
+                          f"to {search.high * 1e12:.3f} ps, from OSC {window} ps\n")
                 settled = ref_edges[cycle - 1] + 0.8e-9
             if cycle > last:
                 break
@@ -476,9 +571,9 @@ def run(folder, vdd, band, log, plan=PLAN):
             kind, code = plan[cycle - FIRST_CYCLE]
             rising = crossings(waves["time"], waves["v(osc)"], vdd / 2)
             osc_edges[cycle], period = predict_edge(rising[rising > settled], nominal(cycle))
-            lead = aim(cycles, code, search.target()) if cycles else FIRST_LEAD
+            lead = aim(cycles, code, search.target()) if cycles else first_lead(waves, ref_edges[2], vdd)
             ref_edges[cycle] = osc_edges[cycle] + lead
-            commands = [f"alter @vref[pwl] = [ {pwl(ref_points(ref_edges, vdd))} ]"]
+            commands = [f"alter @vref[pwl] = [ {pwl(ref_points(ref_edges[1:], vdd))} ]"]
             windows.append((osc_edges[cycle] - SEL_OPEN * period, osc_edges[cycle] + SEL_CLOSE * period))
             commands.append(f"alter @vsel[pwl] = [ {pwl(sel_points(vdd, windows))} ]")
             commands.append("delete all")
@@ -495,15 +590,17 @@ def run(folder, vdd, band, log, plan=PLAN):
     return cycles, search, frequency, band, code_set
 
 
-def measure(run_dir, vdd, band, plan=PLAN):
+def measure(run_dir, vdd, band, plan=PLAN, step=BAND_STEP):
     """The run and its figures: values, DTC curve, ring frequency, band and DAC code."""
     with open(run_dir / "pdmux.log", "w") as log:
-        cycles, search, frequency, band, code = run(run_dir, vdd, band, log, plan)
+        cycles, search, frequency, band, code = run(run_dir, vdd, band, step, log, plan)
     if not RING_RANGE[0] <= frequency <= RING_RANGE[1]:
         raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz at band {band}, code {code}, "
                          f"outside {RING_RANGE[0] / 1e6:.0f} to {RING_RANGE[1] / 1e6:.0f} MHz")
     values, curve = figures(cycles, search.balance(), plan)
     values["code_balance_ps"] = code_balance(cycles, search) * 1e12
+    values["sel_after_s1_ps"] = least_gap(cycles, "sel_open", "s1_rise") * 1e12
+    values["arm_ahead_ps"] = least_gap(cycles, "refb", "arm") * 1e12
     return values, curve, frequency, band, code
 
 
@@ -534,9 +631,9 @@ def main():
             if not (run_dir / name).exists() or not (run_dir / name).samefile(source):
                 shutil.copyfile(source, run_dir / name)
         vdd = supply_voltage(header_text)
-        band = RING_BANDS[corner]
+        band, step = RING_BANDS[corner]
         plan = plan_for(os.environ.get("SIGNOFF_SEED", ""))
-        values, curve, frequency, band, code = measure(run_dir, vdd, band, plan)
+        values, curve, frequency, band, code = measure(run_dir, vdd, band, plan, step)
     except (BenchError, OSError) as error:
         sys.exit(f"pdmux: {error}")
     if plan is PLAN:

@@ -247,31 +247,36 @@ to the ring core, logic and calibration work that follows, and each names its en
        because ARM sets only while INJ is low. At the slow corner, band 2, with REF 2.5 % fast,
        OUT loses every other reference cycle and the loop never locks.
      - Blocker
-     - A late window leaves that cycle to the OSC side, and band steps land on the fast side of
-       the target.
-     - Pending (``missing_edges``): a ring-bench window run with REF 2 to 5 % early and late at
-       every corner that counts missing OUT edges, and a logic-bench band step at 0.7 times
-       the fine gain.
+     - The multiplexer enables its OSC side from ARMB, so OUT follows OSC until the window has
+       armed. The window arms only while REF and OSC are both low and the ring's edge has left
+       the first stage, and an armed window whose REF comes over about 0.2 ns after the ring's own
+       edge hands OUT back to OSC. Band steps land on the fast side of the target.
+     - ``missing_edges`` (ring bench at every corner) and ``missing_edges_cold`` (``ring_top`` at
+       ss, 1.71 V, -40 C): REF 2 and 5 % early and late, N = 7. The logic bench's band steps at
+       0.7 times the fine gain.
    * - 31
      - ARM sets 259 ps after SEL at ss, 1.71 V, -40 C, so at 725 MHz it comes up to 20 ps after
        REF, and the ring bench times the open margin from SEL.
      - Major
-     - Time the open margin from ARM (or its successor) and size it for extracted wiring.
-     - Pending (``window_arm_margin``): REF less ARM and REF to OUT at every corner and at ss,
-       1.71 V, -40 C, at least 50 ps on the schematic.
+     - The ring bench times the open margin from ARM in a run with the window switching as in
+       the loop, and prints REF to OUT from the same run.
+     - ``window_arm_margin`` (ring bench) and ``window_arm_margin_cold`` (``ring_top``), at
+       least 50 ps on the schematic.
    * - 32
      - The band bank's 1.2 um MIM unit is below the 2.00 um minimum of the kit's Magic device
        procedure, so the bank can't be drawn as simulated.
      - Blocker
-     - Rebuild the bank on generator-legal units and re-plan the range.
-     - Pending (``band_bank_generator``).
+     - The bank is rebuilt on 2.8 um units, each behind its own switch finger between the stage
+       output and the capacitor, with stages of twice the current.
+     - ``tests/test_generator_limits.py`` holds every device of ``analog/ring_core.spice`` to the
+       kit's Magic device procedures. The band rows at every corner.
    * - 33
      - No extraction factor meets both ends of the range: band 31 at code 0 runs at 415.9 MHz
        at ff, 1.71 V, 125 C, and band 0 at full code 5.5 % over 735 MHz at ss, 1.71 V, -40 C.
      - Blocker
-     - Widen the range across conditions with margin at both ends for extraction.
-     - Pending (``corner_crossings``), with both crossings as rows of the project's
-       configuration once the bank is rebuilt.
+     - Larger bank units against stages of twice the current widen the range at both ends.
+     - ``band_low_hot`` (``ring_bottom`` at ff, 1.71 V, 125 C) and ``band_high_cold``
+       (``ring_top`` at ss, 1.71 V, -40 C), and ``make crossings`` (Corner crossings note).
    * - 34
      - With DBT at its bound of 96, one sign comes 87.5 % of the time at balance and 64 equal
        signs drop a calibrated lock every few hundred thousand cycles.

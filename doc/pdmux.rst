@@ -133,10 +133,10 @@ Reference buffer
 
 ``refbuf`` is two inverters, 0.42/0.84 and 1/2. It drives INJ and the
 reference-side DTC. The architecture sizes it to match the OSC edge, so that
-slope-dependent delays cancel, but the ring's own OSC edge is 470 to 650 ps at
-700 MHz (10 to 90 %) and changes with band, code and corner, which no fixed
-buffer can follow. The DTCs' input replica removes the need: at tt the REFB
-edge is 128 ps against 415 ps on OSC (results below).
+slope-dependent delays cancel, but the ring's own OSC edge is 420 to 470 ps at
+700 MHz (10 to 90 % of its swing) and changes with band, code and corner, which
+no fixed buffer can follow. The DTCs' input replica removes the need: at tt the
+REFB edge is 148 ps against 443 ps on OSC (results below).
 
 Offset measurement
 ------------------
@@ -156,22 +156,59 @@ three blocks and the real ring core, fed by the real ``bias`` and ``dac``:
 - Both DTCs take NBIAS from ``bias``, which the DAC shares. Q carries an
   inverter input and 2 fF.
 
-SEL is high at the operating point, so the first reference edge starts the
-ring through INJ, and SEL falls 450 ps later. The ring then runs free. One
-reference cycle later the bench moves the band by its measured frequency
-(bands are about 8 % apart near 700 MHz), and one cycle after that it sets the
-DAC code, so that the ring runs near 700 MHz (N = 7). The bench measures the
-frequency over the next two reference cycles, which hold the first injected
-edge, fails if it is outside 650 to 750 MHz, and prints the band, the code and
-the frequency.
+The multiplexer's window holds the ring still only while INJ is high. With INJ
+low, an armed window passes INJ's low level and the time-out releases the ring
+as soon as OSC rises, so the operating point would sit at mid-rail. REF is
+therefore high at the operating point, with SEL high, which holds OUT high and
+OSC low. REF falls at 1 ns and starts the ring through INJ, and SEL falls
+450 ps later, after OUT has fallen and at least 0.4 ns before OSC first rises.
+The ring then runs free. The bench fails if OUT is not high at the operating
+point or falls before REFB does.
+
+One reference cycle later the bench moves the band by its measured frequency,
+and one cycle after that it sets the DAC code, so that the ring runs near
+700 MHz (N = 7). The first band at each corner is the one nearest 700 MHz at
+code 512, and the move assumes the step to the next band there.
+
+======  ==========  ====================================  ====
+Corner  First band  Bands around it at code 512 (MHz)     Step
+======  ==========  ====================================  ====
+tt      6           782.2, 719.5, 663.5 (bands 5 to 7)    8.5 %
+slow    9           732.0, 693.7, 657.8 (bands 8 to 10)   5.5 %
+fast    7           749.2, 685.5, 631.8 (bands 6 to 8)    9 %
+======  ==========  ====================================  ====
+
+These frequencies come from this bench's deck with the ring running free from
+the start above, between 8 and 18 ns (schematic, run bands). A first band
+given from outside the three corners takes a step of 8.5 %. The bench
+measures the frequency over the next two reference cycles, which hold the
+first injected edge, fails if it is outside 650 to 750 MHz, and prints the
+band, the code and the frequency.
 
 The compared cycles start with the third reference edge. The transient is one
 ngspice session, paused 2.5 ns before each reference edge. At each pause the
 bench predicts the ring's next rising OSC edge from its last periods, places
-the reference edge against it, and opens a SEL window from 0.3 to 0.35 ring
-periods around it, as the counter does in lock, so every compared edge is
-injected. The DTC codes change 7 ns before each reference edge, so the
+the reference edge against it, and drives a SEL window from 0.32 ring periods
+before that edge to 0.2 periods after it, so every compared edge is injected
+as in lock. The DTC codes change 7 ns before each reference edge, so the
 osc-side DTC runs five ring cycles on its new code before the compared edge.
+
+The window arms only with INJ and OSC both low and S1 high, and S1 rises
+about 0.27 periods ahead of OSC. SEL therefore rises at the pin 50 to 61 ps
+after S1 over the corners and samples run. ARM follows 106 ps (fast) to
+200 ps (slow) after SEL and sets 114 to 222 ps ahead of the REFB edge. The
+multiplexer's time-out hands OUT back to OSC 0.20 to 0.39 ns after OSC rises,
+once OUT has risen from INJ, and SEL falls 0.41 to 0.47 ns after OSC rises, at
+least 170 ps before OSC falls. In lock the counter closes SEL shortly after
+OUT rises, near the time-out. OUT is high on both sides by then, so the order
+does not move OUT's edge.
+
+In every compared cycle the bench checks that ARM rose once between SEL's rise
+and the REFB edge and stayed high until that edge, so that the reference edge
+took OUT. A cycle that does not arm, arms twice or times out before REFB stops
+the bench. It prints the least time from S1's rise to SEL's rise
+(``sel_after_s1_ps``) and from ARM's rise to REFB's rise (``arm_ahead_ps``)
+over the compared cycles.
 
 The balance is kept as the skew between the detector's data and clock, timed
 at the outputs of its two first inverters (``datab`` minus ``clkb``, falling).
@@ -180,11 +217,21 @@ kickback, which moved the latch's own input by up to 13 ps with the reference
 edge's position. Each code-0 cycle's decision bounds the balance (Q = 1 puts
 it above that cycle's skew), and the next edge is aimed at the middle of the
 bounds. The first bounds are 24 ps either side of the skew at which the
-detector's pins cross together. The run fails if two decisions contradict each
-other or if the balance stays at a bound. The code steps take the balance skew
-to be the same at every code. Code cycles are aimed at the same balance but do
-not move the bounds, and ``code_balance_ps`` shows how far their decisions
-disagree with it.
+detector's pins cross together.
+
+The first cycle's reference edge is placed where the pins would cross
+together, from the delays of the reference buffer and the reference-side DTC
+on the free reference edge 10 ns before and of the osc-side DTC on a ring edge
+before that. This put REFB 6 to 25 ps from OSC in the first cycle at the three
+corners, as in lock. The first cycle only sets the bounds. Its decision does
+not narrow them, because the balance still creeps by about 1 ps over the first
+cycles (open points), and at tt a first decision inside the bounds
+contradicted the later ones.
+
+The run fails if two decisions contradict each other or if the balance stays
+at a bound. The code steps take the balance skew to be the same at every code.
+Code cycles are aimed at the same balance but do not move the bounds, and
+``code_balance_ps`` shows how far their decisions disagree with it.
 
 =============  ======  ===========================================
 Cycle          Codes   Use
@@ -204,8 +251,8 @@ drift described under open points.
 
 The offset is the period error of the replaced cycle at the balance, as the
 closed loop sees it. In the inject cycle, the bench takes the reference edge's
-lead on OSC at which the skew would equal the balance, adds REFB to OUT (SEL
-high) and subtracts OSC to OUT on the ring edge before (SEL low). A positive
+lead on OSC at which the skew would equal the balance, adds REFB to OUT (window
+armed) and subtracts OSC to OUT on the ring edge before (window closed). A positive
 value means the replaced edge comes late. A reference-side code delays the
 detector's clock, moves the balance and the replaced edge earlier by about one
 LSB a code, so a positive offset is removed by a positive OTW.
@@ -237,16 +284,18 @@ trim_ref_ps        Step of the reference-side DTC from code 0 to 127
 trim_osc_ps        Step of the osc-side DTC from code 0 to 127, at ring rate
 trim_ps            The smaller of the two
 dtc_lsb_ps         Mean of the two trims over 127 codes
-t_mux_inj_ps       REFB to OUT, SEL high, at mid-rail
-t_mux_osc_ps       OSC to OUT, SEL low, at mid-rail
+t_mux_inj_ps       REFB to OUT, window armed, at mid-rail
+t_mux_osc_ps       OSC to OUT, window closed, at mid-rail
 t_dtc_ref_ps       REFB to PDCLK in the inject cycle
 t_dtc_osc_ps       OSC to PDDATA in the inject cycle
 pd_skew_ps         PDDATA minus PDCLK crossing at balance
-rise_refb_ps       REFB rise, 10 to 90 %
-rise_osc_ps        OSC rise, 10 to 90 %
+rise_refb_ps       REFB rise, 10 to 90 % of its swing
+rise_osc_ps        OSC rise, 10 to 90 % of its swing
 pd_resolve_ps      Longest latch decision over the cycles
 code_balance_ps    Least move of the balance that a code cycle's decision
                    shows against the code-0 bounds, 0 when all agree
+sel_after_s1_ps    Least time from S1's rise to SEL's rise, at mid-rail
+arm_ahead_ps       Least time from ARM's rise to REFB's rise, at mid-rail
 f_osc_mhz          Ring frequency once band and code are set
 ring_band          Band of the run
 ring_dac_code      DAC code of the run
@@ -260,6 +309,85 @@ uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 
 Results
 -------
+
+The ring core now has the 2.8 um band units and the window that arms on S1,
+with its time-out. On it we ran the bench on the schematic with estimated wire
+loads: runs tt, slow and fast with ``signoff sim signoff/jarim.toml pdmux
+--corner C --samples 0``, and run tt_samples with ``signoff sim
+signoff/jarim.toml pdmux --corner tt --samples 2 -j 2``, on a shared machine.
+Every compared cycle armed before its reference edge.
+
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise (ps)  Band, code  Ring (MHz)
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+tt                        +5.74        151.02         161.76         1.23      133.6           139.7           443            6, 413      699.6
+slow (ss, 1.71 V, 125 C)  +2.25        126.51         134.07         1.03      168.9           193.3           472            9, 546      698.2
+fast (ff, 1.89 V, -40 C)  +11.19       158.40         171.11         1.30      107.1           96.9            421            7, 590      702.0
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+Run                       pd_skew (ps)  pd_resolve (ps)  code_balance (ps)  REFB rise (ps)  SEL after S1 (ps)  ARM ahead (ps)  CPU (s)
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+tt                        +5.72         193              0.00               148             51.1               186.0           103
+slow (ss, 1.71 V, 125 C)  +4.73         270              1.17               180             58.7               113.8           100
+fast (ff, 1.89 V, -40 C)  +4.43         136              0.00               128             50.3               222.4           104
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+
+The nominal run of tt_samples gave the same figures as run tt. Its two
+mismatch samples ran the short plan.
+
+====  ===========  =============  =============  ========  =================  ==============  ==========  =======
+Seed  Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  SEL after S1 (ps)  ARM ahead (ps)  Band, code  CPU (s)
+====  ===========  =============  =============  ========  =================  ==============  ==========  =======
+1     +1.21        153.54         164.39         1.25      60.8               187.3           6, 468      54
+2     +1.00        165.29         173.86         1.34      50.4               179.7           5, 500      62
+====  ===========  =============  =============  ========  =================  ==============  ==========  =======
+
+The weakest trim (126.51 ps, slow) is 11.3 times the largest untrimmed offset
+(11.19 ps, fast), against the specification's 1.3. Two samples say little
+about the mismatch spread, and the 10-sample run has not been repeated on this
+ring core.
+
+Against the earlier ring core (tables below) the trims moved by 0.2 ps or
+less and the offsets by 0.3 to 2.2 ps. Both multiplexer paths are slower,
+INJ to OUT by 19 to 24 ps and OSC to OUT by 14 to 26 ps. The rise figures are
+now taken over each edge's own swing, because OSC at slow swings only from
+0.22 to 1.63 V at 700 MHz and never crosses 10 % of VDD. On run tt the rail
+levels would give 137 ps on REFB and 471 ps on OSC, against 148 and 443 ps.
+
+The offset against OTW (dtc_curve.csv of runs tt, slow and fast) moves by one
+step a code on either side, and every single bit sits in its binary place. At
+tt the single bits add up to 149.5 ps against 151.0 ps at code 127 on the
+reference side and to 159.0 against 161.8 ps on the osc side.
+
+====  =======  =========  =========
+OTW   tt (ps)  slow (ps)  fast (ps)
+====  =======  =========  =========
+-127  +167.50  +136.32    +182.30
+-64   +86.48   +67.05     +96.66
+-32   +45.71   +33.50     +54.08
+-16   +25.43   +17.38     +32.54
+-8    +15.46   +9.63      +21.88
+-4    +10.77   +6.14      +16.52
+-2    +8.28    +4.32      +14.09
+-1    +7.06    +3.30      +12.91
+0     +5.74    +2.25      +11.19
++1    +4.55    +1.29      +9.99
++2    +3.37    +0.38      +8.60
++4    +1.04    -1.44      +5.99
++8    -3.45    -4.77      +1.22
++16   -12.91   -12.29     -8.79
++32   -31.85   -27.57     -28.83
++64   -70.10   -59.55     -68.96
++127  -145.28  -124.26    -147.21
+====  =======  =========  =========
+
+Earlier ring core
+~~~~~~~~~~~~~~~~~
+
+The figures below come from the ring core with 1.2 um band units and the
+earlier arm latch, and from a bench that started the ring with a rising
+reference edge and SEL high at the operating point.
 
 In the clean-clone CI run at d8464f0, with the arm latch in the ring core's
 multiplexer, the corners gave untrimmed offsets of 5.44, 2.77 and 12.23 ps and
@@ -332,37 +460,11 @@ bench on the 1 um reset gave -3.47, -3.17 and -2.95 ps. The osc-side trim is 5
 to 9 % above the reference side over corners and samples, which the open
 points trace to the creep of the osc-side current.
 
-The offset against OTW (dtc_curve.csv of the same runs) moves by one step a
-code on either side, and every single bit sits in its binary place. At tt the
-single bits add up to 149.5 ps against 151.0 ps at code 127 on the reference
-side and to 158.8 against 162.2 ps on the osc side.
-
-====  =======  =========  =========
-OTW   tt (ps)  slow (ps)  fast (ps)
-====  =======  =========  =========
--127  +167.50  +138.84    +182.89
--64   +85.92   +69.42     +96.66
--32   +45.34   +35.83     +53.69
--16   +24.99   +19.62     +32.30
--8    +15.15   +11.90     +21.54
--4    +10.29   +8.39      +16.43
--2    +7.93    +6.51      +13.76
--1    +6.65    +5.58      +12.56
-0     +5.35    +4.48      +10.89
-+1    +4.19    +3.55      +9.73
-+2    +3.00    +2.57      +8.39
-+4    +0.56    +0.80      +5.82
-+8    -3.79    -2.62      +0.91
-+16   -13.30   -10.06     -8.98
-+32   -32.24   -25.33     -29.05
-+64   -70.52   -57.27     -69.22
-+127  -145.66  -121.99    -147.31
-====  =======  =========  =========
-
 The crossings of the specification's ranges ran through ``make crossings``
-(``doc/corners.rst``) with this bench's measurement on the present DTC: the
-trim stays between 81.5 and 227.8 ps and the untrimmed offset between 1.1 and
-28.4 ps in the four crossed cases, so trim over offset stays above 2.9.
+(``doc/corners.rst``) with this bench's measurement on the present DTC and
+the earlier ring core: the trim stays between 81.5 and 227.8 ps and the
+untrimmed offset between 1.1 and 28.4 ps in the four crossed cases, so trim
+over offset stays above 2.9.
 
 Open points
 -----------
@@ -379,24 +481,35 @@ Open points
   by interpolation, but its cycles end 170 ns after the start, so the settled
   osc-side trim can be a few percent above the bench's figure. The osc-side
   trim already comes out above the reference side (results).
-- **Balance found to about 2 ps.** Six code-0 decisions leave bounds 1 to 3 ps
-  wide, and two runs of the same circuit at slow, which differed only in where
+- **Balance found to about 2 ps.** Five code-0 decisions leave bounds 0.3 to
+  3.4 ps wide (runs tt, slow and fast), and two runs of the same circuit at slow, which differed only in where
   the edges landed, gave bounds 3 ps apart and offsets of 1.05 and 4.39 ps. At
   tt, sample 1, the full and short plans left bounds of -41.97 to -39.03 ps
   and -44.36 to -42.64 ps, which do not overlap. The latch decides within a
   few ps of its clock edge, where the 10 ps step leaves its effective balance
   uncertain at that level.
-- **CPU time.** The bench took 332 to 441 CPU s a run with ten to twelve
-  other processes on the eight cores, against the 3 minutes aimed at. The deck
-  has 4505 equations, of which the DAC brings 2460, and at the 10 ps step the
-  transient costs about 2 CPU s a simulated ns on the loaded machine. The
-  first 38 ns, with the band and code steps, cost about 110 CPU s (run
+- **CPU time.** Runs tt, slow and fast took 100 to 104 CPU s and the two
+  samples of run tt_samples 54 and 62 CPU s, on a machine with fewer other
+  processes than the earlier runs, which took 332 to 441 CPU s with ten to
+  twelve other processes on the eight cores. The aim is 3 minutes. The
+  earlier deck had 4505 equations, of which the DAC brought 2460. The first
+  38 ns, with the band and code steps, cost about 110 CPU s then (run
   pl_base), so the short plan of a mismatch sample takes a little over half
   the time of the full plan.
-- The bench starts from a fixed band at each of its three corners. Outside
-  them (the crossed cases of ``doc/corners.rst``) the first band must be
-  given from outside, because at ss, 1.71 V and -40 C band 4 runs near
-  450 MHz and the bench sees too few OSC edges.
+- **OSC does not reach the rails at slow.** At ss, 1.71 V and 125 C, OSC
+  swings from 0.22 to 1.63 V at 700 MHz (band 9, free ring at code 512, run
+  bands) and S1 from 0.12 to 1.70 V (run slow). At tt OSC swings from 0.07 to
+  1.78 V and at fast from 0.04 to 1.88 V. The DTC's input replica and the
+  counter's OSC input see the smaller swing. The offset and trims at slow
+  show no problem, but this bench does not look further.
+- The bench starts from a fixed band, with the band step measured there, at
+  each of its three corners. Outside them (the crossed cases of
+  ``doc/corners.rst``) the first band must be given from outside, and the
+  move assumes a step of 8.5 %, while the steps near 700 MHz run from 5.5 to
+  9 % over the three corners. The crossed cases' first bands were chosen on
+  the earlier ring core.
+- The select window was not run at ss, 1.71 V and -40 C, where the arm is
+  slowest, nor over the 10 mismatch samples.
 - Noise of the DTCs, the detector and the reference buffer is not estimated
   here.
 

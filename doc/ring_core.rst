@@ -5,8 +5,8 @@ The ring core is the MDLL's oscillator. An edge-replacement multiplexer drives O
 current-starved inverters follow, and the third one drives OSC, which returns to the
 multiplexer's ring input. The counter and the output buffer hang on OUT, and the osc-side
 DTC and the counter's close input hang on OSC. Every stage output carries a 5-bit binary
-bank of ``cap_mim_m3_1`` capacitors for the band, and the DAC current at ICTRL sets the
-starve current for fine tuning.
+bank of ``cap_mim_m3_1`` units, each behind its own switch, for the band, and the DAC current
+at ICTRL sets the starve current for fine tuning.
 
 .. code-block:: text
 
@@ -17,11 +17,11 @@ starve current for fine tuning.
 
    stage:                           multiplexer:
      VDD -- Mps (ICTRL mirror)        NINJ = NAND(INJ, ARM)     dummy NAND(INJ, ARMB)
-              |                       NOSC = NAND(OSC, SELB)    dummy NAND(OSC, SEL)
+              |                       NOSC = NAND(OSC, ARMB)    dummy NAND(OSC, ARM) = DOSC
      IN --- Mp / Mn --- OUT           OUT  = NAND(NINJ, NOSC), two stacks in opposite order
-                                      ARM  = SEL and (INJ low or ARM), a latch
-              |            |
-     VSS -- Mns (NG mirror)  +-- MIM (1, 2, 4, 8, 16 units) -- nfet switch -- VSS
+                                      ARM  = SEL and KEEP and (INJ, OSC low and S1 high, or ARM)
+              |            |          KEEP = DOSC through two inverters
+     VSS -- Mns (NG mirror)  +-- lvt switch (1, 2, 4, 8, 16 fingers) -- MIM units -- VSS
 
 Ports
 -----
@@ -64,24 +64,35 @@ Multiplexer
 The multiplexer is the complementary-switched NAND multiplexer of Liu et al., *A Fully
 Synthesizable Fractional-N MDLL With Zero-Order Interpolation-Based DTC Nonlinearity
 Calibration and Two-Step Hybrid Phase Offset Calibration* (Section VI-B). A plain NAND
-multiplexer loads INJ and OSC differently depending on SEL, because the gate capacitance of
-the data input depends on whether the other input of its NAND is high. Each input therefore
-drives one enabled NAND and one dummy NAND with the opposite select, so either input sees one
-enabled and one disabled gate in both states of SEL. SELB is made inside the cell.
+multiplexer loads INJ and OSC differently depending on its select, because the gate
+capacitance of the data input depends on whether the other input of its NAND is high. Each
+input therefore drives one enabled NAND and one dummy NAND with the opposite select, so either
+input sees one enabled and one disabled gate in both states.
 
-The INJ side is enabled from ARM rather than from SEL. ARM is a latch inside the cell that sets
-once SEL is high and INJ is low, and clears with SEL. It does two things.
+Both sides are selected by an arm latch inside the cell: ARM enables the INJ side and ARMB the
+OSC side. SEL from the counter only allows the latch to set. ARM sets when SEL is high, INJ and
+OSC are both low (node G), and S1, the first stage's output, is high. It holds until KEEP
+or SEL falls.
 
-- A window that opens while the reference is still high holds OUT low until the next rising
-  reference edge. A NAND enabled from SEL would pass REF's level at once and re-time the ring
-  to the window, and a loop started in that phase would stay there, because the next window
-  opens N periods later at the same place in the reference cycle.
-- When SEL falls, ARM falls two gates later, one gate after the OSC side has taken OUT over.
-  With SEL on the INJ NAND, both NAND outputs were high for a moment and OUT dipped after
-  every injected edge.
+- A window that opens after the reference has risen never arms, so OUT follows OSC and the
+  ring makes that cycle's edge itself. No state of the loop makes OUT wait for a reference
+  edge.
+- S1 high means the ring's own edge has left the first stage. A reference edge that came
+  earlier would reach the stages while that edge is still in them, and in a scratch run at tt
+  with REF 5 % early it cut the ring's edge short, so that OSC never rose, the counter never
+  closed the window and OUT stayed high for 4.2 ring periods.
+- While armed, the OSC dummy NAND gives OSC inverted (DOSC). Two inverters delay it into KEEP,
+  so when the ring's own edge has risen and the reference has not come within about 0.2 ns,
+  ARMB rises and the OSC side makes the edge. In lock the reference has already raised OUT
+  then, and OSC is high, so the hand-over leaves OUT high. The hand-over comes before the
+  counter closes the window: in the ring bench's runs in lock, KEEP fell 157 ps (tt) and about
+  220 ps (slow, and ss, 1.71 V, −40 °C) after OSC rose, and SEL 192 to 338 ps after it.
+- At the close ARMB rises one gate before ARM falls, so the OSC side takes OUT over before the
+  INJ side lets go and OUT does not dip. At the open ARMB falls first, while INJ and OSC are
+  both low, so OUT stays low.
 
-The INJ dummy NAND is enabled from ARMB, so while ARM is low its output is INJ inverted,
-which the latch uses as its set input. INJ therefore carries no extra load.
+SEL sits on top of the latch's set stack, whose lower nodes are already low when it rises, so
+the latch adds only the SEL device and one inverter to the window's opening.
 
 - The NMOS are ``nfet_01v8_lvt`` for speed. The PMOS are ``pfet_01v8`` because the lvt PMOS
   needs 0.35 µm length.
@@ -89,53 +100,72 @@ which the latch uses as its set input. INJ therefore carries no extra load.
   low when the data switches, which saves the charge of the stack node.
 - The output NAND has two NMOS stacks in opposite order, so NINJ and NOSC see the same
   pull-down and the INJ and OSC paths have the same delay to OUT.
+- G is a NOR of INJ and OSC, so both inputs carry the same extra gate. DINJ drives a copy of
+  the time-out chain's first inverter, so both dummies carry the same load.
 
-The difference of the two path delays enters the static phase offset. The ring bench drives
-each path from a ``buf_2`` into the ring's own OUT load and prints both delays to the rising
-OUT edge (``mux_inj_ps``, ``mux_osc_ps``). They agree within 0.1 ps at every corner (see
-Measured figures). The edges that reach the two inputs in the loop differ in slope, which
-the detector-DTC-multiplexer bench covers.
+The difference of the two path delays enters the static phase offset. The ring bench prints
+both delays to the rising OUT edge (``mux_inj_ps``, ``mux_osc_ps``) from its injected window
+run, with the window switching as in the loop (see Ring bench). The edges that reach the two
+inputs in the loop differ in slope, which the detector-DTC-multiplexer bench covers.
 
 Starved stages and bias
 -----------------------
 
 ICTRL is the gate and drain of a ``pfet_01v8_lvt`` diode (4 × 10 µm / 0.5 µm). Each stage
-has the same PMOS as its starve device, so it copies the DAC current 1:1. A quarter-size copy
-feeds an NMOS diode (NG), and each stage's NMOS starve device (3 × 2 µm / 0.3 µm) is three
-times that diode, so the NMOS side carries 3/4 of the DAC current.
+has twice that PMOS as its starve device, so it copies the DAC current 2:1. A quarter-size
+copy feeds an NMOS diode (NG), and each stage's NMOS starve device (6 × 2 µm / 0.3 µm) is six
+times that diode, so the NMOS side carries 3/2 of the DAC current.
 
+- The stages carry twice the current and width of the first design, so that the bank's
+  generator-legal units set the band steps against a stage rather than against the fixed
+  loads on OUT and OSC (the multiplexer, the counter, the output buffer and the osc-side DTC).
+  That also puts more of the band top's delay in the stages, which the DAC tunes.
 - The diode and starve PMOS are lvt devices to leave the DAC its headroom (see Design
-  failures). The mean ICTRL in the ring bench runs from 0.97 V (slow corner, code 1023) to
-  1.18 V (fast corner, code 0), and falls to 0.84 V at ss, 1.71 V and −40 °C. With ICTRL
-  0.2 V lower still, the DAC's current moves by less than 0.7 %.
+  failures).
 - The starve devices use 0.5 µm (PMOS) and 0.3 µm (NMOS), longer than the minimum, because
   they set the current and so the flicker noise. The switching devices keep the minimum
   length for speed.
-- The switching devices (6 µm PMOS, 3.5 µm lvt NMOS) are strong against the starve current.
-  This keeps the starve devices in control of the edge and gives the fine span. Weaker
-  switching devices made the ring faster but left only 15 to 19 % fine span at band 0.
+- The switching devices (2 × 6 µm PMOS, 2 × 3.5 µm lvt NMOS) are strong against the starve
+  current. This keeps the starve devices in control of the edge and gives the fine span.
 
 Band bank
 ---------
 
-The unit capacitor is a ``cap_mim_m3_1`` of 1.2 µm × 1.2 µm (3.6 fF at tt), and bit k is
-2^k units in parallel. Each bit has an ``nfet_01v8`` switch of 0.42 µm fingers to VSS.
+The unit capacitor is a ``cap_mim_m3_1`` of 2.8 µm × 2.8 µm (17.4 fF at tt), and bit k is
+2^k units. Each unit has its own ``nfet_01v8_lvt`` switch finger of 0.42 µm, and the switch
+sits between the stage output and the capacitor, whose other plate is VSS.
 
-- The switches have 1, 1, 1, 2 and 4 fingers for bits 0 to 4 rather than a binary count.
-  Binary switches would put three times the drain area on the bank, and an off bit still
-  loads the stage through its MIM plate and that drain.
-- Bits 2 to 4 therefore share one time constant, 34 ps at tt and 57 ps at the slow corner
-  (on-resistance from an operating point of the switch). This is a fifth or less of a
-  stage delay in the bands where those bits are on. It makes them a little lighter than
-  binary, which shows as uneven steps near band 4 (7.0 % then 8.3 % at code 0, tt), but
-  the bank stays monotonic.
+- Every unit is the same capacitor behind the same switch, so every bit has the same time
+  constant and the period at a DAC code depends only on the number of units on, which is the
+  band code.
+- An off unit's node is cut off from the stage, so it does not swing, never forward-biases a
+  junction and needs no DC path. The stage sees only the off switches' drains, which is what
+  sets the band top.
+- In a 1.1 µs scratch run at tt (ring core with its real bias, DAC at code 512, counter,
+  output buffer and osc-side DTC, GATE high, schematic at 06c55ea), the band stepped from 31 to
+  0 at 100 ns. The off node of stage 1's bit 4 then held at 0.199 V and moved by 4 mV over the
+  next microsecond, with no swing a millivolt wide, where the first bank's floating plate had
+  swung from −0.41 to +1.41 V and pumped itself up by 72 mV. The frequency still rose by 0.32 %
+  over the first 0.5 µs after the step, because the step moved NBIAS by 1.7 mV and the DAC's
+  filtered bias followed it by 0.9 mV with its 0.33 µs time constant.
+- An on switch passes the low swing fully and the high swing up to about a threshold below
+  VDD, and a unit charges through a finger of a few kΩ. A unit therefore adds more period in
+  the slow bands, where the edges are slow, than in the fast ones. At tt and code 0 the one
+  unit of band 1 adds 74 ps to the period of band 0, and the 31 units of band 31 add 169 ps
+  each on average (tt sweep of the ring bench, schematic, at 06c55ea). The band law of the model follows the
+  number of units (see Lean band law).
+- Every device is within the limits of the kit's Magic device procedures (``sky130A.tcl``,
+  the ``_defaults`` procedures: ``cap_mim_m3_1`` at least 2.00 µm a side, ``pfet_01v8_lvt`` at
+  least 0.35 µm long), which ``tests/test_generator_limits.py`` checks for every device line of
+  ``analog/ring_core.spice``.
 
 Wire loads
 ----------
 
-Estimated wire loads are capacitors named ``Cw_*``: 3 fF on OUT and OSC, 1 fF on S1 and S2,
-2 fF on each stage output, 3 fF on NG and ICTRL, 2 fF on each band line and 0.5 to 1.5 fF on
-the multiplexer's inner nets. The top level adds its own ICTRL and SEL wires.
+Estimated wire loads are capacitors named ``Cw_*``: 3 fF on OUT and OSC, 1.5 fF on S1 and S2,
+3 fF on each stage output, 0.3 to 1.5 fF on the bank nodes (growing with the bit), 3 fF on NG,
+4 fF on ICTRL, 3 fF on each band line and 0.5 to 1.5 fF on the multiplexer's inner nets. The
+top level adds its own ICTRL and SEL wires.
 
 Measured figures
 ----------------
@@ -256,7 +286,7 @@ Ring bench
 ``benches/ring.py`` runs the ring core with every real neighbour: the bias and the DAC on
 ICTRL, the counter on OUT and OSC, the output buffer into 150 fF, and the osc-side DTC on OSC
 with a copy of the detector's DATA input inverter on its output. The band bits, the reset and
-(in the window run) the reference come through kit ``buf_2`` cells, as they do from the logic.
+(in the window runs) the reference come through kit ``buf_2`` cells, as they do from the logic.
 Bits that stay put for a whole session (DAC code, DTC code, N, GATE) share one ``buf_2`` for
 each level. The bench fails when a block is missing from the netlist or when ``SIGNOFF_VDD``,
 ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` or ``SIGNOFF_DIR`` is unset.
@@ -271,17 +301,27 @@ last period of the run before it, times the ratio of the last two runs' periods.
 ends with too few cycles or too few steps a cycle is repeated with its own period.
 
 The sweep writes ``tuning.csv`` (band, code, MHz), and ``--tuning-only`` stops there. The model
-and loop benches do not read it; they fit the lean band law below from runs of their own. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is all that the
-``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. In the clean-clone run
-at d8464f0 it gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892
-s in the clean-clone run at eb8e25d (schematic). The sweep prints ``fmin_mhz``, ``fmax_mhz``,
-``overlap_pct``, ``fine_span_min_pct``, the ring core supply near 700 MHz (``ring_power_mw``)
-and the lowest mean ICTRL of all runs (``ictrl_min_v``). The multiplexer paths come from a small
-deck of their own. The window margins come from one injected run at N = 7 at the band and code
-nearest 735 MHz, with the reference at that frequency divided by 7. A window counts only when it
-passes one OUT rise and the reference is high at that edge. The bench prints its CPU time, all
-sessions included, as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and
-every ngspice log.
+and loop benches do not read it; they fit the lean band law below from runs of their own. The
+sweep prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the ring core
+supply near 700 MHz (``ring_power_mw``) and the lowest mean ICTRL of all runs
+(``ictrl_min_v``). The bench then makes the select-window runs below at the band and code
+nearest 735 MHz. It prints its CPU time, all sessions included, as ``cpu_s``. ``ring.log``
+holds every run's frequency, power and ICTRL, a line for each window run, the window runs' CPU
+time and every ngspice log.
+
+Two short forms serve single corners.
+
+- ``--top-only`` (the ``ring_top`` bench at ss, 1.71 V, −40 °C) runs band 0 and band 1 at full
+  code in one session, prints band 0 as ``fmax_mhz`` and makes the window runs at whichever
+  of the two is nearer 735 MHz. Band 0 has every bank unit off and full code the most starve
+  current, so it is the fastest setting at any corner. In the clean-clone run at d8464f0 band 0
+  alone gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892 s in
+  the clean-clone run at eb8e25d (schematic).
+- ``--bottom-only`` runs band 31 at code 0 alone, the slowest setting, and prints only
+  ``fmin_mhz``, for the band bottom at ff, 1.71 V, 125 °C. Its run first expects a 2.5 ns
+  period, a lower bound, and is repeated with its own period when that leaves it short. At
+  ff, 1.71 V, 125 °C it gave 291.47 MHz in 7 CPU s (``signoff sim`` of a ``ring_bottom`` bench
+  on 06c55ea, schematic).
 
 We kept one transient a band rather than one transient that steps through the bands. The
 time step must follow the band's period (at least 50 steps a cycle), and a single transient
@@ -333,57 +373,189 @@ periods by 0.01 %; the full sweep was not compared again on the present DAC. A s
 tighter figures first needs a settled and step-converged reference to compare against, with
 more steps a cycle and more start-up cycles than the bench uses now.
 
+Select-window runs
+~~~~~~~~~~~~~~~~~~
+
+The window runs drive the ring as the loop does at N = 7, with GATE low and the counter's
+windows opening and closing, at one band and DAC code. They share one deck, the sweep's with
+INJ driven from a pulse source through a ``buf_2``, and one time step, the sweep's period of
+that setting over 52. An injected run therefore follows the INJ-high run exactly until its
+first reference edge. The deck runs with ``bypass=1``. At ss, 1.71 V, −40 °C it moved every
+window figure by less than 2 ps and took the ``--top-only`` bench from 153.9 to 125.1 CPU s
+(scratch runs on the netlist and header of a ``ring_top`` run, schematic).
+
+- The first run holds INJ high from 0.1 ns, inside the reset. Node G stays low, so no window
+  arms and the ring runs at its own frequency while the counter switches its windows. The run
+  gives the ring's own period T\ :sub:`own` over its last counter period (at least 18 OUT
+  rises, the last period within 1 % of the one a counter period before), the ring's own
+  replaced edges (the OSC rise inside each select window) and the delay of the INJ ``buf_2``.
+  A window that arms in this run fails the bench.
+- Five injected runs follow in two sessions side by side, with the reference period at
+  (1 + e) × 7 × T\ :sub:`own`. One session runs e = 0, −5 and +5 %, the other −2 and +2 %.
+  Each run starts from the same operating point and reset, and its reference source is moved
+  ahead by the buffer's delay, so that the first INJ rise falls on the first own replaced edge
+  of the INJ-high run. Every run thus starts in the lock phase. The runs at e ≠ 0 last 10
+  reference cycles and the run at e = 0 lasts 4. Each ends 1.7 T\ :sub:`own` after its last
+  reference edge, so that OUT held at that edge still counts.
+
+``missing_edges`` is the number of OUT periods longer than 1.5 T\ :sub:`own` in the five
+injected runs, from the last OUT rise before the first reference edge on. OUT held to the end
+of a run counts as one more. The window timing comes from the run at e = 0, over its last three
+windows that armed (ARM is ``v(xring.xmux.arm)``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - Figure
+     - Definition
+   * - ``open_margin_ps``
+     - INJ rise minus ARM rise, the smallest of the three windows
+   * - ``close_margin_ps``
+     - The OSC fall that follows the replaced edge minus ARM's fall, the smallest
+   * - ``mux_inj_ps``
+     - INJ rise to OUT rise at the three replaced edges, mean
+   * - ``mux_osc_ps``
+     - OSC rise to OUT rise at the ring's own OUT rises between those windows, mean
+   * - ``ref_out_max_ps``
+     - The largest INJ rise to OUT rise at any replaced edge of the run
+
+A run in which no window armed fails the bench, and so does one in which a measured window
+timed out before the reference came. The multiplexer's delays used to come from a deck of
+their own with SEL held still. They now come from the running ring, with the window switching
+as it does in the loop.
+
+The table gives the window runs of ``signoff sim signoff/jarim.toml ring --corner tt``,
+``ring --corner slow`` and ``ring_top --corner slow --at temp=-40``, run one at a time on 06c55ea
+with the bench described here (schematic). The INJ-high and longest-period lines come from
+``ring.log``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - ss, 1.71 V, −40 °C
+   * - Bench
+     - ``ring``
+     - ``ring``
+     - ``ring_top``
+   * - Band and code of the window runs
+     - 4, 0
+     - 10, 1023
+     - 1, 1023
+   * - Own frequency with INJ high (MHz)
+     - 732.31
+     - 729.81
+     - 747.68
+   * - INJ ``buf_2`` delay (ps)
+     - 106.4
+     - 138.4
+     - 142.0
+   * - ``missing_edges``
+     - 0
+     - 0
+     - 0
+   * - Longest OUT period over the five runs (T\ :sub:`own`)
+     - 1.189 (+5 %)
+     - 1.238 (+5 %)
+     - 1.260 (+5 %)
+   * - ``open_margin_ps``
+     - 222.0
+     - 125.0
+     - 108.3
+   * - ``close_margin_ps``
+     - 351.8
+     - 242.6
+     - 282.1
+   * - ``mux_inj_ps``
+     - 130.6
+     - 163.8
+     - 169.6
+   * - ``mux_osc_ps``
+     - 137.4
+     - 189.6
+     - 180.5
+   * - ``ref_out_max_ps``
+     - 130.6
+     - 164.3
+     - 171.3
+   * - CPU of the window runs (s)
+     - 138.7
+     - 99.5
+     - 101.4
+   * - Bench ``cpu_s`` (s)
+     - 353.7
+     - 327.1
+     - 111.0
+
+We noted the following in those runs.
+
+- In every window of the e = 0 runs KEEP fell before SEL, so the time-out, not the counter,
+  ended the window in lock. KEEP fell 157 to 158 ps after the OSC rise at tt and 217 to
+  223 ps after it at the slow corner and at ss, 1.71 V, −40 °C, while SEL fell 192 to 338 ps
+  after it. OUT had risen from INJ by then, and no OUT period in lock was longer than
+  1.029 T\ :sub:`own`.
+- At the slow corner the e = 0 run alternated between two phases from window to window. The
+  reference came 3 to 6 ps before the ring's OSC rise in windows 1, 3 and 5 and 58 to 59 ps
+  after it in windows 2 and 4. The two ring periods after a replaced edge came out 27 to 29 ps
+  short after an early window and 33 to 39 ps long after a late one. ``open_margin_ps`` is the
+  early phase (125.0 ps against 189.9 ps). At tt and at ss, 1.71 V, −40 °C the reference came
+  5 to 12 ps after the OSC rise in windows 2 to 5.
+- At the first window of the e = 0 runs the reference came 6 to 17 ps before the ring's OSC
+  rise, although it was placed on the OSC rise of the INJ-high run to within 1 ps. Up to that
+  edge the two runs differ only in the level of INJ, which node G and the INJ NANDs see, so the
+  injected run's ring comes that much later than the INJ-high run's.
+- With the reference 5 % early only the first window armed in each run, and the ring made every
+  later edge itself. With it 5 % late every window armed and all but the first timed out. At
+  +2 % one window of 11 took the reference at tt, 10 at the slow corner and 11 at ss, 1.71 V,
+  −40 °C.
+
 Lean band law
 -------------
 
 The ``model`` and ``loop`` benches need the line of every band but not the whole sweep.
-``benches/lean_ring.py`` runs band 0, the single-bit bands 1, 2, 4, 8 and 16, band 28 and
-band 31 at DAC codes 0 and 1023. That is 16 transients in two sessions side by side, one for
-each code, on the ring bench's deck and measurement. It writes the measured points to
-``lean_runs.csv`` and every band at both codes, predicted, to ``lean_tuning.csv``, which
-``model/fit.py --tuning`` reads like ``tuning.csv``.
+``benches/lean_ring.py`` runs bands 0, 1, 4, 8, 12, 19 and 31 at DAC codes 0 and 1023. That is
+14 transients in two sessions side by side, one for each code, on the ring bench's deck and
+measurement. It writes the measured points to ``lean_runs.csv`` and every band at both codes,
+predicted, to ``lean_tuning.csv``, which ``model/fit.py --tuning`` reads like ``tuning.csv``.
 
-At each code the period P of a band is the period of band 0 plus one increment for each bit
-that the band sets. Bit k adds w\ :sub:`k` (1 − s\ :sub:`k` θ / P), where s\ :sub:`k` is the
-bit's units over its switch fingers (1, 2, 4, 4 and 4 for bits 0 to 4). A bit's capacitor
-charges through its switch, so it adds less than its full weight while the edges are fast.
-The single-bit runs give the weights w\ :sub:`k` for a given θ, band 28 (bits 2 to 4, which
-share one time constant) sets θ, and band 31 is left as the check (``lean_band31_error_pct``,
-the code where it is worse). P is then the larger root of a quadratic. Plain sums of the
-single-bit steps came out 4.4 % (code 0) and 6.3 % (code 1023) fast at band 31, which would
-hide a bit weight off by a factor of 2, since halving bit 0 moves band 1 by only 5.2 %.
+A band code switches on that many identical units in each stage, so at one DAC code the period
+is a function of that number alone. It grows faster than the number, because slower edges
+charge each unit more fully through its switch (see Band bank), so no fixed weight a unit fits:
+a single switch-lag term left 2 % at tt and 6 % at slow. The law interpolates the period between
+the lean bands with a monotone piecewise cubic (Fritsch-Carlson slopes) and refuses lean runs
+whose period does not rise from one lean band to the next. It prints the added period of a unit
+at bands 1 and 31 (``lean_unit_band1_code0_ps`` and the like; 73.9 and 168.8 ps at tt, code 0).
 
-Both runs below were made at tt on the schematic with estimated wire loads, at 1cae924 with
-the ring bench's result sharing removed. The whole sweep is ``signoff sim signoff/jarim.toml
-ring --corner tt`` (185 CPU s with the multiplexer and window runs). The lean runs are a
-``signoff sim`` of a bench that runs ``python3 benches/lean_ring.py`` (46.9 CPU s, 24 s of
-wall time, no run repeated). Both are kept in ``tests/cases``.
+The lean runs below were made with the bench's script on the header and netlist of the whole
+sweeps of the ring bench at 06c55ea (schematic with estimated wire loads), and are compared
+with those sweeps. Both are kept in ``tests/cases`` for each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 15 15
+   :widths: 40 20 20 20
 
    * - Figure
-     - code 0
-     - code 1023
-   * - θ (ps)
-     - 57.0
-     - 60.1
-   * - Ratio of each bit's weight to the one below
-     - 2.01 to 2.08
-     - 2.02 to 2.08
-   * - Band 31, law against its lean run (%)
-     - −0.33
-     - −0.26
+     - tt
+     - slow
+     - fast
    * - Worst band, law against the whole sweep (%)
-     - 0.69 (band 14)
-     - 0.93 (band 12)
+     - 0.54
+     - 0.56
+     - 0.54
+   * - Lean runs' CPU (s)
+     - 42
+     - 59
+     - 76
 
-The lean run's own band 31 sits 0.40 % and 0.22 % above the whole sweep's, inside the 0.4 %
-to which a figure averaged over one counter period repeats. The tests hold the lean law
-within 1.0 % of the whole sweep at every band and code, and a single-bit run with its step
-doubled or halved, or two adjacent single-bit runs swapped, gives 5.2 % or more somewhere
-or leaves band 28 out of the law's reach.
+Six lean bands came within 0.75 to 0.90 % at slow and no set of five met 1 %, so seven are run.
+A lean figure repeats the sweep's to about 0.5 %, and band 16 sits 0.4 to 0.7 % fast of the mean
+of bands 15 and 17, which sets a floor near 0.5 % however many bands are run. The tests hold the
+law within 1.0 % of the whole sweep at every band, code and corner; a lean band moved by a
+factor of 2, 0.5, 1.05 or 0.95 is refused as out of order or misses the sweep by more than 3 %.
 
 Planted fault
 -------------
@@ -470,7 +642,7 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   six periods at tt, against 0.8 % from the operating point. The plates of the off band
   capacitors float, and from that start they took longer to reach their steady offset. The
   sweep starts from the operating point and skips 3 cycles.
-- The floating plates of the off band capacitors pump themselves for microseconds (open). In a
+- The floating plates of the off band capacitors pumped themselves for microseconds. In a
   1 us run at tt of the loop's deck with the logic held at band 6 and the ring injected (a
   scratch copy of the loop bench's probe, the reference as a pulse source), the plate of stage
   1's off bit 4 swung from −0.47 to +1.34 V in its first 20 ns and from −0.41 to +1.41 V at
@@ -479,17 +651,34 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   80 ns at the end, and the replaced-cycle error of that held run rose from +21 to +63 ps, 1 ps
   every 8 cycles at the end. On the chip each band change would leave a drift of tens of
   microseconds that the integral path has to follow; in the loop bench it is the start of
-  every transistor run. The plate needs a DC path that holds it inside the rails, for example a
-  high-resistance path to its own stage output, sized against the unit's reactance; that comes
-  with the bank rebuilt on the kit generator's units (``band_bank_generator``, and
-  ``band_bank_plate_bias`` in ``signoff/pending``). Until then the loop bench restarts its lock
-  run inside the bias run (*Closed loop on transistors*, Sequence), so the plates are as the
-  running loop has left them.
+  every transistor run. The rebuilt bank puts the switch between the stage output and the
+  capacitor, so an off unit's node no longer swings (see Band bank).
   A first plate keeper was tried and not kept: a minimum ``pfet_01v8`` (0.42 µm / 0.15 µm) from
   each plate to the stage output, gated by its band bit, meant to tie an off unit's plate to OUT.
   With the keepers band 0 at ss, 1.71 V, −40 °C ran at 695.04 MHz (``signoff sim
   signoff/jarim.toml ring_top --corner slow`` on a scratch copy of commit afc86ef with the keepers
   added, schematic), against 775.59 MHz without them (``ring_top`` at slow in the clean-clone CI
   run at 4035192, schematic), under the 735 MHz of ``band_high_cold``. That run printed only
-  the band top; the plates' swing with the keepers was not looked at. The keepers' load has to
-  come out of the re-planned bank.
+  the band top; the plates' swing with the keepers was not looked at.
+- The first band bank used a 1.2 µm × 1.2 µm ``cap_mim_m3_1`` unit (3.6 fF), below the
+  2.00 µm minimum of the kit's Magic device procedure, so the layout script could not have
+  drawn the bank as simulated. Drawn at 2 µm the same bank's first band step grew from 11.1 to
+  27.5 % at tt and adjacent bands overlapped by 2.8 %. The bank now uses 2.8 µm units against
+  stages of twice the current (see Band bank and Starved stages), and
+  ``tests/test_generator_limits.py`` holds every device to the generator's limits.
+- With the first arm latch, a window that opened after the reference had risen held OUT low
+  until the next reference edge, because the OSC side was disabled from SEL while ARM waited
+  for INJ to fall and rise again. At the slow corner, band 2, with REF 2.5 % fast, OUT lost
+  every other reference cycle. The OSC side is now enabled from ARMB, so OUT follows OSC until
+  the window arms. In scratch runs of the ring core with its real neighbours at N = 7 (ss,
+  1.71 V, −40 °C, band 1, code 1023, schematic), the first latch gave OUT periods of up to 7.7
+  ring periods with REF 2 and 5 % early, and the present one none over 1.29 with REF 2, 3 and
+  5 % early or late.
+- The first time-out chain of the new latch, four inverters of 1 µm length, took 1.9 ns from
+  DOSC to KEEP at ss, 1.71 V, −40 °C, and a window that armed just as REF fell stretched OUT to
+  1.62 ring periods. Two inverters of 0.3 µm and 0.15 µm length and a 2 µm KEEP pull-up now
+  release ARMB within about 0.28 ns of the ring's edge there.
+- Gating the arm on S1 through an inverter and a three-input NOR made ARM rise 0.49 ns after
+  the OUT falling edge at ss, 1.71 V, −40 °C, after the ring's own OSC edge (0.44 ns), so no
+  window armed there. S1 now drives its own device in the latch's set stack, and ARM rises about
+  0.2 ns before the reference in lock there.

@@ -94,6 +94,98 @@ def test_cycle_times_missing_edge():
         pdmux.cycle_times(waves, 9.9 * NS, 10.05 * NS, VDD)
 
 
+def test_rise_time_over_own_swing():
+    # A 500 ps ramp rises 10 to 90 % in 400 ps, on the rails and on a swing of 0.2 to 1.6 V
+    full = wave([2 * NS, 6 * NS], [4 * NS], ramp=500 * PS)
+    partial = 0.2 + full * 1.4 / VDD
+    assert pdmux.rise_time(GRID, full, 6 * NS, VDD / 2, "osc") == pytest.approx(400 * PS, abs=0.1 * PS)
+    assert pdmux.rise_time(GRID, partial, 6 * NS, VDD / 2, "osc") == pytest.approx(400 * PS, abs=0.1 * PS)
+
+
+def test_rise_time_without_fall_before():
+    with pytest.raises(pdmux.BenchError, match="no osc fall before"):
+        pdmux.rise_time(GRID, wave([2 * NS], [4 * NS]), 2 * NS, VDD / 2, "osc")
+
+
+# START AND SELECT WINDOW
+def start_waves(out_high=True, out_fall=1.3, refb_fall=1.2, osc_rise=2.0):
+    out = wave([], [out_fall * NS]) if out_high else wave([out_fall * NS])
+    return {"time": GRID, "v(out)": out, "v(refb)": wave([], [refb_fall * NS]),
+            "v(osc)": wave([osc_rise * NS] if osc_rise else [])}
+
+
+def test_check_start():
+    pdmux.check_start(start_waves(), VDD)
+
+
+@pytest.mark.parametrize("waves, message", [
+    (start_waves(out_high=False), "not high at the operating point"),
+    (start_waves(out_fall=0.6), "moved before the reference"),
+    (start_waves(osc_rise=None), "no OSC edge"),
+])
+def test_check_start_fails(waves, message):
+    with pytest.raises(pdmux.BenchError, match=message):
+        pdmux.check_start(waves, VDD)
+
+
+def lead_waves(pddata_delay=0.32, answered=(7.0, 8.4, 9.8)):
+    osc = [7.0, 8.4, 9.8]
+    return {"time": GRID, "v(refb)": wave([10.2 * NS]), "v(pdclk)": wave([10.5 * NS]),
+            "v(osc)": wave([edge * NS for edge in osc], [(edge + 0.7) * NS for edge in osc]),
+            "v(pddata)": wave([(edge + pddata_delay) * NS for edge in answered],
+                              [(edge + pddata_delay + 0.6) * NS for edge in answered])}
+
+
+def test_first_lead_known_answer():
+    # OSC to PDDATA 320 ps, REFB to PDCLK 300 ps, reference source to REFB 200 ps
+    assert pdmux.first_lead(lead_waves(), 10 * NS, VDD) == pytest.approx(-180 * PS, abs=0.1 * PS)
+    assert pdmux.first_lead(lead_waves(0.40), 10 * NS, VDD) == pytest.approx(-100 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("answered, message", [((), "no pddata edge"), ((7.0,), "no pddata edge"),
+                                               ((9.8,), "did not answer")])
+def test_first_lead_without_osc_side(answered, message):
+    with pytest.raises(pdmux.BenchError, match=message):
+        pdmux.first_lead(lead_waves(answered=answered), 10 * NS, VDD)
+
+
+def window_waves(arm_rises=(9.75,), arm_falls=(10.3,)):
+    return {"time": GRID, "v(sel)": wave([9.6 * NS], [10.4 * NS]), "v(refb)": wave([10.0 * NS]),
+            "v(xring.s1)": wave([8.15 * NS, 9.55 * NS], [8.6 * NS, 10.2 * NS]),
+            "v(xring.xmux.arm)": wave([edge * NS for edge in arm_rises], [edge * NS for edge in arm_falls])}
+
+
+def test_arm_times_known_answer():
+    times = pdmux.arm_times(window_waves(), 9.5 * NS, 9.8 * NS, VDD)
+    assert times["sel_open"] == pytest.approx(9.6 * NS, abs=0.05 * PS)
+    assert times["s1_rise"] == pytest.approx(9.55 * NS, abs=0.05 * PS)
+    assert times["arm"] == pytest.approx(9.75 * NS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    ((), (), "armed 0 times"),
+    ((10.05,), (10.3,), "armed 0 times"),
+    ((9.7, 9.85), (9.8, 10.3), "armed 2 times"),
+    ((9.75,), (9.9,), "gave OUT back to OSC"),
+])
+def test_arm_times_window_that_does_not_take_the_reference(rises, falls, message):
+    with pytest.raises(pdmux.BenchError, match=message):
+        pdmux.arm_times(window_waves(rises, falls), 9.5 * NS, 9.8 * NS, VDD)
+
+
+def test_least_gap_takes_least():
+    cycles = [{"refb": 10 * NS, "arm": 9.8 * NS}, {"refb": 20 * NS, "arm": 19.9 * NS}]
+    for order in (1, -1):
+        assert pdmux.least_gap(cycles[::order], "refb", "arm") == pytest.approx(100 * PS, abs=1e-16)
+    # A SEL window that opens before S1 has risen gives a negative gap
+    early = [{"sel_open": 9.5 * NS, "s1_rise": 9.55 * NS}, {"sel_open": 19.6 * NS, "s1_rise": 19.55 * NS}]
+    assert pdmux.least_gap(early, "sel_open", "s1_rise") == pytest.approx(-50 * PS, abs=1e-16)
+    with pytest.raises(pdmux.BenchError, match="no injected cycle"):
+        pdmux.least_gap([], "refb", "arm")
+    with pytest.raises(KeyError):
+        pdmux.least_gap([{"refb": 10 * NS}], "refb", "arm")
+
+
 # RING EDGE AND DAC CODE
 def test_predict_edge_known_answer():
     edges = 1 * NS + 1.4 * NS * np.arange(8)
@@ -123,6 +215,13 @@ def test_dac_code_out_of_reach(frequency):
 @pytest.mark.parametrize("frequency, band", [(700e6, 6), (820e6, 8), (600e6, 4), (730e6, 7), (650e6, 5)])
 def test_band_move(frequency, band):
     assert pdmux.band_move(6, frequency) == band
+
+
+@pytest.mark.parametrize("frequency, step, band", [(725e6, 0.055, 7), (725e6, 0.09, 6), (675e6, 0.055, 5),
+                                                   (675e6, 0.09, 6), (820e6, 0.055, 9)])
+def test_band_move_by_step(frequency, step, band):
+    # 725 MHz is 0.66 steps of 5.5 % above 700 MHz and 0.41 of 9 %
+    assert pdmux.band_move(6, frequency, step) == band
 
 
 @pytest.mark.parametrize("start, frequency", [(30, 800e6), (1, 500e6)])
@@ -427,13 +526,13 @@ def test_main_runs_the_plan_of_its_seed(tmp_path, monkeypatch, capsys, seed, pla
     run_dir = bench_environment(tmp_path, monkeypatch, seed)
     taken = []
 
-    def measure(folder, vdd, band, plan=pdmux.PLAN):
-        taken.append(plan)
+    def measure(folder, vdd, band, plan=pdmux.PLAN, step=pdmux.BAND_STEP):
+        taken.append((plan, band, step))
         values, curve = pdmux.figures(plan_cycles(plan=plan), balance=0, plan=plan)
         return values, curve, 7e8, band, 480
     monkeypatch.setattr(pdmux, "measure", measure)
     pdmux.main()
-    assert taken == [plan]
+    assert taken == [(plan, 6, 0.085)]
     assert "trim_ps = 127.000" in capsys.readouterr().out
     assert (run_dir / "dtc_curve.csv").is_file() == (plan is pdmux.PLAN)
 
