@@ -27,13 +27,18 @@ XMgp2 G OSC g1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 
 * RING EDGE TIME-OUT
 * While armed, DOSC is OSC inverted. When the ring's own edge has risen and the reference has
-* not come within about 0.2 ns, KEEP falls and the OSC side takes OUT, so OUT never waits for
-* a reference edge. In lock the reference has raised OUT by then, so the hand-over, which
+* not come within the chain's delay, KEEP falls and the OSC side takes OUT, so OUT never waits
+* for a reference edge. The chain holds a reference up to about 3 % late at N = 7, and keeps
+* OUT's longest period under 1.45 ring periods at 735 MHz at ss, 1.71 V, -40 C. In lock the reference has raised OUT by then, so the hand-over, which
 * comes before the counter closes the window, leaves OUT high.
 XMk1n k1 DOSC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMk1p k1 DOSC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMk2n KEEP k1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMk2p KEEP k1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMk2n k2 k1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMk2p k2 k1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMk3n k3 k2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMk3p k3 k2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMk4n KEEP k3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMk4p KEEP k3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMj1n j1 DINJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; DINJ loaded as DOSC
 XMj1p j1 DINJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

@@ -82,11 +82,12 @@ or SEL falls.
   with REF 5 % early it cut the ring's edge short, so that OSC never rose, the counter never
   closed the window and OUT stayed high for 4.2 ring periods.
 - While armed, the OSC dummy NAND gives OSC inverted (DOSC). Two inverters delay it into KEEP,
-  so when the ring's own edge has risen and the reference has not come within about 0.2 ns,
-  ARMB rises and the OSC side makes the edge. In lock the reference has already raised OUT
-  then, and OSC is high, so the hand-over leaves OUT high. The hand-over comes before the
-  counter closes the window: in the ring bench's runs in lock, KEEP fell 157 ps (tt) and about
-  220 ps (slow, and ss, 1.71 V, −40 °C) after OSC rose, and SEL 192 to 338 ps after it.
+  so when the ring's own edge has risen and the reference has not come within the chain's
+  delay, ARMB rises and the OSC side makes the edge. The chain holds a reference up to about
+  3 % late at N = 7 and keeps OUT's longest period under 1.45 ring periods at 735 MHz at ss,
+  1.71 V, −40 °C. In lock the reference has already raised OUT
+  then, and OSC is high, so the hand-over leaves OUT high. The hand-over can come before the
+  counter closes the window, and does not move OUT then.
 - At the close ARMB rises one gate before ARM falls, so the OSC side takes OUT over before the
   INJ side lets go and OUT does not dip. At the open ARMB falls first, while INJ and OSC are
   both low, so OUT stays low.
@@ -682,3 +683,8 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   the OUT falling edge at ss, 1.71 V, −40 °C, after the ring's own OSC edge (0.44 ns), so no
   window armed there. S1 now drives its own device in the latch's set stack, and ARM rises about
   0.2 ns before the reference in lock there.
+- With two inverters the time-out held a reference only up to about 2 % late at N = 7, and the
+  behavioural loop of the logic testbench, given that window, failed to hold an acquisition that
+  started 2.1 % fast. Four inverters (three of 0.3 µm length) hold about 3 % at tt and 5 % at
+  ss, 1.71 V, −40 °C, and keep OUT's longest period at 1.43 ring periods there (scratch window
+  runs, schematic). A longer chain gave 1.57 ring periods there.
