@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "logic_model_tt.json"
 TESTBENCH = [ROOT / "tb" / "loop_model.sv", ROOT / "tb" / "logic_bench.sv"]
-SCALARS = ("offset_ps", "t_mux_inj_ps", "dtc_lsb_ps")
+SCALARS = ("offset_ps", "t_mux_inj_ps", "t_mux_osc_ps", "dtc_lsb_ps")
 BANDS = 32
 
 

@@ -448,14 +448,13 @@ Where no code does that, it takes the code with the least worst excursion. A cor
 reach the frequency at any code is left out. ``tests/test_logic.py`` holds those lines, rebuilds the
 table and compares it with the RTL.
 
-No single band law fits the three corners. The bits 2 to 4 of the bank are lighter than binary by a
-switch time constant that grows at the slow corner, so the steps into bands 4, 8, 12 and 16 differ from
-their neighbours and move between corners (at the slow corner band 4 at the top code is even faster than
-band 3). At one code, the landings of the three corners differ by up to 5.5 % of frequency (the step up
-from band 3).
-The band ratios that the search counts can't resolve this either, because a count over 64 cycles at
-modulus 4 is good to one count in 16 N (0.9 % at N = 7, 1.6 % at N = 4), and a ratio of two counts to
-twice that, more than the whole window.
+No single band law fits the three corners. The bank's switches pass the high swing only to about a
+threshold below VDD, so the weight of the bank against the stage moves with the corner, most of all where
+the bank is small. From band 1 to band 5 a step changes the frequency by 9 to 10 % at tt, 11 to 13 % at
+fast and only 4 to 6 % at slow. At one code the landings of the three corners differ by up to 4.9 % of
+frequency (the step down from band 2). The band ratios that the search counts can't resolve this either,
+because a count over 64 cycles at modulus 4 is good to one count in 16 N (0.9 % at N = 7, 1.6 % at N = 4),
+and a ratio of two counts to twice that, more than the whole window.
 
 .. list-table::
    :header-rows: 1
@@ -465,27 +464,38 @@ twice that, more than the whole window.
      - slow
      - fast
    * - Down from band 4
-     - -0.33 %
-     - no landing (band 3 slower)
-     - +0.84 %
+     - +1.46 %
+     - -1.53 %
+     - +2.00 %
    * - Up from band 4
-     - +0.72 %
-     - -1.91 %
-     - +2.39 %
+     - -0.73 %
+     - +1.25 %
+     - -0.69 %
    * - Down from band 12
-     - +1.10 %
-     - -0.62 %
-     - +0.94 %
+     - +0.05 %
+     - +0.55 %
+     - -0.07 %
    * - Up from band 12
-     - +0.33 %
-     - -0.61 %
-     - +1.12 %
+     - +0.13 %
+     - -0.40 %
+     - +0.87 %
 
-Of the 186 landings (62 steps at three corners) 56 miss the window, all of them from band 17 down, and
-they lie within -2.5 to +3.0 % apart from the step down from band 4 at the slow corner. That is well
-inside the 7.1 % that injection pulls at N = 7, so the loop relocks without a band search. At the slow
-corner the step down from band 4 lands in band 3 at its top code, still slower, and the loop steps
-once more to band 2.
+Of the 186 landings (62 steps at three corners) 79 miss the window. They lie within -2.2 to +2.7 %, and 31
+of the 62 steps land inside it at every corner (down from bands 7 to 18 and most of 21 to 31, up from
+bands 5 to 12, 14 and 15). The worst misses, the steps from bands 0 to 6, leave rails above 720 MHz at
+every corner, outside the loop's range.
+
+What matters more is the pull-in range of the multiplexer's window, which arms only before both the
+reference and the ring's own edge and times out 0.2 ns after the own edge. A ring slower than the
+reference is injected only while its own edge lags by less than a third of a ring period less the latch
+delay (0.25 ns at its slow end) and the INJ path (133.6 ps at tt), 0.9 % at N = 7 and 4.5 % at N = 4. A
+faster ring is injected while the reference lags by at most 0.2 ns, 2 % at every N. Beyond the slow limit
+no window injects, the detector samples a ring that slips through every phase and gives no frequency
+information, so a landing there is not pulled back. Every step in service, with its rail within 5 % of
+N x 100 MHz at N = 4 to 7, lands inside that range at all three corners, from -1.02 % (up from band 18
+at slow, N = 4) to +1.08 % (down from band 19 at slow, N = 5). At N = 7 the in-service landings lie
+within -0.73 to +0.82 %, and the step up from band 4 at tt (rail 731 MHz) keeps only 0.2 % to the slow
+limit. The tt path delay stands in for the slow corner's, which is longer.
 
 Offset calibration
 ------------------
@@ -580,6 +590,8 @@ logic is 4734 cells and 42300 um² on the typical library, 741 of them flip-flop
 the search count and the band-step table from the corner lines added 428 cells and 37 flip-flops to the
 4306 cells of the RTL before them, whose figures in the same runs were +0.15, +0.99, -2.23 and +0.71 ns
 for ``clk``.
+The band-step table has since been built again from the ring lines of the present band bank, with
+other codes in the same two functions, and the logic has not been synthesised with it.
 
 Testbench
 ---------
@@ -641,9 +653,11 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
    * - Band step in service from bands 4 and 12, ring drifting slow and fast, on the ring bench's lines
        at tt, slow and fast (12 runs)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
-     - All relock within 706 cycles. The landings are those of the table in Integral path. Listed misses:
-       seven landings outside the window (step down from band 12 at tt, all four at slow, the steps up
-       at fast) and the second band step after the step down from band 4 at slow
+     - All relock within 897 cycles. The landings are those of the table in Integral path. Listed misses:
+       the six landings from band 4, down and up at every corner, outside the window, because the step
+       ratio near band 4 differs most between the corners (Integral path). The step down from band 12
+       at tt and slow, the steps up from band 12 at slow and fast and the second step after the step
+       down from band 4 at slow now pass and left the list
    * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
      - Pass, lock drops 3 cycles after the write, relock at 599.97 MHz 768 cycles later after a new
@@ -677,10 +691,14 @@ accepts. The trace line itself is unchanged.
 Limitations
 -----------
 
-* The band-step table lands within -0.5 to +1 % at every corner only from band 18 up. Below that, 56 of
-  the corner landings miss it by up to 2 %, because the band steps move between corners by more than the
-  window and the search counts are too coarse to tell them apart (see Integral path). The table is
-  built from the ring bench's schematic lines and must be built again from the extracted ring.
+* The band-step table lands within -0.5 to +1 % at every corner for 31 of the 62 steps. The other
+  steps miss it at one corner or more, 79 landings in all, by up to 1.7 % beyond it, because the band
+  steps move between corners by more than the window and the search counts are too coarse to tell them
+  apart (see Integral path). The table is built from the ring bench's schematic lines and must be built
+  again from the extracted ring.
+* The multiplexer's window pulls a slow ring in only 0.9 % at N = 7 (tt path delays, latch at its slow
+  end), so the band-step landings in service keep as little as 0.2 % on the slow side there. A fine
+  gain 0.7 times the fitted one already lands a step up beyond it in the logic testbench.
 * Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.15 times the rms
   timing noise at the detector (2.98 ps at the noise budget's 2.59 ps at tt). It settles on equal sign
   averages of the post-gate and the ordinary samples, so its result also depends on the noise of one

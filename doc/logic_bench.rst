@@ -28,10 +28,20 @@ Counter and multiplexer
   The counter of ``analog/counter.spice`` in behaviour. It counts OUT rising edges down from N to 1,
   TC is high for the last count, RSTB low sets the state to 7 and holds TC and SEL low, and the modulus
   is the logic's ``n`` taken at each reload. SEL opens at the OUT falling edge of the last count unless
-  GATE is high. While SEL is high, OUT follows REF delayed by the injection path, so the replaced edge
-  comes at the next REF rising edge plus :math:`t_{mux,inj}`, or at once if that delayed REF is already
-  high. The ring then runs on from the replaced edge. SEL closes once OSC has risen. TC is therefore
-  made by the modelled ring and is never tied to the reference.
+  GATE is high. The multiplexer follows the window rule of the ring core:
+
+  - The window arms a sixth of a ring period after that falling edge plus the latch delay, if INJ and
+    OSC are both still low at the multiplexer inputs there. INJ is REF, which reaches OUT
+    :math:`t_{mux,inj}` later, and OSC leads the ring's own edge at OUT by :math:`t_{mux,osc}`. A window
+    that does not arm leaves the cycle to the ring, which makes its edge at its own time.
+  - In an armed window a reference that reaches OUT before the own edge, or within the time-out after
+    it, replaces the edge, and the ring runs on from the replaced edge. SEL closes once OSC has risen.
+  - A reference later than that times out. The OSC side then makes the edge a fixed delay after the own
+    edge, with no injection, and the ring runs on from there.
+
+  OUT therefore never waits for a reference edge, and TC is made by the modelled ring and is never tied
+  to the reference. The model counts an OUT period longer than 1.5 ring periods (the longer of the
+  periods at its two edges) as a lost edge, which the circuit must never make.
 
 Detector and DTC pair
   The StrongARM latch samples OSC at the reference edge. Referred to OUT, the sample is taken at
@@ -47,16 +57,25 @@ Detector and DTC pair
      - Value
      - Source
    * - Band lines, 32 bands
-     - 179.3 to 1090.9 MHz, least span 26.5 %
+     - 161.2 to 1286.0 MHz, least span 23.2 %
      - ring bench at tt, ``tuning.csv``
    * - Offset :math:`\delta` at OTW = 0
-     - −3.47 ps
-     - pdmux bench at tt, ``offset_signed_ps`` (the fit file holds it with the model's sign, +3.47 ps)
+     - +5.74 ps
+     - pdmux bench at tt, ``offset_signed_ps`` (the fit file holds it with the model's sign, −5.74 ps)
    * - Injection path :math:`t_{mux,inj}`
-     - 112.8 ps
+     - 133.6 ps
      - pdmux bench at tt
+   * - OSC path :math:`t_{mux,osc}`
+     - 139.7 ps
+     - pdmux bench at tt
+   * - Arm point
+     - 1/6 of a ring period and 0.25 ns after the OUT falling edge
+     - ring core, stage delay and the arm latch's 0.1 to 0.25 ns, taken at its slow end
+   * - Time-out
+     - 0.2 ns after the own edge, edge from the OSC side 0.24 ns after it
+     - ring core, time-out of about 0.2 ns and an edge 0.2 to 0.28 ns after the own edge
    * - DTC LSB :math:`t_{LSB}`
-     - 1.125 ps
+     - 1.231 ps
      - pdmux bench at tt
    * - Detector timing noise
      - 2.5766 ps rms a decision
@@ -70,6 +89,15 @@ outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``... pdmux -
 with estimated wire loads), which are kept beside it. ``tests/cases/logic_model_tt.txt`` gives the
 command and the run. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and
 the model stops with an error if any key is missing.
+
+The arm point and the time-out are parameters of ``tb/loop_model.sv`` in ns (``ARM_STAGE_PERIODS``,
+``ARM_LATCH_NS``, ``TIMEOUT_NS``, ``TIMEOUT_EDGE_NS``), from the ring core's arm latch and time-out. The
+latch is taken at the slow end of its 0.1 to 0.25 ns, so the model injects no cycle that a slow latch
+would leave out. With the tt paths that puts the arm point 93 ps ahead of INJ in lock at 700 MHz. The
+pdmux bench at tt (``arm_ahead_ps``, the run of the parameter file) measured 186 ps, which a latch of
+0.156 ns would give. A ring is then injected from 0.9 % slow to 2 % fast at N = 7, and from 4.5 % slow
+at N = 4. Beyond the slow limit no window arms and the ring keeps its own time. Beyond the fast limit
+every window times out and holds the edge 0.24 ns, which still pulls a ring up to about 3 % fast.
 
 The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
 model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
@@ -92,7 +120,13 @@ Cases
 
 Each case is a named group of checks. A failed check prints ``FAIL case: check`` and adds one to
 ``failures``. The cold start, sweep, offset, fallback and reset-phase cases also fail on any cycle with
-an unknown output.
+an unknown output, and every case fails on a lost OUT edge in the loop model.
+
+A preset start stands for a loop in lock. No window waits for the reference, so a ring started at a
+random phase would first have to be pulled into phase by the loop itself. When the counter leaves
+reset after a preset start, the model therefore holds the ring once, by less than a reference cycle,
+so that the first window's own edge falls on its injected edge. That hold is left out of the lost-edge
+count. Cold starts get no such help.
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +153,12 @@ an unknown output.
    * - Step two from OTW two codes off (both signs), N = 7, 20 ps offset
      - A run without step two shows the two-code error (more than 1.5 ps). With step two, DBT moves,
        step two ends, lock is held and the mean replaced-cycle error over 1500 cycles is under 1.05 ps
-   * - Band step in service, down and up, at 1 and 1.3 times the fitted fine gain
+   * - Band step in service, down and up, at 1, 1.3 and 0.7 times the fitted fine gain
      - The ring drifts by 1 ppm a cycle until the DAC rails. One band step toward the rail, band and
-       DAC code on the same clock edge, relock within 1000 cycles with no band search. At the fitted
-       gain the frequency after the step lies within −0.5 to +1 % of the one before it
+       DAC code on the same clock edge, relock within 1000 cycles with no band search, no lost OUT
+       edge. At the fitted gain the frequency after the step lies within −0.5 to +1 % of the one before
+       it. The case line gives the windows that timed out or were left to the ring, the lost edges and
+       the longest OUT period
    * - NDIV from 7 to 6 in lock (register write)
      - Lock dropped within 130 cycles, one band search with GATE high, locked and calibrated at N = 6
        within 2000 cycles, ring at 600 MHz ±0.5 %
@@ -161,15 +197,97 @@ repeated figure line, or a count of ``FAIL`` lines that differs from ``failures`
 files. It also runs the model alone on known answers (``tests/cases/loop_model_check.sv``, noiseless):
 750 MHz at modulus 4 gives 187 TC edges in 1 us, a ring 1 % fast or slow under injection gives exactly
 100 TC edges and a replaced-cycle error of +99.01 or −101.01 ps with the detector early or late in every
-cycle, and a 20 ps offset reads late until 30 codes of reference-side DTC turn it early. The reset test
+cycle, and a 20 ps offset reads late until 30 codes of reference-side DTC turn it early. A second
+module, written by the test, checks the window rule at N = 7: a ring 1 % slow is injected in all 100
+windows, a ring 2.5 % fast (reference 244 ps after the own edge) times out in all 100 with the detector
+early and a longest OUT period of 1.172 ring periods (0.24 ns on 1.394 ns), and a ring 3 % slow is
+injected in at most 5 windows and makes 94 to 97 TC edges in 1 us. OUT edges 1, 1.4 and 1.6 ring periods
+apart count one lost edge. The reset test
 is run on a stand-in of ``jarim_ctrl`` (``tests/cases/logic_reset_stub.sv``), which must give 0, and
 with one output made unknown one clock in 256, which must give 80.
 
 Results
 -------
 
-With the detector noise at 2.5766 ps, ``signoff sim signoff/jarim.toml logic --corner tt`` on the
-working tree (RTL with the behavioural loop, tt fit) reported ``failures = 2``, ``reset_unknowns = 0``
+With the window rule in the loop model, the ring and detector fit of commit 06c55ea and the detector
+noise at 2.5766 ps, ``python3 benches/logic.py`` and ``signoff sim signoff/jarim.toml logic --corner tt``
+on the working tree (RTL with the behavioural loop, tt fit) both reported ``failures = 9`` and
+``reset_unknowns = 0``, in 34.4 and 34.2 s of CPU. No case lost an OUT edge, and the longest OUT period
+of the band-step cases was 1.173 ring periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Case
+     - Runs failed
+     - Result
+   * - Cold start, N = 4 to 7
+     - 0 of 4
+     - Locked 776 to 840 and calibrated 1311 to 1587 cycles after the reset release
+   * - Ring speed sweep
+     - 1 of 44
+     - At 1.35 and N = 6 acquisition started 2.1 % fast, beyond the time-out, drifted to about 4 % fast
+       and never calibrated (four failed checks, see Findings). The other 43 calibrated 1254 to 1562
+       cycles after the release, OTW within two codes
+   * - TC asynchronous
+     - 0 of 12
+     - Nearest band kept in every run, search over after 452 to 455 cycles
+   * - Offset beyond the trim
+     - 0 of 1
+     - Locked in fallback 2159 cycles after the release
+   * - Offsets ±5, ±20, ±45 ps
+     - 1 of 12
+     - At −20 ps and N = 4 step one froze OTW at −19 against −16 (DBT −86), the step-one miss of Findings.
+       The others end within two codes
+   * - Step two, OTW two codes off
+     - 0 of 2
+     - −2.26 ps without step two and 0.06 ps with it (DBT 80) for +2 codes, 2.79 and −0.11 ps (DBT −89)
+       for −2 codes
+   * - Band step, fitted fine gain
+     - 0 of 2
+     - Down +0.86 %, up −0.25 %, both relock in 320 cycles
+   * - Band step, 1.3 times the fine gain
+     - 0 of 2
+     - Down −0.49 %, up +2.21 % with 3 windows timed out, both relock in 320 cycles
+   * - Band step, 0.7 times the fine gain
+     - 1 of 2
+     - Down +2.98 % relocks in 384 cycles after 19 windows timed out. Up −2.79 % lands beyond the
+       window's slow limit and is never pulled back. The DAC walks to zero, the band steps again to 8
+       and a band search follows (three failed checks, see Findings)
+   * - NDIV change
+     - 0 of 1
+     - Lock dropped 4 cycles after the write, calibrated at 599.93 MHz 1614 cycles after it
+   * - Frequency step, DBT set
+     - 1 of 2
+     - +1 %: lock falls after 66 cycles, relock after 322. −1 %: the ring is not injected and lock does
+       not fall within 400 cycles (see Findings)
+   * - Wrong frequency, alternating detector
+     - 0 of 2
+     - No lock from reset, preset lock dropped and not taken again
+   * - Reset release phases
+     - 0 of 40
+     - Start codes and preset lock kept at every phase
+   * - Reset test
+     - 0
+     - No unknown output
+
+Step one left OTW two codes off in 4 of the 60 runs that calibrate and three codes off in one. The two
+sweep misses of the run below (1.15 times at N = 4 and 1.35 times at N = 5) end at the offset here,
+because the new fit moves every draw near the balance.
+
+Three scratch runs of the same tree with one window parameter changed, built by hand in Icarus, show
+how much the failures hang on the figures within their ranges:
+
+- Arm latch at 0.156 ns, where the arm point lies 186 ps ahead of INJ as in the pdmux bench: 8 failures.
+  The −1 % frequency step is injected and drops lock. The rest fail as above.
+- Time-out edge at 0.28 ns (with the detector figures of commit a35c6fa and the new band lines): the
+  1.35 times N = 6 sweep run calibrates. At 0.2 ns two more sweep runs fail to calibrate or lock (1.45 times at N = 6, 1.05 times
+  at N = 7).
+
+Before the window rule, with the ring and detector of commit a35c6fa and the detector noise at
+2.5766 ps, ``signoff sim signoff/jarim.toml logic --corner tt`` on the working tree (RTL with the
+behavioural loop, tt fit) reported ``failures = 2``, ``reset_unknowns = 0``
 and ``cpu_s = 30.6``. Both misses are sweep runs in which step one freezes OTW outside the two-code
 check: at 1.15 times the ring speed and N = 4 at −6 against −3 (DBT −62), and at 1.35 times and N = 5
 at −7 against −3 (DBT −93), as in Findings. The offset runs end within two codes (+45 ps at N = 7 at 40
@@ -253,22 +371,50 @@ step one moves OTW away from the offset. On a copy of the tree of the Results ru
 that calibrate (4 cold starts, 44 sweep runs, 12 offset runs and the NDIV change) ends locked and
 calibrated, and OTW reaches its end in 56 of them. The row still fails without the patch, because the
 sweep run at 1.35 times the ring speed and N = 5 fails (see Findings), so the fault check of ``signoff
-run`` can't pass until it does.
+run`` can't pass until it does. With the window rule the row also fails on the window cases of Results.
 
 Findings
 --------
 
+A ring outside the window's pull-in range gives the loop no frequency information (open).
+  The multiplexer now injects only a reference that comes between the arm point and the time-out. At
+  N = 7 and 700 MHz that holds a ring from 0.9 % slow to 2 % fast (tt paths, latch at its slow end).
+  Beyond the fast limit every window times out and the OSC side makes the edge 0.24 ns late, which
+  still pulls a ring up to about 3 % fast. Beyond the slow limit no window arms, the ring slips through
+  every phase of the reference and the detector gives as many early as late signs. With the old window,
+  which held OUT for the reference, the pull-in range was half a ring period in N periods, 7.1 % at
+  N = 7. Three cases of the Results run fall outside:
+
+  - The band step up at 0.7 times the fine gain lands 2.79 % slow. The DAC walks to zero instead of up,
+    the band steps again and a band search follows.
+  - The −1 % frequency step with DBT = −48 leaves a ring that no window injects. Its TC count stays
+    within 63 to 65 a window and its signs balance, so lock does not fall. A scratch run of the same case
+    continued for 4000 cycles: the ring wandered between 685 and 693 MHz, 5 to 9 windows in 400 injected,
+    and lock was taken and dropped again.
+  - At 1.35 times the ring speed and N = 6, acquisition starts from the search count on the fast side,
+    here 2.1 % fast. It was not held and drifted to about 4 % fast, where lock rose on balanced signs
+    and fell on the TC count three times.
+
+  The band-step landings in service stay inside the range at all three corners (Control logic,
+  Integral path), with as little as 0.2 % to spare on the slow side at N = 7. The start code of acquisition and the
+  loss-of-lock test were designed for the old range, and the loop has no frequency detector outside the
+  band search.
+
+A preset start at a random ring phase loses its lock (bench set-up changed).
+  Before the bench held the ring into phase at a preset start, the first run with the window rule lost
+  the preset lock in all 40 reset-phase runs. In a scratch trace of one (release at 0 ns, detector
+  figures of commit a35c6fa) the window was left to the ring in every cycle, lock fell at cycle 55 and
+  rose again at cycle 380. The frequency-step cases lost their DBT on the way and no longer dropped lock
+  on the step, and step two started from a loop that had re-acquired. On the chip a preset start, where
+  an integration uses one, would do the same unless the counter leaves reset in phase.
+
 Band step lands outside the measured overlap (closed at the tt fit, open at the corners).
   This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` followed
-  a nominal band law with a 24.5 % span, and on the tt band lines the step down from band 4 landed 4.8 %
-  slow and the step up 1.9 % fast. At 1.3 times the fine gain the step down landed 7.7 % slow, beyond the
-  7.1 % that injection pulls at N = 7, and never relocked. The table is now built from the ring bench's
-  band lines at tt, slow and fast (Control logic, Integral path), and both steps land inside the window at
-  the fitted gain and relock at 1.3 times it. At the corners the window is not met everywhere. The band
-  steps move between corners by more than the window, so no single table meets it below band 18, and the
-  search counts resolve only 0.9 to 1.6 % of frequency, too coarse to pick the right landing. Apart from
-  the step down from band 4 at the slow corner, where band 3 is the slower band and the loop steps once
-  more, the worst landing is within 3 % of the frequency, well inside the pull range.
+  a nominal band law with a 24.5 % span and missed the tt band lines by up to 4.8 %. The table is now
+  built from the ring bench's band lines at tt, slow and fast (Control logic, Integral path). On the
+  lines of the present band bank both steps land inside the window at the fitted gain. At the corners 79
+  of the 186 landings miss it, by up to 1.7 %, mostly from bands below 7 whose rails lie above
+  720 MHz.
 
 Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
   At 0.65 of the tt ring speed, N = 7, band 0 is the fastest band and runs 634.9 MHz at mid-scale, 9.3 %
@@ -289,6 +435,8 @@ Step one ends three or four codes from the offset in sweep runs (open).
   The seeds are fixed and the draws scale with the figure, so a new figure flips other signs near the
   balance and moves the miss to another run.
   At 2.5766 ps a second sweep run misses too: at 1.15 times and N = 4 OTW ends at −6 against −3.
+  With the window rule and the fit of commit 06c55ea both sweep runs end at the offset, and the miss
+  moves to the offset run at −20 ps and N = 4, at −19 against −16 (DBT −86).
 
   Step two takes up part of the remainder. A scratch run of the 61 runs that calibrate (a copy of
   ``tb/logic_bench.sv`` that also takes the mean replaced-cycle error over the 1500 cycles after each cold
@@ -360,9 +508,11 @@ Limitations
 - The ring is a straight line per band between the two DAC ends that the ring bench measures. DAC
   nonlinearity and supply or temperature drift are absent.
 - Only tt is fitted. The ring speed sweep stands in for the other corners.
-- The parameter file comes from the ring and detector benches at commit a35c6fa. The ring's DAC
-  current and the DTC have changed since, so the file must be written again from the new bench
-  outputs once they are committed.
+- The parameter file comes from the ring and detector benches on the schematic at commit 06c55ea. The
+  window's arm point and time-out are the ring core's figures, not fitted, and the latch is taken at
+  the slow end of its range in a tt model.
+- A preset start begins with the ring held into phase, so the bench does not test how the loop takes a
+  preset lock from a random phase.
 - The DTC pair is linear at the fitted mean LSB. The per-code curve of the detector bench is not used.
 - Reset release is checked in zero-delay RTL simulation. A release inside a flip-flop's recovery window
   can't split the flops here, so the synchroniser's benefit shows only as known outputs and start codes.

@@ -204,6 +204,10 @@ module logic_bench;
     band_before = band;
     dac_before = dac;
     otw_before = otw;
+    model.lost_edges = 0;
+    model.longest_period = 0.0;
+    model.timeouts = 0;
+    model.unarmed_windows = 0;
   endtask
 
   always @(posedge sel)
@@ -406,6 +410,7 @@ module logic_bench;
     model.ring_jitter_ps = RING_JITTER_PS;
     model.pd_noise_ps = PD_NOISE_PS;
     model.force_alternate = 1'b0;
+    model.start_in_lock = 1'b0;
     model.seed = case_seed;
     model.start_phase = 0.37;
   endtask
@@ -422,6 +427,7 @@ module logic_bench;
     otw_start = 8'(otw_code);
     dbt_start = 8'(dbt_code);
     cal_state_preset = state;
+    model.start_in_lock = 1'b1;
   endtask
 
   task automatic start(input real release_phase);
@@ -462,6 +468,7 @@ module logic_bench;
     check(otw - target <= 2 && target - otw <= 2, "OTW within two codes of the offset");
     check(otw_high < 127 && otw_low > -127, "OTW never at its end");
     check(unknown_cycles == 0, "no unknown output");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // BAND SEARCH WITH TC ASYNCHRONOUS
@@ -486,6 +493,7 @@ module logic_bench;
     check(band_after_search >= 0 && band_distance(band_after_search, target_mhz(divide)) <=
           band_distance(best, target_mhz(divide)) + slack, "band search keeps the nearest band");
     check(search_gate_low == 0 && search_injections == 0, "GATE high throughout the band search");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // OFFSET BEYOND THE TRIM
@@ -510,6 +518,7 @@ module logic_bench;
     check(return_largest_move <= 8 && return_closest_moves >= 20, "OTW returns through moves and hold-offs");
     check(gates_in_fallback == 0 && searches_after_fallback == 0, "no gating or search in fallback");
     check(unknown_cycles == 0, "no unknown output");
+    check(model.lost_edges == 0, "no lost output edge");
 
     write_register(4'd0, 16'h0007);
     run_cycles(3);
@@ -534,6 +543,7 @@ module logic_bench;
     model.error_count = 0;
     run_cycles(1500);
     without_step = model.error_sum / model.error_count;
+    check(model.lost_edges == 0, "no lost output edge without step two");
 
     setup($sformatf("step two, OTW %0d codes off", off_codes), divide, 20.0, case_seed);
     preset_loop(divide, 20.0, target + off_codes, 0, 2'd1);
@@ -550,13 +560,14 @@ module logic_bench;
     check(taken > 0 && dbt != 0, "step two ends and moves DBT");
     check(with_step < 1.05 && with_step > -1.05, "error under 1.05 ps after step two");
     check(lock && falls_after_lock == 0, "lock held through step two");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // BAND STEP IN SERVICE
   // The ring drifts slowly enough for the tracking gain to follow until the
   // DAC reaches a rail. At the fitted fine gain the new band must start at
-  // the frequency it left. At 1.3 times that gain no table can, and the loop
-  // must still take the new band over.
+  // the frequency it left. At 0.7 and 1.3 times that gain no table can, and
+  // the loop must still take the new band over.
   task automatic band_step_case(input logic slowing, input real fine, input integer case_seed);
     integer i;
     integer relock;
@@ -571,6 +582,7 @@ module logic_bench;
     preset_en = 1'b1;
     band_preset = 5'(b);
     cal_state_preset = 2'd2;
+    model.start_in_lock = 1'b1;
     model.speed = 1.0;
     model.speed = mhz / model.line_mhz(b, slowing ? 1012.0 : 11.0);
     code_preset = code_at(b, mhz);
@@ -587,14 +599,16 @@ module logic_bench;
         relock = i;
     end
     run_cycles(1500);
-    $display("case %s: band %0d to %0d, steps %0d, frequency jump %0.3f %% (first cycle %0.3f %%), relock after %0d cycles, searches %0d, lock %0d",
-             case_name, b, band, band_steps, 100.0 * band_step_jump, 100.0 * band_step_transient, relock, search_runs, lock);
+    $display("case %s: band %0d to %0d, steps %0d, frequency jump %0.3f %% (first cycle %0.3f %%), relock after %0d cycles, searches %0d, lock %0d, windows timed out %0d, left to the ring %0d, lost edges %0d, longest OUT period %0.3f ring periods",
+             case_name, b, band, band_steps, 100.0 * band_step_jump, 100.0 * band_step_transient, relock, search_runs, lock,
+             model.timeouts, model.unarmed_windows, model.lost_edges, model.longest_period);
     check(band_steps == 1 && band == (slowing ? b - 1 : b + 1), "one band step toward the rail");
     check(!band_step_split, "band and DAC code change on the same edge");
     if (fine == 1.0)
       check(band_step_jump > -0.005 && band_step_jump < 0.01, "frequency kept within -0.5 to +1 % across the step");
     check(relock >= 0 && relock < 1000 && search_runs == 0, "relock within 1000 cycles without a band search");
     check(lock, "locked at the end");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // NDIV CHANGE IN LOCK
@@ -626,6 +640,7 @@ module logic_bench;
     check(search_gate_low == 0 && search_injections == 0, "GATE high throughout the band search");
     check(taken > 0 && n == 3'd6 && lock && cal_done, "locked and calibrated at N 6");
     check(model.frequency_mhz > 597.0 && model.frequency_mhz < 603.0, "ring at 600 MHz");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // FREQUENCY STEP WITH DBT SET
@@ -657,6 +672,7 @@ module logic_bench;
              case_name, dbt_code, 100.0 * step, fall, relock);
     check(fall >= 0 && fall <= 200, "lock falls within 200 cycles of the step");
     check(relock >= 0, "relock after the step");
+    check(model.lost_edges == 0, "no lost output edge");
   endtask
 
   // WRONG FREQUENCY, ALTERNATING SIGNS
@@ -670,6 +686,7 @@ module logic_bench;
     run_cycles(4000);
     $display("case %s: lock rises %0d, dac %0d, band %0d, TC edges %0d", case_name, lock_rises, dac, band, model.tc_edges);
     check(lock_rises == 0, "no lock on a ring 10 % slow");
+    check(model.lost_edges == 0, "no lost output edge from reset");
 
     setup("false lock from preset", 7, 0.0, 910);
     preset_loop(7, 0.0, 0, 0, 2'd2);
@@ -680,6 +697,7 @@ module logic_bench;
     $display("case %s: lock falls %0d, lock rises after the fall %0d, lock %0d", case_name, lock_falls, rises_after_fall,
              lock);
     check(lock_falls >= 1 && !lock && rises_after_fall == 0, "preset lock dropped and not taken again");
+    check(model.lost_edges == 0, "no lost output edge from the preset");
   endtask
 
   // RESET RELEASE AT EVERY PHASE
@@ -710,10 +728,11 @@ module logic_bench;
         bad_start = bad_start + 1;
         $display("case %s: release %0.2f ns after REF: start codes lost", case_name, phase);
       end
-      if (!(lock && band == b && band_steps == 0 && search_runs == 0 && lock_falls == 0 && unknown_cycles == 0)) begin
+      if (!(lock && band == b && band_steps == 0 && search_runs == 0 && lock_falls == 0 && unknown_cycles == 0 &&
+            model.lost_edges == 0)) begin
         bad_run = bad_run + 1;
-        $display("case %s: release %0.2f ns after REF: lock %0d falls %0d band %0d (preset %0d) searches %0d unknown %0d",
-                 case_name, phase, lock, lock_falls, band, b, search_runs, unknown_cycles);
+        $display("case %s: release %0.2f ns after REF: lock %0d falls %0d band %0d (preset %0d) searches %0d unknown %0d lost edges %0d",
+                 case_name, phase, lock, lock_falls, band, b, search_runs, unknown_cycles, model.lost_edges);
       end
     end
     $display("case %s: 40 phases, start codes lost in %0d, loop disturbed in %0d", case_name, bad_start, bad_run);
@@ -749,9 +768,11 @@ module logic_bench;
       $fatal(1, "logic_bench: no +params=FILE");
     model.read_parameters(parameters);
     fitted = -model.fit_offset_ps;
-    $display("model: offset %0.2f ps, DTC LSB %0.3f ps, t_mux_inj %0.1f ps, band 0 %0.1f to %0.1f MHz, band 31 %0.1f to %0.1f MHz",
-             fitted, model.dtc_lsb_ps, model.t_mux_inj_ps, model.band_low_mhz[0], model.band_high_mhz[0],
-             model.band_low_mhz[31], model.band_high_mhz[31]);
+    $display("model: offset %0.2f ps, DTC LSB %0.3f ps, t_mux_inj %0.1f ps, t_mux_osc %0.1f ps, band 0 %0.1f to %0.1f MHz, band 31 %0.1f to %0.1f MHz",
+             fitted, model.dtc_lsb_ps, model.t_mux_inj_ps, model.t_mux_osc_ps, model.band_low_mhz[0],
+             model.band_high_mhz[0], model.band_low_mhz[31], model.band_high_mhz[31]);
+    $display("window: arms %0.3f ring periods and %0.2f ns after the OUT falling edge, times out %0.2f ns after the own edge, edge %0.2f ns after it",
+             model.ARM_STAGE_PERIODS, model.ARM_LATCH_NS, model.TIMEOUT_NS, model.TIMEOUT_EDGE_NS);
 
     for (divide = 4; divide <= 7; divide++)
       cold_start($sformatf("cold start N%0d", divide), divide, fitted, 1.0, 10 + divide);
@@ -784,6 +805,8 @@ module logic_bench;
     band_step_case(1'b0, 1.0, 701);
     band_step_case(1'b1, 1.3, 702);
     band_step_case(1'b0, 1.3, 703);
+    band_step_case(1'b1, 0.7, 704);
+    band_step_case(1'b0, 0.7, 705);
     ndiv_case();
     frequency_step_case(48, 0.01, 800);
     frequency_step_case(-48, -0.01, 801);

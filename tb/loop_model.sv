@@ -21,6 +21,7 @@ module loop_model (
   real band_high_mhz [0:31];
   real fit_offset_ps;           // model convention, positive is a late own edge
   real t_mux_inj_ps;
+  real t_mux_osc_ps;
   real dtc_lsb_ps;
   logic parameters_read = 1'b0;
 
@@ -34,7 +35,7 @@ module loop_model (
     real        value;
     logic [0:31] low_seen;
     logic [0:31] high_seen;
-    logic [2:0] scalars_seen;
+    logic [3:0] scalars_seen;
     low_seen = '0;
     high_seen = '0;
     scalars_seen = '0;
@@ -55,6 +56,9 @@ module loop_model (
       end else if (name == "dtc_lsb_ps") begin
         dtc_lsb_ps = value;
         scalars_seen[2] = 1'b1;
+      end else if (name == "t_mux_osc_ps") begin
+        t_mux_osc_ps = value;
+        scalars_seen[3] = 1'b1;
       end else if ($sscanf(name, "band_low_mhz_%d", index) == 1 && index >= 0 && index < 32) begin
         band_low_mhz[index] = value;
         low_seen[index] = 1'b1;
@@ -68,10 +72,23 @@ module loop_model (
     $fclose(fd);
     if (!(&low_seen) || !(&high_seen) || !(&scalars_seen))
       $fatal(1, "loop_model: %s lacks a key (bands %b %b, scalars %b)", path, low_seen, high_seen, scalars_seen);
-    if (dtc_lsb_ps <= 0.0 || t_mux_inj_ps <= 0.0)
-      $fatal(1, "loop_model: DTC LSB or multiplexer delay not positive in %s", path);
+    if (dtc_lsb_ps <= 0.0 || t_mux_inj_ps <= 0.0 || t_mux_osc_ps <= 0.0)
+      $fatal(1, "loop_model: DTC LSB or a multiplexer delay not positive in %s", path);
     parameters_read = 1'b1;
   endtask
+
+  // WINDOW RULE
+  // The ring core's arm latch and time-out, from the ring bench's window runs
+  // at tt on the schematic (b415b83): ARM 217 ps ahead of the reference in
+  // lock at 733 MHz, a reference 2 % late at N = 7 still injected and 5 % not,
+  // and the time-out edge 0.4 ns after the ring's own edge. The window arms a
+  // sixth of a ring period after the OUT falling edge that opens it, plus the
+  // latch delay, if INJ and OSC are both low then.
+  parameter real ARM_STAGE_PERIODS = 1.0 / 6.0;
+  parameter real ARM_LATCH_NS      = 0.11;
+  parameter real TIMEOUT_NS        = 0.35;
+  parameter real TIMEOUT_EDGE_NS   = 0.40;
+  parameter real LOST_EDGE_PERIODS = 1.5;
 
   // CASE SETTINGS
   // Written by the testbench before each case.
@@ -83,6 +100,7 @@ module loop_model (
   real    ring_jitter_ps;       // rms, each ring period
   real    pd_noise_ps;          // rms, each detector decision
   logic   force_alternate;      // detector output toggles every decision
+  logic   start_in_lock = 1'b0; // preset lock: first window's own edge on its injected edge
   integer seed;
 
   // RING FREQUENCY
@@ -129,21 +147,18 @@ module loop_model (
     end
   end
 
-  // Reference level behind the injection path.
-  function automatic logic injected_high(input real time_ns);
-    real delayed;
-    delayed = time_ns - t_mux_inj_ps / 1000.0;
-    if (delayed < 10.0)
+  // Reference at the multiplexer's INJ input, which reaches OUT after the
+  // injection path delay.
+  function automatic logic reference_high(input real time_ns);
+    if (time_ns < 10.0)
       return 1'b0;
-    return (delayed - 10.0 * $floor(delayed / 10.0)) < 5.0;
+    return (time_ns - 10.0 * $floor(time_ns / 10.0)) < 5.0;
   endfunction
 
-  function automatic real next_injected_rise(input real time_ns);
-    real delayed;
-    delayed = time_ns - t_mux_inj_ps / 1000.0;
-    if (delayed < 10.0)
-      return 10.0 + t_mux_inj_ps / 1000.0;
-    return 10.0 * ($floor(delayed / 10.0) + 1.0) + t_mux_inj_ps / 1000.0;
+  function automatic real next_reference_rise(input real time_ns);
+    if (time_ns < 10.0)
+      return 10.0;
+    return 10.0 * ($floor(time_ns / 10.0) + 1.0);
   endfunction
 
   // RING, MULTIPLEXER AND COUNTER
@@ -153,15 +168,23 @@ module loop_model (
   real    period;               // ns
   real    t_rise;               // next own rising edge
   real    t_fall;               // next own falling edge
+  real    t_arm;                // window arms, or is left to the ring
   real    t_replace;            // replaced edge while SEL is high
+  real    t_timeout;            // OSC side takes OUT after the time-out
   real    t_late_osc;           // own edge still due after an early replaced edge
   real    t_retune;
   real    t_own;                // own edge of the window
+  real    t_last_out;
+  real    period_last_out;
   logic   rise_due;
   logic   fall_due;
+  logic   arm_due;
   logic   replace_due;
+  logic   timeout_due;
   logic   late_osc_due;
+  logic   armed;
   logic   own_seen;
+  logic   out_seen;
   integer state;
   logic   last;
   logic   window_gated;         // no replacement at the last count end
@@ -172,6 +195,10 @@ module loop_model (
   // Monitors read by the testbench
   integer out_edges;
   integer replacements;
+  integer timeouts;             // armed windows that the OSC side closed
+  integer unarmed_windows;      // windows left to the ring
+  integer lost_edges;           // OUT periods over LOST_EDGE_PERIODS ring periods
+  real    longest_period;       // longest OUT period, in ring periods
   integer tc_edges;
   real    error_ps;             // replaced-cycle error, positive for a long replaced cycle
   logic   error_post_gate;
@@ -185,7 +212,20 @@ module loop_model (
 
   task automatic count_edge();
     logic last_next;
+    real  out_period;
     out_edges = out_edges + 1;
+    // A band or code change between the edges may shorten the period, so
+    // the longer of the two periods is the measure.
+    if (out_seen) begin
+      out_period = ($realtime - t_last_out) / (period > period_last_out ? period : period_last_out);
+      if (out_period > longest_period)
+        longest_period = out_period;
+      if (out_period > LOST_EDGE_PERIODS)
+        lost_edges = lost_edges + 1;
+    end
+    out_seen = 1'b1;
+    t_last_out = $realtime;
+    period_last_out = period;
     if (!cnt_rstb)
       return;
     last_next = (state == 2);
@@ -233,9 +273,13 @@ module loop_model (
     window_gated = 1'b0;
     rise_due = 1'b0;
     fall_due = 1'b0;
+    arm_due = 1'b0;
     replace_due = 1'b0;
+    timeout_due = 1'b0;
     late_osc_due = 1'b0;
+    armed = 1'b0;
     own_seen = 1'b0;
+    out_seen = 1'b0;
     starting = 1'b1;
     t_retune = 10.0 * $floor($realtime / 10.0) + 5.001;
     if (t_retune <= $realtime)
@@ -243,19 +287,40 @@ module loop_model (
   endtask
 
 
+  // A preset start stands for a loop in lock. No window waits for the
+  // reference, so when the counter leaves reset the ring is held once, by
+  // less than a reference cycle, until the first window's own edge (the
+  // seventh edge from reset) falls on its injected edge. That hold is no
+  // OUT period of the loop and is left out of the lost-edge count.
+  always @(posedge cnt_rstb) begin
+    real own;
+    real shift;
+    if (start_in_lock && rise_due && !starting) begin
+      own = t_rise + 6.0 * period;
+      shift = 10.0 * $ceil((own - t_mux_inj_ps / 1000.0) / 10.0) + t_mux_inj_ps / 1000.0 - own;
+      t_rise = t_rise + shift;
+      if (fall_due)
+        t_fall = t_fall + shift;
+      out_seen = 1'b0;
+    end
+  end
+
   always @(negedge cnt_rstb) begin
     state = 7;
     last = 1'b0;
     tc = 1'b0;
     if (sel) begin
       sel = 1'b0;
+      arm_due = 1'b0;
       replace_due = 1'b0;
+      timeout_due = 1'b0;
       late_osc_due = 1'b0;
-      if (own_seen) begin
+      if (armed && own_seen) begin
         t_rise = $realtime + 0.001;
         rise_due = 1'b1;
         osc = 1'b0;
       end
+      armed = 1'b0;
     end
   end
 
@@ -264,6 +329,10 @@ module loop_model (
     integer kind;
     out_edges = 0;
     replacements = 0;
+    timeouts = 0;
+    unarmed_windows = 0;
+    lost_edges = 0;
+    longest_period = 0.0;
     tc_edges = 0;
     error_ps = 0.0;
     error_post_gate = 1'b0;
@@ -292,6 +361,14 @@ module loop_model (
         next = t_late_osc;
         kind = 4;
       end
+      if (arm_due && t_arm < next) begin
+        next = t_arm;
+        kind = 5;
+      end
+      if (timeout_due && t_timeout < next) begin
+        next = t_timeout;
+        kind = 6;
+      end
 
       if (next > $realtime)
         #(next - $realtime);
@@ -306,14 +383,24 @@ module loop_model (
             t_retune = t_retune + 10.0;
           end
 
-          // Own rising edge: through the multiplexer unless SEL is high
+          // Own rising edge: held by an armed window until the reference or
+          // the time-out, else through the OSC side
           1: begin
             osc = 1'b1;
             rise_due = 1'b0;
-            if (sel) begin
+            if (sel && armed) begin
               t_own = $realtime;
               own_seen = 1'b1;
+              if (replace_due && t_replace > $realtime + TIMEOUT_NS) begin
+                replace_due = 1'b0;
+                t_timeout = $realtime + TIMEOUT_EDGE_NS;
+                timeout_due = 1'b1;
+              end
             end else begin
+              if (sel) begin
+                sel = 1'b0;
+                arm_due = 1'b0;
+              end
               count_edge();
               t_fall = $realtime + 0.5 * period;
               fall_due = 1'b1;
@@ -331,9 +418,10 @@ module loop_model (
                 window_gated = 1'b1;
               end else begin
                 sel = 1'b1;
+                armed = 1'b0;
                 own_seen = 1'b0;
-                replace_due = 1'b1;
-                t_replace = injected_high($realtime) ? $realtime + 0.02 : next_injected_rise($realtime);
+                t_arm = $realtime + ARM_STAGE_PERIODS * period + ARM_LATCH_NS;
+                arm_due = 1'b1;
               end
             end
           end
@@ -352,6 +440,7 @@ module loop_model (
               error_sum = error_sum + error_ps;
             end
             count_edge();
+            armed = 1'b0;
             if (own_seen) begin
               sel = 1'b0;
             end else begin
@@ -369,6 +458,32 @@ module loop_model (
             late_osc_due = 1'b0;
             osc = 1'b1;
             sel = 1'b0;
+          end
+
+          // Arm point: INJ and OSC low at the multiplexer inputs, each ahead
+          // of OUT by its path delay
+          5: begin
+            arm_due = 1'b0;
+            if (!reference_high($realtime) && t_rise - t_mux_osc_ps / 1000.0 > $realtime) begin
+              armed = 1'b1;
+              t_replace = next_reference_rise($realtime) + t_mux_inj_ps / 1000.0;
+              replace_due = 1'b1;
+            end else begin
+              unarmed_windows = unarmed_windows + 1;
+            end
+          end
+
+          // Time-out: the OSC side makes the edge, with no injection
+          6: begin
+            timeout_due = 1'b0;
+            timeouts = timeouts + 1;
+            sel = 1'b0;
+            armed = 1'b0;
+            count_edge();
+            t_fall = $realtime + 0.5 * period;
+            fall_due = 1'b1;
+            t_rise = $realtime + period + jitter_ns();
+            rise_due = 1'b1;
           end
         endcase
       end

@@ -98,6 +98,7 @@ def parameter_file(tmp_path, **changes):
         "band_high_mhz": [1000.0 - 25 * band for band in range(32)],
         "offset_ps": 3.47,
         "t_mux_inj_ps": 112.8,
+        "t_mux_osc_ps": 121.7,
         "dtc_lsb_ps": 1.13,
     }
     params.update(changes)
@@ -109,7 +110,7 @@ def parameter_file(tmp_path, **changes):
 def test_parameters_written_for_the_model(tmp_path):
     lines = logic.model_parameters(parameter_file(tmp_path)).splitlines()
     values = dict(line.split() for line in lines)
-    assert len(lines) == 67
+    assert len(lines) == 68
     assert float(values["band_low_mhz_0"]) == 800.0
     assert float(values["band_high_mhz_31"]) == 225.0
     assert float(values["offset_ps"]) == 3.47
@@ -143,7 +144,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_committed_parameters_read():
-    assert logic.model_parameters(logic.PARAMETERS).count("\n") == 67
+    assert logic.model_parameters(logic.PARAMETERS).count("\n") == 68
 
 
 # BENCH NOISE
@@ -193,7 +194,7 @@ def test_reset_test_counts_an_unknown_output(tmp_path):
 # 1 ps and the injection path 100 ps.
 def model_check_output(tmp_path):
     params = {"band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
-              "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "dtc_lsb_ps": 1.0}
+              "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "t_mux_osc_ps": 100.0, "dtc_lsb_ps": 1.0}
     (tmp_path / "params.json").write_text(json.dumps(params))
     (tmp_path / "params.txt").write_text(logic.model_parameters(tmp_path / "params.json"))
     sources = [str(logic.TESTBENCH[0]), str(ROOT / "tests" / "cases" / "loop_model_check.sv")]
@@ -219,3 +220,136 @@ def test_loop_model_known_answers(tmp_path):
     # A positive offset reads late until the reference-side DTC delays the sample past it
     assert figures["offset_error_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["offset_early"] == 0 and figures["trimmed_early"] == 100
+
+
+# WINDOW RULE KNOWN ANSWERS
+# At N = 7 on the same parameters, with the window arming a sixth of a ring period and 0.25 ns after the
+# OUT falling edge and timing out 0.2 ns after the own edge. A ring 1 % slow makes its own edge 101 ps
+# late, inside the 141 ps by which the window arms ahead of it at 693 MHz, and every window injects.
+# At 2.5 % fast the reference comes 244 ps after the own edge and every window times out, with the OUT
+# edge 0.24 ns late. At 3 % slow the own edge is 309 ps late, no window arms right after an injection,
+# and the ring keeps its own frequency between rare injections.
+WINDOW_CHECK = """
+`timescale 1ns/1fs
+module window_check;
+  logic clk, reference, tc, pd_q, sel, gate, cnt_rstb;
+  logic idle_reference, idle_tc, idle_pd_q, idle_sel;
+  logic [4:0] band;
+  logic [9:0] dac;
+  logic [6:0] dtc_ref, dtc_osc;
+  logic [2:0] n;
+  integer tc_start, replaced_start, timeouts_start, early;
+
+  assign clk = ~reference;
+  loop_model model (.*);
+  loop_model idle (.clk, .band, .dac, .dtc_ref, .dtc_osc, .gate, .n, .cnt_rstb, .reference(idle_reference),
+                   .tc(idle_tc), .pd_q(idle_pd_q), .sel(idle_sel));
+
+  task automatic measure(input string name, input real mhz);
+    model.pinned_mhz = mhz;
+    repeat (30) @(posedge clk);
+    tc_start = model.tc_edges;
+    replaced_start = model.replacements;
+    timeouts_start = model.timeouts;
+    model.lost_edges = 0;
+    model.longest_period = 0.0;
+    early = 0;
+    repeat (100) begin
+      @(posedge clk);
+      early = early + pd_q;
+    end
+    $display("%s_tc = %0d", name, model.tc_edges - tc_start);
+    $display("%s_replaced = %0d", name, model.replacements - replaced_start);
+    $display("%s_timeouts = %0d", name, model.timeouts - timeouts_start);
+    $display("%s_early = %0d", name, early);
+    $display("%s_lost = %0d", name, model.lost_edges);
+    $display("%s_longest = %0.4f", name, model.longest_period);
+  endtask
+
+  initial begin
+    string parameters;
+    void'($value$plusargs("params=%s", parameters));
+    model.read_parameters(parameters);
+    model.offset_ps = 0.0;
+    model.speed = 1.0;
+    model.fine_scale = 1.0;
+    model.drift = 1.0;
+    model.pinned_mhz = 693.0;
+    model.ring_jitter_ps = 0.0;
+    model.pd_noise_ps = 0.0;
+    model.force_alternate = 1'b0;
+    model.seed = 1;
+    model.start_phase = 0.3;
+    band = 5'd0;
+    dac = 10'd767;
+    dtc_ref = 7'd0;
+    dtc_osc = 7'd0;
+    gate = 1'b1;
+    n = 3'd7;
+    cnt_rstb = 1'b0;
+    model.restart_request = 1'b1;
+    repeat (3) @(posedge clk);
+    cnt_rstb = 1'b1;
+    repeat (10) @(posedge clk);
+    gate = 1'b0;
+    repeat (100) @(posedge clk);
+    measure("inside", 693.0);
+    measure("timeout", 742.0);
+    measure("unarmed", 672.0);
+
+    // OUT edges 1, 1.4 and 1.6 ring periods apart on a model that never runs
+    idle.period = 1.0;
+    idle.out_seen = 1'b0;
+    idle.lost_edges = 0;
+    idle.longest_period = 0.0;
+    idle.count_edge();
+    #1.0 idle.count_edge();
+    #1.4 idle.count_edge();
+    #1.6 idle.count_edge();
+    $display("counted_lost = %0d", idle.lost_edges);
+    $display("counted_longest = %0.4f", idle.longest_period);
+    $display("window_check end");
+    $finish;
+  end
+endmodule
+"""
+
+
+def window_check_output(tmp_path):
+    params = {"band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
+              "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "t_mux_osc_ps": 100.0, "dtc_lsb_ps": 1.0}
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    (tmp_path / "params.txt").write_text(logic.model_parameters(tmp_path / "params.json"))
+    (tmp_path / "window_check.sv").write_text(WINDOW_CHECK)
+    sources = [str(logic.TESTBENCH[0]), str(tmp_path / "window_check.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "check"), "-s", "window_check"] + sources,
+                   check=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "check"), f"+params={tmp_path / 'params.txt'}"],
+                            check=True, capture_output=True, text=True).stdout
+    assert "window_check end" in output
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_window_rule_known_answers(tmp_path):
+    figures = window_check_output(tmp_path)
+    # Inside the arm point: every window injects, TC at the reference rate
+    assert figures["inside_replaced"] == 100 and figures["inside_timeouts"] == 0
+    assert figures["inside_tc"] == 100 and figures["inside_early"] == 0
+    # Beyond the time-out, 6 % fast: the ring slips, so a reference lands inside the time-out only now and
+    # then; most windows time out, and the OSC side makes their edge 0.40 ns after the own edge, so the
+    # longest OUT period is 1 + 0.40 ns / 1.3477 ns
+    assert figures["timeout_replaced"] <= 5 and figures["timeout_timeouts"] >= 70
+    assert figures["timeout_longest"] == pytest.approx(1 + 0.40 * 0.742, abs=1e-3)
+    # Beyond the arm point: rare injections, TC near the ring's own 96 a microsecond, never the reference's 100
+    assert figures["unarmed_replaced"] <= 5
+    assert 94 <= figures["unarmed_tc"] <= 97
+    # OUT never waits for the reference
+    assert figures["inside_lost"] == figures["timeout_lost"] == figures["unarmed_lost"] == 0
+    assert max(figures["inside_longest"], figures["timeout_longest"], figures["unarmed_longest"]) < 1.3
+
+
+def test_lost_edge_count_known_answer(tmp_path):
+    figures = window_check_output(tmp_path)
+    assert figures["counted_lost"] == 1
+    assert figures["counted_longest"] == pytest.approx(1.6, abs=1e-6)
