@@ -688,3 +688,9 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   started 2.1 % fast. Four inverters (three of 0.3 µm length) hold about 3 % at tt and 5 % at
   ss, 1.71 V, −40 °C, and keep OUT's longest period at 1.43 ring periods there (scratch window
   runs, schematic). A longer chain gave 1.57 ring periods there.
+- With 0.42 µm devices in the latch's failed-set pull-up, a reference that rose while the latch
+  was setting at ss, 1.71 V, −40 °C, REF 2 % early, left ARMB half-way down and ARM low, so
+  neither side drove OUT and the time-out, which needs ARM high, never came. ARMB took 1.35 ns
+  to recover and OUT had a period of 1.80 ring periods, which the ring bench counted as a
+  missing edge (``ring_top`` at b415b83, schematic). With 1.5 µm devices the same deck's longest
+  period is 1.13 ring periods.
