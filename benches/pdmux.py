@@ -28,7 +28,8 @@ DAC_SPAN = 0.5
 RING_EXPONENT = 0.7
 
 # The multiplexer's window holds the ring still only while INJ is high, so REF is high at the
-# operating point and its fall at START starts the ring through INJ.
+# operating point and its fall at START starts the ring through INJ. The arm latch has two
+# states there, so the operating point starts it armed.
 START = 1e-9
 SEL_FALL = 0.45e-9  # after START, after OUT falls and before OSC first rises
 REF_PERIOD = 10e-9
@@ -499,6 +500,7 @@ def netlist(vdd, band, dac_code, plan=PLAN):
         "Xq_p q_load q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
         "Cw_q q 0 2f",
         "Cw_qb qb 0 2f",
+        f".ic v(xring.xmux.arm)={vdd} v(xring.xmux.armb)=0",
         ".options method=trap klu",
         ".end",
     ]

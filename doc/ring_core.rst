@@ -171,13 +171,12 @@ top level adds its own ICTRL and SEL wires.
 Measured figures
 ----------------
 
-The tt, slow and fast figures are from the ``ring`` bench in the clean-clone run at d8464f0,
-on the schematic with estimated wire loads, with the DAC at 200 to 300 µA at tt. The real
-bias, DAC, counter, osc-side DTC and output buffer (150 fF) sit around the ring core. The ss,
-1.71 V, −40 °C column comes from an earlier run of the same bench (``signoff sim
-signoff/jarim.toml ring --corner slow --at temp=-40``), before the multiplexer's arm latch
-and the present DAC cells, because sign-off now runs only the fastest setting there
-(``ring_top``, 775.66 MHz at d8464f0).
+The tt, slow and fast figures are from ``signoff sim signoff/jarim.toml ring --corner CORNER`` at
+12ac957, on the schematic with estimated wire loads. The real bias, DAC, counter, osc-side DTC
+and output buffer (150 fF) sit around the ring core. The ss, 1.71 V, −40 °C column is the
+``ring_top`` bench of the same commit, which runs bands 0 and 1 at code 1023 and the window runs.
+At ff, 1.71 V, 125 °C the ``ring_bottom`` bench of that commit gives 291.0 MHz for band 31 at
+code 0, against 415.9 MHz on the first bank.
 
 .. list-table::
    :header-rows: 1
@@ -187,89 +186,99 @@ and the present DAC cells, because sign-off now runs only the fastest setting th
      - tt
      - slow
      - fast
-     - slow, −40 °C
+     - ss, 1.71 V, −40 °C
    * - Lowest frequency, band 31 at code 0 (MHz)
-     - 213.7
-     - 178.0
-     - 279.1
-     - 102.9
+     - 161.1
+     - 230.7
+     - 177.4
+     - 
    * - Highest frequency, band 0 at code 1023 (MHz)
-     - 1234.5
-     - 1101.6
-     - 1412.5
-     - 775.2
+     - 1279.1
+     - 1115.7
+     - 1485.2
+     - 813.2
    * - Least overlap of adjacent bands (%)
-     - 58.5
-     - 45.7
-     - 68.5
-     - 51.0
-   * - Least fine span over the bands (%)
-     - 24.9
-     - 20.7
-     - 27.4
-     - 29.2
-   * - Largest band step, band 0 to 1 at code 0 (%)
-     - 10.9
-     - 12.3
-     - 9.0
-     - 15.0
+     - 65.8
+     - 77.3
+     - 62.0
+     - 
+   * - Least fine span over the bands, band 0 (%)
+     - 23.3
+     - 18.8
+     - 25.9
+     - 
+   * - Largest band step at code 0 (%)
+     - 10.3 (2 to 3)
+     - 5.9 (5 to 6)
+     - 12.1 (2 to 3)
+     - 
    * - Lowest mean ICTRL, code 1023 (V)
      - 1.030
      - 0.966
      - 1.124
      - 0.839
-   * - Multiplexer delay INJ to rising OUT (ps)
-     - 105.3
-     - 135.0
-     - 84.1
-     - 136.4
-   * - Multiplexer delay OSC to rising OUT (ps)
-     - 105.3
-     - 135.1
-     - 84.1
-     - 136.4
-   * - Select window open margin, N = 7 (ps)
-     - 384.0
-     - 327.8
-     - 412.6
-     - 254.8
-   * - Select window close margin, N = 7 (ps)
-     - 460.7
-     - 397.3
-     - 506.1
-     - 343.5
-   * - Band and code of the window run
-     - 7, 1023
-     - 2, 0
-     - 11, 1023
-     - 0, 1023
-   * - Ring core supply near 700 MHz, with the ICTRL current (mW)
-     - 0.852
-     - 1.095
-     - 1.319
-     - 0.698
-   * - Band and code of the power figure
+   * - Band and code of the window runs
      - 4, 0
-     - 6, 1023
-     - 12, 1023
+     - 10, 1023
+     - 8, 1023
      - 1, 1023
+   * - Missing OUT edges, REF 2 and 5 % early and late
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Open margin, REF less ARM in lock (ps)
+     - 199.5
+     - 101.9
+     - 256.6
+     - 92.8
+   * - Close margin, OSC fall less ARM fall (ps)
+     - 285.8
+     - 166.6
+     - 318.3
+     - 210.8
+   * - Multiplexer delay INJ to rising OUT, window switching (ps)
+     - 130.6
+     - 164.0
+     - 107.6
+     - 170.4
+   * - Multiplexer delay OSC to rising OUT, same run (ps)
+     - 137.4
+     - 189.7
+     - 95.7
+     - 180.5
+   * - Ring core supply near 700 MHz, with the ICTRL current (mW)
+     - 1.688
+     - 1.593
+     - 1.406
+     - 
+   * - Band and code of the power figure
+     - 8, 1023
+     - 11, 1023
+     - 5, 0
+     - 
    * - Bench CPU time, ``cpu_s`` (s)
-     - 877
-     - 893
-     - 1159
-     - 1152
+     - 380
+     - 411
+     - 477
+     - 149
 
-The band steps shrink to about 2.8 % toward band 31. The tuning curves at tt are in
+The band steps shrink to 3 to 4 % toward band 31. The tuning curves at tt are in
 ``doc/ring_tuning_tt.png`` (``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of
 the tt run above). The bench runs only the two DAC ends, so each band is drawn as a straight
 line between them.
 
 .. image:: ring_tuning_tt.png
 
-At ss, 1.71 V and −40 °C band 0 reaches 775.7 MHz, 5.5 % above the 735 MHz row
-(``band_high_cold``). The schematic's slow-corner top of 1101.6 MHz leaves room for a drawn
-ring at 0.8 of the schematic, but the cold case does not (620 MHz), so the layout will need
-either more current or less capacitance at band 0 there.
+The fine span at slow is 18.8 % at band 0, where the steps are at most 5.9 %, so from
+mid-scale a band still reaches a target that sits half a step away with a 1.6 % count error and
+2 % of drift. Every band's fine span is larger than its step to the next at every corner.
+
+Against 735 MHz, band 0 has 10.6 % to spare at ss, 1.71 V, −40 °C and band 31 runs 23 % under
+380 MHz at ff, 1.71 V, 125 °C. The schematic already carries the estimated wire loads above, so
+a drawn ring at 0.9 of this schematic keeps the top, and extraction only lowers the bottom. An
+extracted bare ring at 0.45 to 0.8 of its bare schematic would not, which the layout must check
+on the extraction (``drawn_band_high``).
 
 The CPU times were taken on a shared machine with eight to twelve ngspice sessions running,
 and are far above the 6 minutes a corner that the sign-off run aims at. With the real DAC in
