@@ -47,9 +47,7 @@ Xdut vddc 0 clk osc rstb n0 n1 n2 gate sel tc counter
 * The ring's own multiplexer loads SEL. Its reference input switches with CLK, as it does at
 * the replaced edge, and its ring input is OSC ahead of the counter's ammeter.
 Xbinj clkin 0 0 vdd vdd inj sky130_fd_sc_hd__buf_2
-Xds1n s1 clkd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage output
-Xds1p s1 clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmux vdd 0 inj sel oscd s1 muxout ring_core_mux
+Xmux vdd 0 inj sel oscd muxout ring_core_mux
 Cw_sel sel 0 3f $ top-level wire
 Cw_muxout muxout 0 3f
 Xbtc tc 0 0 vdd vdd tcbuf sky130_fd_sc_hd__buf_2

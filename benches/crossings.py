@@ -44,18 +44,17 @@ class Case:
     res: str  # high, low or nom
     cap: str
     band: int  # first band of the detector bench
-    step: float  # band step near 700 MHz there
     about: str
 
 
 # The detector bench moves its band and DAC code once toward 700 MHz from its first band,
 # which it keeps per sign-off corner. Each case starts at the band nearest 700 MHz at mid-scale
-# in runs of its own ring at code 512, with the band step near there.
+# in runs of its own ring at code 512.
 CASES = (
-    Case("ss_cold", "ss", 1.71, -40, "high", "high", 0, 0.10, "ss, 1.71 V, -40 C"),
-    Case("ff_hot_low", "ff", 1.71, 125, "low", "low", 14, 0.06, "ff, 1.71 V, 125 C"),
-    Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, 0.04, "ss, 1.71 V, 125 C, res and cap low"),
-    Case("ff_rc_high", "ff", 1.89, -40, "high", "high", 3, 0.15, "ff, 1.89 V, -40 C, res and cap high"),
+    Case("ss_cold", "ss", 1.71, -40, "high", "high", 0, "ss, 1.71 V, -40 C"),
+    Case("ff_hot_low", "ff", 1.71, 125, "low", "low", 14, "ff, 1.71 V, 125 C"),
+    Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, "ss, 1.71 V, 125 C, res and cap low"),
+    Case("ff_rc_high", "ff", 1.89, -40, "high", "high", 3, "ff, 1.89 V, -40 C, res and cap high"),
 )
 
 # Plain decks, each with the figures it must print and the measures that may fail. The
@@ -244,7 +243,7 @@ def ring_round(folder, vdd, log, plan, prefix):
 
 def ring_bench(folder, vdd, log):
     """Bands 0, 1 and 31 at both DAC codes, then the bands either side of 735 MHz, then the
-    ring bench's select-window runs at the one nearest.
+    injected select-window run at the one nearest.
 
     Bands 0 and 1 hold the largest band step, so their overlap is the one most at risk."""
     target = ring.TARGET_MHZ * 1e6
@@ -263,12 +262,13 @@ def ring_bench(folder, vdd, log):
         log.write(f"band {key[0]} code {key[1]}: {table[key] / 1e6:.2f} MHz, ICTRL {ictrl[key]:.3f} V\n")
 
     band, code = nearest(table, target)
-    window = ring.window_runs(folder, vdd, log, band, code, table[(band, code)])
+    ring.ngspice(folder, "window.sp", ring.window_deck(vdd, band, code, table[(band, code)]), log)
+    opened, closed = ring.window_margins(*ring.load(folder / "window.txt", 4).T, ring.THRESHOLD * vdd)
     spans = {edge: table[(edge, 1023)] / table[(edge, 0)] - 1 for edge in (0, 31)}
     return {"fmax_mhz": table[(0, 1023)] / 1e6, "fmin_mhz": table[(31, 0)] / 1e6,
             "overlap_01_pct": ring.overlap_pct({edge: (table[(edge, 0)], table[(edge, 1023)]) for edge in (0, 1)}),
             "span_0_pct": 100 * spans[0], "span_31_pct": 100 * spans[31],
-            **{name: window[name] for name in ring.WINDOW_FIGURES},
+            "open_margin_ps": opened * 1e12, "close_margin_ps": closed * 1e12,
             "window_mhz": table[(band, code)] / 1e6, "window_band": band, "window_code": code,
             "ictrl_min_v": min(ictrl.values())}
 
@@ -313,7 +313,7 @@ def run_pdmux(case, folder):
         shutil.copyfile(top / name, folder / name)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        values, curve, frequency, band, code = pdmux.measure(folder, case.vdd, case.band, step=case.step)
+        values, curve, frequency, band, code = pdmux.measure(folder, case.vdd, case.band)
     except pdmux.BenchError as error:
         raise CrossingError(f"pdmux at {case.name}: {error}; see {folder / 'pdmux.log'}") from None
     end = resource.getrusage(resource.RUSAGE_CHILDREN)

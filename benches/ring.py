@@ -21,24 +21,13 @@ SETTLE_CYCLES = 3
 SETTLING_LONGEST = 3.0  # a run still moving is repeated once, three times as long
 STEPS_PER_CYCLE = 52
 MIN_STEPS_PER_CYCLE = 50
+WINDOW_REF_CYCLES = 4
 FIRST_PERIOD = 0.6e-9
-BOTTOM_PERIOD = 2.5e-9  # first estimate for band 31 at code 0 alone, a lower bound
+BOTTOM_PERIOD = 3.0e-9  # first guess for band 31 at code 0; a run too short is repeated with its own period
 EDGE = 80e-12
 RESET = 0.3e-9
 START = 0.5e-9  # first OUT rise from the operating point, at most
 DTC_CODE = 64  # mid-scale; its input replica does not depend on the code
-
-# Select-window runs at N = 7: the reference period is (1 + error) * 7 own periods.
-WINDOW_SESSIONS = ((0.0, -0.05, 0.05), (-0.02, 0.02))
-OFFSET_REF_CYCLES = 10
-LOCK_REF_CYCLES = 4
-WINDOWS_MEASURED = 3  # the last armed windows of the run at error 0
-HELD_PERIODS = 1.5  # an OUT period longer than this many own periods is a missing edge
-OWN_RISES = SETTLE_CYCLES + 2 * NDIV + 1
-OWN_LONGEST = 1.1  # the INJ-high run's length allows its period this far above the sweep's
-INJ_HIGH_AT = 0.1e-9  # inside the reset, so that the INJ-high run also times the INJ buffer
-WINDOW_NODES = "v(inj_src) v(INJ) v(SEL) v(OSC) v(OUT) v(xring.xmux.arm) v(xring.xmux.keep)"
-WINDOW_FIGURES = ("missing_edges", "open_margin_ps", "close_margin_ps", "mux_inj_ps", "mux_osc_ps", "ref_out_max_ps")
 
 BLOCKS = ("ring_core", "counter", "dac", "bias", "outbuf", "dtc")
 
@@ -113,156 +102,35 @@ def overlap_pct(table):
     return worst
 
 
-def own_edges(time, sel, osc, out, level):
-    """OSC rise of the ring's own edge in every complete select window.
+def window_margins(time, inj, sel, osc, out, level):
+    """Select-window margins of the last complete window, in seconds.
 
-    Each window must pass exactly one OUT rise, the edge that the reference replaces in the
-    loop, and the OSC rise before it must come inside the window. A window still open at the
-    end of the run is left out.
+    open = reference rise minus SEL rise, close = the OSC fall that follows the replaced
+    edge minus SEL fall. Either is negative when the window comes late. A window counts
+    only if it passes one OUT rise and the reference is high at that edge.
     """
     sel_rise = crossings(time, sel, level, True)
     sel_fall = crossings(time, sel, level, False)
-    osc_rise = crossings(time, osc, level, True)
+    inj_rise = crossings(time, inj, level, True)
+    inj_fall = crossings(time, inj, level, False)
+    osc_fall = crossings(time, osc, level, False)
     out_rise = crossings(time, out, level, True)
-    edges = []
-    for start in sel_rise:
+    for start in sel_rise[::-1]:
         stops = sel_fall[sel_fall > start]
         if stops.size == 0:
-            break
-        inside = out_rise[(out_rise > start) & (out_rise <= stops[0])]
-        if inside.size != 1:
-            raise ValueError(f"the window at {start * 1e9:.3f} ns passes {inside.size} OUT rises, not one")
-        before = osc_rise[(osc_rise > start) & (osc_rise < inside[0])]
-        if before.size == 0:
-            raise ValueError(f"no OSC rise inside the window at {start * 1e9:.3f} ns before its OUT rise")
-        edges.append(before[-1])
-    return np.array(edges)
-
-
-def free_run(time, source, inj, sel, osc, out, arm, level):
-    """Own period, own replaced edges (OSC rises) and the INJ buffer's delay, in s.
-
-    The run holds INJ high from one rise of its source on. The period is taken over the last
-    counter period, which must match the one before it.
-    """
-    if crossings(time, arm, level).size:
-        raise ValueError("the window armed with INJ held high")
-    rises = crossings(time, out, level)
-    if rises.size < OWN_RISES:
-        raise ValueError(f"only {rises.size} OUT rises with INJ held high, need {OWN_RISES}")
-    f, _, _ = frequency(time, out, level, cycles=NDIV, skip=rises.size - NDIV - 1)
-    edges = own_edges(time, sel, osc, out, level)
-    if edges.size == 0:
-        raise ValueError("no complete select window with INJ held high")
-    driven = crossings(time, source, level)
-    buffered = crossings(time, inj, level)
-    if driven.size != 1 or buffered.size != 1 or crossings(time, inj, level, False).size:
-        raise ValueError("INJ must rise once and stay high in the INJ-high run")
-    delay = buffered[0] - driven[0]
-    if not 0 < delay < 0.5 / f:
-        raise ValueError(f"INJ buffer delay of {delay * 1e12:.1f} ps is out of range")
-    return 1 / f, edges, delay
-
-
-def missing_edges(time, out, level, start, limit):
-    """Number of OUT periods longer than limit from the last OUT rise before start on.
-
-    OUT held at the end of the run counts as one more such period.
-    """
-    time = np.asarray(time, dtype=float)
-    if not limit > 0 or not time[0] < start < time[-1]:
-        raise ValueError("the first reference edge or the limit lies outside the run")
-    rises = crossings(time, out, level)
-    before = rises[rises <= start]
-    if before.size == 0:
-        raise ValueError("OUT never rose before the first reference edge")
-    periods = np.diff(np.append(rises[rises >= before[-1]], time[-1]))
-    return int(np.count_nonzero(periods > limit))
-
-
-def armed_windows(time, inj, osc, out, arm, level):
-    """Every window that armed, as (ARM rise, ARM fall, INJ rise, OUT rise, OSC fall).
-
-    A window took the reference when INJ rose while ARM was high and OUT rose after that
-    before ARM fell; the OSC fall is the first after that OUT rise. A window that timed out
-    has nan in the last three places. A window without its ARM fall or its OSC fall by the end
-    of the run is left out, with any that follow.
-    """
-    arm_rise = crossings(time, arm, level, True)
-    arm_fall = crossings(time, arm, level, False)
-    inj_rise = crossings(time, inj, level, True)
-    out_rise = crossings(time, out, level, True)
-    osc_fall = crossings(time, osc, level, False)
-    windows = []
-    for start in arm_rise:
-        stops = arm_fall[arm_fall > start]
-        if stops.size == 0:
-            break
-        stop = stops[0]
-        refs = inj_rise[(inj_rise > start) & (inj_rise < stop)]
-        edges = out_rise[(out_rise > refs[0]) & (out_rise <= stop)] if refs.size else refs
-        if edges.size == 0:
-            windows.append((start, stop, np.nan, np.nan, np.nan))
             continue
-        after = osc_fall[osc_fall > edges[0]]
-        if after.size == 0:
-            break
-        windows.append((start, stop, refs[0], edges[0], after[0]))
-    return windows
-
-
-def window_margins(time, inj, osc, out, arm, level, count=WINDOWS_MEASURED):
-    """Select-window timing of a locked run, in s.
-
-    Over the last `count` windows that armed: open is the reference rise minus the ARM rise,
-    close the OSC fall after the replaced edge minus the ARM fall, both the smallest, and
-    inj is the mean INJ-to-OUT delay at the replaced edges. osc is the mean delay from OSC to
-    OUT at the other OUT rises between those windows. ref_out_max is the largest INJ-to-OUT
-    delay at any replaced edge of the run.
-    """
-    windows = armed_windows(time, inj, osc, out, arm, level)
-    if not windows:
-        raise ValueError("no window armed")
-    last = np.array(windows[-count:])
-    late = last[np.isnan(last[:, 2])]
-    if late.size:
-        raise ValueError(f"the window armed at {late[0, 0] * 1e9:.3f} ns timed out before the reference")
-    replaced = np.array([window for window in windows if not np.isnan(window[2])])
-
-    out_rise = crossings(time, out, level, True)
-    osc_rise = crossings(time, osc, level, True)
-    others = out_rise[(out_rise > last[0, 0]) & (out_rise < last[-1, 1]) & ~np.isin(out_rise, last[:, 3])]
-    if others.size == 0:
-        raise ValueError("no OUT rise of the ring's own between the measured windows")
-    sources = np.array([osc_rise[osc_rise < edge][-1] if np.any(osc_rise < edge) else np.nan for edge in others])
-    delays = others - sources
-    half = np.median(np.diff(out_rise)) / 2
-    if not np.all((delays > 0) & (delays < half)):
-        raise ValueError("an OUT rise between the windows has no OSC rise within half a period before it")
-    return {"open": np.min(last[:, 2] - last[:, 0]), "close": np.min(last[:, 4] - last[:, 1]),
-            "inj": np.mean(last[:, 3] - last[:, 2]), "osc": np.mean(delays),
-            "ref_out_max": np.max(replaced[:, 3] - replaced[:, 2])}
-
-
-def closed_by_keep(time, sel, arm, keep, level):
-    """Number of armed windows in which KEEP fell before both SEL and ARM."""
-    sel_fall = crossings(time, sel, level, False)
-    arm_fall = crossings(time, arm, level, False)
-    keep_fall = crossings(time, keep, level, False)
-    count = 0
-    for start in crossings(time, arm, level, True):
-        stops = arm_fall[arm_fall > start]
-        keeps = keep_fall[keep_fall > start]
-        closes = sel_fall[sel_fall > start]
-        if stops.size and keeps.size and keeps[0] < stops[0] and (closes.size == 0 or keeps[0] < closes[0]):
-            count += 1
-    return count
-
-
-def steps_short(time, start, stop, period):
-    """True when the run took fewer than MIN_STEPS_PER_CYCLE time points a period in (start, stop]."""
-    points = np.count_nonzero((time > start) & (time <= stop))
-    return points < MIN_STEPS_PER_CYCLE * (stop - start) / period
+        stop = stops[0]
+        replaced = out_rise[(out_rise > start) & (out_rise <= stop)]
+        if replaced.size != 1:
+            continue
+        edge = replaced[0]
+        refs = inj_rise[inj_rise <= edge]
+        ends = inj_fall[inj_fall <= edge]
+        after = osc_fall[osc_fall > edge]
+        if refs.size == 0 or (ends.size and ends[-1] > refs[-1]) or after.size == 0:
+            continue
+        return refs[-1] - start, after[0] - stop
+    raise ValueError("no complete injected window found")
 
 
 # DECKS
@@ -285,18 +153,8 @@ def tied(value, width):
     return " ".join(f"TIE_{'HIGH' if bit else 'LOW'}" for bit in bits(value, width))
 
 
-def reference_pulse(vdd, delay, period, stop):
-    """Vinj's pulse: first rise at delay, or INJ held high from delay on when period is None."""
-    if period is None:
-        return f"0 {vdd} {delay} {EDGE} {EDGE} {2 * stop} {4 * stop}"
-    return f"0 {vdd} {delay} {EDGE} {EDGE} {period / 2 - EDGE} {period}"
-
-
-def deck_body(vdd, band, code, gate, divide, reference=None):
-    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band.
-
-    reference is the pulse of the INJ source, or None for INJ tied low.
-    """
+def deck_body(vdd, band, code, gate, divide, inj_period=None):
+    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band."""
     lines = [f"Vring vddr 0 {vdd}", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
 
     # DRIVERS
@@ -305,14 +163,15 @@ def deck_body(vdd, band, code, gate, divide, reference=None):
     lines += driver("high", "TIE_HIGH", vdd, 1) + driver("low", "TIE_LOW", vdd, 0)
     for k, level in enumerate(bits(band, 5)):
         lines += driver(f"b{k}", f"B{k}", vdd, level)
-    if reference is not None:
-        lines += [f"Vinj inj_src 0 pulse({reference})",
+    if inj_period is not None:
+        high = inj_period / 2 - EDGE
+        lines += [f"Vinj inj_src 0 pulse(0 {vdd} {inj_period / 2} {EDGE} {EDGE} {high} {inj_period})",
                   "Xdrv_inj inj_src 0 0 vddl vddl INJ sky130_fd_sc_hd__buf_2"]
     lines += [f"Vrstb rstb_src 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {vdd})",
               "Xdrv_rstb rstb_src 0 0 vddl vddl RSTB sky130_fd_sc_hd__buf_2"]
 
     # RING AND FINE TUNING
-    lines += [f"Xring vddr 0 {'TIE_LOW' if reference is None else 'INJ'} SEL B0 B1 B2 B3 B4 ICTRL OSC OUT ring_core",
+    lines += [f"Xring vddr 0 {'TIE_LOW' if inj_period is None else 'INJ'} SEL B0 B1 B2 B3 B4 ICTRL OSC OUT ring_core",
               "Xbias vdda 0 NBIAS PBIAS bias",
               f"Xdac vdda 0 NBIAS {tied(code, 10)} ICTRL dac",
               "Cw_ictrl ICTRL 0 5f"]
@@ -378,22 +237,50 @@ def sweep_deck(vdd, code, runs, prefix):
     return "\n".join(lines) + "\n"
 
 
-def window_deck(vdd, band, code, step, runs, prefix):
-    """One session of select-window runs at N = 7 and GATE low, one transient for each run.
-
-    runs holds (delay, period, stop) of the reference source, as reference_pulse takes them.
-    Every run starts from the same operating point and reset and takes the same step.
-    """
-    # Bypass moved the window figures by under 2 ps at ss, 1.71 V, -40 C and saved a fifth of
-    # the window runs' CPU time.
+def window_deck(vdd, band, code, f_ring):
+    """Injected run at N = 7 with the reference at the ring's own frequency / N."""
+    period = NDIV / f_ring
+    stop = RESET + WINDOW_REF_CYCLES * period
+    step = 1 / f_ring / STEPS_PER_CYCLE
     lines = ["* ring select window", ".include header.spice", ".include cells.spice",
-             ".options method=trap klu bypass=1"]
-    lines += deck_body(vdd, band, code, gate=0, divide=NDIV, reference=reference_pulse(vdd, *runs[0]))
-    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale"]
-    for index, (delay, period, stop) in enumerate(runs):
-        lines += [f"alter @Vinj[pulse] = [ {reference_pulse(vdd, delay, period, stop)} ]",
-                  f"tran {step} {stop} 0 {step}",
-                  f"wrdata {prefix}{index:02d}.txt {WINDOW_NODES}"]
+             ".options method=trap klu"]
+    lines += deck_body(vdd, band, code, gate=0, divide=NDIV, inj_period=period)
+    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"tran {step} {stop} 0 {step}",
+              "wrdata window.txt v(INJ) v(SEL) v(OSC) v(OUT)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mux_deck(vdd):
+    """Both multiplexer paths, each driven by a buf_2 and loaded like OUT in the ring.
+
+    The next stage runs with its starve devices fully on, which leaves its input load.
+    """
+    lines = ["* multiplexer paths", ".include header.spice", ".include cells.spice",
+             ".options method=trap", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}",
+             f"Vsrc src 0 pulse(0 {vdd} 0.5n {EDGE} {EDGE} 1.5n 3.2n)", "Vlow low 0 0"]
+    for path, select in (("inj", 1), ("osc", 0)):
+        driven, held = ("INJ", "OSC") if path == "inj" else ("OSC", "INJ")
+        lines += [f"Vsel_{path} sel_{path} 0 {select * vdd}",
+                  f"Xsel_{path} sel_{path} 0 0 vddl vddl SEL_{path} sky130_fd_sc_hd__buf_2",
+                  f"Xin_{path} src 0 0 vddl vddl {driven}_{path} sky130_fd_sc_hd__buf_2",
+                  f"Xheld_{path} low 0 0 vddl vddl {held}_{path} sky130_fd_sc_hd__buf_2",
+                  f"Xmux_{path} vdda 0 INJ_{path} SEL_{path} OSC_{path} OUT_{path} ring_core_mux",
+                  f"Xnext_{path} vdda 0 OUT_{path} 0 vdda 0 0 0 0 0 S1_{path} ring_core_stage",
+                  f"Cw_out_{path} OUT_{path} 0 3f",
+                  f"Xcounter_{path} vdda 0 OUT_{path} low low low low low low "
+                  f"SEL_LOAD_{path} TC_{path} counter",
+                  f"Xoutbuf_{path} vdda 0 OUT_{path} CLKOUT_{path} outbuf",
+                  f"Cspine_{path} CLKOUT_{path} 0 150f"]
+    half = THRESHOLD * vdd
+    lines += [".control", "tran 2p 3n"]
+    for path in ("inj", "osc"):
+        node = path.upper()
+        lines += [f"meas tran rise_{path} trig v({node}_{path}) val={half} rise=1 "
+                  f"targ v(OUT_{path}) val={half} rise=1",
+                  f"meas tran fall_{path} trig v({node}_{path}) val={half} fall=1 "
+                  f"targ v(OUT_{path}) val={half} fall=1",
+                  f"echo mux_{path}_rise = $&rise_{path}",
+                  f"echo mux_{path}_fall = $&fall_{path}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -416,6 +303,11 @@ def ngspice_all(folder, decks, log):
 
 def ngspice(folder, name, text, log):
     return ngspice_all(folder, [(name, text)], log)[0]
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
 
 
 def load(path, columns):
@@ -476,11 +368,6 @@ def write_tuning(path, table):
 
 # BENCH
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -540,147 +427,88 @@ def sweep_runs(folder, vdd, log, runs, decks):
     return table, power, ictrl
 
 
-def settings(folder, vdd, log, code, runs, name):
-    """A few bands at one DAC code in one session, as the sweep runs them; a run that missed
-    its period estimate is repeated once. Frequency, power and ICTRL by band."""
-    ngspice_all(folder, [(f"{name}.sp", sweep_deck(vdd, code, runs, f"{name}_"))], log)
-    table, power, ictrl, repeat = measure(folder, runs, vdd, f"{name}_")
+def fastest_setting(folder, vdd, log):
+    """Band 0 at full DAC code alone, in one session, as the sweep's first run makes it."""
+    runs = [(0, 1.0, 2.5, None)]
+    ngspice_all(folder, [("top.sp", sweep_deck(vdd, CODES[-1], runs, "top_"))], log)
+    found, watts, volts, repeat = measure(folder, runs, vdd, "top_")
     if repeat:
-        log.write(f"repeating bands {[run[0] for run in repeat]} with their own period\n")
-        ngspice_all(folder, [(f"{name}_again.sp", sweep_deck(vdd, code, repeat, f"{name}_again_"))], log)
-        found, watts, volts, still = measure(folder, repeat, vdd, f"{name}_again_")
+        log.write("repeating band 0 with its own period\n")
+        ngspice_all(folder, [("top_again.sp", sweep_deck(vdd, CODES[-1], repeat, "top_again_"))], log)
+        found, watts, volts, still = measure(folder, repeat, vdd, "top_again_")
         if still:
-            raise ValueError(f"bands {[run[0] for run in still]} at code {code} still too short or too coarse")
-        table.update(found)
-        power.update(watts)
-        ictrl.update(volts)
-    for band in sorted(table):
-        log.write(f"band {band} code {code}: {table[band] / 1e6:.2f} MHz, "
-                  f"ring {power[band] * 1e3:.3f} mW, ICTRL {ictrl[band]:.3f} V\n")
-    return table, power, ictrl
+            raise ValueError("band 0 at full code still too short or too coarse")
+    return found[0], watts[0], volts[0]
 
 
-def window_runs(folder, vdd, log, band, code, f_sweep):
-    """Select-window runs at one band and code at N = 7; figures by name.
-
-    The run with INJ held high gives the ring's own period in this deck and its own replaced
-    edges. Every injected run starts from the same reset, so its first reference edge is
-    placed on the first own replaced edge (the OSC rise), and the run starts in the lock phase.
-    """
-    # Every run takes its step from the sweep's period, so that an injected run follows the
-    # INJ-high run exactly up to its first reference edge.
-    level = THRESHOLD * vdd
-    step = 1 / f_sweep / STEPS_PER_CYCLE
-    log.write(f"window runs at band {band} code {code}, {f_sweep / 1e6:.1f} MHz in the sweep\n")
-    cpu = children_cpu()
-
-    # INJ HELD HIGH
-    stop = START + OWN_RISES * OWN_LONGEST / f_sweep
-    ngspice(folder, "own.sp", window_deck(vdd, band, code, step, [(INJ_HIGH_AT, None, stop)], "own_"), log)
-    data = load(folder / "own_00.txt", 7)
-    period, edges, buffer = free_run(*data[:, :7].T, level)
-    if steps_short(data[:, 0], data[0, 0], data[-1, 0], period):
-        raise ValueError("the INJ-high run took fewer than 50 steps a cycle")
-    log.write(f"INJ high: own period {period * 1e12:.1f} ps ({1e-6 / period:.2f} MHz), own replaced edges at "
-              f"{', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns, INJ buffer {buffer * 1e12:.1f} ps\n")
-
-    # REFERENCE EARLY, LATE AND ON TIME
-    # Each run ends 1.7 own periods after its last reference edge, so that OUT held at that
-    # edge still counts as a missing edge.
-    first = edges[0]
-    decks = []
-    for index, session in enumerate(WINDOW_SESSIONS):
-        runs = []
-        for error in session:
-            reference = (1 + error) * NDIV * period
-            cycles = LOCK_REF_CYCLES if error == 0 else OFFSET_REF_CYCLES
-            runs.append((first - buffer - EDGE / 2, reference,
-                         first + cycles * reference + (HELD_PERIODS + 0.2) * period))
-        decks.append((f"window{index}.sp", window_deck(vdd, band, code, step, runs, f"window{index}_")))
-    ngspice_all(folder, decks, log)
-
-    missing, lock = 0, None
-    for index, session in enumerate(WINDOW_SESSIONS):
-        for number, error in enumerate(session):
-            data = load(folder / f"window{index}_{number:02d}.txt", 7)
-            time, _, inj, sel, osc, out, arm, keep = data.T
-            refs = crossings(time, inj, level)
-            cycles = LOCK_REF_CYCLES if error == 0 else OFFSET_REF_CYCLES
-            if refs.size < cycles + 1:
-                raise ValueError(f"the run at {100 * error:+.0f} % has {refs.size} reference edges, "
-                                 f"need {cycles + 1}")
-            if steps_short(time, refs[0], time[-1], period):
-                raise ValueError(f"the run at {100 * error:+.0f} % took fewer than 50 steps a cycle")
-            count = missing_edges(time, out, level, refs[0], HELD_PERIODS * period)
-            missing += count
-            rises = crossings(time, out, level)
-            longest = np.max(np.diff(rises[np.searchsorted(rises, refs[0]) - 1:]))
-            windows = armed_windows(time, inj, osc, out, arm, level)
-            took = sum(not np.isnan(window[2]) for window in windows)
-            log.write(f"reference {100 * error:+.0f} %: first edge {(refs[0] - first) * 1e12:+.1f} ps from the "
-                      f"own edge, {refs.size} edges, {len(windows)} windows armed, {took} took the reference, "
-                      f"{closed_by_keep(time, sel, arm, keep, level)} closed by KEEP before SEL fell, longest OUT "
-                      f"period {longest / period:.3f} own periods, {count} missing edges\n")
-            if error == 0:
-                lock = data
-    log.write(f"window runs took {children_cpu() - cpu:.1f} CPU s\n")
-
-    # WINDOW TIMING
-    time, _, inj, _, osc, out, arm, _ = lock.T
-    timing = window_margins(time, inj, osc, out, arm, level)
-    return {"missing_edges": missing, "open_margin_ps": timing["open"] * 1e12,
-            "close_margin_ps": timing["close"] * 1e12, "mux_inj_ps": timing["inj"] * 1e12,
-            "mux_osc_ps": timing["osc"] * 1e12, "ref_out_max_ps": timing["ref_out_max"] * 1e12}
-
-
-def print_window(values):
-    for name in WINDOW_FIGURES:
-        print(f"{name} = {values[name]}" if name == "missing_edges" else f"{name} = {values[name]:.1f}")
+def slowest_setting(folder, vdd, log):
+    """Band 31 at DAC code 0 alone, in one session, from a period guess of the bottom band."""
+    runs = [(BANDS[-1], 1.0, 2.5, BOTTOM_PERIOD)]
+    ngspice_all(folder, [("bottom.sp", sweep_deck(vdd, CODES[0], runs, "bottom_"))], log)
+    found, watts, volts, repeat = measure(folder, runs, vdd, "bottom_")
+    if repeat:
+        log.write("repeating band 31 with its own period\n")
+        ngspice_all(folder, [("bottom_again.sp", sweep_deck(vdd, CODES[0], repeat, "bottom_again_"))], log)
+        found, watts, volts, still = measure(folder, repeat, vdd, "bottom_again_")
+        if still:
+            raise ValueError("band 31 at code 0 still too short or too coarse")
+    return found[BANDS[-1]], watts[BANDS[-1]], volts[BANDS[-1]]
 
 
 def run(top, header, netlist, vdd, tuning_only=False, top_only=False, bottom_only=False):
     folder = top / "ring_runs"
     prepare(folder, header, netlist)
+    if bottom_only:
+        with open(top / "ring.log", "w") as log:
+            f, watts, volts = slowest_setting(folder, vdd, log)
+            log.write(f"band 31 code {CODES[0]}: {f / 1e6:.2f} MHz, ring {watts * 1e3:.3f} mW, ICTRL {volts:.3f} V\n")
+        print(f"fmin_mhz = {f / 1e6:.2f}")
+        return
+    if top_only:
+        # Band 0 has every bank capacitor off and full code the most starve current, so it is
+        # the fastest setting at any corner; every sweep so far has agreed.
+        with open(top / "ring.log", "w") as log:
+            f, watts, volts = fastest_setting(folder, vdd, log)
+            log.write(f"band 0 code {CODES[-1]}: {f / 1e6:.2f} MHz, ring {watts * 1e3:.3f} mW, ICTRL {volts:.3f} V\n")
+        print(f"fmax_mhz = {f / 1e6:.2f}")
+        return
     with open(top / "ring.log", "w") as log:
-        if bottom_only:
-            # Band 31 has every bank capacitor on and code 0 the least starve current.
-            table, _, _ = settings(folder, vdd, log, CODES[0], [(31, 1.0, 2.5, BOTTOM_PERIOD)], "bottom")
-            print(f"fmin_mhz = {table[31] / 1e6:.2f}")
+        table, power, ictrl = sweep(folder, vdd, log)
+        write_tuning(top / "tuning.csv", table)
+        for key in sorted(table):
+            log.write(f"band {key[0]} code {key[1]}: {table[key] / 1e6:.2f} MHz, "
+                      f"ring {power[key] * 1e3:.3f} mW, ICTRL {ictrl[key]:.3f} V\n")
+
+        slowest = min(table, key=table.get)
+        fastest = max(table, key=table.get)
+        overlap = overlap_pct({band: (table[(band, 0)], table[(band, 1023)]) for band in BANDS})
+        span = min(table[(band, 1023)] / table[(band, 0)] - 1 for band in BANDS)
+        near700 = min(power, key=lambda key: abs(table[key] - 700e6))
+        print(f"fmin_mhz = {table[slowest] / 1e6:.2f}")
+        print(f"fmax_mhz = {table[fastest] / 1e6:.2f}")
+        print(f"overlap_pct = {overlap:.2f}")
+        print(f"fine_span_min_pct = {100 * span:.2f}")
+        print(f"ring_power_mw = {power[near700] * 1e3:.3f}")
+        print(f"ictrl_min_v = {min(ictrl.values()):.3f}")
+        log.write(f"ring power at band {near700[0]} code {near700[1]} "
+                  f"({table[near700] / 1e6:.1f} MHz), ring_core supply with its ICTRL current\n")
+        if tuning_only:
             return
 
-        if top_only:
-            # Band 0 has every bank capacitor off and full code the most starve current, so it is
-            # the fastest setting at any corner; every sweep so far has agreed. Band 1 is the
-            # next setting down, for the window runs when band 0 runs far above 735 MHz.
-            found, _, _ = settings(folder, vdd, log, CODES[-1], [(0, 1.0, 2.5, None), (1, 1.0, 1.1, None)], "top")
-            print(f"fmax_mhz = {found[0] / 1e6:.2f}")
-            table = {(band, CODES[-1]): f for band, f in found.items()}
-        else:
-            table, power, ictrl = sweep(folder, vdd, log)
-            write_tuning(top / "tuning.csv", table)
-            for key in sorted(table):
-                log.write(f"band {key[0]} code {key[1]}: {table[key] / 1e6:.2f} MHz, "
-                          f"ring {power[key] * 1e3:.3f} mW, ICTRL {ictrl[key]:.3f} V\n")
-
-            slowest = min(table, key=table.get)
-            fastest = max(table, key=table.get)
-            overlap = overlap_pct({band: (table[(band, 0)], table[(band, 1023)]) for band in BANDS})
-            span = min(table[(band, 1023)] / table[(band, 0)] - 1 for band in BANDS)
-            near700 = min(power, key=lambda key: abs(table[key] - 700e6))
-            print(f"fmin_mhz = {table[slowest] / 1e6:.2f}")
-            print(f"fmax_mhz = {table[fastest] / 1e6:.2f}")
-            print(f"overlap_pct = {overlap:.2f}")
-            print(f"fine_span_min_pct = {100 * span:.2f}")
-            print(f"ring_power_mw = {power[near700] * 1e3:.3f}")
-            print(f"ictrl_min_v = {min(ictrl.values()):.3f}")
-            log.write(f"ring power at band {near700[0]} code {near700[1]} "
-                      f"({table[near700] / 1e6:.1f} MHz), ring_core supply with its ICTRL current\n")
-            if tuning_only:
-                return
+        # MULTIPLEXER PATHS
+        paths = figures(ngspice(folder, "mux.sp", mux_deck(vdd), log))
+        for path in ("inj", "osc"):
+            print(f"mux_{path}_ps = {paths[f'mux_{path}_rise'] * 1e12:.1f}")
+            log.write(f"{path} path falling edge {paths[f'mux_{path}_fall'] * 1e12:.1f} ps\n")
 
         # SELECT WINDOW
         band, code = min(table, key=lambda key: abs(table[key] - TARGET_MHZ * 1e6))
-        print_window(window_runs(folder, vdd, log, band, code, table[(band, code)]))
+        log.write(f"window run at band {band} code {code}, {table[(band, code)] / 1e6:.1f} MHz\n")
+        ngspice(folder, "window.sp", window_deck(vdd, band, code, table[(band, code)]), log)
+        data = load(folder / "window.txt", 4)
+        opened, closed = window_margins(*data.T, THRESHOLD * vdd)
+        print(f"open_margin_ps = {opened * 1e12:.1f}")
+        print(f"close_margin_ps = {closed * 1e12:.1f}")
 
 
 def plot(folder, output):
@@ -706,13 +534,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", metavar="DIR", help="plot DIR/tuning.csv instead of simulating")
     parser.add_argument("--output", default="doc/ring_tuning_tt.png")
-    only = parser.add_mutually_exclusive_group()
-    only.add_argument("--tuning-only", action="store_true",
-                      help="stop after the sweep, which writes tuning.csv")
-    only.add_argument("--top-only", action="store_true",
-                      help="bands 0 and 1 at full DAC code for fmax_mhz, and the window runs")
-    only.add_argument("--bottom-only", action="store_true",
-                      help="band 31 at DAC code 0 alone, for fmin_mhz")
+    parser.add_argument("--tuning-only", action="store_true",
+                        help="stop after the sweep, which writes tuning.csv")
+    parser.add_argument("--bottom-only", action="store_true",
+                        help="band 31 at DAC code 0 alone, for fmin_mhz")
+    parser.add_argument("--top-only", action="store_true",
+                        help="band 0 at full DAC code alone, for fmax_mhz")
     args = parser.parse_args()
     if args.plot:
         plot(args.plot, args.output)
@@ -723,7 +550,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
-        print(f"cpu_s = {children_cpu():.1f}")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

@@ -247,21 +247,17 @@ to the ring core, logic and calibration work that follows, and each names its en
        because ARM sets only while INJ is low. At the slow corner, band 2, with REF 2.5 % fast,
        OUT loses every other reference cycle and the loop never locks.
      - Blocker
-     - The multiplexer enables its OSC side from ARMB, so OUT follows OSC until the window has
-       armed. The window arms only while REF and OSC are both low and the ring's edge has left
-       the first stage, and an armed window whose REF comes over about 0.2 ns after the ring's own
-       edge hands OUT back to OSC. Band steps land on the fast side of the target.
-     - ``missing_edges`` (ring bench at every corner) and ``missing_edges_cold`` (``ring_top`` at
-       ss, 1.71 V, -40 C): REF 2 and 5 % early and late, N = 7. The logic bench's band steps at
-       0.7 times the fine gain.
+     - A late window leaves that cycle to the OSC side, and band steps land on the fast side of
+       the target. A multiplexer doing so was built and measured but needs acquisition without
+       injection in the logic first (Ring core note, Design failures).
+     - Pending (``missing_edges``). Band-step tables from the new bank's band lines in
+       ``tests/test_logic.py``, and the logic bench's band steps at 0.7 times the fine gain.
    * - 31
      - ARM sets 259 ps after SEL at ss, 1.71 V, -40 C, so at 725 MHz it comes up to 20 ps after
        REF, and the ring bench times the open margin from SEL.
      - Major
-     - The ring bench times the open margin from ARM in a run with the window switching as in
-       the loop, and prints REF to OUT from the same run.
-     - ``window_arm_margin`` (ring bench) and ``window_arm_margin_cold`` (``ring_top``), at
-       least 50 ps on the schematic.
+     - Time the open margin from ARM (or its successor) and size it for extracted wiring.
+     - Pending (``window_arm_margin``), with the tried multiplexer's figures in the Ring core note.
    * - 32
      - The band bank's 1.2 um MIM unit is below the 2.00 um minimum of the kit's Magic device
        procedure, so the bank can't be drawn as simulated.
@@ -276,7 +272,8 @@ to the ring core, logic and calibration work that follows, and each names its en
      - Blocker
      - Larger bank units against stages of twice the current widen the range at both ends.
      - ``band_low_hot`` (``ring_bottom`` at ff, 1.71 V, 125 C) and ``band_high_cold``
-       (``ring_top`` at ss, 1.71 V, -40 C), and ``make crossings`` (Corner crossings note).
+       (``ring_top`` at ss, 1.71 V, -40 C), and ``make crossings`` (Corner crossings note, run on
+       the tried multiplexer).
    * - 34
      - With DBT at its bound of 96, one sign comes 87.5 % of the time at balance and 64 equal
        signs drop a calibrated lock every few hundred thousand cycles.

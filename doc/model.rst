@@ -59,31 +59,9 @@ setting (``--strength``) for the test that shows the step comparison can tell
 a wrong injection from a right one. With :math:`t_{pull} = 10` ps the pull
 settles within a few tens of picoseconds of the window opening.
 
-The multiplexer injects only inside its window rule, and the pull follows it.
-With :math:`\ell` the lag of the injected edge behind the ring's own edge at
-OUT (the wrapped :math:`\tau_f - \tau^*`), the pull acts only for
-
-.. math::
-
-   -\Bigl(\frac{T}{3} - t_{latch} - t_{mux,inj}\Bigr) < \ell < t_{out}
-
-where :math:`T` is the ring period. The left limit is the arm point, a sixth
-of a ring period after the OUT falling edge plus the arm latch's delay, ahead
-of which INJ must still be low at the multiplexer input. A window that opens
-after the reference has risen never arms and leaves the cycle to the ring. The
-right limit is the time-out, 0.2 ns. Between the time-out and the next
-reference's high phase the window arms and times out, and the pull then holds
-OUT 0.24 ns after the own edge, where the OSC side makes it (0.2 to 0.28 ns
-on the circuit), in place of the reference. Outside both ranges there is no
-pull. Each limit is a tanh step 5 ps wide, and ``injected`` is set only by a
-window that injects, so the period memory follows injected edges alone. The
-latch is taken at the slow end of its 0.1 to 0.25 ns, so the model injects no
-cycle that the slowest latch would leave out. At 700 MHz with the tt INJ path
-the window pulls a ring in from 0.9 % slow to 2 % fast at N = 7, and the
-time-out edge holds a ring up to about 3 % fast. In lock the lag is a few
-picoseconds, more than a hundred step widths from either limit, and nothing
-changes. The arm condition on OSC is left out, since it binds only above
-900 MHz.
+The model's pull acts at any phase, as the ring core's multiplexer does, which holds OUT until
+the reference edge comes. A model with the window rule of a multiplexer that was tried and not
+kept (Ring core note, Design failures) is described under Results.
 
 Period memory
 -------------
@@ -351,31 +329,20 @@ tests compare with the model.
 Results
 -------
 
-With the window rule in the ring model, ``signoff sim signoff/jarim.toml model
---corner tt`` on the working tree at commit 06c55ea (new band bank and
-multiplexer) gave ``cold_start_us`` = 25.0 with N = 5 and 6 unfinished, 14.69
-and 13.45 µs at N = 4 and 7, ``rj_ps`` = 3.054, ``crossover_mhz`` = 0.476 and
-``cpu_s`` = 585.7. That model had no time-out edge yet. At N = 5 and 6
-acquisition started 2.9 % fast, beyond the time-out, and no window pulled the
-ring in. Scratch runs of those two cold starts with the run's parameters gave
-13.46 and 12.84 µs on the committed model and 14.10 and 13.74 µs with the
-time-out edge, and the settling run with the time-out edge locked with
-calibration done (OTW 5, DBT 95).
+A model with the window rule of the tried multiplexer pulled only between the arm point (a
+sixth of a ring period after the OUT falling edge plus the arm latch's delay) and the time-out,
+each limit a tanh step 5 ps wide.
 
-Neither this run nor a second one with the time-out edge has a valid period
-memory. The injected block run turns injection on at whatever phase the ring
-has, and the new window never pulls a phase more than a fraction of a ring
-period away. In the first run OUT rose 47 to 1309 ps after REF in the injected
-cycles, with time-out edges making periods of 1518 and 1730 ps, and the bench
-took errors from those cycles. In the second, with the lean ring runs of the
-working tree at that time (band 6, DAC 438), OUT drifted from 1333 to 953 ps
-after REF by 75 ps a cycle, the early REF edge moved nothing, and the bench
-stopped with that error.
+- ``signoff sim signoff/jarim.toml model --corner tt`` on the working tree at 06c55ea, with a
+  0.2 ns time-out, gave ``cold_start_us`` = 25.0: at N = 5 and 6 acquisition started 2.9 %
+  fast, beyond the time-out, and no window pulled the ring in.
+- In ``signoff sim signoff/jarim.toml loop --corner tt`` at 12ac957, with a 0.35 ns time-out,
+  the model's settling run locked with calibration done but at OTW 25 and DBT −27, with a
+  replaced cycle 29.7 ps short, over the 30 ps lock bound in 30 of its last 100 cycles. Why
+  calibration ended there was not found.
 
-In lock the window rule changes nothing. A noiseless step run at N = 7
-(``model_params_tt.json``, 300 settling and 45 step cycles) differed from the
-committed model by at most 0.26 ps in its replaced-cycle errors, less than the
-0.35 ps that a 1 % change of the largest time step makes on the committed model.
+The Verilog-A ring was put back to the pull at any phase (``model_window_rule`` in
+``signoff/pending``).
 
 The rest of this section is the run before the new ring core.
 

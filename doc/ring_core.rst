@@ -17,10 +17,10 @@ at ICTRL sets the starve current for fine tuning.
 
    stage:                           multiplexer:
      VDD -- Mps (ICTRL mirror)        NINJ = NAND(INJ, ARM)     dummy NAND(INJ, ARMB)
-              |                       NOSC = NAND(OSC, ARMB)    dummy NAND(OSC, ARM) = DOSC
+              |                       NOSC = NAND(OSC, SELB)    dummy NAND(OSC, SEL)
      IN --- Mp / Mn --- OUT           OUT  = NAND(NINJ, NOSC), two stacks in opposite order
-                                      ARM  = SEL and KEEP and (INJ, OSC low and S1 high, or ARM)
-              |            |          KEEP = DOSC through two inverters
+                                      ARM  = SEL and (INJ low or ARM), a latch
+              |            |
      VSS -- Mns (NG mirror)  +-- lvt switch (1, 2, 4, 8, 16 fingers) -- MIM units -- VSS
 
 Ports
@@ -64,36 +64,26 @@ Multiplexer
 The multiplexer is the complementary-switched NAND multiplexer of Liu et al., *A Fully
 Synthesizable Fractional-N MDLL With Zero-Order Interpolation-Based DTC Nonlinearity
 Calibration and Two-Step Hybrid Phase Offset Calibration* (Section VI-B). A plain NAND
-multiplexer loads INJ and OSC differently depending on its select, because the gate
-capacitance of the data input depends on whether the other input of its NAND is high. Each
-input therefore drives one enabled NAND and one dummy NAND with the opposite select, so either
-input sees one enabled and one disabled gate in both states.
+multiplexer loads INJ and OSC differently depending on SEL, because the gate capacitance of
+the data input depends on whether the other input of its NAND is high. Each input therefore
+drives one enabled NAND and one dummy NAND with the opposite select, so either input sees one
+enabled and one disabled gate in both states of SEL. SELB is made inside the cell.
 
-Both sides are selected by an arm latch inside the cell: ARM enables the INJ side and ARMB the
-OSC side. SEL from the counter only allows the latch to set. ARM sets when SEL is high, INJ and
-OSC are both low (node G), and S1, the first stage's output, is high. It holds until KEEP
-or SEL falls.
+The INJ side is enabled from ARM rather than from SEL. ARM is a latch inside the cell that sets
+once SEL is high and INJ is low, and clears with SEL. It does two things.
 
-- A window that opens after the reference has risen never arms, so OUT follows OSC and the
-  ring makes that cycle's edge itself. No state of the loop makes OUT wait for a reference
-  edge.
-- S1 high means the ring's own edge has left the first stage. A reference edge that came
-  earlier would reach the stages while that edge is still in them, and in a scratch run at tt
-  with REF 5 % early it cut the ring's edge short, so that OSC never rose, the counter never
-  closed the window and OUT stayed high for 4.2 ring periods.
-- While armed, the OSC dummy NAND gives OSC inverted (DOSC). Two inverters delay it into KEEP,
-  so when the ring's own edge has risen and the reference has not come within the chain's
-  delay, ARMB rises and the OSC side makes the edge. The chain holds a reference up to about
-  3 % late at N = 7 and keeps OUT's longest period under 1.45 ring periods at 735 MHz at ss,
-  1.71 V, −40 °C. In lock the reference has already raised OUT
-  then, and OSC is high, so the hand-over leaves OUT high. The hand-over can come before the
-  counter closes the window, and does not move OUT then.
-- At the close ARMB rises one gate before ARM falls, so the OSC side takes OUT over before the
-  INJ side lets go and OUT does not dip. At the open ARMB falls first, while INJ and OSC are
-  both low, so OUT stays low.
+- A window that opens while the reference is still high holds OUT low until the next rising
+  reference edge. A NAND enabled from SEL would pass REF's level at once and re-time the ring
+  to the window, and a loop started in that phase would stay there, because the next window
+  opens N periods later at the same place in the reference cycle. Holding OUT loses output
+  edges when the ring runs a few percent slow (design review, case 30, open; see Design
+  failures for the window that was tried against it).
+- When SEL falls, ARM falls two gates later, one gate after the OSC side has taken OUT over.
+  With SEL on the INJ NAND, both NAND outputs were high for a moment and OUT dipped after
+  every injected edge.
 
-SEL sits on top of the latch's set stack, whose lower nodes are already low when it rises, so
-the latch adds only the SEL device and one inverter to the window's opening.
+The INJ dummy NAND is enabled from ARMB, so while ARM is low its output is INJ inverted,
+which the latch uses as its set input. INJ therefore carries no extra load.
 
 - The NMOS are ``nfet_01v8_lvt`` for speed. The PMOS are ``pfet_01v8`` because the lvt PMOS
   needs 0.35 µm length.
@@ -101,13 +91,12 @@ the latch adds only the SEL device and one inverter to the window's opening.
   low when the data switches, which saves the charge of the stack node.
 - The output NAND has two NMOS stacks in opposite order, so NINJ and NOSC see the same
   pull-down and the INJ and OSC paths have the same delay to OUT.
-- G is a NOR of INJ and OSC, so both inputs carry the same extra gate. DINJ drives a copy of
-  the time-out chain's first inverter, so both dummies carry the same load.
 
-The difference of the two path delays enters the static phase offset. The ring bench prints
-both delays to the rising OUT edge (``mux_inj_ps``, ``mux_osc_ps``) from its injected window
-run, with the window switching as in the loop (see Ring bench). The edges that reach the two
-inputs in the loop differ in slope, which the detector-DTC-multiplexer bench covers.
+The difference of the two path delays enters the static phase offset. The ring bench drives
+each path from a ``buf_2`` into the ring's own OUT load and prints both delays to the rising
+OUT edge (``mux_inj_ps``, ``mux_osc_ps``). They agree within 0.1 ps at every corner (see
+Measured figures). The edges that reach the two inputs in the loop differ in slope, which
+the detector-DTC-multiplexer bench covers.
 
 Starved stages and bias
 -----------------------
@@ -172,7 +161,13 @@ Measured figures
 ----------------
 
 The tt, slow and fast figures are from ``signoff sim signoff/jarim.toml ring --corner CORNER`` at
-12ac957, on the schematic with estimated wire loads. The real bias, DAC, counter, osc-side DTC
+12ac957, on the schematic with estimated wire loads, with the multiplexer that was tried and not
+kept (see Design failures). The window and multiplexer rows belong to that multiplexer. With the
+kept multiplexer the same bench at tt on the working tree after 9e9fb14 gave 162.2 and 1315.6 MHz,
+65.4 % overlap, 22.9 % least fine span, 127.9 ps on both multiplexer paths, open and close margins
+from SEL of 409.1 and 378.2 ps and 1.677 mW, and ``ring_top`` gave 837.6 MHz at ss, 1.71 V,
+−40 °C and ``ring_bottom`` 293.1 MHz at ff, 1.71 V, 125 °C. The sign-off run's ``spec/table.md``
+holds the figures of every corner. The real bias, DAC, counter, osc-side DTC
 and output buffer (150 fF) sit around the ring core. The ss, 1.71 V, −40 °C column is the
 ``ring_top`` bench of the same commit, which runs bands 0 and 1 at code 1023 and the window runs.
 At ff, 1.71 V, 125 °C the ``ring_bottom`` bench of that commit gives 291.0 MHz for band 31 at
@@ -296,7 +291,7 @@ Ring bench
 ``benches/ring.py`` runs the ring core with every real neighbour: the bias and the DAC on
 ICTRL, the counter on OUT and OSC, the output buffer into 150 fF, and the osc-side DTC on OSC
 with a copy of the detector's DATA input inverter on its output. The band bits, the reset and
-(in the window runs) the reference come through kit ``buf_2`` cells, as they do from the logic.
+(in the window run) the reference come through kit ``buf_2`` cells, as they do from the logic.
 Bits that stay put for a whole session (DAC code, DTC code, N, GATE) share one ``buf_2`` for
 each level. The bench fails when a block is missing from the netlist or when ``SIGNOFF_VDD``,
 ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` or ``SIGNOFF_DIR`` is unset.
@@ -311,27 +306,19 @@ last period of the run before it, times the ratio of the last two runs' periods.
 ends with too few cycles or too few steps a cycle is repeated with its own period.
 
 The sweep writes ``tuning.csv`` (band, code, MHz), and ``--tuning-only`` stops there. The model
-and loop benches do not read it; they fit the lean band law below from runs of their own. The
-sweep prints ``fmin_mhz``, ``fmax_mhz``, ``overlap_pct``, ``fine_span_min_pct``, the ring core
-supply near 700 MHz (``ring_power_mw``) and the lowest mean ICTRL of all runs
-(``ictrl_min_v``). The bench then makes the select-window runs below at the band and code
-nearest 735 MHz. It prints its CPU time, all sessions included, as ``cpu_s``. ``ring.log``
-holds every run's frequency, power and ICTRL, a line for each window run, the window runs' CPU
-time and every ngspice log.
-
-Two short forms serve single corners.
-
-- ``--top-only`` (the ``ring_top`` bench at ss, 1.71 V, −40 °C) runs band 0 and band 1 at full
-  code in one session, prints band 0 as ``fmax_mhz`` and makes the window runs at whichever
-  of the two is nearer 735 MHz. Band 0 has every bank unit off and full code the most starve
-  current, so it is the fastest setting at any corner. In the clean-clone run at d8464f0 band 0
-  alone gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892 s in
-  the clean-clone run at eb8e25d (schematic).
-- ``--bottom-only`` runs band 31 at code 0 alone, the slowest setting, and prints only
-  ``fmin_mhz``, for the band bottom at ff, 1.71 V, 125 °C. Its run first expects a 2.5 ns
-  period, a lower bound, and is repeated with its own period when that leaves it short. At
-  ff, 1.71 V, 125 °C it gave 291.47 MHz in 7 CPU s (``signoff sim`` of a ``ring_bottom`` bench
-  on 06c55ea, schematic).
+and loop benches do not read it; they fit the lean band law below from runs of their own. ``--top-only`` runs band 0 at full code alone, the fastest setting, which is all that the
+``ring_top`` bench needs for ``band_high_cold`` at ss, 1.71 V and −40 °C. ``--bottom-only`` runs
+band 31 at code 0 alone, the slowest setting, for the ``ring_bottom`` bench and ``band_low_hot``
+at ff, 1.71 V and 125 °C. In the clean-clone run
+at d8464f0 it gave 775.66 MHz there in 24 CPU s, against 775.67 MHz from the whole sweep in 892
+s in the clean-clone run at eb8e25d (schematic). The sweep prints ``fmin_mhz``, ``fmax_mhz``,
+``overlap_pct``, ``fine_span_min_pct``, the ring core supply near 700 MHz (``ring_power_mw``)
+and the lowest mean ICTRL of all runs (``ictrl_min_v``). The multiplexer paths come from a small
+deck of their own. The window margins come from one injected run at N = 7 at the band and code
+nearest 735 MHz, with the reference at that frequency divided by 7. A window counts only when it
+passes one OUT rise and the reference is high at that edge. The bench prints its CPU time, all
+sessions included, as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and
+every ngspice log.
 
 We kept one transient a band rather than one transient that steps through the bands. The
 time step must follow the band's period (at least 50 steps a cycle), and a single transient
@@ -382,146 +369,6 @@ repeatability of a figure averaged over one counter period, and the two-band run
 periods by 0.01 %; the full sweep was not compared again on the present DAC. A sweep with
 tighter figures first needs a settled and step-converged reference to compare against, with
 more steps a cycle and more start-up cycles than the bench uses now.
-
-Select-window runs
-~~~~~~~~~~~~~~~~~~
-
-The window runs drive the ring as the loop does at N = 7, with GATE low and the counter's
-windows opening and closing, at one band and DAC code. They share one deck, the sweep's with
-INJ driven from a pulse source through a ``buf_2``, and one time step, the sweep's period of
-that setting over 52. An injected run therefore follows the INJ-high run exactly until its
-first reference edge. The deck runs with ``bypass=1``. At ss, 1.71 V, −40 °C it moved every
-window figure by less than 2 ps and took the ``--top-only`` bench from 153.9 to 125.1 CPU s
-(scratch runs on the netlist and header of a ``ring_top`` run, schematic).
-
-- The first run holds INJ high from 0.1 ns, inside the reset. Node G stays low, so no window
-  arms and the ring runs at its own frequency while the counter switches its windows. The run
-  gives the ring's own period T\ :sub:`own` over its last counter period (at least 18 OUT
-  rises, the last period within 1 % of the one a counter period before), the ring's own
-  replaced edges (the OSC rise inside each select window) and the delay of the INJ ``buf_2``.
-  A window that arms in this run fails the bench.
-- Five injected runs follow in two sessions side by side, with the reference period at
-  (1 + e) × 7 × T\ :sub:`own`. One session runs e = 0, −5 and +5 %, the other −2 and +2 %.
-  Each run starts from the same operating point and reset, and its reference source is moved
-  ahead by the buffer's delay, so that the first INJ rise falls on the first own replaced edge
-  of the INJ-high run. Every run thus starts in the lock phase. The runs at e ≠ 0 last 10
-  reference cycles and the run at e = 0 lasts 4. Each ends 1.7 T\ :sub:`own` after its last
-  reference edge, so that OUT held at that edge still counts.
-
-``missing_edges`` is the number of OUT periods longer than 1.5 T\ :sub:`own` in the five
-injected runs, from the last OUT rise before the first reference edge on. OUT held to the end
-of a run counts as one more. The window timing comes from the run at e = 0, over its last three
-windows that armed (ARM is ``v(xring.xmux.arm)``).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 60
-
-   * - Figure
-     - Definition
-   * - ``open_margin_ps``
-     - INJ rise minus ARM rise, the smallest of the three windows
-   * - ``close_margin_ps``
-     - The OSC fall that follows the replaced edge minus ARM's fall, the smallest
-   * - ``mux_inj_ps``
-     - INJ rise to OUT rise at the three replaced edges, mean
-   * - ``mux_osc_ps``
-     - OSC rise to OUT rise at the ring's own OUT rises between those windows, mean
-   * - ``ref_out_max_ps``
-     - The largest INJ rise to OUT rise at any replaced edge of the run
-
-A run in which no window armed fails the bench, and so does one in which a measured window
-timed out before the reference came. The multiplexer's delays used to come from a deck of
-their own with SEL held still. They now come from the running ring, with the window switching
-as it does in the loop.
-
-The table gives the window runs of ``signoff sim signoff/jarim.toml ring --corner tt``,
-``ring --corner slow`` and ``ring_top --corner slow --at temp=-40``, run one at a time on 06c55ea
-with the bench described here (schematic). The INJ-high and longest-period lines come from
-``ring.log``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15
-
-   * - Figure
-     - tt
-     - slow
-     - ss, 1.71 V, −40 °C
-   * - Bench
-     - ``ring``
-     - ``ring``
-     - ``ring_top``
-   * - Band and code of the window runs
-     - 4, 0
-     - 10, 1023
-     - 1, 1023
-   * - Own frequency with INJ high (MHz)
-     - 732.31
-     - 729.81
-     - 747.68
-   * - INJ ``buf_2`` delay (ps)
-     - 106.4
-     - 138.4
-     - 142.0
-   * - ``missing_edges``
-     - 0
-     - 0
-     - 0
-   * - Longest OUT period over the five runs (T\ :sub:`own`)
-     - 1.189 (+5 %)
-     - 1.238 (+5 %)
-     - 1.260 (+5 %)
-   * - ``open_margin_ps``
-     - 222.0
-     - 125.0
-     - 108.3
-   * - ``close_margin_ps``
-     - 351.8
-     - 242.6
-     - 282.1
-   * - ``mux_inj_ps``
-     - 130.6
-     - 163.8
-     - 169.6
-   * - ``mux_osc_ps``
-     - 137.4
-     - 189.6
-     - 180.5
-   * - ``ref_out_max_ps``
-     - 130.6
-     - 164.3
-     - 171.3
-   * - CPU of the window runs (s)
-     - 138.7
-     - 99.5
-     - 101.4
-   * - Bench ``cpu_s`` (s)
-     - 353.7
-     - 327.1
-     - 111.0
-
-We noted the following in those runs.
-
-- In every window of the e = 0 runs KEEP fell before SEL, so the time-out, not the counter,
-  ended the window in lock. KEEP fell 157 to 158 ps after the OSC rise at tt and 217 to
-  223 ps after it at the slow corner and at ss, 1.71 V, −40 °C, while SEL fell 192 to 338 ps
-  after it. OUT had risen from INJ by then, and no OUT period in lock was longer than
-  1.029 T\ :sub:`own`.
-- At the slow corner the e = 0 run alternated between two phases from window to window. The
-  reference came 3 to 6 ps before the ring's OSC rise in windows 1, 3 and 5 and 58 to 59 ps
-  after it in windows 2 and 4. The two ring periods after a replaced edge came out 27 to 29 ps
-  short after an early window and 33 to 39 ps long after a late one. ``open_margin_ps`` is the
-  early phase (125.0 ps against 189.9 ps). At tt and at ss, 1.71 V, −40 °C the reference came
-  5 to 12 ps after the OSC rise in windows 2 to 5.
-- At the first window of the e = 0 runs the reference came 6 to 17 ps before the ring's OSC
-  rise, although it was placed on the OSC rise of the INJ-high run to within 1 ps. Up to that
-  edge the two runs differ only in the level of INJ, which node G and the INJ NANDs see, so the
-  injected run's ring comes that much later than the INJ-high run's.
-- With the reference 5 % early only the first window armed in each run, and the ring made every
-  later edge itself. With it 5 % late every window armed and all but the first timed out. At
-  +2 % one window of 11 took the reference at tt, 10 at the slow corner and 11 at ss, 1.71 V,
-  −40 °C.
 
 Lean band law
 -------------
@@ -676,30 +523,34 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   27.5 % at tt and adjacent bands overlapped by 2.8 %. The bank now uses 2.8 µm units against
   stages of twice the current (see Band bank and Starved stages), and
   ``tests/test_generator_limits.py`` holds every device to the generator's limits.
-- With the first arm latch, a window that opened after the reference had risen held OUT low
-  until the next reference edge, because the OSC side was disabled from SEL while ARM waited
-  for INJ to fall and rise again. At the slow corner, band 2, with REF 2.5 % fast, OUT lost
-  every other reference cycle. The OSC side is now enabled from ARMB, so OUT follows OSC until
-  the window arms. In scratch runs of the ring core with its real neighbours at N = 7 (ss,
-  1.71 V, −40 °C, band 1, code 1023, schematic), the first latch gave OUT periods of up to 7.7
-  ring periods with REF 2 and 5 % early, and the present one none over 1.29 with REF 2, 3 and
-  5 % early or late.
-- The first time-out chain of the new latch, four inverters of 1 µm length, took 1.9 ns from
-  DOSC to KEEP at ss, 1.71 V, −40 °C, and a window that armed just as REF fell stretched OUT to
-  1.62 ring periods. Two inverters of 0.3 µm and 0.15 µm length and a 2 µm KEEP pull-up now
-  release ARMB within about 0.28 ns of the ring's edge there.
-- Gating the arm on S1 through an inverter and a three-input NOR made ARM rise 0.49 ns after
-  the OUT falling edge at ss, 1.71 V, −40 °C, after the ring's own OSC edge (0.44 ns), so no
-  window armed there. S1 now drives its own device in the latch's set stack, and ARM rises about
-  0.2 ns before the reference in lock there.
-- With two inverters the time-out held a reference only up to about 2 % late at N = 7, and the
-  behavioural loop of the logic testbench, given that window, failed to hold an acquisition that
-  started 2.1 % fast. Four inverters (three of 0.3 µm length) hold about 3 % at tt and 5 % at
-  ss, 1.71 V, −40 °C, and keep OUT's longest period at 1.43 ring periods there (scratch window
-  runs, schematic). A longer chain gave 1.57 ring periods there.
-- With 0.42 µm devices in the latch's failed-set pull-up, a reference that rose while the latch
-  was setting at ss, 1.71 V, −40 °C, REF 2 % early, left ARMB half-way down and ARM low, so
-  neither side drove OUT and the time-out, which needs ARM high, never came. ARMB took 1.35 ns
-  to recover and OUT had a period of 1.80 ring periods, which the ring bench counted as a
-  missing edge (``ring_top`` at b415b83, schematic). With 1.5 µm devices the same deck's longest
-  period is 1.13 ring periods.
+- A window that opens after the reference has risen holds OUT low until the next reference edge
+  (design review, case 30). A multiplexer that enabled its OSC side from the arm latch's ARMB,
+  armed only while REF and OSC were both low and the ring's edge had left the first stage, and
+  handed OUT back to OSC through a four-inverter time-out when REF came over about 0.35 ns (tt)
+  after the ring's own edge was built and measured, and is not kept.
+
+  - On the ring bench's window runs at 12ac957 (schematic, N = 7 near 735 MHz, REF aligned to
+    the ring and then 2 and 5 % early and late) it lost no edge at tt, slow, fast and ss,
+    1.71 V, −40 °C, with no OUT period over 1.38 ring periods and REF 199.5, 101.9, 256.6 and
+    92.8 ps after ARM in lock. The first latch lost edges in the same runs (OUT periods
+    up to 7.7 ring periods at ss, 1.71 V, −40 °C with REF 2 and 5 % early).
+  - Its faults on the way: a two-inverter time-out held REF only about 2 % late, a four-inverter
+    one of 1 µm devices stretched OUT to 1.62 ring periods, gating the arm on S1 through a NOR
+    armed after the ring's edge at ss, 1.71 V, −40 °C, and 0.42 µm devices in the failed-set
+    pull-up left both sides off for 1.35 ns when REF rose in mid-set.
+  - It cannot pull in a start more than about 2 % early or 3.5 % late of a reference period at
+    N = 7, where the first latch held OUT until the reference came and so lined the ring up at
+    once. Every transistor run of the loop and model benches starts the counter, and so the
+    window, about 4 ns from a reference edge, because the logic releases the counter on a falling
+    reference edge. With this window none of them injected (``signoff sim`` of the loop at slow
+    and fast at 12ac957: the local fits read the zero-error code 240 and 2400 codes off), and the
+    lock run's first 24 cycles ran free, sliding from 216 to 73 ps behind REF. Aligning the
+    held-logic runs in the benches fixed the local fits at tt and slow but not the lock run, whose
+    phase the logic sets. In the behavioural loop of the logic testbench the band step at
+    0.7 times the fine gain landed 2.8 % slow and never relocked.
+
+  A window of this kind needs the loop to acquire without injection first (a frequency
+  detector on the TC count in acquisition, or a counter release aligned to the reference) and
+  the model and benches to follow it, which the logic, model and loop work has to carry. Until
+  then the ring core keeps the first latch, and ``missing_edges`` and ``window_arm_margin``
+  stay in ``signoff/pending``.

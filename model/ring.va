@@ -55,20 +55,8 @@ module jarim_ring_model(freq, modulus, gate, rstb, shift, tau, free, injected, m
   parameter real t_track = 10e-12 from (0:inf);
   parameter real t_edge = 10e-12 from (0:inf);
 
-  // Window rule of the ring core's multiplexer, from the ring bench's window
-  // runs at tt on the schematic (b415b83). The window arms a sixth of a ring
-  // period after the OUT falling edge plus the latch delay, if INJ is still
-  // low then. A reference more than the time-out after the ring's own edge is
-  // not injected, and the OSC side makes the edge the time-out edge after it.
-  parameter real arm_stage = 0.1666667 from (0:0.5);
-  parameter real t_arm_latch = 0.11e-9 from [0:inf);
-  parameter real t_timeout = 0.35e-9 from (0:inf);
-  parameter real t_timeout_edge = 0.40e-9 from [0:inf);
-  parameter real t_rule = 5e-12 from (0:inf);
-
   real period_ref, m, frequency, slip, count, width, centre, window, hold, pull;
   real select, target, turn, miss, goal, span, memory, shifted;
-  real late, lead, armed, injects, timed;
 
   analog begin
     period_ref = 1 / fref;
@@ -98,23 +86,8 @@ module jarim_ring_model(freq, modulus, gate, rstb, shift, tau, free, injected, m
     target = -(V(shift) + t_mux_inj / `PS);
     miss = `M_TWO_PI * (target - V(free)) * `PS / period_ref;
     goal = V(free) + strength * period_ref / `PS / `M_TWO_PI * atan2(sin(miss), cos(miss));
-
-    // A window injects only when the reference reaches OUT between the arm
-    // point and the time-out, and there is no pull toward a reference outside
-    // that. late is the reference's lag behind the own edge at OUT (ps), lead
-    // how far ahead of the own edge INJ may rise at the multiplexer input and
-    // still find the window unarmed. A window armed between two references
-    // times out, and the pull then holds the edge the time-out delay after the
-    // own edge instead. In lock both limits are over a hundred rule widths away.
-    late = -period_ref / `PS / `M_TWO_PI * atan2(sin(miss), cos(miss));
-    lead = ((0.5 - arm_stage) / max(frequency, 1e6) - t_arm_latch - t_mux_inj) / `PS;
-    armed = 0.5 * (1 + tanh((late + lead) * `PS / t_rule))
-            * 0.5 * (1 + tanh((0.5 * period_ref / `PS - lead - late) * `PS / t_rule));
-    injects = armed * 0.5 * (1 + tanh((t_timeout / `PS - late) * `PS / t_rule));
-    timed = armed - injects;
     pull = select * (period_ref / `PS) / (`M_TWO_PI * t_pull)
-           * (injects * sin(`M_TWO_PI * (goal - V(tau)) * `PS / period_ref)
-              + timed * sin(`M_TWO_PI * (V(free) - t_timeout_edge / `PS - V(tau)) * `PS / period_ref));
+           * sin(`M_TWO_PI * (goal - V(tau)) * `PS / period_ref);
 
     // Period memory. The first three ring periods after an injected edge
     // differ from the free-running period by memory1 to memory3 when the edge
@@ -139,7 +112,7 @@ module jarim_ring_model(freq, modulus, gate, rstb, shift, tau, free, injected, m
     I(free) <+ -`PS * (slip + (1 - hold) * (V(tau) - V(free)) / t_track);
 
     I(injected) <+ `PS * ddt(V(injected));
-    I(injected) <+ -`PS * window * (V(rstb) * (1 - V(gate)) * injects - V(injected)) / t_track;
+    I(injected) <+ -`PS * window * (V(rstb) * (1 - V(gate)) - V(injected)) / t_track;
 
     I(moved) <+ `PS * ddt(V(moved));
     I(moved) <+ -`PS * window * (V(free) - V(tau) - V(moved)) / t_track;

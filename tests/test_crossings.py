@@ -1,4 +1,3 @@
-import io
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ KIT_FILES = ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_lo
     f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")] + [
     "corners/ss.spice", "corners/ss/specialized_cells.spice", "rescap/res_low__cap_low.spice",
     "rescap/res_low__cap_low__lin.spice"]
-CASE = Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, 0.04, "ss, res and cap low")
+CASE = Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, "ss, res and cap low")
 
 
 def fake_kit(root, files=KIT_FILES):
@@ -59,7 +58,7 @@ def test_header_of_passives_low_case(tmp_path):
 
 def test_header_swaps_passives_not_process(tmp_path):
     files = [name.replace("ss", "ff").replace("low", "high") for name in KIT_FILES]
-    case = Case("ff_rc_high", "ff", 1.89, -40, "high", "high", 3, 0.15, "ff, res and cap high")
+    case = Case("ff_rc_high", "ff", 1.89, -40, "high", "high", 3, "ff, res and cap high")
     text = crossings.header(case, fake_kit(tmp_path, files))
     assert "parameters_fet_ff.spice" in text and "parameters_fet_ss.spice" not in text
     assert "res_high__cap_high__lin.spice" in text and "res_low" not in text
@@ -73,7 +72,7 @@ def test_header_fails_on_missing_kit_file(tmp_path):
 
 
 def test_header_fails_on_unknown_process(tmp_path):
-    case = Case("odd", "xx", 1.8, 27, "nom", "nom", 6, 0.08, "odd")
+    case = Case("odd", "xx", 1.8, 27, "nom", "nom", 6, "odd")
     with pytest.raises(CrossingError, match="no kit models"):
         crossings.header(case, fake_kit(tmp_path))
 
@@ -174,7 +173,7 @@ def test_nearest_picks_the_closest_in_either_order(order):
 
 # TABLE
 def test_table_lists_every_case_and_fails_on_a_missing_figure():
-    cases = [CASE, Case("b", "ff", 1.89, -40, "high", "high", 3, 0.15, "case b")]
+    cases = [CASE, Case("b", "ff", 1.89, -40, "high", "high", 3, "case b")]
     results = {("ss_rc_low", "bias"): ({"iref_ua": 20.3}, 1.2), ("b", "bias"): ({"iref_ua": 21.0}, 0.8)}
     text = crossings.table(cases, ["bias"], results, {})
     assert "| bias | iref_ua | 20.3 | 21 |" in text and "| bias | cpu_s | 1 | 1 |" in text
@@ -185,7 +184,7 @@ def test_table_lists_every_case_and_fails_on_a_missing_figure():
 
 
 def test_table_marks_a_failed_bench_and_lists_its_error():
-    cases = [CASE, Case("b", "ff", 1.89, -40, "high", "high", 3, 0.15, "case b")]
+    cases = [CASE, Case("b", "ff", 1.89, -40, "high", "high", 3, "case b")]
     results = {("ss_rc_low", "bias"): ({"iref_ua": 20.3}, 1.2)}
     text = crossings.table(cases, ["bias"], results, {("b", "bias"): "ngspice exit 1"})
     assert "| bias | iref_ua | 20.3 | failed |" in text
@@ -198,32 +197,8 @@ def test_table_marks_a_failed_bench_and_lists_its_error():
 def test_ring_and_detector_benches_offer_what_the_crossings_call():
     import pdmux
     import ring
-    for name in ("prepare", "sweep_deck", "ngspice_all", "measure", "window_runs", "overlap_pct"):
+    for name in ("prepare", "sweep_deck", "ngspice_all", "ngspice", "measure", "window_deck", "window_margins",
+                 "load", "overlap_pct"):
         assert callable(getattr(ring, name)), name
     assert ring.CODES == (0, 1023) and ring.TARGET_MHZ == 735.0
     assert callable(pdmux.measure) and callable(pdmux.write_curve) and issubclass(pdmux.BenchError, Exception)
-
-
-
-def test_ring_bench_takes_the_window_figures_of_the_ring_bench(tmp_path, monkeypatch):
-    import ring
-    table = {(band, code): 800e6 - 10e6 * band + 0.1e6 * code for band in range(32) for code in ring.CODES}
-    window = {name: 1.0 + index for index, name in enumerate(ring.WINDOW_FIGURES)}
-    measured, calls = {}, []
-
-    def fake_round(folder, vdd, log, plan, prefix):
-        found = {(run[0], code): table[(run[0], code)] for code, runs in plan.items() for run in runs}
-        measured.update(found)
-        return found, {key: 0.9 for key in found}
-
-    def fake_window(folder, vdd, log, band, code, f):
-        calls.append((band, code, f))
-        return window
-
-    monkeypatch.setattr(crossings, "ring_round", fake_round)
-    monkeypatch.setattr(ring, "window_runs", fake_window)
-    values = crossings.ring_bench(tmp_path, 1.71, io.StringIO())
-    band, code = crossings.nearest(measured, 735e6)
-    assert calls == [(band, code, table[(band, code)])]
-    assert {name: values[name] for name in ring.WINDOW_FIGURES} == window
-    assert (values["window_band"], values["window_code"]) == (band, code)

@@ -27,19 +27,21 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-Figures come from `signoff run` in the CI script on a clean clone of commit 1467686 (the clean-clone
-run), on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
+The ring rows come from `signoff sim` runs on the rebuilt band bank (slow and fast in the
+sign-off run's `spec/table.md`); the other figures come from `signoff run` in the CI script on a
+clean clone of commit 1467686 (the clean-clone run), before the bank was rebuilt, on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
 `spec/values.csv` hold every figure with its corner. A blank loop figure is one that the bench
 does not take, because its lock run did not settle (see Lock).
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 214.1 | 178.6 | 279.0 | schematic, `ring` |
-| Highest frequency (MHz), ≥ 735 | 1234.4 | 1101.6 | 1412.5 | schematic, `ring` |
-| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 775.6 | | schematic, `ring_top` |
-| Band overlap (%), ≥ 10 | 58.4 | 45.6 | 68.5 | schematic, `ring` |
-| Select window open margin (ps), ≥ 0 | 387.3 | 330.3 | 416.8 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 461.6 | 398.4 | 507.3 | schematic, `ring` |
+| Lowest frequency (MHz), ≤ 380 | 162.2 | | | schematic, `ring`, working tree after 9e9fb14 |
+| Highest frequency (MHz), ≥ 735 | 1315.6 | | | schematic, `ring`, same run |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 837.6 | | schematic, `ring_top`, same tree |
+| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 293.1 | schematic, `ring_bottom`, same tree |
+| Band overlap (%), ≥ 10 | 65.4 | | | schematic, `ring`, same run |
+| Select window open margin from SEL (ps), ≥ 0 | 409.1 | | | schematic, `ring`, same run |
+| Select window close margin (ps), ≥ 0 | 378.2 | | | schematic, `ring`, same run |
 | Untrimmed offset (ps), ≤ 45 (stretch) | 4.01 | 2.56 | 11.59 | schematic, `pdmux` |
 | Untrimmed offset over 10 mismatch samples at tt (ps) | 11.52 worst | | | schematic, `pdmux` (short plan) |
 | DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.2 | schematic, `pdmux` |
