@@ -485,14 +485,17 @@ def detector_lines(netlist):
     return lines + ["Cw_refb REFB 0 4f", "Cw_pdclk PDCLK 0 2f", "Cw_pddata PDDATA 0 2f"]
 
 
-def events(time, wave, vdd, kind, level):
+def events(time, wave, vdd, kind, level, swing=None):
     """Times of one kind of event on a node: a crossing of level (rise, fall) or the middle
-    of a high or low plateau between mid-swing crossings."""
+    of a high or low plateau between mid-swing crossings. Levels are shares of swing, the
+    node's (low, high), which is (0, vdd) unless given."""
+    low, high = (0.0, vdd) if swing is None else swing
     if kind == "rise":
-        return rising_edges(time, wave, level * vdd)
+        return rising_edges(time, wave, low + level * (high - low))
     if kind == "fall":
-        return falling_edges(time, wave, level * vdd)
-    up, down = rising_edges(time, wave, vdd / 2), falling_edges(time, wave, vdd / 2)
+        return falling_edges(time, wave, low + level * (high - low))
+    middle = (low + high) / 2
+    up, down = rising_edges(time, wave, middle), falling_edges(time, wave, middle)
     first, second = (up, down) if kind == "high" else (down, up)
     middles = []
     for t in first:
@@ -505,10 +508,17 @@ def events(time, wave, vdd, kind, level):
 def kick_plan(time, waves, vdd, period, start):
     """Kick times, KICK_TARGETS on each ring node in turn, each at least KICK_GAP cycles
     after the one before. Returns (node, kind, time) in time order."""
+    # A heavily loaded band at the slow corner leaves the inner stages short of the rails, so
+    # the levels are taken on each node's own swing after the start.
     plan, t = [], start
+    settled = np.asarray(time) > start
     for node in RING_NODES:
+        running = np.asarray(waves[node])[settled]
+        if running.size < 2:
+            raise BudgetError(f"no samples of {node} after {start * 1e9:.2f} ns")
+        swing = (float(running.min()), float(running.max()))
         for kind, level in KICK_TARGETS:
-            found = events(time, waves[node], vdd, kind, level)
+            found = events(time, waves[node], vdd, kind, level, swing)
             found = found[found > t]
             if found.size == 0:
                 raise BudgetError(f"no {kind} event on {node} after {t * 1e9:.2f} ns")

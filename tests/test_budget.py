@@ -346,3 +346,18 @@ def test_replot_needs_its_corner_and_a_whole_terms_file(tmp_path):
     terms.write_text(json.dumps(del_key))
     assert budget.main(["--terms", str(terms), "--plot", str(tmp_path / "a.png"), "--corner", "tt"]) == 1
     assert not (tmp_path / "a.png").exists()
+
+
+def test_events_on_a_partial_swing():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = 0.9 + 0.7 * np.sin(2 * np.pi * 1e9 * time)  # 0.2 to 1.6 V on a 1.8 V supply
+    assert budget.events(time, wave, 1.8, "rise", 0.9).size == 0
+    found = budget.events(time, wave, 1.8, "rise", 0.9, (0.2, 1.6))
+    assert found.size == 4
+    # 0.2 + 0.9 * 1.4 = 1.46 V, where the sine is 0.8 of its amplitude, after the crossing of 0.9 V
+    assert found[0] == pytest.approx(np.arcsin(0.8) / (2 * np.pi * 1e9), abs=2e-12)
+    falls = budget.events(time, wave, 1.8, "fall", 0.1, (0.2, 1.6))
+    assert falls[0] == pytest.approx((0.5 + np.arcsin(0.8) / (2 * np.pi)) * 1e-9, abs=2e-12)
+    highs = budget.events(time, wave, 1.8, "high", None, (0.2, 1.6))
+    # the crossing at t = 0 starts on the level, so the first counted high is the second cycle's
+    assert highs[0] == pytest.approx(1.25e-9, abs=2e-12)
