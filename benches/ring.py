@@ -427,32 +427,29 @@ def sweep_runs(folder, vdd, log, runs, decks):
     return table, power, ictrl
 
 
-def fastest_setting(folder, vdd, log):
-    """Band 0 at full DAC code alone, in one session, as the sweep's first run makes it."""
-    runs = [(0, 1.0, 2.5, None)]
-    ngspice_all(folder, [("top.sp", sweep_deck(vdd, CODES[-1], runs, "top_"))], log)
-    found, watts, volts, repeat = measure(folder, runs, vdd, "top_")
+def single_setting(folder, vdd, log, band, code, period, name):
+    """One band at one DAC code alone, in one session; a run too short is repeated once with
+    its own period."""
+    runs = [(band, 1.0, 2.5, period)]
+    ngspice_all(folder, [(f"{name}.sp", sweep_deck(vdd, code, runs, f"{name}_"))], log)
+    found, watts, volts, repeat = measure(folder, runs, vdd, f"{name}_")
     if repeat:
-        log.write("repeating band 0 with its own period\n")
-        ngspice_all(folder, [("top_again.sp", sweep_deck(vdd, CODES[-1], repeat, "top_again_"))], log)
-        found, watts, volts, still = measure(folder, repeat, vdd, "top_again_")
+        log.write(f"repeating band {band} with its own period\n")
+        ngspice_all(folder, [(f"{name}_again.sp", sweep_deck(vdd, code, repeat, f"{name}_again_"))], log)
+        found, watts, volts, still = measure(folder, repeat, vdd, f"{name}_again_")
         if still:
-            raise ValueError("band 0 at full code still too short or too coarse")
-    return found[0], watts[0], volts[0]
+            raise ValueError(f"band {band} at code {code} still too short or too coarse")
+    return found[band], watts[band], volts[band]
+
+
+def fastest_setting(folder, vdd, log):
+    """Band 0 at full DAC code, as the sweep's first run makes it."""
+    return single_setting(folder, vdd, log, 0, CODES[-1], None, "top")
 
 
 def slowest_setting(folder, vdd, log):
-    """Band 31 at DAC code 0 alone, in one session, from a period guess of the bottom band."""
-    runs = [(BANDS[-1], 1.0, 2.5, BOTTOM_PERIOD)]
-    ngspice_all(folder, [("bottom.sp", sweep_deck(vdd, CODES[0], runs, "bottom_"))], log)
-    found, watts, volts, repeat = measure(folder, runs, vdd, "bottom_")
-    if repeat:
-        log.write("repeating band 31 with its own period\n")
-        ngspice_all(folder, [("bottom_again.sp", sweep_deck(vdd, CODES[0], repeat, "bottom_again_"))], log)
-        found, watts, volts, still = measure(folder, repeat, vdd, "bottom_again_")
-        if still:
-            raise ValueError("band 31 at code 0 still too short or too coarse")
-    return found[BANDS[-1]], watts[BANDS[-1]], volts[BANDS[-1]]
+    """Band 31 at DAC code 0, from a period guess of the bottom band."""
+    return single_setting(folder, vdd, log, BANDS[-1], CODES[0], BOTTOM_PERIOD, "bottom")
 
 
 def run(top, header, netlist, vdd, tuning_only=False, top_only=False, bottom_only=False):
