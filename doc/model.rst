@@ -629,3 +629,22 @@ Design failures
   failed, and the bench counts such an N at the run's length, 25.0 us, which
   is longer than the 20 us of the row, and prints ``cold_start_unfinished``.
   A failed run, or one that prints neither outcome, still fails the bench.
+- The period memory's move had no bound, and a cold start held the counter's
+  phase. In the clean-clone sign-off run at 379ddd6 (model, block runs on the
+  schematic) the cold start at N = 7 ended its band search at cycle 452 with
+  the counter moving from modulus 4 to 7, half a reference cycle from its
+  injected phase. The held move :math:`x` then grew with :math:`\tau_f - \tau`,
+  and the memory term :math:`s_1 (x - x_0)`, which reaches the counter's
+  phase even through the tails of its window, grew with it until it cancelled
+  time itself: :math:`\tau` fell 1 ps a ps, TC stopped at 742 edges from cycle
+  455 to 983, lock never came, and the run ended unfinished at 25.0 µs
+  (879 s of CPU). The slow corner's model bench, with a slope of 1.44, had not
+  ended after 45 minutes. The law is linear only over the tens of ps of the
+  injected run, so the move is now held to a quarter of a ring period. At that
+  bound the memory stays below a tenth of the rate that would hold the phase
+  at every corner measured. The short test in ``tests/test_model.py`` runs
+  the cold start of that run's parameters (``tests/cases``) to cycle 520: TC
+  counts 64 edges from cycle 455 to 519 with the bound and none without it.
+  ``signoff sim signoff/jarim.toml model`` on copies of the tree with the
+  bound then gave cold starts of 14.377 µs at tt and 13.127 µs at slow, both
+  within the 20 µs row, in 564 and 621 s of CPU.

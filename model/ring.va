@@ -56,7 +56,7 @@ module jarim_ring_model(freq, modulus, gate, rstb, shift, tau, free, injected, m
   parameter real t_edge = 10e-12 from (0:inf);
 
   real period_ref, m, frequency, slip, count, width, centre, window, hold, pull;
-  real select, target, turn, miss, goal, span, memory, shifted;
+  real select, target, turn, miss, goal, span, reach, memory, shifted;
 
   analog begin
     period_ref = 1 / fref;
@@ -94,8 +94,12 @@ module jarim_ring_model(freq, modulus, gate, rstb, shift, tau, free, injected, m
     // moved by moved_ref, and by slope1 to slope3 times any further move.
     // V(moved) holds the last move (ps, later positive) and V(injected) whether
     // the last window injected, because GATE may change within those periods.
+    // The law is linear over the moves of the injected run, tens of ps. A move beyond a quarter
+    // ring period, as where injection starts half a reference cycle off, is held there: the
+    // unbounded line let the memory grow with the move until it held the counter's phase.
     span = 0.5 / m;
-    shifted = (V(moved) - moved_ref / `PS) * `PS;
+    reach = 0.25 / (m * fref) / `PS;
+    shifted = (min(max(V(moved), -reach), reach) - moved_ref / `PS) * `PS;
     memory = 0;
     memory = memory + (memory1 + slope1 * shifted)
              * 0.5 * (1 + tanh((cos(`M_TWO_PI * (count - 0.5 / m)) - cos(`M_TWO_PI * span)) / turn));

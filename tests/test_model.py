@@ -348,3 +348,19 @@ def test_bad_trace(tmp_path, lines, message):
     (tmp_path / "ngspice.log").write_text("\n".join(lines) + "\n")
     with pytest.raises(run.ModelError, match=message):
         run.read_trace(tmp_path / "ngspice.log")
+
+
+# BOUNDED PERIOD MEMORY
+def test_cold_start_counter_keeps_counting_when_injection_starts(tmp_path, logic):
+    # With these parameters the Verilog-A ring without a bound on the memory's move held the
+    # counter's phase from cycle 452, where the band search ends at N = 7 and injection starts:
+    # TC stopped (742 edges at cycles 455, 470 and 519) and the run failed at cycle 452.
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params",
+               str(CASES / "model_params_tt_379ddd6.json"), "--run-dir", str(tmp_path), "--build-dir", str(logic),
+               "--no-build", "--n", "7", "--cold-start", "--cycles", "520", "--noise-ps", "2.6079"]
+    result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stderr
+    trace = run.read_trace(tmp_path / "cold" / "ngspice.log")
+    tc = dict(zip(trace["cycle"], trace["tc_count"]))
+    # one TC edge a reference cycle once the counter runs at modulus 7
+    assert tc[519] - tc[455] >= 60
