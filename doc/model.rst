@@ -641,8 +641,8 @@ Design failures
   (879 s of CPU). The slow corner's model bench, with a slope of 1.44, had not
   ended after 45 minutes. The law is linear only over the tens of ps of the
   injected run, so the move is now held to a quarter of a ring period. At that
-  bound the memory stays below a tenth of the rate that would hold the phase
-  at every corner measured. The short test in ``tests/test_model.py`` runs
+  bound the memory's rate is at most 0.12 (tt) and 0.44 (slow) of the rate
+  that would hold the phase, with the memories and slopes of that run. The short test in ``tests/test_model.py`` runs
   the cold start of that run's parameters (``tests/cases``) to cycle 520: TC
   counts 64 edges from cycle 455 to 519 with the bound and none without it.
   ``signoff sim signoff/jarim.toml model`` on copies of the tree with the
