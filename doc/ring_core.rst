@@ -554,3 +554,38 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   the model and benches to follow it, which the logic, model and loop work has to carry. Until
   then the ring core keeps the first latch, and ``missing_edges`` and ``window_arm_margin``
   stay in ``signoff/pending``.
+- Open: at the slow corner the bank gives the ring a period memory that injection cannot hold.
+  An on switch charges its unit toward a threshold below VDD as a source follower, whose
+  current dies away as the unit nears that level, so the charge a unit holds when the edge
+  turns depends on how long the half period lasted. The clean-clone run at 379ddd6 (schematic)
+  stopped the loop bench at slow in its local fit: at band 9, DAC 413 (700.21 MHz free-running)
+  an injected run held REF edges early by 63 ps on average, and the period after each replaced
+  edge moved about as far again in the same direction, so the moves alternated and grew until
+  whole periods were lost (+1146.9 ps on the period after). The model bench's injected run at
+  slow gave a slope of 1.44 ps a ps for the first period after the replaced edge, against 0.38
+  at tt and 0.20 at fast. Stage 1's band units swung only from 0.20 to 0.89 V.
+
+  Three changes were tried in hand runs of that injected deck (ss, 1.71 V, 125 °C, N = 7, the
+  loop bench's netlist with the bank changed) and with ``ring_top`` (ss, 1.71 V, −40 °C) and
+  ``ring_bottom`` (ff, 1.71 V, 125 °C) in ``signoff sim`` on copies of the tree. None is kept.
+
+  - Units of 2.0 µm: band 9, DAC 413 ran at 696.7 MHz with moves alternating −72, −13, −43,
+    −28, −34, −31 ps (about 0.6 a cycle), but band 31 rose to 439.2 MHz at ff, 1.71 V, 125 °C,
+    over the 380 MHz limit.
+  - Two 0.42 µm fingers a unit: band 3, DAC 300 ran at 696.5 MHz with the moves settled at
+    −39 ps and a period after of −14 ps, and at DAC 340 (703.0 MHz) +37 and +5 ps, a slope near
+    0.25; but the off drains lowered band 0 at ss, 1.71 V, −40 °C to 719.8 MHz, under 735.
+  - One 0.63 µm finger a unit: band 0 gave 775.1 MHz at ss, 1.71 V, −40 °C (5.4 % over 735),
+    and band 4 at 701.9 MHz settled at +21 ps with +3.4 ps after, but at 693.3 MHz the moves
+    still alternated about 0.6 a cycle and at 684.6 MHz they flipped between −217 and +9 ps.
+  - A pass gate (a 0.42 µm ``pfet_01v8_lvt`` beside each finger, its gate from an inverter on
+    the band bit) slowed band 9, DAC 413 from 700.0 to 650.2 MHz; at band 7, DAC 413
+    (720.0 MHz) the period after an early edge of −165 ps ran 420 ps over the free-running one, and the extra drains
+    load band 0 further (band 0 not run).
+
+  The memory comes from the unit charging through a follower, which a smaller unit or a
+  stronger finger only shortens, while the band top pays for every finger's drain. A bank
+  that the stage sees in full and without a follower, such as bottom-plate switches on units
+  of two 2.0 µm capacitors in series with a bias for the off plates that does not load the
+  stage, is the redesign this needs. Until then the slow corner's transistor loop rows stay
+  in ``signoff/pending``.

@@ -27,59 +27,57 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-The ring rows come from `signoff sim` runs on the rebuilt band bank (slow and fast in the
-sign-off run's `spec/table.md`); the other figures come from `signoff run` in the CI script on a
-clean clone of commit 1467686 (the clean-clone run), before the bank was rebuilt, on the schematic with estimated wire loads unless a row says model. Its `spec/table.md` and
-`spec/values.csv` hold every figure with its corner. A blank loop figure is one that the bench
-does not take, because its lock run did not settle (see Lock).
+The figures come from `signoff run` in the CI script on a clean clone of commit 379ddd6 (the
+clean-clone run), on the schematic with estimated wire loads unless a row says model, except the
+cold starts at tt and slow, which that run did not finish (see below). That run ended SIGNOFF FAIL:
+its behavioural ring held the counter's phase in the cold start at N = 7 (25.0 µs unfinished at tt,
+and the slow model bench had not ended after 45 minutes), and its loop bench stopped at slow. The
+model now holds the period memory's move to a quarter ring period (`doc/model.rst`, design
+failures), and `signoff sim signoff/jarim.toml model` on copies of the tree at e7567ab gave the
+cold starts in the table. A blank figure is one that no run took.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 162.2 | | | schematic, `ring`, working tree after 9e9fb14 |
-| Highest frequency (MHz), ≥ 735 | 1315.6 | | | schematic, `ring`, same run |
-| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 837.6 | | schematic, `ring_top`, same tree |
-| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 293.1 | schematic, `ring_bottom`, same tree |
-| Band overlap (%), ≥ 10 | 65.4 | | | schematic, `ring`, same run |
-| Select window open margin from SEL (ps), ≥ 0 | 409.1 | | | schematic, `ring`, same run |
-| Select window close margin (ps), ≥ 0 | 378.2 | | | schematic, `ring`, same run |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 4.01 | 2.56 | 11.59 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 11.52 worst | | | schematic, `pdmux` (short plan) |
-| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.5 | 158.2 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 141.7 least | | | schematic, `pdmux` (short plan) |
-| Trim over worst offset, ≥ 1.3 | 10.9 | | | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 3.06 | 2.82 | 3.32 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 14.72 | 13.83 | 14.97 | model, `model` |
-| Crossover (MHz), ≤ 2 | 0.42 | 0.36 | 0.48 | model, `model` |
-| Detector timing noise from the budget (ps rms) | 2.58 | 2.82 | 2.43 | model, `loop` and `model` |
-| Lock run settled within 56 cycles of its restart | yes (29) | no | yes (29) | schematic, `loop` |
-| Closed loop `locked`, ≥ 1 | 1 | 0 | 1 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 2.35 | | 1.20 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −59.26 | | −59.36 | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | 2.53 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 10.17 | | 20.05 | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45 (stretch) | 11.30 | 2.47 | 11.58 | schematic at tt, model at slow and fast, `fallback` |
-| Fallback spur (dBc), ≤ −30 (stretch) | −42.46 | −54.94 | −41.49 | schematic at tt, model at slow and fast, `fallback` |
-| Logic bench failures, ≤ 0 | 2 | | | RTL, `logic` |
+| Lowest frequency (MHz), ≤ 380 | 162.2 | 234.0 | 178.6 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1315.6 | 1144.2 | 1531.0 | schematic, `ring` |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 837.6 | | schematic, `ring_top` |
+| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 293.1 | schematic, `ring_bottom` |
+| Band overlap (%), ≥ 10 | 65.4 | 76.7 | 60.9 | schematic, `ring` |
+| Least fine span (%) | 22.9 | | | schematic, `ring` |
+| Select window open margin from SEL (ps), ≥ 0 | 409.1 | 580.3 | 474.3 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 378.2 | 432.7 | 387.0 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 4.20 | 3.79 | 11.62 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples at tt (ps) | 13.80 worst | | | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.6 | 158.3 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples at tt (ps) | 143.4 least | | | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 3.10 | 3.13 | 3.24 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 14.38 | 13.13 | 15.25 | model, `model` (tt and slow from the `signoff sim` runs) |
+| Crossover (MHz), ≤ 2 | 0.45 | 0.22 | 0.60 | model, `model` |
+| Detector timing noise from the budget (ps rms) | 2.61 | 4.04 | 2.08 | model, `loop` and `model` |
+| Closed loop `locked`, ≥ 1 | 1 | | 1 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 3.63 | | 10.76 (pending) | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −49.10 | | −41.58 | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 2.94 | | | schematic, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 21.70 (pending) | | 23.25 (pending) | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | | 1 | schematic, `loop` |
+| Fallback offset (ps), ≤ 45 (stretch) | 10.32 | 3.57 | 11.62 | schematic at tt, model at slow and fast, `fallback` |
+| Fallback spur (dBc), ≤ −30 (stretch) | −40.89 | −51.74 | −41.46 | schematic at tt, model at slow and fast, `fallback` |
+| Logic bench failures, ≤ 0 | 4 (pending) | | | RTL, `logic` |
 | Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
 
-The clean-clone run took 2239 s of wall time and 249.3 CPU minutes on 8 cores, as `.ci/run`
-prints them, and a second clean-clone run at d046e94 (notes only changed) gave the same figures to
-the digit in 1949 s and 211.7 CPU minutes, both over the 200 CPU minutes aimed at (`ci_time` in
-`signoff/pending`).
+The clean-clone run took 4546 s of wall time and 291.4 CPU minutes on 8 cores, as `.ci/run`
+prints them, of which the slow model bench's 45 minutes to its time-out and the tt cold start's
+879 s at N = 7 came from the held phase (`ci_time` in `signoff/pending`).
 
-Every loop figure comes from a lock run that has passed a settle test, and every bench makes its
-own runs. The lock run restarts inside its own bias run, with the analog blocks warm, from the
-code at which the bias run's detector calls balance DBT: the band bank's floating plates pump
-themselves for microseconds and the DAC's filtered bias follows the code, so a cold or separate
-run drifted through its settle window (`doc/loop.rst`, design failures), and the transistor
-detector balances 3 to 6 ps from the model's. At slow, with the model's DBT at 85, the restart
-code was about 2 LSB below the balance and the logic dropped lock before the run settled; the
-slow rows are listed in `signoff/pending`. At fast the step agreement is 20.05 % against 20 %.
-The logic bench's two failures, at the noise budget's detector noise, are sweep runs in which
-step one ends three or four codes off (`doc/logic_bench.rst`). Power of the blocks near 700 MHz
-at tt: ring core 0.85 mW (`ring` bench of the clean-clone run at f344312, schematic) and DAC
-0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`).
+At slow the loop bench stops in its local fit. The band bank gives the ring a period memory
+there: after an injected edge that comes early, the next period moves about as far again, so
+the injected run at band 9, DAC 413 alternated and lost whole periods (`doc/ring_core.rst`,
+design failures, with the three bank changes tried). The slow loop rows, the fast offset
+(10.76 ps, with the model's DBT at 94 near its bound) and the step agreement at tt and fast
+are listed in `signoff/pending`. The logic bench's four failures are in `doc/logic_bench.rst`.
+Power of the blocks near 700 MHz at tt: ring core 1.68 mW (`ring` bench of the clean-clone run)
+and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
+`doc/bias_dac_outbuf.rst`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
