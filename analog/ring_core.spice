@@ -64,37 +64,49 @@ Cw_armb ARMB VSS 1f
 .subckt ring_core_stage VDD VSS IN PG NG B0 B1 B2 B3 B4 OUT
 
 * STARVED INVERTER
-* Twice the current and width of a single copy, so that the kit generator's 2.8 um bank units
-* set the band steps against a stage, not the fixed loads on OUT and OSC.
-XMps sp PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copies ICTRL 2:1
+* Sized against the bank: an 11 fF unit seen in full is a step of 13 % from band 0 to band 1
+* at tt, inside band 0's fine span of 22 %. The starve copies of 9:4 and 7:4 of ICTRL (2:1 and
+* 3:2 with the bank this replaces) carry band 0 above 735 MHz at ss, 1.71 V, -40 C against
+* the switches' drains and the keepers.
+XMps sp PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=9 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copies ICTRL 9:4
 XMp OUT IN sp VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong, so the starve devices set the edge
 XMn OUT IN sn VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMns sn NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3/2 of ICTRL
+XMns sn NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7/4 of ICTRL
 
 * BAND BANK
-* The switch sits between the stage output and its capacitor, whose other plate is VSS. An off
-* unit's node then does not swing and needs no DC path, and band 0 sees only the switches'
-* drains. An on switch passes the low swing fully and the high swing to about a threshold below
-* VDD, which sets the bits' weight at each corner. The switches are binary, one lvt finger a
-* unit, so every bit has the same time constant.
-XC0 c0 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 ; 17 fF unit, above the generator's 2 um
-XC1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2
-XC2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4
-XC3 c3 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8
-XC4 c4 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=16
-XS0 OUT B0 c0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1 OUT B1 c1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2 OUT B2 c2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3 OUT B3 c3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS4 OUT B4 c4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* One plate of each unit is on the stage output; the switch grounds the other plate, xk, with
+* its full gate drive whatever OUT does, so an on unit is a plain 11 fF load with no memory from
+* one period to the next. A switch between OUT and the unit would charge it as a source follower
+* toward a threshold below VDD, and the charge left when the edge turns would carry into the
+* next period (Ring core note, Design failures). Bit k has 2^k units and 2^k switch fingers,
+* so every bit has the same time constant.
+* An off unit is two capacitances in series, the unit and xk's stray, so the stage sees about
+* the stray alone. The keeper holds xk at OUT's level when the bit is off, so the plate follows
+* OUT and never swings below VSS to forward-bias the switch's drain; it is off when the switch
+* is on. The layout should give xk the plate with the smaller stray capacitance.
+XC0 OUT x0 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.4 m=1 ; 11 fF unit, above the generator's 2 um
+XC1 OUT x1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.4 m=2
+XC2 OUT x2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.4 m=4
+XC3 OUT x3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.4 m=8
+XC4 OUT x4 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.4 m=16
+XS0 x0 B0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one finger a unit
+XS1 x1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2 x2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3 x3 B3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4 x4 B4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK0 x0 B0 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; least device: its channel loads band 0
+XK1 x1 B1 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK2 x2 B2 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK3 x3 B3 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK4 x4 B4 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_out OUT VSS 3f
-Cw_c0 c0 VSS 0.3f
-Cw_c1 c1 VSS 0.3f
-Cw_c2 c2 VSS 0.5f
-Cw_c3 c3 VSS 1f
-Cw_c4 c4 VSS 1.5f
+Cw_x0 x0 VSS 0.3f
+Cw_x1 x1 VSS 0.3f
+Cw_x2 x2 VSS 0.5f
+Cw_x3 x3 VSS 1f
+Cw_x4 x4 VSS 1.5f
 .ends ring_core_stage
 
 .subckt ring_core VDD VSS INJ SEL B0 B1 B2 B3 B4 ICTRL OSC OUT

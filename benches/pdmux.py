@@ -19,7 +19,7 @@ OTW_POINTS = tuple(-code for code in reversed(CURVE_CODES)) + (0,) + CURVE_CODES
 # next band there. The band is moved once and the DAC code set once from the frequency of the
 # first ring cycles, so that the ring runs near 700 MHz (N = 7). The DAC current rises by half
 # from code 0 to full scale, and the ring's frequency goes as that current to the power 0.7.
-RING_BANDS = {"tt": (6, 0.085), "slow": (9, 0.055), "fast": (7, 0.09)}
+RING_BANDS = {"tt": (5, 0.095), "slow": (4, 0.1), "fast": (7, 0.083)}
 BAND_STEP = 0.085  # for a first band given from outside the three corners
 RING_TARGET = 700e6
 RING_RANGE = (650e6, 750e6)

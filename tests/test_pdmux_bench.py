@@ -532,7 +532,7 @@ def test_main_runs_the_plan_of_its_seed(tmp_path, monkeypatch, capsys, seed, pla
         return values, curve, 7e8, band, 480
     monkeypatch.setattr(pdmux, "measure", measure)
     pdmux.main()
-    assert taken == [(plan, 6, 0.085)]
+    assert taken == [(plan, 5, 0.095)]
     assert "trim_ps = 127.000" in capsys.readouterr().out
     assert (run_dir / "dtc_curve.csv").is_file() == (plan is pdmux.PLAN)
 
