@@ -5,7 +5,7 @@ The ring core is the MDLL's oscillator. An edge-replacement multiplexer drives O
 current-starved inverters follow, and the third one drives OSC, which returns to the
 multiplexer's ring input. The counter and the output buffer hang on OUT, and the osc-side
 DTC and the counter's close input hang on OSC. Every stage output carries a 5-bit binary
-bank of ``cap_mim_m3_1`` units, each behind its own switch, for the band, and the DAC current
+bank of ``cap_mim_m3_1`` units, whose far plates are switched to VSS, for the band, and the DAC current
 at ICTRL sets the starve current for fine tuning.
 
 .. code-block:: text
@@ -21,7 +21,8 @@ at ICTRL sets the starve current for fine tuning.
      IN --- Mp / Mn --- OUT           OUT  = NAND(NINJ, NOSC), two stacks in opposite order
                                       ARM  = SEL and (INJ low or ARM), a latch
               |            |
-     VSS -- Mns (NG mirror)  +-- lvt switch (1, 2, 4, 8, 16 fingers) -- MIM units -- VSS
+     VSS -- Mns (NG mirror)  +-- MIM units (1, 2, 4, 8, 16) -- xk -- lvt switch -- VSS
+                                                           xk -- keeper -- OUT
 
 Ports
 -----
@@ -102,14 +103,17 @@ Starved stages and bias
 -----------------------
 
 ICTRL is the gate and drain of a ``pfet_01v8_lvt`` diode (4 × 10 µm / 0.5 µm). Each stage
-has twice that PMOS as its starve device, so it copies the DAC current 2:1. A quarter-size
-copy feeds an NMOS diode (NG), and each stage's NMOS starve device (6 × 2 µm / 0.3 µm) is six
-times that diode, so the NMOS side carries 3/2 of the DAC current.
+has 9 × 10 µm / 0.5 µm of that PMOS as its starve device, so it copies the DAC current 9:4. A
+quarter-size copy feeds an NMOS diode (NG), and each stage's NMOS starve device (7 × 2 µm /
+0.3 µm) is seven times that diode, so the NMOS side carries 7/4 of the DAC current.
 
-- The stages carry twice the current and width of the first design, so that the bank's
+- The stages carry over twice the current and width of the first design, so that the bank's
   generator-legal units set the band steps against a stage rather than against the fixed
   loads on OUT and OSC (the multiplexer, the counter, the output buffer and the osc-side DTC).
   That also puts more of the band top's delay in the stages, which the DAC tunes.
+- The starve copies were 2:1 and 3:2 with the bank before this one. The off switches' drains
+  and the keepers of the present bank load band 0, and the larger copies put it back over
+  735 MHz at ss, 1.71 V, −40 °C.
 - The diode and starve PMOS are lvt devices to leave the DAC its headroom (see Design
   failures).
 - The starve devices use 0.5 µm (PMOS) and 0.3 µm (NMOS), longer than the minimum, because
@@ -121,142 +125,127 @@ times that diode, so the NMOS side carries 3/2 of the DAC current.
 Band bank
 ---------
 
-The unit capacitor is a ``cap_mim_m3_1`` of 2.8 µm × 2.8 µm (17.4 fF at tt), and bit k is
-2^k units. Each unit has its own ``nfet_01v8_lvt`` switch finger of 0.42 µm, and the switch
-sits between the stage output and the capacitor, whose other plate is VSS.
+The unit capacitor is a ``cap_mim_m3_1`` of 2.0 µm × 2.4 µm (11.0 fF at tt), and bit k is
+2^k units. One plate of every unit is on the stage output. The other plate of bit k, node xk,
+goes to VSS through an ``nfet_01v8_lvt`` switch of 2^k fingers of 0.42 µm, and to the stage
+output through a keeper, a ``pfet_01v8`` of 0.42 µm / 0.15 µm whose gate is the band bit.
 
-- Every unit is the same capacitor behind the same switch, so every bit has the same time
-  constant and the period at a DAC code depends only on the number of units on, which is the
-  band code.
-- An off unit's node is cut off from the stage, so it does not swing, never forward-biases a
-  junction and needs no DC path. The stage sees only the off switches' drains, which is what
-  sets the band top.
-- In a 1.1 µs scratch run at tt (ring core with its real bias, DAC at code 512, counter,
-  output buffer and osc-side DTC, GATE high, schematic at 06c55ea), the band stepped from 31 to
-  0 at 100 ns. The off node of stage 1's bit 4 then held at 0.199 V and moved by 4 mV over the
-  next microsecond, with no swing a millivolt wide, where the first bank's floating plate had
-  swung from −0.41 to +1.41 V and pumped itself up by 72 mV. The frequency still rose by 0.32 %
-  over the first 0.5 µs after the step, because the step moved NBIAS by 1.7 mV and the DAC's
-  filtered bias followed it by 0.9 mV with its 0.33 µs time constant.
-- An on switch passes the low swing fully and the high swing up to about a threshold below
-  VDD, and a unit charges through a finger of a few kΩ. A unit therefore adds more period in
-  the slow bands, where the edges are slow, than in the fast ones. At tt and code 0 the one
-  unit of band 1 adds 74 ps to the period of band 0, and the 31 units of band 31 add 169 ps
-  each on average (tt sweep of the ring bench, schematic, at 06c55ea). The band law of the model follows the
-  number of units (see Lean band law).
+- An on switch holds xk near VSS with its full gate drive, so the stage sees the whole unit
+  whatever its own level, and the unit is charged afresh in every half period. Every bit has
+  the same time constant, because its fingers grow with its units.
+- An off unit sits in series with the stray capacitance of xk, so the stage sees about the
+  stray alone. The keeper, on while the bit is off, holds xk at the stage output's level, so
+  the plate follows the output and never swings below VSS.
+- At the slow corner (ss, 1.71 V, 125 °C, band 4, DAC 640, the injected deck of the loop bench,
+  schematic at 6032ff0), stage 1 swung from −0.03 to 1.75 V. The on plate x2 moved from −0.22 to
+  +0.36 V on the edges and the off plates x0 and x4 followed the stage from 0.02 and 0.08 V to
+  1.70 and 1.75 V.
+- The period grows almost in step with the band code. At tt and code 0 band 0 runs at
+  1056.4 MHz and each step of the band code adds 125 to 199 ps to the period, 155.5 ps on
+  average (ring bench, schematic at 6032ff0).
+- The units are larger and the steps wider than with the earlier bank, whose units charged
+  through their switches (see Design failures), so the largest step at tt is 13.6 %, from band 1
+  to band 2, against a fine span of 24.7 % in band 1.
 - Every device is within the limits of the kit's Magic device procedures (``sky130A.tcl``,
   the ``_defaults`` procedures: ``cap_mim_m3_1`` at least 2.00 µm a side, ``pfet_01v8_lvt`` at
   least 0.35 µm long), which ``tests/test_generator_limits.py`` checks for every device line of
   ``analog/ring_core.spice``.
+- The layout should give xk the plate with the smaller stray capacitance, because that stray
+  is what an off unit costs band 0.
 
 Wire loads
 ----------
 
 Estimated wire loads are capacitors named ``Cw_*``: 3 fF on OUT and OSC, 1.5 fF on S1 and S2,
-3 fF on each stage output, 0.3 to 1.5 fF on the bank nodes (growing with the bit), 3 fF on NG,
+3 fF on each stage output, 0.3 to 1.5 fF on the switched plates (growing with the bit), 3 fF on NG,
 4 fF on ICTRL, 3 fF on each band line and 0.5 to 1.5 fF on the multiplexer's inner nets. The
 top level adds its own ICTRL and SEL wires.
 
 Measured figures
 ----------------
 
-The tt, slow and fast figures are from ``signoff sim signoff/jarim.toml ring --corner CORNER`` at
-12ac957, on the schematic with estimated wire loads, with the multiplexer that was tried and not
-kept (see Design failures). The window and multiplexer rows belong to that multiplexer. With the
-kept multiplexer the same bench at tt on the working tree after 9e9fb14 gave 162.2 and 1315.6 MHz,
-65.4 % overlap, 22.9 % least fine span, 127.9 ps on both multiplexer paths, open and close margins
-from SEL of 409.1 and 378.2 ps and 1.677 mW, and ``ring_top`` gave 837.6 MHz at ss, 1.71 V,
-−40 °C and ``ring_bottom`` 293.1 MHz at ff, 1.71 V, 125 °C. The sign-off run's ``spec/table.md``
-holds the figures of every corner. The real bias, DAC, counter, osc-side DTC
-and output buffer (150 fF) sit around the ring core. The ss, 1.71 V, −40 °C column is the
-``ring_top`` bench of the same commit, which runs bands 0 and 1 at code 1023 and the window runs.
-At ff, 1.71 V, 125 °C the ``ring_bottom`` bench of that commit gives 291.0 MHz for band 31 at
-code 0, against 415.9 MHz on the first bank.
+The tt, slow and fast figures are from ``signoff sim signoff/jarim.toml ring --corner CORNER`` on
+copies of the tree at 6032ff0, on the schematic with estimated wire loads. The real bias, DAC,
+counter, osc-side DTC and output buffer (150 fF) sit around the ring core. The last two columns
+are the ``ring_top`` bench (band 0 at code 1023) at ss, 1.71 V, −40 °C and the ``ring_bottom``
+bench (band 31 at code 0) at ff, 1.71 V, 125 °C of the same tree.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 14
+   :widths: 40 10 10 10 14 14
 
    * - Figure
      - tt
      - slow
      - fast
      - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
    * - Lowest frequency, band 31 at code 0 (MHz)
-     - 161.1
-     - 230.7
-     - 177.4
-     - 
+     - 173.4
+     - 147.4
+     - 219.1
+     -
+     - 321.5
    * - Highest frequency, band 0 at code 1023 (MHz)
-     - 1279.1
-     - 1115.7
-     - 1485.2
-     - 813.2
+     - 1293.1
+     - 1115.5
+     - 1513.6
+     - 829.9
+     -
    * - Least overlap of adjacent bands (%)
-     - 65.8
-     - 77.3
-     - 62.0
-     - 
+     - 46.6
+     - 42.9
+     - 54.7
+     -
+     -
    * - Least fine span over the bands, band 0 (%)
-     - 23.3
-     - 18.8
-     - 25.9
-     - 
-   * - Largest band step at code 0 (%)
-     - 10.3 (2 to 3)
-     - 5.9 (5 to 6)
-     - 12.1 (2 to 3)
-     - 
+     - 22.4
+     - 17.8
+     - 25.1
+     -
+     -
+   * - Largest band step at code 0, band 1 to 2 (%)
+     - 13.6
+     - 13.2
+     - 12.6
+     -
+     -
    * - Lowest mean ICTRL, code 1023 (V)
      - 1.030
      - 0.966
      - 1.124
-     - 0.839
-   * - Band and code of the window runs
-     - 4, 0
-     - 10, 1023
-     - 8, 1023
-     - 1, 1023
-   * - Missing OUT edges, REF 2 and 5 % early and late
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Open margin, REF less ARM in lock (ps)
-     - 199.5
-     - 101.9
-     - 256.6
-     - 92.8
-   * - Close margin, OSC fall less ARM fall (ps)
-     - 285.8
-     - 166.6
-     - 318.3
-     - 210.8
-   * - Multiplexer delay INJ to rising OUT, window switching (ps)
-     - 130.6
-     - 164.0
-     - 107.6
-     - 170.4
-   * - Multiplexer delay OSC to rising OUT, same run (ps)
-     - 137.4
-     - 189.7
-     - 95.7
-     - 180.5
+     -
+     -
+   * - Multiplexer delay, INJ and OSC to rising OUT (ps)
+     - 127.7
+     - 159.7
+     - 104.5
+     -
+     -
+   * - Select window open margin from SEL (ps)
+     - 369.9
+     - 319.3
+     - 417.5
+     -
+     -
+   * - Select window close margin (ps)
+     - 444.9
+     - 372.2
+     - 509.7
+     -
+     -
    * - Ring core supply near 700 MHz, with the ICTRL current (mW)
-     - 1.688
-     - 1.593
-     - 1.406
-     - 
-   * - Band and code of the power figure
-     - 8, 1023
-     - 11, 1023
-     - 5, 0
-     - 
+     - 1.653
+     - 1.503
+     - 1.910
+     -
+     -
    * - Bench CPU time, ``cpu_s`` (s)
-     - 380
-     - 411
-     - 477
-     - 149
+     - 284
+     - 267
+     - 354
+     - 10
+     - 10
 
 The band steps shrink to 3 to 4 % toward band 31. The tuning curves at tt are in
 ``doc/ring_tuning_tt.png`` (``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of
@@ -265,13 +254,12 @@ line between them.
 
 .. image:: ring_tuning_tt.png
 
-The fine span at slow is 18.8 % at band 0, where the steps are at most 5.9 %, so from
-mid-scale a band still reaches a target that sits half a step away with a 1.6 % count error and
-2 % of drift. Every band's fine span is larger than its step to the next at every corner.
+Every band's fine span is larger than its step to the next at every corner. The least margin
+is at slow in band 0, with a span of 17.8 % against a step of 11.9 %.
 
-Against 735 MHz, band 0 has 10.6 % to spare at ss, 1.71 V, −40 °C and band 31 runs 23 % under
+Against 735 MHz, band 0 has 12.9 % to spare at ss, 1.71 V, −40 °C, and band 31 runs 15.4 % under
 380 MHz at ff, 1.71 V, 125 °C. The schematic already carries the estimated wire loads above, so
-a drawn ring at 0.9 of this schematic keeps the top, and extraction only lowers the bottom. An
+a drawn ring at 0.89 of this schematic keeps the top, and extraction only lowers the bottom. An
 extracted bare ring at 0.45 to 0.8 of its bare schematic would not, which the layout must check
 on the extraction (``drawn_band_high``).
 
@@ -508,20 +496,25 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   80 ns at the end, and the replaced-cycle error of that held run rose from +21 to +63 ps, 1 ps
   every 8 cycles at the end. On the chip each band change would leave a drift of tens of
   microseconds that the integral path has to follow; in the loop bench it is the start of
-  every transistor run. The rebuilt bank puts the switch between the stage output and the
-  capacitor, so an off unit's node no longer swings (see Band bank).
+  every transistor run. The next bank put the switch between the stage output and the
+  capacitor, which stopped the swing but gave the ring a period memory at slow (below). The
+  present bank keeps the switch at the far plate and holds an off plate at the stage output's
+  level with a keeper (see Band bank).
   A first plate keeper was tried and not kept: a minimum ``pfet_01v8`` (0.42 µm / 0.15 µm) from
   each plate to the stage output, gated by its band bit, meant to tie an off unit's plate to OUT.
   With the keepers band 0 at ss, 1.71 V, −40 °C ran at 695.04 MHz (``signoff sim
   signoff/jarim.toml ring_top --corner slow`` on a scratch copy of commit afc86ef with the keepers
   added, schematic), against 775.59 MHz without them (``ring_top`` at slow in the clean-clone CI
   run at 4035192, schematic), under the 735 MHz of ``band_high_cold``. That run printed only
-  the band top; the plates' swing with the keepers was not looked at.
+  the band top; the plates' swing with the keepers was not looked at. The present bank has the
+  same keeper, and its starve copies of 9:4 and 7:4 carry band 0 over 735 MHz (see Starved
+  stages and bias).
 - The first band bank used a 1.2 µm × 1.2 µm ``cap_mim_m3_1`` unit (3.6 fF), below the
   2.00 µm minimum of the kit's Magic device procedure, so the layout script could not have
   drawn the bank as simulated. Drawn at 2 µm the same bank's first band step grew from 11.1 to
-  27.5 % at tt and adjacent bands overlapped by 2.8 %. The bank now uses 2.8 µm units against
-  stages of twice the current (see Band bank and Starved stages), and
+  27.5 % at tt and adjacent bands overlapped by 2.8 %. The next bank used 2.8 µm units behind
+  their switches, and the present one 2.0 µm × 2.4 µm units seen in full, both against stages
+  of over twice the current (see Band bank and Starved stages and bias), and
   ``tests/test_generator_limits.py`` holds every device to the generator's limits.
 - A window that opens after the reference has risen holds OUT low until the next reference edge
   (design review, case 30). A multiplexer that enabled its OSC side from the arm latch's ARMB,
@@ -554,9 +547,10 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   the model and benches to follow it, which the logic, model and loop work has to carry. Until
   then the ring core keeps the first latch, and ``missing_edges`` and ``window_arm_margin``
   stay in ``signoff/pending``.
-- Open: at the slow corner the bank gives the ring a period memory that injection cannot hold.
-  An on switch charges its unit toward a threshold below VDD as a source follower, whose
-  current dies away as the unit nears that level, so the charge a unit holds when the edge
+- At the slow corner the bank before the present one gave the ring a period memory that
+  injection could not hold. Each unit sat behind its own switch between the stage output and
+  the capacitor, whose other plate was VSS. An on switch charges its unit toward a threshold
+  below VDD as a source follower, whose current dies away as the unit nears that level, so the charge a unit holds when the edge
   turns depends on how long the half period lasted. The clean-clone run at 379ddd6 (schematic)
   stopped the loop bench at slow in its local fit: at band 9, DAC 413 (700.21 MHz free-running)
   an injected run held REF edges early by 63 ps on average, and the period after each replaced
@@ -565,7 +559,7 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   slow gave a slope of 1.44 ps a ps for the first period after the replaced edge, against 0.38
   at tt and 0.20 at fast. Stage 1's band units swung only from 0.20 to 0.89 V.
 
-  Three changes were tried in hand runs of that injected deck (ss, 1.71 V, 125 °C, N = 7, the
+  Four changes were tried in hand runs of that injected deck (ss, 1.71 V, 125 °C, N = 7, the
   loop bench's netlist with the bank changed) and with ``ring_top`` (ss, 1.71 V, −40 °C) and
   ``ring_bottom`` (ff, 1.71 V, 125 °C) in ``signoff sim`` on copies of the tree. None is kept.
 
@@ -580,12 +574,19 @@ place of the counter and the output buffer and an ideal source for the DAC curre
     still alternated about 0.6 a cycle and at 684.6 MHz they flipped between −217 and +9 ps.
   - A pass gate (a 0.42 µm ``pfet_01v8_lvt`` beside each finger, its gate from an inverter on
     the band bit) slowed band 9, DAC 413 from 700.0 to 650.2 MHz; at band 7, DAC 413
-    (720.0 MHz) the period after an early edge of −165 ps ran 420 ps over the free-running one, and the extra drains
-    load band 0 further (band 0 not run).
+    (720.0 MHz) the period after an early edge of −165 ps ran 420 ps over the free-running
+    one, and the extra drains load band 0 further (band 0 not run).
 
-  The memory comes from the unit charging through a follower, which a smaller unit or a
-  stronger finger only shortens, while the band top pays for every finger's drain. A bank
-  that the stage sees in full and without a follower, such as bottom-plate switches on units
-  of two 2.0 µm capacitors in series with a bias for the off plates that does not load the
-  stage, is the redesign this needs. Until then the slow corner's transistor loop rows stay
-  in ``signoff/pending``.
+  The memory came from the unit charging through a follower, which a smaller unit or a
+  stronger finger only shortens, while the band top pays for every finger's drain. The present
+  bank grounds the far plate through the switch instead (see Band bank), so an on unit is seen
+  in full and charged afresh each half period. In the same injected deck at slow, the present
+  bank at band 4, DAC 640 (701.4 MHz) settled within three cycles at a move of +16 ps with
+  +1.1 ps on the period after, and at DAC 700 (710.0 MHz) at +128 ps with +12.7 ps, a slope of
+  0.10; at band 3, DAC 140 (698.3 MHz) it settled at −19 ps with −6.2 ps. On the way there,
+  hand runs of ``ring_top`` and ``ring_bottom`` (schematic, copies of the tree) gave 2.0 µm units
+  with 0.42 µm / 1 µm keepers 693.6 MHz for band 0, the same units without keepers 787.4 MHz and
+  with 0.15 µm keepers 747.5 MHz, and starve copies of 9:4 and 7:4 then 831.1 MHz for band 0 but
+  370.3 MHz for band 31 at ff, 1.71 V, 125 °C. Units of 2.0 µm × 2.4 µm gave 829.9 and 321.5 MHz,
+  the present bank. Two 2.0 µm units in series, for a smaller step, leave the node between them
+  without a DC path, and the operating point did not converge.
