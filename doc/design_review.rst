@@ -262,15 +262,18 @@ to the ring core, logic and calibration work that follows, and each names its en
      - The band bank's 1.2 um MIM unit is below the 2.00 um minimum of the kit's Magic device
        procedure, so the bank can't be drawn as simulated.
      - Blocker
-     - The bank is rebuilt on 2.8 um units, each behind its own switch finger between the stage
-       output and the capacitor, with stages of twice the current.
+     - The bank is rebuilt on 2.0 um x 2.4 um units whose far plates are switched to VSS, with a
+       keeper per bit for the off plates and stages of over twice the current. A bank of
+       2.8 um units behind switches between the stage and the capacitor came first and gave
+       the ring a period memory at slow that injection could not hold (Ring core note, Design
+       failures).
      - ``tests/test_generator_limits.py`` holds every device of ``analog/ring_core.spice`` to the
        kit's Magic device procedures. The band rows at every corner.
    * - 33
      - No extraction factor meets both ends of the range: band 31 at code 0 runs at 415.9 MHz
        at ff, 1.71 V, 125 C, and band 0 at full code 5.5 % over 735 MHz at ss, 1.71 V, -40 C.
      - Blocker
-     - Larger bank units against stages of twice the current widen the range at both ends.
+     - Larger bank units against stages of over twice the current widen the range at both ends.
      - ``band_low_hot`` (``ring_bottom`` at ff, 1.71 V, 125 C) and ``band_high_cold``
        (``ring_top`` at ss, 1.71 V, -40 C), and ``make crossings`` (Corner crossings note, run on
        the tried multiplexer).
