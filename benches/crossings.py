@@ -48,12 +48,13 @@ class Case:
 
 
 # The detector bench moves its band and DAC code once toward 700 MHz from its first band,
-# which it keeps per sign-off corner. Each case starts at the band nearest 700 MHz at mid-scale
-# in runs of its own ring at code 512.
+# which it keeps per sign-off corner. Each case starts at the band nearest 700 MHz at mid-scale,
+# from one ring sweep session of its own at DAC code 512 over bands 0 to 23 (0 to 11 for
+# ff_rc_high) on the bottom-plate bank.
 CASES = (
     Case("ss_cold", "ss", 1.71, -40, "high", "high", 0, "ss, 1.71 V, -40 C"),
-    Case("ff_hot_low", "ff", 1.71, 125, "low", "low", 14, "ff, 1.71 V, 125 C"),
-    Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, "ss, 1.71 V, 125 C, res and cap low"),
+    Case("ff_hot_low", "ff", 1.71, 125, "low", "low", 13, "ff, 1.71 V, 125 C"),
+    Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 9, "ss, 1.71 V, 125 C, res and cap low"),
     Case("ff_rc_high", "ff", 1.89, -40, "high", "high", 3, "ff, 1.89 V, -40 C, res and cap high"),
 )
 

@@ -8,15 +8,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ring import BANDS, CODES, environment, prepare, sweep_deck, sweep_runs  # noqa: E402
 
 # The lean bands are the fewest that hold the law within 1 % of the whole sweeps at tt, slow
-# and fast with margin. With seven the worst band came within 0.56 %. The best sets of six came
-# within 0.75 and 0.90 % at slow, and no set of five came within 1 % of the sweeps themselves.
+# and fast with margin. The bits differ slightly in weight, and the ripple this leaves about a
+# smooth law sets a floor near 0.65 %. Through the sweeps themselves the best sets of seven
+# came within 0.66 %, of six within 0.67 %, of five within 0.74 % and of four only 1.00 %.
+# Lean runs repeat the sweeps' figures to 0.12 % rms and 0.5 % at worst. With each lean band
+# moved at random by that scatter, 95 % of 300 draws stayed within 0.92 % for these six (0.68 %
+# through the sweeps) and within 0.96 % for the sturdiest five.
 #
 # A run without a period of its own expects the last period grown by the step between the two
 # runs before it. Each shortest and longest bound that estimate's miss in the whole sweeps at
-# tt, slow and fast. The shortest is the least miss, so that a run takes about as many steps a
-# period as the whole sweep does and repeats its figure. A miss is repeated.
-RUNS = [(0, 1.0, 2.5, None), (1, 1.0, 1.2, None), (4, 1.05, 1.4, None), (8, 1.0, 1.25, None),
-        (12, 0.9, 1.15, None), (19, 1.05, 1.25, None), (31, 1.05, 1.4, None)]
+# tt, slow and fast. The shortest is the least miss rounded down to 0.05, so that a run takes
+# about as many steps a period as the whole sweep does and repeats its figure. The longest is
+# the greatest miss with 0.1 to spare, rounded up to 0.05. Band 0 keeps the whole sweep's bounds
+# and repeats its first run. A miss is repeated.
+RUNS = [(0, 1.0, 2.5, None), (1, 1.05, 1.25, None), (6, 1.4, 1.65, None), (9, 0.7, 0.9, None),
+        (19, 1.3, 1.5, None), (31, 0.85, 1.0, None)]
 LEAN_BANDS = tuple(band for band, _, _, _ in RUNS)
 
 
@@ -102,11 +108,12 @@ def interpolate(x, y, slopes, at):
 def fit_law(points):
     """Band law at each DAC code: the lean bands' periods in ns and the slopes there.
 
-    Band code n switches on n identical bank units in each stage, so at one DAC code the period
-    is P(n), a function of n alone. P grows faster than n, because slower edges charge each
-    unit more fully through its switch, and no fixed weight a unit fits it. Between two lean
-    bands P is the cubic through both with the slopes of monotone_slopes, which follows that
-    growth and cannot turn back. The period must rise from each lean band to the next.
+    Band code n switches on n bank units in each stage, each seen in full, so at one DAC code
+    the period P(n) grows about in step with n and a little faster at the high bands. The bits
+    differ slightly in weight, so P ripples about a smooth curve by up to 0.7 %, slow at a band
+    of one bit and fast just below it, which no law through a few bands follows. Between two
+    lean bands P is the cubic through both with the slopes of monotone_slopes, which follows the
+    curve and cannot turn back. The period must rise from each lean band to the next.
     """
     law = {}
     for code in CODES:

@@ -60,17 +60,16 @@ BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl
 
 # BIAS OF THE RUNNING LOOP
 # The running loop's filtered DAC bias sits 0.1 to 0.4 mV above the NBIAS of the held-logic probe
-# and moves with the code over about 300 ns, the band bank's floating plates pump themselves for
-# microseconds, and the transistor detector's balance is not the model's by up to several ps,
-# while the integral path follows about 0.08 ps a cycle. The lock run's first BIAS_CYCLES are the
-# bias run, in two parts. The first runs from the model's codes; at its end the logic restarts at
-# RECENTRE from the code that puts the error where the first part's calls balance DBT (the
-# model's settled offset if they all have one sign), so that the second part runs near the
-# balance and a code jump there has its cycles to die away. The second part gives the filtered
-# bias, code and replaced-cycle error of the running loop at its end and, from the calls of both
-# parts against their errors, the error at which the detector balances DBT. The lock run restarts
-# at RESTART from the code that puts the error there, found along the injected runs' slope, with
-# the model's band, OTW and DBT. The band's line is scaled so that the model, which settled at
+# and moves with the code over about 300 ns, and the transistor detector's balance is not the
+# model's by up to several ps, while the integral path follows about 0.08 ps a cycle. The lock run's
+# first BIAS_CYCLES are the bias run, in two parts. The first runs from the model's codes; at its
+# end the logic restarts at RECENTRE from the code that puts the error where the first part's calls
+# balance DBT (the model's settled offset if they all have one sign), so that the second part runs
+# near the balance and a code jump there has its cycles to die away. The second part gives the
+# filtered bias, code and replaced-cycle error of the running loop at its end and, from the calls of
+# both parts against their errors, the error at which the detector balances DBT. The lock run
+# restarts at RESTART from the code that puts the error there, found along the injected runs' slope,
+# with the model's band, OTW and DBT. The band's line is scaled so that the model, which settled at
 # its first code, settles at that code, for the step-one runs, which start from the model with the
 # filtered bias at its value at the end of the bias run.
 BIAS_CYCLES = 48

@@ -199,13 +199,13 @@ cover is still missing, its entry in ``signoff/pending`` is named.
        free-running clock.
      - Major
      - The logic bench closes its loops around the model's ring, counter and detector, with TC made by the modelled ring, and has a case that starts in step two with OTW two codes off.
-     - ``logic_bench``. At the noise budget's detector noise (2.59 ps at tt, case 39) the step-two case passes from two codes either side (0.14 and -0.17 ps). The bench's one failure is now step one at 1.35 times the ring speed and N = 5, listed in ``signoff/pending`` (``doc/logic_bench.rst``, Findings).
+     - ``logic_bench``. At the noise budget's detector noise (2.59 ps at tt, case 39) the step-two case passes from two codes either side (0.64 and -0.13 ps on the rebuilt bank). The bench's failures, 62 with the behavioural ring on the kept arm latch, are listed in ``signoff/pending`` (``doc/logic_bench.rst``, Findings).
    * - 26
      - The band-step table assumes a 21.5 % fine span where the ring bench measures 26.5 % or
        more, so a step lands 1 % off.
      - Major
      - The band-step table comes from the ring bench's band lines at tt, slow and fast: for each step, the code whose worst landing over the three corners lies nearest the -0.5 to +1 % window. The search's count ratios are not used, because a ratio of two 64-cycle counts is good only to 1.8 % at N = 7 (``doc/logic.rst``).
-     - Logic bench band-step cases at the fitted and 1.3 times the fine gain pass at the tt fit. ``tb/ctrl_tb.sv`` runs the table on the three corners' lines and lists 56 of 186 landings outside the window, from band 17 down, all within -2.5 to +3.0 %, inside the 7.1 % that injection pulls at N = 7.
+     - Logic bench band-step cases at the fitted and 1.3 times the fine gain pass at the tt fit. ``tb/ctrl_tb.sv`` runs the table on the three corners' lines and lists 35 of 186 landings outside the window on the rebuilt bank, from bands 0 to 8 and the step up from band 10 at slow, all within -1.24 to +1.74 %, inside the 7.1 % that injection pulls at N = 7.
    * - 27
      - Step one never acts on transistors, so a post-gate sign or DTC direction error on
        transistors cannot be seen.

@@ -371,7 +371,10 @@ injection and gives the detector no steady sign, while a ring that starts fast w
 edge and reads early every cycle, so it always pulls in. We therefore convert a slow count with the least
 fine span that the ring bench measures (20.8 %, band 0 at the slow corner) and a fast count with the
 largest (38 %), which puts the start on the fast side of the target for every span in between, or at
-most one count slow where the count itself is rounded down.
+most one count slow where the count itself is rounded down. Those spans are the first bank's. On the
+rebuilt bank the ring bench gives 17.8 % at band 0 at slow and 38.0 % at band 31 at fast, and the
+conversion has not been changed, so a slow count of 15 in band 0 at slow would start about 1.9 % slow at
+N = 7, inside the pull range of the multiplexer (Integral path). No bench has run that case.
 
 .. list-table::
    :header-rows: 1
@@ -448,13 +451,13 @@ Where no code does that, it takes the code with the least worst excursion. A cor
 reach the frequency at any code is left out. ``tests/test_logic.py`` holds those lines, rebuilds the
 table and compares it with the RTL.
 
-No single band law fits the three corners. The bank's switches pass the high swing only to about a
-threshold below VDD, so the weight of the bank against the stage moves with the corner, most of all where
-the bank is small. From band 1 to band 5 a step changes the frequency by 9 to 10 % at tt, 11 to 13 % at
-fast and only 4 to 6 % at slow. At one code the landings of the three corners differ by up to 4.9 % of
-frequency (the step down from band 2). The band ratios that the search counts can't resolve this either,
-because a count over 64 cycles at modulus 4 is good to one count in 16 N (0.9 % at N = 7, 1.6 % at N = 4),
-and a ratio of two counts to twice that, more than the whole window.
+No single band law fits the three corners, though on the rebuilt bank they agree far better than on the
+earlier one. From band 1 to band 5 a step at mid-scale changes the frequency by 8.3 to 11.2 % at tt, 8.7
+to 10.7 % at slow and 7.5 to 10.6 % at fast, and toward band 31 the steps shrink to 2.4 to 4.4 %. At one
+code the landings of the three corners still differ by up to 3.0 % of frequency (the step up from band
+1), three times the window. The band ratios that the search counts can't resolve this either, because a
+count over 64 cycles at modulus 4 is good to one count in 16 N (0.9 % at N = 7, 1.6 % at N = 4), and a
+ratio of two counts to twice that, more than the whole window.
 
 .. list-table::
    :header-rows: 1
@@ -464,38 +467,37 @@ and a ratio of two counts to twice that, more than the whole window.
      - slow
      - fast
    * - Down from band 4
-     - +1.46 %
-     - -1.53 %
-     - +2.00 %
+     - +0.27 %
+     - +1.43 %
+     - -0.94 %
    * - Up from band 4
-     - -0.73 %
-     - +1.25 %
-     - -0.69 %
+     - +0.16 %
+     - -1.04 %
+     - +1.55 %
    * - Down from band 12
-     - +0.05 %
-     - +0.55 %
-     - -0.07 %
+     - +0.07 %
+     - +0.77 %
+     - -0.25 %
    * - Up from band 12
-     - +0.13 %
-     - -0.40 %
-     - +0.87 %
+     - +0.15 %
+     - -0.39 %
+     - +0.91 %
 
-Of the 186 landings (62 steps at three corners) 79 miss the window. They lie within -2.2 to +2.7 %, and 31
-of the 62 steps land inside it at every corner (down from bands 7 to 18 and most of 21 to 31, up from
-bands 5 to 12, 14 and 15). The worst misses, the steps from bands 0 to 6, leave rails above 720 MHz at
-every corner, outside the loop's range.
+Of the 186 landings (62 steps at three corners) 35 miss the window. They lie within -1.24 to +1.74 %,
+and 44 of the 62 steps land inside it at every corner (down from bands 9 to 31, up from band 9 and from
+bands 11 to 30). The misses are the steps from bands 0 to 8, which land fast at slow and slow at fast
+on a step down and the other way on a step up, and the step up from band 10 at slow. The lines are those of
+``signoff sim signoff/jarim.toml ring`` at tt, slow and fast on the working tree after commit 15293f6
+with the rebuilt bank (schematic with estimated wire loads).
 
-What matters more is the pull-in range of the multiplexer's window, which arms only before both the
-reference and the ring's own edge and times out 0.2 ns after the own edge. A ring slower than the
-reference is injected only while its own edge lags by less than a third of a ring period less the latch
-delay (0.25 ns at its slow end) and the INJ path (133.6 ps at tt), 0.9 % at N = 7 and 4.5 % at N = 4. A
-faster ring is injected while the reference lags by at most 0.2 ns, 2 % at every N. Beyond the slow limit
-no window injects, the detector samples a ring that slips through every phase and gives no frequency
-information, so a landing there is not pulled back. Every step in service, with its rail within 5 % of
-N x 100 MHz at N = 4 to 7, lands inside that range at all three corners, from -1.02 % (up from band 18
-at slow, N = 4) to +1.08 % (down from band 19 at slow, N = 5). At N = 7 the in-service landings lie
-within -0.73 to +0.82 %, and the step up from band 4 at tt (rail 731 MHz) keeps only 0.2 % to the slow
-limit. The tt path delay stands in for the slow corner's, which is longer.
+What matters more is the pull-in range of the multiplexer. Its arm latch holds OUT until the reference
+edge whenever the window opens, so the injection pulls a ring at any lag while its own edge lies within
+half a ring period of the reference over N periods, 1/(2N) of the frequency (7.1 % at N = 7, 12.5 % at
+N = 4), less what the counter and the latch take of the window's opening. Beyond that OUT waits long
+enough to lose an edge (Logic testbench, Findings). Every step in service, with its rail within 5 % of
+N x 100 MHz at N = 4 to 7, lands within -1.23 % (up from band 3 at slow, N = 7) to +1.37 % (up from band
+5 at fast, N = 7) at the three corners, well inside that range, and 8 of those 37 landings miss the
+-0.5 to +1 % window.
 
 Offset calibration
 ------------------
@@ -613,8 +615,9 @@ Testbench
 
 It prints ``failures``, ``misses`` and ``reset_unknowns``, and exits non-zero on any failure. A known miss
 of the design is counted apart and named, and ``tests/test_logic.py`` fails if the named misses change.
-Every output is checked for unknown bits on every cycle and during reset. The figures below come from this
-testbench (RTL with the behavioural loop model, no corner), and one run takes 30 s of CPU.
+Every output is checked for unknown bits on every cycle and during reset. The figures below come from
+``sh tb/run_ctrl_tb.sh`` on the working tree after commit 15293f6 with the rebuilt bank's band lines (RTL
+with the behavioural loop model, no corner), and one run takes 20 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +638,7 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
      - One search, GATE high and N at 4 throughout, six steps of 74 cycles, band nearest the target at
        mid-scale within the count resolution, calibration done
      - All 12 pass. The band kept is the nearest one in 11 runs, and 0.2 % farther in the other (N = 6,
-       typical), within one count. 448 to 453 search cycles, done 1309 to 1854 cycles after reset
+       typical), within one count. 448 to 452 search cycles, done 1255 to 1771 cycles after reset
    * - Locked at N = 7 with DBT +48, -48 and +96, ring steps 1 % away on the side DBT favours
      - Lock lost within 150 cycles, DBT cleared on re-acquisition, relock
      - Pass, lock lost after 66, 63 and 47 cycles
@@ -653,11 +656,10 @@ testbench (RTL with the behavioural loop model, no corner), and one run takes 30
    * - Band step in service from bands 4 and 12, ring drifting slow and fast, on the ring bench's lines
        at tt, slow and fast (12 runs)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
-     - All relock within 897 cycles. The landings are those of the table in Integral path. Listed misses:
-       the six landings from band 4, down and up at every corner, outside the window, because the step
-       ratio near band 4 differs most between the corners (Integral path). The step down from band 12
-       at tt and slow, the steps up from band 12 at slow and fast and the second step after the step
-       down from band 4 at slow now pass and left the list
+     - All relock within 385 cycles. The landings are those of the table in Integral path, and the ring's
+       drift moves the step down from band 12 at slow to +0.84 %. Listed misses: the four landings from
+       band 4 at slow and fast, outside the window, because the low bands' step ratios differ most
+       between the corners (Integral path). The steps from band 4 at tt now pass and left the list
    * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
      - Pass, lock drops 3 cycles after the write, relock at 599.97 MHz 768 cycles later after a new
@@ -691,14 +693,14 @@ accepts. The trace line itself is unchanged.
 Limitations
 -----------
 
-* The band-step table lands within -0.5 to +1 % at every corner for 31 of the 62 steps. The other
-  steps miss it at one corner or more, 79 landings in all, by up to 1.7 % beyond it, because the band
-  steps move between corners by more than the window and the search counts are too coarse to tell them
+* The band-step table lands within -0.5 to +1 % at every corner for 44 of the 62 steps. The other
+  steps miss it at slow or fast, 35 landings in all, by up to 0.74 % beyond it, because the band steps
+  still move between corners by more than the window and the search counts are too coarse to tell them
   apart (see Integral path). The table is built from the ring bench's schematic lines and must be built
   again from the extracted ring.
-* The multiplexer's window pulls a slow ring in only 0.9 % at N = 7 (tt path delays, latch at its slow
-  end), so the band-step landings in service keep as little as 0.2 % on the slow side there. A fine
-  gain 0.7 times the fitted one already lands a step up beyond it in the logic testbench.
+* The multiplexer's arm latch holds OUT for the reference whenever the window opens. The first window
+  after a band search opens at a random phase of the reference, so most cold starts lose an OUT edge
+  there (Logic testbench, Findings). The logic acquires with injection from the first window on.
 * Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.15 times the rms
   timing noise at the detector (2.98 ps at the noise budget's 2.59 ps at tt). It settles on equal sign
   averages of the post-gate and the ordinary samples, so its result also depends on the noise of one

@@ -28,20 +28,20 @@ Counter and multiplexer
   The counter of ``analog/counter.spice`` in behaviour. It counts OUT rising edges down from N to 1,
   TC is high for the last count, RSTB low sets the state to 7 and holds TC and SEL low, and the modulus
   is the logic's ``n`` taken at each reload. SEL opens at the OUT falling edge of the last count unless
-  GATE is high. The multiplexer follows the window rule of the ring core:
+  GATE is high. The multiplexer follows the ring core's arm latch:
 
-  - The window arms a sixth of a ring period after that falling edge plus the latch delay, if INJ and
-    OSC are both still low at the multiplexer inputs there. INJ is REF, which reaches OUT
-    :math:`t_{mux,inj}` later, and OSC leads the ring's own edge at OUT by :math:`t_{mux,osc}`. A window
-    that does not arm leaves the cycle to the ring, which makes its edge at its own time.
-  - In an armed window a reference that reaches OUT before the own edge, or within the time-out after
-    it, replaces the edge, and the ring runs on from the replaced edge. SEL closes once OSC has risen.
-  - A reference later than that times out. The OSC side then makes the edge a fixed delay after the own
-    edge, with no injection, and the ring runs on from there.
+  - While SEL is high the OSC side is off, and OUT rises with the first reference edge that reaches it
+    through the injection path after SEL opened. A window that opens while the reference is high waits
+    for the next rising edge, since the latch sets only while INJ is low.
+  - If the own edge comes first, OUT waits for the reference. If the reference comes first, it replaces
+    the edge and SEL closes once OSC has risen. The ring runs on from the replaced edge either way.
 
-  OUT therefore never waits for a reference edge, and TC is made by the modelled ring and is never tied
-  to the reference. The model counts an OUT period longer than 1.5 ring periods (the longer of the
-  periods at its two edges) as a lost edge, which the circuit must never make.
+  OUT therefore waits for the reference however far it lies from the own edge, and the injection pulls
+  the phase at any lag, as the Verilog-A ring of the model does. The model counts an OUT period longer
+  than 1.5 ring periods (the longer of the periods at its two edges, ``LOST_EDGE_PERIODS``) as a lost
+  edge, which the circuit must never make. A ring keeps every edge only while its own edge lies within
+  half a ring period of the reference, within 1/(2N) of N x 100 MHz (7.1 % at N = 7). A faster ring waits
+  too long, and a slower one opens its window after the reference and waits for the next.
 
 Detector and DTC pair
   The StrongARM latch samples OSC at the reference edge. Referred to OUT, the sample is taken at
@@ -57,25 +57,19 @@ Detector and DTC pair
      - Value
      - Source
    * - Band lines, 32 bands
-     - 161.2 to 1286.0 MHz, least span 23.2 %
+     - 173.4 to 1293.1 MHz, least span 22.4 %
      - ring bench at tt, ``tuning.csv``
    * - Offset :math:`\delta` at OTW = 0
-     - +5.74 ps
-     - pdmux bench at tt, ``offset_signed_ps`` (the fit file holds it with the model's sign, −5.74 ps)
+     - +5.14 ps
+     - pdmux bench at tt, ``offset_signed_ps`` (the fit file holds it with the model's sign, −5.14 ps)
    * - Injection path :math:`t_{mux,inj}`
-     - 133.6 ps
+     - 132.8 ps
      - pdmux bench at tt
    * - OSC path :math:`t_{mux,osc}`
-     - 139.7 ps
+     - 142.2 ps
      - pdmux bench at tt
-   * - Arm point
-     - 1/6 of a ring period and 0.25 ns after the OUT falling edge
-     - ring core, stage delay and the arm latch's 0.1 to 0.25 ns, taken at its slow end
-   * - Time-out
-     - 0.2 ns after the own edge, edge from the OSC side 0.24 ns after it
-     - ring core, time-out of about 0.2 ns and an edge 0.2 to 0.28 ns after the own edge
    * - DTC LSB :math:`t_{LSB}`
-     - 1.231 ps
+     - 1.232 ps
      - pdmux bench at tt
    * - Detector timing noise
      - 2.5766 ps rms a decision
@@ -84,28 +78,22 @@ Detector and DTC pair
      - 0
      - held in the detector timing noise
 
-The parameters come from ``tests/cases/logic_model_tt.json``, written by ``model/fit.py`` from the
-outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``... pdmux --corner tt`` (schematic
-with estimated wire loads), which are kept beside it. ``tests/cases/logic_model_tt.txt`` gives the
-command and the run. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and
-the model stops with an error if any key is missing.
-
-The arm point and the time-out are parameters of ``tb/loop_model.sv`` in ns (``ARM_STAGE_PERIODS``,
-``ARM_LATCH_NS``, ``TIMEOUT_NS``, ``TIMEOUT_EDGE_NS``), from the ring core's arm latch and time-out. The
-latch is taken at the slow end of its 0.1 to 0.25 ns, so the model injects no cycle that a slow latch
-would leave out. With the tt paths that puts the arm point 93 ps ahead of INJ in lock at 700 MHz. The
-pdmux bench at tt (``arm_ahead_ps``, the run of the parameter file) measured 186 ps, which a latch of
-0.156 ns would give. A ring is then injected from 0.9 % slow to 2 % fast at N = 7, and from 4.5 % slow
-at N = 4. Beyond the slow limit no window arms and the ring keeps its own time. Beyond the fast limit
-every window times out and holds the edge 0.24 ns, which still pulls a ring up to about 3 % fast.
+The parameters come from ``tests/cases/logic_model_tt.json``, written by ``model/fit.py`` as it stood
+at commit a35c6fa from the outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``...
+pdmux --corner tt`` (schematic with estimated wire loads, run on the working tree after commit 15293f6
+with the rebuilt bank), which are kept beside it. That version of the fit does not read the detector
+bench's ``dtc_curve.csv``, which the bench does not use. ``tests/cases/logic_model_tt.txt`` gives the
+command. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and the model
+stops with an error if any key is missing.
 
 The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
 model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
 ``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full sweep, the
 same figure was 2.4564 ps and, before the capacitor on the DAC's minimum-current cascode node,
-2.5922 ps. The bench holds 2.5766 ps, the figure of the clean-clone run at f344312. The budget adds the detector's own noise, the reference buffer's twice and the
-ring's jitter over N = 7 periods in power. The ring's share is already in it, so the bench draws the whole
-figure at the detector and the ring runs without jitter of its own. Two simplifications follow:
+2.5922 ps. The bench holds 2.5766 ps, the figure of the clean-clone run at f344312. The budget adds the
+detector's own noise, the reference buffer's twice and the ring's jitter over N = 7 periods in power.
+The ring's share is already in it, so the bench draws the whole figure at the detector and the ring runs
+without jitter of its own. Two simplifications follow:
 
 - The figure holds seven ring periods and is used at every N, which overstates the ring's share at N = 4
   to 6.
@@ -122,11 +110,11 @@ Each case is a named group of checks. A failed check prints ``FAIL case: check``
 ``failures``. The cold start, sweep, offset, fallback and reset-phase cases also fail on any cycle with
 an unknown output, and every case fails on a lost OUT edge in the loop model.
 
-A preset start stands for a loop in lock. No window waits for the reference, so a ring started at a
-random phase would first have to be pulled into phase by the loop itself. When the counter leaves
-reset after a preset start, the model therefore holds the ring once, by less than a reference cycle,
-so that the first window's own edge falls on its injected edge. That hold is left out of the lost-edge
-count. Cold starts get no such help.
+A preset start stands for a loop in lock. A ring started at a random phase would have its first window
+hold OUT for the reference, by up to a reference cycle. When the counter leaves reset after a preset
+start, the model therefore holds the ring once, by less than a reference cycle, so that the first
+window's own edge falls on its injected edge. That hold is left out of the lost-edge count. Cold starts
+get no such help.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +145,7 @@ count. Cold starts get no such help.
      - The ring drifts by 1 ppm a cycle until the DAC rails. One band step toward the rail, band and
        DAC code on the same clock edge, relock within 1000 cycles with no band search, no lost OUT
        edge. At the fitted gain the frequency after the step lies within −0.5 to +1 % of the one before
-       it. The case line gives the windows that timed out or were left to the ring, the lost edges and
-       the longest OUT period
+       it. The case line gives the lost edges and the longest OUT period
    * - NDIV from 7 to 6 in lock (register write)
      - Lock dropped within 130 cycles, one band search with GATE high, locked and calibrated at N = 6
        within 2000 cycles, ring at 600 MHz ±0.5 %
@@ -173,8 +160,9 @@ count. Cold starts get no such help.
      - STATUS and BAND read back the status and band outputs
 
 The ring stuck 10 % slow is beyond the pull of the injection at N = 7, which only holds a ring slow by
-less than half a period over N periods (7.1 %). A ring nearer the target is pulled to exactly N edges a
-reference cycle, so its TC count is right and only the detector sum can tell.
+less than half a period over N periods (7.1 %). Its windows open after the reference, and OUT waits for
+the next one. A ring nearer the target is pulled to exactly N edges a reference cycle, so its TC count is
+right and only the detector sum can tell.
 
 Reset test
 ----------
@@ -198,22 +186,28 @@ files. It also runs the model alone on known answers (``tests/cases/loop_model_c
 750 MHz at modulus 4 gives 187 TC edges in 1 us, a ring 1 % fast or slow under injection gives exactly
 100 TC edges and a replaced-cycle error of +99.01 or −101.01 ps with the detector early or late in every
 cycle, and a 20 ps offset reads late until 30 codes of reference-side DTC turn it early. A second
-module, written by the test, checks the window rule at N = 7: a ring 1 % slow is injected in all 100
-windows, a ring 2.5 % fast (reference 244 ps after the own edge) times out in all 100 with the detector
-early and a longest OUT period of 1.172 ring periods (0.24 ns on 1.394 ns), and a ring 3 % slow is
-injected in at most 5 windows and makes 94 to 97 TC edges in 1 us. OUT edges 1, 1.4 and 1.6 ring periods
-apart count one lost edge. The reset test
-is run on a stand-in of ``jarim_ctrl`` (``tests/cases/logic_reset_stub.sv``), which must give 0, and
-with one output made unknown one clock in 256, which must give 80.
+module, written by the test, checks the arm latch at N = 7 over 100 reference cycles:
+
+- A ring 3 % slow is injected in every window, with a replaced-cycle error of −416.67 ps, the detector
+  late and no OUT period over one ring period.
+- A ring 6 % fast has OUT wait 566 ps for the reference in every window, a longest OUT period of 1.420
+  ring periods and no lost edge. At 8 % fast the wait is 741 ps, 1.560 ring periods, and all 100 windows
+  lose an edge.
+- A ring 10 % slow opens its window 317 ps after the reference and waits for the next one, so it makes 50
+  TC edges and loses 50 edges, with OUT periods of 6.6 ring periods.
+
+OUT edges 1, 1.4 and 1.6 ring periods apart count one lost edge. The reset test is run on a stand-in of
+``jarim_ctrl`` (``tests/cases/logic_reset_stub.sv``), which must give 0, and with one output made unknown
+one clock in 256, which must give 80.
 
 Results
 -------
 
-With the window rule in the loop model, the ring and detector fit of commit 06c55ea and the detector
-noise at 2.5766 ps, ``python3 benches/logic.py`` and ``signoff sim signoff/jarim.toml logic --corner tt``
-on the working tree (RTL with the behavioural loop, tt fit) both reported ``failures = 9`` and
-``reset_unknowns = 0``, in 34.4 and 34.2 s of CPU. No case lost an OUT edge, and the longest OUT period
-of the band-step cases was 1.173 ring periods.
+We ran ``python3 benches/logic.py`` on the working tree after commit 15293f6 with the rebuilt bank, the
+ring core of commit 6032ff0 (RTL with the behavioural loop, the loop model following the arm latch, the
+tt fit of that tree's ring and detector benches, detector noise 2.5766 ps). It reported
+``failures = 62``, ``reset_unknowns = 0`` and ``cpu_s = 39.5``. Of the 62 failed checks, 61 are lost OUT
+edges and one is step one's two-code check.
 
 .. list-table::
    :header-rows: 1
@@ -223,48 +217,51 @@ of the band-step cases was 1.173 ring periods.
      - Runs failed
      - Result
    * - Cold start, N = 4 to 7
-     - 0 of 4
-     - Locked 776 to 840 and calibrated 1311 to 1587 cycles after the reset release
+     - 4 of 4
+     - Locked 773 to 842 and calibrated 1256 to 1707 cycles after the reset release. Each lost an OUT
+       edge at the first window after the band search (see Findings). At N = 7 step one also froze OTW
+       at 1 against 4 (DBT −80)
    * - Ring speed sweep
-     - 1 of 44
-     - At 1.35 and N = 6 acquisition started 2.1 % fast, beyond the time-out, drifted to about 4 % fast
-       and never calibrated (four failed checks, see Findings). The other 43 calibrated 1254 to 1562
-       cycles after the release, OTW within two codes
+     - 34 of 44
+     - All calibrated 1255 to 1614 cycles after the release, OTW within two codes. 34 lost an edge at
+       the first window after the search, and at 0.65 and N = 7 band 1 was kept and calibrated at cycle
+       1437
    * - TC asynchronous
-     - 0 of 12
-     - Nearest band kept in every run, search over after 452 to 455 cycles
+     - 6 of 12
+     - Nearest band kept in every run, search over after 451 to 456 cycles. Six lost an edge at the
+       first window after the search
    * - Offset beyond the trim
-     - 0 of 1
-     - Locked in fallback 2159 cycles after the release
+     - 1 of 1
+     - Locked in fallback 2095 cycles after the release, OTW back in moves of 8 codes at least 28 cycles
+       apart, but an edge lost after the search
    * - Offsets ±5, ±20, ±45 ps
-     - 1 of 12
-     - At −20 ps and N = 4 step one froze OTW at −19 against −16 (DBT −86), the step-one miss of Findings.
-       The others end within two codes
+     - 12 of 12
+     - OTW within two codes in every run, calibrated 1281 to 1842 cycles after the release. Each lost an
+       edge after the search
    * - Step two, OTW two codes off
      - 0 of 2
-     - −2.26 ps without step two and 0.06 ps with it (DBT 80) for +2 codes, 2.79 and −0.11 ps (DBT −89)
+     - −2.25 ps without step two and 0.64 ps with it (DBT 94) for +2 codes, 2.80 and −0.13 ps (DBT −91)
        for −2 codes
    * - Band step, fitted fine gain
      - 0 of 2
-     - Down +0.86 %, up −0.25 %, both relock in 320 cycles
+     - Down +0.21 %, up +0.35 %, both relock in 320 cycles
    * - Band step, 1.3 times the fine gain
      - 0 of 2
-     - Down −0.49 %, up +2.21 % with 3 windows timed out, both relock in 320 cycles
+     - Down −1.76 %, up +3.53 % with OUT periods up to 1.259 ring periods, both relock in 320 cycles
    * - Band step, 0.7 times the fine gain
-     - 1 of 2
-     - Down +2.98 % relocks in 384 cycles after 19 windows timed out. Up −2.79 % lands beyond the
-       window's slow limit and is never pulled back. The DAC walks to zero, the band steps again to 8
-       and a band search follows (three failed checks, see Findings)
-   * - NDIV change
-     - 0 of 1
-     - Lock dropped 4 cycles after the write, calibrated at 599.93 MHz 1614 cycles after it
-   * - Frequency step, DBT set
-     - 1 of 2
-     - +1 %: lock falls after 66 cycles, relock after 322. −1 %: the ring is not injected and lock does
-       not fall within 400 cycles (see Findings)
-   * - Wrong frequency, alternating detector
      - 0 of 2
-     - No lock from reset, preset lock dropped and not taken again
+     - Down +2.64 % with OUT periods up to 1.191 ring periods, up −2.30 %, both relock in 320 cycles
+   * - NDIV change
+     - 1 of 1
+     - Lock dropped 4 cycles after the write, calibrated at 600.16 MHz 1554 cycles after it. An edge was
+       lost after each of the two band searches (two failed checks)
+   * - Frequency step, DBT set
+     - 0 of 2
+     - Lock falls 66 cycles after either step, relock after 322 and 386 cycles
+   * - Wrong frequency, alternating detector
+     - 2 of 2
+     - No lock from reset, preset lock dropped and not taken again, but the ring 10 % slow loses an edge
+       in most windows (see Findings)
    * - Reset release phases
      - 0 of 40
      - Start codes and preset lock kept at every phase
@@ -272,175 +269,99 @@ of the band-step cases was 1.173 ring periods.
      - 0
      - No unknown output
 
-Step one left OTW two codes off in 4 of the 60 runs that calibrate and three codes off in one. The two
-sweep misses of the run below (1.15 times at N = 4 and 1.35 times at N = 5) end at the offset here,
-because the new fit moves every draw near the balance.
+Step one left OTW two codes off in 12 of the 61 runs that calibrate and three codes off in one, the cold
+start at N = 7.
 
-Three scratch runs of the same tree with one window parameter changed, built by hand in Icarus, show
-how much the failures hang on the figures within their ranges:
+With the window rule of the tried multiplexer (``tb/loop_model.sv`` of commit 15293f6) on a copy of the
+same tree with the same parameters, the bench reported ``failures = 2`` and ``cpu_s = 34.0``: step one's
+two-code check in the cold start at N = 7 (OTW 1 against 4, as above) and the band step up at 0.7 times
+the fine gain, which landed 2.30 % slow, beyond that window's slow limit, and relocked only after 2624
+cycles, with 35 windows timed out and 103 left to the ring. No case lost an edge under that rule.
 
-- Arm latch at 0.156 ns, where the arm point lies 186 ps ahead of INJ as in the pdmux bench: 8 failures.
-  The −1 % frequency step is injected and drops lock. The rest fail as above.
-- Time-out edge at 0.28 ns (with the detector figures of commit a35c6fa and the new band lines): the
-  1.35 times N = 6 sweep run calibrates. At 0.2 ns two more sweep runs fail to calibrate or lock (1.45 times at N = 6, 1.05 times
-  at N = 7).
-
-Before the window rule, with the ring and detector of commit a35c6fa and the detector noise at
-2.5766 ps, ``signoff sim signoff/jarim.toml logic --corner tt`` on the working tree (RTL with the
-behavioural loop, tt fit) reported ``failures = 2``, ``reset_unknowns = 0``
-and ``cpu_s = 30.6``. Both misses are sweep runs in which step one freezes OTW outside the two-code
-check: at 1.15 times the ring speed and N = 4 at −6 against −3 (DBT −62), and at 1.35 times and N = 5
-at −7 against −3 (DBT −93), as in Findings. The offset runs end within two codes (+45 ps at N = 7 at 40
-against 40), and step two from two codes off ends 0.57 ps (DBT 92) and −0.13 ps (DBT −78) from zero.
-The rest of this section is the run at 2.5922 ps.
-
-We ran ``signoff sim signoff/jarim.toml logic`` on the working tree with the model fitted to the lean band
-law and the noise of Loop model in ``tb/logic_bench.sv`` (RTL with the behavioural loop, tt fit, no
-transistor corner). It reported ``failures = 1``, ``reset_unknowns = 0`` and ``cpu_s = 26.3``. A second
-run through ``python3 benches/logic.py`` on a copy of the same tree gave an identical log.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 60
-
-   * - Case
-     - Runs failed
-     - Result
-   * - Cold start, N = 4 to 7
-     - 0 of 4
-     - Locked 775 to 778 and calibrated 1409 to 1613 cycles after the reset release (16.1 us)
-   * - Ring speed sweep
-     - 1 of 44
-     - Locked 773 to 843 and calibrated 1257 to 1617 cycles after the release. At 1.35 and N = 5 OTW ends
-       at −7 against −3 codes of offset, with DBT at −93. The other 43 end within two codes. At 0.65 and
-       N = 7 band 0 calibrates at cycle 1617
-   * - TC asynchronous
-     - 0 of 12
-     - Nearest band kept in every run, search over after 452 to 457 cycles
-   * - Offset beyond the trim
-     - 0 of 1
-     - cal_fail once, locked in fallback 2098 cycles after release, OTW back in moves of 8 codes at
-       least 28 cycles apart
-   * - Offsets ±5, ±20, ±45 ps
-     - 0 of 12
-     - OTW within two codes in every run, at 40 against 40 codes for +45 ps at N = 7. Calibrated 1322 to
-       1707 cycles after the release
-   * - Step two, OTW two codes off
-     - 0 of 2
-     - −2.43 ps without step two and 0.14 ps with it (DBT 84) for +2 codes, 2.12 and −0.17 ps
-       (DBT −78) for −2 codes
-   * - Band step, fitted fine gain
-     - 0 of 2
-     - Down +0.44 %, up +0.86 % (+0.98 % on the step's own cycle), both relock in 320 cycles
-   * - Band step, 1.3 times the fine gain
-     - 0 of 2
-     - Down −0.64 %, up +4.03 %, relock in 384 and 320 cycles
-   * - NDIV change
-     - 0 of 1
-     - Lock dropped 4 cycles after the write, one band search, calibrated at 600.05 MHz 1319 cycles
-       after the write
-   * - Frequency step, DBT set
-     - 0 of 2
-     - Lock falls 66 and 65 cycles after the step, relock after 386 cycles
-   * - Wrong frequency, alternating detector
-     - 0 of 2
-     - No lock from reset, preset lock dropped and not taken again
-   * - Reset release phases
-     - 0 of 40
-     - Start codes and preset lock kept at every phase
-   * - Reset test
-     - 0
-     - No unknown output in 16081 samples
-
-The same RTL also failed one check at the earlier noise figures:
-
-- At the budget's 2.4564 ps (``signoff sim signoff/jarim.toml logic`` at commit 1cae924 with that noise in
-  the working tree's testbench), the miss was the +45 ps offset at N = 7, where OTW ended at 37 against
-  40. Every sweep run ended within two codes, and the +45 ps case at N = 4 calibrated at cycle 1999 with
-  DBT at its bound of 96.
-- At the bench's earlier 1.06 ps at N = 7 (a scratch run of the testbench at 1cae924), the miss was the
-  step-two case from +2 codes, which ended at −1.25 ps, and every run that calibrates ended with OTW
-  within two codes.
+Earlier runs were made on older banks. With the window rule and the ring and detector fit of commit
+06c55ea, whose bank units charged through their switches, ``python3 benches/logic.py`` and ``signoff sim
+signoff/jarim.toml logic --corner tt`` reported ``failures = 9``. Before the window rule, on the first
+bank, the fit of commit a35c6fa gave ``failures = 2`` and the model fitted to the lean band law
+``failures = 1``. The run at 06c55ea missed the window cases and step one's two-code check, the two
+earlier runs only step one's two-code check.
 
 Planted fault
 -------------
 
 ``tests/faults/post_gate_sign.patch`` counts the post-gate sample of step one with the wrong sign, so
 step one moves OTW away from the offset. On a copy of the tree of the Results run with the patch applied,
-``python3 benches/logic.py`` gave ``failures = 240`` against 1 on an unpatched copy. None of the 61 runs
+``python3 benches/logic.py`` gave ``failures = 306`` against 62 on the unpatched tree. None of the 61 runs
 that calibrate (4 cold starts, 44 sweep runs, 12 offset runs and the NDIV change) ends locked and
-calibrated, and OTW reaches its end in 56 of them. The row still fails without the patch, because the
-sweep run at 1.35 times the ring speed and N = 5 fails (see Findings), so the fault check of ``signoff
-run`` can't pass until it does. With the window rule the row also fails on the window cases of Results.
+calibrated, and OTW reaches its end in all of them. The row still fails without the patch, on the lost
+edges of Findings, so the fault check of ``signoff run`` can't pass until it does.
 
 Findings
 --------
 
-A ring outside the window's pull-in range gives the loop no frequency information (open).
-  The multiplexer now injects only a reference that comes between the arm point and the time-out. At
-  N = 7 and 700 MHz that holds a ring from 0.9 % slow to 2 % fast (tt paths, latch at its slow end).
-  Beyond the fast limit every window times out and the OSC side makes the edge 0.24 ns late, which
-  still pulls a ring up to about 3 % fast. Beyond the slow limit no window arms, the ring slips through
-  every phase of the reference and the detector gives as many early as late signs. With the old window,
-  which held OUT for the reference, the pull-in range was half a ring period in N periods, 7.1 % at
-  N = 7. Three cases of the Results run fall outside:
+The first window after a band search loses an OUT edge (open).
+  During the search GATE is high and the counter runs free, so when GATE falls the first window opens at
+  a random phase of the reference. The arm latch holds OUT until the reference comes, which stretches
+  that OUT period to up to a reference cycle. In the Results run 59 of the 75 band searches lost one edge
+  this way. A scratch copy of the model that printed each lost edge, on the same tree and seeds, put
+  every one within two reference cycles of GATE falling, with OUT periods of 1.51 to 6.40 ring periods.
+  The other 16 searches opened their first window close enough to the reference. Apart from that edge
+  those runs lock and calibrate as under the window rule.
+  This is case 30 of the design review (a window that opens after REF has risen holds OUT low). Only a
+  logic that acquires without injection first, or a multiplexer that leaves a late cycle to the ring,
+  can avoid it.
 
-  - The band step up at 0.7 times the fine gain lands 2.79 % slow. The DAC walks to zero instead of up,
-    the band steps again and a band search follows.
-  - The −1 % frequency step with DBT = −48 leaves a ring that no window injects. Its TC count stays
-    within 63 to 65 a window and its signs balance, so lock does not fall. A scratch run of the same case
-    continued for 4000 cycles: the ring wandered between 685 and 693 MHz, 5 to 9 windows in 400 injected,
-    and lock was taken and dropped again.
-  - At 1.35 times the ring speed and N = 6, acquisition starts from the search count on the fast side,
-    here 2.1 % fast. It was not held and drifted to about 4 % fast, where lock rose on balanced signs
-    and fell on the TC count three times.
+A ring outside the latch's pull-in range loses edges (open).
+  The kept latch pulls a ring that lies within half a ring period of the reference over N periods, 7.1 %
+  at N = 7, at any lag. The three window cases of the window-rule run at 06c55ea pass in the Results run:
+  the band step up at 0.7 times the fine gain lands 2.30 % slow and relocks in 320 cycles, the −1 %
+  frequency step drops lock after 66 cycles, and the 1.35 times, N = 6 sweep run calibrates. The ring
+  stuck 10 % slow of the wrong-frequency cases is beyond that range. Its windows open after the reference
+  and hold OUT for the next one, so it loses an edge in most windows, with OUT periods of 6.6 ring
+  periods. Lock is refused as it should be, but the no-lost-edge checks of both runs fail.
 
-  The band-step landings in service stay inside the range at all three corners (Control logic,
-  Integral path), with as little as 0.2 % to spare on the slow side at N = 7. The start code of acquisition and the
-  loss-of-lock test were designed for the old range, and the loop has no frequency detector outside the
-  band search.
-
-A preset start at a random ring phase loses its lock (bench set-up changed).
+A preset start at a random ring phase needs the ring held into phase (bench set-up).
   Before the bench held the ring into phase at a preset start, the first run with the window rule lost
   the preset lock in all 40 reset-phase runs. In a scratch trace of one (release at 0 ns, detector
   figures of commit a35c6fa) the window was left to the ring in every cycle, lock fell at cycle 55 and
-  rose again at cycle 380. The frequency-step cases lost their DBT on the way and no longer dropped lock
-  on the step, and step two started from a loop that had re-acquired. On the chip a preset start, where
-  an integration uses one, would do the same unless the counter leaves reset in phase.
+  rose again at cycle 380. With the kept latch the first window would instead hold OUT for the
+  reference, as after a band search. The bench still holds the ring into phase, and a preset start from
+  a random phase was not run with the latch.
 
 Band step lands outside the measured overlap (closed at the tt fit, open at the corners).
   This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` followed
   a nominal band law with a 24.5 % span and missed the tt band lines by up to 4.8 %. The table is now
   built from the ring bench's band lines at tt, slow and fast (Control logic, Integral path). On the
-  lines of the present band bank both steps land inside the window at the fitted gain. At the corners 79
-  of the 186 landings miss it, by up to 1.7 %, mostly from bands below 7 whose rails lie above
-  720 MHz.
+  lines of the rebuilt bank both steps land inside the window at the fitted gain. At the corners 35 of
+  the 186 landings miss it, by up to 0.74 % beyond it, all from bands 0 to 8 and the step up from band 10
+  at slow. Every landing lies well inside the latch's pull-in range.
 
 Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
-  At 0.65 of the tt ring speed, N = 7, band 0 is the fastest band and runs 634.9 MHz at mid-scale, 9.3 %
-  under 700 MHz. The search rightly kept it, but acquisition started at mid-scale, the injected ring
-  slipped, and the DAC walked down from 508 to 408. Acquisition now starts from the code that the count
-  of the band kept predicts, converted on the fast side (Control logic, Band search). Here the count is
-  102 against 112 and the start code 952 against 960 for 700 MHz, 0.2 % slow from the rounding of the
-  count and well inside the pull range. The case calibrates at cycle 1617 in the Results run.
+  On the first bank, at 0.65 of the tt ring speed and N = 7, band 0 was the fastest band and ran
+  634.9 MHz at mid-scale, 9.3 % under 700 MHz. The search rightly kept it, but acquisition started at
+  mid-scale, the injected ring slipped, and the DAC walked down from 508 to 408. Acquisition now starts
+  from the code that the count of the band kept predicts, converted on the fast side (Control logic, Band
+  search). On the rebuilt bank the same case keeps band 1 and calibrates at cycle 1437 in the Results run.
 
-Step one ends three or four codes from the offset in sweep runs (open).
-  At 1.35 times the ring speed and N = 5, step one freezes OTW at −7 against the −3 codes of the offset,
-  and the run fails its two-code check. Step one moves OTW on the majority of 4 post-gate signs. At the
-  budget's 2.59 ps a sign is wrong with a probability of 0.19 at two codes (2.25 ps) from the balance and
-  0.33 at one code, so near the balance the majority often points the wrong way before the fourth reversal
-  freezes OTW. Over the 61 runs that calibrate, OTW ends four codes off once, two codes off 12 times and
-  within one code in the rest. At 2.4564 ps the miss was three codes at +45 ps and N = 7, with 16 runs at
+Step one ends three or four codes from the offset in some runs (open).
+  In the run on the first bank's lean fit at 2.5922 ps, at 1.35 times the ring speed and N = 5, step one
+  froze OTW at −7 against the −3 codes of the offset, and the run failed its two-code check. Step one
+  moves OTW on the majority of 4 post-gate signs. At the budget's 2.59 ps a sign is wrong with a
+  probability of 0.19 at two codes (2.25 ps) from the balance and 0.33 at one code, so near the balance
+  the majority often points the wrong way before the fourth reversal freezes OTW. Over the 61 runs that
+  calibrated there, OTW ended four codes off once, two codes off 12 times and within one code in the
+  rest. At 2.4564 ps the miss was three codes at +45 ps and N = 7, with 16 runs at
   two codes, and at the bench's earlier 1.06 ps every run ended within two codes, six of them at two.
   The seeds are fixed and the draws scale with the figure, so a new figure flips other signs near the
   balance and moves the miss to another run.
   At 2.5766 ps a second sweep run misses too: at 1.15 times and N = 4 OTW ends at −6 against −3.
   With the window rule and the fit of commit 06c55ea both sweep runs end at the offset, and the miss
-  moves to the offset run at −20 ps and N = 4, at −19 against −16 (DBT −86).
+  moves to the offset run at −20 ps and N = 4, at −19 against −16 (DBT −86). On the rebuilt bank's fit
+  the miss is the cold start at N = 7, at 1 against 4 (DBT −80), under either window model, with 12 runs
+  at two codes.
 
   Step two takes up part of the remainder. A scratch run of the 61 runs that calibrate (a copy of
   ``tb/logic_bench.sv`` that also takes the mean replaced-cycle error over the 1500 cycles after each cold
-  start's checks, same seeds and tree as the Results run, the same cold-start lines) gave 1.53 ps for the
+  start's checks, same seeds and tree as the lean-fit run, the same cold-start lines) gave 1.53 ps for the
   failing run, with DBT at −93 against its bound of 96. Over all 61 runs it gave −1.75 to 1.53 ps.
   Two runs that pass their two-code check also end beyond the 1.05 ps of the step-two case, at −1.68 ps
   (0.95 times the ring speed, N = 4) and −1.75 ps (1.35 times, N = 4). The cold-start checks hold OTW to
@@ -454,11 +375,11 @@ Step two left more than 1.05 ps at the bench's earlier noise (closed at the budg
   the sign average equals −DBT/128, which for Gaussian timing noise of rms σ is σ·√2·erfinv(DBT/128).
   With DBT at its bound of 96 that is 1.22 ps at 1.06 ps and 2.98 ps at the budget's 2.59 ps. The bound
   keeps a locked loop changing sign about every seventh sample, which the loss-of-lock test needs
-  (finding 23 of the same review). At the budget's noise the unchanged RTL ends 0.14 ps from zero
-  (DBT 84) from +2 codes and −0.17 ps (DBT −78) from −2 codes, and the case passes. At the earlier noise
-  we recorded four attempts that keep DBT a bias on the detector output. Each was a copy of the RTL with
-  the one change, built in Icarus with ``tb/logic_bench.sv`` cut down to its two step-two cases, with
-  their own seeds.
+  (finding 23 of the same review). At the budget's noise the unchanged RTL ends 0.64 ps from zero
+  (DBT 94) from +2 codes and −0.13 ps (DBT −91) from −2 codes in the Results run, and the case passes.
+  At the earlier noise we recorded four attempts that keep DBT a bias on the detector output. Each was a
+  copy of the RTL with the one change, built in Icarus with ``tb/logic_bench.sv`` cut down to its two
+  step-two cases, with their own seeds.
 
   .. list-table::
      :header-rows: 1
@@ -508,9 +429,11 @@ Limitations
 - The ring is a straight line per band between the two DAC ends that the ring bench measures. DAC
   nonlinearity and supply or temperature drift are absent.
 - Only tt is fitted. The ring speed sweep stands in for the other corners.
-- The parameter file comes from the ring and detector benches on the schematic at commit 06c55ea. The
-  window's arm point and time-out are the ring core's figures, not fitted, and the latch is taken at
-  the slow end of its range in a tt model.
+- The parameter file comes from the ring and detector benches on the schematic, run on the working tree
+  after commit 15293f6 with the rebuilt bank.
+- The window opens at the OUT falling edge, with no counter or arm-latch delay, so the model's slow
+  limit of half a ring period over N periods is the widest the latch can have. On the ring bench's
+  window runs at 12ac957 the latch lost edges with REF 2 % early at ss, 1.71 V, −40 °C.
 - A preset start begins with the ring held into phase, so the bench does not test how the loop takes a
   preset lock from a random phase.
 - The DTC pair is linear at the fitted mean LSB. The per-code curve of the detector bench is not used.

@@ -15,7 +15,7 @@ Sequence
 The bench runs at one corner, in this order. Every run is its own, made from the corner's header
 and netlist that signoff hands the bench; nothing is read from another bench.
 
-#. The lean band law (``benches/lean_ring.py``, 16 ring runs) and the detector bench run side by
+#. The lean band law (``benches/lean_ring.py``, 12 ring runs) and the detector bench run side by
    side. ``model/fit.py`` turns them into the model's parameters.
 #. The band whose line reaches the lock frequency nearest mid-scale, and its code there, start
    three runs side by side: the noise budget (``model/budget.py``), a 300 ns probe of the ring
@@ -41,8 +41,8 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    transistor detector's calls balance DBT (below). While the session waits, the logic is given
    the code that puts the error there (the model's settled offset if the calls all have one
    sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
-   into it). The analog blocks run on through every restart, so the filtered bias and the band
-   bank's floating plates keep the state that the running loop gave them (design failures). The
+   into it). The analog blocks run on through every restart, so the filtered bias keeps the
+   state that the running loop gave it (design failures). The
    second part, near the detector's balance, gives the running loop's state at its end: the DAC's
    filtered bias over its last 2 cycles (``loop_bias_mv``), the code, and the error there
    (``running_error_ps``). From the pairs of both parts comes the most likely error at which the

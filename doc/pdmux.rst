@@ -462,8 +462,8 @@ points trace to the creep of the osc-side current.
 
 The crossings of the specification's ranges ran through ``make crossings``
 (``doc/corners.rst``) with this bench's measurement on the present DTC and
-the earlier ring core: the trim stays between 81.5 and 227.8 ps and the
-untrimmed offset between 1.1 and 28.4 ps in the four crossed cases, so trim
+the ring core of 6032ff0: the trim stays between 81.4 and 227.6 ps and the
+untrimmed offset between 0.4 and 27.8 ps in the four crossed cases, so trim
 over offset stays above 2.9.
 
 Open points

@@ -362,22 +362,21 @@ Lean band law
 -------------
 
 The ``model`` and ``loop`` benches need the line of every band but not the whole sweep.
-``benches/lean_ring.py`` runs bands 0, 1, 4, 8, 12, 19 and 31 at DAC codes 0 and 1023. That is
-14 transients in two sessions side by side, one for each code, on the ring bench's deck and
+``benches/lean_ring.py`` runs bands 0, 1, 6, 9, 19 and 31 at DAC codes 0 and 1023. That is
+12 transients in two sessions side by side, one for each code, on the ring bench's deck and
 measurement. It writes the measured points to ``lean_runs.csv`` and every band at both codes,
 predicted, to ``lean_tuning.csv``, which ``model/fit.py --tuning`` reads like ``tuning.csv``.
 
-A band code switches on that many identical units in each stage, so at one DAC code the period
-is a function of that number alone. It grows faster than the number, because slower edges
-charge each unit more fully through its switch (see Band bank), so no fixed weight a unit fits:
-a single switch-lag term left 2 % at tt and 6 % at slow. The law interpolates the period between
-the lean bands with a monotone piecewise cubic (Fritsch-Carlson slopes) and refuses lean runs
-whose period does not rise from one lean band to the next. It prints the added period of a unit
-at bands 1 and 31 (``lean_unit_band1_code0_ps`` and the like; 73.9 and 168.8 ps at tt, code 0).
+A band code switches on that many units in each stage, each seen in full (see Band bank), so
+at one DAC code the period grows about in step with the code, a little faster at the high
+bands. The law interpolates the period between the lean bands with a monotone piecewise cubic
+(Fritsch-Carlson slopes) and refuses lean runs whose period does not rise from one lean band to
+the next. It prints the added period of a unit at bands 1 and 31 (``lean_unit_band1_code0_ps``
+and the like; 125.2 and 154.9 ps at tt, code 0).
 
 The lean runs below were made with the bench's script on the header and netlist of the whole
-sweeps of the ring bench at 06c55ea (schematic with estimated wire loads), and are compared
-with those sweeps. Both are kept in ``tests/cases`` for each corner.
+sweeps of the ring bench on the tree of 6032ff0 (schematic with estimated wire loads), and are
+compared with those sweeps. Both are kept in ``tests/cases`` for each corner.
 
 .. list-table::
    :header-rows: 1
@@ -388,19 +387,68 @@ with those sweeps. Both are kept in ``tests/cases`` for each corner.
      - slow
      - fast
    * - Worst band, law against the whole sweep (%)
-     - 0.54
-     - 0.56
-     - 0.54
+     - 0.65 (band 15)
+     - 0.66 (band 8)
+     - 0.80 (band 4)
+   * - Worst band, law through the sweep's own lean bands (%)
+     - 0.67
+     - 0.60
+     - 0.68
+   * - Worst lean band against the same band in the sweep (%)
+     - 0.32
+     - 0.19
+     - 0.22
    * - Lean runs' CPU (s)
      - 42
-     - 59
-     - 76
+     - 41
+     - 53
 
-Six lean bands came within 0.75 to 0.90 % at slow and no set of five met 1 %, so seven are run.
-A lean figure repeats the sweep's to about 0.5 %, and band 16 sits 0.4 to 0.7 % fast of the mean
-of bands 15 and 17, which sets a floor near 0.5 % however many bands are run. The tests hold the
-law within 1.0 % of the whole sweep at every band, code and corner; a lean band moved by a
-factor of 2, 0.5, 1.05 or 0.95 is refused as out of order or misses the sweep by more than 3 %.
+The bits differ slightly in weight. A band of one bit (2, 4, 8 or 16) runs 0.3 to 0.7 % slower
+than the law, and the band just below it (3, 7 or 15) up to 0.7 % faster. This sets a floor near
+0.65 % however many bands are run. Through the sweeps themselves the best sets of seven bands
+came within 0.66 %, of six within 0.67 %, of five within 0.74 % and of four only 1.00 %. The
+lean bands of the earlier bank, 0, 1, 4, 8, 12, 19 and 31, missed these sweeps by 1.04, 1.19
+and 1.02 % at tt, slow and fast.
+
+Lean figures repeat the sweep's to 0.12 % rms and 0.5 % at worst over the sets we tried. We run
+the six that held up best when each lean band was moved at random by that scatter. In 95 % of
+300 draws they stayed within 0.92 %, against 0.96 % for the sturdiest five. Scratch runs of the
+bench's script with other lean bands, each with bounds set by the same rule, gave these worst
+bands against the whole sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Lean bands
+     - Through the sweeps (%)
+     - tt (%)
+     - slow (%)
+     - fast (%)
+   * - 0, 1, 6, 9, 19, 31
+     - 0.68
+     - 0.65
+     - 0.66
+     - 0.80
+   * - 0, 1, 6, 9, 22, 29, 31
+     - 0.66
+     - 0.90
+     - 0.67
+     - 0.80
+   * - 0, 1, 6, 10, 31
+     - 0.74
+     - 0.64
+     - 0.84
+     - 0.82
+   * - 0, 2, 9, 22, 31
+     - 0.82
+     - 0.67
+     - 0.79
+     - 0.68
+
+The tests hold the law within 1.0 % of the whole sweep at every band, code and corner. A lean
+band moved by a factor of 2, 0.5, 1.05 or 0.95 is refused as out of order or misses the sweep
+by more than 3 %.
 
 Planted fault
 -------------

@@ -206,8 +206,6 @@ module logic_bench;
     otw_before = otw;
     model.lost_edges = 0;
     model.longest_period = 0.0;
-    model.timeouts = 0;
-    model.unarmed_windows = 0;
   endtask
 
   always @(posedge sel)
@@ -599,9 +597,9 @@ module logic_bench;
         relock = i;
     end
     run_cycles(1500);
-    $display("case %s: band %0d to %0d, steps %0d, frequency jump %0.3f %% (first cycle %0.3f %%), relock after %0d cycles, searches %0d, lock %0d, windows timed out %0d, left to the ring %0d, lost edges %0d, longest OUT period %0.3f ring periods",
+    $display("case %s: band %0d to %0d, steps %0d, frequency jump %0.3f %% (first cycle %0.3f %%), relock after %0d cycles, searches %0d, lock %0d, lost edges %0d, longest OUT period %0.3f ring periods",
              case_name, b, band, band_steps, 100.0 * band_step_jump, 100.0 * band_step_transient, relock, search_runs, lock,
-             model.timeouts, model.unarmed_windows, model.lost_edges, model.longest_period);
+             model.lost_edges, model.longest_period);
     check(band_steps == 1 && band == (slowing ? b - 1 : b + 1), "one band step toward the rail");
     check(!band_step_split, "band and DAC code change on the same edge");
     if (fine == 1.0)
@@ -771,8 +769,6 @@ module logic_bench;
     $display("model: offset %0.2f ps, DTC LSB %0.3f ps, t_mux_inj %0.1f ps, t_mux_osc %0.1f ps, band 0 %0.1f to %0.1f MHz, band 31 %0.1f to %0.1f MHz",
              fitted, model.dtc_lsb_ps, model.t_mux_inj_ps, model.t_mux_osc_ps, model.band_low_mhz[0],
              model.band_high_mhz[0], model.band_low_mhz[31], model.band_high_mhz[31]);
-    $display("window: arms %0.3f ring periods and %0.2f ns after the OUT falling edge, times out %0.2f ns after the own edge, edge %0.2f ns after it",
-             model.ARM_STAGE_PERIODS, model.ARM_LATCH_NS, model.TIMEOUT_NS, model.TIMEOUT_EDGE_NS);
 
     for (divide = 4; divide <= 7; divide++)
       cold_start($sformatf("cold start N%0d", divide), divide, fitted, 1.0, 10 + divide);

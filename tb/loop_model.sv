@@ -77,17 +77,7 @@ module loop_model (
     parameters_read = 1'b1;
   endtask
 
-  // WINDOW RULE
-  // The ring core's arm latch and time-out, from the ring bench's window runs
-  // at tt on the schematic (b415b83): ARM 217 ps ahead of the reference in
-  // lock at 733 MHz, a reference 2 % late at N = 7 still injected and 5 % not,
-  // and the time-out edge 0.4 ns after the ring's own edge. The window arms a
-  // sixth of a ring period after the OUT falling edge that opens it, plus the
-  // latch delay, if INJ and OSC are both low then.
-  parameter real ARM_STAGE_PERIODS = 1.0 / 6.0;
-  parameter real ARM_LATCH_NS      = 0.11;
-  parameter real TIMEOUT_NS        = 0.35;
-  parameter real TIMEOUT_EDGE_NS   = 0.40;
+  // LOST EDGES
   parameter real LOST_EDGE_PERIODS = 1.5;
 
   // CASE SETTINGS
@@ -147,18 +137,15 @@ module loop_model (
     end
   end
 
-  // Reference at the multiplexer's INJ input, which reaches OUT after the
-  // injection path delay.
-  function automatic logic reference_high(input real time_ns);
-    if (time_ns < 10.0)
-      return 1'b0;
-    return (time_ns - 10.0 * $floor(time_ns / 10.0)) < 5.0;
-  endfunction
-
-  function automatic real next_reference_rise(input real time_ns);
-    if (time_ns < 10.0)
-      return 10.0;
-    return 10.0 * ($floor(time_ns / 10.0) + 1.0);
+  // First reference edge to reach OUT after the given time, through the
+  // injection path. A window that opens while INJ is high waits for the next
+  // edge too, since the arm latch sets only while INJ is low.
+  function automatic real next_injected_rise(input real time_ns);
+    real delayed;
+    delayed = time_ns - t_mux_inj_ps / 1000.0;
+    if (delayed < 10.0)
+      return 10.0 + t_mux_inj_ps / 1000.0;
+    return 10.0 * ($floor(delayed / 10.0) + 1.0) + t_mux_inj_ps / 1000.0;
   endfunction
 
   // RING, MULTIPLEXER AND COUNTER
@@ -168,9 +155,7 @@ module loop_model (
   real    period;               // ns
   real    t_rise;               // next own rising edge
   real    t_fall;               // next own falling edge
-  real    t_arm;                // window arms, or is left to the ring
   real    t_replace;            // replaced edge while SEL is high
-  real    t_timeout;            // OSC side takes OUT after the time-out
   real    t_late_osc;           // own edge still due after an early replaced edge
   real    t_retune;
   real    t_own;                // own edge of the window
@@ -178,11 +163,8 @@ module loop_model (
   real    period_last_out;
   logic   rise_due;
   logic   fall_due;
-  logic   arm_due;
   logic   replace_due;
-  logic   timeout_due;
   logic   late_osc_due;
-  logic   armed;
   logic   own_seen;
   logic   out_seen;
   integer state;
@@ -195,8 +177,6 @@ module loop_model (
   // Monitors read by the testbench
   integer out_edges;
   integer replacements;
-  integer timeouts;             // armed windows that the OSC side closed
-  integer unarmed_windows;      // windows left to the ring
   integer lost_edges;           // OUT periods over LOST_EDGE_PERIODS ring periods
   real    longest_period;       // longest OUT period, in ring periods
   integer tc_edges;
@@ -273,11 +253,8 @@ module loop_model (
     window_gated = 1'b0;
     rise_due = 1'b0;
     fall_due = 1'b0;
-    arm_due = 1'b0;
     replace_due = 1'b0;
-    timeout_due = 1'b0;
     late_osc_due = 1'b0;
-    armed = 1'b0;
     own_seen = 1'b0;
     out_seen = 1'b0;
     starting = 1'b1;
@@ -287,11 +264,12 @@ module loop_model (
   endtask
 
 
-  // A preset start stands for a loop in lock. No window waits for the
-  // reference, so when the counter leaves reset the ring is held once, by
-  // less than a reference cycle, until the first window's own edge (the
-  // seventh edge from reset) falls on its injected edge. That hold is no
-  // OUT period of the loop and is left out of the lost-edge count.
+  // A preset start stands for a loop in lock, so when the counter leaves
+  // reset the ring is held once, by less than a reference cycle, until the
+  // first window's own edge (the seventh edge from reset) falls on its
+  // injected edge. Otherwise the first window would hold OUT for the
+  // reference. That hold is no OUT period of the loop and is left out of the
+  // lost-edge count.
   always @(posedge cnt_rstb) begin
     real own;
     real shift;
@@ -311,16 +289,13 @@ module loop_model (
     tc = 1'b0;
     if (sel) begin
       sel = 1'b0;
-      arm_due = 1'b0;
       replace_due = 1'b0;
-      timeout_due = 1'b0;
       late_osc_due = 1'b0;
-      if (armed && own_seen) begin
+      if (own_seen) begin
         t_rise = $realtime + 0.001;
         rise_due = 1'b1;
         osc = 1'b0;
       end
-      armed = 1'b0;
     end
   end
 
@@ -329,8 +304,6 @@ module loop_model (
     integer kind;
     out_edges = 0;
     replacements = 0;
-    timeouts = 0;
-    unarmed_windows = 0;
     lost_edges = 0;
     longest_period = 0.0;
     tc_edges = 0;
@@ -361,14 +334,6 @@ module loop_model (
         next = t_late_osc;
         kind = 4;
       end
-      if (arm_due && t_arm < next) begin
-        next = t_arm;
-        kind = 5;
-      end
-      if (timeout_due && t_timeout < next) begin
-        next = t_timeout;
-        kind = 6;
-      end
 
       if (next > $realtime)
         #(next - $realtime);
@@ -383,24 +348,14 @@ module loop_model (
             t_retune = t_retune + 10.0;
           end
 
-          // Own rising edge: held by an armed window until the reference or
-          // the time-out, else through the OSC side
+          // Own rising edge: through the multiplexer unless SEL is high
           1: begin
             osc = 1'b1;
             rise_due = 1'b0;
-            if (sel && armed) begin
+            if (sel) begin
               t_own = $realtime;
               own_seen = 1'b1;
-              if (replace_due && t_replace > $realtime + TIMEOUT_NS) begin
-                replace_due = 1'b0;
-                t_timeout = $realtime + TIMEOUT_EDGE_NS;
-                timeout_due = 1'b1;
-              end
             end else begin
-              if (sel) begin
-                sel = 1'b0;
-                arm_due = 1'b0;
-              end
               count_edge();
               t_fall = $realtime + 0.5 * period;
               fall_due = 1'b1;
@@ -418,10 +373,9 @@ module loop_model (
                 window_gated = 1'b1;
               end else begin
                 sel = 1'b1;
-                armed = 1'b0;
                 own_seen = 1'b0;
-                t_arm = $realtime + ARM_STAGE_PERIODS * period + ARM_LATCH_NS;
-                arm_due = 1'b1;
+                t_replace = next_injected_rise($realtime);
+                replace_due = 1'b1;
               end
             end
           end
@@ -440,7 +394,6 @@ module loop_model (
               error_sum = error_sum + error_ps;
             end
             count_edge();
-            armed = 1'b0;
             if (own_seen) begin
               sel = 1'b0;
             end else begin
@@ -458,32 +411,6 @@ module loop_model (
             late_osc_due = 1'b0;
             osc = 1'b1;
             sel = 1'b0;
-          end
-
-          // Arm point: INJ and OSC low at the multiplexer inputs, each ahead
-          // of OUT by its path delay
-          5: begin
-            arm_due = 1'b0;
-            if (!reference_high($realtime) && t_rise - t_mux_osc_ps / 1000.0 > $realtime) begin
-              armed = 1'b1;
-              t_replace = next_reference_rise($realtime) + t_mux_inj_ps / 1000.0;
-              replace_due = 1'b1;
-            end else begin
-              unarmed_windows = unarmed_windows + 1;
-            end
-          end
-
-          // Time-out: the OSC side makes the edge, with no injection
-          6: begin
-            timeout_due = 1'b0;
-            timeouts = timeouts + 1;
-            sel = 1'b0;
-            armed = 1'b0;
-            count_edge();
-            t_fall = $realtime + 0.5 * period;
-            fall_due = 1'b1;
-            t_rise = $realtime + period + jitter_ns();
-            rise_due = 1'b1;
           end
         endcase
       end

@@ -15,7 +15,7 @@ KIT_FILES = ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_lo
     f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")] + [
     "corners/ss.spice", "corners/ss/specialized_cells.spice", "rescap/res_low__cap_low.spice",
     "rescap/res_low__cap_low__lin.spice"]
-CASE = Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 14, "ss, res and cap low")
+CASE = Case("ss_rc_low", "ss", 1.71, 125, "low", "low", 9, "ss, res and cap low")
 
 
 def fake_kit(root, files=KIT_FILES):

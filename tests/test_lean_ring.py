@@ -18,9 +18,9 @@ _spec = importlib.util.spec_from_file_location("model_fit_for_lean", ROOT / "mod
 _fit = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_fit)
 
-TOLERANCE_PCT = 1.0  # lean law against the whole sweep, schematic; worst seen 0.56 % (slow)
+TOLERANCE_PCT = 1.0  # lean law against the whole sweep, schematic; worst seen 0.80 % (fast)
 MISS_PCT = 3.0  # a corrupted run that the law takes must miss the sweep by this much
-REPEAT_PCT = 0.6  # a lean band against the same band in the whole sweep; worst seen 0.51 %
+REPEAT_PCT = 0.6  # a lean band against the same band in the whole sweep; worst seen 0.32 % (tt)
 CORNERS = ("tt", "slow", "fast")
 CODES = (0, 1023)
 
@@ -47,6 +47,17 @@ def with_period(points, band, factor):
     for code in CODES:
         moved[(band, code)] = points[(band, code)] / factor
     return moved
+
+
+def misses(whole, code):
+    """Each run's period over the deck's estimate of it, in the order of RUNS."""
+    ratios, last, growth = [], FIRST_PERIOD * 1e9, 1.0
+    for index, (band, _, _, _) in enumerate(RUNS):
+        actual = 1e3 / whole[(band, code)]
+        ratios.append(actual / (last * growth))
+        growth = actual / last if index else 1.0
+        last = actual
+    return ratios
 
 
 def line_points(base, unit, bands=range(32)):
@@ -87,13 +98,16 @@ def test_run_bounds_cover_the_sweeps(corner):
     """
     whole = sweep(corner)
     for code in CODES:
-        last, growth = FIRST_PERIOD * 1e9, 1.0
-        for index, (band, shortest, longest, period) in enumerate(RUNS):
+        for (band, shortest, longest, period), miss in zip(RUNS, misses(whole, code)):
             assert period is None
-            actual = 1e3 / whole[(band, code)]
-            assert shortest <= actual / (last * growth) <= longest, (band, code)
-            growth = actual / last if index else 1.0
-            last = actual
+            assert shortest <= miss <= longest, (band, code)
+
+
+def test_shortest_bounds_are_the_least_misses():
+    """Rounded down to 0.05, so that a lean run steps about as finely as the whole sweep."""
+    least = np.min([misses(sweep(corner), code) for corner in CORNERS for code in CODES], axis=0)
+    for (band, shortest, _, _), miss in zip(RUNS[1:], least[1:]):
+        assert shortest == pytest.approx(np.floor(miss * 20) / 20), band
 
 
 def test_lean_tuning_feeds_the_model_fit(tmp_path):
@@ -111,8 +125,8 @@ def test_model_fit_refuses_the_recorded_sweep_comment():
 
 def test_unit_period_at_tt():
     points = lean_runs("tt")
-    assert unit_ps(points, 1, 0) == pytest.approx(73.9, abs=0.1)
-    assert unit_ps(points, 31, 0) == pytest.approx(168.8, abs=0.1)
+    assert unit_ps(points, 1, 0) == pytest.approx(125.2, abs=0.1)
+    assert unit_ps(points, 31, 0) == pytest.approx(154.9, abs=0.1)
 
 
 # CORRUPTED RUNS
@@ -130,7 +144,7 @@ def test_moved_band_is_caught(corner, band, factor):
         assert worst > MISS_PCT
 
 
-@pytest.mark.parametrize("band", [0, 1, 4, 8, 12, 19])
+@pytest.mark.parametrize("band", [0, 1, 6, 9, 19])
 @pytest.mark.parametrize("factor", (2.0, 0.5))
 def test_doubled_or_halved_inner_band_is_refused(band, factor):
     points = with_period(lean_runs("tt"), band, factor)
@@ -143,11 +157,11 @@ def test_doubled_or_halved_inner_band_is_refused(band, factor):
 
 def test_doubled_last_band_misses_the_sweep():
     errors = errors_pct(with_period(lean_runs("tt"), 31, 2.0), sweep("tt"))
-    assert errors[(31, 0)] == pytest.approx(-49.89, abs=0.01)
-    assert max(abs(error) for key, error in errors.items() if key[0] <= 12) < TOLERANCE_PCT
+    assert errors[(31, 0)] == pytest.approx(-49.84, abs=0.01)
+    assert max(abs(error) for key, error in errors.items() if key[0] <= 9) < TOLERANCE_PCT
 
 
-@pytest.mark.parametrize("low, high", list(zip(LEAN_BANDS, LEAN_BANDS[1:])) + [(1, 31), (4, 12)])
+@pytest.mark.parametrize("low, high", list(zip(LEAN_BANDS, LEAN_BANDS[1:])) + [(1, 31), (6, 19)])
 def test_swapped_bands_are_refused(low, high):
     points = lean_runs("tt")
     for code in CODES:
@@ -158,9 +172,9 @@ def test_swapped_bands_are_refused(low, high):
 
 def test_band_out_of_order_names_both_runs():
     points = line_points(1.0, 0.1, LEAN_BANDS)
-    points[(12, 1023)] = points[(8, 1023)]
-    with pytest.raises(ValueError, match=r"band 12 at code 1023 \(694\.44\d* MHz\) is not slower than "
-                                         r"band 8 \(694\.44\d* MHz\)"):
+    points[(19, 1023)] = points[(9, 1023)]
+    with pytest.raises(ValueError, match=r"band 19 at code 1023 \(657\.89\d* MHz\) is not slower than "
+                                         r"band 9 \(657\.89\d* MHz\)"):
         fit_law(points)
 
 
@@ -191,8 +205,8 @@ def test_known_slopes_and_values():
         [0.0, 1 / 12 + 0.5 - 9 / 56, 1.0, 223 / 84, 5.0], rel=1e-12)
 
 
-@pytest.mark.parametrize("values", [[0, 0, 0, 1, 1, 1, 5], [0, 0.01, 0.02, 3, 3.01, 3.02, 3.03],
-                                    [5, 4, 4, 1, 0.9, 0.8, 0], [0, 1, 1, 1, 1, 1, 1]])
+@pytest.mark.parametrize("values", [[0, 0, 1, 1, 1, 5], [0, 0.01, 0.02, 3, 3.01, 3.02],
+                                    [5, 4, 4, 1, 0.9, 0], [0, 1, 1, 1, 1, 1]])
 def test_monotone_data_stay_monotone(values):
     knots = np.array(LEAN_BANDS, dtype=float)
     values = np.array(values, dtype=float)
@@ -246,14 +260,14 @@ def lines_without(band=None, code=None):
 
 
 def test_missing_band(tmp_path):
-    (tmp_path / "runs.csv").write_text(lines_without(band=12, code=0))
-    with pytest.raises(ValueError, match="no run of band 12 at code 0"):
+    (tmp_path / "runs.csv").write_text(lines_without(band=9, code=0))
+    with pytest.raises(ValueError, match="no run of band 9 at code 0"):
         fit_law(read_points(tmp_path / "runs.csv"))
 
 
 def test_missing_code(tmp_path):
     (tmp_path / "runs.csv").write_text(lines_without(code=1023))
-    with pytest.raises(ValueError, match="no run of band 0, 1, 4, 8, 12, 19, 31 at code 1023"):
+    with pytest.raises(ValueError, match="no run of band 0, 1, 6, 9, 19, 31 at code 1023"):
         fit_law(read_points(tmp_path / "runs.csv"))
 
 

@@ -222,23 +222,24 @@ def test_loop_model_known_answers(tmp_path):
     assert figures["offset_early"] == 0 and figures["trimmed_early"] == 100
 
 
-# WINDOW RULE KNOWN ANSWERS
-# At N = 7 on the same parameters, with the window arming a sixth of a ring period and 0.25 ns after the
-# OUT falling edge and timing out 0.2 ns after the own edge. A ring 1 % slow makes its own edge 101 ps
-# late, inside the 141 ps by which the window arms ahead of it at 693 MHz, and every window injects.
-# At 2.5 % fast the reference comes 244 ps after the own edge and every window times out, with the OUT
-# edge 0.24 ns late. At 3 % slow the own edge is 309 ps late, no window arms right after an injection,
-# and the ring keeps its own frequency between rare injections.
-WINDOW_CHECK = """
+# ARM LATCH KNOWN ANSWERS
+# At N = 7 on the same parameters. The window opens at the OUT falling edge of the last count, half a
+# ring period ahead of the own edge, and OUT waits for the first reference edge after that. A ring 3 %
+# slow makes its own edge 417 ps late and every reference replaces it early. A ring 6 % fast makes its
+# own edge 566 ps early and OUT waits for the reference, 1.420 ring periods. At 8 % fast the wait is
+# 741 ps, 1.560 ring periods, a lost edge in every window. At 10 % slow the own edge is 1111 ps late, the
+# window opens 317 ps after the reference and OUT waits for the next one: 7 edges in 20 ns, and an OUT
+# period of 20 ns less six ring periods, 6.6 ring periods.
+LATCH_CHECK = """
 `timescale 1ns/1fs
-module window_check;
+module latch_check;
   logic clk, reference, tc, pd_q, sel, gate, cnt_rstb;
   logic idle_reference, idle_tc, idle_pd_q, idle_sel;
   logic [4:0] band;
   logic [9:0] dac;
   logic [6:0] dtc_ref, dtc_osc;
   logic [2:0] n;
-  integer tc_start, replaced_start, timeouts_start, early;
+  integer tc_start, replaced_start, early;
 
   assign clk = ~reference;
   loop_model model (.*);
@@ -250,9 +251,10 @@ module window_check;
     repeat (30) @(posedge clk);
     tc_start = model.tc_edges;
     replaced_start = model.replacements;
-    timeouts_start = model.timeouts;
     model.lost_edges = 0;
     model.longest_period = 0.0;
+    model.error_sum = 0.0;
+    model.error_count = 0;
     early = 0;
     repeat (100) begin
       @(posedge clk);
@@ -260,8 +262,8 @@ module window_check;
     end
     $display("%s_tc = %0d", name, model.tc_edges - tc_start);
     $display("%s_replaced = %0d", name, model.replacements - replaced_start);
-    $display("%s_timeouts = %0d", name, model.timeouts - timeouts_start);
     $display("%s_early = %0d", name, early);
+    $display("%s_error_ps = %0.3f", name, model.error_count > 0 ? model.error_sum / model.error_count : 0.0);
     $display("%s_lost = %0d", name, model.lost_edges);
     $display("%s_longest = %0.4f", name, model.longest_period);
   endtask
@@ -274,7 +276,7 @@ module window_check;
     model.speed = 1.0;
     model.fine_scale = 1.0;
     model.drift = 1.0;
-    model.pinned_mhz = 693.0;
+    model.pinned_mhz = 672.0;
     model.ring_jitter_ps = 0.0;
     model.pd_noise_ps = 0.0;
     model.force_alternate = 1'b0;
@@ -293,9 +295,10 @@ module window_check;
     repeat (10) @(posedge clk);
     gate = 1'b0;
     repeat (100) @(posedge clk);
-    measure("inside", 693.0);
-    measure("timeout", 742.0);
-    measure("unarmed", 672.0);
+    measure("slow", 672.0);
+    measure("fast", 742.0);
+    measure("lost", 756.0);
+    measure("beyond", 630.0);
 
     // OUT edges 1, 1.4 and 1.6 ring periods apart on a model that never runs
     idle.period = 1.0;
@@ -308,48 +311,50 @@ module window_check;
     #1.6 idle.count_edge();
     $display("counted_lost = %0d", idle.lost_edges);
     $display("counted_longest = %0.4f", idle.longest_period);
-    $display("window_check end");
+    $display("latch_check end");
     $finish;
   end
 endmodule
 """
 
 
-def window_check_output(tmp_path):
+def latch_check_output(tmp_path):
     params = {"band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
               "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "t_mux_osc_ps": 100.0, "dtc_lsb_ps": 1.0}
     (tmp_path / "params.json").write_text(json.dumps(params))
     (tmp_path / "params.txt").write_text(logic.model_parameters(tmp_path / "params.json"))
-    (tmp_path / "window_check.sv").write_text(WINDOW_CHECK)
-    sources = [str(logic.TESTBENCH[0]), str(tmp_path / "window_check.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "check"), "-s", "window_check"] + sources,
+    (tmp_path / "latch_check.sv").write_text(LATCH_CHECK)
+    sources = [str(logic.TESTBENCH[0]), str(tmp_path / "latch_check.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "check"), "-s", "latch_check"] + sources,
                    check=True)
     output = subprocess.run(["vvp", "-n", str(tmp_path / "check"), f"+params={tmp_path / 'params.txt'}"],
                             check=True, capture_output=True, text=True).stdout
-    assert "window_check end" in output
+    assert "latch_check end" in output
     return {name: float(value) for name, value in
             (line.split(" = ") for line in output.splitlines() if " = " in line)}
 
 
-def test_window_rule_known_answers(tmp_path):
-    figures = window_check_output(tmp_path)
-    # Inside the arm point: every window injects, TC at the reference rate
-    assert figures["inside_replaced"] == 100 and figures["inside_timeouts"] == 0
-    assert figures["inside_tc"] == 100 and figures["inside_early"] == 0
-    # Beyond the time-out, 6 % fast: the ring slips, so a reference lands inside the time-out only now and
-    # then; most windows time out, and the OSC side makes their edge 0.40 ns after the own edge, so the
-    # longest OUT period is 1 + 0.40 ns / 1.3477 ns
-    assert figures["timeout_replaced"] <= 5 and figures["timeout_timeouts"] >= 70
-    assert figures["timeout_longest"] == pytest.approx(1 + 0.40 * 0.742, abs=1e-3)
-    # Beyond the arm point: rare injections, TC near the ring's own 96 a microsecond, never the reference's 100
-    assert figures["unarmed_replaced"] <= 5
-    assert 94 <= figures["unarmed_tc"] <= 97
-    # OUT never waits for the reference
-    assert figures["inside_lost"] == figures["timeout_lost"] == figures["unarmed_lost"] == 0
-    assert max(figures["inside_longest"], figures["timeout_longest"], figures["unarmed_longest"]) < 1.3
+def test_arm_latch_known_answers(tmp_path):
+    figures = latch_check_output(tmp_path)
+    # 3 % slow: every reference replaces the late own edge, a short replaced cycle, read late
+    assert figures["slow_replaced"] == 100 and figures["slow_tc"] == 100 and figures["slow_early"] == 0
+    assert figures["slow_error_ps"] == pytest.approx(10000 - 7e6 / 672, abs=0.01)
+    assert figures["slow_lost"] == 0 and figures["slow_longest"] == pytest.approx(1.0, abs=1e-4)
+    # 6 % fast: OUT waits for every reference, a long replaced cycle, read early, no edge lost
+    assert figures["fast_replaced"] == 100 and figures["fast_tc"] == 100 and figures["fast_early"] == 100
+    assert figures["fast_error_ps"] == pytest.approx(10000 - 7e6 / 742, abs=0.01)
+    assert figures["fast_lost"] == 0
+    assert figures["fast_longest"] == pytest.approx(1 + (10 - 7e3 / 742) * 0.742, abs=1e-3)
+    # 8 % fast: the wait passes 1.5 ring periods in every window
+    assert figures["lost_replaced"] == 100 and figures["lost_tc"] == 100
+    assert figures["lost_lost"] == 100
+    assert figures["lost_longest"] == pytest.approx(1 + (10 - 7e3 / 756) * 0.756, abs=1e-3)
+    # 10 % slow: every other reference is missed and OUT waits for the next
+    assert figures["beyond_replaced"] == 50 and figures["beyond_tc"] == 50 and figures["beyond_lost"] == 50
+    assert figures["beyond_longest"] == pytest.approx(20 * 0.630 - 6, abs=1e-3)
 
 
 def test_lost_edge_count_known_answer(tmp_path):
-    figures = window_check_output(tmp_path)
+    figures = latch_check_output(tmp_path)
     assert figures["counted_lost"] == 1
     assert figures["counted_longest"] == pytest.approx(1.6, abs=1e-6)
