@@ -310,7 +310,67 @@ uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 Results
 -------
 
-The ring core now has the 2.8 um band units and the window that arms on S1,
+The ring core now has the bottom-plate band bank of 6032ff0 and the first arm
+latch. On it we ran the bench on the schematic with estimated wire loads, with
+``signoff sim signoff/jarim.toml pdmux --corner C`` on copies of the tree at
+6032ff0, each with its 10 mismatch samples on the short plan, on a shared
+machine. Every compared cycle armed before its reference edge.
+
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise (ps)  Band, code  Ring (MHz)
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+tt                        +5.14        151.07         161.81         1.23      132.8           142.2           380            5, 525      699.9
+slow (ss, 1.71 V, 125 C)  -0.12        126.49         134.09         1.03      168.2           187.4           380            4, 624      695.3
+fast (ff, 1.89 V, -40 C)  +12.91       158.39         171.00         1.30      106.6           102.6           397            7, 401      700.2
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+Run                       pd_skew (ps)  pd_resolve (ps)  code_balance (ps)  REFB rise (ps)  SEL after S1 (ps)  ARM ahead (ps)  CPU (s)
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+tt                        +6.56         197              0.00               140             85.1               175.7           208
+slow (ss, 1.71 V, 125 C)  +7.39         246              0.00               171             101.7              103.6           207
+fast (ff, 1.89 V, -40 C)  +2.87         134              0.00               121             80.7               211.5           224
+========================  ============  ===============  =================  ==============  =================  ==============  =======
+
+Over the 10 mismatch samples the untrimmed offset ran from 2.10 to 11.86 ps at
+tt, 0.68 to 10.77 ps at slow and 7.57 to 22.33 ps at fast, and the weaker
+trim from 138.66 to 172.37, 116.38 to 142.90 and 144.52 to 182.02 ps. The
+weakest trim over corners and samples (116.38 ps, slow) is 5.2 times the
+largest untrimmed offset (22.33 ps, fast), against the specification's 1.3.
+
+With the earlier bank the OSC rise at slow was taken over its own swing,
+because OSC swung only from 0.22 to 1.63 V at 700 MHz. On this bank stage 1
+swung from -0.03 to 1.75 V at slow near 700 MHz (Ring core note, Band bank).
+
+The offset against OTW (dtc_curve.csv of runs tt, slow and fast) moves by one
+step a code on either side.
+
+====  =======  =========  =========
+OTW   tt (ps)  slow (ps)  fast (ps)
+====  =======  =========  =========
+-127  +166.95  +133.97    +183.91
+-64   +85.70   +64.79     +98.40
+-32   +45.06   +31.20     +55.72
+-16   +24.77   +14.95     +34.11
+-8    +14.79   +7.31      +23.57
+-4    +10.17   +3.71      +18.36
+-2    +7.90    +1.90      +15.74
+-1    +6.64    +0.86      +14.46
+0     +5.14    -0.12      +12.91
+1     +3.96    -1.09      +11.62
+2     +2.78    -1.99      +10.35
+4     +0.45    -3.75      +7.84
+8     -4.04    -7.18      +2.93
+16    -13.46   -14.63     -7.15
+32    -32.47   -29.93     -27.11
+64    -70.72   -61.86     -67.28
+127   -145.93  -126.61    -145.48
+====  =======  =========  =========
+
+Ring core with 2.8 um units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring core then had the 2.8 um band units and the window that arms on S1,
 with its time-out. On it we ran the bench on the schematic with estimated wire
 loads: runs tt, slow and fast with ``signoff sim signoff/jarim.toml pdmux
 --corner C --samples 0``, and run tt_samples with ``signoff sim
