@@ -454,9 +454,9 @@ Planted fault
 -------------
 
 ``tests/faults/band_cap_weight.patch`` gives bit 3 of the bank 16 units instead of 8, so
-bands 7 and 8 (7 and 16 units) leave a gap from 524 to 558 MHz at tt. On a copy with the patch,
-``signoff sim signoff/jarim.toml ring --corner tt`` gives ``overlap_pct`` = −22.2 % and
-misses ``band_overlap``, against 58.5 % for the design. Only the tt run was made with the
+bands 7 and 8 (7 and 16 units) leave a gap at tt. On a clone of the tree at 9e3f55b with the
+patch, ``signoff sim signoff/jarim.toml ring --corner tt`` gives ``overlap_pct`` = −90.97 % and
+misses ``band_overlap``, against 46.57 % for the design. Only the tt run was made with the
 patch. The sign-off run aims the fault at ``band_overlap_typical``, the same bound at tt alone,
 because a fault reruns its row at each of the row's corners and the sweep is the costliest
 part of the ring bench.
