@@ -39,8 +39,8 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    last 16 cycles each carried to the last code along the injected runs' slope, and, from their
    pairs of replaced-cycle error and detector call from cycle 5 on, the error at which the
    transistor detector's calls balance DBT (below). While the session waits, the logic is given
-   the code that puts the error there (the model's settled offset if the calls all have one
-   sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
+   the code that puts the error there (three sigmas of the budget's timing noise beyond the
+   errors on the side the calls point to, if the calls all have one sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
    into it). The analog blocks run on through every restart, so the filtered bias keeps the
    state that the running loop gave it (design failures). The
    second part, near the detector's balance, gives the running loop's state at its end: the DAC's
