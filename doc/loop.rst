@@ -630,3 +630,21 @@ The model's step response had no dip after the step.
   to -11.6 ps in the four cycles before it, while the ring was still settling from its start. The
   drift therefore comes with the closed loop, where the code rose by 0.4 LSB over those cycles,
   which alone would lengthen the replaced cycle.
+- Open: on the bottom-plate bank of 6032ff0 the lock run at tt and the bias runs at slow and in
+  fallback at tt no longer settle (``signoff sim`` runs on clones of 9e3f55b, schematic; fast
+  settled in 24 cycles and met every loop row, with 1.785 ps, −61.97 dBc and 19.09 %). The
+  budget's timing noise at the detector fell from 2.6 to 1.7 to 1.8 ps with this bank, so the
+  calls no longer straddle a balance a few ps away. At tt the lock run restarted at code 501.27,
+  4.4 LSB above the end of the bias run, where the injected runs' slope of 2.24 ps a code puts
+  the error at the balance, yet the error stayed near −1 ps and every call from trace cycle 55
+  said late until the logic dropped lock at trace cycle 95. A code jump does not reach the error
+  within a part of 24 cycles, because the DAC's filtered bias follows it with its 0.33 µs time
+  constant, and the running ring drifts by itself: a held-logic run at tt (the bench's
+  ``free_bias`` deck run to 300 ns) moved its replaced-cycle error from +107 to +145 ps over 28
+  injected cycles while the filtered bias rose 0.4 mV. The integral path follows about 0.09 ps
+  a cycle with one-sided calls. A first part with calls of one sign now aims the second part
+  three sigmas past its errors instead of at the model's offset. In fallback at tt that moved the
+  second part's errors from +2.4..+8.2 to +3.8..+7.3 ps and at slow from −2.9..+5.5 to
+  +1.7..+8.2 ps, still with every call late, so the bench stops there. The lock run needs a bias
+  run long enough for the filtered bias to settle, or a start that waits for it (design review,
+  case 35), which the loop and logic work has to carry.
