@@ -633,7 +633,7 @@ The model's step response had no dip after the step.
 - Open: on the bottom-plate bank of 6032ff0 the lock run at tt and the bias runs at slow and in
   fallback at tt no longer settle (``signoff sim`` runs on clones of 9e3f55b, schematic; fast
   settled in 24 cycles and met every loop row, with 1.785 ps, −61.97 dBc and 19.09 %). The
-  budget's timing noise at the detector fell from 2.6 to 1.7 to 1.8 ps with this bank, so the
+  budget's timing noise at the detector fell from 2.1 to 4.0 ps to 1.7 to 1.8 ps with this bank, so the
   calls no longer straddle a balance a few ps away. At tt the lock run restarted at code 501.27,
   4.4 LSB above the end of the bias run, where the injected runs' slope of 2.24 ps a code puts
   the error at the balance, yet the error stayed near −1 ps and every call from trace cycle 55
