@@ -27,57 +27,47 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-The figures come from `signoff run` in the CI script on a clean clone of commit 379ddd6 (the
-clean-clone run), on the schematic with estimated wire loads unless a row says model, except the
-cold starts at tt and slow, which that run did not finish (see below). That run ended SIGNOFF FAIL:
-its behavioural ring held the counter's phase in the cold start at N = 7 (25.0 µs unfinished at tt,
-and the slow model bench had not ended after 45 minutes), and its loop bench stopped at slow. The
-model now holds the period memory's move to a quarter ring period (`doc/model.rst`, design
-failures), and `signoff sim signoff/jarim.toml model` on copies of the tree at e7567ab gave the
-cold starts in the table. A blank figure is one that no run took.
+The figures come from `signoff sim signoff/jarim.toml BENCH --corner CORNER` runs, one bench and
+corner at a time, on copies or clones of the tree at 6032ff0 (ring, detector) and 9e3f55b (model,
+loop, fallback), on the schematic with estimated wire loads unless a row says model. The sign-off
+run of the CI script gives the same rows in its `spec/table.md`. A blank figure is one that the
+bench did not take, because its run did not settle (see below).
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 162.2 | 234.0 | 178.6 | schematic, `ring` |
-| Highest frequency (MHz), ≥ 735 | 1315.6 | 1144.2 | 1531.0 | schematic, `ring` |
-| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 837.6 | | schematic, `ring_top` |
-| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 293.1 | schematic, `ring_bottom` |
-| Band overlap (%), ≥ 10 | 65.4 | 76.7 | 60.9 | schematic, `ring` |
-| Least fine span (%) | 22.9 | | | schematic, `ring` |
-| Select window open margin from SEL (ps), ≥ 0 | 409.1 | 580.3 | 474.3 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 378.2 | 432.7 | 387.0 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 4.20 | 3.79 | 11.62 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples at tt (ps) | 13.80 worst | | | schematic, `pdmux` |
-| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.0 | 126.6 | 158.3 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples at tt (ps) | 143.4 least | | | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 3.10 | 3.13 | 3.24 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 14.38 | 13.13 | 15.25 | model, `model` (tt and slow from the `signoff sim` runs) |
-| Crossover (MHz), ≤ 2 | 0.45 | 0.22 | 0.60 | model, `model` |
-| Detector timing noise from the budget (ps rms) | 2.61 | 4.04 | 2.08 | model, `loop` and `model` |
-| Closed loop `locked`, ≥ 1 | 1 | | 1 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 3.63 | | 10.76 (pending) | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −49.10 | | −41.58 | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | 2.94 | | | schematic, `loop` |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 21.70 (pending) | | 23.25 (pending) | schematic and model, `loop` |
+| Lowest frequency (MHz), ≤ 380 | 173.4 | 147.4 | 219.1 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1293.1 | 1115.5 | 1513.6 | schematic, `ring` |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 829.9 | | schematic, `ring_top` |
+| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 321.5 | schematic, `ring_bottom` |
+| Band overlap (%), ≥ 10 | 46.6 | 42.9 | 54.7 | schematic, `ring` |
+| Least fine span (%) | 22.4 | 17.8 | 25.1 | schematic, `ring` |
+| Select window open margin from SEL (ps), ≥ 0 | 369.9 | 319.3 | 417.5 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 444.9 | 372.2 | 509.7 | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 5.14 | 0.12 | 12.91 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples (ps) | 11.86 worst | 10.77 worst | 22.33 worst | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.1 | 126.5 | 158.4 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples (ps) | 138.7 least | 116.4 least | 144.5 least | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 2.69 | 2.40 | 3.00 | model, `model` |
+| Cold start, worst N (µs), ≤ 20 | 13.46 | 15.00 | 15.50 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.60 | 0.49 | 0.63 | model, `model` |
+| Detector timing noise from the budget (ps rms) | 1.68 | 1.78 | 1.76 | model, `loop` and `model` |
+| Closed loop `locked`, ≥ 1 | 0 (pending) | | 1 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | | | 1.79 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | | | −61.97 | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | | | 3.31 | schematic, `loop` (the row is set at tt) |
+| Model against transistors on a 50 ps step (%), ≤ 20 | | | 19.09 | schematic and model, `loop` |
 | Step one on transistors moves OTW toward balance, ≥ 1 | 1 | | 1 | schematic, `loop` |
-| Fallback offset (ps), ≤ 45 (stretch) | 10.32 | 3.57 | 11.62 | schematic at tt, model at slow and fast, `fallback` |
-| Fallback spur (dBc), ≤ −30 (stretch) | −40.89 | −51.74 | −41.46 | schematic at tt, model at slow and fast, `fallback` |
-| Logic bench failures, ≤ 0 | 4 (pending) | | | RTL, `logic` |
-| Outputs unknown after reset, ≤ 0 | 0 | | | RTL, `logic` |
+| Logic bench failures, ≤ 0 | 62 (pending) | | | RTL, `logic` |
 
-The clean-clone run took 4546 s of wall time and 291.4 CPU minutes on 8 cores, as `.ci/run`
-prints them, of which the slow model bench's 45 minutes to its time-out and the tt cold start's
-879 s at N = 7 came from the held phase (`ci_time` in `signoff/pending`).
-
-At slow the loop bench stops in its local fit. The band bank gives the ring a period memory
-there: after an injected edge that comes early, the next period moves about as far again, so
-the injected run at band 9, DAC 413 alternated and lost whole periods (`doc/ring_core.rst`,
-design failures, with the three bank changes tried). The slow loop rows, the fast offset
-(10.76 ps, with the model's DBT at 94 near its bound) and the step agreement at tt and fast
-are listed in `signoff/pending`. The logic bench's four failures are in `doc/logic_bench.rst`.
-Power of the blocks near 700 MHz at tt: ring core 1.68 mW (`ring` bench of the clean-clone run)
-and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
-`doc/bias_dac_outbuf.rst`).
+At fast the transistor loop settled in 24 cycles and met every loop row. At tt its lock run did
+not settle and at slow, and in fallback at tt, the bias run found no detector balance: with this
+bank the budget's detector noise fell to 1.7 to 1.8 ps, and the running ring drifts faster than
+the integral path follows while the DAC's filtered bias settles (`doc/loop.rst`, design
+failures). The logic bench's failures are lost output edges of the kept arm latch after each band
+search (`doc/logic_bench.rst`). Those rows are listed in `signoff/pending`. Power of the blocks
+near 700 MHz at tt: ring core 1.65 mW (`ring` bench above) and DAC 0.63 mW (plain ngspice run
+of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`). The CI script prints its own
+wall time and CPU minutes.
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
