@@ -67,7 +67,8 @@ failures). The logic bench's failures are lost output edges of the kept arm latc
 search (`doc/logic_bench.rst`). Those rows are listed in `signoff/pending`. Power of the blocks
 near 700 MHz at tt: ring core 1.65 mW (`ring` bench above) and DAC 0.63 mW (plain ngspice run
 of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`). The CI script prints its own
-wall time and CPU minutes.
+wall time and CPU minutes: the clean-clone run at 71e4315 ended SIGNOFF OPEN with the figures
+above in 2048 s and 221.5 CPU minutes on 8 cores, over the 200 aimed at (`ci_time`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
