@@ -64,8 +64,8 @@ BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl
 # model's by up to several ps, while the integral path follows about 0.08 ps a cycle. The lock run's
 # first BIAS_CYCLES are the bias run, in two parts. The first runs from the model's codes; at its
 # end the logic restarts at RECENTRE from the code that puts the error where the first part's calls
-# balance DBT (three sigmas beyond its errors if they all have one sign), so that the second part
-# runs near the balance and a code jump there has its cycles to die away. The second part gives the
+# balance DBT (the model's settled offset if they all have one sign), so that the second part runs
+# near the balance and a code jump there has its cycles to die away. The second part gives the
 # filtered bias, code and replaced-cycle error of the running loop at its end and, from the calls of
 # both parts against their errors, the error at which the detector balances DBT. The lock run
 # restarts at RESTART from the code that puts the error there, found along the injected runs' slope,
@@ -79,11 +79,6 @@ SETTLE_LIMIT = RESTART + SETTLE_SPAN  # trace cycle by which the settle window m
 BIAS_END_CYCLES = 2  # last cycles of a part over which the filtered bias is averaged
 BIAS_TREND_CYCLES = 16  # last cycles of a part whose error trend gives the error at its end
 BALANCE_SKIP = 5  # reference cycles after a start or restart before errors and calls are used
-# With the budget's timing noise of 1.7 to 1.8 ps on the bottom-plate bank, the transistor
-# detector's balance can lie beyond every error of the first part, whose calls then all have one
-# sign. The second part then aims this many sigmas past those errors, so that its errors reach
-# the balance from a balance more than two sigmas out.
-ONE_SIDED_SIGMAS = 3.0
 TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
 
 # STEP ONE RUNS
@@ -333,16 +328,11 @@ def running_loop(waveform, trace, vdd, sigma, slope, source):
 
 def recentre_aim(trace, waveform, vdd, sigma, aim, source):
     """The error (s) that the bias run's second part aims at: where the first part's calls balance
-    DBT, or, if they all have one sign, ONE_SIDED_SIGMAS of timing noise beyond the first part's
-    errors on the side the calls point to. aim (the model's settled offset) is not used then: the
-    first part ran from the model's codes, so its errors already lie around it."""
+    DBT, or aim (the model's settled offset) if they all have one sign."""
     cycles = part_cycles(trace, 0, RECENTRE - 1, source)
     calls = trace["pd_q"][cycles.start + TRACE_LAG:cycles.stop + TRACE_LAG]
     if calls.all() or not calls.any():
-        errors = replaced_errors(waveform, vdd, cycles.start, len(cycles))
-        if calls.all():
-            return float(errors.min()) - ONE_SIDED_SIGMAS * sigma, None
-        return float(errors.max()) + ONE_SIDED_SIGMAS * sigma, None
+        return aim, None
     balance = running_balance(waveform, trace, vdd, sigma, ((0, RECENTRE - 1),), source)
     return balance_error(balance, sigma, int(trace["dbt"][cycles.start])), balance
 

@@ -39,8 +39,8 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    last 16 cycles each carried to the last code along the injected runs' slope, and, from their
    pairs of replaced-cycle error and detector call from cycle 5 on, the error at which the
    transistor detector's calls balance DBT (below). While the session waits, the logic is given
-   the code that puts the error there (three sigmas of the budget's timing noise beyond the
-   errors on the side the calls point to, if the calls all have one sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
+   the code that puts the error there (the model's settled offset if the calls all have one
+   sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
    into it). The analog blocks run on through every restart, so the filtered bias keeps the
    state that the running loop gave it (design failures). The
    second part, near the detector's balance, gives the running loop's state at its end: the DAC's
@@ -642,9 +642,11 @@ The model's step response had no dip after the step.
   constant, and the running ring drifts by itself: a held-logic run at tt (the bench's
   ``free_bias`` deck run to 300 ns) moved its replaced-cycle error from +107 to +145 ps over 28
   injected cycles while the filtered bias rose 0.4 mV. The integral path follows about 0.09 ps
-  a cycle with one-sided calls. A first part with calls of one sign now aims the second part
-  three sigmas past its errors instead of at the model's offset. In fallback at tt that moved the
-  second part's errors from +2.4..+8.2 to +3.8..+7.3 ps and at slow from −2.9..+5.5 to
-  +1.7..+8.2 ps, still with every call late, so the bench stops there. The lock run needs a bias
-  run long enough for the filtered bias to settle, or a start that waits for it (design review,
-  case 35), which the loop and logic work has to carry.
+  a cycle with one-sided calls. In fallback at tt the second part, aimed at the model's offset,
+  ran at −8.1 to −1.8 ps after a first part at +2.4 to +8.2 ps, and at slow at −7.3 to −0.7 ps
+  after −2.9 to +5.5 ps, every call late in both. Aiming the second part three sigmas past the
+  first part's errors was tried and is not kept: it moved those errors to +3.8 to +7.3 and +1.7
+  to +8.2 ps, still with every call late, and it is one more start that the bench finds on the
+  transistor deck. The loop has to reach its balance from its own start, with a bias-ready wait
+  before the search (design review, case 35) and a loop that follows the bias while it settles,
+  which the logic work has to carry (``loop_bench_start`` in ``signoff/pending``).

@@ -986,9 +986,7 @@ def test_reference_pulse_steps_as_the_pwl(step_cycle):
 @pytest.mark.parametrize("calls, balanced", [("mixed", True), ("ones", False), ("zeros", False)])
 def test_recentre_aim(calls, balanced):
     # Errors spread over -10..+10 ps in the first part; with calls of both signs the aim is where
-    # they balance DBT 30, 0.298 sigma above their balance at +2 ps, and with one sign three sigmas
-    # beyond the errors the part used, on the side the calls point to (ones: ring early at every
-    # error, so the balance lies below them)
+    # they balance DBT 30, 0.298 sigma above their balance at +2 ps, and with one sign the model's
     cycles = loop.RECENTRE
     errors = np.linspace(-10.0, 10.0, cycles + 1) * PS
     decided = {"mixed": (errors > 2.0 * PS).astype(int), "ones": np.ones(cycles + 1, dtype=int),
@@ -996,17 +994,8 @@ def test_recentre_aim(calls, balanced):
     waveform = loop_run(errors, tail=0.95 * T_REF)
     trace = loop.read_trace(bias_trace(decided, np.full(cycles + 1, 25600)))
     aim, balance = loop.recentre_aim(trace, waveform, VDD, 0.5 * PS, 1.5 * PS, "synthetic")
-    part = loop.part_cycles(trace, 0, cycles - 1, "synthetic")
-    used = loop.replaced_errors(waveform, VDD, part.start, len(part))
     if balanced:
         assert balance == pytest.approx(2.0 * PS, abs=0.5 * PS)
         assert aim == pytest.approx(balance + 0.5 * PS * 0.29810, abs=1e-15)
-    elif calls == "ones":
-        assert balance is None
-        # the part uses cycles 5 to 22, whose errors run from -6.0 to +7.6 ps
-        assert used.min() == pytest.approx(-6.0 * PS, abs=1e-3 * PS)
-        assert aim == pytest.approx(-7.5 * PS, abs=1e-3 * PS)
     else:
-        assert balance is None
-        assert used.max() == pytest.approx(7.6 * PS, abs=1e-3 * PS)
-        assert aim == pytest.approx(9.1 * PS, abs=1e-3 * PS)
+        assert (aim, balance) == (1.5 * PS, None)
