@@ -75,8 +75,9 @@ XMns sn NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=7 ad=0.58 as=0.58 pd=4.58
 
 * BAND BANK
 * One plate of each unit is on the stage output; the switch grounds the other plate, xk, with
-* its full gate drive whatever OUT does, so an on unit is a plain 11 fF load with no memory from
-* one period to the next. A switch between OUT and the unit would charge it as a source follower
+* its full gate drive whatever OUT does, so an on unit is a plain 11 fF load that is charged
+* afresh each half period (a period memory of 0.1 ps a ps at slow, against 1.44 for a switch
+* between OUT and the unit). A switch between OUT and the unit would charge it as a source follower
 * toward a threshold below VDD, and the charge left when the edge turns would carry into the
 * next period (Ring core note, Design failures). Bit k has 2^k units and 2^k switch fingers,
 * so every bit has the same time constant.
