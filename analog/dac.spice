@@ -6,6 +6,22 @@
 XR_filter NBIAS NBIAS_QUIET VSS sky130_fd_pr__res_xhigh_po_0p35 l=9 ; about 66 kOhm
 XC_filter NBIAS_QUIET VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 ; 5 pF
 
+* START-UP BYPASS
+* The filter alone takes 2 to 4 us to settle from power-up, so a switch shorts it until a timer
+* fed from NBIAS has charged, 0.4 to 1 us after the supply. The timer's plate falls with VDD
+* through the copy's drain junction, which rearms it for the next power-up. At the operating
+* point the timer sits at VDD, so decks started from it see the filter alone.
+XN_timer_feed TIMER_MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1.7 uA
+XP_timer_diode TIMER_MIRROR TIMER_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP_timer_copy TIMER TIMER_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC_timer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
+XN_bypass_drive BYPASS TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP_bypass_drive BYPASS TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN_bypass_invert BYPASS_N BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP_bypass_invert BYPASS_N BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN_bypass NBIAS BYPASS NBIAS_QUIET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 3 kOhm at ss, -40 C
+XN_bypass_dummy NBIAS_QUIET BYPASS_N NBIAS_QUIET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes back the switch's charge
+
 * MINIMUM CURRENT
 * The bias falls to two thirds of its typical current at ss and -40 C, so both ends of the
 * range are 25 % above what the ring needs at tt. That keeps band 0 above 735 MHz there.

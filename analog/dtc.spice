@@ -1,11 +1,14 @@
 .subckt dtc VDD VSS NBIAS IN C0 C1 C2 C3 C4 C5 C6 OUT
 
-* BIAS FILTER
-* The starve mirror's gate sees a charge kick on every edge. The series resistor and the local
-* capacitor keep it off NBIAS, where it would reach the other DTC and the DAC. The kick returns
-* within the same edge, so the filter does not shift the mean current.
-XRf NBIAS nbf VSS sky130_fd_pr__res_high_po_0p35 l=20 ; about 18 kOhm
-XMdec VSS nbf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.9 pF
+* LOCAL BIAS
+* The starve mirror's gate sees a charge kick on every edge, and its channel rectifies part of it.
+* On NBIAS that lifted the DAC's filtered bias by 1.5 mV and drifted the ring, so NBIAS now sees
+* only the feed's gate, whose drain sits on a PMOS diode, and the kicks land on a local diode.
+XMfeed pm NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, long for matching between the two DTCs
+XMpd pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; leaves the feed 0.17 V above saturation at ss, 1.71 V, -40 C
+XMpc nbf pm VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnd nbf nbf VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the feed, so nbf sits at NBIAS
+XMdec VSS nbf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.9 pF, kicks return within the edge
 
 * INPUT REPLICA OF THE MULTIPLEXER PATH
 * The ring's multiplexer passes OSC or the reference through an enabled NAND and its output

@@ -15,6 +15,7 @@ PARAMETERS = ROOT / "tests" / "cases" / "logic_model_tt.json"
 TESTBENCH = [ROOT / "tb" / "loop_model.sv", ROOT / "tb" / "logic_bench.sv"]
 SCALARS = ("offset_ps", "t_mux_inj_ps", "t_mux_osc_ps", "dtc_lsb_ps")
 BANDS = 32
+CALIBRATION_TAG = " (calibration)"
 
 
 class BenchError(Exception):
@@ -68,15 +69,21 @@ def figure(output, name, end):
 
 
 def bench_figures(output):
-    """failures and the FAIL lines of the logic testbench, which must agree."""
+    """failures, calibration_failures and the FAIL lines of the logic testbench, which must agree.
+
+    A failed calibration check of the calibration cases ends its FAIL line in CALIBRATION_TAG."""
     failures = figure(output, "failures", "logic_bench end")
+    calibration = figure(output, "calibration_failures", "logic_bench end")
     checks = figure(output, "checks", "logic_bench end")
     failed = [line for line in output.splitlines() if line.startswith("FAIL ")]
+    tagged = [line for line in failed if line.endswith(CALIBRATION_TAG)]
     if checks == 0:
         raise BenchError("the testbench ran no check")
     if len(failed) != failures:
         raise BenchError(f"failures = {failures} but {len(failed)} FAIL lines")
-    return failures, failed
+    if len(tagged) != calibration:
+        raise BenchError(f"calibration_failures = {calibration} but {len(tagged)} calibration FAIL lines")
+    return failures, calibration, failed
 
 
 def reset_figures(output):
@@ -116,7 +123,7 @@ def main(argv=None):
 
         # Simulate
         output = run(["vvp", "-n", "logic_bench", "+params=model_params.txt"], work / "logic_bench.log", work)
-        failures, failed = bench_figures(output)
+        failures, calibration, failed = bench_figures(output)
         output = run(["vvp", "-n", "logic_reset"], work / "logic_reset.log", work)
         unknowns = reset_figures(output)
     except (BenchError, OSError) as error:
@@ -127,6 +134,7 @@ def main(argv=None):
     for line in failed:
         print(line)
     print(f"failures = {failures}")
+    print(f"calibration_failures = {calibration}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

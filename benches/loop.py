@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import json
 import os
 import re
@@ -8,6 +9,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,10 +24,15 @@ from side_by_side import run_sessions  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
 from meas.loopfig import measure  # noqa: E402
-from meas.trace import (CODE_LSB, SETTLE_WINDOW, Settle, balance_error, detector_balance, first_otw_move,  # noqa: E402
-                        late_step_corrected, read_trace, settle_point, step_correction, step_one_verdict,
-                        window_state)
+from meas.trace import (CODE_LSB, SETTLE_WINDOW, Settle, first_otw_move, late_step_corrected,  # noqa: E402
+                        read_trace, settle_point, step_correction, step_one_verdict, window_state)
 from meas.wrdata import Waveform, read_wrdata  # noqa: E402
+
+# benches/model.py takes the model folder's name on the path, so the model's run script is loaded by
+# its path.
+_spec = importlib.util.spec_from_file_location("model_run", ROOT / "model" / "run.py")
+model_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_run)
 
 N = 7
 FREF = loop_deck.FREF
@@ -41,51 +48,27 @@ FREE_RUN_SKIP_NS = 200.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 # LOCK RUN COUNTS
-# The lock run is one interactive session. Its first BIAS_CYCLES, the bias run, run from the
-# model's codes (BIAS OF THE RUNNING LOOP below). While it is paused, the logic is given the code
-# at which the transistor detector balances DBT, which it reads when reset is asserted again just
-# before reference cycle RESTART; the analog blocks run on, warm, through the restart. From then
-# the loop goes on, a few reference cycles at a time, until the settle test of meas.trace passes
-# over SETTLE_WINDOW trace cycles. The ring's counter restarts with the logic, so the search
-# starts START_SKIP cycles after the restart. The measured cycles follow the settle window, and
-# the 50 ps step follows them.
+# The lock run is one interactive session that starts once from the model's codes, with the
+# DAC's filtered bias at the NBIAS of the injected probe. It goes on, a few reference cycles at a
+# time, until the settle test of meas.trace passes over SETTLE_WINDOW trace cycles, inside
+# START_SKIP .. SETTLE_LIMIT - 1. The measured cycles follow the settle window, and the 50 ps
+# step follows them.
 START_SKIP = 8  # trace cycles of reset and ring start before the settle search
-SETTLE_SPAN = 56  # trace cycles after the restart by which the settle window must have closed
+SETTLE_LIMIT = 105  # trace cycle by which the settle window must have closed
+START_CYCLES = 4  # trace cycles after START_SKIP whose replaced-cycle error states the start
 CHUNK = 4  # reference cycles between looks at the trace
 MEASURED_CYCLES = 10
 STEP_BEFORE = 5
 STEP_CYCLES = 11
 TRACE_LAG = 1  # trace cycle k holds the detector's call on REF rise k - 1
 BIAS_COLUMNS = ("v(xjarim.nbias)", "v(xjarim.xdac.nbias_quiet)", "v(xjarim.ictrl)")
-
-# BIAS OF THE RUNNING LOOP
-# The running loop's filtered DAC bias sits 0.1 to 0.4 mV above the NBIAS of the held-logic probe
-# and moves with the code over about 300 ns, and the transistor detector's balance is not the
-# model's by up to several ps, while the integral path follows about 0.08 ps a cycle. The lock run's
-# first BIAS_CYCLES are the bias run, in two parts. The first runs from the model's codes; at its
-# end the logic restarts at RECENTRE from the code that puts the error where the first part's calls
-# balance DBT (the model's settled offset if they all have one sign), so that the second part runs
-# near the balance and a code jump there has its cycles to die away. The second part gives the
-# filtered bias, code and replaced-cycle error of the running loop at its end and, from the calls of
-# both parts against their errors, the error at which the detector balances DBT. The lock run
-# restarts at RESTART from the code that puts the error there, found along the injected runs' slope,
-# with the model's band, OTW and DBT. The band's line is scaled so that the model, which settled at
-# its first code, settles at that code, for the step-one runs, which start from the model with the
-# filtered bias at its value at the end of the bias run.
-BIAS_CYCLES = 48
-RECENTRE = 25  # first reference cycle of the bias run's second part
-RESTART = BIAS_CYCLES + 1  # first reference cycle of the lock run's settling
-SETTLE_LIMIT = RESTART + SETTLE_SPAN  # trace cycle by which the settle window must have closed
-BIAS_END_CYCLES = 2  # last cycles of a part over which the filtered bias is averaged
-BIAS_TREND_CYCLES = 16  # last cycles of a part whose error trend gives the error at its end
-BALANCE_SKIP = 5  # reference cycles after a start or restart before errors and calls are used
 TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after the REF fall that clocks it
 
 # STEP ONE RUNS
-# The logic's fixed LFSR seed gates REF edges 9, 17, 26 and 35 of the trace, so the decision on
-# the fourth post-gate sample moves OTW from trace cycle 39 to 40; a tie of the samples moves
-# nothing until four more, far beyond any run of this bench.
-STEP_ONE_CYCLES = 42
+# Step one gates only once the loop has settled after its start, and moves OTW when the sum of
+# its post-gate signs reaches three, so a run started far from balance moves after its third
+# gate; with the logic's fixed LFSR seed that falls inside STEP_ONE_CYCLES.
+STEP_ONE_CYCLES = 50
 STEP_ONE_OFFSET = 32  # OTW codes either side of the model's
 
 # LOCAL FIT
@@ -261,91 +244,6 @@ def settled_bias(work, setup, code):
     return float(np.trapezoid(nbias, time_axis) / (time_axis[-1] - time_axis[0]))
 
 
-class RunningLoop:
-    """The end of the bias run: filtered bias (V), code (1/64 LSB), replaced-cycle error (s),
-    the detector's balance (s) and DBT."""
-
-    def __init__(self, quiet, code, error, balance, dbt):
-        self.quiet, self.code, self.error, self.balance, self.dbt = quiet, code, error, balance, dbt
-
-
-def part_cycles(trace, first, end, source):
-    """Reference cycles of a part of the bias run that started (or restarted) at reference cycle
-    first and paused at trace cycle end, whose errors and calls the bench uses."""
-    if trace["cycle"].size <= end:
-        raise BenchError(f"{source}: the trace holds {trace['cycle'].size} cycles, {end + 1} needed")
-    # the last reference cycle with a whole replaced cycle before the pause is end - 2
-    return range(first + BALANCE_SKIP, end - 1)
-
-
-def running_state(waveform, trace, vdd, slope, first, end, source):
-    """Filtered bias (V), code (1/64 LSB), replaced-cycle error (s) and DBT at the end of a part of
-    the bias run (part_cycles). The error is the trend of its last BIAS_TREND_CYCLES, each carried
-    to the last code along slope (s a DAC LSB)."""
-    stop = (end - 0.5) / FREF
-    if waveform.time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{source}: the waveform ends at {waveform.time[-1] * 1e9:.3f} ns, before "
-                         f"{stop * 1e9:.3f} ns")
-    keep = (waveform.time > (end - BIAS_END_CYCLES - 0.5) / FREF) & (waveform.time <= stop)
-    time_axis, quiet = waveform.time[keep], waveform.column("v(xjarim.xdac.nbias_quiet)")[keep]
-    if time_axis.size < 2:
-        raise BenchError(f"{source}: no samples of the filtered bias in the last {BIAS_END_CYCLES} cycles")
-    quiet = float(np.trapezoid(quiet, time_axis) / (time_axis[-1] - time_axis[0]))
-    cycles = part_cycles(trace, first, end, source)
-    errors = replaced_errors(waveform, vdd, cycles.start, len(cycles))
-    codes = trace["code"][cycles.start:cycles.stop].astype(float)
-    dbt = trace["dbt"][cycles.start:cycles.stop + TRACE_LAG]
-    if np.any(dbt != dbt[0]):
-        raise BenchError(f"{source}: DBT changed during the bias run")
-    carried = (errors - slope * (codes - codes[-1]) / CODE_LSB)[-BIAS_TREND_CYCLES:]
-    index = np.arange(carried.size)
-    trend = np.polyfit(index, carried, 1)
-    return quiet, float(codes[-1]), float(np.polyval(trend, index[-1])), int(dbt[0])
-
-
-def running_balance(waveform, trace, vdd, sigma, parts, source):
-    """The error (s) at which the detector calls the ring early half the time, from the errors and
-    calls of the parts (first, end) of the bias run (part_cycles), with timing noise sigma (s) at
-    its input. OTW and DBT are the same in every part, and so is the detector's balance."""
-    errors, calls = [], []
-    for first, end in parts:
-        cycles = part_cycles(trace, first, end, source)
-        errors.append(replaced_errors(waveform, vdd, cycles.start, len(cycles)))
-        calls.append(trace["pd_q"][cycles.start + TRACE_LAG:cycles.stop + TRACE_LAG])
-    try:
-        return detector_balance(np.concatenate(errors), np.concatenate(calls), sigma)
-    except MeasurementError as error:
-        raise BenchError(f"{source}: no detector balance from the bias run: {error}") from None
-
-
-def running_loop(waveform, trace, vdd, sigma, slope, source):
-    """The running loop at the end of the bias run's second part, and the detector's balance over
-    both parts."""
-    quiet, code, error, dbt = running_state(waveform, trace, vdd, slope, RECENTRE, BIAS_CYCLES, source)
-    balance = running_balance(waveform, trace, vdd, sigma, ((0, RECENTRE - 1), (RECENTRE, BIAS_CYCLES)), source)
-    return RunningLoop(quiet, code, error, balance, dbt)
-
-
-def recentre_aim(trace, waveform, vdd, sigma, aim, source):
-    """The error (s) that the bias run's second part aims at: where the first part's calls balance
-    DBT, or aim (the model's settled offset) if they all have one sign."""
-    cycles = part_cycles(trace, 0, RECENTRE - 1, source)
-    calls = trace["pd_q"][cycles.start + TRACE_LAG:cycles.stop + TRACE_LAG]
-    if calls.all() or not calls.any():
-        return aim, None
-    balance = running_balance(waveform, trace, vdd, sigma, ((0, RECENTRE - 1),), source)
-    return balance_error(balance, sigma, int(trace["dbt"][cycles.start])), balance
-
-
-def running_line(params, band, model_code, target_code):
-    """The band's line scaled so that the model, which settled at model_code, settles at target_code.
-
-    The model settles where its ring runs at the frequency its balance needs, so the line is
-    scaled to give at target_code the frequency it gave at model_code (codes in 1/64 LSB)."""
-    scale = model_frequency(params, band, model_code) / model_frequency(params, band, target_code)
-    return params["band_low_mhz"][band] * scale, params["band_high_mhz"][band] * scale
-
-
 def write_loop_run(folder, setup, columns=loop_deck.WAVEFORM, batch=True):
     """The folder of one closed-loop run on transistors: cells, logic, noisy top level and deck."""
     prepare(folder)
@@ -389,16 +287,36 @@ def budget_noise(text, source):
 
 
 # LOCAL FIT WITH INJECTION
+OUT, OSC, PDCLK, PDDATA = "v(xjarim.out)", "v(xjarim.osc)", "v(xjarim.pdclk)", "v(xjarim.pddata)"
+INJECTED_COLUMNS = ("v(refb)", "v(clkout)", OUT, OSC, PDCLK, PDDATA)
+
+
+@dataclass
+class InjectedRun:
+    """Figures of the injected cycles of one run (s). error and out_error are the mean replaced-cycle
+    errors at CLKOUT and at OUT. memory holds the first MEMORY_PERIODS periods after the replaced
+    edge less the free-running period, and moved the replaced period less it, both at OUT;
+    clkout_memory and clkout_moved are the same at CLKOUT. skew is the detector's mean pin skew,
+    PDDATA less PDCLK, of the edges it compares, and window the ring's window delay."""
+
+    error: float
+    out_error: float
+    period: float
+    memory: np.ndarray
+    moved: float
+    clkout_memory: np.ndarray
+    clkout_moved: float
+    skew: float
+    window: float
+
+
 def injected_runs(work, setup, codes):
     """Injected, then free-running, runs at each DAC code with the logic held, side by side.
-
-    Returns for each code the mean replaced-cycle error (s), the free-running period (s) and
-    the first MEMORY_PERIODS periods after the replaced edge less the free-running period (s).
-    """
+    Returns an InjectedRun for each code."""
     free_after = (INJECTED_SKIP + INJECTED_CYCLES + 0.5) / FREF
     stop = (INJECTED_SKIP + INJECTED_CYCLES + FREE_CYCLES + 0.5) / FREF
     folders = [work / f"injected_{code}" for code in codes]
-    decks = [loop_deck.free_run_deck(setup, code, ROOT, stop, ("v(refb)", "v(clkout)"), injected=True,
+    decks = [loop_deck.free_run_deck(setup, code, ROOT, stop, INJECTED_COLUMNS, injected=True,
                                      free_after=free_after) for code in codes]
 
     for folder, deck in zip(folders, decks):
@@ -409,21 +327,76 @@ def injected_runs(work, setup, codes):
 
 
 def injected_figures(waveform, vdd):
-    errors = replaced_errors(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES)
-    periods = replaced_periods(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES)
     refs = rising_edges(waveform.time, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
-    outs = rising_edges(waveform.time, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
     # The ring runs free from the first REF edge that is not injected.
     first_free = INJECTED_SKIP + INJECTED_CYCLES
     if refs.size <= first_free:
         raise BenchError(f"{waveform.source}: no REF edge after the injected cycles")
-    free = outs[outs > refs[first_free]]
+    error, period, clkout_memory, clkout_moved = edge_figures(waveform, vdd, "v(clkout)", refs[first_free])
+    out_error, _, memory, moved = edge_figures(waveform, vdd, OUT, refs[first_free])
+    skews, blocked = compared_edges(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES)
+    window = float(blocked.mean()) - free_osc_delay(waveform, vdd, refs[first_free])
+    return InjectedRun(error, out_error, period, memory, moved, clkout_memory, clkout_moved, float(skews.mean()),
+                       window)
+
+
+def edge_figures(waveform, vdd, column, free_from):
+    """Mean replaced-cycle error, free-running period, period memory and the replaced edge's move (s)
+    of the injected cycles, from one output's rising edges; the ring runs free after free_from."""
+    periods = replaced_periods(waveform, vdd, INJECTED_SKIP, INJECTED_CYCLES, column)
+    edges = rising_edges(waveform.time, waveform.column(column), vdd / 2, 0.05 * vdd)
+    free = edges[edges > free_from]
     if free.size < N:
-        raise BenchError(f"{waveform.source}: {free.size} free-running OUT edges, {N} needed")
+        raise BenchError(f"{waveform.source}: {free.size} free-running edges of {column}, {N} needed")
     period = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    errors = periods[:, 0] - periods[:, 1:].mean(axis=1)
     memory = periods[:, 1:1 + MEMORY_PERIODS].mean(axis=0) - period
-    moved = float(periods[:, 0].mean()) - period
-    return float(errors.mean()), period, memory, moved
+    return float(errors.mean()), period, memory, float(periods[:, 0].mean()) - period
+
+
+def first_between(edges, start, stop, name, source):
+    found = edges[(edges > start) & (edges < stop)]
+    if not found.size:
+        raise BenchError(f"{source}: no {name} edge from {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+    return float(found[0])
+
+
+def compared_edges(waveform, vdd, first_ref, count):
+    """For each injected reference cycle first_ref .. first_ref + count - 1: the detector's pin skew,
+    PDDATA less PDCLK, of the edges it compares, and the time from the OUT edge before the replaced
+    one to the OSC edge that the multiplexer blocks (s)."""
+    edges = {name: rising_edges(waveform.time, waveform.column(name), vdd / 2, 0.05 * vdd)
+             for name in ("v(refb)", OUT, OSC, PDCLK, PDDATA)}
+    refs, outs, oscs = edges["v(refb)"], edges[OUT], edges[OSC]
+    skews, blocked = [], []
+    for index in range(first_ref, first_ref + count):
+        if index + 1 >= refs.size:
+            raise BenchError(f"{waveform.source}: the run holds only {refs.size} reference edges")
+        replaced = np.searchsorted(outs, refs[index])
+        if replaced < 1 or replaced + 1 >= outs.size:
+            raise BenchError(f"{waveform.source}: no OUT edges around REF edge {index}")
+        # The blocked edge comes after the OUT edge before the replaced one, and within half a
+        # period after the replaced one, where the next OSC edge can't be.
+        before = outs[replaced - 1]
+        osc = first_between(oscs, before, (outs[replaced] + outs[replaced + 1]) / 2, "OSC", waveform.source)
+        pdclk = first_between(edges[PDCLK], refs[index], refs[index + 1], "PDCLK", waveform.source)
+        following = oscs[oscs > osc]
+        pddata = first_between(edges[PDDATA], osc, following[0] if following.size else waveform.time[-1],
+                               "PDDATA", waveform.source)
+        skews.append(pddata - pdclk)
+        blocked.append(osc - before)
+    return np.array(skews), np.array(blocked)
+
+
+def free_osc_delay(waveform, vdd, start):
+    """Mean time from each free-running OUT edge after start to the next OSC edge (s)."""
+    outs = rising_edges(waveform.time, waveform.column(OUT), vdd / 2, 0.05 * vdd)
+    oscs = rising_edges(waveform.time, waveform.column(OSC), vdd / 2, 0.05 * vdd)
+    outs = outs[outs > start]
+    if outs.size < N:
+        raise BenchError(f"{waveform.source}: {outs.size} free-running OUT edges, {N} needed")
+    return float(np.mean([first_between(oscs, edge, following, "OSC", waveform.source) - edge
+                          for edge, following in zip(outs[:-1], outs[1:])]))
 
 
 def local_line(codes, periods):
@@ -438,13 +411,14 @@ def local_line(codes, periods):
     return low, low + slope * FULL_SCALE
 
 
-def memory_at_lock(results):
+def memory_at_lock(points):
     """Period memory and the replaced edge's move, both taken to a replaced-cycle error of zero
-    along the line through the two codes, and the memory's change with the move (ps a ps).
+    along the line through the two codes' (error, memory, move), and the memory's change with the
+    move (ps a ps).
 
     The model adds the slope times any further move, so a late reference step lengthens the
     periods after the replaced edge as it does on transistors."""
-    (low_error, _, low_memory, low_moved), (high_error, _, high_memory, high_moved) = results
+    (low_error, low_memory, low_moved), (high_error, high_memory, high_moved) = points
     if high_error == low_error:
         raise BenchError("the replaced-cycle error does not move between the two codes")
     if high_moved == low_moved:
@@ -453,6 +427,38 @@ def memory_at_lock(results):
     memory = low_memory + share * (high_memory - low_memory)
     moved = low_moved + share * (high_moved - low_moved)
     return memory, moved, (high_memory - low_memory) / (high_moved - low_moved)
+
+
+def memory_keys(memory, moved, slope):
+    return {"injected_period_error_ps": [round(value * 1e12, 3) for value in memory],
+            "injected_moved_ps": round(moved * 1e12, 3),
+            "injected_period_slope": [round(float(value), 5) for value in slope]}
+
+
+def injected_balance(results, pd_skew):
+    """Replaced-cycle error at CLKOUT and at OUT and the window delay (s) where the detector's pin
+    skew reaches its balance pd_skew (s), along the line through the two codes' injected runs."""
+    low, high = results
+    if high.skew == low.skew:
+        raise BenchError("the detector's pin skew does not move between the two codes")
+    share = (pd_skew - low.skew) / (high.skew - low.skew)
+    return {name: getattr(low, name) + share * (getattr(high, name) - getattr(low, name))
+            for name in ("error", "out_error", "window")}
+
+
+def loop_detector(params, balance):
+    """Window delay, the output buffer's extra length of the replaced cycle, and the move of the
+    detector's offset at every OTW (model sign), in ps, that put the model's balance at OTW 0 and
+    DBT 0 where the transistors' lies (injected_balance). The model's balance error is linear in the
+    move, which is read off two points of its equations."""
+    window = balance["window"] * 1e12
+    outbuf = (balance["error"] - balance["out_error"]) * 1e12
+    trial = dict(params, window_delay_ps=window, outbuf_extra_ps=outbuf, loop_offset_ps=0.0)
+    at_zero = model_run.balance_error_ps(trial, N, 0)
+    rate = model_run.balance_error_ps(dict(trial, loop_offset_ps=1.0), N, 0) - at_zero
+    if not rate:
+        raise BenchError("the model's balance does not move with its detector offset")
+    return window, outbuf, (balance["error"] * 1e12 - at_zero) / rate
 
 
 def fit_codes(centre):
@@ -467,17 +473,20 @@ def needs_refit(codes, centre):
 
 def zero_error_code(codes, results):
     """Code at which the injected replaced-cycle error, linear between the two codes, is zero."""
-    (low_code, high_code), (low_error, high_error) = codes, [result[0] for result in results]
+    (low_code, high_code), (low_error, high_error) = codes, [result.error for result in results]
     if high_error == low_error:
         raise BenchError(f"the replaced-cycle error does not move from code {low_code} to {high_code}")
     return low_code + (0.0 - low_error) * (high_code - low_code) / (high_error - low_error)
 
 
-def local_fit(work, setup, params_path, band, code):
-    """Band line and period memory near the model's lock code, measured on transistors, into the params.
+def local_fit(work, setup, params_path, band, code, pd_skew):
+    """Band line, period memory and the detector's balance near the model's lock code, measured on
+    transistors, into the params; prints the balance figures.
 
     The period memory depends on how far the injection moves the edge, so a lock code far outside
-    the two codes is measured again with two codes around it.
+    the two codes is measured again with two codes around it. The memory is taken at OUT, because
+    the model adds the output buffer's part of the replaced cycle to its own measurement. pd_skew is
+    the detector's pin skew at balance from the detector bench (s).
     """
     codes = fit_codes(code)
     results = injected_runs(work, dict(setup, band=band), codes)
@@ -489,24 +498,52 @@ def local_fit(work, setup, params_path, band, code):
         results = injected_runs(work, dict(setup, band=band), codes)
     params = json.loads(params_path.read_text())
     old = (params["band_low_mhz"][band], params["band_high_mhz"][band])
-    low, high = local_line(codes, [result[1] for result in results])
+    low, high = local_line(codes, [result.period for result in results])
     params["band_low_mhz"][band] = round(low, 4)
     params["band_high_mhz"][band] = round(high, 4)
-    memory, moved, slope = memory_at_lock(results)
-    params["injected_period_error_ps"] = [round(value * 1e12, 3) for value in memory]
-    params["injected_moved_ps"] = round(moved * 1e12, 3)
-    params["injected_period_slope"] = [round(float(value), 5) for value in slope]
-    params["injected_error_slope_ps"] = round((results[1][0] - results[0][0]) / (codes[1] - codes[0]) * 1e12, 4)
+
+    # PERIOD MEMORY
+    # The model as it was took the memory at CLKOUT and had none of the loop's detector terms.
+    before = {key: value for key, value in params.items() if key not in model_run.LOOP_TERMS}
+    before.update(memory_keys(*memory_at_lock([(result.error, result.clkout_memory, result.clkout_moved)
+                                                for result in results])))
+    memory, moved, slope = memory_at_lock([(result.error, result.memory, result.moved) for result in results])
+    params.update(memory_keys(memory, moved, slope))
+    params["injected_error_slope_ps"] = round((results[1].error - results[0].error) / (codes[1] - codes[0]) * 1e12, 4)
+
+    # DETECTOR BALANCE
+    balance = injected_balance(results, pd_skew)
+    window, outbuf, loop_offset = loop_detector(params, balance)
+    params.update(window_delay_ps=round(window, 3), outbuf_extra_ps=round(outbuf, 3),
+                  loop_offset_ps=round(loop_offset, 3))
     params["sources"]["local_fit"] = str(work / "injected_*")
     params_path.write_text(json.dumps(params, indent=1) + "\n")
-    for value, (error, period, after, move) in zip(codes, results):
-        say(f"band {band} code {value}: {1e-6 / period:.3f} MHz free-running, replaced-cycle error "
-            f"{error * 1e12:+.2f} ps injected, replaced edge moved {move * 1e12:+.2f} ps, periods after it "
-            f"{', '.join(f'{step * 1e12:+.2f}' for step in after)} ps off the free-running one")
+    transistor = balance["error"] * 1e12
+    model_before = model_run.balance_error_ps(before, N, 0)
+    model_after = model_run.balance_error_ps(params, N, 0)
+
+    for value, result in zip(codes, results):
+        say(f"band {band} code {value}: {1e-6 / result.period:.3f} MHz free-running, replaced-cycle error "
+            f"{result.error * 1e12:+.2f} ps injected ({result.out_error * 1e12:+.2f} ps at OUT), replaced edge moved "
+            f"{result.moved * 1e12:+.2f} ps at OUT, periods after it "
+            f"{', '.join(f'{step * 1e12:+.2f}' for step in result.memory)} ps off the free-running one; detector pins "
+            f"{result.skew * 1e12:+.2f} ps apart, window delay {result.window * 1e12:+.2f} ps")
     say(f"band {band} line from {old[0]:.2f}..{old[1]:.2f} MHz to {low:.2f}..{high:.2f} MHz; "
-        f"periods after the replaced edge less the free-running one: "
+        f"periods after the replaced edge less the free-running one at OUT: "
         f"{', '.join(f'{value * 1e12:+.2f}' for value in memory)} ps at a move of {moved * 1e12:+.2f} ps, "
         f"changing by {', '.join(f'{value:+.4f}' for value in slope)} ps a ps")
+    say(f"the detector balances at pins {pd_skew * 1e12:+.2f} ps apart, where the injected replaced-cycle error is "
+        f"{transistor:+.2f} ps ({balance['out_error'] * 1e12:+.2f} ps at OUT) at OTW 0; the model's equations put "
+        f"its balance at OTW 0 and DBT 0 at {model_before:+.2f} ps before and {model_after:+.2f} ps after a window "
+        f"delay of {window:+.2f} ps in injected cycles, {outbuf:+.2f} ps of the output buffer on the replaced "
+        f"cycle and a detector offset moved by {-loop_offset:+.2f} ps at every OTW (replaced edge late positive)")
+    print(f"transistor_balance_error_ps = {transistor:.3f}")
+    print(f"model_balance_before_ps = {model_before:.3f}")
+    print(f"model_balance_after_ps = {model_after:.3f}")
+    print(f"detector_balance_gap_ps = {transistor - model_before:.3f}")
+    print(f"window_delay_ps = {window:.3f}")
+    print(f"outbuf_extra_ps = {outbuf:.3f}")
+    print(f"detector_offset_change_ps = {-loop_offset:.3f}")
     return params
 
 
@@ -526,11 +563,12 @@ def transistor_loops(work, setups):
     return runs
 
 
-def replaced_periods(waveform, vdd, first_ref, count):
-    """The N + 1 OUT periods from the replaced one on, of reference cycles first_ref .. first_ref + count - 1."""
+def replaced_periods(waveform, vdd, first_ref, count, column="v(clkout)"):
+    """The N + 1 periods of an output (CLKOUT unless told) from the replaced one on, of reference
+    cycles first_ref .. first_ref + count - 1."""
     time_axis = waveform.time
     refs = rising_edges(time_axis, waveform.column("v(refb)"), vdd / 2, 0.05 * vdd)
-    outs = rising_edges(time_axis, waveform.column("v(clkout)"), vdd / 2, 0.05 * vdd)
+    outs = rising_edges(time_axis, waveform.column(column), vdd / 2, 0.05 * vdd)
     rows = []
     for index in range(first_ref, first_ref + count):
         if index >= refs.size:
@@ -616,13 +654,13 @@ def trace_time(cycle):
 
 
 class LockSession:
-    """The lock run on transistors, driven in an interactive session: the bias run first, then,
-    after a restart from new codes, until the settle test passes."""
+    """The lock run on transistors, driven in an interactive session from the setup's codes until
+    the settle test passes."""
 
     def __init__(self, work, setup, step):
         self.step = step
         self.limit = SETTLE_LIMIT + MEASURED_CYCLES + (STEP_CYCLES if step else 0)
-        self.setup = dict(setup, cycles=self.limit, step_cycle=None, restarts=(RECENTRE, RESTART))
+        self.setup = dict(setup, cycles=self.limit, step_cycle=None, restarts=())
         self.folder = work / f"transistor_{setup['name']}"
         write_loop_run(self.folder, self.setup, batch=False)
         self.log = open(self.folder / "ngspice.log", "w")
@@ -641,36 +679,14 @@ class LockSession:
                           f"wrdata {name} {' '.join(columns)}")
         return read_wrdata(self.folder / name)
 
-    def bias(self, sigma, slope, aim):
-        """Runs the bias run: its first part from the setup's codes, then, from RECENTRE, its
-        second part from the code that puts the first part's end error at recentre_aim, and pauses
-        before the restart. Returns the running loop and the first part's end, balance and code
-        for the second part."""
-        self.text += self.session.send("set num_threads=1", f"stop when time > {trace_time(RECENTRE - 1):.6e}",
-                                       "run")
-        columns = ("v(refb)", "v(clkout)") + BIAS_COLUMNS
-        source = self.folder / "bias_first.txt"
-        waveform = self.waveform(source.name, columns)
-        trace, vdd = self.trace(), self.setup["vdd"]
-        _, code, error, _ = running_state(waveform, trace, vdd, slope, 0, RECENTRE - 1, source)
-        target, balance = recentre_aim(trace, waveform, vdd, sigma, aim, source)
-        recentred = int(round(code + (target - error) / slope * CODE_LSB))
-        (self.folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(dict(self.setup, code=recentred)))
-        self.text += self.session.send("delete all", f"stop when time > {trace_time(BIAS_CYCLES):.6e}", "resume")
-        waveform = self.waveform("bias.txt", columns)
-        running = running_loop(waveform, self.trace(), vdd, sigma, slope, self.folder / "bias.txt")
-        return running, (code, error, balance, target, recentred)
-
-    def settle(self, codes):
-        """Restarts the logic from codes (a setup's band, code, OTW, DBT) and runs until the settle
-        test passes inside RESTART + START_SKIP .. SETTLE_LIMIT - 1, looking every CHUNK cycles. The
-        MEASURED_CYCLES after the window are measured; with step, the reference then steps STEP_PS
-        late for STEP_CYCLES, as reference_pwl with its step at the first cycle after them."""
-        restarted = dict(self.setup, **codes)
-        (self.folder / "jarim_cosim.hex").write_text(loop_deck.cosim_words(restarted))
-        first = RESTART + START_SKIP
+    def settle(self):
+        """Runs until the settle test passes inside START_SKIP .. SETTLE_LIMIT - 1, looking every
+        CHUNK cycles. The MEASURED_CYCLES after the window are measured; with step, the reference
+        then steps STEP_PS late for STEP_CYCLES, as reference_pwl with its step at the first cycle
+        after them."""
+        first = START_SKIP
         looked = first + SETTLE_WINDOW - 1
-        self.text += self.session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+        self.text += self.session.send("set num_threads=1", f"stop when time > {trace_time(looked):.6e}", "run")
         while True:
             trace = self.trace()
             if trace["cycle"].size <= looked:
@@ -697,7 +713,7 @@ class LockSession:
         self.waveform("waveform.txt", loop_deck.WAVEFORM + BIAS_COLUMNS)
         stop = (end + 0.5) / FREF if settle else trace_time(looked)
         return LockRun(full_waveform(self.folder, stop), self.trace(), self.folder, settle, measured_end,
-                       restarted["code"])
+                       self.setup["code"])
 
     def check(self):
         # Each pause at a look prints "simulation interrupted", which is no abort here.
@@ -735,7 +751,8 @@ def main(argv=None):
     with ThreadPoolExecutor(2) as pool:
         ring = pool.submit(block_bench, "lean_ring.py", work / "ring")
         pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
-        ring.result(), pdmux.result()
+        ring.result()
+        pdmux_figures = pdmux.result()
     params_path = fit_model(work, corner)
     params = json.loads(params_path.read_text())
     calibrated = args.mode == "cal"
@@ -756,7 +773,9 @@ def main(argv=None):
         if args.stop_after != "model" and transistors:
             setup["nbias_quiet"] = settled_bias(work, setup, setup["code"])
             say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
-            params = local_fit(work, setup, params_path, band, code)
+            if "pd_skew_ps" not in pdmux_figures:
+                raise BenchError(f"the detector bench printed no pd_skew_ps, see {work / 'pdmux' / 'bench.log'}")
+            params = local_fit(work, setup, params_path, band, code, pdmux_figures["pd_skew_ps"] * 1e-12)
         sigma, slew = noise.result()
     noise_ps = f"{sigma * 1e12:.4f}"
     say(f"detector timing error {sigma * 1e12:.3f} ps rms from the noise budget ({work / 'budget'}), "
@@ -788,75 +807,40 @@ def main(argv=None):
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 0
 
-    # BIAS OF THE RUNNING LOOP
-    setup.update(band=codes["band"], code=codes["code"], otw=codes["otw"] if calibrated else 0,
-                 dbt=codes["dbt"] if calibrated else 0, noise_v=sigma * slew, seed=NOISE_SEED)
-    if "spo_signed_ps" not in model_figures:
-        raise BenchError("the model's settling run printed no spo_signed_ps")
-    slope = params["injected_error_slope_ps"] * 1e-12
+    # TRANSISTOR RUNS
+    # The lock run starts once from the model's codes and settles; step one starts on either side
+    # of the model's OTW beside it, in runs of its own.
+    setup.update(band=codes["band"], code=codes["code"] + int(round(args.start_offset_lsb * CODE_LSB)),
+                 otw=codes["otw"] if calibrated else 0, dbt=codes["dbt"] if calibrated else 0,
+                 noise_v=sigma * slew, seed=NOISE_SEED)
+    step_setups = []
+    if calibrated:
+        # Step one decides once the integral path has absorbed the OTW it starts from, so each
+        # run starts from the code at which the model, with that OTW held, settles.
+        held = {}
+        with ThreadPoolExecutor(2) as pool:
+            for name, sign in (("above", 1), ("below", -1)):
+                otw = codes["otw"] + sign * STEP_ONE_OFFSET
+                held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
+                                               "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
+                                               "--noise-ps", noise_ps, name=f"held_{name}"))
+        for name, sign in (("above", 1), ("below", -1)):
+            otw, future = held[name]
+            start = future.result()[0]
+            if start["band"] != codes["band"]:
+                raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
+                                 f"not {codes['band']}")
+            step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
+                                    code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
+    say(f"lock run from band {setup['band']}, code {setup['code'] / CODE_LSB:.2f} ({args.start_offset_lsb:+g} LSB "
+        f"from the model's), OTW {setup['otw']}, DBT {setup['dbt']}, filtered bias {setup['nbias_quiet'] * 1e3:.3f} mV, "
+        f"settled by trace cycle {SETTLE_LIMIT} at the latest"
+        + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
     session = LockSession(work, setup, calibrated)
     try:
-        running, (first_code, first_error, first_balance, aim, recentred) = session.bias(
-            sigma, slope, model_figures["spo_signed_ps"] * 1e-12)
-        say(f"bias run from the model's codes ({session.folder}): replaced-cycle error {first_error * 1e12:+.2f} ps "
-            f"at code {first_code / CODE_LSB:.2f} by reference cycle {RECENTRE - 1}, "
-            + (f"where the calls balance DBT at {aim * 1e12:+.2f} ps" if first_balance is not None else
-               f"calls of one sign, so aimed at the model's offset of {aim * 1e12:+.2f} ps")
-            + f"; from cycle {RECENTRE} at code {recentred / CODE_LSB:.2f}")
-        target_error = balance_error(running.balance, sigma, running.dbt)
-        target_code = running.code + (target_error - running.error) / slope * CODE_LSB
-        low, high = running_line(params, band, codes["code"], target_code)
-        say(f"running loop over reference cycles {RECENTRE}..{BIAS_CYCLES - 1} of {session.folder}: "
-            f"filtered bias {running.quiet * 1e3:.3f} mV at the end against {setup['nbias_quiet'] * 1e3:.3f} mV of "
-            f"NBIAS in the held-logic probe, replaced-cycle error {running.error * 1e12:+.2f} ps at code "
-            f"{running.code / CODE_LSB:.2f}; the detector calls the ring early half the time at "
-            f"{running.balance * 1e12:+.2f} ps and balances DBT {running.dbt} at {target_error * 1e12:+.2f} ps, at "
-            f"code {target_code / CODE_LSB:.2f} along {slope * 1e12:.3f} ps a code; the model settled at "
-            f"{codes['code'] / CODE_LSB:.2f} with its offset at {model_figures['spo_signed_ps']:+.2f} ps; band "
-            f"{band} line from {params['band_low_mhz'][band]:.2f}..{params['band_high_mhz'][band]:.2f} to "
-            f"{low:.2f}..{high:.2f} MHz for the step-one runs")
-        print(f"loop_bias_mv = {running.quiet * 1e3:.3f}")
-        print(f"running_error_ps = {running.error * 1e12:.2f}")
-        print(f"detector_balance_ps = {running.balance * 1e12:.2f}")
-        print(f"balance_error_ps = {target_error * 1e12:.2f}")
-        params["band_low_mhz"][band], params["band_high_mhz"][band] = round(low, 4), round(high, 4)
-        params["sources"]["running_line"] = str(session.folder / "bias.txt")
-        params_path.write_text(json.dumps(params, indent=1) + "\n")
-        setup["nbias_quiet"] = running.quiet
-        dac = lock_code(params, band)
-
-        # TRANSISTOR RUNS
-        # The lock run restarts from the model's band, OTW and DBT at the code where the detector
-        # balances DBT, with calibration done, and settles; step one starts on either side of the
-        # model's OTW beside it, in runs of its own.
-        offset = int(round(args.start_offset_lsb * CODE_LSB))
-        restart = dict(code=int(round(target_code)) + offset)
-        step_setups = []
-        if calibrated:
-            # Step one decides once the integral path has absorbed the OTW it starts from, so each
-            # run starts from the code at which the model, with that OTW held, settles.
-            held = {}
-            with ThreadPoolExecutor(2) as pool:
-                for name, sign in (("above", 1), ("below", -1)):
-                    otw = codes["otw"] + sign * STEP_ONE_OFFSET
-                    held[name] = (otw, pool.submit(run_model, work, "fallback", params_path, "--band", str(band),
-                                                   "--dac", str(dac), "--otw", str(otw), "--otw-preset", str(otw),
-                                                   "--noise-ps", noise_ps, name=f"held_{name}"))
-            for name, sign in (("above", 1), ("below", -1)):
-                otw, future = held[name]
-                start = future.result()[0]
-                if start["band"] != codes["band"]:
-                    raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
-                                     f"not {codes['band']}")
-                step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
-                                        code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
-        say(f"lock run restarts at reference cycle {RESTART} from band {setup['band']}, code "
-            f"{restart['code'] / CODE_LSB:.2f} ({args.start_offset_lsb:+g} LSB from the balance's), OTW {setup['otw']}, "
-            f"DBT {setup['dbt']}, settled by trace cycle {SETTLE_LIMIT} at the latest"
-            + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
         with ThreadPoolExecutor(1) as pool:
             steps = pool.submit(transistor_loops, work, step_setups) if step_setups else None
-            lock = session.settle(restart)
+            lock = session.settle()
             step_runs = steps.result() if steps else []
     finally:
         session.close()
@@ -882,6 +866,11 @@ def model_only(figures, corner, corners):
 def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
     """Prints the figures of the transistor runs: the lock run first, then the step-one runs."""
     trace, folder, settle = lock.trace, lock.folder, lock.settle
+    start = replaced_errors(lock.waveform, vdd, START_SKIP, START_CYCLES)
+    say(f"the run started from the model's codes with replaced-cycle errors of "
+        f"{', '.join(f'{value * 1e12:+.2f}' for value in start)} ps over trace cycles {START_SKIP}.."
+        f"{START_SKIP + START_CYCLES - 1}")
+    print(f"start_error_ps = {start.mean() * 1e12:.2f}")
     if settle is None:
         last = trace["cycle"].size
         duty, balance, trend = window_state(trace, last - SETTLE_WINDOW, last)
@@ -889,7 +878,7 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
             f"detector duty was {duty:.3f} against {balance:.3f} for DBT and the code moved {trend:+.3f} LSB; "
             f"no offset, spur or power is taken from it")
         print("settled = 0")
-        print(f"settle_cycles = {last - RESTART}")
+        print(f"settle_cycles = {last}")
         print(f"unsettled_duty_error = {duty - balance:.3f}")
         print(f"unsettled_trend_lsb = {trend:.3f}")
         if calibrated:
@@ -901,7 +890,7 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
     say(f"settled over trace cycles {settle.start}..{settle.stop - 1}: detector duty {settle.duty:.3f} "
         f"against {settle.balance:.3f} for DBT, code trend {settle.trend_lsb:+.3f} LSB")
     print("settled = 1")
-    print(f"settle_cycles = {settle.stop - RESTART}")
+    print(f"settle_cycles = {settle.stop}")
     if trace["cycle"].size < measured_end:
         raise BenchError(f"{folder}: the trace holds {trace['cycle'].size} cycles, {measured_end} needed")
     check_trace(trace, lock.waveform, vdd, settle.stop, measured_end)
@@ -950,7 +939,34 @@ def lock_figures(trace, figures, model_locked, step_cycle):
     return locked and right
 
 
+def cycle_means(waveform, column, first, count):
+    """Time-weighted means of a column over reference cycles first .. first + count - 1, each cycle
+    running from a quarter into its reference cycle, where the step comes, to a quarter into the next."""
+    means = []
+    for cycle in range(first, first + count):
+        start, stop = (cycle + 0.25) / FREF, (cycle + 1.25) / FREF
+        keep = (waveform.time >= start) & (waveform.time <= stop)
+        if waveform.time[-1] < stop * (1 - 1e-6) or np.count_nonzero(keep) < 2:
+            raise BenchError(f"{waveform.source}: no samples of {column} over reference cycle {cycle}")
+        time_axis, values = waveform.time[keep], waveform.column(column)[keep]
+        means.append(float(np.trapezoid(values, time_axis) / (time_axis[-1] - time_axis[0])))
+    return np.array(means)
+
+
+def bias_step_move(waveform, step_cycle, before, after):
+    """The largest move (V, signed) of the DAC's filtered bias, as a cycle mean, over the after
+    reference cycles from the step against its mean over the before cycles ahead of it."""
+    column = "v(xjarim.xdac.nbias_quiet)"
+    reference = cycle_means(waveform, column, step_cycle - before, before).mean()
+    moves = cycle_means(waveform, column, step_cycle, after) - reference
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def step_response(waveform, model_folder, step_cycle, vdd):
+    move = bias_step_move(waveform, step_cycle, MEASURED_CYCLES, STEP_CYCLES)
+    print(f"bias_step_mv = {move * 1e3:.4f}")
+    say(f"the DAC's filtered bias moved by at most {move * 1e3:+.4f} mV over the {STEP_CYCLES} cycles after the "
+        f"{STEP_PS:g} ps step, against its mean over the {MEASURED_CYCLES} measured cycles")
     before = replaced_errors(waveform, vdd, step_cycle - STEP_BEFORE, STEP_BEFORE)
     after = replaced_errors(waveform, vdd, step_cycle, COMPARED_CYCLES)
     model = model_step_errors(model_folder)

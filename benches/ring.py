@@ -22,6 +22,12 @@ SETTLING_LONGEST = 3.0  # a run still moving is repeated once, three times as lo
 STEPS_PER_CYCLE = 52
 MIN_STEPS_PER_CYCLE = 50
 WINDOW_REF_CYCLES = 4
+# Window runs at N = 7, each with the reference period (1 + error) times the aligned one
+WINDOW_SESSIONS = ((0.0, -0.05, 0.05), (-0.02, 0.02))
+WINDOW_RUN_CYCLES = 3
+HELD_PERIODS = 1.5  # an OUT period longer than this many ring periods is a missing edge
+ALIGN_TOLERANCE = 0.02  # of a ring period, first reference edge against the ring's own edge
+WINDOW_RUN_NODES = "v(INJ) v(SEL) v(OSC) v(OUT) v(xring.xmux.arm)"
 FIRST_PERIOD = 0.6e-9
 BOTTOM_PERIOD = 3.0e-9  # first guess for band 31 at code 0; a run too short is repeated with its own period
 EDGE = 80e-12
@@ -133,6 +139,117 @@ def window_margins(time, inj, sel, osc, out, level):
     raise ValueError("no complete injected window found")
 
 
+def select_windows(time, sel, level):
+    """(SEL rise, SEL fall) of every select window that closes inside the run."""
+    rises = crossings(time, sel, level, True)
+    falls = crossings(time, sel, level, False)
+    windows = []
+    for start in rises:
+        stops = falls[falls > start]
+        if stops.size == 0:
+            break
+        windows.append((start, stops[0]))
+    return windows
+
+
+def aligned_reference(time, inj, sel, osc, out, level, inj_at):
+    """First own replaced edge, aligned reference period and INJ buffer delay, in s.
+
+    The run is injected at N = 7, and INJ's source first crosses level at inj_at. A window's own
+    edge is its first OSC rise, which the ring makes whatever the reference does, because the OSC
+    side is off while SEL is high. Each window must pass one OUT rise, made by a reference edge
+    inside it. The aligned period runs from the reference edge of the second-last window to the
+    own edge of the last, where the next reference edge would land on the ring's own.
+    """
+    inj_rise = crossings(time, inj, level, True)
+    inj_fall = crossings(time, inj, level, False)
+    osc_rise = crossings(time, osc, level, True)
+    out_rise = crossings(time, out, level, True)
+    windows = select_windows(time, sel, level)
+    if len(windows) < 2:
+        raise ValueError(f"{len(windows)} complete select windows, need two")
+    own, replaced, references = [], [], []
+    for start, stop in windows:
+        edges = osc_rise[(osc_rise > start) & (osc_rise < stop)]
+        passed = out_rise[(out_rise > start) & (out_rise <= stop)]
+        if edges.size == 0:
+            raise ValueError(f"no OSC rise inside the window at {start * 1e9:.3f} ns")
+        if passed.size != 1:
+            raise ValueError(f"the window at {start * 1e9:.3f} ns passes {passed.size} OUT rises, not one")
+        rose = inj_rise[(inj_rise > start) & (inj_rise < passed[0])]
+        fell = inj_fall[inj_fall < passed[0]]
+        if rose.size == 0 or (fell.size and fell[-1] > rose[-1]):
+            raise ValueError(f"no reference edge before the OUT rise of the window at {start * 1e9:.3f} ns")
+        own.append(edges[0])
+        replaced.append(passed[0])
+        references.append(rose[-1])
+
+    free = np.count_nonzero((out_rise > replaced[-2]) & (out_rise < replaced[-1]))
+    if free != NDIV - 1:
+        raise ValueError(f"{free} OUT rises between the last two windows, not {NDIV - 1}")
+    period = own[-1] - references[-2]
+    buffer = inj_rise[0] - inj_at
+    if not 0 < buffer < period / NDIV / 2:
+        raise ValueError(f"INJ rises {buffer * 1e12:.1f} ps after its source, not within half a ring period")
+    return own[0], period, buffer
+
+
+def missing_edges(time, out, level, start, period):
+    """OUT periods longer than HELD_PERIODS ring periods, and the longest in ring periods.
+
+    The periods run from the last OUT rise before start on. OUT held at the end of the run
+    counts as one more period, up to the end.
+    """
+    rises = crossings(time, out, level)
+    time = np.asarray(time, dtype=float)
+    if not period > 0 or not time[0] < start < time[-1]:
+        raise ValueError("the first reference edge or the ring period lies outside the run")
+    before = rises[rises <= start]
+    if before.size == 0:
+        raise ValueError("OUT never rose before the first reference edge")
+    periods = np.diff(np.append(rises[rises >= before[-1]], time[-1])) / period
+    return int(np.count_nonzero(periods > HELD_PERIODS)), float(np.max(periods))
+
+
+def arm_margins(time, inj, sel, arm, level):
+    """SEL rise, ARM rise and reference edge of every select window that closes inside the run.
+
+    The reference edge is the first INJ rise after SEL rises, or the one whose high phase SEL
+    rises in. ARM's rise is its last in the window before that edge if ARM is still high there,
+    else its first after it. The open margin from ARM is the reference edge minus ARM's rise, and
+    it is negative when the reference comes first.
+    """
+    inj_rise = crossings(time, inj, level, True)
+    inj_fall = crossings(time, inj, level, False)
+    arm_rise = crossings(time, arm, level, True)
+    arm_fall = crossings(time, arm, level, False)
+    windows = select_windows(time, sel, level)
+    if not windows:
+        raise ValueError("no complete select window")
+    rows = []
+    for start, stop in windows:
+        rose = inj_rise[inj_rise <= start]
+        fell = inj_fall[inj_fall <= start]
+        if rose.size and (fell.size == 0 or fell[-1] < rose[-1]):
+            reference = rose[-1]
+        else:
+            after = inj_rise[(inj_rise > start) & (inj_rise < stop)]
+            if after.size == 0:
+                raise ValueError(f"no reference edge in the window at {start * 1e9:.3f} ns")
+            reference = after[0]
+
+        before = arm_rise[(arm_rise > start) & (arm_rise <= reference)]
+        later = arm_rise[(arm_rise > reference) & (arm_rise < stop)]
+        if before.size and not np.any((arm_fall > before[-1]) & (arm_fall < reference)):
+            armed = before[-1]
+        elif later.size:
+            armed = later[0]
+        else:
+            raise ValueError(f"ARM did not rise in the window at {start * 1e9:.3f} ns")
+        rows.append((start, armed, reference))
+    return np.array(rows)
+
+
 # DECKS
 
 def missing_blocks(netlist):
@@ -153,8 +270,16 @@ def tied(value, width):
     return " ".join(f"TIE_{'HIGH' if bit else 'LOW'}" for bit in bits(value, width))
 
 
-def deck_body(vdd, band, code, gate, divide, inj_period=None):
-    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band."""
+def reference_pulse(vdd, delay, period):
+    """Vinj's pulse, high for half of each period from its first rise at delay."""
+    return f"0 {vdd} {delay} {EDGE} {EDGE} {period / 2 - EDGE} {period}"
+
+
+def deck_body(vdd, band, code, gate, divide, inj_period=None, inj_delay=None):
+    """Ring core with its real neighbours at one DAC code; Vb0 to Vb4 set the band.
+
+    The reference first rises at inj_delay, or half a period in when that is None.
+    """
     lines = [f"Vring vddr 0 {vdd}", f"Vana vdda 0 {vdd}", f"Vlogic vddl 0 {vdd}"]
 
     # DRIVERS
@@ -164,8 +289,8 @@ def deck_body(vdd, band, code, gate, divide, inj_period=None):
     for k, level in enumerate(bits(band, 5)):
         lines += driver(f"b{k}", f"B{k}", vdd, level)
     if inj_period is not None:
-        high = inj_period / 2 - EDGE
-        lines += [f"Vinj inj_src 0 pulse(0 {vdd} {inj_period / 2} {EDGE} {EDGE} {high} {inj_period})",
+        delay = inj_period / 2 if inj_delay is None else inj_delay
+        lines += [f"Vinj inj_src 0 pulse({reference_pulse(vdd, delay, inj_period)})",
                   "Xdrv_inj inj_src 0 0 vddl vddl INJ sky130_fd_sc_hd__buf_2"]
     lines += [f"Vrstb rstb_src 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {vdd})",
               "Xdrv_rstb rstb_src 0 0 vddl vddl RSTB sky130_fd_sc_hd__buf_2"]
@@ -247,6 +372,24 @@ def window_deck(vdd, band, code, f_ring):
     lines += deck_body(vdd, band, code, gate=0, divide=NDIV, inj_period=period)
     lines += [".ic v(OSC)=0", ".control", "set wr_singlescale", f"tran {step} {stop} 0 {step}",
               "wrdata window.txt v(INJ) v(SEL) v(OSC) v(OUT)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_runs_deck(vdd, band, code, step, runs, prefix):
+    """One session of window runs at N = 7 and GATE low, one transient for each run.
+
+    runs holds (delay, period, stop) of the reference. The options, step and reset are those of
+    the select-window run, so each run follows it up to its first reference edge.
+    """
+    lines = ["* ring window runs", ".include header.spice", ".include cells.spice",
+             ".options method=trap klu"]
+    lines += deck_body(vdd, band, code, gate=0, divide=NDIV, inj_period=runs[0][1], inj_delay=runs[0][0])
+    lines += [".ic v(OSC)=0", ".control", "set wr_singlescale"]
+    for index, (delay, period, stop) in enumerate(runs):
+        lines += [f"alter @Vinj[pulse] = [ {reference_pulse(vdd, delay, period)} ]",
+                  f"tran {step} {stop} 0 {step}",
+                  f"wrdata {prefix}{index:02d}.txt {WINDOW_RUN_NODES}"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -368,6 +511,11 @@ def write_tuning(path, table):
 
 # BENCH
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -452,6 +600,60 @@ def slowest_setting(folder, vdd, log):
     return single_setting(folder, vdd, log, BANDS[-1], CODES[0], BOTTOM_PERIOD, "bottom")
 
 
+def window_runs(folder, vdd, log, band, code, step, timing):
+    """Window runs at N = 7 at one band and code. Returns the missing edges, the longest OUT
+    period in ring periods and the open margin from ARM in the aligned run, in ps.
+
+    timing is the first own edge, the aligned reference period and the INJ buffer delay of the
+    select-window run, whose deck, reset and step every run shares, so that its first reference
+    edge lands on the ring's own edge. Each run ends 1.7 ring periods after its last reference
+    edge, so that OUT held at that edge still counts as a missing edge.
+    """
+    level = THRESHOLD * vdd
+    first, aligned, buffer = timing
+    ring_period = aligned / NDIV
+    cpu = children_cpu()
+    decks = []
+    for index, session in enumerate(WINDOW_SESSIONS):
+        runs = [(first - buffer - EDGE / 2, (1 + error) * aligned,
+                 first + WINDOW_RUN_CYCLES * (1 + error) * aligned + (HELD_PERIODS + 0.2) * ring_period)
+                for error in session]
+        decks.append((f"windows{index}.sp", window_runs_deck(vdd, band, code, step, runs, f"windows{index}_")))
+    ngspice_all(folder, decks, log)
+
+    missing, longest, locked = 0, 0.0, None
+    for index, session in enumerate(WINDOW_SESSIONS):
+        for number, error in enumerate(session):
+            time, inj, sel, osc, out, arm = load(folder / f"windows{index}_{number:02d}.txt", 5).T
+            references = crossings(time, inj, level)
+            if references.size < WINDOW_RUN_CYCLES + 1:
+                raise ValueError(f"the run at {100 * error:+.0f} % has {references.size} reference edges, "
+                                 f"need {WINDOW_RUN_CYCLES + 1}")
+            count, most = missing_edges(time, out, level, references[0], ring_period)
+            missing += count
+            longest = max(longest, most)
+            rows = arm_margins(time, inj, sel, arm, level)
+            log.write(f"reference {100 * error:+.0f} %: {references.size} reference edges, {len(rows)} windows, "
+                      f"least REF after ARM {np.min(rows[:, 2] - rows[:, 1]) * 1e12:.1f} ps, longest OUT period "
+                      f"{most:.3f} ring periods, {count} missing edges\n")
+            if error == 0:
+                osc_rise = crossings(time, osc, level)
+                own = osc_rise[osc_rise > rows[0, 0]]
+                if own.size == 0:
+                    raise ValueError("no OSC rise in the aligned run's first window")
+                offset = references[0] - own[0]
+                log.write(f"aligned run: first reference edge {offset * 1e12:+.1f} ps from the own edge\n")
+                if abs(offset) > ALIGN_TOLERANCE * ring_period:
+                    raise ValueError(f"the aligned run's first reference edge lies {offset * 1e12:+.1f} ps "
+                                     "from the ring's own edge")
+                for start, rise, reference in rows:
+                    log.write(f"  window at {start * 1e9:.3f} ns: ARM {(rise - start) * 1e12:.1f} ps after SEL, "
+                              f"REF {(reference - rise) * 1e12:.1f} ps after ARM\n")
+                locked = rows
+    log.write(f"window runs took {children_cpu() - cpu:.1f} CPU s\n")
+    return missing, longest, np.min(locked[:, 2] - locked[:, 1]) * 1e12
+
+
 def run(top, header, netlist, vdd, tuning_only=False, top_only=False, bottom_only=False):
     folder = top / "ring_runs"
     prepare(folder, header, netlist)
@@ -506,6 +708,17 @@ def run(top, header, netlist, vdd, tuning_only=False, top_only=False, bottom_onl
         opened, closed = window_margins(*data.T, THRESHOLD * vdd)
         print(f"open_margin_ps = {opened * 1e12:.1f}")
         print(f"close_margin_ps = {closed * 1e12:.1f}")
+
+        # WINDOW RUNS
+        f = table[(band, code)]
+        timing = aligned_reference(*data.T, THRESHOLD * vdd, NDIV / f / 2 + EDGE / 2)
+        log.write(f"select-window run: own edge at {timing[0] * 1e9:.3f} ns, aligned reference period "
+                  f"{timing[1] * 1e9:.4f} ns ({timing[1] / NDIV * 1e12:.1f} ps a ring period), "
+                  f"INJ buffer {timing[2] * 1e12:.1f} ps\n")
+        missing, longest, margin = window_runs(folder, vdd, log, band, code, 1 / f / STEPS_PER_CYCLE, timing)
+        print(f"missing_edges = {missing}")
+        print(f"longest_out_period = {longest:.3f}")
+        print(f"arm_margin_ps = {margin:.1f}")
 
 
 def plot(folder, output):

@@ -71,6 +71,13 @@ the old range (160 to 240 uA at tt) band 0 then topped out at 667.6 MHz (see Des
   drawn from the bias never changes. A binary cell has one nfet switch (W=0.42 L=0.15) each way.
 - NBIAS enters through an RC low-pass filter (``res_xhigh_po_0p35`` L=9, about 66 kOhm,
   and a 5 pF ``cap_mim_m3_1``), which puts the pole near 480 kHz.
+- A start-up bypass shorts the filter's resistor (nfet W=2 L=0.15, with a half-size dummy on
+  the filtered node driven in antiphase to take back its channel charge) until a timer has
+  charged. The timer is a 0.8 pF MIM capacitor fed by about 1.7 uA, copied from NBIAS through
+  an nfet W=1 L=4 and a pfet mirror, so it starts when the bias does. An inverter on its plate
+  drives the switch, which opens 0.4 to 1 us after the supply step. The plate falls with VDD
+  through the copy's drain junction. At the operating point the plate sits at VDD, so a deck
+  started from the operating point sees the filter alone.
 
 D9 and D8 give the row thermometer ROW1 to ROW3, and D7 to D5 give the column thermometer COL1
 to COL7, each line with its complement. Cell 8r+c is on when ROW(r+1) is high, or when ROW(r)
@@ -120,16 +127,20 @@ current included (602 uW at ss and 669 uW at ff), and the bias adds 74 uW. The m
 0.62 LSB, smallest step 0.85 LSB) was made with the earlier range of 160 to 240 uA and the
 earlier unary cells, and has not been repeated since.
 
-Noise at mid-scale, from ``.noise`` on the current in the load (bias included):
+Noise at mid-scale, from ``.noise`` on the current in the load (bias included), and the time
+from the end of a 100 ns supply step until the mid-scale current is within 1 % of its final
+value (``settle_99_us``). These come from ``benches/dac.sp`` with the start-up bypass (plain
+ngspice on the kit's headers of each corner, the bias, DAC and buf_2 netlists of the tree that
+added the bypass, schematic, 2026-12-23).
 
 ================  ===============  ==============  ===============  ===============  ==========
 corner            10 kHz-50 MHz    1 MHz-50 MHz    at 1 MHz         at 10 MHz        settle us
 ================  ===============  ==============  ===============  ===============  ==========
-tt                284 nA rms       93 nA rms       74 pA/rtHz       11.9 pA/rtHz     2.8
-ss, 125 C         243 nA rms       86 nA rms       57 pA/rtHz       11.7 pA/rtHz     3.6
-ff, -40 C         328 nA rms       108 nA rms      98 pA/rtHz       12.7 pA/rtHz     2.2
-ss, -40 C         219 nA rms       70 nA rms       49 pA/rtHz       9.6 pA/rtHz      3.7
-ff, 125 C         355 nA rms       123 nA rms      108 pA/rtHz      14.6 pA/rtHz     2.1
+tt, 27 C, 1.80    284 nA rms       93 nA rms       74 pA/rtHz       11.9 pA/rtHz     0.55
+ss, 125 C, 1.71   243 nA rms       86 nA rms       56 pA/rtHz       11.8 pA/rtHz     0.87
+ff, -40 C, 1.89   328 nA rms       108 nA rms      98 pA/rtHz       12.7 pA/rtHz     0.37
+ss, -40 C, 1.71   219 nA rms       71 nA rms       49 pA/rtHz       9.7 pA/rtHz      0.79
+ff, 125 C, 1.71   355 nA rms       124 nA rms      108 pA/rtHz      14.6 pA/rtHz     0.88
 ================  ===============  ==============  ===============  ===============  ==========
 
 With 160 to 240 uA, the I_MIN devices contributed about 55 nA and the bias block about 46 nA
@@ -138,12 +149,16 @@ per-device ``.noise`` output). The 25 % higher range raises the total to 93 nA, 
 7 % less in relative terms, because the DAC current grew more than its noise. The next step
 would be source degeneration of I_MIN with a matching local diode.
 
-The filter slows the power-up. The last column is the time from the end of a 100 ns supply
-step until the mid-scale current is within 1 % of its final value. Without the filter this
-takes 0.36 us at tt. The pole is a compromise between noise and settling. With the earlier
-range, the same bench at tt with L=18 (about 240 kHz) brought the noise down to 70 nA, but the
-settling took 5.1 us. With L=4.5 the settling took 1.7 us, but the noise rose to 100 nA. The
-sequencer has to allow for this time before the band search starts.
+The filter slows the power-up. Without the bypass the same bench took 2.1 to 3.7 us to settle
+(2.83 us at tt), and without the filter 0.36 us at tt. The pole is a compromise between noise and
+settling. With the earlier range, the same bench at tt with L=18 (about 240 kHz) brought the noise
+down to 70 nA, but the settling took 5.1 us. With L=4.5 the settling took 1.7 us, but the noise
+rose to 100 nA. With the bypass the noise and the DC transfer are those of the filter alone (at
+tt every figure of the bench agrees to 0.1 % or better, and the DAC draws 2.6 uW more for the
+timer), and the settling follows the bias generator itself. When the switch opens, the filtered
+node is left up to 0.8 mV below NBIAS (ss, 125 C), which the filter then takes up with its own
+0.33 us time constant. The sequencer has to wait out the settling column before the band search
+starts.
 
 Output buffer
 -------------
@@ -221,8 +236,21 @@ Design failures
   stays within 0.08 mV of NBIAS and the replaced cycle moves from -7.9 to -2.1 ps. It changes no
   DC current.
 
+- **Filter settling at power-up.** The NBIAS filter took 2.1 to 3.7 us to bring the mid-scale
+  current within 1 % after a supply step, and the sequencer started the band search on the
+  first clock after reset, so the first search steps counted a ring 10 to 60 % slow (design
+  review, case 35). A first bypass switch of nfet W=0.42 left the filtered node 4 to 80 mV behind
+  NBIAS while it was on at ss, 125 C and ss, -40 C, and the settling was still 1.1 to 2.4 us. With
+  a W=2 switch and a dummy it is 0.37 to 0.88 us at the five corners of the table.
+
 Open points
 -----------
+
+- The bypass's dummy holds its gate at VDD over the filtered node, and its gate leakage into the
+  66 kOhm filter appears to shift the filtered bias. In the loop bench at tt the probe's NBIAS
+  read 780.735 mV with the bypass against 780.703 mV without it (``signoff sim`` runs of the loop
+  bench before and after the bypass, schematic). The shift is static, but it has not been traced
+  to the device, and a dummy driven the other way round has not been tried.
 
 - Outside the signoff corners the reference current follows temperature. It is 13.5 uA at
   ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring bench checks

@@ -250,14 +250,17 @@ to the ring core, logic and calibration work that follows, and each names its en
      - A late window leaves that cycle to the OSC side, and band steps land on the fast side of
        the target. A multiplexer doing so was built and measured but needs acquisition without
        injection in the logic first (Ring core note, Design failures).
-     - Pending (``missing_edges``). Band-step tables from the new bank's band lines in
+     - The ``ring`` bench's window runs (REF aligned and 2 and 5 % early and late) and the row
+       ``missing_edges`` at every corner, which the kept multiplexer misses (listed in
+       ``signoff/pending``). Band-step tables from the new bank's band lines in
        ``tests/test_logic.py``, and the logic bench's band steps at 0.7 times the fine gain.
    * - 31
      - ARM sets 259 ps after SEL at ss, 1.71 V, -40 C, so at 725 MHz it comes up to 20 ps after
        REF, and the ring bench times the open margin from SEL.
      - Major
      - Time the open margin from ARM (or its successor) and size it for extracted wiring.
-     - Pending (``window_arm_margin``), with the tried multiplexer's figures in the Ring core note.
+     - ``arm_margin_ps`` of the ``ring`` bench's aligned window run and the row ``window_arm``
+       (at least 50 ps) at every corner.
    * - 32
      - The band bank's 1.2 um MIM unit is below the 2.00 um minimum of the kit's Magic device
        procedure, so the bank can't be drawn as simulated.
@@ -282,15 +285,20 @@ to the ring core, logic and calibration work that follows, and each names its en
        signs drop a calibrated lock every few hundred thousand cycles.
      - Major
      - For the sign that DBT favours, count the run as sign plus DBT.
-     - Pending (``lock_hold_dbt``): a logic-bench hold of 10^6 cycles at DBT +96 and -96 at the
-       budget's detector noise.
+     - The logic bench's holds of 10^6 cycles at DBT +96 and -96 at the budget's detector noise
+       (no lock drop), and its 1 % frequency steps, which still drop lock. In the control-logic
+       testbench a 1 % step at DBT +96 drops lock after 239 cycles, past that bench's 150-cycle
+       check, which stays in as a listed miss (``ctrl_loss_dbt96``).
    * - 35
      - The cold start begins while the DAC's filtered bias is still settling, so the first band
        search steps count a ring 10 to 60 % slow.
      - Major
      - A bias-ready condition or a wait sized from the DAC's settling before the band search,
        and a model cold start from a supply ramp.
-     - Pending (``cold_start_bias_wait``).
+     - The DAC's start-up bypass and ``settle_99_us`` of ``benches/dac.sp`` at five corners, the
+       sequencer's 100-cycle bias wait (``tb/ctrl_tb.sv`` checks that enable waits for it), and
+       ``cold_start`` of the ``model`` bench, which co-simulates the wait. The model's start from a
+       supply ramp is pending (``cold_start_bias_wait``).
    * - 36
      - Benches read results that another bench made, and the loop's offset changed from one
        machine to the next (2.36 against 1.95 ps at tt on the same commit) because ten unsettled
@@ -322,10 +330,10 @@ to the ring core, logic and calibration work that follows, and each names its en
      - Major
      - Find why on transistors at fast and let step one decide only on a loop that has settled
        after its last move.
-     - Pending (``step_one_fast_settle``). Started from the model on a line corrected by the
-       bias run, both step-one runs moved OTW toward balance at every corner in the
-       ``signoff sim`` runs at 1467686 (``doc/loop.rst``), which does not show the logic's
-       settle condition.
+     - Step one gates only after a settle count: eight injected samples in a row whose running
+       sum of sign plus DBT stays within four signs (``rtl/offset_cal.sv``), and
+       ``step_one_right`` of the ``loop`` bench at every corner (slow listed in
+       ``signoff/pending`` while its lock run is).
    * - 39
      - The model, the logic bench and the transistor loop used three different detector noises,
        a third to a half of the noise budget's.
@@ -344,3 +352,80 @@ to the ring core, logic and calibration work that follows, and each names its en
        beside its wall time.
      - The CPU and wall time that ``.ci/run`` prints, and ``ci_time`` in ``signoff/pending``
        while over 200 CPU minutes or 40 minutes.
+   * - 41
+     - Lock is lost at the slow corner: the restart lands about 2 LSB from the transistor
+       detector's balance, which lies several ps from where the model's calibration puts it.
+     - Blocker
+     - The lock rule of case 34, step one within a code (case 42) and the model's detector
+       offset taken under the loop's own conditions.
+     - ``lock`` at every corner from the ``loop`` bench (listed in ``signoff/pending`` where
+       missed). The gap's parts at slow were found in a held-logic sweep (Closed loop on
+       transistors, design failures).
+   * - 42
+     - Step one stops two to four codes from balance at the budget's detector noise, and the
+       model's step two needs DBT 70 to 96.
+     - Major
+     - Accumulate post-gate signs to a threshold sized at the post-gate sample's noise, freeze at
+       the first reversal at one code, scale the hold-off with the move.
+     - The logic bench's speed sweep and cold starts at the budget's noise (final OTW within one
+       code in 55 of 61 calibrating runs and within two in all), and ``model_otw`` and
+       ``model_dbt`` of the ``loop`` bench at every corner.
+   * - 43
+     - The DAC's filtered bias follows the loop's phase: it rose 0.13 mV after the 50 ps
+       reference step at fast, and the step agreement followed it.
+     - Major
+     - The DTCs' starve mirrors rectified their edge kicks into the shared NBIAS, which the DAC's
+       filter followed. Each DTC now has its own local bias, so NBIAS carries only quiet gates.
+     - ``bias_step_mv`` of the ``loop`` bench, the filtered bias's largest move over the 11
+       cycles after the step against the measured cycles, and the held-logic runs in the Closed
+       loop on transistors note, design failures.
+   * - 44
+     - The lock run's bias run and two restarts stand in for states that the circuit should reach
+       on its own.
+     - Major
+     - Once the filtered bias holds, the lock run starts once from the model's codes and runs until
+       its settle test passes.
+     - The ``loop`` and ``fallback`` benches' single start (``start_error_ps``, ``settle_cycles``).
+   * - 45
+     - Ten settled cycles give the offset a standard error of about 0.8 ps, and the first window
+       that passes a noisy settle test tends to lie at its bound.
+     - Major
+     - Print the offset's standard error beside ``spo_ps`` and let the measured cycles meet the
+       settle test too.
+     - Pending (``spo_stderr``).
+   * - 46
+     - The fallback rows at slow and fast are model figures that the sign-off table labels
+       schematic.
+     - Minor
+     - The datasheet takes each figure's source from the bench's own statement.
+     - Pending (``fallback_source_label``), mended with the datasheet.
+   * - 47
+     - More votes per decision at the small moves make step one 870 to 1300 cycles and the cold
+       start 21 to 24 us.
+     - Major
+     - A threshold decision, so that moves far from balance decide in a few samples.
+     - ``cold_start`` at every corner from the ``model`` bench, and the logic bench's
+       ``calibration`` figure (two cold starts at +-45 ps over 2000 cycles, listed in
+       ``signoff/pending``).
+   * - 48
+     - A DC path on every off plate loads band 0, which must reach 735 MHz at ss, 1.71 V, -40 C.
+     - Major
+     - Budget the path's load against band 0 at that crossing, or arrange the bank so that an off
+       node does not swing.
+     - The bottom-plate bank (Ring core note) and ``band_high_cold`` at ss, 1.71 V, -40 C.
+   * - 49
+     - The post-gate sample carries about 1.4 times the injected cycle's timing noise, which
+       neither the model nor the logic bench gives it.
+     - Major
+     - Size the decision at the post-gate sample's noise and give that sample its extra N periods
+       of ring jitter in the model and the logic bench.
+     - The logic bench's post-gate jitter (3.59 ps against 2.58 ps injected, a known-answer test in
+       ``tests/test_logic_bench.py``). The model's is pending (``step_one_within_code``).
+   * - 50
+     - A band step in service reruns the whole calibration, leaving the replaced cycle 4 to 11 ps
+       off for about 120 cycles.
+     - Major
+     - After a band step or a relock with calibration done, keep OTW and DBT and resume step one at
+       one code.
+     - The logic bench's band steps with calibration done, which keep OTW within one code and
+       print the largest replaced-cycle disturbance.

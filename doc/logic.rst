@@ -307,8 +307,9 @@ Sequencer
      - Leaves for
    * - IDLE
      - Loads the start codes every cycle, clears cal_fail
-     - SEARCH once the counter is out of reset, or with ``preset_en`` the state named by
-       ``cal_state_preset`` (FALLBACK if cal_enable = 0) with lock asserted
+     - SEARCH once the counter is out of reset and the bias wait has passed, or with
+       ``preset_en`` the state named by ``cal_state_preset`` (FALLBACK if cal_enable = 0) with
+       lock asserted
    * - SEARCH
      - Band search with GATE high and N at 4, DAC at mid-scale
      - ACQUIRE with the band found and the DAC at the code that its count predicts
@@ -319,7 +320,7 @@ Sequencer
      - Tracking gain, waiting for lock
      - STEP_ONE, or RETURN when calibration is off or has failed, or SEARCH after 4096 cycles
    * - STEP_ONE
-     - Gates and steps OTW
+     - Gates and steps OTW, from moves of 6 codes, or of one code when calibration is kept
      - STEP_TWO when OTW freezes, RETURN on cal_fail
    * - STEP_TWO
      - Gates and adapts DBT for 32 post-gate samples
@@ -334,9 +335,16 @@ Sequencer
      - OTW at its preset, DBT at zero, no gating, fallback asserted
      - STEP_ONE when cal_enable is set and cal_fail is clear
 
+The first band search after reset waits 100 cycles for the DAC's filtered bias, which its start-up
+bypass brings within 1 % 0.37 to 0.88 us after a supply step (bias, DAC and output buffer note). The
+wait runs once from reset, so a restart or an NDIV change later searches at once. The preset start
+does not wait, because its codes and voltages are preset.
+
 From every state but IDLE, an NDIV change sends the sequencer to SEARCH. From every later state a loss of
-lock or a band step sends it to ACQUIRE, which re-acquires from the present band and code. DBT is held at
-zero in SEARCH, ACQUIRE and TRACK. CTRL.enable low or a restart holds or puts the sequencer in IDLE.
+lock or a band step sends it to ACQUIRE, which re-acquires from the present band and code. Once
+calibration is done, such a relock keeps OTW and DBT (Offset calibration), and DBT stays applied through
+ACQUIRE and TRACK. Otherwise DBT is held at zero in ACQUIRE and TRACK, and it is always held at zero in
+SEARCH. CTRL.enable low or a restart holds or puts the sequencer in IDLE.
 cal_fail is cleared only in IDLE, so it stays set across every relock, and a relock after a failure goes
 through RETURN to FALLBACK without gating again. The state flags are decoded from the next state and
 registered, because most of them fan out widely.
@@ -417,8 +425,9 @@ that to catch an overrun, because DBT in 1/128 of a sign at the smallest trackin
      - 4 for the first 128 cycles, 1 for the next 64 and 1/4 for the last 64
      - 256 cycles after entering ACQUIRE
    * - Hold-off boost
-     - move/4, then move/8, move/16, move/32 (move in OTW codes), 3 cycles each
-     - 12 cycles after an OTW move reaches the DTCs
+     - About move/4 (move in OTW codes), halved every 3 cycles down to 1/4: 2, 1, 1/2 and 1/4 after a
+       6-code move, 1/4 alone after a one-code move
+     - 3 to 12 cycles after an OTW move reaches the DTCs
    * - Tracking
      - 2^-(GAIN+2), 1/32 at GAIN = 3
      - Otherwise
@@ -503,25 +512,60 @@ Offset calibration
 ------------------
 
 Gates are one reference cycle long and come 6 to 10 cycles apart, the interval taken from an 8-bit LFSR
-with a fixed seed. Gating stops during a hold-off.
+with a fixed seed. Gating waits while OTW moves and until the loop has settled after it. The interval
+keeps counting meanwhile, so the first gate after a move comes as soon as the loop has settled.
 
-Step one collects 4 post-gate signs and moves OTW toward their majority, by 8 codes at first. A reversal
-of direction, or a tie, halves the step down to one code, and the fourth reversal freezes OTW without a
-move. A move is decided on one clock, its target formed on the next and tested and applied on the third.
-The hold-off starts a clock before the move reaches the DTCs, because a gain change takes one clock
-longer to reach the accumulator than the move takes to reach a detector sample. It lasts 26 cycles, 2 to
-reach the boost, the 12-cycle boost and 12 cycles at tracking gain. The boost is scaled to the move and
-geared down, so it absorbs the move even at half the nominal fine gain and ends with a dither well below
-one code. The sum test of loss of lock is masked meanwhile.
+Step one adds up the post-gate signs, +1 for ``pd_q`` = 1 (OTW up) and -1 for ``pd_q`` = 0, and moves
+OTW when the sum reaches ±3. Far from the balance three samples decide a move, while near it the sum
+wanders and takes many. The first moves are 6 codes, 7.4 ps at the tt fit's 1.232 ps a code and 8.1 ps
+at 1.35 ps. A reversal of direction halves the step (6, 3 and 1 codes), and the first reversal at one
+code makes its move and freezes OTW. OTW thus ends on the code from which the last move in the old
+direction was made, next to the balance.
+
+The threshold is sized at the post-gate sample's own noise. Its ring has run 2N periods since the last
+replaced edge, which gives about 3.6 ps rms at tt against 2.58 ps for an injected cycle (Logic testbench,
+Loop model), and 3.4 to 4.1 ps over the corners. One code from the balance a post-gate sign then points
+the right way with a probability of 0.63, and a sum that ends at ±3 is wrong 16 % of the time there and
+takes 8 samples on average. At the balance it takes 9 samples, and far from it 3. Over the corners' noise
+and 1.0 to 1.35 ps a code the wrong-decision rate one code off lies between 13 and 24 %. A threshold of
+4 would be wrong 10 % of the time one code off, but takes 12 samples there and 16 at the balance. In a
+scratch Monte Carlo of the rule (Logic testbench, Findings) it ended within one code in 95.9 % of the
+runs against 92.5 % for 3, but left 14 % of the runs over the cold start's budget for step one against
+1.7 %, so we took 3.
+
+A move is decided on one clock, its target formed on the next and tested and applied on the third. The
+hold-off starts a clock before the move reaches the DTCs, because a gain change takes one clock longer to
+reach the accumulator than the move takes to reach a detector sample. It boosts the integral path in
+stages of 3 cycles, four after a move of more than 4 codes, three after 3 or 4 codes, two after 2 and
+one after a single code. The boost starts at about a quarter of the move in LSB a sample and halves at
+each stage down to 1/4 LSB, which slews a 6-code move even at half the nominal fine gain. The hold-off
+ends 2 cycles after the boost, when the last boosted sample has reached the accumulator, and the sum and
+run tests of loss of lock are masked until then.
+
+Step one then decides only on a loop that has settled. After each move, and when a step or the return to
+the preset starts, gating waits for 8 samples in a row whose running sum of sign plus DBT/128 stays
+within ±4 signs, and a sum that passes the bound starts the count again. A settled loop at the budget's
+noise passes on the first try 86 % of the time, and a loop left 2.2 ps from its balance (a sign 0.8 one
+way) 41 %. After the largest moves that is 12 boosted cycles and at least 8 at tracking gain, and after
+a one-code move 3 and 8. Loss of lock is not masked while the count runs, so a loop that does not settle
+loses lock rather than holding step one.
+
+Once calibration is done, a band step or a loss of lock keeps OTW and DBT, and DBT stays applied through
+the re-acquisition (Sequencer). Step one then starts at one code, so it moves OTW a code at a time and
+ends at the first reversal, which at the balance is usually one code out and back. Step two then runs its
+32 samples again from the kept DBT. A calibrated loop's post-gate signs balance at -DBT/128, as step two
+left them, so each vote counts the sign less DBT/128, which is the plain sign while DBT is zero in a
+first calibration. A restart, an NDIV change, the time-out of TRACK, cal_fail and cal_enable falling end
+the kept calibration, and the next step one starts from 6-code moves.
 
 Step two adds ``(sign + DBT/128) x 4`` codes to DBT on every post-gate sample and ends after 32 samples.
 DBT is bounded to ±96, where the locked loop still changes sign about every seventh sample, and is
-cleared on every re-acquisition. The sample, the two halves of the sum and the clamp take a clock each,
-which costs nothing because post-gate samples come at least six clocks apart.
+cleared on a re-acquisition unless calibration is kept. The sample, the two halves of the sum and the
+clamp take a clock each, which costs nothing because post-gate samples come at least six clocks apart.
 
 OTW is 8 bits signed and its usable range is ±127. If a step-one move would take OTW to ±127 or beyond,
 OTW stops there and cal_fail is set. The sequencer then walks OTW back to OTW_PRESET in moves of at most
-8 codes, each with the same hold-off, clears DBT, and enters FALLBACK.
+8 codes, each with the same hold-off and settle count, clears DBT, and enters FALLBACK.
 
 Lock detection
 --------------
@@ -532,12 +576,16 @@ window's TC count are each registered, so a window is judged one clock after it 
 
 * Lock is asserted at the end of a window whose sum lies within ±16, whose TC count is 63 to 65, and in
   which the DAC never touched a rail.
-* Lock is lost when the running sum passes ±48 (not during a hold-off), when 64 post-gate-free samples in a
-  row carry the same sign (not during a hold-off), when the DAC sits on a rail, or at the end of any
-  window after the first whose TC count is outside 63 to 65.
+* Lock is lost when the running sum passes ±48 (not during a hold-off), when a run of post-gate-free
+  samples of one sign passes its bound (not during a hold-off), when the DAC sits on a rail, or at the end
+  of any window after the first whose TC count is outside 63 to 65.
 
-The sign run cannot be masked by DBT. With DBT at its bound the locked loop repeats a sign about seven
-times, so a run of 64 means the loop is slewing.
+DBT can hide a stuck sign from the sum, so runs of one sign are counted too, against a bound of 64
+signs. A sample of the sign that DBT favours adds |sign + DBT/128| to the run and a sample of the other
+sign a whole sign, so at DBT = 0 the bound is 64 equal signs. At DBT's bound of ±96 the locked loop gives
+the favoured sign 7 times in 8 and a favoured sample adds a quarter of a sign, so a stuck favoured sign
+drops lock after 256 samples, while the other sign passes the sum's ±48 within a window. A preset DBT
+beyond ±96 counts as 96, and the run takes a DBT change one clock late.
 
 Timing
 ------
@@ -594,6 +642,14 @@ the search count and the band-step table from the corner lines added 428 cells a
 for ``clk``.
 The band-step table has since been built again from the ring lines of the present band bank, with
 other codes in the same two functions, and the logic has not been synthesised with it.
+The run rule of Lock detection has not been synthesised with the logic either. A generic Yosys synthesis
+of ``lock_detect`` alone (``synth -flatten``, no library) gives 530 cells with 132 flip-flops, against
+413 and 116 with the earlier rule.
+Nor have the threshold rule of step one and the kept calibration. A generic Yosys synthesis of
+``jarim_ctrl`` (``read_slang``, ``synth -flatten``, no library) gives 5254 cells with 777 flip-flops,
+against 5071 and 759 before them, both with the run rule. The vote's path from the registered sample is a
+choice between two sums formed from registers, and the settle count adds a registered sample to a 12-bit
+sum.
 
 Testbench
 ---------
@@ -618,6 +674,10 @@ of the design is counted apart and named, and ``tests/test_logic.py`` fails if t
 Every output is checked for unknown bits on every cycle and during reset. The figures below come from
 ``sh tb/run_ctrl_tb.sh`` on the working tree after commit 15293f6 with the rebuilt bank's band lines (RTL
 with the behavioural loop model, no corner), and one run takes 20 s of CPU.
+The loss-of-lock row with DBT set comes from a run with the run rule of Lock detection. A run of the same
+tree with the earlier rule of 64 equal signs gave the same log apart from that row. The offset, hold-off,
+cold-start, loss-of-lock, fallback and NDIV rows come from ``sh tb/run_ctrl_tb.sh`` on the working tree
+after commit 41407c1 with the threshold rule of step one and the kept calibration (Offset calibration).
 
 .. list-table::
    :header-rows: 1
@@ -628,20 +688,23 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
    * - Offsets of ±5, ±20, ±45 ps at N = 4 and 7, plus ±45 ps with a 0.69 ps DTC LSB and runs at 0.57
        and 1.5 times the fine gain, each from a cold start through the band search
      - Calibration done, OTW within two codes, OTW never at ±127, lock held, residual offset under 1.5 ps
-     - All 17 pass. Residual -0.48 to 0.45 ps, lock 772 to 843 and done 1260 to 1838 cycles after reset
+     - All 17 pass, OTW within one code in every run. Residual -0.40 to 0.54 ps, lock 773 to 843 and
+       done 1410 to 1907 cycles after reset
    * - ±12 ps offset, step one starting from 4 dither phases
      - OTW within two codes, error left by the hold-off at the first counted post-gate sample under 1 ps
        rms and 2.5 ps peak, lock held
-     - All 8 pass. 0.34 to 0.59 ps rms, 1.07 ps peak, against 0.25 to 0.45 ps rms of the loop's own
+     - All 8 pass. 0.39 to 0.83 ps rms, 1.87 ps peak, against 0.29 to 0.58 ps rms of the loop's own
        wander 40 cycles after a move
    * - Cold start at N = 4 to 7 with the ring at 0.65, 1 and 1.45 times its typical law, TC at three phases
      - One search, GATE high and N at 4 throughout, six steps of 74 cycles, band nearest the target at
        mid-scale within the count resolution, calibration done
      - All 12 pass. The band kept is the nearest one in 11 runs, and 0.2 % farther in the other (N = 6,
-       typical), within one count. 448 to 452 search cycles, done 1255 to 1771 cycles after reset
+       typical), within one count. 447 to 452 search cycles, done 1234 to 1644 cycles after reset
    * - Locked at N = 7 with DBT +48, -48 and +96, ring steps 1 % away on the side DBT favours
-     - Lock lost within 150 cycles, DBT cleared on re-acquisition, relock
-     - Pass, lock lost after 66, 63 and 47 cycles
+     - Lock lost within 150 cycles, DBT kept through the re-acquisition (calibration is done), relock
+     - Lock lost after 105, 102 and 239 cycles. The +96 run misses the 150-cycle check, since a stuck
+       favoured sign at DBT's bound takes 256 samples under the run rule (Lock detection). That check
+       stays in as a listed miss of the bench (``MISS`` line, ``ctrl_loss_dbt96`` in ``signoff/pending``)
    * - Preset start with the reset released 50 ps before, at and 50 ps after a clock edge
      - Band 12 and DAC 600 kept, lock kept, no band step for 300 cycles
      - Pass
@@ -652,7 +715,7 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
      - cal_fail once, OTW back to the preset in moves of at most 8 codes at least 20 cycles apart, locked
        in fallback within 3000 cycles, no gating in fallback, no second calibration after a forced
        relock, cal_fail cleared by a CTRL.restart write
-     - Pass, locked in fallback 2097 cycles after reset
+     - Pass, locked in fallback 2261 cycles after reset, return moves at least 25 cycles apart
    * - Band step in service from bands 4 and 12, ring drifting slow and fast, on the ring bench's lines
        at tt, slow and fast (12 runs)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
@@ -662,7 +725,7 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
        between the corners (Integral path). The steps from band 4 at tt now pass and left the list
    * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
-     - Pass, lock drops 3 cycles after the write, relock at 599.97 MHz 768 cycles later after a new
+     - Pass, lock drops 3 cycles after the write, relock at 600.02 MHz 769 cycles later after a new
        search
    * - Register port
      - Tie-off values, writes and read-back of every register, NDIV below 4, unused address, enable
@@ -672,7 +735,8 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
      - Start codes on the outputs during reset, counter reset released after it, no unknown output bit
      - Pass
 
-With the planted fault of an inverted post-gate sign in ``offset_cal`` the testbench reports 115 failures.
+With the planted fault of an inverted post-gate vote in ``offset_cal`` (``vote_up`` from ``!pd_q``) the
+testbench reports 114 failures.
 
 Co-simulation wrapper
 ---------------------
@@ -704,10 +768,16 @@ Limitations
 * Step two can move the lock point only as far as DBT's bound of ±96 allows, about 1.15 times the rms
   timing noise at the detector (2.98 ps at the noise budget's 2.59 ps at tt). It settles on equal sign
   averages of the post-gate and the ordinary samples, so its result also depends on the noise of one
-  against the other. DBT reached its bound in one of the 17 offset runs.
+  against the other. With the post-gate noise at 1.39 times the injected, as in the logic testbench,
+  that balance over-corrects, and 32 samples leave DBT short of it and spread by some 60 codes. From
+  two codes off it ends beyond 1.05 ps in about a third of the logic testbench's runs (Logic testbench,
+  Findings).
+* Step one at the budget's noise ends within one code of the offset in about nine runs out of ten and two
+  codes off in the rest, and at ±45 ps it takes 625 to 1006 cycles in the logic testbench against its
+  budget of 700, so two of the four ±45 ps cold starts there end calibrated after 20 us (Logic
+  testbench, Findings).
 * The testbench's timing noise at the detector, 0.89 ps rms at N = 7, is well below the noise budget's
-  2.59 ps at tt. The logic testbench carries the budget's figure (Logic testbench, Loop model), and
-  there step one leaves OTW up to four codes from the offset (Logic testbench, Findings).
+  2.59 ps at tt. The logic testbench carries the budget's figure (Logic testbench, Loop model).
 * The timing figures come from a check ahead of the flow script, with ABC mapping on the typical library.
   At ``ss_n40C_1v60`` the logic misses 100 MHz by 3.33 ns before timing repair, and meets it with 0.64 ns
   to spare only after repair.
@@ -733,7 +803,8 @@ The hold-off lag of step one sat at its limit.
   After the two changes above, the error left by the hold-off at the first counted sample was 1.00 ps rms
   in one of the eight hold-off runs (limit under 1 ps), with one sample at 2.31 ps. The boost left the
   loop still settling when gating resumed. The tracking part of the hold-off is now 12 cycles instead of
-  8, which brings the eight runs to 0.34 to 0.59 ps rms and costs 4 cycles a move.
+  8, which brings the eight runs to 0.34 to 0.59 ps rms and costs 4 cycles a move. The settle count of
+  Offset calibration has since taken the place of the fixed tracking part.
 
 
 Acquisition never ran from reset.

@@ -72,11 +72,11 @@ Detector and DTC pair
      - 1.232 ps
      - pdmux bench at tt
    * - Detector timing noise
-     - 2.5766 ps rms a decision
-     - noise budget at tt, ``detector_total_sigma_ps`` of the model bench
+     - 0.60 ps rms a decision
+     - the detector's own noise and the reference buffer's twice, from the noise budget's tt runs
    * - Ring period jitter
-     - 0
-     - held in the detector timing noise
+     - 0.9471 ps rms a period at N = 7, times √(7/N) at N
+     - the rest of the noise budget's ``detector_total_sigma_ps`` at tt, 2.5766 ps over N periods
 
 The parameters come from ``tests/cases/logic_model_tt.json``, written by ``model/fit.py`` as it stood
 at commit a35c6fa from the outputs of ``signoff sim signoff/jarim.toml ring --corner tt`` and ``...
@@ -86,19 +86,27 @@ bench's ``dtc_curve.csv``, which the bench does not use. ``tests/cases/logic_mod
 command. ``benches/logic.py`` hands the needed keys to the model as a plain text file, and the model
 stops with an error if any key is missing.
 
-The detector timing noise is the noise budget's figure at tt, from ``signoff sim signoff/jarim.toml
-model --corner tt`` on the working tree (schematic), with the model fitted to the lean band law of
-``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full sweep, the
-same figure was 2.4564 ps and, before the capacitor on the DAC's minimum-current cascode node,
-2.5922 ps. The bench holds 2.5766 ps, the figure of the clean-clone run at f344312. The budget adds the
-detector's own noise, the reference buffer's twice and the ring's jitter over N = 7 periods in power.
-The ring's share is already in it, so the bench draws the whole figure at the detector and the ring runs
-without jitter of its own. Two simplifications follow:
+The timing noise of an injected cycle is the noise budget's figure at tt, from ``signoff sim
+signoff/jarim.toml model --corner tt`` on the working tree (schematic), with the model fitted to the lean
+band law of ``benches/lean_ring.py``. At commit 1cae924, with the model fitted to the ring bench's full
+sweep, the same figure was 2.4564 ps and, before the capacitor on the DAC's minimum-current cascode node,
+2.5922 ps. The bench holds 2.5766 ps, the figure of the clean-clone run at f344312.
 
-- The figure holds seven ring periods and is used at every N, which overstates the ring's share at N = 4
-  to 6.
-- A post-gate sample gets the same noise as an ordinary one. On the chip its ring edge has run 2N periods
-  since the last replacement and carries twice the ring's share.
+The budget adds the detector's own noise, the reference buffer's twice and the ring's jitter over N = 7
+periods in power. We split the figure the same way. In the budget's tt runs on the rebuilt bank the
+detector's own noise and the reference buffer's took 0.59 to 0.63 ps of it, so the bench draws 0.60 ps
+once a decision at the detector and gives the ring the rest, 2.5057 ps over seven periods, as jitter of
+its own edges. White period jitter builds up to the same ring jitter over a reference cycle at every N,
+so a ring period carries 0.9471 × √(7/N) ps and every injected cycle sees 2.5766 ps at every N.
+
+A post-gate sample then needs no special handling. Its own edge has run 2N periods since the last
+replaced edge and carries twice the ring's jitter in power, 3.59 ps in all, 1.39 times an injected
+cycle's. In a scratch run of the closed loop with step one held from deciding (a copy of the RTL that
+never moves OTW, 30000 cycles at N = 5 and 0.65 times the ring speed and at N = 7, OTW at and three codes
+either side of the offset's code), the replaced cycle scattered by 2.56 to 2.61 ps rms in injected cycles
+and 3.66 to 3.73 ps in post-gate cycles, with the loop's own wander, and the post-gate mean stayed within
+0.08 ps of twice the injected mean. The one simplification left is that the budget's split at N = 7
+stands for every N and every corner.
 
 The bench's earlier setting, 0.3 ps a ring period and 0.7 ps at the detector (1.06 ps at N = 7), was about
 0.41 of the budget's figure.
@@ -109,6 +117,11 @@ Cases
 Each case is a named group of checks. A failed check prints ``FAIL case: check`` and adds one to
 ``failures``. The cold start, sweep, offset, fallback and reset-phase cases also fail on any cycle with
 an unknown output, and every case fails on a lost OUT edge in the loop model.
+
+The calibration checks of the calibration cases also count in ``calibration_failures``, and their
+``FAIL`` lines end in ``(calibration)``. These cases are the cold starts at N = 4 to 7, the offsets of
+±5, ±20 and ±45 ps and the offset beyond the trim. Their calibration checks are all but the band search,
+the unknown outputs and the lost edges, so the figure stays apart from the lost edges of Findings.
 
 A preset start stands for a loop in lock. A ring started at a random phase would have its first window
 hold OUT for the reference, by up to a reference cycle. When the counter leaves reset after a preset
@@ -126,13 +139,14 @@ get no such help.
      - One band search with GATE high and no injection throughout. The band kept is the one whose
        mid-scale frequency is nearest N x 100 MHz, within two counts. Locked and calibrated within
        2000 reference cycles (20 us) of the reset release and still so 300 cycles later, lock never
-       lost after it was first taken, OTW within two codes of the offset, never at ±127
+       lost after it was first taken, OTW within two codes of the offset, never at ±127. The case line
+       gives the cycles of step one, OTW's error in codes and DBT
    * - Ring speed 0.65 to 1.45 of tt, in steps of 0.05 at N = 7 and 0.1 at N = 4 to 6 (44 runs)
      - As the cold start
    * - TC asynchronous, 12 runs at ring speeds from 0.83 to 1.18 and starting phases 0.03 to 1.02 of a
        ring period, N = 4 to 7
      - Search ends within six steps, GATE high throughout, nearest band kept within two counts
-   * - Offset beyond the trim (1.3 x 127 LSB, 185.7 ps), N = 7, OTW_PRESET = 10
+   * - Offset beyond the trim (1.3 x 127 LSB, 203.4 ps), N = 7, OTW_PRESET = 10
      - cal_fail set once and held, locked in fallback within 6000 cycles at OTW_PRESET with DBT = 0,
        OTW back in moves of at most 8 codes at least 20 cycles apart, lock never lost in fallback over
        2000 cycles, no gate and no band search in fallback, restart through CTRL clears cal_fail
@@ -146,16 +160,30 @@ get no such help.
        DAC code on the same clock edge, relock within 1000 cycles with no band search, no lost OUT
        edge. At the fitted gain the frequency after the step lies within −0.5 to +1 % of the one before
        it. The case line gives the lost edges and the longest OUT period
+   * - Band step in service with calibration kept, down and up, N = 7, 20 ps offset, starting in step
+       two at the offset's code
+     - Calibrated until lock falls at the rail, one band step, relock within 1000 cycles with no band
+       search, DBT at the relock equal to DBT before the step, calibrated again and locked at the end
+       (2500 cycles after the relock), OTW never more than one code from its value before the step, the
+       64-cycle mean of the replaced-cycle error under 3 ps from the relock on, no lost OUT edge. The
+       case line gives the largest 64-cycle mean from the step, which holds the step's own landing, and
+       from the relock
    * - NDIV from 7 to 6 in lock (register write)
      - Lock dropped within 130 cycles, one band search with GATE high, locked and calibrated at N = 6
        within 2000 cycles, ring at 600 MHz ±0.5 %
-   * - 1 % frequency step in lock with DBT = +48, and −1 % with DBT = −48
-     - Lock falls within 200 cycles, and is taken again
+   * - 1 % frequency step in lock with DBT = +48, and −1 % with DBT = −48, calibration done
+     - Lock falls within 200 cycles, and is taken again. Calibration is done, so the relock keeps DBT
    * - Ring stuck 10 % slow with the detector alternating, from reset and from a preset lock
      - Lock never taken in 4000 cycles, the preset lock dropped and not taken again
    * - Reset released at 40 phases of the reference (0 to 9.75 ns after REF rises), preset lock
      - Start codes on the outputs in the first four cycles, lock held 300 cycles at the preset band,
        no band step or search
+   * - Calibrated lock held at DBT +96 with OTW two codes above the offset's code, and at −96 with OTW
+       two codes below it, N = 7, 20 ps offset, 10^6 cycles each after 400 to settle
+     - Locked and calibrated before the hold, lock never dropped, still locked and calibrated at the same
+       DBT without a band search at the end, the favoured sign in 0.87 to 0.88 of the samples (the balance
+       of DBT ±96 is 7/8). The case line gives the drops, the longest run in samples and in the run
+       rule's measure, and the runs of 64 equal signs or more
    * - Registers
      - STATUS and BAND read back the status and band outputs
 
@@ -177,9 +205,12 @@ Running
 -------
 
 ``signoff sim signoff/jarim.toml logic`` runs the bench. By hand, ``python3 benches/logic.py --work
-DIR`` keeps the build and the logs (``logic_bench.log`` has one ``case`` line per run with its figures).
-The bench fails on a build error, a simulator exit other than 0, a missing end line, a garbled or
-repeated figure line, or a count of ``FAIL`` lines that differs from ``failures``.
+DIR`` keeps the build and the logs (``logic_bench.log`` has one ``case`` line per run with its figures,
+and a ``calibration tally`` line over the cold starts). It prints ``failures``,
+``calibration_failures``, ``reset_unknowns`` and ``cpu_s``. The bench fails on a build error, a
+simulator exit other than 0, a missing end line, a garbled or repeated figure line, or a count of
+``FAIL`` lines that differs from ``failures``, or of ``(calibration)`` lines from
+``calibration_failures``.
 
 ``tests/test_logic_bench.py`` checks that parsing on good, garbled and missing lines and on bad parameter
 files. It also runs the model alone on known answers (``tests/cases/loop_model_check.sv``, noiseless):
@@ -196,6 +227,10 @@ module, written by the test, checks the arm latch at N = 7 over 100 reference cy
 - A ring 10 % slow opens its window 317 ps after the reference and waits for the next one, so it makes 50
   TC edges and loses 50 edges, with OUT periods of 6.6 ring periods.
 
+A third module pins a ring at 699 MHz with 1 ps of jitter a period and no detector noise, gates one
+window in four at N = 7, and must give an injected cycle 7 periods of jitter (2.65 ps rms) and a
+post-gate cycle 14 (3.74 ps) at twice the period error.
+
 OUT edges 1, 1.4 and 1.6 ring periods apart count one lost edge. The reset test is run on a stand-in of
 ``jarim_ctrl`` (``tests/cases/logic_reset_stub.sv``), which must give 0, and with one output made unknown
 one clock in 256, which must give 80.
@@ -203,11 +238,23 @@ one clock in 256, which must give 80.
 Results
 -------
 
-We ran ``python3 benches/logic.py`` on the working tree after commit 15293f6 with the rebuilt bank, the
-ring core of commit 6032ff0 (RTL with the behavioural loop, the loop model following the arm latch, the
-tt fit of that tree's ring and detector benches, detector noise 2.5766 ps). It reported
-``failures = 62``, ``reset_unknowns = 0`` and ``cpu_s = 39.5``. Of the 62 failed checks, 61 are lost OUT
-edges and one is step one's two-code check.
+We ran ``signoff sim signoff/jarim.toml logic --corner tt`` on the working tree after commit 41407c1 with
+the threshold rule of step one, the kept calibration and the post-gate noise above (RTL with the
+behavioural loop, the loop model following the arm latch, the tt fit of the rebuilt bank's ring and
+detector benches). It reported ``failures = 64``, ``calibration_failures = 2``, ``reset_unknowns = 0``
+and ``cpu_s = 441.0``. The same command on the same tree before these changes, with 2.5766 ps drawn at
+the detector for every decision, reported ``failures = 62`` and ``cpu_s = 400.5``. An earlier run that
+gave the same log took 395.8 s, so the CPU figures move with the machine's load. Of the 64 failed
+checks, 60 are lost OUT edges, two are cold starts at ±45 ps that end calibrated after 20 us, and two
+are the step-two cases. The table below is that run.
+
+With the sequencer's bias wait of 100 cycles after reset (commit 25de7bf) the same command reported
+``failures = 83`` and ``calibration_failures = 2``. Every case then starts its search 100 cycles later,
+at another phase of the behavioural ring and another draw of the noise. Lost OUT edges rose to 77 (75
+after a band search, 2 in the wrong-frequency cases). The calibration failures became the +45 ps cold
+start at N = 4, calibrated after cycle 2000, and the +45 ps one at N = 7, whose OTW ended four codes off
+with DBT −94. The speed sweep's ring at 1.30 times its law at N = 7 was calibrated after cycle 2000, and at
+1.45 times at N = 5 its OTW ended three codes off. The two step-two cases still miss.
 
 .. list-table::
    :header-rows: 1
@@ -218,46 +265,55 @@ edges and one is step one's two-code check.
      - Result
    * - Cold start, N = 4 to 7
      - 4 of 4
-     - Locked 773 to 842 and calibrated 1256 to 1707 cycles after the reset release. Each lost an OUT
-       edge at the first window after the band search (see Findings). At N = 7 step one also froze OTW
-       at 1 against 4 (DBT −80)
+     - Locked 773 to 778 cycles after the reset release. Step one took 202, 398, 209 and 445 cycles and
+       the loop was calibrated at cycles 1254, 1452, 1258 and 1491 (N = 4 to 7), with OTW 0, 0, 0 and 1
+       code from the offset's code and DBT −54, 9, −20 and −80. Each lost an OUT edge at the first
+       window after the band search (see Findings)
    * - Ring speed sweep
      - 34 of 44
-     - All calibrated 1255 to 1614 cycles after the release, OTW within two codes. 34 lost an edge at
-       the first window after the search, and at 0.65 and N = 7 band 1 was kept and calibrated at cycle
-       1437
+     - All calibrated 1238 to 1786 cycles after the release, step one 184 to 743 cycles, OTW at the
+       offset's code in 19 runs, one code off in 20 and two codes off in 5. 34 lost an edge at the first
+       window after the search
    * - TC asynchronous
      - 6 of 12
      - Nearest band kept in every run, search over after 451 to 456 cycles. Six lost an edge at the
        first window after the search
    * - Offset beyond the trim
      - 1 of 1
-     - Locked in fallback 2095 cycles after the release, OTW back in moves of 8 codes at least 28 cycles
+     - Locked in fallback 2191 cycles after the release, OTW back in moves of 8 codes at least 25 cycles
        apart, but an edge lost after the search
    * - Offsets ±5, ±20, ±45 ps
      - 12 of 12
-     - OTW within two codes in every run, calibrated 1281 to 1842 cycles after the release. Each lost an
-       edge after the search
+     - OTW at the offset's code in 6 runs, one code off in 5 and two codes off in one (+20 ps, N = 4),
+       step one 152 to 1006 cycles. Ten calibrated 1203 to 1851 cycles after the release. At +45 ps and
+       N = 4 and at −45 ps and N = 7 step one took 1006 and 948 cycles and calibration ended after cycle
+       2000 (two calibration failures). Eleven lost an edge after the search
    * - Step two, OTW two codes off
-     - 0 of 2
-     - −2.25 ps without step two and 0.64 ps with it (DBT 94) for +2 codes, 2.80 and −0.13 ps (DBT −91)
-       for −2 codes
+     - 2 of 2
+     - −2.19 ps without step two and −1.62 ps with it (DBT 20) for +2 codes, 2.70 and 1.49 ps (DBT −46)
+       for −2 codes, both beyond 1.05 ps (see Findings)
    * - Band step, fitted fine gain
      - 0 of 2
-     - Down +0.21 %, up +0.35 %, both relock in 320 cycles
+     - Down +0.16 %, up +0.41 %, both relock in 320 cycles
    * - Band step, 1.3 times the fine gain
      - 0 of 2
-     - Down −1.76 %, up +3.53 % with OUT periods up to 1.259 ring periods, both relock in 320 cycles
+     - Down −1.82 %, up +3.57 % with OUT periods up to 1.261 ring periods, both relock in 320 cycles
    * - Band step, 0.7 times the fine gain
      - 0 of 2
-     - Down +2.64 % with OUT periods up to 1.191 ring periods, up −2.30 %, both relock in 320 cycles
+     - Down +2.50 % with OUT periods up to 1.184 ring periods, up −2.34 %, both relock in 320 cycles
+   * - Band step, calibration kept
+     - 0 of 2
+     - Relock 321 cycles after the step with DBT kept (27 and −13), calibrated again 692 and 731 cycles
+       after the step, OTW 16 before and after with no move beyond one code. The largest 64-cycle mean of
+       the replaced-cycle error was 6.95 and 5.47 ps from the step, which holds the landing, and 1.86
+       and 1.75 ps from the relock
    * - NDIV change
      - 1 of 1
-     - Lock dropped 4 cycles after the write, calibrated at 600.16 MHz 1554 cycles after it. An edge was
+     - Lock dropped 4 cycles after the write, calibrated at 600.00 MHz 1423 cycles after it. An edge was
        lost after each of the two band searches (two failed checks)
    * - Frequency step, DBT set
      - 0 of 2
-     - Lock falls 66 cycles after either step, relock after 322 and 386 cycles
+     - Lock falls 103 and 105 cycles after the steps, relock after 322 cycles with DBT kept
    * - Wrong frequency, alternating detector
      - 2 of 2
      - No lock from reset, preset lock dropped and not taken again, but the ring 10 % slow loses an edge
@@ -265,12 +321,31 @@ edges and one is step one's two-code check.
    * - Reset release phases
      - 0 of 40
      - Start codes and preset lock kept at every phase
+   * - Calibrated hold at DBT ±96
+     - 0 of 2
+     - No lock drop in 10^6 cycles at either sign, favoured sign 0.8750 of the samples, longest run 69
+       and 77 samples (17.25 and 19.25 of the bound's 64 signs in the run rule's measure), 2 and 6 runs
+       of 64 equal signs or more
    * - Reset test
      - 0
      - No unknown output
 
-Step one left OTW two codes off in 12 of the 61 runs that calibrate and three codes off in one, the cold
-start at N = 7.
+Over the 61 runs that calibrate (cold starts, sweep, offsets and the NDIV change) OTW ended at the
+offset's code in 29, one code off in 26 and two codes off in 6, |DBT| reached 83 and passed 64 in 6 runs,
+and step one took 404 cycles on average (median 376, 152 to 1006, more than 700 in four runs). The cold
+start took 1203 to 1851 cycles at N = 4 to 7 apart from the two runs above: 1254 to 1851 cycles at N = 4
+(16 runs, one over 2000), 1238 to 1649 at N = 5 (10), 1258 to 1644 at N = 6 (10) and 1203 to 1786 at
+N = 7 (25, one over 2000). Step two took 257 to 282 cycles from its start to calibration done.
+
+For comparison we ran the same testbench and loop model on a scratch copy with the RTL of the tree before
+these changes (same seeds, without the two holds). Its step one, four post-gate signs a decision and
+the fourth reversal freezing OTW, ended at the offset's code in 15 runs, one code off in 31, two codes off
+in 11 and three or four codes off in 4, with |DBT| over 64 in 15 runs. It took 355 cycles on average
+(220 to 693). In its band steps with calibration done DBT was cleared at the relock, OTW moved by up to
+4 and 2 codes and ended one code off, and the largest 64-cycle mean of the replaced-cycle error from the
+relock was 4.48 and 2.40 ps.
+
+The two holds take about 175 s of CPU each in Icarus.
 
 With the window rule of the tried multiplexer (``tb/loop_model.sv`` of commit 15293f6) on a copy of the
 same tree with the same parameters, the bench reported ``failures = 2`` and ``cpu_s = 34.0``: step one's
@@ -289,11 +364,15 @@ Planted fault
 -------------
 
 ``tests/faults/post_gate_sign.patch`` counts the post-gate sample of step one with the wrong sign, so
-step one moves OTW away from the offset. On a copy of the tree of the Results run with the patch applied,
-``python3 benches/logic.py`` gave ``failures = 306`` against 62 on the unpatched tree. None of the 61 runs
-that calibrate (4 cold starts, 44 sweep runs, 12 offset runs and the NDIV change) ends locked and
-calibrated, and OTW reaches its end in all of them. The row still fails without the patch, on the lost
-edges of Findings, so the fault check of ``signoff run`` can't pass until it does.
+step one moves OTW away from the offset. We ran the fault as the direction of a post-gate vote inverted
+(``vote_up`` in ``offset_cal`` taken from ``!pd_q``) on a copy of the tree of the Results run.
+``python3 benches/logic.py`` gave ``failures = 314`` and ``calibration_failures = 64``, against 64 and 2
+on the unpatched tree. None of the 61 runs that calibrate (4 cold starts, 44 sweep runs, 12 offset runs
+and the NDIV change) ends locked and calibrated, and OTW reaches its end in all of them. Each of the 16
+cold starts of the calibration figure fails its four checks on calibration, OTW and its end, and the
+offset beyond the trim passes either way. Both band steps with calibration kept fail too. The
+``logic_bench`` row still fails without the fault, on the lost edges of Findings, and the calibration
+figure is not zero without it either, so neither can catch the fault yet.
 
 Findings
 --------
@@ -301,10 +380,11 @@ Findings
 The first window after a band search loses an OUT edge (open).
   During the search GATE is high and the counter runs free, so when GATE falls the first window opens at
   a random phase of the reference. The arm latch holds OUT until the reference comes, which stretches
-  that OUT period to up to a reference cycle. In the Results run 59 of the 75 band searches lost one edge
-  this way. A scratch copy of the model that printed each lost edge, on the same tree and seeds, put
-  every one within two reference cycles of GATE falling, with OUT periods of 1.51 to 6.40 ring periods.
-  The other 16 searches opened their first window close enough to the reference. Apart from that edge
+  that OUT period to up to a reference cycle. In the Results run 58 of the 75 band searches lost one edge
+  this way, and 59 in the run before it, whose ring had no jitter of its own. A scratch copy of the model
+  that printed each lost edge, on the tree and seeds of that earlier run, put every one within two
+  reference cycles of GATE falling, with OUT periods of 1.51 to 6.40 ring periods. The other searches
+  opened their first window close enough to the reference. Apart from that edge
   those runs lock and calibrate as under the window rule.
   This is case 30 of the design review (a window that opens after REF has risen holds OUT low). Only a
   logic that acquires without injection first, or a multiplexer that leaves a late cycle to the ring,
@@ -313,8 +393,8 @@ The first window after a band search loses an OUT edge (open).
 A ring outside the latch's pull-in range loses edges (open).
   The kept latch pulls a ring that lies within half a ring period of the reference over N periods, 7.1 %
   at N = 7, at any lag. The three window cases of the window-rule run at 06c55ea pass in the Results run:
-  the band step up at 0.7 times the fine gain lands 2.30 % slow and relocks in 320 cycles, the −1 %
-  frequency step drops lock after 66 cycles, and the 1.35 times, N = 6 sweep run calibrates. The ring
+  the band step up at 0.7 times the fine gain lands 2.34 % slow and relocks in 320 cycles, the −1 %
+  frequency step drops lock after 105 cycles, and the 1.35 times, N = 6 sweep run calibrates. The ring
   stuck 10 % slow of the wrong-frequency cases is beyond that range. Its windows open after the reference
   and hold OUT for the next one, so it loses an edge in most windows, with OUT periods of 6.6 ring
   periods. Lock is refused as it should be, but the no-lost-edge checks of both runs fail.
@@ -326,6 +406,17 @@ A preset start at a random ring phase needs the ring held into phase (bench set-
   rose again at cycle 380. With the kept latch the first window would instead hold OUT for the
   reference, as after a band search. The bench still holds the ring into phase, and a preset start from
   a random phase was not run with the latch.
+
+A calibrated lock at DBT's bound dropped itself (closed).
+  This is case 34 of the design review. With DBT at ±96 the locked loop gives the favoured sign 7 times
+  in 8, and the earlier loss-of-lock rule of 64 equal signs ended such a lock. We ran the two hold cases
+  on a scratch copy of the RTL with that rule (a copy of the testbench with only those cases, same seeds,
+  10^6 cycles each). Lock dropped after 28269 cycles at DBT +96 and after 27836 at −96, the loop
+  acquired and calibrated again and ended at DBT 53 and −52, and three checks of each hold failed. With
+  the run rule, where a favoured sample counts 1 − |DBT|/128 of a sign, the same holds keep lock. Their
+  longest runs of 72 and 79 samples reach 18.00 and 19.75 of the 64 signs. A stuck favoured sign at DBT
+  +96 now takes up to 256 samples to drop lock. In the control-logic testbench a 1 % ring step at DBT +96
+  loses lock after 239 cycles, past that bench's check of 150 cycles, which stays in as a listed miss (Control logic, Testbench).
 
 Band step lands outside the measured overlap (closed at the tt fit, open at the corners).
   This is finding 26 of the Review of the first closed loop. The step table of ``integral_path`` followed
@@ -342,32 +433,46 @@ Acquisition from mid-scale can't pull a ring more than 1/(2N) slow (closed).
   from the code that the count of the band kept predicts, converted on the fast side (Control logic, Band
   search). On the rebuilt bank the same case keeps band 1 and calibrates at cycle 1437 in the Results run.
 
-Step one ends three or four codes from the offset in some runs (open).
-  In the run on the first bank's lean fit at 2.5922 ps, at 1.35 times the ring speed and N = 5, step one
-  froze OTW at −7 against the −3 codes of the offset, and the run failed its two-code check. Step one
-  moves OTW on the majority of 4 post-gate signs. At the budget's 2.59 ps a sign is wrong with a
-  probability of 0.19 at two codes (2.25 ps) from the balance and 0.33 at one code, so near the balance
-  the majority often points the wrong way before the fourth reversal freezes OTW. Over the 61 runs that
-  calibrated there, OTW ended four codes off once, two codes off 12 times and within one code in the
-  rest. At 2.4564 ps the miss was three codes at +45 ps and N = 7, with 16 runs at
-  two codes, and at the bench's earlier 1.06 ps every run ended within two codes, six of them at two.
-  The seeds are fixed and the draws scale with the figure, so a new figure flips other signs near the
-  balance and moves the miss to another run.
-  At 2.5766 ps a second sweep run misses too: at 1.15 times and N = 4 OTW ends at −6 against −3.
-  With the window rule and the fit of commit 06c55ea both sweep runs end at the offset, and the miss
-  moves to the offset run at −20 ps and N = 4, at −19 against −16 (DBT −86). On the rebuilt bank's fit
-  the miss is the cold start at N = 7, at 1 against 4 (DBT −80), under either window model, with 12 runs
-  at two codes.
+Step one ended two to four codes from the offset (closed in part).
+  This is case 42 of the design review. The earlier step one moved OTW on the majority of 4 post-gate
+  signs and froze it at the fourth reversal. At the budget's 2.59 ps a sign is wrong with a probability of
+  0.19 at two codes from the balance and 0.33 at one code, so near the balance the majority often pointed
+  the wrong way before the fourth reversal. On the rebuilt bank's fit, with 2.5766 ps at every decision,
+  OTW ended two codes off in 12 of the 61 runs that calibrate and three codes off in one, the cold start
+  at N = 7 (1 against 4, DBT −80). Earlier figures and fits moved the miss between runs, because the
+  seeds are fixed and the draws scale with the figure.
 
-  Step two takes up part of the remainder. A scratch run of the 61 runs that calibrate (a copy of
-  ``tb/logic_bench.sv`` that also takes the mean replaced-cycle error over the 1500 cycles after each cold
-  start's checks, same seeds and tree as the lean-fit run, the same cold-start lines) gave 1.53 ps for the
-  failing run, with DBT at −93 against its bound of 96. Over all 61 runs it gave −1.75 to 1.53 ps.
-  Two runs that pass their two-code check also end beyond the 1.05 ps of the step-two case, at −1.68 ps
-  (0.95 times the ring speed, N = 4) and −1.75 ps (1.35 times, N = 4). The cold-start checks hold OTW to
-  two codes and do not judge this error. The check stays at two codes and the run fails.
+  Step one now adds the post-gate signs to ±3 (Control logic, Offset calibration). With the post-gate
+  sample's own noise in the loop model, OTW ends at the offset's code in 29 of the 61 runs, one code off
+  in 26 and two codes off in 6, and |DBT| passes 64 in 6. The earlier step one on the same testbench and
+  seeds ends at the code in 15, one code off in 31, two in 11 and three or four in 4, with |DBT| over 64
+  in 15 (Results). Two codes remain possible: a decision half a code from the balance is nearly a coin
+  toss, and a wrong one there leaves the last reversal a code further out. A scratch Monte Carlo of the
+  rule (Python, sign probabilities from 3.75 ps against 1.232 ps a code, 6 to 10 cycles a sample, the
+  hold-offs of the RTL, offsets of ±5 to ±45 ps) gave OTW within one code in 92.5 % of runs and within
+  two in 98.2 %. A threshold of 4 gave 95.9 and 99.5 %, but took a third longer.
 
-Step two left more than 1.05 ps at the bench's earlier noise (closed at the budget's noise).
+Step one at ±45 ps can take more than its 700 cycles (open).
+  This is case 47 of the design review. A move far from the balance takes three samples and about 44
+  cycles with its hold-off and settle count, so the six or seven moves of 6 codes toward a 45 ps offset
+  take about 300 cycles, and the decisions near the balance take the rest. A decision at the balance
+  takes 9 samples on average and more than 30 in 1.8 % of them. In the Results run step one took
+  625 to 1006 cycles at ±45 ps against 152 to 743 cycles for the other runs, and two of the four ±45 ps
+  cold starts ended calibrated after cycle 2000, the two calibration failures. The settle count restarts
+  most after the 6-code moves at N = 4, where the boost's last stage leaves the loop up to 2 ps from its
+  balance, and in traces of those runs it added 30 to 75 cycles to step one. The Monte Carlo above puts
+  1.7 % of its runs over 955 cycles of step one, the most that fits 2000 cycles after a lock at cycle
+  780 and 265 cycles of step two, and a threshold of 4 puts 14 % there.
+
+A band step in service ran the whole calibration again (closed).
+  This is case 50 of the design review. The sequencer used to clear DBT on every re-acquisition and run
+  step one from 8-code moves after it. In a scratch run of the band steps with calibration kept on the
+  RTL before that change (same testbench and seeds), DBT was cleared at the relock, OTW moved by up to 4
+  and 2 codes, and the 64-cycle mean of the replaced-cycle error reached 4.48 and 2.40 ps after the relock
+  (one check over 3 ps). With the kept calibration DBT stays applied, OTW moves by at most one code, and
+  that mean stays at 1.86 and 1.75 ps (Results).
+
+Step two leaves more than 1.05 ps from two codes off (open at the post-gate sample's noise).
   This is the case of finding 25 of the Review of the first closed loop. At 1.06 ps rms at N = 7 (0.3 ps a
   ring period over seven periods and 0.7 ps at the detector), step two from OTW two codes above its
   balance ended with DBT at 93 and the replaced cycle 1.25 ps short. The case needed the lock point moved
@@ -376,7 +481,20 @@ Step two left more than 1.05 ps at the bench's earlier noise (closed at the budg
   With DBT at its bound of 96 that is 1.22 ps at 1.06 ps and 2.98 ps at the budget's 2.59 ps. The bound
   keeps a locked loop changing sign about every seventh sample, which the loss-of-lock test needs
   (finding 23 of the same review). At the budget's noise the unchanged RTL ends 0.64 ps from zero
-  (DBT 94) from +2 codes and −0.13 ps (DBT −91) from −2 codes in the Results run, and the case passes.
+  (DBT 94) from +2 codes and −0.13 ps (DBT −91) from −2 codes with 2.5766 ps at every decision, and the
+  case passed.
+
+  With the post-gate sample's own noise, 1.39 times an injected cycle's, the case fails in the Results
+  run at −1.62 ps (DBT 20) and 1.49 ps (DBT −46). Over 12 seeds of each sign (a scratch copy of the
+  testbench with only that case, seeds 600 to 684) 7 of the 24 runs ended beyond 1.05 ps, at −1.62 to
+  2.10 ps, with DBT 20 to 82 from +2 codes and −25 to −96 from −2 codes. The RTL before the threshold
+  rule, whose step two is the same, failed 8 of the same 24. The post-gate signs are less one-sided at
+  the larger noise, so 32 samples leave DBT short of its balance and spread by some 60 codes. The balance
+  itself also moves: step two settles where the post-gate and injected sign averages agree, which with
+  post-gate noise k times the injected puts the replaced-cycle error at (1 − k)/(2 − k) of the effective
+  offset in the linear region, −0.64 times it at k = 1.39, until DBT's bound stops it. The step-two rule
+  is unchanged, and the two checks stay in as misses.
+
   At the earlier noise we recorded four attempts that keep DBT a bias on the detector output. Each was a
   copy of the RTL with the one change, built in Icarus with ``tb/logic_bench.sv`` cut down to its two
   step-two cases, with their own seeds.
@@ -439,4 +557,5 @@ Limitations
 - The DTC pair is linear at the fitted mean LSB. The per-code curve of the detector bench is not used.
 - Reset release is checked in zero-delay RTL simulation. A release inside a flip-flop's recovery window
   can't split the flops here, so the synchroniser's benefit shows only as known outputs and start codes.
-- The detector has no metastability and its noise is white.
+- The detector has no metastability and its noise is white. The ring's period jitter is white too, and
+  the budget's split of the tt figure at N = 7 stands for every N.

@@ -23,41 +23,40 @@ and netlist that signoff hands the bench; nothing is read from another bench.
    the local fit, and the local fit.
 #. Local fit. In the closed-loop deck with the logic held, the ring runs at two codes 64 LSB
    apart around the preset code, side by side: 8 reference cycles with injection on (GATE low),
-   then 3 free-running. The free-running periods give the band's line near the lock code, which
-   replaces that band's line in the parameters. The first three periods after the replaced edge,
-   less the free-running period and interpolated to a replaced-cycle error of zero, go into the
-   parameters as ``injected_period_error_ps``, with their change with the edge's move. When the
-   code of zero injected error lies more than 8 codes outside the pair, the pair is run again
-   around it, because the error bends over the 150 ps that a pair spans.
+   then 3 free-running. Each run records REFB, CLKOUT, OUT, OSC, PDCLK and PDDATA. The
+   free-running periods give the band's line near the lock code, which replaces that band's line
+   in the parameters. The first three periods after the replaced edge at OUT, less the
+   free-running period and interpolated to a replaced-cycle error of zero, go into the parameters
+   as ``injected_period_error_ps``, with their change with the edge's move. When the code of zero
+   injected error lies more than 8 codes outside the pair, the pair is run again around it,
+   because the error bends over the 150 ps that a pair spans.
+
+   Over the last 4 injected cycles of each run the fit also takes the detector's pin skew (PDDATA
+   less PDCLK for the edges it compares), the replaced-cycle error at OUT and at CLKOUT, and the
+   ring's window delay. The window delay is the time from the OUT edge before the replaced one to
+   the OSC edge that the multiplexer blocks, less the time from a free-running OUT edge to the
+   next OSC edge in the run's free cycles. Along the line through the two codes, the error at
+   which the skew reaches the detector bench's ``pd_skew_ps`` is the transistor loop's detector
+   balance at OTW 0 (``transistor_balance_error_ps``, at CLKOUT). The window delay there
+   (``window_delay_ps``) and CLKOUT's error less OUT's there (``outbuf_extra_ps``) go into the
+   parameters as they are. The detector's offset then moves at every OTW by what the model's
+   equations need to put its balance at OTW 0 and DBT 0 on the transistors'
+   (``detector_offset_change_ps``, a late replaced edge positive). ``model_balance_before_ps`` is
+   the balance of the model as it was, with its memory taken at CLKOUT and none of these terms,
+   ``detector_balance_gap_ps`` the transistor balance less it, and ``model_balance_after_ps`` the
+   model's balance with them (behavioural model note, Detector balance).
 #. ``model/run.py`` runs the behavioural loop at N = 7 from that band and code through both
    calibration steps at the budget's detector timing noise (the fallback bench holds OTW at its
    preset of 0 and DBT at 0). The codes it settles at (band, integral accumulator, OTW, DBT)
    start the transistor runs as they are.
-#. The lock run starts on transistors from those codes, with the filtered bias at the probe's
-   NBIAS, as one interactive ngspice session. Its first 48 reference cycles are the bias run, in
-   two parts. The first 24 cycles give the replaced-cycle error at their end, the trend of their
-   last 16 cycles each carried to the last code along the injected runs' slope, and, from their
-   pairs of replaced-cycle error and detector call from cycle 5 on, the error at which the
-   transistor detector's calls balance DBT (below). While the session waits, the logic is given
-   the code that puts the error there (the model's settled offset if the calls all have one
-   sign), and it restarts there at reference cycle 25 (reset asserted 2 ns before, released 5 ns
-   into it). The analog blocks run on through every restart, so the filtered bias keeps the
-   state that the running loop gave it (design failures). The
-   second part, near the detector's balance, gives the running loop's state at its end: the DAC's
-   filtered bias over its last 2 cycles (``loop_bias_mv``), the code, and the error there
-   (``running_error_ps``). From the pairs of both parts comes the most likely error at which the
-   transistor detector calls the ring early half the time, with the budget's timing noise at its
-   input (``detector_balance_ps``), and from it the error at which the calls balance DBT
-   (``balance_error_ps``). The code that puts the error there follows along the injected runs'
-   slope.
-#. While the session waits again, that code is written for the logic, with the model's band, OTW
-   and DBT, and the logic restarts from it at reference cycle 49, calibration done (no gating,
-   OTW and DBT held). The run goes on until it has settled (below), measures 10 cycles and then
-   steps the reference 50 ps late for 11 more cycles.
+#. The lock run starts once on transistors from those codes, with the DAC's filtered bias at the
+   probe's NBIAS, as one interactive ngspice session, and runs until it has settled (below). It
+   measures 10 cycles and then steps the reference 50 ps late for 11 more cycles.
+   ``start_error_ps`` states the start: the mean replaced-cycle error of trace cycles 8 to 11,
+   once the ring has started and injection holds it.
 #. Beside it, two step-one runs of 42 cycles start with OTW 32 codes above and 32 codes below
-   the model's, each from the code at which the model, with that OTW held, settles on the band's
-   line scaled so that the model, which settled at its first code, would settle at the lock
-   run's restart code, and with the filtered bias at its value at the end of the bias run.
+   the model's, each from the code at which the model, with that OTW held, settles on the local
+   fit's band line.
 #. ``meas.loopfig`` takes ``spo_ps``, ``spur_dbc`` and ``power_mw`` from the 10 measured
    cycles, and ``meas.trace`` reads the logic's trace for the correction after the step and step
    one.
@@ -72,15 +71,12 @@ Settled lock run
 ----------------
 
 The specification asks for the closed loop on transistors to run from preset codes with a phase
-error until it has settled. The lock run restarts from the model's band, OTW and DBT and the code
-at which the bias run's detector balances DBT, with the ring running from the bias run, so the
-first reference edge after the restart lands at whatever ring phase the run has reached. No search
-on the transistor deck chooses the start: the start code follows from the bias run's measured
-state, once.
+error until it has settled. The lock run starts once from the model's band, code, OTW and DBT, and
+no search on the transistor deck chooses the start.
 
-The bench drives the run through an interactive ngspice session. After the restart at reference
-cycle 49 it runs to trace cycle 72, then 4 cycles at a time, and after each stretch applies the
-settle test of ``meas.trace`` to every 16-cycle window from trace cycle 57 on:
+The bench drives the run through an interactive ngspice session. It runs to trace cycle 23, then
+4 cycles at a time, and after each stretch applies the settle test of ``meas.trace`` to every
+16-cycle window from trace cycle 8 on:
 
 * out of reset, lock asserted, one band, one DBT, no gated cycle and detector calls of both signs;
 * the detector's duty within 3/16 of the duty that balances DBT, 0.5 + DBT/256;
@@ -91,20 +87,19 @@ settle test of ``meas.trace`` to every 16-cycle window from trace cycle 57 on:
 The 10 cycles after the first window that passes are measured. The reference is a PULSE source,
 and a quarter into the next cycle the session lengthens its delay by 50 ps, so every later edge
 comes 50 ps late for 11 cycles, as the step of the batch decks' PWL reference does. A run whose
-window has not closed by trace cycle 105 (56 cycles after the restart) prints ``settled = 0``,
-the cycles it ran after the restart (``settle_cycles``) and how far its last window was from
-balance (``unsettled_duty_error``, ``unsettled_trend_lsb``), and no offset, spur or power, so
-those rows fail. A settled run prints ``settle_cycles`` as the trace cycles from the restart to
-the end of its window. ``start_code_error_lsb`` is the mean code over the measured cycles less
-the code the run restarted from, in DAC LSB.
+window has not closed by trace cycle 105 prints ``settled = 0``, the cycles it ran
+(``settle_cycles``) and how far its last window was from balance (``unsettled_duty_error``,
+``unsettled_trend_lsb``), and no offset, spur or power, so those rows fail. A settled run prints
+``settle_cycles`` as the trace cycles from the start to the end of its window.
+``start_code_error_lsb`` is the mean code over the measured cycles less the code the run started
+from, in DAC LSB.
 
 The settle limit bounds the run's cost. At the tracking gain the integral path moves the code by
 about 1/32 LSB a cycle, and a start far enough from the balance holds one detector sign until
 loss of lock trips, after which the loop re-acquires at 4 LSB a sample for 256 cycles, far beyond
 what a transistor run can afford. The settle test needs lock asserted, so such a run fails.
 
-``--start-offset-lsb`` restarts the lock run that many LSB above the code of the detector's
-balance. It is a bench
+``--start-offset-lsb`` starts the lock run that many LSB above the model's code. It is a bench
 option for showing that the settled balance does not hang on where the run starts.
 
 Lock, step and step one
@@ -153,7 +148,45 @@ detector's aperture. No random-jitter figure comes from these runs. At tt the bu
 Results
 -------
 
-The lock run that restarts inside its bias run ran as ``signoff sim signoff/jarim.toml loop`` at
+The single start ran as ``signoff sim signoff/jarim.toml loop`` at tt and fast on the tree that
+brought it, with each DTC on its own local bias (schematic, model where named). Two runs shared
+the 8 cores with other work.
+
+==============================  ==============  ==============
+Figure                          tt              fast
+==============================  ==============  ==============
+detector_sigma_ps (model)       1.695           1.738
+model OTW, DBT                  5, 96           6, 6
+start code (LSB)                524.86          405.25
+filtered bias at start (mV)     780.703         784.822
+start_error_ps                  +3.40           +2.60
+settled, settle_cycles          1, 38           1, 24
+start_code_error_lsb            +0.51           +0.03
+spo_signed_ps                   +5.065          +1.665
+spur_dbc                        -50.24          -52.18
+power_mw                        3.009           3.356
+bias_step_mv                    -0.0028         -0.0082
+step_error_pct                  10.23           11.01
+step_code_right                 1               1
+step_one_right                  1               1
+locked                          1               1
+cpu_s                           1523            1699
+==============================  ==============  ==============
+
+The ``fallback`` bench's transistor loop at tt, on the same start with OTW and DBT at 0, settled
+66 cycles from the start (start error +7.78 ps) and gave +10.794 ps and -42.55 dBc in 1140 CPU s
+(``signoff sim signoff/jarim.toml fallback --corner tt`` on the same tree, schematic).
+
+Both lock runs settled from the model's codes without a restart, and the step moved the DAC's filtered
+bias by 3 and 8 uV, within the 0.02 mV that the DAC is held to. The step agreement at fast fell
+from 20.05 % to 11.01 %, since the filtered bias no longer rises after the step. At slow the
+earlier sequence's bias run on the same circuits called every cycle late over replaced-cycle
+errors of -2.5 to +5.7 ps, where the model put its balance near +1 ps, and the bench stopped. A
+held-logic sweep at slow placed the transistor balance near +6.9 ps (design failures, "The
+transistor detector's balance is not the model's"), so a single start from the model's codes is
+about 6 ps from it there.
+
+The earlier lock run, which restarted inside its bias run, ran as ``signoff sim signoff/jarim.toml loop`` at
 tt, slow and fast on the working tree that became commit 1467686 (schematic, model where named),
 and at fast once more with ``--start-offset-lsb 0.25`` (a scratch copy of the configuration with
 that option on the ``loop`` bench). Four runs shared the 8 cores, so their ``cpu_s`` is above a
@@ -426,25 +459,84 @@ Simulation settings
 Design failures
 ---------------
 
-Every transistor run drifted away from its start for microseconds (open).
-  A run that starts from the operating point, or that jumps the DAC code, drifts by several ps
+Every transistor run drifted away from its start for microseconds.
+  A run that starts from the operating point, or that jumps the DAC code, drifted by several ps
   of replaced-cycle error over hundreds of ns, faster than the integral path's 0.04 to 0.08 ps a
-  cycle. Two causes were found. The plates of the off band capacitors float and pump themselves
-  through the switches' drain junctions for microseconds (ring core note, design failures; in a
-  1 us held run at tt the replaced-cycle error rose from +21 to +63 ps, 1 ps every 8 cycles at the
-  end). The DAC's filtered bias follows the code: in the 60-cycle form at tt it rose by 0.1 mV over
-  the 50 cycles after a restart that raised the code by 2.6 LSB. Separate bias and lock runs each
-  started cold, so the lock run drifted through its settle window; the lock run now restarts
-  inside its bias run with the blocks warm. The band bank's plates need a DC path
-  (``band_bank_plate_bias`` in ``signoff/pending``).
+  cycle. The plates of the off band capacitors floated and pumped themselves through the switches'
+  drain junctions for microseconds, which the bottom-plate bank ended (ring core note, design
+  failures). The larger cause was the DTCs. Each DTC's starve mirror rectified its edge kicks, and
+  the mean charge left through its 18 kOhm filter into NBIAS, which the DAC's 66 kOhm and 5 pF
+  filter followed with its 0.33 us time constant. In a held-logic scratch run at tt (the injected
+  deck of the local fit at band 5, 450 ns, a 50 ps reference step at cycle 25) the filtered bias
+  rose 0.7 mV over 40 cycles and the replaced-cycle error drifted from +111 to +147 ps. In a
+  1.2 us run of the same deck whose reference stopped at 320 ns, NBIAS fell by 1.5 mV when it
+  stopped. With the DTCs on a bias of their own the same
+  run held the filtered bias within 3 uV and the error within 1 ps. Each DTC now has its own local
+  bias (detector note, design failures), and the same run on it held the filtered bias within
+  0.03 mV and the error within about 2 ps over 40 cycles, the step included. In the lock run at
+  tt on that DTC the filtered bias ended 7 uV from the probe's NBIAS. The bias run and the
+  restarts that stood in for a settled bias are gone, and the lock run starts once (Sequence).
 
-The transistor detector's balance is not the model's.
-  In the runs of Results the bias runs' calls balance the model's DBT at replaced-cycle errors of
-  +0.49, +9.00 and -2.23 ps at tt, slow and fast, where the model, calibrated on the detector
-  bench's offset curve, settled at -2.67, +3.53 and +1.25 ps. The model's codes alone left the lock
-  run 3 to 6 ps from the transistor balance, which at the tracking gain takes 40 to 120 cycles. The restart code now comes from the bias run's own calls.
-  Why the detector in the loop differs from the detector bench by up to 6 ps has not been found
-  yet.
+The transistor detector's balance was not the model's.
+  The model compared the injected edge with the ring's free-running edge at the detector bench's
+  offset, and measured the ring's own OUT. On transistors the loop's detector balanced several ps
+  away. At slow, on the DTC with its own local bias, the bias run of the bench as it then stood
+  called the ring late in every cycle over replaced-cycle errors of -2.5 to +5.7 ps, where the
+  model put its balance near +1 ps, and the bench stopped with no detector balance. At tt the gap
+  was about 2 ps. A scratch sweep at slow (the local fit's injected deck at band 4 and code 633,
+  with the reference period stepped by 1 ps a cycle) showed Q flip with the detector's pins
+  +7.38 ps apart, the detector bench's ``pd_skew_ps``, where the replaced-cycle error at CLKOUT
+  read about +6.9 ps against the detector bench's +0.06 ps of ``offset_signed_ps``. Three parts
+  add up to the gap.
+
+  * The replaced edge at OUT lay +1 to +2 ps after the ring's own edge (OSC plus its 184.4 ps to
+    OUT). The DTC and multiplexer delays in the loop agree with the detector bench within 1 to
+    3 ps.
+  * While the select window is open, the ring's own OSC edge, which the detector compares, comes
+    2.6 to 3.1 ps late, so the ring's period before the replaced edge reads that much longer than
+    the others. In a gated cycle GATE holds SEL low and the window does not open, so step one's
+    post-gate sample does not see it.
+  * The output buffer delays the replaced edge more than the others, so the replaced cycle reads
+    about 2.2 ps longer at CLKOUT than at OUT. This touches the measurement only.
+
+  The local fit now measures the three parts at every corner (Sequence) and hands them to the
+  model: the window delay as a detector term of injected cycles only, the buffer's part as a term
+  of the model's output measurement, and the rest as a move of the detector offset at every OTW.
+  The period memory is now taken at OUT, because at CLKOUT its first period carried part of the
+  buffer's term. The model's balance comes from its equations. Fallback runs of the model on the
+  parameters of the slow run below, OTW and DBT held at 0, settled at +0.27 ps before and +6.67 ps
+  after, against +0.37 and +6.73 ps from the equations.
+
+  With the change, ``signoff sim signoff/jarim.toml loop`` at slow and tt (schematic, commit
+  7163411 with this change in a copy of the tree whose logic library was built from it) settled
+  and locked at both corners.
+
+  ===============================  ==============  ==============
+  Figure                           slow            tt
+  ===============================  ==============  ==============
+  transistor_balance_error_ps      +6.729          +11.403
+  model_balance_before_ps          +0.365          +7.944
+  detector_balance_gap_ps          +6.364          +3.459
+  window_delay_ps                  +2.897          +1.898
+  outbuf_extra_ps                  +2.287          +1.375
+  detector_offset_change_ps        +1.568          +0.402
+  model OTW, DBT, model_spo_ps     6, 32, 1.476    6, 37, 4.512
+  start_error_ps                   +2.79           +4.13
+  settled, settle_cycles           1, 50           1, 24
+  spo_signed_ps, spur_dbc          +2.757, -62.03  +3.458, -53.25
+  power_mw                         2.789           3.011
+  step_error_pct                   2.78            5.63
+  step_code_right, step_one_right  1, 1            1, 1
+  locked                           1               1
+  cpu_s                            1520            1454
+  ===============================  ==============  ==============
+
+  The model's equations put the balance at its settled OTW and DBT at +1.59 ps at slow and
+  +4.77 ps at tt. At slow the lock run called the ring early in 43 of the 52 cycles from trace
+  cycle 8, over errors of +0.8 to +4.3 ps, so the transistor balance lies near the low end of
+  that range. At tt its calls against its errors put the balance at +3.96 ps. The tt run's first
+  pair of codes (536 and 600) lay more than 8 codes from zero injected error, so its fit ran at
+  492 and 556, whose errors of -68 and +75 ps straddle the balance.
 
 The DAC's filtered bias drifted through the settled lock run.
   The first settled runs started the DAC's filtered bias (``nbias_quiet``) at the mean NBIAS of
@@ -459,8 +551,8 @@ The DAC's filtered bias drifted through the settled lock run.
   minimum-current device, whose gate rectified the ring's ripple under its cascode. A 1.6 pF
   capacitor on its cascode node now shunts the ripple, and in a 1 us held-logic run the
   filtered bias stays within 0.08 mV of NBIAS (bias, DAC and output buffer note, design
-  failures). The bias run and the line's correction stay, because the running loop still
-  differs from the held-logic runs by 7 to 15 ps of replaced-cycle error.
+  failures). The running loop still differed from the held-logic runs by 7 to 15 ps of
+  replaced-cycle error, from the DTCs' kicks on NBIAS (above).
 
 A settle window straddled a drift.
   In the first settled run at tt the settle test passed over cycles 9 to 24 with a duty of 0.375

@@ -87,7 +87,10 @@ comes 80 ps early, and the change of the three errors over the change of the
 move gives the slopes :math:`s_k`. The model's code leaves the transistor ring
 about 0.9 % fast at tt, so :math:`x_0` is about 80 ps and the early edge brings
 the move near zero, where the locked loop works. The first two injected cycles
-are left out: the counter realigns there and swallows an edge.
+are left out: the counter realigns there and swallows an edge. The model bench
+takes these edges at CLKOUT. The loop bench's local fit takes them at OUT,
+because it also hands the model the output buffer's term (Output buffer), and
+at CLKOUT the first period after the replaced edge would carry part of it.
 
 Detector
 --------
@@ -100,17 +103,31 @@ edge the model forms
 
 .. math::
 
-   x_d = \tau_f + d_{ref} + t_{mux,inj} + \delta(\mathrm{OTW}) + n_k
+   x_d = \tau_f + d_{ref} + t_{mux,inj} + \delta(\mathrm{OTW}) + \delta_{loop} - I\,t_w + n_k
 
 and Q = 1 (ring early) when :math:`x_d > 0`. Here :math:`\delta(\mathrm{OTW})`
 is the detector-DTC-multiplexer offset at the present OTW, a table of every
 code from −127 to 127 signed so that a positive value means the ring's own
 edge reaches OUT after the injected edge at the detector's balance point. :math:`n_k` is a random timing
 error drawn once per reference cycle (seeded, written by the run script as a
-PWL source). A loop that balances at :math:`x_d = 0` locks with the replaced
-cycle short by :math:`\delta(\mathrm{OTW})`, which calibration drives to zero.
-Because the whole curve is used, a DTC whose codes are not monotonic misleads
-step one in the model as it would on the chip.
+PWL source). Because the whole curve is used, a DTC whose codes are not
+monotonic misleads step one in the model as it would on the chip.
+
+Two terms carry what the detector bench can't see, both measured in the loop
+bench's local fit (loop note, Sequence). :math:`\delta_{loop}` moves the curve
+at every OTW to the offset of the detector in the loop. :math:`t_w` is the
+ring's window delay. While the select window is open the ring's own OSC edge,
+the one the detector compares, comes :math:`t_w` late, 2.9 ps at slow.
+:math:`I` is the injected state of the ring model, 1 in a cycle whose window
+opened and 0 in a gated cycle, so a post-gate sample compares the free ring as
+on transistors. A loop that balances at :math:`x_d = 0` locks with the
+replaced edge
+
+.. math::
+
+   x = t_w - \delta(\mathrm{OTW}) - \delta_{loop}
+
+after the ring's own edge, which calibration drives toward zero.
 
 The comparison is a continuous track-and-hold. It tracks :math:`x_d` in an
 aperture of 100 ps around the REF edge and holds it until the next one, both
@@ -118,6 +135,44 @@ as a sign on node ``q`` (read by the logic through an ``adc_bridge`` 5 ns later)
 and as a time on node ``error``. Because :math:`\tau_f` moves at the slip rate
 through the aperture, it is taken back to the REF edge itself. The sign has a
 linear region of 0.05 ps, well below the timing noise.
+
+Output buffer
+-------------
+
+The ring model's OUT is the multiplexer's output, while every figure of the
+loop is taken at CLKOUT. The output buffer delays the replaced edge more than
+the others, by :math:`b` of replaced-cycle error (2.3 ps at slow). For every
+cycle whose select window opened, ``run.py`` moves the replaced OUT edge of its
+measurement by :math:`(N - 1)\,b/N`, which lengthens the replaced cycle by
+:math:`b`, since the period after it shortens by as much. The term touches the
+measured edges only (settling run, cold start and ``step.csv``), not the ring
+or the detector.
+
+Detector balance
+----------------
+
+With DBT at 0 the loop settles where the detector calls the ring early half
+the time, at :math:`x_d = 0` on average. The replaced-cycle error there follows
+from the equations above,
+
+.. math::
+
+   E = x - \frac{1}{N - 1} \sum_{k=1}^{3} \bigl(e_k + s_k (x - x_0)\bigr) + b
+
+since the first three periods after the replaced edge carry the memory, which
+the mean of the other N − 1 periods takes in, with :math:`x` held to a quarter
+ring period as in the ring. ``balance_error_ps`` in ``run.py`` gives it, and the
+loop bench takes the model's balance from it before and after the local fit
+sets :math:`t_w`, :math:`b` and :math:`\delta_{loop}`.
+
+We checked the equation against fallback runs of the model, OTW held at 0 and
+DBT at 0, 2000 cycles at the budget's 1.81 ps of detector noise, on the
+parameters of the loop bench's run at slow (loop note, design failures). The
+settled offset over the last 100 cycles read +0.27 ps against +0.37 ps from the
+equation without the loop's terms, and +6.67 ps against +6.73 ps with them. A 400-cycle run
+of the recorded tt parameters with :math:`t_w` = 4 ps, :math:`b` = 2 ps and
+:math:`\delta_{loop}` = −3 ps settled at +4.77 ps against +4.56 ps, and the
+test of ``tests/test_model.py`` holds that run within 0.5 ps of the equation.
 
 Logic interface
 ---------------
@@ -195,7 +250,8 @@ Parameters
 ----------
 
 ``model/fit.py`` writes the parameter file of a corner from the block benches
-of that corner, and the model bench adds the period memory.
+of that corner, and the model bench adds the period memory. In the loop bench
+the local fit writes the memory, the two detector terms and the output buffer's term.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +280,15 @@ of that corner, and the model bench adds the period memory.
    * - :math:`s_1, s_2, s_3`
      - injected_period_slope
      - the same run, ``--injected-period-slope``
+   * - :math:`t_w`
+     - window_delay_ps
+     - local fit of the loop bench, the ring's window delay at the detector's balance; 0 if absent
+   * - :math:`b`
+     - outbuf_extra_ps
+     - the same fit, CLKOUT's replaced-cycle error less OUT's at the balance; 0 if absent
+   * - :math:`\delta_{loop}`
+     - loop_offset_ps
+     - the same fit, in the model's sign, chosen so that the balance error (Detector balance) equals the transistors'; 0 if absent
    * - :math:`\beta`
      - ``--strength``
      - run setting, 1

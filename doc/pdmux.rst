@@ -21,7 +21,7 @@ are ``analog/pd.spice``, ``analog/dtc.spice`` and ``analog/refbuf.spice``.
 
     dtc:  IN --> NAND --> NAND --> starved inverter --> X --> restoring inverter --> OUT
                  (replica of the        (switch, mirror       7 switched MOS
-                  multiplexer path)      from NBIAS)          loads on X
+                  multiplexer path)      local bias)          loads on X
 
     pd:   CLK  --> inv --> inv -------------------> clki (tail, precharge)
           DATA --> inv --> inv --> inv --> inv ---> StrongARM input
@@ -98,8 +98,8 @@ at ring rate, about 700 ps at 700 MHz.
   on its input slope. The input load is 5.3 fF (charge over a full swing at
   tt, divided by VDD), against 7.3 fF before.
 
-- Mirror 39/1 from NBIAS (5 uA per um), 195 uA. The least load step is one
-  minimum MOS capacitor, about 0.3 fF, and X swings about 0.8 V to the
+- Mirror 39/1 on the local bias (5 uA per um), 195 uA. The least load step
+  is one minimum MOS capacitor, about 0.3 fF, and X swings about 0.8 V to the
   restoring inverter's trip, so 1 ps per LSB needs about 200 uA. The mean
   power is still only the CV^2f of X.
 - The switch (4/0.15) sits between X and the mirror, with the mirror's source
@@ -118,12 +118,21 @@ at ring rate, about 700 ps at 700 MHz.
   source and drain of its group, so the channel is inverted over the whole
   swing of X. A clear bit holds them at VDD. Higher code gives more delay.
 - Each group has its own inverter, with both devices growing with the group.
-- NBIAS reaches the mirror through a 20 um ``res_high_po_0p35`` (about
-  18 kOhm) and a 0.9 pF MOS capacitor. The mirror's gate gets a charge kick
-  on every edge, and the filter keeps it off NBIAS, which the other DTC and the
-  DAC share. The kick returns within the same edge, but the mean charge of the
-  mirror's channel depends on the rate, so the osc-side current settles slowly
-  once the ring starts (open points).
+- Each DTC makes its own copy of NBIAS for the mirror's gate. An NMOS feed
+  4/4 with its gate on NBIAS draws about 7 uA from a PMOS diode 8/4. A PMOS
+  8/4 copies that current into an NMOS diode 4/4 on node nbf, which carries
+  the mirror's gate and a 0.9 pF MOS capacitor. NBIAS, which the other DTC
+  and the DAC share, sees only the feed's gate.
+- The feed and the local diode have the same size, so nbf follows NBIAS. In
+  a one-off operating-point deck (one DTC on ``bias``, IN low) nbf sits 1.6
+  to 2.3 mV below NBIAS over the three corners, because the feed's drain is
+  at 0.45 V and the diode's at 0.78 V, and the feed draws 6.8 to 7.2 uA. All four devices are 4 um long so that the
+  copies in the two DTCs match, and the PMOS pair copies one to one.
+- The mirror's gate gets a charge kick on every edge. The kick returns
+  through the 0.9 pF within the same edge, and the part that the mirror's
+  channel rectifies now settles on the local diode instead of NBIAS (design
+  failures). The feed, the PMOS pair and the diode of each DTC add their
+  mismatch to the difference between the two DTCs.
 
 The bench's code steps give the DTC's transfer at ring rate on the osc side
 and at 100 MHz on the reference side (``dtc_curve.csv``, results below).
@@ -310,8 +319,109 @@ uniform 10 ps step, because ngspice shortens the step after each breakpoint.
 Results
 -------
 
-The ring core now has the bottom-plate band bank of 6032ff0 and the first arm
-latch. On it we ran the bench on the schematic with estimated wire loads, with
+The DTCs now have their local bias, on the ring core with the bottom-plate
+band bank of 6032ff0 and the first arm latch. We ran the bench on the
+schematic with estimated wire loads on the tree at 95addbe with the local
+bias, with ``signoff sim signoff/jarim.toml pdmux --corner C -j 3`` at each
+corner, each with its 10 mismatch samples on the short plan (runs tt,
+slow_samples and fast_samples). Slow and fast ran once more with
+``--samples 0 -j 1`` (runs slow and fast) and gave the same figures apart from
+the CPU time. At most three runs went at once, on a shared machine. Every
+compared cycle armed before its reference edge.
+
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+Run                       Offset (ps)  Trim ref (ps)  Trim osc (ps)  LSB (ps)  t_mux INJ (ps)  t_mux OSC (ps)  OSC rise (ps)  Band, code  Ring (MHz)
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+tt                        +7.40        156.35         167.10         1.27      132.9           142.2           382            5, 526      699.6
+slow (ss, 1.71 V, 125 C)  +0.06        130.96         138.45         1.06      168.1           187.4           380            4, 624      695.1
+fast (ff, 1.89 V, -40 C)  +13.35       163.98         178.74         1.35      106.6           102.5           399            7, 402      699.7
+========================  ===========  =============  =============  ========  ==============  ==============  =============  ==========  ==========
+
+========================  ============  ===============  =================  ==============  =================  ==============  ==============  ==============  =======
+Run                       pd_skew (ps)  pd_resolve (ps)  code_balance (ps)  REFB rise (ps)  SEL after S1 (ps)  ARM ahead (ps)  t_dtc REF (ps)  t_dtc OSC (ps)  CPU (s)
+========================  ============  ===============  =================  ==============  =================  ==============  ==============  ==============  =======
+tt                        +4.83         198              0.55               140             85.0               177.2           327.2           348.7           90
+slow (ss, 1.71 V, 125 C)  +7.38         242              0.00               172             101.6              104.5           351.5           378.2           86
+fast (ff, 1.89 V, -40 C)  +2.75         138              0.00               120             80.5               213.0           303.2           315.2           95
+========================  ============  ===============  =================  ==============  =================  ==============  ==============  ==============  =======
+
+The CPU column is that of runs slow and fast, which ran side by side. In runs
+slow_samples and fast_samples the same corners took 100 and 106 CPU s. At tt
+one code cycle (code 64) decided 0.55 ps outside the final code-0 bounds.
+
+Over the 10 mismatch samples of each corner:
+
+======  ==================  ==================  ============  ============  =================  ==============  ===========  =======
+Corner  Offset (ps)         Weaker trim (ps)    LSB (ps)      pd_skew (ps)  SEL after S1 (ps)  ARM ahead (ps)  Bounds (ps)  CPU (s)
+======  ==================  ==================  ============  ============  =================  ==============  ===========  =======
+tt      +0.01 to +11.78     146.90 to 185.65    1.18 to 1.49  3.6 to 8.8    66.3 to 99.0       160.3 to 182.5  1.4 to 5.1   47 to 52
+slow    -3.54 to +8.40      123.23 to 153.55    0.99 to 1.22  1.5 to 8.1    81.4 to 116.0      87.2 to 116.0   1.8 to 5.2   46 to 54
+fast    -2.29 to +21.60     153.19 to 198.22    1.23 to 1.61  4.0 to 15.2   61.3 to 94.8       200.6 to 220.3  4.5 to 7.1   49 to 56
+======  ==================  ==================  ============  ============  =================  ==============  ===========  =======
+
+The bounds column gives the width of the balance bounds that the sample's
+code-0 decisions left. At the corners the five decisions left 0.8, 2.5 and
+3.7 ps at tt, slow and fast.
+
+The bench's four rows (stretch rows) hold at every corner and sample.
+
+=========================  ================  ==========  ===============
+Row                        Limit             Worst       Where
+=========================  ================  ==========  ===============
+trim_range                 at least 58.5 ps  130.96 ps   slow
+trim_range_mismatch        at least 58.5 ps  123.23 ps   slow, sample 10
+offset_untrimmed           at most 45 ps     13.35 ps    fast
+offset_untrimmed_mismatch  at most 45 ps     21.60 ps    fast, sample 6
+=========================  ================  ==========  ===============
+
+The weakest trim over corners and samples (123.23 ps, slow, sample 10) is
+5.7 times the largest untrimmed offset (21.60 ps, fast, sample 6), against
+the specification's 1.3. On the DTC with the NBIAS filter (below) the same
+figures were 116.38 and 22.33 ps, a factor of 5.2.
+
+Against that DTC the trims rose by 3.3 to 4.5 %, with nbf about 2 mV below
+NBIAS. Both DTC delays grew by 2.2 to 5.0 ps, the untrimmed offset moved by
++2.27, +0.19 and +0.44 ps at tt, slow and fast, and the multiplexer paths
+moved by 0.12 ps or less. Over the samples the standard deviation of the
+weaker trim grew from 9.5, 7.3 and 10.8 ps to 11.5, 8.8 and 13.4 ps at tt,
+slow and fast, as each DTC's local copy adds its mismatch to that DTC's
+current. That of the signed offset went from 4.7, 6.8 and 4.3 ps to 4.5, 4.3
+and 7.7 ps, which ten samples do not tell apart from the earlier spread.
+
+The offset against OTW (dtc_curve.csv of runs tt, slow and fast) moves by one
+step a code on either side, and every single bit sits in its binary place,
+at 1.79 to 2.07 times the bit below. At tt the single bits add up to
+154.7 ps against 156.3 ps at code 127 on the reference side and to 164.8
+against 167.1 ps on the osc side.
+
+====  =======  =========  =========
+OTW   tt (ps)  slow (ps)  fast (ps)
+====  =======  =========  =========
+-127  +174.50  +138.51    +192.08
+-64   +90.48   +66.97     +102.27
+-32   +48.78   +32.40     +58.00
+-16   +27.85   +15.76     +35.42
+-8    +17.68   +7.71      +24.46
+-4    +12.71   +4.04      +18.96
+-2    +10.25   +2.17      +16.39
+-1    +8.86    +1.20      +15.04
+0     +7.40    +0.06      +13.35
++1    +6.11    -0.93      +11.99
++2    +4.88    -1.91      +10.68
++4    +2.54    -3.78      +8.13
++8    -2.06    -7.27      +3.04
++16   -11.86   -14.98     -7.34
++32   -31.53   -30.76     -28.10
++64   -70.99   -63.82     -69.39
++127  -148.95  -130.90    -150.63
+====  =======  =========  =========
+
+DTC with the NBIAS filter
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the local bias, each DTC took NBIAS to its mirror through an 18 kOhm
+resistor onto the 0.9 pF MOS capacitor. On that DTC and the same ring core
+we ran the bench on the schematic with estimated wire loads, with
 ``signoff sim signoff/jarim.toml pdmux --corner C`` on copies of the tree at
 6032ff0, each with its 10 mismatch samples on the short plan, on a shared
 machine. Every compared cycle armed before its reference edge.
@@ -521,41 +631,56 @@ to 9 % above the reference side over corners and samples, which the open
 points trace to the creep of the osc-side current.
 
 The crossings of the specification's ranges ran through ``make crossings``
-(``doc/corners.rst``) with this bench's measurement on the present DTC and
-the ring core of 6032ff0: the trim stays between 81.4 and 227.6 ps and the
-untrimmed offset between 0.4 and 27.8 ps in the four crossed cases, so trim
-over offset stays above 2.9.
+(``doc/corners.rst``) with this bench's measurement on the DTC with the NBIAS
+filter and the ring core of 6032ff0: the trim stays between 81.4 and 227.6 ps
+and the untrimmed offset between 0.4 and 27.8 ps in the four crossed cases, so
+trim over offset stays above 2.9. They have not been run on the local bias.
 
 Open points
 -----------
 
-- **Osc-side current creeps at ring rate.** In the one-off deck of the DTC
-  section (tt), the osc-side trim rose from 142.7 ps on the first edge to
-  158.0 ps after 140 ns at 700 MHz, and its code-0 delay by 3.8 ps, while the
-  cycle means of NBIAS and the mirror's gate still moved by about 0.1 mV every
-  10 ns. Between discharges the mirror sits in triode with its drain at VSS.
-  At ring rate it spends more of each cycle in saturation, the charge of its
-  channel lifts its gate by about 9 mV when the ring starts, and that charge
-  leaves through the 18 kOhm and 0.9 pF filter into NBIAS, which also carries
-  the DAC's 66 kOhm and 5 pF. The bench removes the drift from the code steps
-  by interpolation, but its cycles end 170 ns after the start, so the settled
-  osc-side trim can be a few percent above the bench's figure. The osc-side
-  trim already comes out above the reference side (results).
-- **Balance found to about 2 ps.** Five code-0 decisions leave bounds 0.3 to
-  3.4 ps wide (runs tt, slow and fast), and two runs of the same circuit at slow, which differed only in where
-  the edges landed, gave bounds 3 ps apart and offsets of 1.05 and 4.39 ps. At
-  tt, sample 1, the full and short plans left bounds of -41.97 to -39.03 ps
-  and -44.36 to -42.64 ps, which do not overlap. The latch decides within a
-  few ps of its clock edge, where the 10 ps step leaves its effective balance
-  uncertain at that level.
-- **CPU time.** Runs tt, slow and fast took 100 to 104 CPU s and the two
-  samples of run tt_samples 54 and 62 CPU s, on a machine with fewer other
-  processes than the earlier runs, which took 332 to 441 CPU s with ten to
-  twelve other processes on the eight cores. The aim is 3 minutes. The
-  earlier deck had 4505 equations, of which the DAC brought 2460. The first
-  38 ns, with the band and code steps, cost about 110 CPU s then (run
-  pl_base), so the short plan of a mismatch sample takes a little over half
-  the time of the full plan.
+- **Osc-side delay creeps at ring rate.** Between discharges the mirror sits
+  in triode with its drain at VSS. At ring rate it spends more of each cycle
+  in saturation, and the charge of its channel lifts its gate when the ring
+  starts. With the local bias that charge stays on the DTC's own node nbf and
+  no longer reaches NBIAS. A scratch copy of this bench at tt that also wrote
+  NBIAS, the DAC's filtered bias and both nbf nodes gave the same figures as
+  run tt. NBIAS and the filtered bias held their operating point within 1 uV
+  over the whole run, where the same copy on the DTC with the NBIAS filter
+  lifted NBIAS by up to 1.8 mV in a reference cycle's mean and the filtered
+  bias by 0.27 mV, still rising at the end. The osc-side nbf rose by 6.2 mV
+  in the mean of the first reference cycle after the ring started and came
+  back within 0.5 mV of its operating point after about 50 ns.
+- The osc-side code-0 delay still rises over the compared cycles, by 5.1, 3.4
+  and 5.3 ps from the first cycle to the inject cycle at tt, slow and fast,
+  against 0.9, 0.6 and 1.1 ps on the reference side (runs tt, slow and fast).
+  With the NBIAS filter it rose by 6.1, 4.0 and 7.4 ps and the reference side
+  by 1.8, 1.2 and 2.4 ps, so the difference between the two sides, which
+  enters the offset, creeps about as before. In the scratch copy at tt the
+  osc-side nbf held within 0.3 mV just before each compared code-0 edge from
+  71 ns on, and X was back at VDD, while the osc-side delay still rose by
+  2.6 ps. That part of the creep does not come from the bias, and these runs
+  do not show where it comes from. The bench removes the drift from the code
+  steps by interpolation, but its cycles end about 165 ns after the start, so
+  it does not give the settled osc-side trim. The osc-side trim comes out 6
+  to 9 % above the reference side at the corners and 2.5 to 12 % over the
+  samples (results).
+- **Balance found to about 2 ps.** Five code-0 decisions leave bounds 0.8 to
+  3.7 ps wide at the corners, and the four of a mismatch sample 1.4 to
+  7.1 ps (results). Two runs of the same circuit at slow, which differed only
+  in where the edges landed, gave bounds 3 ps apart and offsets of 1.05 and
+  4.39 ps. At tt, sample 1, the full and short plans left bounds of -41.97 to
+  -39.03 ps and -44.36 to -42.64 ps, which do not overlap. The latch decides
+  within a few ps of its clock edge, where the 10 ps step leaves its
+  effective balance uncertain at that level.
+- **CPU time.** With the local bias the corners took 86 to 106 CPU s and the
+  mismatch samples 46 to 56 CPU s, with up to three runs at once on a shared
+  machine. Earlier runs took 332 to 441 CPU s with ten to twelve other
+  processes on the eight cores. The aim is 3 minutes. The earlier deck had
+  4505 equations, of which the DAC brought 2460. The first 38 ns, with the
+  band and code steps, cost about 110 CPU s then (run pl_base), so the short
+  plan of a mismatch sample takes a little over half the time of the full
+  plan.
 - **OSC does not reach the rails at slow.** At ss, 1.71 V and 125 C, OSC
   swings from 0.22 to 1.63 V at 700 MHz (band 9, free ring at code 512, run
   bands) and S1 from 0.12 to 1.70 V (run slow). At tt OSC swings from 0.07 to
@@ -603,6 +728,16 @@ Design failures
   drain no longer at VSS when the switch closed, X lost the charge sharing
   that starts its fall, the code-0 delay grew from 273 to 540 ps at tt, and at
   code 127 OUT had not risen when IN fell at 700 MHz. We kept the plain switch.
+- **The DTCs' edge kicks drifted the DAC's filtered bias.** Each DTC took its
+  mirror's gate from NBIAS through 18 kOhm onto the 0.9 pF. The starve
+  mirror's channel rectified the kicks of its edges, and their mean charge
+  left through the 18 kOhm into NBIAS. The DAC's 66 kOhm and 5 pF filter
+  followed it with its 0.33 us time constant. NBIAS rose by about 1.5 mV, and
+  in a held-logic scratch run at tt the ring's replaced-cycle error moved by
+  36 ps over 36 reference cycles. Each DTC now has its own local bias (DTC
+  section). The same scratch run then held the filtered bias within about
+  0.02 mV and the error within about 1 ps over 40 cycles, a 50 ps reference
+  step included.
 
 - **DTC output lifted above VDD.** The first DTC had the mirror between X and
   the switch. When IN rose, the mirror's source fell from 0.63 V, its channel

@@ -77,7 +77,8 @@ once SEL is high and INJ is low, and clears with SEL. It does two things.
   reference edge. A NAND enabled from SEL would pass REF's level at once and re-time the ring
   to the window, and a loop started in that phase would stay there, because the next window
   opens N periods later at the same place in the reference cycle. Holding OUT loses output
-  edges when the ring runs a few percent slow (design review, case 30, open; see Design
+  edges when the ring runs a few percent slow, two in the ring bench's run with the reference
+  5 % early at every corner (design review, case 30, open; see Measured figures, and Design
   failures for the window that was tried against it).
 - When SEL falls, ARM falls two gates later, one gate after the OSC side has taken OUT over.
   With SEL on the INJ NAND, both NAND outputs were high for a moment and OUT dipped after
@@ -234,6 +235,54 @@ bench (band 31 at code 0) at ff, 1.71 V, 125 °C of the same tree.
      - 509.7
      -
      -
+   * - Missing OUT edges over the window runs, ``missing_edges``
+     - 2
+     - 3
+     - 2
+     - 3
+     -
+   * - Longest OUT period in the window runs (ring periods)
+     - 7.297
+     - 7.296
+     - 7.305
+     - 7.628
+     -
+   * - Open margin from ARM, aligned run, ``arm_margin_ps`` (ps)
+     - 222.1
+     - 110.9
+     - 308.1
+     - 91.6
+     -
+   * - ARM after SEL, aligned run (ps)
+     - 148 to 150
+     - 201 to 202
+     - 113 to 114
+     - 209
+     -
+   * - Least REF after ARM, reference 2 % early (ps)
+     - 36.9
+     - −162.3
+     - 113.6
+     - −5035.6
+     -
+   * - Band and code of the window runs
+     - 3, 0
+     - 2, 0
+     - 5, 0
+     - 1, 1023
+     -
+   * - Frequency of the window runs in the sweep (MHz)
+     - 737.8
+     - 747.7
+     - 718.9
+     - 713.9
+     -
+   * - CPU time of the window runs (s)
+     - 55
+     - 51
+     - 67
+     - 49
+     -
    * - Ring core supply near 700 MHz, with the ICTRL current (mW)
      - 1.653
      - 1.503
@@ -246,6 +295,30 @@ bench (band 31 at code 0) at ff, 1.71 V, 125 °C of the same tree.
      - 354
      - 10
      - 10
+
+The rows from the missing edges to the window runs' CPU come from ``signoff sim
+signoff/jarim.toml ring`` with ``--corner tt``, ``slow`` and ``fast`` and with ``--corner slow
+--at temp=-40``, on a copy of the tree at 95addbe with the window runs in the bench (schematic,
+run folders ``/work/scratch/ringwin/tt``, ``slow``, ``fast`` and ``slow_cold``). Their ss,
+1.71 V, −40 °C column is the ring bench's own. Every other figure of those runs at tt, slow and
+fast is the one in the table. At ss, 1.71 V, −40 °C the whole bench gave 86.8 to 829.91 MHz,
+36.79 % least overlap and 26.89 % least fine span, and took 282.7 CPU s.
+
+The first latch loses edges at every corner, so ``missing_edges`` misses its limit of 0.
+
+- With the reference 5 % early, each reference edge after an injected one comes 0.35 ring
+  periods before the ring's own edge, before SEL rises. ARM then sets only after the reference
+  falls, and OUT waits for the next reference edge, an OUT period of 7.3 ring periods in every
+  other reference cycle. That run loses two edges in its three cycles at every corner.
+- With the reference 2 % early the edge comes 187 to 196 ps before the own edge. At slow and at
+  ss, 1.71 V, −40 °C, where ARM rises 201 and 209 ps after SEL, that is before ARM in one window,
+  and the run loses one edge (held to the end of the run at slow, 7.63 ring periods at ss,
+  1.71 V, −40 °C). At tt the reference still came 36.9 ps after ARM.
+- Late references lose nothing. OUT waits up to 1.36 ring periods for the edge 5 % late.
+
+The open margin from ARM in the aligned run meets its 50 ps at every corner, least at ss,
+1.71 V, −40 °C with 91.6 ps. ARM rises 113 to 209 ps after SEL, so the margin from SEL overstates
+it by that much.
 
 The band steps shrink to 3 to 4 % toward band 31. The tuning curves at tt are in
 ``doc/ring_tuning_tt.png`` (``python3 benches/ring.py --plot DIR`` on the ``tuning.csv`` of
@@ -279,7 +352,7 @@ Ring bench
 ``benches/ring.py`` runs the ring core with every real neighbour: the bias and the DAC on
 ICTRL, the counter on OUT and OSC, the output buffer into 150 fF, and the osc-side DTC on OSC
 with a copy of the detector's DATA input inverter on its output. The band bits, the reset and
-(in the window run) the reference come through kit ``buf_2`` cells, as they do from the logic.
+(in the window runs) the reference come through kit ``buf_2`` cells, as they do from the logic.
 Bits that stay put for a whole session (DAC code, DTC code, N, GATE) share one ``buf_2`` for
 each level. The bench fails when a block is missing from the netlist or when ``SIGNOFF_VDD``,
 ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` or ``SIGNOFF_DIR`` is unset.
@@ -304,9 +377,39 @@ s in the clean-clone run at eb8e25d (schematic). The sweep prints ``fmin_mhz``, 
 and the lowest mean ICTRL of all runs (``ictrl_min_v``). The multiplexer paths come from a small
 deck of their own. The window margins come from one injected run at N = 7 at the band and code
 nearest 735 MHz, with the reference at that frequency divided by 7. A window counts only when it
-passes one OUT rise and the reference is high at that edge. The bench prints its CPU time, all
-sessions included, as ``cpu_s``. ``ring.log`` holds every run's frequency, power and ICTRL and
-every ngspice log.
+passes one OUT rise and the reference is high at that edge. In that run the reference is high
+when the first window opens, so that window holds OUT to the next reference edge, and the margins
+come from the last window. The bench prints its CPU time, all sessions included, as ``cpu_s``.
+``ring.log`` holds every run's frequency, power and ICTRL and every ngspice log.
+
+Five window runs follow on the select-window run's deck, step and reset, in two sessions side by
+side. The reference is aligned to the ring, or 2 and 5 % early and late, that is with a period 2
+and 5 % shorter and longer than the aligned one. It comes through its ``buf_2``, and the counter,
+bias, DAC, osc-side DTC and output buffer sit on the ring as in the sweep.
+
+- The select-window run gives the start. The ring's own edge in its first window is the first
+  OSC rise after SEL rises, which the ring makes whatever the reference does, because the OSC
+  side is off while SEL is high. The aligned period runs from the reference edge of its
+  second-last window to the own edge of its last, and the INJ buffer's delay is INJ's first rise
+  less its source's.
+- Each run puts its first reference edge on that own edge and runs 3 reference cycles. It ends
+  1.7 ring periods after its last reference edge, so that OUT held at that edge still counts.
+  The bench stops when the aligned run's first reference edge lies more than 2 % of a ring
+  period from the own edge. In the runs under Measured figures it lay −11.9 to +2.7 ps from it.
+- ``missing_edges`` counts the OUT periods longer than 1.5 ring periods (the aligned period over
+  7), from the last OUT rise before the first reference edge on, summed over the five runs.
+  ``longest_out_period`` is the longest of them in ring periods.
+- ``arm_margin_ps`` is the open margin timed from ARM, which enables the INJ side. Every select
+  window of the aligned run that closes inside the run counts, four in all. Its reference edge
+  is the first INJ rise after SEL rises, or the one in whose high phase SEL rises. ARM's rise is
+  its last before that edge if ARM is still high there, else its first after it. The figure is
+  the least of the reference edge less ARM's rise, which is negative when the reference comes
+  first.
+
+``ring.log`` gives each window run's reference edges, windows, least margin from ARM, longest OUT
+period and missing edges, and for the aligned run ARM after SEL and REF after ARM in each window.
+The window runs take 50 to 67 CPU s. At tt the bench took 250.6 CPU s with them and 188.6 s
+without them, on the same tree and machine.
 
 We kept one transient a band rather than one transient that steps through the bands. The
 time step must follow the band's period (at least 50 steps a cycle), and a single transient
@@ -593,8 +696,16 @@ place of the counter and the output buffer and an ideal source for the DAC curre
   A window of this kind needs the loop to acquire without injection first (a frequency
   detector on the TC count in acquisition, or a counter release aligned to the reference) and
   the model and benches to follow it, which the logic, model and loop work has to carry. Until
-  then the ring core keeps the first latch, and ``missing_edges`` and ``window_arm_margin``
-  stay in ``signoff/pending``.
+  then the ring core keeps the first latch.
+
+  When the first latch was kept, the window runs were taken out of the ring bench, and the rows
+  on lost edges and on the margin from ARM with them, although a row that fails stays in as a
+  listed miss. The window runs are back, on the first latch and the present bank, with the rows
+  ``missing_edges`` and ``window_arm`` (see Ring bench and Measured figures). The first latch
+  loses 2, 3, 2 and 3 edges at tt, slow, fast and ss, 1.71 V, −40 °C, two of them with the
+  reference 5 % early in every case and one with it 2 % early at slow and at ss, 1.71 V, −40 °C.
+  Its open margin from ARM is 222.1, 110.9, 308.1 and 91.6 ps. ``missing_edges`` stays a listed
+  miss in ``signoff/pending`` until the window is mended.
 - At the slow corner the bank before the present one gave the ring a period memory that
   injection could not hold. Each unit sat behind its own switch between the stage output and
   the capacitor, whose other plate was VSS. An on switch charges its unit toward a threshold

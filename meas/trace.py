@@ -11,6 +11,7 @@ FIELDS = ("cycle", "rst_n", "pd_q", "tc_count", "band", "dac", "dtc_ref", "dtc_o
           "cnt_rstb", "lock", "cal_done", "cal_fail", "fallback", "otw", "dbt", "code")
 CODE_LSB = 64  # code units a DAC LSB
 INTEGRAL_LAG = 2  # trace cycles from a detector sample to the code step it causes
+STEP_ONE_THRESHOLD = 3  # sum of post-gate signs at which step one moves OTW (rtl/offset_cal.sv)
 SETTLE_WINDOW = 16
 DUTY_TOLERANCE = 3 / 16
 TREND_LIMIT_LSB = 0.25
@@ -200,8 +201,13 @@ class OtwMove:
         return self.after > self.before
 
     @property
+    def votes(self):
+        """Sum of the post-gate signs since the last move, +1 for a sample of 1."""
+        return sum(1 if sample else -1 for sample in self.samples)
+
+    @property
     def votes_up(self):
-        return sum(1 if sample else -1 for sample in self.samples[-4:]) > 0
+        return self.votes > 0
 
 
 def first_otw_move(trace):
@@ -217,19 +223,20 @@ def first_otw_move(trace):
     return OtwMove(cycle, int(otw[cycle]), int(otw[cycle + 1]), samples)
 
 
-def step_one_verdict(above, below):
+def step_one_verdict(above, below, threshold=STEP_ONE_THRESHOLD):
     """Whether step one moved OTW down from a start above its balance and up from one below.
 
-    Each move must also follow the majority of its last four post-gate samples. Returns the
-    verdict and its reason.
+    Each move must also come when the sum of its post-gate signs reaches the threshold, and go
+    the way that sum says. Returns the verdict and its reason.
     """
     faults = []
     for name, move, up in (("above", above, False), ("below", below, True)):
         if move is None:
             faults.append(f"started {name}: OTW never moved")
             continue
-        if len(move.samples) < 4:
-            faults.append(f"started {name}: OTW moved after {len(move.samples)} post-gate samples, not 4")
+        if abs(move.votes) != threshold:
+            faults.append(f"started {name}: OTW moved at a post-gate sum of {move.votes} "
+                          f"({move.samples}), not +-{threshold}")
         if move.up != up:
             faults.append(f"started {name}: OTW moved {'up' if move.up else 'down'} "
                           f"({move.before} to {move.after})")

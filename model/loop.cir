@@ -33,8 +33,9 @@ Bdtc dtc 0 V = (1 - 2*v(vsign)) * (v(vm0) + 2*v(vm1) + 4*v(vm2) + 8*v(vm3)
 Bmodulus modulus 0 V = v(vn0) + 2*v(vn1) + 4*v(vn2)
 
 * DTC CURVE
-* dtc_skew comes from params.spice as a pwl table of OTW, in ps.
-Bskew skew 0 V = dtc_skew(v(dtc))
+* dtc_skew comes from params.spice as a pwl table of OTW, in ps, and loop_offset moves it at every
+* OTW to the detector's offset in the loop.
+Bskew skew 0 V = dtc_skew(v(dtc)) + {loop_offset}
 
 * TUNING
 * band_low and band_high come from params.spice as pwl tables of the band code.
@@ -45,8 +46,8 @@ Nring freq modulus gatev rstbv shift tau free injected moved out osc sel tc ring
 .model ring jarim_ring_model fref={fref} vdd={vdd} t_mux_inj={t_mux_inj} t_mux_osc={t_mux_osc}
 + strength={strength} memory1={memory1} memory2={memory2} memory3={memory3}
 + slope1={slope1} slope2={slope2} slope3={slope3} moved_ref={moved_ref}
-Npd freq modulus free shift skew jitter q error detector
-.model detector jarim_pd_model fref={fref} t_mux_inj={t_mux_inj}
+Npd freq modulus free injected shift skew jitter q error detector
+.model detector jarim_pd_model fref={fref} t_mux_inj={t_mux_inj} t_window={t_window}
 
 .ic v(tau)={tau_start} v(free)={tau_start} v(injected)=0 v(moved)=0 v(q)=0 v(error)=0
 .options method=gear reltol=1e-4

@@ -138,13 +138,14 @@ endmodule
 // in ps. V(jitter) adds a random timing error in ps. The comparison is
 // sampled in an aperture around each rising REF edge and held. V(error) holds
 // the sampled time error in ps, V(q) the sign (1 = early).
-module jarim_pd_model(freq, modulus, free, shift, skew, jitter, q, error);
-  input freq, modulus, free, shift, skew, jitter;
+module jarim_pd_model(freq, modulus, free, injected, shift, skew, jitter, q, error);
+  input freq, modulus, free, injected, shift, skew, jitter;
   inout q, error;
-  electrical freq, modulus, free, shift, skew, jitter, q, error;
+  electrical freq, modulus, free, injected, shift, skew, jitter, q, error;
 
   parameter real fref = 100e6 from (0:inf);
   parameter real t_mux_inj = 80e-12 from [0:inf);
+  parameter real t_window = 0 from (-inf:inf);
   parameter real resolution = 0.05e-12 from (0:inf);
   parameter real aperture = 100e-12 from (0:inf);
   parameter real t_edge = 10e-12 from (0:inf);
@@ -159,9 +160,11 @@ module jarim_pd_model(freq, modulus, free, shift, skew, jitter, q, error);
 
     // Early means the own edge comes before the injected edge plus offset.
     // V(free) moves at the slip rate through the aperture, so it is taken
-    // back to the REF edge itself.
+    // back to the REF edge itself. While the select window is open the ring's
+    // own edge reaches the detector t_window late. V(injected) says whether
+    // this cycle's window opened, so a gated cycle compares the free ring.
     lead = V(free) - slip * sin(`M_TWO_PI * reference) / (`M_TWO_PI * fref) + V(shift)
-           + t_mux_inj / `PS + V(skew) + V(jitter);
+           + t_mux_inj / `PS + V(skew) + V(jitter) - t_window / `PS * V(injected);
     wrapped = period_ps / `M_TWO_PI * sin(`M_TWO_PI * lead / period_ps);
     sign = 0.5 * (1 + tanh(wrapped * `PS / resolution));
 

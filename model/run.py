@@ -30,7 +30,8 @@ STEP_PS = 50.0
 LOCK_CYCLES = 100
 TRACE_FIELDS = ("cycle", "rst_n", "pd_q", "tc_count", "band", "dac", "dtc_ref", "dtc_osc", "gate", "n",
                 "cnt_rstb", "lock", "cal_done", "cal_fail", "fallback", "otw", "dbt", "code")
-WAVEFORM = ("v(tau)", "v(error)", "v(vlock)")
+WAVEFORM = ("v(tau)", "v(error)", "v(vlock)", "v(sel)")
+LOOP_TERMS = ("window_delay_ps", "outbuf_extra_ps", "loop_offset_ps")
 
 
 class ModelError(Exception):
@@ -126,6 +127,32 @@ def memory_slope(params):
     return [float(value) for value in slope], float(moved)
 
 
+def loop_terms(params):
+    """The detector's window delay, the output buffer's extra length of the replaced cycle and the
+    move of the detector's offset in the loop (model sign), in ps; 0 where the file holds none."""
+    terms = []
+    for key in LOOP_TERMS:
+        value = params.get(key, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ModelError(f"{key} must be a number of ps, not {value!r}")
+        terms.append(float(value))
+    return terms
+
+
+def balance_error_ps(params, n, otw):
+    """Replaced-cycle error (ps) at CLKOUT at which the detector balances with DBT 0, from the model's
+    equations. The detector balances with the injected edge the window delay less the offset after
+    the ring's own edge. The first three periods after it carry the period memory, which the mean
+    of the other N - 1 periods takes in, and the output buffer lengthens the replaced cycle."""
+    window, outbuf, loop_offset = loop_terms(params)
+    move = window - (skew_ps(params, otw) + loop_offset)
+    memory = memory_ps(params) or [0.0, 0.0, 0.0]
+    slope, moved = memory_slope(params) or ([0.0, 0.0, 0.0], 0.0)
+    reach = 0.25 / (n * params["fref_hz"]) / 1e-12
+    held = min(max(move, -reach), reach)
+    return move - sum(error + rate * (held - moved) for error, rate in zip(memory, slope)) / (n - 1) + outbuf
+
+
 def write_inputs(folder, params, setup):
     fref = params["fref_hz"]
     t_inj = params["t_mux_inj_ps"]
@@ -133,9 +160,11 @@ def write_inputs(folder, params, setup):
     step_time = setup["step_cycle"] / fref if setup["step_cycle"] is not None else 1.0
     memory = memory_ps(params) or [0.0, 0.0, 0.0]
     slope, moved = memory_slope(params) or ([0.0, 0.0, 0.0], 0.0)
+    window, _, loop_offset = loop_terms(params)
     lines = [
         f".param fref={fref} vdd={params['vdd']}",
         f".param t_mux_inj={t_inj}e-12 t_mux_osc={params['t_mux_osc_ps']}e-12",
+        f".param t_window={window}e-12 loop_offset={loop_offset}",
         f".param strength={setup['strength']} memory1={memory[0]}e-12 memory2={memory[1]}e-12 "
         f"memory3={memory[2]}e-12",
         f".param slope1={slope[0]} slope2={slope[1]} slope3={slope[2]} moved_ref={moved}e-12",
@@ -252,6 +281,23 @@ def out_edges(time, tau, n, fref):
     return np.array([last[value] for value in sorted(last)])
 
 
+def clkout_edges(time, columns, outs, refs, n, fref, vdd, extra_ps):
+    """OUT edges as they reach CLKOUT. The output buffer delays the replaced edge of a cycle whose
+    select window opened more than the others, so that its replaced cycle reads extra_ps longer.
+    The edge moves by (N - 1)/N of that, because the period after it shortens by as much."""
+    if extra_ps == 0:
+        return outs
+    select = columns["v(sel)"]
+    edges = np.array(outs, dtype=float)
+    for index in np.searchsorted(outs, refs):
+        if index >= edges.size:
+            continue
+        opened = (time >= outs[index] - 1 / (n * fref)) & (time <= outs[index])
+        if opened.any() and select[opened].max() > vdd / 2:
+            edges[index] += extra_ps * 1e-12 * (n - 1) / n
+    return edges
+
+
 def ref_edges(end_time, fref, step_time):
     count = int(end_time * fref) + 1
     edges = np.arange(1, count + 1) / fref + REF_DELAY_PS * 1e-12
@@ -262,8 +308,9 @@ def ref_edges(end_time, fref, step_time):
 # FIGURES
 def loop_figures(time, columns, n, params, step_time):
     fref, vdd = params["fref_hz"], params["vdd"]
-    outs = out_edges(time, columns["v(tau)"], n, fref)
     refs = ref_edges(time[-1], fref, step_time)
+    outs = clkout_edges(time, columns, out_edges(time, columns["v(tau)"], n, fref), refs, n, fref, vdd,
+                        loop_terms(params)[1])
     if loopfig is None:
         return None, outs, refs
     cycles = loopfig.reference_cycles(refs, outs, n, 1 / (4 * n * fref), time[-1])
@@ -459,6 +506,10 @@ def main(argv=None):
             else:
                 log(handle, f"measured at a move of {slope[1]:+.2f} ps, changing by "
                             + ", ".join(f"{value:+.4f}" for value in slope[0]) + " ps a ps")
+        window, outbuf, loop_offset = loop_terms(params)
+        log(handle, f"detector: window delay {window:+.3f} ps in injected cycles, offset moved by "
+                    f"{loop_offset:+.3f} ps at every OTW; output buffer {outbuf:+.3f} ps on the replaced cycle; "
+                    f"balance at OTW 0 and DBT 0 at {balance_error_ps(params, args.n, 0):+.3f} ps")
 
         if args.cold_start:
             cold_start(args, params, build_dir, osdi, handle)
@@ -497,8 +548,10 @@ def main(argv=None):
         step_trace, step_time_axis, step_columns, cpu_step = simulate(
             run_dir / "step", build_dir, osdi, params, step_setup, handle)
         step_at = step_cycle / params["fref_hz"]
-        step_outs = out_edges(step_time_axis, step_columns["v(tau)"], args.n, params["fref_hz"])
         step_refs = ref_edges(step_time_axis[-1], params["fref_hz"], step_at)
+        step_outs = clkout_edges(step_time_axis, step_columns,
+                                 out_edges(step_time_axis, step_columns["v(tau)"], args.n, params["fref_hz"]),
+                                 step_refs, args.n, params["fref_hz"], params["vdd"], loop_terms(params)[1])
         rows = step_table(run_dir / "step.csv", step_time_axis, step_columns, step_trace, step_outs,
                           step_refs, step_cycle, params["fref_hz"], args.n)
         after = [row for row in rows if row[0] == 0]

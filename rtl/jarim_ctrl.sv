@@ -144,6 +144,7 @@ module jarim_ctrl (
   logic              acquire_start;
   logic              acquiring;
   logic              reacquire;
+  logic              cal_kept;
   logic              on_rail;
   logic              band_step;
   logic              lock_run;
@@ -186,6 +187,7 @@ module jarim_ctrl (
     .search_start,
     .acquire_start,
     .reacquire,
+    .cal_kept,
     .lock_run,
     .lock_preset,
     .step_one,
@@ -240,6 +242,7 @@ module jarim_ctrl (
     .step_one,
     .step_two,
     .returning,
+    .resume      (cal_kept),
     .pd_q        (pd_sample),
     .gate        (gate_held),
     .post_gate,

@@ -15,7 +15,8 @@ module lock_detect (
 
   localparam logic signed [15:0] LOCK_SUM = 16'sd2048;   // 16 signs
   localparam logic signed [15:0] LOSS_SUM = 16'sd6144;   // 48 signs
-  localparam logic [6:0]         LOSS_RUN = 7'd64;      // equal signs in a row
+  localparam logic [13:0]        LOSS_RUN = 14'd8192;    // 64 signs
+  localparam logic [7:0]         DBT_END  = 8'd96;       // bound of step two
 
   // TC DOMAIN GRAY COUNTER
   logic [7:0] tc_binary;
@@ -59,27 +60,48 @@ module lock_detect (
 
   // SIGN RUN
   // DBT can bias the window sum toward a stuck sign, so loss of lock also
-  // looks at the bare sign. DBT is bounded to 3/4 of a sign, where the
-  // locked loop repeats a sign about 7 times in a row.
-  logic [6:0] run_length;
-  logic       run_sign;
-  logic       run_long;
+  // counts runs of equal signs. A sample of the sign that DBT favours counts
+  // |sign + DBT|, the other sign a whole sign. At DBT's bound the locked loop
+  // gives the favoured sign 7 times in 8, and a bound of 64 bare signs drops
+  // such a lock.
+  logic [7:0]  dbt_size;
+  logic [7:0]  favoured_weight;
+  logic        favoured_sign;    // pd_q that DBT favours
+  logic [7:0]  run_weight;
+  logic [13:0] run_measure;      // 1/128 of a sign
+  logic        run_sign;
+  logic        run_long;
 
-  assign run_long = (run_length == LOSS_RUN);
+  assign dbt_size   = dbt[7] ? 8'(-dbt) : 8'(dbt);
+  assign run_weight = (pd_q == favoured_sign) ? favoured_weight : 8'd128;
+  assign run_long   = (run_measure >= LOSS_RUN);
+
+  // The weight follows DBT a clock late, which keeps the magnitude out of the
+  // run's add. A preset DBT beyond the bound counts as the bound, so a stuck
+  // sign still ends lock within 256 samples.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      favoured_sign   <= 1'b1;
+      favoured_weight <= 8'd128;
+    end else begin
+      favoured_sign   <= !dbt[7];
+      favoured_weight <= 8'd128 - ((dbt_size > DBT_END) ? DBT_END : dbt_size);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      run_length <= '0;
-      run_sign   <= 1'b0;
+      run_measure <= '0;
+      run_sign    <= 1'b0;
     end else if (!run || mask) begin
-      run_length <= '0;
-      run_sign   <= pd_q;
+      run_measure <= '0;
+      run_sign    <= pd_q;
     end else if (!skip) begin
       run_sign <= pd_q;
       if (pd_q != run_sign)
-        run_length <= 7'd1;
+        run_measure <= {6'd0, run_weight};
       else if (!run_long)
-        run_length <= run_length + 7'd1;
+        run_measure <= run_measure + {6'd0, run_weight};
     end
   end
 

@@ -10,6 +10,7 @@ module offset_cal (
   input  logic              step_one,
   input  logic              step_two,
   input  logic              returning,
+  input  logic              resume,          // step one starts at one code on the kept OTW and DBT
   input  logic              pd_q,            // registered detector sample
   output logic              gate,
   output logic              post_gate,       // pd_q is a post-gate sample
@@ -26,110 +27,133 @@ module offset_cal (
 );
 
   localparam logic [7:0]         LFSR_SEED        = 8'hB5;
-  localparam logic [4:0]         HOLDOFF          = 5'd26;       // 2 to reach the gain, 12 boosted, 12 at tracking gain
-  localparam logic [4:0]         HOLDOFF_TRACK    = 5'd14;
+  localparam logic [2:0]         FIRST_STEP       = 3'd6;        // 7.4 ps at 1.23 ps a code, 8.1 ps at 1.35
+  // p = 0.63 one code off (1.23 ps against 3.6 ps rms): 16 % wrong there after 8 samples, 9 at balance, 3 far off
+  localparam logic signed [10:0] VOTE_END         = 11'sd384;    // 3 signs
+  localparam logic [3:0]         GAIN_LAG         = 4'd2;
+  localparam logic [3:0]         SETTLE_SAMPLES   = 4'd8;
+  localparam logic signed [11:0] SETTLE_BOUND     = 12'sd512;    // 4 signs
   localparam logic signed [8:0]  OTW_END          = 9'sd127;     // usable end, either sign
   localparam logic [5:0]         STEP_TWO_SAMPLES = 6'd32;
   localparam logic signed [15:0] DBT_END          = 16'sd12288;  // 96 with 7 fraction bits
 
-  logic [7:0]        lfsr;
-  logic              move_pending;   // move decided
-  logic              move_apply;     // target formed, applied next clock
-  logic [3:0]        interval;
-  logic [4:0]        holdoff_count;
-  logic signed [3:0] votes;
-  logic [1:0]        vote_count;
-  logic [1:0]        step_log;       // step one move of 1 << step_log codes
-  logic [1:0]        reversals;
-  logic              last_up;
-  logic              have_direction;
-  logic [5:0]        step_two_count;
+  logic [7:0]         lfsr;
+  logic               move_pending;   // move decided
+  logic               move_apply;     // target formed, applied next clock
+  logic [3:0]         interval;
+  logic [3:0]         holdoff_count;
+  logic signed [10:0] votes;          // 1/128 of a sign
+  logic [2:0]         step_size;
+  logic               last_up;
+  logic               have_direction;
+  logic [5:0]         step_two_count;
   logic signed [14:0] dbt_accumulator; // 7 fraction bits
 
-  assign dbt      = dbt_accumulator[14:7];
-  assign returned = returning && !holdoff && (otw == otw_preset);
+  assign dbt = dbt_accumulator[14:7];
 
   // HOLD-OFF GAIN
   // The boost starts at a quarter of the move (in codes) LSB a sample and
-  // halves every 3 cycles. It slews the move even at half the nominal fine
-  // gain, and what dither it leaves is well below one code.
-  logic [3:0] boost_start;
-  logic [1:0] boost_stage;
-
+  // halves every 3 cycles down to 1/4 LSB, so a larger move takes more
+  // stages. The count ends two cycles after the boost, when its last sample
+  // has reached the accumulator.
   assign holdoff     = (|holdoff_count) || move_pending || move_apply;
-  assign boost       = holdoff_count > HOLDOFF_TRACK;
-  assign boost_stage = (holdoff_count > 5'd23) ? 2'd0 :
-                       (holdoff_count > 5'd20) ? 2'd1 :
-                       (holdoff_count > 5'd17) ? 2'd2 : 2'd3;
-  assign boost_shift = boost_start - {2'b00, boost_stage};
+  assign boost       = holdoff_count > GAIN_LAG;
+  assign boost_shift = (holdoff_count > 4'd11) ? 4'd10 :
+                       (holdoff_count > 4'd8)  ? 4'd9 :
+                       (holdoff_count > 4'd5)  ? 4'd8 : 4'd7;
+
+  // SETTLE CONDITION
+  // After a move, and on entering a step, gating waits for 8 samples in a row
+  // whose sum of sign plus DBT stays within 4 signs. A sum that leaves the
+  // bound starts the count again. Loss of lock is not masked meanwhile.
+  logic               calibrating;
+  logic signed [9:0]  dbt_sample;     // sign plus DBT, also the step-two sample
+  logic               settled;
+  logic [3:0]         settle_count;
+  logic signed [11:0] settle_sum;
+  logic               settle_sampled;
+  logic signed [11:0] settle_next;
+  logic               settle_out;
+
+  assign calibrating = step_one || step_two || returning;
+  assign settle_next = settle_sum + {{2{dbt_sample[9]}}, dbt_sample};
+  assign settle_out  = (settle_next > SETTLE_BOUND) || (settle_next < -SETTLE_BOUND);
 
   // GATE SEQUENCE
+  // The interval also runs during a hold-off, so the first gate after a
+  // move comes as soon as the loop has settled.
   logic       gating;
   logic       gate_now;
   logic       lfsr_feedback;
   logic [3:0] next_interval;
 
   assign gating        = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
-  assign gate_now      = gating && !holdoff && (interval == 4'd0);
+  assign gate_now      = gating && !holdoff && settled && (interval == 4'd0);
   assign lfsr_feedback = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3];
   assign next_interval = 4'd5 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 6 to 10 cycles apart
 
   // POST-GATE SAMPLE
   // The post-gate sample carries twice the period error less the offset,
   // so at lock pd_q = 1 there means the effective offset is positive and
-  // the reference side needs more delay (OTW up).
-  logic              sample_valid;
-  logic signed [3:0] votes_next;
-  logic              decide;
-  logic              tie;
-  logic              up;
-  logic              reversal;
-  logic              freeze;
+  // the reference side needs more delay (OTW up). A kept DBT balances the
+  // post-gate signs at -DBT/128, as step two left them, so a vote is the
+  // sign less DBT.
+  logic               sample_valid;
+  logic               vote_up;
+  logic signed [10:0] vote_rise;
+  logic signed [10:0] vote_fall;
+  logic signed [10:0] votes_up;
+  logic signed [10:0] votes_down;
+  logic signed [10:0] votes_next;
+  logic               counting;
+  logic               decide;
+  logic               reversal;
+  logic               final_move;
 
-  assign sample_valid = post_gate && !holdoff;
-  assign votes_next   = votes + (pd_q ? 4'sd1 : -4'sd1);
-  assign decide       = step_one && !step_one_finished && !cal_fail && sample_valid && (vote_count == 2'd3);
-  assign tie          = (votes_next == 4'sd0);
-  assign up           = (votes_next > 4'sd0);
-  assign reversal     = tie || (have_direction && (up != last_up));
-  assign freeze       = decide && reversal && (reversals == 2'd3);
+  assign sample_valid = post_gate && !holdoff && settled;
+  assign vote_up      = pd_q;
+  assign votes_up     = votes + vote_rise;
+  assign votes_down   = votes + vote_fall;
+  assign votes_next   = vote_up ? votes_up : votes_down;
+  assign counting     = step_one && !step_one_finished && !cal_fail && sample_valid;
+  assign decide       = counting && (vote_up ? (votes_up >= VOTE_END) : (votes_down <= -VOTE_END));
+  assign reversal     = have_direction && (vote_up != last_up);
+  assign final_move   = reversal && (step_size == 3'd1);
 
   // OTW MOVES
   // A move is decided on one clock, its target is formed on the next and
   // tested and applied on the third, which keeps the vote, the add and the
-  // end test in separate paths.
+  // end test in separate paths. Every decision moves OTW, and the first
+  // reversal at one code is the last move.
   logic signed [8:0] move_pending_size;
   logic              move_pending_return;
-  logic [3:0]        move_pending_shift;
+  logic [3:0]        move_pending_hold;
   logic              move_apply_return;
   logic signed [8:0] return_distance;
-  logic [1:0]        move_log;
   logic [3:0]        move_size;
   logic [3:0]        return_size;
-  logic              step_one_move;
   logic              return_move;
 
-  assign move_log      = (reversal && step_log != 2'd0) ? step_log - 2'd1 : step_log;
-  assign move_size     = 4'd1 << move_log;
-  assign step_one_move = decide && !freeze && !tie;
+  assign move_size = (reversal && !final_move) ? {2'b00, step_size[2:1]} : {1'b0, step_size};
 
   assign return_size = (return_distance > 9'sd8)  ? 4'd8 :
                        (return_distance < -9'sd8) ? 4'd8 :
                        (return_distance < 0) ? 4'(-return_distance) : 4'(return_distance);
-  assign return_move = returning && !holdoff && (return_distance != 9'sd0);
+  assign return_move = returning && !holdoff && settled && (return_distance != 9'sd0);
+  assign returned    = returning && !holdoff && settled && (otw == otw_preset);
 
   logic signed [8:0] move;
 
   assign move = return_move ? ((return_distance < 0) ? -$signed({5'd0, return_size}) : $signed({5'd0, return_size}))
-                            : (up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size}));
+                            : (vote_up ? $signed({5'd0, move_size}) : -$signed({5'd0, move_size}));
 
   logic [3:0] hold_size;
-  logic [3:0] hold_shift;
+  logic [3:0] hold_cycles;
 
-  assign hold_size  = return_move ? return_size : move_size;
-  assign hold_shift = (hold_size > 4'd4) ? 4'd10 :
-                      (hold_size > 4'd2) ? 4'd9 :
-                      (hold_size > 4'd1) ? 4'd8 : 4'd7;
+  assign hold_size   = return_move ? return_size : move_size;
+  assign hold_cycles = (hold_size > 4'd4) ? 4'd12 + GAIN_LAG :
+                       (hold_size > 4'd2) ? 4'd9 + GAIN_LAG :
+                       (hold_size > 4'd1) ? 4'd6 + GAIN_LAG : 4'd3 + GAIN_LAG;
 
   logic signed [8:0] otw_target;
   logic              otw_at_end;
@@ -139,7 +163,6 @@ module offset_cal (
   // STEP TWO
   // The sample, the two halves of the sum and the clamp take a clock each.
   // Post-gate samples come at least six clocks apart, so this costs nothing.
-  logic signed [9:0]  dbt_sample;
   logic               dbt_sampled;
   logic signed [15:0] dbt_sum;
   logic [8:0]         dbt_sum_low;
@@ -161,19 +184,22 @@ module offset_cal (
       otw                 <= '0;
       dbt_accumulator     <= '0;
       holdoff_count       <= '0;
-      boost_start         <= 4'd10;
+      settled             <= 1'b0;
+      settle_count        <= '0;
+      settle_sum          <= '0;
+      settle_sampled      <= 1'b0;
       move_pending        <= 1'b0;
       move_pending_size   <= '0;
       move_pending_return <= 1'b0;
-      move_pending_shift  <= '0;
+      move_pending_hold   <= '0;
       move_apply          <= 1'b0;
       move_apply_return   <= 1'b0;
       otw_target          <= '0;
       return_distance     <= '0;
       votes               <= '0;
-      vote_count          <= '0;
-      step_log            <= 2'd3;
-      reversals           <= '0;
+      vote_rise           <= 11'sd128;
+      vote_fall           <= -11'sd128;
+      step_size           <= FIRST_STEP;
       last_up             <= 1'b0;
       have_direction      <= 1'b0;
       step_one_finished   <= 1'b0;
@@ -196,19 +222,22 @@ module offset_cal (
       otw                 <= otw_load;
       dbt_accumulator     <= {dbt_load, 7'd0};
       holdoff_count       <= '0;
-      boost_start         <= 4'd10;
+      settled             <= 1'b0;
+      settle_count        <= '0;
+      settle_sum          <= '0;
+      settle_sampled      <= 1'b0;
       move_pending        <= 1'b0;
       move_pending_size   <= '0;
       move_pending_return <= 1'b0;
-      move_pending_shift  <= '0;
+      move_pending_hold   <= '0;
       move_apply          <= 1'b0;
       move_apply_return   <= 1'b0;
       otw_target          <= '0;
       return_distance     <= '0;
       votes               <= '0;
-      vote_count          <= '0;
-      step_log            <= 2'd3;
-      reversals           <= '0;
+      vote_rise           <= 11'sd128;
+      vote_fall           <= -11'sd128;
+      step_size           <= FIRST_STEP;
       last_up             <= 1'b0;
       have_direction      <= 1'b0;
       step_one_finished   <= 1'b0;
@@ -230,48 +259,58 @@ module offset_cal (
       if (gate_now) begin
         interval <= next_interval;
         lfsr     <= {lfsr[6:0], lfsr_feedback};
-      end else if (gating && !holdoff && interval != 4'd0) begin
+      end else if (gating && interval != 4'd0) begin
         interval <= interval - 4'd1;
       end
 
       if (|holdoff_count)
-        holdoff_count <= holdoff_count - 5'd1;
+        holdoff_count <= holdoff_count - 4'd1;
 
-      // Step one search
-      if (!step_one) begin
-        votes             <= '0;
-        vote_count        <= '0;
-        step_log          <= 2'd3;
-        reversals         <= '0;
-        have_direction    <= 1'b0;
-        step_one_finished <= 1'b0;
-      end else if (!step_one_finished && !cal_fail && sample_valid) begin
-        if (vote_count != 2'd3) begin
-          votes      <= votes_next;
-          vote_count <= vote_count + 2'd1;
+      // Settle count
+      settle_sampled <= calibrating && !holdoff && !settled && !post_gate;
+
+      if (!calibrating || move_pending) begin
+        settled      <= 1'b0;
+        settle_count <= '0;
+        settle_sum   <= '0;
+      end else if (settle_sampled && !holdoff && !settled) begin
+        if (settle_out) begin
+          settle_count <= '0;
+          settle_sum   <= '0;
         end else begin
-          votes      <= '0;
-          vote_count <= '0;
-          if (freeze) begin
-            step_one_finished <= 1'b1;
-          end else begin
-            if (reversal) begin
-              reversals <= reversals + 2'd1;
-              step_log  <= move_log;
-            end
-            if (!tie) begin
-              last_up        <= up;
-              have_direction <= 1'b1;
-            end
-          end
+          settle_count <= settle_count + 4'd1;
+          settle_sum   <= settle_next;
+          if (settle_count == SETTLE_SAMPLES - 4'd1)
+            settled <= 1'b1;
         end
       end
 
+      // Step one search
+      vote_rise <= 11'sd128 - {{3{dbt[7]}}, dbt};
+      vote_fall <= -11'sd128 - {{3{dbt[7]}}, dbt};
+
+      if (!step_one) begin
+        votes             <= '0;
+        step_size         <= resume ? 3'd1 : FIRST_STEP;
+        have_direction    <= 1'b0;
+        step_one_finished <= 1'b0;
+      end else if (decide) begin
+        votes          <= '0;
+        last_up        <= vote_up;
+        have_direction <= 1'b1;
+        if (final_move)
+          step_one_finished <= 1'b1;
+        else if (reversal)
+          step_size <= step_size >> 1;
+      end else if (counting) begin
+        votes <= votes_next;
+      end
+
       return_distance     <= {otw_preset[7], otw_preset} - {otw[7], otw};
-      move_pending        <= step_one_move || return_move;
+      move_pending        <= decide || return_move;
       move_pending_size   <= move;
       move_pending_return <= return_move;
-      move_pending_shift  <= hold_shift;
+      move_pending_hold   <= hold_cycles;
       move_apply          <= move_pending;
       move_apply_return   <= move_pending_return;
       otw_target          <= {otw[7], otw} + move_pending_size;
@@ -279,10 +318,8 @@ module offset_cal (
       // The hold-off starts a clock before the move reaches the DTCs, because
       // the integral path takes a gain change three clocks after it is asked
       // for and the first sample that sees the move two clocks after it.
-      if (move_pending) begin
-        holdoff_count <= HOLDOFF;
-        boost_start   <= move_pending_shift;
-      end
+      if (move_pending)
+        holdoff_count <= move_pending_hold;
 
       if (move_apply) begin
         if (otw_at_end && !move_apply_return) begin

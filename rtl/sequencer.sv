@@ -21,6 +21,7 @@ module sequencer (
   output logic       search_start,
   output logic       acquire_start,
   output logic       reacquire,       // DBT held at zero
+  output logic       cal_kept,        // OTW and DBT kept, step one resumes at one code
   output logic       lock_run,
   output logic       lock_preset,
   output logic       step_one,
@@ -32,6 +33,7 @@ module sequencer (
 );
 
   localparam logic [11:0] TRACK_LIMIT = 12'd4095;
+  localparam logic [6:0]  BIAS_WAIT   = 7'd100;   // DAC within 1 % 0.9 us after a supply step, worst corner
 
   typedef enum logic [3:0] {
     IDLE,
@@ -49,6 +51,8 @@ module sequencer (
   state_t      state_next;
   logic [11:0] track_count;
   logic        running;
+  logic [6:0]  bias_count;
+  logic        bias_ready;
 
   // Idle is kept as its inverse, so a flip-flop that starts at zero before
   // the first reset edge (as in the cosimulation) shows the start codes.
@@ -72,7 +76,7 @@ module sequencer (
       state_next = IDLE;
     end else if (state == IDLE) begin
       if (!preset_en) begin
-        if (cnt_rstb)
+        if (cnt_rstb && bias_ready)
           state_next = SEARCH;
       end else if (!cal_enable) begin
         state_next = FALLBACK;
@@ -108,7 +112,31 @@ module sequencer (
   end
 
   assign acquire_start = (state_next == ACQUIRE) && (state != ACQUIRE || band_step);
+
+  // BIAS WAIT
+  // The band search counts the ring, so the first search after reset waits until the DAC's
+  // filtered bias has settled. A restart later finds the bias settled and does not wait.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_count <= '0;
+      bias_ready <= 1'b0;
+    end else if (!bias_ready) begin
+      bias_count <= bias_count + 7'd1;
+      bias_ready <= (bias_count == BIAS_WAIT - 7'd1);
+    end
+  end
   assign lock_preset   = (state == IDLE) && (state_next != IDLE) && preset_en;
+
+  // KEPT CALIBRATION
+  // A band step or a loss of lock after calibration was done keeps OTW and
+  // DBT, and DBT stays applied through the re-acquisition. A restart, a band
+  // search (NDIV change or track time-out) and the return to the preset
+  // clear it, so the next calibration searches from the start.
+  logic keep_next;
+
+  assign keep_next = (state_next == DONE) ||
+                     (cal_kept && (state_next != IDLE) && (state_next != SEARCH) &&
+                      (state_next != RETURN) && (state_next != FALLBACK));
 
   // STATE
   // The state flags are decoded from the next state and registered, since
@@ -121,6 +149,7 @@ module sequencer (
       searching    <= 1'b0;
       search_start <= 1'b0;
       reacquire    <= 1'b0;
+      cal_kept     <= 1'b0;
       lock_run     <= 1'b0;
       step_one     <= 1'b0;
       step_two     <= 1'b0;
@@ -138,7 +167,8 @@ module sequencer (
       // registered pulse only matters for an NDIV change during a search.
       search_start <= (state_next == SEARCH) && (state != SEARCH || ndiv_change);
 
-      reacquire <= (state_next == SEARCH) || (state_next == ACQUIRE) || (state_next == TRACK);
+      reacquire <= (state_next == SEARCH) || (!keep_next && ((state_next == ACQUIRE) || (state_next == TRACK)));
+      cal_kept  <= keep_next;
       lock_run  <= (state_next != IDLE) && (state_next != SEARCH) && (state_next != ACQUIRE);
       step_one  <= (state_next == STEP_ONE);
       step_two  <= (state_next == STEP_TWO);

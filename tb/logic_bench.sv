@@ -3,14 +3,19 @@
 
 module logic_bench;
 
-  localparam integer COLD_START_CYCLES = 2000;   // 20 us of reference
+  localparam integer COLD_START_CYCLES  = 2000;   // 20 us of reference
+  localparam integer HOLD_SETTLE_CYCLES = 400;
+  localparam integer HOLD_CYCLES        = 1000000;
 
-  // Timing noise at the detector, one draw a decision: detector_total_sigma_ps of
-  // `signoff sim signoff/jarim.toml model --corner tt` (schematic, model fitted on
-  // the lean band law of benches/lean_ring.py). That figure already holds the ring's
-  // jitter over N periods, so the ring runs without jitter of its own.
-  localparam real    PD_NOISE_PS       = 2.5766;
-  localparam real    RING_JITTER_PS    = 0.0;
+  // Timing noise of an injected cycle: detector_total_sigma_ps of `signoff sim
+  // signoff/jarim.toml model --corner tt` (schematic, model fitted on the lean band
+  // law of benches/lean_ring.py), 2.5766 ps, split as the budget adds it. The
+  // detector's own noise and the reference buffer's twice take 0.60 ps, as in the
+  // budget's tt runs, and are drawn once a decision. The rest is the ring's jitter
+  // over N = 7 periods, drawn a ring period at a time, so a post-gate sample, whose
+  // ring has run 2N periods, sees 3.59 ps.
+  localparam real    PD_NOISE_PS       = 0.60;
+  localparam real    RING_JITTER_PS    = 0.9471;   // a ring period at N = 7
 
   // DUT
   logic              clk;
@@ -107,8 +112,11 @@ module logic_bench;
   assign clk = ~reference;
 
   // CHECKS
+  // A calibration check of the calibration cases also counts in calibration_failures,
+  // and its FAIL line ends in "(calibration)".
   string  case_name;
   integer failures;
+  integer calibration_failures;
   integer checks;
 
   task automatic check(input logic condition, input string what);
@@ -116,6 +124,19 @@ module logic_bench;
     if (condition !== 1'b1) begin
       failures = failures + 1;
       $display("FAIL %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic check_calibration(input logic counted, input logic condition, input string what);
+    if (!counted) begin
+      check(condition, what);
+    end else begin
+      checks = checks + 1;
+      if (condition !== 1'b1) begin
+        failures = failures + 1;
+        calibration_failures = calibration_failures + 1;
+        $display("FAIL %s: %s (calibration)", case_name, what);
+      end
     end
   endtask
 
@@ -130,8 +151,11 @@ module logic_bench;
   integer fail_rises;
   integer fallback_lock;
   integer fallback_lock_rises;
+  integer step_one_start;
+  integer step_two_start;
   integer search_runs;
   integer search_end;
+  integer search_begin;
   integer search_gate_low;
   integer search_injections;
   integer band_after_search;
@@ -177,8 +201,11 @@ module logic_bench;
     fail_rises = 0;
     fallback_lock = -1;
     fallback_lock_rises = 0;
+    step_one_start = -1;
+    step_two_start = -1;
     search_runs = 0;
     search_end = -1;
+    search_begin = -1;
     search_gate_low = 0;
     search_injections = 0;
     band_after_search = -1;
@@ -240,10 +267,16 @@ module logic_bench;
       fail_rises = fail_rises + 1;
     if (fallback && lock && fallback_lock < 0)
       fallback_lock = cycle;
+    if (dut.step_one && step_one_start < 0)
+      step_one_start = cycle;
+    if (dut.step_two && step_one_start >= 0 && step_two_start < 0)
+      step_two_start = cycle;
 
     if (searching) begin
       if (!searching_before)
         search_runs = search_runs + 1;
+      if (search_begin < 0)
+        search_begin = cycle;
       if (!gate)
         search_gate_low = search_gate_low + 1;
       if (fallback_lock >= 0)
@@ -380,6 +413,12 @@ module logic_bench;
     end
   endtask
 
+  // White period jitter gives the same ring jitter over a reference cycle at
+  // every N, so a period at N carries sqrt(7/N) of the N = 7 figure.
+  function automatic real ring_jitter(input integer divide);
+    return RING_JITTER_PS * $sqrt(7.0 / divide);
+  endfunction
+
   // CASE SET-UP
   // The ring restarts at a seeded phase while reset is held. Reset is then
   // released at the given time after a REF rising edge.
@@ -405,7 +444,7 @@ module logic_bench;
     model.fine_scale = 1.0;
     model.drift = 1.0;
     model.pinned_mhz = 0.0;
-    model.ring_jitter_ps = RING_JITTER_PS;
+    model.ring_jitter_ps = ring_jitter(divide);
     model.pd_noise_ps = PD_NOISE_PS;
     model.force_alternate = 1'b0;
     model.start_in_lock = 1'b0;
@@ -436,13 +475,52 @@ module logic_bench;
     rst_n = 1'b1;
   endtask
 
+  // CALIBRATION TALLY
+  // Over every cold start that ends locked and calibrated
+  integer tally_runs;
+  integer tally_error [0:3];    // OTW 0, 1, 2, and 3 or more codes off
+  integer tally_dbt_largest;
+  integer tally_dbt_over;       // |DBT| over 64
+  integer tally_step_one_least;
+  integer tally_step_one_most;
+  integer tally_done_most;
+
+  task automatic clear_tally();
+    tally_runs = 0;
+    tally_error = '{0, 0, 0, 0};
+    tally_dbt_largest = 0;
+    tally_dbt_over = 0;
+    tally_step_one_least = 100000;
+    tally_step_one_most = 0;
+    tally_done_most = 0;
+  endtask
+
+  task automatic add_tally(input integer error, input integer taken, input integer step_one_cycles);
+    integer size;
+    size = (error < 0) ? -error : error;
+    tally_runs = tally_runs + 1;
+    tally_error[(size > 3) ? 3 : size] = tally_error[(size > 3) ? 3 : size] + 1;
+    if ((dbt < 0 ? -dbt : dbt) > tally_dbt_largest)
+      tally_dbt_largest = (dbt < 0) ? -dbt : dbt;
+    if (dbt > 64 || dbt < -64)
+      tally_dbt_over = tally_dbt_over + 1;
+    if (step_one_cycles < tally_step_one_least)
+      tally_step_one_least = step_one_cycles;
+    if (step_one_cycles > tally_step_one_most)
+      tally_step_one_most = step_one_cycles;
+    if (taken > tally_done_most)
+      tally_done_most = taken;
+  endtask
+
   // COLD START
-  // From reset through the band search and both calibration steps
+  // From reset through the band search and both calibration steps. The
+  // calibration checks of a counted run also count in calibration_failures.
   task automatic cold_start(input string name, input integer divide, input real offset, input real ring_speed,
-                            input integer case_seed);
+                            input integer case_seed, input logic counted);
     integer taken;
     integer best;
     integer target;
+    integer step_one_cycles;
     real    slack;
     setup(name, divide, offset, case_seed);
     model.speed = ring_speed;
@@ -453,18 +531,21 @@ module logic_bench;
     best = nearest_band(target_mhz(divide));
     slack = 2.0 * target_mhz(divide) / (16.0 * divide);
     target = otw_target(offset);
-    $display("case %s: N=%0d offset %0.1f ps speed %0.2f: search ends %0d band %0d (nearest %0d), lock %0d, done %0d, otw %0d (target %0d), dbt %0d, lock falls %0d",
-             name, divide, offset, ring_speed, search_end, band_after_search, best, first_lock, taken, otw, target, dbt,
-             falls_after_lock);
+    step_one_cycles = (step_one_start >= 0 && step_two_start >= 0) ? step_two_start - step_one_start : -1;
+    $display("case %s: N=%0d offset %0.1f ps speed %0.2f: search ends %0d band %0d (nearest %0d), lock %0d, step one %0d to %0d (%0d cycles), done %0d, otw %0d (target %0d, error %0d codes), dbt %0d, lock falls %0d",
+             name, divide, offset, ring_speed, search_end, band_after_search, best, first_lock, step_one_start,
+             step_two_start, step_one_cycles, taken, otw, target, otw - target, dbt, falls_after_lock);
+    if (taken > 0 && lock && cal_done)
+      add_tally(otw - target, taken, step_one_cycles);
     check(search_runs == 1 && search_end > 0, "one band search");
     check(search_gate_low == 0 && search_injections == 0, "GATE high throughout the band search");
     check(band_after_search >= 0 && band_distance(band_after_search, target_mhz(divide)) <=
           band_distance(best, target_mhz(divide)) + slack, "band search keeps the nearest band");
-    check(taken > 0 && taken <= COLD_START_CYCLES, "locked and calibrated within 20 us");
-    check(lock && cal_done && !cal_fail && !fallback, "locked and calibrated at the end");
-    check(falls_after_lock == 0, "lock held from first lock on");
-    check(otw - target <= 2 && target - otw <= 2, "OTW within two codes of the offset");
-    check(otw_high < 127 && otw_low > -127, "OTW never at its end");
+    check_calibration(counted, taken > 0 && taken <= COLD_START_CYCLES, "locked and calibrated within 20 us");
+    check_calibration(counted, lock && cal_done && !cal_fail && !fallback, "locked and calibrated at the end");
+    check_calibration(counted, falls_after_lock == 0, "lock held from first lock on");
+    check_calibration(counted, otw - target <= 2 && target - otw <= 2, "OTW within two codes of the offset");
+    check_calibration(counted, otw_high < 127 && otw_low > -127, "OTW never at its end");
     check(unknown_cycles == 0, "no unknown output");
     check(model.lost_edges == 0, "no lost output edge");
   endtask
@@ -479,15 +560,16 @@ module logic_bench;
     model.speed = ring_speed;
     model.start_phase = phase;
     start(7.3);
-    for (i = 0; i < 800 && search_end < 0; i++)
+    for (i = 0; i < 900 && search_end < 0; i++)
       @(posedge clk);
     #1.5;
     best = nearest_band(target_mhz(divide));
     slack = 2.0 * target_mhz(divide) / (16.0 * divide);
-    $display("case %s: N=%0d speed %0.3f phase %0.2f: search ends %0d, band %0d at %0.1f MHz mid-scale, nearest %0d at %0.1f MHz",
-             name, divide, ring_speed, phase, search_end, band_after_search,
+    $display("case %s: N=%0d speed %0.3f phase %0.2f: search from %0d to %0d, band %0d at %0.1f MHz mid-scale, nearest %0d at %0.1f MHz",
+             name, divide, ring_speed, phase, search_begin, search_end, band_after_search,
              model.ring_mhz(band_after_search < 0 ? 0 : band_after_search, 511.5), best, model.ring_mhz(best, 511.5));
-    check(search_end > 0 && search_end <= 6 * 74 + 20, "search ends within six steps");
+    check(search_begin > 0 && search_end > search_begin && search_end - search_begin <= 6 * 74 + 20,
+          "search ends within six steps");
     check(band_after_search >= 0 && band_distance(band_after_search, target_mhz(divide)) <=
           band_distance(best, target_mhz(divide)) + slack, "band search keeps the nearest band");
     check(search_gate_low == 0 && search_injections == 0, "GATE high throughout the band search");
@@ -509,18 +591,21 @@ module logic_bench;
     $display("case %s: offset %0.1f ps: cal_fail rises %0d, locked in fallback at %0d, otw %0d, dbt %0d, largest return move %0d, closest return moves %0d cycles, lock rises in fallback %0d, searches after %0d",
              case_name, model.offset_ps, fail_rises, fallback_at, otw, dbt, return_largest_move, return_closest_moves,
              fallback_lock_rises, searches_after_fallback);
-    check(fail_rises == 1 && cal_fail, "cal_fail set once and held");
-    check(fallback_at > 0 && fallback_at <= 6000, "locked in fallback within 6000 cycles");
-    check(fallback && lock && otw == reset_otw_preset && dbt == 0, "fallback at the preset OTW with DBT zero");
-    check(fallback_lock_rises <= 1 && falls_in_fallback == 0 && lock, "locks once in fallback and holds");
-    check(return_largest_move <= 8 && return_closest_moves >= 20, "OTW returns through moves and hold-offs");
-    check(gates_in_fallback == 0 && searches_after_fallback == 0, "no gating or search in fallback");
+    check_calibration(1'b1, fail_rises == 1 && cal_fail, "cal_fail set once and held");
+    check_calibration(1'b1, fallback_at > 0 && fallback_at <= 6000, "locked in fallback within 6000 cycles");
+    check_calibration(1'b1, fallback && lock && otw == reset_otw_preset && dbt == 0,
+                      "fallback at the preset OTW with DBT zero");
+    check_calibration(1'b1, fallback_lock_rises <= 1 && falls_in_fallback == 0 && lock,
+                      "locks once in fallback and holds");
+    check_calibration(1'b1, return_largest_move <= 8 && return_closest_moves >= 20,
+                      "OTW returns through moves and hold-offs");
+    check_calibration(1'b1, gates_in_fallback == 0 && searches_after_fallback == 0, "no gating or search in fallback");
     check(unknown_cycles == 0, "no unknown output");
     check(model.lost_edges == 0, "no lost output edge");
 
     write_register(4'd0, 16'h0007);
     run_cycles(3);
-    check(!cal_fail && !fallback, "restart clears cal_fail");
+    check_calibration(1'b1, !cal_fail && !fallback, "restart clears cal_fail");
   endtask
 
   // STEP TWO FROM OTW TWO CODES OFF
@@ -609,6 +694,153 @@ module logic_bench;
     check(model.lost_edges == 0, "no lost output edge");
   endtask
 
+  // REPLACED-CYCLE MEAN
+  // Mean replaced-cycle error over the last 64 injected windows, while a case
+  // watches it. The largest mean is taken once the window is full.
+  localparam integer REPLACED_WINDOW = 64;
+
+  logic   watch_replaced = 1'b0;
+  real    replaced_window [0:REPLACED_WINDOW-1];
+  integer replaced_slot;
+  integer replaced_filled;
+  integer replaced_seen;
+  real    replaced_sum;
+  real    replaced_largest;
+
+  task automatic clear_replaced();
+    replaced_slot = 0;
+    replaced_filled = 0;
+    replaced_seen = model.replacements;
+    replaced_sum = 0.0;
+    replaced_largest = 0.0;
+  endtask
+
+  always @(posedge clk) begin
+    real mean;
+    #1;
+    if (watch_replaced && model.replacements != replaced_seen) begin
+      replaced_seen = model.replacements;
+      if (!model.error_post_gate) begin
+        if (replaced_filled == REPLACED_WINDOW)
+          replaced_sum = replaced_sum - replaced_window[replaced_slot];
+        else
+          replaced_filled = replaced_filled + 1;
+        replaced_window[replaced_slot] = model.error_ps;
+        replaced_sum = replaced_sum + model.error_ps;
+        replaced_slot = (replaced_slot + 1) % REPLACED_WINDOW;
+        mean = replaced_sum / REPLACED_WINDOW;
+        if (replaced_filled == REPLACED_WINDOW && (mean > replaced_largest || -mean > replaced_largest))
+          replaced_largest = (mean < 0.0) ? -mean : mean;
+      end
+    end
+  end
+
+  // BAND STEP WITH CALIBRATION DONE
+  // The loop starts in step two at the offset's code of a 20 ps offset and
+  // drifts into a band step once calibrated. OTW and DBT are kept and step one
+  // resumes at one code. The case line gives the largest 64-cycle mean of the
+  // replaced-cycle error from the step, which holds the step itself, and from
+  // the relock on.
+  task automatic band_step_kept_case(input logic slowing, input integer case_seed);
+    integer i;
+    integer b;
+    integer relock;
+    integer redone;
+    integer otw_kept;
+    integer dbt_kept;
+    integer dbt_relock;
+    integer fall;
+    integer otw_move;
+    integer falls_before_step;
+    logic   calibrated;
+    logic   calibrated_before;
+    integer largest_move;
+    real    mhz;
+    real    largest_from_step;
+    string  direction;
+    direction = slowing ? "down" : "up";
+    setup($sformatf("band step %s, calibration kept", direction), 7, 20.0, case_seed);
+    mhz = lock_mhz(7, 20.0, otw_target(20.0));
+    b = nearest_band(mhz);
+    preset_en = 1'b1;
+    band_preset = 5'(b);
+    otw_start = 8'(otw_target(20.0));
+    dbt_start = 8'sd0;
+    cal_state_preset = 2'd1;
+    model.start_in_lock = 1'b1;
+    model.speed = 1.0;
+    model.speed = mhz / model.line_mhz(b, slowing ? 1012.0 : 11.0);
+    code_preset = code_at(b, mhz);
+    start(2.0);
+    otw_kept = otw;
+    dbt_kept = dbt;
+    calibrated = 1'b0;
+    calibrated_before = 1'b0;
+    falls_before_step = 0;
+    for (i = 0; i < 8000 && band_steps == 0; i++) begin
+      @(posedge clk);
+      #1.5;
+      model.drift = model.drift * (slowing ? 0.999999 : 1.000001);
+      if (band_steps == 0 && lock_falls > falls_before_step) begin
+        if (falls_before_step == 0)
+          calibrated = calibrated_before;
+        falls_before_step = lock_falls;
+      end
+      calibrated_before = cal_done && lock;
+      if (falls_before_step == 0 && cal_done && lock) begin
+        otw_kept = otw;
+        dbt_kept = dbt;
+      end
+    end
+    // The DAC dithering onto its rail drops lock before the step
+    check(band_steps == 1 && calibrated, "calibrated until lock fell at the rail");
+
+    clear_replaced();
+    watch_replaced = 1'b1;
+    largest_move = 0;
+    fall = lock ? -1 : 0;
+    relock = -1;
+    dbt_relock = 0;
+    for (i = 0; i < 3000 && relock < 0; i++) begin
+      @(posedge clk);
+      #1.5;
+      otw_move = otw - otw_kept;
+      if (otw_move > largest_move || -otw_move > largest_move)
+        largest_move = (otw_move < 0) ? -otw_move : otw_move;
+      if (!lock && fall < 0)
+        fall = i;
+      if (lock && fall >= 0) begin
+        relock = i;
+        dbt_relock = dbt;
+      end
+    end
+    largest_from_step = replaced_largest;
+    replaced_largest = 0.0;
+    redone = -1;
+    for (i = 0; i < 2500; i++) begin
+      @(posedge clk);
+      #1.5;
+      otw_move = otw - otw_kept;
+      if (otw_move > largest_move || -otw_move > largest_move)
+        largest_move = (otw_move < 0) ? -otw_move : otw_move;
+      if (replaced_largest > largest_from_step)
+        largest_from_step = replaced_largest;
+      if (redone < 0 && cal_done && lock)
+        redone = relock + 1 + i;
+    end
+    watch_replaced = 1'b0;
+    $display("case %s: band %0d to %0d, relock after %0d cycles, calibrated again %0d cycles after the step, otw %0d before the step and %0d after (largest move %0d), dbt %0d before, %0d at the relock, %0d at the end, largest 64-cycle mean of the replaced-cycle error %0.2f ps from the step and %0.2f ps from the relock, searches %0d, lost edges %0d",
+             case_name, b, band, relock, redone, otw_kept, otw, largest_move, dbt_kept, dbt_relock, dbt,
+             largest_from_step, replaced_largest, search_runs, model.lost_edges);
+    check(band == (slowing ? b - 1 : b + 1), "one band step toward the rail");
+    check(relock >= 0 && relock < 1000 && search_runs == 0, "relock within 1000 cycles without a band search");
+    check(dbt_relock == dbt_kept, "DBT kept through the re-acquisition");
+    check(redone > 0 && lock && cal_done, "calibrated again and locked at the end");
+    check(largest_move <= 1, "OTW kept within one code");
+    check(replaced_largest < 3.0, "64-cycle mean of the replaced-cycle error under 3 ps from the relock on");
+    check(model.lost_edges == 0, "no lost output edge");
+  endtask
+
   // NDIV CHANGE IN LOCK
   task automatic ndiv_case();
     integer i;
@@ -616,11 +848,12 @@ module logic_bench;
     integer fall;
     integer taken;
     integer runs_before;
-    cold_start("ndiv change", 7, model.fit_offset_ps * -1.0, 1.0, 1301);
+    cold_start("ndiv change", 7, model.fit_offset_ps * -1.0, 1.0, 1301, 1'b0);
     case_name = "ndiv change";
     runs_before = search_runs;
     written = cycle;
     write_register(4'd1, 16'd6);
+    model.ring_jitter_ps = ring_jitter(6);
     fall = -1;
     for (i = 0; i < 200 && fall < 0; i++) begin
       @(posedge clk);
@@ -670,6 +903,84 @@ module logic_bench;
              case_name, dbt_code, 100.0 * step, fall, relock);
     check(fall >= 0 && fall <= 200, "lock falls within 200 cycles of the step");
     check(relock >= 0, "relock after the step");
+    check(model.lost_edges == 0, "no lost output edge");
+  endtask
+
+  // CALIBRATED LOCK AT DBT'S BOUND
+  // Step two can leave DBT at its bound when OTW ends two codes off, and the loop
+  // then balances with the favoured sign 7 times in 8. Runs are measured from
+  // pd_q as the logic samples it, in samples and in the rule's measure, where
+  // a favoured sample counts 128 - |DBT| and the other sign 128.
+  task automatic dbt_hold_case(input integer dbt_code, input integer off_codes, input integer case_seed);
+    integer i;
+    integer dbt_size;
+    logic   favoured;
+    integer weight;
+    integer favoured_count;
+    logic   run_sign;
+    integer run_samples;
+    integer run_measure;
+    integer longest_samples;
+    integer longest_measure;
+    integer largest_measure;
+    integer runs_of_64;
+    integer falls_before;
+    integer first_drop;
+    string  first_text;
+    setup($sformatf("calibrated hold, DBT %0d", dbt_code), 7, 20.0, case_seed);
+    preset_loop(7, 20.0, otw_target(20.0) + off_codes, dbt_code, 2'd2);
+    start(2.0);
+    run_cycles(HOLD_SETTLE_CYCLES);
+    check(lock && cal_done && dbt == dbt_code, "locked and calibrated before the hold");
+
+    dbt_size = (dbt_code < 0) ? -dbt_code : dbt_code;
+    falls_before = lock_falls;
+    favoured_count = 0;
+    run_sign = pd_q;
+    run_samples = 0;
+    run_measure = 0;
+    longest_samples = 0;
+    longest_measure = 0;
+    largest_measure = 0;
+    runs_of_64 = 0;
+    first_drop = -1;
+    for (i = 0; i < HOLD_CYCLES; i++) begin
+      @(posedge clk);
+      #1.5;
+      if (!lock && first_drop < 0)
+        first_drop = i;
+      favoured = (dbt_code > 0) ? pd_q : !pd_q;
+      weight = favoured ? 128 - dbt_size : 128;
+      if (favoured)
+        favoured_count = favoured_count + 1;
+      if (pd_q != run_sign) begin
+        run_sign = pd_q;
+        run_samples = 0;
+        run_measure = 0;
+      end
+      run_samples = run_samples + 1;
+      run_measure = run_measure + weight;
+      if (run_samples == 64)
+        runs_of_64 = runs_of_64 + 1;
+      if (run_samples > longest_samples) begin
+        longest_samples = run_samples;
+        longest_measure = run_measure;
+      end
+      if (run_measure > largest_measure)
+        largest_measure = run_measure;
+    end
+
+    if (first_drop < 0)
+      first_text = "none";
+    else
+      first_text = $sformatf("after %0d cycles", first_drop);
+    $display("case %s: OTW %0d codes off, %0d cycles: lock drops %0d, first drop %s, favoured sign %0.4f of samples, longest run %0d samples (measure %0.2f signs), largest run measure %0.2f signs of 64, runs of 64 equal signs %0d, DBT at the end %0d",
+             case_name, off_codes, HOLD_CYCLES, lock_falls - falls_before, first_text, $itor(favoured_count) / HOLD_CYCLES,
+             longest_samples, longest_measure / 128.0, largest_measure / 128.0, runs_of_64, dbt);
+    check(lock_falls == 0, "lock never dropped in the hold");
+    check(lock && cal_done && dbt == dbt_code && search_runs == 0, "still locked and calibrated at the end");
+    check($itor(favoured_count) / HOLD_CYCLES > 0.87 && $itor(favoured_count) / HOLD_CYCLES < 0.88,
+          "favoured sign 7 times in 8");
     check(model.lost_edges == 0, "no lost output edge");
   endtask
 
@@ -757,8 +1068,10 @@ module logic_bench;
     integer step;
     real    fitted;
     failures = 0;
+    calibration_failures = 0;
     checks = 0;
     cycle = 0;
+    clear_tally();
     rst_n = 1'b0;
     setup("set-up", 7, 0.0, 1);
 
@@ -771,14 +1084,14 @@ module logic_bench;
              model.band_high_mhz[0], model.band_low_mhz[31], model.band_high_mhz[31]);
 
     for (divide = 4; divide <= 7; divide++)
-      cold_start($sformatf("cold start N%0d", divide), divide, fitted, 1.0, 10 + divide);
+      cold_start($sformatf("cold start N%0d", divide), divide, fitted, 1.0, 10 + divide, 1'b1);
     register_case();
 
     // Finer steps at N = 7, where the bands are furthest apart
     for (divide = 4; divide <= 7; divide++)
       for (step = 0; step <= 16; step += (divide == 7) ? 1 : 2)
         cold_start($sformatf("speed %0.2f N%0d", 0.65 + 0.05 * step, divide), divide, fitted, 0.65 + 0.05 * step,
-                   100 + 20 * divide + step);
+                   100 + 20 * divide + step, 1'b0);
 
     for (step = 0; step < 12; step++)
       search_case($sformatf("TC asynchronous %0d", step), 4 + step % 4, 0.83 + 0.0317 * step, 0.09 * step + 0.03,
@@ -787,12 +1100,12 @@ module logic_bench;
     beyond_trim_case();
 
     for (divide = 4; divide <= 7; divide += 3) begin
-      cold_start($sformatf("offset +5 ps N%0d", divide), divide, 5.0, 1.0, 500 + divide);
-      cold_start($sformatf("offset -5 ps N%0d", divide), divide, -5.0, 1.0, 510 + divide);
-      cold_start($sformatf("offset +20 ps N%0d", divide), divide, 20.0, 1.0, 520 + divide);
-      cold_start($sformatf("offset -20 ps N%0d", divide), divide, -20.0, 1.0, 530 + divide);
-      cold_start($sformatf("offset +45 ps N%0d", divide), divide, 45.0, 1.0, 540 + divide);
-      cold_start($sformatf("offset -45 ps N%0d", divide), divide, -45.0, 1.0, 550 + divide);
+      cold_start($sformatf("offset +5 ps N%0d", divide), divide, 5.0, 1.0, 500 + divide, 1'b1);
+      cold_start($sformatf("offset -5 ps N%0d", divide), divide, -5.0, 1.0, 510 + divide, 1'b1);
+      cold_start($sformatf("offset +20 ps N%0d", divide), divide, 20.0, 1.0, 520 + divide, 1'b1);
+      cold_start($sformatf("offset -20 ps N%0d", divide), divide, -20.0, 1.0, 530 + divide, 1'b1);
+      cold_start($sformatf("offset +45 ps N%0d", divide), divide, 45.0, 1.0, 540 + divide, 1'b1);
+      cold_start($sformatf("offset -45 ps N%0d", divide), divide, -45.0, 1.0, 550 + divide, 1'b1);
     end
 
     step_two_case(7, 2, 600);
@@ -803,13 +1116,21 @@ module logic_bench;
     band_step_case(1'b0, 1.3, 703);
     band_step_case(1'b1, 0.7, 704);
     band_step_case(1'b0, 0.7, 705);
+    band_step_kept_case(1'b1, 710);
+    band_step_kept_case(1'b0, 711);
     ndiv_case();
     frequency_step_case(48, 0.01, 800);
     frequency_step_case(-48, -0.01, 801);
     false_lock_case();
     reset_phase_case();
+    dbt_hold_case(96, 2, 820);
+    dbt_hold_case(-96, -2, 821);
 
+    $display("calibration tally: %0d cold starts calibrated, OTW 0, 1, 2 and 3 or more codes off in %0d, %0d, %0d and %0d, |DBT| up to %0d (over 64 in %0d), step one %0d to %0d cycles, done by cycle %0d",
+             tally_runs, tally_error[0], tally_error[1], tally_error[2], tally_error[3], tally_dbt_largest,
+             tally_dbt_over, tally_step_one_least, tally_step_one_most, tally_done_most);
     $display("checks = %0d", checks);
+    $display("calibration_failures = %0d", calibration_failures);
     $display("failures = %0d", failures);
     $display("logic_bench end");
     $finish;

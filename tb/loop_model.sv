@@ -420,7 +420,9 @@ module loop_model (
   // DETECTOR
   // The StrongARM latch samples OSC at the reference edge through the DTC
   // pair. In the OUT frame that is the REF edge plus the injection delay, the
-  // DTC difference and the timing noise, less the offset.
+  // DTC difference and the timing noise, less the offset. The own edge of a
+  // post-gate window has run 2N ring periods since the last replaced edge, so
+  // it carries the ring's jitter of 2N periods against N in an injected cycle.
   real  sample_delay_ps;
   logic pd_last;
 

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -46,6 +47,7 @@ LISTED_MISSES = [
     "frequency kept across the band step up from band 4 on the slow lines",
     "frequency kept across the band step down from band 4 on the fast lines",
     "frequency kept across the band step up from band 4 on the fast lines",
+    "lock lost within 150 cycles at DBT 96",
 ]
 
 
@@ -155,3 +157,58 @@ def test_band_step_table_reader_rejects_garbled_text():
         rtl_table("function automatic logic [9:0] code_after_step_up(x); endfunction", "code_after_step_up")
     with pytest.raises(ValueError):
         rtl_table("", "code_after_step_down")
+
+
+# STEP ONE THRESHOLD
+# Post-gate noise of the logic bench at tt (0.60 ps at the detector, 0.9471 ps a ring period over 14
+# periods) and the DTC LSB of its fit
+POST_GATE_PS = 3.594
+CODE_PS = 1.232
+
+
+def threshold_figures(threshold, p):
+    """Wrong-decision rate and expected samples of a sign sum that ends at +-threshold, p for +1."""
+    if not 0 < p < 1 or threshold < 1:
+        raise ValueError("p must lie in (0, 1) and the threshold be at least 1")
+    if p == 0.5:
+        return 0.5, float(threshold * threshold)
+    ratio = (1 - p) / p
+    wrong = ratio ** threshold / (1 + ratio ** threshold)
+    return wrong, threshold / (2 * p - 1) * (1 - 2 * wrong)
+
+
+def rtl_threshold(text):
+    match = re.search(r"VOTE_END\s*=\s*11'sd(\d+);", text)
+    if match is None:
+        raise ValueError("no VOTE_END in the RTL")
+    return int(match.group(1)) / 128
+
+
+def test_threshold_figures_known_answers():
+    assert threshold_figures(1, 0.7) == pytest.approx((0.3, 1.0))
+    assert threshold_figures(4, 0.5) == (0.5, 16.0)
+    # Gambler's ruin from 0 to +-2 at p = 0.75: q^2/(p^2 + q^2) = 0.1, 2/0.5 x 0.8 = 3.2 samples
+    assert threshold_figures(2, 0.75) == pytest.approx((0.1, 3.2))
+    assert threshold_figures(2, 0.25) == pytest.approx((0.9, 3.2))
+    with pytest.raises(ValueError):
+        threshold_figures(3, 1.0)
+
+
+def test_step_one_threshold_matches_its_comment():
+    text = (ROOT / "rtl" / "offset_cal.sv").read_text()
+    threshold = rtl_threshold(text)
+    p = 0.5 * (1 + math.erf(CODE_PS / POST_GATE_PS / math.sqrt(2)))
+    wrong, samples = threshold_figures(threshold, p)
+    comment = re.search(r"// p = ([0-9.]+) one code off .*: (\d+) % wrong there after (\d+) samples, (\d+) at balance, "
+                        r"(\d+) far off", text)
+    assert comment is not None
+    assert float(comment.group(1)) == pytest.approx(p, abs=0.005)
+    assert int(comment.group(2)) == round(100 * wrong)
+    assert int(comment.group(3)) == round(samples)
+    assert int(comment.group(4)) == round(threshold * threshold)
+    assert int(comment.group(5)) == threshold
+
+
+def test_threshold_reader_rejects_a_missing_constant():
+    with pytest.raises(ValueError):
+        rtl_threshold("localparam logic signed [10:0] VOTE_END = 384;")

@@ -14,11 +14,14 @@ import logic  # noqa: E402
 
 BENCH_LOG = """model: offset -3.47 ps, DTC LSB 1.130 ps
 case cold start N4: N=4 offset -3.5 ps speed 1.00: search ends 449 band 12
+FAIL cold start N4: OTW within two codes of the offset (calibration)
 FAIL step two: error under 1.05 ps after step two
 case band step up: band 3 to 4, steps 1
 FAIL band step up: frequency kept within -0.5 to +1 % across the step
+FAIL offset -45 ps N7: locked and calibrated within 20 us (calibration)
 checks = 554
-failures = 2
+calibration_failures = 2
+failures = 4
 logic_bench end
 """
 
@@ -30,10 +33,13 @@ logic_reset end
 
 # TESTBENCH OUTPUT
 def test_good_bench_output():
-    failures, failed = logic.bench_figures(BENCH_LOG)
-    assert failures == 2
-    assert failed == ["FAIL step two: error under 1.05 ps after step two",
-                      "FAIL band step up: frequency kept within -0.5 to +1 % across the step"]
+    failures, calibration, failed = logic.bench_figures(BENCH_LOG)
+    assert failures == 4
+    assert calibration == 2
+    assert failed == ["FAIL cold start N4: OTW within two codes of the offset (calibration)",
+                      "FAIL step two: error under 1.05 ps after step two",
+                      "FAIL band step up: frequency kept within -0.5 to +1 % across the step",
+                      "FAIL offset -45 ps N7: locked and calibrated within 20 us (calibration)"]
 
 
 def test_good_reset_output():
@@ -41,23 +47,35 @@ def test_good_reset_output():
 
 
 def test_passing_bench_output():
-    text = BENCH_LOG.replace("FAIL", "case").replace("failures = 2", "failures = 0")
-    assert logic.bench_figures(text) == (0, [])
+    text = (BENCH_LOG.replace("FAIL", "case").replace("\nfailures = 4", "\nfailures = 0")
+            .replace("calibration_failures = 2", "calibration_failures = 0"))
+    assert logic.bench_figures(text) == (0, 0, [])
+
+
+def test_calibration_count_is_the_tagged_lines():
+    # Only the two lines that end in the tag count, whichever case they come from
+    text = BENCH_LOG.replace("two codes of the offset (calibration)", "two codes of the offset")
+    text = text.replace("calibration_failures = 2", "calibration_failures = 1")
+    assert logic.bench_figures(text)[:2] == (4, 1)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("failures = 2", "failures = two"),
-    ("failures = 2", "failures = -2"),
-    ("failures = 2", "failures = 2.0"),
-    ("failures = 2", "failures =2 x"),
+    ("\nfailures = 4", "\nfailures = four"),
+    ("\nfailures = 4", "\nfailures = -4"),
+    ("\nfailures = 4", "\nfailures = 4.0"),
+    ("\nfailures = 4", "\nfailures =4 x"),
     ("checks = 554", "checks = "),
+    ("calibration_failures = 2", "calibration_failures = two"),
+    ("calibration_failures = 2", "calibration_failures = 2.5"),
+    ("calibration_failures = 2", "calibration_failures = -2"),
 ])
 def test_garbled_bench_line(old, new):
     with pytest.raises(logic.BenchError):
         logic.bench_figures(BENCH_LOG.replace(old, new))
 
 
-@pytest.mark.parametrize("line", ["failures = 2\n", "checks = 554\n", "logic_bench end\n"])
+@pytest.mark.parametrize("line", ["\nfailures = 4", "checks = 554\n", "logic_bench end\n",
+                                  "calibration_failures = 2\n"])
 def test_missing_bench_line(line):
     with pytest.raises(logic.BenchError):
         logic.bench_figures(BENCH_LOG.replace(line, ""))
@@ -65,13 +83,22 @@ def test_missing_bench_line(line):
 
 def test_repeated_figure_fails():
     with pytest.raises(logic.BenchError):
-        logic.bench_figures(BENCH_LOG.replace("failures = 2\n", "failures = 2\nfailures = 0\n"))
+        logic.bench_figures(BENCH_LOG.replace("\nfailures = 4\n", "\nfailures = 4\nfailures = 0\n"))
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace("calibration_failures = 2\n",
+                                              "calibration_failures = 2\ncalibration_failures = 2\n"))
 
 
-@pytest.mark.parametrize("count", ["1", "3", "0"])
+@pytest.mark.parametrize("count", ["3", "5", "0"])
 def test_fail_lines_must_match_the_count(count):
     with pytest.raises(logic.BenchError):
-        logic.bench_figures(BENCH_LOG.replace("failures = 2", f"failures = {count}"))
+        logic.bench_figures(BENCH_LOG.replace("\nfailures = 4", f"\nfailures = {count}"))
+
+
+@pytest.mark.parametrize("count", ["1", "3", "0", "4"])
+def test_calibration_lines_must_match_the_count(count):
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(BENCH_LOG.replace("calibration_failures = 2", f"calibration_failures = {count}"))
 
 
 def test_no_checks_fails():
@@ -159,8 +186,11 @@ def test_bench_noise_is_the_budget_figure():
     text = logic.TESTBENCH[1].read_text()
     detector = bench_constant(text, "PD_NOISE_PS")
     ring = bench_constant(text, "RING_JITTER_PS")
-    # The noise budget's detector_total_sigma_ps at tt already holds the ring over N = 7 periods
+    # The noise budget's detector_total_sigma_ps at tt holds the ring over N = 7 periods
     assert math.hypot(detector, math.sqrt(7) * ring) == pytest.approx(2.5766, abs=1e-4)
+    # A post-gate sample's ring runs 2N periods, about 1.4 times the injected cycle's noise
+    assert math.hypot(detector, math.sqrt(14) * ring) == pytest.approx(3.594, abs=2e-3)
+    assert detector < ring * math.sqrt(7)
 
 
 @pytest.mark.parametrize("text", ["localparam real PD_NOISE_PS = ;", "localparam real RING_JITTER_PS = 0.3;", ""])
@@ -352,6 +382,111 @@ def test_arm_latch_known_answers(tmp_path):
     # 10 % slow: every other reference is missed and OUT waits for the next
     assert figures["beyond_replaced"] == 50 and figures["beyond_tc"] == 50 and figures["beyond_lost"] == 50
     assert figures["beyond_longest"] == pytest.approx(20 * 0.630 - 6, abs=1e-3)
+
+
+# POST-GATE JITTER KNOWN ANSWERS
+# A ring pinned at 699 MHz, N = 7, 1 ps of jitter a ring period and no detector noise, gated one cycle in
+# four. An injected window's own edge has run 7 periods (sd sqrt(7) ps) and a post-gate window's 14 (sd
+# sqrt(14) ps), with twice the period error, 2 x (10000 - 7e6/699) ps.
+JITTER_CHECK = """
+`timescale 1ns/1fs
+module jitter_check;
+  logic clk, reference, tc, pd_q, sel, gate, cnt_rstb;
+  logic [4:0] band;
+  logic [9:0] dac;
+  logic [6:0] dtc_ref, dtc_osc;
+  logic [2:0] n;
+  integer seen, count [0:1];
+  real sum [0:1], square [0:1];
+
+  assign clk = ~reference;
+  loop_model model (.*);
+
+  always @(posedge clk) begin
+    #1;
+    if (model.replacements != seen) begin
+      seen = model.replacements;
+      count[model.error_post_gate] = count[model.error_post_gate] + 1;
+      sum[model.error_post_gate] = sum[model.error_post_gate] + model.error_ps;
+      square[model.error_post_gate] = square[model.error_post_gate] + model.error_ps * model.error_ps;
+    end
+  end
+
+  task automatic report(input string name, input integer kind);
+    $display("%s_count = %0d", name, count[kind]);
+    $display("%s_mean = %0.4f", name, sum[kind] / count[kind]);
+    $display("%s_sd = %0.4f", name, $sqrt(square[kind] / count[kind] - (sum[kind] / count[kind]) ** 2));
+  endtask
+
+  initial begin
+    string parameters;
+    integer i;
+    void'($value$plusargs("params=%s", parameters));
+    model.read_parameters(parameters);
+    model.offset_ps = 0.0;
+    model.speed = 1.0;
+    model.fine_scale = 1.0;
+    model.drift = 1.0;
+    model.pinned_mhz = 699.0;
+    model.ring_jitter_ps = 1.0;
+    model.pd_noise_ps = 0.0;
+    model.force_alternate = 1'b0;
+    model.seed = 5;
+    model.start_phase = 0.3;
+    band = 5'd0;
+    dac = 10'd767;
+    dtc_ref = 7'd0;
+    dtc_osc = 7'd0;
+    gate = 1'b1;
+    n = 3'd7;
+    cnt_rstb = 1'b0;
+    model.restart_request = 1'b1;
+    repeat (3) @(posedge clk);
+    cnt_rstb = 1'b1;
+    repeat (10) @(posedge clk);
+    gate = 1'b0;
+    repeat (50) @(posedge clk);
+    seen = model.replacements;
+    count = '{0, 0};
+    sum = '{0.0, 0.0};
+    square = '{0.0, 0.0};
+    for (i = 0; i < 8000; i++) begin
+      @(negedge clk);
+      gate = (i % 4 == 0);
+    end
+    report("injected", 0);
+    report("post_gate", 1);
+    $display("jitter_check end");
+    $finish;
+  end
+endmodule
+"""
+
+
+def jitter_check_output(tmp_path):
+    params = {"band_low_mhz": [600.0] * 32, "band_high_mhz": [800.0] * 32,
+              "offset_ps": 0.0, "t_mux_inj_ps": 100.0, "t_mux_osc_ps": 100.0, "dtc_lsb_ps": 1.0}
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    (tmp_path / "params.txt").write_text(logic.model_parameters(tmp_path / "params.json"))
+    (tmp_path / "jitter_check.sv").write_text(JITTER_CHECK)
+    sources = [str(logic.TESTBENCH[0]), str(tmp_path / "jitter_check.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "check"), "-s", "jitter_check"] + sources,
+                   check=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "check"), f"+params={tmp_path / 'params.txt'}"],
+                            check=True, capture_output=True, text=True).stdout
+    assert "jitter_check end" in output
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_post_gate_jitter_known_answers(tmp_path):
+    figures = jitter_check_output(tmp_path)
+    error = 10000 - 7e6 / 699
+    assert abs(figures["injected_count"] - 4000) <= 1 and abs(figures["post_gate_count"] - 2000) <= 1
+    assert figures["injected_mean"] == pytest.approx(error, abs=0.15)
+    assert figures["post_gate_mean"] == pytest.approx(2 * error, abs=0.25)
+    assert figures["injected_sd"] == pytest.approx(math.sqrt(7), rel=0.04)
+    assert figures["post_gate_sd"] == pytest.approx(math.sqrt(14), rel=0.05)
 
 
 def test_lost_edge_count_known_answer(tmp_path):

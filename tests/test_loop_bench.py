@@ -244,33 +244,51 @@ shutil.copy(Path({waves!r}) / (Path.cwd().name + ".txt"), "waveform.txt")
 SETUP = {"vdd": VDD, "mode": "cal", "n": N, "otw_preset": 0, "gain": 3, "band": 5, "code": 0, "otw": -3,
          "dbt": 0, "cal_state": 2, "cycles": 10, "step_cycle": 5, "step_ps": 50.0}
 INJECTED = loop.INJECTED_SKIP + loop.INJECTED_CYCLES
+OSC_LEAD = 184 * PS  # a ring edge at OSC ahead of the same edge at OUT
+BUFFER = 40 * PS  # OUT to CLKOUT
+REF_DTC = 350 * PS  # REFB to PDCLK
+OSC_DTC = 380 * PS  # OSC to PDDATA
 
 
 def write_wrdata(path, waveform):
     np.savetxt(path, waveform.data, header=" ".join(waveform.names), comments="")
 
 
-def injected_run(period, memory, free_cycles=loop.FREE_CYCLES):
+def square(edges, period):
+    """Breakpoints of a square wave rising at edges, each high for half a period."""
+    return ramps(edges, edges + period / 2)
+
+
+def injected_run(period, memory, free_cycles=loop.FREE_CYCLES, window=0.0, outbuf=0.0, drop=None):
     """A ring injected in the first INJECTED reference cycles, then free at `period`.
 
-    The first periods after each replaced edge are longer than `period` by `memory`.
+    The first periods after each replaced edge are longer than `period` by `memory`. While the
+    select window is open the blocked OSC edge comes `window` late, and the replaced edge reaches
+    CLKOUT `outbuf` later than the others. PDCLK and PDDATA follow REFB and OSC by fixed delays.
+    drop names one injected cycle whose blocked OSC edge is left out.
     """
     after = period + np.concatenate([memory, np.zeros(N - 1 - len(memory))])
     refs = T_REF * (1 + np.arange(INJECTED + free_cycles))
     outs = [refs[0] + MUX_DELAY - 2 * period, refs[0] + MUX_DELAY - period]
+    replaced, blocked = [], []
     for k in range(INJECTED):
-        replaced = refs[k] + MUX_DELAY
-        outs += list(replaced + np.concatenate([[0.0], np.cumsum(after)]))
+        replaced.append(refs[k] + MUX_DELAY)
+        if k != drop:
+            blocked.append(outs[-1] + period - OSC_LEAD + window)
+        outs += list(replaced[-1] + np.concatenate([[0.0], np.cumsum(after)]))
     while outs[-1] < refs[-1] + T_REF / 2:
         outs.append(outs[-1] + period)
     outs = np.array(outs)
+    injected = np.isin(outs, replaced)
+    oscs = np.sort(np.concatenate([outs[~injected] - OSC_LEAD, blocked]))
+    clkouts = outs + BUFFER + outbuf * injected
     end = refs[-1] + T_REF / 2
-    out_falls = np.append((outs[:-1] + outs[1:]) / 2, outs[-1] + period / 2)
-    ref_pwl = ramps(refs, refs + T_REF / 2)
-    out_pwl = ramps(outs, out_falls)
+    shapes = {"v(refb)": ramps(refs, refs + T_REF / 2), "v(clkout)": square(clkouts, period),
+              "v(xjarim.out)": square(outs, period), "v(xjarim.osc)": square(oscs, period),
+              "v(xjarim.pdclk)": square(refs + REF_DTC, period), "v(xjarim.pddata)": square(oscs + OSC_DTC, period)}
     grid = np.arange(0.0, end, 20 * PS)
-    time = np.unique(np.concatenate([[end], grid, *(c[c < end] for c in (ref_pwl[0], out_pwl[0]))]))
-    columns = {"time": time, "v(refb)": np.interp(time, *ref_pwl), "v(clkout)": np.interp(time, *out_pwl)}
+    time = np.unique(np.concatenate([[end], grid, *(shape[0][shape[0] < end] for shape in shapes.values())]))
+    columns = {"time": time} | {name: np.interp(time, *shape) for name, shape in shapes.items()}
     return Waveform.from_columns(columns, "synthetic injected run")
 
 
@@ -280,6 +298,11 @@ MEMORY = np.array([8.0, -3.0, 1.0]) * PS
 def expected_error(period, memory):
     after = 6 * period + memory.sum()
     return (T_REF - after) - after / 6
+
+
+def expected_skew(period, memory, window):
+    """PDDATA less PDCLK in an injected cycle after the first of injected_run."""
+    return MUX_DELAY + 7 * period + memory.sum() - T_REF - OSC_LEAD + window + OSC_DTC - REF_DTC
 
 
 @pytest.fixture
@@ -299,11 +322,11 @@ def injected(tmp_path, monkeypatch):
     script.write_text(FAKE_NGSPICE.format(python=sys.executable, log=str(log), waves=str(waves)))
     script.chmod(0o755)
 
-    def run(periods, text="Initial Transient Solution", free_cycles=loop.FREE_CYCLES):
+    def run(periods, text="Initial Transient Solution", free_cycles=loop.FREE_CYCLES, window=0.0, outbuf=0.0):
         """periods maps a DAC code to the free-running period of its run."""
         log.write_text(text)
         for code, period in periods.items():
-            write_wrdata(waves / f"injected_{code}.txt", injected_run(period, MEMORY, free_cycles))
+            write_wrdata(waves / f"injected_{code}.txt", injected_run(period, MEMORY, free_cycles, window, outbuf))
         return loop.injected_runs(tmp_path, SETUP, list(periods))
 
     return run
@@ -312,17 +335,58 @@ def injected(tmp_path, monkeypatch):
 def test_injected_runs_known_answer(injected, tmp_path):
     slow, fast = 1 / 700e6, 1 / 712e6
     results = injected({600: slow, 664: fast})
-    for (error, period, memory, moved), expected in zip(results, (slow, fast)):
-        assert period == pytest.approx(expected, abs=0.01 * PS)
-        assert memory == pytest.approx(MEMORY, abs=0.02 * PS)
-        assert error == pytest.approx(expected_error(expected, MEMORY), abs=0.02 * PS)
-        assert moved == pytest.approx(T_REF - 7 * expected - MEMORY.sum(), abs=0.05 * PS)
+    for result, expected in zip(results, (slow, fast)):
+        assert result.period == pytest.approx(expected, abs=0.01 * PS)
+        assert result.memory == pytest.approx(MEMORY, abs=0.02 * PS)
+        assert result.clkout_memory == pytest.approx(MEMORY, abs=0.02 * PS)
+        assert result.error == pytest.approx(expected_error(expected, MEMORY), abs=0.02 * PS)
+        assert result.out_error == pytest.approx(result.error, abs=0.02 * PS)
+        assert result.moved == pytest.approx(T_REF - 7 * expected - MEMORY.sum(), abs=0.05 * PS)
+        assert result.skew == pytest.approx(expected_skew(expected, MEMORY, 0.0), abs=0.02 * PS)
+        assert result.window == pytest.approx(0.0, abs=0.02 * PS)
     deck = (tmp_path / "injected_664" / "free.cir").read_text()
     free_after = (INJECTED + 0.5) * T_REF
     assert f"Vl_gate l_gate 0 pwl(0 0 {free_after:.4e} 0" in deck
     high = [bit for bit in range(10) if f"Vl_d{bit} l_d{bit} 0 {VDD}" in deck]
     assert high == [3, 4, 7, 9]
+    assert "wrdata waveform.txt v(refb) v(clkout) v(xjarim.out) v(xjarim.osc) v(xjarim.pdclk) v(xjarim.pddata)" in deck
     assert (tmp_path / "injected_600" / "arguments.txt").read_text() == "-b free.cir"
+
+
+@pytest.mark.parametrize("window, outbuf", [(3 * PS, 2 * PS), (-1.5 * PS, 0.5 * PS)])
+def test_injected_window_delay_and_output_buffer(window, outbuf):
+    period = 1 / 700e6
+    result = loop.injected_figures(injected_run(period, MEMORY, window=window, outbuf=outbuf), VDD)
+    assert result.window == pytest.approx(window, abs=0.02 * PS)
+    assert result.skew == pytest.approx(expected_skew(period, MEMORY, window), abs=0.02 * PS)
+    # The late replaced edge lengthens its period and shortens the next at CLKOUT only.
+    assert result.out_error == pytest.approx(expected_error(period, MEMORY), abs=0.02 * PS)
+    assert result.error - result.out_error == pytest.approx(outbuf * N / (N - 1), abs=0.02 * PS)
+    assert result.clkout_memory - result.memory == pytest.approx([-outbuf, 0.0, 0.0], abs=0.02 * PS)
+    assert result.clkout_moved - result.moved == pytest.approx(outbuf, abs=0.02 * PS)
+
+
+def test_injected_pins_swapped():
+    period = 1 / 700e6
+    waveform = injected_run(period, MEMORY, window=2 * PS)
+    names = ["v(xjarim.pddata)" if name == "v(xjarim.pdclk)" else "v(xjarim.pdclk)" if name == "v(xjarim.pddata)"
+             else name for name in waveform.names]
+    result = loop.injected_figures(Waveform(names, waveform.data, "swapped"), VDD)
+    assert result.skew == pytest.approx(-expected_skew(period, MEMORY, 2 * PS), abs=0.02 * PS)
+
+
+def test_injected_run_without_a_blocked_osc_edge():
+    waveform = injected_run(1 / 700e6, MEMORY, drop=loop.INJECTED_SKIP + 1)
+    with pytest.raises(BenchError, match="no OSC edge"):
+        loop.injected_figures(waveform, VDD)
+
+
+@pytest.mark.parametrize("column", ["v(xjarim.out)", "v(xjarim.osc)", "v(xjarim.pdclk)", "v(xjarim.pddata)"])
+def test_injected_run_without_a_column(column):
+    waveform = injected_run(1 / 700e6, MEMORY)
+    keep = [index for index, name in enumerate(waveform.names) if name != column]
+    with pytest.raises(MeasurementError, match="no column"):
+        loop.injected_figures(Waveform([waveform.names[i] for i in keep], waveform.data[:, keep]), VDD)
 
 
 def test_injected_run_ends_early(injected):
@@ -347,6 +411,11 @@ def test_injected_run_aborted(injected, text):
         injected({600: 1 / 700e6}, text)
 
 
+def injected_result(error, memory=MEMORY, moved=0.0, skew=0.0, window=0.0, out_error=None, period=1.4e-9):
+    return loop.InjectedRun(error, error if out_error is None else out_error, period, memory, moved, memory, moved,
+                            skew, window)
+
+
 # LOCAL BAND LINE
 def test_local_line_known_answer():
     low, high = loop.local_line((100, 164), (1 / 700e6, 1 / 710e6))
@@ -367,35 +436,76 @@ def test_local_line_rejects(codes, periods, message):
 @pytest.mark.parametrize("errors, code", [((-40 * PS, 120 * PS), 516.0), ((120 * PS, -40 * PS), 548.0),
                                           ((10 * PS, 170 * PS), 496.0)])
 def test_zero_error_code(errors, code):
-    results = [(error, 1.4e-9, MEMORY) for error in errors]
+    results = [injected_result(error) for error in errors]
     assert loop.zero_error_code((500, 564), results) == pytest.approx(code)
 
 
 def test_zero_error_code_flat():
     with pytest.raises(BenchError, match="does not move"):
-        loop.zero_error_code((500, 564), [(5 * PS, 1.4e-9, MEMORY)] * 2)
+        loop.zero_error_code((500, 564), [injected_result(5 * PS)] * 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_memory_at_lock(order):
-    results = [(-20 * PS, 1.4e-9, np.array([-4.0, 2.0, 1.0]) * PS, -18 * PS),
-               (60 * PS, 1.4e-9, np.array([28.0, 2.0, 3.0]) * PS, 66 * PS)][::order]
-    memory, moved, slope = loop.memory_at_lock(results)
+    points = [(-20 * PS, np.array([-4.0, 2.0, 1.0]) * PS, -18 * PS),
+              (60 * PS, np.array([28.0, 2.0, 3.0]) * PS, 66 * PS)][::order]
+    memory, moved, slope = loop.memory_at_lock(points)
     assert memory == pytest.approx(np.array([4.0, 2.0, 1.5]) * PS)
     assert moved == pytest.approx(3 * PS)
     assert slope == pytest.approx(np.array([32.0, 0.0, 2.0]) / 84)
 
 
 def test_memory_at_lock_needs_two_moves():
-    results = [(-20 * PS, 1.4e-9, np.zeros(3), 5 * PS), (60 * PS, 1.4e-9, np.ones(3) * PS, 5 * PS)]
+    points = [(-20 * PS, np.zeros(3), 5 * PS), (60 * PS, np.ones(3) * PS, 5 * PS)]
     with pytest.raises(BenchError, match="move is the same"):
-        loop.memory_at_lock(results)
+        loop.memory_at_lock(points)
 
 
 def test_fit_codes_inside_the_dac():
     assert loop.fit_codes(537.4) == (505, 569)
     assert loop.fit_codes(10) == (0, 64)
     assert loop.fit_codes(1020) == (959, 1023)
+
+
+# DETECTOR BALANCE FROM THE INJECTED RUNS
+@pytest.mark.parametrize("order", [1, -1])
+def test_injected_balance_known_answer(order):
+    # The pins move 1.1 ps the other way per ps of error; the balance lies at 7.4 ps of pin skew.
+    results = [injected_result(-2 * PS, skew=14 * PS, window=2.5 * PS, out_error=-4 * PS),
+               injected_result(38 * PS, skew=-30 * PS, window=4.5 * PS, out_error=35.5 * PS)][::order]
+    balance = loop.injected_balance(results, 7.4 * PS)
+    assert balance["error"] == pytest.approx(4 * PS)
+    assert balance["out_error"] == pytest.approx(1.925 * PS)
+    assert balance["window"] == pytest.approx(2.8 * PS)
+
+
+def test_injected_balance_needs_the_pins_to_move():
+    with pytest.raises(BenchError, match="pin skew does not move"):
+        loop.injected_balance([injected_result(0.0, skew=5 * PS), injected_result(40 * PS, skew=5 * PS)], 7 * PS)
+
+
+def balance_params(curve=-1.0):
+    return {"fref_hz": 100e6, "dtc_curve_ps": [curve] * 255, "injected_period_error_ps": [6.0, -1.2, 0.6],
+            "injected_moved_ps": 4.0, "injected_period_slope": [0.3, 0.0, -0.06]}
+
+
+def test_loop_detector_known_answer():
+    # The model without the loop's terms balances at a move of 1 ps, where its memory adds up to
+    # 5.4 - 0.24 * 3 = 4.68 ps and the replaced-cycle error reads 1 - 4.68/6 ps.
+    params = balance_params()
+    assert loop.model_run.balance_error_ps(params, N, 0) == pytest.approx(1 - 4.68 / 6)
+    window, outbuf, offset = loop.loop_detector(params, {"error": 5 * PS, "out_error": 3 * PS, "window": 2.5 * PS})
+    assert (window, outbuf) == pytest.approx((2.5, 2.0))
+    # 5 = move - (5.4 + 0.24 (move - 4))/6 + 2, so the move is 3.74/0.96 ps = 2.5 - (-1 + offset).
+    assert offset == pytest.approx(3.5 - 3.74 / 0.96)
+    fitted = dict(params, window_delay_ps=window, outbuf_extra_ps=outbuf, loop_offset_ps=offset)
+    assert loop.model_run.balance_error_ps(fitted, N, 0) == pytest.approx(5.0)
+
+
+def test_loop_detector_of_a_model_that_does_not_move():
+    params = dict(balance_params(), injected_period_slope=[6.0, 0.0, 0.0])
+    with pytest.raises(BenchError, match="does not move with its detector offset"):
+        loop.loop_detector(params, {"error": 5 * PS, "out_error": 3 * PS, "window": 2.5 * PS})
 
 
 # DETECTOR TIMING NOISE
@@ -590,49 +700,63 @@ def test_lock_verdict(capsys, locked, model_locked, change, expected):
 
 # LOCAL FIT
 def linear_ring(centre):
-    """injected_runs of a ring at 600 MHz + 0.2 MHz a code whose replaced cycle is 2.5 ps long a code above centre."""
+    """injected_runs of a ring at 600 MHz + 0.2 MHz a code whose replaced cycle is 2.5 ps long a code
+    above centre. The detector's pins move 1 ps the other way per ps of error from 9 ps at centre,
+    the window delay is 3 ps + 0.01 ps a code, and CLKOUT reads the replaced cycle 2.2 ps longer than
+    OUT, its replaced edge 1.9 ps later."""
     def runs(work, setup, codes):
         runs.codes.append(tuple(codes))
-        return [(2.5 * PS * (code - centre), 1 / (600e6 + 0.2e6 * code), MEMORY + 0.1 * PS * code * np.ones(3),
-                 2.0 * PS * (code - centre) + 1.5 * PS) for code in codes]
+        results = []
+        for code in codes:
+            error = 2.5 * PS * (code - centre)
+            memory = MEMORY + 0.1 * PS * code * np.ones(3)
+            moved = 2.0 * PS * (code - centre) + 1.5 * PS
+            results.append(loop.InjectedRun(error, error - 2.2 * PS, 1 / (600e6 + 0.2e6 * code), memory, moved,
+                                            memory - np.array([1.9, 0.0, 0.0]) * PS, moved + 1.9 * PS,
+                                            9 * PS - error, 3 * PS + 0.01 * PS * code))
+        return results
     runs.codes = []
     return runs
 
 
 @pytest.mark.parametrize("centre, pairs", [(520, [(505, 569)]), (470, [(505, 569), (438, 502)])])
-def test_local_fit(tmp_path, monkeypatch, centre, pairs):
-    params = {"band_low_mhz": [500.0] * 6, "band_high_mhz": [900.0] * 6, "sources": {}}
+def test_local_fit(tmp_path, monkeypatch, capsys, centre, pairs):
+    params = {"band_low_mhz": [500.0] * 6, "band_high_mhz": [900.0] * 6, "fref_hz": 100e6,
+              "dtc_curve_ps": [-1.0] * 255, "sources": {}}
     path = write(tmp_path, "params.json", json.dumps(params))
     ring = linear_ring(centre)
     monkeypatch.setattr(loop, "injected_runs", ring)
-    fitted = loop.local_fit(tmp_path, SETUP, path, 4, 537.4)
+    fitted = loop.local_fit(tmp_path, SETUP, path, 4, 537.4, 7 * PS)
     assert ring.codes == pairs
     assert fitted["band_low_mhz"][4] == pytest.approx(600.0, abs=1e-3)
     assert fitted["band_high_mhz"][4] == pytest.approx(600.0 + 0.2 * 1023, abs=1e-3)
     assert fitted["band_low_mhz"][3] == 500.0
-    assert fitted["injected_period_error_ps"] == pytest.approx(list(MEMORY / PS + 0.1 * centre), abs=1e-3)
+    memory = MEMORY / PS + 0.1 * centre
+    assert fitted["injected_period_error_ps"] == pytest.approx(list(memory), abs=1e-3)
     # The memory grows 0.1 ps a code and the move 2 ps a code, so 0.05 ps a ps at a move of 1.5 ps.
     assert fitted["injected_moved_ps"] == pytest.approx(1.5, abs=1e-3)
     assert fitted["injected_period_slope"] == pytest.approx([0.05] * 3, abs=1e-5)
     assert fitted["injected_error_slope_ps"] == pytest.approx(2.5, abs=1e-4)
+
+    # The pins reach 7 ps at 2 ps of error, 0.8 codes above centre.
+    window = 3 + 0.01 * (centre + 0.8)
+    assert fitted["window_delay_ps"] == pytest.approx(window, abs=1e-3)
+    assert fitted["outbuf_extra_ps"] == pytest.approx(2.2, abs=1e-3)
+    # move - (sum of memory + 0.15 (move - 1.5))/6 + 2.2 = 2 at move = window + 1 - loop offset
+    move = (-0.2 + (memory.sum() - 0.225) / 6) / (1 - 0.15 / 6)
+    assert fitted["loop_offset_ps"] == pytest.approx(window + 1 - move, abs=1e-3)
     assert json.loads(path.read_text()) == fitted
 
-
-@pytest.mark.parametrize("model_code, target_code", [(511.5, 409.2), (409.2, 511.5), (300.0, 300.0)])
-def test_running_line(model_code, target_code):
-    # The scaled line gives at the target code the frequency the old one gave at the model's code
-    params = {"band_low_mhz": [500.0, 600.0], "band_high_mhz": [700.0, 800.0]}
-    old = loop.model_frequency(params, 1, model_code * 64)
-    low, high = loop.running_line(params, 1, model_code * 64, target_code * 64)
-    scaled = {"band_low_mhz": [500.0, low], "band_high_mhz": [700.0, high]}
-    assert loop.model_frequency(scaled, 1, target_code * 64) == pytest.approx(old, rel=1e-12)
-    assert high / low == pytest.approx(800.0 / 600.0, rel=1e-12)
-    # A target below the model's code needs a faster line
-    assert (low > 600.0) == (target_code < model_code)
-    if model_code == 511.5:
-        # 700 MHz at 511.5 LSB, 680 MHz at 409.2 LSB
-        assert low == pytest.approx(600.0 * 700.0 / 680.0, rel=1e-4)
-
+    # Before, the memory came from CLKOUT, 1.9 ps shorter in its first period at a move 1.9 ps later.
+    before = 1 - (memory.sum() - 1.9 + 0.15 * (1 - 3.4)) / 6
+    figures = figures_in(capsys.readouterr().out)
+    assert figures["transistor_balance_error_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["model_balance_before_ps"] == pytest.approx(before, abs=1e-3)
+    assert figures["model_balance_after_ps"] == pytest.approx(2.0, abs=2e-3)
+    assert figures["detector_balance_gap_ps"] == pytest.approx(2.0 - before, abs=1e-3)
+    assert figures["window_delay_ps"] == pytest.approx(window, abs=1e-3)
+    assert figures["outbuf_extra_ps"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["detector_offset_change_ps"] == pytest.approx(move - window - 1, abs=1e-3)
 
 # MODEL BENCH
 def test_stop_after_model(tmp_path, monkeypatch, capsys):
@@ -661,6 +785,25 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     assert figures_in(capsys.readouterr().out) == {"detector_sigma_ps": 2.5, "detector_noise_mv": 22.5,
                                                    "model_locked": 1, "model_spo_ps": 0.088, "model_otw": -3,
                                                    "model_dbt": 33}
+
+
+def test_local_fit_needs_the_detector_balance(tmp_path, monkeypatch):
+    build = tmp_path / "root"
+    (build / "build").mkdir(parents=True)
+    for name in ("jarim_cosim.so", "ring.osdi"):
+        (build / "build" / name).write_text("")
+    monkeypatch.setattr(loop, "ROOT", build)
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: {"offset_signed_ps": 0.5})
+    monkeypatch.setattr(loop, "fit_model", lambda work, corner: write(work, "params.json", "{}"))
+    monkeypatch.setattr(loop, "preset", lambda params: (4, 512.0))
+    monkeypatch.setattr(loop, "detector_timing", lambda work, params: (2.5e-12, 9e9))
+    monkeypatch.setattr(loop, "settled_bias", lambda work, setup, code: 0.78)
+    monkeypatch.setattr(loop, "local_fit", None)
+    with pytest.raises(BenchError, match="no pd_skew_ps"):
+        loop.main(["--mode", "cal"])
 
 
 # CORNERS
@@ -699,13 +842,15 @@ def judged_trace(cycles):
                                      for cycle in range(cycles)))
 
 
-SETTLED = loop.Settle(start=loop.RESTART + 8, stop=loop.RESTART + 8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5,
+SETTLED = loop.Settle(start=8, stop=8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5,
                       trend_lsb=0.0)
 
 
 @pytest.mark.parametrize("calibrated", [True, False])
 def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated):
-    calls = []
+    calls, starts = [], []
+    monkeypatch.setattr(loop, "replaced_errors", lambda waveform, vdd, first, count: starts.append((first, count))
+                        or np.array([1.0, 2.0, 3.0, 6.0]) * PS)
     monkeypatch.setattr(loop, "check_trace", lambda *args: calls.append(args[-2:]))
     monkeypatch.setattr(loop, "measure", lambda waveform, n, fref, vdd, cycles, **_: calls.append(cycles) or LoopFigures())
     monkeypatch.setattr(loop, "lock_figures", lambda trace, figures, model_locked, step: calls.append(step) or model_locked)
@@ -720,30 +865,35 @@ def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated)
     # the measured cycles follow the settle window, and the step follows them
     assert calls[:2] == [(SETTLED.stop, measured_end), loop.MEASURED_CYCLES]
     assert calls[2:] == ([measured_end] if calibrated else [])
-    # settle_cycles counts from the restart
+    # settle_cycles counts from the start
     assert "settled = 1" in out and f"settle_cycles = {8 + loop.SETTLE_WINDOW}" in out
     assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out
     # the measured cycles' mean code, 4.5 units above the window's end, less the start code, 4 below it, in LSB
     assert f"start_code_error_lsb = {8.5 / loop.CODE_LSB:.2f}" in out
     assert ("locked = 1" in out) == calibrated and ("step_one_right = 1" in out) == calibrated
+    # the start is stated by the mean replaced-cycle error of the first cycles after the ring's start
+    assert starts == [(loop.START_SKIP, loop.START_CYCLES)] and "start_error_ps = 3.00" in out
 
 
 @pytest.mark.parametrize("calibrated", [True, False])
 def test_judge_of_an_unsettled_run_prints_no_offset(monkeypatch, capsys, tmp_path, calibrated):
+    monkeypatch.setattr(loop, "replaced_errors", lambda waveform, vdd, first, count: np.array([-4.0, -2.0]) * PS)
     monkeypatch.setattr(loop, "measure", None)
     monkeypatch.setattr(loop, "step_one", lambda runs: print("step_one_right = 1"))
     waveform = Waveform(["time"], np.linspace(0, 50e-8, 60)[:, None])
     lock = loop.LockRun(waveform, judged_trace(loop.SETTLE_LIMIT), tmp_path, None, 0, 32000)
     loop.judge(lock, [], {"locked": 1}, tmp_path, calibrated, VDD)
     out = figures_in(capsys.readouterr().out)
-    assert out["settled"] == 0 and out["settle_cycles"] == loop.SETTLE_SPAN
+    assert out["settled"] == 0 and out["settle_cycles"] == loop.SETTLE_LIMIT
     # the code rose one unit a cycle over the last window
     assert out["unsettled_trend_lsb"] == pytest.approx(loop.SETTLE_WINDOW / loop.CODE_LSB, abs=1e-3)
     assert "spo_ps" not in out and "spur_dbc" not in out and "power_mw" not in out
+    assert out["start_error_ps"] == -3.0
     assert ("locked" in out) == calibrated and out.get("locked", 0) == 0
 
 
-def test_judge_fails_on_a_short_trace(tmp_path):
+def test_judge_fails_on_a_short_trace(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "replaced_errors", lambda waveform, vdd, first, count: np.zeros(count))
     short = judged_trace(SETTLED.stop + 2)
     waveform = Waveform(["time"], np.linspace(0, 1e-7, 20)[:, None])
     lock = loop.LockRun(waveform, short, tmp_path, SETTLED, SETTLED.stop + loop.MEASURED_CYCLES, 32000)
@@ -814,12 +964,6 @@ def session_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "ROOT", root)
     monkeypatch.setattr(loop, "prepare", lambda folder: (folder.mkdir(parents=True, exist_ok=True),
                                                           (folder / "calls.txt").write_text(calls.text)))
-    running = loop.RunningLoop(0.78, 32000.0, 5e-12, 1e-12, 0)
-    monkeypatch.setattr(loop, "running_loop", lambda waveform, trace, vdd, sigma, slope, source: running)
-    # the first part ends 2.3 ps, one LSB at the slope below, above where its calls balance DBT
-    monkeypatch.setattr(loop, "running_state", lambda waveform, trace, vdd, slope, first, end, source:
-                        (0.78, 32000.0, 5e-12, 0))
-    monkeypatch.setattr(loop, "recentre_aim", lambda trace, waveform, vdd, sigma, aim, source: (2.7e-12, 2e-12))
 
     class calls:
         text = ""
@@ -829,8 +973,7 @@ def session_ngspice(tmp_path, monkeypatch):
         setup = dict(SETUP, name="cal", noise_v=0.02, seed=11, code=32000)
         session = loop.LockSession(tmp_path / "work", setup, step)
         try:
-            assert session.bias(2.5e-12, 2.3e-12, 1e-12) == (running, (32000.0, 5e-12, 2e-12, 2.7e-12, 32000 - 64))
-            lock = session.settle({"code": 31800, "otw": 4, "dbt": -20})
+            lock = session.settle()
         finally:
             session.close()
         folder = tmp_path / "work" / "transistor_cal"
@@ -842,43 +985,37 @@ def session_ngspice(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("step", [True, False])
 def test_lock_session_measures_after_the_settle_window(session_ngspice, step):
-    # One sign until cycle RESTART + 19, then alternate calls. The first window within 3/16 of a
-    # duty of one half is RESTART + 14..29, with six ones of the run and five of the alternation,
-    # which the look at RESTART + 31 finds.
-    restart = loop.RESTART
-    lock, commands, deck = session_ngspice("1" * (restart + 20) + "10" * 60, step)
-    assert (lock.settle.start, lock.settle.stop) == (restart + 14, restart + 30)
-    assert lock.measured_end == restart + 30 + loop.MEASURED_CYCLES
-    assert lock.start_code == 31800
+    # One sign until cycle 19, then alternate calls. The first window within 3/16 of a duty of one
+    # half is 14..29, with six ones of the run and five of the alternation, which the look at 31 finds.
+    lock, commands, deck = session_ngspice("1" * 20 + "10" * 60, step)
+    assert (lock.settle.start, lock.settle.stop) == (14, 30)
+    assert lock.measured_end == 30 + loop.MEASURED_CYCLES
+    assert lock.start_code == 32000
     stops = [float(line.split()[-1]) for line in commands if line.startswith("stop when")]
-    # the bias run pauses at its last trace cycle, the trace is then read every CHUNK cycles from
-    # RESTART + 23 on, a step pauses a quarter into the first cycle after the measured ones, and the
-    # run ends after the step's cycles
+    # the trace is read every CHUNK cycles from the end of the first possible window on, a step
+    # pauses a quarter into the first cycle after the measured ones, and the run ends after the
+    # step's cycles
     end = lock.measured_end + (loop.STEP_CYCLES if step else 0)
-    looks = [loop.trace_time(restart + cycle) for cycle in (23, 27, 31)]
-    assert stops[:2] == pytest.approx([loop.trace_time(loop.RECENTRE - 1), loop.trace_time(loop.BIAS_CYCLES)])
-    assert stops[2:5] == pytest.approx(looks)
-    assert stops[5:-1] == pytest.approx([(lock.measured_end + 0.25) / loop.FREF] if step else [])
+    looks = [loop.trace_time(cycle) for cycle in (23, 27, 31)]
+    assert stops[:3] == pytest.approx(looks)
+    assert stops[3:-1] == pytest.approx([(lock.measured_end + 0.25) / loop.FREF] if step else [])
     assert stops[-1] == pytest.approx((end + 0.5) / loop.FREF)
-    # reset comes again after each part of the bias run, and the logic's words hold the next codes
-    # by the resume after it: the first part's end code less one LSB, then the restart's code
+    # one start: the first look runs, every later one resumes, and reset comes only at the start
+    assert commands[:3] == ["set num_threads=1", f"stop when time > {looks[0]:.6e}", "run"]
+    assert commands.count("run") == 1
     reset = [line for line in deck.splitlines() if line.startswith("Vreset")]
-    assert reset == [f"Vreset rstv 0 pwl({loop_deck.reset_pwl(VDD, (loop.RECENTRE, restart))})"]
-    assert stops[0] < loop.RECENTRE / loop.FREF - loop_deck.RESTART_LEAD
-    assert stops[1] < restart / loop.FREF - loop_deck.RESTART_LEAD
-    base = dict(SETUP, name="cal", noise_v=0.02, seed=11)
-    hexes = [line for line in commands if line.startswith("hex ")]
-    resumes = [index for index, line in enumerate(commands) if line == "resume"]
-    assert [commands[index + 1] for index in resumes[:2]] == hexes[:2]
-    assert hexes[0] == "hex " + " ".join(loop_deck.cosim_words(dict(base, code=32000 - 64)).split())
-    assert hexes[1] == "hex " + " ".join(loop_deck.cosim_words(dict(base, code=31800, otw=4, dbt=-20)).split())
+    assert reset == [f"Vreset rstv 0 pwl({loop_deck.reset_pwl(VDD)})"]
+    # the logic's words hold the setup's codes at every resume
+    base = dict(SETUP, name="cal", noise_v=0.02, seed=11, code=32000)
+    hexes = {line for line in commands if line.startswith("hex ")}
+    assert hexes == {"hex " + " ".join(loop_deck.cosim_words(base).split())}
     # the reference is a PULSE source, whose delay grows by 50 ps for the step
     assert [line for line in deck.splitlines() if line.startswith("Vref")] == [
         f"Vref ref_src 0 pulse({loop_deck.reference_pulse(VDD)})"]
     altered = [line for line in commands if line.startswith("alter")]
     if step:
         assert altered == [f"alter @vref[pulse] = [ {loop_deck.reference_pulse(VDD, loop.STEP_PS)} ]"]
-        assert commands.index(altered[0]) > commands.index(f"stop when time > {stops[4]:.6e}")
+        assert commands.index(altered[0]) > commands.index(f"stop when time > {stops[3]:.6e}")
     else:
         assert altered == []
     assert lock.trace["cycle"].size >= lock.measured_end
@@ -900,58 +1037,6 @@ def test_reset_pulse():
                                    608e-9, 608.1e-9, 615e-9, 615.1e-9], abs=1e-15)
     assert loop_deck.reset_pwl(1.8, (31,)).count(" ") == 13
     assert loop_deck.reset_pwl(1.8) == "0.000000e+00 0 5.000000e-09 0 5.100000e-09 1.8"
-
-
-# BIAS RUN
-def bias_trace(calls, codes, dbt=30):
-    """Trace text of a closed-loop run whose call on REF rise k sits in trace cycle k + 1."""
-    lines = []
-    for cycle in range(len(codes)):
-        pd_q = calls[cycle - 1] if 0 < cycle <= len(calls) else 0
-        values = [cycle, 1, pd_q] + [0] * 13 + [dbt, int(codes[cycle])]
-        lines.append("jarim_cosim " + " ".join(str(value) for value in values))
-    return "\n".join(lines) + "\n"
-
-
-@pytest.mark.parametrize("ramp", [0.1, -0.1])
-def test_running_loop_end_state(ramp):
-    cycles = loop.BIAS_CYCLES
-    slope = 4.0 * PS
-    # The code holds until ten cycles before the end and then falls 1/4 LSB a cycle, and the ring
-    # drifts by ramp ps a cycle beside it, so the error carried to the code of the last whole cycle
-    # rises by ramp ps a cycle, while the error itself bends where the code starts to fall.
-    codes = 25600 - 16 * np.clip(np.arange(cycles + 1) - (cycles - 12), 0, None)
-    errors = (2.0 + ramp * np.arange(cycles + 1)) * PS + slope * (codes - codes[cycles - 2]) / 64
-    # The detector calls the ring early above the middle of the run's errors, whatever the noise says
-    threshold = np.median(errors[loop.BALANCE_SKIP:cycles - 2])
-    calls = (errors > threshold).astype(int)
-    waveform = loop_run(errors, tail=0.95 * T_REF)
-    # The filtered bias steps up 1 mV two and a half cycles before the pause, where its average starts
-    quiet = np.where(waveform.time > (cycles - 2.5) * T_REF, 0.781, 0.780)
-    columns = {name: waveform.column(name) for name in ("v(refb)", "v(clkout)")}
-    columns["v(xjarim.xdac.nbias_quiet)"] = quiet
-    waveform = Waveform.from_columns({"time": waveform.time, **columns}, "synthetic")
-    trace = loop.read_trace(bias_trace(calls, codes))
-    running = loop.running_loop(waveform, trace, VDD, 0.5 * PS, slope, "synthetic")
-    last = cycles - 2
-    assert running.code == codes[last]
-    assert running.error == pytest.approx((2.0 + ramp * last) * PS, abs=0.2 * PS)
-    assert running.dbt == 30
-    assert running.quiet == pytest.approx(0.781, abs=1e-9)
-    assert running.balance == pytest.approx(threshold, abs=0.5 * PS)
-
-
-def test_running_loop_rejects_calls_on_one_side():
-    cycles = loop.BIAS_CYCLES
-    codes = np.full(cycles + 1, 25600)
-    errors = np.full(cycles + 1, 2.0 * PS)
-    waveform = loop_run(errors, tail=0.95 * T_REF)
-    columns = {name: waveform.column(name) for name in ("v(refb)", "v(clkout)")}
-    columns["v(xjarim.xdac.nbias_quiet)"] = np.full(waveform.time.size, 0.78)
-    waveform = Waveform.from_columns({"time": waveform.time, **columns}, "synthetic")
-    trace = loop.read_trace(bias_trace([1] * cycles, codes))
-    with pytest.raises(loop.BenchError, match="every call is 1"):
-        loop.running_loop(waveform, trace, VDD, 0.5 * PS, 2.0 * PS, "synthetic")
 
 
 # REFERENCE SOURCES
@@ -983,19 +1068,43 @@ def test_reference_pulse_steps_as_the_pwl(step_cycle):
     assert np.max(np.abs(pulse - np.interp(time, unstepped[0::2], unstepped[1::2]))) > 0.5 * VDD
 
 
-@pytest.mark.parametrize("calls, balanced", [("mixed", True), ("ones", False), ("zeros", False)])
-def test_recentre_aim(calls, balanced):
-    # Errors spread over -10..+10 ps in the first part; with calls of both signs the aim is where
-    # they balance DBT 30, 0.298 sigma above their balance at +2 ps, and with one sign the model's
-    cycles = loop.RECENTRE
-    errors = np.linspace(-10.0, 10.0, cycles + 1) * PS
-    decided = {"mixed": (errors > 2.0 * PS).astype(int), "ones": np.ones(cycles + 1, dtype=int),
-               "zeros": np.zeros(cycles + 1, dtype=int)}[calls]
-    waveform = loop_run(errors, tail=0.95 * T_REF)
-    trace = loop.read_trace(bias_trace(decided, np.full(cycles + 1, 25600)))
-    aim, balance = loop.recentre_aim(trace, waveform, VDD, 0.5 * PS, 1.5 * PS, "synthetic")
-    if balanced:
-        assert balance == pytest.approx(2.0 * PS, abs=0.5 * PS)
-        assert aim == pytest.approx(balance + 0.5 * PS * 0.29810, abs=1e-15)
-    else:
-        assert (aim, balance) == (1.5 * PS, None)
+# FILTERED BIAS AFTER THE STEP
+def bias_waveform(moves, step_cycle=20, cycles=40, level=0.78):
+    """The filtered bias flat at level, then level + moves[k] over reference cycle step_cycle + k,
+    at 20 samples a cycle, each cycle a quarter into its reference cycle as the bench counts it."""
+    time = np.arange(cycles * 20) * T_REF / 20
+    cycle = np.floor(time / T_REF - 0.25).astype(int)
+    quiet = np.full(time.size, level)
+    for k, move in enumerate(moves):
+        quiet[cycle == step_cycle + k] += move
+    return Waveform.from_columns({"time": time, "v(xjarim.xdac.nbias_quiet)": quiet}, "bias.txt")
+
+
+def test_bias_step_move_known_answer():
+    waveform = bias_waveform([0.1e-3] * 11)
+    assert loop.bias_step_move(waveform, 20, 10, 11) == pytest.approx(0.1e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("moves, largest", [([-0.05e-3, 0.03e-3], -0.05e-3), ([0.03e-3, -0.05e-3], -0.05e-3),
+                                            ([0.02e-3, 0.06e-3], 0.06e-3), ([0.06e-3, 0.02e-3], 0.06e-3)])
+def test_bias_step_move_takes_largest(moves, largest):
+    waveform = bias_waveform(moves + [0.0] * 9)
+    assert loop.bias_step_move(waveform, 20, 10, 11) == pytest.approx(largest, rel=0.05)
+
+
+def test_bias_step_move_ignores_cycles_before_the_reference():
+    waveform = bias_waveform([0.0] * 11)
+    waveform.data[waveform.time < 5 * T_REF, 1] += 1e-3
+    assert abs(loop.bias_step_move(waveform, 20, 10, 11)) < 1e-9
+
+
+def test_bias_step_move_short_waveform():
+    waveform = bias_waveform([0.0] * 11, cycles=28)
+    with pytest.raises(BenchError, match="reference cycle 27"):
+        loop.bias_step_move(waveform, 20, 10, 11)
+
+
+def test_bias_step_move_missing_column():
+    waveform = Waveform.from_columns({"time": np.arange(800) * T_REF / 20, "v(xjarim.nbias)": np.zeros(800)})
+    with pytest.raises(MeasurementError, match="nbias_quiet"):
+        loop.bias_step_move(waveform, 20, 10, 11)

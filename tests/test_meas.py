@@ -654,10 +654,10 @@ def step_one_trace(samples, move, cycles=40, gates=(5, 13, 22, 31)):
 
 
 def test_first_otw_move():
-    move = first_otw_move(step_one_trace([1, 1, 0, 1], 8))
-    assert (move.cycle, move.before, move.after) == (32, 10, 18)
-    assert move.samples == [1, 1, 0, 1]
-    assert move.up and move.votes_up
+    move = first_otw_move(step_one_trace([1, 1, 0, 1, 1], 6, gates=(5, 13, 22, 31, 38), cycles=46))
+    assert (move.cycle, move.before, move.after) == (39, 10, 16)
+    assert move.samples == [1, 1, 0, 1, 1]
+    assert move.votes == 3 and move.up and move.votes_up
 
 
 def test_no_otw_move():
@@ -666,14 +666,16 @@ def test_no_otw_move():
 
 
 @pytest.mark.parametrize("above, below, right, message", [
-    (([0, 0, 1, 0], -8), ([1, 1, 0, 1], 8), True, ""),
-    (([1, 1, 0, 1], 8), ([0, 0, 1, 0], -8), False, "started above: OTW moved up"),
-    (([0, 0, 1, 0], -8), ([0, 0, 1, 0], -8), False, "started below: OTW moved down"),
-    (([0, 0, 1, 0], 8), ([1, 1, 0, 1], 8), False, "disagrees with the post-gate samples"),
-    (([0, 0, 1], -8), ([1, 1, 0, 1], 8), False, "after 3 post-gate samples"),
+    (([0, 0, 0], -6), ([1, 1, 1], 6), True, ""),
+    (([0, 1, 0, 0, 0], -6), ([1, 0, 1, 1, 1], 6), True, ""),
+    (([1, 1, 1], 6), ([0, 0, 0], -6), False, "started above: OTW moved up"),
+    (([0, 0, 0], -6), ([0, 0, 0], -6), False, "started below: OTW moved down"),
+    (([0, 0, 0], 6), ([1, 1, 1], 6), False, "disagrees with the post-gate samples"),
+    (([0, 0, 1, 0], -6), ([1, 1, 1], 6), False, "sum of -2"),
+    (([0, 0, 0, 0], -6), ([1, 1, 1], 6), False, "sum of -4"),
 ])
 def test_step_one_verdict(above, below, right, message):
-    moves = [first_otw_move(step_one_trace(*case)) for case in (above, below)]
+    moves = [first_otw_move(step_one_trace(*case, gates=(5, 13, 22, 31, 38), cycles=46)) for case in (above, below)]
     verdict, reason = step_one_verdict(*moves)
     assert verdict == right
     assert message in reason
@@ -681,8 +683,8 @@ def test_step_one_verdict(above, below, right, message):
 
 @pytest.mark.parametrize("missing", ["above", "below"])
 def test_step_one_without_move(missing):
-    move = first_otw_move(step_one_trace([0, 0, 1, 0], -8))
-    other = first_otw_move(step_one_trace([1, 1, 0, 1], 8))
+    move = first_otw_move(step_one_trace([0, 0, 0], -6))
+    other = first_otw_move(step_one_trace([1, 1, 1], 6))
     moves = (None, other) if missing == "above" else (move, None)
     verdict, reason = step_one_verdict(*moves)
     assert not verdict

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import os
 import subprocess
 import sys
@@ -11,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+
+from meas import loopfig  # noqa: E402
 
 
 def load(name, path):
@@ -97,6 +100,9 @@ def test_curve_table_in_deck(tmp_path):
     assert "127, 127.0000)}" in text
     assert "strength=0.5 memory1=-2.5e-12 memory2=1.0e-12 memory3=0.25e-12" in text
     assert "slope1=-0.2 slope2=0.0 slope3=0.125 moved_ref=70.5e-12" in text
+    assert ".param t_window=0.0e-12 loop_offset=0.0" in text
+    run.write_inputs(tmp_path, dict(params, window_delay_ps=2.75, loop_offset_ps=-1.5), setup)
+    assert ".param t_window=2.75e-12 loop_offset=-1.5" in (tmp_path / "params.spice").read_text()
     words = (tmp_path / "jarim_cosim.hex").read_text().split()
     assert len(words) == 12 and words[6] == "0000"
 
@@ -112,6 +118,129 @@ def test_bad_memory(memory):
 def test_bad_memory_slope(params):
     with pytest.raises(run.ModelError, match="injected_period_slope"):
         run.memory_slope(params)
+
+
+# THE LOOP'S DETECTOR TERMS
+def terms_params(**terms):
+    return {"fref_hz": FREF, "dtc_curve_ps": [2.0 + 0.5 * otw for otw in range(-127, 128)],
+            "injected_period_error_ps": [6.0, -1.2, 0.6], "injected_moved_ps": 4.0,
+            "injected_period_slope": [0.3, 0.0, -0.06]} | terms
+
+
+def test_loop_terms_default_to_none():
+    assert run.loop_terms({}) == [0.0, 0.0, 0.0]
+    assert run.loop_terms({"window_delay_ps": 3, "outbuf_extra_ps": 1.2, "loop_offset_ps": -1.5}) == [3.0, 1.2, -1.5]
+
+
+@pytest.mark.parametrize("key", run.LOOP_TERMS)
+@pytest.mark.parametrize("value", ["3.0", float("nan"), True, None, [1.0]])
+def test_garbled_loop_terms(key, value):
+    with pytest.raises(run.ModelError, match=key):
+        run.loop_terms({key: value})
+
+
+def test_balance_error_known_answer():
+    # Without the loop's terms the detector balances at a move of -2 ps (offset 2 ps at OTW 0),
+    # where the memory adds up to 5.4 + 0.3 * -6 - 0.06 * -6 = 3.96 ps over the six other periods.
+    assert run.balance_error_ps(terms_params(), N, 0) == pytest.approx(-2 - 3.96 / 6)
+    # With them the move is 3 - (2 - 1.5) = 2.5 ps, the memory 5.4 - 0.45 + 0.09 = 5.04 ps, and the
+    # output buffer adds 1.2 ps.
+    params = terms_params(window_delay_ps=3.0, outbuf_extra_ps=1.2, loop_offset_ps=-1.5)
+    assert run.balance_error_ps(params, N, 0) == pytest.approx(2.5 - 5.04 / 6 + 1.2)
+    # At OTW 20 the offset is 12 - 1.5 ps, so the move is -7.5 ps.
+    assert run.balance_error_ps(params, N, 20) == pytest.approx(-7.5 - (5.4 - 3.45 + 0.69) / 6 + 1.2)
+
+
+def test_balance_error_holds_the_move_as_the_ring_does():
+    params = terms_params(window_delay_ps=1000.0)
+    reach = 0.25 / (N * FREF) / PS
+    memory = 5.4 + 0.24 * (reach - 4)
+    assert run.balance_error_ps(params, N, 0) == pytest.approx(998 - memory / 6)
+
+
+def buffered_run(selected):
+    """A ring at N = 7 whose replaced edge follows each REF edge by 150 ps, with the model's SEL
+    high over the 400 ps before the replaced edge in the cycles listed in selected."""
+    period = T_REF / N
+    refs = T_REF * np.arange(1, 12)
+    outs = np.concatenate([ref + 150 * PS + period * np.arange(N) for ref in refs])
+    time = np.arange(0.0, 12 * T_REF, 20 * PS)
+    select = np.zeros(time.size)
+    for k in selected:
+        select[(time > refs[k] - 250 * PS) & (time < refs[k] + 150 * PS)] = 1.8
+    return time, {"v(sel)": select}, outs, refs
+
+
+def replaced_cycle_errors(refs, outs):
+    return loopfig.reference_cycles(refs, outs, N, 0.25 / (N * FREF), refs[-1]).error
+
+
+def test_buffered_edges_lengthen_the_replaced_cycle():
+    time, columns, outs, refs = buffered_run(selected=range(1, 11))
+    before = replaced_cycle_errors(refs, outs)
+    after = replaced_cycle_errors(refs, run.clkout_edges(time, columns, outs, refs, N, FREF, 1.8, 2.1))
+    # The first cycle has no OUT edge before its replaced one.
+    assert after[1:] - before[1:] == pytest.approx(np.full(8, 2.1 * PS), abs=1e-16)
+    assert run.clkout_edges(time, columns, outs, refs, N, FREF, 1.8, 0.0) is outs
+
+
+def test_buffered_edges_only_after_an_open_window():
+    time, columns, outs, refs = buffered_run(selected=[3, 4, 5, 7])
+    shifted = run.clkout_edges(time, columns, outs, refs, N, FREF, 1.8, -1.4)
+    moved = np.flatnonzero(shifted != outs)
+    assert list(moved) == [N * k for k in (3, 4, 5, 7)]
+    assert shifted[moved] - outs[moved] == pytest.approx(np.full(4, -1.2 * PS))
+
+
+def test_model_waveform_needs_the_select_window(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text("time v(tau) v(error) v(vlock)\n0 0 0 0\n1e-9 0 0 0\n")
+    with pytest.raises(run.ModelError, match="v\\(sel\\)"):
+        run.read_waveform(path)
+
+
+WINDOW_DECK = """ring and detector, injected to 104 ns, then gated
+Vfreq freq 0 0.7
+Vmodulus modulus 0 7
+Vgate gatev 0 pwl(0 0 104n 0 104.1n 1)
+Vrstb rstbv 0 1
+Vshift shift 0 0
+Vskew skew 0 2.5
+Vjitter jitter 0 0
+Nring freq modulus gatev rstbv shift tau free injected moved out osc sel tc ring
+.model ring jarim_ring_model fref=100e6 vdd=1.8 t_mux_inj=150e-12 t_mux_osc=180e-12
+Npd freq modulus free injected shift skew jitter q error detector
+.model detector jarim_pd_model fref=100e6 t_mux_inj=150e-12 t_window={window}
+.ic v(tau)=-130 v(free)=-130 v(injected)=0 v(moved)=0 v(q)=0 v(error)=0
+.options method=gear reltol=1e-4
+.tran 100p 200n 0 100p uic
+.control
+set num_threads=1
+pre_osdi ring.osdi
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waveform.txt v(error) v(injected)
+quit
+.endc
+.end
+"""
+
+
+def test_window_delay_only_in_injected_cycles(tmp_path):
+    # The ring runs at exactly N times the reference, so its own edge stays where the first
+    # injection put it and the detector reads the offset alone, less the window delay while the
+    # select window opens.
+    with open(tmp_path / "build.log", "w") as handle:
+        run.build_ring(tmp_path, handle)
+    (tmp_path / "deck.cir").write_text(WINDOW_DECK.format(window="4e-12"))
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "waveform.txt", skiprows=1)
+    held = np.array([np.interp(k * T_REF + 1e-9, data[:, 0], data[:, 1]) for k in range(2, 20)])
+    assert held[:8] == pytest.approx(np.full(8, 2.5 - 4.0), abs=0.01)
+    assert held[9:] == pytest.approx(np.full(9, 2.5), abs=0.01)
 
 
 # PERIOD MEMORY ON TRANSISTORS
@@ -325,6 +454,22 @@ def test_wrong_injection_strength_misses_the_bar(tmp_path, logic):
     weak = model_step(tmp_path / "weak", logic, 0.5)[:transistor.size]
     assert agreement_pct(transistor, right) < 20
     assert agreement_pct(transistor, weak) > 20
+
+
+def test_model_balances_where_its_equations_put_it(tmp_path, logic):
+    # A short fallback run, OTW held at 0 and DBT at 0, of the recorded tt parameters with the
+    # loop's terms. The equations put its balance at +4.56 ps, 8.77 ps above the run without them.
+    params = json.loads((CASES / "model_params_tt.json").read_text())
+    params.update(window_delay_ps=4.0, outbuf_extra_ps=2.0, loop_offset_ps=-3.0)
+    (tmp_path / "params.json").write_text(json.dumps(params))
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(tmp_path / "params.json"),
+               "--run-dir", str(tmp_path / "run"), "--build-dir", str(logic), "--no-build", "--n", "7",
+               "--mode", "fallback", "--cycles", "400", "--step-cycles", "45", "--noise-ps", "1.0"]
+    result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stderr
+    settled = float(next(line.split("=")[1] for line in result.stdout.splitlines()
+                         if line.startswith("spo_signed_ps")))
+    assert settled == pytest.approx(run.balance_error_ps(params, N, 0), abs=0.5)
 
 
 # TRACE

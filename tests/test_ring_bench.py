@@ -297,6 +297,334 @@ def test_no_window_at_all():
         window_margins(time, inj, np.zeros_like(sel), osc, out, LEVEL)
 
 
+# WINDOW RUNS
+LEAD = 370 * PS  # SEL rise before the ring's own edge
+ARM_DELAY = 150 * PS  # ARM rise after SEL, or after INJ falls when it was high
+CLOSE = 100 * PS  # SEL fall after the replaced OUT rise
+BUFFER = 100 * PS  # INJ after its source
+FIRST_OWN = 9.6 * NS
+NDIV = ring.NDIV
+ALIGNED = NDIV * OUT_PERIOD
+
+
+def latch_ring(rises, falls, end, owns=(OUT_PERIOD,), arm_delays=(ARM_DELAY,), seed=5):
+    """Time, INJ, SEL, OSC, OUT and ARM of a ring at N = 7 behind the arm latch, from reset.
+
+    The reference rises at `rises` and falls at `falls`. Window k opens LEAD before its own edge
+    (the OSC rise) and arms arm_delays[k] later, or that long after INJ falls when INJ is high;
+    OUT rises MUX after the first reference edge once armed, and the ring then runs six free
+    periods of owns[k + 1]. The start runs at owns[0]. The last entry of a list stands for the rest.
+    """
+    def pick(values, index):
+        return values[min(index, len(values) - 1)]
+
+    rises, falls = np.asarray(rises), np.asarray(falls)
+    out_rises = list(FIRST_OWN + MUX - owns[0] * np.arange(6, 0, -1))
+    cycles = [owns[0]] * 6
+    windows, arms = [], []
+    own, index = FIRST_OWN, 0
+    while own < end:
+        opened = own - LEAD
+        armed = opened + pick(arm_delays, index)
+        while True:
+            high = (rises < armed) & (falls > opened)
+            if not np.any(high):
+                break
+            opened = falls[high][-1]
+            armed = opened + pick(arm_delays, index)
+        after = rises[rises > armed]
+        if after.size == 0:
+            windows.append((own - LEAD, end + NS))
+            arms.append((armed, end + NS))
+            break
+        replaced = after[0] + MUX
+        windows.append((own - LEAD, replaced + CLOSE))
+        arms.append((armed, replaced + CLOSE + 50 * PS))
+        period = pick(owns, index + 1)
+        out_rises += list(replaced + period * np.arange(NDIV))
+        cycles += [period] * NDIV
+        own = replaced + NDIV * period - MUX
+        index += 1
+    out_rises, cycles = np.array(out_rises), np.array(cycles)
+    cycles = cycles[out_rises < end]
+    out_rises = out_rises[out_rises < end]
+    osc_rises, osc_falls = out_rises + cycles - MUX, out_rises + OSC_LAG
+    pwls = [ramps(rises, falls), ramps(*np.array(windows).T), ramps(osc_rises, osc_falls),
+            ramps(out_rises, out_rises + OUT_PERIOD / 2), ramps(*np.array(arms).T)]
+    time = uneven_grid(end, [pwl[0] for pwl in pwls], seed)
+    return (time, *(np.interp(time, *pwl) for pwl in pwls))
+
+
+def reference(first, period, count, high=3 * OUT_PERIOD):
+    rises = first + period * np.arange(count)
+    return rises, rises + high
+
+
+def select_run(owns=(OUT_PERIOD,) * 3, end=38 * NS):
+    """As the select-window run: the reference is high as the first window opens, so that the
+    first window holds OUT to the next edge at 14.3 ns, and then comes 55 ps and 0 ps after the
+    own edges of the next two windows."""
+    rises = [4.8 * NS, 14.3 * NS]
+    rises.append(rises[-1] + NDIV * owns[1] + 55 * PS)
+    rises.append(rises[-1] + NDIV * owns[2] - 55 * PS)
+    rises = np.array(rises)
+    return latch_ring(rises, rises + 4.75 * NS, end, owns), rises[0] - BUFFER
+
+
+def test_aligned_reference_known_answer():
+    (time, inj, sel, osc, out, arm), source = select_run()
+    first, period, buffer = ring.aligned_reference(time, inj, sel, osc, out, LEVEL, source)
+    assert first == pytest.approx(FIRST_OWN, abs=1e-3 * PS)
+    assert period == pytest.approx(ALIGNED, abs=1e-3 * PS)
+    assert buffer == pytest.approx(BUFFER, abs=1e-3 * PS)
+    # The first window held OUT for a reference edge, 3.4 periods after its own edge.
+    assert crossings(time, out, LEVEL)[6] - FIRST_OWN > 3 * OUT_PERIOD
+
+
+@pytest.mark.parametrize("owns", [(1.4 * NS, 1.45 * NS, 1.38 * NS), (1.4 * NS, 1.38 * NS, 1.45 * NS)])
+def test_aligned_period_comes_from_the_last_two_windows(owns):
+    (time, inj, sel, osc, out, arm), source = select_run(owns)
+    assert len(ring.select_windows(time, sel, LEVEL)) == 3
+    _, period, _ = ring.aligned_reference(time, inj, sel, osc, out, LEVEL, source)
+    assert period == pytest.approx(NDIV * owns[2], abs=1e-3 * PS)
+
+
+def test_aligned_reference_swapped_or_inverted_waves_fail():
+    (time, inj, sel, osc, out, arm), source = select_run()
+    with pytest.raises(ValueError, match="no reference edge"):
+        ring.aligned_reference(time, inj, sel, out, osc, LEVEL, source)
+    with pytest.raises(ValueError):
+        ring.aligned_reference(time, VDD - inj, sel, osc, out, LEVEL, source)
+    with pytest.raises(ValueError, match="OUT rises, not one"):
+        ring.aligned_reference(time, inj, VDD - sel, osc, out, LEVEL, source)
+
+
+def test_aligned_reference_needs_two_windows_and_seven_periods():
+    (time, inj, sel, osc, out, arm), source = select_run(end=24.3 * NS)
+    with pytest.raises(ValueError, match="1 complete select windows, need two"):
+        ring.aligned_reference(time, inj, sel, osc, out, LEVEL, source)
+    (time, inj, sel, osc, out, arm), source = select_run()
+    # OUT held through the third free period between the last two windows.
+    windows = ring.select_windows(time, sel, LEVEL)
+    rises = crossings(time, out, LEVEL)
+    held = rises[(rises > windows[-2][1]) & (rises < windows[-1][0])][2]
+    fewer = out.copy()
+    fewer[(time > held - 0.1 * NS) & (time < held + OUT_PERIOD / 2 + 0.1 * NS)] = 0.0
+    with pytest.raises(ValueError, match="5 OUT rises between the last two windows, not 6"):
+        ring.aligned_reference(time, inj, sel, osc, fewer, LEVEL, source)
+
+
+@pytest.mark.parametrize("buffer", [-50 * PS, 0.0, 0.8 * NS])
+def test_aligned_reference_rejects_a_buffer_out_of_range(buffer):
+    # INJ rising before its source, with it, or over half a ring period (0.7 ns) after it.
+    (time, inj, sel, osc, out, arm), source = select_run()
+    with pytest.raises(ValueError, match="after its source"):
+        ring.aligned_reference(time, inj, sel, osc, out, LEVEL, source + BUFFER - buffer)
+
+
+def test_aligned_reference_garbled_waves_fail():
+    (time, inj, sel, osc, out, arm), source = select_run()
+    osc[100] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        ring.aligned_reference(time, inj, sel, osc, out, LEVEL, source)
+    with pytest.raises(ValueError, match="two equal"):
+        ring.aligned_reference(time, inj[:-1], sel, osc, out, LEVEL, source)
+
+
+def aligned_run(error, end_cycles=4, arm_delays=(ARM_DELAY,), seed=5):
+    """A window run that starts on the own edge with the reference (1 + error) * ALIGNED."""
+    period = (1 + error) * ALIGNED
+    rises, falls = reference(FIRST_OWN, period, end_cycles + 1)
+    end = FIRST_OWN + end_cycles * period + (ring.HELD_PERIODS + 0.2) * OUT_PERIOD
+    return latch_ring(rises, falls, end, arm_delays=arm_delays, seed=seed)
+
+
+def test_missing_edges_of_early_and_late_references():
+    # 5 % early: every other window opens with REF high and holds OUT to the next edge, 7.3
+    # periods; 5 % late holds each replaced edge 0.35 periods.
+    time, inj, sel, osc, out, arm = aligned_run(-0.05)
+    assert ring.missing_edges(time, out, LEVEL, FIRST_OWN, OUT_PERIOD) == (2, pytest.approx(7.3, abs=1e-6))
+    time, inj, sel, osc, out, arm = aligned_run(0.05)
+    assert ring.missing_edges(time, out, LEVEL, FIRST_OWN, OUT_PERIOD) == (0, pytest.approx(1.35, abs=1e-6))
+    time, inj, sel, osc, out, arm = aligned_run(-0.02)
+    assert ring.missing_edges(time, out, LEVEL, FIRST_OWN, OUT_PERIOD) == (0, pytest.approx(1.0, abs=1e-6))
+    # Twice the ring period halves the longest period, which is still a missing edge at 5 % early.
+    time, inj, sel, osc, out, arm = aligned_run(-0.05)
+    assert ring.missing_edges(time, out, LEVEL, FIRST_OWN, 2 * OUT_PERIOD) == (2, pytest.approx(3.65, abs=1e-6))
+    time, inj, sel, osc, out, arm = aligned_run(0.05)
+    assert ring.missing_edges(time, out, LEVEL, FIRST_OWN, 2 * OUT_PERIOD) == (0, pytest.approx(0.675, abs=1e-6))
+
+
+def out_clock(periods, end_after=0.6 * OUT_PERIOD, seed=6):
+    rises = 0.5 * NS + np.concatenate(([0.0], np.cumsum(periods)))
+    pwl = ramps(rises, rises + OUT_PERIOD / 2)
+    time = uneven_grid(rises[-1] + end_after, [pwl[0]], seed)
+    return time, np.interp(time, *pwl), rises
+
+
+@pytest.mark.parametrize("longer, shorter", [(3.0, 2.0), (2.0, 3.0)])
+def test_missing_edges_count_and_longest_in_either_order(longer, shorter):
+    periods = np.full(30, OUT_PERIOD)
+    periods[[12, 20]] = np.array([longer, shorter]) * OUT_PERIOD
+    time, out, rises = out_clock(periods)
+    assert ring.missing_edges(time, out, LEVEL, rises[5] + 0.1 * NS, OUT_PERIOD) == (2, pytest.approx(3.0))
+    # Only the second hold lies after a start in the 15th cycle.
+    assert ring.missing_edges(time, out, LEVEL, rises[15] + 0.1 * NS, OUT_PERIOD) == (1, pytest.approx(shorter))
+
+
+def test_missing_edges_limit_is_tight():
+    periods = np.full(20, OUT_PERIOD)
+    periods[8] = 1.55 * OUT_PERIOD
+    periods[14] = 1.45 * OUT_PERIOD
+    time, out, rises = out_clock(periods)
+    assert ring.missing_edges(time, out, LEVEL, rises[2], OUT_PERIOD) == (1, pytest.approx(1.55))
+
+
+def test_missing_edges_count_a_hold_across_the_first_reference():
+    periods = np.full(20, OUT_PERIOD)
+    periods[6] = 2.5 * OUT_PERIOD
+    time, out, rises = out_clock(periods)
+    assert ring.missing_edges(time, out, LEVEL, rises[6] + 0.5 * NS, OUT_PERIOD) == (1, pytest.approx(2.5))
+
+
+def test_missing_edges_count_out_held_to_the_end():
+    time, out, rises = out_clock(np.full(20, OUT_PERIOD), end_after=2.0 * OUT_PERIOD)
+    assert ring.missing_edges(time, out, LEVEL, rises[3], OUT_PERIOD) == (1, pytest.approx(2.0))
+    time, out, rises = out_clock(np.full(20, OUT_PERIOD), end_after=1.2 * OUT_PERIOD)
+    assert ring.missing_edges(time, out, LEVEL, rises[3], OUT_PERIOD) == (0, pytest.approx(1.2))
+
+
+@pytest.mark.parametrize("start, period, message", [
+    (0.1 * NS, OUT_PERIOD, "never rose before"),
+    (-1 * NS, OUT_PERIOD, "outside the run"),
+    (1e-6, OUT_PERIOD, "outside the run"),
+    (5 * NS, 0.0, "outside the run"),
+    (5 * NS, -OUT_PERIOD, "outside the run"),
+])
+def test_missing_edges_reject_start_or_period(start, period, message):
+    time, out, _ = out_clock(np.full(10, OUT_PERIOD))
+    with pytest.raises(ValueError, match=message):
+        ring.missing_edges(time, out, LEVEL, start, period)
+
+
+def test_missing_edges_reject_garbled_out():
+    time, out, rises = out_clock(np.full(10, OUT_PERIOD))
+    out[40] = np.inf
+    with pytest.raises(ValueError, match="non-finite"):
+        ring.missing_edges(time, out, LEVEL, rises[3], OUT_PERIOD)
+
+
+def margins(rows):
+    return (rows[:, 2] - rows[:, 1]) / PS
+
+
+def test_arm_margins_known_answer():
+    time, inj, sel, osc, out, arm = aligned_run(0.0, arm_delays=(150 * PS, 190 * PS, 120 * PS, 160 * PS, 140 * PS))
+    rows = ring.arm_margins(time, inj, sel, arm, LEVEL)
+    assert margins(rows) == pytest.approx([220, 180, 250, 210, 230], abs=1e-3)
+    assert (rows[:, 1] - rows[:, 0]) / PS == pytest.approx([150, 190, 120, 160, 140], abs=1e-3)
+    # The reference edge lands on the own edge, LEAD after SEL rises.
+    assert (rows[:, 2] - rows[:, 0]) / PS == pytest.approx([370] * 5, abs=1e-3)
+
+
+@pytest.mark.parametrize("delays, least", [((150 * PS, 150 * PS, 150 * PS, 150 * PS, 330 * PS), 40),
+                                           ((330 * PS, 150 * PS, 150 * PS, 150 * PS, 150 * PS), 40),
+                                           ((150 * PS, 300 * PS, 150 * PS, 250 * PS, 150 * PS), 70)])
+def test_arm_margins_least_in_any_order(delays, least):
+    time, inj, sel, osc, out, arm = aligned_run(0.0, arm_delays=delays)
+    rows = ring.arm_margins(time, inj, sel, arm, LEVEL)
+    assert np.min(margins(rows)) == pytest.approx(least, abs=1e-3)
+
+
+def test_arm_margin_is_negative_when_the_reference_comes_first():
+    # ARM rises 30 ps after the reference edge in the second window and 40 ps before it in the
+    # first; the latch then holds OUT, which this measurement does not look at.
+    sel_rises = np.array([2.0, 12.0]) * NS
+    refs = sel_rises + 370 * PS
+    pwls = [ramps(refs, refs + 4 * NS), ramps(sel_rises, refs + 300 * PS),
+            ramps(refs + np.array([-40, 30]) * PS, refs + 350 * PS)]
+    time = uneven_grid(20 * NS, [pwl[0] for pwl in pwls], 7)
+    inj, sel, arm = (np.interp(time, *pwl) for pwl in pwls)
+    assert margins(ring.arm_margins(time, inj, sel, arm, LEVEL)) == pytest.approx([40, -30], abs=1e-3)
+
+
+@pytest.mark.parametrize("arm_rises, arm_falls, margin", [
+    ((50, 200), (100, 650), 170),  # a glitch, then high from 200 ps
+    ((50, 400), (100, 650), -30),  # low at the reference edge, back 30 ps after it
+    ((400, 480), (440, 650), -30),  # first up 30 ps after the reference edge, then a glitch
+    ((50,), (300,), None),  # high only before the reference edge
+])
+def test_arm_margin_takes_the_rise_that_holds_at_the_reference(arm_rises, arm_falls, margin):
+    # ARM's edges in ps after SEL rises, and the reference 370 ps after SEL, in two windows.
+    sel_rises = np.array([2.0, 12.0]) * NS
+    refs = sel_rises + 370 * PS
+    rises = np.ravel(sel_rises[:, None] + np.array(arm_rises) * PS)
+    falls = np.ravel(sel_rises[:, None] + np.array(arm_falls) * PS)
+    pwls = [ramps(refs, refs + 4 * NS), ramps(sel_rises, refs + 500 * PS), ramps(rises, falls)]
+    time = uneven_grid(20 * NS, [pwl[0] for pwl in pwls], 7)
+    inj, sel, arm = (np.interp(time, *pwl) for pwl in pwls)
+    if margin is None:
+        with pytest.raises(ValueError, match="ARM did not rise in the window at 2.000 ns"):
+            ring.arm_margins(time, inj, sel, arm, LEVEL)
+    else:
+        assert margins(ring.arm_margins(time, inj, sel, arm, LEVEL)) == pytest.approx([margin] * 2, abs=1e-3)
+
+
+def test_arm_margin_of_a_latch_that_arms_after_the_reference_has_fallen():
+    # ARM would rise 400 ps after SEL in the third window, 30 ps after the reference edge, so
+    # the latch waits for REF to fall and arms 400 ps after that.
+    time, inj, sel, osc, out, arm = aligned_run(0.0, arm_delays=(150 * PS, 150 * PS, 400 * PS, 150 * PS))
+    rows = ring.arm_margins(time, inj, sel, arm, LEVEL)
+    assert margins(rows) == pytest.approx([220, 220, -(3 * OUT_PERIOD + 400 * PS) / PS, 220], abs=1e-3)
+
+
+def test_arm_margin_of_a_window_opening_with_the_reference_high():
+    # 5 % early, the second window opens 120 ps after REF rose and arms 150 ps after REF falls.
+    time, inj, sel, osc, out, arm = aligned_run(-0.05)
+    rows = ring.arm_margins(time, inj, sel, arm, LEVEL)
+    assert len(rows) == 3
+    assert margins(rows) == pytest.approx([220, -(3 * OUT_PERIOD + ARM_DELAY) / PS, -(3 * OUT_PERIOD + ARM_DELAY) / PS],
+                                          abs=1e-3)
+
+
+def test_arm_margin_of_a_late_reference():
+    time, inj, sel, osc, out, arm = aligned_run(0.05)
+    assert margins(ring.arm_margins(time, inj, sel, arm, LEVEL)) == pytest.approx(
+        [220] + [220 + 0.35 * OUT_PERIOD / PS] * 4, abs=1e-3)
+
+
+def test_arm_margins_leave_out_a_window_still_open():
+    time, inj, sel, osc, out, arm = aligned_run(0.0)
+    end = ring.select_windows(time, sel, LEVEL)[-1][0] + 0.2 * NS
+    keep = time <= end
+    rows = ring.arm_margins(time[keep], inj[keep], sel[keep], arm[keep], LEVEL)
+    assert len(rows) == 4
+
+
+def test_arm_margins_fail_on_missing_or_swapped_arm():
+    time, inj, sel, osc, out, arm = aligned_run(0.0)
+    with pytest.raises(ValueError, match="ARM did not rise in the window at 9.230 ns"):
+        ring.arm_margins(time, inj, sel, np.zeros_like(arm), LEVEL)
+    with pytest.raises(ValueError, match="ARM did not rise"):
+        ring.arm_margins(time, inj, sel, VDD - arm, LEVEL)
+    # SEL inverted: each window lies between two select windows, where ARM never rises.
+    with pytest.raises(ValueError, match="ARM did not rise"):
+        ring.arm_margins(time, inj, VDD - sel, arm, LEVEL)
+    with pytest.raises(ValueError, match="no reference edge"):
+        ring.arm_margins(time, np.zeros_like(inj), sel, arm, LEVEL)
+    with pytest.raises(ValueError, match="no complete select window"):
+        ring.arm_margins(time, inj, np.zeros_like(sel), arm, LEVEL)
+
+
+def test_arm_margins_garbled_waves_fail():
+    time, inj, sel, osc, out, arm = aligned_run(0.0)
+    arm[len(arm) // 2] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        ring.arm_margins(time, inj, sel, arm, LEVEL)
+    with pytest.raises(ValueError, match="two equal"):
+        ring.arm_margins(time, inj, sel[:-1], np.zeros_like(arm), LEVEL)
+
+
 # SWEEP RUNS
 def sweep_file(folder, name, periods, steps_per_period, current=-1e-3, ictrl=1.0):
     """A wrdata file of one sweep run (time, v(OUT), i(Vring), v(ICTRL)) with even steps.
@@ -476,6 +804,23 @@ def test_window_deck_drives_band_and_reference():
     assert "Xring vddr 0 INJ SEL" in deck
 
 
+def test_window_runs_deck_alters_the_reference_for_each_run():
+    runs = [(9.5e-9, 9.8e-9, 50e-9), (9.5e-9, 9.31e-9, 48e-9)]
+    deck = ring.window_runs_deck(1.8, 3, 0, 2.6e-11, runs, "windows0_")
+    select = ring.window_deck(1.8, 3, 0, 735e6)
+    # The runs follow the select-window run up to their first reference edge.
+    assert deck.splitlines()[3] == select.splitlines()[3] == ".options method=trap klu"
+    assert "RSTB TIE_HIGH TIE_HIGH TIE_HIGH TIE_LOW SEL TC counter" in deck and "Xring vddr 0 INJ SEL" in deck
+    pulses = [[float(field) for field in pulse.split()]
+              for pulse in re.findall(r"^alter @Vinj\[pulse\] = \[ (.*) \]$", deck, re.MULTILINE)]
+    assert pulses == [pytest.approx([0, 1.8, 9.5e-9, 80e-12, 80e-12, 4.82e-9, 9.8e-9], rel=1e-12),
+                      pytest.approx([0, 1.8, 9.5e-9, 80e-12, 80e-12, 4.575e-9, 9.31e-9], rel=1e-12)]
+    assert re.findall(r"^tran (.*)$", deck, re.MULTILINE) == ["2.6e-11 5e-08 0 2.6e-11", "2.6e-11 4.8e-08 0 2.6e-11"]
+    assert re.findall(r"^wrdata (\S+) (.*)$", deck, re.MULTILINE) == [
+        ("windows0_00.txt", ring.WINDOW_RUN_NODES), ("windows0_01.txt", ring.WINDOW_RUN_NODES)]
+    assert "v(xring.xmux.arm)" in ring.WINDOW_RUN_NODES
+
+
 # FIGURE LINES
 def test_figure_lines():
     text = "Circuit: dac into ring\nidac_0 = 1.600000e-04\ncdac_1023 = -2.5e-15\nnote = two\n"
@@ -551,3 +896,96 @@ def test_fastest_setting_without_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "ngspice_all", lambda folder, runs, log: None)
     with pytest.raises(OSError, match="top_00.txt"):
         ring.fastest_setting(tmp_path, VDD, open(tmp_path / "log", "w"))
+
+
+# WINDOW RUN SESSIONS
+# ARM delays by reference period: the aligned run's differ from window to window, and the
+# second window of the run 2 % early arms 16 ps after its reference edge.
+DELAYS = {1.0: (150 * PS, 190 * PS, 120 * PS, 160 * PS, 140 * PS), 0.98: (150 * PS, 190 * PS, 150 * PS)}
+
+
+@pytest.fixture
+def window_sessions(monkeypatch):
+    """A stand-in for the sessions that writes each window run from latch_ring and keeps every
+    deck. INJ crosses BUFFER after its source's mid-point, and the ring's own edge is FIRST_OWN."""
+    decks = {}
+
+    def fake(folder, runs, log):
+        for name, text in runs:
+            decks[name] = text
+            files = re.findall(r"^wrdata (\S+) ", text, re.MULTILINE)
+            pulses = re.findall(r"^alter @Vinj\[pulse\] = \[ (.*) \]$", text, re.MULTILINE)
+            stops = re.findall(r"^tran \S+ (\S+) ", text, re.MULTILINE)
+            for file, pulse, stop in zip(files, pulses, stops):
+                fields = [float(field) for field in pulse.split()]
+                first, period, end = fields[2] + ring.EDGE / 2 + BUFFER, fields[6], float(stop)
+                rises = first + period * np.arange(int((end - first) / period) + 1)
+                delays = DELAYS.get(round(period / ALIGNED, 2), (ARM_DELAY,))
+                waves = latch_ring(rises, rises + period / 2, end, arm_delays=delays)
+                np.savetxt(folder / file, np.column_stack(waves), fmt="%.12e")
+        return [""] * len(runs)
+
+    monkeypatch.setattr(ring, "ngspice_all", fake)
+    return decks
+
+
+def test_window_runs_count_missing_edges_and_time_the_aligned_run(tmp_path, window_sessions):
+    log = io.StringIO()
+    missing, longest, margin = ring.window_runs(tmp_path, VDD, log, 3, 0, 2.6e-11, (FIRST_OWN, ALIGNED, BUFFER))
+    # The run 5 % early loses two edges, one in an OUT period of 7.3 ring periods and one held
+    # to the end, and the run 2 % early one, 13.72 - 6 ring periods; the aligned run's reference
+    # edges come 220, 180, 250 and 210 ps after ARM.
+    assert (missing, longest, margin) == (3, pytest.approx(7.72, abs=1e-6), pytest.approx(180, abs=1e-3))
+    assert "first reference edge +0.0 ps from the own edge" in log.getvalue()
+
+    # Every run puts its first reference edge on the own edge through INJ's buffer, with its own period.
+    assert sorted(error for session in ring.WINDOW_SESSIONS for error in session) == [-0.05, -0.02, 0.0, 0.02, 0.05]
+    for index, session in enumerate(ring.WINDOW_SESSIONS):
+        text = window_sessions[f"windows{index}.sp"]
+        pulses = [[float(field) for field in pulse.split()]
+                  for pulse in re.findall(r"^alter @Vinj\[pulse\] = \[ (.*) \]$", text, re.MULTILINE)]
+        assert [pulse[2] for pulse in pulses] == pytest.approx([FIRST_OWN - BUFFER - ring.EDGE / 2] * len(session),
+                                                               abs=1e-3 * PS)
+        assert [pulse[6] for pulse in pulses] == pytest.approx([ALIGNED * (1 + error) for error in session], rel=1e-12)
+        stops = [float(stop) for stop in re.findall(r"^tran 2.6e-11 (\S+) 0 2.6e-11$", text, re.MULTILINE)]
+        cycles = ring.WINDOW_RUN_CYCLES
+        assert stops == pytest.approx([FIRST_OWN + cycles * ALIGNED * (1 + error) + 1.7 * OUT_PERIOD
+                                       for error in session], rel=1e-12)
+
+
+def test_window_runs_fail_when_the_first_reference_misses_the_own_edge(tmp_path, window_sessions):
+    with pytest.raises(ValueError, match=r"lies \+50.0 ps from the ring's own edge"):
+        ring.window_runs(tmp_path, VDD, io.StringIO(), 3, 0, 2.6e-11, (FIRST_OWN + 50 * PS, ALIGNED, BUFFER))
+
+
+def test_window_runs_fail_on_a_short_run(tmp_path, window_sessions, monkeypatch):
+    real = ring.load
+
+    def cut(path, columns):
+        data = real(path, columns)
+        return data[data[:, 0] < 35 * NS] if path.name == "windows1_01.txt" else data
+
+    assert ring.WINDOW_RUN_CYCLES == 3
+    monkeypatch.setattr(ring, "load", cut)
+    with pytest.raises(ValueError, match=r"the run at \+2 % has 3 reference edges, need 4"):
+        ring.window_runs(tmp_path, VDD, io.StringIO(), 3, 0, 2.6e-11, (FIRST_OWN, ALIGNED, BUFFER))
+
+
+def test_window_runs_fail_on_a_missing_or_garbled_file(tmp_path, window_sessions, monkeypatch):
+    real = ring.ngspice_all
+
+    def lose(folder, runs, log):
+        real(folder, runs, log)
+        (folder / "windows0_02.txt").unlink(missing_ok=True)
+
+    monkeypatch.setattr(ring, "ngspice_all", lose)
+    with pytest.raises(OSError, match="windows0_02.txt"):
+        ring.window_runs(tmp_path, VDD, io.StringIO(), 3, 0, 2.6e-11, (FIRST_OWN, ALIGNED, BUFFER))
+
+    def garble(folder, runs, log):
+        real(folder, runs, log)
+        (folder / "windows1_00.txt").write_text("0.0 0.0 0.0 0.0 0.0 0.0\n1e-12 0.1 x 0 0 0\n")
+
+    monkeypatch.setattr(ring, "ngspice_all", garble)
+    with pytest.raises(ValueError):
+        ring.window_runs(tmp_path, VDD, io.StringIO(), 3, 0, 2.6e-11, (FIRST_OWN, ALIGNED, BUFFER))
