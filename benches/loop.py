@@ -66,9 +66,9 @@ TRACE_DELAY = 0.2 / loop_deck.FREF  # a trace line is printed this long after th
 
 # STEP ONE RUNS
 # Step one gates only once the loop has settled after its start, and moves OTW when the sum of
-# its post-gate signs reaches three, so a run started far from balance moves after its third
-# gate; with the logic's fixed LFSR seed that falls inside STEP_ONE_CYCLES.
-STEP_ONE_CYCLES = 50
+# its post-gate signs reaches three. A run stops at its first OTW move, and at STEP_ONE_LIMIT
+# trace cycles at the latest.
+STEP_ONE_LIMIT = 110
 STEP_ONE_OFFSET = 32  # OTW codes either side of the model's
 
 # LOCAL FIT
@@ -548,19 +548,37 @@ def local_fit(work, setup, params_path, band, code, pd_skew):
 
 
 # CLOSED LOOP
-def transistor_loops(work, setups):
-    """Closed-loop runs on transistors, side by side; returns their waveforms, logic traces and folders."""
-    folders = []
-    for setup in setups:
-        folder = work / f"transistor_{setup['name']}"
-        write_loop_run(folder, setup)
-        folders.append(folder)
-    logs = ngspice_all([(folder, "loop.cir") for folder in folders])
-    runs = []
-    for setup, folder, log in zip(setups, folders, logs):
-        waveform = full_waveform(folder, (setup["cycles"] + 0.5) / FREF)
-        runs.append((waveform, read_trace(log, folder / "ngspice.log"), folder))
-    return runs
+def step_one_run(work, setup):
+    """One step-one run on transistors, driven until its first OTW move or STEP_ONE_LIMIT trace
+    cycles; returns its logic trace and folder."""
+    folder = work / f"transistor_{setup['name']}"
+    write_loop_run(folder, dict(setup, cycles=STEP_ONE_LIMIT), batch=False)
+    text = ""
+    with open(folder / "ngspice.log", "w") as log:
+        session = Session(folder, "loop.cir", log, BenchError)
+        try:
+            looked = START_SKIP + SETTLE_WINDOW
+            text += session.send("set num_threads=1", f"stop when time > {trace_time(looked):.6e}", "run")
+            while True:
+                trace = read_trace(text, folder / "ngspice.log")
+                if trace["cycle"].size <= looked:
+                    raise BenchError(f"{folder}: the trace stops at cycle {trace['cycle'].size - 1}, "
+                                     f"before cycle {looked}")
+                if first_otw_move(trace) is not None or looked >= STEP_ONE_LIMIT - 1:
+                    break
+                looked = min(looked + CHUNK, STEP_ONE_LIMIT - 1)
+                text += session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
+        finally:
+            session.close()
+    check_aborts(folder, 0, (folder / "ngspice.log").read_text(errors="replace")
+                 .replace("simulation interrupted", ""))
+    return trace, folder
+
+
+def step_one_runs(work, setups):
+    """The step-one runs side by side."""
+    with ThreadPoolExecutor(len(setups)) as pool:
+        return list(pool.map(lambda setup: step_one_run(work, setup), setups))
 
 
 def replaced_periods(waveform, vdd, first_ref, count, column="v(clkout)"):
@@ -831,15 +849,15 @@ def main(argv=None):
                 raise BenchError(f"the model with OTW held at {otw} settled in band {start['band']}, "
                                  f"not {codes['band']}")
             step_setups.append(dict(setup, name=f"step_one_{name}", otw=otw, dbt=0, cal_state=0,
-                                    code=start["code"], cycles=STEP_ONE_CYCLES, seed=NOISE_SEED + sign))
+                                    code=start["code"], cycles=STEP_ONE_LIMIT, seed=NOISE_SEED + sign))
     say(f"lock run from band {setup['band']}, code {setup['code'] / CODE_LSB:.2f} ({args.start_offset_lsb:+g} LSB "
         f"from the model's), OTW {setup['otw']}, DBT {setup['dbt']}, filtered bias {setup['nbias_quiet'] * 1e3:.3f} mV, "
         f"settled by trace cycle {SETTLE_LIMIT} at the latest"
-        + "".join(f"; {run['name']} {run['cycles']} cycles" for run in step_setups))
+        + "".join(f"; {run['name']} up to {run['cycles']} cycles" for run in step_setups))
     session = LockSession(work, setup, calibrated)
     try:
         with ThreadPoolExecutor(1) as pool:
-            steps = pool.submit(transistor_loops, work, step_setups) if step_setups else None
+            steps = pool.submit(step_one_runs, work, step_setups) if step_setups else None
             lock = session.settle()
             step_runs = steps.result() if steps else []
     finally:
@@ -898,8 +916,10 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
     start_error = (trace["code"][window].mean() - lock.start_code) / CODE_LSB
     print(f"start_code_error_lsb = {start_error:.2f}")
     duty, balance, trend = window_state(trace, settle.stop, measured_end)
+    measured_settled = settle_point(trace, settle.stop, measured_end, window=MEASURED_CYCLES) is not None
     say(f"measured cycles {settle.stop}..{measured_end - 1}: detector duty {duty:.3f} against {balance:.3f} "
-        f"for DBT, code trend {trend:+.3f} LSB")
+        f"for DBT, code trend {trend:+.3f} LSB, {'' if measured_settled else 'not '}passing the settle test")
+    print(f"measured_settled = {int(measured_settled)}")
 
     keep = lock.waveform.time < (measured_end + 0.5) / FREF
     lock_part = Waveform(lock.waveform.names, lock.waveform.data[keep],
@@ -911,10 +931,14 @@ def judge(lock, step_runs, model_figures, model_folder, calibrated, vdd):
         f"run {model_folder}")
     print(f"spo_ps = {figures.spo_ps:.3f}")
     print(f"spo_signed_ps = {figures.spo_signed_ps:.3f}")
+    print(f"spo_stderr_ps = {figures.spo_stderr_ps:.3f}")
     print(f"spur_dbc = {figures.spur_dbc:.2f}")
 
     if calibrated:
         locked = lock_figures(trace, figures, model_figures.get("locked") == 1, measured_end)
+        if not measured_settled:
+            say("not locked: the measured cycles do not pass the settle test")
+            locked = False
         print(f"power_mw = {figures.power_mw:.4f}")
         step_response(lock.waveform, model_folder, measured_end, vdd)
         step_one(step_runs)
@@ -978,7 +1002,7 @@ def step_response(waveform, model_folder, step_cycle, vdd):
 
 def step_one(runs):
     moves = {}
-    for (_, trace, folder), name in zip(runs, ("above", "below")):
+    for (trace, folder), name in zip(runs, ("above", "below")):
         move = first_otw_move(trace)
         moves[name] = move
         if move is None:

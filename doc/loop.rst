@@ -84,7 +84,9 @@ The bench drives the run through an interactive ngspice session. It runs to trac
   path can't follow, which carries the duty from one side to the other, fails;
 * the code's trend over the window within 0.25 LSB.
 
-The 10 cycles after the first window that passes are measured. The reference is a PULSE source,
+The 10 cycles after the first window that passes are measured, and they must pass the same test
+as a 10-cycle window (``measured_settled``), since the first window that passes a noisy test tends
+to lie at its bound. The reference is a PULSE source,
 and a quarter into the next cycle the session lengthens its delay by 50 ps, so every later edge
 comes 50 ps late for 11 cycles, as the step of the batch decks' PWL reference does. A run whose
 window has not closed by trace cycle 105 prints ``settled = 0``, the cycles it ran
@@ -105,8 +107,8 @@ option for showing that the settled balance does not hang on where the run start
 Lock, step and step one
 -----------------------
 
-``locked`` is 1 when the model's settling run ended locked, the lock run settled, and, over the
-10 measured transistor cycles, every reference cycle holds exactly N output periods, the logic's lock flag stays
+``locked`` is 1 when the model's settling run ended locked, the lock run settled, the measured
+cycles passed the settle test, and, over those 10 transistor cycles, every reference cycle holds exactly N output periods, the logic's lock flag stays
 asserted, and the replaced cycle's period error stays within 30 ps, and when the logic corrects the
 reference step with the right sign. The replaced cycle is the output period that ends on the first
 output edge after a reference edge, and its error is that period less the mean of the other N − 1
@@ -124,12 +126,19 @@ of reversed sign makes the wrong move, as the tests of ``meas.trace`` show.
 less its mean over the 5 cycles before the step, with the model's step run. The figure is the
 largest difference as a share of the model's peak.
 
+``spo_stderr_ps`` is the standard error of ``spo_ps``, the sample standard deviation of the 10
+replaced-cycle errors over the square root of 10.
+
 Step one acts on transistors in the two runs beside the lock run, each started in step one with
 DBT 0 and OTW 32 codes (about 35 ps at tt) off the model's, from the code that balances that OTW
-in the model, as the integral path would have after the hold-off that follows a move. ``step_one_right`` is 1 when the run
-started above moves OTW down, the run started below moves it up, and each first move follows the
-majority of its four post-gate detector samples. The post-gate sample is the detector's call in the cycle after
-a gated reference edge.
+in the model, as the integral path would have after the hold-off that follows a move. Each run is
+an interactive session that looks at the trace every 4 cycles from trace cycle 24 and stops at
+the look after its first OTW move, or at trace cycle 109. The logic gates only once the loop has
+settled, so a start code that the model puts off the transistor balance costs cycles of slewing at
+about 1/32 LSB a cycle before the first gate. ``step_one_right`` is 1 when the run started above
+moves OTW down, the run started below moves it up, and each first move comes when the sum of its
+post-gate signs reaches three and goes the way that sum says. The post-gate sample is the
+detector's call in the cycle after a gated reference edge.
 
 Detector noise
 --------------

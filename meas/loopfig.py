@@ -30,6 +30,7 @@ class LoopFigures:
     reason: str
     spo_signed_ps: float
     spo_ps: float
+    spo_stderr_ps: float
     spur_dbc: float
     power_mw: float
     f_out_mhz: float
@@ -113,6 +114,17 @@ def static_phase_offset(cycles):
     return float(cycles.error.mean())
 
 
+def offset_standard_error(cycles):
+    """Standard error of the mean replaced-cycle error (s), from the scatter of the cycles."""
+    if cycles.error.size < 2:
+        raise MeasurementError(f"{cycles.error.size} cycle, two or more are needed for a standard error")
+    missing = np.flatnonzero(np.isnan(cycles.error))
+    if missing.size:
+        raise MeasurementError(
+            f"reference cycle {cycles.index[missing[0]]} has too few OUT edges for a replaced-cycle error")
+    return float(cycles.error.std(ddof=1) / math.sqrt(cycles.error.size))
+
+
 def reference_spur(out_edges, start, stop, f_ref):
     """Reference spur (dBc) and carrier (Hz) from the OUT edges in [start, stop).
 
@@ -179,9 +191,10 @@ def measure(waveform, n, f_ref, vdd, cycles=100, ref="v(ref)", out="v(out)", loc
 
     locked, reason = lock_verdict(window, n, time, lock_flag, vdd, error_limit)
     spo = static_phase_offset(window)
+    spo_stderr = offset_standard_error(window) if cycles > 1 else math.nan
     spur, f_out = reference_spur(out_edges, start, stop, measured_ref)
     power = sum(-time_average(time, current, start, stop) * vdd for current in currents)
-    return LoopFigures(locked, reason, spo * 1e12, abs(spo) * 1e12, spur, power * 1e3,
+    return LoopFigures(locked, reason, spo * 1e12, abs(spo) * 1e12, spo_stderr * 1e12, spur, power * 1e3,
                        f_out / 1e6, offset * 1e12, (start * 1e6, stop * 1e6))
 
 
@@ -212,6 +225,8 @@ def main(argv=None):
 
     print(f"locked = {int(figures.locked)}")
     print(f"spo_ps = {figures.spo_ps:.3f}")
+    if figures.spo_stderr_ps == figures.spo_stderr_ps:
+        print(f"spo_stderr_ps = {figures.spo_stderr_ps:.3f}")
     print(f"spur_dbc = {figures.spur_dbc:.2f}")
     print(f"power_mw = {figures.power_mw:.4f}")
 

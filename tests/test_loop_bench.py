@@ -776,7 +776,7 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     options = []
     monkeypatch.setattr(loop, "run_model", lambda work, mode, params, *more: options.append(more) or (
         {"otw": -3, "dbt": 33}, {"locked": 1.0, "spo_ps": 0.088}, work))
-    monkeypatch.setattr(loop, "transistor_loops", None)
+    monkeypatch.setattr(loop, "step_one_runs", None)
     monkeypatch.setattr(loop, "LockSession", None)
     assert loop.main(["--stop-after", "model"]) == 0
     assert sorted(benches) == ["lean_ring.py", "pdmux.py"]
@@ -832,14 +832,16 @@ def test_listed_corner_goes_on_to_the_runs(tmp_path, monkeypatch):
 # JUDGING THE TRANSISTOR RUNS
 class LoopFigures:
     locked, reason = True, ""
-    spo_ps, spo_signed_ps, spur_dbc, power_mw = 3.5, -3.5, -45.0, 2.5
+    spo_ps, spo_signed_ps, spo_stderr_ps, spur_dbc, power_mw = 3.5, -3.5, 0.4, -45.0, 2.5
 
 
-def judged_trace(cycles):
-    """A trace whose detector calls alternate and whose code rises one unit a cycle."""
-    fields = ["0"] * 13
-    return loop.read_trace("\n".join(f"jarim_cosim {cycle} 1 {cycle % 2} " + " ".join(fields) + f" 0 {32000 + cycle}"
-                                     for cycle in range(cycles)))
+def judged_trace(cycles, stuck_from=None):
+    """A locked trace whose detector calls alternate and whose code rises one unit a cycle; from
+    cycle stuck_from on, every call is 1."""
+    fields = ["0"] * 8 + ["1"] + ["0"] * 4
+    return loop.read_trace("\n".join(
+        f"jarim_cosim {cycle} 1 {int(stuck_from is not None and cycle >= stuck_from) or cycle % 2} "
+        + " ".join(fields) + f" 0 {32000 + cycle}" for cycle in range(cycles)))
 
 
 SETTLED = loop.Settle(start=8, stop=8 + loop.SETTLE_WINDOW, duty=0.5, balance=0.5,
@@ -867,12 +869,29 @@ def test_judge_prints_the_run_figures(monkeypatch, capsys, tmp_path, calibrated)
     assert calls[2:] == ([measured_end] if calibrated else [])
     # settle_cycles counts from the start
     assert "settled = 1" in out and f"settle_cycles = {8 + loop.SETTLE_WINDOW}" in out
-    assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out
+    assert "spo_ps = 3.500" in out and "spur_dbc = -45.00" in out and "spo_stderr_ps = 0.400" in out
+    assert "measured_settled = 1" in out
     # the measured cycles' mean code, 4.5 units above the window's end, less the start code, 4 below it, in LSB
     assert f"start_code_error_lsb = {8.5 / loop.CODE_LSB:.2f}" in out
     assert ("locked = 1" in out) == calibrated and ("step_one_right = 1" in out) == calibrated
     # the start is stated by the mean replaced-cycle error of the first cycles after the ring's start
     assert starts == [(loop.START_SKIP, loop.START_CYCLES)] and "start_error_ps = 3.00" in out
+
+
+def test_judge_of_unsettled_measured_cycles_is_not_locked(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(loop, "replaced_errors", lambda waveform, vdd, first, count: np.zeros(count))
+    monkeypatch.setattr(loop, "check_trace", lambda *args: None)
+    monkeypatch.setattr(loop, "measure", lambda waveform, n, fref, vdd, cycles, **_: LoopFigures())
+    monkeypatch.setattr(loop, "lock_figures", lambda trace, figures, model_locked, step: model_locked)
+    monkeypatch.setattr(loop, "step_response", lambda *args: None)
+    monkeypatch.setattr(loop, "step_one", lambda runs: None)
+    measured_end = SETTLED.stop + loop.MEASURED_CYCLES
+    waveform = Waveform(["time"], np.linspace(0, 120e-8, 140)[:, None])
+    lock = loop.LockRun(waveform, judged_trace(measured_end + 3, stuck_from=SETTLED.stop), tmp_path, SETTLED,
+                        measured_end, 32000)
+    loop.judge(lock, [], {"locked": 1}, tmp_path, True, VDD)
+    out = figures_in(capsys.readouterr().out)
+    assert out["measured_settled"] == 0 and out["locked"] == 0
 
 
 @pytest.mark.parametrize("calibrated", [True, False])
@@ -1108,3 +1127,46 @@ def test_bias_step_move_missing_column():
     waveform = Waveform.from_columns({"time": np.arange(800) * T_REF / 20, "v(xjarim.nbias)": np.zeros(800)})
     with pytest.raises(MeasurementError, match="nbias_quiet"):
         loop.bias_step_move(waveform, 20, 10, 11)
+
+
+# STEP-ONE RUNS
+class TraceSession:
+    """Prints a trace line for every cycle up to each stop time; OTW moves at cycle moved_at."""
+
+    def __init__(self, folder, deck, log, error, moved_at):
+        self.printed, self.moved_at, self.stops = 0, moved_at, []
+
+    def send(self, *commands):
+        text = ""
+        for command in commands:
+            if command.startswith("stop when time > "):
+                last = round((float(command.split()[-1]) - loop.TRACE_DELAY) * loop.FREF - 0.5)
+                self.stops.append(last)
+                fields = ["0"] * 8 + ["1"] + ["0"] * 3
+                for cycle in range(self.printed, last + 1):
+                    otw = 30 if cycle <= self.moved_at else 24
+                    text += f"jarim_cosim {cycle} 1 {cycle % 2} " + " ".join(fields) + f" {otw} 0 32000\n"
+                self.printed = last + 1
+        return text
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("moved_at, stop", [(30, 32), (None, loop.STEP_ONE_LIMIT - 1)])
+def test_step_one_run_stops_at_the_first_move(monkeypatch, tmp_path, moved_at, stop):
+    sessions, written = [], []
+    moved_at = 10**6 if moved_at is None else moved_at
+
+    def session(*args):
+        sessions.append(TraceSession(*args, moved_at))
+        return sessions[-1]
+
+    monkeypatch.setattr(loop, "Session", session)
+    monkeypatch.setattr(loop, "write_loop_run", lambda folder, setup, batch: written.append((setup, batch))
+                        or folder.mkdir(parents=True))
+    trace, folder = loop.step_one_run(tmp_path, {"name": "step_one_above", "cycles": 5})
+    assert written == [({"name": "step_one_above", "cycles": loop.STEP_ONE_LIMIT}, False)]
+    # looks every CHUNK cycles from the first settle window on, and stops at the look after the move
+    assert sessions[0].stops[0] == loop.START_SKIP + loop.SETTLE_WINDOW and sessions[0].stops[-1] == stop
+    assert trace["cycle"][-1] == stop and folder == tmp_path / "transistor_step_one_above"

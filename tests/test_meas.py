@@ -10,7 +10,7 @@ import synthetic
 
 from meas import MeasurementError
 from meas.edges import falling_edges, rising_edges
-from meas.loopfig import measure, reference_spur, time_average
+from meas.loopfig import Cycles, measure, offset_standard_error, reference_spur, time_average
 from meas.trace import (CODE_LSB, FIELDS, balance_duty, balance_error, detector_balance, first_otw_move, late_step_corrected, read_trace, sample_step,
                         settle_point, step_correction, step_one_verdict)
 from meas.wrdata import Waveform, read_wrdata
@@ -214,6 +214,37 @@ def test_offset_is_mean_over_whole_window(early, late):
     errors = [40 * PS] * 20 + [early[0] * PS] * early[1] + [late[0] * PS] * late[1]
     result = figures(mdll_run(errors)[0], cycles=100)
     assert result.spo_ps == pytest.approx(11.2, abs=0.2)
+
+
+@pytest.mark.parametrize("errors", [[6, 14], [14, 6]])
+def test_offset_standard_error_of_alternating_errors(errors):
+    # 100 cycles alternating 4 ps either side of 10 ps: s = 4.02 ps, s / sqrt(100) = 0.402 ps.
+    result = figures(mdll_run([errors[k % 2] * PS for k in range(120)])[0], cycles=100)
+    assert result.spo_stderr_ps == pytest.approx(0.402, rel=0.1)
+
+
+def test_offset_standard_error_of_steady_errors():
+    result = figures(mdll_run([10 * PS] * 120)[0], cycles=100)
+    assert result.spo_stderr_ps < 0.05
+
+
+def offset_cycles(errors):
+    size = len(errors)
+    index = np.arange(size)
+    return Cycles(index, index * 1e-8, (index + 1) * 1e-8, np.full(size, N), np.asarray(errors, dtype=float))
+
+
+def test_offset_standard_error_known_values():
+    # Errors 1, 2, 3 and 6 ps: mean 3, s = sqrt(14 / 3) ps, error of the mean s / 2.
+    assert offset_standard_error(offset_cycles(np.array([1, 2, 3, 6]) * PS)) == pytest.approx(
+        math.sqrt(14 / 3) / 2 * PS, rel=1e-9)
+
+
+def test_offset_standard_error_needs_two_complete_cycles():
+    with pytest.raises(MeasurementError, match="two or more"):
+        offset_standard_error(offset_cycles([3 * PS]))
+    with pytest.raises(MeasurementError, match="too few OUT edges"):
+        offset_standard_error(offset_cycles([3 * PS, math.nan, 4 * PS]))
 
 
 @pytest.mark.parametrize("mux_delay", [5e-12, 1 / (4 * N * F_REF), 500e-12, 1.2e-9])
@@ -428,9 +459,10 @@ def test_command_prints_figures(run_file):
     done = run_command(run_file, "--n", 7, "--fref", 100e6, "--vdd", 1.8, "--cycles", 100)
     assert done.returncode == 0, done.stderr
     lines = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert list(lines) == ["locked", "spo_ps", "spur_dbc", "power_mw"]
+    assert list(lines) == ["locked", "spo_ps", "spo_stderr_ps", "spur_dbc", "power_mw"]
     assert lines["locked"] == "1"
     assert float(lines["spo_ps"]) == pytest.approx(10, abs=0.2)
+    assert float(lines["spo_stderr_ps"]) < 0.05
     assert float(lines["spur_dbc"]) == pytest.approx(-43.1, abs=0.5)
     assert float(lines["power_mw"]) == pytest.approx(2.7, rel=1e-6)
 
