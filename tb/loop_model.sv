@@ -93,6 +93,7 @@ module loop_model (
   logic   start_in_lock = 1'b0; // preset lock: first window's own edge on its injected edge
   integer seed;
 
+
   // RING FREQUENCY
   function automatic real line_mhz(input integer code_band, input real code);
     real low;
@@ -173,6 +174,19 @@ module loop_model (
   logic   starting;
   logic   restart_request = 1'b0;   // set by the testbench, taken at the next event
   real    start_phase;              // of a ring period, at the start
+
+  task automatic clear_case();
+    offset_ps = 0.0;
+    speed = 1.0;
+    fine_scale = 1.0;
+    drift = 1.0;
+    pinned_mhz = 0.0;
+    ring_jitter_ps = 0.0;
+    pd_noise_ps = 0.0;
+    force_alternate = 1'b0;
+    seed = 1;
+    start_phase = 0.3;
+  endtask
 
   // Monitors read by the testbench
   integer out_edges;

@@ -759,7 +759,8 @@ def test_local_fit(tmp_path, monkeypatch, capsys, centre, pairs):
     assert figures["detector_offset_change_ps"] == pytest.approx(move - window - 1, abs=1e-3)
 
 # MODEL BENCH
-def test_stop_after_model(tmp_path, monkeypatch, capsys):
+def bench_root(tmp_path, monkeypatch):
+    """A root with the built libraries and the environment of a signoff run at tt."""
     build = tmp_path / "root"
     (build / "build").mkdir(parents=True)
     for name in ("jarim_cosim.so", "ring.osdi"):
@@ -768,6 +769,10 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
         monkeypatch.setenv(name, str(value))
+
+
+def test_stop_after_model(tmp_path, monkeypatch, capsys):
+    bench_root(tmp_path, monkeypatch)
     benches = []
     monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: benches.append(script) or {})
     monkeypatch.setattr(loop, "fit_model", lambda work, corner: write(work, "params.json", "{}"))
@@ -788,14 +793,7 @@ def test_stop_after_model(tmp_path, monkeypatch, capsys):
 
 
 def test_local_fit_needs_the_detector_balance(tmp_path, monkeypatch):
-    build = tmp_path / "root"
-    (build / "build").mkdir(parents=True)
-    for name in ("jarim_cosim.so", "ring.osdi"):
-        (build / "build" / name).write_text("")
-    monkeypatch.setattr(loop, "ROOT", build)
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(name, str(value))
+    bench_root(tmp_path, monkeypatch)
     monkeypatch.setattr(loop, "block_bench", lambda script, folder, *options: {"offset_signed_ps": 0.5})
     monkeypatch.setattr(loop, "fit_model", lambda work, corner: write(work, "params.json", "{}"))
     monkeypatch.setattr(loop, "preset", lambda params: (4, 512.0))

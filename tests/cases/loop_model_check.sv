@@ -44,16 +44,7 @@ module loop_model_check;
     if (!$value$plusargs("params=%s", parameters))
       $fatal(1, "loop_model_check: no +params=FILE");
     model.read_parameters(parameters);
-    model.offset_ps = 0.0;
-    model.speed = 1.0;
-    model.fine_scale = 1.0;
-    model.drift = 1.0;
-    model.pinned_mhz = 0.0;
-    model.ring_jitter_ps = 0.0;
-    model.pd_noise_ps = 0.0;
-    model.force_alternate = 1'b0;
-    model.seed = 1;
-    model.start_phase = 0.3;
+    model.clear_case();
     band = 5'd0;
     dac = 10'd767;
     dtc_ref = 7'd0;

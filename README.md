@@ -80,21 +80,16 @@ own block runs: a lean set of ring runs for the band law, the detector bench, an
 ring runs near the lock code. Every transistor run carries the noise budget's random timing error
 at the detector as a seeded source at its DATA input.
 
-The lock run is one interactive ngspice session. Its first 48 reference cycles are a bias run: the
-running loop's DAC bias, code and replaced-cycle error at their end, and, from the detector's calls
-against the replaced-cycle errors, the error at which the transistor detector balances DBT. The
-logic restarts twice inside the run with the analog blocks warm: at cycle 25, near the balance that
-the first 24 cycles' calls give, and at cycle 49 from the code at which the whole bias run's calls
-balance DBT, with the model's band, OTW and DBT. No search on the transistor deck chooses the
-start, and the restart code is found once.
+The lock run is one interactive ngspice session, started once from the model's codes with no
+search on the transistor deck. It goes on until a settle test by count has passed: over 16
+reference cycles the detector's duty lies within 3/16 of the duty that DBT asks for (each half
+within 3/8) and the code moves by less than 0.25 LSB. The 10 cycles after that window are
+measured, and must pass the same test over their own 10 cycles, and the reference then steps 50 ps
+late. A run whose window has not closed by trace cycle 105 prints `settled = 0` and no offset,
+spur or power. `locked` is 1 when all of these hold:
 
-From the restart the run goes on until a settle test by count has passed: over 16 reference
-cycles the detector's duty lies within 3/16 of the duty that DBT asks for (each half within 3/8)
-and the code moves by less than 0.25 LSB. The 10 cycles after that window are measured, and the
-reference then steps 50 ps late. A run that has not settled 56 cycles after the restart prints
-`settled = 0` and no offset, spur or power. `locked` is 1 when all of these hold:
-
-- the model's settling run ended locked and the lock run settled;
+- the model's settling run ended locked, the lock run settled and its measured cycles passed the
+  settle test;
 - over the 10 measured cycles every reference cycle holds exactly N output periods, the logic's
   lock flag stays asserted, and the replaced cycle's period error stays within 30 ps;
 - after the late reference step the detector calls the ring early and the logic's integral
@@ -104,7 +99,8 @@ reference then steps 50 ps late. A run that has not settled 56 cycles after the 
 
 The replaced cycle is the output period that ends on the first output edge after a reference
 edge, and its error is that period less the mean of the other N − 1 periods of the same reference
-cycle. The offset, the spur and the power are taken over the 10 measured cycles. Their
+cycle. The offset, its standard error (`spo_stderr_ps`), the spur and the power are taken over the
+10 measured cycles. Their
 definitions are in `doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
 
 ## Running it
