@@ -428,6 +428,9 @@ def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma):
     codes = json.loads((work / "settle" / "codes.json").read_text())
     print(f"model_otw = {codes['otw']}")
     print(f"model_dbt = {codes['dbt']}")
+    target = model_run.balance_otw(json.loads(Path(params_path).read_text()), N)
+    say(f"step one aims for OTW {target:+.2f}, where the detector balances at zero replaced-cycle error")
+    print(f"model_otw_error_codes = {codes['otw'] - target:.2f}")
     times, worst, unfinished = worst_cold_start(figures)
     for n, value in times.items():
         print(f"cold_start_n{n}_us = {value:.3f}")

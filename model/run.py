@@ -153,6 +153,20 @@ def balance_error_ps(params, n, otw):
     return move - sum(error + rate * (held - moved) for error, rate in zip(memory, slope)) / (n - 1) + outbuf
 
 
+def balance_otw(params, n):
+    """OTW, interpolated between codes, at which the detector balances with DBT 0 at a replaced-cycle
+    error of zero at CLKOUT, the OTW that step one aims for."""
+    errors = np.array([balance_error_ps(params, n, otw) for otw in OTW_VALUES])
+    crossing = np.flatnonzero(np.sign(errors[:-1]) * np.sign(errors[1:]) <= 0)
+    if crossing.size == 0:
+        raise ModelError(f"the balance error keeps one sign over OTW {OTW_VALUES[0]} to {OTW_VALUES[-1]} "
+                         f"({errors[0]:+.2f} to {errors[-1]:+.2f} ps)")
+    k = crossing[0]
+    if errors[k] == errors[k + 1]:
+        return float(OTW_VALUES[k])
+    return float(OTW_VALUES[k] + errors[k] / (errors[k] - errors[k + 1]))
+
+
 def write_inputs(folder, params, setup):
     fref = params["fref_hz"]
     t_inj = params["t_mux_inj_ps"]

@@ -151,6 +151,22 @@ def test_balance_error_known_answer():
     assert run.balance_error_ps(params, N, 20) == pytest.approx(-7.5 - (5.4 - 3.45 + 0.69) / 6 + 1.2)
 
 
+@pytest.mark.parametrize("slope, terms, otw", [
+    (0.5, {}, -4.0),
+    (-0.5, {}, 4.0),
+    # move 3 - (2 + 0.5 OTW - 1.5), and 1.2 ps of the output buffer: zero at OTW 7.4
+    (0.5, {"window_delay_ps": 3.0, "outbuf_extra_ps": 1.2, "loop_offset_ps": -1.5}, 7.4),
+])
+def test_balance_otw_known_answers(slope, terms, otw):
+    params = {"fref_hz": FREF, "dtc_curve_ps": [2.0 + slope * code for code in range(-127, 128)]} | terms
+    assert run.balance_otw(params, N) == pytest.approx(otw, abs=1e-9)
+
+
+def test_balance_otw_needs_a_crossing():
+    with pytest.raises(run.ModelError, match="keeps one sign"):
+        run.balance_otw({"fref_hz": FREF, "dtc_curve_ps": [2.0] * 255}, N)
+
+
 def test_balance_error_holds_the_move_as_the_ring_does():
     params = terms_params(window_delay_ps=1000.0)
     reach = 0.25 / (N * FREF) / PS
