@@ -17,10 +17,7 @@ XP_timer_copy TIMER TIMER_MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29
 XC_timer TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 XN_bypass_drive BYPASS TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP_bypass_drive BYPASS TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN_bypass_invert BYPASS_N BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP_bypass_invert BYPASS_N BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN_bypass NBIAS BYPASS NBIAS_QUIET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 3 kOhm at ss, -40 C
-XN_bypass_dummy NBIAS_QUIET BYPASS_N NBIAS_QUIET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes back the switch's charge
+XN_bypass NBIAS BYPASS NBIAS_QUIET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 3 kOhm at ss, -40 C, no dummy: its turn-off charge moves the 5 pF by about 0.3 mV
 
 * MINIMUM CURRENT
 * The bias falls to two thirds of its typical current at ss and -40 C, so both ends of the

@@ -49,10 +49,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 # LOCK RUN COUNTS
 # The lock run is one interactive session that starts once from the model's codes, with the
-# DAC's filtered bias at the NBIAS of the injected probe. It goes on, a few reference cycles at a
+# DAC's filtered bias at the NBIAS of the injected probe. It goes on, a reference cycle at a
 # time, until the settle test of meas.trace passes over SETTLE_WINDOW trace cycles, inside
-# START_SKIP .. SETTLE_LIMIT - 1. The measured cycles follow the settle window, and the 50 ps
-# step follows them.
+# START_SKIP .. SETTLE_LIMIT - 1, and over the MEASURED_CYCLES after them. The 50 ps step follows
+# the measured cycles.
 START_SKIP = 8  # trace cycles of reset and ring start before the settle search
 SETTLE_LIMIT = 105  # trace cycle by which the settle window must have closed
 START_CYCLES = 4  # trace cycles after START_SKIP whose replaced-cycle error states the start
@@ -698,25 +698,29 @@ class LockSession:
         return read_wrdata(self.folder / name)
 
     def settle(self):
-        """Runs until the settle test passes inside START_SKIP .. SETTLE_LIMIT - 1, looking every
-        CHUNK cycles. The MEASURED_CYCLES after the window are measured; with step, the reference
+        """Runs until the settle test passes over a window that closes by SETTLE_LIMIT and over the
+        MEASURED_CYCLES after it, looking every cycle. Those cycles are measured; with step, the reference
         then steps STEP_PS late for STEP_CYCLES, as reference_pwl with its step at the first cycle
         after them."""
         first = START_SKIP
-        looked = first + SETTLE_WINDOW - 1
+        last = SETTLE_LIMIT + MEASURED_CYCLES - 1
+        looked = first + SETTLE_WINDOW + MEASURED_CYCLES - 1
         self.text += self.session.send("set num_threads=1", f"stop when time > {trace_time(looked):.6e}", "run")
         while True:
             trace = self.trace()
             if trace["cycle"].size <= looked:
                 raise BenchError(f"{self.folder}: the trace stops at cycle {trace['cycle'].size - 1}, "
                                  f"before cycle {looked}")
-            settle = settle_point(trace, first, looked + 1)
-            if settle is not None or looked >= SETTLE_LIMIT - 1:
+            settle = settle_point(trace, first, looked + 1, measured=MEASURED_CYCLES)
+            if settle is not None or looked >= last:
                 break
-            looked = min(looked + CHUNK, SETTLE_LIMIT - 1)
+            looked += 1
             self.text += self.session.send("delete all", f"stop when time > {trace_time(looked):.6e}", "resume")
 
-        measured_end = (settle.stop if settle else looked + 1) + MEASURED_CYCLES
+        # Looking every cycle, the measured cycles of the first window that passes end at this look.
+        measured_end = settle.stop + MEASURED_CYCLES if settle else looked + 1
+        if measured_end != looked + 1:
+            raise BenchError(f"{self.folder}: the measured cycles end at {measured_end}, not at the look {looked}")
         end = measured_end + (STEP_CYCLES if self.step and settle else 0)
         if self.step and settle:
             # While REF is high in reference cycle measured_end, the PULSE source's delay grows by

@@ -71,8 +71,7 @@ the old range (160 to 240 uA at tt) band 0 then topped out at 667.6 MHz (see Des
   drawn from the bias never changes. A binary cell has one nfet switch (W=0.42 L=0.15) each way.
 - NBIAS enters through an RC low-pass filter (``res_xhigh_po_0p35`` L=9, about 66 kOhm,
   and a 5 pF ``cap_mim_m3_1``), which puts the pole near 480 kHz.
-- A start-up bypass shorts the filter's resistor (nfet W=2 L=0.15, with a half-size dummy on
-  the filtered node driven in antiphase to take back its channel charge) until a timer has
+- A start-up bypass shorts the filter's resistor (nfet W=2 L=0.15) until a timer has
   charged. The timer is a 0.8 pF MIM capacitor fed by about 1.7 uA, copied from NBIAS through
   an nfet W=1 L=4 and a pfet mirror, so it starts when the bias does. An inverter on its plate
   drives the switch, which opens 0.4 to 1 us after the supply step. The plate falls with VDD
@@ -131,16 +130,16 @@ Noise at mid-scale, from ``.noise`` on the current in the load (bias included), 
 from the end of a 100 ns supply step until the mid-scale current is within 1 % of its final
 value (``settle_99_us``). These come from ``benches/dac.sp`` with the start-up bypass (plain
 ngspice on the kit's headers of each corner, the bias, DAC and buf_2 netlists of the tree that
-added the bypass, schematic, 2026-12-23).
+took the bypass's dummy out, schematic, 2026-12-23).
 
 ================  ===============  ==============  ===============  ===============  ==========
 corner            10 kHz-50 MHz    1 MHz-50 MHz    at 1 MHz         at 10 MHz        settle us
 ================  ===============  ==============  ===============  ===============  ==========
 tt, 27 C, 1.80    284 nA rms       93 nA rms       74 pA/rtHz       11.9 pA/rtHz     0.55
-ss, 125 C, 1.71   243 nA rms       86 nA rms       56 pA/rtHz       11.8 pA/rtHz     0.87
+ss, 125 C, 1.71   243 nA rms       86 nA rms       57 pA/rtHz       11.8 pA/rtHz     0.93
 ff, -40 C, 1.89   328 nA rms       108 nA rms      98 pA/rtHz       12.7 pA/rtHz     0.37
 ss, -40 C, 1.71   219 nA rms       71 nA rms       49 pA/rtHz       9.7 pA/rtHz      0.79
-ff, 125 C, 1.71   355 nA rms       124 nA rms      108 pA/rtHz      14.6 pA/rtHz     0.88
+ff, 125 C, 1.71   356 nA rms       124 nA rms      108 pA/rtHz      14.6 pA/rtHz     0.90
 ================  ===============  ==============  ===============  ===============  ==========
 
 With 160 to 240 uA, the I_MIN devices contributed about 55 nA and the bias block about 46 nA
@@ -241,16 +240,22 @@ Design failures
   first clock after reset, so the first search steps counted a ring 10 to 60 % slow (design
   review, case 35). A first bypass switch of nfet W=0.42 left the filtered node 4 to 80 mV behind
   NBIAS while it was on at ss, 125 C and ss, -40 C, and the settling was still 1.1 to 2.4 us. With
-  a W=2 switch and a dummy it is 0.37 to 0.88 us at the five corners of the table.
+  a W=2 switch it is 0.37 to 0.93 us at the five corners of the table.
+- **Operating point with the bypass's dummy.** The first bypass had a half-size dummy, drain and
+  source both on the filtered node and its gate driven in antiphase, to take back the switch's
+  channel charge. In decks that hold a ring node with ``.ic`` at ff, 1.89 V, -40 C, the operating
+  point then converged through gmin stepping to a false point with the filtered node at 6 mV, the
+  bypass inverters at mid-rail and ICTRL at 0.29 V. The ring then ran from a bias that took
+  microseconds to recover, and one lean ring run of the loop bench at fast lasted over 40 CPU
+  minutes (``signoff sim`` of the loop at fast on a clone of the tree before this change,
+  schematic). Without the dummy the same deck converges to the filtered node at NBIAS
+  (784.8 mV) and ICTRL at 1.124 V (a plain ngspice operating point on that deck). The switch's
+  channel charge, about 2.6 fC, moves the 5 pF filter by about 0.3 mV, so the dummy was taken out
+  rather than redrawn, which also removes its gate leakage into the filter. The settling went from
+  0.87 to 0.93 us at ss, 125 C and from 0.88 to 0.90 us at ff, 125 C, 1.71 V.
 
 Open points
 -----------
-
-- The bypass's dummy holds its gate at VDD over the filtered node, and its gate leakage into the
-  66 kOhm filter appears to shift the filtered bias. In the loop bench at tt the probe's NBIAS
-  read 780.735 mV with the bypass against 780.703 mV without it (``signoff sim`` runs of the loop
-  bench before and after the bypass, schematic). The shift is static, but it has not been traced
-  to the device, and a dummy driven the other way round has not been tried.
 
 - Outside the signoff corners the reference current follows temperature. It is 13.5 uA at
   ss, -40 C and 30.2 uA at ff, 125 C, and I_MIN and I_FS scale with it. The ring bench checks

@@ -336,7 +336,7 @@ Sequencer
      - STEP_ONE when cal_enable is set and cal_fail is clear
 
 The first band search after reset waits 100 cycles for the DAC's filtered bias, which its start-up
-bypass brings within 1 % 0.37 to 0.88 us after a supply step (bias, DAC and output buffer note). The
+bypass brings within 1 % 0.37 to 0.93 us after a supply step (bias, DAC and output buffer note). The
 wait runs once from reset, so a restart or an NDIV change later searches at once. The preset start
 does not wait, because its codes and voltages are preset.
 

@@ -74,9 +74,9 @@ The specification asks for the closed loop on transistors to run from preset cod
 error until it has settled. The lock run starts once from the model's band, code, OTW and DBT, and
 no search on the transistor deck chooses the start.
 
-The bench drives the run through an interactive ngspice session. It runs to trace cycle 23, then
-4 cycles at a time, and after each stretch applies the settle test of ``meas.trace`` to every
-16-cycle window from trace cycle 8 on:
+The bench drives the run through an interactive ngspice session. It runs to trace cycle 33, then
+one cycle at a time, and at each look applies the settle test of ``meas.trace`` to every 16-cycle
+window from trace cycle 8 on, and to the 10 cycles after it:
 
 * out of reset, lock asserted, one band, one DBT, no gated cycle and detector calls of both signs;
 * the detector's duty within 3/16 of the duty that balances DBT, 0.5 + DBT/256;
@@ -84,12 +84,12 @@ The bench drives the run through an interactive ngspice session. It runs to trac
   path can't follow, which carries the duty from one side to the other, fails;
 * the code's trend over the window within 0.25 LSB.
 
-The 10 cycles after the first window that passes are measured, and they must pass the same test
-as a 10-cycle window (``measured_settled``), since the first window that passes a noisy test tends
-to lie at its bound. The reference is a PULSE source,
+The 10 cycles after the first window that passes, and whose 10 cycles after it pass the same test
+as a window of their own, are measured, since the first window that passes a noisy test tends to
+lie at its bound (``measured_settled`` prints that verdict again from the trace). The reference is a PULSE source,
 and a quarter into the next cycle the session lengthens its delay by 50 ps, so every later edge
 comes 50 ps late for 11 cycles, as the step of the batch decks' PWL reference does. A run whose
-window has not closed by trace cycle 105 prints ``settled = 0``, the cycles it ran
+window has not closed by trace cycle 105, with its 10 cycles after it, prints ``settled = 0``, the cycles it ran
 (``settle_cycles``) and how far its last window was from balance (``unsettled_duty_error``,
 ``unsettled_trend_lsb``), and no offset, spur or power, so those rows fail. A settled run prints
 ``settle_cycles`` as the trace cycles from the start to the end of its window.

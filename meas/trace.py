@@ -160,8 +160,9 @@ def window_state(trace, start, stop):
 
 
 def settle_point(trace, first, last, window=SETTLE_WINDOW, duty_tolerance=DUTY_TOLERANCE,
-                 trend_limit=TREND_LIMIT_LSB, half_tolerance=HALF_DUTY_TOLERANCE):
-    """First window of trace cycles, inside first..last-1, over which the loop has settled, or None.
+                 trend_limit=TREND_LIMIT_LSB, half_tolerance=HALF_DUTY_TOLERANCE, measured=0):
+    """First window of trace cycles, inside first..last-1, over which the loop has settled and
+    after which the next `measured` cycles, also inside, pass the same test; or None.
 
     Settled means out of reset, lock asserted, one band, one DBT, no gated cycle, detector calls
     of both signs, the detector's duty within duty_tolerance of the duty that balances DBT and
@@ -169,22 +170,29 @@ def settle_point(trace, first, last, window=SETTLE_WINDOW, duty_tolerance=DUTY_T
     LSB over the window.
     """
     size = trace["cycle"].size
-    if window < 4 or first < 0 or last > size:
-        raise MeasurementError(f"settle window {window} in cycles {first}..{last} does not fit a trace of "
-                               f"{size} cycles")
-    for start in range(first, last - window + 1):
-        stop = start + window
+    if window < 4 or measured < 0 or 0 < measured < 4 or first < 0 or last > size:
+        raise MeasurementError(f"settle window {window} and {measured} measured cycles in cycles {first}..{last} "
+                               f"do not fit a trace of {size} cycles")
+
+    def passes(start, stop):
         pick = slice(start, stop)
         steady = (trace["rst_n"][pick].all() and trace["lock"][pick].all() and not trace["gate"][pick].any()
                   and np.ptp(trace["band"][pick]) == 0 and np.ptp(trace["dbt"][pick]) == 0
                   and np.ptp(trace["pd_q"][pick]) == 1)
         if not steady:
-            continue
+            return None
         duty, balance, trend = window_state(trace, start, stop)
-        halves = (trace["pd_q"][start:start + window // 2].mean(), trace["pd_q"][start + window // 2:stop].mean())
+        middle = start + (stop - start) // 2
+        halves = (trace["pd_q"][start:middle].mean(), trace["pd_q"][middle:stop].mean())
         if (abs(duty - balance) <= duty_tolerance and abs(trend) <= trend_limit
                 and all(abs(half - balance) <= half_tolerance for half in halves)):
             return Settle(start, stop, duty, balance, trend)
+        return None
+
+    for start in range(first, last - window - measured + 1):
+        settle = passes(start, start + window)
+        if settle is not None and (measured == 0 or passes(settle.stop, settle.stop + measured) is not None):
+            return settle
     return None
 
 

@@ -1003,19 +1003,20 @@ def session_ngspice(tmp_path, monkeypatch):
 @pytest.mark.parametrize("step", [True, False])
 def test_lock_session_measures_after_the_settle_window(session_ngspice, step):
     # One sign until cycle 19, then alternate calls. The first window within 3/16 of a duty of one
-    # half is 14..29, with six ones of the run and five of the alternation, which the look at 31 finds.
+    # half is 14..29, with six ones of the run and five of the alternation, and its 10 cycles after
+    # it alternate, which the look at 39 finds.
     lock, commands, deck = session_ngspice("1" * 20 + "10" * 60, step)
     assert (lock.settle.start, lock.settle.stop) == (14, 30)
     assert lock.measured_end == 30 + loop.MEASURED_CYCLES
     assert lock.start_code == 32000
     stops = [float(line.split()[-1]) for line in commands if line.startswith("stop when")]
-    # the trace is read every CHUNK cycles from the end of the first possible window on, a step
-    # pauses a quarter into the first cycle after the measured ones, and the run ends after the
-    # step's cycles
+    # the trace is read every cycle from the end of the first possible window and its measured
+    # cycles on, a step pauses a quarter into the first cycle after the measured ones, and the run
+    # ends after the step's cycles
     end = lock.measured_end + (loop.STEP_CYCLES if step else 0)
-    looks = [loop.trace_time(cycle) for cycle in (23, 27, 31)]
-    assert stops[:3] == pytest.approx(looks)
-    assert stops[3:-1] == pytest.approx([(lock.measured_end + 0.25) / loop.FREF] if step else [])
+    looks = [loop.trace_time(cycle) for cycle in range(33, 40)]
+    assert stops[:7] == pytest.approx(looks)
+    assert stops[7:-1] == pytest.approx([(lock.measured_end + 0.25) / loop.FREF] if step else [])
     assert stops[-1] == pytest.approx((end + 0.5) / loop.FREF)
     # one start: the first look runs, every later one resumes, and reset comes only at the start
     assert commands[:3] == ["set num_threads=1", f"stop when time > {looks[0]:.6e}", "run"]
@@ -1032,7 +1033,7 @@ def test_lock_session_measures_after_the_settle_window(session_ngspice, step):
     altered = [line for line in commands if line.startswith("alter")]
     if step:
         assert altered == [f"alter @vref[pulse] = [ {loop_deck.reference_pulse(VDD, loop.STEP_PS)} ]"]
-        assert commands.index(altered[0]) > commands.index(f"stop when time > {stops[3]:.6e}")
+        assert commands.index(altered[0]) > commands.index(f"stop when time > {stops[7]:.6e}")
     else:
         assert altered == []
     assert lock.trace["cycle"].size >= lock.measured_end
@@ -1041,7 +1042,7 @@ def test_lock_session_measures_after_the_settle_window(session_ngspice, step):
 def test_lock_session_that_never_settles(session_ngspice):
     lock, commands, _ = session_ngspice("1" * 300, True)
     assert lock.settle is None
-    assert lock.trace["cycle"].size == loop.SETTLE_LIMIT
+    assert lock.trace["cycle"].size == loop.SETTLE_LIMIT + loop.MEASURED_CYCLES
     assert not any(line.startswith("alter") for line in commands)
 
 

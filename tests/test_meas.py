@@ -621,8 +621,32 @@ def test_settle_skips_unsteady_cycles(field, value):
 
 def test_settle_window_outside_trace():
     trace = steady_trace([1, 0] * 8, [32000] * 16)
-    with pytest.raises(MeasurementError, match="does not fit"):
+    with pytest.raises(MeasurementError, match="do not fit"):
         settle_point(trace, 0, 20)
+    with pytest.raises(MeasurementError, match="do not fit"):
+        settle_point(trace, 0, 16, measured=2)
+
+
+def test_settle_needs_the_measured_cycles_to_pass():
+    # A balanced window, then ten cycles of one call: the window alone settles, with the measured
+    # cycles it does not until a later one. The window from cycle 19 holds 7 of the zeros and 5
+    # ones in 16, a duty 3/16 off with its first half 3/8 off, both at the bound.
+    pattern = [1, 0] * 8 + [0] * 10 + [1, 0] * 18
+    trace = steady_trace(pattern, [32000] * len(pattern))
+    assert settle_point(trace, 0, len(pattern)).start == 0
+    assert settle_point(trace, 0, 26, measured=10) is None
+    settled = settle_point(trace, 0, len(pattern), measured=10)
+    assert (settled.start, settled.stop) == (19, 35)
+
+
+@pytest.mark.parametrize("measured, first", [([1, 0, 1, 0, 1, 0, 1, 0, 1, 0], 0), ([1] * 9 + [0], 6)])
+def test_settle_measured_cycles_known_answers(measured, first):
+    # The measured cycles are judged as a window of their own: a duty of 0.9 fails at DBT 0. The
+    # first window that passes with ten such cycles after it starts at 6: it holds six of the ones,
+    # a duty of 11/16, and its measured cycles 22 to 31 a duty of 0.6.
+    pattern = [1, 0] * 8 + measured + [1, 0] * 13
+    trace = steady_trace(pattern, [32000] * len(pattern))
+    assert settle_point(trace, 0, len(pattern), measured=10).start == first
 
 
 def test_toy_loop_settles():

@@ -83,9 +83,9 @@ at the detector as a seeded source at its DATA input.
 The lock run is one interactive ngspice session, started once from the model's codes with no
 search on the transistor deck. It goes on until a settle test by count has passed: over 16
 reference cycles the detector's duty lies within 3/16 of the duty that DBT asks for (each half
-within 3/8) and the code moves by less than 0.25 LSB. The 10 cycles after that window are
-measured, and must pass the same test over their own 10 cycles, and the reference then steps 50 ps
-late. A run whose window has not closed by trace cycle 105 prints `settled = 0` and no offset,
+within 3/8) and the code moves by less than 0.25 LSB, and the 10 cycles after that window pass
+the same test over their own 10 cycles. Those 10 cycles are measured, and the reference then steps
+50 ps late. A run whose window has not closed by trace cycle 105 prints `settled = 0` and no offset,
 spur or power. `locked` is 1 when all of these hold:
 
 - the model's settling run ended locked, the lock run settled and its measured cycles passed the
