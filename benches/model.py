@@ -49,6 +49,14 @@ FREE_AFTER = (11, 13)  # REF edges bounding the second free span
 RUN_CYCLES = 14
 MEMORY_PERIODS = 3
 
+# DAC START-UP
+# The DAC at mid-scale into the ring-side diode from a dead supply, as in the start-up block of
+# benches/dac.sp but short. The model's cold start follows its current from the supply ramp on.
+DAC_START_STOP = 4e-6
+DAC_START_STEP = 10e-9
+DAC_SETTLE_BAND = 0.01  # share of the settled current
+DAC_TABLE_TOLERANCE = 0.002  # largest miss of the table's straight pieces, share of the settled current
+
 # RECORDED STEP
 # Injected throughout with the logic held, REF 50 ps late from STEP_CYCLE on.
 STEP_CYCLE = 8
@@ -123,6 +131,124 @@ def run_deck(folder, text):
             raise ModelBenchError(f"{folder}: ngspice says '{message}'")
     if code or "Error" in log_text.split("Initial Transient")[0]:
         raise ModelBenchError(f"{folder}: ngspice failed, see {folder / 'ngspice.log'}")
+
+
+def dac_start_deck(vdd):
+    ramp = model_run.SUPPLY_RAMP
+    return "\n".join([
+        "JARIM DAC start-up from a supply ramp at mid-scale",
+        ".include header.spice",
+        ".include cells.spice",
+        "",
+        "* SUPPLY",
+        "* The operating point takes the DC value and gives the settled current. The transient starts",
+        "* from a dead supply.",
+        f"Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp:.3e} {vdd})",
+        "Xbias vdd 0 nbias pbias bias",
+        "",
+        "* DAC AT MID-SCALE",
+        "* Code 512 is D9 alone, tied to the supply.",
+        "Xdac vdd 0 nbias 0 0 0 0 0 0 0 0 0 vdd ictrl dac",
+        "",
+        "* RING-SIDE LOAD",
+        "* The starve mirror's input diode of the ring core, pfet_01v8_lvt 4 x W=10 L=0.5.",
+        "Vsense vdd load_source 0",
+        "XP_load ictrl ictrl load_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 "
+        "pd=20.58 ps=20.58",
+        "",
+        "* Trapezoidal steps ring from sample to sample by up to 1 % on the rising current.",
+        ".options method=gear",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let settled = i(vsense)",
+        "echo \"settled_a = $&settled\" > settled.txt",
+        f"tran {DAC_START_STEP:.3e} {DAC_START_STOP:.3e} 0 {DAC_START_STEP:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata waveform.txt i(vsense)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settled_current(path):
+    """The DAC's current (A) at the operating point, from the one line the start-up deck writes."""
+    if not path.is_file():
+        raise ModelBenchError(f"{path}: no settled current written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 3 or lines[0][:2] != ["settled_a", "="]:
+        raise ModelBenchError(f"{path}: expected one line 'settled_a = VALUE'")
+    try:
+        value = float(lines[0][2])
+    except ValueError:
+        raise ModelBenchError(f"{path}: '{lines[0][2]}' is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise ModelBenchError(f"{path}: the settled current is {value:g} A")
+    return value
+
+
+def settle_time(time, relative, ramp, band=DAC_SETTLE_BAND):
+    """Time (s) from the end of the supply ramp until the relative current enters the band about 1
+    for the last time, interpolated between samples."""
+    time, relative = np.asarray(time, dtype=float), np.asarray(relative, dtype=float)
+    if time.ndim != 1 or time.shape != relative.shape or time.size < 2:
+        raise ModelBenchError("the start-up run needs two equal columns of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(relative))) or np.any(np.diff(time) <= 0):
+        raise ModelBenchError("the start-up run holds a sample that is not a number or a time that does not rise")
+    if time[-1] <= ramp:
+        raise ModelBenchError(f"the start-up run ends at {time[-1] * 1e9:.1f} ns, within the supply ramp")
+    outside = np.flatnonzero(np.abs(relative - 1) > band)
+    if outside.size == 0:
+        raise ModelBenchError("the current never lies outside the band, so the run holds no start-up")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ModelBenchError(f"the current ends at {relative[-1]:.4f} of its settled value, outside the band")
+    edge = 1 + band if relative[last] > 1 else 1 - band
+    share = (edge - relative[last]) / (relative[last + 1] - relative[last])
+    return time[last] + share * (time[last + 1] - time[last]) - ramp
+
+
+def table_knots(time, relative, tolerance=DAC_TABLE_TOLERANCE):
+    """Indices of the samples kept in the table: each straight piece between kept samples passes
+    within tolerance of every sample it spans."""
+    kept = [0]
+    for end in range(2, len(time)):
+        start = kept[-1]
+        inner = slice(start + 1, end)
+        line = np.interp(time[inner], [time[start], time[end]], [relative[start], relative[end]])
+        if np.any(np.abs(line - relative[inner]) > tolerance):
+            kept.append(end - 1)
+    kept.append(len(time) - 1)
+    return np.array(kept)
+
+
+def dac_start(work, vdd, corner):
+    """The DAC's settling (s) after the supply ramp, and its table for the model's cold start."""
+    folder = work / "dac_start"
+    prepare(folder)
+    run_deck(folder, dac_start_deck(vdd))
+    settled = settled_current(folder / "settled.txt")
+    waveform = read_wrdata(folder / "waveform.txt")
+    time, relative = waveform.time, waveform.column("i(vsense)") / settled
+    if time[-1] < DAC_START_STOP * (1 - 1e-6):
+        raise ModelBenchError(f"the start-up run ends at {time[-1] * 1e6:.3f} us")
+    if abs(relative[-1] - 1) > model_run.DAC_START_END:
+        raise ModelBenchError(f"the DAC's current ends at {relative[-1]:.5f} of its operating point, not settled "
+                              f"within {DAC_START_STOP * 1e6:g} us")
+    settle = settle_time(time, relative, model_run.SUPPLY_RAMP)
+    kept = table_knots(time, relative)
+    table = work / "dac_start.csv"
+    model_run.write_dac_start(table, time[kept], relative[kept],
+                              f"Written by benches/model.py at {corner}: DAC current at mid-scale into the "
+                              f"ring-side diode over its operating point ({settled * 1e6:.3f} uA), after a "
+                              f"{model_run.SUPPLY_RAMP * 1e9:g} ns supply ramp from time 0")
+    say(f"DAC start-up: {settled * 1e6:.3f} uA settled, within {DAC_SETTLE_BAND:.0%} {settle * 1e6:.3f} us after "
+        f"the supply ramp, {kept.size} of {time.size} samples kept in {table}")
+    return settle, table
 
 
 # MEASUREMENTS
@@ -297,7 +423,7 @@ def plot_cold_starts(work, times, path, corner):
     settled = []
     for n in COLD_N:
         trace = model_run.read_trace(work / f"cold_{n}" / "cold" / "ngspice.log")
-        time = (trace["cycle"] / FREF + 0.5 / FREF + model_run.REF_DELAY_PS * 1e-12 - model_run.T_RESET) * 1e6
+        time = (trace["cycle"] / FREF + 0.5 / FREF + model_run.REF_DELAY_PS * 1e-12 - model_run.COLD_RESET) * 1e6
         for axis, name in zip(axes, ("band", "dac", "otw")):
             line, = axis.step(time, trace[name], where="post", linewidth=0.8, label=f"N = {n}")
             axis.axvline(times[n], linewidth=0.6, linestyle=":", color=line.get_color())
@@ -366,6 +492,10 @@ def main(argv=None):
         ring.result(), pdmux.result()
     build_logic(work)
 
+    # DAC START-UP
+    dac_settle, dac_table = dac_start(work, vdd, corner)
+    print(f"dac_settle_99_us = {dac_settle * 1e6:.3f}")
+
     # NOISE BUDGET
     # It reads only the band lines of the fit, which the period memory does not change, so it
     # runs from its own copy of the first fit beside the injected run. Its rms timing error at
@@ -394,14 +524,14 @@ def main(argv=None):
         if name != "cpu_s":
             print(f"{name} = {value:g}")
 
-    memory_and_model_runs(args, work, corner, params, vdd, injection, sigma)
+    memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac_table)
     print(f"cpu_s = {cpu_of_children():.1f}")
     return 0
 
 
-def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma):
+def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac_table):
     """The period memory into the fit, then the settling run and cold starts at the detector's
-    timing error sigma (s), printed."""
+    timing error sigma (s), printed. The cold starts follow the DAC start-up table dac_table."""
     # PERIOD MEMORY
     memory, moved, slope = injection
     for index, value in enumerate(memory, start=1):
@@ -416,7 +546,8 @@ def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma):
     # SETTLING RUN AND COLD STARTS
     noise = ["--noise-ps", f"{sigma * 1e12:.4f}"]
     runs = [("settle", ["--n", str(N), "--mode", "cal", *noise])]
-    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--cycles", str(COLD_CYCLES), *noise]) for n in COLD_N]
+    runs += [(f"cold_{n}", ["--n", str(n), "--cold-start", "--dac-start", str(dac_table), "--cycles", str(COLD_CYCLES),
+                            *noise]) for n in COLD_N]
     figures = model_runs(work, params_path, runs)
     settle = figures["settle"]
     if settle.get("failed"):

@@ -297,8 +297,9 @@ to the ring core, logic and calibration work that follows, and each names its en
        and a model cold start from a supply ramp.
      - The DAC's start-up bypass and ``settle_99_us`` of ``benches/dac.sp`` at five corners, the
        sequencer's 100-cycle bias wait (``tb/ctrl_tb.sv`` checks that enable waits for it), and
-       ``cold_start`` of the ``model`` bench, which co-simulates the wait. The model's start from a
-       supply ramp is pending (``cold_start_bias_wait``).
+       ``cold_start`` of the ``model`` bench, which co-simulates the wait. Its cold starts begin at
+       a 100 ns supply ramp, the model ring following the DAC current that the bench measures at
+       its corner (Behavioural loop model note, Cold start).
    * - 36
      - Benches read results that another bench made, and the loop's offset changed from one
        machine to the next (2.36 against 1.95 ps at tt on the same commit) because ten unsettled

@@ -320,7 +320,7 @@ Build and run with::
        --pdmux PDMUX_DIR/figures.txt --out RUN_DIR/params.json
    python3 model/run.py --params RUN_DIR/params.json --run-dir RUN_DIR --n 7 --mode cal
    python3 model/run.py --params RUN_DIR/params.json --run-dir RUN_DIR/cold_7 --n 7 \
-       --cold-start --cycles 2500
+       --cold-start --dac-start RUN_DIR/dac_start.csv --cycles 2500
 
 ``run.py`` compiles ``model/ring.va`` into the run folder on every run, so the
 ring always matches its source, and the logic into ``RUN_DIR/build`` (``ngspice
@@ -354,20 +354,49 @@ runs its band search (GATE high, counter at modulus 4, DAC at mid-scale),
 acquisition, lock detection and both calibration steps on the model ring. The
 cold-start time is taken from the release of reset to the clock edge after
 which ``cal_done`` and ``lock`` stay high, and ``cal_fail`` and ``fallback``
-low, to the end of the run. A run that does not end that way fails. The script
-prints ``cold_start_us`` besides the settling run's figures, and logs the band
-moves of the search.
+low, to the end of the run. A run that does not end that way prints
+``cold_start_done = 0`` and its length after reset as
+``cold_start_longer_than_us``, which the model bench counts as that N's time.
+The script prints ``cold_start_us`` besides the settling run's figures, and
+logs the band moves of the search.
+
+The cold start begins at the supply ramp. Time zero is the start of a 100 ns
+ramp from a dead supply, and reset is released 5 ns after its end, at the same
+phase of the reference as in the other runs. The cold-start time counts from
+that release. ``--dac-start`` names a table of the DAC's output current over
+its value at the operating point against time from the start of the ramp
+(columns ``time_us`` and ``relative_current``), which the model bench measures
+at its corner. The ring is current-starved, so the model takes its frequency as
+the band law's settled frequency times that relative current, through a PWL
+source behind the frequency source in ``tuning.spice``. The detector sees the
+same frequency. The band search thus starts on whatever current the DAC gives
+after the sequencer's 100-cycle bias wait. A cold start without the table
+stops with an error. The settling and step runs write the frequency source
+as before and give the same waveforms to the last digit.
 
 Model bench
 -----------
 
 ``benches/model.py`` is the command of the ``model`` bench. At each corner it
 makes its own lean ring runs (``benches/lean_ring.py``) and the pdmux bench's
-detector run, builds the logic from ``rtl/``, fits the model, and runs the
-noise budget (``model/budget.py``) beside the injected block run. It fits
+detector run, builds the logic from ``rtl/``, measures the DAC's start-up,
+fits the model, and runs the noise budget (``model/budget.py``) beside the
+injected block run. It fits
 again with the period memory and then runs the settling run at N = 7 and the
 cold start at N = 4, 5, 6 and 7, side by side, each at the budget's rms
-timing error at the detector. It prints:
+timing error at the detector.
+
+The DAC start-up run follows the start-up block of ``benches/dac.sp`` on a
+shorter deck: the bias generator and the DAC at mid-scale (D9 alone, tied to
+the supply) into the ring core's starve diode, an operating point for the
+settled current and then a 4 µs transient in 10 ns steps from a 100 ns supply
+ramp. It uses Gear integration, because trapezoidal steps rang from sample to
+sample by up to 1 % on the rising current. The settling is the time from the
+end of the ramp at which the current enters the band of 1 % about its settled
+value for the last time. The run must end within 0.2 % of the operating point.
+The bench keeps the samples that straight pieces need to follow the run within
+0.2 % (38 of 421 at tt) and writes them to ``dac_start.csv`` for the cold
+starts. A missing or garbled result stops the bench. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +407,8 @@ timing error at the detector. It prints:
      - settling run at N = 7
    * - injected_period_error_1_ps to _3_ps, injected_moved_ps, injected_period_slope_1 to _3
      - period memory from the injected block run
+   * - dac_settle_99_us
+     - DAC start-up run, from the end of the supply ramp to within 1 % at mid-scale
    * - cold_start_n4_us to cold_start_n7_us
      - cold start at each N
    * - cold_start_us
@@ -393,6 +424,63 @@ tests compare with the model.
 
 Results
 -------
+
+Cold start from the supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/jarim.toml model --corner
+tt`` on 96aac04 with the cold start from the supply ramp (model, with the ring,
+pdmux, injected and DAC start-up runs on the schematic). The slow and fast
+corners were not run.
+
+The DAC start-up run gave ``dac_settle_99_us`` = 0.545, within the 0.37 to
+0.88 µs of ``benches/dac.sp`` over five corners. At mid-scale the DAC gave
+249.771 µA at its operating point, 4.9 % of that at the release of reset and
+99.7 % at the first band step, 1.03 µs later. The settling run and its step
+run gave the same waveforms to the last digit as the same bench on 96aac04
+before the change (``model_spo_ps`` 0.738, OTW 7, DBT 45).
+
+.. list-table:: Cold start, model at tt, 2500 reference cycles each
+   :header-rows: 1
+
+   * - N
+     - Band found
+     - Before, bias settled (µs)
+     - From the supply ramp (µs)
+     - Offset after (ps)
+   * - 4
+     - 13
+     - 17.427
+     - 17.717
+     - −1.16
+   * - 5
+     - 9
+     - 16.157
+     - 15.837
+     - +0.35
+   * - 6
+     - 7
+     - 14.508
+     - 14.728
+     - −0.19
+   * - 7
+     - 5
+     - 14.607
+     - 16.877
+     - −0.64
+
+``cold_start_us`` is 17.717 (N = 4) against the limit of 20, up from 17.427.
+Each N found the same band as before, ten reference cycles later. A cold start
+of the model moves by a microsecond or more with any change that shifts the
+detector noise against its steps. With the DAC current held at its settled
+value and reset released at the same time as here, N = 4 and 7 took 17.297
+and 15.957 µs. The ramp itself thus added 0.42 and 0.92 µs, and the later
+reset the rest. The bench took 652 and 704 s of CPU in two runs, against
+675 s before the change, a spread that the machine's load gives. The DAC
+start-up run takes about 2 s of it.
+
+Earlier runs
+~~~~~~~~~~~~
 
 A model with the window rule of the tried multiplexer pulled only between the arm point (a
 sixth of a ring period after the OUT falling edge plus the arm latch's delay) and the time-out,
@@ -581,6 +669,10 @@ Limitations
 - The period memory is linear in the edge's move and taken at N = 7 only.
 - The detector has no metastability and no input-dependent delay. The
   detector noise is a white timing error per reference cycle.
+- In the cold start the ring's frequency follows the DAC's current alone, in
+  proportion. The current is taken at mid-scale and applied at every code.
+  The ramp's direct effect on the ring and the logic is absent, and reset is
+  released at a fixed time after the ramp.
 
 Design failures
 ---------------

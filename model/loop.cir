@@ -38,8 +38,9 @@ Bmodulus modulus 0 V = v(vn0) + 2*v(vn1) + 4*v(vn2)
 Bskew skew 0 V = dtc_skew(v(dtc)) + {loop_offset}
 
 * TUNING
-* band_low and band_high come from params.spice as pwl tables of the band code.
-Bfreq freq 0 V = band_low(v(band)) + (band_high(v(band)) - band_low(v(band))) * v(code) / 1023
+* band_low and band_high come from params.spice as pwl tables of the band code. tuning.spice holds
+* the frequency source, which a cold start scales by the DAC's current after the supply ramp.
+.include tuning.spice
 
 * RING, COUNTER AND DETECTOR
 Nring freq modulus gatev rstbv shift tau free injected moved out osc sel tc ring

@@ -25,6 +25,12 @@ MODES = ("cal", "fallback")
 # first clock edge is then the REF falling edge at 2.5 ns.
 REF_DELAY_PS = -2500.0
 T_RESET = 5e-9
+# The cold start begins at the supply ramp of the model bench's DAC start-up run. Reset is
+# released T_RESET after the ramp, at the same phase of the reference as in the other runs.
+SUPPLY_RAMP = 100e-9
+COLD_RESET = SUPPLY_RAMP + T_RESET
+DAC_START_COLUMNS = ("time_us", "relative_current")
+DAC_START_END = 0.002  # a table must end this close to the settled current
 MAX_STEP = 100e-12
 STEP_PS = 50.0
 LOCK_CYCLES = 100
@@ -167,6 +173,65 @@ def balance_otw(params, n):
     return float(OTW_VALUES[k] + errors[k] / (errors[k] - errors[k + 1]))
 
 
+# DAC START-UP
+def write_dac_start(path, time, relative, note):
+    """The DAC's current over its settled value against time (s) from the start of the supply ramp."""
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        handle.write(",".join(DAC_START_COLUMNS) + "\n")
+        for moment, value in zip(time, relative):
+            handle.write(f"{moment * 1e6:.6f},{value:.5f}\n")
+
+
+def read_dac_start(path):
+    """Time (s) and relative DAC current of a table written by write_dac_start."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no DAC start-up table")
+    lines = [(number, line.strip()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.startswith("#")]
+    header = ",".join(DAC_START_COLUMNS)
+    if not lines or lines[0][1].replace(" ", "") != header:
+        raise ModelError(f"{path}: the first row must be '{header}'")
+
+    rows = []
+    for number, line in lines[1:]:
+        try:
+            row = [float(field) for field in line.split(",")]
+        except ValueError:
+            row = []
+        if len(row) != 2 or not np.all(np.isfinite(row)):
+            raise ModelError(f"{path}, line {number}: '{line}' is not two numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ModelError(f"{path}: fewer than two rows")
+    time, relative = np.array(rows).T
+    time = time * 1e-6
+    if time[0] != 0 or np.any(np.diff(time) <= 0):
+        raise ModelError(f"{path}: the times must start at 0 and rise")
+    if np.any(relative < -0.05) or np.any(relative > 2):
+        raise ModelError(f"{path}: a relative current lies outside -0.05 to 2")
+    if abs(relative[-1] - 1) > DAC_START_END:
+        raise ModelError(f"{path}: the table ends at {relative[-1]:.5f} of the settled current, "
+                         f"not within {DAC_START_END:g} of it")
+    return time, relative
+
+
+def tuning_deck(dac_start=None):
+    """The ring's frequency source, and for a cold start the DAC's relative current behind it."""
+    frequency = "band_low(v(band)) + (band_high(v(band)) - band_low(v(band))) * v(code) / 1023"
+    if dac_start is None:
+        return f"Bfreq freq 0 V = {frequency}\n"
+    time, relative = dac_start
+    points = " ".join(f"{moment:.6e} {value:.5f}" for moment, value in zip(time, relative))
+    return "\n".join([
+        "* The ring is current-starved, so its frequency is taken as the settled one times the DAC's",
+        "* current over its settled value, measured at mid-scale after the supply ramp.",
+        f"Vdac_start dac_start 0 pwl({points})",
+        f"Bfreq freq 0 V = ({frequency}) * v(dac_start)",
+    ]) + "\n"
+
+
 def write_inputs(folder, params, setup):
     fref = params["fref_hz"]
     t_inj = params["t_mux_inj_ps"]
@@ -182,7 +247,8 @@ def write_inputs(folder, params, setup):
         f".param strength={setup['strength']} memory1={memory[0]}e-12 memory2={memory[1]}e-12 "
         f"memory3={memory[2]}e-12",
         f".param slope1={slope[0]} slope2={slope[1]} slope3={slope[2]} moved_ref={moved}e-12",
-        f".param ref_delay={REF_DELAY_PS} t_step={step_time} step_ps={STEP_PS} t_reset={T_RESET}",
+        f".param ref_delay={REF_DELAY_PS} t_step={step_time} step_ps={STEP_PS} "
+        f"t_reset={setup.get('reset', T_RESET)}",
         f".param tau_start={tau_target + setup['phase_error_ps']}",
         f".param t_max_step={setup['max_step']} t_stop={(setup['cycles'] + 0.5) / fref}",
         f".func band_low(x) {{pwl(x, {tuning_table(params['band_low_mhz'])})}}",
@@ -191,6 +257,7 @@ def write_inputs(folder, params, setup):
                                             in zip(OTW_VALUES, params["dtc_curve_ps"])) + ")}",
     ]
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    (folder / "tuning.spice").write_text(tuning_deck(setup.get("dac_start")))
 
     words = [1, int(setup["mode"] == "cal"), 0, setup["n"], setup["otw_preset"], setup["gain"],
              int(setup["preset"]), setup["band"], setup["code"], setup["otw"], setup["dbt"], setup["cal_state"]]
@@ -399,7 +466,7 @@ def cold_start_cycle(trace):
     return int(trace["cycle"][failing[-1] + 1]) if failing.size else int(trace["cycle"][0])
 
 
-def cold_start_time(trace, fref):
+def cold_start_time(trace, fref, reset=T_RESET):
     """Time from the release of reset to calibration done, in s, or None if the run never gets there.
 
     Trace cycle c holds the state before the clock edge at c/fref plus half a reference
@@ -409,7 +476,7 @@ def cold_start_time(trace, fref):
     if cycle is None:
         return None
     first_clock = 0.5 / fref + REF_DELAY_PS * 1e-12
-    return first_clock + (cycle - 1) / fref - T_RESET
+    return first_clock + (cycle - 1) / fref - reset
 
 
 def cold_start(args, params, build_dir, osdi, handle):
@@ -417,9 +484,14 @@ def cold_start(args, params, build_dir, osdi, handle):
              "otw_preset": args.otw_preset, "dbt": 0, "cal_state": 0, "gain": args.gain,
              "phase_error_ps": args.phase_error_ps, "cycles": args.cycles, "step_cycle": None,
              "noise_ps": args.noise_ps, "seed": args.seed, "strength": args.strength,
-             "max_step": args.max_step_ps * 1e-12}
-    log(handle, f"corner {params['corner']}, N = {args.n}, cold start from reset with a band search, "
-                f"{args.cycles} reference cycles, detector noise {args.noise_ps} ps rms, seed {args.seed}")
+             "max_step": args.max_step_ps * 1e-12, "reset": COLD_RESET,
+             "dac_start": read_dac_start(args.dac_start)}
+    log(handle, f"corner {params['corner']}, N = {args.n}, cold start from a {SUPPLY_RAMP * 1e9:g} ns supply ramp "
+                f"with a band search, {args.cycles} reference cycles, detector noise {args.noise_ps} ps rms, "
+                f"seed {args.seed}")
+    start_time, start_current = setup["dac_start"]
+    log(handle, f"DAC current from {args.dac_start}: {np.interp(COLD_RESET, start_time, start_current):.4f} of its "
+                f"settled value at the release of reset, {start_current[-1]:.4f} from {start_time[-1] * 1e6:.2f} us on")
     trace, time, columns, cpu = simulate(args.run_dir / "cold", build_dir, osdi, params, setup, handle)
     codes = codes_reached(trace, setup)
     codes["corner"] = params["corner"]
@@ -431,7 +503,7 @@ def cold_start(args, params, build_dir, osdi, handle):
     changes = np.flatnonzero(np.diff(trace["band"]))
     log(handle, "band moves: " + (", ".join(f"{trace['band'][i]} to {trace['band'][i + 1]} at cycle "
                                              f"{trace['cycle'][i + 1]}" for i in changes) or "none"))
-    elapsed = cold_start_time(trace, params["fref_hz"])
+    elapsed = cold_start_time(trace, params["fref_hz"], COLD_RESET)
     figures, _, _ = loop_figures(time, columns, args.n, params, 1.0)
     if figures is not None:
         log(handle, f"lock over the last {LOCK_CYCLES} cycles: {int(figures['locked'])} "
@@ -444,7 +516,7 @@ def cold_start(args, params, build_dir, osdi, handle):
     if elapsed is None:
         # The run itself ended well, so this is the design's result rather than a failed run:
         # the cold start takes longer than the run, whose length is printed as its lower bound.
-        run_us = (time[-1] - T_RESET) * 1e6
+        run_us = (time[-1] - COLD_RESET) * 1e6
         log(handle, f"cold start at N = {args.n}: not calibrated and locked within {args.cycles} reference "
                     f"cycles, {run_us:.2f} us after reset (last state: lock {codes['lock']}, cal_done "
                     f"{codes['cal_done']}, cal_fail {codes['cal_fail']}, fallback {codes['fallback']})")
@@ -469,6 +541,8 @@ def main(argv=None):
     parser.add_argument("--mode", choices=MODES, default="cal")
     parser.add_argument("--cold-start", action="store_true",
                         help="start from reset with a band search and report the time to calibration done")
+    parser.add_argument("--dac-start", metavar="CSV",
+                        help="DAC current after a supply ramp, written by benches/model.py; needed by --cold-start")
     parser.add_argument("--band", type=int, help="preset band (default: from the tuning lines)")
     parser.add_argument("--dac", type=int, help="preset DAC code (default: from the tuning lines)")
     parser.add_argument("--dac-offset", type=int, default=0, help="added to the preset DAC code")
@@ -489,6 +563,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not 0 <= args.strength <= 1:
         parser.error("--strength must lie from 0 to 1")
+    if args.cold_start and not args.dac_start:
+        parser.error("--cold-start needs --dac-start")
 
     run_dir = Path(args.run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)

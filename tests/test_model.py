@@ -518,10 +518,188 @@ def test_cold_start_counter_keeps_counting_when_injection_starts(tmp_path, logic
     # TC stopped (742 edges at cycles 455, 470 and 519) and the run failed at cycle 452.
     command = [sys.executable, str(ROOT / "model" / "run.py"), "--params",
                str(CASES / "model_params_tt_379ddd6.json"), "--run-dir", str(tmp_path), "--build-dir", str(logic),
-               "--no-build", "--n", "7", "--cold-start", "--cycles", "520", "--noise-ps", "2.6079"]
+               "--no-build", "--n", "7", "--cold-start", "--dac-start", str(CASES / "dac_start_tt.csv"),
+               "--cycles", "520", "--noise-ps", "2.6079"]
     result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stderr
     trace = run.read_trace(tmp_path / "cold" / "ngspice.log")
     tc = dict(zip(trace["cycle"], trace["tc_count"]))
     # one TC edge a reference cycle once the counter runs at modulus 7
     assert tc[519] - tc[455] >= 60
+
+
+# DAC START-UP
+RAMP = run.SUPPLY_RAMP
+
+
+def exponential_start(tau, stop=4e-6, step=1e-9):
+    # Dead until the end of the supply ramp, then rising to its settled value with time constant tau.
+    time = np.arange(0, stop + step / 2, step)
+    return time, np.where(time > RAMP, 1 - np.exp(-(time - RAMP) / tau), 0.0)
+
+
+def test_settle_time_of_an_exponential():
+    # Within 1 % after tau ln 100, 0.921 us for tau = 0.2 us. Measured from the start of the
+    # ramp it would read 1.021 us.
+    time, relative = exponential_start(0.2e-6)
+    assert bench.settle_time(time, relative, RAMP) == pytest.approx(0.2e-6 * np.log(100), abs=2e-9)
+
+
+def test_settle_time_from_above():
+    time = np.arange(0, 4e-6, 1e-9)
+    relative = np.where(time > RAMP, 1 + 0.3 * np.exp(-(time - RAMP) / 0.1e-6), 0.0)
+    assert bench.settle_time(time, relative, RAMP) == pytest.approx(0.1e-6 * np.log(30), abs=2e-9)
+
+
+def test_settle_time_takes_the_last_entry():
+    # In the band from 0.496 us, out again from 0.84 us, back for good at 1.32 us.
+    time = np.array([0, 0.1, 0.5, 0.8, 1.0, 1.4, 3.0]) * 1e-6
+    relative = np.array([0, 0, 1.0, 1.0, 0.95, 1.0, 1.0])
+    assert bench.settle_time(time, relative, RAMP) == pytest.approx(1.22e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("time, relative, message", [
+    ([0, 1e-6, 2e-6], [0, 0.5, 0.9], "outside the band"),
+    ([0, 1e-6, 2e-6], [1, 1, 1], "no start-up"),
+    ([0, 1e-6, 2e-6], [0, float("nan"), 1], "not a number"),
+    ([0, 2e-6, 1e-6], [0, 1, 1], "does not rise"),
+    ([0, 50e-9], [0, 1], "within the supply ramp"),
+    ([0], [0], "two or more"),
+    ([0, 1e-6, 2e-6], [0, 1], "two equal columns"),
+])
+def test_settle_time_fails_on_a_bad_run(time, relative, message):
+    with pytest.raises(bench.ModelBenchError, match=message):
+        bench.settle_time(time, relative, RAMP)
+
+
+def test_table_follows_the_run():
+    time, relative = exponential_start(0.2e-6)
+    kept = bench.table_knots(time, relative, 0.002)
+    assert kept[0] == 0 and kept[-1] == time.size - 1
+    assert kept.size < 60
+    assert np.max(np.abs(np.interp(time, time[kept], relative[kept]) - relative)) <= 0.002
+    line = np.linspace(0, 1, 101)
+    assert list(bench.table_knots(line, line, 0.002)) == [0, 100]
+
+
+def synthetic_dac_run(folder, settled_text, tau=0.2e-6):
+    folder.mkdir(parents=True)
+    time, relative = exponential_start(tau, stop=bench.DAC_START_STOP, step=bench.DAC_START_STEP)
+    rows = "\n".join(f"{t:.12e} {value * 250e-6:.12e}" for t, value in zip(time, relative))
+    (folder / "waveform.txt").write_text("time i(vsense)\n" + rows + "\n")
+    (folder / "settled.txt").write_text(settled_text)
+
+
+def test_dac_start_from_the_run_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "prepare", lambda folder: None)
+    monkeypatch.setattr(bench, "run_deck", lambda folder, text: synthetic_dac_run(folder, "settled_a = 2.5e-04"))
+    settle, table = bench.dac_start(tmp_path, 1.8, "tt")
+    assert settle == pytest.approx(0.2e-6 * np.log(100), abs=5e-9)
+    time, relative = run.read_dac_start(table)
+    assert time[0] == 0 and time[-1] == pytest.approx(bench.DAC_START_STOP)
+    assert np.interp(0.5e-6, time, relative) == pytest.approx(1 - np.exp(-2), abs=0.003)
+
+
+@pytest.mark.parametrize("settled_text, message", [
+    (None, "no settled current"),
+    ("", "one line"),
+    ("settled_a = x", "not a number"),
+    ("settled_a = nan", "settled current"),
+    ("settled_a = 2.5e-04\nsettled_a = 2.5e-04", "one line"),
+    ("settled_a = 1e-04", "not settled"),
+])
+def test_dac_start_fails_on_garbled_run_files(tmp_path, monkeypatch, settled_text, message):
+    def garbled(folder, text):
+        synthetic_dac_run(folder, settled_text or "")
+        if settled_text is None:
+            (folder / "settled.txt").unlink()
+
+    monkeypatch.setattr(bench, "prepare", lambda folder: None)
+    monkeypatch.setattr(bench, "run_deck", garbled)
+    with pytest.raises(bench.ModelBenchError, match=message):
+        bench.dac_start(tmp_path, 1.8, "tt")
+
+
+def test_dac_start_deck_at_mid_scale():
+    words = next(line for line in bench.dac_start_deck(1.8).splitlines() if line.startswith("Xdac")).split()
+    # D0 to D9 follow the bias node: code 512 is D9 alone.
+    assert words[4:14] == ["0"] * 9 + ["vdd"]
+
+
+def test_dac_start_table_round_trip(tmp_path):
+    path = tmp_path / "dac_start.csv"
+    run.write_dac_start(path, [0.0, 0.1e-6, 0.3e-6, 2e-6], [0.0, 0.12, 0.8, 1.0004], "note")
+    time, relative = run.read_dac_start(path)
+    assert time == pytest.approx([0.0, 0.1e-6, 0.3e-6, 2e-6])
+    assert relative == pytest.approx([0.0, 0.12, 0.8, 1.0004])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no DAC start-up table"),
+    ("time,relative\n0,0\n1,1\n", "first row"),
+    ("time_us,relative_current\n0,0\n", "fewer than two rows"),
+    ("time_us,relative_current\n0,0\n1,x\n", "line 3"),
+    ("time_us,relative_current\n0,0\n1,nan\n", "line 3"),
+    ("time_us,relative_current\n0,0\n1,1,2\n", "line 3"),
+    ("time_us,relative_current\n0.1,0\n1,1\n", "start at 0"),
+    ("time_us,relative_current\n0,0\n2,0.5\n1,1\n", "start at 0 and rise"),
+    ("time_us,relative_current\n0,0\n1,0.98\n", "ends at 0.98"),
+    ("time_us,relative_current\n0,-0.5\n1,1\n", "outside"),
+])
+def test_garbled_dac_start_table_fails(tmp_path, text, message):
+    path = tmp_path / "dac_start.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(run.ModelError, match=message):
+        run.read_dac_start(path)
+
+
+def test_runs_other_than_the_cold_start_keep_their_frequency_source():
+    assert run.tuning_deck() == ("Bfreq freq 0 V = band_low(v(band)) + (band_high(v(band)) - band_low(v(band)))"
+                                 " * v(code) / 1023\n")
+
+
+FREQUENCY_DECK = """frequency source of the model ring
+.include params.spice
+.include tuning.spice
+Vband band 0 3
+Vcode code 0 512
+.tran 10n 3u 0 10n
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waveform.txt v(freq)
+quit
+.endc
+.end
+"""
+
+
+def test_cold_start_frequency_follows_the_dac_current(tmp_path):
+    params = {"fref_hz": FREF, "vdd": 1.8, "t_mux_inj_ps": 110.0, "t_mux_osc_ps": 120.0,
+              "band_low_mhz": [600.0] * 32, "band_high_mhz": [900.0] * 32,
+              "dtc_curve_ps": [0.0] * 255}
+    setup = {"n": 7, "mode": "cal", "preset": False, "band": 0, "code": 0, "otw": 0, "otw_preset": 0,
+             "dbt": 0, "cal_state": 0, "gain": 3, "phase_error_ps": 0.0, "cycles": 10, "step_cycle": None,
+             "noise_ps": 1.0, "seed": 1, "strength": 1.0, "max_step": 100e-12, "reset": run.COLD_RESET,
+             "dac_start": (np.array([0, 0.1, 0.5, 2]) * 1e-6, np.array([0.0, 0.1, 0.8, 1.0]))}
+    run.write_inputs(tmp_path, params, setup)
+    assert f"t_reset={run.COLD_RESET}" in (tmp_path / "params.spice").read_text()
+    (tmp_path / "deck.cir").write_text(FREQUENCY_DECK)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "waveform.txt", skiprows=1)
+    settled = 0.6 + 0.3 * 512 / 1023  # GHz, as the node carries it
+    for moment, share in ((0.1e-6, 0.1), (0.3e-6, 0.45), (1.25e-6, 0.9), (2.5e-6, 1.0)):
+        assert np.interp(moment, data[:, 0], data[:, 1]) == pytest.approx(settled * share, rel=1e-4)
+
+
+def test_cold_start_needs_the_dac_table(tmp_path):
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(CASES / "model_params_tt.json"),
+               "--run-dir", str(tmp_path), "--n", "7", "--cold-start", "--noise-ps", "1.0"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--cold-start needs --dac-start" in result.stderr
