@@ -157,43 +157,51 @@ detector's aperture. No random-jitter figure comes from these runs. At tt the bu
 Results
 -------
 
-The single start ran as ``signoff sim signoff/jarim.toml loop`` at tt and fast on the tree that
-brought it, with each DTC on its own local bias (schematic, model where named). Two runs shared
-the 8 cores with other work.
+The single start ran as ``signoff sim signoff/jarim.toml loop`` at tt, slow and fast on clones of
+the tree that took the DAC bypass's dummy out and holds the settle test over the measured cycles
+(schematic, model where named), and at fast once more with ``--start-offset-lsb 0.25`` (a clone
+with that option on the ``loop`` bench). Four runs shared the 8 cores with other work, so their
+``cpu_s`` is above a run alone.
 
-==============================  ==============  ==============
-Figure                          tt              fast
-==============================  ==============  ==============
-detector_sigma_ps (model)       1.695           1.738
-model OTW, DBT                  5, 96           6, 6
-start code (LSB)                524.86          405.25
-filtered bias at start (mV)     780.703         784.822
-start_error_ps                  +3.40           +2.60
-settled, settle_cycles          1, 38           1, 24
-start_code_error_lsb            +0.51           +0.03
-spo_signed_ps                   +5.065          +1.665
-spur_dbc                        -50.24          -52.18
-power_mw                        3.009           3.356
-bias_step_mv                    -0.0028         -0.0082
-step_error_pct                  10.23           11.01
-step_code_right                 1               1
-step_one_right                  1               1
-locked                          1               1
-cpu_s                           1523            1699
-==============================  ==============  ==============
+==============================  ==============  ==============  ==============  ==============
+Figure                          tt              slow            fast            fast, +0.25 LSB
+==============================  ==============  ==============  ==============  ==============
+detector_sigma_ps (model)       1.681           1.806           1.787           1.787
+detector_balance_gap_ps         3.133           6.539           -1.050          -1.050
+model OTW, DBT                  6, 36           6, 33           6, 51           6, 51
+start code (LSB)                524.20          635.89          404.56          404.81
+start_error_ps                  +3.45           +2.72           -1.80           -0.50
+settled, settle_cycles          1, 24           1, 49           1, 65           1, 65
+start_code_error_lsb            -0.03           -0.76           +0.82           +0.97
+measured_settled                1               1               1               1
+spo_signed_ps                   +3.189          +1.571          +2.398          +2.584
+spo_stderr_ps                   0.445           0.165           0.128           0.240
+spur_dbc                        -55.65          -58.23          -49.01          -48.64
+power_mw                        3.011           2.788           3.360           3.360
+bias_step_mv                    -0.0117         +0.0255         -0.0227         -0.0081
+step_error_pct                  4.96            5.74            11.36           9.60
+step_code_right                 1               1               1               1
+step_one_right                  1               1               1               1
+locked                          1               1               1               1
+cpu_s                           1572            1678            1895            1898
+==============================  ==============  ==============  ==============  ==============
 
-The ``fallback`` bench's transistor loop at tt, on the same start with OTW and DBT at 0, settled
-66 cycles from the start (start error +7.78 ps) and gave +10.794 ps and -42.55 dBc in 1140 CPU s
-(``signoff sim signoff/jarim.toml fallback --corner tt`` on the same tree, schematic).
+Every lock run settled from the model's codes without a restart and met every loop row. The two
+fast starts give the same verdicts, and their offsets differ by 0.186 ps against three times their
+combined standard error, 0.82 ps. Step one moved OTW toward balance from both sides at every
+corner, each first move on three post-gate signs of one kind, the slowest at slow from above in
+trace cycle 78. The step moved the DAC's filtered bias by more than 0.02 mV at slow and fast
+(``bias_step_move`` in ``signoff/pending``).
 
-Both lock runs settled from the model's codes without a restart, and the step moved the DAC's filtered
-bias by 3 and 8 uV, within the 0.02 mV that the DAC is held to. The step agreement at fast fell
-from 20.05 % to 11.01 %, since the filtered bias no longer rises after the step. At slow the
-earlier sequence's bias run on the same circuits called every cycle late over replaced-cycle
-errors of -2.5 to +5.7 ps, where the model put its balance near +1 ps, and the bench stopped. A
-held-logic sweep at slow placed the transistor balance near +6.9 ps (design failures, "The
-transistor detector's balance is not the model's"), so a single start from the model's codes is
-about 6 ps from it there.
+On the tree that brought the local DTC bias the ``fallback`` bench's transistor loop at tt, on the
+same start with OTW and DBT at 0, settled 66 cycles from the start (start error +7.78 ps) and gave
++10.794 ps and -42.55 dBc in 1140 CPU s (``signoff sim signoff/jarim.toml fallback --corner tt``,
+schematic).
+
+The first single-start runs, on the DAC with the bypass's dummy and the settle test over the
+window alone (``signoff sim`` at tt and fast on the tree that brought the local DTC bias,
+schematic), gave +5.065 and +1.665 ps, -50.24 and -52.18 dBc, 10.23 and 11.01 % and a filtered
+bias move of 3 and 8 uV, locked at both corners.
 
 The earlier lock run, which restarted inside its bias run, ran as ``signoff sim signoff/jarim.toml loop`` at
 tt, slow and fast on the working tree that became commit 1467686 (schematic, model where named),
@@ -467,6 +475,27 @@ Simulation settings
 
 Design failures
 ---------------
+
+The first window that passed the settle test lay at its bound.
+  In ``signoff sim`` runs of the loop at tt and slow on the tree before the settle test covered
+  the measured cycles (schematic), the window passed over trace cycles 47..62 at tt and 34..49 at
+  slow, but the detector then called one way in all 10 measured cycles (duty 0.000 against 0.414
+  at tt, 1.000 against 0.434 at slow) while the code moved 0.26 and 0.36 LSB. At tt the
+  replaced-cycle error sat between +1 and +4 ps from cycle 10 on while the code rose 1.2 LSB at the
+  tracking gain, so the loop was still slewing toward a balance near +5 ps, and a 16-cycle window
+  at a detector noise of 1.7 ps can't tell that from a settled loop. The test now also holds over
+  the 10 cycles after the window, and the session looks every cycle, so that the measured cycles
+  are the ones that passed it.
+
+Step one at slow did not move from above.
+  In the clean-clone CI run at 9a2584f the run started 32 codes above the model's OTW never moved
+  OTW in its 50 cycles. It started from the code at which the model with that OTW settles, which
+  lay more than 1.7 LSB above the transistor balance, so the detector called one way while the
+  integral path slewed at 1/32 LSB a cycle, and the logic, which gates only on a settled loop,
+  never gated. On the DAC with the bypass's dummy the same run lost lock after 55 equal calls and
+  re-acquired at the high gain (``signoff sim`` at slow, schematic). Each step-one run now stops
+  at its first OTW move or at trace cycle 109, and on the present DAC the run from above moved in
+  trace cycle 78 (Results).
 
 Every transistor run drifted away from its start for microseconds.
   A run that starts from the operating point, or that jumps the DAC code, drifted by several ps
