@@ -379,7 +379,8 @@ to the ring core, logic and calibration work that follows, and each names its en
        filter followed. Each DTC now has its own local bias, so NBIAS carries only quiet gates.
      - ``bias_step_mv`` of the ``loop`` bench, the filtered bias's largest move over the 11
        cycles after the step against the measured cycles, and the held-logic runs in the Closed
-       loop on transistors note, design failures.
+       loop on transistors note, design failures. It is 0.012 to 0.026 mV over the corners, above
+       0.02 mV at slow and fast (``bias_step_move`` in ``signoff/pending``).
    * - 44
      - The lock run's bias run and two restarts stand in for states that the circuit should reach
        on its own.
@@ -393,7 +394,10 @@ to the ring core, logic and calibration work that follows, and each names its en
      - Major
      - Print the offset's standard error beside ``spo_ps`` and let the measured cycles meet the
        settle test too.
-     - Pending (``spo_stderr``).
+     - ``spo_stderr_ps`` of the ``loop`` bench (``meas.loopfig``, with its tests in
+       ``tests/test_meas.py``), and the settle test of ``meas.trace`` over the window and the 10
+       measured cycles after it (``measured_settled``). The two fast starts are compared in the
+       Closed loop on transistors note, Results.
    * - 46
      - The fallback rows at slow and fast are model figures that the sign-off table labels
        schematic.

@@ -27,48 +27,52 @@ either end, the loop falls back to the same circuit with OTW at its preset, DBT 
 
 ## Results
 
-The figures come from `signoff sim signoff/jarim.toml BENCH --corner CORNER` runs, one bench and
-corner at a time, on copies or clones of the tree at 6032ff0 (ring, detector) and 9e3f55b (model,
-loop, fallback), on the schematic with estimated wire loads unless a row says model. The sign-off
-run of the CI script gives the same rows in its `spec/table.md`. A blank figure is one that the
-bench did not take, because its run did not settle (see below).
+The figures are on the schematic with estimated wire loads unless a row says model. Ring, ring
+top and bottom, detector at tt and slow, and the mismatch samples come from the sign-off run of a
+clean-clone CI run at b1b8593, stopped before its end. The ring and detector at fast come from
+`signoff sim signoff/jarim.toml ring --corner fast` and the `loop` bench's own detector run at fast,
+and the loop figures from `signoff sim signoff/jarim.toml loop` at each corner, on clones of
+c035578. The model figures come from `signoff sim signoff/jarim.toml model` on clones of the tree
+that added the cold start from the supply ramp (tt on 96aac04 with that change). The sign-off run
+of the CI script gives the same rows in its `spec/table.md`.
 
 | Row (limit) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Lowest frequency (MHz), ≤ 380 | 173.4 | 147.4 | 219.1 | schematic, `ring` |
-| Highest frequency (MHz), ≥ 735 | 1293.1 | 1115.5 | 1513.6 | schematic, `ring` |
-| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 829.9 | | schematic, `ring_top` |
-| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 321.5 | schematic, `ring_bottom` |
-| Band overlap (%), ≥ 10 | 46.6 | 42.9 | 54.7 | schematic, `ring` |
-| Least fine span (%) | 22.4 | 17.8 | 25.1 | schematic, `ring` |
-| Select window open margin from SEL (ps), ≥ 0 | 369.9 | 319.3 | 417.5 | schematic, `ring` |
-| Select window close margin (ps), ≥ 0 | 444.9 | 372.2 | 509.7 | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 5.14 | 0.12 | 12.91 | schematic, `pdmux` |
-| Untrimmed offset over 10 mismatch samples (ps) | 11.86 worst | 10.77 worst | 22.33 worst | schematic, `pdmux` |
-| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 151.1 | 126.5 | 158.4 | schematic, `pdmux` |
-| DTC-pair trim over 10 mismatch samples (ps) | 138.7 least | 116.4 least | 144.5 least | schematic, `pdmux` |
-| Random jitter, estimate (ps rms), ≤ 8 | 2.69 | 2.40 | 3.00 | model, `model` |
-| Cold start, worst N (µs), ≤ 20 | 13.46 | 15.00 | 15.50 | model, `model` |
-| Crossover (MHz), ≤ 2 | 0.60 | 0.49 | 0.63 | model, `model` |
-| Detector timing noise from the budget (ps rms) | 1.68 | 1.78 | 1.76 | model, `loop` and `model` |
-| Closed loop `locked`, ≥ 1 | 0 (pending) | | 1 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | | | 1.79 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | | | −61.97 | schematic, `loop` |
-| Power at 700 MHz (mW), ≤ 6 | | | 3.31 | schematic, `loop` (the row is set at tt) |
-| Model against transistors on a 50 ps step (%), ≤ 20 | | | 19.09 | schematic and model, `loop` |
-| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | | 1 | schematic, `loop` |
-| Logic bench failures, ≤ 0 | 62 (pending) | | | RTL, `logic` |
+| Lowest frequency (MHz), ≤ 380 | 173.5 | 147.0 | 219.0 | schematic, `ring` |
+| Highest frequency (MHz), ≥ 735 | 1292.9 | 1115.4 | 1513.7 | schematic, `ring` |
+| Band 0 at full code, ss, 1.71 V, −40 °C (MHz), ≥ 735 | | 829.8 | | schematic, `ring_top` |
+| Band 31 at code 0, ff, 1.71 V, 125 °C (MHz), ≤ 380 | | | 321.4 | schematic, `ring_bottom` |
+| Band overlap (%), ≥ 10 | 46.6 | 42.9 | 54.6 | schematic, `ring` |
+| Least fine span (%) | 22.4 | 17.8 | 25.2 | schematic, `ring` |
+| Select window open margin from SEL (ps), ≥ 0 | 364.6 | 316.5 | 419.0 | schematic, `ring` |
+| Select window close margin (ps), ≥ 0 | 444.3 | 371.8 | 510.8 | schematic, `ring` |
+| Reference after ARM (ps), ≥ 50 | 222.9 | 110.9 | 311.2 | schematic, `ring` |
+| Lost OUT edges in the window runs, ≤ 0 | 2 (pending) | 3 (pending) | 2 (pending) | schematic, `ring` |
+| Untrimmed offset (ps), ≤ 45 (stretch) | 7.41 | 0.21 | 13.34 | schematic, `pdmux` |
+| Untrimmed offset over 10 mismatch samples (ps) | 17.28 worst | | | schematic, `pdmux` |
+| DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 156.4 | 130.9 | 164.0 | schematic, `pdmux` |
+| DTC-pair trim over 10 mismatch samples (ps) | 150.0 least | | | schematic, `pdmux` |
+| Random jitter, estimate (ps rms), ≤ 8 | 2.69 | 2.40 | 3.02 | model, `model` |
+| Cold start from the supply ramp, worst N (µs), ≤ 20 | 17.72 | 17.64 | 16.43 | model, `model` |
+| Crossover (MHz), ≤ 2 | 0.60 | 0.48 | 0.63 | model, `model` |
+| Detector timing noise from the budget (ps rms) | 1.68 | 1.81 | 1.79 | model, `loop` |
+| Closed loop `locked`, ≥ 1 | 1 | 1 | 1 | model and schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 3.19 ± 0.45 | 1.57 ± 0.17 | 2.40 ± 0.13 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −55.65 | −58.23 | −49.01 | schematic, `loop` |
+| Power at 700 MHz (mW), ≤ 6 | 3.01 | 2.79 | 3.36 | schematic, `loop` (the row is set at tt) |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 4.96 | 5.74 | 11.36 | schematic and model, `loop` |
+| Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
+| Logic bench failures, ≤ 0 | 83 (pending) | | | RTL, `logic` |
+| Logic bench calibration failures, ≤ 0 | 2 (pending) | | | RTL, `logic` |
 
-At fast the transistor loop settled in 24 cycles and met every loop row. At tt its lock run did
-not settle and at slow, and in fallback at tt, the bias run found no detector balance: with this
-bank the budget's detector noise fell to 1.7 to 1.8 ps, and the running ring drifts faster than
-the integral path follows while the DAC's filtered bias settles (`doc/loop.rst`, design
-failures). The logic bench's failures are lost output edges of the kept arm latch after each band
-search (`doc/logic_bench.rst`). Those rows are listed in `signoff/pending`. Power of the blocks
-near 700 MHz at tt: ring core 1.65 mW (`ring` bench above) and DAC 0.63 mW (plain ngspice run
-of `benches/dac.sp` at tt, schematic, `doc/bias_dac_outbuf.rst`). The CI script prints its own
-wall time and CPU minutes: the clean-clone run at 71e4315 ended SIGNOFF OPEN with the figures
-above in 2048 s and 221.5 CPU minutes on 8 cores, over the 200 aimed at (`ci_time`).
+The offsets are given with their standard error over the 10 measured cycles. A second start at
+fast, 0.25 LSB above the model's code, gave the same verdicts and 2.58 ± 0.24 ps. The lost edges
+come from the kept arm latch, which holds OUT until the next reference edge when a window opens
+with the reference already high, and the logic bench's failures are mostly those edges after each
+band search (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 1.65 mW
+(`ring` bench above) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
+`doc/bias_dac_outbuf.rst`). The CI script prints its own wall time and CPU minutes, and the
+sign-off run's CPU is listed with its profile in `signoff/pending` (`ci_time`).
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -100,8 +104,7 @@ spur or power. `locked` is 1 when all of these hold:
 The replaced cycle is the output period that ends on the first output edge after a reference
 edge, and its error is that period less the mean of the other N − 1 periods of the same reference
 cycle. The offset, its standard error (`spo_stderr_ps`), the spur and the power are taken over the
-10 measured cycles. Their
-definitions are in `doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
+10 measured cycles. Their definitions are in `doc/measurements.rst`, and the sequence of the bench is in `doc/loop.rst`.
 
 ## Running it
 
