@@ -193,8 +193,11 @@ corner, each first move on three post-gate signs of one kind, the slowest at slo
 trace cycle 78. The step moved the DAC's filtered bias by more than 0.02 mV at slow and fast
 (``bias_step_move`` in ``signoff/pending``).
 
-On the tree that brought the local DTC bias the ``fallback`` bench's transistor loop at tt, on the
-same start with OTW and DBT at 0, settled 66 cycles from the start (start error +7.78 ps) and gave
+The ``fallback`` bench's transistor loop at tt, on the same start with OTW and DBT at 0, settled
+59 cycles from the start (start error +9.79 ps, measured cycles passing the settle test) and gave
++10.695 ± 0.444 ps and -41.76 dBc in 1383 CPU s (``signoff sim signoff/jarim.toml fallback
+--corner tt`` on a clone of the tree that added the model's cold start from the supply ramp,
+schematic). On the tree that brought the local DTC bias it settled 66 cycles from the start (start error +7.78 ps) and gave
 +10.794 ps and -42.55 dBc in 1140 CPU s (``signoff sim signoff/jarim.toml fallback --corner tt``,
 schematic).
 
