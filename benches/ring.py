@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_deck import OP_OPTIONS, OP_OPTIONS_NOTE  # noqa: E402
 from side_by_side import run_sessions  # noqa: E402
 
 BANDS = range(32)
@@ -321,7 +322,7 @@ def deck_body(vdd, band, code, gate, divide, inj_period=None, inj_delay=None):
     return lines
 
 
-def sweep_deck(vdd, code, runs, prefix):
+def sweep_deck(vdd, code, runs, prefix, source_stepping=False):
     """One ngspice session with one transient for each run, all at one DAC code.
 
     runs holds (band, shortest, longest, period): period is the expected period, or None to
@@ -330,8 +331,11 @@ def sweep_deck(vdd, code, runs, prefix):
     """
     # Bypass skips the devices that stand still, the DAC's decode and the band switches. It
     # moves a figure by less than the 0.4 % that one counter period repeats to.
-    lines = ["* ring tuning sweep", ".include header.spice", ".include cells.spice",
-             ".options method=trap klu bypass=1"]
+    lines = ["* ring tuning sweep", ".include header.spice", ".include cells.spice"]
+    if source_stepping:
+        lines += [*OP_OPTIONS_NOTE, f".options method=trap klu bypass=1 {OP_OPTIONS}"]
+    else:
+        lines += [".options method=trap klu bypass=1"]
     lines += deck_body(vdd, runs[0][0], code, gate=1, divide=SWEEP_DIVIDE)
     # The ring starts from its operating point, with every node near mid-rail. Started with one
     # edge in flight instead, the off band capacitors took several cycles more to reach their
@@ -579,11 +583,13 @@ def single_setting(folder, vdd, log, band, code, period, name):
     """One band at one DAC code alone, in one session; a run too short is repeated once with
     its own period."""
     runs = [(band, 1.0, 2.5, period)]
-    ngspice_all(folder, [(f"{name}.sp", sweep_deck(vdd, code, runs, f"{name}_"))], log)
+    # At ss, 1.71 V, -40 C gmin stepping ended on a false operating point with ICTRL at 0.23 V.
+    ngspice_all(folder, [(f"{name}.sp", sweep_deck(vdd, code, runs, f"{name}_", source_stepping=True))], log)
     found, watts, volts, repeat = measure(folder, runs, vdd, f"{name}_")
     if repeat:
         log.write(f"repeating band {band} with its own period\n")
-        ngspice_all(folder, [(f"{name}_again.sp", sweep_deck(vdd, code, repeat, f"{name}_again_"))], log)
+        ngspice_all(folder, [(f"{name}_again.sp", sweep_deck(vdd, code, repeat, f"{name}_again_",
+                                                             source_stepping=True))], log)
         found, watts, volts, still = measure(folder, repeat, vdd, f"{name}_again_")
         if still:
             raise ValueError(f"band {band} at code {code} still too short or too coarse")

@@ -989,3 +989,11 @@ def test_window_runs_fail_on_a_missing_or_garbled_file(tmp_path, window_sessions
     monkeypatch.setattr(ring, "ngspice_all", garble)
     with pytest.raises(ValueError):
         ring.window_runs(tmp_path, VDD, io.StringIO(), 3, 0, 2.6e-11, (FIRST_OWN, ALIGNED, BUFFER))
+
+
+def test_single_setting_deck_takes_its_operating_point_by_source_stepping():
+    plain = ring.sweep_deck(1.71, 1023, [(0, 1.0, 2.5, 1.2e-9)], "top_")
+    stepped = ring.sweep_deck(1.71, 1023, [(0, 1.0, 2.5, 1.2e-9)], "top_", source_stepping=True)
+    assert ".options method=trap klu bypass=1" in plain.splitlines()
+    assert f".options method=trap klu bypass=1 {ring.OP_OPTIONS}" in stepped.splitlines()
+    assert "gminsteps=0" in ring.OP_OPTIONS
