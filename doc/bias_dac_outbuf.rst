@@ -252,7 +252,12 @@ Design failures
   (784.8 mV) and ICTRL at 1.124 V (a plain ngspice operating point on that deck). The switch's
   channel charge, about 2.6 fC, moves the 5 pF filter by about 0.3 mV, so the dummy was taken out
   rather than redrawn, which also removes its gate leakage into the filter. The settling went from
-  0.87 to 0.93 us at ss, 125 C and from 0.88 to 0.90 us at ff, 125 C, 1.71 V.
+  0.87 to 0.93 us at ss, 125 C and from 0.88 to 0.90 us at ff, 125 C, 1.71 V. Without the dummy the
+  ring bench's single setting at ss, 1.71 V, -40 C then met a false point of the same kind
+  (ICTRL at 0.23 V, the filtered node at 11 mV) in the clean-clone CI run at 2976613, so the
+  false point is not the dummy's alone. That deck now takes its operating point by source
+  stepping with a 10 GOhm shunt on every node, as the loop decks do, and gave 829.6 MHz. The
+  bypass's own part in the operating point has not been traced further.
 
 Open points
 -----------
