@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cold_starts  # noqa: E402
+import loop  # noqa: E402
 import loop_deck  # noqa: E402
 from loop import block_bench, budget_noise, figures_in  # noqa: E402
 from meas.edges import rising_edges  # noqa: E402
@@ -32,22 +34,6 @@ COLD_CYCLES = 2500
 COLD_START_LIMIT_US = 20.0  # specification, cold start; an unfinished run must outlast it
 FREF = loop_deck.FREF
 STEP_PS = 50.0
-
-# INJECTED RUN
-# The ring runs free, then injected, then free again, so that the free-running period
-# can be taken at the time of the injected cycles even while the DAC's filtered bias
-# still drifts after start-up. The last injected REF edge comes 80 ps early, which gives
-# the memory's change with the edge's move. The model's code leaves the transistor ring
-# about 0.9 % fast at tt, so the steady cycles move their edge by about 80 ps, and the
-# early edge brings the move near zero, where the locked loop works.
-FREE_BEFORE = (1, 3)  # REF edges bounding the first free span
-INJECTED = (4, 9)  # first and last injected REF edge
-STEADY = (7, 9)  # injected cycles measured, after three to settle
-STEP_EDGE = 9  # the early REF edge
-STEP_EDGE_PS = -80.0
-FREE_AFTER = (11, 13)  # REF edges bounding the second free span
-RUN_CYCLES = 14
-MEMORY_PERIODS = 3
 
 # DAC START-UP
 # The DAC at mid-scale into the ring-side diode from a dead supply, as in the start-up block of
@@ -260,53 +246,6 @@ def edges_of(waveform, vdd, stop):
     return refs, outs
 
 
-def free_period(outs, start, stop):
-    """Mean OUT period over the edges from start to stop, and the middle of that span (s)."""
-    inside = outs[(outs >= start) & (outs <= stop)]
-    if inside.size < 3:
-        raise ModelBenchError(f"fewer than three OUT edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    return (inside[-1] - inside[0]) / (inside.size - 1), 0.5 * (inside[0] + inside[-1])
-
-
-def injection_response(refs, outs, cycles, free_before, free_after):
-    """The replaced edge's move and the next MEMORY_PERIODS periods less the free-running period (s),
-    one row a reference cycle in range(*cycles).
-
-    The replaced edge is the first OUT edge after a REF edge, and its move is the replaced
-    period less the free-running period. The free-running period is interpolated in time
-    between the two free spans, given as (period, mid-time) pairs.
-    """
-    moves, errors = [], []
-    for index in range(*cycles):
-        if index + 1 >= refs.size:
-            raise ModelBenchError(f"the run holds only {refs.size} reference edges")
-        replaced = np.searchsorted(outs, refs[index])
-        if replaced < 1 or replaced + MEMORY_PERIODS >= outs.size:
-            raise ModelBenchError(f"no complete reference cycle after REF edge {index}")
-        free = np.interp(outs[replaced], [free_before[1], free_after[1]], [free_before[0], free_after[0]])
-        periods = np.diff(outs[replaced - 1:replaced + MEMORY_PERIODS + 1])
-        # A swallowed or doubled edge, as where injection starts, shows as a period far off.
-        if np.any(np.abs(periods - free) > 0.25 * free):
-            raise ModelBenchError(f"reference cycle {index} holds an OUT period of "
-                                  f"{periods[np.argmax(np.abs(periods - free))] * 1e12:.1f} ps, "
-                                  f"free-running {free * 1e12:.1f} ps")
-        moves.append(periods[0] - free)
-        errors.append(periods[1:] - free)
-    return np.array(moves), np.array(errors)
-
-
-def period_memory(refs, outs, free_before, free_after):
-    """Memory at the steady move, the steady move, and the memory's change with the move."""
-    moves, errors = injection_response(refs, outs, STEADY, free_before, free_after)
-    step_move, step_errors = injection_response(refs, outs, (STEP_EDGE, STEP_EDGE + 1), free_before, free_after)
-    memory, moved = errors.mean(axis=0), moves.mean()
-    if abs(step_move[0] - moved) < 10e-12:
-        raise ModelBenchError(f"the shifted REF edge moved the replaced edge only "
-                              f"{(step_move[0] - moved) * 1e12:+.2f} ps away from the steady cycles")
-    slope = (step_errors[0] - memory) / (step_move[0] - moved)
-    return memory, moved, slope
-
-
 def replaced_errors(refs, outs, n, first, count):
     """Replaced-cycle error (s) of reference cycles first .. first + count - 1."""
     errors = []
@@ -319,24 +258,6 @@ def replaced_errors(refs, outs, n, first, count):
         periods = np.diff(outs[replaced - 1:replaced + n])
         errors.append(periods[0] - periods[1:].mean())
     return np.array(errors)
-
-
-def injected_memory(work, params, vdd):
-    """Period memory after an injected edge, from a transistor run at the model's band and code for N."""
-    band, dac = preset_codes(params, N, 0)
-    setup = {"vdd": vdd, "band": band, "otw": 0, "n": N}
-    folder = work / "injected"
-    prepare(folder)
-    say(f"injected run at band {band}, DAC {dac}, N = {N}")
-    run_deck(folder, injected_deck(setup, dac, RUN_CYCLES, INJECTED, STEP_EDGE, STEP_EDGE_PS))
-    refs, outs = edges_of(read_wrdata(folder / "waveform.txt"), vdd, RUN_CYCLES / FREF)
-    if refs.size <= FREE_AFTER[1]:
-        raise ModelBenchError(f"the injected run holds only {refs.size} reference edges")
-    before = free_period(outs, refs[FREE_BEFORE[0]], refs[FREE_BEFORE[1]])
-    after = free_period(outs, refs[FREE_AFTER[0]], refs[FREE_AFTER[1]])
-    say(f"free-running period {before[0] * 1e12:.2f} ps before and {after[0] * 1e12:.2f} ps after injection")
-    memory, moved, slope = period_memory(refs, outs, before, after)
-    return [float(value * 1e12) for value in memory], float(moved * 1e12), [float(value) for value in slope]
 
 
 def record_step(work, params, vdd, path):
@@ -362,16 +283,11 @@ def record_step(work, params, vdd, path):
 
 
 # MODEL RUNS
-def fit(work, corner, injection=None):
+def fit(work, corner):
     params = work / "params.json"
     command = [sys.executable, str(ROOT / "model" / "fit.py"), "--corner", corner,
                "--tuning", str(work / "ring" / "lean_tuning.csv"), "--pdmux", str(work / "pdmux" / "figures.txt"),
                "--out", str(params)]
-    if injection is not None:
-        memory, moved, slope = injection
-        command += ["--injected-period-error-ps", *(f"{value:.4f}" for value in memory),
-                    "--injected-moved-ps", f"{moved:.4f}",
-                    "--injected-period-slope", *(f"{value:.5f}" for value in slope)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise ModelBenchError(f"model fit failed:\n{result.stdout}{result.stderr}")
@@ -489,27 +405,31 @@ def main(argv=None):
     with ThreadPoolExecutor(2) as pool:
         ring = pool.submit(block_bench, "lean_ring.py", work / "ring")
         pdmux = pool.submit(block_bench, "pdmux.py", work / "pdmux")
-        ring.result(), pdmux.result()
+        ring.result()
+        pdmux_figures = pdmux.result()
+    if "pd_skew_ps" not in pdmux_figures:
+        raise ModelBenchError(f"the detector bench printed no pd_skew_ps, see {work / 'pdmux' / 'bench.log'}")
     build_logic(work)
 
     # DAC START-UP
     dac_settle, dac_table = dac_start(work, vdd, corner)
     print(f"dac_settle_99_us = {dac_settle * 1e6:.3f}")
 
-    # NOISE BUDGET
-    # It reads only the band lines of the fit, which the period memory does not change, so it
-    # runs from its own copy of the first fit beside the injected run. Its rms timing error at
-    # the detector is the noise of every model run that follows.
-    first_fit = fit(work, corner)
-    params = json.loads(first_fit.read_text())
+    # NOISE BUDGET AND LOCAL FIT
+    # The budget reads the band lines near 700 MHz from its own copy of the first fit, and runs
+    # beside the free-running probe and the injected runs of the loop bench's local fit, which
+    # correct the lock band's line and add the period memory and the detector's balance as the
+    # loop on transistors sees it. Its rms timing error at the detector is the noise of every
+    # model run that follows.
+    params_path = fit(work, corner)
     budget_params = work / "budget_params.json"
-    shutil.copyfile(first_fit, budget_params)
+    shutil.copyfile(params_path, budget_params)
     budget_log = open(work / "budget.log", "w")
     budget = subprocess.Popen([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(budget_params),
                                "--work", str(work / "budget")], cwd=ROOT, stdout=subprocess.PIPE,
                               stderr=budget_log, text=True)
     try:
-        injection = injected_memory(work, params, vdd)
+        transistor_fit(work, params_path, vdd, pdmux_figures["pd_skew_ps"] * 1e-12)
     except BaseException:
         budget.kill()
         budget.wait()
@@ -524,24 +444,35 @@ def main(argv=None):
         if name != "cpu_s":
             print(f"{name} = {value:g}")
 
-    memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac_table)
+    model_runs_and_starts(args, work, corner, params_path, vdd, sigma, dac_table)
     print(f"cpu_s = {cpu_of_children():.1f}")
     return 0
 
 
-def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac_table):
-    """The period memory into the fit, then the settling run and cold starts at the detector's
-    timing error sigma (s), printed. The cold starts follow the DAC start-up table dac_table."""
-    # PERIOD MEMORY
-    memory, moved, slope = injection
-    for index, value in enumerate(memory, start=1):
+def transistor_fit(work, params_path, vdd, pd_skew):
+    """The loop bench's local fit at the model's lock band and code, with the DAC's filtered bias
+    started at its running value, into the params; prints the balance figures."""
+    params = json.loads(params_path.read_text())
+    band, code = loop.preset(params)
+    setup = {"name": "cal", "vdd": vdd, "mode": "cal", "n": N, "otw_preset": 0, "gain": loop.TRACKING_GAIN,
+             "band": band, "code": int(round(code)) << loop.FRACTION_BITS, "otw": 0, "dbt": 0, "cal_state": 2,
+             "step_cycle": None, "step_ps": STEP_PS}
+    setup["nbias_quiet"] = loop.settled_bias(work, setup, setup["code"])
+    say(f"NBIAS settles at {setup['nbias_quiet'] * 1e3:.2f} mV with the ring running")
+    loop.local_fit(work, setup, params_path, band, code, pd_skew)
+
+
+def model_runs_and_starts(args, work, corner, params_path, vdd, sigma, dac_table):
+    """The settling run and cold starts at the detector's timing error sigma (s), then the seeded
+    cold starts, printed. The ngspice cold starts follow the DAC start-up table dac_table."""
+    params = json.loads(Path(params_path).read_text())
+    for index, value in enumerate(params["injected_period_error_ps"], start=1):
         print(f"injected_period_error_{index}_ps = {value:.3f}")
-    print(f"injected_moved_ps = {moved:.3f}")
-    for index, value in enumerate(slope, start=1):
+    print(f"injected_moved_ps = {params['injected_moved_ps']:.3f}")
+    for index, value in enumerate(params["injected_period_slope"], start=1):
         print(f"injected_period_slope_{index} = {value:.4f}")
     if args.record_step:
         record_step(work, params, vdd, Path(args.record_step).resolve())
-    params_path = fit(work, corner, (memory, moved, slope))
 
     # SETTLING RUN AND COLD STARTS
     noise = ["--noise-ps", f"{sigma * 1e12:.4f}"]
@@ -559,7 +490,7 @@ def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac
     codes = json.loads((work / "settle" / "codes.json").read_text())
     print(f"model_otw = {codes['otw']}")
     print(f"model_dbt = {codes['dbt']}")
-    target = model_run.balance_otw(json.loads(Path(params_path).read_text()), N)
+    target = model_run.balance_otw(params, N)
     say(f"step one aims for OTW {target:+.2f}, where the detector balances at zero replaced-cycle error")
     print(f"model_otw_error_codes = {codes['otw'] - target:.2f}")
     times, worst, unfinished = worst_cold_start(figures)
@@ -573,6 +504,11 @@ def memory_and_model_runs(args, work, corner, params, vdd, injection, sigma, dac
     print(f"cold_start_us = {times[worst]:.3f}")
     if args.plot:
         plot_cold_starts(work, times, Path(args.plot).resolve(), corner)
+
+    # SEEDED COLD STARTS
+    aims = {n: model_run.balance_otw(params, n) for n in COLD_N}
+    terms = json.loads((work / "budget" / "terms.json").read_text())
+    cold_starts.main_figures(work / "seeded", params, aims, terms, COLD_START_LIMIT_US, say)
 
 
 if __name__ == "__main__":

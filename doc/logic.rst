@@ -16,8 +16,8 @@ Ports
 
 ``jarim_ctrl`` is the top level. Register writes are synchronous to ``clk``, and read data follows
 ``reg_address`` without a clock. The register reset values and the preset start are tie-offs. An
-integration ties them to constants, and the testbenches and the model drive them to start the loop from
-given codes.
+integration ties them to constants, the values that the rows below name, and the testbenches and the model
+drive them to start the loop from given codes.
 
 .. list-table::
    :header-rows: 1
@@ -73,15 +73,19 @@ given codes.
    * - ``reset_otw_preset``
      - in
      - 8
-     - Value of OTW_PRESET until OTW_PRESET is first written
+     - Value of OTW_PRESET until OTW_PRESET is first written; an integration ties 0, the preset of every
+       figure in this note and the README
    * - ``reset_gain``
      - in
      - 3
-     - Value of GAIN until GAIN is first written
+     - Value of GAIN until GAIN is first written; an integration ties 3, a tracking gain of 1/32 LSB a
+       sample. The crossover figures (0.60 MHz at tt, model, in the README's results) hold at GAIN 3, and the crossover grows in
+       proportion to the gain: GAIN 1 gives 4 times and GAIN 0 8 times, over the specification's 2 MHz
    * - ``preset_en``
      - in
      - 1
-     - Start from the preset codes below instead of a band search, with lock asserted
+     - Start from the preset codes below instead of a band search, with lock asserted; an integration
+       ties 0, so that it starts with a band search, and the codes below are then unused
    * - ``band_preset``
      - in
      - 5

@@ -35,6 +35,12 @@ module offset_cal (
   localparam logic signed [11:0] SETTLE_BOUND     = 12'sd512;    // 4 signs
   localparam logic signed [8:0]  OTW_END          = 9'sd127;     // usable end, either sign
   localparam logic [5:0]         STEP_TWO_SAMPLES = 6'd32;
+  // Once a reversal has bracketed the balance (or from the start of a resumed step one, which
+  // moves a code at a time), step one ends after 48 counted samples even without its reversal at
+  // one code. That bounds its time near the balance, where a sum of three takes 9 samples on
+  // average and one in six points the wrong way. Before the first reversal the moves run to the
+  // balance or to the end of OTW, which sets cal_fail.
+  localparam logic [6:0]         NEAR_SAMPLES     = 7'd48;
   localparam logic signed [15:0] DBT_END          = 16'sd12288;  // 96 with 7 fraction bits
 
   logic [7:0]         lfsr;
@@ -47,6 +53,7 @@ module offset_cal (
   logic               last_up;
   logic               have_direction;
   logic [5:0]         step_two_count;
+  logic [6:0]         near_count;      // samples counted since the balance was bracketed
   logic signed [14:0] dbt_accumulator; // 7 fraction bits
 
   assign dbt = dbt_accumulator[14:7];
@@ -90,7 +97,7 @@ module offset_cal (
   assign gating        = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
   assign gate_now      = gating && !holdoff && settled && (interval == 4'd0);
   assign lfsr_feedback = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3];
-  assign next_interval = 4'd5 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 6 to 10 cycles apart
+  assign next_interval = 4'd2 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 3 to 7 cycles apart
 
   // POST-GATE SAMPLE
   // The post-gate sample carries twice the period error less the offset,
@@ -124,7 +131,8 @@ module offset_cal (
   // A move is decided on one clock, its target is formed on the next and
   // tested and applied on the third, which keeps the vote, the add and the
   // end test in separate paths. Every decision moves OTW, and the first
-  // reversal at one code is the last move.
+  // reversal at one code, or a decision on the last of NEAR_SAMPLES
+  // samples, is the last move.
   logic signed [8:0] move_pending_size;
   logic              move_pending_return;
   logic [3:0]        move_pending_hold;
@@ -162,7 +170,9 @@ module offset_cal (
 
   // STEP TWO
   // The sample, the two halves of the sum and the clamp take a clock each.
-  // Post-gate samples come at least six clocks apart, so this costs nothing.
+  // Post-gate samples come at least three clocks apart, so a sample three clocks after another
+  // sees DBT before the other's step, a delay of one sample that a loop of gain 1/32 a sample
+  // does not feel.
   logic               dbt_sampled;
   logic signed [15:0] dbt_sum;
   logic [8:0]         dbt_sum_low;
@@ -204,6 +214,7 @@ module offset_cal (
       have_direction      <= 1'b0;
       step_one_finished   <= 1'b0;
       step_two_count      <= '0;
+      near_count          <= '0;
       step_two_finished   <= 1'b0;
       cal_fail            <= 1'b0;
       dbt_sample          <= '0;
@@ -242,6 +253,7 @@ module offset_cal (
       have_direction      <= 1'b0;
       step_one_finished   <= 1'b0;
       step_two_count      <= '0;
+      near_count          <= '0;
       step_two_finished   <= 1'b0;
       cal_fail            <= 1'b0;
       dbt_sample          <= '0;
@@ -289,11 +301,20 @@ module offset_cal (
       vote_rise <= 11'sd128 - {{3{dbt[7]}}, dbt};
       vote_fall <= -11'sd128 - {{3{dbt[7]}}, dbt};
 
+      if (!step_one)
+        near_count <= '0;
+      else if (counting && step_size != FIRST_STEP)
+        near_count <= near_count + 7'd1;
+
       if (!step_one) begin
         votes             <= '0;
         step_size         <= resume ? 3'd1 : FIRST_STEP;
         have_direction    <= 1'b0;
         step_one_finished <= 1'b0;
+      end else if (counting && step_size != FIRST_STEP && near_count == NEAR_SAMPLES - 7'd1) begin
+        // The last sample: a move it decides is still made.
+        votes             <= '0;
+        step_one_finished <= 1'b1;
       end else if (decide) begin
         votes          <= '0;
         last_up        <= vote_up;
