@@ -434,3 +434,8 @@ to the ring core, logic and calibration work that follows, and each names its en
        one code.
      - The logic bench's band steps with calibration done, which keep OTW within one code and
        print the largest replaced-cycle disturbance.
+   * - 51
+     - One seed at each N hides cold starts over 20 us from slow step-one decisions near balance.
+     - Major
+     - Gates 3 to 7 cycles apart; step one bounded at 48 samples once bracketed.
+     - ``cold_start_seeded``: 250 seeded starts per N, ``model`` bench.

@@ -515,16 +515,24 @@ N x 100 MHz at N = 4 to 7, lands within -1.23 % (up from band 3 at slow, N = 7) 
 Offset calibration
 ------------------
 
-Gates are one reference cycle long and come 6 to 10 cycles apart, the interval taken from an 8-bit LFSR
+Gates are one reference cycle long and come 5 to 9 cycles apart, the interval taken from an 8-bit LFSR
 with a fixed seed. Gating waits while OTW moves and until the loop has settled after it. The interval
-keeps counting meanwhile, so the first gate after a move comes as soon as the loop has settled.
+keeps counting meanwhile, so the first gate after a move comes as soon as the loop has settled. The
+interval sets how fast both steps gather samples, and a cold start spends most of its calibration time
+waiting for them (Cold-start time below). It is not shorter because the loop's own frequency wander,
+which a post-gate sample sees twice, changes over some tens of cycles: samples closer together are less
+independent, and with gates 3 to 7 cycles apart step one ended three or more codes off more often
+(Design failures).
 
 Step one adds up the post-gate signs, +1 for ``pd_q`` = 1 (OTW up) and -1 for ``pd_q`` = 0, and moves
 OTW when the sum reaches ±3. Far from the balance three samples decide a move, while near it the sum
 wanders and takes many. The first moves are 6 codes, 7.4 ps at the tt fit's 1.232 ps a code and 8.1 ps
 at 1.35 ps. A reversal of direction halves the step (6, 3 and 1 codes), and the first reversal at one
 code makes its move and freezes OTW. OTW thus ends on the code from which the last move in the old
-direction was made, next to the balance.
+direction was made, next to the balance. Once a reversal has bracketed the balance, and from the start of
+a resumed step one, step one also ends after 48 counted samples, where it stands; a decision on the last
+of them still makes its move. Before the first reversal the moves run on to the balance or to the end of
+OTW, so an offset beyond the trim still sets cal_fail.
 
 The threshold is sized at the post-gate sample's own noise. Its ring has run 2N periods since the last
 replaced edge, which gives about 3.6 ps rms at tt against 2.58 ps for an injected cycle (Logic testbench,
@@ -535,7 +543,7 @@ and 1.0 to 1.35 ps a code the wrong-decision rate one code off lies between 13 a
 4 would be wrong 10 % of the time one code off, but takes 12 samples there and 16 at the balance. In a
 scratch Monte Carlo of the rule (Logic testbench, Findings) it ended within one code in 95.9 % of the
 runs against 92.5 % for 3, but left 14 % of the runs over the cold start's budget for step one against
-1.7 %, so we took 3.
+1.7 %, so the threshold is 3.
 
 A move is decided on one clock, its target formed on the next and tested and applied on the third. The
 hold-off starts a clock before the move reaches the DTCs, because a gain change takes one clock longer to
@@ -565,7 +573,7 @@ the kept calibration, and the next step one starts from 6-code moves.
 Step two adds ``(sign + DBT/128) x 4`` codes to DBT on every post-gate sample and ends after 32 samples.
 DBT is bounded to ±96, where the locked loop still changes sign about every seventh sample, and is
 cleared on a re-acquisition unless calibration is kept. The sample, the two halves of the sum and the
-clamp take a clock each, which costs nothing because post-gate samples come at least six clocks apart.
+clamp take a clock each, which costs nothing because post-gate samples come at least five clocks apart.
 
 OTW is 8 bits signed and its usable range is ±127. If a step-one move would take OTW to ±127 or beyond,
 OTW stops there and cal_fail is set. The sequencer then walks OTW back to OTW_PRESET in moves of at most

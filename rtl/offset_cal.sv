@@ -97,7 +97,7 @@ module offset_cal (
   assign gating        = (step_one && !step_one_finished && !cal_fail) || (step_two && !step_two_finished);
   assign gate_now      = gating && !holdoff && settled && (interval == 4'd0);
   assign lfsr_feedback = lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3];
-  assign next_interval = 4'd2 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 3 to 7 cycles apart
+  assign next_interval = 4'd4 + {2'b00, lfsr[1:0]} + {3'b000, lfsr[2]};   // 5 to 9 cycles apart
 
   // POST-GATE SAMPLE
   // The post-gate sample carries twice the period error less the offset,
@@ -170,9 +170,7 @@ module offset_cal (
 
   // STEP TWO
   // The sample, the two halves of the sum and the clamp take a clock each.
-  // Post-gate samples come at least three clocks apart, so a sample three clocks after another
-  // sees DBT before the other's step, a delay of one sample that a loop of gain 1/32 a sample
-  // does not feel.
+  // Post-gate samples come at least five clocks apart, so this costs nothing.
   logic               dbt_sampled;
   logic signed [15:0] dbt_sum;
   logic [8:0]         dbt_sum_low;

@@ -120,7 +120,7 @@ make test                       # tests of the measurement code, the logic bench
 | Command | Runs |
 |---|---|
 | `make loop CORNER= MODE=cal\|fallback` | Lean ring runs and the detector bench, the noise budget, a short injected run of the ring that fits the model near its band, the model's settling run, then the closed loop with every analog block as transistors and the logic through d_cosim and Verilator, started once from the codes the model reached, until it has settled |
-| `make model CORNER=` | Lean ring runs and the detector bench, model fit, the noise budget beside an injected ring run, the settling run and the cold start at N = 4 to 7 through band search and both calibration steps, at the budget's detector noise |
+| `make model CORNER=` | Lean ring runs and the detector bench, model fit, the noise budget beside the `loop` bench's local fit (a free-running probe and two injected ring runs near the lock code), the settling run and the cold start at N = 4 to 7 through band search and both calibration steps at the budget's detector noise, then 250 seeded cold starts at each N of the RTL around the behavioural loop in Icarus (`tb/cold_starts.sv`) |
 | `make budget CORNER=` | The same bench as `make model`, which runs the noise budget (`model/budget.py`) before its model runs |
 | `make crossings` | Each analog block's shortest bench at ss, 1.71 V, −40 °C; ff, 1.71 V, 125 °C; and with the passives crossed against the transistors, outside sign-off (`doc/corners.rst`) |
 | `make layout` | Not built yet (ring core layout) |
