@@ -689,7 +689,8 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
 The loss-of-lock row with DBT set comes from a run with the run rule of Lock detection. A run of the same
 tree with the earlier rule of 64 equal signs gave the same log apart from that row. The offset, hold-off,
 cold-start, loss-of-lock, fallback and NDIV rows come from ``sh tb/run_ctrl_tb.sh`` on the working tree
-after commit 41407c1 with the threshold rule of step one and the kept calibration (Offset calibration).
+at commit aefcaf8 with the bound of 48 samples on step one and gates 5 to 9 cycles apart (Offset
+calibration).
 
 .. list-table::
    :header-rows: 1
@@ -700,18 +701,20 @@ after commit 41407c1 with the threshold rule of step one and the kept calibratio
    * - Offsets of ±5, ±20, ±45 ps at N = 4 and 7, plus ±45 ps with a 0.69 ps DTC LSB and runs at 0.57
        and 1.5 times the fine gain, each from a cold start through the band search
      - Calibration done, OTW within two codes, OTW never at ±127, lock held, residual offset under 1.5 ps
-     - All 17 pass, OTW within one code in every run. Residual -0.40 to 0.54 ps, lock 773 to 843 and
-       done 1410 to 1907 cycles after reset
+     - All 17 pass, OTW within one code in 15 runs and two codes in the other two (+5 ps at N = 7 and
+       +20 ps at 1.5 times the fine gain). Residual -0.58 to 0.81 ps, lock 871 to 942 and done 1262
+       to 2009 cycles after reset; the last is +45 ps with the 0.69 ps LSB, whose 65 codes take eleven
+       moves of 6 codes
    * - ±12 ps offset, step one starting from 4 dither phases
      - OTW within two codes, error left by the hold-off at the first counted post-gate sample under 1 ps
        rms and 2.5 ps peak, lock held
-     - All 8 pass. 0.39 to 0.83 ps rms, 1.87 ps peak, against 0.29 to 0.58 ps rms of the loop's own
+     - All 8 pass. 0.30 to 0.72 ps rms, 2.02 ps peak, against 0.28 to 0.58 ps rms of the loop's own
        wander 40 cycles after a move
    * - Cold start at N = 4 to 7 with the ring at 0.65, 1 and 1.45 times its typical law, TC at three phases
      - One search, GATE high and N at 4 throughout, six steps of 74 cycles, band nearest the target at
        mid-scale within the count resolution, calibration done
      - All 12 pass. The band kept is the nearest one in 11 runs, and 0.2 % farther in the other (N = 6,
-       typical), within one count. 447 to 452 search cycles, done 1234 to 1644 cycles after reset
+       typical), within one count. 449 to 453 search cycles, done 1320 to 1778 cycles after reset
    * - Locked at N = 7 with DBT +48, -48 and +96, ring steps 1 % away on the side DBT favours
      - Lock lost within 150 cycles, DBT kept through the re-acquisition (calibration is done), relock
      - Lock lost after 105, 102 and 239 cycles. The +96 run misses the 150-cycle check, since a stuck
@@ -727,7 +730,7 @@ after commit 41407c1 with the threshold rule of step one and the kept calibratio
      - cal_fail once, OTW back to the preset in moves of at most 8 codes at least 20 cycles apart, locked
        in fallback within 3000 cycles, no gating in fallback, no second calibration after a forced
        relock, cal_fail cleared by a CTRL.restart write
-     - Pass, locked in fallback 2261 cycles after reset, return moves at least 25 cycles apart
+     - Pass, locked in fallback 2246 cycles after reset, return moves at least 25 cycles apart
    * - Band step in service from bands 4 and 12, ring drifting slow and fast, on the ring bench's lines
        at tt, slow and fast (12 runs)
      - One band step toward the rail, frequency kept within -0.5 to +1 %, relock
@@ -737,7 +740,7 @@ after commit 41407c1 with the threshold rule of step one and the kept calibratio
        between the corners (Integral path). The steps from band 4 at tt now pass and left the list
    * - NDIV from 7 to 6 through the register port while locked
      - Lock dropped, relock at 600 MHz
-     - Pass, lock drops 3 cycles after the write, relock at 600.02 MHz 769 cycles later after a new
+     - Pass, lock drops 3 cycles after the write, relock at 599.97 MHz 768 cycles later after a new
        search
    * - Register port
      - Tie-off values, writes and read-back of every register, NDIV below 4, unused address, enable

@@ -154,6 +154,7 @@ module jarim_ctrl (
   logic              returning;
   logic              gate_held;
   logic              holdoff;
+  logic              settling;
   logic              boost;
   logic [3:0]        boost_shift;
   logic              step_one_finished;
@@ -250,6 +251,7 @@ module jarim_ctrl (
     .otw         (otw_held),
     .dbt         (dbt_held),
     .holdoff,
+    .settling,
     .boost,
     .boost_shift,
     .step_one_finished,
@@ -266,7 +268,7 @@ module jarim_ctrl (
     .lock_preset,
     .pd_q        (pd_sample),
     .skip        (post_gate),
-    .mask        (holdoff),
+    .mask        (holdoff || settling),
     .dbt         (dbt_held),
     .on_rail,
     .lock

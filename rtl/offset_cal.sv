@@ -18,6 +18,7 @@ module offset_cal (
   output logic signed [7:0] otw,
   output logic signed [7:0] dbt,
   output logic              holdoff,
+  output logic              settling,        // loss-of-lock tests masked while the loop settles
   output logic              boost,
   output logic [3:0]        boost_shift,     // gain as a shift of the sign
   output logic              step_one_finished,
@@ -83,6 +84,19 @@ module offset_cal (
   logic               settle_out;
 
   assign calibrating = step_one || step_two || returning;
+
+  // SETTLE MASK
+  // The boost of a hold-off can leave the loop a few LSB past its new code,
+  // since the detector sees the DAC some three samples late, and the tracking
+  // gain of 1/32 LSB then takes up to about a hundred samples to take it back.
+  // A run of one sign that long would drop lock and restart the search for
+  // lock. So after a hold-off, and when a step starts, the loss-of-lock tests
+  // stay masked until the settle count has passed, for at most 127 cycles;
+  // a loop that has not settled by then loses lock.
+  localparam logic [6:0] SETTLE_MASK_CYCLES = 7'd127;
+  logic [6:0] unsettled_cycles;
+
+  assign settling = calibrating && !settled && (unsettled_cycles != SETTLE_MASK_CYCLES);
   assign settle_next = settle_sum + {{2{dbt_sample[9]}}, dbt_sample};
   assign settle_out  = (settle_next > SETTLE_BOUND) || (settle_next < -SETTLE_BOUND);
 
@@ -192,6 +206,7 @@ module offset_cal (
       otw                 <= '0;
       dbt_accumulator     <= '0;
       holdoff_count       <= '0;
+      unsettled_cycles    <= '0;
       settled             <= 1'b0;
       settle_count        <= '0;
       settle_sum          <= '0;
@@ -231,6 +246,7 @@ module offset_cal (
       otw                 <= otw_load;
       dbt_accumulator     <= {dbt_load, 7'd0};
       holdoff_count       <= '0;
+      unsettled_cycles    <= '0;
       settled             <= 1'b0;
       settle_count        <= '0;
       settle_sum          <= '0;
@@ -275,6 +291,11 @@ module offset_cal (
 
       if (|holdoff_count)
         holdoff_count <= holdoff_count - 4'd1;
+
+      if (!calibrating || holdoff || settled)
+        unsettled_cycles <= '0;
+      else if (unsettled_cycles != SETTLE_MASK_CYCLES)
+        unsettled_cycles <= unsettled_cycles + 7'd1;
 
       // Settle count
       settle_sampled <= calibrating && !holdoff && !settled && !post_gate;
