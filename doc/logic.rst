@@ -559,7 +559,11 @@ the preset starts, gating waits for 8 samples in a row whose running sum of sign
 within ±4 signs, and a sum that passes the bound starts the count again. A settled loop at the budget's
 noise passes on the first try 86 % of the time, and a loop left 2.2 ps from its balance (a sign 0.8 one
 way) 41 %. After the largest moves that is 12 boosted cycles and at least 8 at tracking gain, and after
-a one-code move 3 and 8. Loss of lock is not masked while the count runs, so a loop that does not settle
+a one-code move 3 and 8. The boost can leave the loop a few LSB past its new code, because the detector
+sees the DAC some three samples late, and the tracking gain of 1/32 LSB then takes up to about a hundred
+samples to take it back. A run of one sign that long would drop lock and begin the search for lock and
+step one again, so the sum and run tests of loss of lock stay masked after a hold-off, and when a step
+starts, until the settle count has passed, for at most 127 cycles. A loop that has not settled by then
 loses lock rather than holding step one.
 
 Once calibration is done, a band step or a loss of lock keeps OTW and DBT, and DBT stays applied through
@@ -578,6 +582,34 @@ clamp take a clock each, which costs nothing because post-gate samples come at l
 OTW is 8 bits signed and its usable range is ±127. If a step-one move would take OTW to ±127 or beyond,
 OTW stops there and cal_fail is set. The sequencer then walks OTW back to OTW_PRESET in moves of at most
 8 codes, each with the same hold-off and settle count, clears DBT, and enters FALLBACK.
+
+Cold-start time
+~~~~~~~~~~~~~~~
+
+A cold start locks 870 to 945 cycles after the release of reset (the bias wait of 100 cycles, six search
+steps of 74 cycles, acquisition and the lock window), and step two takes about 230 to 300 cycles to
+calibration done, which leaves step one about 750 of the 2000 cycles that 20 us allow. Far from the
+balance a move takes three samples and about 40 cycles with its hold-off and settle count. Near it a
+decision takes 9 samples on average, some 60 cycles with gates 5 to 9 apart, and the bound of 48 samples
+once the balance is bracketed keeps that part to about 350 cycles with the moves' hold-offs.
+
+The model bench runs 250 seeded cold starts at each N of this RTL around the behavioural loop
+(``tb/cold_starts.sv``), with the corner's fit, the detector offset at which the loop on transistors
+balances in the local fit's injected runs, and the budget's noise, of which the ring's share is drawn a
+period at a time so that a post-gate sample carries 2N free periods. ``signoff sim signoff/jarim.toml
+model`` at 841cdac gave (model):
+
+=====================================  ========  ========  ========
+Figure                                 tt        slow      fast
+=====================================  ========  ========  ========
+Slowest of 1000 starts (us)            17.87     19.23     18.81
+Starts over 20 us                      0         0         0
+Largest OTW distance from the aim      2.68      3.17      2.26
+Largest residual replaced-cycle error  +1.78 ps  -2.03 ps  +1.98 ps
+=====================================  ========  ========  ========
+
+The residual is the mean replaced-cycle error over the 100 cycles after calibration done. The same
+bench's one-seed ngspice cold starts took at most 16.36, 16.16 and 15.76 us.
 
 Lock detection
 --------------
@@ -689,7 +721,7 @@ with the behavioural loop model, no corner), and one run takes 20 s of CPU.
 The loss-of-lock row with DBT set comes from a run with the run rule of Lock detection. A run of the same
 tree with the earlier rule of 64 equal signs gave the same log apart from that row. The offset, hold-off,
 cold-start, loss-of-lock, fallback and NDIV rows come from ``sh tb/run_ctrl_tb.sh`` on the working tree
-at commit aefcaf8 with the bound of 48 samples on step one and gates 5 to 9 cycles apart (Offset
+at commit 841cdac with the bound of 48 samples on step one, gates 5 to 9 cycles apart and the settle mask (Offset
 calibration).
 
 .. list-table::
@@ -787,10 +819,9 @@ Limitations
   that balance over-corrects, and 32 samples leave DBT short of it and spread by some 60 codes. From
   two codes off it ends beyond 1.05 ps in about a third of the logic testbench's runs (Logic testbench,
   Findings).
-* Step one at the budget's noise ends within one code of the offset in about nine runs out of ten and two
-  codes off in the rest, and at ±45 ps it takes 625 to 1006 cycles in the logic testbench against its
-  budget of 700, so two of the four ±45 ps cold starts there end calibrated after 20 us (Logic
-  testbench, Findings).
+* Step one at the logic testbench's noise ends within one code of the offset in 56 of 61 runs and two
+  codes off in the other five, and takes 170 to 693 cycles (Logic testbench, Results). At slow the
+  seeded cold starts end 1918 cycles after reset at the latest, 4 % inside 20 us (Cold-start time).
 * The testbench's timing noise at the detector, 0.89 ps rms at N = 7, is well below the noise budget's
   2.59 ps at tt. The logic testbench carries the budget's figure (Logic testbench, Loop model).
 * The timing figures come from a check ahead of the flow script, with ABC mapping on the typical library.
@@ -882,6 +913,23 @@ The preset codes were missing before the first clock edge in the cosimulation.
 A short configuration file hung the cosimulation.
   ``$fatal`` inside the d_cosim shim left ngspice waiting with no message. The wrapper now holds the logic
   in reset and prints an error line in place of the trace.
+
+A tail of cold starts took over 20 us.
+  The model bench ran one noise seed at each N. With 250 seeded starts at each N (``tb/cold_starts.sv``)
+  on a copy of the tree that added them, before the change below, ``signoff sim signoff/jarim.toml model
+  --corner slow`` ended 8 of 1000 starts after 20 us, the slowest at 21.05 us (model). Near the balance a
+  sum of three post-gate signs takes about 9 samples, gates came 6 to 10 cycles apart, every move adds its
+  hold-off and settle count, and a walk at one code could pass the balance before its reversal. Gates 3
+  to 7 cycles apart with a bound of 48 samples shortened every start, but the loop's own frequency wander
+  makes close samples less independent: 4 to 6 of 240 seeded starts on the logic testbench's inputs ended
+  three or more codes off against none before, and on clones of c975619 the model's settling run at slow
+  ended 3.2 codes off, from which the transistor lock run did not settle by trace cycle 105 and the
+  step-one run from above did not move (``signoff sim ... loop --corner slow``). Gates 5 to 9 cycles apart
+  kept the accuracy, but at tt one start of 1000 took 22.43 us (aefcaf8): after a 3-code move the boost
+  left the DAC about 3 LSB past its code, the loop held one sign for 60 cycles, lock dropped and the
+  search for lock and step one began again. The loss-of-lock tests are now masked while the loop settles
+  after a hold-off, for at most 127 cycles (Offset calibration), and the slowest starts take 17.87 to
+  19.23 us (Cold-start time).
 
 The fallback lock dropped on the TC count in the testbench.
   With TC derived from the free-running modelled ring, a loop locked 160 ps off in fallback counted 66 TC

@@ -238,6 +238,20 @@ one clock in 256, which must give 80.
 Results
 -------
 
+``python3 benches/logic.py``, the sign-off's logic bench, at commit 841cdac, with the bound of 48 samples on
+step one, gates 5 to 9 cycles apart and the settle mask (Control logic, Offset calibration), reported
+``failures = 79``, ``calibration_failures = 0``, ``reset_unknowns = 0`` and ``cpu_s = 476.7``. Of the 79
+failed checks, 77 are the lost OUT edges of Findings, one is the step-two case from +2 codes (−2.19 ps
+without step two, −1.54 ps with it, DBT 22), and one is the band step down with calibration kept, whose
+first calibration had left DBT at 84: kept through the relock, it held the 64-cycle mean of the
+replaced-cycle error at 3.76 ps from the relock, over the check's 3 ps. Over the 61 runs that calibrate
+OTW ended at the offset's code in 25, one code off in 31 and two codes off in 5, |DBT| passed 64 in 6, and
+step one took 170 to 693 cycles; every calibration case ended calibrated by cycle 1813. The same command
+on a clone of the tree before these changes (a122454) reported ``failures = 83`` and ``calibration_failures = 2``:
+the same 77 lost edges, both step-two cases, the +45 ps cold starts at N = 4 (calibrated after cycle
+2000) and N = 7 (OTW four codes off, DBT −94), and two speed-sweep runs. The table and paragraphs below are of
+the earlier run named in them.
+
 We ran ``signoff sim signoff/jarim.toml logic --corner tt`` on the working tree after commit 41407c1 with
 the threshold rule of step one, the kept calibration and the post-gate noise above (RTL with the
 behavioural loop, the loop model following the arm latch, the tt fit of the rebuilt bank's ring and
@@ -371,8 +385,9 @@ on the unpatched tree. None of the 61 runs that calibrate (4 cold starts, 44 swe
 and the NDIV change) ends locked and calibrated, and OTW reaches its end in all of them. Each of the 16
 cold starts of the calibration figure fails its four checks on calibration, OTW and its end, and the
 offset beyond the trim passes either way. Both band steps with calibration kept fail too. The
-``logic_bench`` row still fails without the fault, on the lost edges of Findings, and the calibration
-figure is not zero without it either, so neither can catch the fault yet.
+``logic_bench`` row still fails without the fault, on the lost edges of Findings. The calibration
+figure is zero without the fault since 841cdac (Results), so the ``calibration`` row can catch it, and
+the fault check of the sign-off run judges that.
 
 Findings
 --------
@@ -452,17 +467,16 @@ Step one ended two to four codes from the offset (closed in part).
   hold-offs of the RTL, offsets of ±5 to ±45 ps) gave OTW within one code in 92.5 % of runs and within
   two in 98.2 %. A threshold of 4 gave 95.9 and 99.5 %, but took a third longer.
 
-Step one at ±45 ps can take more than its 700 cycles (open).
+Step one at ±45 ps took more than its 700 cycles (closed).
   This is case 47 of the design review. A move far from the balance takes three samples and about 44
   cycles with its hold-off and settle count, so the six or seven moves of 6 codes toward a 45 ps offset
   take about 300 cycles, and the decisions near the balance take the rest. A decision at the balance
-  takes 9 samples on average and more than 30 in 1.8 % of them. In the Results run step one took
-  625 to 1006 cycles at ±45 ps against 152 to 743 cycles for the other runs, and two of the four ±45 ps
-  cold starts ended calibrated after cycle 2000, the two calibration failures. The settle count restarts
-  most after the 6-code moves at N = 4, where the boost's last stage leaves the loop up to 2 ps from its
-  balance, and in traces of those runs it added 30 to 75 cycles to step one. The Monte Carlo above puts
-  1.7 % of its runs over 955 cycles of step one, the most that fits 2000 cycles after a lock at cycle
-  780 and 265 cycles of step two, and a threshold of 4 puts 14 % there.
+  takes 9 samples on average and more than 30 in 1.8 % of them. With gates 6 to 10 cycles apart and no
+  bound on step one, step one took 625 to 1006 cycles at ±45 ps, and two of the four ±45 ps cold starts
+  ended calibrated after cycle 2000. Step one now ends after 48 counted samples once a reversal has
+  bracketed the balance, gates come 5 to 9 cycles apart, and the loss-of-lock tests stay masked while the
+  loop settles after a hold-off (Control logic, Offset calibration). In the run at 841cdac above (Results), step one
+  took 567 to 670 cycles at ±45 ps and every calibration case ended calibrated by cycle 1813.
 
 A band step in service ran the whole calibration again (closed).
   This is case 50 of the design review. The sequencer used to clear DBT on every re-acquisition and run

@@ -258,8 +258,13 @@ delay (REFB to ``clkb``, OSC to ``datab``) minus the code-0 delay, which is
 interpolated between the code-0 cycles on either side to remove the slow
 drift described under open points.
 
-The offset is the period error of the replaced cycle at the balance, as the
-closed loop sees it. In the inject cycle, the bench takes the reference edge's
+The offset is the period error of the replaced cycle at which the detector
+balances on this bench, with its own REFB, OSC and OUT paths. It is not the
+balance of the closed loop: the loop bench's injected runs on the whole analog
+top level put that at 11.12, 6.82 and 13.14 ps at tt, slow and fast
+(``transistor_balance_error_ps`` of ``signoff sim signoff/jarim.toml loop`` at
+each corner on clones of aefcaf8, schematic), against this bench's figures
+in the README's results. In the inject cycle, the bench takes the reference edge's
 lead on OSC at which the skew would equal the balance, adds REFB to OUT (window
 armed) and subtracts OSC to OUT on the ring edge before (window closed). A positive
 value means the replaced edge comes late. A reference-side code delays the

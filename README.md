@@ -32,8 +32,9 @@ top and bottom, detector at tt and slow, and the mismatch samples come from the 
 clean-clone CI run at b1b8593, stopped before its end. The ring and detector at fast come from
 `signoff sim signoff/jarim.toml ring --corner fast` and the `loop` bench's own detector run at fast,
 and the loop figures from `signoff sim signoff/jarim.toml loop` at each corner, on clones of
-c035578. The model figures come from `signoff sim signoff/jarim.toml model` on clones of the tree
-that added the cold start from the supply ramp (tt on 96aac04 with that change). The sign-off run
+aefcaf8. The model figures come from `signoff sim signoff/jarim.toml model` at each corner on clones
+of 841cdac, which differs from aefcaf8 only in the settle mask of step one (doc/logic.rst, Offset
+calibration). The sign-off run
 of the CI script gives the same rows in its `spec/table.md`.
 
 | Row (limit) | tt | slow | fast | Source |
@@ -48,25 +49,30 @@ of the CI script gives the same rows in its `spec/table.md`.
 | Select window close margin (ps), ≥ 0 | 444.3 | 371.8 | 510.8 | schematic, `ring` |
 | Reference after ARM (ps), ≥ 50 | 222.9 | 110.9 | 311.2 | schematic, `ring` |
 | Lost OUT edges in the window runs, ≤ 0 | 2 (pending) | 3 (pending) | 2 (pending) | schematic, `ring` |
-| Untrimmed offset (ps), ≤ 45 (stretch) | 7.41 | 0.21 | 13.34 | schematic, `pdmux` |
+| Untrimmed offset, detector bench alone (ps), ≤ 45 (stretch) | 7.41 | 0.21 | 13.34 | schematic, `pdmux` |
+| Replaced-cycle error at which the loop on transistors balances at OTW 0 and DBT 0 (ps) | 11.12 | 6.82 | 13.14 | schematic, `loop` (local fit) |
 | Untrimmed offset over 10 mismatch samples (ps) | 17.28 worst | | | schematic, `pdmux` |
 | DTC-pair trim, weaker side (ps), ≥ 58.5 (stretch) | 156.4 | 130.9 | 164.0 | schematic, `pdmux` |
 | DTC-pair trim over 10 mismatch samples (ps) | 150.0 least | | | schematic, `pdmux` |
 | Random jitter, estimate (ps rms), ≤ 8 | 2.69 | 2.40 | 3.02 | model, `model` |
-| Cold start from the supply ramp, worst N (µs), ≤ 20 | 17.72 | 17.64 | 16.43 | model, `model` |
+| Cold start from the supply ramp, worst N (µs), ≤ 20 | 16.36 | 16.16 | 15.76 | model, `model` |
+| Slowest of 250 seeded cold starts at each N (µs), ≤ 20 | 17.87 | 19.23 | 18.81 | model (RTL around the behavioural loop), `model` |
 | Crossover (MHz), ≤ 2 | 0.60 | 0.48 | 0.63 | model, `model` |
 | Detector timing noise from the budget (ps rms) | 1.68 | 1.81 | 1.79 | model, `loop` |
 | Closed loop `locked`, ≥ 1 | 1 | 1 | 1 | model and schematic, `loop` |
-| Calibrated offset (ps), ≤ 10 | 3.19 ± 0.45 | 1.57 ± 0.17 | 2.40 ± 0.13 | schematic, `loop` |
-| Calibrated spur (dBc), ≤ −35 | −55.65 | −58.23 | −49.01 | schematic, `loop` |
+| Calibrated offset (ps), ≤ 10 | 4.37 ± 0.45 | 1.85 ± 0.15 | 0.72 ± 0.43 | schematic, `loop` |
+| Calibrated spur (dBc), ≤ −35 | −51.27 | −59.17 | −51.60 | schematic, `loop` |
 | Power at 700 MHz (mW), ≤ 6 | 3.01 | 2.79 | 3.36 | schematic, `loop` (the row is set at tt) |
-| Model against transistors on a 50 ps step (%), ≤ 20 | 4.96 | 5.74 | 11.36 | schematic and model, `loop` |
+| Model against transistors on a 50 ps step (%), ≤ 20 | 7.61 | 3.29 | 15.29 | schematic and model, `loop` |
 | Step one on transistors moves OTW toward balance, ≥ 1 | 1 | 1 | 1 | schematic, `loop` |
-| Logic bench failures, ≤ 0 | 83 (pending) | | | RTL, `logic` |
-| Logic bench calibration failures, ≤ 0 | 2 (pending) | | | RTL, `logic` |
+| Logic bench failures, ≤ 0 | 79 (pending) | | | RTL, `logic` |
+| Logic bench calibration failures, ≤ 0 | 0 | | | RTL, `logic` |
+
+The detector bench's untrimmed offset is the replaced-cycle error at which the detector and multiplexer balance on that bench alone. The loop on transistors balances elsewhere: the next row is `transistor_balance_error_ps` of the `loop` bench's local fit, from `signoff sim signoff/jarim.toml loop` at each corner on clones of aefcaf8 (injected runs with the logic held, which no RTL change moves), 3.13 ps above the model built on the detector bench's figures at tt, 6.54 ps above it at slow and 1.05 ps below it at fast (`detector_balance_gap_ps`). Step one aims for the loop's balance, and the model bench fits its model to it.
 
 The offsets are given with their standard error over the 10 measured cycles. A second start at
-fast, 0.25 LSB above the model's code, gave the same verdicts and 2.58 ± 0.24 ps. The lost edges
+fast, 0.25 LSB above the model's code, gave the same verdicts as the first on clones of c035578, with
+the earlier step one (2.58 ± 0.24 ps against 2.40 ± 0.13 ps). The lost edges
 come from the kept arm latch, which holds OUT until the next reference edge when a window opens
 with the reference already high, and the logic bench's failures are mostly those edges after each
 band search (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 1.65 mW
