@@ -77,8 +77,9 @@ come from the kept arm latch, which holds OUT until the next reference edge when
 with the reference already high, and the logic bench's failures are mostly those edges after each
 band search (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 1.65 mW
 (`ring` bench above) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
-`doc/bias_dac_outbuf.rst`). The CI script prints its own wall time and CPU minutes. The clean-clone run at 2976613 took
-3387 s and 364.4 CPU minutes on 8 cores, over the 200 aimed at (`ci_time` in `signoff/pending`).
+`doc/bias_dac_outbuf.rst`). The CI script prints its own wall time and CPU minutes. The clean-clone run at ac1dc73 took
+3082 s and 346.0 CPU minutes on 8 cores and ended SIGNOFF OPEN, over the 200 CPU minutes aimed at
+(`ci_time` in `signoff/pending`). Its sign-off table repeats the model and loop figures above.
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
