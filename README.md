@@ -77,9 +77,10 @@ come from the kept arm latch, which holds OUT until the next reference edge when
 with the reference already high, and the logic bench's failures are mostly those edges after each
 band search (`doc/logic_bench.rst`). Power of the blocks near 700 MHz at tt: ring core 1.65 mW
 (`ring` bench above) and DAC 0.63 mW (plain ngspice run of `benches/dac.sp` at tt, schematic,
-`doc/bias_dac_outbuf.rst`). The CI script prints its own wall time and CPU minutes. The clean-clone run at ac1dc73 took
-3082 s and 346.0 CPU minutes on 8 cores and ended SIGNOFF OPEN, over the 200 CPU minutes aimed at
-(`ci_time` in `signoff/pending`). Its sign-off table repeats the model and loop figures above.
+`doc/bias_dac_outbuf.rst`). The CI script prints its own wall time and CPU minutes. The clean-clone runs at ac1dc73 and 0dbe90b took
+3082 and 3099 s and 346.0 and 347.2 CPU minutes on 8 cores and ended SIGNOFF OPEN, over the 30 minutes
+that the specification's CI check aims at (`ci_time` in `signoff/pending`). The sign-off values of the
+run at 0dbe90b repeat every model and loop figure of the table above.
 
 A row marked pending is listed, with its reason, in `signoff/pending`, which CI prints.
 
